@@ -1,0 +1,1 @@
+"""Bigslope die-to-die lane: benches, measurements and the lane script."""

@@ -1,0 +1,123 @@
+.subckt txout din en seg0 seg1 seg2 seg3 pad vdd vddq vss
+
+* INPUT STAGE
+* din sees one inverter rather than the four pull-up NANDs
+xnin dinx din vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xpin dinx din vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+cwdinx dinx vss 1f $ about 5 um of Metal1
+
+* TRUE AND COMPLEMENT
+* The pass gate matches the inverter's delay, so that pull-up and pull-down switch together.
+xnsplit dint dinx vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xpsplit dint dinx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xntg dinx vdd dinb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xptg dinx vss dinb vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+cwdint dint vss 2f $ about 10 um of Metal2 along the segments
+cwdinb dinb vss 2f $ beside dint
+
+* SEGMENT ENABLES
+* static, minimum size
+xnen0a enb0 seg0 en0_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnen0b en0_x en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen0a enb0 seg0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen0b enb0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnens0 ens0 enb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpens0 ens0 enb0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xnen1a enb1 seg1 en1_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnen1b en1_x en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen1a enb1 seg1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen1b enb1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnens1 ens1 enb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpens1 ens1 enb1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xnen2a enb2 seg2 en2_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnen2b en2_x en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen2a enb2 seg2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen2b enb2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnens2 ens2 enb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpens2 ens2 enb2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xnen3a enb3 seg3 en3_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnen3b en3_x en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen3a enb3 seg3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpen3b enb3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnens3 ens3 enb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpens3 ens3 enb3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* SEGMENT 0, 1 UNIT
+* Wide NAND PMOS turn each driver half off before the other half turns on. The pull-down
+* path is a little stronger than the pull-up path, which evens out the rise and fall delays.
+xnpu0a pun0 dint pu0_x vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xnpu0b pu0_x ens0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xppu0a pun0 dint vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xppu0b pun0 ens0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnpug0 pug0 pun0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xppug0 pug0 pun0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xnpd0a pdn0 dinb pd0_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnpd0b pd0_x ens0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xppd0a pdn0 dinb vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xppd0b pdn0 ens0 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xnpdg0 pdg0 pdn0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xppdg0 pdg0 pdn0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* The pull-up is a source follower with about half the pull-down's overdrive near the top
+* of a rising edge, so its unit is 1.8 times as wide. The pad takes the inner strips.
+xmu0 vddq pug0 pad vss sg13_lv_nmos w=2.9u l=0.13u ng=2 as=0.551p ad=0.986p ps=3.66u pd=7.16u
+xmd0 pad pdg0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+cwpug0 pug0 vss 1.2f $ gate strap, about 6 um of Metal1
+cwpdg0 pdg0 vss 1.2f $ gate strap, about 6 um of Metal1
+
+* SEGMENT 1, 2 UNITS
+xnpu1a pun1 dint pu1_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnpu1b pu1_x ens1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xppu1a pun1 dint vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xppu1b pun1 ens1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnpug1 pug1 pun1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xppug1 pug1 pun1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xnpd1a pdn1 dinb pd1_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnpd1b pd1_x ens1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xppd1a pdn1 dinb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xppd1b pdn1 ens1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnpdg1 pdg1 pdn1 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xppdg1 pdg1 pdn1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xmu1 vddq pug1 pad vss sg13_lv_nmos w=5.8u l=0.13u ng=4 as=1.102p ad=1.537p ps=7.32u pd=10.82u
+xmd1 pad pdg1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+cwpug1 pug1 vss 1.5f $ gate strap, about 7 um of Metal1
+cwpdg1 pdg1 vss 1.5f $ gate strap, about 7 um of Metal1
+
+* SEGMENT 2, 4 UNITS
+xnpu2a pun2 dint pu2_x vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnpu2b pu2_x ens2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xppu2a pun2 dint vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xppu2b pun2 ens2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnpug2 pug2 pun2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
+xppug2 pug2 pun2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xnpd2a pdn2 dinb pd2_x vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnpd2b pd2_x ens2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xppd2a pdn2 dinb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xppd2b pdn2 ens2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnpdg2 pdg2 pdn2 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u
+xppdg2 pdg2 pdn2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xmu2 vddq pug2 pad vss sg13_lv_nmos w=11.6u l=0.13u ng=8 as=2.204p ad=2.639p ps=14.64u pd=18.14u
+xmd2 pad pdg2 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+cwpug2 pug2 vss 2f $ gate strap, about 10 um of Metal1
+cwpdg2 pdg2 vss 2f $ gate strap, about 10 um of Metal1
+
+* SEGMENT 3, 8 UNITS
+xnpu3a pun3 dint pu3_x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnpu3b pu3_x ens3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xppu3a pun3 dint vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xppu3b pun3 ens3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xnpug3 pug3 pun3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=6 as=1.152p ad=0.912p ps=9.28u pd=7.08u
+xppug3 pug3 pun3 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+xnpd3a pdn3 dinb pd3_x vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xnpd3b pd3_x ens3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xppd3a pdn3 dinb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xppd3b pdn3 ens3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnpdg3 pdg3 pdn3 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 as=0.954p ad=0.684p ps=7.52u pd=5.12u
+xppdg3 pdg3 pdn3 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+xmu3 vddq pug3 pad vss sg13_lv_nmos w=23.2u l=0.13u ng=16 as=4.408p ad=4.843p ps=29.28u pd=32.78u
+xmd3 pad pdg3 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=16 as=2.672p ad=2.432p ps=21.08u pd=18.88u
+cwpug3 pug3 vss 3f $ gate strap, about 15 um of Metal1
+cwpdg3 pdg3 vss 3f $ gate strap, about 15 um of Metal1
+
+* PAD STRAP
+cwpad pad vss 8f $ about 40 um of wide Metal3 over the driver fingers
+.ends txout
