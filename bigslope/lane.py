@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import resource
 import subprocess
 import sys
@@ -32,12 +31,16 @@ BRINGUP_PARENTS = ["channel/channel.sp", "channel/supply.sp", "benches/bringup/b
 # Slicers that load clkrx beyond the six on the simulated pins
 SPARE_SLICERS = 10
 
+# Pin capacitance of one ser8to1 at typical, from bench ser8to1
+SER_CLK_PIN = 12e-15
+SER_RST_PIN = 17e-15
+
 # q is read this long after its clock edge: the SR latch holds it for the next 1 ns, and clk-to-q is up to 580 ps
 DECISION_DELAY = 800e-12
 MAX_LATENCY = 24
 RESET_CODE = 15
 TIMING_STOP = 40e-9
-MINUTES = 40
+MINUTES = 100
 
 
 def fail(message):
@@ -98,7 +101,7 @@ class Plan:
         self.victim = prbs.phase(0x7F, phase, count)
         self.aggressors = [prbs.phase(0x7F, phase + shift, count) for shift in AGGRESSOR_SHIFTS]
         # the last needed word leaves dout about 3.5 ns after its launch edge and takes 4 ns
-        self.stop = load_edges[start_word + needed - 1] + 9e-9
+        self.stop = load_edges[start_word + needed - 1] + 10e-9
 
 
 def data_sources(prefix, bits, plan):
@@ -115,7 +118,6 @@ def data_sources(prefix, bits, plan):
 def lane_body(plan, code, trim, timing_only=False):
     d = lambda prefix: " ".join(f"{prefix}d{index}" for index in range(WORD_BITS))
     lines = [
-        ".param tstep=2p",
         "* EXTERNAL RAILS",
         "vbench vdd_bench 0 {vdd}",
         "vtxdd txvdd_pkg 0 {vdd}",
@@ -162,6 +164,10 @@ def lane_body(plan, code, trim, timing_only=False):
         "xsplit clk_dat clkd clkdb vdd_lclk vss_tx clksplit",
         "xrsync clkd rst_in rst_n vdd_lclk vss_tx rstsync",
         "xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
+        "* the five serialisers that the lane leaves out, by their pin capacitance in bench ser8to1",
+        f"cpinclk clkd vss_tx {5 * SER_CLK_PIN}",
+        f"cpinclkb clkdb vss_tx {5 * SER_CLK_PIN}",
+        f"cpinrst rst_n vss_tx {5 * SER_RST_PIN}",
     ]
     if timing_only:
         lines += [f"xser {d('v')} clkd clkdb txhi rst_n ld_clk dout vdd_ser vss_tx ser8to1",
@@ -208,7 +214,9 @@ def lane_body(plan, code, trim, timing_only=False):
     return "\n".join(lines)
 
 
+# Only the probed vectors are kept: a whole lane run keeps over 2 GB of node voltages otherwise.
 CONTROL = """
+.save {vectors}
 .tran {step} {stop} 0 {maxstep}
 .control
 set num_threads=1
@@ -344,12 +352,13 @@ def analyse(corner, plan, folder):
     return {"errors": result["errors"], "compared": result["compared"], "latency": result["latency"],
             "rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"], "eye_height_mv": opening["height"] * 1e3,
             "eye_width_ui": opening["width_ui"], "offset_even_ui": offsets["even"], "offset_odd_ui": offsets["odd"],
-            "energy": energy, "vref": vref, "ld_clk_skew_ps": skew * 1e12}
+            "energy": energy, "vref": vref, "ld_clk_skew_ps": skew * 1e12, "window": window,
+            "eye_centre_time": opening["centre_time"], "folder": str(folder)}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--json", help="also write the figures to this file")
+    parser.add_argument("--json", help="also write the figures to this file (default: lane.json in the run folder)")
     parser.add_argument("--bringup", action="store_true", help="behavioural blocks, typical code and no trim")
     arguments = parser.parse_args()
     parents = BRINGUP_PARENTS if arguments.bringup else PARENTS
@@ -365,6 +374,7 @@ def main():
         start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
 
         plans, running = [], []
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         for phase in RUN_PHASES:
             plan = Plan(phase, edges, start_word)
             run_folder = folder / f"run{phase}"
@@ -374,7 +384,7 @@ def main():
             running.append(start("lane", text, run_folder))
         for (plan, run_folder), process in zip(plans, running):
             finish("lane", run_folder, process, MINUTES)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         results = [analyse(corner, plan, run_folder) for plan, run_folder in plans]
     except (spice.SimulationError, measure.MeasurementError, FileNotFoundError, ValueError) as error:
         fail(str(error))
@@ -408,8 +418,8 @@ def main():
     for group in GROUPS:
         share = float(np.mean([result["energy"][group] for result in results]))
         print(f"energy_{group}_pj_per_bit = {share:.4g}")
-    if arguments.json:
-        Path(arguments.json).write_text(json.dumps({"figures": figures, "runs": results}, indent=1, default=float))
+    record = {"corner": corner.name, "vddq": corner.vddq, "figures": figures, "runs": results}
+    Path(arguments.json or folder / "lane.json").write_text(json.dumps(record, indent=1, default=float))
 
 
 if __name__ == "__main__":

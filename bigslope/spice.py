@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,3 +108,15 @@ def read_wrdata(path, count):
     if table.shape[1] == 2 * count:
         return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
     raise SimulationError(f"{path}: {table.shape[1]} columns for {count} vectors")
+
+
+def report(name, work, errors=(SimulationError, ValueError, KeyError)):
+    """Print a bench's figures as 'name = value' lines, or one line on its failure. Returns the exit code."""
+    try:
+        figures = work()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    return 0

@@ -96,3 +96,20 @@ Bring-up lane
   buffer now separates the slew node from the output conductance.
 * The receiver's decisions start with the clock, long before the first word, so the latency search missed the
   data. Decisions before the load of the first word are dropped.
+
+Lane
+----
+
+* The far-end edge is 83 ps rising and 94 ps falling at typical with 9 units, against a floor of 100 ps (lane
+  bench at each corner, attempt 1). The driver was sized into a lumped 1.2 pF behind 18 ohm, but the 3 mm line
+  is a transmission line at these edges (about 38 ohm and 31 ps), and the open far end doubles the arriving
+  step, so the far end rises faster than the lumped estimate. The map constant or the unit must come down to
+  about two thirds of the drive. The rising edge is 10 to 25 ps faster than the falling one, so the pull-up's
+  1.81 width ratio is also too large on the line.
+* A first lane deck kept every node voltage and grew past 2 GB a process, so six processes would not fit on the
+  machine. The deck now saves only the probed vectors.
+* The integration method ``gear`` failed at the start of the timing run (time step too small on the replica's
+  supply branch). The lane runs with the default trapezoidal method.
+* Each lane process takes 75 to 80 CPU minutes (about 27 CPU seconds a simulated bit, with 3,800 transistors),
+  much more than the plan's 4 to 5 seconds a bit. Every PSP device is evaluated at every time step, and the
+  average step is about 4.5 ps.

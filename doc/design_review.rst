@@ -1,8 +1,8 @@
 Design review
 =============
 
-The lane plan was reviewed twice before design work, from the requirements and the plan alone, by working
-concrete cases through it by hand. Nothing was simulated in either review. The plan was fixed for each finding
+Two reviews of the lane plan, made before design work from the requirements and the plan alone, worked concrete
+cases through it by hand. Nothing was simulated in either one. The plan was fixed for each finding
 below, and each one names the test or run that covers it, or says plainly that the part is not built yet.
 Severity is serious where the case breaks a row or the link, and moderate where it moves a budget.
 
@@ -108,15 +108,15 @@ Second review: bring-up
      - serious
      - ``clkrep`` has no enable, and ``seg_code`` resets asynchronously to 15 and is never 0.
      - ``tests/test_pvtmap.py`` (reset value 15, never 0). The lane's timing run starts every TX clock through
-       ``clkrep`` at code 15 with every driver disabled and prints ``bringup_ld_clk_edges``, held by the
-       project's row ``bringup_tx_clock``. A logic bench case from reset is not built yet.
+       ``clkrep`` at code 15, with no data driver in the deck, and prints ``bringup_ld_clk_edges``, held by
+       the project's row ``bringup_tx_clock`` (8 edges in 40 ns at every corner). A logic bench case from reset is not built yet.
    * - B2
      - Eight dividers released by an unretimed reset can start one ``clk_dat`` edge apart. Pin 1 then sends
        each word 2 UI later, the slip search finds slips only modulo 16, and ``rx_data`` mixes adjacent words.
      - serious
      - One reset retimed into ``clk_dat`` (``rstsync``) releases every divider.
      - The lane bench drives all three serialisers from one ``rstsync`` and prints ``ld_clk_skew_ps``, held by
-       the project's row ``serialiser_alignment``. The logic case on word order across pins is not built yet.
+       the project's row ``serialiser_alignment`` (8 to 15 ps over the corners). The logic case on word order across pins is not built yet.
    * - B3
      - Training words reach the core as valid data, and neither core can tell where MISSION starts.
      - serious
@@ -140,3 +140,17 @@ Second review: bring-up
      - serious
      - Keep the clock detector armed in FAIL(NO_CLOCK); an arriving clock enters SETTLE.
      - Not built yet (rule in ``doc/logic.rst``; the early-release case must exceed ``CLOCK_TIMEOUT``).
+
+Changes since the reviews
+-------------------------
+
+The first transistor cuts moved the plan in three places. These changes have not been reviewed yet, and they
+need the same review as the plan before the corners are closed.
+
+* The replica's low-swing stage takes 283 ps at typical, not 40 to 65 ps, because the one-eighth pre-driver is
+  slow. A buffer one stage shorter could not match it, so clkrx carries a 9-stage matching delay and its delay
+  grows from about 150 ps to about 550 ps. More CMOS delay in the clock path sees supply noise that the data
+  path does not.
+* The driver unit is about 580 ohm (65 ohm at code 9), sized for the edge into the 1.2 pF far-end load, where
+  the plan had 750 ohm and 80 ohm.
+* The detector counts 13 stages at fast, not 14, so the map enables 7 units there instead of 6.

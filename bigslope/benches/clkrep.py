@@ -124,15 +124,11 @@ def characterise(corner, folder):
 
 
 def main():
-    try:
+    def work():
         corner = spice.Corner()
-        figures = characterise(corner, corner.folder / "clkrep")
-    except spice.SimulationError as error:
-        print(f"clkrep bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+        return characterise(corner, corner.folder / "clkrep")
+
+    return spice.report("clkrep bench", work, (spice.SimulationError,))
 
 
 if __name__ == "__main__":

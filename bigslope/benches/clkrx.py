@@ -274,15 +274,11 @@ def disabled(corner, folder, code):
 
 
 def main():
-    try:
+    def work():
         corner = spice.Corner()
-        figures = characterise(corner, corner.folder / "clkrx")
-    except spice.SimulationError as error:
-        print(f"clkrx bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+        return characterise(corner, corner.folder / "clkrx")
+
+    return spice.report("clkrx bench", work, (spice.SimulationError,))
 
 
 if __name__ == "__main__":

@@ -282,45 +282,42 @@ print cap
     return {f"{pin}_cap_ff": max(figures[(pin, 0)], figures[(pin, 1)]) for pin in ("pad", "clk", "trim0", "cal")}
 
 
-def main():
-    try:
-        corner = spice.Corner()
-        folder = corner.folder / "slicer"
-        result = calibrate(corner, folder / "calibrate")
-        timed = timing(corner, folder / "timing", result["trim"])
-        # The search below stands in for slicer_cal, which is not built, so its residual is printed under a
-        # name of its own and the row on the calibration logic stays open.
-        figures = {
-            "residual_offset_search_mv": abs(result["residual_mv"]),
-            "offset_mv": result["offset_mv"],
-            "trim_code": result["trim"],
-            "trim_in_range": int(result["in_range"]),
-            "clk_to_q_ps": timed["clk_to_q_ps"],
-            "decision_ps": timed["decision_ps"],
-            "clk_cap_ff": timed["clk_cap_ff"],
-            "energy_pj_per_decision": timed["energy_pj_per_decision"],
+def figures_at_corner():
+    corner = spice.Corner()
+    folder = corner.folder / "slicer"
+    result = calibrate(corner, folder / "calibrate")
+    timed = timing(corner, folder / "timing", result["trim"])
+    # The search below stands in for slicer_cal, which is not built, so its residual is printed under a
+    # name of its own and the row on the calibration logic stays open.
+    figures = {
+        "residual_offset_search_mv": abs(result["residual_mv"]),
+        "offset_mv": result["offset_mv"],
+        "trim_code": result["trim"],
+        "trim_in_range": int(result["in_range"]),
+        "clk_to_q_ps": timed["clk_to_q_ps"],
+        "decision_ps": timed["decision_ps"],
+        "clk_cap_ff": timed["clk_cap_ff"],
+        "energy_pj_per_decision": timed["energy_pj_per_decision"],
+    }
+    # Trim steps and input capacitance are taken at the corners only, to keep the mismatch run short.
+    if not corner.seed:
+        steps = trim_steps(corner, folder / "trim", result["offset_mv"])
+        caps = capacitances(corner, folder / "caps")
+        figures |= {
+            "lsb_mv": max(steps["lsb_lower"], steps["lsb_raise"]),
+            "range_mv": min(steps["range_lower"], steps["range_raise"]),
+            "range_lower_mv": steps["range_lower"],
+            "range_raise_mv": steps["range_raise"],
+            "pad_cap_ff": caps["pad_cap_ff"],
+            "clk_small_signal_cap_ff": caps["clk_cap_ff"],
+            "trim_cap_ff": caps["trim0_cap_ff"],
+            "cal_cap_ff": caps["cal_cap_ff"],
         }
-        # Trim steps and input capacitance are taken at the corners only, to keep the mismatch run short.
-        if not corner.seed:
-            steps = trim_steps(corner, folder / "trim", result["offset_mv"])
-            caps = capacitances(corner, folder / "caps")
-            figures |= {
-                "lsb_mv": max(steps["lsb_lower"], steps["lsb_raise"]),
-                "range_mv": min(steps["range_lower"], steps["range_raise"]),
-                "range_lower_mv": steps["range_lower"],
-                "range_raise_mv": steps["range_raise"],
-                "pad_cap_ff": caps["pad_cap_ff"],
-                "clk_small_signal_cap_ff": caps["clk_cap_ff"],
-                "trim_cap_ff": caps["trim0_cap_ff"],
-                "cal_cap_ff": caps["cal_cap_ff"],
-            }
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"slicer bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return figures
 
+
+def main():
+    return spice.report("slicer bench failed", figures_at_corner)
 
 if __name__ == "__main__":
     sys.exit(main())

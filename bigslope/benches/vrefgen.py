@@ -116,16 +116,12 @@ wrdata kickback v(vref)
 
 
 def main():
-    try:
+    def work():
         corner = spice.Corner()
         folder = corner.folder / "vrefgen"
-        figures = power_up(corner, folder / "power_up") | kickback(corner, folder / "kickback")
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"vrefgen bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+        return power_up(corner, folder / "power_up") | kickback(corner, folder / "kickback")
+
+    return spice.report("vrefgen bench failed", work)
 
 
 if __name__ == "__main__":

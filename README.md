@@ -20,7 +20,45 @@ delay line (`pvtdet`) is launched by one edge of the 1 GHz clock and sampled onc
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor blocks with junction areas and estimated wire loads, the
+channel model, and no layout). The lane figures come from `signoff sim signoff/bigslope.toml lane --corner X`,
+run once at each corner. Each run simulates two ngspice processes side by side, and each process compares one
+PRBS7 period (127 bits) after a 16-bit preamble, from PRBS7 phases 0 and 64, with both aggressors switching on
+their own phases. That is 254 bits a corner, which proves no low error rate.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Detector stages, segment code | 10, 9 | 7, 13 | 13, 7 | |
+| Slicer trim code (search at the corner) | 0 | 35 | 0 | |
+| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 |
+| Far-end edge, rise / fall (ps) | 83 / 94 | 95 / 95 | 70 / 94 | 100 to 170, **missed** |
+| Eye height at the slicer input (mV) | 367 | 350 | 392 | at least 150 at slow |
+| Eye width (UI) | 0.90 | 0.87 | 0.91 | at least 0.6 at slow |
+| Sampling offset, even / odd slicer (UI) | -0.025 / -0.038 | +0.019 / -0.027 | -0.006 / -0.004 | within 0.15 |
+| Energy (pJ a bit) | 0.56 | 0.51 | 0.63 | at most 1.5 at typical (stretch 1.0) |
+| ld_clk skew between serialisers (ps) | 11 | 15 | 8 | own row, at most 100 |
+| CPU seconds a simulated bit, each process | 29 | 25 | 27 | |
+
+Energy at typical, in pJ a bit (lane bench, typical): serialiser 0.178, pre-drivers 0.066, driver 0.049, two
+slicers 0.090, local clocks 0.034, clock pin 0.057 (an eighth), clkrx 0.051 (an eighth), clkrep 0.034 (an
+eighth), 0.559 in all.
+
+Channel model (bench `channel`, typical, model): 2.05 dB of loss and -29.1 dB of near-end coupling at 1 GHz with
+50 ohm ports, 150 fF of pad at each end, and a transient pulse response within 0.16 percent of the peak of the
+inverse FFT of S21.
+
+The far-end edge misses its floor at every corner: the 3 mm line gives a sharper step at the far end than the
+lumped load that the map round(90 / n) was sized for. It stands on the pending list with its figures. The
+real-number model, IBIS, the logic, the layout and the flow are not built yet, and their rows are pending.
+
+The lane bench took 76 to 89 minutes of wall time at each corner, with the three corners running side by side
+on 8 cores, and each of its ngspice processes took 75 to 80 CPU minutes. The whole CI run (`.ci/run`) is
+therefore expected to take about 95 minutes, close to its 120 minute cut; a complete CI run has not been timed
+yet. A machine with fewer cores takes longer in proportion.
+
+![Eye at the slicer input, typical corner](doc/lane_eye_typical.png)
+
+![Channel loss and coupling](doc/channel_loss.png)
 
 ## Blocks
 
