@@ -39,6 +39,10 @@ their own phases. That is 254 bits a corner, which proves no low error rate.
 | ld_clk skew between serialisers (ps) | 11 | 15 | 8 | own row, at most 100 |
 | CPU seconds a simulated bit, each process | 29 | 25 | 27 | |
 
+These runs came before the lane deck gained the clock and reset pin loads of the five serialisers that it
+leaves out. With them, the clean-clone CI run gave the same errors and eyes at slow and fast, and sampling
+offsets of -0.078 / -0.124 UI at slow and -0.052 / -0.052 UI at fast.
+
 Energy at typical, in pJ a bit (lane bench, typical): serialiser 0.178, pre-drivers 0.066, driver 0.049, two
 slicers 0.090, local clocks 0.034, clock pin 0.057 (an eighth), clkrx 0.051 (an eighth), clkrep 0.034 (an
 eighth), 0.559 in all.
