@@ -2,10 +2,13 @@ PYTHON ?= python3
 CONFIG := signoff/bigslope.toml
 CORNER ?= typical
 
-.PHONY: lane check signoff plots bench clean
+.PHONY: lane lane-reference check signoff plots bench crossings clean
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+lane-reference:
+	signoff sim $(CONFIG) lane_reference --corner typical
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -19,6 +22,11 @@ signoff:
 plots:
 	$(PYTHON) -m bigslope.channel_plot
 	$(PYTHON) -m bigslope.eye_plot build/signoff/bigslope.sim.lane/spec/lane/typical
+
+CROSSINGS := ss_cold,ff_hot_low,sf,fs,sf_hot,fs_hot,sf_cold,fs_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+
+crossings:
+	signoff sim benches/crossings.toml detector vrefgen slicer_search ser8to1 txout clkrx capture --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -1,16 +1,16 @@
-"""The lane bench: block characterisation, then the whole transistor deck at one corner."""
+"""The lane bench: block characterisation, a clock search, then the whole transistor deck at one corner."""
 
 import argparse
 import json
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, spice
+from . import measure, prbs, skew, spice
+from .benches.clkrx import TOP_SETTING, line_levels
 
 UI = 500e-12
 PERIOD = 127
@@ -21,26 +21,34 @@ WORD_BITS = 8
 RUN_PHASES = (0, 64)
 AGGRESSOR_SHIFTS = (41, 87)
 
-PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/ser8to1.sp", "circuits/clkrx.sp",
-           "circuits/clkrep.sp"]
+PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/ser8to1.sp", "circuits/clkrx.sp"]
 
-# The bring-up lane swaps every IP block for the behavioural ones; no row reads it
-BRINGUP_PARENTS = ["channel/channel.sp", "channel/supply.sp", "benches/bringup/blocks.sp"]
+# Pins beside the simulated victim, and slicers on the simulated pins
+PINS = 8
+SLICERS = 2 * PINS
 
+# Pin capacitance of the parts that the fast deck leaves out (typical corner, charge over swing)
+SER_CLK_PIN = 12e-15           # one ser8to1 on clk and on clkb, bench ser8to1
+SER_RST_PIN = 17e-15           # one ser8to1 on rst_n, bench ser8to1
+SLICER_CLK_PIN = 6.7e-15       # one slicer's clk pin, bench pins
+SLICER_VREF_PIN = 8.0e-15      # one slicer's vref pin, bench pins
+SLICER_PAD_PIN = 6.0e-15       # one slicer's pad pin, bench pins
+CAPTURE_CLK_PIN = 12.7e-15     # one pin's rxcap on clk, bench pins
+CAPTURE_CLKB_PIN = 13.2e-15    # one pin's rxcap on clkb, bench pins
 
-# Slicers that load clkrx beyond the six on the simulated pins
-SPARE_SLICERS = 10
+# rx_skew settings probed before the setting is chosen
+SETTINGS = TOP_SETTING + 1
+PROBE_SETTINGS = (0, 48, TOP_SETTING)
 
-# Pin capacitance of one ser8to1 at typical, from bench ser8to1
-SER_CLK_PIN = 12e-15
-SER_RST_PIN = 17e-15
-
-# q is read this long after its clock edge: the SR latch holds it for the next 1 ns, and clk-to-q is up to 580 ps
-DECISION_DELAY = 800e-12
+# A captured decision is read this long after the rx_clk edge that loaded it, well inside the flop's stable cycle
+CAPTURE_READ = 700e-12
 MAX_LATENCY = 24
-RESET_CODE = 15
 TIMING_STOP = 40e-9
-MINUTES = 100
+PROBE_BITS = 40
+
+# Time steps and tolerances: the reference deck keeps the first lane's settings
+FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3")
+REFERENCE_STEP = dict(step="2p", maxstep="5p", options="")
 
 
 def fail(message):
@@ -76,6 +84,10 @@ def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
+def skew_lines(setting):
+    return " ".join("rxhi" if level else "rxlo" for level in line_levels(setting))
+
+
 def pwl(name, node, times, levels, edge=40e-12):
     """A PWL source on the bench rail that steps between logic levels at the given times."""
     points = [(0.0, levels[0])]
@@ -89,35 +101,53 @@ def pwl(name, node, times, levels, edge=40e-12):
 class Plan:
     """Times and bits of one lane run."""
 
-    def __init__(self, phase, load_edges, start_word):
+    def __init__(self, phase, load_edges, start_word, bits=PREAMBLE + PERIOD):
         self.phase = phase
         self.load_edges = load_edges
         self.start_word = start_word
-        needed = -(-(PREAMBLE + PERIOD) // WORD_BITS)
+        self.bits = bits
+        needed = -(-bits // WORD_BITS)
         self.words = needed + 1
         if start_word + self.words > len(load_edges):
             raise spice.SimulationError(f"only {len(load_edges)} ld_clk edges found, {start_word + self.words} needed")
         count = self.words * WORD_BITS
         self.victim = prbs.phase(0x7F, phase, count)
         self.aggressors = [prbs.phase(0x7F, phase + shift, count) for shift in AGGRESSOR_SHIFTS]
-        # the last needed word leaves dout about 3.5 ns after its launch edge and takes 4 ns
-        self.stop = load_edges[start_word + needed - 1] + 10e-9
+        # the last needed word leaves dout about 3.5 ns after its launch edge and takes 4 ns, and its decisions
+        # reach the capture flops up to about 4 ns after that at slow
+        self.stop = load_edges[start_word + needed - 1] + 12e-9
 
 
-def data_sources(prefix, bits, plan):
+class Timing:
+    """Where the victim's first bit leaves the serialiser, and how late a kit buffer repeats a bit."""
+
+    def __init__(self, latency, buffer_delay):
+        self.latency = latency
+        self.buffer_delay = buffer_delay
+
+
+def data_sources(prefix, bits, plan, supply="vdd_bench"):
     """Eight PWL sources on the words' bits, stepping just after each launch edge of ld_clk, through kit buffers."""
     lines = []
     launches = [plan.load_edges[plan.start_word + word] + 150e-12 for word in range(plan.words)]
     for index in range(WORD_BITS):
         levels = [0] + [bits[word * WORD_BITS + index] for word in range(plan.words)]
         lines.append(pwl(f"{prefix}d{index}", f"{prefix}dsrc{index}", launches, levels))
-        lines.append(f"x{prefix}db{index} {prefix}d{index} {prefix}dsrc{index} vdd_bench 0 sg13g2_buf_1")
+        lines.append(f"x{prefix}db{index} {prefix}d{index} {prefix}dsrc{index} {supply} 0 sg13g2_buf_1")
     return lines
 
 
-def lane_body(plan, code, trim, timing_only=False):
-    d = lambda prefix: " ".join(f"{prefix}d{index}" for index in range(WORD_BITS))
-    lines = [
+def serial_source(prefix, bits, plan, timing):
+    """One aggressor's serial stream through a kit buffer, timed like the victim serialiser's output."""
+    # a PWL step crosses mid-rail half its 40 ps edge after it starts
+    first = plan.load_edges[plan.start_word] + timing.latency - timing.buffer_delay - 20e-12
+    times = [first + index * UI for index in range(len(bits))]
+    return [pwl(f"{prefix}ser", f"{prefix}sersrc", times, [0] + list(bits)),
+            f"x{prefix}serbuf {prefix}dout {prefix}sersrc vdd_tx vss_tx sg13g2_buf_2"]
+
+
+def rails_and_clocks():
+    return [
         "* EXTERNAL RAILS",
         "vbench vdd_bench 0 {vdd}",
         "vtxdd txvdd_pkg 0 {vdd}",
@@ -134,9 +164,8 @@ def lane_body(plan, code, trim, timing_only=False):
         "vm_lclk vdd_tx vdd_lclk 0",
         "vm_cpin vdd_tx vdd_cpin 0",
         "vm_cpinq vddq_tx vddq_cpin 0",
-        "vm_rep vdd_tx vdd_rep 0",
-        "vm_repq vddq_tx vddq_rep 0",
         "vm_slc vdd_rx vdd_slc 0",
+        "vm_cap vdd_rx vdd_cap 0",
         "vm_crx vdd_rx vdd_crx 0",
         "",
         "* BENCH CLOCKS AND RESET",
@@ -153,40 +182,68 @@ def lane_body(plan, code, trim, timing_only=False):
         "xrxhi rxhi vdd_rx vss_rx sg13g2_tiehi",
         "xrxlo rxlo vdd_rx vss_rx sg13g2_tielo",
     ]
-    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
-    trim_nets = " ".join("rxhi" if bit else "rxlo" for bit in bits_of(trim, 6))
 
-    lines += [
+
+def tx_clocks(real_serialisers):
+    """Both clock splits, the reset and the pin loads of the serialisers that the deck leaves out."""
+    left_out = PINS - (3 if real_serialisers else 1)
+    return [
         "",
         "* TX CLOCKS",
-        "xvreftx vddq_tx vref_tx vss_tx vrefgen",
-        f"xrep clk_i {seg_nets} clk_dat vdd_rep vddq_rep vref_tx vss_tx clkrep",
-        "xsplit clk_dat clkd clkdb vdd_lclk vss_tx clksplit",
+        "xsplit clk_i clkd clkdb vdd_lclk vss_tx clksplit",
         "xrsync clkd rst_in rst_n vdd_lclk vss_tx rstsync",
         "xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
-        "* the five serialisers that the lane leaves out, by their pin capacitance in bench ser8to1",
-        f"cpinclk clkd vss_tx {5 * SER_CLK_PIN}",
-        f"cpinclkb clkdb vss_tx {5 * SER_CLK_PIN}",
-        f"cpinrst rst_n vss_tx {5 * SER_RST_PIN}",
+        "xqload clkq clkqb vdd_cpin vss_tx clkdummy",
+        f"* the {left_out} serialisers that the deck leaves out, by their pin capacitance in bench ser8to1",
+        f"cpinclk clkd vss_tx {left_out * SER_CLK_PIN:.4g}",
+        f"cpinclkb clkdb vss_tx {left_out * SER_CLK_PIN:.4g}",
+        f"cpinrst rst_n vss_tx {left_out * SER_RST_PIN:.4g}",
     ]
-    if timing_only:
-        lines += [f"xser {d('v')} clkd clkdb txhi rst_n ld_clk dout vdd_ser vss_tx ser8to1",
-                  "cdout dout vss_tx 15f"]
-        return "\n".join(lines)
 
-    lines += data_sources("v", plan.victim, plan)
-    for index, bits in enumerate(plan.aggressors):
-        lines += data_sources(f"a{index}", bits, plan)
 
-    lines += [
+def receiver(trim, setting, real_slicers):
+    """The victim's slicers and capture stage, clkrx, and the other pins' slicers and capture stages."""
+    trim_nets = " ".join("rxhi" if bit else "rxlo" for bit in bits_of(trim, 6))
+    lines = [
         "",
-        "* SERIALISERS AND DRIVERS",
-        f"xser {d('v')} clkd clkdb txhi rst_n ld_clk vdout vdd_ser vss_tx ser8to1",
-        f"xdrv vdout txhi {seg_nets} near1 vdd_pre vddq_drv vss_tx txout",
-        f"xsera0 {d('a0')} clkd clkdb txhi rst_n lda0 a0dout vdd_tx vss_tx ser8to1",
-        f"xdrva0 a0dout txhi {seg_nets} near0 vdd_tx vddq_tx vss_tx txout",
-        f"xsera1 {d('a1')} clkd clkdb txhi rst_n lda1 a1dout vdd_tx vss_tx ser8to1",
-        f"xdrva1 a1dout txhi {seg_nets} near2 vdd_tx vddq_tx vss_tx txout",
+        "* RX",
+        "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
+        f"xclkrx cfar vref_rx rxhi {skew_lines(setting)} rclk rclkb vdd_crx vss_rx clkrx",
+        f"xsle far1 vref_rx rxlo rclk {trim_nets} qe vdd_slc vss_rx slicer",
+        f"xslo far1 vref_rx rxlo rclkb {trim_nets} qo vdd_slc vss_rx slicer",
+        "xcap qe qo rclk rclkb qe_cap qo_cap vdd_cap vss_rx rxcap",
+        "* the deserialiser's first flops",
+        "xnde nde rclk qe_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
+        "xndo ndo rclk qo_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
+    ]
+    if real_slicers:
+        for pin, far in ((0, "far0"), (2, "far2")):
+            lines += [f"xsl{pin}e {far} vref_rx rxlo rclk {trim_nets} q{pin}e vdd_rx vss_rx slicer",
+                      f"xsl{pin}o {far} vref_rx rxlo rclkb {trim_nets} q{pin}o vdd_rx vss_rx slicer",
+                      f"xcap{pin} q{pin}e q{pin}o rclk rclkb q{pin}e_cap q{pin}o_cap vdd_rx vss_rx rxcap"]
+        # the other pins' pads are quiet lines at mid-rail, held by a divider of their own
+        lines.append("xvrefsp vddq_rx vref_sp vss_rx vrefgen")
+        for index in range(SLICERS - 6):
+            clock = "rclk" if index % 2 == 0 else "rclkb"
+            lines += [f"xsp{index} vref_sp vref_rx rxlo {clock} {trim_nets} qs{index} vdd_rx vss_rx slicer"]
+        for index in range(PINS - 3):
+            lines += [f"xcapsp{index} qs{2 * index} qs{2 * index + 1} rclk rclkb qsc{index}e qsc{index}o vdd_rx vss_rx rxcap"]
+        return lines
+
+    others = SLICERS - 2
+    lines += [
+        "* the other pins' slicers and capture stages, by their pin capacitance in bench pins",
+        f"cslpad0 far0 vss_rx {2 * SLICER_PAD_PIN:.4g}",
+        f"cslpad2 far2 vss_rx {2 * SLICER_PAD_PIN:.4g}",
+        f"cslclk rclk vss_rx {others // 2 * SLICER_CLK_PIN + (PINS - 1) * CAPTURE_CLK_PIN:.4g}",
+        f"cslclkb rclkb vss_rx {others // 2 * SLICER_CLK_PIN + (PINS - 1) * CAPTURE_CLKB_PIN:.4g}",
+        f"cslvref vref_rx vss_rx {others * SLICER_VREF_PIN:.4g}",
+    ]
+    return lines
+
+
+def clock_pin_and_channel(seg_nets):
+    return [
         "",
         "* CLOCK PIN",
         "xcmux txhi txlo clkq clkqb txhi cdout vdd_cpin vss_tx ser_mux",
@@ -194,28 +251,73 @@ def lane_body(plan, code, trim, timing_only=False):
         "",
         "* CHANNEL",
         "xch near0 near1 near2 far0 far1 far2 cnear cfar 0 channel",
-        "",
-        "* RX",
-        "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
-        "xclkrx cfar vref_rx rxhi rclk rclkb vdd_crx vss_rx clkrx",
-        f"xsle far1 vref_rx rxlo rclk {trim_nets} qe vdd_slc vss_rx slicer",
-        f"xslo far1 vref_rx rxlo rclkb {trim_nets} qo vdd_slc vss_rx slicer",
-        "xlde qel qe vdd_rx vss_rx sg13g2_inv_1",
-        "xldo qol qo vdd_rx vss_rx sg13g2_inv_1",
     ]
-    for pin, far in ((0, "far0"), (2, "far2")):
-        for phase, clock in (("e", "rclk"), ("o", "rclkb")):
-            lines += [f"xsl{pin}{phase} {far} vref_rx rxlo {clock} {trim_nets} q{pin}{phase} vdd_rx vss_rx slicer",
-                      f"xld{pin}{phase} q{pin}{phase}l q{pin}{phase} vdd_rx vss_rx sg13g2_inv_1"]
-    for index in range(SPARE_SLICERS):
-        clock = "rclk" if index % 2 == 0 else "rclkb"
-        lines += [f"xsp{index} vref_rx vref_rx rxhi {clock} {trim_nets} qs{index} vdd_rx vss_rx slicer",
-                  f"xspl{index} qsl{index} qs{index} vdd_rx vss_rx sg13g2_inv_1"]
+
+
+def lane_body(plan, code, trim, setting, timing, real_serialisers=False, real_slicers=False):
+    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
+    d = lambda prefix: " ".join(f"{prefix}d{index}" for index in range(WORD_BITS))
+    lines = rails_and_clocks() + tx_clocks(real_serialisers)
+    lines += data_sources("v", plan.victim, plan)
+    lines += ["", "* VICTIM",
+              f"xser {d('v')} clkd clkdb txhi rst_n ld_clk vdout vdd_ser vss_tx ser8to1",
+              f"xdrv vdout txhi {seg_nets} near1 vdd_pre vddq_drv vss_tx txout",
+              "", "* AGGRESSORS"]
+    for index, (bits, near) in enumerate(zip(plan.aggressors, ("near0", "near2"))):
+        prefix = f"a{index}"
+        if real_serialisers:
+            lines += data_sources(prefix, bits, plan)
+            lines.append(f"xser{prefix} {d(prefix)} clkd clkdb txhi rst_n ld{prefix} {prefix}dout vdd_tx vss_tx ser8to1")
+        else:
+            lines += serial_source(prefix, bits[:plan.bits + WORD_BITS], plan, timing)
+        lines.append(f"xdrv{prefix} {prefix}dout txhi {seg_nets} {near} vdd_tx vddq_tx vss_tx txout")
+    lines += clock_pin_and_channel(seg_nets) + receiver(trim, setting, real_slicers)
+    return "\n".join(lines)
+
+
+def timing_body():
+    """TX clocks and two serialisers released by the one retimed reset, for the ld_clk edges and their skew."""
+    zeros = " ".join(["txlo"] * WORD_BITS)
+    lines = rails_and_clocks() + tx_clocks(False) + [
+        "",
+        "* SERIALISERS",
+        f"xser {zeros} clkd clkdb txhi rst_n ld_clk dout vdd_ser vss_tx ser8to1",
+        f"xser2 {zeros} clkd clkdb txhi rst_n ld_clk2 dout2 vdd_tx vss_tx ser8to1",
+        "cdout dout vss_tx 15f",
+        "cdout2 dout2 vss_tx 15f",
+    ]
+    return "\n".join(lines)
+
+
+def probe_body(plan, code, trim, setting):
+    """The victim, the clock pin, the channel and clkrx at one rx_skew setting, with aggressor 0 stepping once
+    through a kit buffer and aggressor 2 quiet. It gives the data eye against the clock and the serialiser's
+    latency.
+    """
+    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
+    d = " ".join(f"vd{index}" for index in range(WORD_BITS))
+    step = plan.load_edges[plan.start_word] + 2e-9
+    lines = rails_and_clocks() + tx_clocks(False)
+    lines += data_sources("v", plan.victim, plan)
+    lines += [
+        "",
+        "* VICTIM",
+        f"xser {d} clkd clkdb txhi rst_n ld_clk vdout vdd_ser vss_tx ser8to1",
+        f"xdrv vdout txhi {seg_nets} near1 vdd_pre vddq_drv vss_tx txout",
+        "",
+        "* AGGRESSORS",
+        f"va0src a0src 0 pwl(0 0 {step:.5e} 0 {step + 40e-12:.5e} {{vdd}})",
+        "xa0buf a0dout a0src vdd_tx vss_tx sg13g2_buf_2",
+        f"xdrva0 a0dout txhi {seg_nets} near0 vdd_tx vddq_tx vss_tx txout",
+        f"xdrva1 txlo txhi {seg_nets} near2 vdd_tx vddq_tx vss_tx txout",
+    ]
+    lines += clock_pin_and_channel(seg_nets) + receiver(trim, setting, False)
     return "\n".join(lines)
 
 
 # Only the probed vectors are kept: a whole lane run keeps over 2 GB of node voltages otherwise.
 CONTROL = """
+.options {options}
 .save {vectors}
 .tran {step} {stop} 0 {maxstep}
 .control
@@ -227,23 +329,23 @@ wrdata {probes} {vectors}
 .endc
 """
 
-PROBES = ["v(far1)", "v(rclk)", "v(rclkb)", "v(qe)", "v(qo)", "v(ld_clk)", "v(near1)", "v(clk_dat)",
-          "v(cfar)", "v(vref_rx)", "v(vdd_tx)", "v(vddq_tx)", "v(vdd_rx)", "v(lda0)", "v(lda1)"]
+PROBES = ["v(far1)", "v(rclk)", "v(rclkb)", "v(qe_cap)", "v(qo_cap)", "v(ld_clk)", "v(near1)", "v(cfar)",
+          "v(vref_rx)", "v(vdd_tx)", "v(vddq_tx)", "v(vdd_rx)", "v(clkd)", "v(clkq)"]
+PROBE_RUN_PROBES = ["v(far1)", "v(cfar)", "v(rclk)", "v(rclkb)", "v(vdout)", "v(vref_rx)", "v(a0src)", "v(a0dout)"]
 GROUPS = {
     "serialiser": (["vm_ser"], "vdd_tx"),
     "predriver": (["vm_pre"], "vdd_tx"),
     "driver": (["vm_drv"], "vddq_tx"),
     "slicers": (["vm_slc"], "vdd_rx"),
+    "capture": (["vm_cap"], "vdd_rx"),
     "local_clocks": (["vm_lclk"], "vdd_tx"),
     "clock_pin": (["vm_cpin"], "vdd_tx"),
     "clock_pin_q": (["vm_cpinq"], "vddq_tx"),
     "clkrx": (["vm_crx"], "vdd_rx"),
-    "clkrep": (["vm_rep"], "vdd_tx"),
-    "clkrep_q": (["vm_repq"], "vddq_tx"),
 }
 # Share of each group in one data bit: blocks that serve the eight pins count an eighth
-SHARE = {"serialiser": 1, "predriver": 1, "driver": 1, "slicers": 1, "local_clocks": 1 / 8, "clock_pin": 1 / 8,
-         "clock_pin_q": 1 / 8, "clkrx": 1 / 8, "clkrep": 1 / 8, "clkrep_q": 1 / 8}
+SHARE = {"serialiser": 1, "predriver": 1, "driver": 1, "slicers": 1, "capture": 1, "local_clocks": 1 / 8,
+         "clock_pin": 1 / 8, "clock_pin_q": 1 / 8, "clkrx": 1 / 8}
 
 
 def probe_vectors():
@@ -252,55 +354,178 @@ def probe_vectors():
 
 # RUNS
 
-def control(stop, probes, vectors):
-    return CONTROL.format(step="2p", stop=f"{stop:.4e}", maxstep="5p", probes=probes, vectors=" ".join(vectors))
+def control(stop, probes, vectors, settings):
+    return CONTROL.format(stop=f"{stop:.4e}", probes=probes, vectors=" ".join(vectors),
+                          **{key: value or "reltol=1e-3" for key, value in settings.items()})
 
 
-def load_edges(corner, folder, trim, parents):
-    """Rising edges of ld_clk from a short run of the TX clocks and one serialiser.
-
-    The replica runs at the reset code, 15, as it does before DETECT, so this run is also the bring-up case in
-    which every TX clock comes through clkrep.
+def load_edges(corner, folder, parents, settings):
+    """Rising edges of ld_clk from a short run of the TX clocks and two serialisers, and the largest skew
+    between the two serialisers' ld_clk. Every TX clock runs from reset whatever the segment code, so this run
+    is also the bring-up case.
     """
-    body = lane_body(None, RESET_CODE, trim, timing_only=True)
-    text = spice.deck("lane timing", corner, parents, body + control(TIMING_STOP, "timing.txt", ["v(ld_clk)"]))
+    text = spice.deck("lane timing", corner, parents,
+                      timing_body() + control(TIMING_STOP, "timing.txt", ["v(ld_clk)", "v(ld_clk2)"], settings))
     spice.run("timing", text, folder)
-    time_axis, (ld_clk,) = spice.read_wrdata(folder / "timing.txt", 1)
+    time_axis, (ld_clk, ld_clk2) = spice.read_wrdata(folder / "timing.txt", 2)
     edges = measure.crossings(time_axis, ld_clk, corner.vdd / 2, rising=True)
     if len(edges) < 4:
         raise spice.SimulationError(f"ld_clk made {len(edges)} rising edges in {TIMING_STOP * 1e9:g} ns")
     period = np.diff(edges[-4:]).mean()
     if abs(period - 4e-9) > 0.05e-9:
         raise spice.SimulationError(f"ld_clk period {period * 1e9:.3f} ns, expected 4 ns")
+    other = measure.crossings(time_axis, ld_clk2, corner.vdd / 2, rising=True)
+    skew = max(float(np.min(np.abs(other - edge))) for edge in edges)
     last = edges[-1]
-    return len(edges), [float(edge) for edge in edges] + [last + period * (index + 1) for index in range(40)]
+    return (len(edges), skew, [float(edge) for edge in edges] + [last + period * (index + 1) for index in range(40)])
 
 
 def start(name, text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     log = open(folder / f"{name}.log", "w")
-    began = time.monotonic()
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return process, log, began
+    return process, log
 
 
-def finish(name, folder, running, minutes):
-    process, log, began = running
-    try:
-        code = process.wait(timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise spice.SimulationError(f"{name} ran past {minutes} min") from None
+def finish(name, folder, running):
+    process, log = running
+    code = process.wait()
     log.close()
     text = (folder / f"{name}.log").read_text()
     found = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
     if code != 0 or found:
         raise spice.SimulationError(f"ngspice {name} failed: {found[0] if found else f'exit code {code}'}")
-    return time.monotonic() - began
+
+
+def run_all(jobs):
+    """Run (name, text, folder) decks side by side, one ngspice process each, and wait for all."""
+    running = [(name, folder, start(name, text, folder)) for name, text, folder in jobs]
+    failures = []
+    for name, folder, process in running:
+        try:
+            finish(name, folder, process)
+        except spice.SimulationError as error:
+            failures.append(str(error))
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+
+
+# CLOCK SEARCH
+
+def probe_clock(corner, edges, start_word, code, trim, folder, parents, settings):
+    """Short runs at a few rx_skew settings: the data eye at far1 against the slicer clocks, and the timing
+    that the aggressor stand-ins copy. Returns the chosen setting, the search record and the Timing.
+    """
+    plan = Plan(RUN_PHASES[0], edges, start_word, bits=PROBE_BITS)
+    jobs = []
+    for setting in PROBE_SETTINGS:
+        body = probe_body(plan, code, trim, setting)
+        text = spice.deck(f"lane clock search at rx_skew {setting}", corner, parents,
+                          body + control(plan.stop, "probe.txt", PROBE_RUN_PROBES, settings))
+        jobs.append(("probe", text, folder / f"skew{setting}"))
+    run_all(jobs)
+    return analyse_probes(corner.vdd, plan, folder)
+
+
+def analyse_probes(vdd, plan, folder):
+    """The setting search and the stand-ins' Timing from the probe runs in folder."""
+    threshold = vdd / 2
+    waves = {}
+    for setting in PROBE_SETTINGS:
+        time_axis, columns = spice.read_wrdata(folder / f"skew{setting}" / "probe.txt", len(PROBE_RUN_PROBES))
+        waves[setting] = (time_axis, dict(zip(PROBE_RUN_PROBES, columns)))
+    time_axis, wave = waves[PROBE_SETTINGS[0]]
+    launch = plan.load_edges[plan.start_word]
+
+    # serialiser latency and the kit buffer's delay, for the aggressor stand-ins
+    dout = np.concatenate([measure.crossings(time_axis, wave["v(vdout)"], threshold, rising=True),
+                           measure.crossings(time_axis, wave["v(vdout)"], threshold, rising=False)])
+    latency = serial_latency(plan.victim, dout, launch)
+    source = measure.crossings(time_axis, wave["v(a0src)"], threshold, rising=True)[0]
+    buffered = measure.crossings(time_axis, wave["v(a0dout)"], threshold, rising=True)[0]
+    timing = Timing(latency, buffered - source)
+
+    # the data eye over the bits the victim sent after the serialiser filled
+    t0 = launch + latency + UI
+    vref = float(np.mean(wave["v(vref_rx)"][time_axis >= t0]))
+    opening = measure.eye(time_axis, wave["v(far1)"], UI, t0, vref, count=plan.bits - 2)
+
+    # slicer clock delays from one clock pad edge at each probed setting, then every setting between; clkb
+    # rises on the pad's falling edge
+    edges = []
+    for clock, rising in (("v(rclk)", True), ("v(rclkb)", False)):
+        pad = measure.crossings(time_axis, wave["v(cfar)"], vref, rising=rising)
+        index = int(np.searchsorted(pad, t0))
+        delays = []
+        for setting in PROBE_SETTINGS:
+            axis, probe = waves[setting]
+            delays.append(clock_delay(pad, measure.crossings(axis, probe[clock], threshold, rising=True), index))
+        edges.append(float(pad[index]) + skew.interpolate(PROBE_SETTINGS, delays, SETTINGS))
+    chosen = skew.choose(np.column_stack(edges), opening["centre_time"], opening["width_ui"] * UI, UI)
+    chosen.update(probe_eye_width_ui=opening["width_ui"],
+                  trim_added_ps=[float(edges[0][setting] - edges[0][0]) * 1e12 for setting in PROBE_SETTINGS])
+    return chosen, timing
+
+
+def clock_delay(pad, clock, index):
+    """Delay from the pad's rising crossing index to the rclk edge that it makes. Both start from rest, so the
+    n-th rclk edge belongs to the n-th pad edge; the delays of every pair must agree within 10 ps, which catches
+    a lost or extra edge.
+    """
+    pad = np.asarray(pad, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if clock.size <= index or pad.size <= index:
+        raise spice.SimulationError(f"rclk made {clock.size} edges, pad {pad.size}; edge {index} is needed")
+    count = min(pad.size, clock.size)
+    pairs = clock[:count] - pad[:count]
+    settled = pairs[count // 2:]
+    if np.ptp(settled) > 10e-12 or np.any(pairs <= 0):
+        raise spice.SimulationError(f"rclk edges do not follow the pad one for one (delays {pairs.min() * 1e12:.0f} "
+                                    f"to {pairs.max() * 1e12:.0f} ps)")
+    return float(pairs[index])
+
+
+def serial_latency(bits, crossings, launch):
+    """Time from the launch edge to the start of the victim's first bit at dout, from the crossings that its
+    transitions make. The serialiser flushes its power-up state first, so crossings before the first sent
+    transition are passed over. Each candidate start puts the first sent transition on one crossing; the
+    earliest candidate for which every later transition has a crossing within a quarter UI, and no crossing
+    is left over, is the latency.
+    """
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+    changes = np.array([index for index in range(1, len(bits)) if bits[index] != bits[index - 1]])
+    if changes.size < 4:
+        raise spice.SimulationError(f"{changes.size} transitions sent, at least 4 needed")
+    after = crossings[crossings > launch]
+    for candidate in after:
+        expected = candidate + (changes - changes[0]) * UI
+        expected = expected[expected <= crossings[-1] + UI / 4]
+        if expected.size < 4:
+            break
+        later = after[(after >= candidate - UI / 4) & (after <= expected[-1] + UI / 4)]
+        matched = np.array([later[np.argmin(np.abs(later - when))] for when in expected])
+        if np.any(np.abs(matched - expected) > UI / 4):
+            continue
+        if any(np.min(np.abs(expected - when)) > UI / 4 for when in later):
+            continue
+        starts = matched - changes[:expected.size] * UI
+        return float(np.mean(starts) - launch)
+    raise spice.SimulationError(f"dout transitions do not follow the bits sent ({after.size} crossings after launch "
+                                f"for {changes.size} transitions)")
 
 
 # ANALYSIS
+
+def captured(time_axis, wave, threshold):
+    """Decisions as the capture stage holds them, each placed at the time its slicer fired."""
+    even_edges, even_bits = measure.decisions(time_axis, wave["v(qe_cap)"], time_axis, wave["v(rclk)"], threshold,
+                                              CAPTURE_READ)
+    odd_edges, odd_bits = measure.decisions(time_axis, wave["v(qo_cap)"], time_axis, wave["v(rclk)"], threshold,
+                                            CAPTURE_READ)
+    # the even flop holds the decision of the rclk edge before; the odd decision waits a latch phase more
+    return measure.merge_slicers((even_edges - 2 * UI, even_bits), (odd_edges - 3 * UI, odd_bits))
+
 
 def analyse(corner, plan, folder):
     vectors = probe_vectors()
@@ -308,14 +533,7 @@ def analyse(corner, plan, folder):
     wave = dict(zip(vectors, columns))
     threshold = corner.vdd / 2
 
-    # decisions of each slicer, sampled well after its clock edge
-    even_times, even_bits = measure.decisions(time_axis, wave["v(qe)"], time_axis, wave["v(rclk)"], threshold,
-                                              DECISION_DELAY)
-    odd_times, odd_bits = measure.decisions(time_axis, wave["v(qo)"], time_axis, wave["v(rclkb)"], threshold,
-                                            DECISION_DELAY)
-    times, received = measure.merge_slicers((even_times, even_bits), (odd_times, odd_bits))
-
-    # decisions from the load of the first word on, so the latency search stays short
+    times, received = captured(time_axis, wave, threshold)
     keep = times >= plan.load_edges[plan.start_word]
     times, received = times[keep], [bit for bit, kept in zip(received, keep) if kept]
     result = measure.compare_bits(plan.victim[:PREAMBLE + PERIOD], received, MAX_LATENCY, first=PREAMBLE)
@@ -336,13 +554,12 @@ def analyse(corner, plan, folder):
         clock_edges = clock_edges[(clock_edges >= window[0]) & (clock_edges <= window[1])]
         offsets[name] = measure.sample_offset(clock_edges, opening["centre_time"], UI)
 
-    # every serialiser released on the same clk_dat edge
-    victim = measure.crossings(time_axis, wave["v(ld_clk)"], threshold)
-    victim = victim[(victim >= window[0]) & (victim <= window[1])]
-    skew = 0.0
-    for name in ("v(lda0)", "v(lda1)"):
-        other = measure.crossings(time_axis, wave[name], threshold)
-        skew = max(skew, max(float(np.min(np.abs(other - edge))) for edge in victim))
+    # the data and clock pin splits, rising edges paired
+    data_clock = measure.crossings(time_axis, wave["v(clkd)"], threshold)
+    pin_clock = measure.crossings(time_axis, wave["v(clkq)"], threshold)
+    data_clock = data_clock[(data_clock >= window[0]) & (data_clock <= window[1])]
+    split_skew = float(np.mean([pin_clock[np.argmin(np.abs(pin_clock - edge - UI / 2))] - edge - UI / 2
+                                for edge in data_clock]))
 
     energy = {}
     for group, (sources, rail) in GROUPS.items():
@@ -352,41 +569,47 @@ def analyse(corner, plan, folder):
     return {"errors": result["errors"], "compared": result["compared"], "latency": result["latency"],
             "rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"], "eye_height_mv": opening["height"] * 1e3,
             "eye_width_ui": opening["width_ui"], "offset_even_ui": offsets["even"], "offset_odd_ui": offsets["odd"],
-            "energy": energy, "vref": vref, "ld_clk_skew_ps": skew * 1e12, "window": window,
+            "energy": energy, "vref": vref, "split_skew_ps": split_skew * 1e12, "window": window,
             "eye_centre_time": opening["centre_time"], "folder": str(folder)}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--json", help="also write the figures to this file (default: lane.json in the run folder)")
-    parser.add_argument("--bringup", action="store_true", help="behavioural blocks, typical code and no trim")
+    parser.add_argument("--reference", action="store_true",
+                        help="the reference deck: real aggressor serialisers, all sixteen slicers, fine time step")
+    parser.add_argument("--real-slicers", action="store_true", help="all sixteen slicers and eight capture stages")
+    parser.add_argument("--real-serialisers", action="store_true", help="the aggressors' own serialisers")
+    parser.add_argument("--phases", type=int, nargs="+", default=list(RUN_PHASES), help="PRBS7 phases, one run each")
     arguments = parser.parse_args()
-    parents = BRINGUP_PARENTS if arguments.bringup else PARENTS
+    settings = REFERENCE_STEP if arguments.reference else FAST_STEP
+    real_slicers = arguments.reference or arguments.real_slicers
+    real_serialisers = arguments.reference or arguments.real_serialisers
+    parents = PARENTS
     try:
         corner = spice.Corner()
         folder = corner.folder
-        if arguments.bringup:
-            stages, code, trim = 0, 9, 0
-        else:
-            stages, code = segment_code(corner, folder)
-            trim, _ = slicer_trim(corner, folder)
-        bringup_edges, edges = load_edges(corner, folder / "timing", trim, parents)
+        stages, code = segment_code(corner, folder)
+        trim, _ = slicer_trim(corner, folder)
+        bringup_edges, ld_clk_skew, edges = load_edges(corner, folder / "timing", parents, settings)
         start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
+        search, timing = probe_clock(corner, edges, start_word, code, trim, folder / "clock", parents, settings)
+        setting = search["setting"]
 
-        plans, running = [], []
+        plans, jobs = [], []
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        for phase in RUN_PHASES:
+        for phase in arguments.phases:
             plan = Plan(phase, edges, start_word)
             run_folder = folder / f"run{phase}"
-            body = lane_body(plan, code, trim) + control(plan.stop, "probes.txt", probe_vectors())
-            text = spice.deck(f"lane from PRBS7 phase {phase}", corner, parents, body)
+            body = lane_body(plan, code, trim, setting, timing, real_serialisers, real_slicers)
+            text = spice.deck(f"lane from PRBS7 phase {phase}", corner, parents,
+                              body + control(plan.stop, "probes.txt", probe_vectors(), settings))
             plans.append((plan, run_folder))
-            running.append(start("lane", text, run_folder))
-        for (plan, run_folder), process in zip(plans, running):
-            finish("lane", run_folder, process, MINUTES)
+            jobs.append(("lane", text, run_folder))
+        run_all(jobs)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         results = [analyse(corner, plan, run_folder) for plan, run_folder in plans]
-    except (spice.SimulationError, measure.MeasurementError, FileNotFoundError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasurementError, skew.SkewError, FileNotFoundError, ValueError) as error:
         fail(str(error))
     except RuntimeError as error:
         fail(f"{type(error).__name__}: {error}")
@@ -394,6 +617,8 @@ def main():
     simulated = sum(plan.stop for plan, _ in plans) / UI
     figures = {
         "stages": stages, "segment_code": code, "trim_code": trim,
+        "skew_setting": setting, "skew_passing_settings": search["range_settings"],
+        "skew_passing_ui": search["range_ui"], "skew_search_offset_ui": search["offset_ui"],
         "bit_errors": sum(result["errors"] for result in results),
         "bits_compared": sum(result["compared"] for result in results),
         "eye_height_mv": min(result["eye_height_mv"] for result in results),
@@ -401,7 +626,8 @@ def main():
         "energy_pj_per_bit": float(np.mean([sum(result["energy"].values()) for result in results])),
         "seconds_per_bit": cpu / simulated,
         "bringup_ld_clk_edges": bringup_edges,
-        "ld_clk_skew_ps": max(result["ld_clk_skew_ps"] for result in results),
+        "ld_clk_skew_ps": ld_clk_skew * 1e12,
+        "split_skew_ps": measure.worst([result["split_skew_ps"] for result in results]),
     }
     rise = float(np.median([result["rise_ps"] for result in results]))
     fall = float(np.median([result["fall_ps"] for result in results]))
@@ -418,7 +644,8 @@ def main():
     for group in GROUPS:
         share = float(np.mean([result["energy"][group] for result in results]))
         print(f"energy_{group}_pj_per_bit = {share:.4g}")
-    record = {"corner": corner.name, "vddq": corner.vddq, "figures": figures, "runs": results}
+    record = {"corner": corner.name, "vddq": corner.vddq, "figures": figures, "search": search,
+              "timing": vars(timing), "runs": results}
     Path(arguments.json or folder / "lane.json").write_text(json.dumps(record, indent=1, default=float))
 
 

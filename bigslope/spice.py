@@ -54,17 +54,13 @@ def deck(title, corner, parents, body):
     return "\n".join(lines)
 
 
-def run(name, text, folder, minutes=30):
+def run(name, text, folder):
     """Run one deck in its own folder and return the log; any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice {name} ran past {minutes} min") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = [line.strip() for line in log.split("\n") if ERROR.search(line)]

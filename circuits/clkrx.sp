@@ -1,56 +1,318 @@
-.subckt clkrx pad vref en clk clkb vdd vss
+.subckt clkrx pad vref en skew0 skew1 skew2 skew3 skew4 skew5 skew6 skew7 skew8 skew9 skew10 skew11 skew12 skew13 skew14 skew15 skew16 skew17 skew18 skew19 skew20 skew21 skew22 skew23 skew24 clk clkb vdd vss
 xamp pad vref en p1 n1 vdd vss clkamp
 
-* MATCHING DELAY
-xnpd0 pd1 n1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sized for delay, not drive
-xppd0 pd1 n1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd1 pd2 pd1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd1 pd2 pd1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd2 pd3 pd2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd2 pd3 pd2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd3 pd4 pd3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd3 pd4 pd3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd4 pd5 pd4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd4 pd5 pd4 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd5 pd6 pd5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd5 pd6 pd5 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd6 pd7 pd6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd6 pd7 pd6 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd7 pd8 pd7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd7 pd8 pd7 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnpd8 pm pd8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xppd8 pm pd8 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd0 nd1 p1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sized for delay, not drive
-xpnd0 nd1 p1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd1 nd2 nd1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd1 nd2 nd1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd2 nd3 nd2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd2 nd3 nd2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd3 nd4 nd3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd3 nd4 nd3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd4 nd5 nd4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd4 nd5 nd4 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd5 nd6 nd5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd5 nd6 nd5 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd6 nd7 nd6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd6 nd7 nd6 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd7 nd8 nd7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd7 nd8 nd7 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xnnd8 nm nd8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xpnd8 nm nd8 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+* INPUT
+xnin t0 p1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ light load on clkamp
+xpin t0 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xndm nx n1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same load on n1 to keep the outputs balanced
+xpdm nx n1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+cwt0 t0 vss 1f $ about 5 um of Metal1
 
-cwpm pm vss 1f $ about 5 um of Metal1
-cwnm nm vss 1f $ about 5 um of Metal1
+* TRIM CHAIN
+* Plain inverters, 24 of them. With four units on, a node's 10-90 percent edge is about 230 ps at
+* the slow corner, so it settles well inside the 500 ps half period.
+xnt0 t1 t0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ N and P sized for equal rise and fall into the units
+xpt0 t1 t0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt1 t1 vss 1f $ about 5 um of Metal1 and the via stack to the units
+xnt1 t2 t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt1 t2 t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt2 t2 vss 1f
+xnt2 t3 t2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt2 t3 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt3 t3 vss 1f
+xnt3 t4 t3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt3 t4 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt4 t4 vss 1f
+xnt4 t5 t4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt4 t5 t4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt5 t5 vss 1f
+xnt5 t6 t5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt5 t6 t5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt6 t6 vss 1f
+xnt6 t7 t6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt6 t7 t6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt7 t7 vss 1f
+xnt7 t8 t7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt7 t8 t7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt8 t8 vss 1f
+xnt8 t9 t8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt8 t9 t8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt9 t9 vss 1f
+xnt9 t10 t9 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt9 t10 t9 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt10 t10 vss 1f
+xnt10 t11 t10 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt10 t11 t10 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt11 t11 vss 1f
+xnt11 t12 t11 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt11 t12 t11 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt12 t12 vss 1f
+xnt12 t13 t12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt12 t13 t12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt13 t13 vss 1f
+xnt13 t14 t13 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt13 t14 t13 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt14 t14 vss 1f
+xnt14 t15 t14 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt14 t15 t14 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt15 t15 vss 1f
+xnt15 t16 t15 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt15 t16 t15 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt16 t16 vss 1f
+xnt16 t17 t16 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt16 t17 t16 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt17 t17 vss 1f
+xnt17 t18 t17 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt17 t18 t17 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt18 t18 vss 1f
+xnt18 t19 t18 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt18 t19 t18 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt19 t19 vss 1f
+xnt19 t20 t19 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt19 t20 t19 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt20 t20 vss 1f
+xnt20 t21 t20 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt20 t21 t20 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt21 t21 vss 1f
+xnt21 t22 t21 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt21 t22 t21 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt22 t22 vss 1f
+xnt22 t23 t22 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt22 t23 t22 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt23 t23 vss 1f
+xnt23 t24 t23 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpt23 t24 t23 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwt24 t24 vss 1f
 
-* CLK BUFFER
-xnc1 p2 pm vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ fan-out of about 4 into the last stage
-xpc1 p2 pm vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
-xnc2 clk p2 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u $ drives eight slicers, the branch wire and a flop
-xpc2 clk p2 vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=4 ad=1.425p as=1.988p pd=9.02u ps=13.37u
+* TRIM UNITS
+* skew2 to skew24 are thermometer segments of four units, two on each node of a pair, so a segment
+* delays rising and falling edges alike. Segments fill the twelve pairs in turn, and skew1 (two
+* units) and skew0 (one unit) finish on the last pair, so no node carries more than four units.
+* The switch grounds the bottom plate. An off unit floats and adds only the switch's junction.
+xsw0 b0 skew2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ a few ps of RC, small beside the stage
+xc0 t1 b0 cap_cmim w=2.05u l=2.05u $ about 6.5 fF, one step
+xsw1 b1 skew2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc1 t1 b1 cap_cmim w=2.05u l=2.05u
+xsw2 b2 skew2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc2 t2 b2 cap_cmim w=2.05u l=2.05u
+xsw3 b3 skew2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc3 t2 b3 cap_cmim w=2.05u l=2.05u
+xsw4 b4 skew3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc4 t3 b4 cap_cmim w=2.05u l=2.05u
+xsw5 b5 skew3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc5 t3 b5 cap_cmim w=2.05u l=2.05u
+xsw6 b6 skew3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc6 t4 b6 cap_cmim w=2.05u l=2.05u
+xsw7 b7 skew3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc7 t4 b7 cap_cmim w=2.05u l=2.05u
+xsw8 b8 skew4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc8 t5 b8 cap_cmim w=2.05u l=2.05u
+xsw9 b9 skew4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc9 t5 b9 cap_cmim w=2.05u l=2.05u
+xsw10 b10 skew4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc10 t6 b10 cap_cmim w=2.05u l=2.05u
+xsw11 b11 skew4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc11 t6 b11 cap_cmim w=2.05u l=2.05u
+xsw12 b12 skew5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc12 t7 b12 cap_cmim w=2.05u l=2.05u
+xsw13 b13 skew5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc13 t7 b13 cap_cmim w=2.05u l=2.05u
+xsw14 b14 skew5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc14 t8 b14 cap_cmim w=2.05u l=2.05u
+xsw15 b15 skew5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc15 t8 b15 cap_cmim w=2.05u l=2.05u
+xsw16 b16 skew6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc16 t9 b16 cap_cmim w=2.05u l=2.05u
+xsw17 b17 skew6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc17 t9 b17 cap_cmim w=2.05u l=2.05u
+xsw18 b18 skew6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc18 t10 b18 cap_cmim w=2.05u l=2.05u
+xsw19 b19 skew6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc19 t10 b19 cap_cmim w=2.05u l=2.05u
+xsw20 b20 skew7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc20 t11 b20 cap_cmim w=2.05u l=2.05u
+xsw21 b21 skew7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc21 t11 b21 cap_cmim w=2.05u l=2.05u
+xsw22 b22 skew7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc22 t12 b22 cap_cmim w=2.05u l=2.05u
+xsw23 b23 skew7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc23 t12 b23 cap_cmim w=2.05u l=2.05u
+xsw24 b24 skew8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc24 t13 b24 cap_cmim w=2.05u l=2.05u
+xsw25 b25 skew8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc25 t13 b25 cap_cmim w=2.05u l=2.05u
+xsw26 b26 skew8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc26 t14 b26 cap_cmim w=2.05u l=2.05u
+xsw27 b27 skew8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc27 t14 b27 cap_cmim w=2.05u l=2.05u
+xsw28 b28 skew9 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc28 t15 b28 cap_cmim w=2.05u l=2.05u
+xsw29 b29 skew9 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc29 t15 b29 cap_cmim w=2.05u l=2.05u
+xsw30 b30 skew9 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc30 t16 b30 cap_cmim w=2.05u l=2.05u
+xsw31 b31 skew9 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc31 t16 b31 cap_cmim w=2.05u l=2.05u
+xsw32 b32 skew10 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc32 t17 b32 cap_cmim w=2.05u l=2.05u
+xsw33 b33 skew10 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc33 t17 b33 cap_cmim w=2.05u l=2.05u
+xsw34 b34 skew10 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc34 t18 b34 cap_cmim w=2.05u l=2.05u
+xsw35 b35 skew10 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc35 t18 b35 cap_cmim w=2.05u l=2.05u
+xsw36 b36 skew11 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc36 t19 b36 cap_cmim w=2.05u l=2.05u
+xsw37 b37 skew11 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc37 t19 b37 cap_cmim w=2.05u l=2.05u
+xsw38 b38 skew11 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc38 t20 b38 cap_cmim w=2.05u l=2.05u
+xsw39 b39 skew11 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc39 t20 b39 cap_cmim w=2.05u l=2.05u
+xsw40 b40 skew12 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc40 t21 b40 cap_cmim w=2.05u l=2.05u
+xsw41 b41 skew12 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc41 t21 b41 cap_cmim w=2.05u l=2.05u
+xsw42 b42 skew12 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc42 t22 b42 cap_cmim w=2.05u l=2.05u
+xsw43 b43 skew12 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc43 t22 b43 cap_cmim w=2.05u l=2.05u
+xsw44 b44 skew13 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc44 t23 b44 cap_cmim w=2.05u l=2.05u
+xsw45 b45 skew13 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc45 t23 b45 cap_cmim w=2.05u l=2.05u
+xsw46 b46 skew13 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc46 t24 b46 cap_cmim w=2.05u l=2.05u
+xsw47 b47 skew13 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc47 t24 b47 cap_cmim w=2.05u l=2.05u
+xsw48 b48 skew14 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc48 t1 b48 cap_cmim w=2.05u l=2.05u
+xsw49 b49 skew14 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc49 t1 b49 cap_cmim w=2.05u l=2.05u
+xsw50 b50 skew14 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc50 t2 b50 cap_cmim w=2.05u l=2.05u
+xsw51 b51 skew14 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc51 t2 b51 cap_cmim w=2.05u l=2.05u
+xsw52 b52 skew15 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc52 t3 b52 cap_cmim w=2.05u l=2.05u
+xsw53 b53 skew15 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc53 t3 b53 cap_cmim w=2.05u l=2.05u
+xsw54 b54 skew15 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc54 t4 b54 cap_cmim w=2.05u l=2.05u
+xsw55 b55 skew15 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc55 t4 b55 cap_cmim w=2.05u l=2.05u
+xsw56 b56 skew16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc56 t5 b56 cap_cmim w=2.05u l=2.05u
+xsw57 b57 skew16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc57 t5 b57 cap_cmim w=2.05u l=2.05u
+xsw58 b58 skew16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc58 t6 b58 cap_cmim w=2.05u l=2.05u
+xsw59 b59 skew16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc59 t6 b59 cap_cmim w=2.05u l=2.05u
+xsw60 b60 skew17 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc60 t7 b60 cap_cmim w=2.05u l=2.05u
+xsw61 b61 skew17 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc61 t7 b61 cap_cmim w=2.05u l=2.05u
+xsw62 b62 skew17 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc62 t8 b62 cap_cmim w=2.05u l=2.05u
+xsw63 b63 skew17 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc63 t8 b63 cap_cmim w=2.05u l=2.05u
+xsw64 b64 skew18 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc64 t9 b64 cap_cmim w=2.05u l=2.05u
+xsw65 b65 skew18 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc65 t9 b65 cap_cmim w=2.05u l=2.05u
+xsw66 b66 skew18 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc66 t10 b66 cap_cmim w=2.05u l=2.05u
+xsw67 b67 skew18 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc67 t10 b67 cap_cmim w=2.05u l=2.05u
+xsw68 b68 skew19 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc68 t11 b68 cap_cmim w=2.05u l=2.05u
+xsw69 b69 skew19 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc69 t11 b69 cap_cmim w=2.05u l=2.05u
+xsw70 b70 skew19 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc70 t12 b70 cap_cmim w=2.05u l=2.05u
+xsw71 b71 skew19 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc71 t12 b71 cap_cmim w=2.05u l=2.05u
+xsw72 b72 skew20 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc72 t13 b72 cap_cmim w=2.05u l=2.05u
+xsw73 b73 skew20 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc73 t13 b73 cap_cmim w=2.05u l=2.05u
+xsw74 b74 skew20 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc74 t14 b74 cap_cmim w=2.05u l=2.05u
+xsw75 b75 skew20 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc75 t14 b75 cap_cmim w=2.05u l=2.05u
+xsw76 b76 skew21 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc76 t15 b76 cap_cmim w=2.05u l=2.05u
+xsw77 b77 skew21 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc77 t15 b77 cap_cmim w=2.05u l=2.05u
+xsw78 b78 skew21 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc78 t16 b78 cap_cmim w=2.05u l=2.05u
+xsw79 b79 skew21 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc79 t16 b79 cap_cmim w=2.05u l=2.05u
+xsw80 b80 skew22 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc80 t17 b80 cap_cmim w=2.05u l=2.05u
+xsw81 b81 skew22 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc81 t17 b81 cap_cmim w=2.05u l=2.05u
+xsw82 b82 skew22 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc82 t18 b82 cap_cmim w=2.05u l=2.05u
+xsw83 b83 skew22 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc83 t18 b83 cap_cmim w=2.05u l=2.05u
+xsw84 b84 skew23 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc84 t19 b84 cap_cmim w=2.05u l=2.05u
+xsw85 b85 skew23 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc85 t19 b85 cap_cmim w=2.05u l=2.05u
+xsw86 b86 skew23 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc86 t20 b86 cap_cmim w=2.05u l=2.05u
+xsw87 b87 skew23 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc87 t20 b87 cap_cmim w=2.05u l=2.05u
+xsw88 b88 skew24 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc88 t21 b88 cap_cmim w=2.05u l=2.05u
+xsw89 b89 skew24 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc89 t21 b89 cap_cmim w=2.05u l=2.05u
+xsw90 b90 skew24 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc90 t22 b90 cap_cmim w=2.05u l=2.05u
+xsw91 b91 skew24 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc91 t22 b91 cap_cmim w=2.05u l=2.05u
+xsw92 b92 skew1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc92 t23 b92 cap_cmim w=2.05u l=2.05u
+xsw93 b93 skew1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc93 t24 b93 cap_cmim w=2.05u l=2.05u
+xsw94 b94 skew0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xc94 t23 b94 cap_cmim w=2.05u l=2.05u
 
-* CLKB BUFFER
-xnd1 n2 nm vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpd1 n2 nm vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
-xnd2 clkb n2 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
-xpd2 clkb n2 vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=4 ad=1.425p as=1.988p pd=9.02u ps=13.37u
+* RESTORE
+xnr sin t24 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on t24 as on every other node
+xpr sin t24 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* SPLIT
+* As in clksplit: an always-on transmission gate on the true side, one inverter of about the
+* same delay on the complement side, and a weak cross-coupled pair that pulls the crossings together.
+xm1 m vdd sin vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ widths for equal rise and fall through the split
+xm2 m vss sin vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xm3 mb sin vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+xm4 mb sin vdd vdd sg13_lv_pmos w=1.11u l=0.13u ng=1 ad=0.3774p as=0.3774p pd=2.9u ps=2.9u
+xm5 mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm6 mb m vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xm7 m mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm8 m mb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+cwm m vss 1f $ about 5 um of Metal1
+cwmb mb vss 1f $ about 5 um of Metal1
+
+* CLK DRIVER
+* The NAND parks both clocks low while en is low.
+xnka k m kx vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ NAND, P and N set for equal rise and fall at clk, so clk and clkb cross together
+xnkb kx en vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xpka k m vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xpkb k en vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xnkd clk k vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ about 170 fF of slicer and capture clock pins and branch wire
+xpkd clk k vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* CLKB DRIVER
+xnkba kb mb kxb vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xnkbb kxb en vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xpkba kb mb vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xpkbb kb en vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xnkbd clkb kb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xpkbd clkb kb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
 .ends clkrx

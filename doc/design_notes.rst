@@ -20,8 +20,8 @@ Serialiser (ser8to1)
 * A kit ``mux2`` in the parent was undefined in the signed-off netlist, because only listed leaves bring their
   kit cells along. The inner 2:1 stages use ``ser_mux``.
 
-Driver (txout, txrep)
----------------------
+Driver (txout)
+--------------
 
 * The pull-down path was one inverter longer than the pull-up path, so the pull-down turned off 117 ps after the
   pull-up turned on. The crowbar current slowed the rise to 176 ps (146 ps without it) and raised the driver's
@@ -34,9 +34,26 @@ Driver (txout, txrep)
 * We sized the unit for the edge, not for the planned 750 ohm. A first cut near 80 ohm at the typical code gave
   a 146 ps fall into the 1.2 pF far-end load, close to the 170 ps limit at slow. The unit is about 580 ohm
   (65 ohm at code 9), which gives 128 to 143 ps at each corner's expected code.
-* At exactly one eighth of every width, the replica's code-1 segment rose 19 percent slower than txout's,
-  because narrow fingers carry less current per micron. Segments 0 and 1 of txrep are sized for current, and
-  its front end is one quarter scale, because the NAND gates stop at the minimum width.
+* The first cut's unit was sized into a lumped 1.2 pF far-end load, and the lane missed the 100 ps floor at
+  every corner (attempt 1, lane bench: 83/94 ps rise/fall at typical with code 9, 95/95 at slow with code 13,
+  70/94 at fast with code 7). On the 3 mm line (about 38 ohm and 31 ps one way) the open far end doubles the
+  arriving step, so the edge is about two line delays plus the pads' smoothing. Bench txout now drives the
+  channel model itself, with its neighbours switching. Into the line the edge follows the source resistance
+  smoothly (roughly as R to the power 1.1 to 1.3), with no flat region to aim at.
+* Attempt 2 cut the pull-up unit from 1.81 to 1.6 times the pull-down width, which gives equal rise and fall at
+  typical (138/137 ps at code 7), and replaced round(90 / n) with a table per count, because no constant K in
+  round(K / n) serves counts 7, 10, 11 and 13 together. A die at ff, 105 C and both rails low counts 11 stages
+  but drives like a weaker die, so counts 10 and 11 share code 7. Count 7 got code 10. At ss and -40 C this
+  fell in 92 ps (bench txout, slow corner at -40 C, schematic, code 10: 126/92 ps).
+* The pull-up follower hardly moves with temperature, while the pull-down in deep triode moves about 23 percent
+  from -40 to 105 C at ss, and the detector counts 7 stages at both ends. Attempt 3 gives count 7 code 9,
+  which holds both the hot rise and the cold fall (bench txout, schematic: 144/128 ps at slow, 142/105 ps at
+  ss and -40 C). The cold fall keeps only 5 ps of margin. A detector stage that tracks an NMOS in triode would
+  remove most of this spread and is the next step if the margin is needed.
+* Slower pre-driver turn-on (turn-on PMOS at a third of their width) added about 10 ps to every code and 45 ps
+  of delay, and did not flatten the edge against the source resistance. It was not kept.
+* Every code in the map keeps its source resistance below the 99 ohm riser of 2.6 Z0 (code 7 at typical is
+  83 ohm pull-down, 84 ohm pull-up).
 
 Detector (pvtdet)
 -----------------
@@ -74,10 +91,35 @@ Clock receiver and replica (clkrx, clkrep)
   third of the first stage.
 * Parking one amplifier output high through a PMOS drew 74 uA through the input pair. Both outputs park low, and
   the first stage and keepers are NAND gates with ``en``.
-* The replica's low-swing stage is far slower than planned: 283 ps at typical, 226 ps of it in the one-eighth
-  driver's pre-driver, against 40 to 65 ps. A buffer one stage shorter left the replica 290 ps late. clkrx
-  carries a 9-stage matching delay instead, which tracks the pre-driver over the corners and leaves -20 to
-  +13 ps of replica error (clkrep bench). This moves clkrx's delay from about 150 ps to about 550 ps.
+* The replica's low-swing stage was far slower than planned: 283 ps at typical, 226 ps of it in the
+  one-eighth driver's pre-driver, against 40 to 65 ps. clkrx then carried a 9-stage matching delay (about
+  550 ps), and a delay matched across two dies with separate 1.2 V rails moved the sampling offset by 0.18 UI
+  with the TX rails low and the RX rail high (bench clkrep, typical). The replica is removed. The TX data clock
+  comes straight from its split, and the RX clock path has a delay trim (``rx_skew``) that the logic sets by a
+  PRBS eye scan, so nothing is matched across the dies. The trim's own delay is not tracked either, so a
+  replica would only have cancelled clkrx's amplifier and buffers, a small part of what drifts after training.
+  Drift is taken up by the scan, which runs again on every exit from PAUSE. Removing it saves its energy
+  (about 0.03 pJ a bit) and its devices in every lane run.
+
+Decision capture (rxcap) and clock split load (clkdummy)
+--------------------------------------------------------
+
+* At slow the slicer's clock-to-q reaches 604 ps (621 ps at ss and -40 C), so the odd decision lands 90 to
+  108 ps after the next ``rx_clk`` rising edge, and a plain flop there would take it a cycle late or
+  metastable (bench capture, schematic). The odd decision passes a kit latch open while ``clk`` is high and
+  then a flop on ``clk`` rising, which leaves about 380 ps of setup at slow. The even decision goes straight
+  into a flop on the next rising edge.
+* The three clock pins of each pin's capture stage sit on ``clk`` only, which would add about 105 fF to
+  ``rx_clk`` over eight pins and nothing to ``clkb``. rxcap carries a twin load of kit inverters on ``clkb``
+  (13.2 against 13.9 fF at typical).
+* The capture bench first decided a 30 mV bit wrongly when a full swing the other way followed it (11 of 127
+  bits at typical), because the input turned while the small decision was still regenerating. Weak bits now
+  precede a bit of the same value. The lane's eye is over 300 mV high, so it never starts so small a decision.
+* The clock pin's Q-phase split drove one ser_mux while the data split drives eight serialisers and the reset
+  synchroniser, which moved the sampling offset by up to -48 ps at slow. clkdummy copies the clock-loaded cells
+  of that load (134 MOS), so it tracks the serialisers over process, supply and temperature with nothing to
+  tune. The two splits then agree within 1.9 ps at every corner (bench clocksplit, all eight serialisers as
+  transistors, schematic: -1.3, -1.9 and -0.8 ps at typical, slow and fast).
 
 Channel and supply
 ------------------
@@ -89,6 +131,9 @@ Channel and supply
 
 Bring-up lane
 -------------
+
+The behavioural bring-up lane served the first lane's bring-up and has since been removed. Its failures are
+kept here.
 
 * The XSPICE flip-flop's output delay defaults to 1 ns, so the behavioural divider advanced on every second
   clock. The model now gives every delay explicitly.
@@ -110,6 +155,15 @@ Lane
   machine. The deck now saves only the probed vectors.
 * The integration method ``gear`` failed at the start of the timing run (time step too small on the replica's
   supply branch). The lane runs with the default trapezoidal method.
-* Each lane process takes 75 to 80 CPU minutes (about 27 CPU seconds a simulated bit, with 3,800 transistors),
-  much more than the plan's 4 to 5 seconds a bit. Every PSP device is evaluated at every time step, and the
-  average step is about 4.5 ps.
+* The serialiser's output carries its power-up state for the first words after reset, so the first crossing
+  at dout is not the first sent transition. The latency search puts the first sent transition on each
+  crossing in turn and keeps the earliest start at which every later transition matches.
+* Each lane process took 75 to 80 CPU minutes (about 27 CPU seconds a simulated bit, with about 5,400 PSP
+  devices), much more than the plan's 4 to 5 seconds a bit. Every PSP device is evaluated at every time step.
+  Half of the devices were in 16 slicers and a third in three serialisers, and most of them only loaded a net.
+  The fast deck keeps the victim's serialiser, driver, slicers and capture stage, every driver, both clock
+  splits, clkrx and the channel as transistors. The aggressors' serialisers become their serial streams
+  through kit buffers, timed from the victim serialiser's own latency in a short run, and the other slicers
+  and capture stages become their measured pin capacitance (bench pins). A 32 ns trial of the deck with these
+  stand-ins cost 5.8 CPU seconds a bit at the first lane's settings, 4.4 with the largest step at 20 ps, and
+  3.6 with reltol at 2e-3 as well. The reference deck keeps every part and the first lane's settings.

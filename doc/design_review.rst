@@ -2,9 +2,10 @@ Design review
 =============
 
 Two reviews of the lane plan, made before design work from the requirements and the plan alone, worked concrete
-cases through it by hand. Nothing was simulated in either one. The plan was fixed for each finding
-below, and each one names the test or run that covers it, or says plainly that the part is not built yet.
-Severity is serious where the case breaks a row or the link, and moderate where it moves a budget.
+cases through it by hand. Nothing was simulated in either one. Two more reviews followed the first transistor
+cut and its fixes. The plan was fixed for each finding below, and each one names the test or run that covers
+it, or says plainly that the part is not built yet. Severity is serious where the case breaks a row or the
+link, and moderate where it moves a budget.
 
 First review
 ------------
@@ -74,10 +75,10 @@ First review
    * - R9
      - The sampling-offset budget left out the low-swing stage in front of the replica, about 0.30 UI at slow.
      - serious
-     - ``clkrep`` holds a one-eighth driver into a scaled copy of the far-end load, ``clkrx``'s amplifier and a
-       buffer one stage shorter.
-     - Row ``sample_offset`` for each slicer in the lane bench; benches ``clkrx`` and ``clkrep`` print the
-       path delays at each corner.
+     - ``clkrep`` held a one-eighth driver into a scaled copy of the far-end load, ``clkrx``'s amplifier and a
+       buffer one stage shorter. Superseded by C1: the replica is removed and the ``rx_skew`` trim centres the
+       clock.
+     - Row ``sample_offset`` for each slicer in the lane bench; bench ``clockpath`` with the rails split.
    * - R10
      - The lane deck holds about four lanes of transistors, so 300 bits would cost 20 to 25 min a corner.
      - serious
@@ -107,16 +108,18 @@ Second review: bring-up
        ``tx_clk`` never ran and DETECT could never start.
      - serious
      - ``clkrep`` has no enable, and ``seg_code`` resets asynchronously to 15 and is never 0.
-     - ``tests/test_pvtmap.py`` (reset value 15, never 0). The lane's timing run starts every TX clock through
-       ``clkrep`` at code 15, with no data driver in the deck, and prints ``bringup_ld_clk_edges``, held by
-       the project's row ``bringup_tx_clock`` (8 edges in 40 ns at every corner). A logic bench case from reset is not built yet.
+     - ``tests/test_pvtmap.py`` (reset value 15, never 0). The replica has since been removed (C1), so the TX
+       clocks no longer depend on the code at all. The lane's timing run counts ``ld_clk`` edges from reset
+       (``bringup_ld_clk_edges``, held by the project's row ``bringup_tx_clock``). A logic bench case from
+       reset is not built yet.
    * - B2
      - Eight dividers released by an unretimed reset can start one ``clk_dat`` edge apart. Pin 1 then sends
        each word 2 UI later, the slip search finds slips only modulo 16, and ``rx_data`` mixes adjacent words.
      - serious
      - One reset retimed into ``clk_dat`` (``rstsync``) releases every divider.
-     - The lane bench drives all three serialisers from one ``rstsync`` and prints ``ld_clk_skew_ps``, held by
-       the project's row ``serialiser_alignment`` (8 to 15 ps over the corners). The logic case on word order across pins is not built yet.
+     - The lane's timing run drives two serialisers from one ``rstsync`` and prints ``ld_clk_skew_ps``, held
+       by the project's row ``serialiser_alignment``. The logic case on word order across pins is not built
+       yet.
    * - B3
      - Training words reach the core as valid data, and neither core can tell where MISSION starts.
      - serious
@@ -141,16 +144,138 @@ Second review: bring-up
      - Keep the clock detector armed in FAIL(NO_CLOCK); an arriving clock enters SETTLE.
      - Not built yet (rule in ``doc/logic.rst``; the early-release case must exceed ``CLOCK_TIMEOUT``).
 
-Changes since the reviews
--------------------------
+Third review: the first transistor cut
+--------------------------------------
 
-The first transistor cuts moved the plan in three places. These changes have not been reviewed yet, and they
-need the same review as the plan before the corners are closed.
+The first transistor cut moved the plan in three places: a 9-stage matching delay in clkrx (about 550 ps), a
+580 ohm driver unit, and 13 detector stages at fast. A third review worked cases through those changes and
+the clock path as built, and the fourth review below checked the fixes. Both reviews are recorded in full
+with their failing cases. The changes of the first cut are reviewed by the third, and the fixes below by the
+fourth.
 
-* The replica's low-swing stage takes 283 ps at typical, not 40 to 65 ps, because the one-eighth pre-driver is
-  slow. A buffer one stage shorter could not match it, so clkrx carries a 9-stage matching delay and its delay
-  grows from about 150 ps to about 550 ps. More CMOS delay in the clock path sees supply noise that the data
-  path does not.
-* The driver unit is about 580 ohm (65 ohm at code 9), sized for the edge into the 1.2 pF far-end load, where
-  the plan had 750 ohm and 80 ohm.
-* The detector counts 13 stages at fast, not 14, so the map enables 7 units there instead of 6.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - About 550 ps of clock delay was matched across two dies on separate 1.2 V rails. With the TX rails at
+       1.14 V and the RX rail at 1.26 V the replica error moved from +13 to +104 ps at typical.
+     - serious
+     - The replica is removed. clkrx has no matching delay and carries the ``rx_skew`` trim, set by a scan
+       of the PRBS eye, so nothing is matched across the dies.
+     - Bench ``clockpath`` with the rails equal and split both ways at every corner, row
+       ``sample_offset_split_rails``. The lane chooses its setting from its own eye (``skew_setting``).
+   * - C2
+     - The data clock split drove eight serialisers and the Q-phase split one ser_mux, which moved both
+       sampling offsets by up to -48 ps at slow.
+     - serious
+     - ``clkdummy`` copies the clock-loaded cells of the data split's load onto the Q split.
+     - Bench ``clocksplit`` (all eight serialisers as transistors): within 1.9 ps at every corner. The lane
+       prints ``split_skew_ps``, held by the project's row ``clock_split_match``.
+   * - C3
+     - At slow the odd decision settles about 90 to 108 ps after the next ``rx_clk`` rising edge.
+     - serious
+     - ``rxcap``: the odd decision passes a latch open while ``clk`` is high, then a flop on ``clk`` rising.
+     - Bench ``capture`` at slow, hot and cold (rows ``capture_errors`` and ``capture_bits``); the lane reads
+       every decision through ``rxcap`` at every corner.
+   * - C4
+     - No map constant held both edges in 100 to 170 ps at every die.
+     - serious
+     - Pull-up ratio 1.6 and a map written per count.
+     - Row ``edge_time`` in the lane at every corner; rows ``edge_time_ss_cold`` and ``edge_time_ff_hot``.
+   * - C5
+     - RX rail noise becomes sampling jitter through the CMOS clock delay.
+     - moderate
+     - The delay that noise acts on is now the trim chain's; its jitter is recorded.
+     - Bench ``clkrx_noise`` at typical (30 mV tone on the clkrx rail).
+   * - C6
+     - A source resistance near 2.6 Z0 (about 99 ohm) puts the far-end 80 percent point on a riser.
+     - moderate
+     - Every code of the map stays below that resistance.
+     - Bench ``txout`` into the channel model prints the edge at every code.
+   * - C7
+     - The code hysteresis is a filter, not a dead band.
+     - moderate
+     - Belongs to the logic, which is not built yet.
+     - Not built yet (pvt_map test with random reads between two counts).
+   * - C8
+     - The detector does not see temperature, while the driver's pull-down does.
+     - serious
+     - Count 7 gets code 9, which holds the hot rise and the cold fall at ss.
+     - Rows ``edge_time_ss_cold`` and ``edge_time_ff_hot`` (bench ``txout`` at the crossings).
+   * - C9
+     - The lane deck cost 25 to 29 CPU seconds a simulated bit.
+     - serious
+     - Stand-in loads for parts that only load a net, a 20 ps largest step and reltol 2e-3, checked against
+       the reference deck.
+     - The lane prints ``seconds_per_bit``; ``make lane-reference`` and the two stand-in runs (README).
+   * - C10
+     - The txout bench sized the driver into a lumped load.
+     - moderate
+     - Bench ``txout`` drives the channel model.
+     - Bench ``txout`` at every corner and crossing.
+
+Fourth review: the fixes
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The skew scan counts alignment words as errors.
+     - serious
+     - A first ALIGN at the middle setting; only PRBS words are counted; ALIGN again after the scan.
+     - Not built yet (logic bench from reset).
+   * - D2
+     - A delay-only trim can't cover both die orders unless its centre is matched on the TX die.
+     - serious
+     - The trim spans one UI plus an eye width at the fast RX die; a late clock moves on to the next eye.
+     - Bench ``clkrx`` prints the range at every corner (row at fast) and the largest step (row at slow). The
+       model cases with the dies crossed are not built yet.
+   * - D3
+     - Model errors go straight into the transistor rows.
+     - serious
+     - The model takes its count and clock delays from the benches.
+     - Not built yet (the model).
+   * - D4
+     - A large trim step on the running clock makes a runt phase.
+     - serious
+     - One unit per step, segments of four units, and the logic moves one step at a time.
+     - Bench ``clkrx_walk`` at slow prints the narrowest pulse for one step and for a walk across the range
+       against the kit flop's minimum pulse width.
+   * - D5
+     - A flop on ``clkb`` feeding ``rx_clk`` is a half-cycle path that fails at slow.
+     - serious
+     - ``rxcap`` keeps the odd decision in a latch open while ``clk`` is high.
+     - Bench ``capture`` at slow, hot and cold. The flow's slack is not built yet.
+   * - D6
+     - The trim drifts after the scan and through PAUSE.
+     - moderate
+     - Rescan on every exit from PAUSE.
+     - Not built yet (logic bench and model case).
+   * - D7
+     - The dead band still toggles or lags.
+     - moderate
+     - Hysteresis on the code boundaries.
+     - Not built yet (pvt_map test).
+   * - D8
+     - LOCK's time leaves no room for the scan.
+     - moderate
+     - Time-out and training budget cover the scan.
+     - Not built yet (logic bench from reset).
+   * - D9
+     - Equal clock loads cost energy.
+     - moderate
+     - Accepted.
+     - Row ``energy`` at typical.

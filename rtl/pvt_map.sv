@@ -18,18 +18,21 @@ module pvt_map (
   end
 
   // MAP
-  // round(90 / n) units, clamped to 1..15; code 0 would stop the clock replica, so it is never used.
+  // Codes from txout sweeps into the channel at each corner and at ss cold and ff hot with low rails.
+  // The detector does not see temperature or VDDQ. Count 7 is set for the cold ss fall and the hot ss
+  // rise together, and counts 10 and 11 share a code to hold the hot ff die with low rails inside the
+  // edge window. Code 0 would leave the pad floating, so it is never used.
   function automatic logic [3:0] units(input logic [4:0] stages);
     case (stages)
-      5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6: units = 4'd15;
-      5'd7:  units = 4'd13;
-      5'd8:  units = 4'd11;
-      5'd9:  units = 4'd10;
-      5'd10: units = 4'd9;
-      5'd11: units = 4'd8;
-      5'd12: units = 4'd8;
-      5'd13: units = 4'd7;
-      default: units = 4'd6;      // 14 to 16
+      5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5: units = 4'd15;
+      5'd6:  units = 4'd11;
+      5'd7:  units = 4'd9;
+      5'd8:  units = 4'd8;
+      5'd9:  units = 4'd8;
+      5'd10: units = 4'd7;
+      5'd11: units = 4'd7;
+      5'd12: units = 4'd6;
+      default: units = 4'd5;      // 13 to 16
     endcase
   endfunction
 

@@ -1,10 +1,11 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bigslope import spice
-from bigslope.benches import clkrep, clkrx
+from bigslope.benches import clkrx, clkrx_noise, clkrx_walk
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -91,22 +92,279 @@ def test_pad_capacitance_from_charge():
     assert clkrx.pad_capacitance(TIME, pad, current, 0.4, 0.0) == pytest.approx(20e-15, rel=0.02)
 
 
-def test_replica_figures_known_delays():
-    rises = np.arange(300, 6000, 1000) * PS
-    falls = rises + 500 * PS
-    clk_in = clock(rises, falls)
-    clk_out = clock(rises + 420 * PS, falls + 400 * PS)
-    far = clock(rises + 150 * PS, falls + 150 * PS, high=0.4)
-    clk_pin = clock(rises, falls)
-    pad = clock(rises + 120 * PS, falls + 120 * PS, high=0.4)
-    clk = clock(rises + 120 * PS + 390 * PS, falls + 120 * PS + 430 * PS)
+def test_paired_delays_span_periods():
+    reference = np.arange(5) * 1000 * PS
+    assert clkrx.paired_delays(reference, reference[:3] + 2300 * PS) == pytest.approx([2300 * PS] * 3)
+    with pytest.raises(spice.SimulationError, match="before"):
+        clkrx.paired_delays(reference, reference - 10 * PS)
+    with pytest.raises(spice.SimulationError, match="more output"):
+        clkrx.paired_delays(reference[:2], reference)
+    with pytest.raises(spice.SimulationError):
+        clkrx.paired_delays(np.array([]), reference)
+
+
+def test_clock_figures_long_delay():
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    clk_rises = rises[rises + 1700 * PS < 5900 * PS] + 1700 * PS
+    clk = clock(clk_rises, clk_rises + 500 * PS)
+    clkb = clock(clk_rises + 500 * PS, clk_rises, start_high=False)
+    figures = clkrx.clock_figures(TIME, pad, np.full(TIME.shape, 0.2), clk, clkb, 1.2, 0.0)
+    assert figures["delay"] == pytest.approx(1700 * PS, abs=0.5 * PS)
+
+
+def walk_waves(delays_by_setting, fall_extra=0.0):
+    """Pad at 1 GHz and a clk whose delay follows the settings, each held two periods.
+
+    Every chain node is passed halfway through the delay."""
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    delay = np.array([delays_by_setting[min(index // 2, len(delays_by_setting) - 1)] for index in range(rises.size)])
+    clk_rises, clk_falls = rises + delay, rises + 500 * PS + delay + fall_extra
+    keep = clk_falls < 5900 * PS
+    clk = clock(clk_rises[keep], clk_falls[keep])
+    clkb = clock(clk_falls[keep], clk_rises[keep], start_high=True)
+    node = clock(rises + delay / 2, rises + 500 * PS + delay / 2)
+    schedule = [(0.0, 0)] + [(index * 2000 * PS + 400 * PS, index) for index in range(1, len(delays_by_setting))]
+    nodes = {number: node for number in range(1, clkrx.CHAIN_NODES + 1)}
+    return pad, clk, clkb, schedule, clkrx.line_changes(schedule), nodes
+
+
+def test_walk_figures_and_steps():
     vref = np.full(TIME.shape, 0.2)
-    waves = [clk_in, far, vref, clk_out, clk_pin, pad, vref, clk, 1.2 - clk]
-    figures = clkrep.replica_figures(TIME, waves, 1.2, 0.0)
-    assert figures["delay"] == pytest.approx(420 * PS, abs=0.5 * PS)
-    assert figures["delay_fall"] == pytest.approx(400 * PS, abs=0.5 * PS)
-    assert figures["low_swing"] == pytest.approx(150 * PS, abs=0.5 * PS)
-    assert figures["receiver"] == pytest.approx(390 * PS, abs=0.5 * PS)
-    assert figures["replica_error"] == pytest.approx(30 * PS, abs=0.5 * PS)
-    assert figures["replica_error_fall"] == pytest.approx(-30 * PS, abs=0.5 * PS)
-    assert figures["duty_error"] == pytest.approx(-40 * PS, abs=0.5 * PS)
+    for first, second in ((300, 320), (320, 300)):
+        pad, clk, clkb, schedule, changes, nodes = walk_waves([first * PS, second * PS])
+        table = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, nodes, 20 * PS, line_delay=0.0)
+        assert [row["setting"] for row in table] == [0, 1]
+        assert [row["delay"] for row in table] == pytest.approx([first * PS, second * PS], abs=0.5 * PS)
+        assert table[0]["duty_error"] == pytest.approx(0.0, abs=0.5 * PS)
+        _, _, step = clkrx.steps(table)
+        assert step == pytest.approx([(second - first) * PS], abs=0.5 * PS)
+    pad, clk, clkb, schedule, changes, nodes = walk_waves([300 * PS, 320 * PS], fall_extra=30 * PS)
+    table = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, nodes, 20 * PS, line_delay=0.0)
+    assert table[0]["duty_error"] == pytest.approx(60 * PS, abs=1 * PS)
+    with pytest.raises(spice.SimulationError, match="do not match"):
+        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, [], nodes, 20 * PS)
+    with pytest.raises(spice.SimulationError, match="no waveform"):
+        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, {1: nodes[1]}, 20 * PS)
+
+
+def test_walk_figures_drop_edges_near_a_change_and_before_start():
+    vref = np.full(TIME.shape, 0.2)
+    pad, clk, clkb, schedule, changes, nodes = walk_waves([300 * PS, 320 * PS])
+    # The line switches as the first rising edge of setting 1 passes the unit, so that edge is dropped.
+    late = [[(line, when + 260 * PS, level) for line, when, level in changes[0]]]
+    table = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, late, nodes, 20 * PS, line_delay=0.0)
+    assert [row["delay"] for row in table] == pytest.approx([300 * PS, 320 * PS], abs=0.5 * PS)
+    kept = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, late, nodes, 20 * PS, line_delay=40 * PS)
+    assert kept[0]["delay"] == pytest.approx(920 / 3 * PS, abs=0.5 * PS)
+    with pytest.raises(spice.SimulationError, match="alone"):
+        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, late, nodes, 2100 * PS, line_delay=0.0)
+    with pytest.raises(spice.SimulationError, match="setting 0 alone"):
+        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, nodes, 20 * PS, start=2000 * PS,
+                           line_delay=0.0)
+
+
+def test_steps_keep_sign_and_need_every_setting():
+    rows = [{"setting": 1, "delay": 330 * PS}, {"setting": 0, "delay": 300 * PS}, {"setting": 2, "delay": 320 * PS}]
+    _, _, step = clkrx.steps(rows)
+    assert step == pytest.approx([30 * PS, -10 * PS])
+    with pytest.raises(spice.SimulationError, match="gap"):
+        clkrx.steps([{"setting": 0, "delay": 0.0}, {"setting": 2, "delay": 1.0}])
+
+
+def test_pulse_widths_find_the_runt_in_either_order():
+    for runt_high, runt_low in ((True, False), (False, True)):
+        rises = np.array([100, 1100, 2100, 3100]) * PS
+        falls = rises + 500 * PS
+        if runt_high:
+            falls[1] = rises[1] + 150 * PS
+        if runt_low:
+            rises[2] = falls[1] + 120 * PS
+        high, low = clkrx.pulse_widths(rises, falls)
+        assert high == pytest.approx(150 * PS if runt_high else 500 * PS)
+        assert low == pytest.approx(120 * PS if runt_low else 500 * PS)
+    with pytest.raises(spice.SimulationError):
+        clkrx.pulse_widths(np.array([100 * PS]), np.array([50 * PS]))
+
+
+def test_line_levels_follow_the_code():
+    assert clkrx.line_levels(0) == [False] * 25
+    assert clkrx.line_levels(95) == [True] * 25
+    assert clkrx.line_levels(1)[:3] == [True, False, False]
+    assert clkrx.line_levels(2)[:3] == [False, True, False]
+    levels = clkrx.line_levels(49)
+    assert levels[:2] == [True, False]
+    assert levels[2:] == [True] * 12 + [False] * 11
+    for bad in (-1, 96, 3.0, True, None):
+        with pytest.raises(spice.SimulationError):
+            clkrx.line_levels(bad)
+
+
+def test_every_step_adds_one_unit_and_moves_at_most_four():
+    for setting in range(95):
+        before, after = clkrx.line_levels(setting), clkrx.line_levels(setting + 1)
+        assert clkrx.units_on(setting + 1, 24) - clkrx.units_on(setting, 24) == 1
+        moved = sum(len(clkrx.unit_nodes(line)) for line in range(25) if before[line] != after[line])
+        assert moved <= 7 and (setting % 4 != 3 or moved == 7)
+    assert clkrx.units_on(95, 24) == 95
+    assert clkrx.units_on(48, 2) == 4 and clkrx.units_on(95, 2) == 8
+
+
+def test_unit_nodes_match_the_netlist():
+    text = (Path(__file__).parent.parent / "circuits" / "clkrx.sp").read_text()
+    gates = dict(re.findall(r"^xsw(\d+) \S+ skew(\d+) ", text, re.M))
+    nodes = dict(re.findall(r"^xc(\d+) t(\d+) \S+ cap_cmim", text, re.M))
+    assert len(gates) == len(nodes) == 95
+    placed = {}
+    for unit, line in gates.items():
+        placed.setdefault(int(line), []).append(int(nodes[unit]))
+    for line in range(25):
+        assert sorted(placed[line]) == sorted(clkrx.unit_nodes(line))
+    per_node = np.bincount([int(node) for node in nodes.values()], minlength=25)
+    assert per_node[1:].max() == 4
+    with pytest.raises(spice.SimulationError):
+        clkrx.unit_nodes(25)
+
+
+def test_static_and_stepped_lines():
+    assert clkrx.static_lines(7).split()[:4] == ["skewhi", "skewhi", "skewhi", "skewlo"]
+    assert clkrx.static_lines(0).split().count("skewhi") == 0
+    with pytest.raises(spice.SimulationError):
+        clkrx.static_lines(96)
+
+    class Corner:
+        vdd = 1.2
+
+    text, nets, changes = clkrx.stepped_lines(Corner(), [(0.0, 3), (2e-9, 4), (4e-9, 3)])
+    assert nets.split()[:4] == ["skew0", "skew1", "skew2", "skewlo"]
+    assert len(nets.split()) == clkrx.LINES
+    assert "vskew3 " not in text
+    assert "vskew2 skewsrc2 0 pwl(0 0 2e-09 0 2.03e-09 1.2 4e-09 1.2 4.03e-09 0)" in text
+    assert "vskew0 skewsrc0 0 pwl(0 1.2 2e-09 1.2 2.03e-09 0 4e-09 0 4.03e-09 1.2)" in text
+    assert [line for line, _, _ in changes[0]] == [0, 1, 2]
+    with pytest.raises(spice.SimulationError):
+        clkrx.stepped_lines(Corner(), [(1e-9, 0)])
+
+
+def test_travelling_changes_follow_the_units():
+    node_delay = [100e-12 * node for node in range(25)]
+    offset = clkrx.travel_offset(node_delay, 20e-12)
+    # Segment skew2 sits on t1 and t2; at 3 to 4 it has none on before and four after.
+    assert offset(1.5, 3, 4) == pytest.approx(150e-12 + 2 * 20e-12 - clkrx.LINE_DELAY_S)
+    # skew0 on t23, with 46 units up to t23 both before and after
+    assert offset(23, 47, 48) == pytest.approx(2300e-12 + 46 * 20e-12 - clkrx.LINE_DELAY_S)
+    changes = clkrx.line_changes([(0.0, 3), (1e-9, 4)], offset)
+    assert {line: when for line, when, _ in changes[0]}[2] == pytest.approx(1e-9 + offset(1.5, 3, 4))
+    assert {line: when for line, when, _ in changes[0]}[0] == pytest.approx(1e-9 + offset(23, 3, 4))
+    with pytest.raises(spice.SimulationError):
+        clkrx.travel_offset(node_delay[:10], 20e-12)
+    with pytest.raises(spice.SimulationError):
+        clkrx.travel_offset(node_delay, -1e-12)
+
+
+def test_walk_schedule():
+    schedule = clkrx.walk_schedule([0, 1, 2], 5, first_cycles=3, phases=(0.0, 125e-12))
+    assert [setting for _, setting in schedule] == [0, 1, 2]
+    assert [when for when, _ in schedule] == pytest.approx([0.0, 3e-9, 8.125e-9])
+    with pytest.raises(spice.SimulationError, match="one step"):
+        clkrx.walk_schedule([0, 2], 2)
+
+
+def test_node_delays_pair_crossings():
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    nodes = {node: clock(rises + node * 40 * PS, rises + 500 * PS + node * 40 * PS) for node in range(1, 25)}
+    found = clkrx.node_delays(TIME, pad, np.full(TIME.shape, 0.2), nodes, 1.2, 0.0)
+    assert found[0] == 0.0
+    assert found[24] == pytest.approx(960 * PS, abs=0.5 * PS)
+    assert found[3] == pytest.approx(120 * PS, abs=0.5 * PS)
+    nodes[5] = np.zeros(TIME.shape)
+    with pytest.raises(spice.SimulationError):
+        clkrx.node_delays(TIME, pad, np.full(TIME.shape, 0.2), nodes, 1.2, 0.0)
+
+
+def test_unknown_corner_fails():
+    class Corner:
+        name = "nominal"
+
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        clkrx.require_corner(Corner())
+
+
+def test_edge_jitter_known_shift():
+    quiet = np.arange(10) * 1000 * PS
+    shift = np.array([0, 4, -4, 4, -4, 0, 2, -2, 0, 0]) * PS
+    peak, rms = clkrx_noise.edge_jitter(quiet, quiet + shift)
+    assert peak == pytest.approx(8 * PS)
+    assert rms == pytest.approx(np.std(shift))
+    with pytest.raises(spice.SimulationError):
+        clkrx_noise.edge_jitter(quiet, quiet[:5])
+    with pytest.raises(spice.SimulationError):
+        clkrx_noise.edge_jitter(quiet, quiet + 400 * PS)
+
+
+LIBERTY = """library (test) {
+  cell ("other") {
+    pin (CLK) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw) {
+          index_1 ("0.1, 0.5");
+          values ( "0.01, 0.02" );
+        }
+        fall_constraint (mpw) {
+          index_1 ("0.1, 0.5");
+          values ( "0.01, 0.02" );
+        }
+      }
+    }
+  }
+  cell ("sg13g2_dfrbp_1") {
+    pin (CLK) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw) {
+          index_1 ("0.1, 0.5");
+          values ( "0.25, 0.9" );
+        }
+        fall_constraint (mpw) {
+          index_1 ("0.1, 0.5");
+          values ( "0.3, 0.8" );
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_min_pulse_width_from_liberty(tmp_path):
+    path = tmp_path / "cells.lib"
+    path.write_text(LIBERTY)
+    high, low = clkrx_walk.min_pulse_width(path, "sg13g2_dfrbp_1", "CLK")
+    assert high == pytest.approx(0.25e-9)
+    assert low == pytest.approx(0.3e-9)
+    with pytest.raises(spice.SimulationError):
+        clkrx_walk.min_pulse_width(path, "sg13g2_dfrbp_2", "CLK")
+    with pytest.raises(spice.SimulationError):
+        clkrx_walk.min_pulse_width(tmp_path / "none.lib", "sg13g2_dfrbp_1", "CLK")
+
+
+def test_delay_jump_finds_a_lost_pulse():
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    vref = np.full(TIME.shape, 0.2)
+    delay = 300 * PS + np.arange(rises.size) * 10 * PS
+    clk_rises, clk_falls = rises + delay, rises + 500 * PS + delay
+    keep = clk_falls < 5900 * PS
+    clk = clock(clk_rises[keep], clk_falls[keep])
+    assert clkrx_walk.delay_jump(TIME, pad, vref, clk, 1.2, 0.0) == pytest.approx(10 * PS, abs=0.5 * PS)
+    lost = keep.copy()
+    lost[2] = False
+    clk = clock(clk_rises[lost], clk_falls[lost])
+    assert clkrx_walk.delay_jump(TIME, pad, vref, clk, 1.2, 0.0) > 900 * PS
+    with pytest.raises(spice.SimulationError):
+        clkrx_walk.delay_jump(TIME, pad, vref, np.zeros(TIME.shape), 1.2, 0.0)

@@ -1,8 +1,9 @@
 import re
 
+import numpy as np
 import pytest
 
-from bigslope import lane, prbs, spice
+from bigslope import lane, measure, prbs, spice
 
 
 def edges(count=40, first=9.4e-9):
@@ -12,6 +13,18 @@ def edges(count=40, first=9.4e-9):
 def test_segment_bits_lsb_first():
     assert lane.bits_of(9, 4) == [1, 0, 0, 1]
     assert lane.bits_of(6, 4) == [0, 1, 1, 0]
+
+
+def test_skew_lines_hold_two_bits_and_a_thermometer():
+    assert lane.SETTINGS == 96
+    assert lane.skew_lines(0).split() == ["rxlo"] * 25
+    # 13 = 3 segments of 4 and a 1
+    assert lane.skew_lines(13).split() == ["rxhi", "rxlo"] + ["rxhi"] * 3 + ["rxlo"] * 20
+    assert lane.skew_lines(14).split() == ["rxlo", "rxhi"] + ["rxhi"] * 3 + ["rxlo"] * 20
+    assert lane.skew_lines(95).split() == ["rxhi"] * 25
+    for setting in (-1, 96, 2.0, True):
+        with pytest.raises(spice.SimulationError, match="setting"):
+            lane.skew_lines(setting)
 
 
 def test_pwl_steps_only_on_change():
@@ -27,7 +40,13 @@ def test_plan_covers_preamble_and_one_period():
     assert plan.victim[:20] == prbs.phase(0x7F, 64, 20)
     assert plan.aggressors[0] != plan.victim and plan.aggressors[1] != plan.victim
     # the last needed word is launched on edge 17 and has left the serialiser before the stop
-    assert plan.stop == pytest.approx(edges()[17] + 10e-9)
+    assert plan.stop == pytest.approx(edges()[17] + 12e-9)
+
+
+def test_short_plan_for_the_clock_search():
+    plan = lane.Plan(0, edges(), 0, bits=40)
+    assert plan.words == 6
+    assert plan.stop == pytest.approx(edges()[4] + 12e-9)
 
 
 def test_plan_needs_enough_edges():
@@ -45,11 +64,120 @@ def test_data_sources_launch_after_each_edge():
     assert float(first_rise[1]) == pytest.approx(edges()[0] + 150e-12 + 40e-12)
 
 
-def test_deck_holds_every_block_of_the_lane():
+def test_serial_source_lands_on_the_victims_bit_times():
     plan = lane.Plan(0, edges(), 0)
-    body = lane.lane_body(plan, 9, 0)
-    for block, count in (("ser8to1", 3), ("txout", 4), ("slicer", 16), ("clkrx", 1), ("clkrep", 1),
-                         ("vrefgen", 2), ("channel", 1), ("supply", 2), ("ser_mux", 1)):
-        assert len(re.findall(rf"(?m)^x\S+ .* {block}$", body)) == count, block
-    # code 9 ties segments 0 and 3 high on every driver and the replica
-    assert body.count("txhi txlo txlo txhi") == 5
+    timing = lane.Timing(latency=3.2e-9, buffer_delay=45e-12)
+    bits = [0, 0, 1, 1, 0, 1]
+    line = lane.serial_source("a0", bits, plan, timing)[0]
+    times = [float(value) for value in re.findall(r"(\S+) \{vdd\}", line)]
+    # the first one is bit 2; its PWL step starts so that the buffer output crosses at the bit boundary
+    assert times[0] == pytest.approx(edges()[0] + 3.2e-9 - 45e-12 - 20e-12 + 2 * lane.UI + 40e-12)
+
+
+def deck_count(body, block):
+    return len(re.findall(rf"(?m)^x\S+ .* {block}$", body))
+
+
+def test_fast_deck_holds_the_victim_and_stand_ins():
+    plan = lane.Plan(0, edges(), 0)
+    body = lane.lane_body(plan, 9, 0, 20, lane.Timing(3e-9, 40e-12))
+    for block, count in (("ser8to1", 1), ("txout", 4), ("slicer", 2), ("rxcap", 1), ("clkrx", 1), ("clksplit", 2),
+                         ("clkdummy", 1), ("vrefgen", 1), ("channel", 1), ("supply", 2), ("ser_mux", 1),
+                         ("clkrep", 0)):
+        assert deck_count(body, block) == count, block
+    # code 9 ties segments 0 and 3 high on every driver
+    assert body.count("txhi txlo txlo txhi") == 4
+    # seven serialisers' clock pins stand in on each split output
+    assert re.search(r"(?m)^cpinclk clkd vss_tx 8\.4e-14$", body)
+    assert "vref_rx rxhi rxlo rxlo " + "rxhi " * 5 + "rxlo" in body
+
+
+def test_reference_deck_holds_every_real_part():
+    plan = lane.Plan(0, edges(), 0)
+    body = lane.lane_body(plan, 9, 0, 20, None, real_serialisers=True, real_slicers=True)
+    for block, count in (("ser8to1", 3), ("slicer", 16), ("rxcap", 8), ("txout", 4)):
+        assert deck_count(body, block) == count, block
+    assert "cslclk" not in body and re.search(r"(?m)^cpinclk clkd vss_tx 6e-14$", body)
+
+
+def bit_crossings(bits, start):
+    return [start + index * lane.UI for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+
+
+def test_serial_latency_known_answer():
+    bits = prbs.prbs7(0x7F, 40)
+    launch = 10e-9
+    crossings = bit_crossings(bits, launch + 3.35e-9)
+    assert lane.serial_latency(bits, crossings, launch) == pytest.approx(3.35e-9, abs=1e-15)
+    # one UI later is a different latency, not the same one
+    later = bit_crossings(bits, launch + 3.85e-9)
+    assert lane.serial_latency(bits, later, launch) == pytest.approx(3.85e-9, abs=1e-15)
+
+
+def test_serial_latency_rejects_garbled_and_missing_crossings():
+    bits = prbs.prbs7(0x7F, 40)
+    launch = 10e-9
+    crossings = bit_crossings(bits, launch + 3.35e-9)
+    with pytest.raises(spice.SimulationError):
+        lane.serial_latency(bits, crossings[:3], launch)
+    shifted = list(crossings)
+    shifted[5] += 2 * lane.UI
+    with pytest.raises(spice.SimulationError, match="do not follow"):
+        lane.serial_latency(bits, sorted(shifted), launch)
+
+
+def clock_wave(time, first, period=1e-9, vdd=1.2):
+    phase = np.mod(time - first, period)
+    return np.where(phase < period / 2, vdd, 0.0)
+
+
+def test_captured_decisions_come_back_in_sent_order():
+    # rclk rises at 1, 2, 3 ... ns; the even flop shows the decision of the edge before, the odd one the decision
+    # of the falling edge a cycle and a half before
+    sent = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0]
+    time = np.arange(0, 9e-9, 5e-12)
+    rclk = clock_wave(time, 1e-9)
+    even = np.zeros_like(time)
+    odd = np.zeros_like(time)
+    for index, bit in enumerate(sent):
+        fired = 1e-9 + index * lane.UI
+        if index % 2 == 0:
+            loaded = fired + 1e-9 + 200e-12
+            even[time >= loaded] = bit
+        else:
+            loaded = fired + 1.5e-9 + 200e-12
+            odd[time >= loaded] = bit
+        # each flop holds its bit until the next one loads
+    wave = {"v(qe_cap)": 1.2 * even, "v(qo_cap)": 1.2 * odd, "v(rclk)": rclk}
+    times, bits = lane.captured(time, wave, 0.6)
+    fired = times[(times >= 1e-9 - 1e-12)]
+    got = bits[len(times) - len(fired):]
+    assert got[:len(sent) - 2] == sent[:len(sent) - 2]
+    assert np.diff(fired[:6]) == pytest.approx([lane.UI] * 5, abs=10e-12)
+
+
+def test_captured_needs_every_probe():
+    time = np.arange(0, 4e-9, 5e-12)
+    with pytest.raises(KeyError):
+        lane.captured(time, {"v(rclk)": clock_wave(time, 1e-9)}, 0.6)
+    wave = {"v(qe_cap)": np.zeros(time.size), "v(qo_cap)": np.zeros(time.size), "v(rclk)": np.zeros(time.size)}
+    with pytest.raises(measure.MeasurementError):
+        lane.captured(time, wave, 0.6)
+
+
+def test_serial_latency_passes_over_the_power_up_flush():
+    bits = prbs.prbs7(0x7F, 40)
+    launch = 10e-9
+    crossings = [launch + 0.4e-9, launch + 1.9e-9] + bit_crossings(bits, launch + 3.35e-9)
+    assert lane.serial_latency(bits, crossings, launch) == pytest.approx(3.35e-9, abs=1e-15)
+
+
+def test_clock_delay_pairs_edges_in_order():
+    pad = 1e-9 + 1e-9 * np.arange(20)
+    clock = pad + 2.37e-9
+    assert lane.clock_delay(pad, clock, 12) == pytest.approx(2.37e-9)
+    # a lost edge shows as delays that jump by a period
+    with pytest.raises(spice.SimulationError, match="one for one"):
+        lane.clock_delay(pad, np.delete(clock, 15), 12)
+    with pytest.raises(spice.SimulationError):
+        lane.clock_delay(pad, clock[:5], 12)

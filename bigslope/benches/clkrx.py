@@ -1,48 +1,57 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from bigslope import spice
 
+PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
 PDK_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-KIT_CELLS = ("sg13g2_buf_8", "sg13g2_dfrbp_1")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo")
+CORNERS = ("typical", "slow", "fast")
+WORKERS = 2
 
 PERIOD_S = 1e-9
 CYCLES = 12
 SETTLE_CYCLES = 4
-STEP_S = 1e-12
+STEP_S = 2e-12
 
-# Code that round(90 / n) gives for the detector's count at each corner
-EXPECTED_CODE = {"slow": 13, "typical": 9, "fast": 6}
-EXPECTED_CODE_BY_PROCESS = {"ss": 13, "tt": 9, "ff": 6}
+# TRIM CODE
+LINES = 25
+FINE_LINES = 2
+SEGMENTS = 23
+SEGMENT_UNITS = 4
+TOP_SETTING = 95
+MID_SETTING = 48
+CHAIN_NODES = 24
+PAIRS = 12
 
-# Line stand-in: near pad, line resistance, far-end load of the median victim
-NEAR_PAD_F = 150e-15
-FAR_END_F = 1.05e-12
-LINE_OHM_25C = 18.0
-LINE_TC1 = 3.9e-3
+# A step walk holds each setting two cycles. Each changed line switches when the edges are
+# estimated to be half a period either side of its units, so the change travels with the clock,
+# and an edge counts for a setting only if it passed every changed unit clear of the switching.
+WALK_HOLD_CYCLES = 2
+WALK_MARGIN_S = 100e-12
+WALK_STEP_S = 5e-12
+WALK_SPLIT = 48
+WALK_FIRST_CYCLES = 5
+WALK_START_S = 2e-9   # clkamp and the chain start up from a quiet pad
+LINE_DELAY_S = 50e-12   # kit buffer and ramp from the PWL corner to the switch's gate
 
-# Driver unit of the bench's low-swing stage, as a txout unit (about 750 ohm at typical)
-UNIT_PULL_UP_UM = 2.4
-UNIT_PULL_DOWN_UM = 1.4
-
-# Slicer clock pins and wire on each branch, before the slicers exist
+# Clock loads of each branch at typical
 SLICERS_PER_BRANCH = 8
-SLICER_PIN_F = 5e-15
+SLICER_PIN_F = 6.7e-15
+CAPTURES_PER_BRANCH = 8
+CAPTURE_CLK_F = 12.7e-15
+CAPTURE_CLKB_F = 13.2e-15
 BRANCH_WIRE_F = 10e-15
 
 
-def expected_code(corner):
-    if corner.name in EXPECTED_CODE:
-        return EXPECTED_CODE[corner.name]
-    return EXPECTED_CODE_BY_PROCESS.get(corner.process, 9)
-
-
-def line_ohm(corner):
-    return LINE_OHM_25C * (1 + LINE_TC1 * (corner.temp - 25))
+def require_corner(corner):
+    if corner.name not in CORNERS:
+        raise spice.SimulationError(f"unknown corner {corner.name!r}; clkrx knows {', '.join(CORNERS)}")
 
 
 def stdcell_include(corner, cells=KIT_CELLS):
@@ -53,64 +62,165 @@ def stdcell_include(corner, cells=KIT_CELLS):
     return f'.include "{os.path.expandvars(PDK_CELLS)}"'
 
 
-def junctions(width_um):
-    return (f"ad={width_um * 0.34:.4g}p as={width_um * 0.34:.4g}p "
-            f"pd={2 * (width_um + 0.34):.4g}u ps={2 * (width_um + 0.34):.4g}u")
+def segment_code(corner, folder):
+    """The clock pin's segment code from the detector and pvt_map at this corner."""
+    from bigslope import pvtmap
+    from bigslope.benches import detector
+
+    found = detector.measure(corner, folder)
+    code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
+    if not 1 <= code <= 15:
+        raise spice.SimulationError(f"segment code {code} out of range")
+    return code
 
 
-def clock_source(corner, net="clkin", delay_s=0.2e-9, inverted=False):
-    """A 1 GHz clock through a kit buffer."""
-    high = PERIOD_S / 2 - 30e-12
-    low, top = (corner.vdd, 0) if inverted else (0, corner.vdd)
+# DECK PARTS
+
+def clock_pin(corner, code):
+    """The clock pin: a kit buffer into txout at the code, then the channel's clock line."""
+    ties = " ".join("seghi" if (code >> bit) & 1 else "seglo" for bit in range(4))
     return "\n".join([
-        f"vstim_{net} stim_{net} 0 pulse({low} {top} {delay_s:.4g} 30p 30p {high:.4g} {PERIOD_S:.4g})",
-        f"xbuf_{net} {net} stim_{net} vdds 0 sg13g2_buf_8",
+        f"vstim stim 0 pulse(0 {corner.vdd} 0.2n 30p 30p {PERIOD_S / 2 - 30e-12:.4g} {PERIOD_S:.4g})",
+        "xbufdin din stim vdds 0 sg13g2_buf_8",
+        "xtiehi seghi vddtx 0 sg13g2_tiehi",
+        "xtielo seglo vddtx 0 sg13g2_tielo",
+        f"xdrv din seghi {ties} near vddtx vddq 0 txout",
+        "* data lines held low by their idle drivers",
+        "rquiet0 quiet0 0 80",
+        "rquiet1 quiet1 0 80",
+        "rquiet2 quiet2 0 80",
+        "xch quiet0 quiet1 quiet2 far0 far1 far2 near far 0 channel",
+        "vpadsense far pad 0",
     ])
 
 
-def line_driver(corner, code, pad):
-    """The bench's low-swing stage: NMOS pull-up and pull-down on vddq at the corner's code."""
-    # Each gate gets its own buffered source, so the pull-up and pull-down switch together.
-    pull_up = UNIT_PULL_UP_UM * code
-    pull_down = UNIT_PULL_DOWN_UM * code
-    return "\n".join([
-        clock_source(corner, "gup"),
-        clock_source(corner, "gdn", inverted=True),
-        f"xmdrvup vddq gup {pad} 0 sg13_lv_nmos w={pull_up:.4g}u l=0.13u ng=1 {junctions(pull_up)}",
-        f"xmdrvdn {pad} gdn 0 0 sg13_lv_nmos w={pull_down:.4g}u l=0.13u ng=1 {junctions(pull_down)}",
-    ])
-
-
-def line(corner, near, far, scale=1):
-    # The line is the channel model's part, not the IP's, so plain R and C stand in for it.
-    return "\n".join([
-        f"cnear_{near} {near} 0 {NEAR_PAD_F / scale:.4g}",
-        f"rline_{near} {near} {far} {line_ohm(corner) * scale:.4g}",
-        f"cfar_{near} {far} 0 {FAR_END_F / scale:.4g}",
-    ])
-
-
-def vref_source(corner):
-    # Stand-in for vrefgen: vddq / 2 through 10 kohm with a reservoir capacitor.
-    return "\n".join([
-        f"vrefsrc vref_ideal 0 {corner.vddq / 2:.4g}",
-        "rvref vref_ideal vref 10k",
-        "cvref vref 0 2p",
-    ])
-
-
-def branch_load(net, tag):
-    """Eight slicer clock pins, the branch wire and one kit flop's clock pin."""
+def branch_load(net, tag, capture_pin):
+    """Eight slicer clock pins, eight capture stages and the branch wire."""
     return "\n".join([
         f"cslicers_{tag} {net} 0 {SLICERS_PER_BRANCH * SLICER_PIN_F:.4g}",
+        f"ccaptures_{tag} {net} 0 {CAPTURES_PER_BRANCH * capture_pin:.4g}",
         f"cwire_{tag} {net} 0 {BRANCH_WIRE_F:.4g}",
-        f"xflop_{tag} q_{tag} qn_{tag} {net} qn_{tag} vdds vdds 0 sg13g2_dfrbp_1",
     ])
 
 
-def load_femtofarads():
-    return SLICERS_PER_BRANCH * SLICER_PIN_F * 1e15 + BRANCH_WIRE_F * 1e15
+def line_levels(setting):
+    """Trim line levels for a setting: skew0 and skew1 carry its two low bits, then one segment a four."""
+    if isinstance(setting, bool) or not isinstance(setting, (int, np.integer)) or not 0 <= setting <= TOP_SETTING:
+        raise spice.SimulationError(f"trim setting {setting!r} outside 0 to {TOP_SETTING}")
+    fine = [bool(setting >> bit & 1) for bit in range(FINE_LINES)]
+    return fine + [segment < setting // SEGMENT_UNITS for segment in range(SEGMENTS)]
 
+
+def unit_nodes(line):
+    """Chain nodes (1 to 24) of the units that a line switches, one entry a unit, as placed in clkrx."""
+    if line == 0:
+        return [CHAIN_NODES - 1]
+    if line == 1:
+        return [CHAIN_NODES - 1, CHAIN_NODES]
+    if not FINE_LINES <= line < LINES:
+        raise spice.SimulationError(f"no trim line {line}")
+    pair = (line - FINE_LINES) % PAIRS
+    return [2 * pair + 1] * 2 + [2 * pair + 2] * 2
+
+
+def units_on(setting, last_node):
+    """Units switched on at a setting on chain nodes 1 to last_node."""
+    levels = line_levels(setting)
+    return sum(1 for line in range(LINES) if levels[line] for node in unit_nodes(line) if node <= last_node)
+
+
+def static_lines(setting):
+    return " ".join("skewhi" if level else "skewlo" for level in line_levels(setting))
+
+
+def line_changes(schedule, offset=None):
+    """For each change of a schedule [(time, setting)], the lines it switches and when.
+
+    offset(node, before, after) gives the time after the change at which a line whose units sit on
+    that node should switch; without it every line switches at the change."""
+    if not schedule or schedule[0][0] != 0:
+        raise spice.SimulationError("a trim schedule starts at time 0")
+    changes = []
+    for (_, before), (when, after) in zip(schedule, schedule[1:]):
+        old, new = line_levels(before), line_levels(after)
+        switched = []
+        for line in range(LINES):
+            if old[line] != new[line]:
+                nodes = sorted(set(unit_nodes(line)))
+                shift = offset((nodes[0] + nodes[-1]) / 2, before, after) if offset else 0.0
+                switched.append((line, when + shift, new[line]))
+        changes.append(switched)
+    return changes
+
+
+def stepped_lines(corner, schedule, offset=None, vdd_net="vdds"):
+    """Kit buffers from PWL sources on the trim lines that the schedule changes; the others take tie cells."""
+    changes = line_changes(schedule, offset)
+    start = line_levels(schedule[0][1])
+    points = {line: [(0.0, corner.vdd if start[line] else 0.0)] for line in range(LINES)}
+    for switched in changes:
+        for line, when, level in switched:
+            if when <= points[line][-1][0]:
+                raise spice.SimulationError(f"trim line {line} switches again before its last change")
+            was = points[line][-1][1]
+            points[line] += [(when, was), (when + 30e-12, corner.vdd if level else 0.0)]
+    lines, nets = [], []
+    for line in range(LINES):
+        if len(points[line]) == 1:
+            nets.append("skewhi" if start[line] else "skewlo")
+            continue
+        pwl = " ".join(f"{t:.6g} {v:.4g}" for t, v in points[line])
+        lines += [f"vskew{line} skewsrc{line} 0 pwl({pwl})",
+                  f"xbufskew{line} skew{line} skewsrc{line} {vdd_net} 0 sg13g2_buf_1",
+                  f"cwskew{line} skew{line} 0 5f $ about 25 um of Metal2 from the logic"]
+        nets.append(f"skew{line}")
+    return "\n".join(lines), " ".join(nets), changes
+
+
+def node_name(node):
+    return f"xdut.t{node}"
+
+
+def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES, name="clkrx",
+                  rail=None, step=STEP_S, probes=()):
+    stop = cycles * PERIOD_S
+    start = SETTLE_CYCLES * PERIOD_S
+    en_level = corner.vdd if enable else 0.0
+    return "\n".join([
+        f"vdds vdds 0 {corner.vdd}",
+        f"vddtx vddtx 0 {corner.vdd}",
+        rail or f"vddrx vddrx 0 {corner.vdd}",
+        f"vddq vddq 0 {corner.vddq}",
+        "xvref vddq vref 0 vrefgen",
+        f"venin enin 0 {en_level}",
+        "xbufen en enin vdds 0 sg13g2_buf_8",
+        "xskewhi skewhi vdds 0 sg13g2_tiehi",
+        "xskewlo skewlo vdds 0 sg13g2_tielo",
+        extra,
+        clock_pin(corner, code),
+        f"xdut pad vref en {skew_nets} clk clkb vddrx 0 clkrx",
+        branch_load("clk", "clk", CAPTURE_CLK_F),
+        branch_load("clkb", "clkb", CAPTURE_CLKB_F),
+        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"meas tran charge_vdd integ i(vddrx) from={start:.4g} to={stop:.4g}",
+        f"wrdata {name}.txt v(pad) v(vref) v(clk) v(clkb) i(vpadsense)" + "".join(f" v({net})" for net in probes),
+        ".endc",
+    ])
+
+
+def run_receiver(corner, folder, name, body, probes=0):
+    text = spice.deck(f"clkrx {name}", corner, PARENTS, stdcell_include(corner) + "\n" + body)
+    found = spice.measures(spice.run(name, text, folder))
+    if "charge_vdd" not in found:
+        raise spice.SimulationError(f"clkrx {name}: supply charge not measured")
+    time, waves = spice.read_wrdata(Path(folder) / f"{name}.txt", 5 + probes)
+    return found, time, waves
+
+
+# MEASUREMENTS
 
 def crossings(time, value, level, rising):
     """Times at which value crosses level in one direction, linearly interpolated."""
@@ -138,6 +248,22 @@ def delays(reference, edges, limit):
     return np.array(found)
 
 
+def paired_delays(reference, edges):
+    """Delay of the n-th output edge after the n-th input edge, for delays longer than a period.
+
+    Both edge lists must count from a quiet start, so that the first output edge answers the first
+    input edge."""
+    reference, edges = np.asarray(reference, dtype=float), np.asarray(edges, dtype=float)
+    if reference.size == 0 or edges.size == 0:
+        raise spice.SimulationError("no edges to pair")
+    if edges.size > reference.size:
+        raise spice.SimulationError("more output edges than input edges")
+    found = edges - reference[:edges.size]
+    if np.any(found <= 0):
+        raise spice.SimulationError("an output edge comes before its input edge")
+    return found
+
+
 def duty(rise, fall):
     """Mean high time less mean low time of a clock, from its crossings."""
     high = delays(rise, fall, PERIOD_S)
@@ -156,61 +282,140 @@ def skew(clk_rise, clk_fall, clkb_rise, clkb_fall):
     return max(terms, key=abs)
 
 
+def clock_edges(time, pad, vref, clk, clkb, vdd):
+    level = float(np.mean(vref))
+    edges = {
+        "pad_rise": crossings(time, pad, level, True), "pad_fall": crossings(time, pad, level, False),
+        "clk_rise": crossings(time, clk, vdd / 2, True), "clk_fall": crossings(time, clk, vdd / 2, False),
+        "clkb_rise": crossings(time, clkb, vdd / 2, True), "clkb_fall": crossings(time, clkb, vdd / 2, False),
+    }
+    for name in ("pad_rise", "clk_rise", "clkb_rise"):
+        if edges[name].size < 2:
+            raise spice.SimulationError(f"{name.split('_')[0]} does not toggle")
+    return edges
+
+
 def clock_figures(time, pad, vref, clk, clkb, vdd, start):
     """Delays from the pad crossing vref to clk, clk's duty error and clk-to-clkb skew, in seconds."""
-    keep = time >= start
-    time, pad, vref, clk, clkb = time[keep], pad[keep], vref[keep], clk[keep], clkb[keep]
-    level = float(np.mean(vref))
-    pad_rise, pad_fall = crossings(time, pad, level, True), crossings(time, pad, level, False)
-    clk_rise, clk_fall = crossings(time, clk, vdd / 2, True), crossings(time, clk, vdd / 2, False)
-    clkb_rise, clkb_fall = crossings(time, clkb, vdd / 2, True), crossings(time, clkb, vdd / 2, False)
-    for name, edges in (("pad", pad_rise), ("clk", clk_rise), ("clkb", clkb_rise)):
-        if edges.size < 2:
-            raise spice.SimulationError(f"{name} does not toggle")
+    edges = clock_edges(time, pad, vref, clk, clkb, vdd)
+    rise = paired_delays(edges["pad_rise"], edges["clk_rise"])
+    fall = paired_delays(edges["pad_fall"], edges["clk_fall"])
+    late = {name: value[value >= start] for name, value in edges.items()}
     return {
-        "delay": float(np.mean(delays(pad_rise, clk_rise, PERIOD_S))),
-        "pad_duty_error": duty(pad_rise, pad_fall),
-        "delay_fall": float(np.mean(delays(pad_fall, clk_fall, PERIOD_S))),
-        "duty_error": duty(clk_rise, clk_fall),
-        "skew": skew(clk_rise, clk_fall, clkb_rise, clkb_fall),
+        "delay": float(np.mean(rise[edges["clk_rise"] >= start])),
+        "delay_fall": float(np.mean(fall[edges["clk_fall"] >= start])),
+        "pad_duty_error": duty(late["pad_rise"], late["pad_fall"]),
+        "duty_error": duty(late["clk_rise"], late["clk_fall"]),
+        "skew": skew(late["clk_rise"], late["clk_fall"], late["clkb_rise"], late["clkb_fall"]),
     }
 
 
-def edge_time(time, value, low, high, start):
-    """Mean 20-80 percent rise time of a waveform between low and high."""
-    keep = time >= start
-    time, value = time[keep], value[keep]
-    span = high - low
-    rise20 = crossings(time, value, low + 0.2 * span, True)
-    rise80 = crossings(time, value, low + 0.8 * span, True)
-    return float(np.mean(delays(rise20, rise80, PERIOD_S / 2)))
+def all_crossings(time, value, level):
+    """Crossings of level in both directions, in time order."""
+    return np.sort(np.concatenate([crossings(time, value, level, True), crossings(time, value, level, False)]))
 
 
-def receiver_body(corner, code, enable=True, cycles=CYCLES):
-    stop = cycles * PERIOD_S
-    start = SETTLE_CYCLES * PERIOD_S
-    en_level = corner.vdd if enable else 0.0
-    return "\n".join([
-        f"vdds vdds 0 {corner.vdd}",
-        f"vddrx vddrx 0 {corner.vdd}",
-        f"vddq vddq 0 {corner.vddq}",
-        vref_source(corner),
-        f"venin enin 0 {en_level}",
-        "xbufen en enin vdds 0 sg13g2_buf_8",
-        line_driver(corner, code, "near"),
-        line(corner, "near", "far"),
-        "vpadsense far pad 0",
-        "xdut pad vref en clk clkb vddrx 0 clkrx",
-        branch_load("clk", "clk"),
-        branch_load("clkb", "clkb"),
-        f".tran {STEP_S:.4g} {stop:.4g} 0 {2 * STEP_S:.4g}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        f"meas tran charge_vdd integ i(vddrx) from={start:.4g} to={stop:.4g}",
-        "wrdata clkrx.txt v(pad) v(vref) v(clk) v(clkb) i(vpadsense)",
-        ".endc",
-    ])
+def walk_figures(time, pad, vref, clk, clkb, vdd, schedule, changes, nodes, margin, start=0.0,
+                 line_delay=LINE_DELAY_S):
+    """Delay, duty error and skew at each setting of a trim walk.
+
+    changes holds, for each change after the first entry, the lines switched as (line, time, level),
+    and nodes the waveform of every chain node that carries their units. The n-th crossing of a node
+    answers the n-th crossing of the pad, so each edge's passing time at every unit is known. A line
+    takes effect line_delay after its PWL corner. Edges that leave the pad before start are not counted."""
+    if len(changes) != len(schedule) - 1:
+        raise spice.SimulationError("the line changes do not match the schedule")
+    edges = clock_edges(time, pad, vref, clk, clkb, vdd)
+    rise = paired_delays(edges["pad_rise"], edges["clk_rise"])
+    fall = paired_delays(edges["pad_fall"], edges["clk_fall"])
+    pad_all = all_crossings(time, pad, float(np.mean(vref)))
+    rising_first = edges["pad_rise"][0] < edges["pad_fall"][0]
+    passing = {}
+    for switched in changes:
+        for line, _, _ in switched:
+            for node in set(unit_nodes(line)):
+                if node in passing:
+                    continue
+                if node not in nodes:
+                    raise spice.SimulationError(f"no waveform of chain node t{node}")
+                at_node = all_crossings(time, nodes[node], vdd / 2)
+                if at_node.size > pad_all.size:
+                    raise spice.SimulationError(f"chain node t{node} has more edges than the pad")
+                passing[node] = at_node
+
+    def passing_times(node):
+        """Passing times at a chain node of each rising and each falling pad edge that reached clk."""
+        at_node = passing[node]
+        rises = at_node[0 if rising_first else 1::2]
+        falls = at_node[1 if rising_first else 0::2]
+        return (np.concatenate([rises, np.full(max(0, rise.size - rises.size), np.inf)])[:rise.size],
+                np.concatenate([falls, np.full(max(0, fall.size - falls.size), np.inf)])[:fall.size])
+
+    def clear(switched, after):
+        """Edges that passed every unit of the switched lines after (or before) the switching."""
+        keep_rise, keep_fall = np.ones(rise.size, bool), np.ones(fall.size, bool)
+        for line, when, _ in switched:
+            effect = when + line_delay
+            for node in set(unit_nodes(line)):
+                rises, falls = passing_times(node)
+                if after:
+                    keep_rise &= rises >= effect + margin
+                    keep_fall &= falls >= effect + margin
+                else:
+                    keep_rise &= rises < effect - margin
+                    keep_fall &= falls < effect - margin
+        return keep_rise, keep_fall
+
+    pad_duty = duty(edges["pad_rise"], edges["pad_fall"])
+    result = []
+    for index, (_, setting) in enumerate(schedule):
+        keep_rise = edges["pad_rise"][:rise.size] >= start
+        keep_fall = edges["pad_fall"][:fall.size] >= start
+        if index > 0:
+            rises, falls = clear(changes[index - 1], True)
+            keep_rise &= rises
+            keep_fall &= falls
+        if index + 1 < len(schedule):
+            rises, falls = clear(changes[index], False)
+            keep_rise &= rises
+            keep_fall &= falls
+        if not keep_rise.any() or not keep_fall.any():
+            counted = (edges["pad_rise"][:rise.size] >= start) & (edges["pad_rise"][:rise.size] >= schedule[index][0])
+            if index + 1 < len(schedule):
+                counted &= edges["pad_rise"][:rise.size] < schedule[index + 1][0]
+            raise spice.SimulationError(f"no clk edge sees setting {setting} alone ({int(counted.sum())} rising "
+                                        f"pad edges in its time, delays {np.round(rise[counted] * 1e12).tolist()} ps)")
+        rise_delay, fall_delay = float(np.mean(rise[keep_rise])), float(np.mean(fall[keep_fall]))
+        result.append({
+            "setting": setting,
+            "delay": rise_delay,
+            "delay_fall": fall_delay,
+            "duty_error": pad_duty + 2 * (fall_delay - rise_delay),
+            "skew": skew(edges["clk_rise"][keep_rise], edges["clk_fall"][keep_fall],
+                         edges["clkb_rise"], edges["clkb_fall"]),
+        })
+    return result
+
+
+def steps(table):
+    """Delay steps between consecutive settings of one or more walks; needs every pair once."""
+    by_setting = {}
+    for row in table:
+        by_setting.setdefault(row["setting"], []).append(row["delay"])
+    settings = sorted(by_setting)
+    if settings != list(range(settings[0], settings[-1] + 1)) or len(settings) < 2:
+        raise spice.SimulationError("the walks leave a gap in the settings")
+    delay = np.array([np.mean(by_setting[setting]) for setting in settings])
+    return settings, delay, np.diff(delay)
+
+
+def pulse_widths(rise, fall):
+    """Narrowest high pulse and narrowest low pulse of a clock, from its crossings."""
+    high = [later[0] - when for when in rise if (later := fall[fall > when]).size]
+    low = [later[0] - when for when in fall if (later := rise[rise > when]).size]
+    if not high or not low:
+        raise spice.SimulationError("clock has no whole pulse")
+    return float(min(high)), float(min(low))
 
 
 def pad_capacitance(time, pad, current, vddq, start):
@@ -226,45 +431,161 @@ def pad_capacitance(time, pad, current, vddq, start):
     return abs(float(np.mean(charges))) / vddq
 
 
+def edge_time(time, value, low, high, start):
+    """Mean 20-80 percent rise time of a waveform between low and high."""
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    span = high - low
+    rise20 = crossings(time, value, low + 0.2 * span, True)
+    rise80 = crossings(time, value, low + 0.8 * span, True)
+    return float(np.mean(delays(rise20, rise80, PERIOD_S / 2)))
+
+
+# RUNS
+
+def walk_schedule(settings, hold_cycles, first_cycles=SETTLE_CYCLES, phases=(0.0,)):
+    """The first setting until first_cycles, then one setting every hold_cycles; the changes at phases in turn."""
+    schedule = [(0.0, settings[0])]
+    for index, (before, setting) in enumerate(zip(settings, settings[1:])):
+        if abs(setting - before) != 1:
+            raise spice.SimulationError(f"a walk moves one step at a time, not {before} to {setting}")
+        phase = phases[index % len(phases)]
+        schedule.append(((first_cycles + index * hold_cycles) * PERIOD_S + phase, setting))
+    return schedule
+
+
+def travel_offset(node_delay, unit_delay):
+    """Line timing for a walk whose changes travel with the clock.
+
+    node_delay[k] is the delay from the pad to chain node k at setting 0, and unit_delay what one unit
+    adds. A line on node k then switches that long after the change, plus the units already on up to
+    that node, so that it lands between the pad edges either side of the change."""
+    if len(node_delay) != CHAIN_NODES + 1 or unit_delay <= 0:
+        raise spice.SimulationError("travelling changes need every chain node's delay and a positive unit")
+
+    def offset(node, before, after):
+        low, high = int(np.floor(node)), int(np.ceil(node))
+        base = (node_delay[low] + node_delay[high]) / 2
+        units = (units_on(before, high) + units_on(after, high)) / 2
+        return base + units * unit_delay - LINE_DELAY_S
+
+    return offset
+
+
+def walk(corner, folder, code, name, settings, hold=WALK_HOLD_CYCLES, first=SETTLE_CYCLES, phases=(0.0,),
+         step=STEP_S, offset=None, probe=False):
+    """A trim walk through settings with the changing lines driven by kit buffers."""
+    schedule = walk_schedule(settings, hold, first, phases)
+    cycles = first + (len(settings) - 1) * hold + hold
+    if offset:
+        cycles += int(np.ceil(offset(CHAIN_NODES, settings[-1], settings[-1]) / PERIOD_S))
+    drivers, nets, changes = stepped_lines(corner, schedule, offset)
+    probes = [node_name(node) for node in range(1, CHAIN_NODES + 1)] if probe else []
+    body = receiver_body(corner, code, nets, drivers, cycles=cycles, name=name, step=step, probes=probes)
+    _, time, waves = run_receiver(corner, folder, name, body, len(probes))
+    nodes = {node: waves[4 + node] for node in range(1, CHAIN_NODES + 1)} if probe else {}
+    return schedule, changes, time, waves[:5], nodes
+
+
+def node_delays(time, pad, vref, nodes, vdd, start):
+    """Mean delay from the pad's crossings to each chain node's, pairing the n-th with the n-th."""
+    pad_all = all_crossings(time, pad, float(np.mean(vref)))
+    found = [0.0]
+    for node in range(1, CHAIN_NODES + 1):
+        at_node = all_crossings(time, nodes[node], vdd / 2)
+        delay = paired_delays(pad_all, at_node)
+        keep = at_node >= start
+        if not keep.any():
+            raise spice.SimulationError(f"chain node t{node} does not toggle")
+        found.append(float(np.mean(delay[keep])))
+    return found
+
+
 def characterise(corner, folder):
-    """clkrx driven from the bench's low-swing stage at the corner's code; figures in ps, pJ and fF."""
+    """clkrx driven through the clock pin and channel at the corner's code; figures in ps, pJ and fF."""
+    require_corner(corner)
     folder = Path(folder)
-    code = expected_code(corner)
-    text = spice.deck("clkrx bench", corner, ["circuits/clkrx.sp"],
-                      stdcell_include(corner) + "\n" + receiver_body(corner, code))
-    log = spice.run("clkrx", text, folder)
-    found = spice.measures(log)
-    if "charge_vdd" not in found:
-        raise spice.SimulationError("clkrx supply charge not measured")
-    time, (pad, vref, clk, clkb, current) = spice.read_wrdata(folder / "clkrx.txt", 5)
+    code = segment_code(corner, folder / "code")
+    probes = [node_name(node) for node in range(1, CHAIN_NODES + 1)]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {
+            "zero": pool.submit(run_receiver, corner, folder / "zero", "zero",
+                                receiver_body(corner, code, static_lines(0), name="zero", probes=probes),
+                                len(probes)),
+            "mid": pool.submit(run_receiver, corner, folder / "mid", "mid",
+                               receiver_body(corner, code, static_lines(MID_SETTING), name="mid")),
+        }
+        results = {name: job.result() for name, job in jobs.items()}
+
     start = SETTLE_CYCLES * PERIOD_S
-    figures = clock_figures(time, pad, vref, clk, clkb, corner.vdd, start)
-    cycles = CYCLES - SETTLE_CYCLES
-    parked = disabled(corner, folder, code)
+    _, time, (pad, vref, clk, clkb, current, *chain) = results["zero"]
+    zero = clock_figures(time, pad, vref, clk, clkb, corner.vdd, start)
+    pad_cap = pad_capacitance(time, pad, current, corner.vddq, start)
+    pad_edge = edge_time(time, pad, 0.0, corner.vddq, start)
+    node_delay = node_delays(time, pad, vref, dict(zip(range(1, CHAIN_NODES + 1), chain)), corner.vdd, start)
+
+    # Changes fall midway between pad crossings.
+    pad_rise = crossings(time, pad, float(np.mean(vref)), True)
+    phase = float(pad_rise[0] % PERIOD_S) + PERIOD_S / 4
+
+    found, time, (pad, vref, clk, clkb, _) = results["mid"]
+    mid = clock_figures(time, pad, vref, clk, clkb, corner.vdd, start)
+    energy = -found["charge_vdd"] * corner.vdd / (CYCLES - SETTLE_CYCLES)
+    offset = travel_offset(node_delay, (mid["delay"] - zero["delay"]) / MID_SETTING)
+
+    lower = list(range(0, WALK_SPLIT + 1))
+    upper = list(range(WALK_SPLIT, TOP_SETTING + 1))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {
+            "lower": pool.submit(walk, corner, folder / "lower", code, "lower", lower, first=WALK_FIRST_CYCLES,
+                                 phases=(phase,), step=WALK_STEP_S, offset=offset, probe=True),
+            "upper": pool.submit(walk, corner, folder / "upper", code, "upper", upper, first=WALK_FIRST_CYCLES,
+                                 phases=(phase,), step=WALK_STEP_S, offset=offset, probe=True),
+            "parked": pool.submit(disabled, corner, folder / "parked", code),
+        }
+        results.update({name: job.result() for name, job in jobs.items()})
+
+    table = []
+    for name in ("lower", "upper"):
+        schedule, changes, time, (pad, vref, clk, clkb, _), nodes = results[name]
+        table += walk_figures(time, pad, vref, clk, clkb, corner.vdd, schedule, changes, nodes, WALK_MARGIN_S,
+                              start=WALK_START_S)
+    settings, delay, step = steps(table)
+    if settings[0] != 0 or settings[-1] != TOP_SETTING:
+        raise spice.SimulationError("the walks do not cover every setting")
+    duty_errors = [row["duty_error"] for row in table] + [zero["duty_error"], mid["duty_error"]]
+    skews = [row["skew"] for row in table] + [zero["skew"], mid["skew"]]
+
     return {
         "code": code,
-        "delay_ps": figures["delay"] * 1e12,
-        "delay_fall_ps": figures["delay_fall"] * 1e12,
-        "duty_error_ps": figures["duty_error"] * 1e12,
-        "skew_ps": figures["skew"] * 1e12,
-        "pad_duty_error_ps": figures["pad_duty_error"] * 1e12,
-        "energy_pj_per_cycle": -found["charge_vdd"] * corner.vdd / cycles * 1e12,
-        "pad_cap_ff": pad_capacitance(time, pad, current, corner.vddq, start) * 1e15,
-        "pad_edge_ps": edge_time(time, pad, 0.0, corner.vddq, start) * 1e12,
-        "load_ff": load_femtofarads(),
-        **parked,
+        "delay_ps": zero["delay"] * 1e12,
+        "delay_fall_ps": zero["delay_fall"] * 1e12,
+        "range_ps": (delay[-1] - delay[0]) * 1e12,
+        "step_max_ps": float(np.max(step)) * 1e12,
+        "step_min_ps": float(np.min(step)) * 1e12,
+        "step_max_setting": int(settings[int(np.argmax(step)) + 1]),
+        "step_min_setting": int(settings[int(np.argmin(step)) + 1]),
+        "duty_error_ps": zero["duty_error"] * 1e12,
+        "duty_error_worst_ps": max(duty_errors, key=abs) * 1e12,
+        "skew_ps": zero["skew"] * 1e12,
+        "skew_worst_ps": max(skews, key=abs) * 1e12,
+        "mid_delay_ps": mid["delay"] * 1e12,
+        "energy_pj_per_cycle": energy * 1e12,
+        "pad_duty_error_ps": zero["pad_duty_error"] * 1e12,
+        "pad_cap_ff": pad_cap * 1e15,
+        "pad_edge_ps": pad_edge * 1e12,
+        "clk_load_ff": (SLICERS_PER_BRANCH * SLICER_PIN_F + CAPTURES_PER_BRANCH * CAPTURE_CLK_F + BRANCH_WIRE_F) * 1e15,
+        "clkb_load_ff": (SLICERS_PER_BRANCH * SLICER_PIN_F + CAPTURES_PER_BRANCH * CAPTURE_CLKB_F + BRANCH_WIRE_F) * 1e15,
+        **results["parked"],
     }
 
 
 def disabled(corner, folder, code):
     """Supply current and clock levels with en low while the pad keeps toggling."""
     cycles = SETTLE_CYCLES + 2
-    body = receiver_body(corner, code, enable=False, cycles=cycles).replace("wrdata clkrx.txt", "wrdata parked.txt")
-    text = spice.deck("clkrx disabled", corner, ["circuits/clkrx.sp"], stdcell_include(corner) + "\n" + body)
-    found = spice.measures(spice.run("parked", text, folder))
-    if "charge_vdd" not in found:
-        raise spice.SimulationError("disabled clkrx supply charge not measured")
-    time, (_, _, clk, clkb, _) = spice.read_wrdata(Path(folder) / "parked.txt", 5)
+    body = receiver_body(corner, code, static_lines(MID_SETTING), enable=False, cycles=cycles, name="parked")
+    found, time, (_, _, clk, clkb, _) = run_receiver(corner, folder, "parked", body)
     settled = time >= SETTLE_CYCLES * PERIOD_S
     return {
         "disabled_current_ua": -found["charge_vdd"] / (2 * PERIOD_S) * 1e6,

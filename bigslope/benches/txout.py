@@ -1,132 +1,240 @@
 import os
-import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bigslope import spice
+import numpy as np
 
-PDK_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from bigslope import measure, prbs, pvtmap, spice
+from bigslope.benches import detector
 
-# Code that round(90 / n) gives for the detector's count at each corner
-EXPECTED_CODE = {"slow": 13, "typical": 9, "fast": 6}
+PARENTS = ["channel/channel.sp"]
+KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Median victim: 150 fF of near pad, then the line resistance, then line, neighbours, far pad and slicers
-NEAR_PAD_F = 150e-15
-FAR_END_F = 1.05e-12
-LINE_OHM_25C = 18.0
-LINE_TC1 = 3.9e-3
+SEGMENTS = 4
+CODES = range(1, 1 << SEGMENTS)
+WORKERS = 2
 
-BIT_S = 500e-12
-RUN_BITS = 8          # settled edges at code 1 too
-START_S = 0.5e-9
-STOP_S = START_S + 2 * RUN_BITS * BIT_S - 0.1e-9
-REPLICA_SCALE = 8
+UI = 500e-12
+BITS = 28
+START = 1e-9
+STOP = START + (BITS + 4) * UI
+DATA_EDGE = 40e-12
+SEED = 0x7F
+PHASE = 112                            # two lows, then toggles and the runs of seven ones and six zeros
+AGGRESSOR_SHIFTS = (41, 87)            # the lane's aggressor phases
+CLOCK_PHASE = 250e-12                  # slicer clocks mid-bit, as clkrx delivers them
 
-
-def expected_code(corner):
-    if corner.name not in EXPECTED_CODE:
-        raise spice.SimulationError(f"no expected segment code for corner {corner.name}")
-    return EXPECTED_CODE[corner.name]
-
-
-def line_ohm(corner):
-    return LINE_OHM_25C * (1 + LINE_TC1 * (corner.temp - 25))
+# Edges from the third bit on, so the operating point's start is left out. The long runs give the
+# weakest codes, whose edges last longer than a bit, settled edges too.
+SETTLE = START + 2 * UI
 
 
-def stdcell_include(corner):
-    """The kit's cell library, unless the netlist already brings it."""
-    text = corner.netlist.read_text()
-    if re.search(r"^\s*\.subckt\s+sg13g2_buf_2\b", text, re.I | re.M):
-        return ""
-    return f'.include "{os.path.expandvars(PDK_CELLS)}"'
+class BenchError(RuntimeError):
+    """A txout figure can't be taken from the runs."""
 
 
-def load(corner, pad, far, scale=1):
-    # The line is the channel model's job, not part of the IP, so plain R and C stand in for it here.
-    return "\n".join([
-        f"cnear_{pad} {pad} 0 {NEAR_PAD_F / scale:.4g}",
-        f"rline_{pad} {pad} {far} {line_ohm(corner) * scale:.4g}",
-        f"cfar_{pad} {far} 0 {FAR_END_F / scale:.4g}",
-    ])
+def kit_cells():
+    # ngspice keeps the first definition, so cells that the netlist already holds are not replaced
+    return f'.include "{os.path.expandvars(KIT_CELLS)}"'
 
 
 def code_levels(corner, code):
-    return [corner.vdd if code >> k & 1 else 0.0 for k in range(4)]
+    if not 0 <= code < 1 << SEGMENTS:
+        raise BenchError(f"segment code {code} does not fit in {SEGMENTS} bits")
+    return [corner.vdd if code >> k & 1 else 0.0 for k in range(SEGMENTS)]
 
 
-def segment_sources(corner, code, prefix="vseg", net="seg"):
-    return "\n".join(f"{prefix}{k} {net}{k} 0 dc {level}" for k, level in enumerate(code_levels(corner, code)))
+def segment_nets():
+    return " ".join(f"seg{k}" for k in range(SEGMENTS))
 
 
-def data_source(corner, name="din"):
-    """A pattern of RUN_BITS ones and RUN_BITS zeros through a kit buffer."""
-    period = 2 * RUN_BITS * BIT_S
-    high = RUN_BITS * BIT_S - 40e-12
-    return "\n".join([
-        f"vstim stim 0 pulse(0 {corner.vdd} {START_S:.4g} 40p 40p {high:.4g} {period:.4g})",
-        f"xbuf {name} stim vdds 0 sg13g2_buf_2",
-        "cwdin_route din 0 5f $ about 25 um of Metal2 from the last mux",
-    ])
+def segment_sources(corner, code):
+    return [f"vseg{k} seg{k} 0 dc {level}" for k, level in enumerate(code_levels(corner, code))]
 
 
-def supplies(corner):
-    return "\n".join([
-        f"vdds vdds 0 {corner.vdd}",
-        f"vdd vdd 0 {corner.vdd}",
-        f"vddq vddq 0 {corner.vddq}",
-    ])
-
-
-def run_deck(corner, folder, name, body, expect):
-    text = spice.deck(name, corner, (), stdcell_include(corner) + "\n" + body)
+def run_deck(corner, folder, name, body, expect=()):
+    text = spice.deck(name, corner, PARENTS, kit_cells() + "\n" + body)
     log = spice.run(name, text, Path(folder))
     found = spice.measures(log)
     missing = [key for key in expect if key not in found]
     if missing:
-        raise spice.SimulationError(f"{name}: no {', '.join(missing)} in the log")
+        raise BenchError(f"{name}: no {', '.join(missing)} in the log")
     return found
+
+
+# DETECTOR CODE
+
+def detector_code(corner, folder):
+    """Stage count and the segment code that pvt_map picks from it, at this corner."""
+    found = detector.measure(corner, folder)
+    code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
+    if code not in CODES:
+        raise BenchError(f"pvt_map gave segment code {code} for {found['stages']} stages")
+    return found["stages"], code
+
+
+# STIMULI
+
+def patterns():
+    victim = prbs.phase(SEED, PHASE, BITS)
+    return victim, [prbs.phase(SEED, PHASE + shift, BITS) for shift in AGGRESSOR_SHIFTS]
+
+
+def pwl(name, node, bits, vdd):
+    """Bits from START on, one a UI, stepping with DATA_EDGE."""
+    points = [(0.0, 0.0)]
+    for index, bit in enumerate(bits):
+        level = vdd if bit else 0.0
+        if level != points[-1][1]:
+            when = START + index * UI
+            points += [(when, points[-1][1]), (when + DATA_EDGE, level)]
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def lane_load(corner, switching, slicer_cap, real_slicers):
+    """Victim on line 1 between two aggressors at the same code, each far end loaded by two slicers."""
+    victim, aggressors = patterns()
+    quiet = [0] * BITS
+    segs = segment_nets()
+    lines = [
+        f"vbench vdd_bench 0 {corner.vdd}",
+        f"vvdd vdd 0 {corner.vdd}",
+        f"vvddq vddq 0 {corner.vddq}",
+        f"vvddv vdd_victim 0 {corner.vdd}",
+        f"vvddqv vddq_victim 0 {corner.vddq}",
+        f"ven en 0 dc {corner.vdd}",
+        "",
+        "* DATA",
+        pwl("src1", "src1", victim, corner.vdd),
+        pwl("src0", "src0", aggressors[0] if switching else quiet, corner.vdd),
+        pwl("src2", "src2", aggressors[1] if switching else quiet, corner.vdd),
+    ]
+    for line in range(3):
+        lines += [f"xbuf{line} din{line} src{line} vdd_bench 0 sg13g2_buf_2",
+                  f"cwdin{line} din{line} 0 5f $ about 25 um of Metal2 from the last mux"]
+    lines += [
+        "",
+        "* DRIVERS",
+        f"xdrv1 din1 en {segs} near1 vdd_victim vddq_victim 0 txout",
+        f"xdrv0 din0 en {segs} near0 vdd vddq 0 txout",
+        f"xdrv2 din2 en {segs} near2 vdd vddq 0 txout",
+        "",
+        "* CHANNEL",
+        "* The shielded clock line is not coupled to the data lines, so it is only held.",
+        "xch near0 near1 near2 far0 far1 far2 cnear cfar 0 channel",
+        "rcnear cnear 0 1k",
+        "rcfar cfar 0 1k",
+    ]
+
+    lines += ["", "* SLICERS", "* two slicers on each far end, by their measured input capacitance where not placed"]
+    stand_ins = (0, 2) if real_slicers else (0, 1, 2)
+    lines += [f"cslicers{line} far{line} 0 {2 * slicer_cap:.4g}" for line in stand_ins]
+    if real_slicers:
+        lines += [
+            f"vvref vref 0 {corner.vddq / 2}",
+            f"vclk clksrc 0 pulse(0 {corner.vdd} {START + CLOCK_PHASE:.4g} 30p 30p 470p 1n)",
+            f"vclkb clkbsrc 0 pulse(0 {corner.vdd} {START + CLOCK_PHASE + UI:.4g} 30p 30p 470p 1n)",
+            "xclk rclk clksrc vdd_bench 0 sg13g2_buf_4",
+            "xclkb rclkb clkbsrc vdd_bench 0 sg13g2_buf_4",
+        ]
+        for phase, clock in (("e", "rclk"), ("o", "rclkb")):
+            lines += [f"xsl{phase} far1 vref 0 {clock} 0 0 0 0 0 0 q{phase} vdd_bench 0 slicer",
+                      f"xld{phase} ql{phase} q{phase} vdd_bench 0 sg13g2_inv_1"]
+    return lines
+
+
+def slicer_input_cap(corner, folder):
+    """Small-signal capacitance at a slicer's pad input in F, the mean of the clock held low and held high."""
+    frequency = 100e6
+    lines = [f"vvdd vdd 0 {corner.vdd}", f"vvref vref 0 {corner.vddq / 2}", "vlow low 0 0",
+             f"vhigh high 0 {corner.vdd}"]
+    for name, clock in (("low", "low"), ("high", "high")):
+        lines += [f"vpad{name} pad{name} 0 dc {corner.vddq / 2} ac 1",
+                  f"xsl{name} pad{name} vref 0 {clock} 0 0 0 0 0 0 q{name} vdd 0 slicer",
+                  f"xld{name} ql{name} q{name} vdd 0 sg13g2_inv_1"]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}",
+              f"let slicer_cap = (abs(imag(i(vpadlow))) + abs(imag(i(vpadhigh))))/(4*pi*{frequency:g})",
+              "print slicer_cap", ".endc"]
+    cap = run_deck(corner, folder, "txout_slicer_cap", "\n".join(lines), ["slicer_cap"])["slicer_cap"]
+    if not 0 < cap < 100e-15:
+        raise BenchError(f"slicer input capacitance {cap:.3g} F is out of reach")
+    return cap
 
 
 # EDGE SWEEP
 
-def edge_times(corner, folder, cell="txout", codes=range(1, 16), scale=1):
-    """Far-end 20 to 80 percent rise and fall times in ps, and din-to-far delays, for each code."""
+def sweep(corner, folder, codes, switching, slicer_cap, real_slicers=False, name="txout_sweep"):
+    """Far-end waveforms of the victim at each code; returns {code: (time, far, din, i_vdd, i_vddq)}."""
     codes = list(codes)
-    low, high, mid, half = 0.2 * corner.vddq, 0.8 * corner.vddq, 0.5 * corner.vddq, 0.5 * corner.vdd
-    enable = "en " if cell == "txout" else ""
-
-    # The first rise leaves a settled low from the operating point, and the first fall follows RUN_BITS high bits.
-    lines = [supplies(corner), data_source(corner),
-             segment_sources(corner, codes[0])]
-    if cell == "txout":
-        lines.append(f"ven en 0 dc {corner.vdd}")
-    lines += [f"xdut din {enable}seg0 seg1 seg2 seg3 pad vdd vddq 0 {cell}",
-              load(corner, "pad", "far", scale), ".control", "set num_threads=1"]
+    if not codes:
+        raise BenchError(f"{name}: no codes to run")
+    lines = lane_load(corner, switching, slicer_cap, real_slicers) + segment_sources(corner, codes[0])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        for k, level in enumerate(code_levels(corner, code)):
-            lines.append(f"alter vseg{k} dc={level}")
-        lines += [
-            f"tran 5p {STOP_S:.4g}",
-            f"meas tran rise_{code} trig v(far) val={low} rise=1 targ v(far) val={high} rise=1",
-            f"meas tran fall_{code} trig v(far) val={high} fall=1 targ v(far) val={low} fall=1",
-            f"meas tran drise_{code} trig v(din) val={half} rise=1 targ v(far) val={mid} rise=1",
-            f"meas tran dfall_{code} trig v(din) val={half} fall=1 targ v(far) val={mid} fall=1",
-        ]
-    lines += [".endc"]
-    keys = [f"{key}_{code}" for code in codes for key in ("rise", "fall", "drise", "dfall")]
-    found = run_deck(corner, folder, f"{cell}_edges", "\n".join(lines), keys)
-    return {key: found[key] * 1e12 for key in keys}
+        lines += [f"alter vseg{k} dc={level}" for k, level in enumerate(code_levels(corner, code))]
+        lines += [f"tran 1p {STOP:.4g} 0 5p",
+                  f"wrdata {name}_{code}.txt v(far1) v(din1) i(vvddv) i(vvddqv)", "destroy all"]
+    lines.append(".endc")
+    run_deck(corner, folder, name, "\n".join(lines))
+    waves = {}
+    for code in codes:
+        time, columns = spice.read_wrdata(Path(folder) / f"{name}_{code}.txt", 4)
+        waves[code] = (time, *columns)
+    return waves
+
+
+def split_sweep(corner, folder, codes, slicer_cap):
+    """Every code with switching aggressors, in WORKERS decks side by side."""
+    codes = list(codes)
+    shares = [codes[index::WORKERS] for index in range(WORKERS)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = [pool.submit(sweep, corner, Path(folder) / f"sweep{index}", share, True, slicer_cap)
+                for index, share in enumerate(shares) if share]
+        waves = {}
+        for run in runs:
+            waves.update(run.result())
+    return dict(sorted(waves.items()))
+
+
+def delays(time, din, far, vdd, vddq, after=0.0):
+    """Median din-to-far delay in ps of rises and of falls, each din crossing matched to the next far crossing."""
+    result = {}
+    for rising, label in ((True, "rise"), (False, "fall")):
+        starts = measure.crossings(time, din, vdd / 2, rising)
+        ends = measure.crossings(time, far, vddq / 2, rising)
+        found = []
+        for start in starts[starts >= after]:
+            later = ends[ends > start]
+            if later.size and (start == starts[-1] or later[0] < starts[starts > start][0]):
+                found.append(later[0] - start)
+        if not found:
+            raise BenchError(f"no far-end {label} follows a din {label}")
+        result[f"delay_{label}_ps"] = float(np.median(found)) * 1e12
+    return result
+
+
+def figures(time, far, din, i_vdd, i_vddq, corner):
+    """Edge, delay and energy figures of one code's run."""
+    inside = time >= SETTLE
+    edges = measure.edge_time(time[inside], far[inside], corner.vddq)
+    result = {"rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"]}
+    result.update(delays(time, din, far, corner.vdd, corner.vddq, SETTLE))
+    stop = START + BITS * UI
+    result["predriver_energy"] = measure.energy(time, i_vdd, corner.vdd, SETTLE, stop, BITS - 2)
+    result["driver_energy"] = measure.energy(time, i_vddq, corner.vddq, SETTLE, stop, BITS - 2)
+    return result
 
 
 # DRIVE STRENGTH
 
-def drive_resistance(corner, folder, code=9):
+def drive_resistance(corner, folder, code):
     """Chord resistance at half of vddq, pull-down and pull-up, in ohm."""
     half = corner.vddq / 2
-    lines = [supplies(corner), segment_sources(corner, code), f"ven en 0 dc {corner.vdd}",
-             f"vhigh one 0 dc {corner.vdd}",
-             "xlow 0 en seg0 seg1 seg2 seg3 padl vdd vddq 0 txout",
-             "xhigh one en seg0 seg1 seg2 seg3 padh vdd vddq 0 txout",
+    lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}", *segment_sources(corner, code),
+             f"ven en 0 dc {corner.vdd}", f"vhigh one 0 dc {corner.vdd}",
+             f"xlow 0 en {segment_nets()} padl vdd vddq 0 txout",
+             f"xhigh one en {segment_nets()} padh vdd vddq 0 txout",
              f"vpadl padl 0 dc {half}", f"vpadh padh 0 dc {half}",
              ".control", "set num_threads=1", "op",
              f"let ron_pd = {half}/abs(i(vpadl))",
@@ -140,98 +248,79 @@ def drive_resistance(corner, folder, code=9):
 
 def capacitances(corner, folder):
     """Charge over swing at din, en and seg pins, and the pad's small-signal capacitance with en low, in fF."""
+    full = (1 << SEGMENTS) - 1
     edge = 40e-12
-    pins = {"en": 1e-9, "seg0": 2e-9, "seg1": 3e-9, "seg2": 4e-9, "seg3": 5e-9, "din": 6e-9}
-    lines = [supplies(corner)]
-    for pin, at in pins.items():
-        lines.append(f"vp{pin} {pin} 0 pwl(0 0 {at:.4g} 0 {at + edge:.4g} {corner.vdd})")
-    lines += ["xdut din en seg0 seg1 seg2 seg3 pad vdd vddq 0 txout",
-              load(corner, "pad", "far"),
-              ".control", "set num_threads=1", "tran 2p 7n"]
-    for pin, at in pins.items():
-        lines.append(f"meas tran q_{pin} integ i(vp{pin}) from={at - 50e-12:.4g} to={at + 0.5e-9:.4g}")
+    pins = {"en": 1e-9, "din": 2e-9, **{f"seg{k}": (3 + k) * 1e-9 for k in range(SEGMENTS)}}
+    lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}"]
+    lines += [f"vp{pin} {pin} 0 pwl(0 0 {at:.4g} 0 {at + edge:.4g} {corner.vdd})" for pin, at in pins.items()]
+    lines += [f"xdut din en {segment_nets()} pad vdd vddq 0 txout", "cpad pad 0 1p",
+              ".control", "set num_threads=1", f"tran 2p {(3 + SEGMENTS) * 1e-9:.4g}"]
+    lines += [f"meas tran q_{pin} integ i(vp{pin}) from={at - 50e-12:.4g} to={at + 0.5e-9:.4g}"
+              for pin, at in pins.items()]
     lines.append(".endc")
     found = run_deck(corner, folder, "txout_pins", "\n".join(lines), [f"q_{pin}" for pin in pins])
-    result = {f"{pin}_cap": abs(found[f"q_{pin}"]) / corner.vdd * 1e15 for pin in pins}
+    result = {f"{pin}_cap_ff": abs(found[f"q_{pin}"]) / corner.vdd * 1e15 for pin in pins}
 
     frequency = 100e6
-    lines = [supplies(corner), segment_sources(corner, 15), "ven en 0 dc 0", "vdin din 0 dc 0",
-             "xdut din en seg0 seg1 seg2 seg3 pad vdd vddq 0 txout",
+    lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}", *segment_sources(corner, full),
+             "ven en 0 dc 0", "vdin din 0 dc 0", f"xdut din en {segment_nets()} pad vdd vddq 0 txout",
              f"vpad pad 0 dc {corner.vddq / 2} ac 1",
              ".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}",
              f"let pad_cap = abs(imag(i(vpad)))/(2*pi*{frequency:g})", "print pad_cap", ".endc"]
-    found = run_deck(corner, folder, "txout_padcap", "\n".join(lines), ["pad_cap"])
-    result["pad_cap"] = found["pad_cap"] * 1e15
+    result["pad_cap_ff"] = run_deck(corner, folder, "txout_padcap", "\n".join(lines), ["pad_cap"])["pad_cap"] * 1e15
     return result
-
-
-# ENERGY
-
-def energy(corner, folder, code=None):
-    """Pre-driver (vdd) and driver (vddq) energy a bit in pJ, for random data with half the bits toggling."""
-    code = expected_code(corner) if code is None else code
-    start = START_S - 0.2e-9
-    lines = [supplies(corner), data_source(corner), segment_sources(corner, code),
-             f"ven en 0 dc {corner.vdd}",
-             "xdut din en seg0 seg1 seg2 seg3 pad vdd vddq 0 txout",
-             load(corner, "pad", "far"),
-             ".control", "set num_threads=1", f"tran 5p {STOP_S:.4g}",
-             f"meas tran e_vdd integ i(vdd) from={start:.4g} to={STOP_S:.4g}",
-             f"meas tran e_vddq integ i(vddq) from={start:.4g} to={STOP_S:.4g}",
-             ".endc"]
-    found = run_deck(corner, folder, "txout_energy", "\n".join(lines), ["e_vdd", "e_vddq"])
-    # the window holds one rise and one fall, and random data toggles every other bit
-    per_bit = 0.5 / 2
-    return {"predriver_energy": abs(found["e_vdd"]) * corner.vdd * per_bit * 1e12,
-            "driver_energy": abs(found["e_vddq"]) * corner.vddq * per_bit * 1e12,
-            "energy_code": code}
 
 
 # HIGH IMPEDANCE
 
 def high_impedance(corner, folder):
-    """Pad leakage at 0.2 V with en low, and how far a weakly held pad moves while din toggles."""
-    lines = [supplies(corner), segment_sources(corner, 15), "ven en 0 dc 0",
-             f"vone one 0 dc {corner.vdd}",
-             "xlow 0 en seg0 seg1 seg2 seg3 padl vdd vddq 0 txout",
-             "xhigh one en seg0 seg1 seg2 seg3 padh vdd vddq 0 txout",
-             "vpadl padl 0 dc 0.2", "vpadh padh 0 dc 0.2",
+    """Pad leakage at half of vddq, and how far a weakly held pad moves while din toggles, with en low or code 0."""
+    full = (1 << SEGMENTS) - 1
+    half = corner.vddq / 2
+    victim, _ = patterns()
+    zeros = " ".join(["zero"] * SEGMENTS)
+    lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}", *segment_sources(corner, full),
+             "vzero zero 0 dc 0", f"vone one 0 dc {corner.vdd}",
+             f"xlow zero zero {segment_nets()} padl vdd vddq 0 txout",
+             f"xhigh one zero {segment_nets()} padh vdd vddq 0 txout",
+             f"xnone one one {zeros} padn vdd vddq 0 txout",
+             f"vpadl padl 0 dc {half}", f"vpadh padh 0 dc {half}", f"vpadn padn 0 dc {half}",
              ".control", "set num_threads=1", "op",
-             "let leak_low = abs(i(vpadl))", "let leak_high = abs(i(vpadh))",
-             "print leak_low leak_high", ".endc"]
-    found = run_deck(corner, folder, "txout_leak", "\n".join(lines), ["leak_low", "leak_high"])
-    leak = max(found["leak_low"], found["leak_high"])
+             "let leak = max(max(abs(i(vpadl)), abs(i(vpadh))), abs(i(vpadn)))", "print leak", ".endc"]
+    leak = run_deck(corner, folder, "txout_leak", "\n".join(lines), ["leak"])["leak"]
 
-    # two ways to high impedance: en low at code 15, and en high at code 0
-    lines = [supplies(corner), data_source(corner), segment_sources(corner, 15),
-             "vzero zero 0 dc 0", "ven en 0 dc 0", f"vone one 0 dc {corner.vdd}",
-             "xoff din en seg0 seg1 seg2 seg3 pada vdd vddq 0 txout",
-             "xnone din one zero zero zero zero padb vdd vddq 0 txout",
-             load(corner, "pada", "fara"), load(corner, "padb", "farb"),
-             "vhold hold 0 dc 0.2", "rholda hold pada 10k", "rholdb hold padb 10k",
-             ".control", "set num_threads=1", f"tran 5p {STOP_S:.4g}",
-             "meas tran a_max max v(pada) from=1n", "meas tran a_min min v(pada) from=1n",
-             "meas tran b_max max v(padb) from=1n", "meas tran b_min min v(padb) from=1n",
+    lines = [f"vbench vdd_bench 0 {corner.vdd}", f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}",
+             *segment_sources(corner, full), pwl("src", "src", victim, corner.vdd),
+             "xbuf din src vdd_bench 0 sg13g2_buf_2",
+             "vzero zero 0 dc 0", f"vone one 0 dc {corner.vdd}",
+             f"xoff din zero {segment_nets()} pada vdd vddq 0 txout",
+             f"xnone din one {zeros} padb vdd vddq 0 txout",
+             "cpada pada 0 1p", "cpadb padb 0 1p",
+             f"vhold hold 0 dc {half}", "rholda hold pada 10k", "rholdb hold padb 10k",
+             ".control", "set num_threads=1", f"tran 5p {STOP:.4g}",
+             f"meas tran a_max max v(pada) from={SETTLE:.4g}", f"meas tran a_min min v(pada) from={SETTLE:.4g}",
+             f"meas tran b_max max v(padb) from={SETTLE:.4g}", f"meas tran b_min min v(padb) from={SETTLE:.4g}",
              ".endc"]
     found = run_deck(corner, folder, "txout_hiz", "\n".join(lines), ["a_max", "a_min", "b_max", "b_min"])
     move = max(found["a_max"] - found["a_min"], found["b_max"] - found["b_min"])
-    return {"hiz_leak": leak * 1e6, "hiz_move": move * 1e3}
+    return {"hiz_leak_ua": leak * 1e6, "hiz_move_mv": move * 1e3}
 
 
-# REPLICA
-
-def replica(corner, folder, codes=(9,)):
-    """txrep into the load scaled by 8 (R x 8, C / 8)."""
-    return edge_times(corner, folder, cell="txrep", codes=codes, scale=REPLICA_SCALE)
-
+# REPORT
 
 def characterise(corner, folder):
-    """Every txout figure at one corner, for the lane script."""
     folder = Path(folder)
-    result = {"edges": edge_times(corner, folder)}
-    result.update(drive_resistance(corner, folder))
+    stages, code = detector_code(corner, folder)
+    result = {"stages": stages, "code": code}
+    slicer_cap = slicer_input_cap(corner, folder)
+    result["slicer_cap_ff"] = slicer_cap * 1e15
+    own = sweep(corner, folder / "own", [code], True, slicer_cap, True, "txout_own")[code]
+    result["own"] = figures(*own, corner)
+    quiet = sweep(corner, folder / "quiet", [code], False, slicer_cap, True, "txout_quiet")[code]
+    result["quiet"] = figures(*quiet, corner)
+    result["codes"] = {each: figures(*wave, corner) for each, wave in split_sweep(corner, folder, CODES, slicer_cap).items()}
+    result.update(drive_resistance(corner, folder, code))
     result.update(capacitances(corner, folder))
-    result.update(energy(corner, folder))
     result.update(high_impedance(corner, folder))
     return result
 
@@ -239,46 +328,38 @@ def characterise(corner, folder):
 def main():
     try:
         corner = spice.Corner()
-        folder = corner.folder
-        if len(sys.argv) > 1 and sys.argv[1] == "replica":
-            code = expected_code(corner)
-            rep = replica(corner, folder, sorted({9, code}))
-            print(f"rep_rise_ps = {rep['rise_9']:.2f}")
-            print(f"rep_fall_ps = {rep['fall_9']:.2f}")
-            print(f"rep_delay_rise_ps = {rep['drise_9']:.2f}")
-            print(f"rep_delay_fall_ps = {rep['dfall_9']:.2f}")
-            if code != 9:
-                print(f"rep_rise_ps_code{code} = {rep[f'rise_{code}']:.2f}")
-                print(f"rep_fall_ps_code{code} = {rep[f'fall_{code}']:.2f}")
-                print(f"rep_delay_rise_ps_code{code} = {rep[f'drise_{code}']:.2f}")
-                print(f"rep_delay_fall_ps_code{code} = {rep[f'dfall_{code}']:.2f}")
-            return
-        figures = characterise(corner, folder)
-    except spice.SimulationError as error:
-        sys.exit(f"txout bench: {error}")
+        result = characterise(corner, corner.folder)
+    except (spice.SimulationError, BenchError, measure.MeasurementError, pvtmap.PvtMapError,
+            detector.BenchError) as error:
+        print(f"txout: {error}", file=sys.stderr)
+        return 1
 
-    edges = figures["edges"]
-    for code in range(1, 16):
-        print(f"rise_ps_code{code} = {edges[f'rise_{code}']:.2f}")
-        print(f"fall_ps_code{code} = {edges[f'fall_{code}']:.2f}")
-    code = expected_code(corner)
+    code = result["code"]
+    own = result["own"]
+    print(f"stages = {result['stages']}")
     print(f"code = {code}")
-    print(f"rise_ps = {edges[f'rise_{code}']:.2f}")
-    print(f"fall_ps = {edges[f'fall_{code}']:.2f}")
-    print(f"delay_rise_ps = {edges[f'drise_{code}']:.2f}")
-    print(f"delay_fall_ps = {edges[f'dfall_{code}']:.2f}")
-    print(f"ron_pd_ohm_code9 = {figures['ron_pd']:.2f}")
-    print(f"ron_pu_ohm_code9 = {figures['ron_pu']:.2f}")
-    print(f"pad_cap_ff = {figures['pad_cap']:.2f}")
-    print(f"din_cap_ff = {figures['din_cap']:.2f}")
-    print(f"en_cap_ff = {figures['en_cap']:.2f}")
-    for k in range(4):
-        print(f"seg{k}_cap_ff = {figures[f'seg{k}_cap']:.2f}")
-    print(f"predriver_energy_pj_per_bit = {figures['predriver_energy']:.4f}")
-    print(f"driver_energy_pj_per_bit = {figures['driver_energy']:.4f}")
-    print(f"hiz_leak_ua = {figures['hiz_leak']:.3g}")
-    print(f"hiz_move_mv = {figures['hiz_move']:.3f}")
+    print(f"edge_time_ps = {own['rise_ps']:.4g}")
+    print(f"edge_time_ps = {own['fall_ps']:.4g}")
+    print(f"rise_ps = {own['rise_ps']:.4g}")
+    print(f"fall_ps = {own['fall_ps']:.4g}")
+    print(f"rise_quiet_ps = {result['quiet']['rise_ps']:.4g}")
+    print(f"fall_quiet_ps = {result['quiet']['fall_ps']:.4g}")
+    print(f"delay_rise_ps = {own['delay_rise_ps']:.4g}")
+    print(f"delay_fall_ps = {own['delay_fall_ps']:.4g}")
+    print(f"ron_pd_ohm = {result['ron_pd']:.4g}")
+    print(f"ron_pu_ohm = {result['ron_pu']:.4g}")
+    print(f"predriver_energy_pj_per_bit = {own['predriver_energy']:.4g}")
+    print(f"driver_energy_pj_per_bit = {own['driver_energy']:.4g}")
+    print(f"slicer_cap_ff = {result['slicer_cap_ff']:.3g}")
+    for name in ("pad_cap_ff", "din_cap_ff", "en_cap_ff", *(f"seg{k}_cap_ff" for k in range(SEGMENTS))):
+        print(f"{name} = {result[name]:.3g}")
+    print(f"hiz_leak_ua = {result['hiz_leak_ua']:.3g}")
+    print(f"hiz_move_mv = {result['hiz_move_mv']:.3g}")
+    for code_, found in result["codes"].items():
+        print(f"rise_ps_code{code_} = {found['rise_ps']:.4g}")
+        print(f"fall_ps_code{code_} = {found['fall_ps']:.4g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

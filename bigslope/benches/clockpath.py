@@ -1,0 +1,403 @@
+import os
+import re
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bigslope import measure, prbs, pvtmap, skew, spice
+from bigslope.benches.clkrx import TOP_SETTING, line_levels
+
+UI = 500e-12
+PERIOD = 1e-9
+PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/clkrx.sp"]
+KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+WORKERS = 2
+
+# Rail cases: TX and RX 1.2 V rails at the corner's vdd, or split to the ends of the specification's range
+VDD_LOW = 1.14
+VDD_HIGH = 1.26
+CASES = {"equal": None, "tx_low": (VDD_LOW, VDD_HIGH), "tx_high": (VDD_HIGH, VDD_LOW)}
+
+# Trim sweep: a few settings stepped in one run, each held HOLD_CYCLES clock cycles and read in the last.
+# The receiver takes 1.5 to 3 ns from pad to clk, so an edge read sooner after a step left the pad before it.
+# At slow clk starts only near 7 ns, so the sweep starts after the settling time.
+SWEEP_POINTS = 9
+SETTLE = 6e-9
+SWEEP_START = SETTLE
+HOLD_CYCLES = 6
+FINAL_CYCLES = 4
+SETTLED_PS = 10.0
+
+# Loads
+SER_CLK_PIN = 12e-15           # one ser8to1 clock pin at typical, bench ser8to1
+SER_OWN_REST = 7.5e-15         # latches and divider of the data mux's own serialiser: 12 fF less the mux's 4.5 fF
+OTHER_SERIALISERS = 7
+SLICER_CLK_PIN = 6.7e-15       # charge into one slicer clock pin over 1.2 V, typical
+SLICERS_PER_BRANCH = 8
+BRANCH_WIRE = 10e-15           # as in bench clkrx
+DATA_SEED = 0x5B
+DATA_EDGE = 40e-12
+LAUNCH_AFTER_EDGE = 100e-12
+
+
+class BenchError(RuntimeError):
+    """The circuits or the run can't give the bench's figures."""
+
+
+class ClockStopped(BenchError):
+    """clk made fewer than two edges while the trim held one setting."""
+
+    def __init__(self, setting, count):
+        super().__init__(f"clk stops at setting {setting} ({count} edges while it was held)")
+        self.setting = setting
+
+
+# PORTS OF THE BLOCKS
+
+def subckt_ports(path, name):
+    text = (spice.ROOT / path).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", joined, re.I | re.M)
+    if found is None:
+        raise BenchError(f"{path} holds no subcircuit {name}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+def trim_lines():
+    ports = subckt_ports("circuits/clkrx.sp", "clkrx")
+    lines = [port for port in ports if re.fullmatch(r"skew\d+", port)]
+    expected = ["pad", "vref", "en"] + [f"skew{index}" for index in range(len(lines))] + ["clk", "clkb", "vdd", "vss"]
+    if not lines:
+        raise BenchError("clkrx has no skew ports yet")
+    if ports != expected:
+        raise BenchError(f"clkrx ports are {' '.join(ports)}, expected pad vref en skew0..skew{len(lines) - 1} "
+                         "clk clkb vdd vss")
+    return len(lines)
+
+
+def segment_lines():
+    ports = subckt_ports("circuits/txout.sp", "txout")
+    count = len([port for port in ports if re.fullmatch(r"seg\d+", port)])
+    expected = ["din", "en"] + [f"seg{index}" for index in range(count)] + ["pad", "vdd", "vddq", "vss"]
+    if count == 0 or ports != expected:
+        raise BenchError(f"txout ports are {' '.join(ports)}, expected din en seg0.. pad vdd vddq vss")
+    return count
+
+
+def dummy_load():
+    """True when clkdummy holds devices; an empty placeholder is not a load."""
+    path = spice.ROOT / "circuits/clkdummy.sp"
+    if not path.is_file():
+        return False
+    if subckt_ports("circuits/clkdummy.sp", "clkdummy") != ["clk", "clkb", "vdd", "vss"]:
+        raise BenchError("clkdummy ports are not clk clkb vdd vss")
+    body = [line.strip() for line in path.read_text().splitlines()]
+    return any(line and line[0].lower() in "xcmr" for line in body)
+
+
+def stdcell_include(corner):
+    text = corner.netlist.read_text()
+    cells = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1", "sg13g2_dfrbp_1")
+    if all(re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M) for cell in cells):
+        return ""
+    return f'.include "{os.path.expandvars(KIT_CELLS)}"'
+
+
+# STIMULI
+
+def pwl(name, node, times, levels, high):
+    points = [(0.0, levels[0])]
+    for when, level in zip(times, levels[1:]):
+        if level != points[-1][1]:
+            points += [(when, points[-1][1]), (when + DATA_EDGE, level)]
+    text = " ".join(f"{when:.6e} {high if level else 0}" for when, level in points)
+    return f"v{name} {node} 0 pwl({text})"
+
+
+def mux_inputs(stop, high):
+    """PRBS bits on the mux's a and b inputs, a taken while clk is high and b while it is low.
+
+    a changes just after each falling edge of the I clock and b just after each rising edge, so
+    each holds through the half cycle in which the mux passes it.
+    """
+    cycles = int(np.ceil(stop / PERIOD)) + 1
+    bits = prbs.prbs7(DATA_SEED, 2 * cycles)
+    first_rise = PERIOD
+    a_times = [first_rise - PERIOD / 2 + k * PERIOD + LAUNCH_AFTER_EDGE for k in range(cycles)]
+    b_times = [first_rise + k * PERIOD + LAUNCH_AFTER_EDGE for k in range(cycles)]
+    return [
+        pwl("asrc", "asrc", a_times, [0] + bits[0::2], high),
+        pwl("bsrc", "bsrc", b_times, [0] + bits[1::2], high),
+        "xbufa a asrc vdd_tx vss_tx sg13g2_buf_1",
+        "xbufb b bsrc vdd_tx vss_tx sg13g2_buf_1",
+    ]
+
+
+def rails(corner, case):
+    """TX and RX 1.2 V rails of a case."""
+    split = CASES[case]
+    return (corner.vdd, corner.vdd) if split is None else split
+
+
+def trim_drive(settings, high):
+    """Skew lines for a sweep: a line that moves between windows gets a PWL and a kit buffer, and a line that
+    holds one level through every window is tied off.
+    """
+    levels = [line_levels(setting) for setting in settings]
+    nets, drivers = [], []
+    for line in range(len(levels[0])):
+        values = [window[line] for window in levels]
+        if all(value == values[0] for value in values):
+            nets.append("rxhi" if values[0] else "rxlo")
+            continue
+        points = [f"0 {high if values[0] else 0}"]
+        for window in range(1, len(values)):
+            if values[window] != values[window - 1]:
+                start = SWEEP_START + window * HOLD_CYCLES * PERIOD + 0.3 * PERIOD
+                points += [f"{start:.6e} {high if values[window - 1] else 0}",
+                           f"{start + DATA_EDGE:.6e} {high if values[window] else 0}"]
+        nets.append(f"trim{line}")
+        drivers += [f"vtrimsrc{line} trimsrc{line} 0 pwl({' '.join(points)})",
+                    f"xtrimbuf{line} trim{line} trimsrc{line} vdd_rx vss_rx sg13g2_buf_1"]
+    return nets, drivers
+
+
+# DECK
+
+def body(corner, case, code, segments, nets, drivers, stop, dummy):
+    vdd_tx, vdd_rx = rails(corner, case)
+    seg_nets = " ".join("txhi" if (code >> index) & 1 else "txlo" for index in range(segments))
+    lines = [
+        "* RAILS",
+        f"vtxdd txvdd_pkg 0 {vdd_tx:.5g}",
+        f"vtxq txvddq_pkg 0 {corner.vddq:.5g}",
+        f"vrxdd rxvdd_pkg 0 {vdd_rx:.5g}",
+        f"vrxq rxvddq_pkg 0 {corner.vddq:.5g}",
+        "xsuptx txvdd_pkg txvddq_pkg 0 vdd_tx vddq_tx vss_tx supply",
+        "xsuprx rxvdd_pkg rxvddq_pkg 0 vdd_rx vddq_rx vss_rx supply",
+        "xtxhi txhi vdd_tx vss_tx sg13g2_tiehi",
+        "xtxlo txlo vdd_tx vss_tx sg13g2_tielo",
+        "xrxhi rxhi vdd_rx vss_rx sg13g2_tiehi",
+        "xrxlo rxlo vdd_rx vss_rx sg13g2_tielo",
+        "",
+        "* I AND Q CLOCKS",
+        "* The quadrature source sits on the TX die, so its buffers share the TX rail.",
+        f"vclki clki_src 0 pulse(0 {vdd_tx:.5g} {PERIOD:.4g} 40p 40p 460p {PERIOD:.4g})",
+        f"vclkq clkq_src 0 pulse(0 {vdd_tx:.5g} {PERIOD + UI / 2:.4g} 40p 40p 460p {PERIOD:.4g})",
+        "xbufi clk_i clki_src vdd_tx vss_tx sg13g2_buf_4",
+        "xbufq clk_q clkq_src vdd_tx vss_tx sg13g2_buf_4",
+        "",
+        "* DATA PATH",
+        "xsplit clk_i clkd clkdb vdd_tx vss_tx clksplit",
+    ]
+    if dummy:
+        lines += ["* clkdummy copies the data split's load less one ser_mux, so it completes this side too",
+                  "xdummyd clkd clkdb vdd_tx vss_tx clkdummy"]
+    else:
+        lines += ["* the other seven serialisers and the latches and divider of this one",
+                  f"cserd clkd vss_tx {OTHER_SERIALISERS * SER_CLK_PIN + SER_OWN_REST:.4g}",
+                  f"cserdb clkdb vss_tx {OTHER_SERIALISERS * SER_CLK_PIN + SER_OWN_REST:.4g}"]
+    lines += [
+        *mux_inputs(stop, f"{vdd_tx:.5g}"),
+        "xmux a b clkd clkdb txhi dout vdd_tx vss_tx ser_mux",
+        f"xdrv dout txhi {seg_nets} near1 vdd_tx vddq_tx vss_tx txout",
+        "* quiet neighbours held low by their own drivers",
+        f"xdrv0 txlo txhi {seg_nets} near0 vdd_tx vddq_tx vss_tx txout",
+        f"xdrv2 txlo txhi {seg_nets} near2 vdd_tx vddq_tx vss_tx txout",
+        "",
+        "* CLOCK PIN",
+        "xsplitq clk_q clkq clkqb vdd_tx vss_tx clksplit",
+    ]
+    if dummy:
+        lines.append("xdummyq clkq clkqb vdd_tx vss_tx clkdummy")
+    else:
+        lines += ["* seven serialisers' clock pins stand in for the dummy load",
+                  f"cserq clkq vss_tx {OTHER_SERIALISERS * SER_CLK_PIN:.4g}",
+                  f"cserqb clkqb vss_tx {OTHER_SERIALISERS * SER_CLK_PIN:.4g}"]
+    lines += [
+        "xcmux txhi txlo clkq clkqb txhi cdout vdd_tx vss_tx ser_mux",
+        f"xcdrv cdout txhi {seg_nets} cnear vdd_tx vddq_tx vss_tx txout",
+        "",
+        "* CHANNEL",
+        "xch near0 near1 near2 far0 far1 far2 cnear cfar 0 channel",
+        "",
+        "* RX",
+        "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
+        f"xclkrx cfar vref_rx rxhi {' '.join(nets)} rclk rclkb vdd_rx vss_rx clkrx",
+        *drivers,
+        "xsle far1 vref_rx rxlo rclk rxlo rxlo rxlo rxlo rxlo rxlo qe vdd_rx vss_rx slicer",
+        "xslo far1 vref_rx rxlo rclkb rxlo rxlo rxlo rxlo rxlo rxlo qo vdd_rx vss_rx slicer",
+        "xlde qel qe vdd_rx vss_rx sg13g2_inv_1",
+        "xldo qol qo vdd_rx vss_rx sg13g2_inv_1",
+    ]
+    for clock in ("rclk", "rclkb"):
+        lines += [f"* the other slicers on {clock}, by their measured pin charge, and its branch wire and flop",
+                  f"cpins_{clock} {clock} vss_rx {(SLICERS_PER_BRANCH - 1) * SLICER_CLK_PIN + BRANCH_WIRE:.4g}",
+                  f"xflop_{clock} fq_{clock} fqn_{clock} {clock} fqn_{clock} vdd_rx vdd_rx vss_rx sg13g2_dfrbp_1"]
+    return "\n".join(lines)
+
+
+PROBES = ["v(far1)", "v(vref_rx)", "v(rclk)", "v(rclkb)", "v(cfar)"]
+CONTROL = """
+.save {vectors}
+.tran 2p {stop:.6e} 0 5p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata probes.txt {vectors}
+.endc
+"""
+
+
+# MEASUREMENT
+
+def eye_of(time, far, vref, start):
+    keep = time >= start
+    level = float(np.mean(vref[keep]))
+    rising = measure.crossings(time[keep], far[keep], level, rising=True)
+    falling = measure.crossings(time[keep], far[keep], level, rising=False)
+    found = skew.eye(np.concatenate([rising, falling]), UI)
+    found["vref"] = level
+    return found
+
+
+def sweep_delays(time, clock, vdd, settings):
+    """Last clk edge of each setting's window, as a delay modulo the clock period from the window's start.
+
+    The edge before it must lie one period earlier, so the trim has settled.
+    """
+    edges = measure.crossings(time, clock, vdd / 2, rising=True)
+    delays = []
+    for window, setting in enumerate(settings):
+        start = SWEEP_START + window * HOLD_CYCLES * PERIOD
+        inside = edges[(edges >= start) & (edges < start + HOLD_CYCLES * PERIOD)]
+        if inside.size < 2:
+            raise ClockStopped(setting, inside.size)
+        drift = (inside[-1] - inside[-2] - PERIOD) * 1e12
+        if abs(drift) > SETTLED_PS:
+            raise BenchError(f"setting {setting}: clk still moves by {drift:.1f} ps a cycle at the end of its window")
+        delays.append((inside[-1] - start) % PERIOD)
+    return np.array(delays)
+
+
+def final_figures(time, wave, vdd, eye):
+    offsets = {}
+    for name, clock in (("even", "v(rclk)"), ("odd", "v(rclkb)")):
+        edges = measure.crossings(time, wave[clock], vdd / 2, rising=True)
+        offsets[name] = measure.sample_offset(edges[edges >= SETTLE], eye["centre"], UI)
+    pad = measure.crossings(time, wave["v(cfar)"], eye["vref"], rising=True)
+    offsets["pad"] = measure.sample_offset(pad[pad >= SETTLE], eye["centre"], UI)
+    return offsets
+
+
+# RUNS
+
+class Runner:
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.slots = threading.Semaphore(WORKERS)
+        if trim_lines() != len(line_levels(0)):
+            raise BenchError(f"clkrx has {trim_lines()} skew ports, the setting map drives {len(line_levels(0))}")
+        self.segments = segment_lines()
+        self.dummy = dummy_load()
+        self.cells = stdcell_include(corner)
+
+    def code(self):
+        from bigslope.benches import detector
+
+        found = detector.measure(self.corner, self.folder)
+        code = pvtmap.code_from_therm(found["therm_bits"], self.folder / "pvtmap")
+        if not 1 <= code < 1 << self.segments:
+            raise BenchError(f"segment code {code} does not fit txout's {self.segments} segments")
+        return found["stages"], code
+
+    def simulate(self, case, name, code, settings, stop):
+        nets, drivers = trim_drive(settings, f"{rails(self.corner, case)[1]:.5g}")
+        text = (self.cells + "\n" + body(self.corner, case, code, self.segments, nets, drivers, stop, self.dummy)
+                + CONTROL.format(stop=stop, vectors=" ".join(PROBES)))
+        folder = self.folder / case / name
+        with self.slots:
+            spice.run("clockpath", spice.deck(f"clock path, {case} rails, {name}", self.corner, PARENTS, text),
+                      folder)
+        time, columns = spice.read_wrdata(folder / "probes.txt", len(PROBES))
+        return time, dict(zip(PROBES, columns))
+
+    def case(self, case, code):
+        settings = [int(round(value)) for value in np.linspace(0, TOP_SETTING, SWEEP_POINTS)]
+        stop = SWEEP_START + len(settings) * HOLD_CYCLES * PERIOD
+        time, wave = self.simulate(case, "sweep", code, settings, stop)
+        vdd_rx = rails(self.corner, case)[1]
+        eye = eye_of(time, wave["v(far1)"], wave["v(vref_rx)"], SETTLE)
+        # A setting at which clk stops is a failure of clkrx. Settings from the last live one up are then left
+        # out of the choice and the first dead one is printed, so the figures below it are still seen.
+        live = len(settings)
+        while True:
+            try:
+                delays = [skew.unwrap(sweep_delays(time, wave[clock], vdd_rx, settings[:live]), PERIOD)
+                          for clock in ("v(rclk)", "v(rclkb)")]
+                break
+            except ClockStopped as stopped:
+                live = settings.index(stopped.setting)
+                if live < 2:
+                    raise
+        stops_at = settings[live] if live < len(settings) else TOP_SETTING + 1
+        edges = np.column_stack([skew.interpolate(settings[:live], delay, settings[live - 1] + 1) for delay in delays])
+        choice = skew.choose(edges, eye["centre"], eye["width"], UI)
+        delays = delays[0]
+
+        chosen = choice["setting"]
+        time, wave = self.simulate(case, "chosen", code, [chosen], SETTLE + FINAL_CYCLES * PERIOD)
+        # the sweep's eye holds many more bits, and the data path is the same in both runs
+        offsets = final_figures(time, wave, vdd_rx, eye)
+        return {
+            "setting": chosen,
+            "range_settings": choice["range_settings"], "range_ui": choice["range_ui"],
+            "range_at_end": int(choice["at_end"]),
+            "clk_stops_at_setting": stops_at,
+            "sample_offset_ui": offsets["even"], "sample_offset_odd_ui": offsets["odd"],
+            "sample_offset_predicted_ui": choice["offsets_ui"][0],
+            "sample_offset_odd_predicted_ui": choice["offsets_ui"][1],
+            "pad_clock_offset_ui": offsets["pad"],
+            "eye_width_ui": eye["width"] / UI,
+            "trim_range_ps": (delays[-1] - delays[0]) * 1e12,
+            "clk_delay_setting0_ps": delays[0] * 1e12,
+        }
+
+
+def measure_cases(corner, folder):
+    runner = Runner(corner, folder)
+    stages, code = runner.code()
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        futures = {case: pool.submit(runner.case, case, code) for case in CASES}
+        results = {case: future.result() for case, future in futures.items()}
+    return results, {"stages": stages, "segment_code": code, "q_split_dummy": int(runner.dummy)}
+
+
+def main():
+    try:
+        corner = spice.Corner()
+        results, common = measure_cases(corner, corner.folder / "clockpath")
+    except (spice.SimulationError, BenchError, skew.SkewError, measure.MeasurementError, pvtmap.PvtMapError,
+            RuntimeError, ValueError) as error:
+        print(f"clockpath: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in common.items():
+        print(f"{name} = {value}")
+    for case, found in results.items():
+        for name, value in found.items():
+            print(f"{name}_{case} = {value}" if isinstance(value, int) else f"{name}_{case} = {value:.4g}")
+    worst = measure.worst([found[key] for found in results.values()
+                           for key in ("sample_offset_ui", "sample_offset_odd_ui")])
+    print(f"sample_offset_ui = {worst:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from bigslope import skew
+from bigslope.benches import clockpath
+
+UI = clockpath.UI
+PERIOD = clockpath.PERIOD
+
+
+def square(time, rises, width, high=1.2, edge=20e-12):
+    """A clock that rises at each time in rises and falls width later, with linear edges."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+        level += high * (up - down)
+    return level
+
+
+def sweep_clock(settings, delays, drift=0.0):
+    time = np.arange(0, clockpath.SWEEP_START + len(settings) * clockpath.HOLD_CYCLES * PERIOD, 1e-12)
+    rises = []
+    for window, delay in enumerate(delays):
+        start = clockpath.SWEEP_START + window * clockpath.HOLD_CYCLES * PERIOD
+        for cycle in range(clockpath.HOLD_CYCLES):
+            late = drift * (cycle - clockpath.HOLD_CYCLES + 1)
+            rises.append(start + cycle * PERIOD + delay + late)
+    return time, square(time, rises, 0.45e-9)
+
+
+# SWEEP
+
+def test_sweep_delays_read_the_last_cycle_of_each_window():
+    settings = [0, 21, 42, 63]
+    time, clock = sweep_clock(settings, [0.30e-9, 0.55e-9, 0.80e-9, 0.10e-9])
+    found = clockpath.sweep_delays(time, clock, 1.2, settings)
+    assert found == pytest.approx([0.30e-9, 0.55e-9, 0.80e-9, 0.10e-9], abs=0.5e-12)
+    assert skew.unwrap(found, PERIOD)[-1] == pytest.approx(1.10e-9, abs=0.5e-12)
+
+
+def test_sweep_delays_with_an_edge_on_the_cycle_boundary():
+    settings = [0, 63]
+    time, clock = sweep_clock(settings, [0.998e-9, 0.3e-9])
+    found = clockpath.sweep_delays(time, clock, 1.2, settings)
+    assert found == pytest.approx([0.998e-9, 0.3e-9], abs=0.5e-12)
+
+
+def test_sweep_delays_refuse_a_clock_still_moving():
+    settings = [0, 63]
+    time, clock = sweep_clock(settings, [0.3e-9, 0.5e-9], drift=20e-12)
+    with pytest.raises(clockpath.BenchError):
+        clockpath.sweep_delays(time, clock, 1.2, settings)
+
+
+def test_sweep_delays_refuse_a_missing_edge():
+    settings = [0, 63]
+    time, clock = sweep_clock(settings, [0.3e-9, 0.5e-9])
+    clock[time > clockpath.SWEEP_START + (clockpath.HOLD_CYCLES + 0.5) * PERIOD] = 0.0
+    with pytest.raises(clockpath.BenchError):
+        clockpath.sweep_delays(time, clock, 1.2, settings)
+
+
+# EYE AND OFFSETS
+
+def data_wave(time, bits, first, high=0.4, edge=60e-12):
+    level = np.zeros_like(time)
+    previous = 0
+    for index, bit in enumerate(bits):
+        if bit != previous:
+            step = np.clip((time - first - index * UI) / edge + 0.5, 0, 1)
+            level += (bit - previous) * high * step
+            previous = bit
+    return level
+
+
+def test_eye_and_offsets_of_a_known_run():
+    time = np.arange(0, 20e-9, 1e-12)
+    bits = [int(value) for value in np.random.default_rng(3).integers(0, 2, 40)]
+    far = data_wave(time, bits, 0.120e-9)        # crossings at 120 ps modulo the UI
+    vref = np.full_like(time, 0.2)
+    rclk = square(time, np.arange(1e-9, 20e-9, PERIOD) + 0.40e-9, 0.5e-9)       # 30 ps late
+    rclkb = square(time, np.arange(1e-9, 20e-9, PERIOD) + 0.85e-9, 0.5e-9)      # 20 ps early
+    cfar = data_wave(time, [index % 2 for index in range(40)], 0.35e-9, edge=100e-12)
+    wave = {"v(far1)": far, "v(vref_rx)": vref, "v(rclk)": rclk, "v(rclkb)": rclkb, "v(cfar)": cfar}
+    eye = clockpath.eye_of(time, far, vref, clockpath.SETTLE)
+    offsets = clockpath.final_figures(time, wave, 1.2, eye)
+    assert eye["centre"] == pytest.approx(370e-12, abs=1e-12)
+    assert eye["width"] == pytest.approx(UI, abs=2e-12)
+    assert offsets["even"] == pytest.approx(0.06, abs=0.005)
+    assert offsets["odd"] == pytest.approx(-0.04, abs=0.005)
+    assert offsets["pad"] == pytest.approx(-0.04, abs=0.005)
+
+
+def test_eye_of_a_flat_line_fails():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(Exception):
+        clockpath.eye_of(time, np.zeros_like(time), np.full_like(time, 0.2), clockpath.SETTLE)
+
+
+# TRIM LINES
+
+def test_trim_drive_steps_only_the_lines_that_move():
+    # 0 -> 5 -> 8: skew0 rises then falls, skew1 stays low, segment 0 rises, segment 1 rises later
+    nets, drivers = clockpath.trim_drive([0, 5, 8], "1.2")
+    assert nets[:4] == ["trim0", "rxlo", "trim2", "trim3"]
+    assert nets[4:] == ["rxlo"] * 21
+    assert len(drivers) == 6
+    falling = next(line for line in drivers if line.startswith("vtrimsrc0 "))
+    levels = [float(value) for value in falling[falling.index("(") + 1:-1].split()[1::2]]
+    assert levels == [0, 0, 1.2, 1.2, 0]
+    nets, drivers = clockpath.trim_drive([7], "1.2")
+    assert nets == ["rxhi", "rxhi", "rxhi"] + ["rxlo"] * 22
+    assert drivers == []
+
+
+def test_split_rails_sit_at_the_ends_of_the_range():
+    class Corner:
+        vdd = 1.14
+    assert clockpath.rails(Corner, "equal") == (1.14, 1.14)
+    assert clockpath.rails(Corner, "tx_low") == (1.14, 1.26)
+    assert clockpath.rails(Corner, "tx_high") == (1.26, 1.14)
+
+
+def test_unknown_rail_case_fails():
+    with pytest.raises(KeyError):
+        clockpath.body(None, "tx_sideways", 9, 4, [], [], 1e-9, False)

@@ -1,0 +1,140 @@
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from bigslope import measure
+from bigslope.benches import txout
+
+VDD = 1.2
+VDDQ = 0.4
+STEP = 1e-12
+
+
+def corner(name="typical"):
+    return SimpleNamespace(name=name, vdd=VDD, vddq=VDDQ)
+
+
+def ramp_wave(time, edges, rise, fall, low, high):
+    """Linear ramps from low to high: edges holds (start, rising) pairs, each ramp lasting rise or fall."""
+    wave = np.full(time.size, low)
+    for start, rising in edges:
+        length = rise if rising else fall
+        share = np.clip((time - start) / length, 0, 1)
+        after = time >= start
+        wave[after] = (low + (high - low) * share[after]) if rising else (high - (high - low) * share[after])
+    return wave
+
+
+def square_pair(rise_delay, fall_delay, far_rise=200e-12, far_fall=100e-12):
+    bits = ([0, 1, 1, 0, 1, 0, 0, 1] * txout.BITS)[:txout.BITS]
+    time = np.arange(0, txout.START + (len(bits) + 1) * txout.UI, STEP)
+    din_edges, far_edges = [], []
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = txout.START + index * txout.UI
+            rising = bool(bits[index])
+            din_edges.append((start, rising))
+            # far ramps start so that their midpoints land rise_delay or fall_delay after din's midpoint
+            length = far_rise if rising else far_fall
+            delay = rise_delay if rising else fall_delay
+            far_edges.append((start + 10e-12 + delay - length / 2, rising))
+    din = ramp_wave(time, din_edges, 20e-12, 20e-12, 0.0, VDD)
+    far = ramp_wave(time, far_edges, far_rise, far_fall, 0.0, VDDQ)
+    return time, din, far
+
+
+# DELAYS
+
+def test_delays_of_rise_and_fall_are_kept_apart():
+    time, din, far = square_pair(250e-12, 180e-12)
+    found = txout.delays(time, din, far, VDD, VDDQ)
+    assert found["delay_rise_ps"] == pytest.approx(250, abs=1)
+    assert found["delay_fall_ps"] == pytest.approx(180, abs=1)
+
+    time, din, far = square_pair(180e-12, 250e-12)
+    found = txout.delays(time, din, far, VDD, VDDQ)
+    assert found["delay_rise_ps"] == pytest.approx(180, abs=1)
+    assert found["delay_fall_ps"] == pytest.approx(250, abs=1)
+
+
+def test_delays_without_far_edges_fail():
+    time, din, _ = square_pair(250e-12, 180e-12)
+    with pytest.raises(measure.MeasurementError):
+        txout.delays(time, din, np.zeros(time.size), VDD, VDDQ)
+
+
+def test_delays_with_a_garbled_waveform_fail():
+    time, din, far = square_pair(250e-12, 180e-12)
+    far[100] = np.nan
+    with pytest.raises(measure.MeasurementError, match="NaN"):
+        txout.delays(time, din, far, VDD, VDDQ)
+
+
+# FIGURES OF ONE CODE
+
+def test_figures_read_20_to_80_percent_edges_and_energy():
+    time, din, far = square_pair(250e-12, 250e-12, far_rise=200e-12, far_fall=100e-12)
+    i_vdd = np.full(time.size, -1e-3)        # the source delivers 1 mA
+    i_vddq = np.full(time.size, -0.5e-3)
+    found = txout.figures(time, far, din, i_vdd, i_vddq, corner())
+    assert found["rise_ps"] == pytest.approx(120, abs=1)
+    assert found["fall_ps"] == pytest.approx(60, abs=1)
+    # 1 mA at 1.2 V is 0.6 pJ a 500 ps bit, 0.5 mA at 0.4 V is 0.1 pJ
+    assert found["predriver_energy"] == pytest.approx(0.6, rel=1e-3)
+    assert found["driver_energy"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_figures_with_rise_and_fall_swapped():
+    time, din, far = square_pair(250e-12, 250e-12, far_rise=100e-12, far_fall=200e-12)
+    current = np.full(time.size, -1e-3)
+    found = txout.figures(time, far, din, current, current, corner())
+    assert found["rise_ps"] == pytest.approx(60, abs=1)
+    assert found["fall_ps"] == pytest.approx(120, abs=1)
+
+
+def test_figures_with_a_flat_far_end_fail():
+    time, din, _ = square_pair(250e-12, 250e-12)
+    current = np.full(time.size, -1e-3)
+    with pytest.raises(measure.MeasurementError):
+        txout.figures(time, np.full(time.size, 0.1), din, current, current, corner())
+
+
+def test_figures_with_a_reversed_supply_fail():
+    time, din, far = square_pair(250e-12, 250e-12)
+    current = np.full(time.size, 1e-3)
+    with pytest.raises(measure.MeasurementError, match="negative"):
+        txout.figures(time, far, din, current, current, corner())
+
+
+# CORNERS AND CODES
+
+@pytest.mark.parametrize("code", [0, 1 << txout.SEGMENTS])
+def test_detector_code_out_of_range_fails(code, monkeypatch, tmp_path):
+    monkeypatch.setattr(txout.detector, "measure", lambda *args: {"stages": 10, "therm_bits": [1] * 10 + [0] * 6})
+    monkeypatch.setattr(txout.pvtmap, "code_from_therm", lambda *args: code)
+    with pytest.raises(txout.BenchError, match="segment code"):
+        txout.detector_code(corner(), tmp_path)
+
+
+def test_detector_code_passes_the_map_through(monkeypatch, tmp_path):
+    monkeypatch.setattr(txout.detector, "measure", lambda *args: {"stages": 7, "therm_bits": [1] * 7 + [0] * 9})
+    monkeypatch.setattr(txout.pvtmap, "code_from_therm", lambda bits, folder: sum(bits) + 4)
+    assert txout.detector_code(corner("slow"), tmp_path) == (7, 11)
+
+
+def test_code_levels_lsb_first():
+    levels = txout.code_levels(corner(), 0b0101)
+    assert levels[:4] == [VDD, 0.0, VDD, 0.0]
+    with pytest.raises(txout.BenchError):
+        txout.code_levels(corner(), 1 << txout.SEGMENTS)
+
+
+def test_pwl_steps_only_on_change():
+    line = txout.pwl("src", "src", [0, 1, 1, 0], VDD)
+    points = [float(word) for word in re.search(r"pwl\((.*)\)", line)[1].split()]
+    times, levels = points[0::2], points[1::2]
+    first, second = txout.START + txout.UI, txout.START + 3 * txout.UI
+    assert times == pytest.approx([0, first, first + txout.DATA_EDGE, second, second + txout.DATA_EDGE])
+    assert levels == [0, 0, VDD, VDD, 0]

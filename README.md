@@ -10,55 +10,64 @@ delay line (`pvtdet`) is launched by one edge of the 1 GHz clock and sampled onc
 (`pvt_map`) maps the count of stages passed to the number of binary-weighted driver units (1, 2, 4 and 8) that
 `txout` enables, so a fast die burns no drive that it doesn't need.
 
+The forwarded clock leaves the TX die on the Q phase, a quarter period after the data launch, through a twin
+of the data path. Nothing of the clock path is matched across the two dies. The RX clock path carries a
+digital delay trim (`rx_skew`, 96 settings) that the logic sets from a scan of the PRBS eye during training,
+so the slicer clock is centred on the eye whatever the two dies' processes, rails and temperatures.
+
 ```
  TX chiplet                                                              RX chiplet
- d[7:0] -> ser8to1 -> txout -> pad ~ 3 mm line ~ pad -+-> slicer (clk)  -> q_even
-              ^ clk_dat (clkrep)                      +-> slicer (clkb) -> q_odd
- pvtdet -> therm[15:0] -> pvt_map -> seg[3:0] -> every txout and clkrep     vrefgen -> vref (0.2 V)
- clock pin: Q phase -> ser_mux twin -> txout twin -> pad ~ shielded line ~ pad -> clkrx -> clk, clkb
+ d[7:0] -> ser8to1 -> txout -> pad ~ 3 mm line ~ pad -+-> slicer (clk)  -+-> rxcap -> q_even, q_odd (rx_clk)
+              ^ clk_dat (I phase, clksplit)           +-> slicer (clkb) -+
+ pvtdet -> therm[15:0] -> pvt_map -> seg[3:0] -> every txout                   vrefgen -> vref (0.2 V)
+ clock pin: Q phase -> clksplit + clkdummy -> ser_mux twin -> txout twin -> pad ~ shielded line ~ pad
+            -> clkrx (rx_skew) -> clk, clkb
 ```
 
 ## Results
 
 Every figure below is from the schematic (transistor blocks with junction areas and estimated wire loads, the
-channel model, and no layout). The lane figures come from `signoff sim signoff/bigslope.toml lane --corner X`,
-run once at each corner. Each run simulates two ngspice processes side by side, and each process compares one
-PRBS7 period (127 bits) after a 16-bit preamble, from PRBS7 phases 0 and 64, with both aggressors switching on
-their own phases. That is 254 bits a corner, which proves no low error rate.
+channel model, and no layout), and names the run that made it.
 
-| Figure | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| Detector stages, segment code | 10, 9 | 7, 13 | 13, 7 | |
-| Slicer trim code (search at the corner) | 0 | 35 | 0 | |
-| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 |
-| Far-end edge, rise / fall (ps) | 83 / 94 | 95 / 95 | 70 / 94 | 100 to 170, **missed** |
-| Eye height at the slicer input (mV) | 367 | 350 | 392 | at least 150 at slow |
-| Eye width (UI) | 0.90 | 0.87 | 0.91 | at least 0.6 at slow |
-| Sampling offset, even / odd slicer (UI) | -0.025 / -0.038 | +0.019 / -0.027 | -0.006 / -0.004 | within 0.15 |
-| Energy (pJ a bit) | 0.56 | 0.51 | 0.63 | at most 1.5 at typical (stretch 1.0) |
-| ld_clk skew between serialisers (ps) | 11 | 15 | 8 | own row, at most 100 |
-| CPU seconds a simulated bit, each process | 29 | 25 | 27 | |
+### Lane
 
-These runs came before the lane deck gained the clock and reset pin loads of the five serialisers that it
-leaves out. With them, the clean-clone CI run gave the same errors and eyes at slow and fast, and sampling
-offsets of -0.078 / -0.124 UI at slow and -0.052 / -0.052 UI at fast.
+The lane figures come from `signoff sim signoff/bigslope.toml lane --corner X`, run once at each corner on the
+committed blocks. Each run characterises the detector and the slicer trim at the corner, finds the
+`rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
+runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
+preamble, from PRBS7 phases 0 and 64, with both aggressors switching on their own phases. That is 254 bits a
+corner, which proves no low error rate. Bits are read from the capture stage `rxcap`, in the `rx_clk` domain.
 
-Energy at typical, in pJ a bit (lane bench, typical): serialiser 0.178, pre-drivers 0.066, driver 0.049, two
-slicers 0.090, local clocks 0.034, clock pin 0.057 (an eighth), clkrx 0.051 (an eighth), clkrep 0.034 (an
-eighth), 0.559 in all.
+@@LANE_TABLE@@
 
-Channel model (bench `channel`, typical, model): 2.05 dB of loss and -29.1 dB of near-end coupling at 1 GHz with
-50 ohm ports, 150 fF of pad at each end, and a transient pulse response within 0.16 percent of the peak of the
-inverse FFT of S21.
+### Fast deck against the reference deck
 
-The far-end edge misses its floor at every corner: the 3 mm line gives a sharper step at the far end than the
-lumped load that the map round(90 / n) was sized for. It stands on the pending list with its figures. The
-real-number model, IBIS, the logic, the layout and the flow are not built yet, and their rows are pending.
+The lane's fast deck keeps the victim's serialiser, driver, slicers and capture stage, every driver, both
+clock splits, clkrx and the channel as transistors. The aggressors' serialisers are replaced by their serial
+streams through kit buffers, timed from the victim serialiser's own latency, and the other pins' slicers and
+capture stages by their pin capacitance from bench `pins` (6.7 fF of slicer clock pin, 6.0 fF of slicer pad
+pin, 8.0 fF of slicer vref pin, 12.7 and 13.2 fF of capture clock pins at typical). It runs with the largest
+time step at 20 ps and reltol at 2e-3. The reference deck (`make lane-reference`) keeps all sixteen slicers,
+all capture stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and
+the default tolerances.
 
-The lane bench took 76 to 89 minutes of wall time at each corner, with the three corners running side by side
-on 8 cores, and each of its ngspice processes took 75 to 80 CPU minutes. The whole CI run (`.ci/run`) is
-therefore expected to take about 95 minutes, close to its 120 minute cut; a complete CI run has not been timed
-yet. A machine with fewer cores takes longer in proportion.
+@@REFERENCE_TABLE@@
+
+### Blocks
+
+@@BLOCK_TABLE@@
+
+### Crossed corners
+
+Each block's shortest bench was also run once, outside CI, at crossings that the specification's ranges
+allow (`make crossings`, configuration `benches/crossings.toml`, and the crossing rows of
+`signoff/bigslope.toml`).
+
+@@CROSSING_TABLE@@
+
+### CI
+
+@@CI_TEXT@@
 
 ![Eye at the slicer input, typical corner](doc/lane_eye_typical.png)
 
@@ -69,15 +78,20 @@ yet. A machine with fewer cores takes longer in proportion.
 | Block | File | Kind |
 |---|---|---|
 | ser8to1 | `circuits/ser8to1.sp` with `ser_latch`, `ser_mux`, `ser_div` | transistors, parent of its leaves |
-| clksplit, rstsync | `circuits/clksplit.sp`, `circuits/rstsync.sp` | transistors, kit flops |
-| txout, txrep | `circuits/txout.sp`, `circuits/txrep.sp` | transistors, flat leaves |
+| clksplit, clkdummy, rstsync | `circuits/clksplit.sp`, `circuits/clkdummy.sp`, `circuits/rstsync.sp` | transistors, kit flops |
+| txout | `circuits/txout.sp` | transistors, flat leaf |
 | pvtdet | `circuits/pvtdet.sp` | transistors and kit cells |
-| clkrep | `circuits/clkrep.sp` with `txrep`, `clkload`, `clkamp` | transistors, parent |
-| clkrx | `circuits/clkrx.sp` with `clkamp` | transistors, parent |
+| clkrx | `circuits/clkrx.sp` with `clkamp` | transistors and cap_cmim, parent |
 | slicer | `circuits/slicer.sp` | transistors and kit cells |
+| rxcap | `circuits/rxcap.sp` | kit latch and flops |
 | vrefgen | `circuits/vrefgen.sp` | rhigh and cap_cmim |
 | pvt_map | `rtl/pvt_map.sv` | SystemVerilog |
 | channel, supply | `channel/channel.sp` (written by `python3 -m bigslope.channel --write`), `channel/supply.sp` | model, not IP |
+
+The `rx_skew` trim has 25 lines. Line `skew0` switches one unit of delay, `skew1` two units, and `skew2` to
+`skew24` are segments of four units each, raised in order. Setting s (0 to 95) drives `skew0` and `skew1`
+with the two low bits of s and raises the first s div 4 segments, so every step of one setting adds or
+removes one unit net, and the logic moves the setting one step at a time.
 
 ## Commands
 
@@ -87,15 +101,17 @@ pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the typical lane: characterisation, then the whole transistor deck, printing its figures |
+| `make lane` | the typical lane: characterisation, clock search, then the fast transistor deck, printing its figures |
+| `make lane-reference` | the reference deck at typical: every part as transistors, fine time step |
 | `make check` | the tests (pytest) |
 | `make bench BENCH=txout CORNER=slow` | one bench at one corner |
+| `make crossings` | the block benches at the crossed corners of `benches/crossings.toml` |
 | `make signoff` | `signoff run signoff/bigslope.toml`, the whole sign-off |
 | `make plots` | the channel-loss and eye plots in `doc/` |
 
-`.ci/run` installs what it uses, runs `make check`, and runs `signoff run` on every configuration in `signoff/`.
-The tools come from the machine: ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Python
-needs numpy, pytest and matplotlib (`requirements.txt`).
+`.ci/run` installs what it uses, runs `make check`, runs `signoff run` on every configuration in `signoff/`,
+and prints its own time at the end. The tools come from the machine: ngspice 45, Icarus Verilog 13 and the
+IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Documents
 
