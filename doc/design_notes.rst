@@ -82,8 +82,8 @@ Slicer and vrefgen
 * A 2.4 pF reservoir on vref rippled 5.1 mV with 16 slicers firing. 5 pF and a 25 kohm divider leg give 2.5 mV
   and keep the settling under 1 us.
 
-Clock receiver and replica (clkrx, clkrep)
-------------------------------------------
+Clock receiver and trim (clkrx)
+-------------------------------
 
 * A current-mirror amplifier with 6 to 12 um mirror devices took about 170 ps. Two small PMOS-input amplifiers
   with opposite inputs, pulled together by cross-coupled keepers, replace it.
@@ -91,6 +91,22 @@ Clock receiver and replica (clkrx, clkrep)
   third of the first stage.
 * Parking one amplifier output high through a PMOS drew 74 uA through the input pair. Both outputs park low, and
   the first stage and keepers are NAND gates with ``en``.
+* The first ``rx_skew`` trim drove each of 32 chain nodes through a 3.2 kohm rppd, to bring the slow/fast ratio
+  of a step under the 2.05 that 63 uniform steps allowed. At slow (ss, 1.14 V, 105 C) two units on a node gave
+  a time constant of about 120 ps, which cannot settle in a 500 ps half period, and clock pulses were lost from
+  setting 29 up (bench clkrx and bench clockpath, slow, schematic). A unit adds the same RC to the delay and to
+  the node's time constant, so no resistor value fixes it. The resistors also made the fixed delay 4.5 ns at
+  slow. The second cut drops the resistors and uses 95 smaller steps: plain 1/2 um inverters on 24 nodes, at
+  most four cap_cmim units a node, each behind a bottom-plate NMOS switch. A slow/fast step ratio of about 2.5
+  then fits, because the rows need at least 960 / 95 = 10.1 ps at fast and at most 31.25 ps at slow.
+* A segment's four units sit two on each of two adjacent nodes, so it loads rising and falling edges alike and
+  its switching spans one stage. Units spread over four nodes made one segment span about 450 ps of chain
+  delay at slow.
+* 2.15 um units gave steps up to 20.4 ps at typical, and the step at a segment boundary (three fine units off,
+  four segment units on) scaled to about 32 ps at slow. The units are 2.05 um square.
+* With the larger branch loads (eight slicers and eight capture stages a branch) the first NAND predriver's
+  1.6 um PMOS let clk fall late, for 45 ps of duty error and -26 ps of clk-to-clkb skew at typical. The
+  predriver PMOS is 2.6 um and the driver 4/8 um.
 * The replica's low-swing stage was far slower than planned: 283 ps at typical, 226 ps of it in the
   one-eighth driver's pre-driver, against 40 to 65 ps. clkrx then carried a 9-stage matching delay (about
   550 ps), and a delay matched across two dies with separate 1.2 V rails moved the sampling offset by 0.18 UI

@@ -204,11 +204,11 @@ def test_line_levels_follow_the_code():
 def test_every_step_adds_one_unit_and_moves_at_most_four():
     for setting in range(95):
         before, after = clkrx.line_levels(setting), clkrx.line_levels(setting + 1)
-        assert clkrx.units_on(setting + 1, 24) - clkrx.units_on(setting, 24) == 1
+        assert clkrx.units_on(setting + 1, 32) - clkrx.units_on(setting, 32) == 1
         moved = sum(len(clkrx.unit_nodes(line)) for line in range(25) if before[line] != after[line])
         assert moved <= 7 and (setting % 4 != 3 or moved == 7)
-    assert clkrx.units_on(95, 24) == 95
-    assert clkrx.units_on(48, 2) == 4 and clkrx.units_on(95, 2) == 8
+    assert clkrx.units_on(95, 32) == 95
+    assert clkrx.units_on(48, 2) == 4 and clkrx.units_on(95, 2) == 6
 
 
 def test_unit_nodes_match_the_netlist():
@@ -221,8 +221,8 @@ def test_unit_nodes_match_the_netlist():
         placed.setdefault(int(line), []).append(int(nodes[unit]))
     for line in range(25):
         assert sorted(placed[line]) == sorted(clkrx.unit_nodes(line))
-    per_node = np.bincount([int(node) for node in nodes.values()], minlength=25)
-    assert per_node[1:].max() == 4
+    per_node = np.bincount([int(node) for node in nodes.values()], minlength=33)
+    assert per_node[1:].max() == 3
     with pytest.raises(spice.SimulationError):
         clkrx.unit_nodes(25)
 
@@ -248,15 +248,15 @@ def test_static_and_stepped_lines():
 
 
 def test_travelling_changes_follow_the_units():
-    node_delay = [100e-12 * node for node in range(25)]
+    node_delay = [100e-12 * node for node in range(33)]
     offset = clkrx.travel_offset(node_delay, 20e-12)
-    # Segment skew2 sits on t1 and t2; at 3 to 4 it has none on before and four after.
-    assert offset(1.5, 3, 4) == pytest.approx(150e-12 + 2 * 20e-12 - clkrx.LINE_DELAY_S)
-    # skew0 on t23, with 46 units up to t23 both before and after
-    assert offset(23, 47, 48) == pytest.approx(2300e-12 + 46 * 20e-12 - clkrx.LINE_DELAY_S)
+    # Segment skew2 sits on t1 to t4; at 3 to 4 it has none on t1 and t2 before and two after.
+    assert offset(1.5, 3, 4) == pytest.approx(150e-12 + 1 * 20e-12 - clkrx.LINE_DELAY_S)
+    # skew0 on t29: 42 units up to t29 at 47 and 45 at 48
+    assert offset(29, 47, 48) == pytest.approx(2900e-12 + 43.5 * 20e-12 - clkrx.LINE_DELAY_S)
     changes = clkrx.line_changes([(0.0, 3), (1e-9, 4)], offset)
-    assert {line: when for line, when, _ in changes[0]}[2] == pytest.approx(1e-9 + offset(1.5, 3, 4))
-    assert {line: when for line, when, _ in changes[0]}[0] == pytest.approx(1e-9 + offset(23, 3, 4))
+    assert {line: when for line, when, _ in changes[0]}[2] == pytest.approx(1e-9 + offset(2.5, 3, 4))
+    assert {line: when for line, when, _ in changes[0]}[0] == pytest.approx(1e-9 + offset(29, 3, 4))
     with pytest.raises(spice.SimulationError):
         clkrx.travel_offset(node_delay[:10], 20e-12)
     with pytest.raises(spice.SimulationError):
@@ -274,10 +274,10 @@ def test_walk_schedule():
 def test_node_delays_pair_crossings():
     rises = np.arange(500, 6000, 1000) * PS
     pad = clock(rises, rises + 500 * PS, high=0.4)
-    nodes = {node: clock(rises + node * 40 * PS, rises + 500 * PS + node * 40 * PS) for node in range(1, 25)}
+    nodes = {node: clock(rises + node * 40 * PS, rises + 500 * PS + node * 40 * PS) for node in range(1, 33)}
     found = clkrx.node_delays(TIME, pad, np.full(TIME.shape, 0.2), nodes, 1.2, 0.0)
     assert found[0] == 0.0
-    assert found[24] == pytest.approx(960 * PS, abs=0.5 * PS)
+    assert found[32] == pytest.approx(1280 * PS, abs=0.5 * PS)
     assert found[3] == pytest.approx(120 * PS, abs=0.5 * PS)
     nodes[5] = np.zeros(TIME.shape)
     with pytest.raises(spice.SimulationError):

@@ -117,7 +117,8 @@ def test_trim_drive_steps_only_the_lines_that_move():
 def test_split_rails_sit_at_the_ends_of_the_range():
     class Corner:
         vdd = 1.14
-    assert clockpath.rails(Corner, "equal") == (1.14, 1.14)
+    with pytest.raises(KeyError):
+        clockpath.rails(Corner, "equal")
     assert clockpath.rails(Corner, "tx_low") == (1.14, 1.26)
     assert clockpath.rails(Corner, "tx_high") == (1.26, 1.14)
 

@@ -26,13 +26,13 @@ SEGMENTS = 23
 SEGMENT_UNITS = 4
 TOP_SETTING = 95
 MID_SETTING = 48
-CHAIN_NODES = 24
-PAIRS = 12
+CHAIN_NODES = 32
+GROUPS = 8
 
 # A step walk holds each setting two cycles. Each changed line switches when the edges are
 # estimated to be half a period either side of its units, so the change travels with the clock,
 # and an edge counts for a setting only if it passed every changed unit clear of the switching.
-WALK_HOLD_CYCLES = 2
+WALK_HOLD_CYCLES = 3
 WALK_MARGIN_S = 100e-12
 WALK_STEP_S = 5e-12
 WALK_SPLIT = 48
@@ -112,15 +112,15 @@ def line_levels(setting):
 
 
 def unit_nodes(line):
-    """Chain nodes (1 to 24) of the units that a line switches, one entry a unit, as placed in clkrx."""
+    """Chain nodes (1 to 32) of the units that a line switches, one entry a unit, as placed in clkrx."""
     if line == 0:
-        return [CHAIN_NODES - 1]
+        return [CHAIN_NODES - 3]
     if line == 1:
-        return [CHAIN_NODES - 1, CHAIN_NODES]
+        return [CHAIN_NODES - 2, CHAIN_NODES - 1]
     if not FINE_LINES <= line < LINES:
         raise spice.SimulationError(f"no trim line {line}")
-    pair = (line - FINE_LINES) % PAIRS
-    return [2 * pair + 1] * 2 + [2 * pair + 2] * 2
+    group = (line - FINE_LINES) % GROUPS
+    return [4 * group + 1 + k for k in range(4)]
 
 
 def units_on(setting, last_node):

@@ -16,10 +16,11 @@ PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/clkrx.sp"]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WORKERS = 2
 
-# Rail cases: TX and RX 1.2 V rails at the corner's vdd, or split to the ends of the specification's range
+# Rail cases: TX and RX 1.2 V rails split to the ends of the specification's range. The lane itself runs
+# both dies at the corner's own rail.
 VDD_LOW = 1.14
 VDD_HIGH = 1.26
-CASES = {"equal": None, "tx_low": (VDD_LOW, VDD_HIGH), "tx_high": (VDD_HIGH, VDD_LOW)}
+CASES = {"tx_low": (VDD_LOW, VDD_HIGH), "tx_high": (VDD_HIGH, VDD_LOW)}
 
 # Trim sweep: a few settings stepped in one run, each held HOLD_CYCLES clock cycles and read in the last.
 # The receiver takes 1.5 to 3 ns from pad to clk, so an edge read sooner after a step left the pad before it.
@@ -138,8 +139,7 @@ def mux_inputs(stop, high):
 
 def rails(corner, case):
     """TX and RX 1.2 V rails of a case."""
-    split = CASES[case]
-    return (corner.vdd, corner.vdd) if split is None else split
+    return CASES[case]
 
 
 def trim_drive(settings, high):
