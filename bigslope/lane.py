@@ -457,10 +457,9 @@ def analyse_probes(vdd, plan, folder):
     for clock, rising in (("v(rclk)", True), ("v(rclkb)", False)):
         pad = measure.crossings(time_axis, wave["v(cfar)"], vref, rising=rising)
         index = int(np.searchsorted(pad, t0))
-        delays = []
-        for setting in PROBE_SETTINGS:
-            axis, probe = waves[setting]
-            delays.append(clock_delay(pad, measure.crossings(axis, probe[clock], threshold, rising=True), index))
+        delays = unwrap_lost(PROBE_SETTINGS, [
+            clock_delay(pad, measure.crossings(waves[setting][0], waves[setting][1][clock], threshold, rising=True),
+                        index) for setting in PROBE_SETTINGS])
         edges.append(float(pad[index]) + skew.interpolate(PROBE_SETTINGS, delays, SETTINGS))
     chosen = skew.choose(np.column_stack(edges), opening["centre_time"], opening["width_ui"] * UI, UI)
     chosen.update(probe_eye_width_ui=opening["width_ui"],
@@ -469,9 +468,9 @@ def analyse_probes(vdd, plan, folder):
 
 
 def clock_delay(pad, clock, index):
-    """Delay from the pad's rising crossing index to the rclk edge that it makes. Both start from rest, so the
-    n-th rclk edge belongs to the n-th pad edge; the delays of every pair must agree within 10 ps, which catches
-    a lost or extra edge.
+    """Delay from the pad's rising crossing index to the rclk edge paired with it when both are counted from
+    rest. The delays of the settled pairs must agree within 10 ps. A pulse lost at start-up makes every pair
+    one period short, which unwrap_lost puts right.
     """
     pad = np.asarray(pad, dtype=float)
     clock = np.asarray(clock, dtype=float)
@@ -484,6 +483,32 @@ def clock_delay(pad, clock, index):
         raise spice.SimulationError(f"rclk edges do not follow the pad one for one (delays {pairs.min() * 1e12:.0f} "
                                     f"to {pairs.max() * 1e12:.0f} ps)")
     return float(pairs[index])
+
+
+def unwrap_lost(settings, delays, period=2 * UI, steps=(5e-12, 40e-12), most=2):
+    """Delays at the probed settings with the periods that start-up lost put back.
+
+    A high setting can swallow the narrow first pulse after start-up, so its edges, counted from rest, come out
+    one period short. Setting 0 carries no unit and keeps its count. Each later delay may gain up to most
+    periods; the choice keeps every step per setting between the bounds of steps and makes the steps most alike,
+    because every setting adds one equal unit. Of equally good choices the one that adds fewest periods wins.
+    """
+    settings = [int(setting) for setting in settings]
+    if len(settings) != len(delays) or len(settings) < 2 or settings[0] != 0:
+        raise spice.SimulationError("probed settings and delays must match and start at setting 0")
+    best = None
+    for turns in np.ndindex(*([most + 1] * (len(settings) - 1))):
+        trial = [delays[0]] + [delay + turn * period for delay, turn in zip(delays[1:], turns)]
+        slopes = np.diff(trial) / np.diff(settings)
+        if np.any(slopes < steps[0]) or np.any(slopes > steps[1]):
+            continue
+        score = (round(float(np.ptp(slopes)) * 1e12, 1), sum(turns))
+        if best is None or score < best[0]:
+            best = (score, trial)
+    if best is None:
+        raise spice.SimulationError(f"no count of lost periods gives a step between {steps[0] * 1e12:g} and "
+                                    f"{steps[1] * 1e12:g} ps at every probed setting")
+    return [float(delay) for delay in best[1]]
 
 
 def serial_latency(bits, crossings, launch):

@@ -96,12 +96,15 @@ Clock receiver and trim (clkrx)
   a time constant of about 120 ps, which cannot settle in a 500 ps half period, and clock pulses were lost from
   setting 29 up (bench clkrx and bench clockpath, slow, schematic). A unit adds the same RC to the delay and to
   the node's time constant, so no resistor value fixes it. The resistors also made the fixed delay 4.5 ns at
-  slow. The second cut drops the resistors and uses 95 smaller steps: plain 1/2 um inverters on 24 nodes, at
-  most four cap_cmim units a node, each behind a bottom-plate NMOS switch. A slow/fast step ratio of about 2.5
-  then fits, because the rows need at least 960 / 95 = 10.1 ps at fast and at most 31.25 ps at slow.
-* A segment's four units sit two on each of two adjacent nodes, so it loads rising and falling edges alike and
-  its switching spans one stage. Units spread over four nodes made one segment span about 450 ps of chain
-  delay at slow.
+  slow. The second cut drops the resistors and uses 95 smaller steps of plain 1/2 um inverters, each unit a
+  cap_cmim behind a bottom-plate NMOS switch. A slow/fast step ratio of about 2.5 then fits, because the
+  range and step need at least 960 / 95 = 10.1 ps at fast and at most 31.25 ps at slow.
+* With 24 nodes and four units a node, every pulse was lost at setting 95 at slow (lane clock search, slow,
+  schematic: rclk stuck low), although a walk through the range had passed. Four units make a node's time
+  constant about 160 ps at slow, too slow to settle in a half period. The chain has 32 nodes and at most three
+  units a node, and a segment puts one unit on each of four adjacent nodes (two of each polarity), so it
+  loads rising and falling edges alike. A static run at slow then toggles at settings 0, 48 and 95 (duty
+  error -36, -87 and -65 ps).
 * 2.15 um units gave steps up to 20.4 ps at typical, and the step at a segment boundary (three fine units off,
   four segment units on) scaled to about 32 ps at slow. The units are 2.05 um square.
 * With the larger branch loads (eight slicers and eight capture stages a branch) the first NAND predriver's
@@ -182,4 +185,8 @@ Lane
   through kit buffers, timed from the victim serialiser's own latency in a short run, and the other slicers
   and capture stages become their measured pin capacitance (bench pins). A 32 ns trial of the deck with these
   stand-ins cost 5.8 CPU seconds a bit at the first lane's settings, 4.4 with the largest step at 20 ps, and
-  3.6 with reltol at 2e-3 as well. The reference deck keeps every part and the first lane's settings.
+  3.6 with reltol at 2e-3 as well. The whole fast lane at typical then took 5.2 CPU seconds a simulated bit
+  (lane bench, typical, commit 14c135e). The reference deck keeps every part and the first lane's settings.
+* Without the replica the RX clock reaches the slicers 1.4 to 5 ns after the pad, several periods, so the clock
+  search pairs the n-th rclk edge with the n-th pad edge from a quiet start rather than taking the next edge.
+  It runs the victim, the clock pin and clkrx at settings 0, 48 and 95 and interpolates the rest.

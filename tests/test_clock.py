@@ -284,14 +284,6 @@ def test_node_delays_pair_crossings():
         clkrx.node_delays(TIME, pad, np.full(TIME.shape, 0.2), nodes, 1.2, 0.0)
 
 
-def test_unknown_corner_fails():
-    class Corner:
-        name = "nominal"
-
-    with pytest.raises(spice.SimulationError, match="unknown corner"):
-        clkrx.require_corner(Corner())
-
-
 def test_edge_jitter_known_shift():
     quiet = np.arange(10) * 1000 * PS
     shift = np.array([0, 4, -4, 4, -4, 0, 2, -2, 0, 0]) * PS

@@ -176,8 +176,31 @@ def test_clock_delay_pairs_edges_in_order():
     pad = 1e-9 + 1e-9 * np.arange(20)
     clock = pad + 2.37e-9
     assert lane.clock_delay(pad, clock, 12) == pytest.approx(2.37e-9)
-    # a lost edge shows as delays that jump by a period
+    # a pulse lost at start-up leaves every pair one period short
+    assert lane.clock_delay(pad, clock[1:], 12) == pytest.approx(3.37e-9)
+    wobbly = clock + np.where(np.arange(20) % 2, 20e-12, 0)
     with pytest.raises(spice.SimulationError, match="one for one"):
-        lane.clock_delay(pad, np.delete(clock, 15), 12)
+        lane.clock_delay(pad, wobbly, 12)
     with pytest.raises(spice.SimulationError):
         lane.clock_delay(pad, clock[:5], 12)
+
+
+def test_unwrap_lost_puts_back_a_lost_period():
+    # 27 ps a step from 3262 ps; the run at setting 95 lost its first pulse
+    truth = [3262e-12 + 27e-12 * setting for setting in (0, 48, 95)]
+    counted = [truth[0], truth[1], truth[2] - 1e-9]
+    assert lane.unwrap_lost((0, 48, 95), counted) == pytest.approx(truth)
+    # the same at 48 and 95 at once, and nothing to put back at 17 ps a step
+    assert lane.unwrap_lost((0, 48, 95), [truth[0], truth[1] - 1e-9, truth[2] - 1e-9]) == pytest.approx(truth)
+    plain = [1364e-12 + 17e-12 * setting for setting in (0, 48, 95)]
+    assert lane.unwrap_lost((0, 48, 95), plain) == pytest.approx(plain)
+    # 11 ps a step at fast, where one period over 48 settings is still inside the step bounds
+    fast = [1001e-12 + 11e-12 * setting for setting in (0, 48, 95)]
+    assert lane.unwrap_lost((0, 48, 95), [fast[0], fast[1] - 1e-9, fast[2]]) == pytest.approx(fast)
+
+
+def test_unwrap_lost_refuses_impossible_steps():
+    with pytest.raises(spice.SimulationError, match="lost periods"):
+        lane.unwrap_lost((0, 48, 95), [3e-9, 3e-9, 3e-9], steps=(30e-12, 31e-12))
+    with pytest.raises(spice.SimulationError):
+        lane.unwrap_lost((48, 95), [3e-9, 4e-9])

@@ -11,7 +11,6 @@ from bigslope import spice
 PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
 PDK_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo")
-CORNERS = ("typical", "slow", "fast")
 WORKERS = 2
 
 PERIOD_S = 1e-9
@@ -47,11 +46,6 @@ CAPTURES_PER_BRANCH = 8
 CAPTURE_CLK_F = 12.7e-15
 CAPTURE_CLKB_F = 13.2e-15
 BRANCH_WIRE_F = 10e-15
-
-
-def require_corner(corner):
-    if corner.name not in CORNERS:
-        raise spice.SimulationError(f"unknown corner {corner.name!r}; clkrx knows {', '.join(CORNERS)}")
 
 
 def stdcell_include(corner, cells=KIT_CELLS):
@@ -503,7 +497,6 @@ def node_delays(time, pad, vref, nodes, vdd, start):
 
 def characterise(corner, folder):
     """clkrx driven through the clock pin and channel at the corner's code; figures in ps, pJ and fF."""
-    require_corner(corner)
     folder = Path(folder)
     code = segment_code(corner, folder / "code")
     probes = [node_name(node) for node in range(1, CHAIN_NODES + 1)]

@@ -27,7 +27,6 @@ def edge_jitter(quiet, noisy):
 
 
 def characterise(corner, folder):
-    clkrx.require_corner(corner)
     folder = Path(folder)
     code = clkrx.segment_code(corner, folder / "code")
     lines = clkrx.static_lines(clkrx.MID_SETTING)

@@ -84,7 +84,6 @@ def delay_jump(time, pad, vref, clk, vdd, start):
 
 
 def characterise(corner, folder):
-    clkrx.require_corner(corner)
     folder = Path(folder)
     code = clkrx.segment_code(corner, folder / "code")
     single = [SINGLE_FROM + (index % 2) for index in range(2 * len(PHASES_S) + 1)]

@@ -23,12 +23,13 @@ VDD_HIGH = 1.26
 CASES = {"tx_low": (VDD_LOW, VDD_HIGH), "tx_high": (VDD_HIGH, VDD_LOW)}
 
 # Trim sweep: a few settings stepped in one run, each held HOLD_CYCLES clock cycles and read in the last.
-# The receiver takes 1.5 to 3 ns from pad to clk, so an edge read sooner after a step left the pad before it.
-# At slow clk starts only near 7 ns, so the sweep starts after the settling time.
-SWEEP_POINTS = 9
+# The receiver takes 1.4 to 5 ns from pad to clk, so an edge read sooner after a step left the pad before it.
+# At slow clk starts only near 7 ns, so the sweep starts after the settling time. Seven points keep each jump
+# of the delay under half a period at slow, so the delays unwrap.
+SWEEP_POINTS = 7
 SETTLE = 6e-9
 SWEEP_START = SETTLE
-HOLD_CYCLES = 6
+HOLD_CYCLES = 8
 FINAL_CYCLES = 4
 SETTLED_PS = 10.0
 

@@ -308,7 +308,8 @@ def high_impedance(corner, folder):
 
 # REPORT
 
-def characterise(corner, folder):
+def characterise(corner, folder, whole=True):
+    """Every txout figure, or with whole False only the edge at the detector's own code."""
     folder = Path(folder)
     stages, code = detector_code(corner, folder)
     result = {"stages": stages, "code": code}
@@ -316,6 +317,8 @@ def characterise(corner, folder):
     result["slicer_cap_ff"] = slicer_cap * 1e15
     own = sweep(corner, folder / "own", [code], True, slicer_cap, True, "txout_own")[code]
     result["own"] = figures(*own, corner)
+    if not whole:
+        return result
     quiet = sweep(corner, folder / "quiet", [code], False, slicer_cap, True, "txout_quiet")[code]
     result["quiet"] = figures(*quiet, corner)
     result["codes"] = {each: figures(*wave, corner) for each, wave in split_sweep(corner, folder, CODES, slicer_cap).items()}
@@ -326,9 +329,10 @@ def characterise(corner, folder):
 
 
 def main():
+    whole = "--own" not in sys.argv[1:]
     try:
         corner = spice.Corner()
-        result = characterise(corner, corner.folder)
+        result = characterise(corner, corner.folder, whole)
     except (spice.SimulationError, BenchError, measure.MeasurementError, pvtmap.PvtMapError,
             detector.BenchError) as error:
         print(f"txout: {error}", file=sys.stderr)
@@ -342,6 +346,8 @@ def main():
     print(f"edge_time_ps = {own['fall_ps']:.4g}")
     print(f"rise_ps = {own['rise_ps']:.4g}")
     print(f"fall_ps = {own['fall_ps']:.4g}")
+    if not whole:
+        return 0
     print(f"rise_quiet_ps = {result['quiet']['rise_ps']:.4g}")
     print(f"fall_quiet_ps = {result['quiet']['fall_ps']:.4g}")
     print(f"delay_rise_ps = {own['delay_rise_ps']:.4g}")

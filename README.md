@@ -55,7 +55,24 @@ the default tolerances.
 
 ### Blocks
 
-@@BLOCK_TABLE@@
+| Bench (schematic) | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| txout into the channel, detector's stages and code | 10, 7 | 7, 9 | 13, 5 | |
+| txout far-end rise / fall, neighbours switching (ps) | 120 / 112 | 144 / 128 | 121 / 121 | 100 to 170 |
+| capture: bits lost of 127, slicer clock-to-q (ps) | 0, 442 | 0, 604 | 0, 308 | 0 |
+| capture: odd latch setup at slow, 105 and -40 C (ps) | | 393, 377 | | |
+| clocksplit: Q split less data split, all eight serialisers (ps) | -1.3 | -1.9 | -0.8 | |
+
+- txout: bench `txout`, 28 bits of PRBS7 at far1 with both neighbours driven by their own txouts from PRBS7
+  phases 41 and 87, two real slicers on far1. The window is met at every code the map can pick at these
+  corners.
+- capture: bench `capture`, one slicer pair and `rxcap`, 127 bits of PRBS7 with every third bit 20 mV off
+  vref. At slow the odd decision lands 90 to 108 ps after the next `rx_clk` rising edge, so a plain flop would
+  miss it, and the latch leaves about 380 ps.
+- clocksplit: bench `clocksplit`, the data split driving eight real ser8to1 and the reset synchroniser, the Q
+  split driving the clock pin's ser_mux and `clkdummy`.
+
+@@CLKRX_TABLE@@
 
 ### Crossed corners
 
@@ -63,7 +80,32 @@ Each block's shortest bench was also run once, outside CI, at crossings that the
 allow (`make crossings`, configuration `benches/crossings.toml`, and the crossing rows of
 `signoff/bigslope.toml`).
 
-@@CROSSING_TABLE@@
+| Crossing | Process, rails, temperature, passives | Detector stages | txout code, rise / fall (ps) | Other benches |
+|---|---|---|---|---|
+| ss cold | ss, 1.14 / 0.38 V, -40 C, wcs | 7 | 9, 142 / 105 | slicer, vrefgen, capture work |
+| ff hot, rails low | ff, 1.14 / 0.38 V, 105 C, bcs | 11 | 7, 123 / 130 | slicer, vrefgen work |
+| sf | sf, 1.20 / 0.40 V, 25 C | 10 and 11 | 7, 133 / 119 | slicer, vrefgen work |
+| fs | fs, 1.20 / 0.40 V, 25 C | 10 | 7, 109 / 106 | slicer, vrefgen work |
+| tt, wcs and bcs passives | tt, 1.20 / 0.40 V, 25 C | 10 | 7, 120 / 112 | slicer, vrefgen work |
+| ss, bcs passives | ss, 1.14 / 0.38 V, 105 C | 7 | 9, 144 / 128 | slicer search lands 6.1 mV off |
+| ff, wcs passives | ff, 1.26 / 0.42 V, -40 C | 13 | 5, 121 / 121 | slicer, vrefgen work |
+
+- The detector counts 7 stages at ss at both -40 and 105 C, while the driver's pull-down is about 23 percent
+  stronger cold. The first map (code 10 for 7 stages) fell in 92 ps at ss and -40 C, below the floor. Code 9
+  holds both ends, with 5 ps of margin on the cold fall. The two crossings are project rows
+  (`edge_time_ss_cold`, `edge_time_ff_hot`).
+- At sf and 25 C the two reads of one detector run differ (10, then 11 stages), which the map's dead band must
+  hold once the logic is built.
+- At ss with bcs passives the slicer's trim search ends 6.1 mV from zero with one LSB of 2.3 mV. It still
+  meets the residual's 10 mV, but the search can land several LSB off, which the calibration logic must not
+  copy.
+- The slicer's clock-to-q is longest at ss and -40 C (619 ps, against 577 ps at slow), which the capture
+  bench covers at that crossing.
+- The skewed and passive crossings of the clock path (clkrx at sf, fs and the passive corners) and ser8to1 at
+  every crossing were not run. The clock path with the two dies' rails split is a project row at every corner
+  (bench `clockpath`).
+- The detector, vrefgen and slicer figures come from `signoff sim benches/crossings.toml` on the committed
+  blocks, and the txout figures from the same configuration and from the two crossing rows.
 
 ### CI
 
