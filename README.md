@@ -32,13 +32,32 @@ channel model, and no layout), and names the run that made it.
 ### Lane
 
 The lane figures come from `signoff sim signoff/bigslope.toml lane --corner X`, run once at each corner on the
-committed blocks. Each run characterises the detector and the slicer trim at the corner, finds the
+committed blocks, in the clean-clone CI run of commit e80e65e. Each run characterises the detector and the slicer trim at the corner, finds the
 `rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
 runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
 preamble, from PRBS7 phases 0 and 64, with both aggressors switching on their own phases. That is 254 bits a
 corner, which proves no low error rate. Bits are read from the capture stage `rxcap`, in the `rx_clk` domain.
 
-@@LANE_TABLE@@
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Detector stages, segment code | 10, 7 | 7, 9 | 13, 5 | |
+| Slicer trim code (search at the corner) | 0 | 35 | 0 | |
+| rx_skew setting, passing range (settings, UI) | 23, 27, 0.87 | 9, 16, 0.80 | 30, 46, 0.95 | |
+| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 |
+| Far-end edge, rise / fall (ps) | 136 / 127 | 163 / 142 | 136 / 137 | 100 to 170 |
+| Eye height at the slicer input (mV) | 337 | 306 | 346 | at least 150 at slow |
+| Eye width (UI) | 0.91 | 0.86 | 0.89 | at least 0.6 at slow |
+| Sampling offset, even / odd slicer (UI) | -0.016 / -0.060 | +0.008 / -0.101 | -0.034 / -0.039 | within 0.15 |
+| Energy (pJ a bit) | 0.69 | 0.60 | 0.77 | at most 1.5 at typical (stretch 1.0) |
+| Clock pin split less data split (ps) | -2.5 | -5.9 | -0.4 | own row, within 10 |
+| CPU seconds a simulated bit, each process | 5.1 | 4.2 | 7.1 | at most 8 |
+
+Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.048, slicers 0.090, capture 0.062, local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.116, 0.687 in all.
+
+Every lane row is met at the three corners on the schematic, with the detector's own code at each corner. The
+far-end edge at slow has 7 ps of margin on its rise. The odd slicer sits 0.04 to 0.11 UI earlier than the
+even one at typical and slow, because the trim chain's duty error moves `clkb` against `clk`, and the search
+places both inside the eye. Energy counts the capture stage in full and an eighth of the clock pin and clkrx.
 
 ### Fast deck against the reference deck
 
@@ -51,7 +70,24 @@ time step at 20 ps and reltol at 2e-3. The reference deck (`make lane-reference`
 all capture stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and
 the default tolerances.
 
-@@REFERENCE_TABLE@@
+The reference deck (`make lane-reference`) was started once at typical on commit 14c135e's blocks, beside a
+fast lane run on the same blocks (0 errors in 254 bits, eye 337 mV and 0.91 UI, edges 136 / 127 ps, offsets
+-0.005 / -0.054 UI, 0.69 pJ a bit). At the first lane's step it needs about 80 CPU minutes a process, and it was stopped
+before its two main runs finished so that the clean-clone CI run could have the machine. The two recorded runs
+that show each stand-in against the part it replaces (`signoff sim signoff/bigslope.toml lane_real_slicers`
+and `lane_real_serialisers`, one PRBS7 phase each) were stopped in their clock search for the same reason. The
+agreement of the fast deck with the reference (5 mV, 3 ps, 0.01 UI and 2 percent) is therefore not shown yet.
+What was shown is the cost of the fast deck and a 32 ns trial of its settings against the first lane's:
+
+| Trial (typical, 32 ns, stand-in deck of the first cut) | CPU s a bit | Largest shift of a far-end crossing | Largest shift of an rclk edge |
+|---|---|---|---|
+| largest step 5 ps, default tolerances | 5.8 | reference | reference |
+| largest step 20 ps | 4.4 | 3.4 ps | 6.2 ps |
+| largest step 20 ps, reltol 2e-3 (the fast deck) | 3.6 | 5.4 ps | 7.6 ps |
+
+The shifts move the data and the clock edges the same way (mean -3.4 and -3.7 ps with reltol 2e-3), so the
+sampling offset, which is their difference, moves by far less. The whole fast lane at typical took 5.2 CPU
+seconds a simulated bit on commit 14c135e's blocks.
 
 ### Blocks
 
@@ -72,7 +108,27 @@ the default tolerances.
 - clocksplit: bench `clocksplit`, the data split driving eight real ser8to1 and the reset synchroniser, the Q
   split driving the clock pin's ser_mux and `clkdummy`.
 
-@@CLKRX_TABLE@@
+The clock trim (clkrx with `rx_skew`), from the lane's own clock search at each corner (delay from the clock
+pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx`:
+
+| Figure | Typical | Slow | Fast | Need |
+|---|---|---|---|---|
+| Trim range, setting 95 less setting 0 (ps), lane clock search | 1619 | 2580 | 1014 | at least 960 at fast |
+| Mean step (ps), lane clock search | 17.0 | 27.2 | 10.7 | at most 31.25 at slow, every step |
+| Delay at setting 0, pad to clk (ps), bench clkrx | | 3258 | | |
+| Duty error, setting 0 and worst (ps), bench clkrx | | -37, -100 | | |
+| clk to clkb skew (ps), bench clkrx | | 7.7 | | |
+| Energy a cycle at setting 48 (pJ), bench clkrx | | 1.83 | | |
+
+- A static run at slow toggles at settings 0, 48 and 95. At a high setting the chain can swallow the narrow
+  first pulse after start-up, so the clock search counts edges from rest and puts back any period lost.
+- The largest step is not measured on the final chain. Bench `clkrx` walks the settings and needs the unit
+  delay from a static run at setting 48, which lost its first pulse at slow, so its walk failed to pair edges
+  (step figures of -476 and 65 ps). The walk bench (`clkrx_walk`, narrowest pulse for one step and for a walk
+  across the range) and the rail-noise bench (`clkrx_noise`, 30 mV tone) ran only on the previous cut (24
+  nodes of up to four units): no pulse lost at slow, narrowest pulse 302 ps against the kit flop's 214 ps
+  minimum (sg13g2_stdcell_slow_1p08V_125C.lib), a 29 ps step at the segment boundary at slow. The noise bench
+  was not run.
 
 ### Crossed corners
 
@@ -109,7 +165,23 @@ allow (`make crossings`, configuration `benches/crossings.toml`, and the crossin
 
 ### CI
 
-@@CI_TEXT@@
+The clean-clone run of `.ci/run` on commit e80e65e (a fresh clone with a copy of shared/ beside it, an empty
+HOME, nothing else running on the 8-core machine) took 2831 s, 47 minutes, and ended SIGNOFF OPEN with every
+failure on the pending list: 231 tests passed and 19 of 38 spec items passed, the others being the rows of
+parts not built yet. That is 2 minutes over the 45 minutes aimed at. The lanes of the three corners run side
+by side and set the time, with the fast corner's lane last (7.1 CPU seconds a bit). A machine with fewer
+cores takes longer in proportion.
+
+The split-rail rows of bench `clockpath` in the same run (sampling offset after the `rx_skew` search, even /
+odd slicer, in UI):
+
+| Rails | Typical | Slow | Fast |
+|---|---|---|---|
+| TX 1.14 V, RX 1.26 V | +0.009 / -0.057 | +0.023 / -0.054 | +0.033 / -0.031 |
+| TX 1.26 V, RX 1.14 V | +0.008 / -0.031 | +0.016 / -0.046 | +0.013 / -0.007 |
+
+The crossing rows in the same run: txout's edge 142 / 105 ps at ss and -40 C and 123 / 130 ps at ff, 105 C
+and both rails low, and the capture bench lost 0 of 127 bits at slow at 105 and -40 C.
 
 ![Eye at the slicer input, typical corner](doc/lane_eye_typical.png)
 
