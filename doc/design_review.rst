@@ -192,7 +192,7 @@ fourth.
      - RX rail noise becomes sampling jitter through the CMOS clock delay.
      - moderate
      - The delay that noise acts on is now the trim chain's; its jitter is recorded.
-     - Bench ``clkrx_noise`` at typical (30 mV tone on the clkrx rail).
+     - Bench ``clkrx_noise`` at typical (30 mV tone on the clkrx rail) is built and not run yet.
    * - C6
      - A source resistance near 2.6 Z0 (about 99 ohm) puts the far-end 80 percent point on a riser.
      - moderate
@@ -213,7 +213,8 @@ fourth.
      - serious
      - Stand-in loads for parts that only load a net, a 20 ps largest step and reltol 2e-3, checked against
        the reference deck.
-     - The lane prints ``seconds_per_bit``; ``make lane-reference`` and the two stand-in runs (README).
+     - The lane prints ``seconds_per_bit`` (4.2 to 7.1 in the CI run). ``make lane-reference`` and the two
+       stand-in benches are built; their runs at typical are not finished yet.
    * - C10
      - The txout bench sized the driver into a lumped load.
      - moderate
@@ -241,8 +242,9 @@ Fourth review: the fixes
      - A delay-only trim can't cover both die orders unless its centre is matched on the TX die.
      - serious
      - The trim spans one UI plus an eye width at the fast RX die; a late clock moves on to the next eye.
-     - Bench ``clkrx`` prints the range at every corner (row at fast) and the largest step (row at slow). The
-       model cases with the dies crossed are not built yet.
+     - The lane's clock search prints the range at each corner (1014 ps at fast, mean step 27.2 ps at slow).
+       The largest single step of the final chain is not measured yet, and the model cases with the dies
+       crossed are not built yet.
    * - D3
      - Model errors go straight into the transistor rows.
      - serious
@@ -253,7 +255,8 @@ Fourth review: the fixes
      - serious
      - One unit per step, segments of four units, and the logic moves one step at a time.
      - Bench ``clkrx_walk`` at slow prints the narrowest pulse for one step and for a walk across the range
-       against the kit flop's minimum pulse width.
+       against the kit flop's minimum pulse width. It ran on the previous 24-node chain (302 ps against
+       214 ps) and not yet on the final one.
    * - D5
      - A flop on ``clkb`` feeding ``rx_clk`` is a half-cycle path that fails at slow.
      - serious
