@@ -107,6 +107,10 @@ Clock receiver and trim (clkrx)
   error -36, -87 and -65 ps).
 * 2.15 um units gave steps up to 20.4 ps at typical, and the step at a segment boundary (three fine units off,
   four segment units on) scaled to about 32 ps at slow. The units are 2.05 um square.
+* A 30 mV, 123 MHz tone on the clkrx rail gives 213 ps peak-to-peak of clock jitter at setting 48 (bench
+  clkrx_noise, typical, schematic), because the trim chain is about 2.2 ns of plain CMOS delay on that rail.
+  This is not fixed yet. A starved chain biased from a supply-independent current, or a filtered local rail,
+  is the next step.
 * With the larger branch loads (eight slicers and eight capture stages a branch) the first NAND predriver's
   1.6 um PMOS let clk fall late, for 45 ps of duty error and -26 ps of clk-to-clkb skew at typical. The
   predriver PMOS is 2.6 um and the driver 4/8 um.

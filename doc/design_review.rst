@@ -191,8 +191,11 @@ fourth.
    * - C5
      - RX rail noise becomes sampling jitter through the CMOS clock delay.
      - moderate
-     - The delay that noise acts on is now the trim chain's; its jitter is recorded.
-     - Bench ``clkrx_noise`` at typical (30 mV tone on the clkrx rail) is built and not run yet.
+     - Not fixed. The delay that noise acts on is now the trim chain's, which is longer than the old
+       matching delay.
+     - Bench ``clkrx_noise`` at typical, setting 48: a 30 mV, 123 MHz tone on the clkrx rail gives 213 ps
+       peak-to-peak and 76 ps rms of clock jitter. Open: the trim chain's CMOS delay (about 2.2 ns at that
+       setting) needs a supply-independent bias or a filtered local rail.
    * - C6
      - A source resistance near 2.6 Z0 (about 99 ohm) puts the far-end 80 percent point on a riser.
      - moderate

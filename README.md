@@ -127,8 +127,11 @@ pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx`
   (step figures of -476 and 65 ps). The walk bench (`clkrx_walk`, narrowest pulse for one step and for a walk
   across the range) and the rail-noise bench (`clkrx_noise`, 30 mV tone) ran only on the previous cut (24
   nodes of up to four units): no pulse lost at slow, narrowest pulse 302 ps against the kit flop's 214 ps
-  minimum (sg13g2_stdcell_slow_1p08V_125C.lib), a 29 ps step at the segment boundary at slow. The noise bench
-  was not run.
+  minimum (sg13g2_stdcell_slow_1p08V_125C.lib), a 29 ps step at the segment boundary at slow.
+- Rail noise (bench `clkrx_noise`, typical, setting 48, final chain): a 30 mV, 123 MHz tone on the clkrx rail
+  moves the clock edges by 213 ps peak-to-peak and 76 ps rms against the same run without it. The trim
+  chain's 2.2 ns of CMOS delay at that setting is about seven times as sensitive as the data path, so the
+  chain needs a supply-independent bias or a filtered local rail. This is open.
 
 ### Crossed corners
 
