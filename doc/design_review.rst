@@ -258,8 +258,8 @@ Fourth review: the fixes
      - serious
      - One unit per step, segments of four units, and the logic moves one step at a time.
      - Bench ``clkrx_walk`` at slow prints the narrowest pulse for one step and for a walk across the range
-       against the kit flop's minimum pulse width. It ran on the previous 24-node chain (302 ps against
-       214 ps) and not yet on the final one.
+       against the kit flop's minimum pulse width: 347 ps against 214 ps on the final chain, no pulse
+       lost.
    * - D5
      - A flop on ``clkb`` feeding ``rx_clk`` is a half-cycle path that fails at slow.
      - serious

@@ -124,10 +124,11 @@ pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx`
   first pulse after start-up, so the clock search counts edges from rest and puts back any period lost.
 - The largest step is not measured on the final chain. Bench `clkrx` walks the settings and needs the unit
   delay from a static run at setting 48, which lost its first pulse at slow, so its walk failed to pair edges
-  (step figures of -476 and 65 ps). The walk bench (`clkrx_walk`, narrowest pulse for one step and for a walk
-  across the range) and the rail-noise bench (`clkrx_noise`, 30 mV tone) ran only on the previous cut (24
-  nodes of up to four units): no pulse lost at slow, narrowest pulse 302 ps against the kit flop's 214 ps
-  minimum (sg13g2_stdcell_slow_1p08V_125C.lib), a 29 ps step at the segment boundary at slow.
+  (step figures of -476 and 65 ps).
+- One-step moves (bench `clkrx_walk`, slow, final chain, all lines switching at once at eight clock phases):
+  no pulse is lost, the narrowest pulse is 373 ps stepping 47 to 48 and back and 347 ps walking the whole
+  range down, against the kit flop's 214 ps minimum (sg13g2_stdcell_slow_1p08V_125C.lib), a margin of
+  133 ps.
 - Rail noise (bench `clkrx_noise`, typical, setting 48, final chain): a 30 mV, 123 MHz tone on the clkrx rail
   moves the clock edges by 213 ps peak-to-peak and 76 ps rms against the same run without it. The trim
   chain's 2.2 ns of CMOS delay at that setting is about seven times as sensitive as the data path, so the
