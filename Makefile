@@ -26,7 +26,7 @@ plots:
 CROSSINGS := ss_cold,ff_hot_low,sf,fs,sf_hot,fs_hot,sf_cold,fs_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 
 crossings:
-	signoff sim benches/crossings.toml detector vrefgen slicer_search ser8to1 txout clkrx capture --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
+	signoff sim benches/crossings.toml detector vrefgen slicer_search ser8to1 txout clkrx_static capture --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ import json
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +47,9 @@ MAX_LATENCY = 24
 TIMING_STOP = 40e-9
 PROBE_BITS = 40
 
-# Time steps and tolerances: the reference deck keeps the first lane's settings
+# Time steps and tolerances: the reference deck keeps the first lane's settings for its measured runs. The
+# timing run and the clock search use the fast settings in every deck, so that each deck measures at the same
+# rx_skew setting and with the same stand-in timing.
 FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3")
 REFERENCE_STEP = dict(step="2p", maxstep="5p", options="")
 
@@ -614,11 +617,16 @@ def main():
     try:
         corner = spice.Corner()
         folder = corner.folder
-        stages, code = segment_code(corner, folder)
-        trim, _ = slicer_trim(corner, folder)
-        bringup_edges, ld_clk_skew, edges = load_edges(corner, folder / "timing", parents, settings)
+        # the detector, the slicer trim and the TX timing run are independent, so they run side by side
+        with ThreadPoolExecutor(3) as pool:
+            coded = pool.submit(segment_code, corner, folder)
+            trimmed = pool.submit(slicer_trim, corner, folder)
+            timed = pool.submit(load_edges, corner, folder / "timing", parents, FAST_STEP)
+            stages, code = coded.result()
+            trim, _ = trimmed.result()
+            bringup_edges, ld_clk_skew, edges = timed.result()
         start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
-        search, timing = probe_clock(corner, edges, start_word, code, trim, folder / "clock", parents, settings)
+        search, timing = probe_clock(corner, edges, start_word, code, trim, folder / "clock", parents, FAST_STEP)
         setting = search["setting"]
 
         plans, jobs = [], []

@@ -50,15 +50,48 @@ def test_duty_sign():
     assert clkrx.duty(edges[1], edges[0]) == pytest.approx(-200 * PS, abs=0.5 * PS)
 
 
-def test_clock_figures_known_delays():
+def test_clock_shape_known_figures():
     pad, clk, clkb = pad_and_clock(300 * PS, 340 * PS, clkb_rise_shift=-25 * PS, clkb_fall_shift=10 * PS)
-    vref = np.full(TIME.shape, 0.2)
-    figures = clkrx.clock_figures(TIME, pad, vref, clk, clkb, 1.2, 0.0)
-    assert figures["delay"] == pytest.approx(300 * PS, abs=0.5 * PS)
-    assert figures["delay_fall"] == pytest.approx(340 * PS, abs=0.5 * PS)
+    figures = clkrx.clock_shape(clkrx.clock_edges(TIME, pad, np.full(TIME.shape, 0.2), clk, clkb, 1.2), 0.0)
     assert figures["duty_error"] == pytest.approx(80 * PS, abs=0.5 * PS)
     assert figures["pad_duty_error"] == pytest.approx(0.0, abs=0.5 * PS)
     assert figures["skew"] == pytest.approx(-25 * PS, abs=0.5 * PS)
+
+
+def chain_waves(first, hop, last, lose_first=False):
+    """Pad at 1 GHz, chain nodes first + hop * (k - 1) after it, alternately in phase and inverted, and clk
+    rising last after t32 falls; clk may lose the first pulse."""
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    nodes = {}
+    for node in range(1, clkrx.CHAIN_NODES + 1):
+        delay = first + hop * (node - 1)
+        if node % 2:
+            nodes[node] = clock(rises + delay, rises + 500 * PS + delay)
+        else:
+            nodes[node] = clock(rises + 500 * PS + delay, rises + delay, start_high=True)
+    total = first + hop * (clkrx.CHAIN_NODES - 1) + last
+    clk_rises = (rises[1:] if lose_first else rises) + total
+    clk_rises = clk_rises[clk_rises + 500 * PS < 5900 * PS]
+    return pad, nodes, clock(clk_rises, clk_rises + 500 * PS), total
+
+
+def test_chain_delays_hop_by_hop():
+    vref = np.full(TIME.shape, 0.2)
+    for first, hop, last in ((400, 50, 380), (380, 40, 400)):
+        pad, nodes, clk, total = chain_waves(first * PS, hop * PS, last * PS, lose_first=True)
+        node_delay, rise, fall = clkrx.chain_delays(TIME, pad, vref, nodes, clk, 1.2, 0.0)
+        assert node_delay[1] == pytest.approx(first * PS, abs=0.5 * PS)
+        assert node_delay[-1] - node_delay[1] == pytest.approx(31 * hop * PS, abs=1 * PS)
+        assert rise == pytest.approx(total, abs=1 * PS)
+        assert fall == pytest.approx(total, abs=1 * PS)
+        # counted from rest, the lost first pulse would make the delay a period long
+        paired = clkrx.paired_delays(clkrx.crossings(TIME, pad, 0.2, True), clkrx.crossings(TIME, clk, 0.6, True))
+        assert paired[0] == pytest.approx(total + 1000 * PS, abs=1 * PS)
+    with pytest.raises(spice.SimulationError, match="t2"):
+        clkrx.chain_delays(TIME, pad, vref, {**nodes, 2: np.zeros(TIME.shape)}, clk, 1.2, 0.0)
+    with pytest.raises(spice.SimulationError):
+        clkrx.chain_delays(TIME, pad, vref, nodes, np.zeros(TIME.shape), 1.2, 0.0)
 
 
 def test_skew_picks_larger_in_either_order():
@@ -73,7 +106,7 @@ def test_flat_clock_fails():
     pad, _, clkb = pad_and_clock(300 * PS, 300 * PS)
     flat = np.zeros(TIME.shape)
     with pytest.raises(spice.SimulationError, match="does not toggle"):
-        clkrx.clock_figures(TIME, pad, np.full(TIME.shape, 0.2), flat, clkb, 1.2, 0.0)
+        clkrx.clock_edges(TIME, pad, np.full(TIME.shape, 0.2), flat, clkb, 1.2)
 
 
 def test_garbled_waveform_fails():
@@ -103,16 +136,6 @@ def test_paired_delays_span_periods():
         clkrx.paired_delays(np.array([]), reference)
 
 
-def test_clock_figures_long_delay():
-    rises = np.arange(500, 6000, 1000) * PS
-    pad = clock(rises, rises + 500 * PS, high=0.4)
-    clk_rises = rises[rises + 1700 * PS < 5900 * PS] + 1700 * PS
-    clk = clock(clk_rises, clk_rises + 500 * PS)
-    clkb = clock(clk_rises + 500 * PS, clk_rises, start_high=False)
-    figures = clkrx.clock_figures(TIME, pad, np.full(TIME.shape, 0.2), clk, clkb, 1.2, 0.0)
-    assert figures["delay"] == pytest.approx(1700 * PS, abs=0.5 * PS)
-
-
 def walk_waves(delays_by_setting, fall_extra=0.0):
     """Pad at 1 GHz and a clk whose delay follows the settings, each held two periods.
 
@@ -130,39 +153,81 @@ def walk_waves(delays_by_setting, fall_extra=0.0):
     return pad, clk, clkb, schedule, clkrx.line_changes(schedule), nodes
 
 
+# every chain node halfway to clk, as walk_waves draws them, for a 300 ps clock delay at setting 0
+HOPS = clkrx.expected_hops([0.0] + [150 * PS] * clkrx.CHAIN_NODES, 300 * PS, 300 * PS)
+
+
+def walk(pad, clk, clkb, schedule, changes, nodes, margin, **keywords):
+    return clkrx.walk_figures(TIME, pad, np.full(TIME.shape, 0.2), clk, clkb, 1.2, schedule, changes, nodes, margin,
+                              HOPS, **keywords)
+
+
 def test_walk_figures_and_steps():
-    vref = np.full(TIME.shape, 0.2)
     for first, second in ((300, 320), (320, 300)):
         pad, clk, clkb, schedule, changes, nodes = walk_waves([first * PS, second * PS])
-        table = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, nodes, 20 * PS, line_delay=0.0)
+        table = walk(pad, clk, clkb, schedule, changes, nodes, 20 * PS, line_delay=0.0)
         assert [row["setting"] for row in table] == [0, 1]
         assert [row["delay"] for row in table] == pytest.approx([first * PS, second * PS], abs=0.5 * PS)
         assert table[0]["duty_error"] == pytest.approx(0.0, abs=0.5 * PS)
         _, _, step = clkrx.steps(table)
         assert step == pytest.approx([(second - first) * PS], abs=0.5 * PS)
     pad, clk, clkb, schedule, changes, nodes = walk_waves([300 * PS, 320 * PS], fall_extra=30 * PS)
-    table = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, nodes, 20 * PS, line_delay=0.0)
+    table = walk(pad, clk, clkb, schedule, changes, nodes, 20 * PS, line_delay=0.0)
     assert table[0]["duty_error"] == pytest.approx(60 * PS, abs=1 * PS)
     with pytest.raises(spice.SimulationError, match="do not match"):
-        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, [], nodes, 20 * PS)
+        walk(pad, clk, clkb, schedule, [], nodes, 20 * PS)
     with pytest.raises(spice.SimulationError, match="no waveform"):
-        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, {1: nodes[1]}, 20 * PS)
+        walk(pad, clk, clkb, schedule, changes, {1: nodes[1]}, 20 * PS)
 
 
 def test_walk_figures_drop_edges_near_a_change_and_before_start():
-    vref = np.full(TIME.shape, 0.2)
     pad, clk, clkb, schedule, changes, nodes = walk_waves([300 * PS, 320 * PS])
     # The line switches as the first rising edge of setting 1 passes the unit, so that edge is dropped.
     late = [[(line, when + 260 * PS, level) for line, when, level in changes[0]]]
-    table = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, late, nodes, 20 * PS, line_delay=0.0)
+    table = walk(pad, clk, clkb, schedule, late, nodes, 20 * PS, line_delay=0.0)
     assert [row["delay"] for row in table] == pytest.approx([300 * PS, 320 * PS], abs=0.5 * PS)
-    kept = clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, late, nodes, 20 * PS, line_delay=40 * PS)
+    kept = walk(pad, clk, clkb, schedule, late, nodes, 20 * PS, line_delay=40 * PS)
     assert kept[0]["delay"] == pytest.approx(920 / 3 * PS, abs=0.5 * PS)
     with pytest.raises(spice.SimulationError, match="alone"):
-        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, late, nodes, 2100 * PS, line_delay=0.0)
+        walk(pad, clk, clkb, schedule, late, nodes, 2100 * PS, line_delay=0.0)
     with pytest.raises(spice.SimulationError, match="setting 0 alone"):
-        clkrx.walk_figures(TIME, pad, vref, clk, clkb, 1.2, schedule, changes, nodes, 20 * PS, start=2000 * PS,
-                           line_delay=0.0)
+        walk(pad, clk, clkb, schedule, changes, nodes, 20 * PS, start=2000 * PS, line_delay=0.0)
+
+
+def test_follow_tracks_each_edge_and_marks_a_lost_one():
+    start = np.array([0.0, 1000.0, 2000.0, 3000.0]) * PS
+    # the first stage loses the first pulse; the second stage answers 2300 ps late, more than two periods
+    first = np.array([1100.0, 2100.0, 3100.0]) * PS
+    second = first + 2300 * PS
+    table = clkrx.follow(start, [first, second], [100 * PS, 2300 * PS])
+    assert np.isnan(table[0]).all()
+    assert table[1:, 1] - start[1:] == pytest.approx([2400 * PS] * 3)
+    # a wrong expected hop finds nothing inside a quarter period
+    assert np.isnan(clkrx.follow(start, [first], [600 * PS])).all()
+    with pytest.raises(spice.SimulationError, match="hop delays"):
+        clkrx.follow(start, [first, second], [100 * PS])
+    with pytest.raises(spice.SimulationError, match="no crossing"):
+        clkrx.follow(start, [np.array([])], [100 * PS])
+
+
+def test_followed_delay_survives_a_lost_start_pulse():
+    vref = np.full(TIME.shape, 0.2)
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    # the first pulse is lost everywhere: counted from rest, every delay would come out one period long
+    kept = rises[1:]
+    node = clock(kept + 600 * PS, kept + 1100 * PS)
+    clk_rises = kept[kept + 1200 * PS < 5900 * PS] + 1200 * PS
+    clk = clock(clk_rises, clk_rises + 500 * PS)
+    clkb = clock(clk_rises + 500 * PS, clk_rises, start_high=True)
+    nodes = {number: node for number in range(1, clkrx.CHAIN_NODES + 1)}
+    hops = clkrx.expected_hops([0.0] + [600 * PS] * clkrx.CHAIN_NODES, 1200 * PS, 1200 * PS)
+    assert clkrx.followed_delay(TIME, pad, vref, clk, clkb, nodes, 1.2, hops, 0.0) == pytest.approx(1200 * PS,
+                                                                                                   abs=0.5 * PS)
+    paired = clkrx.paired_delays(clkrx.crossings(TIME, pad, 0.2, True), clkrx.crossings(TIME, clk, 0.6, True))
+    assert paired[0] == pytest.approx(2200 * PS, abs=0.5 * PS)
+    with pytest.raises(spice.SimulationError, match="t2"):
+        clkrx.followed_delay(TIME, pad, vref, clk, clkb, {1: node}, 1.2, hops, 0.0)
 
 
 def test_steps_keep_sign_and_need_every_setting():
@@ -269,19 +334,6 @@ def test_walk_schedule():
     assert [when for when, _ in schedule] == pytest.approx([0.0, 3e-9, 8.125e-9])
     with pytest.raises(spice.SimulationError, match="one step"):
         clkrx.walk_schedule([0, 2], 2)
-
-
-def test_node_delays_pair_crossings():
-    rises = np.arange(500, 6000, 1000) * PS
-    pad = clock(rises, rises + 500 * PS, high=0.4)
-    nodes = {node: clock(rises + node * 40 * PS, rises + 500 * PS + node * 40 * PS) for node in range(1, 33)}
-    found = clkrx.node_delays(TIME, pad, np.full(TIME.shape, 0.2), nodes, 1.2, 0.0)
-    assert found[0] == 0.0
-    assert found[32] == pytest.approx(1280 * PS, abs=0.5 * PS)
-    assert found[3] == pytest.approx(120 * PS, abs=0.5 * PS)
-    nodes[5] = np.zeros(TIME.shape)
-    with pytest.raises(spice.SimulationError):
-        clkrx.node_delays(TIME, pad, np.full(TIME.shape, 0.2), nodes, 1.2, 0.0)
 
 
 def test_edge_jitter_known_shift():

@@ -289,15 +289,10 @@ def clock_edges(time, pad, vref, clk, clkb, vdd):
     return edges
 
 
-def clock_figures(time, pad, vref, clk, clkb, vdd, start):
-    """Delays from the pad crossing vref to clk, clk's duty error and clk-to-clkb skew, in seconds."""
-    edges = clock_edges(time, pad, vref, clk, clkb, vdd)
-    rise = paired_delays(edges["pad_rise"], edges["clk_rise"])
-    fall = paired_delays(edges["pad_fall"], edges["clk_fall"])
+def clock_shape(edges, start):
+    """The pad's and clk's duty errors and the clk-to-clkb skew from the edges after start, in seconds."""
     late = {name: value[value >= start] for name, value in edges.items()}
     return {
-        "delay": float(np.mean(rise[edges["clk_rise"] >= start])),
-        "delay_fall": float(np.mean(fall[edges["clk_fall"] >= start])),
         "pad_duty_error": duty(late["pad_rise"], late["pad_fall"]),
         "duty_error": duty(late["clk_rise"], late["clk_fall"]),
         "skew": skew(late["clk_rise"], late["clk_fall"], late["clkb_rise"], late["clkb_fall"]),
@@ -309,62 +304,96 @@ def all_crossings(time, value, level):
     return np.sort(np.concatenate([crossings(time, value, level, True), crossings(time, value, level, False)]))
 
 
-def walk_figures(time, pad, vref, clk, clkb, vdd, schedule, changes, nodes, margin, start=0.0,
+def follow(start, stages, hops, tolerance=PERIOD_S / 4):
+    """Each start edge's crossing at every stage in turn: the crossing nearest to the time at the stage before
+    plus that hop's expected delay. Where none lies within tolerance the edge was lost, and it and its later
+    stages are nan. Returns one row an edge and one column a stage."""
+    start = np.asarray(start, dtype=float)
+    if len(stages) != len(hops):
+        raise spice.SimulationError(f"{len(stages)} stages but {len(hops)} hop delays")
+    table = np.full((start.size, len(stages)), np.nan)
+    current = start
+    for column, (edges, hop) in enumerate(zip(stages, hops)):
+        edges = np.asarray(edges, dtype=float)
+        if edges.size == 0:
+            raise spice.SimulationError(f"stage {column + 1} has no crossing")
+        distance = np.abs(edges[None, :] - (current + hop)[:, None])
+        distance = np.where(np.isnan(distance), np.inf, distance)
+        nearest = np.argmin(distance, axis=1)
+        found = edges[nearest]
+        current = np.where(distance[np.arange(start.size), nearest] <= tolerance, found, np.nan)
+        table[:, column] = current
+    return table
+
+
+def expected_hops(node_delay, rise_delay, fall_delay):
+    """Hop delays pad to node 1, node to node, and node 32 to clk, from a run at setting 0, for rising and
+    for falling pad edges."""
+    if len(node_delay) != CHAIN_NODES + 1:
+        raise spice.SimulationError("hops need every chain node's delay")
+    chain = list(np.diff(node_delay))
+    return chain + [rise_delay - node_delay[-1]], chain + [fall_delay - node_delay[-1]]
+
+
+def followed(time, pad, vref, clk, clkb, nodes, vdd, hops):
+    """Clock edges and each pad edge's passing times at every chain node and at clk, rising and falling."""
+    edges = clock_edges(time, pad, vref, clk, clkb, vdd)
+    missing = [node for node in range(1, CHAIN_NODES + 1) if node not in nodes]
+    if missing:
+        raise spice.SimulationError(f"no waveform of chain node t{missing[0]}")
+    chain = [all_crossings(time, nodes[node], vdd / 2) for node in range(1, CHAIN_NODES + 1)]
+    rise = follow(edges["pad_rise"], chain + [edges["clk_rise"]], hops[0])
+    fall = follow(edges["pad_fall"], chain + [edges["clk_fall"]], hops[1])
+    return edges, rise, fall
+
+
+def followed_delay(time, pad, vref, clk, clkb, nodes, vdd, hops, start):
+    """Mean delay from the pad's rising crossings after start to clk, each edge followed through the chain, so
+    that a pulse lost at start-up shifts no pairing."""
+    edges, rise, _ = followed(time, pad, vref, clk, clkb, nodes, vdd, hops)
+    delay = rise[:, -1] - edges["pad_rise"]
+    keep = (edges["pad_rise"] >= start) & np.isfinite(delay)
+    if not keep.any():
+        raise spice.SimulationError("no pad edge reaches clk after the start")
+    return float(np.mean(delay[keep]))
+
+
+def walk_figures(time, pad, vref, clk, clkb, vdd, schedule, changes, nodes, margin, hops, start=0.0,
                  line_delay=LINE_DELAY_S):
     """Delay, duty error and skew at each setting of a trim walk.
 
     changes holds, for each change after the first entry, the lines switched as (line, time, level),
-    and nodes the waveform of every chain node that carries their units. The n-th crossing of a node
-    answers the n-th crossing of the pad, so each edge's passing time at every unit is known. A line
-    takes effect line_delay after its PWL corner. Edges that leave the pad before start are not counted."""
+    nodes the waveform of every chain node, and hops the expected hop delays (expected_hops). Each pad edge is
+    followed through the chain, so its passing time at every unit is known and a lost pulse drops only its own
+    edges. A line takes effect line_delay after its PWL corner. Edges that leave the pad before start are not
+    counted."""
     if len(changes) != len(schedule) - 1:
         raise spice.SimulationError("the line changes do not match the schedule")
-    edges = clock_edges(time, pad, vref, clk, clkb, vdd)
-    rise = paired_delays(edges["pad_rise"], edges["clk_rise"])
-    fall = paired_delays(edges["pad_fall"], edges["clk_fall"])
-    pad_all = all_crossings(time, pad, float(np.mean(vref)))
-    rising_first = edges["pad_rise"][0] < edges["pad_fall"][0]
-    passing = {}
-    for switched in changes:
-        for line, _, _ in switched:
-            for node in set(unit_nodes(line)):
-                if node in passing:
-                    continue
-                if node not in nodes:
-                    raise spice.SimulationError(f"no waveform of chain node t{node}")
-                at_node = all_crossings(time, nodes[node], vdd / 2)
-                if at_node.size > pad_all.size:
-                    raise spice.SimulationError(f"chain node t{node} has more edges than the pad")
-                passing[node] = at_node
-
-    def passing_times(node):
-        """Passing times at a chain node of each rising and each falling pad edge that reached clk."""
-        at_node = passing[node]
-        rises = at_node[0 if rising_first else 1::2]
-        falls = at_node[1 if rising_first else 0::2]
-        return (np.concatenate([rises, np.full(max(0, rise.size - rises.size), np.inf)])[:rise.size],
-                np.concatenate([falls, np.full(max(0, fall.size - falls.size), np.inf)])[:fall.size])
+    edges, rise_table, fall_table = followed(time, pad, vref, clk, clkb, nodes, vdd, hops)
+    rise = rise_table[:, -1] - edges["pad_rise"]
+    fall = fall_table[:, -1] - edges["pad_fall"]
 
     def clear(switched, after):
         """Edges that passed every unit of the switched lines after (or before) the switching."""
-        keep_rise, keep_fall = np.ones(rise.size, bool), np.ones(fall.size, bool)
+        keep_rise, keep_fall = np.isfinite(rise), np.isfinite(fall)
         for line, when, _ in switched:
             effect = when + line_delay
             for node in set(unit_nodes(line)):
-                rises, falls = passing_times(node)
-                if after:
-                    keep_rise &= rises >= effect + margin
-                    keep_fall &= falls >= effect + margin
-                else:
-                    keep_rise &= rises < effect - margin
-                    keep_fall &= falls < effect - margin
+                rises, falls = rise_table[:, node - 1], fall_table[:, node - 1]
+                with np.errstate(invalid="ignore"):
+                    if after:
+                        keep_rise &= rises >= effect + margin
+                        keep_fall &= falls >= effect + margin
+                    else:
+                        keep_rise &= rises < effect - margin
+                        keep_fall &= falls < effect - margin
         return keep_rise, keep_fall
 
     pad_duty = duty(edges["pad_rise"], edges["pad_fall"])
     result = []
     for index, (_, setting) in enumerate(schedule):
-        keep_rise = edges["pad_rise"][:rise.size] >= start
-        keep_fall = edges["pad_fall"][:fall.size] >= start
+        keep_rise = (edges["pad_rise"] >= start) & np.isfinite(rise)
+        keep_fall = (edges["pad_fall"] >= start) & np.isfinite(fall)
         if index > 0:
             rises, falls = clear(changes[index - 1], True)
             keep_rise &= rises
@@ -374,19 +403,20 @@ def walk_figures(time, pad, vref, clk, clkb, vdd, schedule, changes, nodes, marg
             keep_rise &= rises
             keep_fall &= falls
         if not keep_rise.any() or not keep_fall.any():
-            counted = (edges["pad_rise"][:rise.size] >= start) & (edges["pad_rise"][:rise.size] >= schedule[index][0])
+            counted = (edges["pad_rise"] >= start) & (edges["pad_rise"] >= schedule[index][0])
             if index + 1 < len(schedule):
-                counted &= edges["pad_rise"][:rise.size] < schedule[index + 1][0]
+                counted &= edges["pad_rise"] < schedule[index + 1][0]
             raise spice.SimulationError(f"no clk edge sees setting {setting} alone ({int(counted.sum())} rising "
                                         f"pad edges in its time, delays {np.round(rise[counted] * 1e12).tolist()} ps)")
         rise_delay, fall_delay = float(np.mean(rise[keep_rise])), float(np.mean(fall[keep_fall]))
+        clk_rise = rise_table[keep_rise, -1]
+        clk_fall = fall_table[keep_fall, -1]
         result.append({
             "setting": setting,
             "delay": rise_delay,
             "delay_fall": fall_delay,
             "duty_error": pad_duty + 2 * (fall_delay - rise_delay),
-            "skew": skew(edges["clk_rise"][keep_rise], edges["clk_fall"][keep_fall],
-                         edges["clkb_rise"], edges["clkb_fall"]),
+            "skew": skew(clk_rise, clk_fall, edges["clkb_rise"], edges["clkb_fall"]),
         })
     return result
 
@@ -481,18 +511,28 @@ def walk(corner, folder, code, name, settings, hold=WALK_HOLD_CYCLES, first=SETT
     return schedule, changes, time, waves[:5], nodes
 
 
-def node_delays(time, pad, vref, nodes, vdd, start):
-    """Mean delay from the pad's crossings to each chain node's, pairing the n-th with the n-th."""
-    pad_all = all_crossings(time, pad, float(np.mean(vref)))
-    found = [0.0]
-    for node in range(1, CHAIN_NODES + 1):
-        at_node = all_crossings(time, nodes[node], vdd / 2)
-        delay = paired_delays(pad_all, at_node)
-        keep = at_node >= start
-        if not keep.any():
+def chain_delays(time, pad, vref, nodes, clk, vdd, start):
+    """Delays from the pad to each chain node and to clk, hop by hop: each edge after start to the first later
+    crossing of the next stage. Counting from rest would miscount, because the output stage can swallow the
+    narrow first pulse after start-up even at setting 0. t1 follows the pad in phase and clk rises as t32
+    falls. Returns the node delays (0 for the pad, then nodes 1 to 32) and clk's rising and falling delays."""
+    level = float(np.mean(vref))
+    pad_rise = crossings(time, pad, level, True)
+    first = crossings(time, nodes[1], vdd / 2, True)
+    found = [0.0, float(np.mean(delays(pad_rise[pad_rise >= start], first, PERIOD_S)))]
+    for node in range(2, CHAIN_NODES + 1):
+        before = all_crossings(time, nodes[node - 1], vdd / 2)
+        after = all_crossings(time, nodes[node], vdd / 2)
+        if after.size == 0 or before.size == 0:
             raise spice.SimulationError(f"chain node t{node} does not toggle")
-        found.append(float(np.mean(delay[keep])))
-    return found
+        found.append(found[-1] + float(np.mean(delays(before[before >= start], after, PERIOD_S / 2))))
+    last_fall = crossings(time, nodes[CHAIN_NODES], vdd / 2, False)
+    last_rise = crossings(time, nodes[CHAIN_NODES], vdd / 2, True)
+    clk_rise = found[-1] + float(np.mean(delays(last_fall[last_fall >= start], crossings(time, clk, vdd / 2, True),
+                                                PERIOD_S)))
+    clk_fall = found[-1] + float(np.mean(delays(last_rise[last_rise >= start], crossings(time, clk, vdd / 2, False),
+                                                PERIOD_S)))
+    return found, clk_rise, clk_fall
 
 
 def characterise(corner, folder):
@@ -507,23 +547,31 @@ def characterise(corner, folder):
                                 receiver_body(corner, code, static_lines(0), name="zero", probes=probes),
                                 len(probes)),
             "mid": pool.submit(run_receiver, corner, folder / "mid", "mid",
-                               receiver_body(corner, code, static_lines(MID_SETTING), name="mid")),
+                               receiver_body(corner, code, static_lines(MID_SETTING), name="mid", probes=probes),
+                               len(probes)),
         }
         results = {name: job.result() for name, job in jobs.items()}
 
     start = SETTLE_CYCLES * PERIOD_S
     _, time, (pad, vref, clk, clkb, current, *chain) = results["zero"]
-    zero = clock_figures(time, pad, vref, clk, clkb, corner.vdd, start)
+    zero = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start)
     pad_cap = pad_capacitance(time, pad, current, corner.vddq, start)
     pad_edge = edge_time(time, pad, 0.0, corner.vddq, start)
-    node_delay = node_delays(time, pad, vref, dict(zip(range(1, CHAIN_NODES + 1), chain)), corner.vdd, start)
+    node_delay, zero["delay"], zero["delay_fall"] = chain_delays(time, pad, vref,
+                                                                 dict(zip(range(1, CHAIN_NODES + 1), chain)), clk,
+                                                                 corner.vdd, start)
 
     # Changes fall midway between pad crossings.
     pad_rise = crossings(time, pad, float(np.mean(vref)), True)
     phase = float(pad_rise[0] % PERIOD_S) + PERIOD_S / 4
 
-    found, time, (pad, vref, clk, clkb, _) = results["mid"]
-    mid = clock_figures(time, pad, vref, clk, clkb, corner.vdd, start)
+    # At slow a high setting can swallow the narrow first pulse after start-up, so the mid run's edges are
+    # followed through the chain from the pad instead of being counted from rest.
+    hops = expected_hops(node_delay, zero["delay"], zero["delay_fall"])
+    found, time, (pad, vref, clk, clkb, _, *chain) = results["mid"]
+    mid_nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))
+    mid = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start)
+    mid["delay"] = followed_delay(time, pad, vref, clk, clkb, mid_nodes, corner.vdd, hops, start)
     energy = -found["charge_vdd"] * corner.vdd / (CYCLES - SETTLE_CYCLES)
     offset = travel_offset(node_delay, (mid["delay"] - zero["delay"]) / MID_SETTING)
 
@@ -543,7 +591,7 @@ def characterise(corner, folder):
     for name in ("lower", "upper"):
         schedule, changes, time, (pad, vref, clk, clkb, _), nodes = results[name]
         table += walk_figures(time, pad, vref, clk, clkb, corner.vdd, schedule, changes, nodes, WALK_MARGIN_S,
-                              start=WALK_START_S)
+                              hops, start=WALK_START_S)
     settings, delay, step = steps(table)
     if settings[0] != 0 or settings[-1] != TOP_SETTING:
         raise spice.SimulationError("the walks do not cover every setting")
@@ -587,9 +635,47 @@ def disabled(corner, folder, code):
     }
 
 
+def static(corner, folder):
+    """The shortest clkrx run for crossed corners: static runs at settings 0, 48 and 95, each edge followed
+    through the chain from the pad. Figures in ps."""
+    folder = Path(folder)
+    code = segment_code(corner, folder / "code")
+    probes = [node_name(node) for node in range(1, CHAIN_NODES + 1)]
+    settings = (0, MID_SETTING, TOP_SETTING)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_receiver, corner, folder / f"static{setting}", f"static{setting}",
+                            receiver_body(corner, code, static_lines(setting), name=f"static{setting}",
+                                          probes=probes), len(probes)) for setting in settings]
+        results = [job.result() for job in jobs]
+
+    start = SETTLE_CYCLES * PERIOD_S
+    _, time, (pad, vref, clk, clkb, _, *chain) = results[0]
+    node_delay, rise_delay, fall_delay = chain_delays(time, pad, vref, dict(zip(range(1, CHAIN_NODES + 1), chain)),
+                                                      clk, corner.vdd, start)
+    hops = expected_hops(node_delay, rise_delay, fall_delay)
+    figures = {"code": code}
+    shapes, narrowest = [], []
+    for setting, (_, time, (pad, vref, clk, clkb, _, *chain)) in zip(settings, results):
+        nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))
+        edges = clock_edges(time, pad, vref, clk, clkb, corner.vdd)
+        shapes.append(clock_shape(edges, start))
+        late_rise, late_fall = edges["clk_rise"], edges["clk_fall"]
+        narrowest.append(min(pulse_widths(late_rise[late_rise >= start], late_fall[late_fall >= start])))
+        figures[f"delay_{setting}_ps"] = followed_delay(time, pad, vref, clk, clkb, nodes, corner.vdd, hops,
+                                                        start) * 1e12
+    figures["range_ps"] = figures[f"delay_{TOP_SETTING}_ps"] - figures["delay_0_ps"]
+    figures["mean_step_ps"] = figures["range_ps"] / TOP_SETTING
+    figures["duty_error_worst_ps"] = max((shape["duty_error"] for shape in shapes), key=abs) * 1e12
+    figures["skew_worst_ps"] = max((shape["skew"] for shape in shapes), key=abs) * 1e12
+    figures["narrowest_pulse_ps"] = min(narrowest) * 1e12
+    return figures
+
+
 def main():
     def work():
         corner = spice.Corner()
+        if "--static" in sys.argv[1:]:
+            return static(corner, corner.folder / "clkrx")
         return characterise(corner, corner.folder / "clkrx")
 
     return spice.report("clkrx bench", work, (spice.SimulationError,))
