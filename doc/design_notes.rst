@@ -111,6 +111,14 @@ Clock receiver and trim (clkrx)
   clkrx_noise, typical, schematic), because the trim chain is about 2.2 ns of plain CMOS delay on that rail.
   This is not fixed yet. A starved chain biased from a supply-independent current, or a filtered local rail,
   is the next step.
+* The clkrx bench counted clk edges from rest and paired the n-th with the pad's n-th. At slow the output
+  stage swallows the narrow first pulse after start-up even at setting 0 (node t32 makes a 115 ps pulse that
+  clk does not follow), so every pad-to-clk delay read one period long (3258 ps for 2256 ps), and in a walk
+  each edge was credited with the next edge's delay, which gave steps of -476 and 65 ps, then 18.7 and
+  33.3 ps at the walks' ends. The bench now measures each hop (pad to t1, node to node, t32 to clk) from an
+  edge to the first later crossing of the next stage, and follows every pad edge through the chain, so a lost
+  pulse drops only its own edge. The walk then gives steps of 23.5 to 29.5 ps at slow (bench clkrx, slow,
+  schematic).
 * With the larger branch loads (eight slicers and eight capture stages a branch) the first NAND predriver's
   1.6 um PMOS let clk fall late, for 45 ps of duty error and -26 ps of clk-to-clkb skew at typical. The
   predriver PMOS is 2.6 um and the driver 4/8 um.

@@ -246,8 +246,8 @@ Fourth review: the fixes
      - serious
      - The trim spans one UI plus an eye width at the fast RX die; a late clock moves on to the next eye.
      - The lane's clock search prints the range at each corner (1014 ps at fast, mean step 27.2 ps at slow).
-       The largest single step of the final chain is not measured yet, and the model cases with the dies
-       crossed are not built yet.
+       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. The
+       model cases with the dies crossed are not built yet.
    * - D3
      - Model errors go straight into the transistor rows.
      - serious

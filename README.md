@@ -115,16 +115,20 @@ pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx`
 |---|---|---|---|---|
 | Trim range, setting 95 less setting 0 (ps), lane clock search | 1619 | 2580 | 1014 | at least 960 at fast |
 | Mean step (ps), lane clock search | 17.0 | 27.2 | 10.7 | at most 31.25 at slow, every step |
-| Delay at setting 0, pad to clk (ps), bench clkrx | | 3258 | | |
+| Largest and smallest step (ps), walk of all 95 steps, bench clkrx | | 29.5, 23.5 | | at most 31.25 at slow |
+| Trim range (ps), same walk, bench clkrx | | 2580 | | |
+| Delay at setting 0, pad to clk (ps), bench clkrx | | 2256 | | |
 | Duty error, setting 0 and worst (ps), bench clkrx | | -37, -100 | | |
 | clk to clkb skew (ps), bench clkrx | | 7.7 | | |
 | Energy a cycle at setting 48 (pJ), bench clkrx | | 1.83 | | |
 
 - A static run at slow toggles at settings 0, 48 and 95. At a high setting the chain can swallow the narrow
   first pulse after start-up, so the clock search counts edges from rest and puts back any period lost.
-- The largest step is not measured on the final chain. Bench `clkrx` walks the settings and needs the unit
-  delay from a static run at setting 48, which lost its first pulse at slow, so its walk failed to pair edges
-  (step figures of -476 and 65 ps).
+- The largest step (bench `clkrx`, slow, final chain, commit aa11e6c): walking all 96 settings one step at a
+  time, the largest step is 29.5 ps (setting 47 to 48, where three fine units go off and a segment of four
+  goes on) and the smallest 23.5 ps, against UI/16 = 31.25 ps. The bench follows each pad edge through the
+  chain node by node, because the output stage swallows the narrow first pulse after start-up even at setting
+  0 at slow, and edges counted from rest had read every delay one period long.
 - One-step moves (bench `clkrx_walk`, slow, final chain, all lines switching at once at eight clock phases):
   no pulse is lost, the narrowest pulse is 373 ps stepping 47 to 48 and back and 347 ps walking the whole
   range down, against the kit flop's 214 ps minimum (sg13g2_stdcell_slow_1p08V_125C.lib), a margin of
