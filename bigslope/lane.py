@@ -28,14 +28,17 @@ PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/ser8to1.sp", "ci
 PINS = 8
 SLICERS = 2 * PINS
 
-# Pin capacitance of the parts that the fast deck leaves out (typical corner, charge over swing)
+# Pin capacitance of the parts that the fast deck leaves out (typical corner, charge over swing). The RX clock
+# pins are gate loads that take less charge below mid-rail than above, so they stand in by the charge of a
+# rising edge up to mid-rail, which sets when the sampling edges cross; their full-swing charge put rclk 12 ps
+# late against the real slicers (bench lane_real_slicers, typical).
 SER_CLK_PIN = 12e-15           # one ser8to1 on clk and on clkb, bench ser8to1
 SER_RST_PIN = 17e-15           # one ser8to1 on rst_n, bench ser8to1
-SLICER_CLK_PIN = 6.7e-15       # one slicer's clk pin, bench pins
+SLICER_CLK_PIN = 4.75e-15      # one slicer's clk pin to mid-rail, bench pins (6.7 fF over the full swing)
 SLICER_VREF_PIN = 8.0e-15      # one slicer's vref pin, bench pins
 SLICER_PAD_PIN = 6.0e-15       # one slicer's pad pin, bench pins
-CAPTURE_CLK_PIN = 12.7e-15     # one pin's rxcap on clk, bench pins
-CAPTURE_CLKB_PIN = 13.2e-15    # one pin's rxcap on clkb, bench pins
+CAPTURE_CLK_PIN = 9.4e-15      # one pin's rxcap on clk to mid-rail, bench pins (12.7 fF over the full swing)
+CAPTURE_CLKB_PIN = 9.7e-15     # one pin's rxcap on clkb to mid-rail, bench pins (13.2 fF over the full swing)
 
 # rx_skew settings probed before the setting is chosen
 SETTINGS = TOP_SETTING + 1

@@ -195,7 +195,8 @@ fourth.
        matching delay.
      - Bench ``clkrx_noise`` at typical, setting 48: a 30 mV, 123 MHz tone on the clkrx rail gives 213 ps
        peak-to-peak and 76 ps rms of clock jitter. Open: the trim chain's CMOS delay (about 2.2 ns at that
-       setting) needs a supply-independent bias or a filtered local rail.
+       setting) needs a supply-independent bias or a filtered local rail. Listed in ``signoff/pending`` as
+       ``review_c5_rail_jitter``.
    * - C6
      - A source resistance near 2.6 Z0 (about 99 ohm) puts the far-end 80 percent point on a riser.
      - moderate

@@ -102,6 +102,16 @@ def test_skew_picks_larger_in_either_order():
         assert clkrx.skew(*clk_edges, *clkb_edges) == pytest.approx(worst * PS, abs=0.5 * PS)
 
 
+def test_skew_leaves_out_an_edge_without_partner():
+    _, clk, clkb = pad_and_clock(300 * PS, 300 * PS, -25 * PS, 10 * PS)
+    clk_edges = clkrx.crossings(TIME, clk, 0.6, True), clkrx.crossings(TIME, clk, 0.6, False)
+    clkb_rise, clkb_fall = clkrx.crossings(TIME, clkb, 0.6, True), clkrx.crossings(TIME, clkb, 0.6, False)
+    # the run ends before clkb's last rising edge: the last clk fall has no partner
+    assert clkrx.skew(*clk_edges, clkb_rise[:-1], clkb_fall) == pytest.approx(-25 * PS, abs=0.5 * PS)
+    with pytest.raises(spice.SimulationError, match="no edge near"):
+        clkrx.skew(*clk_edges, clkb_rise + 400 * PS, clkb_fall)
+
+
 def test_flat_clock_fails():
     pad, _, clkb = pad_and_clock(300 * PS, 300 * PS)
     flat = np.zeros(TIME.shape)

@@ -188,6 +188,7 @@ def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES,
         "xvref vddq vref 0 vrefgen",
         f"venin enin 0 {en_level}",
         "xbufen en enin vdds 0 sg13g2_buf_8",
+        f".nodeset v(en)={en_level}",   # the operating point fails at ss and sf, -40 C, without it
         "xskewhi skewhi vdds 0 sg13g2_tiehi",
         "xskewlo skewlo vdds 0 sg13g2_tielo",
         extra,
@@ -266,10 +267,12 @@ def duty(rise, fall):
 
 
 def skew(clk_rise, clk_fall, clkb_rise, clkb_fall):
-    """clkb crossing less clk crossing on each edge; the larger in size, with its sign."""
+    """clkb crossing less clk crossing on each edge; the larger in size, with its sign. A clk edge pairs with the
+    nearest clkb edge within a quarter period, so an edge whose partner falls past the end of a run is left out."""
     terms = []
     for clk_edges, clkb_edges in ((clk_rise, clkb_fall), (clk_fall, clkb_rise)):
         pairs = [clkb_edges[np.argmin(np.abs(clkb_edges - when))] - when for when in clk_edges] if clkb_edges.size else []
+        pairs = [pair for pair in pairs if abs(pair) < PERIOD_S / 4]
         if not pairs:
             raise spice.SimulationError("clkb has no edge near clk")
         terms.append(float(np.mean(pairs)))
@@ -554,12 +557,13 @@ def characterise(corner, folder):
 
     start = SETTLE_CYCLES * PERIOD_S
     _, time, (pad, vref, clk, clkb, current, *chain) = results["zero"]
-    zero = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start)
     pad_cap = pad_capacitance(time, pad, current, corner.vddq, start)
     pad_edge = edge_time(time, pad, 0.0, corner.vddq, start)
-    node_delay, zero["delay"], zero["delay_fall"] = chain_delays(time, pad, vref,
-                                                                 dict(zip(range(1, CHAIN_NODES + 1), chain)), clk,
-                                                                 corner.vdd, start)
+    node_delay, rise_delay, fall_delay = chain_delays(time, pad, vref, dict(zip(range(1, CHAIN_NODES + 1), chain)),
+                                                      clk, corner.vdd, start)
+    # clk's own edges once the chain has filled behind the first pulses
+    zero = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start + rise_delay)
+    zero.update(delay=rise_delay, delay_fall=fall_delay)
 
     # Changes fall midway between pad crossings.
     pad_rise = crossings(time, pad, float(np.mean(vref)), True)
@@ -570,8 +574,9 @@ def characterise(corner, folder):
     hops = expected_hops(node_delay, zero["delay"], zero["delay_fall"])
     found, time, (pad, vref, clk, clkb, _, *chain) = results["mid"]
     mid_nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))
-    mid = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start)
-    mid["delay"] = followed_delay(time, pad, vref, clk, clkb, mid_nodes, corner.vdd, hops, start)
+    mid_delay = followed_delay(time, pad, vref, clk, clkb, mid_nodes, corner.vdd, hops, start)
+    mid = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start + mid_delay)
+    mid["delay"] = mid_delay
     energy = -found["charge_vdd"] * corner.vdd / (CYCLES - SETTLE_CYCLES)
     offset = travel_offset(node_delay, (mid["delay"] - zero["delay"]) / MID_SETTING)
 
@@ -657,12 +662,14 @@ def static(corner, folder):
     shapes, narrowest = [], []
     for setting, (_, time, (pad, vref, clk, clkb, _, *chain)) in zip(settings, results):
         nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))
+        delay = followed_delay(time, pad, vref, clk, clkb, nodes, corner.vdd, hops, start)
+        figures[f"delay_{setting}_ps"] = delay * 1e12
+        # clk's own edges from the settle time on, once the chain has filled behind the first pulses
         edges = clock_edges(time, pad, vref, clk, clkb, corner.vdd)
-        shapes.append(clock_shape(edges, start))
+        shapes.append(clock_shape(edges, start + delay))
         late_rise, late_fall = edges["clk_rise"], edges["clk_fall"]
-        narrowest.append(min(pulse_widths(late_rise[late_rise >= start], late_fall[late_fall >= start])))
-        figures[f"delay_{setting}_ps"] = followed_delay(time, pad, vref, clk, clkb, nodes, corner.vdd, hops,
-                                                        start) * 1e12
+        filled = start + delay
+        narrowest.append(min(pulse_widths(late_rise[late_rise >= filled], late_fall[late_fall >= filled])))
     figures["range_ps"] = figures[f"delay_{TOP_SETTING}_ps"] - figures["delay_0_ps"]
     figures["mean_step_ps"] = figures["range_ps"] / TOP_SETTING
     figures["duty_error_worst_ps"] = max((shape["duty_error"] for shape in shapes), key=abs) * 1e12

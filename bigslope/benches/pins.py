@@ -19,10 +19,17 @@ def step_source(name, node, low, high, at):
 
 
 def charge_measures(name, at):
-    """Charge into the pin over its up step and over its down step."""
+    """Charge into the pin over its up step and over its down step, and over the up step's first half, which
+    sets when a rising clock crosses mid-rail."""
     back = at + 2e-9
     return [f"meas tran q_{name}_up integ i(v{name}) from={at - 50e-12:.4g} to={at + SETTLE:.4g}",
-            f"meas tran q_{name}_down integ i(v{name}) from={back - 50e-12:.4g} to={back + SETTLE:.4g}"]
+            f"meas tran q_{name}_down integ i(v{name}) from={back - 50e-12:.4g} to={back + SETTLE:.4g}",
+            f"meas tran q_{name}_rise integ i(v{name}) from={at - 50e-12:.4g} to={at + EDGE / 2:.4g}"]
+
+
+def rising_capacitance(found, name, swing):
+    """Charge into the pin until its up step reaches mid-swing, over half the swing, in F."""
+    return abs(found[f"q_{name}_rise"]) / (swing / 2)
 
 
 def capacitance(found, name, swing):
@@ -61,11 +68,12 @@ def slicer_pins(corner, folder):
     lines.append(".endc")
     text = spice.deck("slicer pin capacitance", corner, (), "\n".join(lines))
     found = spice.measures(spice.run("slicer_pins", text, folder))
-    missing = [key for key in ("q_clk_up", "q_clk_down", "q_pad_up", "q_pad_down", "q_ref_up", "q_ref_down")
-               if key not in found]
+    missing = [key for key in ("q_clk_up", "q_clk_down", "q_clk_rise", "q_pad_up", "q_pad_down", "q_ref_up",
+                               "q_ref_down") if key not in found]
     if missing:
         raise spice.SimulationError(f"no {', '.join(missing)} in the log")
     return {"slicer_clk_pin_ff": capacitance(found, "clk", corner.vdd) * 1e15,
+            "slicer_clk_rise_ff": rising_capacitance(found, "clk", corner.vdd) * 1e15,
             "slicer_pad_pin_ff": capacitance(found, "pad", corner.vddq) * 1e15,
             "slicer_vref_pin_ff": capacitance(found, "ref", 0.05) * 1e15}
 
@@ -87,11 +95,14 @@ def capture_pin(corner, folder):
     ]
     text = spice.deck("capture pin capacitance", corner, (), "\n".join(lines))
     found = spice.measures(spice.run("capture_pins", text, folder))
-    missing = [key for key in ("q_clk_up", "q_clk_down", "q_clkb_up", "q_clkb_down") if key not in found]
+    missing = [key for key in ("q_clk_up", "q_clk_down", "q_clk_rise", "q_clkb_up", "q_clkb_down", "q_clkb_rise")
+               if key not in found]
     if missing:
         raise spice.SimulationError(f"no {', '.join(missing)} in the log")
     return {"capture_clk_pin_ff": capacitance(found, "clk", corner.vdd) * 1e15,
-            "capture_clkb_pin_ff": capacitance(found, "clkb", corner.vdd) * 1e15}
+            "capture_clk_rise_ff": rising_capacitance(found, "clk", corner.vdd) * 1e15,
+            "capture_clkb_pin_ff": capacitance(found, "clkb", corner.vdd) * 1e15,
+            "capture_clkb_rise_ff": rising_capacitance(found, "clkb", corner.vdd) * 1e15}
 
 
 def main():
