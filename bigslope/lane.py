@@ -612,6 +612,9 @@ def main():
     parser.add_argument("--real-slicers", action="store_true", help="all sixteen slicers and eight capture stages")
     parser.add_argument("--real-serialisers", action="store_true", help="the aggressors' own serialisers")
     parser.add_argument("--phases", type=int, nargs="+", default=list(RUN_PHASES), help="PRBS7 phases, one run each")
+    parser.add_argument("--setting", type=int, choices=range(SETTINGS), metavar=f"0..{TOP_SETTING}",
+                        help="hold rx_skew at this setting rather than the search's choice, to compare two decks at "
+                             "one setting")
     arguments = parser.parse_args()
     settings = REFERENCE_STEP if arguments.reference else FAST_STEP
     real_slicers = arguments.reference or arguments.real_slicers
@@ -630,7 +633,7 @@ def main():
             bringup_edges, ld_clk_skew, edges = timed.result()
         start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
         search, timing = probe_clock(corner, edges, start_word, code, trim, folder / "clock", parents, FAST_STEP)
-        setting = search["setting"]
+        setting = search["setting"] if arguments.setting is None else arguments.setting
 
         plans, jobs = [], []
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -653,7 +656,8 @@ def main():
     simulated = sum(plan.stop for plan, _ in plans) / UI
     figures = {
         "stages": stages, "segment_code": code, "trim_code": trim,
-        "skew_setting": setting, "skew_passing_settings": search["range_settings"],
+        "skew_setting": setting, "skew_search_setting": search["setting"],
+        "skew_passing_settings": search["range_settings"],
         "skew_passing_ui": search["range_ui"], "skew_search_offset_ui": search["offset_ui"],
         "bit_errors": sum(result["errors"] for result in results),
         "bits_compared": sum(result["compared"] for result in results),

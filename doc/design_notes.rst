@@ -202,3 +202,10 @@ Lane
 * Without the replica the RX clock reaches the slicers 1.4 to 5 ns after the pad, several periods, so the clock
   search pairs the n-th rclk edge with the n-th pad edge from a quiet start rather than taking the next edge.
   It runs the victim, the clock pin and clkrx at settings 0, 48 and 95 and interpolates the rest.
+* The first stand-ins for the other pins' RX clock pins were their charge over the full swing (6.7 fF a slicer,
+  12.7 and 13.2 fF a capture stage). Against the same deck with all sixteen slicers and eight capture stages
+  (bench lane_real_slicers, typical, PRBS7 phase 0) rclk crossed 12 ps late and both sampling offsets read
+  0.022 and 0.024 UI later than the real parts give. A clock pin is mostly gate, which takes little charge
+  below its threshold, so a rising edge reaches mid-rail with about 70 percent of the full-swing charge (bench
+  pins: 4.75, 9.4 and 9.7 fF up to mid-rail). The fast deck now uses those, since the slicers sample on rising
+  edges; its falling clock edges are then a little early, which only moves when the odd latch closes.
