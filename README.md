@@ -64,30 +64,56 @@ places both inside the eye. Energy counts the capture stage in full and an eight
 The lane's fast deck keeps the victim's serialiser, driver, slicers and capture stage, every driver, both
 clock splits, clkrx and the channel as transistors. The aggressors' serialisers are replaced by their serial
 streams through kit buffers, timed from the victim serialiser's own latency, and the other pins' slicers and
-capture stages by their pin capacitance from bench `pins` (6.7 fF of slicer clock pin, 6.0 fF of slicer pad
-pin, 8.0 fF of slicer vref pin, 12.7 and 13.2 fF of capture clock pins at typical). It runs with the largest
+capture stages by their pin capacitance from bench `pins` at typical (6.0 fF of slicer pad pin and 8.0 fF of
+slicer vref pin by charge over swing; 4.75 fF of slicer clock pin and 9.4 and 9.7 fF of capture clock pins by
+a rising edge's charge up to mid-rail). It runs with the largest
 time step at 20 ps and reltol at 2e-3. The reference deck (`make lane-reference`) keeps all sixteen slicers,
 all capture stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and
 the default tolerances.
 
-The reference deck (`make lane-reference`) was started once at typical on commit 14c135e's blocks, beside a
-fast lane run on the same blocks (0 errors in 254 bits, eye 337 mV and 0.91 UI, edges 136 / 127 ps, offsets
--0.005 / -0.054 UI, 0.69 pJ a bit). At the first lane's step it needs about 80 CPU minutes a process, and it was stopped
-before its two main runs finished so that the clean-clone CI run could have the machine. The two recorded runs
-that show each stand-in against the part it replaces (`signoff sim signoff/bigslope.toml lane_real_slicers`
-and `lane_real_serialisers`, one PRBS7 phase each) were stopped in their clock search for the same reason. The
-agreement of the fast deck with the reference (5 mV, 3 ps, 0.01 UI and 2 percent) is therefore not shown yet.
-What was shown is the cost of the fast deck and a 32 ns trial of its settings against the first lane's:
+The clock search (three short runs at settings 0, 48 and 95) and the timing run use the fast settings in every
+deck, so that each deck's figures are measured at one `rx_skew` setting. Three recorded runs at typical, each
+`signoff sim signoff/bigslope.toml BENCH --corner typical` with the circuits of commit e80e65e (unchanged since)
+and the first clock-pin stand-ins, chose setting 23:
 
-| Trial (typical, 32 ns, stand-in deck of the first cut) | CPU s a bit | Largest shift of a far-end crossing | Largest shift of an rclk edge |
-|---|---|---|---|
-| largest step 5 ps, default tolerances | 5.8 | reference | reference |
-| largest step 20 ps | 4.4 | 3.4 ps | 6.2 ps |
-| largest step 20 ps, reltol 2e-3 (the fast deck) | 3.6 | 5.4 ps | 7.6 ps |
+- `lane_reference`: the reference deck, both PRBS7 phases (254 bits), 30.4 CPU seconds a simulated bit.
+- `lane_real_slicers`: the fast deck with all sixteen slicers and eight capture stages, phase 0 (127 bits),
+  15.2 CPU seconds a bit.
+- `lane_real_serialisers`: the fast deck with the aggressors' own serialisers, phase 0 (127 bits), 9.1 CPU
+  seconds a bit.
 
-The shifts move the data and the clock edges the same way (mean -3.4 and -3.7 ps with reltol 2e-3), so the
-sampling offset, which is their difference, moves by far less. The whole fast lane at typical took 5.2 CPU
-seconds a simulated bit on commit 14c135e's blocks.
+The slicer run showed that the first clock-pin stand-ins (charge over the full swing) put `rclk` 12 ps late, so
+both sampling offsets read 0.022 and 0.024 UI late. The RX clock pins now stand in by a rising edge's charge
+up to mid-rail (bench `pins`: 4.75 fF a slicer, 9.4 and 9.7 fF a capture stage), which moves the fast deck's
+own search to setting 24. For the comparison the fast deck was run once more on commit 2db1b04 with the
+setting held at 23 (`python3 -m bigslope.lane --setting 23`, with the header and netlist that `signoff sim`
+wrote for the typical lane), 5.4 CPU seconds a bit. All figures are from the schematic:
+
+| Figure (typical, setting 23) | Fast deck | Reference deck | Difference | Agreement asked |
+|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 | |
+| Eye height (mV) | 337.1 | 335.0 | -2.1 | 5 mV |
+| Eye width (UI) | 0.907 | 0.903 | -0.004 | 0.01 UI |
+| Rise / fall (ps) | 135.5 / 126.5 | 136.1 / 126.8 | +0.6 / +0.4 | 3 ps |
+| Sampling offset, even / odd (UI) | -0.046 / -0.091 | -0.050 / -0.098 | -0.004 / -0.007 | 0.01 UI |
+| Energy (pJ a bit) | 0.680 | 0.686 | +0.85 % | 2 % |
+
+Each stand-in against the part it replaces, PRBS7 phase 0 at setting 23 (difference = real less stand-in):
+
+| Figure (typical, phase 0) | Slicers and capture stages | Aggressors' serialisers |
+|---|---|---|
+| Runs compared | fast deck with `--setting 23` and `lane_real_slicers` | fast lane at typical with the first clock-pin stand-ins (setting 23) and `lane_real_serialisers` |
+| Eye height (mV) | -0.7 | -1.6 |
+| Eye width (UI) | +0.000 | +0.002 |
+| Rise / fall (ps) | -0.2 / -0.1 | -0.3 / +0.3 |
+| Sampling offset, even / odd (UI) | +0.008 / +0.007 | +0.006 / +0.007 |
+| Energy | +1.0 % | 0.0 % |
+
+Both stand-ins hold every figure inside the agreement asked of the whole deck. The slicer stand-in leaves the
+clock about 3.5 ps early and the fast deck's step and tolerance about 5 ps late (real slicers at the fast
+settings against the reference, phase 0: -0.010 / -0.012 UI), so the whole deck lands closer to the
+reference than either part alone. The serialiser comparison was made before the clock-pin stand-ins changed,
+with the first ones on both sides.
 
 ### Blocks
 
@@ -109,7 +135,8 @@ seconds a simulated bit on commit 14c135e's blocks.
   split driving the clock pin's ser_mux and `clkdummy`.
 
 The clock trim (clkrx with `rx_skew`), from the lane's own clock search at each corner (delay from the clock
-pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx`:
+pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx` at slow on commit 4b082ea
+(schematic; its branch loads are the pins' charge over the full swing):
 
 | Figure | Typical | Slow | Fast | Need |
 |---|---|---|---|---|
@@ -118,13 +145,13 @@ pad to `rclk` at settings 0, 48 and 95, final trim chain) and from bench `clkrx`
 | Largest and smallest step (ps), walk of all 95 steps, bench clkrx | | 29.5, 23.5 | | at most 31.25 at slow |
 | Trim range (ps), same walk, bench clkrx | | 2580 | | |
 | Delay at setting 0, pad to clk (ps), bench clkrx | | 2256 | | |
-| Duty error, setting 0 and worst (ps), bench clkrx | | -37, -100 | | |
+| Duty error, setting 0 and worst (ps), bench clkrx | | -35, -73 | | |
 | clk to clkb skew (ps), bench clkrx | | 7.7 | | |
 | Energy a cycle at setting 48 (pJ), bench clkrx | | 1.83 | | |
 
 - A static run at slow toggles at settings 0, 48 and 95. At a high setting the chain can swallow the narrow
   first pulse after start-up, so the clock search counts edges from rest and puts back any period lost.
-- The largest step (bench `clkrx`, slow, final chain, commit aa11e6c): walking all 96 settings one step at a
+- The largest step (bench `clkrx`, slow, final chain, commit 4b082ea): walking all 96 settings one step at a
   time, the largest step is 29.5 ps (setting 47 to 48, where three fine units go off and a segment of four
   goes on) and the smallest 23.5 ps, against UI/16 = 31.25 ps. The bench follows each pad edge through the
   chain node by node, because the output stage swallows the narrow first pulse after start-up even at setting
