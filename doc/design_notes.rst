@@ -119,6 +119,14 @@ Clock receiver and trim (clkrx)
   edge to the first later crossing of the next stage, and follows every pad edge through the chain, so a lost
   pulse drops only its own edge. The walk then gives steps of 23.5 to 29.5 ps at slow (bench clkrx, slow,
   schematic).
+* The same bench at crossed corners failed its operating point at ss and sf at -40 C, with NaN on every node
+  (benches/crossings.toml, clkrx_static). clkrx alone with ideal sources converged, and so did clkrx with the
+  tie cells; it failed only with the kit buffer that drives ``en``. The circuit is well defined there, so the
+  bench sets a nodeset on ``en`` at its driven level, and the operating point converges at every crossing.
+* The bench's clk-to-clkb skew paired each clk edge with the nearest clkb edge, so a clk edge whose partner
+  fell after the end of a run was paired a period away and read -117 ps at ff, 105 C, with the rails low. The
+  pairing now keeps pairs within a quarter period, and the duty and skew figures start once the chain has
+  filled, since the narrow first pulses after start-up gave a 270 ps pulse at ss with bcs passives.
 * With the larger branch loads (eight slicers and eight capture stages a branch) the first NAND predriver's
   1.6 um PMOS let clk fall late, for 45 ps of duty error and -26 ps of clk-to-clkb skew at typical. The
   predriver PMOS is 2.6 um and the driver 4/8 um.

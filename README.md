@@ -192,11 +192,41 @@ allow (`make crossings`, configuration `benches/crossings.toml`, and the crossin
   copy.
 - The slicer's clock-to-q is longest at ss and -40 C (619 ps, against 577 ps at slow), which the capture
   bench covers at that crossing.
-- The skewed and passive crossings of the clock path (clkrx at sf, fs and the passive corners) and ser8to1 at
-  every crossing were not run. The clock path with the two dies' rails split is a project row at every corner
-  (bench `clockpath`).
 - The detector, vrefgen and slicer figures come from `signoff sim benches/crossings.toml` on the committed
   blocks, and the txout figures from the same configuration and from the two crossing rows.
+
+The serialiser, the capture stage and the clock trim at every crossing (`signoff sim benches/crossings.toml
+ser8to1 capture clkrx_static`, schematic; ser8to1 and capture on commit aa11e6c, clkrx_static on commit
+4b082ea). `clkrx_static` is clkrx's shortest run: static runs at settings 0, 48 and 95, with each pad edge
+followed through the chain, and clk's duty error and narrowest pulse once the chain has filled.
+
+| Crossing | ser8to1: errors of 96, crossing spread (ps) | capture: errors of 127, odd decision after the next clk rise (ps; negative is before it) | clkrx: range, mean step (ps) | clkrx: worst duty error, narrowest pulse (ps) |
+|---|---|---|---|---|
+| ss cold (wcs) | 0, 16.5 | 0, 108 | 2517, 26.5 | -114, 443 |
+| ff hot, rails low (bcs) | 0, 16.1 | 0, -138 | 1284, 13.5 | +63, 468 |
+| sf | 0, 30.4 | 0, -100 | 1603, 16.9 | +45, 478 |
+| fs | 0, 9.5 | 0, -36 | 1651, 17.4 | -41, 480 |
+| sf, 105 C | 0, 35.1 | 0, -108 | 1633, 17.2 | +85, 457 |
+| fs, 105 C | 0, 10.6 | 0, -44 | 1689, 17.8 | -18, 491 |
+| sf, -40 C | 0, 30.5 | 0, -99 | 1574, 16.6 | +25, 488 |
+| fs, -40 C | 0, 9.5 | 0, -37 | 1612, 17.0 | -51, 475 |
+| tt, wcs passives | 0, 12.2 | 0, -67 | 1790, 18.9 | +3, 498 |
+| tt, bcs passives | 0, 12.2 | 0, -67 | 1461, 15.4 | -3, 499 |
+| ss, bcs passives | 0, 19.7 | 0, 90 | 2110, 22.2 | -49, 475 |
+| ff, wcs passives | 0, 10.9 | 0, -199 | 1247, 13.1 | +32, 484 |
+
+- Nothing failed: no serialiser or capture error, the trim toggles at 0, 48 and 95 everywhere, its range is at
+  least 1247 ps (960 ps needed at a fast die) and its mean step at most 26.5 ps (31.25 ps allowed at a slow
+  die), and the narrowest clk pulse, 443 ps at ss and -40 C, is twice the kit flop's 214 ps.
+- The first run of `clkrx_static` failed its operating point at ss and sf at -40 C (NaN on every node).
+  Bisection showed the kit buffer that drives `en` together with clkrx; with a nodeset on `en` the operating
+  point converges, and the bench now carries it.
+- The clk duty error spans -114 ps (ss, -40 C) to +85 ps (sf, 105 C). clkb rises at clk's fall, so the odd
+  slicer samples up to 57 ps away from half a period after the even one. At the slow corner (duty error -73 ps
+  at setting 0) the lane's odd offset is -0.101 UI, so at ss and -40 C it would come nearer the 0.15 UI limit.
+  The lane is not run at the crossings, and the logic's eye scan must count both slicers. This is recorded,
+  not mended.
+- At ss the odd decision settles 90 to 108 ps after the next clk rise, which the capture stage's latch takes.
 
 ### CI
 
