@@ -217,7 +217,8 @@ fourth.
      - serious
      - Stand-in loads for parts that only load a net, a 20 ps largest step and reltol 2e-3, checked against
        the reference deck.
-     - The lane prints ``seconds_per_bit`` (4.2 to 7.1 in the CI run of commit e80e65e). At typical and one
+     - The lane prints ``seconds_per_bit`` (4.2 to 7.1 in the CI run of commit e80e65e; 5.6 to 8.6 in the CI
+       run of commit b65bb62, where the fast corner misses the 8 asked under load). At typical and one
        ``rx_skew`` setting the fast deck agrees with ``make lane-reference`` within 2.1 mV, 0.004 UI, 0.6 ps,
        0.007 UI and 0.85 percent, and the stand-in runs (benches ``lane_real_slicers`` and
        ``lane_real_serialisers``) hold each stand-in inside the same bounds (README, fast deck against the

@@ -31,8 +31,8 @@ channel model, and no layout), and names the run that made it.
 
 ### Lane
 
-The lane figures come from `signoff sim signoff/bigslope.toml lane --corner X`, run once at each corner on the
-committed blocks, in the clean-clone CI run of commit e80e65e. Each run characterises the detector and the slicer trim at the corner, finds the
+The lane figures come from the lane bench at each corner in the clean-clone CI run of commit b65bb62
+(schematic). Each run characterises the detector and the slicer trim at the corner, finds the
 `rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
 runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
 preamble, from PRBS7 phases 0 and 64, with both aggressors switching on their own phases. That is 254 bits a
@@ -42,22 +42,29 @@ corner, which proves no low error rate. Bits are read from the capture stage `rx
 |---|---|---|---|---|
 | Detector stages, segment code | 10, 7 | 7, 9 | 13, 5 | |
 | Slicer trim code (search at the corner) | 0 | 35 | 0 | |
-| rx_skew setting, passing range (settings, UI) | 23, 27, 0.87 | 9, 16, 0.80 | 30, 46, 0.95 | |
+| rx_skew setting, passing range (settings, UI) | 24, 27, 0.87 | 47, 16, 0.81 | 31, 46, 0.95 | |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 |
 | Far-end edge, rise / fall (ps) | 136 / 127 | 163 / 142 | 136 / 137 | 100 to 170 |
 | Eye height at the slicer input (mV) | 337 | 306 | 346 | at least 150 at slow |
 | Eye width (UI) | 0.91 | 0.86 | 0.89 | at least 0.6 at slow |
-| Sampling offset, even / odd slicer (UI) | -0.016 / -0.060 | +0.008 / -0.101 | -0.034 / -0.039 | within 0.15 |
-| Energy (pJ a bit) | 0.69 | 0.60 | 0.77 | at most 1.5 at typical (stretch 1.0) |
-| Clock pin split less data split (ps) | -2.5 | -5.9 | -0.4 | own row, within 10 |
-| CPU seconds a simulated bit, each process | 5.1 | 4.2 | 7.1 | at most 8 |
+| Sampling offset, even / odd slicer (UI) | -0.011 / -0.057 | +0.008 / -0.105 | -0.033 / -0.039 | within 0.15 |
+| Energy (pJ a bit) | 0.68 | 0.62 | 0.76 | at most 1.5 at typical (stretch 1.0) |
+| Clock pin split less data split (ps) | -2.4 | -5.8 | -0.4 | own row, within 10 |
+| CPU seconds a simulated bit, each process | 6.3 | 5.6 | 8.6 | at most 8 |
 
-Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.048, slicers 0.090, capture 0.062, local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.116, 0.687 in all.
+Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.048, slicers 0.090, capture 0.062,
+local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.110, 0.680 in all.
 
 Every lane row is met at the three corners on the schematic, with the detector's own code at each corner. The
-far-end edge at slow has 7 ps of margin on its rise. The odd slicer sits 0.04 to 0.11 UI earlier than the
+far-end edge at slow has 7 ps of margin on its rise. The odd slicer sits 0.05 to 0.11 UI earlier than the
 even one at typical and slow, because the trim chain's duty error moves `clkb` against `clk`, and the search
-places both inside the eye. Energy counts the capture stage in full and an eighth of the clock pin and clkrx.
+places both inside the eye. At slow the search chose setting 47, one clock period (two UI) later than the
+setting 9 of the run before, on a passing range of the same width. Energy counts the capture stage in full
+and an eighth of the clock pin and clkrx.
+
+CPU seconds a bit depend on the machine's load: the same typical deck took 5.4 CPU seconds a bit with four
+other runs beside it and 6.3 in the CI run, where up to 17 ngspice processes shared the 8 hardware threads.
+The fast corner's 8.6 in the CI run misses the 8 asked; it was 7.1 in the CI run of commit e80e65e.
 
 ### Fast deck against the reference deck
 
@@ -230,12 +237,17 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
 
 ### CI
 
-The clean-clone run of `.ci/run` on commit e80e65e (a fresh clone with a copy of shared/ beside it, an empty
-HOME, nothing else running on the 8-core machine) took 2831 s, 47 minutes, and ended SIGNOFF OPEN with every
-failure on the pending list: 231 tests passed and 19 of 38 spec items passed, the others being the rows of
-parts not built yet. That is 2 minutes over the 45 minutes aimed at. The lanes of the three corners run side
-by side and set the time, with the fast corner's lane last (7.1 CPU seconds a bit). A machine with fewer
-cores takes longer in proportion.
+The clean-clone run of `.ci/run` on commit b65bb62 (a fresh clone with a copy of shared/ beside it, an empty
+HOME, nothing else running on the 8-core machine) took 3362 s, 56 minutes, and ended SIGNOFF OPEN with every
+failure on the pending list: 233 tests passed and 19 of 38 spec items passed, the others being the rows of
+parts not built yet. That is 11 minutes over the 45 minutes aimed at (the run of commit e80e65e took 47).
+
+The machine is saturated for most of the run, so its time follows the total CPU work. The fast corner's lane
+ran from start to end (55 minutes) and the clock-path bench took 34 to 35 minutes at each corner, with two
+processes each: about six of the eight threads for the first 35 minutes. That bench still runs at the
+reference deck's step (at most 5 ps, default tolerances). The lane's fast settings (at most 20 ps, reltol
+2e-3) agree with the reference within 0.01 UI at typical, so they are the next step to bring CI under 45
+minutes. A machine with fewer cores takes longer in proportion.
 
 The split-rail rows of bench `clockpath` in the same run (sampling offset after the `rx_skew` search, even /
 odd slicer, in UI):
@@ -248,7 +260,7 @@ odd slicer, in UI):
 The crossing rows in the same run: txout's edge 142 / 105 ps at ss and -40 C and 123 / 130 ps at ff, 105 C
 and both rails low, and the capture bench lost 0 of 127 bits at slow at 105 and -40 C.
 
-![Eye at the slicer input, typical corner](doc/lane_eye_typical.png)
+![Eye at the slicer input, typical corner: lane bench, CI run of commit b65bb62, schematic](doc/lane_eye_typical.png)
 
 ![Channel loss and coupling](doc/channel_loss.png)
 
