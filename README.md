@@ -245,9 +245,11 @@ parts not built yet. That is 11 minutes over the 45 minutes aimed at (the run of
 The machine is saturated for most of the run, so its time follows the total CPU work. The fast corner's lane
 ran from start to end (55 minutes) and the clock-path bench took 34 to 35 minutes at each corner, with two
 processes each: about six of the eight threads for the first 35 minutes. That bench still runs at the
-reference deck's step (at most 5 ps, default tolerances). The lane's fast settings (at most 20 ps, reltol
-2e-3) agree with the reference within 0.01 UI at typical, so they are the next step to bring CI under 45
-minutes. A machine with fewer cores takes longer in proportion.
+reference deck's step (at most 5 ps, default tolerances). One trial at slow with the lane's fast settings (at
+most 20 ps, reltol 2e-3), outside the committed code, cut its sweep run to about 8 CPU minutes, but moved its
+sampling offsets by 0.025 to 0.035 UI (and one chosen setting by one step), against 0.01 UI for the whole lane
+at typical. The bench's own step therefore needs a check against the fine step before CI can use it. A
+machine with fewer cores takes longer in proportion.
 
 The split-rail rows of bench `clockpath` in the same run (sampling offset after the `rx_skew` search, even /
 odd slicer, in UI):
