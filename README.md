@@ -62,8 +62,9 @@ places both inside the eye. At slow the search chose setting 47, one clock perio
 setting 9 of the run before, on a passing range of the same width. Energy counts the capture stage in full
 and an eighth of the clock pin and clkrx.
 
-CPU seconds a bit depend on the machine's load: the same typical deck took 5.4 CPU seconds a bit with four
-other runs beside it and 6.3 in the CI run, where up to 17 ngspice processes shared the 8 hardware threads.
+CPU seconds a bit depend on the machine's load: the same typical deck took 5.4 CPU seconds a bit in the run
+held at setting 23 on commit 2db1b04 (below), with four other ngspice processes beside it, and 6.3 in the CI
+run, where up to 17 ngspice processes shared the 8 hardware threads.
 The fast corner's 8.6 in the CI run misses the 8 asked; it was 7.1 in the CI run of commit e80e65e.
 
 ### Fast deck against the reference deck
@@ -230,7 +231,8 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
   point converges, and the bench now carries it.
 - The clk duty error spans -114 ps (ss, -40 C) to +85 ps (sf, 105 C). clkb rises at clk's fall, so the odd
   slicer samples up to 57 ps away from half a period after the even one. At the slow corner (duty error -73 ps
-  at setting 0) the lane's odd offset is -0.101 UI, so at ss and -40 C it would come nearer the 0.15 UI limit.
+  at setting 0, bench clkrx) the lane's odd offset is -0.105 UI (CI run of commit b65bb62), so at ss and -40 C
+  it would come nearer the 0.15 UI limit.
   The lane is not run at the crossings, and the logic's eye scan must count both slicers. This is recorded,
   not mended.
 - At ss the odd decision settles 90 to 108 ps after the next clk rise, which the capture stage's latch takes.
