@@ -49,11 +49,19 @@ CAPTURE_READ = 700e-12
 MAX_LATENCY = 24
 TIMING_STOP = 40e-9
 PROBE_BITS = 40
+# The probes above setting 0 give only clock edges: the first data bit reaches far1 about 4 ns after its launch
+# edge, and six more clock periods settle and pair the pad and rclk edges there.
+CLOCK_PROBE_STOP = 10e-9
+# The probes read far1 and the clocks but no captured decision, so they stop 1.5 ns after the last word leaves
+# dout rather than 12 ns after its launch
+PROBE_TAIL = 9e-9
 
 # Time steps and tolerances: the reference deck keeps the first lane's settings for its measured runs. The
 # timing run and the clock search use the fast settings in every deck, so that each deck measures at the same
 # rx_skew setting and with the same stand-in timing.
-FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3")
+# abstol and vntol at 1e-10 A and 10 uV cut 7 percent of the fast deck's CPU, and moved its crossings by at most
+# 1 ps and its supply charge by 0.01 percent (30 ns of the fast corner's deck against reltol alone).
+FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3 abstol=1e-10 vntol=1e-5")
 REFERENCE_STEP = dict(step="2p", maxstep="5p", options="")
 
 
@@ -107,7 +115,7 @@ def pwl(name, node, times, levels, edge=40e-12):
 class Plan:
     """Times and bits of one lane run."""
 
-    def __init__(self, phase, load_edges, start_word, bits=PREAMBLE + PERIOD):
+    def __init__(self, phase, load_edges, start_word, bits=PREAMBLE + PERIOD, tail=12e-9):
         self.phase = phase
         self.load_edges = load_edges
         self.start_word = start_word
@@ -121,7 +129,7 @@ class Plan:
         self.aggressors = [prbs.phase(0x7F, phase + shift, count) for shift in AGGRESSOR_SHIFTS]
         # the last needed word leaves dout about 3.5 ns after its launch edge and takes 4 ns, and its decisions
         # reach the capture flops up to about 4 ns after that at slow
-        self.stop = load_edges[start_word + needed - 1] + 12e-9
+        self.stop = load_edges[start_word + needed - 1] + tail
 
 
 class Timing:
@@ -423,12 +431,14 @@ def probe_clock(corner, edges, start_word, code, trim, folder, parents, settings
     """Short runs at a few rx_skew settings: the data eye at far1 against the slicer clocks, and the timing
     that the aggressor stand-ins copy. Returns the chosen setting, the search record and the Timing.
     """
-    plan = Plan(RUN_PHASES[0], edges, start_word, bits=PROBE_BITS)
+    plan = Plan(RUN_PHASES[0], edges, start_word, bits=PROBE_BITS, tail=PROBE_TAIL)
     jobs = []
     for setting in PROBE_SETTINGS:
         body = probe_body(plan, code, trim, setting)
+        # the first probe gives the eye and the serialiser's latency, the others only clock edges
+        stop = plan.stop if setting == PROBE_SETTINGS[0] else edges[start_word] + CLOCK_PROBE_STOP
         text = spice.deck(f"lane clock search at rx_skew {setting}", corner, parents,
-                          body + control(plan.stop, "probe.txt", PROBE_RUN_PROBES, settings))
+                          body + control(stop, "probe.txt", PROBE_RUN_PROBES, settings))
         jobs.append(("probe", text, folder / f"skew{setting}"))
     run_all(jobs)
     return analyse_probes(corner.vdd, plan, folder)

@@ -217,3 +217,15 @@ Lane
   below its threshold, so a rising edge reaches mid-rail with about 70 percent of the full-swing charge (bench
   pins: 4.75, 9.4 and 9.7 fF up to mid-rail). The fast deck now uses those, since the slicers sample on rising
   edges; its falling clock edges are then a little early, which only moves when the odd latch closes.
+* Bench clockpath ran its 62 ns trim sweep at the fine step (at most 5 ps, default tolerances), 27 CPU minutes
+  a run, and took six of the eight threads for the first 35 minutes of CI. At the lane's fast settings (at
+  most 20 ps, reltol 2e-3) the sweep costs about 8 CPU minutes. Against the fine sweep of the CI run of commit
+  b65bb62 (slow, both rail cases) its data-eye centre moved 0.2 and 1.9 ps, but clk and clkb came 5 to 13 ps
+  late, most at the low settings, and with the offsets taken from that sweep the bench chose setting 10
+  rather than 11 with the TX rails high. The sweep now only chooses: a run at the fine step at its choice
+  gives the offsets, the choice is made again on the sweep's edges moved by that run's offset error, and a
+  second fine run follows when it moves. At slow this gives settings 6 and 11 as the fine sweep did, and
+  offsets within 0.004 UI of it (bench clockpath, slow).
+* The lane's clock-search probes at settings 48 and 95 give only clock edges, yet ran as long as the one at
+  setting 0 that gives the eye. They now stop 10 ns after the first launch edge. Cut at that time, the probe
+  waveforms of the CI run of commit b65bb62 give the same settings and trim delays at each corner.

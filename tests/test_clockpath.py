@@ -126,3 +126,26 @@ def test_split_rails_sit_at_the_ends_of_the_range():
 def test_unknown_rail_case_fails():
     with pytest.raises(KeyError):
         clockpath.body(None, "tx_sideways", 9, 4, [], [], 1e-9, False)
+
+
+def test_step_bias_is_measured_less_predicted_for_each_slicer():
+    choice = {"offsets_ui": [0.02, -0.04]}
+    bias = clockpath.step_bias(choice, {"even": -0.01, "odd": -0.09, "pad": 0.1})
+    assert bias == pytest.approx([-0.03 * UI, -0.05 * UI])
+
+
+def test_step_bias_moves_the_choice_towards_the_fine_clock():
+    # one slicer, edges 25 ps a setting from 200 ps; the eye centre sits at 500 ps with 300 ps of width
+    edges = np.array([[200e-12 + 25e-12 * setting] for setting in range(25)])
+    first = clockpath.skew.choose(edges, 500e-12, 300e-12, UI)
+    # the fine run finds the clock 50 ps earlier than the sweep predicted: two settings later are chosen
+    offsets = {"even": first["offsets_ui"][0] - 0.1, "odd": first["offsets_ui"][0] - 0.1}
+    bias = clockpath.step_bias({"offsets_ui": [first["offsets_ui"][0]] * 2}, offsets)
+    again = clockpath.skew.choose(edges + bias[0], 500e-12, 300e-12, UI)
+    assert (first["setting"], again["setting"]) == (12, 14)
+
+
+@pytest.mark.parametrize("offsets", [{"even": 0.01}, {"even": 0.01, "odd": None}, {"even": float("nan"), "odd": 0.0}])
+def test_step_bias_fails_on_a_missing_or_garbled_offset(offsets):
+    with pytest.raises(clockpath.BenchError):
+        clockpath.step_bias({"offsets_ui": [0.0, 0.0]}, offsets)

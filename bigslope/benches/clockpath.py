@@ -9,6 +9,7 @@ import numpy as np
 
 from bigslope import measure, prbs, pvtmap, skew, spice
 from bigslope.benches.clkrx import TOP_SETTING, line_levels
+from bigslope.lane import FAST_STEP
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -242,9 +243,15 @@ def body(corner, case, code, segments, nets, drivers, stop, dummy):
 
 
 PROBES = ["v(far1)", "v(vref_rx)", "v(rclk)", "v(rclkb)", "v(cfar)"]
+
+# Time steps: the sweep only chooses the setting, so it runs at the lane's fast settings; the run at the chosen
+# setting, which gives the printed offsets, keeps the fine step and default tolerances.
+SWEEP_STEP = dict(step="2p", maxstep="20p", options=f".options {FAST_STEP['options']}")
+FINE_STEP = dict(step="2p", maxstep="5p", options="")
 CONTROL = """
+{options}
 .save {vectors}
-.tran 2p {stop:.6e} 0 5p
+.tran {step} {stop:.6e} 0 {maxstep}
 .control
 set num_threads=1
 set wr_singlescale
@@ -296,6 +303,19 @@ def final_figures(time, wave, vdd, eye):
     return offsets
 
 
+def step_bias(choice, offsets):
+    """Fine-step offsets less the sweep's predicted offsets at the same setting, in seconds, for the even and the
+    odd slicer: what to add to the sweep's clock edges."""
+    measured = [offsets.get(name) for name in ("even", "odd")]
+    predicted = choice.get("offsets_ui") if isinstance(choice, dict) else None
+    if predicted is None or len(predicted) != 2 or any(value is None for value in measured):
+        raise BenchError("the step bias needs the even and odd offsets, measured and predicted")
+    bias = np.array([(value - guess) * UI for value, guess in zip(measured, predicted)], dtype=float)
+    if not np.all(np.isfinite(bias)):
+        raise BenchError("the step bias is not a number")
+    return bias
+
+
 # RUNS
 
 class Runner:
@@ -318,10 +338,10 @@ class Runner:
             raise BenchError(f"segment code {code} does not fit txout's {self.segments} segments")
         return found["stages"], code
 
-    def simulate(self, case, name, code, settings, stop):
+    def simulate(self, case, name, code, settings, stop, step):
         nets, drivers = trim_drive(settings, f"{rails(self.corner, case)[1]:.5g}")
         text = (self.cells + "\n" + body(self.corner, case, code, self.segments, nets, drivers, stop, self.dummy)
-                + CONTROL.format(stop=stop, vectors=" ".join(PROBES)))
+                + CONTROL.format(stop=stop, vectors=" ".join(PROBES), **step))
         folder = self.folder / case / name
         with self.slots:
             spice.run("clockpath", spice.deck(f"clock path, {case} rails, {name}", self.corner, PARENTS, text),
@@ -329,10 +349,17 @@ class Runner:
         time, columns = spice.read_wrdata(folder / "probes.txt", len(PROBES))
         return time, dict(zip(PROBES, columns))
 
+    def fine(self, case, code, setting, vdd_rx, eye):
+        """Offsets at one setting from a run at the fine step; the sweep's eye holds many more bits, and the data
+        path is the same in both runs."""
+        time, wave = self.simulate(case, f"setting{setting}", code, [setting], SETTLE + FINAL_CYCLES * PERIOD,
+                                   FINE_STEP)
+        return final_figures(time, wave, vdd_rx, eye)
+
     def case(self, case, code):
         settings = [int(round(value)) for value in np.linspace(0, TOP_SETTING, SWEEP_POINTS)]
         stop = SWEEP_START + len(settings) * HOLD_CYCLES * PERIOD
-        time, wave = self.simulate(case, "sweep", code, settings, stop)
+        time, wave = self.simulate(case, "sweep", code, settings, stop, SWEEP_STEP)
         vdd_rx = rails(self.corner, case)[1]
         eye = eye_of(time, wave["v(far1)"], wave["v(vref_rx)"], SETTLE)
         # A setting at which clk stops is a failure of clkrx. Settings from the last live one up are then left
@@ -349,23 +376,32 @@ class Runner:
                     raise
         stops_at = settings[live] if live < len(settings) else TOP_SETTING + 1
         edges = np.column_stack([skew.interpolate(settings[:live], delay, settings[live - 1] + 1) for delay in delays])
-        choice = skew.choose(edges, eye["centre"], eye["width"], UI)
         delays = delays[0]
 
-        chosen = choice["setting"]
-        time, wave = self.simulate(case, "chosen", code, [chosen], SETTLE + FINAL_CYCLES * PERIOD)
-        # the sweep's eye holds many more bits, and the data path is the same in both runs
-        offsets = final_figures(time, wave, vdd_rx, eye)
+        # The sweep's coarser step puts clk a few ps late (5 to 13 ps at slow against the fine step), so the
+        # setting is chosen again on edges moved by the offset error that the fine run at the sweep's choice
+        # shows, and run once more when that choice differs.
+        sweep = skew.choose(edges, eye["centre"], eye["width"], UI)
+        offsets = self.fine(case, code, sweep["setting"], vdd_rx, eye)
+        bias = step_bias(sweep, offsets)
+        choice = skew.choose(edges + bias, eye["centre"], eye["width"], UI)
+        runs = 1
+        if choice["setting"] != sweep["setting"]:
+            offsets = self.fine(case, code, choice["setting"], vdd_rx, eye)
+            runs = 2
         return {
-            "setting": chosen,
+            "setting": choice["setting"],
             "range_settings": choice["range_settings"], "range_ui": choice["range_ui"],
             "range_at_end": int(choice["at_end"]),
             "clk_stops_at_setting": stops_at,
             "sample_offset_ui": offsets["even"], "sample_offset_odd_ui": offsets["odd"],
-            "sample_offset_predicted_ui": choice["offsets_ui"][0],
-            "sample_offset_odd_predicted_ui": choice["offsets_ui"][1],
+            "sweep_setting": sweep["setting"],
+            "sweep_offset_ui": sweep["offsets_ui"][0], "sweep_offset_odd_ui": sweep["offsets_ui"][1],
+            "sweep_clock_bias_ps": float(np.mean(bias)) * 1e12,
+            "fine_runs": runs,
             "pad_clock_offset_ui": offsets["pad"],
             "eye_width_ui": eye["width"] / UI,
+            # the sweep's own delays, at its coarser step
             "trim_range_ps": (delays[-1] - delays[0]) * 1e12,
             "clk_delay_setting0_ps": delays[0] * 1e12,
         }
