@@ -75,12 +75,12 @@ streams through kit buffers, timed from the victim serialiser's own latency, and
 capture stages by their pin capacitance from bench `pins` at typical (6.0 fF of slicer pad pin and 8.0 fF of
 slicer vref pin by charge over swing; 4.75 fF of slicer clock pin and 9.4 and 9.7 fF of capture clock pins by
 a rising edge's charge up to mid-rail). It runs with the largest
-time step at 20 ps and reltol at 2e-3. The reference deck (`make lane-reference`) keeps all sixteen slicers,
+time step at 20 ps, reltol at 2e-3, abstol at 1e-10 A and vntol at 10 uV. The reference deck (`make lane-reference`) keeps all sixteen slicers,
 all capture stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and
 the default tolerances.
 
-The clock search (three short runs at settings 0, 48 and 95) and the timing run use the fast settings in every
-deck, so that each deck's figures are measured at one `rx_skew` setting. Three recorded runs at typical, each
+The clock search (three short runs at settings 0, 48 and 95; the last two stop once their clock edges have
+paired with the pad's) and the timing run use the fast settings in every deck, so that each deck's figures are measured at one `rx_skew` setting. Three recorded runs at typical, each
 `signoff sim signoff/bigslope.toml BENCH --corner typical` with the circuits of commit e80e65e (unchanged since)
 and the first clock-pin stand-ins, chose setting 23:
 
@@ -93,18 +93,22 @@ and the first clock-pin stand-ins, chose setting 23:
 The slicer run showed that the first clock-pin stand-ins (charge over the full swing) put `rclk` 12 ps late, so
 both sampling offsets read 0.022 and 0.024 UI late. The RX clock pins now stand in by a rising edge's charge
 up to mid-rail (bench `pins`: 4.75 fF a slicer, 9.4 and 9.7 fF a capture stage), which moves the fast deck's
-own search to setting 24. For the comparison the fast deck was run once more on commit 2db1b04 with the
-setting held at 23 (`python3 -m bigslope.lane --setting 23`, with the header and netlist that `signoff sim`
-wrote for the typical lane), 5.4 CPU seconds a bit. All figures are from the schematic:
+own search to setting 24. For the comparison the fast deck was run with the setting held at 23
+(`python3 -m bigslope.lane --setting 23`, with the header and netlist that `signoff sim` wrote for the typical
+reference run) on commit d1f68a5, whose fast settings add abstol 1e-10 A and vntol 10 uV to reltol 2e-3; 5.7
+CPU seconds a bit with five other ngspice processes beside it. All figures are from the schematic:
 
 | Figure (typical, setting 23) | Fast deck | Reference deck | Difference | Agreement asked |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 | |
-| Eye height (mV) | 337.1 | 335.0 | -2.1 | 5 mV |
+| Eye height (mV) | 336.9 | 335.0 | -1.9 | 5 mV |
 | Eye width (UI) | 0.907 | 0.903 | -0.004 | 0.01 UI |
-| Rise / fall (ps) | 135.5 / 126.5 | 136.1 / 126.8 | +0.6 / +0.4 | 3 ps |
-| Sampling offset, even / odd (UI) | -0.046 / -0.091 | -0.050 / -0.098 | -0.004 / -0.007 | 0.01 UI |
+| Rise / fall (ps) | 135.4 / 126.3 | 136.1 / 126.8 | +0.6 / +0.5 | 3 ps |
+| Sampling offset, even / odd (UI) | -0.046 / -0.092 | -0.050 / -0.098 | -0.003 / -0.006 | 0.01 UI |
 | Energy (pJ a bit) | 0.680 | 0.686 | +0.85 % | 2 % |
+
+The same comparison on commit 2db1b04, before abstol and vntol were set, gave -2.1 mV, -0.004 UI, +0.6 / +0.4 ps,
+-0.004 / -0.007 UI and +0.85 %.
 
 Each stand-in against the part it replaces, PRBS7 phase 0 at setting 23 (difference = real less stand-in):
 
