@@ -48,7 +48,9 @@ PROBE_SETTINGS = (0, 48, TOP_SETTING)
 CAPTURE_READ = 700e-12
 MAX_LATENCY = 24
 TIMING_STOP = 40e-9
-PROBE_BITS = 40
+# Bits of the probe at setting 0, whose eye and latency the search uses. Cut from 40 to 24 bits, the probe
+# waveforms of a CI run gave the same eye width within 0.001 UI and latency within 0.4 ps at each corner.
+PROBE_BITS = 24
 # The probes above setting 0 give only clock edges: the first data bit reaches far1 about 4 ns after its launch
 # edge, and six more clock periods settle and pair the pad and rclk edges there.
 CLOCK_PROBE_STOP = 10e-9

@@ -54,13 +54,20 @@ def deck(title, corner, parents, body):
     return "\n".join(lines)
 
 
-def run(name, text, folder):
-    """Run one deck in its own folder and return the log; any ngspice error raises."""
+def run(name, text, folder, niceness=0):
+    """Run one deck in its own folder and return the log; any ngspice error raises. A bench that is not on the
+    longest path of a sign-off run may lower its ngspice's priority (niceness 1 to 19), so that the lane, the
+    longest bench, keeps its threads; the result is the same."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    if isinstance(niceness, bool) or not isinstance(niceness, int) or not 0 <= niceness <= 19:
+        raise SimulationError(f"niceness must be 0 to 19, got {niceness!r}")
+    command = ["ngspice", "-b", path.name]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = [line.strip() for line in log.split("\n") if ERROR.search(line)]

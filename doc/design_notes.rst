@@ -228,4 +228,13 @@ Lane
   offsets within 0.004 UI of it (bench clockpath, slow).
 * The lane's clock-search probes at settings 48 and 95 give only clock edges, yet ran as long as the one at
   setting 0 that gives the eye. They now stop 10 ns after the first launch edge. Cut at that time, the probe
-  waveforms of the CI run of commit b65bb62 give the same settings and trim delays at each corner.
+  waveforms of the CI run of commit b65bb62 give the same settings and trim delays at each corner. The probe
+  at setting 0 now sends 24 bits rather than 40 and stops 9 ns after its last word's launch edge: cut so, the
+  probe waveforms of the CI run of commit 7f7ce11 give the eye width within 0.001 UI, the latency within
+  0.4 ps and the same setting at typical and fast. At slow the search then takes setting 10 rather than 47,
+  the lower of two passing ranges of the same width (16 settings), one clock period apart.
+* CI on commit 7f7ce11 took 2803 s against the 45 minutes asked. The fast corner's lane is the longest path
+  (characterisation, clock search, then its two PRBS7 runs), and for its first 20 minutes up to 16 ngspice
+  processes shared the 8 threads, so its timing run and clock search took about twice as long as alone. Bench
+  clockpath, which is not on that path, now runs its ngspice at niceness 10, so the lanes keep the threads
+  and clockpath fills the gaps.

@@ -16,6 +16,8 @@ PERIOD = 1e-9
 PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/clkrx.sp"]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WORKERS = 2
+# The bench's runs give way to the lane's, which make the longest path of a sign-off run
+NICENESS = 10
 
 # Rail cases: TX and RX 1.2 V rails split to the ends of the specification's range. The lane itself runs
 # both dies at the corner's own rail.
@@ -345,7 +347,7 @@ class Runner:
         folder = self.folder / case / name
         with self.slots:
             spice.run("clockpath", spice.deck(f"clock path, {case} rails, {name}", self.corner, PARENTS, text),
-                      folder)
+                      folder, niceness=NICENESS)
         time, columns = spice.read_wrdata(folder / "probes.txt", len(PROBES))
         return time, dict(zip(PROBES, columns))
 
