@@ -225,7 +225,8 @@ Lane
   rather than 11 with the TX rails high. The sweep now only chooses: a run at the fine step at its choice
   gives the offsets, the choice is made again on the sweep's edges moved by that run's offset error, and a
   second fine run follows when it moves. At slow this gives settings 6 and 11 as the fine sweep did, and
-  offsets within 0.004 UI of it (bench clockpath, slow).
+  offsets within 0.004 UI of it (CI run of commit 8e6a464); the choice moved by one setting in 3 of the 6
+  cases of that run.
 * The lane's clock-search probes at settings 48 and 95 give only clock edges, yet ran as long as the one at
   setting 0 that gives the eye. They now stop 10 ns after the first launch edge. Cut at that time, the probe
   waveforms of the CI run of commit b65bb62 give the same settings and trim delays at each corner. The probe

@@ -168,8 +168,10 @@ fourth.
      - serious
      - The replica is removed. clkrx has no matching delay and carries the ``rx_skew`` trim, set by a scan
        of the PRBS eye, so nothing is matched across the dies.
-     - Bench ``clockpath`` with the rails equal and split both ways at every corner, row
-       ``sample_offset_split_rails``. The lane chooses its setting from its own eye (``skew_setting``).
+     - Bench ``clockpath`` with the rails split both ways at every corner, row
+       ``sample_offset_split_rails`` (-0.060 to +0.023 UI in the CI run of commit 8e6a464, offsets from a
+       fine-step run at the chosen setting). The lane chooses its setting from its own eye
+       (``skew_setting``).
    * - C2
      - The data clock split drove eight serialisers and the Q-phase split one ser_mux, which moved both
        sampling offsets by up to -48 ps at slow.
@@ -217,12 +219,12 @@ fourth.
      - serious
      - Stand-in loads for parts that only load a net, a 20 ps largest step and reltol 2e-3, checked against
        the reference deck.
-     - The lane prints ``seconds_per_bit`` (4.2 to 7.1 in the CI run of commit e80e65e; 5.6 to 8.6 in the CI
-       run of commit b65bb62, where the fast corner misses the 8 asked under load). At typical and one
-       ``rx_skew`` setting the fast deck agrees with ``make lane-reference`` within 2.1 mV, 0.004 UI, 0.6 ps,
-       0.007 UI and 0.85 percent, and the stand-in runs (benches ``lane_real_slicers`` and
+     - The lane prints ``seconds_per_bit`` (4.6 to 7.0 in the CI run of commit 8e6a464; 5.6 to 8.6 in the CI
+       run of commit b65bb62, where the fast corner missed the 8 asked under load). At typical and one
+       ``rx_skew`` setting the fast deck agrees with ``make lane-reference`` within 1.9 mV, 0.004 UI, 0.6 ps,
+       0.006 UI and 0.85 percent (commit d1f68a5), and the stand-in runs (benches ``lane_real_slicers`` and
        ``lane_real_serialisers``) hold each stand-in inside the same bounds (README, fast deck against the
-       reference deck).
+       reference deck). CI took 2132 s on commit 8e6a464.
    * - C10
      - The txout bench sized the driver into a lumped load.
      - moderate

@@ -31,7 +31,7 @@ channel model, and no layout), and names the run that made it.
 
 ### Lane
 
-The lane figures come from the lane bench at each corner in the clean-clone CI run of commit b65bb62
+The lane figures come from the lane bench at each corner in the clean-clone CI run of commit 8e6a464
 (schematic). Each run characterises the detector and the slicer trim at the corner, finds the
 `rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
 runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
@@ -42,15 +42,15 @@ corner, which proves no low error rate. Bits are read from the capture stage `rx
 |---|---|---|---|---|
 | Detector stages, segment code | 10, 7 | 7, 9 | 13, 5 | |
 | Slicer trim code (search at the corner) | 0 | 35 | 0 | |
-| rx_skew setting, passing range (settings, UI) | 24, 27, 0.87 | 47, 16, 0.81 | 31, 46, 0.95 | |
+| rx_skew setting, passing range (settings, UI) | 24, 27, 0.87 | 10, 16, 0.80 | 31, 46, 0.95 | |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 |
 | Far-end edge, rise / fall (ps) | 136 / 127 | 163 / 142 | 136 / 137 | 100 to 170 |
 | Eye height at the slicer input (mV) | 337 | 306 | 346 | at least 150 at slow |
 | Eye width (UI) | 0.91 | 0.86 | 0.89 | at least 0.6 at slow |
-| Sampling offset, even / odd slicer (UI) | -0.011 / -0.057 | +0.008 / -0.105 | -0.033 / -0.039 | within 0.15 |
-| Energy (pJ a bit) | 0.68 | 0.62 | 0.76 | at most 1.5 at typical (stretch 1.0) |
-| Clock pin split less data split (ps) | -2.4 | -5.8 | -0.4 | own row, within 10 |
-| CPU seconds a simulated bit, each process | 6.3 | 5.6 | 8.6 | at most 8 |
+| Sampling offset, even / odd slicer (UI) | -0.010 / -0.056 | +0.017 / -0.090 | -0.033 / -0.038 | within 0.15 |
+| Energy (pJ a bit) | 0.68 | 0.60 | 0.76 | at most 1.5 at typical (stretch 1.0) |
+| Clock pin split less data split (ps) | -2.4 | -5.8 | -0.5 | own row, within 10 |
+| CPU seconds a simulated bit, each process | 5.6 | 4.6 | 7.0 | at most 8 |
 
 Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.048, slicers 0.090, capture 0.062,
 local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.110, 0.680 in all.
@@ -58,14 +58,13 @@ local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.110, 0.680 in al
 Every lane row is met at the three corners on the schematic, with the detector's own code at each corner. The
 far-end edge at slow has 7 ps of margin on its rise. The odd slicer sits 0.05 to 0.11 UI earlier than the
 even one at typical and slow, because the trim chain's duty error moves `clkb` against `clk`, and the search
-places both inside the eye. At slow the search chose setting 47, one clock period (two UI) later than the
-setting 9 of the run before, on a passing range of the same width. Energy counts the capture stage in full
-and an eighth of the clock pin and clkrx.
+places both inside the eye. At slow two passing ranges of the same width (16 settings) lie one clock period
+apart; with the shorter probe the search now takes the lower, setting 10, where the CI run of commit b65bb62
+took setting 47. Energy counts the capture stage in full and an eighth of the clock pin and clkrx.
 
-CPU seconds a bit depend on the machine's load: the same typical deck took 5.4 CPU seconds a bit in the run
-held at setting 23 on commit 2db1b04 (below), with four other ngspice processes beside it, and 6.3 in the CI
-run, where up to 17 ngspice processes shared the 8 hardware threads.
-The fast corner's 8.6 in the CI run misses the 8 asked; it was 7.1 in the CI run of commit e80e65e.
+CPU seconds a bit depend on the machine's load. In the CI run of commit b65bb62, where up to 17 ngspice
+processes shared the 8 threads, the fast corner's deck took 8.6 CPU seconds a bit; in the run of commit
+8e6a464, with the clock-path bench cheaper and giving way to the lanes, it took 7.0.
 
 ### Fast deck against the reference deck
 
@@ -235,35 +234,45 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
   point converges, and the bench now carries it.
 - The clk duty error spans -114 ps (ss, -40 C) to +85 ps (sf, 105 C). clkb rises at clk's fall, so the odd
   slicer samples up to 57 ps away from half a period after the even one. At the slow corner (duty error -73 ps
-  at setting 0, bench clkrx) the lane's odd offset is -0.105 UI (CI run of commit b65bb62), so at ss and -40 C
-  it would come nearer the 0.15 UI limit.
+  at setting 0, bench clkrx) the lane's odd offset is -0.090 UI at setting 10 (CI run of commit 8e6a464) and
+  was -0.105 UI at setting 47 (CI run of commit b65bb62), so at ss and -40 C it would come nearer the 0.15 UI
+  limit.
   The lane is not run at the crossings, and the logic's eye scan must count both slicers. This is recorded,
   not mended.
 - At ss the odd decision settles 90 to 108 ps after the next clk rise, which the capture stage's latch takes.
 
 ### CI
 
-The clean-clone run of `.ci/run` on commit b65bb62 (a fresh clone with a copy of shared/ beside it, an empty
-HOME, nothing else running on the 8-core machine) took 3362 s, 56 minutes, and ended SIGNOFF OPEN with every
-failure on the pending list: 233 tests passed and 19 of 38 spec items passed, the others being the rows of
-parts not built yet. That is 11 minutes over the 45 minutes aimed at (the run of commit e80e65e took 47).
+The clean-clone run of `.ci/run` on commit 8e6a464 (a fresh clone with a copy of shared/ beside it, an empty
+HOME, nothing else running on the 8-core machine) took 2132 s, 36 minutes, and ended SIGNOFF OPEN with every
+failure on the pending list: 248 tests passed and 19 of 38 spec items passed, the others being the rows of
+parts not built yet. The runs of commits b65bb62 and 7f7ce11 took 3362 s and 2803 s.
 
-The machine is saturated for most of the run, so its time follows the total CPU work. The fast corner's lane
-ran from start to end (55 minutes) and the clock-path bench took 34 to 35 minutes at each corner, with two
-processes each: about six of the eight threads for the first 35 minutes. That bench still runs at the
-reference deck's step (at most 5 ps, default tolerances). One trial at slow with the lane's fast settings (at
-most 20 ps, reltol 2e-3), outside the committed code, cut its sweep run to about 8 CPU minutes, but moved its
-sampling offsets by 0.025 to 0.035 UI (and one chosen setting by one step), against 0.01 UI for the whole lane
-at typical. The bench's own step therefore needs a check against the fine step before CI can use it. A
-machine with fewer cores takes longer in proportion.
+Three changes brought it under the 45 minutes asked:
+- Bench `clockpath` ran its 62 ns trim sweep at the fine step, 27 CPU minutes a run and six runs. The sweep now
+  runs at the lane's fast settings and only chooses the setting; a run at the fine step at that setting gives
+  the offsets, the setting is chosen again on the sweep's edges moved by that run's offset error, and a second
+  fine run follows when the choice moves (design notes, Lane). In this run the choice moved by one setting in
+  3 of the 6 cases, where the sweep's clock was 7.8 to 11.3 ps late.
+- The lane's clock-search probes above setting 0 give only clock edges and now stop 10 ns after the first
+  launch edge; the probe at setting 0 sends 24 bits rather than 40.
+- Bench `clockpath` runs its ngspice at niceness 10. The fast corner's lane is the longest path
+  (characterisation 4.5 minutes, clock search 8, then its two PRBS7 runs 22), and in the run of 7f7ce11 up to
+  16 processes shared the 8 threads in its first 20 minutes. Here clockpath finished within a minute of the
+  lanes.
+
+A machine with fewer cores takes longer in proportion.
 
 The split-rail rows of bench `clockpath` in the same run (sampling offset after the `rx_skew` search, even /
-odd slicer, in UI):
+odd slicer, in UI, from the fine-step run at the chosen setting):
 
 | Rails | Typical | Slow | Fast |
 |---|---|---|---|
-| TX 1.14 V, RX 1.26 V | +0.009 / -0.057 | +0.023 / -0.054 | +0.033 / -0.031 |
-| TX 1.26 V, RX 1.14 V | +0.008 / -0.031 | +0.016 / -0.046 | +0.013 / -0.007 |
+| TX 1.14 V, RX 1.26 V | +0.007 / -0.060 (setting 35) | +0.023 / -0.054 (6) | +0.008 / -0.055 (31) |
+| TX 1.26 V, RX 1.14 V | +0.006 / -0.033 (14) | +0.012 / -0.050 (11) | +0.011 / -0.009 (47) |
+
+In the run of commit b65bb62, with the whole bench at the fine step, the same cases gave +0.009 / -0.057,
++0.023 / -0.054, +0.033 / -0.031 (first row) and +0.008 / -0.031, +0.016 / -0.046, +0.013 / -0.007 (second row).
 
 The crossing rows in the same run: txout's edge 142 / 105 ps at ss and -40 C and 123 / 130 ps at ff, 105 C
 and both rails low, and the capture bench lost 0 of 127 bits at slow at 105 and -40 C.
