@@ -49,7 +49,8 @@ CAPTURE_READ = 700e-12
 MAX_LATENCY = 24
 TIMING_STOP = 40e-9
 # Bits of the probe at setting 0, whose eye and latency the search uses. Cut from 40 to 24 bits, the probe
-# waveforms of a CI run gave the same eye width within 0.001 UI and latency within 0.4 ps at each corner.
+# waveforms of the CI run of commit 7f7ce11 gave the same eye width within 0.001 UI and latency within 0.4 ps at
+# each corner (design notes, Lane).
 PROBE_BITS = 24
 # The probes above setting 0 give only clock edges: the first data bit reaches far1 about 4 ns after its launch
 # edge, and six more clock periods settle and pair the pad and rclk edges there.
@@ -62,7 +63,8 @@ PROBE_TAIL = 9e-9
 # timing run and the clock search use the fast settings in every deck, so that each deck measures at the same
 # rx_skew setting and with the same stand-in timing.
 # abstol and vntol at 1e-10 A and 10 uV cut 7 percent of the fast deck's CPU, and moved its crossings by at most
-# 1 ps and its supply charge by 0.01 percent (30 ns of the fast corner's deck against reltol alone).
+# 1 ps and its supply charge by 0.01 percent (30 ns of the fast corner's deck against reltol alone; design
+# notes, Lane).
 FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3 abstol=1e-10 vntol=1e-5")
 REFERENCE_STEP = dict(step="2p", maxstep="5p", options="")
 

@@ -219,7 +219,8 @@ Lane
   edges; its falling clock edges are then a little early, which only moves when the odd latch closes.
 * Bench clockpath ran its 62 ns trim sweep at the fine step (at most 5 ps, default tolerances), 27 CPU minutes
   a run, and took six of the eight threads for the first 35 minutes of CI. At the lane's fast settings (at
-  most 20 ps, reltol 2e-3) the sweep costs about 8 CPU minutes. Against the fine sweep of the CI run of commit
+  most 20 ps, reltol 2e-3) each sweep run took about 8 minutes (bench clockpath at slow, run by hand beside
+the fast corner's lane). Against the fine sweep of the CI run of commit
   b65bb62 (slow, both rail cases) its data-eye centre moved 0.2 and 1.9 ps, but clk and clkb came 5 to 13 ps
   late, most at the low settings, and with the offsets taken from that sweep the bench chose setting 10
   rather than 11 with the TX rails high. The sweep now only chooses: a run at the fine step at its choice
@@ -235,7 +236,12 @@ Lane
   0.4 ps and the same setting at typical and fast. At slow the search then takes setting 10 rather than 47,
   the lower of two passing ranges of the same width (16 settings), one clock period apart.
 * CI on commit 7f7ce11 took 2803 s against the 45 minutes asked. The fast corner's lane is the longest path
-  (characterisation, clock search, then its two PRBS7 runs), and for its first 20 minutes up to 16 ngspice
-  processes shared the 8 threads, so its timing run and clock search took about twice as long as alone. Bench
+  (characterisation, clock search, then its two PRBS7 runs), and in its first 20 minutes the load average
+  reached 15.6 on the 8 threads, so its timing run and clock search took about twice as long as alone. Bench
   clockpath, which is not on that path, now runs its ngspice at niceness 10, so the lanes keep the threads
   and clockpath fills the gaps.
+* The fast settings add abstol 1e-10 A and vntol 10 uV to reltol 2e-3. The PRBS7 deck of the fast corner's
+  lane (phase 0, commit f8ce789), cut to 30 ns and run by hand four ways side by side, took 445 CPU seconds
+  with reltol alone and 414 with abstol and vntol, with its crossings (far1, near1, cfar, rclk, rclkb and the
+  captured decisions) within 1 ps and each supply's charge within 0.01 percent. chgtol 1e-13 took 313 seconds
+  but put rclk 10.7 ps late, and trtol 10 took 379 seconds with rclk 3.5 ps late, so neither is used.

@@ -73,13 +73,14 @@ clock splits, clkrx and the channel as transistors. The aggressors' serialisers 
 streams through kit buffers, timed from the victim serialiser's own latency, and the other pins' slicers and
 capture stages by their pin capacitance from bench `pins` at typical (6.0 fF of slicer pad pin and 8.0 fF of
 slicer vref pin by charge over swing; 4.75 fF of slicer clock pin and 9.4 and 9.7 fF of capture clock pins by
-a rising edge's charge up to mid-rail). It runs with the largest
-time step at 20 ps, reltol at 2e-3, abstol at 1e-10 A and vntol at 10 uV. The reference deck (`make lane-reference`) keeps all sixteen slicers,
-all capture stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and
-the default tolerances.
+a rising edge's charge up to mid-rail). It runs with the largest time step at 20 ps, reltol at 2e-3, abstol at
+1e-10 A and vntol at 10 uV. The reference deck (`make lane-reference`) keeps all sixteen slicers, all capture
+stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and the default
+tolerances.
 
 The clock search (three short runs at settings 0, 48 and 95; the last two stop once their clock edges have
-paired with the pad's) and the timing run use the fast settings in every deck, so that each deck's figures are measured at one `rx_skew` setting. Three recorded runs at typical, each
+paired with the pad's) and the timing run use the fast settings in every deck, so that each deck's figures are
+measured at one `rx_skew` setting. Three recorded runs at typical, each
 `signoff sim signoff/bigslope.toml BENCH --corner typical` with the circuits of commit e80e65e (unchanged since)
 and the first clock-pin stand-ins, chose setting 23:
 
@@ -95,7 +96,7 @@ up to mid-rail (bench `pins`: 4.75 fF a slicer, 9.4 and 9.7 fF a capture stage),
 own search to setting 24. For the comparison the fast deck was run with the setting held at 23
 (`python3 -m bigslope.lane --setting 23`, with the header and netlist that `signoff sim` wrote for the typical
 reference run) on commit d1f68a5, whose fast settings add abstol 1e-10 A and vntol 10 uV to reltol 2e-3; 5.7
-CPU seconds a bit with five other ngspice processes beside it. All figures are from the schematic:
+CPU seconds a bit, with the fast corner's lane bench running beside it. All figures are from the schematic:
 
 | Figure (typical, setting 23) | Fast deck | Reference deck | Difference | Agreement asked |
 |---|---|---|---|---|
@@ -257,8 +258,8 @@ Three changes brought it under the 45 minutes asked:
 - The lane's clock-search probes above setting 0 give only clock edges and now stop 10 ns after the first
   launch edge; the probe at setting 0 sends 24 bits rather than 40.
 - Bench `clockpath` runs its ngspice at niceness 10. The fast corner's lane is the longest path
-  (characterisation 4.5 minutes, clock search 8, then its two PRBS7 runs 22), and in the run of 7f7ce11 up to
-  16 processes shared the 8 threads in its first 20 minutes. Here clockpath finished within a minute of the
+  (characterisation 4.5 minutes, clock search 8, then its two PRBS7 runs 22), and in the run of 7f7ce11 the load average
+  reached 15.6 on the 8 threads in its first 20 minutes. Here clockpath finished within a minute of the
   lanes.
 
 A machine with fewer cores takes longer in proportion.
