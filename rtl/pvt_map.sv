@@ -3,10 +3,13 @@ module pvt_map (
   input  logic        clk,        // tx_clk
   input  logic        rst_n,
   input  logic        capture,    // therm is held and read on this edge
+  input  logic        direct,     // drivers off: take this read at once, with no OR cycle
   input  logic [15:0] therm,
   output logic [3:0]  seg,
-  output logic        seg_valid
+  output logic [4:0]  last_count
 );
+
+  localparam int HOLD_READS = 64;
 
   // COUNT
   // Counting the ones keeps a single bubble from moving the count by more than one.
@@ -37,38 +40,62 @@ module pvt_map (
   endfunction
 
   // HYSTERESIS
-  // A count moves the code at once when it differs from the applied count by two or more,
-  // otherwise only after four equal reads in a row, so the code does not dither.
+  // The band is on the count, not the code. A read two or more stages from the applied count is
+  // taken at once. A read one stage away is taken only when it is the HOLD_READS-th equal read in a
+  // row, so a count that dithers between two values never moves the code.
   logic [4:0] applied;
   logic [4:0] candidate;
-  logic [1:0] repeats;            // reads of candidate so far, less one
-  logic       far;
+  logic [5:0] held;               // reads of candidate in a row
+  logic       near;
+  logic       hold_done;
+  logic       apply;
+  logic [3:0] code;               // code being switched to
+  logic       seg_valid;          // a read has been applied since reset
 
-  assign far = (count > applied) ? (count - applied >= 5'd2) : (applied - count >= 5'd2);
+  assign near      = (count == applied + 5'd1) || (count + 5'd1 == applied);
+  assign hold_done = (count == candidate) && (held == 6'(HOLD_READS - 1));
+  assign apply     = capture && (direct || !seg_valid || (count != applied && (!near || hold_done)));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      seg       <= 4'd15;
-      seg_valid <= 1'b0;
-      applied   <= '0;
-      candidate <= '0;
-      repeats   <= '0;
+      seg_valid  <= 1'b0;
+      applied    <= '0;
+      candidate  <= '0;
+      held       <= '0;
+      last_count <= '0;
     end else if (capture) begin
-      if (!seg_valid || far || (count == candidate && repeats == 2'd2)) begin
-        seg       <= units(count);
+      last_count <= count;
+      if (apply) begin
         seg_valid <= 1'b1;
         applied   <= count;
         candidate <= count;
-        repeats   <= '0;
+        held      <= '0;
       end else if (count == applied) begin
         candidate <= applied;
-        repeats   <= '0;
+        held      <= '0;
       end else if (count == candidate) begin
-        repeats <= repeats + 2'd1;
+        held <= held + 6'd1;
       end else begin
         candidate <= count;
-        repeats   <= '0;
+        held      <= 6'd1;
       end
+    end
+  end
+
+  // MAKE BEFORE BREAK
+  // txout's segment enables do not switch together, and a gap floats every pad. A change therefore
+  // enables the old and new codes together for one cycle, then the new code alone. The first read
+  // after reset leaves code 15, which only turns units off, and a read with the drivers off can float
+  // nothing, so both are applied directly.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      seg  <= 4'd15;
+      code <= 4'd15;
+    end else if (apply) begin
+      code <= units(count);
+      seg  <= (direct || !seg_valid) ? units(count) : (seg | units(count));
+    end else begin
+      seg <= code;
     end
   end
 

@@ -1,0 +1,110 @@
+// TX half of the lane controller.
+module bsl_tx
+  import bsl_pkg::*;
+(
+  input  logic             rst_n,
+  input  logic             tx_clk,
+  output logic             tx_wclk,
+  input  logic             tx_enable,
+  input  logic [7:0][15:0] tx_data,
+  output logic             tx_ready,
+  output logic [7:0][7:0]  ser_d,
+  output logic             det_start,
+  input  logic [15:0]      det_therm,
+  output logic [3:0]       seg_code,
+  output logic             tx_en,
+  output logic             mux_en,
+  input  logic             tx_go,
+  input  logic             tx_sleep,
+  input  logic             local_ready,
+  input  logic             prbs_mission,
+  input  logic [7:0]       wake_frames,
+  output logic [2:0]       tx_state,
+  output logic [4:0]       det_count
+);
+
+  // RESET AND INPUT SYNCHRONISERS
+  logic [1:0] reset_stages;
+  logic       reset_n;
+  logic [3:0] async_meta;
+  logic [3:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission
+
+  always_ff @(posedge tx_clk or negedge rst_n) begin
+    if (!rst_n) reset_stages <= '0;
+    else        reset_stages <= {reset_stages[0], 1'b1};
+  end
+
+  assign reset_n = reset_stages[1];
+
+  always_ff @(posedge tx_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      async_meta <= '0;
+      async_sync <= '0;
+    end else begin
+      async_meta <= {prbs_mission, local_ready, tx_sleep, tx_go};
+      async_sync <= async_meta;
+    end
+  end
+
+  // BLOCKS
+  tx_state_t        state;
+  logic             word_edge;
+  logic             frame_last;
+  logic             send_start;
+  logic             direct;
+  logic [7:0][15:0] word;
+
+  tx_gear gear (
+    .clk       (tx_clk),
+    .rst_n     (reset_n),
+    .word      (word),
+    .wclk      (tx_wclk),
+    .word_edge (word_edge),
+    .ser_d     (ser_d)
+  );
+
+  tx_seq sequencer (
+    .clk          (tx_clk),
+    .rst_n        (reset_n),
+    .word_edge    (word_edge),
+    .tx_enable    (tx_enable),
+    .go           (async_sync[0]),
+    .sleep        (async_sync[1]),
+    .prbs_mission (async_sync[3]),
+    .wake_frames  (wake_frames),
+    .frame_last   (frame_last),
+    .det_start    (det_start),
+    .direct       (direct),
+    .tx_en        (tx_en),
+    .mux_en       (mux_en),
+    .tx_ready     (tx_ready),
+    .send_start   (send_start),
+    .state        (state)
+  );
+
+  tx_frame frame (
+    .clk         (tx_clk),
+    .rst_n       (reset_n),
+    .word_edge   (word_edge),
+    .state       (state),
+    .send_start  (send_start),
+    .accept      (tx_ready),
+    .local_ready (async_sync[2]),
+    .tx_data     (tx_data),
+    .frame_last  (frame_last),
+    .word        (word)
+  );
+
+  pvt_map map (
+    .clk        (tx_clk),
+    .rst_n      (reset_n),
+    .capture    (det_start),
+    .direct     (direct),
+    .therm      (det_therm),
+    .seg        (seg_code),
+    .last_count (det_count)
+  );
+
+  assign tx_state = state;
+
+endmodule

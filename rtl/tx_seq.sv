@@ -1,0 +1,150 @@
+// TX sequencer: enable, detector requests, training, mission and sleep.
+module tx_seq
+  import bsl_pkg::*;
+(
+  input  logic        clk,          // tx_clk
+  input  logic        rst_n,
+  input  logic        word_edge,    // the coming edge raises tx_wclk
+  input  logic        tx_enable,    // tx_wclk domain, not retimed
+  input  logic        go,           // synchronised tx_go
+  input  logic        sleep,        // synchronised tx_sleep
+  input  logic        prbs_mission, // synchronised
+  input  logic [7:0]  wake_frames,
+  input  logic        frame_last,   // the word loaded on this word edge ends a frame
+  output logic        det_start,
+  output logic        direct,       // drivers off, so the map takes the read directly
+  output logic        tx_en,
+  output logic        mux_en,
+  output logic        tx_ready,
+  output logic        send_start,   // the next word is the start word
+  output tx_state_t   state
+);
+
+  localparam int DETECT_WORDS = 4;
+  localparam int PARK_EDGES   = 5;
+
+  logic       det_request;
+  logic [1:0] detect_words;
+  logic [2:0] park_count;
+  logic [7:0] frames;             // training frames sent, saturating
+  logic [7:0] min_frames;
+  logic       go_seen;
+  logic       enough;
+
+  // DETECTOR REQUEST
+  // tx_enable reaches det_start through one gate, so the code arrives one word clock after enable.
+  // det_request rises only on edges where tx_enable can't fall, so det_start never glitches. Once
+  // out of OFF the detector is started in the second half of every word clock and read on the word
+  // edge, so its line rests for 4 ns between reads.
+  assign det_start = tx_enable & det_request;
+  assign direct    = (state == TX_OFF);
+
+  // WAKE TRAINING
+  // The default of 8 frames (70 us) must cover the far RX's exit from PAUSE, since the reverse link
+  // in MISSION carries no READY back: clock detect 1 us, a rescan of about 32 settings of 64 words
+  // with their settling words (17 us), up to a frame to reach the next alignment block (8.7 us) and
+  // LOCK (4.1 us) make about 31 us. Eight frames also hold a full 96-setting scan (about 63 us).
+  // Fewer than two frames are never sent.
+  assign min_frames = (wake_frames < 8'd2) ? 8'd2 : wake_frames;
+  assign enough     = (frames == 8'hFF) || (frames + 8'd1 >= min_frames);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= TX_OFF;
+      det_request  <= 1'b0;
+      tx_en        <= 1'b0;
+      mux_en       <= 1'b0;
+      tx_ready     <= 1'b0;
+      send_start   <= 1'b0;
+      go_seen      <= 1'b0;
+      frames       <= '0;
+      detect_words <= '0;
+      park_count   <= '0;
+    end else if (state != TX_OFF && word_edge && !tx_enable) begin
+      state       <= TX_OFF;
+      det_request <= 1'b1;
+      tx_en       <= 1'b0;
+      mux_en      <= 1'b0;
+      tx_ready    <= 1'b0;
+      send_start  <= 1'b0;
+      go_seen     <= 1'b0;
+    end else begin
+      det_request <= !word_edge && state != TX_SLEEP;
+
+      case (state)
+        // OFF
+        TX_OFF: begin
+          if (det_start) begin
+            state        <= TX_DETECT;
+            det_request  <= 1'b0;
+            tx_en        <= 1'b1;
+            mux_en       <= 1'b1;
+            detect_words <= '0;
+          end else begin
+            det_request <= det_request || !tx_enable || !word_edge;
+          end
+        end
+
+        // DETECT
+        // The pads send zeros for DETECT_WORDS word clocks, so mux_en is retimed into the serialiser
+        // and its pipeline is full before the first training word.
+        TX_DETECT: begin
+          if (word_edge) begin
+            if (detect_words == 2'(DETECT_WORDS - 1)) begin
+              state   <= TX_TRAIN;
+              frames  <= '0;
+              go_seen <= 1'b0;
+            end
+            detect_words <= detect_words + 2'd1;
+          end
+        end
+
+        // TRAIN
+        TX_TRAIN: begin
+          if (go) go_seen <= 1'b1;
+          if (word_edge && send_start) begin
+            state      <= TX_MISSION;
+            send_start <= 1'b0;
+            tx_ready   <= !prbs_mission;
+          end else if (word_edge && frame_last) begin
+            if (frames != 8'hFF) frames <= frames + 8'd1;
+            if ((go || go_seen) && enough) send_start <= 1'b1;
+          end
+        end
+
+        // MISSION
+        TX_MISSION: begin
+          if (word_edge) begin
+            if (sleep) begin
+              state      <= TX_SLEEP;
+              tx_ready   <= 1'b0;
+              park_count <= '0;
+            end else begin
+              tx_ready <= !prbs_mission;
+            end
+          end
+        end
+
+        // SLEEP
+        // mux_en parks dout within a 1 GHz cycle, while a byte taken on ld_clk falling needs the
+        // serialiser's latency to reach dout. mux_en therefore falls on the fifth edge after the sleep
+        // decision, 12 ns after the last data byte is launched, when only part of a word of zeros has
+        // followed it. The serialiser's latency must stay under 6 ns for the last byte to leave whole.
+        TX_SLEEP: begin
+          if (park_count != 3'(PARK_EDGES - 1)) begin
+            park_count <= park_count + 3'd1;
+          end else if (mux_en) begin
+            mux_en <= 1'b0;
+          end else if (word_edge && !sleep) begin
+            state        <= TX_DETECT;
+            mux_en       <= 1'b1;
+            detect_words <= '0;
+          end
+        end
+
+        default: state <= TX_OFF;
+      endcase
+    end
+  end
+
+endmodule
