@@ -1,14 +1,19 @@
 import re
 import shutil
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "pvt_map.sv", ROOT / "rtl" / "tb" / "pvt_map_tb.sv"]
 STAGES = 16
-MAX_READS = 256
-RESET_LINE = re.compile(r"^reset seg=(\d+) valid=([01])$", re.M)
-READ_LINE = re.compile(r"^read (\d+) seg=(\d+) valid=([01])$", re.M)
+MAX_READS = 16384
+RESET_LINE = re.compile(r"reset seg=(\d+)")
+READ_LINE = re.compile(r"read (\d+) count=(\d+) seg=(\d+) then=(\d+)")
+DONE_LINE = re.compile(r"done (\d+) reads")
+FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
+
+Read = namedtuple("Read", "count seg then")
 
 
 class PvtMapError(RuntimeError):
@@ -32,11 +37,39 @@ def therm_word(therm_bits):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
-def run_reads(reads, folder):
-    """Reset code and the code after each read, as the RTL gives them on tx_clk."""
+def parse(output, reads):
+    """Reset code and one Read per read from the testbench's output; any other line is an error."""
+    reset, trace, done = None, {}, None
+    for line in output.splitlines():
+        line = line.strip()
+        if not line or FINISH_LINE.fullmatch(line):
+            continue
+        if (match := RESET_LINE.fullmatch(line)) and reset is None:
+            reset = int(match[1])
+        elif (match := READ_LINE.fullmatch(line)) and int(match[1]) not in trace:
+            trace[int(match[1])] = Read(int(match[2]), int(match[3]), int(match[4]))
+        elif (match := DONE_LINE.fullmatch(line)) and done is None:
+            done = int(match[1])
+        else:
+            raise PvtMapError(f"pvt_map output has a line that can't be read: {line!r}")
+    if reset is None or done != reads or sorted(trace) != list(range(reads)):
+        raise PvtMapError(f"pvt_map output can't be read ({len(set(trace) & set(range(reads)))} of {reads} reads found, "
+                          f"reset line {'found' if reset is not None else 'missing'}, "
+                          f"end line {'missing' if done is None else f'for {done} reads'})")
+    return reset, [trace[index] for index in range(reads)]
+
+
+def run_trace(reads, folder, direct=()):
+    """Reset code and, for each read, the count taken, the code after its edge and the code one edge later.
+
+    Reads are one word clock apart, as in bsl_tx. Indexes in direct are taken with the drivers off.
+    """
     words = [therm_word(read) for read in reads]
     if not 1 <= len(words) <= MAX_READS:
         raise PvtMapError(f"between 1 and {MAX_READS} reads are needed, got {len(words)}")
+    direct = set(direct)
+    if not direct <= set(range(len(words))):
+        raise PvtMapError(f"direct reads {sorted(direct)} are not all among the {len(words)} reads")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise PvtMapError(f"{tool} not found on PATH; Icarus Verilog is needed to run pvt_map")
@@ -46,27 +79,26 @@ def run_reads(reads, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "reads.hex").write_text("".join(f"{word:04x}\n" for word in words))
+    (folder / "reads.hex").write_text("".join(f"{word | (index in direct) << STAGES:05x}\n"
+                                              for index, word in enumerate(words)))
 
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "pvt_map.vvp", *map(str, SOURCES)],
                               cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise PvtMapError(f"iverilog failed on pvt_map: {(compiled.stderr or compiled.stdout).strip()}")
     ran = subprocess.run(["vvp", "-n", "pvt_map.vvp", f"+reads={len(words)}", "+file=reads.hex"],
-                         cwd=folder, capture_output=True, text=True, timeout=60)
+                         cwd=folder, capture_output=True, text=True, timeout=600)
     output = ran.stdout + ran.stderr
     (folder / "pvt_map.log").write_text(output)
     if ran.returncode != 0:
         raise PvtMapError(f"vvp failed on pvt_map with exit code {ran.returncode}: {output.strip()[-300:]}")
+    return parse(output, len(words))
 
-    reset = RESET_LINE.search(output)
-    codes = {int(match[1]): (int(match[2]), match[3] == "1") for match in READ_LINE.finditer(output)}
-    if reset is None or sorted(codes) != list(range(len(words))):
-        raise PvtMapError(f"pvt_map output can't be read ({len(codes)} of {len(words)} reads found, "
-                          f"see {folder / 'pvt_map.log'})")
-    if any(not valid for _, valid in codes.values()):
-        raise PvtMapError("pvt_map left seg_valid low after a read")
-    return int(reset[1]), [codes[index][0] for index in range(len(words))]
+
+def run_reads(reads, folder):
+    """Reset code and the settled code after each read, as the RTL gives them on tx_clk."""
+    reset, trace = run_trace(reads, folder)
+    return reset, [read.then for read in trace]
 
 
 def code_from_therm(therm_bits, folder):

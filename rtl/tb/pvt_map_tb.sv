@@ -1,14 +1,18 @@
-// Applies thermometer reads from a file to pvt_map and prints the code after each.
+// Applies thermometer reads from a file to pvt_map, one every two clocks, and prints the codes.
 `timescale 1ns/1ps
 module pvt_map_tb;
+
+  localparam int MAX_READS = 16384;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        capture = 1'b0;
+  logic        direct = 1'b0;
   logic [15:0] therm = '0;
   logic [3:0]  seg;
-  logic        seg_valid;
-  logic [15:0] reads [0:255];
+  logic [4:0]  last_count;
+  logic [16:0] reads [0:MAX_READS-1];   // bit 16 raises direct with the read
+  logic [3:0]  first;
   int          count;
   string       path;
 
@@ -19,20 +23,27 @@ module pvt_map_tb;
   initial begin
     if (!$value$plusargs("reads=%d", count) || !$value$plusargs("file=%s", path))
       $fatal(1, "pvt_map_tb needs +reads=N and +file=PATH");
+    if (count < 1 || count > MAX_READS)
+      $fatal(1, "pvt_map_tb takes 1 to %0d reads, got %0d", MAX_READS, count);
     $readmemh(path, reads, 0, count - 1);
 
     @(negedge clk);
-    $display("reset seg=%0d valid=%0d", seg, seg_valid);
+    $display("reset seg=%0d", seg);
     rst_n = 1'b1;
 
+    // A read is captured on one edge and the code printed after it and after the next edge,
+    // so the OR cycle of a code change shows as the first of the two.
     for (int i = 0; i < count; i++) begin
-      @(negedge clk);
-      therm = reads[i];
+      {direct, therm} = reads[i];
       capture = 1'b1;
       @(negedge clk);
       capture = 1'b0;
-      $display("read %0d seg=%0d valid=%0d", i, seg, seg_valid);
+      direct = 1'b0;
+      first = seg;
+      @(negedge clk);
+      $display("read %0d count=%0d seg=%0d then=%0d", i, last_count, first, seg);
     end
+    $display("done %0d reads", count);
     $finish;
   end
 
