@@ -1,0 +1,87 @@
+// Self-synchronising PRBS7 check of one pin's merged stream, with the alignment blocks masked.
+module prbs7_check #(
+  parameter int MASK_LONGEST = 72    // a periodic run longer than this is not an alignment block
+) (
+  input  logic        clk,           // rx_wclk
+  input  logic        rst_n,
+  input  logic [15:0] word,          // raw word, bit 0 received first, odd bits from the even slicer
+  output logic [3:0]  errors_even,   // flagged bits decided by the even slicer
+  output logic [3:0]  errors_odd,    // flagged bits decided by the odd slicer
+  output logic        checked        // low while the word is masked
+);
+
+  // SYNDROME
+  // A bit is flagged when b[t] differs from b[t-7] ^ b[t-6]. An all-zero word satisfies the recurrence
+  // but never occurs in PRBS7, so a pin stuck low is flagged on every bit.
+  logic [15:0] last_word;
+  logic [22:0] extended;
+  logic [15:0] flags;
+
+  assign extended = {word, last_word[15:9]};
+
+  always_comb begin
+    for (int i = 0; i < 16; i++) flags[i] = extended[i + 7] ^ extended[i] ^ extended[i + 1];
+    if (word == 16'h0000) flags = 16'hFFFF;
+  end
+
+  // BLOCK MARKER
+  // The alignment and READY words repeat every 16 bits, which PRBS7 never does over a word, so a raw
+  // word equal to the one before marks a block at any bit slip.
+  logic       periodic;
+  logic [6:0] run;                   // periodic words in a row before this one
+  logic       marker;
+
+  assign periodic = (word == last_word);
+  assign marker   = periodic && (run < 7'(MASK_LONGEST));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      last_word <= '0;
+      run       <= '0;
+    end else begin
+      last_word <= word;
+      if (!periodic)          run <= '0;
+      else if (run != 7'h7F)  run <= run + 7'd1;
+    end
+
+  // MASK
+  // Flags are held three words, so a word is masked when any marker lies within three words either
+  // side. That covers the words that straddle a block edge, the first seven bits after a block, and a
+  // two-word gap where the block changes from alignment to READY words.
+  logic [47:0] flags_held;           // flags of the last three words, newest in the low bits
+  logic [5:0]  markers_held;
+  logic        masked;
+  logic [15:0] judged;
+
+  assign masked = marker || (|markers_held);
+  assign judged = flags_held[47:32];
+
+  function automatic logic [3:0] ones8(input logic [7:0] bits);
+    ones8 = '0;
+    for (int k = 0; k < 8; k++) ones8 = ones8 + 4'(bits[k]);
+  endfunction
+
+  function automatic logic [7:0] odd_bits(input logic [15:0] value);
+    for (int k = 0; k < 8; k++) odd_bits[k] = value[2 * k + 1];
+  endfunction
+
+  function automatic logic [7:0] even_bits(input logic [15:0] value);
+    for (int k = 0; k < 8; k++) even_bits[k] = value[2 * k];
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      flags_held   <= '0;
+      markers_held <= '1;
+      errors_even  <= '0;
+      errors_odd   <= '0;
+      checked      <= 1'b0;
+    end else begin
+      flags_held   <= {flags_held[31:0], flags};
+      markers_held <= {markers_held[4:0], marker};
+      errors_even  <= masked ? 4'd0 : ones8(odd_bits(judged));
+      errors_odd   <= masked ? 4'd0 : ones8(even_bits(judged));
+      checked      <= !masked;
+    end
+
+endmodule

@@ -1,0 +1,229 @@
+// Deserialises the eight pins 2:16, aligns their words and delivers them after the start word.
+module rx_deser (
+  input  logic             rx_clk,
+  input  logic             rx_rst_n,      // divider reset, released on rx_clk falling edges
+  input  logic [7:0][1:0]  rx_q,          // [pin][0 even, 1 odd]
+  output logic             rx_wclk,
+  input  logic             rst_n,         // rx_wclk: slips, delays and far_ready
+  input  logic             link_rst_n,    // rx_wclk: asserted while the clock counts as stopped
+  input  logic             align_run,
+  input  logic             ready_run,
+  output logic [7:0][15:0] raw,           // bit 0 received first
+  output logic             aligned,
+  output logic [7:0][3:0]  slip,
+  output logic [7:0]       word_delay,
+  output logic [7:0][15:0] data,
+  output logic             valid,
+  output logic             far_ready
+);
+
+  import bsl_pkg::*;
+
+  // DIVIDER
+  // The Johnson counter runs on the falling edge, so rx_wclk rises half an rx_clk cycle after the
+  // shift registers move and takes each word in the middle of its 1 ns window.
+  logic [3:0] johnson;
+
+  always_ff @(negedge rx_clk or negedge rx_rst_n)
+    if (!rx_rst_n) johnson <= '0;
+    else           johnson <= {johnson[2:0], ~johnson[3]};
+
+  assign rx_wclk = johnson[3];
+
+  // PINS
+  // In time q_odd comes before q_even, so each rx_clk cycle's pair enters the shift register as
+  // {q_even, q_odd}. Every pin's word is taken on the same rx_wclk edge.
+  logic [7:0][15:0] previous;
+  logic [7:0][15:0] slipped;
+  logic [7:0][15:0] out_word;
+  logic [7:0]       align_hit;
+  logic [7:0][3:0]  align_at;
+  logic [7:0]       frame_now;
+  logic [7:0]       frame_before;
+  logic [7:0]       ends;
+
+  for (genvar p = 0; p < 8; p++) begin : pin
+    logic [15:0] shifted;
+    logic [31:0] window;
+    logic [15:0] held;               // slipped word one rx_wclk earlier
+
+    always_ff @(posedge rx_clk)
+      shifted <= {rx_q[p][0], rx_q[p][1], shifted[15:2]};
+
+    always_ff @(posedge rx_wclk) begin
+      raw[p]      <= shifted;
+      previous[p] <= raw[p];
+      held        <= slipped[p];
+    end
+
+    assign window = {raw[p], previous[p]};
+
+    // ROTATION SEARCH
+    always_comb begin
+      align_hit[p] = 1'b0;
+      align_at[p]  = '0;
+      for (int s = 0; s < 16; s++)
+        if (window[s +: 16] == ALIGN_WORD) begin
+          align_hit[p] = 1'b1;
+          align_at[p]  = 4'(s);
+        end
+    end
+
+    assign slipped[p]   = window[{1'b0, slip[p]} +: 16];
+    assign out_word[p]  = word_delay[p] ? held : slipped[p];
+    assign frame_now[p] = (slipped[p] == ALIGN_WORD) || (slipped[p] == READY_WORD);
+  end
+
+  assign ends = frame_before & ~frame_now;
+
+  always_ff @(posedge rx_wclk) begin
+    frame_before <= frame_now;
+    data         <= out_word;
+  end
+
+  // ALIGNMENT
+  // A slip is taken after four words in a row show the alignment word at the same rotation. Since a
+  // slip is found only modulo a word, the block's end then sets the word order: the pins whose block
+  // ends a word before the others are held one word.
+  typedef enum logic [2:0] {IDLE, SEARCH, WAIT_BLOCK, ARMED, SECOND, DONE} phase_t;
+
+  phase_t          phase;
+  logic [7:0]      found;
+  logic [7:0][3:0] candidate;
+  logic [7:0][1:0] repeats;
+  logic [7:0]      first_ends;
+
+  always_ff @(posedge rx_wclk or negedge rst_n)
+    if (!rst_n) begin
+      phase      <= IDLE;
+      found      <= '0;
+      candidate  <= '0;
+      repeats    <= '0;
+      first_ends <= '0;
+      slip       <= '0;
+      word_delay <= '0;
+      aligned    <= 1'b0;
+    end else if (!align_run) begin
+      phase   <= IDLE;
+      aligned <= 1'b0;
+    end else begin
+      case (phase)
+        IDLE: begin
+          found      <= '0;
+          candidate  <= '0;
+          repeats    <= '0;
+          word_delay <= '0;
+          phase      <= SEARCH;
+        end
+
+        SEARCH: begin
+          for (int p = 0; p < 8; p++)
+            if (!found[p]) begin
+              if (align_hit[p] && align_at[p] == candidate[p]) begin
+                if (repeats[p] == 2'd3) begin
+                  found[p] <= 1'b1;
+                  slip[p]  <= candidate[p];
+                end else begin
+                  repeats[p] <= repeats[p] + 2'd1;
+                end
+              end else if (align_hit[p]) begin
+                candidate[p] <= align_at[p];
+                repeats[p]   <= 2'd1;
+              end else begin
+                repeats[p] <= '0;
+              end
+            end
+          if (&found) phase <= WAIT_BLOCK;
+        end
+
+        WAIT_BLOCK: if (&frame_now) phase <= ARMED;
+
+        ARMED: if (|ends) begin
+          first_ends <= ends;
+          if (&ends) begin
+            word_delay <= '0;
+            phase      <= DONE;
+          end else begin
+            phase <= SECOND;
+          end
+        end
+
+        // A block end spread over more than two words, or a pin ending twice, waits for the next block.
+        SECOND: begin
+          if ((first_ends | ends) == 8'hFF && (first_ends & ends) == 8'h00) begin
+            word_delay <= first_ends;
+            phase      <= DONE;
+          end else begin
+            phase <= WAIT_BLOCK;
+          end
+        end
+
+        default: aligned <= 1'b1;
+      endcase
+    end
+
+  // PIN VOTES
+  function automatic logic most(input logic [7:0] votes);
+    logic [3:0] count;
+    count = '0;
+    for (int p = 0; p < 8; p++) count = count + 4'(votes[p]);
+    most = (count >= 4'd5);
+  endfunction
+
+  logic [7:0] start_pins;
+
+  always_comb
+    for (int p = 0; p < 8; p++) start_pins[p] = (out_word[p] == START_WORD);
+
+  // START AND VALID
+  // The start word itself goes out with valid low, so the first valid word is the one after it.
+  logic started;
+
+  always_ff @(posedge rx_wclk or negedge link_rst_n)
+    if (!link_rst_n) begin
+      started <= 1'b0;
+      valid   <= 1'b0;
+    end else if (!ready_run || !aligned) begin
+      started <= 1'b0;
+      valid   <= 1'b0;
+    end else begin
+      if (most(start_pins)) started <= 1'b1;
+      valid <= started;
+    end
+
+  // FAR READY
+  // Decoded at the end of each block from the READY words it held, on the slipped words, so the block
+  // that ALIGN uses already gives it. It is frozen once data flows.
+  logic       slips_known;
+  logic [7:0] ready_slipped;
+  logic [7:0] frame_slipped;
+  logic       in_block;
+  logic [4:0] ready_words;
+
+  assign slips_known = (phase == WAIT_BLOCK) || (phase == ARMED) || (phase == SECOND) || (phase == DONE);
+
+  always_comb
+    for (int p = 0; p < 8; p++) begin
+      ready_slipped[p] = (slipped[p] == READY_WORD);
+      frame_slipped[p] = frame_now[p];
+    end
+
+  always_ff @(posedge rx_wclk or negedge rst_n)
+    if (!rst_n) begin
+      in_block    <= 1'b0;
+      ready_words <= '0;
+      far_ready   <= 1'b0;
+    end else if (!align_run || !slips_known) begin
+      in_block    <= 1'b0;
+      ready_words <= '0;
+    end else if (!started) begin
+      in_block <= most(frame_slipped);
+      if (most(frame_slipped)) begin
+        if (most(ready_slipped) && ready_words != 5'h1F) ready_words <= ready_words + 5'd1;
+      end else if (in_block) begin
+        far_ready   <= (ready_words >= 5'(STATUS_WORDS / 2));
+        ready_words <= '0;
+      end
+    end
+
+endmodule

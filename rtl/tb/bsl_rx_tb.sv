@@ -1,0 +1,386 @@
+// Brings up bsl_rx from a behavioural TX frame source and an ideal eye, and checks every step.
+`timescale 1ps/1fs
+module bsl_rx_tb;
+
+  import bsl_pkg::*;
+
+  // DUT
+  logic              rst_n = 1'b1;
+  logic              pclk = 1'b0;
+  logic              rx_clk = 1'b0;
+  logic [7:0][1:0]   rx_q = '0;
+  logic              rx_wclk;
+  logic [7:0][15:0]  rx_data;
+  logic              rx_valid;
+  logic [15:0]       cal;
+  logic [15:0][5:0]  trim;
+  logic [6:0]        rx_skew;
+  logic [24:0]       rx_skew_lines;
+  logic              rx_ready;
+  logic              link_fail;
+  logic [2:0]        fail_cause;
+  logic [2:0]        rx_state;
+  logic              far_ready;
+  logic [23:0]       clock_timeout = 24'd1000;    // 10 us
+  logic [15:0]       settle_time   = 16'd50;
+  logic [23:0]       lock_timeout  = 24'd8000;    // 80 us, past the scan and two frames
+  logic [7:0]        scan_words    = 8'd16;
+  logic [6:0]        min_width     = 7'd8;
+  logic [15:0]       error_count;
+
+  bsl_rx dut (.*);
+
+  // CHECKS
+  int errors = 0;
+
+  task automatic fail_check(input string what);
+    errors++;
+    $display("ERROR at %t: %s", $realtime, what);
+  endtask
+
+  // CLOCKS
+  // The forwarded clock parks low while stopped, as the pads do in SLEEP.
+  logic clock_on = 1'b0;
+
+  always #5000 pclk = ~pclk;
+
+  always begin
+    #500;
+    if (clock_on) rx_clk = ~rx_clk;
+    else          rx_clk = 1'b0;
+  end
+
+  // TX FRAME SOURCE
+  localparam int FRAME_WORDS = PRBS_WORDS + ALIGN_WORDS;
+
+  typedef enum int {TRAIN, START, DATA, PRBS} mode_t;
+
+  mode_t       mode = TRAIN;
+  int          frame_position = 0;
+  logic        far_status = 1'b1;       // READY words in the frames
+  logic        go = 1'b0;               // send the start word after this frame
+  logic        mission_prbs = 1'b0;
+  int          data_count = 0;
+  logic [6:0]  prbs_state [8];
+  logic [15:0] tx_word [8];
+  int          tx_bit = 16;
+  logic [63:0] line [8];                // newest bit in bit 0
+  int          lag [8];                 // bits each pin arrives after the TX, sets its slip
+
+  function automatic logic [15:0] prbs_word(input int pin);
+    logic [6:0]  state;
+    logic [15:0] word;
+    state = prbs_state[pin];
+    for (int i = 0; i < 16; i++) begin
+      word[i] = state[6] ^ state[5];
+      state   = {state[5:0], word[i]};
+    end
+    prbs_state[pin] = state;
+    return word;
+  endfunction
+
+  task automatic restart_frames;
+    mode           = TRAIN;
+    frame_position = 0;
+    go             = 1'b0;
+    tx_bit         = 16;
+    for (int p = 0; p < 8; p++) prbs_state[p] = prbs_seed(p);
+  endtask
+
+  task automatic next_words;
+    for (int p = 0; p < 8; p++)
+      case (mode)
+        TRAIN:
+          if (frame_position < PRBS_WORDS)                           tx_word[p] = prbs_word(p);
+          else if (far_status && frame_position >= FRAME_WORDS - STATUS_WORDS) tx_word[p] = READY_WORD;
+          else                                                       tx_word[p] = ALIGN_WORD;
+        START: tx_word[p] = START_WORD;
+        DATA:  tx_word[p] = {4'(p), 12'(data_count)};
+        default: tx_word[p] = prbs_word(p);
+      endcase
+
+    case (mode)
+      TRAIN: begin
+        frame_position++;
+        if (frame_position == FRAME_WORDS) begin
+          frame_position = 0;
+          if (go) mode = START;
+        end
+      end
+      START:
+        if (mission_prbs) mode = PRBS;
+        else              mode = DATA;
+      DATA:  data_count++;
+      default: ;
+    endcase
+  endtask
+
+  task automatic send_bit;
+    if (tx_bit == 16) begin
+      next_words;
+      tx_bit = 0;
+    end
+    for (int p = 0; p < 8; p++) line[p] = {line[p][62:0], tx_word[p][tx_bit]};
+    tx_bit++;
+  endtask
+
+  // EYE AND SLICERS
+  // A slicer decides right only while rx_skew lies inside its window, and at random outside it. With cal
+  // high it decides 1 once the trim's correction exceeds its offset.
+  int   even_low = 20, even_high = 52;
+  int   odd_low = 18, odd_high = 50;
+  int   offset [16];
+  int   seed = 17;
+  int   corrupt_words = 0;              // mission words to corrupt on pin 3
+
+  function automatic int correction(input logic [5:0] code);
+    return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
+  endfunction
+
+  function automatic logic cal_decision(input int slicer);
+    logic [95:0] trims;
+    trims = trim;
+    return correction(trims[6 * slicer +: 6]) > offset[slicer];
+  endfunction
+
+  // rxcap hands over the pair of each cycle on the next rising edge, the odd decision first in time.
+  always @(posedge rx_clk) begin
+    logic [15:0] pairs;
+    logic        odd_bit, even_bit, even_open, odd_open;
+    send_bit;
+    send_bit;
+    even_open = int'(rx_skew) >= even_low && int'(rx_skew) <= even_high;
+    odd_open  = int'(rx_skew) >= odd_low && int'(rx_skew) <= odd_high;
+    for (int p = 0; p < 8; p++) begin
+      odd_bit  = line[p][lag[p] + 1];
+      even_bit = line[p][lag[p]];
+      if (corrupt_words > 0 && p == 3 && mode == PRBS && tx_bit == 16) even_bit = ~even_bit;
+      pairs[2 * p]     = cal[2 * p] ? cal_decision(2 * p) : even_open ? even_bit : 1'($random(seed));
+      pairs[2 * p + 1] = cal[2 * p + 1] ? cal_decision(2 * p + 1) : odd_open ? odd_bit : 1'($random(seed));
+    end
+    if (corrupt_words > 0 && tx_bit == 16) corrupt_words--;
+    #100 rx_q = pairs;
+  end
+
+  // MONITORS
+  // Every move of rx_skew is one step, the lines follow the setting, and every valid word is mission data
+  // in order on all pins.
+  logic [6:0] skew_before = '0;
+  int         steps = 0;
+  int         expected_count = -1;
+  int         valid_words = 0;
+  logic       check_data = 1'b0;
+
+  function automatic logic [24:0] lines_for(input logic [6:0] setting);
+    logic [24:0] lines;
+    lines[1:0] = setting[1:0];
+    for (int k = 0; k < 23; k++) lines[2 + k] = (k < int'(setting) / 4);
+    return lines;
+  endfunction
+
+  always @(posedge rx_wclk) begin
+    if (rx_skew_lines !== lines_for(skew_before))
+      fail_check($sformatf("rx_skew_lines %h for setting %0d", rx_skew_lines, skew_before));
+    if (rx_skew !== skew_before) begin
+      steps++;
+      if (rx_skew > skew_before + 7'd1 || skew_before > rx_skew + 7'd1)
+        fail_check($sformatf("rx_skew moved from %0d to %0d in one step", skew_before, rx_skew));
+    end
+    skew_before <= rx_skew;
+
+    if (rx_valid) begin
+      logic [127:0] words;
+      words = rx_data;
+      valid_words++;
+      if (check_data) begin
+        if (expected_count < 0 && words[11:0] != 12'd0)
+          fail_check($sformatf("first valid word %h is not the one after the start word", words[15:0]));
+        if (expected_count < 0) expected_count = 0;
+        for (int p = 0; p < 8; p++)
+          if (words[16 * p +: 16] != {4'(p), 12'(expected_count)})
+            fail_check($sformatf("pin %0d delivered %h for word %0d", p, words[16 * p +: 16], expected_count));
+        expected_count++;
+      end
+    end
+  end
+
+  logic [2:0] state_before = 3'd0;
+  logic       visited_cal = 1'b0;
+
+  function automatic string state_name(input logic [2:0] state);
+    case (state)
+      RX_WAIT_CLOCK: return "WAIT_CLOCK";
+      RX_SETTLE:     return "SETTLE";
+      RX_CAL:        return "CAL";
+      RX_LOCK:       return "LOCK";
+      RX_ALIGN:      return "ALIGN";
+      RX_READY:      return "READY";
+      RX_PAUSE:      return "PAUSE";
+      default:       return "FAIL";
+    endcase
+  endfunction
+
+  always @(posedge pclk)
+    if (rx_state !== state_before) begin
+      $display("%t: %s -> %s (cause %0d)", $realtime, state_name(state_before), state_name(rx_state),
+               fail_cause);
+      if (rx_state == RX_CAL) visited_cal = 1'b1;
+      state_before <= rx_state;
+    end
+
+  // HELPERS
+  task automatic wait_state(input logic [2:0] state, input int limit_us);
+    int waited;
+    waited = 0;
+    while (rx_state !== state && waited < limit_us * 100) begin
+      @(posedge pclk);
+      waited++;
+    end
+    if (rx_state !== state)
+      fail_check($sformatf("no %s within %0d us (state %s)", state_name(state), limit_us, state_name(rx_state)));
+  endtask
+
+  task automatic reset_dut;
+    clock_on = 1'b0;
+    rst_n    = 1'b0;
+    restart_frames;
+    #100000;
+    skew_before = '0;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic check_trims;
+    logic [95:0] trims;
+    trims = trim;
+    for (int s = 0; s < 16; s++)
+      if (correction(trims[6 * s +: 6]) - offset[s] > 1 || offset[s] - correction(trims[6 * s +: 6]) > 1)
+        fail_check($sformatf("slicer %0d trimmed to %0d for offset %0d", s, correction(trims[6 * s +: 6]),
+                             offset[s]));
+    if (cal !== '0) fail_check("cal still high after CAL");
+  endtask
+
+  task automatic check_centre(input int low, input int high);
+    int centre;
+    centre = low + (high - low + 1) / 2;
+    $display("scan: range_start %0d range_width %0d, rx_skew %0d (passing settings %0d to %0d)",
+             dut.scan.range_start, dut.scan.range_width, rx_skew, low, high);
+    if (dut.scan.range_start != 7'(low) || dut.scan.range_width != 7'(high - low + 1))
+      fail_check("scan found the wrong range");
+    if (rx_skew != 7'(centre)) fail_check($sformatf("rx_skew %0d, centre %0d", rx_skew, centre));
+  endtask
+
+  task automatic send_start(input logic prbs_after);
+    mission_prbs   = prbs_after;
+    check_data     = !prbs_after;
+    expected_count = -1;
+    data_count     = 0;
+    valid_words    = 0;
+    go             = 1'b1;
+  endtask
+
+  task automatic show_alignment;
+    $display("slips %h, word delays %b", dut.slip, dut.word_delay);
+  endtask
+
+  // SETTINGS SCAN TRACE
+  always @(posedge rx_wclk)
+    if (dut.setting_done && $test$plusargs("trace"))
+      $display("setting %0d: %0d even and %0d odd errors", dut.last_setting, dut.last_errors_even,
+               dut.last_errors_odd);
+
+  // CASES
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    for (int s = 0; s < 16; s++) offset[s] = (s * 7) % 41 - 20;     // -20 to +20 LSB
+    lag = '{3, 7, 11, 15, 0, 5, 25, 13};                               // pin 6 a word behind pin 4
+
+    // No clock past clock_timeout, then the clock arrives.
+    reset_dut;
+    wait_state(RX_FAIL, 20);
+    repeat (2) @(posedge pclk);
+    if (fail_cause != CAUSE_NO_CLOCK || !link_fail) fail_check("no clock did not end in FAIL(NO_CLOCK)");
+    #2000000;
+    clock_on = 1'b1;
+    wait_state(RX_SETTLE, 2);
+    wait_state(RX_READY, 120);
+    check_trims;
+    check_centre(20, 50);
+    show_alignment;
+    if (dut.word_delay == '0) fail_check("no pin was held a word, so the word order case was not run");
+    if (valid_words != 0) fail_check("a training word was delivered as valid");
+
+    // Start word and data.
+    if (!far_ready) fail_check("far_ready low while the frames carry READY words");
+    send_start(1'b0);
+    wait (rx_valid === 1'b1);
+    repeat (301) @(posedge rx_wclk);
+    if (expected_count < 300) fail_check($sformatf("only %0d data words checked", expected_count));
+    $display("data: %0d words in order on all pins", expected_count);
+
+    // PAUSE: the clock stops, the eye drifts and the slips change, and the clock returns with training.
+    clock_on = 1'b0;
+    #1000000;
+    if (rx_valid !== 1'b0) fail_check("rx_valid still high 1 us after the clock stopped");
+    if (rx_state != RX_PAUSE || rx_ready) fail_check("stopped clock in READY did not enter PAUSE");
+    begin
+      logic [95:0] kept;
+      logic [6:0]  skew_kept;
+      kept      = trim;
+      skew_kept = rx_skew;
+      visited_cal = 1'b0;
+      even_low += 3; even_high += 3; odd_low += 3; odd_high += 3;
+      lag = '{9, 1, 14, 6, 20, 2, 17, 10};
+      restart_frames;
+      check_data = 1'b0;
+      #5000000;
+      if (trim !== kept || rx_skew !== skew_kept) fail_check("PAUSE did not keep the trims");
+      clock_on = 1'b1;
+      wait_state(RX_LOCK, 2);
+      wait_state(RX_READY, 60);
+      if (visited_cal) fail_check("the way back from PAUSE ran CAL");
+      check_centre(23, 53);
+      show_alignment;
+      if (trim !== kept) fail_check("trims changed on the way back from PAUSE");
+    end
+
+    // A new start word before rx_valid, then PRBS in mission with a few errors injected.
+    if (rx_valid) fail_check("rx_valid high before the new start word");
+    send_start(1'b1);
+    wait (rx_valid === 1'b1);
+    repeat (200) @(posedge rx_wclk);
+    if (error_count != 0) fail_check($sformatf("error_count %0d on clean PRBS", error_count));
+    corrupt_words = 5;
+    repeat (100) @(posedge rx_wclk);
+    $display("mission PRBS: error_count %0d after 5 corrupted bits", error_count);
+    if (error_count < 5 || error_count > 15) fail_check("error_count does not match 5 corrupted bits");
+
+    // An offset beyond the trim range.
+    offset[5] = 40;
+    reset_dut;
+    clock_on = 1'b1;
+    wait_state(RX_FAIL, 10);
+    if (fail_cause != CAUSE_CAL_RANGE) fail_check("offset of 40 LSB did not end in FAIL(CAL_RANGE)");
+    if (dut.out_of_range != 16'h0020) fail_check($sformatf("out_of_range %h", dut.out_of_range));
+    offset[5] = -12;
+
+    // A passing range narrower than min_width.
+    even_low = 60; even_high = 64; odd_low = 58; odd_high = 64;
+    reset_dut;
+    clock_on = 1'b1;
+    wait_state(RX_FAIL, 60);
+    if (fail_cause != CAUSE_SKEW) fail_check("a 5-setting range did not end in FAIL(SKEW)");
+    $display("narrow eye: range_start %0d range_width %0d", dut.scan.range_start, dut.scan.range_width);
+
+    if (errors == 0) $display("PASS bsl_rx_tb");
+    else             $display("FAIL bsl_rx_tb: %0d errors", errors);
+    $finish;
+  end
+
+  // WATCHDOG
+  initial begin
+    #400000000;
+    fail_check("simulation ran past 400 us");
+    $finish;
+  end
+
+endmodule
