@@ -1,0 +1,399 @@
+// Self-checking testbench of bsl_tx alone, with a behavioural detector and core.
+`timescale 1ps/1fs
+module bsl_tx_tb;
+  import bsl_pkg::*;
+
+  localparam int FRAME_WORDS  = PRBS_WORDS + ALIGN_WORDS;
+  localparam int FIRST_STATUS = FRAME_WORDS - STATUS_WORDS;
+  localparam time TX_PERIOD   = 4000;
+
+  // DUT
+  logic             rst_n = 1'b0;
+  logic             tx_clk = 1'b0;
+  logic             tx_wclk;
+  logic             tx_enable = 1'b0;
+  logic [7:0][15:0] tx_data;
+  logic             tx_ready;
+  logic [7:0][7:0]  ser_d;
+  logic             det_start;
+  logic [15:0]      det_therm = '0;
+  logic [3:0]       seg_code;
+  logic             tx_en;
+  logic             mux_en;
+  logic             tx_go = 1'b0;
+  logic             tx_sleep = 1'b0;
+  logic             local_ready = 1'b0;
+  logic             prbs_mission = 1'b0;
+  logic [7:0]       wake_frames = 8'd3;
+  logic [2:0]       tx_state;
+  logic [4:0]       det_count;
+
+  bsl_tx dut (.*);
+
+  always #(TX_PERIOD / 2) tx_clk = ~tx_clk;
+
+  int errors = 0;
+  int checks = 0;
+
+  task automatic fail(input string message);
+    $display("ERROR: %0d ps: %s", $time, message);
+    errors++;
+  endtask
+
+  task automatic expect_true(input logic condition, input string message);
+    checks++;
+    if (condition !== 1'b1) fail(message);
+  endtask
+
+  function automatic logic [3:0] units(input int stages);
+    case (stages)
+      0, 1, 2, 3, 4, 5: units = 4'd15;
+      6:       units = 4'd11;
+      7:       units = 4'd9;
+      8, 9:    units = 4'd8;
+      10, 11:  units = 4'd7;
+      12:      units = 4'd6;
+      default: units = 4'd5;
+    endcase
+  endfunction
+
+  // DETECTOR
+  // Holds a thermometer of `stages` ones from 2.5 ns after start rises and returns to rest 0.3 ns
+  // after it falls, as the samplers follow the line back.
+  int stages = 10;
+
+  always @(posedge det_start) det_therm <= #2500 16'((32'd1 << stages) - 1);
+  always @(negedge det_start) det_therm <= #300 16'h0000;
+
+  // DET_START PULSES
+  time start_rise = 0;
+  time start_fall = 0;
+  int  start_pulses = 0;
+
+  always @(posedge det_start) begin
+    start_rise = $time;
+    start_pulses++;
+    expect_true(start_fall == 0 || $time - start_fall >= TX_PERIOD, "det_start low for less than 4 ns");
+    expect_true(tx_state != 3'(TX_SLEEP), "det_start raised in SLEEP");
+  end
+
+  always @(negedge det_start) begin
+    start_fall = $time;
+    if (tx_enable)
+      expect_true($time - start_rise == TX_PERIOD, $sformatf("det_start high for %0t ps, not 4 ns", $time - start_rise));
+  end
+
+  // CORE
+  // Both bytes of every core word are non-zero, so zero bytes on the pins mark idle, drain and sleep.
+  logic enable_request = 1'b0;
+  int   core_index = 0;
+
+  function automatic logic [15:0] core_word(input int n, input int pin);
+    core_word = 16'h8001 | 16'(pin << 12) | 16'((n & 32'h7FF) << 1);
+  endfunction
+
+  always_comb
+    for (int pin = 0; pin < 8; pin++) tx_data[pin] = core_word(core_index, pin);
+
+  always @(posedge tx_clk) begin
+    if (!tx_wclk) begin
+      if (tx_ready) core_index <= core_index + 1;
+      tx_enable <= enable_request;
+    end
+  end
+
+  // ENABLE TO CODE
+  // det_start must follow tx_enable in the same time step, and the code be at seg_code by the
+  // tx_clk edge 4 ns later.
+  logic     from_off;
+  int       enables = 0;
+  time      enable_time = 0;
+
+  always @(posedge tx_enable) begin
+    from_off = (tx_state == 3'(TX_OFF));
+    #1;
+    if (from_off) begin
+      enables++;
+      enable_time = $time - 1;
+      expect_true(det_start, "det_start did not rise with tx_enable");
+      #(TX_PERIOD);
+      expect_true(seg_code == units(stages), $sformatf("code %0d, not %0d, 4 ns after enable", seg_code, units(stages)));
+      expect_true(det_count == 5'(stages), $sformatf("det_count %0d, not %0d", det_count, stages));
+      expect_true(tx_state == 3'(TX_DETECT) && tx_en && mux_en, "DETECT, tx_en and mux_en not set with the code");
+    end
+  end
+
+  // CODE CHANGES
+  time code_time = 0;
+  int  code_changes = 0;
+  logic [3:0] code_before = 4'd15;
+  logic [3:0] code_or = '0;
+  int  or_cycles_seen = 0;
+
+  always @(seg_code) begin
+    expect_true(seg_code != 0, "segment code 0");
+    code_changes++;
+    if (code_or != 0 && code_before == code_or && $time - code_time == TX_PERIOD) or_cycles_seen++;
+    code_before = seg_code;
+    code_time = $time;
+  end
+
+  // PRBS REFERENCE
+  logic [6:0] reference [0:7];
+
+  initial for (int pin = 0; pin < 8; pin++) reference[pin] = prbs_seed(pin);
+
+  function automatic logic prbs_word_matches(input logic [7:0][15:0] word);
+    logic [6:0]  state;
+    logic [15:0] expected;
+    prbs_word_matches = 1'b1;
+    for (int pin = 0; pin < 8; pin++) begin
+      state = reference[pin];
+      for (int k = 0; k < 16; k++) begin
+        expected[k] = state[6] ^ state[5];
+        state = {state[5:0], expected[k]};
+      end
+      if (word[pin] != expected) prbs_word_matches = 1'b0;
+    end
+  endfunction
+
+  task automatic prbs_advance;
+    logic [6:0] state;
+    for (int pin = 0; pin < 8; pin++) begin
+      state = reference[pin];
+      for (int k = 0; k < 16; k++) state = {state[5:0], state[6] ^ state[5]};
+      reference[pin] = state;
+    end
+  endtask
+
+  function automatic logic all_pins(input logic [7:0][15:0] word, input logic [15:0] value);
+    all_pins = 1'b1;
+    for (int pin = 0; pin < 8; pin++) if (word[pin] != value) all_pins = 1'b0;
+  endfunction
+
+  // PIN MONITOR
+  // A word leaves as its low byte after a tx_wclk falling edge and its high byte after the rising one.
+  typedef enum int {IDLE, FRAME, MISSION} monitor_mode_t;
+
+  monitor_mode_t    mode = IDLE;
+  logic [7:0][7:0]  low_bytes;
+  logic [7:0][15:0] word;
+  int               position = 0;       // frame word expected next
+  int               frames = 0;         // whole frames of this training
+  int               frames_at_start = -1;
+  int               starts = 0;
+  int               status_ready = 0;   // frames whose status words were READY_WORD
+  int               status_align = 0;
+  logic             status_word_ready;
+  int               expected_index = 0; // core word expected next in MISSION
+  int               mission_words = 0;
+  int               prbs_mission_words = 0;
+  time              frame_time = 0;
+  int               bytes_after_data = 0;
+
+  task automatic frame_word;
+    if (position < PRBS_WORDS) begin
+      expect_true(prbs_word_matches(word), $sformatf("frame word %0d is not the PRBS7 expected", position));
+      prbs_advance();
+    end else if (position < FIRST_STATUS) begin
+      expect_true(all_pins(word, ALIGN_WORD), $sformatf("frame word %0d is not ALIGN_WORD", position));
+    end else begin
+      if (position == FIRST_STATUS) status_word_ready = all_pins(word, READY_WORD);
+      expect_true(all_pins(word, status_word_ready ? READY_WORD : ALIGN_WORD),
+                  $sformatf("status word %0d is not a uniform READY_WORD or ALIGN_WORD", position));
+    end
+    if (position == FRAME_WORDS - 1) begin
+      frames++;
+      if (status_word_ready) status_ready++;
+      else                   status_align++;
+      position = 0;
+    end else begin
+      position++;
+    end
+  endtask
+
+  always @(negedge tx_clk) begin
+    if (!tx_wclk) begin
+      low_bytes = ser_d;
+    end else begin
+      for (int pin = 0; pin < 8; pin++) word[pin] = {ser_d[pin], low_bytes[pin]};
+
+      if (all_pins(word, 16'h0000)) begin
+        if (mode == FRAME)
+          expect_true(tx_state == 3'(TX_OFF), $sformatf("training broken off at frame word %0d", position));
+        mode = IDLE;
+      end else begin
+        case (mode)
+          IDLE: begin
+            mode = FRAME;
+            frame_time = $time;
+            position = 0;
+            frames = 0;
+            frames_at_start = -1;
+            frame_word();
+          end
+          FRAME: begin
+            if (position == 0 && all_pins(word, START_WORD)) begin
+              mode = MISSION;
+              starts++;
+              frames_at_start = frames;
+            end else begin
+              frame_word();
+            end
+          end
+          default: begin
+            if (prbs_mission) begin
+              expect_true(prbs_word_matches(word), "MISSION word is not the PRBS7 expected");
+              prbs_advance();
+              prbs_mission_words++;
+            end else begin
+              for (int pin = 0; pin < 8; pin++)
+                expect_true(word[pin] == core_word(expected_index, pin),
+                            $sformatf("MISSION pin %0d sent %h, core word %0d is %h", pin, word[pin],
+                                      expected_index, core_word(expected_index, pin)));
+              expected_index++;
+              mission_words++;
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+  // BYTES BEFORE PARKING
+  always @(posedge tx_clk) begin
+    if (ser_d != '0) begin
+      bytes_after_data <= 0;
+    end else if (mux_en) begin
+      bytes_after_data <= bytes_after_data + 1;
+    end
+  end
+
+  // HELPERS
+  task automatic word_clocks(input int count);
+    repeat (count) @(posedge tx_wclk);
+    #1;
+  endtask
+
+  task automatic wait_frames(input int count, input int word_in_frame);
+    wait (mode == FRAME && frames == count && position >= word_in_frame);
+  endtask
+
+  always @(negedge tx_clk)
+    if (rst_n)
+      expect_true(tx_ready == (tx_state == 3'(TX_MISSION) && !prbs_mission),
+                  "tx_ready not high exactly in MISSION with core data");
+
+  // SCENARIO
+  int   accepted;
+  int   changes;
+  int   dither = 20261;
+
+  initial begin
+    #(10 * TX_PERIOD + 1100);
+
+    // OFF after reset
+    rst_n = 1'b1;
+    word_clocks(6);
+    expect_true(tx_state == 3'(TX_OFF) && !tx_en && !mux_en && !det_start && seg_code == 4'd15 && !tx_ready,
+                "OFF after reset with code 15 and outputs low");
+
+    // BRING-UP
+    enable_request = 1'b1;
+    wait (mode == FRAME);
+    expect_true(frame_time - enable_time == 50_000,
+                $sformatf("first frame word complete %0d ps after enable, not 50 ns", frame_time - enable_time));
+    wait_frames(1, FIRST_STATUS + 5);
+    #1234 local_ready = 1'b1;
+    wait_frames(3, 500);
+    #777 tx_go = 1'b1;
+    wait (mode == MISSION);
+    expect_true(frames_at_start == 4, $sformatf("start word after %0d frames, not 4", frames_at_start));
+    expect_true(status_align == 2 && status_ready == 2,
+                $sformatf("status words: %0d frames ALIGN, %0d READY, not 2 and 2", status_align, status_ready));
+    expect_true(tx_state == 3'(TX_MISSION), "not in MISSION after the start word");
+    word_clocks(200);
+
+    // DITHER AND A TWO-STAGE MOVE IN MISSION
+    changes = code_changes;
+    for (int n = 0; n < 1000; n++) begin
+      @(posedge tx_wclk);
+      dither = dither * 1103515245 + 12345;
+      stages = dither[16] ? 9 : 10;
+    end
+    word_clocks(4);
+    expect_true(code_changes == changes && seg_code == 4'd7, "code moved while the count dithered between 9 and 10");
+    stages = 10;
+    word_clocks(4);
+    code_or = 4'd15;
+    stages = 8;
+    word_clocks(4);
+    expect_true(or_cycles_seen == 1 && seg_code == 4'd8, "code 7 to 8 did not pass through 15 for exactly one cycle");
+    code_or = '0;
+
+    // SLEEP
+    #999 tx_sleep = 1'b1;
+    wait (!mux_en);
+    #1;
+    expect_true(tx_state == 3'(TX_SLEEP) && tx_en && !tx_ready, "SLEEP keeps tx_en and drops tx_ready");
+    expect_true(bytes_after_data == 2, $sformatf("%0d zero bytes with mux_en high after the last data byte, not 2",
+                                               bytes_after_data));
+    word_clocks(2);
+    accepted = core_index;
+    expect_true(expected_index == accepted, $sformatf("%0d core words accepted, %0d sent", accepted, expected_index));
+    start_pulses = 0;
+    word_clocks(200);
+    expect_true(start_pulses == 0 && ser_d == '0 && !mux_en && core_index == accepted,
+                "SLEEP must hold det_start low, the pins at zero and accept nothing");
+
+    // WAKE WITH TX_GO STILL HIGH
+    #333 tx_sleep = 1'b0;
+    wait (mux_en);
+    #1;
+    expect_true(tx_state == 3'(TX_DETECT), "a wake does not pass through DETECT");
+    wait (mode == MISSION);
+    expect_true(frames_at_start == 3, $sformatf("wake trained %0d frames, not wake_frames (3)", frames_at_start));
+    word_clocks(100);
+    expect_true(expected_index + 3 >= core_index && mission_words > 0, "core words lost over the wake");
+
+    // WAKE_FRAMES BELOW TWO
+    wake_frames = 8'd1;
+    tx_sleep = 1'b1;
+    wait (!mux_en);
+    word_clocks(20);
+    tx_sleep = 1'b0;
+    wait (mode == FRAME);
+    wait (mode == MISSION);
+    expect_true(frames_at_start == 2, $sformatf("wake trained %0d frames with wake_frames 1, not 2", frames_at_start));
+    word_clocks(50);
+
+    // OFF, THEN PRBS IN MISSION FROM A FRESH ENABLE
+    enable_request = 1'b0;
+    word_clocks(2);
+    expect_true(tx_state == 3'(TX_OFF) && !tx_en && !mux_en && !tx_ready, "tx_enable low does not return to OFF");
+    accepted = core_index;
+    wait (mode == IDLE);
+    prbs_mission = 1'b1;
+    stages = 13;
+    word_clocks(10);
+    enable_request = 1'b1;
+    wait (mode == MISSION);
+    expect_true(frames_at_start == 2, $sformatf("PRBS bring-up trained %0d frames, not 2", frames_at_start));
+    word_clocks(300);
+    expect_true(prbs_mission_words > 250 && core_index == accepted, "PRBS in MISSION took core words or stopped");
+
+    // RESULT
+    expect_true(enables == 2, $sformatf("%0d enables from OFF checked, not 2", enables));
+    if (errors == 0) $display("PASS bsl_tx_tb: %0d checks", checks);
+    else             $display("FAIL bsl_tx_tb: %0d errors in %0d checks", errors, checks);
+    $finish;
+  end
+
+  // WATCHDOG
+  initial begin
+    #(200_000_000);
+    fail("scenario did not finish in 200 us");
+    $finish;
+  end
+
+endmodule
