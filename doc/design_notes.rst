@@ -245,3 +245,15 @@ the fast corner's lane). Against the fine sweep of the CI run of commit
   with reltol alone and 414 with abstol and vntol, with its crossings (far1, near1, cfar, rclk, rclkb and the
   captured decisions) within 1 ps and each supply's charge within 0.01 percent. chgtol 1e-13 took 313 seconds
   but put rclk 10.7 ps late, and trtol 10 took 379 seconds with rclk 3.5 ps late, so neither is used.
+
+TX controller (bsl_tx)
+----------------------
+
+* The first cut of the 64-read hold in ``pvt_map`` counted the reads of a new count less one and applied the
+  move when the counter reached 63, which is the 65th read. The counter now holds the number of reads in a row,
+  the first read setting it to one, and ``tests/test_pvtmap.py`` checks that the 63rd equal read leaves the code
+  and the 64th moves it.
+* Icarus 13 rejects a loop variable that selects an element of a packed array on the left of a nonblocking
+  assignment, and it has no streaming operator. ``tx_gear`` has a generate loop over the pins, and
+  ``prbs7_gen`` builds its sixteen bits and its next state from continuous assignments. This also avoids the
+  warning that Icarus prints for every constant select in an ``always_comb`` loop.
