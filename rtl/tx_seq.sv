@@ -32,19 +32,20 @@ module tx_seq
   logic       enough;
 
   // DETECTOR REQUEST
-  // tx_enable reaches det_start through one gate, so the code arrives one word clock after enable.
-  // det_request rises only on edges where tx_enable can't fall, so det_start never glitches. Once
+  // tx_enable reaches det_start through one gate, and the count is mapped on the tx_clk edge 4 ns
+  // later. det_request rises only on edges where tx_enable can't fall, so det_start never glitches. Once
   // out of OFF the detector is started in the second half of every word clock and read on the word
   // edge, so its line rests for 4 ns between reads.
   assign det_start = tx_enable & det_request;
   assign direct    = (state == TX_OFF);
 
   // WAKE TRAINING
-  // The default of 8 frames (70 us) must cover the far RX's exit from PAUSE, since the reverse link
-  // in MISSION carries no READY back: clock detect 1 us, a rescan of about 32 settings of 64 words
+  // The register default of 8 frames (70 us) covers the far RX's exit from PAUSE, which the reverse
+  // link in MISSION can't report back: clock detect 1 us, a rescan of about 32 settings of 64 words
   // with their settling words (17 us), up to a frame to reach the next alignment block (8.7 us) and
   // LOCK (4.1 us) make about 31 us. Eight frames also hold a full 96-setting scan (about 63 us).
-  // Fewer than two frames are never sent.
+  // The minimum holds after every DETECT, so a re-enable with tx_go still high trains as long, and
+  // fewer than two frames are never sent.
   assign min_frames = (wake_frames < 8'd2) ? 8'd2 : wake_frames;
   assign enough     = (frames == 8'hFF) || (frames + 8'd1 >= min_frames);
 
@@ -72,7 +73,6 @@ module tx_seq
       det_request <= !word_edge && state != TX_SLEEP;
 
       case (state)
-        // OFF
         TX_OFF: begin
           if (det_start) begin
             state        <= TX_DETECT;
@@ -85,7 +85,6 @@ module tx_seq
           end
         end
 
-        // DETECT
         // The pads send zeros for DETECT_WORDS word clocks, so mux_en is retimed into the serialiser
         // and its pipeline is full before the first training word.
         TX_DETECT: begin
@@ -99,7 +98,6 @@ module tx_seq
           end
         end
 
-        // TRAIN
         TX_TRAIN: begin
           if (go) go_seen <= 1'b1;
           if (word_edge && send_start) begin
@@ -112,7 +110,6 @@ module tx_seq
           end
         end
 
-        // MISSION
         TX_MISSION: begin
           if (word_edge) begin
             if (sleep) begin
@@ -125,7 +122,6 @@ module tx_seq
           end
         end
 
-        // SLEEP
         // mux_en parks dout within a 1 GHz cycle, while a byte taken on ld_clk falling needs the
         // serialiser's latency to reach dout. mux_en therefore falls on the fifth edge after the sleep
         // decision, 12 ns after the last data byte is launched, when only part of a word of zeros has
