@@ -1,0 +1,464 @@
+"""Parameters of the real-number models, from block benches, written as model/params.svh."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/bigslope.toml"
+LIMITS = ROOT / "signoff" / "bigslope.limits.toml"
+CORNERS = ("typical", "slow", "fast")
+SLOTS = 2
+# ngspice processes that a bench runs side by side
+WEIGHT = {"clockpath": 2}
+
+UI_PS = 500.0
+DETECTOR_WINDOW_PS = 500.0
+TRIM_FULL_SCALE = 31
+SKEW_TOP = 95
+TABLE_TOLERANCE_MV = 0.05
+
+# Start rises about 0.3 ns after a clk rising edge in bench detector (tx_clk 0.1 ns after clk, then the start
+# flop and its buffer), so the strobe follows start by 0.7 + 1.0 + 0.5 ns.
+DETECTOR_START_TO_STROBE_PS = 2200.0
+
+# ASSUMPTIONS
+NOISE_MV = 3.0                 # rms at the slicer input
+RX_RAIL_NOISE_MV = 3.0         # rms on the RX 1.2 V rail, turned into clock jitter by the rail sensitivity
+CLOCK_TEMP_PER_C = 0.02 / 145  # clock path delay, from the crossing table of review E2
+SLICER_SIGMA_MV = 12.0         # offset sigma until a mismatch run of slicer_search gives one
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+class ParamsError(RuntimeError):
+    """A bench did not run, or a figure the models need is missing or unreadable."""
+
+
+# BENCH OUTPUT
+
+def parse_figures(text, source="output"):
+    """name = number lines of a bench's output. A name printed twice must carry one value; a line of the form
+    name = something that is not a number is kept as garbled, and fails when it is asked for."""
+    figures, garbled = {}, {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if not found:
+            continue
+        name, value = found[1], found[2]
+        if not NUMBER.match(value):
+            garbled[name] = value
+            continue
+        number = float(value)
+        if name in figures and figures[name] != number:
+            raise ParamsError(f"{source}: {name} printed as {figures[name]:g} and {number:g}")
+        figures[name] = number
+    return Figures(figures, garbled, source)
+
+
+class Figures:
+    def __init__(self, values, garbled, source):
+        self.values = values
+        self.garbled = garbled
+        self.source = source
+
+    def __getitem__(self, name):
+        if name in self.garbled:
+            raise ParamsError(f"{self.source}: {name} = {self.garbled[name]!r} is not a number")
+        if name not in self.values:
+            raise ParamsError(f"{self.source}: no figure {name}")
+        value = self.values[name]
+        if not math.isfinite(value):
+            raise ParamsError(f"{self.source}: {name} is {value}")
+        return value
+
+    def integer(self, name):
+        value = self[name]
+        if value != int(value):
+            raise ParamsError(f"{self.source}: {name} = {value:g} is not a whole number")
+        return int(value)
+
+    def names(self, pattern):
+        return [name for name in self.values if re.fullmatch(pattern, name)]
+
+
+def read_run(folder, bench, corner):
+    """The figures that one signoff sim run of a bench printed."""
+    log = Path(folder) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise ParamsError(f"{bench} at {corner}: no output at {log}")
+    return parse_figures(log.read_text(), f"{bench} at {corner}")
+
+
+def run_bench(bench, corner, folder, root=ROOT):
+    folder = Path(folder)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "signoff.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    return read_run(folder, bench, corner)
+
+
+class Runner:
+    """Runs every bench at every corner that is not given an existing output folder, SLOTS ngspice at a time."""
+
+    def __init__(self, folder, given=None, root=ROOT):
+        self.folder = Path(folder)
+        self.given = dict(given or {})
+        self.root = root
+        self.free = SLOTS
+        self.lock = threading.Condition()
+
+    def one(self, bench, corner):
+        if (bench, corner) in self.given:
+            return read_run(self.given[(bench, corner)], bench, corner)
+        weight = min(WEIGHT.get(bench, 1), SLOTS)
+        with self.lock:
+            self.lock.wait_for(lambda: self.free >= weight)
+            self.free -= weight
+        try:
+            return run_bench(bench, corner, self.folder / f"{bench}_{corner}", self.root)
+        finally:
+            with self.lock:
+                self.free += weight
+                self.lock.notify_all()
+
+    def all(self, benches, corners):
+        jobs = sorted(((bench, corner) for corner in corners for bench in benches),
+                      key=lambda job: -WEIGHT.get(job[0], 1))
+        with ThreadPoolExecutor(SLOTS) as pool:
+            futures = {job: pool.submit(self.one, *job) for job in jobs}
+            return {job: future.result() for job, future in futures.items()}
+
+
+# DERIVED PARAMETERS
+
+def corner_rails():
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def detector(found):
+    stages = found.integer("stages")
+    if not 0 <= stages <= 16:
+        raise ParamsError(f"{found.source}: {stages} stages")
+    hold = found["start_to_held_ns"] * 1e3 - DETECTOR_START_TO_STROBE_PS
+    if hold < 0:
+        raise ParamsError(f"{found.source}: therm held {found['start_to_held_ns']} ns after start, before the strobe")
+    # The middle of the interval in which floor(window / t) gives the bench's count
+    return {"det_stages": stages, "det_stage_ps": DETECTOR_WINDOW_PS / (stages + 0.5), "det_hold_ps": hold}
+
+
+def serialiser(found):
+    latency = found["latency_ps"]
+    if not 0 < latency < 4000:
+        raise ParamsError(f"{found.source}: latency {latency} ps")
+    return {"ser_latency_ps": latency}
+
+
+def slicer(search, timing):
+    lsb = search["lsb_mv"]
+    lower, raise_ = search["range_lower_mv"], search["range_raise_mv"]
+    if not 0 < lsb < lower / 4 or not 0 < lsb < raise_ / 4:
+        raise ParamsError(f"{search.source}: trim LSB {lsb} mV against ranges {lower} and {raise_} mV")
+    decision, to_q = timing["decision_delay_ps"], timing["clk_to_q_ps"]
+    if not 0 <= decision < to_q < 1000:
+        raise ParamsError(f"{timing.source}: decision delay {decision} ps and clock-to-q {to_q} ps")
+    return {"slicer_offset_mv": search["offset_mv"], "trim_lsb_mv": lsb, "trim_lower_mv": lower,
+            "trim_raise_mv": raise_, "decision_ps": decision, "clk_to_q_ps": to_q}
+
+
+def crossing_time(table, grid_ps, level):
+    """First time at which a rising step table reaches level, linearly interpolated."""
+    for index in range(1, len(table)):
+        if table[index - 1] < level <= table[index]:
+            share = (level - table[index - 1]) / (table[index] - table[index - 1])
+            return (index - 1 + share) * grid_ps
+    raise ParamsError(f"a step table never reaches {level:.4g} mV")
+
+
+def steps(found):
+    grid = found["grid_ps"]
+    samples = found.integer("samples")
+    codes = sorted({int(name.split("code")[1].split("_")[0]) for name in found.names(r"own_rise_mv_code\d+_\d+")})
+    if not codes or samples < 2 or grid <= 0:
+        raise ParamsError(f"{found.source}: no step tables")
+    result = {"grid_ps": grid, "samples": samples, "codes": codes, "tables": {}, "per_code": {}}
+    for code in codes:
+        tables = {}
+        for kind in ("own_rise", "own_fall", "coupled_rise", "coupled_fall"):
+            tables[kind] = [found[f"{kind}_mv_code{code}_{index}"] for index in range(samples)]
+        result["tables"][code] = tables
+        vref = found[f"vref_mv_code{code}"]
+        rise = crossing_time(tables["own_rise"], grid, vref)
+        fall = crossing_time(tables["own_fall"], grid, tables["own_fall"][-1] - vref)
+        result["per_code"][code] = {
+            "ron_ohm": (found[f"ron_pd_ohm_code{code}"] + found[f"ron_pu_ohm_code{code}"]) / 2,
+            "edge_ps": (found[f"pad_rise_ps_code{code}"] + found[f"pad_fall_ps_code{code}"]) / 2,
+            "far_edge_ps": (found[f"far_rise_ps_code{code}"] + found[f"far_fall_ps_code{code}"]) / 2,
+            "clock_pad_ps": (found[f"clock_rise_ps_code{code}"] + found[f"clock_fall_ps_code{code}"]) / 2,
+            "data_pad_ps": (rise + fall) / 2,
+            "vref_mv": vref,
+            "swing_mv": (tables["own_rise"][-1] + tables["own_fall"][-1]) / 2,
+        }
+    return result
+
+
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def clock_path(found, step_result, corner_vdd):
+    """Delay of rclk after the clock pad at setting 0, step a setting, odd-edge spread and RX rail sensitivity.
+
+    clockpath gives, for each split-rail case, the setting chosen and where the slicer clocks sit in the eye at
+    it. The model's own far-end delays of data and clock are taken out, so that at the same setting the model's
+    clocks sit where the transistors' do. The offsets are known modulo a UI, and both cases are taken to sample
+    the same bit."""
+    from bigslope.benches.clockpath import CASES
+
+    code = found.integer("segment_code")
+    if code not in step_result["per_code"]:
+        raise ParamsError(f"{found.source}: code {code} has no step table")
+    own = step_result["per_code"][code]
+    points = []
+    for case, (_, vdd_rx) in CASES.items():
+        setting = found.integer(f"setting_{case}")
+        step = found[f"trim_range_ps_{case}"] / SKEW_TOP
+        offset = found[f"sample_offset_ui_{case}"] * UI_PS
+        spread = wrap((found[f"sample_offset_odd_ui_{case}"] - found[f"sample_offset_ui_{case}"]) * UI_PS, UI_PS)
+        delay = offset + own["data_pad_ps"] - own["clock_pad_ps"] - step * setting
+        points.append(((vdd_rx - corner_vdd) * 1e3, delay, step, spread))
+    (rail_a, delay_a, step_a, spread_a), (rail_b, delay_b, step_b, spread_b) = points
+    if rail_a == rail_b:
+        raise ParamsError("the clockpath cases hold the RX rail at one level")
+    slope = (delay_b - delay_a) / (rail_b - rail_a)
+
+    def at_nominal(value_a, value_b):
+        return value_a + (value_b - value_a) * (0 - rail_a) / (rail_b - rail_a)
+
+    delay0 = at_nominal(delay_a, delay_b) % UI_PS + 2 * UI_PS
+    step = at_nominal(step_a, step_b)
+    if step <= 0:
+        raise ParamsError(f"{found.source}: trim step {step:.3g} ps")
+    return {"clk_delay0_ps": delay0, "clk_step_ps": step, "clk_spread_ps": at_nominal(spread_a, spread_b),
+            "rail_ps_per_mv": -slope, "clock_code": code}
+
+
+BENCHES = ("detector", "ser8to1", "slicer_search", "slicer_timing", "channel_steps", "clockpath")
+
+
+def derive(figures, corners):
+    rails = corner_rails()
+    result = {}
+    for corner in corners:
+        if corner not in rails:
+            raise ParamsError(f"no corner {corner} in {LIMITS.name}")
+        table = steps(figures[("channel_steps", corner)])
+        params = {"temp_c": float(rails[corner]["temp"]), "vdd": float(rails[corner]["vdd"])}
+        params.update(detector(figures[("detector", corner)]))
+        params.update(serialiser(figures[("ser8to1", corner)]))
+        params.update(slicer(figures[("slicer_search", corner)], figures[("slicer_timing", corner)]))
+        params.update(clock_path(figures[("clockpath", corner)], table, params["vdd"]))
+        params["steps"] = table
+        params["vref_mv"] = sum(each["vref_mv"] for each in table["per_code"].values()) / len(table["per_code"])
+        params["jitter_ps"] = abs(params["rail_ps_per_mv"]) * RX_RAIL_NOISE_MV
+        result[corner] = params
+    return result
+
+
+# WRITING
+
+def number(value):
+    return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
+
+
+def corner_function(name, corners, params, key, source, kind="real"):
+    def text(value):
+        return str(int(value)) if kind == "int" else number(value)
+
+    lines = [f"  // {source}", f"  function automatic {kind} {name}(input int corner);", "    case (corner)"]
+    lines += [f"      {CORNER_INDEX[corner]}: {name} = {text(params[corner][key])};" for corner in corners]
+    lines += [f"      default: {name} = {text(params[corners[0]][key])};", "    endcase", "  endfunction", ""]
+    return lines
+
+
+CORNER_INDEX = {"typical": 0, "slow": 1, "fast": 2}
+
+
+def trimmed(table):
+    """The table up to the last sample that differs from its final value by more than the tolerance."""
+    final = table[-1]
+    last = 0
+    for index, value in enumerate(table):
+        if abs(value - final) > TABLE_TOLERANCE_MV:
+            last = index
+    return table[:last + 2]
+
+
+def table_function(name, corners, params, kind):
+    lines = [f"  function automatic real {name}(input int corner, input int code, input int index);",
+             f"    {name} = 0.0;", "    case (corner * 16 + code)"]
+    for corner in corners:
+        for code, tables in params[corner]["steps"]["tables"].items():
+            values = trimmed(tables[kind])
+            lines.append(f"      {CORNER_INDEX[corner] * 16 + code}: case (index)")
+            lines += [f"        {index}: {name} = {number(value)};" for index, value in enumerate(values)]
+            lines.append(f"        default: {name} = {number(tables[kind][-1])};")
+            lines.append("      endcase")
+    lines += ["      default: ;", "    endcase", "  endfunction", ""]
+    return lines
+
+
+def code_function(name, corners, params, key, source):
+    lines = [f"  // {source}", f"  function automatic real {name}(input int corner, input int code);",
+             f"    {name} = 0.0;", "    case (corner * 16 + code)"]
+    for corner in corners:
+        for code, values in params[corner]["steps"]["per_code"].items():
+            lines.append(f"      {CORNER_INDEX[corner] * 16 + code}: {name} = {number(values[key])};")
+    lines += ["      default: ;", "    endcase", "  endfunction", ""]
+    return lines
+
+
+def nearest_code_function(corners, params):
+    """Every code 1 to 15 onto the nearest code with a step table, the stronger one on a tie."""
+    lines = ["  // codes without a step table take the nearest one that has it",
+             "  function automatic int table_code(input int corner, input int code);",
+             "    table_code = code;", "    case (corner * 16 + code)"]
+    for corner in corners:
+        measured = sorted(params[corner]["steps"]["tables"])
+        for code in range(1, 16):
+            nearest = min(measured, key=lambda each: (abs(each - code), -each))
+            if nearest != code:
+                lines.append(f"      {CORNER_INDEX[corner] * 16 + code}: table_code = {nearest};")
+    lines += ["      default: ;", "    endcase", "  endfunction", ""]
+    return lines
+
+
+def render(params, corners, command, sources):
+    missing = [corner for corner in CORNERS if corner not in corners]
+    first = corners[0]
+    lines = [
+        "// Generated by python3 -m bigslope.model_params; do not edit.",
+        f"// Command: {command}",
+        f"// Benches: {', '.join(BENCHES)} at {', '.join(corners)}, from signoff/bigslope.toml.",
+        *(f"// Run: {source}" for source in sources),
+        f"// Assumptions, not measured: noise_mv {NOISE_MV:g} mV rms at the slicer input; jitter_ps from an RX rail",
+        f"// noise of {RX_RAIL_NOISE_MV:g} mV rms times the rail sensitivity; clock path delay {CLOCK_TEMP_PER_C * 100:.4g} percent",
+        f"// a degree C (review E2's crossing table); slicer offset sigma {SLICER_SIGMA_MV:g} mV (architecture figure).",
+    ]
+    if missing:
+        lines.append(f"// Corners not generated ({', '.join(missing)}) take the {first} set.")
+    lines += ["", "`ifndef RNM_PARAMS_SVH", "`define RNM_PARAMS_SVH", "", "package rnm_params;", ""]
+
+    lines += ["  // GRID AND CORNERS", f"  localparam real UI_PS = {number(UI_PS)};",
+              f"  localparam real TABLE_GRID_PS = {number(params[first]['steps']['grid_ps'])};",
+              f"  localparam int TABLE_SAMPLES = {params[first]['steps']['samples']};", ""]
+    for corner in corners:
+        step = params[corner]["steps"]
+        if step["grid_ps"] != params[first]["steps"]["grid_ps"] or step["samples"] != params[first]["steps"]["samples"]:
+            raise ParamsError(f"step tables at {corner} are on another grid")
+    lines += corner_function("temp_c", corners, params, "temp_c", "corner temperature, signoff/bigslope.limits.toml")
+
+    lines += ["  // DETECTOR"]
+    lines += corner_function("det_stages", corners, params, "det_stages", "detector.stages", "int")
+    lines += corner_function("det_stage_ps", corners, params, "det_stage_ps",
+                             "500 ps / (detector.stages + 0.5), so floor(500 / t) gives the count")
+    lines += corner_function("det_hold_ps", corners, params, "det_hold_ps",
+                             "detector.start_to_held_ns less 2.2 ns from start to the strobe in that bench")
+
+    lines += ["  // SERIALISER"]
+    lines += corner_function("ser_latency_ps", corners, params, "ser_latency_ps",
+                             "ser8to1.latency_ps, ld_clk falling to the first bit at dout")
+
+    lines += ["  // DRIVER"]
+    lines += code_function("ron_ohm", corners, params, "ron_ohm", "channel_steps.ron_pd_ohm and ron_pu_ohm, mean")
+    lines += code_function("edge_ps", corners, params, "edge_ps",
+                           "channel_steps.pad_rise_ps and pad_fall_ps, 20 to 80 percent at the pad, mean")
+    lines += nearest_code_function(corners, params)
+
+    lines += ["  // CHANNEL", "  // channel_steps tables in mV from the din crossing, each a rising step:",
+              "  // own rise and fall of the middle line, and an outer aggressor's rise and fall coupled into it"]
+    for kind in ("own_rise", "own_fall", "coupled_rise", "coupled_fall"):
+        lines += table_function(f"{kind}_mv", corners, params, kind)
+    lines += code_function("swing_mv", corners, params, "swing_mv", "final values of the own tables, mean")
+    lines += corner_function("vref_mv", corners, params, "vref_mv", "channel_steps.vref_mv, vrefgen's output, mean over codes")
+    lines += code_function("clock_pad_ps", corners, params, "clock_pad_ps",
+                           "channel_steps.clock_rise_ps and clock_fall_ps, din to the far clock pad at vref, mean")
+
+    lines += ["  // SLICER"]
+    lines += corner_function("slicer_offset_mv", corners, params, "slicer_offset_mv", "slicer_search.offset_mv")
+    lines += [f"  // assumption", f"  localparam real SLICER_SIGMA_MV = {number(SLICER_SIGMA_MV)};", ""]
+    lines += corner_function("trim_lsb_mv", corners, params, "trim_lsb_mv", "slicer_search.lsb_mv")
+    lines += corner_function("trim_lower_mv", corners, params, "trim_lower_mv", "slicer_search.range_lower_mv")
+    lines += corner_function("trim_raise_mv", corners, params, "trim_raise_mv", "slicer_search.range_raise_mv")
+    lines += corner_function("decision_ps", corners, params, "decision_ps", "slicer_timing.decision_delay_ps")
+    lines += corner_function("clk_to_q_ps", corners, params, "clk_to_q_ps", "slicer_timing.clk_to_q_ps")
+
+    lines += ["  // CLOCK PATH", "  // clockpath, both split-rail cases brought to the corner's own RX rail"]
+    lines += corner_function("clk_delay0_ps", corners, params, "clk_delay0_ps",
+                             "far clock pad to rx_clk at setting 0, modulo a UI, placed in the third UI")
+    lines += corner_function("clk_step_ps", corners, params, "clk_step_ps", "clockpath.trim_range_ps / 95")
+    lines += corner_function("clk_spread_ps", corners, params, "clk_spread_ps",
+                             "clockpath.sample_offset_odd_ui less sample_offset_ui, in ps")
+    lines += corner_function("rail_ps_per_mv", corners, params, "rail_ps_per_mv",
+                             "clockpath delay change against the RX rail between the cases")
+    lines += [f"  // assumption", f"  localparam real CLOCK_TEMP_PER_C = {CLOCK_TEMP_PER_C:.6g};", ""]
+
+    lines += ["  // NOISE AND JITTER (assumptions)", f"  localparam real NOISE_MV = {number(NOISE_MV)};"]
+    lines += corner_function("jitter_ps", corners, params, "jitter_ps",
+                             f"rail_ps_per_mv times {RX_RAIL_NOISE_MV:g} mV rms of assumed RX rail noise")
+    lines += ["endpackage", "", "`endif", ""]
+    return "\n".join(lines)
+
+
+def parse_given(items):
+    given = {}
+    for item in items or []:
+        found = re.fullmatch(r"([a-z_0-9]+):([a-z]+)=(.+)", item)
+        if not found:
+            raise ParamsError(f"--given takes BENCH:CORNER=FOLDER, got {item!r}")
+        given[(found[1], found[2])] = Path(found[3])
+    return given
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bigslope.model_params")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--out", default="model/params.svh")
+    parser.add_argument("--runs", default="build/model_params", help="folder for the bench runs")
+    parser.add_argument("--given", action="append", metavar="BENCH:CORNER=FOLDER",
+                        help="read an existing signoff sim output folder instead of running that bench")
+    args = parser.parse_args(argv)
+    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    try:
+        unknown = [corner for corner in corners if corner not in CORNERS]
+        if unknown or not corners:
+            raise ParamsError(f"corners must be among {', '.join(CORNERS)}, got {args.corners!r}")
+        given = parse_given(args.given)
+        runner = Runner(ROOT / args.runs, given)
+        figures = runner.all(BENCHES, corners)
+        params = derive(figures, corners)
+        sources = [f"{bench} {corner} {given.get((bench, corner), Path(args.runs) / f'{bench}_{corner}')}"
+                   for corner in corners for bench in BENCHES]
+        command = "python3 -m bigslope.model_params " + " ".join(argv if argv is not None else sys.argv[1:])
+        text = render(params, corners, command.strip(), sources)
+    except (ParamsError, OSError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    out = ROOT / args.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

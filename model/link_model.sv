@@ -1,0 +1,121 @@
+`timescale 1ps/1fs
+`include "params.svh"
+
+// One direction of the link in real numbers: TX serialisers, detector and drivers, the channel, and the RX clock
+// path, slicers and capture.
+module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, parameter int SEED = 1) (
+  input  logic             pll_clk,
+  input  logic             ser_rst_n,
+  output logic             tx_clk,
+  input  logic [7:0][7:0]  ser_d,
+  input  logic [3:0]       seg_code,
+  input  logic             tx_en,
+  input  logic             mux_en,
+  input  logic             det_start,
+  output logic [15:0]      det_therm,
+  input  logic [15:0]      cal,
+  input  logic [15:0][5:0] trim,
+  input  logic [6:0]       rx_skew,
+  output logic             rx_clk,
+  output logic [7:0][1:0]  rx_q
+);
+
+  // KNOBS
+  real det_scale     = 1.0;
+  real tx_temp_c     = rnm_params::temp_c(TX_CORNER);  // no TX figure moves with it; the detector does not see it
+  real rx_temp_c     = rnm_params::temp_c(RX_CORNER);
+  real rx_rail_mv    = 0.0;
+  real clk_offset_ps = 0.0;
+  real offset_inject_mv [16];
+  real noise_mv      = rnm_params::NOISE_MV;
+  real jitter_ps     = rnm_params::jitter_ps(RX_CORNER);
+
+  initial for (int s = 0; s < 16; s++) offset_inject_mv[s] = 0.0;
+
+  // TX DIE
+  logic [7:0] dout;
+  logic       clock_din;
+
+  rnm_serialiser #(.CORNER(TX_CORNER)) serialiser (
+    .pll_clk(pll_clk), .rst_n(ser_rst_n), .ld_clk(tx_clk), .d(ser_d), .mux_en(mux_en), .dout(dout),
+    .clock_din(clock_din)
+  );
+
+  rnm_detector #(.CORNER(TX_CORNER)) detector (
+    .clk(pll_clk), .start(det_start), .scale(det_scale), .therm(det_therm)
+  );
+
+  // Index 8 is the forwarded clock's driver, the data drivers' twin.
+  for (genvar pin = 0; pin < 9; pin++) begin : drivers
+    logic       din;
+    logic       driven;
+    real        edge_time;
+    logic       edge_rising;
+    logic [3:0] edge_code;
+    int         edges;
+    real        source_mv;
+    real        r_ohm;
+    real        edge_ps;
+
+    if (pin < 8) begin : data
+      assign din = dout[pin];
+    end else begin : clock
+      assign din = clock_din;
+    end
+
+    rnm_driver #(.CORNER(TX_CORNER)) driver (
+      .din(din), .code(seg_code), .en(tx_en), .driven(driven),
+      .edge_time(edge_time), .edge_rising(edge_rising), .edge_code(edge_code), .edges(edges),
+      .source_mv(source_mv), .r_ohm(r_ohm), .edge_ps(edge_ps)
+    );
+  end
+
+  // RX DIE
+  real vref_mv;
+
+  initial vref_mv = rnm_params::vref_mv(RX_CORNER);
+
+  rnm_clockpath #(.TX_CORNER(TX_CORNER), .RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 99)) clockpath (
+    .clock_din(clock_din), .driven(drivers[8].driven), .code(seg_code), .setting(rx_skew), .temp_c(rx_temp_c),
+    .rail_mv(rx_rail_mv), .offset_ps(clk_offset_ps), .jitter_ps(jitter_ps), .rx_clk(rx_clk)
+  );
+
+  logic rx_clk_n;
+
+  assign rx_clk_n = ~rx_clk;
+
+  for (genvar pin = 0; pin < 8; pin++) begin : lanes
+    localparam int LEFT  = (pin > 0) ? pin - 1 : pin;
+    localparam int RIGHT = (pin < 7) ? pin + 1 : pin;
+
+    logic strobe_even, strobe_odd;
+    logic even_q, odd_q;
+    real  v_even_mv, v_odd_mv;
+
+    rnm_channel #(.TX_CORNER(TX_CORNER), .HAS_LEFT(pin > 0), .HAS_RIGHT(pin < 7)) channel (
+      .driven(drivers[pin].driven), .edge_time(drivers[pin].edge_time), .edge_rising(drivers[pin].edge_rising),
+      .edge_code(drivers[pin].edge_code), .edges(drivers[pin].edges),
+      .left_time(drivers[LEFT].edge_time), .left_rising(drivers[LEFT].edge_rising),
+      .left_code(drivers[LEFT].edge_code), .left_edges(drivers[LEFT].edges),
+      .right_time(drivers[RIGHT].edge_time), .right_rising(drivers[RIGHT].edge_rising),
+      .right_code(drivers[RIGHT].edge_code), .right_edges(drivers[RIGHT].edges),
+      .strobe_even(strobe_even), .strobe_odd(strobe_odd), .vref_mv(vref_mv),
+      .v_even_mv(v_even_mv), .v_odd_mv(v_odd_mv)
+    );
+
+    rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 2 * pin)) even (
+      .clk(rx_clk), .v_mv(v_even_mv), .vref_mv(vref_mv), .cal(cal[2 * pin]), .trim(trim[2 * pin]),
+      .inject_mv(offset_inject_mv[2 * pin]), .noise_mv(noise_mv), .strobe(strobe_even), .q(even_q)
+    );
+
+    rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 2 * pin + 1)) odd (
+      .clk(rx_clk_n), .v_mv(v_odd_mv), .vref_mv(vref_mv), .cal(cal[2 * pin + 1]), .trim(trim[2 * pin + 1]),
+      .inject_mv(offset_inject_mv[2 * pin + 1]), .noise_mv(noise_mv), .strobe(strobe_odd), .q(odd_q)
+    );
+
+    rnm_capture capture (
+      .rx_clk(rx_clk), .even_in(even_q), .odd_in(odd_q), .q_even(rx_q[pin][0]), .q_odd(rx_q[pin][1])
+    );
+  end
+
+endmodule

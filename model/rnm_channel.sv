@@ -1,0 +1,143 @@
+`timescale 1ps/1fs
+`include "params.svh"
+
+// Real-number model of one interposer line's far end: step responses summed over recent transitions.
+module rnm_channel #(
+  parameter int TX_CORNER = 0,
+  parameter bit HAS_LEFT  = 1'b1,
+  parameter bit HAS_RIGHT = 1'b1
+) (
+  // own driver
+  input  logic       driven,
+  input  real        edge_time,
+  input  logic       edge_rising,
+  input  logic [3:0] edge_code,
+  input  int         edges,
+  // aggressors, pins p-1 and p+1
+  input  real        left_time,
+  input  logic       left_rising,
+  input  logic [3:0] left_code,
+  input  int         left_edges,
+  input  real        right_time,
+  input  logic       right_rising,
+  input  logic [3:0] right_code,
+  input  int         right_edges,
+  // decision requests from the even and odd slicers, each a toggle
+  input  logic       strobe_even,
+  input  logic       strobe_odd,
+  input  real        vref_mv,
+  output real        v_even_mv,
+  output real        v_odd_mv
+);
+
+  localparam int  DEPTH   = 16;                   // transitions a span can hold at 2 Gb/s, with room
+  localparam real SPAN_PS = (rnm_params::TABLE_SAMPLES - 1) * rnm_params::TABLE_GRID_PS;
+  localparam real AHEAD_PS = 0.01;               // slicers read this long after their request
+
+  // STEP TABLES
+  real own_rise     [16][rnm_params::TABLE_SAMPLES];
+  real own_fall     [16][rnm_params::TABLE_SAMPLES];
+  real coupled_rise [16][rnm_params::TABLE_SAMPLES];
+  real coupled_fall [16][rnm_params::TABLE_SAMPLES];
+  real swing        [16];
+
+  initial begin
+    for (int code = 1; code < 16; code++) begin
+      int source;
+      source = rnm_params::table_code(TX_CORNER, code);
+      swing[code] = rnm_params::swing_mv(TX_CORNER, source);
+      for (int index = 0; index < rnm_params::TABLE_SAMPLES; index++) begin
+        own_rise[code][index]     = rnm_params::own_rise_mv(TX_CORNER, source, index);
+        own_fall[code][index]     = rnm_params::own_fall_mv(TX_CORNER, source, index);
+        coupled_rise[code][index] = rnm_params::coupled_rise_mv(TX_CORNER, source, index);
+        coupled_fall[code][index] = rnm_params::coupled_fall_mv(TX_CORNER, source, index);
+      end
+    end
+  end
+
+  // Linear interpolation on the table grid; zero before the step and the final value after the span.
+  function automatic real step_mv(input int kind, input int code, input real age_ps);
+    int  index;
+    real share;
+    real low;
+    real high;
+    if (age_ps <= 0.0) return 0.0;
+    index = $rtoi($floor(age_ps / rnm_params::TABLE_GRID_PS));
+    if (index >= rnm_params::TABLE_SAMPLES - 1) index = rnm_params::TABLE_SAMPLES - 2;
+    share = age_ps / rnm_params::TABLE_GRID_PS - index;
+    if (share > 1.0) share = 1.0;
+    case (kind)
+      0: begin low = own_rise[code][index];     high = own_rise[code][index + 1];     end
+      1: begin low = own_fall[code][index];     high = own_fall[code][index + 1];     end
+      2: begin low = coupled_rise[code][index]; high = coupled_rise[code][index + 1]; end
+      default: begin low = coupled_fall[code][index]; high = coupled_fall[code][index + 1]; end
+    endcase
+    return low + share * (high - low);
+  endfunction
+
+  // TRANSITION HISTORY
+  // Index 0 is the own line, 1 and 2 the aggressors. A transition older than the span leaves the ring, and the
+  // own line's base level becomes the level it settled to.
+  real  times  [3][DEPTH];
+  logic rising [3][DEPTH];
+  int   codes  [3][DEPTH];
+  int   filled [3];
+  real  base_mv;
+
+  initial begin
+    filled  = '{0, 0, 0};
+    base_mv = 0.0;
+  end
+
+  task automatic push(input int line, input real when, input logic up, input logic [3:0] code);
+    int keep;
+    keep = 0;
+    for (int k = 0; k < filled[line]; k++) begin
+      if (when - times[line][k] < SPAN_PS && filled[line] - k < DEPTH) begin
+        times[line][keep]  = times[line][k];
+        rising[line][keep] = rising[line][k];
+        codes[line][keep]  = codes[line][k];
+        keep++;
+      end else if (line == 0) begin
+        base_mv = rising[line][k] ? swing[codes[line][k]] : 0.0;
+      end
+    end
+    times[line][keep]  = when;
+    rising[line][keep] = up;
+    codes[line][keep]  = (code == 4'd0) ? 15 : int'(code);
+    filled[line]       = keep + 1;
+  endtask
+
+  always @(edges) if (edges != 0) push(0, edge_time, edge_rising, edge_code);
+  always @(left_edges) if (HAS_LEFT && left_edges != 0) push(1, left_time, left_rising, left_code);
+  always @(right_edges) if (HAS_RIGHT && right_edges != 0) push(2, right_time, right_rising, right_code);
+
+  // A floating pad forgets its history and starts again from low.
+  always @(negedge driven) begin
+    filled[0] = 0;
+    base_mv   = 0.0;
+  end
+
+  // FAR-END LEVEL
+  function automatic real far_mv(input real now);
+    real level;
+    if (!driven) return vref_mv;
+    level = base_mv;
+    for (int k = 0; k < filled[0]; k++)
+      level += rising[0][k] ? step_mv(0, codes[0][k], now - times[0][k]) : -step_mv(1, codes[0][k], now - times[0][k]);
+    for (int line = 1; line < 3; line++)
+      for (int k = 0; k < filled[line]; k++)
+        level += rising[line][k] ? step_mv(2, codes[line][k], now - times[line][k])
+                                 : -step_mv(3, codes[line][k], now - times[line][k]);
+    return level;
+  endfunction
+
+  initial begin
+    v_even_mv = 0.0;
+    v_odd_mv  = 0.0;
+  end
+
+  always @(strobe_even) v_even_mv = far_mv($realtime + AHEAD_PS);
+  always @(strobe_odd)  v_odd_mv  = far_mv($realtime + AHEAD_PS);
+
+endmodule

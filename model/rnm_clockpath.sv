@@ -1,0 +1,47 @@
+`timescale 1ps/1fs
+`include "params.svh"
+
+// Real-number model of the forwarded clock from the clock driver's din to rx_clk out of clkrx.
+// verilator lint_off ZERODLY
+module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, parameter int SEED = 1) (
+  input  logic       clock_din,    // the clock driver's input
+  input  logic       driven,
+  input  logic [3:0] code,
+  input  logic [6:0] setting,      // rx_skew
+  input  real        temp_c,
+  input  real        rail_mv,      // RX 1.2 V rail deviation
+  input  real        offset_ps,
+  input  real        jitter_ps,
+  output logic       rx_clk
+);
+
+  int seed = SEED;
+
+  // DELAY
+  // Pad delay of the clock line at the code in force, then clkrx at the setting, scaled by temperature and
+  // moved by the rail. The falling edge carries the even/odd spread.
+  function automatic real pad_ps(input logic [3:0] units);
+    return rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, (units == 4'd0) ? 15 : int'(units)));
+  endfunction
+
+  function automatic real receiver_ps(input logic [6:0] trim, input real temp, input real rail);
+    real nominal;
+    nominal = rnm_params::clk_delay0_ps(RX_CORNER) + rnm_params::clk_step_ps(RX_CORNER) * trim;
+    return nominal * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - rnm_params::temp_c(RX_CORNER)))
+           - rnm_params::rail_ps_per_mv(RX_CORNER) * rail;
+  endfunction
+
+  // EDGES
+  // A floating clock pad gives no edges, so rx_clk stops.
+  initial rx_clk = 1'b0;
+
+  always @(clock_din) begin
+    real delay;
+    if (driven) begin
+      delay = pad_ps(code) + receiver_ps(setting, temp_c, rail_mv) + offset_ps + jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      if (clock_din) rx_clk <= #(delay) 1'b1;
+      else           rx_clk <= #(delay + rnm_params::clk_spread_ps(RX_CORNER)) 1'b0;
+    end
+  end
+
+endmodule

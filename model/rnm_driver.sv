@@ -1,0 +1,52 @@
+`timescale 1ps/1fs
+`include "params.svh"
+
+// Real-number model of one txout: a Thevenin source whose transitions the channel model turns into far-end levels.
+module rnm_driver #(parameter int CORNER = 0) (
+  input  logic       din,
+  input  logic [3:0] code,         // units enabled
+  input  logic       en,
+  output logic       driven,       // en high and at least one unit on; low floats the pad
+  output real        edge_time,    // din crossing of the last transition, ps
+  output logic       edge_rising,
+  output logic [3:0] edge_code,    // code in force at that transition
+  output int         edges,        // transitions so far
+  output real        source_mv,
+  output real        r_ohm,
+  output real        edge_ps
+);
+
+  // THEVENIN SOURCE
+  always @* begin
+    r_ohm     = (code != 4'd0) ? rnm_params::ron_ohm(CORNER, rnm_params::table_code(CORNER, int'(code))) : 1.0e12;
+    edge_ps   = (code != 4'd0) ? rnm_params::edge_ps(CORNER, rnm_params::table_code(CORNER, int'(code))) : 0.0;
+    source_mv = (din && driven) ? rnm_params::swing_mv(CORNER, rnm_params::table_code(CORNER, int'(code))) : 0.0;
+  end
+
+  // TRANSITIONS
+  // A pad leaves the float low, so enabling with din high is a rising transition. The count moves last, in the
+  // NBA region, so the channel reads a complete transition.
+  initial begin
+    driven      = 1'b0;
+    edge_time   = 0.0;
+    edge_rising = 1'b0;
+    edge_code   = 4'd15;
+    edges       = 0;
+  end
+
+  logic level = 1'b0;
+
+  always @(din or en or code) begin
+    driven = en && (code != 4'd0);
+    if (!driven) begin
+      level = 1'b0;
+    end else if (din != level) begin
+      level       = din;
+      edge_time   = $realtime;
+      edge_rising = din;
+      edge_code   = code;
+      edges      <= edges + 1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,55 @@
+`timescale 1ps/1fs
+`include "params.svh"
+
+// Real-number model of one slicer with its trim banks: a decision on the far-end level against vref.
+// verilator lint_off ZERODLY
+module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
+  input  logic       clk,          // rx_clk for an even slicer, its complement for an odd one
+  input  real        v_mv,         // far-end level at the decision, from the channel model
+  input  real        vref_mv,
+  input  logic       cal,          // input tied to vref
+  input  logic [5:0] trim,
+  input  real        inject_mv,
+  input  real        noise_mv,
+  output logic       strobe,       // toggles to ask the channel for v_mv
+  output logic       q
+);
+
+  localparam real AHEAD_PS = 0.01;  // the channel answers this long before the decision
+
+  // OFFSET
+  // The own offset is one draw about the corner's offset, fixed for the run.
+  int  seed = SEED;
+  real own_mv;
+
+  initial own_mv = rnm_params::slicer_offset_mv(RX_CORNER) + rnm_params::SLICER_SIGMA_MV * $dist_normal(seed, 0, 1000000) / 1.0e6;
+
+  // Pad-side bank (trim[5] high) lowers the threshold, the reference-side bank raises it, each limited to its range.
+  function automatic real correction_mv(input logic [5:0] code);
+    real size;
+    size = code[4:0] * rnm_params::trim_lsb_mv(RX_CORNER);
+    if (code[5]) return (size < rnm_params::trim_lower_mv(RX_CORNER)) ? size : rnm_params::trim_lower_mv(RX_CORNER);
+    return -((size < rnm_params::trim_raise_mv(RX_CORNER)) ? size : rnm_params::trim_raise_mv(RX_CORNER));
+  endfunction
+
+  function automatic real threshold_mv(input logic [5:0] code, input real inject);
+    return own_mv + inject - correction_mv(code);
+  endfunction
+
+  // DECISION
+  real level_mv;
+
+  initial begin
+    strobe = 1'b0;
+    q      = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    #(rnm_params::decision_ps(RX_CORNER) - AHEAD_PS) strobe = ~strobe;
+    #(AHEAD_PS);
+    level_mv = (cal ? vref_mv : v_mv) + noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    q <= #(rnm_params::clk_to_q_ps(RX_CORNER) - rnm_params::decision_ps(RX_CORNER))
+         (level_mv - vref_mv - threshold_mv(trim, inject_mv) > 0.0);
+  end
+
+endmodule

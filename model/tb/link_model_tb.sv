@@ -1,0 +1,166 @@
+`timescale 1ps/1fs
+`include "params.svh"
+
+// Known-answer checks of the real-number models at the typical corner.
+module link_model_tb;
+
+  localparam int CORNER = 0;
+  localparam int PIN    = 3;
+
+  int failures = 0;
+
+  task automatic check(input string what, input real got, input real expected, input real tolerance);
+    if (got > expected + tolerance || got < expected - tolerance) begin
+      $display("FAIL %s: %0.4f, expected %0.4f within %0.4f", what, got, expected, tolerance);
+      failures++;
+    end else begin
+      $display("ok   %s: %0.4f", what, got);
+    end
+  endtask
+
+  // LINK
+  logic             pll_clk = 1'b0;
+  logic             ser_rst_n = 1'b0;
+  logic             tx_clk;
+  logic [7:0][7:0]  ser_d = '0;
+  logic [3:0]       seg_code = 4'd15;
+  logic             tx_en = 1'b0;
+  logic             mux_en = 1'b0;
+  logic             det_start = 1'b0;
+  logic [15:0]      det_therm;
+  logic [15:0]      cal = '0;
+  logic [15:0][5:0] trim = '0;
+  logic [6:0]       rx_skew = '0;
+  logic             rx_clk;
+  logic [7:0][1:0]  rx_q;
+
+  always #500 pll_clk = ~pll_clk;
+
+  link_model #(.TX_CORNER(CORNER), .RX_CORNER(CORNER), .SEED(3)) dut (.*);
+
+  // STANDALONE SLICER
+  logic slicer_clk = 1'b0;
+  real  slicer_v_mv = 0.0;
+  logic [5:0] slicer_trim = '0;
+  logic slicer_strobe, slicer_q;
+
+  rnm_slicer #(.RX_CORNER(CORNER), .SEED(11)) slicer (
+    .clk(slicer_clk), .v_mv(slicer_v_mv), .vref_mv(200.0), .cal(1'b0), .trim(slicer_trim), .inject_mv(0.0),
+    .noise_mv(0.0), .strobe(slicer_strobe), .q(slicer_q)
+  );
+
+  task automatic decide(input real level_mv, output logic decision);
+    slicer_v_mv = level_mv;
+    #500 slicer_clk = 1'b1;
+    #500 slicer_clk = 1'b0;
+    decision = slicer_q;
+  endtask
+
+  // Level at which the decision turns to 1, by bisection over +-150 mV about vref
+  task automatic threshold(input logic [5:0] code, output real found_mv);
+    real low, high, middle;
+    logic decision;
+    slicer_trim = code;
+    low  = 50.0;
+    high = 350.0;
+    repeat (24) begin
+      middle = (low + high) / 2;
+      decide(middle, decision);
+      if (decision) high = middle;
+      else          low  = middle;
+    end
+    found_mv = (low + high) / 2 - 200.0;
+  endtask
+
+  // DETECTOR
+  task automatic count_stages(input real scale, output int count);
+    dut.det_scale = scale;
+    @(posedge tx_clk) det_start <= 1'b1;
+    repeat (2) @(posedge tx_clk);
+    count = $countones(det_therm);
+    @(posedge tx_clk) det_start <= 1'b0;
+    repeat (2) @(posedge tx_clk);
+  endtask
+
+  // RX CLOCK
+  task automatic rising_edge_at(input logic [6:0] setting, output real when);
+    rx_skew = setting;
+    repeat (8) @(posedge rx_clk);
+    @(posedge pll_clk);
+    @(posedge rx_clk);
+    when = $realtime;
+  endtask
+
+  function automatic real table_crossing(input int code, input real level_mv);
+    real below, above;
+    for (int index = 1; index < rnm_params::TABLE_SAMPLES; index++) begin
+      below = rnm_params::own_rise_mv(CORNER, code, index - 1);
+      above = rnm_params::own_rise_mv(CORNER, code, index);
+      if (below < level_mv && above >= level_mv)
+        return (index - 1 + (level_mv - below) / (above - below)) * rnm_params::TABLE_GRID_PS;
+    end
+    return -1.0;
+  endfunction
+
+  initial begin
+    int   count;
+    int   code;
+    real  offset_mv, lower_mv, raised_mv;
+    real  launch, half_time, level, swing;
+    real  first_edge, later_edge;
+
+    dut.noise_mv  = 0.0;
+    dut.jitter_ps = 0.0;
+
+    // SLICER TRIM
+    threshold(6'd0, offset_mv);
+    threshold({1'b1, 5'd5}, lower_mv);
+    threshold({1'b0, 5'd5}, raised_mv);
+    check("slicer threshold lowered by pad-side trim 5 (mV)", offset_mv - lower_mv,
+          5 * rnm_params::trim_lsb_mv(CORNER), 0.01);
+    check("slicer threshold raised by reference-side trim 5 (mV)", raised_mv - offset_mv,
+          5 * rnm_params::trim_lsb_mv(CORNER), 0.01);
+
+    // DETECTOR COUNT
+    #20000 ser_rst_n = 1'b1;
+    repeat (4) @(posedge tx_clk);
+    count_stages(1.0, count);
+    check("detector count at det_scale 1.0", count, rnm_params::det_stages(CORNER), 0.0);
+    count_stages(1.2, count);
+    check("detector count at det_scale 1.2", count,
+          $floor(500.0 / (1.2 * 500.0 / (rnm_params::det_stages(CORNER) + 0.5))), 0.0);
+
+    // SINGLE STEP
+    // One pin rises once, all others stay low, so its far end is the own rising table.
+    code = rnm_params::table_code(CORNER, 15);
+    tx_en  = 1'b1;
+    mux_en = 1'b1;
+    repeat (4) @(posedge tx_clk);
+    @(posedge tx_clk) ser_d[PIN] <= 8'hFF;
+    wait (dut.drivers[PIN].edges == 1);
+    launch = dut.drivers[PIN].edge_time;
+    #4500;
+    for (int index = 0; index < 120; index += 20) begin
+      level = dut.lanes[PIN].channel.far_mv(launch + index * rnm_params::TABLE_GRID_PS);
+      check($sformatf("far-end level %0d ps after the step (mV)", $rtoi(index * rnm_params::TABLE_GRID_PS)),
+            level, rnm_params::own_rise_mv(CORNER, code, index), 1e-6);
+    end
+    swing = rnm_params::swing_mv(CORNER, code);
+    half_time = -1.0;
+    for (real age = 0.0; age < 4000.0; age += 0.05)
+      if (half_time < 0.0 && dut.lanes[PIN].channel.far_mv(launch + age) >= swing / 2) half_time = age;
+    check("far-end 50 percent time (ps)", half_time, table_crossing(code, swing / 2), 0.1);
+
+    // RX CLOCK DELAY PER SETTING
+    rising_edge_at(7'd0, first_edge);
+    rising_edge_at(7'd10, later_edge);
+    check("rx_clk delay for 10 settings, modulo the period (ps)",
+          (later_edge - first_edge) - 1000.0 * $rtoi((later_edge - first_edge) / 1000.0),
+          10 * rnm_params::clk_step_ps(CORNER) - 1000.0 * $rtoi(10 * rnm_params::clk_step_ps(CORNER) / 1000.0), 0.01);
+
+    if (failures == 0) $display("PASS");
+    else $display("FAILED %0d checks", failures);
+    $finish;
+  end
+
+endmodule
