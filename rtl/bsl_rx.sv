@@ -172,14 +172,10 @@ module bsl_rx #(
     );
   end
 
-  always_comb begin
-    sum_even = '0;
-    sum_odd  = '0;
-    for (int p = 0; p < 8; p++) begin
-      sum_even = sum_even + 7'(errors_even[p]);
-      sum_odd  = sum_odd + 7'(errors_odd[p]);
-    end
-  end
+  assign sum_even = 7'(errors_even[0]) + 7'(errors_even[1]) + 7'(errors_even[2]) + 7'(errors_even[3])
+                  + 7'(errors_even[4]) + 7'(errors_even[5]) + 7'(errors_even[6]) + 7'(errors_even[7]);
+  assign sum_odd  = 7'(errors_odd[0]) + 7'(errors_odd[1]) + 7'(errors_odd[2]) + 7'(errors_odd[3])
+                  + 7'(errors_odd[4]) + 7'(errors_odd[5]) + 7'(errors_odd[6]) + 7'(errors_odd[7]);
 
   assign all_checked = &checked;
   assign any_error   = (sum_even != '0) || (sum_odd != '0);

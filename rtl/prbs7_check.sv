@@ -18,11 +18,7 @@ module prbs7_check #(
   logic [15:0] flags;
 
   assign extended = {word, last_word[15:9]};
-
-  always_comb begin
-    for (int i = 0; i < 16; i++) flags[i] = extended[i + 7] ^ extended[i] ^ extended[i + 1];
-    if (word == 16'h0000) flags = 16'hFFFF;
-  end
+  assign flags    = (word == 16'h0000) ? 16'hFFFF : extended[22:7] ^ extended[16:1] ^ extended[15:0];
 
   // BLOCK MARKER
   // The alignment and READY words repeat every 16 bits, which PRBS7 never does over a word, so a raw
@@ -56,18 +52,13 @@ module prbs7_check #(
   assign masked = marker || (|markers_held);
   assign judged = flags_held[47:32];
 
-  function automatic logic [3:0] ones8(input logic [7:0] bits);
-    ones8 = '0;
-    for (int k = 0; k < 8; k++) ones8 = ones8 + 4'(bits[k]);
-  endfunction
+  logic [3:0] flagged_even;
+  logic [3:0] flagged_odd;
 
-  function automatic logic [7:0] odd_bits(input logic [15:0] value);
-    for (int k = 0; k < 8; k++) odd_bits[k] = value[2 * k + 1];
-  endfunction
-
-  function automatic logic [7:0] even_bits(input logic [15:0] value);
-    for (int k = 0; k < 8; k++) even_bits[k] = value[2 * k];
-  endfunction
+  assign flagged_even = 4'(judged[1]) + 4'(judged[3]) + 4'(judged[5]) + 4'(judged[7])
+                      + 4'(judged[9]) + 4'(judged[11]) + 4'(judged[13]) + 4'(judged[15]);
+  assign flagged_odd  = 4'(judged[0]) + 4'(judged[2]) + 4'(judged[4]) + 4'(judged[6])
+                      + 4'(judged[8]) + 4'(judged[10]) + 4'(judged[12]) + 4'(judged[14]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -79,8 +70,8 @@ module prbs7_check #(
     end else begin
       flags_held   <= {flags_held[31:0], flags};
       markers_held <= {markers_held[4:0], marker};
-      errors_even  <= masked ? 4'd0 : ones8(odd_bits(judged));
-      errors_odd   <= masked ? 4'd0 : ones8(even_bits(judged));
+      errors_even  <= masked ? 4'd0 : flagged_even;
+      errors_odd   <= masked ? 4'd0 : flagged_odd;
       checked      <= !masked;
     end
 

@@ -59,15 +59,17 @@ module rx_deser (
     assign window = {raw[p], previous[p]};
 
     // ROTATION SEARCH
-    always_comb begin
-      align_hit[p] = 1'b0;
-      align_at[p]  = '0;
-      for (int s = 0; s < 16; s++)
-        if (window[s +: 16] == ALIGN_WORD) begin
-          align_hit[p] = 1'b1;
-          align_at[p]  = 4'(s);
-        end
+    // The sixteen rotations of the alignment word differ, so at most one slip rotation_hits in a window of
+    // clean data and its index is the OR of the matching positions.
+    logic [15:0] rotation_hits;
+
+    for (genvar s = 0; s < 16; s++) begin : rotation
+      assign rotation_hits[s] = (window[s +: 16] == ALIGN_WORD);
     end
+
+    assign align_hit[p] = |rotation_hits;
+    assign align_at[p]  = {|(rotation_hits & 16'hFF00), |(rotation_hits & 16'hF0F0), |(rotation_hits & 16'hCCCC),
+                           |(rotation_hits & 16'hAAAA)};
 
     assign slipped[p]   = window[{1'b0, slip[p]} +: 16];
     assign out_word[p]  = word_delay[p] ? held : slipped[p];
@@ -164,16 +166,15 @@ module rx_deser (
 
   // PIN VOTES
   function automatic logic most(input logic [7:0] votes);
-    logic [3:0] count;
-    count = '0;
-    for (int p = 0; p < 8; p++) count = count + 4'(votes[p]);
-    most = (count >= 4'd5);
+    most = (4'(votes[0]) + 4'(votes[1]) + 4'(votes[2]) + 4'(votes[3]) + 4'(votes[4]) + 4'(votes[5])
+            + 4'(votes[6]) + 4'(votes[7])) >= 4'd5;
   endfunction
 
   logic [7:0] start_pins;
 
-  always_comb
-    for (int p = 0; p < 8; p++) start_pins[p] = (out_word[p] == START_WORD);
+  for (genvar p = 0; p < 8; p++) begin : vote
+    assign start_pins[p] = (out_word[p] == START_WORD);
+  end
 
   // START AND VALID
   // The start word itself goes out with valid low, so the first valid word is the one after it.
@@ -196,17 +197,14 @@ module rx_deser (
   // that ALIGN uses already gives it. It is frozen once data flows.
   logic       slips_known;
   logic [7:0] ready_slipped;
-  logic [7:0] frame_slipped;
   logic       in_block;
   logic [4:0] ready_words;
 
   assign slips_known = (phase == WAIT_BLOCK) || (phase == ARMED) || (phase == SECOND) || (phase == DONE);
 
-  always_comb
-    for (int p = 0; p < 8; p++) begin
-      ready_slipped[p] = (slipped[p] == READY_WORD);
-      frame_slipped[p] = frame_now[p];
-    end
+  for (genvar p = 0; p < 8; p++) begin : status
+    assign ready_slipped[p] = (slipped[p] == READY_WORD);
+  end
 
   always_ff @(posedge rx_wclk or negedge rst_n)
     if (!rst_n) begin
@@ -217,8 +215,8 @@ module rx_deser (
       in_block    <= 1'b0;
       ready_words <= '0;
     end else if (!started) begin
-      in_block <= most(frame_slipped);
-      if (most(frame_slipped)) begin
+      in_block <= most(frame_now);
+      if (most(frame_now)) begin
         if (most(ready_slipped) && ready_words != 5'h1F) ready_words <= ready_words + 5'd1;
       end else if (in_block) begin
         far_ready   <= (ready_words >= 5'(STATUS_WORDS / 2));

@@ -13,18 +13,6 @@ module slicer_cal #(
   output logic              fail
 );
 
-  // DECISIONS
-  // Slicer s = 2*pin + phase. Fifteen decisions a step: eight from one word and seven from the next.
-  function automatic logic [7:0] decisions(input logic [15:0] word, input logic odd);
-    for (int k = 0; k < 8; k++)
-      decisions[k] = odd ? word[2 * k] : word[2 * k + 1];
-  endfunction
-
-  function automatic logic [3:0] ones(input logic [7:0] bits, input int count);
-    ones = '0;
-    for (int k = 0; k < 8; k++) if (k < count) ones = ones + 4'(bits[k]);
-  endfunction
-
   // STEPS
   // Step 0 reads the sign at zero trim, steps 1 to 5 set magnitude bits 4 to 0, and step 6 checks that
   // the decision has flipped at full trim. A decision still unflipped at full trim is out of range.
@@ -40,11 +28,24 @@ module slicer_cal #(
   logic [15:0]       unflipped;
   logic [4:0]        trial_bit;
 
-  always_comb
-    for (int s = 0; s < 16; s++) begin
-      majority[s]  = (counted[s] + ones(decisions(raw[s / 2], (s % 2) == 1), 7)) >= 4'd8;
-      unflipped[s] = majority[s] ^ sign[s];
+  // DECISIONS
+  // Slicer s = 2*pin + phase. Fifteen decisions a step: eight from one word and seven from the next.
+  logic [15:0][3:0] seen_first;      // ones among a slicer's eight decisions in this word
+  logic [15:0][3:0] seen_second;     // and among its first seven
+
+  for (genvar s = 0; s < 16; s++) begin : slicer
+    logic [7:0] bits;
+
+    for (genvar k = 0; k < 8; k++) begin : decision
+      assign bits[k] = raw[s / 2][2 * k + 1 - s % 2];
     end
+
+    assign seen_second[s] = 4'(bits[0]) + 4'(bits[1]) + 4'(bits[2]) + 4'(bits[3]) + 4'(bits[4]) + 4'(bits[5])
+                          + 4'(bits[6]);
+    assign seen_first[s]  = seen_second[s] + 4'(bits[7]);
+    assign majority[s]    = (counted[s] + seen_second[s]) >= 4'd8;
+    assign unflipped[s]   = majority[s] ^ sign[s];
+  end
 
   assign trial_bit = 5'b10000 >> (step - 3'd1);
 
@@ -85,7 +86,7 @@ module slicer_cal #(
         end
 
         FIRST: begin
-          for (int s = 0; s < 16; s++) counted[s] <= ones(decisions(raw[s / 2], (s % 2) == 1), 8);
+          counted <= seen_first;
           phase <= SECOND;
         end
 

@@ -63,11 +63,11 @@ module bsl_rx_tb;
   int          data_count = 0;
   logic [6:0]  prbs_state [8];
   logic [15:0] tx_word [8];
-  int          tx_bit = 16;
+  int          tx_bit = 16;             // next pair to send, from bit 0
   logic [63:0] line [8];                // newest bit in bit 0
   int          lag [8];                 // bits each pin arrives after the TX, sets its slip
 
-  function automatic logic [15:0] prbs_word(input int pin);
+  function logic [15:0] prbs_word(input int pin);
     logic [6:0]  state;
     logic [15:0] word;
     state = prbs_state[pin];
@@ -87,7 +87,7 @@ module bsl_rx_tb;
     for (int p = 0; p < 8; p++) prbs_state[p] = prbs_seed(p);
   endtask
 
-  task automatic next_words;
+  task next_words;
     for (int p = 0; p < 8; p++)
       case (mode)
         TRAIN:
@@ -115,15 +115,6 @@ module bsl_rx_tb;
     endcase
   endtask
 
-  task automatic send_bit;
-    if (tx_bit == 16) begin
-      next_words;
-      tx_bit = 0;
-    end
-    for (int p = 0; p < 8; p++) line[p] = {line[p][62:0], tx_word[p][tx_bit]};
-    tx_bit++;
-  endtask
-
   // EYE AND SLICERS
   // A slicer decides right only while rx_skew lies inside its window, and at random outside it. With cal
   // high it decides 1 once the trim's correction exceeds its offset.
@@ -146,18 +137,29 @@ module bsl_rx_tb;
   // rxcap hands over the pair of each cycle on the next rising edge, the odd decision first in time.
   always @(posedge rx_clk) begin
     logic [15:0] pairs;
-    logic        odd_bit, even_bit, even_open, odd_open;
-    send_bit;
-    send_bit;
-    even_open = int'(rx_skew) >= even_low && int'(rx_skew) <= even_high;
-    odd_open  = int'(rx_skew) >= odd_low && int'(rx_skew) <= odd_high;
-    for (int p = 0; p < 8; p++) begin
-      odd_bit  = line[p][lag[p] + 1];
-      even_bit = line[p][lag[p]];
-      if (corrupt_words > 0 && p == 3 && mode == PRBS && tx_bit == 16) even_bit = ~even_bit;
-      pairs[2 * p]     = cal[2 * p] ? cal_decision(2 * p) : even_open ? even_bit : 1'($random(seed));
-      pairs[2 * p + 1] = cal[2 * p + 1] ? cal_decision(2 * p + 1) : odd_open ? odd_bit : 1'($random(seed));
+    logic [15:0] open_mask;
+    logic [31:0] noise;
+    if (tx_bit == 16) begin
+      next_words;
+      tx_bit = 0;
     end
+    for (int p = 0; p < 8; p++) begin
+      line[p]          = {line[p][61:0], tx_word[p][tx_bit], tx_word[p][tx_bit + 1]};
+      pairs[2 * p]     = line[p][lag[p]];
+      pairs[2 * p + 1] = line[p][lag[p] + 1];
+    end
+    if (corrupt_words > 0 && mode == PRBS && tx_bit == 14) pairs[6] = ~pairs[6];
+
+    open_mask = {8{int'(rx_skew) >= odd_low && int'(rx_skew) <= odd_high,
+                   int'(rx_skew) >= even_low && int'(rx_skew) <= even_high}};
+    if (open_mask != 16'hFFFF) begin
+      noise = $random(seed);
+      pairs = (pairs & open_mask) | (noise[15:0] & ~open_mask);
+    end
+    if (cal != '0)
+      for (int s = 0; s < 16; s++) if (cal[s]) pairs[s] = cal_decision(s);
+
+    tx_bit += 2;
     if (corrupt_words > 0 && tx_bit == 16) corrupt_words--;
     #100 rx_q = pairs;
   end
@@ -178,9 +180,12 @@ module bsl_rx_tb;
     return lines;
   endfunction
 
+  logic [24:0] lines_expected = '0;
+
   always @(posedge rx_wclk) begin
-    if (rx_skew_lines !== lines_for(skew_before))
+    if (rx_skew_lines !== lines_expected)
       fail_check($sformatf("rx_skew_lines %h for setting %0d", rx_skew_lines, skew_before));
+    if (rx_skew !== skew_before) lines_expected <= lines_for(rx_skew);
     if (rx_skew !== skew_before) begin
       steps++;
       if (rx_skew > skew_before + 7'd1 || skew_before > rx_skew + 7'd1)
@@ -245,7 +250,8 @@ module bsl_rx_tb;
     rst_n    = 1'b0;
     restart_frames;
     #100000;
-    skew_before = '0;
+    skew_before    = '0;
+    lines_expected = '0;
     rst_n = 1'b1;
   endtask
 
@@ -365,6 +371,7 @@ module bsl_rx_tb;
 
     // A passing range narrower than min_width.
     even_low = 60; even_high = 64; odd_low = 58; odd_high = 64;
+    scan_words = 8'd4;
     reset_dut;
     clock_on = 1'b1;
     wait_state(RX_FAIL, 60);

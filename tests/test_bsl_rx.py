@@ -1,0 +1,76 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = [RTL / name for name in ("bsl_pkg.sv", "skew_lines.sv", "clock_detect.sv", "prbs7_check.sv",
+                                   "slicer_cal.sv", "skew_scan.sv", "rx_deser.sv", "rx_seq.sv", "bsl_rx.sv",
+                                   "tb/bsl_rx_tb.sv")]
+PASS_LINE = "PASS bsl_rx_tb"
+
+
+class TestbenchError(RuntimeError):
+    """The testbench can't be built or run, or its log does not show a clean pass."""
+
+
+def judge(log):
+    """Raise unless the log holds no error line and exactly the pass line."""
+    lines = [line.strip() for line in log.splitlines()]
+    bad = [line for line in lines if line.startswith("FAIL") or re.search(r"\berror\b", line, re.I)]
+    if bad:
+        raise TestbenchError("testbench reported: " + " | ".join(bad[:5]))
+    if lines.count(PASS_LINE) != 1:
+        raise TestbenchError(f"no single '{PASS_LINE}' line in the log")
+
+
+def run_testbench(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise TestbenchError(f"{tool} not found on PATH; Icarus Verilog is needed for bsl_rx_tb")
+    for source in SOURCES:
+        if not source.is_file():
+            raise TestbenchError(f"missing source {source}")
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "bsl_rx_tb.vvp", *map(str, SOURCES)],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise TestbenchError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()[-500:]}")
+    ran = subprocess.run(["vvp", "-n", "bsl_rx_tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = ran.stdout + ran.stderr
+    (folder / "bsl_rx_tb.log").write_text(log)
+    if ran.returncode != 0:
+        raise TestbenchError(f"vvp exited with code {ran.returncode}: {log.strip()[-500:]}")
+    return log
+
+
+def test_bsl_rx_testbench(tmp_path):
+    log = run_testbench(tmp_path)
+    judge(log)
+    assert "scan: range_start 20 range_width 31, rx_skew 35" in log
+
+
+def test_judge_passes_a_clean_log():
+    judge("1000 ns: WAIT_CLOCK -> SETTLE (cause 0)\nPASS bsl_rx_tb\n")
+
+
+@pytest.mark.parametrize("log", [
+    "ERROR at 5 ns: rx_skew moved from 3 to 5 in one step\nPASS bsl_rx_tb\n",
+    "FAIL bsl_rx_tb: 2 errors\n",
+    "1000 ns: WAIT_CLOCK -> SETTLE (cause 0)\n",
+    "",
+    "PASS bsl_rx_tb\nPASS bsl_rx_tb\n",
+    "tb.sv:12: error: Unable to bind wire/reg/memory\nPASS bsl_rx_tb\n",
+])
+def test_judge_rejects_errors_and_a_missing_pass(log):
+    with pytest.raises(TestbenchError):
+        judge(log)
+
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
+    with pytest.raises(TestbenchError, match="not found"):
+        run_testbench(tmp_path)
