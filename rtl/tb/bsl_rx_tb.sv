@@ -57,7 +57,8 @@ module bsl_rx_tb;
 
   mode_t       mode = TRAIN;
   int          frame_position = 0;
-  logic        far_status = 1'b1;       // READY words in the frames
+  logic        far_status = 1'b0;       // READY words in the frames
+  int          error_every = 0;         // a flipped PRBS bit on pin 0 every so many words of training
   logic        go = 1'b0;               // send the start word after this frame
   logic        mission_prbs = 1'b0;
   int          data_count = 0;
@@ -98,6 +99,9 @@ module bsl_rx_tb;
         DATA:  tx_word[p] = {4'(p), 12'(data_count)};
         default: tx_word[p] = prbs_word(p);
       endcase
+
+    if (error_every > 0 && mode == TRAIN && frame_position < PRBS_WORDS && frame_position % error_every == 0)
+      tx_word[0][5] = ~tx_word[0][5];
 
     case (mode)
       TRAIN: begin
@@ -288,11 +292,24 @@ module bsl_rx_tb;
     $display("slips %h, word delays %b", dut.slip, dut.word_delay);
   endtask
 
-  // SETTINGS SCAN TRACE
+  // SCAN COUNTS
+  // Errors must be charged to the slicer whose window is closed, and only to it.
+  int settings_judged = 0;
+
   always @(posedge rx_wclk)
-    if (dut.setting_done && $test$plusargs("trace"))
-      $display("setting %0d: %0d even and %0d odd errors", dut.last_setting, dut.last_errors_even,
-               dut.last_errors_odd);
+    if (dut.setting_done) begin
+      logic even_open, odd_open;
+      even_open = int'(dut.last_setting) >= even_low && int'(dut.last_setting) <= even_high;
+      odd_open  = int'(dut.last_setting) >= odd_low && int'(dut.last_setting) <= odd_high;
+      settings_judged++;
+      if ((dut.last_errors_even == 0) != even_open || (dut.last_errors_odd == 0) != odd_open)
+        fail_check($sformatf("setting %0d: %0d even and %0d odd errors with the even eye %s and the odd eye %s",
+                             dut.last_setting, dut.last_errors_even, dut.last_errors_odd,
+                             even_open ? "open" : "closed", odd_open ? "open" : "closed"));
+      if ($test$plusargs("trace"))
+        $display("setting %0d: %0d even and %0d odd errors", dut.last_setting, dut.last_errors_even,
+                 dut.last_errors_odd);
+    end
 
   // CASES
   initial begin
@@ -315,8 +332,15 @@ module bsl_rx_tb;
     if (dut.word_delay == '0) fail_check("no pin was held a word, so the word order case was not run");
     if (valid_words != 0) fail_check("a training word was delivered as valid");
 
-    // Start word and data.
-    if (!far_ready) fail_check("far_ready low while the frames carry READY words");
+    // READY words from the far die, then the start word and data.
+    if (far_ready) fail_check("far_ready high while the frames carry no READY words");
+    far_status = 1'b1;
+    fork
+      wait (far_ready === 1'b1);
+      #20000000;
+    join_any
+    disable fork;
+    if (!far_ready) fail_check("far_ready low two frames after READY words started");
     send_start(1'b0);
     wait (rx_valid === 1'b1);
     repeat (301) @(posedge rx_wclk);
@@ -325,8 +349,18 @@ module bsl_rx_tb;
 
     // PAUSE: the clock stops, the eye drifts and the slips change, and the clock returns with training.
     clock_on = 1'b0;
+    begin
+      realtime stopped;
+      stopped = $realtime;
+      fork
+        wait (rx_valid === 1'b0);
+        #1000000;
+      join_any
+      disable fork;
+      $display("rx_valid dropped %0.0f ns after the clock stopped", ($realtime - stopped) / 1000.0);
+      if (rx_valid !== 1'b0 || $realtime - stopped > 300000) fail_check("rx_valid not low within 300 ns");
+    end
     #1000000;
-    if (rx_valid !== 1'b0) fail_check("rx_valid still high 1 us after the clock stopped");
     if (rx_state != RX_PAUSE || rx_ready) fail_check("stopped clock in READY did not enter PAUSE");
     begin
       logic [95:0] kept;
@@ -360,9 +394,13 @@ module bsl_rx_tb;
     $display("mission PRBS: error_count %0d after 5 corrupted bits", error_count);
     if (error_count < 5 || error_count > 15) fail_check("error_count does not match 5 corrupted bits");
 
-    // An offset beyond the trim range.
+    // An offset beyond the trim range, after a clock lost in SETTLE.
     offset[5] = 40;
     reset_dut;
+    clock_on = 1'b1;
+    wait_state(RX_SETTLE, 2);
+    clock_on = 1'b0;
+    wait_state(RX_WAIT_CLOCK, 1);
     clock_on = 1'b1;
     wait_state(RX_FAIL, 10);
     if (fail_cause != CAUSE_CAL_RANGE) fail_check("offset of 40 LSB did not end in FAIL(CAL_RANGE)");
@@ -378,6 +416,18 @@ module bsl_rx_tb;
     if (fail_cause != CAUSE_SKEW) fail_check("a 5-setting range did not end in FAIL(SKEW)");
     $display("narrow eye: range_start %0d range_width %0d", dut.scan.range_start, dut.scan.range_width);
 
+    // Errors every 300 words after the scan: aligned, never 512 clean words, so FAIL(LOCK) at lock_timeout.
+    even_low = 20; even_high = 52; odd_low = 18; odd_high = 50;
+    lock_timeout = 24'd2500;
+    reset_dut;
+    clock_on = 1'b1;
+    wait_state(RX_ALIGN, 40);
+    error_every = 300;
+    wait_state(RX_FAIL, 30);
+    if (fail_cause != CAUSE_LOCK) fail_check("sparse errors after the scan did not end in FAIL(LOCK)");
+    error_every = 0;
+
+    $display("scan counts judged at %0d settings", settings_judged);
     if (errors == 0) $display("PASS bsl_rx_tb");
     else             $display("FAIL bsl_rx_tb: %0d errors", errors);
     $finish;
