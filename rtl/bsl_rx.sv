@@ -32,7 +32,9 @@ module bsl_rx #(
   // RESETS
   // The rx_clk and rx_wclk resets are released only once their clocks run. The link reset is also
   // asserted while the clock counts as stopped, which drops rx_valid and clears every handshake, so
-  // nothing frozen with the clock is acted on when it returns.
+  // nothing frozen with the clock is acted on when it returns. The divider is reset by a pclk pulse
+  // when the clock stops, because a runt as it stops can leave the Johnson counter on one of its
+  // illegal cycles, and a level would hold it still when the clock returns.
   logic [1:0] pclk_reset;
   logic [1:0] rx_clk_reset;
   logic [1:0] wclk_reset;
@@ -42,21 +44,34 @@ module bsl_rx #(
   logic       wrst_n;
   logic       lrst_n;
   logic       clock_present;
+  logic       present_before;
+  logic       divider_clear;
+  logic       divider_clear_n;
   logic       link_clear_n;
 
   assign prst_n       = pclk_reset[1];
   assign rx_rst_n     = rx_clk_reset[1];
   assign wrst_n       = wclk_reset[1];
   assign lrst_n       = link_reset[1];
-  assign link_clear_n = rst_n & clock_present;
+  assign link_clear_n    = rst_n & clock_present;
+  assign divider_clear_n = rst_n & !divider_clear;
 
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) pclk_reset <= '0;
     else        pclk_reset <= {pclk_reset[0], 1'b1};
 
-  always_ff @(negedge rx_clk or negedge rst_n)
-    if (!rst_n) rx_clk_reset <= '0;
-    else        rx_clk_reset <= {rx_clk_reset[0], 1'b1};
+  always_ff @(posedge pclk or negedge prst_n)
+    if (!prst_n) begin
+      present_before <= 1'b0;
+      divider_clear  <= 1'b0;
+    end else begin
+      present_before <= clock_present;
+      divider_clear  <= present_before && !clock_present;
+    end
+
+  always_ff @(negedge rx_clk or negedge divider_clear_n)
+    if (!divider_clear_n) rx_clk_reset <= '0;
+    else                  rx_clk_reset <= {rx_clk_reset[0], 1'b1};
 
   always_ff @(posedge rx_wclk or negedge rst_n)
     if (!rst_n) wclk_reset <= '0;

@@ -371,6 +371,7 @@ module bsl_rx_tb;
       even_low += 3; even_high += 3; odd_low += 3; odd_high += 3;
       lag = '{9, 1, 14, 6, 20, 2, 17, 10};
       restart_frames;
+      dut.deser.johnson = 4'b0101;        // a runt as the clock stopped left the divider off its cycle
       check_data = 1'b0;
       #5000000;
       if (trim !== kept || rx_skew !== skew_kept) fail_check("PAUSE did not keep the trims");
