@@ -1,0 +1,164 @@
+// Lane controller of one die: the TX half, the RX half and their registers.
+module bsl_ctrl
+  import bsl_pkg::*;
+(
+  input  logic                   rst_n,
+
+  // TX
+  input  logic                   tx_clk,
+  output logic                   tx_wclk,
+  input  logic                   tx_enable,
+  input  logic [7:0][15:0]       tx_data,
+  output logic                   tx_ready,
+  input  logic                   tx_go,
+  output logic [7:0][7:0]        ser_d,
+  output logic                   det_start,
+  input  logic [15:0]            det_therm,
+  output logic [3:0]             seg_code,
+  output logic                   tx_en,
+  output logic                   mux_en,
+
+  // RX
+  input  logic                   rx_clk,
+  input  logic [7:0][1:0]        rx_q,
+  output logic                   rx_wclk,
+  output logic [7:0][15:0]       rx_data,
+  output logic                   rx_valid,
+  output logic [15:0]            cal,
+  output logic [15:0][5:0]       trim,
+  output logic [6:0]             rx_skew,
+  output logic [24:0]            rx_skew_lines,
+  output logic                   rx_ready,
+  output logic                   link_fail,
+
+  // APB
+  input  logic                   pclk,
+  input  logic                   preset_n,
+  input  logic [7:0]             paddr,
+  input  logic                   psel,
+  input  logic                   penable,
+  input  logic                   pwrite,
+  input  logic [31:0]            pwdata,
+  output logic [31:0]            prdata,
+  output logic                   pready,
+  output logic                   pslverr
+);
+
+  // REGISTER FIELDS
+  logic        auto_go;
+  logic        go_bit;
+  logic        sleep_bit;
+  logic        prbs_mission;
+  logic [7:0]  wake_frames;
+  logic [23:0] clock_timeout;
+  logic [15:0] settle_time;
+  logic [23:0] lock_timeout;
+  logic [7:0]  scan_words;
+  logic [6:0]  min_width;
+
+  // STATUS
+  logic [2:0]  tx_state;
+  logic [4:0]  det_count;
+  logic [2:0]  rx_state;
+  logic [2:0]  fail_cause;
+  logic        far_ready;
+  logic [15:0] error_count;
+
+  // GO
+  // The register's part is retimed on pclk before the OR, so that no glitch of the AND reaches the TX's
+  // synchroniser. The core's tx_go enters it directly.
+  logic go_registered;
+
+  always_ff @(posedge pclk or negedge preset_n) begin
+    if (!preset_n) go_registered <= 1'b0;
+    else           go_registered <= go_bit || (auto_go && far_ready);
+  end
+
+  // TX HALF
+  bsl_tx tx (
+    .rst_n,
+    .tx_clk,
+    .tx_wclk,
+    .tx_enable,
+    .tx_data,
+    .tx_ready,
+    .ser_d,
+    .det_start,
+    .det_therm,
+    .seg_code,
+    .tx_en,
+    .mux_en,
+    .tx_go       (tx_go || go_registered),
+    .tx_sleep    (sleep_bit),
+    .local_ready (rx_ready),
+    .prbs_mission,
+    .wake_frames,
+    .tx_state,
+    .det_count
+  );
+
+  // RX HALF
+  bsl_rx rx (
+    .rst_n,
+    .pclk,
+    .rx_clk,
+    .rx_q,
+    .rx_wclk,
+    .rx_data,
+    .rx_valid,
+    .cal,
+    .trim,
+    .rx_skew,
+    .rx_skew_lines,
+    .rx_ready,
+    .link_fail,
+    .fail_cause,
+    .rx_state,
+    .far_ready,
+    .clock_timeout,
+    .settle_time,
+    .lock_timeout,
+    .scan_words,
+    .min_width,
+    .error_count
+  );
+
+  // REGISTERS
+  bsl_regs regs (
+    .pclk,
+    .preset_n,
+    .paddr,
+    .psel,
+    .penable,
+    .pwrite,
+    .pwdata,
+    .prdata,
+    .pready,
+    .pslverr,
+    .rst_n,
+    .tx_clk,
+    .rx_wclk,
+    .auto_go,
+    .tx_go        (go_bit),
+    .tx_sleep     (sleep_bit),
+    .prbs_mission,
+    .wake_frames,
+    .clock_timeout,
+    .settle_time,
+    .lock_timeout,
+    .scan_words,
+    .min_width,
+    .rx_state,
+    .fail_cause,
+    .rx_ready,
+    .link_fail,
+    .far_ready,
+    .error_count,
+    .tx_state,
+    .seg_code,
+    .det_count,
+    .trim,
+    .rx_skew
+  );
+
+endmodule
