@@ -22,7 +22,7 @@ UI_PS = 500.0
 DETECTOR_WINDOW_PS = 500.0
 TRIM_FULL_SCALE = 31
 SKEW_TOP = 95
-TABLE_TOLERANCE_MV = 0.05
+TABLE_TOLERANCE_MV = 0.5
 
 # Start rises about 0.3 ns after a clk rising edge in bench detector (tx_clk 0.1 ns after clk, then the start
 # flop and its buffer), so the strobe follows start by 0.7 + 1.0 + 0.5 ns.
@@ -360,7 +360,14 @@ def render(params, corners, command, sources):
 
     lines += ["  // GRID AND CORNERS", f"  localparam real UI_PS = {number(UI_PS)};",
               f"  localparam real TABLE_GRID_PS = {number(params[first]['steps']['grid_ps'])};",
-              f"  localparam int TABLE_SAMPLES = {params[first]['steps']['samples']};", ""]
+              f"  localparam int TABLE_SAMPLES = {params[first]['steps']['samples']};"]
+    grid = params[first]["steps"]["grid_ps"]
+    for name, kinds in (("OWN_SPAN_PS", ("own_rise", "own_fall")), ("COUPLED_SPAN_PS", ("coupled_rise", "coupled_fall"))):
+        length = max(len(trimmed(tables[kind])) for corner in corners
+                     for tables in params[corner]["steps"]["tables"].values() for kind in kinds)
+        lines.append(f"  localparam real {name} = {number(length * grid)};  // tables within "
+                     f"{TABLE_TOLERANCE_MV:g} mV of their final value after this")
+    lines.append("")
     for corner in corners:
         step = params[corner]["steps"]
         if step["grid_ps"] != params[first]["steps"]["grid_ps"] or step["samples"] != params[first]["steps"]["samples"]:

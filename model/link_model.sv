@@ -26,11 +26,9 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   real rx_temp_c     = rnm_params::temp_c(RX_CORNER);
   real rx_rail_mv    = 0.0;
   real clk_offset_ps = 0.0;
-  real offset_inject_mv [16];
+  real offset_inject_mv [16] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real noise_mv      = rnm_params::NOISE_MV;
   real jitter_ps     = rnm_params::jitter_ps(RX_CORNER);
-
-  initial for (int s = 0; s < 16; s++) offset_inject_mv[s] = 0.0;
 
   // TX DIE
   logic [7:0] dout;

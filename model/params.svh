@@ -21,6 +21,8 @@ package rnm_params;
   localparam real UI_PS = 500.0;
   localparam real TABLE_GRID_PS = 100.0;
   localparam int TABLE_SAMPLES = 41;
+  localparam real OWN_SPAN_PS = 1500.0;  // tables within 0.5 mV of their final value after this
+  localparam real COUPLED_SPAN_PS = 1200.0;  // tables within 0.5 mV of their final value after this
 
   // corner temperature, signoff/bigslope.limits.toml
   function automatic real temp_c(input int corner);
@@ -129,9 +131,6 @@ package rnm_params;
         12: own_rise_mv = 399.009;
         13: own_rise_mv = 399.491;
         14: own_rise_mv = 399.739;
-        15: own_rise_mv = 399.866;
-        16: own_rise_mv = 399.931;
-        17: own_rise_mv = 399.965;
         default: own_rise_mv = 400.0;
       endcase
       7: case (index)
@@ -146,8 +145,6 @@ package rnm_params;
         8: own_rise_mv = 397.305;
         9: own_rise_mv = 399.009;
         10: own_rise_mv = 399.635;
-        11: own_rise_mv = 399.866;
-        12: own_rise_mv = 399.951;
         default: own_rise_mv = 400.0;
       endcase
       15: case (index)
@@ -160,7 +157,6 @@ package rnm_params;
         6: own_rise_mv = 397.305;
         7: own_rise_mv = 399.491;
         8: own_rise_mv = 399.904;
-        9: own_rise_mv = 399.982;
         default: own_rise_mv = 400.0;
       endcase
       default: ;
@@ -186,9 +182,6 @@ package rnm_params;
         12: own_fall_mv = 399.009;
         13: own_fall_mv = 399.491;
         14: own_fall_mv = 399.739;
-        15: own_fall_mv = 399.866;
-        16: own_fall_mv = 399.931;
-        17: own_fall_mv = 399.965;
         default: own_fall_mv = 400.0;
       endcase
       7: case (index)
@@ -203,8 +196,6 @@ package rnm_params;
         8: own_fall_mv = 397.305;
         9: own_fall_mv = 399.009;
         10: own_fall_mv = 399.635;
-        11: own_fall_mv = 399.866;
-        12: own_fall_mv = 399.951;
         default: own_fall_mv = 400.0;
       endcase
       15: case (index)
@@ -217,7 +208,6 @@ package rnm_params;
         6: own_fall_mv = 397.305;
         7: own_fall_mv = 399.491;
         8: own_fall_mv = 399.904;
-        9: own_fall_mv = 399.982;
         default: own_fall_mv = 400.0;
       endcase
       default: ;
@@ -240,10 +230,6 @@ package rnm_params;
         9: coupled_rise_mv = 1.0989;
         10: coupled_rise_mv = 0.6582;
         11: coupled_rise_mv = 0.3862;
-        12: coupled_rise_mv = 0.2231;
-        13: coupled_rise_mv = 0.1273;
-        14: coupled_rise_mv = 0.0719;
-        15: coupled_rise_mv = 0.0403;
         default: coupled_rise_mv = 0.0;
       endcase
       7: case (index)
@@ -257,8 +243,6 @@ package rnm_params;
         7: coupled_rise_mv = 1.0989;
         8: coupled_rise_mv = 0.5053;
         9: coupled_rise_mv = 0.2231;
-        10: coupled_rise_mv = 0.0957;
-        11: coupled_rise_mv = 0.0403;
         default: coupled_rise_mv = 0.0;
       endcase
       15: case (index)
@@ -270,7 +254,6 @@ package rnm_params;
         5: coupled_rise_mv = 1.7837;
         6: coupled_rise_mv = 0.5053;
         7: coupled_rise_mv = 0.1273;
-        8: coupled_rise_mv = 0.03;
         default: coupled_rise_mv = 0.0;
       endcase
       default: ;
@@ -293,10 +276,6 @@ package rnm_params;
         9: coupled_fall_mv = 1.0989;
         10: coupled_fall_mv = 0.6582;
         11: coupled_fall_mv = 0.3862;
-        12: coupled_fall_mv = 0.2231;
-        13: coupled_fall_mv = 0.1273;
-        14: coupled_fall_mv = 0.0719;
-        15: coupled_fall_mv = 0.0403;
         default: coupled_fall_mv = 0.0;
       endcase
       7: case (index)
@@ -310,8 +289,6 @@ package rnm_params;
         7: coupled_fall_mv = 1.0989;
         8: coupled_fall_mv = 0.5053;
         9: coupled_fall_mv = 0.2231;
-        10: coupled_fall_mv = 0.0957;
-        11: coupled_fall_mv = 0.0403;
         default: coupled_fall_mv = 0.0;
       endcase
       15: case (index)
@@ -323,7 +300,6 @@ package rnm_params;
         5: coupled_fall_mv = 1.7837;
         6: coupled_fall_mv = 0.5053;
         7: coupled_fall_mv = 0.1273;
-        8: coupled_fall_mv = 0.03;
         default: coupled_fall_mv = 0.0;
       endcase
       default: ;

@@ -9,7 +9,12 @@ module rnm_capture (
   output logic q_odd         // decision of the falling edge before that
 );
 
-  logic odd_held;
+  logic odd_held = 1'b0;
+
+  initial begin
+    q_even = 1'b0;
+    q_odd  = 1'b0;
+  end
 
   // The latch is open while rx_clk is high, so an odd decision that lands after the next rising edge still
   // reaches the flop one cycle later.

@@ -31,7 +31,6 @@ module rnm_channel #(
 );
 
   localparam int  DEPTH   = 16;                   // transitions a span can hold at 2 Gb/s, with room
-  localparam real SPAN_PS = (rnm_params::TABLE_SAMPLES - 1) * rnm_params::TABLE_GRID_PS;
   localparam real AHEAD_PS = 0.01;               // slicers read this long after their request
 
   // STEP TABLES
@@ -76,8 +75,8 @@ module rnm_channel #(
   endfunction
 
   // TRANSITION HISTORY
-  // Index 0 is the own line, 1 and 2 the aggressors. A transition older than the span leaves the ring, and the
-  // own line's base level becomes the level it settled to.
+  // Index 0 is the own line, 1 and 2 the aggressors. A transition that has settled leaves the ring, and the own
+  // line's base level becomes the level it settled to.
   real  times  [3][DEPTH];
   logic rising [3][DEPTH];
   int   codes  [3][DEPTH];
@@ -90,10 +89,12 @@ module rnm_channel #(
   end
 
   task automatic push(input int line, input real when, input logic up, input logic [3:0] code);
-    int keep;
+    int  keep;
+    real span;
     keep = 0;
+    span = (line == 0) ? rnm_params::OWN_SPAN_PS : rnm_params::COUPLED_SPAN_PS;
     for (int k = 0; k < filled[line]; k++) begin
-      if (when - times[line][k] < SPAN_PS && filled[line] - k < DEPTH) begin
+      if (when - times[line][k] < span && filled[line] - k < DEPTH) begin
         times[line][keep]  = times[line][k];
         rising[line][keep] = rising[line][k];
         codes[line][keep]  = codes[line][k];
