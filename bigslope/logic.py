@@ -1,0 +1,267 @@
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = RTL / "tb"
+MODEL = ROOT / "model"
+BENCH_TOP = "bsl_link_tb"
+RESET_TOP = "bsl_reset_tb"
+BENCH_FILES = ["apb_master.sv", "bsl_core.sv", "bsl_die.sv", "bsl_link_tb.sv"]
+MAX_JOBS = 4
+
+# Link AB runs a slow TX into a fast RX, link BA a fast TX into a slow RX (corner 0 typical, 1 slow, 2 fast).
+VARIANTS = {
+    "typical": {},
+    "crossed": {"AB_TX_CORNER": 1, "AB_RX_CORNER": 2, "BA_TX_CORNER": 2, "BA_RX_CORNER": 1},
+}
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    variant: str = "typical"
+    plusargs: tuple = ()
+
+
+CASES = [
+    Case("from_reset", plusargs=("+case=from_reset", "+trace=trace.csv")),
+    Case("word_order", plusargs=("+case=word_order",)),
+    Case("start_word", plusargs=("+case=start_word",)),
+    Case("ready_in_frame", plusargs=("+case=ready_in_frame",)),
+    Case("clock_late", plusargs=("+case=clock_late",)),
+    Case("reset_rx_late", plusargs=("+case=reset_rx_late",)),
+    Case("reset_rx_early", plusargs=("+case=reset_rx_early",)),
+    Case("no_clock", plusargs=("+case=no_clock",)),
+    Case("sleep_wake", plusargs=("+case=sleep_wake",)),
+    Case("one_asleep", plusargs=("+case=one_asleep",)),
+    Case("detector_sweep", plusargs=("+case=detector_sweep",)),
+    Case("random_reads", plusargs=("+case=random_reads",)),
+    *[Case(f"clock_offset_{k}_{k + 4}", plusargs=("+case=clock_offset", f"+offset={k}")) for k in range(4)],
+    Case("corners", variant="crossed", plusargs=("+case=corners",)),
+    Case("temp_swing", plusargs=("+case=temp_swing",)),
+    Case("rail_step", plusargs=("+case=rail_step",)),
+    Case("overrange", plusargs=("+case=overrange",)),
+]
+
+CASE_LINE = re.compile(r"^case (\S+) (PASS|FAIL) failures=(\d+) bits=(\d+) : (.*)$")
+SCAN_LINE = re.compile(r"^scan die=([AB]) setting=(\d+) errors=(\d+)$")
+CHOSEN_LINE = re.compile(r"^chosen die ([AB]) rx_skew (\d+) range (-?\d+) to (-?\d+)( at an end)?$")
+RESET_LINE = re.compile(r"^reset unknown=(\d+) checked=(\d+)$", re.M)
+
+
+class LogicError(RuntimeError):
+    """The logic bench can't be compiled or started."""
+
+
+@dataclass
+class Result:
+    name: str
+    passed: bool
+    failures: int
+    bits: int
+    reason: str
+    scan: dict = field(default_factory=dict)
+    chosen: dict = field(default_factory=dict)
+
+
+def _package_first(paths):
+    """Files that declare a package go first, because Icarus needs a package before its use."""
+    def is_package(path):
+        return re.search(r"^\s*package\s+\w+\s*;", path.read_text(errors="replace"), re.M) is not None
+    return sorted(paths, key=lambda path: (not is_package(path), path.name))
+
+
+def sources(top):
+    rtl = sorted(RTL.glob("*.sv"))
+    if not rtl:
+        raise LogicError(f"no RTL found in {RTL}")
+    if top == RESET_TOP:
+        tb = [TB / "bsl_reset_tb.sv"]
+        models = []
+    else:
+        tb = [TB / name for name in BENCH_FILES]
+        models = sorted(MODEL.glob("*.sv"))
+        if not models:
+            raise LogicError(f"no real-number model found in {MODEL}")
+    for path in tb:
+        if not path.is_file():
+            raise LogicError(f"missing testbench file {path}")
+    return _package_first(rtl) + _package_first(models) + tb
+
+
+def compile_bench(folder, top, parameters=None, name=None):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"{tool} not found on PATH; Icarus Verilog runs the logic bench")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{name or top}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, "-I", str(TB), "-I", str(MODEL)]
+    for key, value in (parameters or {}).items():
+        command += ["-P", f"{top}.{key}={value}"]
+    command += [str(path) for path in sources(top)]
+    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name or top}.compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not output.is_file():
+        text = (compiled.stderr or compiled.stdout).strip()
+        raise LogicError(f"iverilog failed on {top}: {text[-2000:]}")
+    return output
+
+
+def parse_case(name, output, returncode):
+    """One case's result from its log. Anything but exactly one well-formed case line is a failure."""
+    scan = {}
+    chosen = {}
+    found = []
+    for line in output.splitlines():
+        if line.startswith("case "):
+            match = CASE_LINE.match(line)
+            if match is None:
+                return Result(name, False, 1, 0, f"unparsed case line: {line[:200]}")
+            found.append(match)
+        elif line.startswith("scan "):
+            match = SCAN_LINE.match(line)
+            if match is None:
+                return Result(name, False, 1, 0, f"unparsed scan line: {line[:200]}")
+            scan.setdefault(match[1], {})[int(match[2])] = int(match[3])
+        elif line.startswith("chosen "):
+            match = CHOSEN_LINE.match(line)
+            if match is None:
+                return Result(name, False, 1, 0, f"unparsed chosen line: {line[:200]}")
+            chosen[match[1]] = (int(match[2]), int(match[3]), int(match[4]), bool(match[5]))
+
+    if returncode != 0:
+        return Result(name, False, 1, 0, f"vvp exited with code {returncode}", scan, chosen)
+    if not found:
+        return Result(name, False, 1, 0, "no case line (crash or early end)", scan, chosen)
+    if len(found) > 1:
+        return Result(name, False, 1, 0, f"{len(found)} case lines", scan, chosen)
+    match = found[0]
+    if match[1] != name:
+        return Result(name, False, 1, 0, f"case line names {match[1]}", scan, chosen)
+    failures = int(match[3])
+    passed = match[2] == "PASS"
+    if passed and failures != 0:
+        return Result(name, False, failures, int(match[4]), "PASS with failures counted", scan, chosen)
+    if not passed and failures == 0:
+        failures = 1
+    return Result(name, passed, failures, int(match[4]), match[5].strip(), scan, chosen)
+
+
+def run_case(case, program, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ran = subprocess.run(["vvp", "-n", str(program), *case.plusargs], cwd=folder, capture_output=True,
+                         text=True)
+    output = ran.stdout + ran.stderr
+    (folder / "bench.log").write_text(output)
+    return parse_case(case.name, output, ran.returncode)
+
+
+def scan_summary(result):
+    lines = []
+    for die in sorted(result.scan):
+        errors = result.scan[die]
+        cells = " ".join(f"{setting}:{errors[setting]}" for setting in sorted(errors))
+        lines.append(f"scan die {die} errors by setting  {cells}")
+    return lines
+
+
+def same_choice(first, second):
+    """A pseudo-case: the scan chose the same settings with fewer words a setting."""
+    if first is None or second is None or set(first.chosen) != {"A", "B"} or set(second.chosen) != {"A", "B"}:
+        return Result("scan_words", False, 1, 0, "a chosen setting is missing")
+    pairs = {die: (first.chosen[die][0], second.chosen[die][0]) for die in "AB"}
+    text = ", ".join(f"die {die} {old} and {new}" for die, (old, new) in pairs.items())
+    if any(old != new for old, new in pairs.values()):
+        return Result("scan_words", False, 1, 0, f"64 and 16 words a setting chose different settings: {text}")
+    return Result("scan_words", True, 0, 0, f"64 and 16 words a setting choose the same settings: {text}")
+
+
+def run_bench(folder, names=None, jobs=MAX_JOBS):
+    cases = [case for case in CASES if names is None or case.name in names]
+    if names is not None and len(cases) != len(set(names)):
+        unknown = sorted(set(names) - {case.name for case in CASES})
+        raise LogicError(f"no such case: {', '.join(unknown)}")
+    folder = Path(folder)
+    programs = {variant: compile_bench(folder / "compile", BENCH_TOP, VARIANTS[variant], f"bench_{variant}")
+                for variant in sorted({case.variant for case in cases})}
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
+        futures = [pool.submit(run_case, case, programs[case.variant], folder / case.name) for case in cases]
+        results = [future.result() for future in futures]
+    by_name = {result.name: result for result in results}
+    if "from_reset" in by_name and "word_order" in by_name:
+        results.append(same_choice(by_name["from_reset"], by_name["word_order"]))
+    return results
+
+
+def report_bench(results, full):
+    for result in results:
+        if result.name == "from_reset":
+            for line in scan_summary(result):
+                print(line)
+    for result in results:
+        verdict = "PASS" if result.passed else "FAIL"
+        print(f"case {result.name}: {verdict}, {result.reason}")
+    failures = sum(result.failures if not result.passed else 0 for result in results)
+    bits = sum(result.bits for result in results)
+    overrange = next((result for result in results if result.name == "overrange"), None)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cases_run = {len(results)}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    if full or overrange is not None:
+        print(f"overrange_flagged = {1 if overrange is not None and overrange.passed else 0}")
+    print(f"bits_checked = {bits}")
+    print(f"failures = {failures}")
+
+
+def run_reset(folder):
+    folder = Path(folder)
+    program = compile_bench(folder / "compile", RESET_TOP)
+    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    output = ran.stdout + ran.stderr
+    (folder / "reset.log").write_text(output)
+    if ran.returncode != 0:
+        raise LogicError(f"the reset test exited with code {ran.returncode}: {output.strip()[-500:]}")
+    found = RESET_LINE.findall(output)
+    if len(found) != 1:
+        raise LogicError(f"the reset test's result can't be read ({len(found)} result lines, see {folder})")
+    unknown, checked = (int(value) for value in found[0])
+    return unknown, checked
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bigslope.logic",
+                                     description="Logic bench of bsl_ctrl on the real-number model, or its reset test")
+    parser.add_argument("--reset", action="store_true", help="run the reset test instead of the bench")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="simulations at once, at most 4")
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/logic)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    try:
+        if args.reset:
+            unknown, checked = run_reset(folder / "reset")
+            print(f"unknown_outputs = {unknown}")
+            print(f"outputs_checked = {checked}")
+            return 0
+        results = run_bench(folder, args.case, args.jobs)
+    except LogicError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+    report_bench(results, args.case is None)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,343 @@
+// Logic bench: two dies, each with its controller and core, joined by one link model each way.
+`timescale 1ps/1fs
+module bsl_link_tb
+  import bsl_pkg::*;
+#(
+  parameter int AB_TX_CORNER = 0,
+  parameter int AB_RX_CORNER = 0,
+  parameter int BA_TX_CORNER = 0,
+  parameter int BA_RX_CORNER = 0
+);
+
+  // REGISTER MAP
+  localparam logic [7:0] CONTROL       = 8'h00;
+  localparam logic [7:0] STATUS        = 8'h04;
+  localparam logic [7:0] CODE          = 8'h08;
+  localparam logic [7:0] SKEW          = 8'h0C;
+  localparam logic [7:0] TRIM0         = 8'h10;
+  localparam logic [7:0] CLOCK_TIMEOUT = 8'h24;
+  localparam logic [7:0] SCAN          = 8'h30;
+
+  localparam int  WORDS      = 100;        // words checked each way after READY
+  localparam int  FAST_SCAN  = 16;         // scan words a setting where the case does not use the default
+  localparam real NEVER      = -1.0;
+
+  // CLOCKS
+  // Each die has its own 1 GHz PLL clock and its own pclk, at unrelated phases.
+  logic pll_a  = 1'b0;
+  logic pll_b  = 1'b0;
+  logic pclk_a = 1'b0;
+  logic pclk_b = 1'b0;
+  bit   pll_a_on = 1'b0;
+  bit   pll_b_on = 1'b0;
+
+  initial begin wait (pll_a_on); forever #500 pll_a = ~pll_a; end
+  initial begin wait (pll_b_on); #371; forever #500 pll_b = ~pll_b; end
+  initial begin #2000; forever #5000 pclk_a = ~pclk_a; end
+  initial begin #6130; forever #4998.5 pclk_b = ~pclk_b; end
+
+  // RESETS
+  // Asserted 1 ps after time 0, so that every flop sees the falling edge.
+  logic rst_a;
+  logic rst_b;
+  logic preset_a;
+  logic preset_b;
+
+  initial begin
+    #1;
+    rst_a    = 1'b0;
+    rst_b    = 1'b0;
+    preset_a = 1'b0;
+    preset_b = 1'b0;
+  end
+
+  // DIE A TO DIE B
+  logic                a_tx_clk;
+  logic [7:0][7:0]     a_ser_d;
+  logic [3:0]          a_seg_code;
+  logic                a_tx_en;
+  logic                a_mux_en;
+  logic                a_det_start;
+  logic [15:0]         a_det_therm;
+  logic                b_rx_clk;
+  logic [7:0][1:0]     b_rx_q;
+  logic [15:0]         b_cal;
+  logic [15:0][5:0]    b_trim;
+  logic [6:0]          b_rx_skew;
+
+  // DIE B TO DIE A
+  logic                b_tx_clk;
+  logic [7:0][7:0]     b_ser_d;
+  logic [3:0]          b_seg_code;
+  logic                b_tx_en;
+  logic                b_mux_en;
+  logic                b_det_start;
+  logic [15:0]         b_det_therm;
+  logic                a_rx_clk;
+  logic [7:0][1:0]     a_rx_q;
+  logic [15:0]         a_cal;
+  logic [15:0][5:0]    a_trim;
+  logic [6:0]          a_rx_skew;
+
+  bsl_die #(.DIE(0), .FAR(1)) die_a (
+    .pclk(pclk_a), .rst_n(rst_a), .preset_n(preset_a),
+    .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code), .tx_en(a_tx_en), .mux_en(a_mux_en),
+    .det_start(a_det_start), .det_therm(a_det_therm),
+    .rx_clk(a_rx_clk), .rx_q(a_rx_q), .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew)
+  );
+
+  bsl_die #(.DIE(1), .FAR(0)) die_b (
+    .pclk(pclk_b), .rst_n(rst_b), .preset_n(preset_b),
+    .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code), .tx_en(b_tx_en), .mux_en(b_mux_en),
+    .det_start(b_det_start), .det_therm(b_det_therm),
+    .rx_clk(b_rx_clk), .rx_q(b_rx_q), .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew)
+  );
+
+  link_model #(.TX_CORNER(AB_TX_CORNER), .RX_CORNER(AB_RX_CORNER), .SEED(11)) ab (
+    .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code),
+    .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(a_det_therm),
+    .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(b_rx_clk), .rx_q(b_rx_q)
+  );
+
+  link_model #(.TX_CORNER(BA_TX_CORNER), .RX_CORNER(BA_RX_CORNER), .SEED(23)) ba (
+    .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code),
+    .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(b_det_therm),
+    .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(a_rx_clk), .rx_q(a_rx_q)
+  );
+
+  // CASE RESULT
+  string case_name = "unknown";
+  string first_failure = "";
+  int    failures = 0;
+  bit    finished = 1'b0;
+  bit    fail_allowed_a = 1'b0;
+  bit    fail_allowed_b = 1'b0;
+  real   limit_us = 0.0;
+
+  function automatic void failed(input string message);
+    failures++;
+    if (failures <= 20) $display("check failed: at %0t ps: %s", $time, message);
+    if (first_failure == "") $sformat(first_failure, "at %0.1f us: %s", $realtime / 1.0e6, message);
+  endfunction
+
+  function automatic int total_failures();
+    return failures + die_a.failures + die_b.failures + die_a.core.errors + die_b.core.errors
+           + die_a.core.unknown + die_b.core.unknown + die_a.apb.errors + die_b.apb.errors;
+  endfunction
+
+  function automatic string failure_reason();
+    if (first_failure != "") return first_failure;
+    if (die_a.first_failure != "") return die_a.first_failure;
+    if (die_b.first_failure != "") return die_b.first_failure;
+    if (die_a.core.first_error != "") return {"die A received ", die_a.core.first_error};
+    if (die_b.core.first_error != "") return {"die B received ", die_b.core.first_error};
+    if (die_a.core.unknown + die_b.core.unknown != 0) return "rx_valid unknown";
+    if (die_a.apb.errors + die_b.apb.errors != 0) return "APB transfer answered with pslverr";
+    return "";
+  endfunction
+
+  task automatic finish_case(input bit reached, input string reason);
+    int    count;
+    string why;
+    string verdict;
+    if (finished) return;
+    finished = 1'b1;
+    count = total_failures();
+    if (!reached && count == 0) count = 1;
+    why = reason;
+    if (count != 0 && failure_reason() != "") why = failure_reason();
+    $display("words die=A checked=%0d skipped=%0d die=B checked=%0d skipped=%0d", die_a.core.checked,
+             die_a.core.skipped, die_b.core.checked, die_b.core.skipped);
+    if (count == 0) verdict = "PASS";
+    else verdict = "FAIL";
+    $display("case %s %s failures=%0d bits=%0d : %s", case_name, verdict, count,
+             die_a.core.bits + die_b.core.bits, why);
+    if (die_a.trace != 0) $fclose(die_a.trace);
+    $finish;
+  endtask
+
+  // WATCHDOG
+  initial begin
+    wait (limit_us > 0.0);
+    #(limit_us * 1.0e6);
+    failed($sformatf("simulated time limit of %0.0f us reached", limit_us));
+    finish_case(1'b0, "simulated time limit");
+  end
+
+  // An unexpected FAIL ends the case at once, because nothing after it can pass.
+  always @(posedge pclk_a) begin
+    if (die_a.fails > 0 && !fail_allowed_a) begin
+      failed($sformatf("die A RX entered FAIL with cause %0d", die_a.fail_cause_seen));
+      finish_case(1'b0, "unexpected FAIL");
+    end
+    if (die_b.fails > 0 && !fail_allowed_b) begin
+      failed($sformatf("die B RX entered FAIL with cause %0d", die_b.fail_cause_seen));
+      finish_case(1'b0, "unexpected FAIL");
+    end
+  end
+
+  // BRING-UP
+  task automatic set_scan_words_a(input int words);
+    logic [31:0] value;
+    die_a.apb.read(SCAN, value);
+    die_a.apb.write(SCAN, {value[31:8], 8'(words)});
+  endtask
+
+  task automatic set_scan_words_b(input int words);
+    logic [31:0] value;
+    die_b.apb.read(SCAN, value);
+    die_b.apb.write(SCAN, {value[31:8], 8'(words)});
+  endtask
+
+  // Times in us; a clock start of NEVER leaves that PLL off. The forked processes outlive the task, so
+  // they read static copies of its arguments.
+  real a_release_us;
+  real b_release_us;
+  real a_clock_us;
+  real b_clock_us;
+  int  scan_words_set;
+
+  task automatic bring_up(input real a_release, input real b_release, input real a_clock, input real b_clock,
+                          input int scan_words);
+    a_release_us   = a_release;
+    b_release_us   = b_release;
+    a_clock_us     = a_clock;
+    b_clock_us     = b_clock;
+    scan_words_set = scan_words;
+    die_a.core.enable = 1'b1;
+    die_b.core.enable = 1'b1;
+    start_dies();
+  endtask
+
+  task start_dies();
+    fork
+      begin #100_000; preset_a = 1'b1; if (scan_words_set > 0) set_scan_words_a(scan_words_set); end
+      begin #100_000; preset_b = 1'b1; if (scan_words_set > 0) set_scan_words_b(scan_words_set); end
+      begin #(a_release_us * 1.0e6); rst_a = 1'b1; end
+      begin #(b_release_us * 1.0e6); rst_b = 1'b1; end
+      if (a_clock_us >= 0.0) begin #(a_clock_us * 1.0e6); pll_a_on = 1'b1; end
+      if (b_clock_us >= 0.0) begin #(b_clock_us * 1.0e6); pll_b_on = 1'b1; end
+    join_none
+  endtask
+
+  function automatic bit link_up();
+    return die_a.rx_ready === 1'b1 && die_b.rx_ready === 1'b1 &&
+           die_a.ctrl.tx_state == TX_MISSION && die_b.ctrl.tx_state == TX_MISSION;
+  endfunction
+
+  task automatic wait_up();
+    while (!link_up()) @(posedge pclk_a);
+  endtask
+
+  task automatic wait_words(input int words);
+    int a_target;
+    int b_target;
+    a_target = die_a.core.checked + words;
+    b_target = die_b.core.checked + words;
+    while (die_a.core.checked < a_target || die_b.core.checked < b_target) @(posedge pclk_a);
+  endtask
+
+  function automatic string up_times();
+    return $sformatf("READY at %0.1f us (A) and %0.1f us (B)", die_a.ready_time / 1.0e6,
+                     die_b.ready_time / 1.0e6);
+  endfunction
+
+  task automatic show_chosen();
+    $display("chosen %s", die_a.chosen());
+    $display("chosen %s", die_b.chosen());
+  endtask
+
+  // REGISTERS AGAINST THE CONTROLLER
+  task automatic check_registers_a();
+    logic [31:0] value;
+    die_a.apb.read(STATUS, value);
+    if (value[2:0] != die_a.ctrl.rx_state || value[12] != die_a.rx_ready || value[10:8] != die_a.ctrl.tx_state)
+      failed($sformatf("die A STATUS reads %h", value));
+    die_a.apb.read(CODE, value);
+    if (value[3:0] != a_seg_code || value[12:8] != die_a.ctrl.det_count)
+      failed($sformatf("die A CODE reads %h against seg_code %0d", value, a_seg_code));
+    die_a.apb.read(SKEW, value);
+    if (value[6:0] != a_rx_skew) failed($sformatf("die A SKEW reads %h against rx_skew %0d", value, a_rx_skew));
+    for (int r = 0; r < 4; r++) begin
+      die_a.apb.read(TRIM0 + 8'(4 * r), value);
+      for (int k = 0; k < 4; k++)
+        if (value[8*k +: 6] != a_trim[4*r + k])
+          failed($sformatf("die A TRIM%0d field %0d reads %0d against %0d", r, k, value[8*k +: 6],
+                           a_trim[4*r + k]));
+    end
+  endtask
+
+  task automatic check_registers_b();
+    logic [31:0] value;
+    die_b.apb.read(STATUS, value);
+    if (value[2:0] != die_b.ctrl.rx_state || value[12] != die_b.rx_ready || value[10:8] != die_b.ctrl.tx_state)
+      failed($sformatf("die B STATUS reads %h", value));
+    die_b.apb.read(CODE, value);
+    if (value[3:0] != b_seg_code || value[12:8] != die_b.ctrl.det_count)
+      failed($sformatf("die B CODE reads %h against seg_code %0d", value, b_seg_code));
+    die_b.apb.read(SKEW, value);
+    if (value[6:0] != b_rx_skew) failed($sformatf("die B SKEW reads %h against rx_skew %0d", value, b_rx_skew));
+    for (int r = 0; r < 4; r++) begin
+      die_b.apb.read(TRIM0 + 8'(4 * r), value);
+      for (int k = 0; k < 4; k++)
+        if (value[8*k +: 6] != b_trim[4*r + k])
+          failed($sformatf("die B TRIM%0d field %0d reads %0d against %0d", r, k, value[8*k +: 6],
+                           b_trim[4*r + k]));
+    end
+  endtask
+
+  task automatic set_sleep_a(input bit sleep);
+    logic [31:0] value;
+    die_a.apb.read(CONTROL, value);
+    value[2] = sleep;
+    die_a.apb.write(CONTROL, value);
+  endtask
+
+  task automatic set_sleep_b(input bit sleep);
+    logic [31:0] value;
+    die_b.apb.read(CONTROL, value);
+    value[2] = sleep;
+    die_b.apb.write(CONTROL, value);
+  endtask
+
+  // CASES
+  `include "bsl_link_cases.svh"
+
+  initial begin
+    string trace_path;
+    int    offset;
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("case unknown FAIL failures=1 bits=0 : no +case= given");
+      $finish;
+    end
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      die_a.trace = $fopen(trace_path, "w");
+      die_b.trace = die_a.trace;
+      $fdisplay(die_a.trace, "time_ns,die,signal,value,extra");
+    end
+    if (!$value$plusargs("offset=%d", offset)) offset = 0;
+
+    if      (case_name == "from_reset")     case_from_reset();
+    else if (case_name == "word_order")     case_word_order();
+    else if (case_name == "start_word")     case_start_word();
+    else if (case_name == "ready_in_frame") case_ready_in_frame();
+    else if (case_name == "clock_late")     case_clock_late();
+    else if (case_name == "reset_rx_late")  case_reset_rx_late();
+    else if (case_name == "reset_rx_early") case_reset_rx_early();
+    else if (case_name == "no_clock")       case_no_clock();
+    else if (case_name == "sleep_wake")     case_sleep_wake();
+    else if (case_name == "one_asleep")     case_one_asleep();
+    else if (case_name == "detector_sweep") case_detector_sweep();
+    else if (case_name == "random_reads")   case_random_reads();
+    else if (case_name == "clock_offset")   case_clock_offset(offset);
+    else if (case_name == "corners")        case_corners();
+    else if (case_name == "temp_swing")     case_temp_swing();
+    else if (case_name == "rail_step")      case_rail_step();
+    else if (case_name == "overrange")      case_overrange();
+    else begin
+      $display("case %s FAIL failures=1 bits=0 : no such case", case_name);
+      $finish;
+    end
+  end
+
+endmodule

@@ -1,0 +1,120 @@
+// Reset test: every output bit of bsl_ctrl must be known in reset and after it, with the inputs quiet.
+`timescale 1ps/1fs
+module bsl_reset_tb;
+
+  localparam int OUTPUT_BITS = 383;
+
+  // CLOCKS
+  logic pclk   = 1'b0;
+  logic tx_clk = 1'b0;
+  logic rx_clk = 1'b0;
+  bit   clocks_on = 1'b0;
+
+  initial begin wait (clocks_on); forever #5000 pclk = ~pclk; end
+  initial begin wait (clocks_on); #700; forever #2000 tx_clk = ~tx_clk; end
+  initial begin wait (clocks_on); #130; forever #500 rx_clk = ~rx_clk; end
+
+  // CONTROLLER
+  logic                rst_n;
+  logic                preset_n;
+  logic                tx_wclk;
+  logic                tx_enable = 1'b0;
+  logic [7:0][15:0]    tx_data = '0;
+  logic                tx_ready;
+  logic                tx_go = 1'b0;
+  logic [7:0][7:0]     ser_d;
+  logic                det_start;
+  logic [15:0]         det_therm = '0;
+  logic [3:0]          seg_code;
+  logic                tx_en;
+  logic                mux_en;
+  logic [7:0][1:0]     rx_q = '0;
+  logic                rx_wclk;
+  logic [7:0][15:0]    rx_data;
+  logic                rx_valid;
+  logic [15:0]         cal;
+  logic [15:0][5:0]    trim;
+  logic [6:0]          rx_skew;
+  logic [24:0]         rx_skew_lines;
+  logic                rx_ready;
+  logic                link_fail;
+  logic [7:0]          paddr = '0;
+  logic                psel = 1'b0;
+  logic                penable = 1'b0;
+  logic                pwrite = 1'b0;
+  logic [31:0]         pwdata = '0;
+  logic [31:0]         prdata;
+  logic                pready;
+  logic                pslverr;
+
+  bsl_ctrl dut (.*);
+
+  // OUTPUTS
+  logic [OUTPUT_BITS-1:0] outputs;
+  assign outputs = {tx_wclk, tx_ready, ser_d, det_start, seg_code, tx_en, mux_en, rx_wclk, rx_data, rx_valid,
+                    cal, trim, rx_skew, rx_skew_lines, rx_ready, link_fail, prdata, pready, pslverr};
+
+  logic [OUTPUT_BITS-1:0] unknown = '0;   // bits seen X or Z at any check
+
+  task automatic check(input string when);
+    int count;
+    count = 0;
+    for (int k = 0; k < OUTPUT_BITS; k++)
+      if (outputs[k] === 1'bx || outputs[k] === 1'bz) begin
+        unknown[k] = 1'b1;
+        count++;
+      end
+    $display("check %s unknown=%0d", when, count);
+  endtask
+
+  task automatic read(input logic [7:0] address);
+    @(posedge pclk);
+    #1;
+    paddr = address;
+    psel = 1'b1;
+    @(posedge pclk);
+    #1;
+    penable = 1'b1;
+    @(posedge pclk);
+    // prdata, pready and pslverr are the lowest 34 bits of outputs
+    if ((^{prdata, pready, pslverr}) === 1'bx) begin
+      $display("read %h unknown prdata %h", address, prdata);
+      for (int k = 0; k < 32; k++) if (prdata[k] === 1'bx || prdata[k] === 1'bz) unknown[2 + k] = 1'b1;
+      if (pready === 1'bx || pready === 1'bz) unknown[1] = 1'b1;
+      if (pslverr === 1'bx || pslverr === 1'bz) unknown[0] = 1'b1;
+    end
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  initial begin
+    int total;
+    #1;
+    rst_n = 1'b0;
+    preset_n = 1'b0;
+
+    // In reset, before any clock edge
+    #10_000;
+    check("in reset");
+
+    // In reset with the clocks running
+    clocks_on = 1'b1;
+    #1_000_000;
+    check("in reset, clocks running");
+
+    // Released, no forwarded data
+    preset_n = 1'b1;
+    rst_n = 1'b1;
+    #2_000_000;
+    check("released");
+    for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
+    check("after register reads");
+
+    total = 0;
+    for (int k = 0; k < OUTPUT_BITS; k++) if (unknown[k]) total++;
+    $display("reset unknown=%0d checked=%0d", total, OUTPUT_BITS);
+    $finish;
+  end
+
+endmodule

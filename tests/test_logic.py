@@ -1,0 +1,154 @@
+import pytest
+
+from bigslope import logic, training_trace
+from bigslope.logic import Case, LogicError, parse_case, same_choice
+from bigslope.training_trace import TraceError, read_trace
+
+PASS_LOG = """scan die=B setting=0 errors=12
+scan die=B setting=1 errors=0
+chosen die A rx_skew 40 range 30 to 50
+chosen die B rx_skew 0 range 0 to 3 at an end
+words die=A checked=200 skipped=0 die=B checked=200 skipped=0
+case from_reset PASS failures=0 bits=51200 : both dies READY
+"""
+
+
+def test_passing_case_is_read():
+    result = parse_case("from_reset", PASS_LOG, 0)
+    assert result.passed and result.failures == 0 and result.bits == 51200
+    assert result.reason == "both dies READY"
+    assert result.scan == {"B": {0: 12, 1: 0}}
+    assert result.chosen == {"A": (40, 30, 50, False), "B": (0, 0, 3, True)}
+
+
+def test_failing_case_counts_its_failures():
+    result = parse_case("overrange", "case overrange FAIL failures=3 bits=0 : die B failed with cause 4\n", 0)
+    assert not result.passed and result.failures == 3 and result.reason.startswith("die B")
+
+
+@pytest.mark.parametrize("log, returncode, reason", [
+    ("", 0, "no case line"),
+    ("case from_reset PASS failures=0 bits=10\n", 0, "unparsed case line"),
+    (PASS_LOG + PASS_LOG, 0, "2 case lines"),
+    (PASS_LOG, 139, "exited with code 139"),
+    (PASS_LOG.replace("case from_reset", "case word_order"), 0, "names word_order"),
+    ("case from_reset PASS failures=2 bits=0 : x\n", 0, "PASS with failures"),
+    ("scan die=C setting=1 errors=0\n" + PASS_LOG, 0, "unparsed scan line"),
+])
+def test_garbled_or_missing_result_fails(log, returncode, reason):
+    result = parse_case("from_reset", log, returncode)
+    assert not result.passed and result.failures >= 1 and reason in result.reason
+
+
+def test_fail_line_without_count_still_fails():
+    result = parse_case("no_clock", "case no_clock FAIL failures=0 bits=0 : simulated time limit\n", 0)
+    assert not result.passed and result.failures == 1
+
+
+def test_scan_words_compare_both_orders():
+    first = parse_case("from_reset", PASS_LOG, 0)
+    second = parse_case("from_reset", PASS_LOG.replace("rx_skew 40", "rx_skew 41"), 0)
+    assert same_choice(first, first).passed
+    assert not same_choice(first, second).passed
+    assert not same_choice(second, first).passed
+    assert not same_choice(first, None).passed
+
+
+def test_unknown_case_is_refused(tmp_path):
+    with pytest.raises(LogicError, match="no such case"):
+        logic.run_bench(tmp_path, ["no_such_case"])
+
+
+def test_missing_iverilog_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
+    with pytest.raises(LogicError, match="iverilog not found"):
+        logic.compile_bench(tmp_path, logic.RESET_TOP)
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "MODEL", tmp_path / "nothing")
+    with pytest.raises(LogicError, match="no real-number model"):
+        logic.sources(logic.BENCH_TOP)
+
+
+def test_every_case_has_a_unique_name():
+    names = [case.name for case in logic.CASES]
+    assert len(names) == len(set(names))
+    assert all(isinstance(case, Case) and case.variant in logic.VARIANTS for case in logic.CASES)
+
+
+FAKE_CTRL = """module bsl_ctrl (
+  input logic rst_n, input logic tx_clk, output logic tx_wclk, input logic tx_enable,
+  input logic [7:0][15:0] tx_data, output logic tx_ready, input logic tx_go, output logic [7:0][7:0] ser_d,
+  output logic det_start, input logic [15:0] det_therm, output logic [3:0] seg_code, output logic tx_en,
+  output logic mux_en, input logic rx_clk, input logic [7:0][1:0] rx_q, output logic rx_wclk,
+  output logic [7:0][15:0] rx_data, output logic rx_valid, output logic [15:0] cal,
+  output logic [15:0][5:0] trim, output logic [6:0] rx_skew, output logic [24:0] rx_skew_lines,
+  output logic rx_ready, output logic link_fail, input logic pclk, input logic preset_n,
+  input logic [7:0] paddr, input logic psel, input logic penable, input logic pwrite,
+  input logic [31:0] pwdata, output logic [31:0] prdata, output logic pready, output logic pslverr);
+  assign {tx_wclk, ser_d, det_start, tx_en, mux_en, rx_wclk, rx_data, rx_valid, cal, trim, rx_skew,
+          rx_skew_lines, rx_ready, link_fail, pready, pslverr} = '0;
+  assign tx_ready = 1'bz;
+  assign seg_code = {2'bxx, 2'b00};
+  assign prdata = psel ? 32'h0000_00x0 : 32'd0;
+endmodule
+"""
+
+
+def test_reset_test_counts_unknown_bits(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "bsl_ctrl.sv").write_text(FAKE_CTRL)
+    monkeypatch.setattr(logic, "RTL", rtl)
+    unknown, checked = logic.run_reset(tmp_path / "run")
+    assert (unknown, checked) == (7, 383)       # tx_ready, two seg_code bits, four prdata bits on reads
+
+
+def test_reset_result_must_be_read(tmp_path, monkeypatch):
+    silent = tmp_path / "silent_tb.sv"
+    silent.write_text("module bsl_reset_tb; initial $finish; endmodule\n")
+    monkeypatch.setattr(logic, "TB", tmp_path)
+    silent.rename(tmp_path / "bsl_reset_tb.sv")
+    with pytest.raises(LogicError, match="can't be read"):
+        logic.run_reset(tmp_path / "run")
+
+
+TRACE = """time_ns,die,signal,value,extra
+0.000,A,rx_state,0
+0.000,B,rx_state,0
+0.000,A,seg_code,15
+0.000,B,rx_skew,0
+500.000,A,rx_state,1
+600.000,B,rx_state,1
+500.000,A,seg_code,7
+900.000,B,rx_skew,1
+1000.000,B,scan_errors,0,12
+"""
+
+
+def test_trace_is_read(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text(TRACE)
+    series = read_trace(path)
+    assert series[("A", "rx_state")] == [(0.0, 0), (0.5, 1)]
+    assert series[("B", "rx_skew")][-1] == (0.9, 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no trace header"),
+    (TRACE.replace("500.000,A,seg_code,7", "500.000,A,seg_code,seven"), "can't be read"),
+    (TRACE.replace("900.000,B,rx_skew,1\n", ""), "too few steps"),
+    (TRACE.replace("A,rx_state,1", "C,rx_state,1"), "can't be read"),
+])
+def test_garbled_trace_fails(tmp_path, text, message):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(TraceError, match=message):
+        read_trace(path)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(TraceError, match="no trace file"):
+        read_trace(tmp_path / "none.csv")
+    assert training_trace.main([str(tmp_path / "none.csv"), str(tmp_path / "out.png")]) == 1
