@@ -257,3 +257,34 @@ TX controller (bsl_tx)
   assignment, and it has no streaming operator. ``tx_gear`` has a generate loop over the pins, and
   ``prbs7_gen`` builds its sixteen bits and its next state from continuous assignments. This also avoids the
   warning that Icarus prints for every constant select in an ``always_comb`` loop.
+
+RX controller (bsl_rx)
+----------------------
+
+The figures below come from runs of the RX testbench ``rtl/tb/bsl_rx_tb.sv`` under Icarus 13 while the RX
+logic was built, with the testbench's behavioural frame source and ideal eye (even slicer passing at settings
+20 to 52, odd slicer at 18 to 50), not from the models or the schematics.
+
+* The first cut waited four words after each ``rx_skew`` step before counting. A decision reaches the
+  checker's output about six words after it is made (the raw word, the word before it for the history, three
+  words held for the mask and the output register), so the first words counted at each setting still held
+  decisions from the setting before. The passing range came out one setting late at both ends (21 to 50, centre
+  36). The scan now waits eight words, and the range is 20 to 50 with centre 35.
+* The first checker ran the recurrence b[t] = b[t-7] ^ b[t-6] on the merged stream of a pin. Bit t-7 was
+  decided by the other slicer, so with only the even slicer failing (settings 18 and 19) the odd count was as
+  large as the even one, about 500 each (commit 9cb30a0). A slicer's own bits, every other bit of the pin, are
+  again PRBS7 with the same recurrence, so each slicer is now checked on its own bits. The odd count at those
+  settings is 0, and the testbench checks the charge at every scanned setting.
+* ``far_ready`` was first decoded at block ends on the aligned words. The block that ALIGN uses ends before
+  alignment is complete, so ``far_ready`` was still low when READY was entered and would have followed about one
+  frame (8.7 us) later. It is now decoded on the slipped words from the moment every slip is known, and it is
+  valid when READY is entered.
+* A runt as the clock stops can leave the 4-bit Johnson divider on its illegal cycle, which gives three
+  ``rx_wclk`` rising edges in eight ``rx_clk`` cycles. With the divider forced onto that cycle during PAUSE, the
+  rescan saw errors at every setting. The divider's reset is now asserted by a pclk pulse when the clock
+  detector reports the clock stopped, and it is released two ``rx_clk`` falling edges after the clock returns.
+* Icarus 13 rejects a loop variable that selects a packed array's element and then a bit or part of it
+  (``rx_q[p][0]``, ``window[p][s +: 16]``), so the per-pin logic of ``rx_deser`` sits in generate loops.
+  Procedural loops and functions in ``always_comb`` were also slow under Icarus. ``bsl_rx`` alone on random
+  decisions took 8.6 s of CPU time for 20 us, and 1.7 s once the popcounts were written out and the rotation
+  search became a generate loop of comparators.
