@@ -59,8 +59,8 @@ module rx_deser (
     assign window = {raw[p], previous[p]};
 
     // ROTATION SEARCH
-    // The sixteen rotations of the alignment word differ, so at most one slip rotation_hits in a window of
-    // clean data and its index is the OR of the matching positions.
+    // The sixteen rotations of the alignment word differ, so at most one position fits a window of clean
+    // data, and the slip is the OR of the positions that fit.
     logic [15:0] rotation_hits;
 
     for (genvar s = 0; s < 16; s++) begin : rotation
@@ -68,8 +68,8 @@ module rx_deser (
     end
 
     assign align_hit[p] = |rotation_hits;
-    assign align_at[p]  = {|(rotation_hits & 16'hFF00), |(rotation_hits & 16'hF0F0), |(rotation_hits & 16'hCCCC),
-                           |(rotation_hits & 16'hAAAA)};
+    assign align_at[p]  = {|(rotation_hits & 16'hFF00), |(rotation_hits & 16'hF0F0),
+                           |(rotation_hits & 16'hCCCC), |(rotation_hits & 16'hAAAA)};
 
     assign slipped[p]   = window[{1'b0, slip[p]} +: 16];
     assign out_word[p]  = word_delay[p] ? held : slipped[p];
