@@ -10,6 +10,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
+from bigslope import prbs, skew
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bigslope.toml"
 LIMITS = ROOT / "signoff" / "bigslope.limits.toml"
@@ -22,7 +26,10 @@ UI_PS = 500.0
 DETECTOR_WINDOW_PS = 500.0
 TRIM_FULL_SCALE = 31
 SKEW_TOP = 95
+SKEW_MIDDLE = 48
 TABLE_TOLERANCE_MV = 0.5
+EYE_SEED = 0x5B                # clockpath's data pattern
+EYE_BITS = 254
 
 # Start rises about 0.3 ns after a clk rising edge in bench detector (tx_clk 0.1 ns after clk, then the start
 # flop and its buffer), so the strobe follows start by 0.7 + 1.0 + 0.5 ns.
@@ -184,6 +191,42 @@ def crossing_time(table, grid_ps, level):
     raise ParamsError(f"a step table never reaches {level:.4g} mV")
 
 
+def eye_delay(tables, grid_ps, vref_mv, bits):
+    """Far-end eye centre less half a UI, after the bit boundaries at din, for a bit pattern summed from the own
+    step tables as the channel model sums it. The isolated step's crossings miss the pattern's ISI."""
+    per_bit = UI_PS / grid_ps
+    if per_bit != int(per_bit):
+        raise ParamsError(f"a UI of {UI_PS:g} ps is not a whole number of {grid_ps:g} ps samples")
+    per_bit = int(per_bit)
+    rises = np.zeros(len(bits) * per_bit)
+    falls = np.zeros(len(bits) * per_bit)
+    for index in range(1, len(bits)):
+        if bits[index] > bits[index - 1]:
+            rises[index * per_bit] = 1
+        elif bits[index] < bits[index - 1]:
+            falls[index * per_bit] = 1
+    rise = np.array(tables["own_rise"])
+    fall = np.array(tables["own_fall"])
+
+    def response(impulses, table):
+        # past the table each step holds its final value
+        held = np.concatenate([np.zeros(len(table)), np.cumsum(impulses)[:len(impulses) - len(table)]])
+        return np.convolve(impulses, table)[:len(impulses)] + table[-1] * held[:len(impulses)]
+
+    level = bits[0] * rise[-1] + response(rises, rise) - response(falls, fall)
+    time = np.arange(len(level)) * grid_ps
+    above = level >= vref_mv
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    share = (vref_mv - level[found]) / (level[found + 1] - level[found])
+    crossings = time[found] + share * grid_ps
+    crossings = crossings[crossings > 4 * UI_PS]
+    try:
+        centre = skew.eye(crossings * 1e-12, UI_PS * 1e-12)["centre"] * 1e12
+    except skew.SkewError as error:
+        raise ParamsError(f"model eye: {error}") from None
+    return (centre - UI_PS / 2) % UI_PS
+
+
 def steps(found):
     grid = found["grid_ps"]
     samples = found.integer("samples")
@@ -199,12 +242,17 @@ def steps(found):
         vref = found[f"vref_mv_code{code}"]
         rise = crossing_time(tables["own_rise"], grid, vref)
         fall = crossing_time(tables["own_fall"], grid, tables["own_fall"][-1] - vref)
+        isolated = (rise + fall) / 2
+        # the eye's delay is known modulo a UI, so it is taken nearest the isolated step's
+        eye = eye_delay(tables, grid, vref, prbs.prbs7(EYE_SEED, EYE_BITS))
+        eye += UI_PS * round((isolated - eye) / UI_PS)
         result["per_code"][code] = {
             "ron_ohm": (found[f"ron_pd_ohm_code{code}"] + found[f"ron_pu_ohm_code{code}"]) / 2,
             "edge_ps": (found[f"pad_rise_ps_code{code}"] + found[f"pad_fall_ps_code{code}"]) / 2,
             "far_edge_ps": (found[f"far_rise_ps_code{code}"] + found[f"far_fall_ps_code{code}"]) / 2,
             "clock_pad_ps": (found[f"clock_rise_ps_code{code}"] + found[f"clock_fall_ps_code{code}"]) / 2,
-            "data_pad_ps": (rise + fall) / 2,
+            "step_pad_ps": isolated,
+            "data_pad_ps": eye,
             "vref_mv": vref,
             "swing_mv": (tables["own_rise"][-1] + tables["own_fall"][-1]) / 2,
         }
@@ -249,7 +297,7 @@ def clock_path(found, step_result, corner_vdd):
     if step <= 0:
         raise ParamsError(f"{found.source}: trim step {step:.3g} ps")
     return {"clk_delay0_ps": delay0, "clk_step_ps": step, "clk_spread_ps": at_nominal(spread_a, spread_b),
-            "rail_ps_per_mv": -slope, "clock_code": code}
+            "rail_ps_per_mv": -slope, "step_ps_per_mv": (step_b - step_a) / (rail_b - rail_a), "clock_code": code}
 
 
 BENCHES = ("detector", "ser8to1", "slicer_search", "slicer_timing", "channel_steps", "clockpath")
@@ -269,7 +317,8 @@ def derive(figures, corners):
         params.update(clock_path(figures[("clockpath", corner)], table, params["vdd"]))
         params["steps"] = table
         params["vref_mv"] = sum(each["vref_mv"] for each in table["per_code"].values()) / len(table["per_code"])
-        params["jitter_ps"] = abs(params["rail_ps_per_mv"]) * RX_RAIL_NOISE_MV
+        middle = params["rail_ps_per_mv"] - params["step_ps_per_mv"] * SKEW_MIDDLE
+        params["jitter_ps"] = abs(middle) * RX_RAIL_NOISE_MV
         result[corner] = params
     return result
 
@@ -348,11 +397,13 @@ def render(params, corners, command, sources):
     lines = [
         "// Generated by python3 -m bigslope.model_params; do not edit.",
         f"// Command: {command}",
-        f"// Benches: {', '.join(BENCHES)} at {', '.join(corners)}, from signoff/bigslope.toml.",
+        f"// Benches: {', '.join(BENCHES)} at {', '.join(corners)}, each a signoff sim run read from its folder:",
         *(f"// Run: {source}" for source in sources),
-        f"// Assumptions, not measured: noise_mv {NOISE_MV:g} mV rms at the slicer input; jitter_ps from an RX rail",
-        f"// noise of {RX_RAIL_NOISE_MV:g} mV rms times the rail sensitivity; clock path delay {CLOCK_TEMP_PER_C * 100:.4g} percent",
-        f"// a degree C (review E2's crossing table); slicer offset sigma {SLICER_SIGMA_MV:g} mV (architecture figure).",
+        "// Assumptions, not measured:",
+        f"//   noise_mv {NOISE_MV:g} mV rms at the slicer input",
+        f"//   jitter_ps from {RX_RAIL_NOISE_MV:g} mV rms of RX rail noise times the rail sensitivity at setting {SKEW_MIDDLE}",
+        f"//   clock path delay {CLOCK_TEMP_PER_C * 100:.4g} percent a degree C (the crossing table of review E2)",
+        f"//   slicer offset sigma {SLICER_SIGMA_MV:g} mV (the architecture's figure)",
     ]
     if missing:
         lines.append(f"// Corners not generated ({', '.join(missing)}) take the {first} set.")
@@ -416,12 +467,16 @@ def render(params, corners, command, sources):
     lines += corner_function("clk_spread_ps", corners, params, "clk_spread_ps",
                              "clockpath.sample_offset_odd_ui less sample_offset_ui, in ps")
     lines += corner_function("rail_ps_per_mv", corners, params, "rail_ps_per_mv",
-                             "clockpath delay change against the RX rail between the cases")
+                             "clockpath delay at setting 0 against the RX rail, between the cases (less delay "
+                             "for a higher rail)")
+    lines += corner_function("step_ps_per_mv", corners, params, "step_ps_per_mv",
+                             "clockpath trim step against the RX rail, between the cases")
     lines += [f"  // assumption", f"  localparam real CLOCK_TEMP_PER_C = {CLOCK_TEMP_PER_C:.6g};", ""]
 
     lines += ["  // NOISE AND JITTER (assumptions)", f"  localparam real NOISE_MV = {number(NOISE_MV)};"]
     lines += corner_function("jitter_ps", corners, params, "jitter_ps",
-                             f"rail_ps_per_mv times {RX_RAIL_NOISE_MV:g} mV rms of assumed RX rail noise")
+                             f"rail sensitivity at setting {SKEW_MIDDLE} times {RX_RAIL_NOISE_MV:g} mV rms of "
+                             "assumed RX rail noise")
     lines += ["endpackage", "", "`endif", ""]
     return "\n".join(lines)
 

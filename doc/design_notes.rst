@@ -258,6 +258,74 @@ TX controller (bsl_tx)
   ``prbs7_gen`` builds its sixteen bits and its next state from continuous assignments. This also avoids the
   warning that Icarus prints for every constant select in an ``always_comb`` loop.
 
+Real-number models
+------------------
+
+The models in ``model/`` carry one direction of the link for the logic bench (``link_model``). Their parameters
+are in ``model/params.svh``, which ``python3 -m bigslope.model_params`` writes from the block benches
+``detector``, ``ser8to1``, ``slicer_search``, ``slicer_timing``, ``channel_steps`` and ``clockpath``, each run by
+``signoff sim`` at each corner on the schematics. Each parameter's comment names its bench and figure.
+
+* Detector: the count is floor(500 ps / (t_stage x ``det_scale``)), limited to 16, where 500 ps is the time
+  from the launch edge to the strobe. t_stage is 500 ps / (stages + 0.5), with stages the detector bench's own
+  count, so the model counts exactly what the transistors count at its corner. start is retimed on a rising
+  ``pll_clk`` edge, the line is launched on the next one, and the strobe fires on the first falling edge after
+  the launch. The thermometer is held from the strobe plus a hold delay (the bench's ``start_to_held_ns`` less
+  the 2.2 ns from start to the strobe in that bench) until start falls, and it returns to zero while start is low.
+* Serialiser: ``ld_clk`` rises on the second rising ``pll_clk`` edge after ``ser_rst_n`` and then every fourth,
+  100 ps after the edge. A word is taken on ``ld_clk`` falling and bit k leaves at that edge plus the bench's
+  ``latency_ps`` plus k x 500 ps. The forwarded clock's din rises a quarter period into each even bit and
+  falls a quarter period into each odd bit. ``mux_en`` is taken on falling ``pll_clk`` edges and gates every
+  bit boundary after that, so the pads park low after a low clock phase while ``ld_clk`` keeps running.
+* Driver: each transition at din is recorded with its time and the code in force. The Thevenin pair (R(code) and
+  its 20 to 80 percent pad edge) comes from bench ``channel_steps``, which measures txout's chord resistance
+  at half of vddq and its pad edge into the line at every code.
+* Channel: the far-end level at a decision instant is the level the line last settled to plus the sum of each
+  later own transition times the own step response (rise or fall) at its code, plus each aggressor's
+  transitions times the coupled response. Pin p's aggressors are p-1 and p+1. The tables come from bench
+  ``channel_steps``: txout at every code that ``pvt_map`` can apply (including the make-before-break unions)
+  into ``channel/channel.sp``, the middle line stepping with its neighbours quiet and then an outer line
+  stepping, sampled every 10 ps for 4 ns from the din crossing. A transition leaves the sum once every table
+  of its kind is within 0.5 mV of its final value, so a decision sums a few transitions rather than 4 ns of them.
+  Codes without a table take the nearest one that has it. With ``tx_en`` low the far end sits at vref.
+* Slicer: the decision is taken at the clock edge plus ``decision_delay_ps`` on v - vref - offset, and it
+  appears after ``clk_to_q_ps`` (both from bench ``slicer_timing``). The offset is the corner's own offset
+  (``slicer_search.offset_mv``) plus a seeded draw of the assumed sigma, plus ``offset_inject_mv[s]``, less the
+  trim correction: trim[4:0] times ``lsb_mv``, limited to ``range_lower_mv`` with trim[5] high (threshold
+  lowered) and to ``range_raise_mv`` with trim[5] low (threshold raised). With ``cal[s]`` high the input is vref.
+* Capture: ``q_even`` is the even decision taken on the previous rising edge. The odd decision passes a latch
+  that is open while ``rx_clk`` is high and then the same flop bank, so ``q_odd`` is one cycle older.
+* Clock path: each edge of the clock driver's din reaches the far pad after the clock line's own delay at the
+  code (``channel_steps``), and ``rx_clk`` follows after
+  d = (d0 - s x ``rx_rail_mv`` + (step + g x ``rx_rail_mv``) x ``rx_skew``) x (1 + k_T x (T - T_corner)) +
+  ``clk_offset_ps``, with the falling edge a further spread later. Bench ``clockpath`` gives, for its two
+  split-rail cases, the setting chosen and where the even and odd slicer clocks sit in the eye at it. In each
+  case the delay at setting 0 is found so that the model's clock sits at the same place in the model's own eye
+  at the same setting. The step is ``trim_range_ps`` / 95, and the spread is the odd offset less the even one.
+  d0 and the step are the cases' values brought to the corner's own rail, s and g their changes over the change
+  of the RX rail between the cases. d0 is known modulo a UI and is placed between 1000 and 1500 ps, and both
+  cases are assumed to sample the same bit. With no clock pad edges ``rx_clk`` stops.
+
+Assumptions, not measured, each a value in ``params.svh``:
+
+* ``noise_mv``: 3 mV rms of Gaussian noise at every slicer decision.
+* ``jitter_ps``: Gaussian jitter on every ``rx_clk`` edge, 3 mV rms of RX rail noise times the rail sensitivity
+  at setting 48 (s - 48 g).
+* k_T: the clock path's delay moves 2 percent from -40 to 105 C (the crossing table of review E2), so
+  ``rx_temp_c`` scales d by 0.0138 percent a degree. No bench gives TX figures away from the corner's own
+  temperature, so ``tx_temp_c`` moves nothing (the detector does not see temperature).
+* Slicer offset sigma 12 mV, the architecture's figure, until a mismatch run of ``slicer_search`` gives one.
+
+The model's error rates are estimates under these assumptions. Notes from building the models:
+
+* Icarus 13 left a driver's input unknown when its port was connected through ``(pin < 8) ? dout[pin] :
+  clock_din`` in a generate loop. Each driver now has a net of its own, assigned in a generate branch.
+* Icarus 13 rejects a loop variable that indexes both dimensions of a packed ``[7:0][7:0]`` word, and a
+  function argument other than an input. The serialiser flattens the word to 64 bits, and the Gaussian draws
+  call ``$dist_normal`` on the module's seed directly.
+* Verilator reports every delay taken from a parameter function as possibly zero (ZERODLY). None can be zero,
+  so the warning is turned off in the four models that schedule such delays.
+
 RX controller (bsl_rx)
 ----------------------
 

@@ -25,10 +25,11 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   endfunction
 
   function automatic real receiver_ps(input logic [6:0] trim, input real temp, input real rail);
-    real nominal;
-    nominal = rnm_params::clk_delay0_ps(RX_CORNER) + rnm_params::clk_step_ps(RX_CORNER) * trim;
-    return nominal * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - rnm_params::temp_c(RX_CORNER)))
-           - rnm_params::rail_ps_per_mv(RX_CORNER) * rail;
+    real at_zero;
+    real step;
+    at_zero = rnm_params::clk_delay0_ps(RX_CORNER) - rnm_params::rail_ps_per_mv(RX_CORNER) * rail;
+    step    = rnm_params::clk_step_ps(RX_CORNER) + rnm_params::step_ps_per_mv(RX_CORNER) * rail;
+    return (at_zero + step * trim) * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - rnm_params::temp_c(RX_CORNER)));
   endfunction
 
   // EDGES

@@ -35,8 +35,10 @@ def test_known_output():
     assert params["decision_ps"] == 60 and params["clk_to_q_ps"] == 380
 
     # code 7 steps after 300 ps with a 100 ps time constant, on a 100 ps grid
-    data = 300 + 100 * 200 / (400 * (1 - math.exp(-1)))
-    assert params["steps"]["per_code"][7]["data_pad_ps"] == pytest.approx(data, abs=0.01)
+    isolated = 300 + 100 * 200 / (400 * (1 - math.exp(-1)))
+    assert params["steps"]["per_code"][7]["step_pad_ps"] == pytest.approx(isolated, abs=0.01)
+    data = params["steps"]["per_code"][7]["data_pad_ps"]
+    assert data == pytest.approx(isolated, abs=2)
     low = 0.02 * 500 + data - 335 - 1710 / 95 * 35      # RX rail 60 mV high
     high = -0.04 * 500 + data - 335 - 1520 / 95 * 14    # RX rail 60 mV low
     assert params["rail_ps_per_mv"] == pytest.approx((high - low) / 120)
@@ -44,6 +46,8 @@ def test_known_output():
     assert params["clk_delay0_ps"] == pytest.approx((low + high) / 2 % 500 + 1000)
     assert params["clk_step_ps"] == pytest.approx((1710 + 1520) / 2 / 95)
     assert params["clk_spread_ps"] == pytest.approx(((-0.06 - 0.02) + (-0.1 + 0.04)) / 2 * 500)
+    assert params["step_ps_per_mv"] == pytest.approx((1520 / 95 - 1710 / 95) / -120)
+    assert params["jitter_ps"] == pytest.approx(3 * ((high - low) / 120 - params["step_ps_per_mv"] * 48))
 
 
 def test_nearest_code_prefers_the_stronger_on_a_tie():
@@ -115,3 +119,29 @@ def test_written_file_compiles_and_runs_the_model_checks(tmp_path):
     assert done.returncode == 0, done.stderr
     ran = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert "PASS" in ran.stdout.splitlines(), ran.stdout
+
+
+# MODEL EYE
+
+def ramp_table(delay_ps, length_ps, grid_ps=10.0, samples=401, final=400.0):
+    time = [index * grid_ps for index in range(samples)]
+    return [final * min(max((t - delay_ps) / length_ps, 0.0), 1.0) for t in time]
+
+
+def test_eye_delay_of_ideal_ramps():
+    tables = {"own_rise": ramp_table(290, 20), "own_fall": ramp_table(290, 20)}
+    bits = model_params.prbs.prbs7(0x5B, 254)
+    assert model_params.eye_delay(tables, 10.0, 200.0, bits) == pytest.approx(300, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(300, 340), (340, 300)])
+def test_eye_delay_is_the_mean_of_unequal_rise_and_fall(rise, fall):
+    tables = {"own_rise": ramp_table(rise - 10, 20), "own_fall": ramp_table(fall - 10, 20)}
+    bits = model_params.prbs.prbs7(0x5B, 254)
+    assert model_params.eye_delay(tables, 10.0, 200.0, bits) == pytest.approx(320, abs=0.01)
+
+
+def test_pattern_without_crossings_fails():
+    tables = {"own_rise": ramp_table(290, 20), "own_fall": ramp_table(290, 20)}
+    with pytest.raises(ParamsError, match="model eye"):
+        model_params.eye_delay(tables, 10.0, 200.0, [0] * 254)
