@@ -305,6 +305,10 @@ are in ``model/params.svh``, which ``python3 -m bigslope.model_params`` writes f
   d0 and the step are the cases' values brought to the corner's own rail, s and g their changes over the change
   of the RX rail between the cases. d0 is known modulo a UI and is placed between 1000 and 1500 ps, and both
   cases are assumed to sample the same bit. With no clock pad edges ``rx_clk`` stops.
+* Bench ``clockpath`` centres the slicer clock edge in the eye, whereas a slicer decides ``decision_delay_ps``
+  after its edge. At the setting that the bench chooses the model's decisions therefore fall that much after the
+  eye centre, and the best setting on the model lies decision_delay_ps / step settings lower (101.1 ps over
+  17.27 ps, about 6 settings, with the typical parameters of ``model/params.svh``).
 
 Assumptions, not measured, each a value in ``params.svh``:
 

@@ -145,3 +145,30 @@ def test_pattern_without_crossings_fails():
     tables = {"own_rise": ramp_table(290, 20), "own_fall": ramp_table(290, 20)}
     with pytest.raises(ParamsError, match="model eye"):
         model_params.eye_delay(tables, 10.0, 200.0, [0] * 254)
+
+
+# RUNNING BENCHES
+
+def fake_signoff(tmp_path, monkeypatch, body):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "signoff"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{__import__('os').environ['PATH']}")
+
+
+def test_bench_is_run_into_its_own_folder(tmp_path, monkeypatch):
+    # arguments: sim CONFIG BENCH --corner C --out DIR
+    fake_signoff(tmp_path, monkeypatch, 'mkdir -p "$7/spec/$3/$5"; echo "stages = 9" > "$7/spec/$3/$5/command.log"\n')
+    runner = model_params.Runner(tmp_path / "runs")
+    found = runner.one("detector", "slow")
+    assert found.integer("stages") == 9
+    assert (tmp_path / "runs" / "detector_slow" / "spec" / "detector" / "slow" / "command.log").is_file()
+    assert "--corner slow" in (tmp_path / "runs" / "detector_slow" / "signoff.log").read_text()
+
+
+def test_bench_that_prints_nothing_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "exit 1\n")
+    with pytest.raises(ParamsError, match="no output"):
+        model_params.Runner(tmp_path / "runs").one("detector", "slow")
