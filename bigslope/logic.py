@@ -176,15 +176,33 @@ def scan_summary(result):
     return lines
 
 
-def same_choice(first, second):
-    """A pseudo-case: the scan chose the same settings with fewer words a setting."""
-    if first is None or second is None or set(first.chosen) != {"A", "B"} or set(second.chosen) != {"A", "B"}:
-        return Result("scan_words", False, 1, 0, "a chosen setting is missing")
-    pairs = {die: (first.chosen[die][0], second.chosen[die][0]) for die in "AB"}
-    text = ", ".join(f"die {die} {old} and {new}" for die, (old, new) in pairs.items())
-    if any(old != new for old, new in pairs.values()):
-        return Result("scan_words", False, 1, 0, f"64 and 16 words a setting chose different settings: {text}")
-    return Result("scan_words", True, 0, 0, f"64 and 16 words a setting choose the same settings: {text}")
+def inside_eye(reference, fast):
+    """A pseudo-case: each die's setting chosen with fewer scan words lies in a passing run of the
+    default scan (64 words a setting), at least a quarter of that run's width from both its ends."""
+    name = "scan_words"
+    if reference is None or fast is None or set(fast.chosen) != {"A", "B"}:
+        return Result(name, False, 1, 0, "a chosen setting is missing")
+    notes = []
+    for die in "AB":
+        errors = reference.scan.get(die, {})
+        if sorted(errors) != list(range(96)):
+            return Result(name, False, 1, 0, f"the default scan of die {die} is incomplete")
+        chosen = fast.chosen[die][0]
+        if errors[chosen] != 0:
+            return Result(name, False, 1, 0, f"die {die} chose {chosen}, which fails the default scan")
+        low = chosen
+        while low > 0 and errors[low - 1] == 0:
+            low -= 1
+        high = chosen
+        while high < 95 and errors[high + 1] == 0:
+            high += 1
+        margin = (high - low + 1) / 4
+        if chosen - low < margin or high - chosen < margin:
+            return Result(name, False, 1, 0, f"die {die} chose {chosen}, near an end of the passing run "
+                                             f"{low} to {high} of the default scan")
+        notes.append(f"die {die} {chosen} in {low} to {high}")
+    return Result(name, True, 0, 0, "settings chosen with fewer words lie inside the default scan's eye: "
+                                    + ", ".join(notes))
 
 
 def run_bench(folder, names=None, jobs=MAX_JOBS):
@@ -200,7 +218,7 @@ def run_bench(folder, names=None, jobs=MAX_JOBS):
         results = [future.result() for future in futures]
     by_name = {result.name: result for result in results}
     if "from_reset" in by_name and "word_order" in by_name:
-        results.append(same_choice(by_name["from_reset"], by_name["word_order"]))
+        results.append(inside_eye(by_name["from_reset"], by_name["word_order"]))
     return results
 
 

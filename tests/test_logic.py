@@ -1,7 +1,7 @@
 import pytest
 
 from bigslope import logic, training_trace
-from bigslope.logic import Case, LogicError, parse_case, same_choice
+from bigslope.logic import Case, LogicError, inside_eye, parse_case
 from bigslope.training_trace import TraceError, read_trace
 
 PASS_LOG = """scan die=B setting=0 errors=12
@@ -45,13 +45,27 @@ def test_fail_line_without_count_still_fails():
     assert not result.passed and result.failures == 1
 
 
-def test_scan_words_compare_both_orders():
-    first = parse_case("from_reset", PASS_LOG, 0)
-    second = parse_case("from_reset", PASS_LOG.replace("rx_skew 40", "rx_skew 41"), 0)
-    assert same_choice(first, first).passed
-    assert not same_choice(first, second).passed
-    assert not same_choice(second, first).passed
-    assert not same_choice(first, None).passed
+def scan_log(errors):
+    lines = [f"scan die={die} setting={setting} errors={errors(setting)}" for die in "AB" for setting in range(96)]
+    return "\n".join(lines) + "\n" + PASS_LOG
+
+
+def test_fast_choice_inside_the_default_eye():
+    reference = parse_case("from_reset", scan_log(lambda setting: 0 if 20 <= setting <= 39 else 5), 0)
+    fast = parse_case("word_order", PASS_LOG.replace("from_reset", "word_order").replace("rx_skew 0", "rx_skew 30"), 0)
+    assert reference.passed and fast.passed
+    assert not inside_eye(reference, fast).passed            # die A at 40 fails the default scan
+    good = parse_case("word_order", PASS_LOG.replace("from_reset", "word_order").replace("rx_skew 40", "rx_skew 29")
+                      .replace("rx_skew 0", "rx_skew 30"), 0)
+    assert inside_eye(reference, good).passed
+    edge = parse_case("word_order", PASS_LOG.replace("from_reset", "word_order").replace("rx_skew 40", "rx_skew 21")
+                      .replace("rx_skew 0", "rx_skew 30"), 0)
+    assert not inside_eye(reference, edge).passed            # 1 from the low end of a 20-wide run
+    high_edge = parse_case("word_order", PASS_LOG.replace("from_reset", "word_order").replace("rx_skew 40", "rx_skew 38")
+                           .replace("rx_skew 0", "rx_skew 30"), 0)
+    assert not inside_eye(reference, high_edge).passed
+    assert not inside_eye(None, good).passed
+    assert not inside_eye(parse_case("from_reset", PASS_LOG, 0), good).passed
 
 
 def test_unknown_case_is_refused(tmp_path):

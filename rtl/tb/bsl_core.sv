@@ -67,8 +67,9 @@ module bsl_core #(
 
   initial tx_enable = 1'b0;
 
-  always @(sent or pattern)
-    for (int pin = 0; pin < 8; pin++) tx_data[pin] = word_of(DIE, sent, pin, pattern);
+  for (genvar pin = 0; pin < 8; pin++) begin : gen_word
+    assign tx_data[pin] = word_of(DIE, sent, pin, pattern);
+  end
 
   // CHECKER
   int expected = 0;                       // index of the next word due from the far core
@@ -84,7 +85,8 @@ module bsl_core #(
   logic              valid_seen = 1'b0;
   logic [7:0][15:0]  data_seen;
 
-  always @(negedge rx_clk) begin
+  // rx_wclk moves on the rx_clk falling edge, so the words are sampled on the rising edge before it.
+  always @(posedge rx_clk) begin
     valid_seen <= rx_valid;
     data_seen  <= rx_data;
   end

@@ -171,10 +171,14 @@ module bsl_die
 
   // TRACE
 
-  always @(ctrl.rx_state) if (trace != 0)
-    $fdisplay(trace, "%0.3f,%s,rx_state,%0d", $realtime / 1.0e3, name, ctrl.rx_state);
-  always @(ctrl.tx_state) if (trace != 0)
-    $fdisplay(trace, "%0.3f,%s,tx_state,%0d", $realtime / 1.0e3, name, ctrl.tx_state);
+  always @(ctrl.rx_state) begin
+    $display("state die=%s rx_state=%0d at %0.2f us", name, ctrl.rx_state, $realtime / 1.0e6);
+    if (trace != 0) $fdisplay(trace, "%0.3f,%s,rx_state,%0d", $realtime / 1.0e3, name, ctrl.rx_state);
+  end
+  always @(ctrl.tx_state) begin
+    $display("state die=%s tx_state=%0d at %0.2f us", name, ctrl.tx_state, $realtime / 1.0e6);
+    if (trace != 0) $fdisplay(trace, "%0.3f,%s,tx_state,%0d", $realtime / 1.0e3, name, ctrl.tx_state);
+  end
   always @(seg_code) if (trace != 0)
     $fdisplay(trace, "%0.3f,%s,seg_code,%0d", $realtime / 1.0e3, name, seg_code);
   always @(rx_skew) if (trace != 0)

@@ -8,7 +8,6 @@ task automatic case_from_reset();
   die_b.print_scan = 1'b1;
   bring_up(0.2, 0.3, 0.0, 0.0, 0);
   wait_up();
-  show_chosen();
   wait_words(WORDS);
   check_registers_a();
   check_registers_b();
@@ -25,7 +24,6 @@ task automatic case_word_order();
   die_b.core.pattern = 1;
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
-  show_chosen();
   wait_words(2 * WORDS);
   finish_case(1'b1, $sformatf("%0d and %0d words in order on all eight pins", die_a.core.checked,
                               die_b.core.checked));
@@ -175,12 +173,15 @@ task automatic case_sleep_wake();
 endtask
 
 // ONE DIRECTION ASLEEP
-// Die A's TX sleeps and wakes while die B's TX stays in MISSION, so no frame carries READY back.
+// Die A's TX sleeps and wakes while die B's TX stays in MISSION, so no frame carries READY back. Three
+// wake frames (26 us) against the rescan of an 8-word scan, ALIGN and LOCK (about 16 us) stand in for
+// the default eight frames against the default scan.
 task automatic case_one_asleep();
   int      a_checked;
   realtime b_ready_again;
   realtime a_mission_again;
-  limit_us = 150.0;
+  limit_us = 200.0;
+  wake_frames_set = 3;
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
@@ -263,6 +264,7 @@ task automatic case_random_reads();
   int         seen_high;
   int         changes;
   int         seed;
+  int         b_target;
   logic [3:0] held;
   limit_us = 220.0;
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
@@ -277,10 +279,14 @@ task automatic case_random_reads();
     counts[k] = die_a.ctrl.det_count;
   end
 
-  // The boundary nearest the typical count
+  // The first boundary of the code at or above the nominal delay (k = 10), else the nearest below it
   low = -1;
-  for (int k = 1; k <= 40; k++)
-    if (low < 0 && counts[k] + 1 == counts[k - 1] && counts[k - 1] <= counts[20] + 1 &&
+  for (int k = 10; k <= 40 && low < 0; k++)
+    if (counts[k] + 1 == counts[k - 1] &&
+        die_a.ctrl.tx.map.units(5'(counts[k])) != die_a.ctrl.tx.map.units(5'(counts[k - 1])))
+      low = k;
+  for (int k = 9; k >= 1 && low < 0; k--)
+    if (counts[k] + 1 == counts[k - 1] &&
         die_a.ctrl.tx.map.units(5'(counts[k])) != die_a.ctrl.tx.map.units(5'(counts[k - 1])))
       low = k;
   if (low < 0) begin
@@ -293,9 +299,11 @@ task automatic case_random_reads();
   $display("random reads between count %0d (det_scale %0.2f) and count %0d (det_scale %0.2f)", counts[high],
            scale_high, counts[low], scale_low);
 
-  // Settle on the higher count, then the reads. Die B's TX sleeps meanwhile, because link BA adds
-  // nothing to this case and costs half of its simulation time.
+  // Settle on the higher count, then the reads. Die B's TX sleeps and its PLL stops meanwhile, because
+  // link BA adds nothing to this case and costs half of its simulation time.
   set_sleep_b(1'b1);
+  while (die_b.ctrl.tx_state != TX_SLEEP || b_mux_en !== 1'b0) @(posedge pclk_b);
+  pll_b_on = 1'b0;
   ab.det_scale = scale_high;
   repeat (600) @(negedge a_tx_clk);
   held = a_seg_code;
@@ -320,9 +328,8 @@ task automatic case_random_reads();
     failed($sformatf("reads gave count %0d %0d times and count %0d %0d times", counts[low], seen_low,
                      counts[high], seen_high));
   ab.det_scale = 1.0;
-  set_sleep_b(1'b0);
-  wait_up();
-  wait_words(WORDS / 2);
+  b_target = die_b.core.checked + WORDS / 2;
+  while (die_b.core.checked < b_target) @(posedge pclk_b);
   finish_case(1'b1, $sformatf("10^4 reads: count %0d %0d times, count %0d %0d times, code %0d held",
                               counts[low], seen_low, counts[high], seen_high, held));
 endtask
@@ -336,7 +343,6 @@ task automatic case_clock_offset(input int k);
   ba.clk_offset_ps = 62.5 * (k + 4);
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
-  show_chosen();
   wait_words(WORDS);
   finish_case(1'b1, $sformatf("offset %0.1f ps on AB and %0.1f ps on BA, %s, rx_skew %0d (B) and %0d (A)",
                               ab.clk_offset_ps, ba.clk_offset_ps, up_times(), b_rx_skew, a_rx_skew));
@@ -348,7 +354,6 @@ task automatic case_corners();
   limit_us = 100.0;
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
-  show_chosen();
   wait_words(WORDS);
   finish_case(1'b1, $sformatf("AB corners %0d to %0d: %s; BA corners %0d to %0d: %s", AB_TX_CORNER, AB_RX_CORNER,
                               die_b.chosen(), BA_TX_CORNER, BA_RX_CORNER, die_a.chosen()));

@@ -19,7 +19,8 @@ module bsl_link_tb
   localparam logic [7:0] SCAN          = 8'h30;
 
   localparam int  WORDS      = 100;        // words checked each way after READY
-  localparam int  FAST_SCAN  = 16;         // scan words a setting where the case does not use the default
+  localparam int  FAST_SCAN  = 8;          // scan words a setting where the case does not use the default
+  localparam int  FAST_WAKE  = 2;          // training frames after DETECT where the case does not wake a link
   localparam real NEVER      = -1.0;
 
   // CLOCKS
@@ -32,7 +33,7 @@ module bsl_link_tb
   bit   pll_b_on = 1'b0;
 
   initial begin wait (pll_a_on); forever #500 pll_a = ~pll_a; end
-  initial begin wait (pll_b_on); #371; forever #500 pll_b = ~pll_b; end
+  initial begin wait (pll_b_on); #371; forever #500 pll_b = ~pll_b & pll_b_on; end
   initial begin #2000; forever #5000 pclk_a = ~pclk_a; end
   initial begin #6130; forever #4998.5 pclk_b = ~pclk_b; end
 
@@ -177,16 +178,24 @@ module bsl_link_tb
   end
 
   // BRING-UP
-  task automatic set_scan_words_a(input int words);
+  // With scan_words given, the scan and the training frames are shortened to keep the bench fast; the
+  // cases that sleep and wake keep the default wake_frames.
+  int wake_frames_set = FAST_WAKE;
+
+  task automatic configure_a(input int words);
     logic [31:0] value;
     die_a.apb.read(SCAN, value);
     die_a.apb.write(SCAN, {value[31:8], 8'(words)});
+    die_a.apb.read(CONTROL, value);
+    if (wake_frames_set > 0) die_a.apb.write(CONTROL, {value[31:16], 8'(wake_frames_set), value[7:0]});
   endtask
 
-  task automatic set_scan_words_b(input int words);
+  task automatic configure_b(input int words);
     logic [31:0] value;
     die_b.apb.read(SCAN, value);
     die_b.apb.write(SCAN, {value[31:8], 8'(words)});
+    die_b.apb.read(CONTROL, value);
+    if (wake_frames_set > 0) die_b.apb.write(CONTROL, {value[31:16], 8'(wake_frames_set), value[7:0]});
   endtask
 
   // Times in us; a clock start of NEVER leaves that PLL off. The forked processes outlive the task, so
@@ -211,8 +220,8 @@ module bsl_link_tb
 
   task start_dies();
     fork
-      begin #100_000; preset_a = 1'b1; if (scan_words_set > 0) set_scan_words_a(scan_words_set); end
-      begin #100_000; preset_b = 1'b1; if (scan_words_set > 0) set_scan_words_b(scan_words_set); end
+      begin #100_000; preset_a = 1'b1; if (scan_words_set > 0) configure_a(scan_words_set); end
+      begin #100_000; preset_b = 1'b1; if (scan_words_set > 0) configure_b(scan_words_set); end
       begin #(a_release_us * 1.0e6); rst_a = 1'b1; end
       begin #(b_release_us * 1.0e6); rst_b = 1'b1; end
       if (a_clock_us >= 0.0) begin #(a_clock_us * 1.0e6); pll_a_on = 1'b1; end
@@ -225,8 +234,11 @@ module bsl_link_tb
            die_a.ctrl.tx_state == TX_MISSION && die_b.ctrl.tx_state == TX_MISSION;
   endfunction
 
+  bit chosen_shown = 1'b0;
+
   task automatic wait_up();
     while (!link_up()) @(posedge pclk_a);
+    if (!chosen_shown) show_chosen();
   endtask
 
   task automatic wait_words(input int words);
@@ -243,6 +255,7 @@ module bsl_link_tb
   endfunction
 
   task automatic show_chosen();
+    chosen_shown = 1'b1;
     $display("chosen %s", die_a.chosen());
     $display("chosen %s", die_b.chosen());
   endtask

@@ -8,11 +8,12 @@ module bsl_reset_tb;
   logic pclk   = 1'b0;
   logic tx_clk = 1'b0;
   logic rx_clk = 1'b0;
-  bit   clocks_on = 1'b0;
+  bit   local_on = 1'b0;           // pclk and tx_clk, from this die
+  bit   far_on = 1'b0;             // rx_clk, forwarded by the far die
 
-  initial begin wait (clocks_on); forever #5000 pclk = ~pclk; end
-  initial begin wait (clocks_on); #700; forever #2000 tx_clk = ~tx_clk; end
-  initial begin wait (clocks_on); #130; forever #500 rx_clk = ~rx_clk; end
+  initial begin wait (local_on); forever #5000 pclk = ~pclk; end
+  initial begin wait (local_on); #700; forever #2000 tx_clk = ~tx_clk; end
+  initial begin wait (far_on); #130; forever #500 rx_clk = ~rx_clk; end
 
   // CONTROLLER
   logic                rst_n;
@@ -56,15 +57,37 @@ module bsl_reset_tb;
 
   logic [OUTPUT_BITS-1:0] unknown = '0;   // bits seen X or Z at any check
 
+  // Port of each output bit, for the log
+  function automatic string port_of(input int index);
+    int    widths [19] = '{1, 1, 64, 1, 4, 1, 1, 1, 128, 1, 16, 96, 7, 25, 1, 1, 32, 1, 1};
+    string names  [19] = '{"tx_wclk", "tx_ready", "ser_d", "det_start", "seg_code", "tx_en", "mux_en", "rx_wclk",
+                           "rx_data", "rx_valid", "cal", "trim", "rx_skew", "rx_skew_lines", "rx_ready",
+                           "link_fail", "prdata", "pready", "pslverr"};
+    int    top = OUTPUT_BITS;
+    for (int k = 0; k < 19; k++) begin
+      top -= widths[k];
+      if (index >= top) return names[k];
+    end
+    return "?";
+  endfunction
+
   task automatic check(input string when);
-    int count;
+    int    count;
+    string ports;
+    string last;
     count = 0;
-    for (int k = 0; k < OUTPUT_BITS; k++)
+    ports = "";
+    last = "";
+    for (int k = OUTPUT_BITS - 1; k >= 0; k--)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) begin
         unknown[k] = 1'b1;
         count++;
+        if (port_of(k) != last) begin
+          last = port_of(k);
+          ports = {ports, " ", last};
+        end
       end
-    $display("check %s unknown=%0d", when, count);
+    $display("check %s unknown=%0d%s", when, count, ports);
   endtask
 
   task automatic read(input logic [7:0] address);
@@ -96,20 +119,25 @@ module bsl_reset_tb;
 
     // In reset, before any clock edge
     #10_000;
-    check("in reset");
+    check("in reset, no clock");
 
-    // In reset with the clocks running
-    clocks_on = 1'b1;
+    // In reset with this die's clocks
+    local_on = 1'b1;
     #1_000_000;
-    check("in reset, clocks running");
+    check("in reset, local clocks");
 
-    // Released, no forwarded data
+    // Released before the far die forwards its clock
     preset_n = 1'b1;
     rst_n = 1'b1;
     #2_000_000;
-    check("released");
+    check("released, no forwarded clock");
     for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
-    check("after register reads");
+
+    // Forwarded clock running, slicers quiet
+    far_on = 1'b1;
+    #2_000_000;
+    check("forwarded clock running");
+    for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
 
     total = 0;
     for (int k = 0; k < OUTPUT_BITS; k++) if (unknown[k]) total++;
