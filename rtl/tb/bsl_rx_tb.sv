@@ -215,6 +215,7 @@ module bsl_rx_tb;
 
   logic [2:0] state_before = 3'd0;
   logic       visited_cal = 1'b0;
+  logic       visited_wait = 1'b0;
 
   function automatic string state_name(input logic [2:0] state);
     case (state)
@@ -233,7 +234,8 @@ module bsl_rx_tb;
     if (rx_state !== state_before) begin
       $display("%t: %s -> %s (cause %0d)", $realtime, state_name(state_before), state_name(rx_state),
                fail_cause);
-      if (rx_state == RX_CAL) visited_cal = 1'b1;
+      if (rx_state == RX_CAL)        visited_cal = 1'b1;
+      if (rx_state == RX_WAIT_CLOCK) visited_wait = 1'b1;
       state_before <= rx_state;
     end
 
@@ -394,6 +396,29 @@ module bsl_rx_tb;
     repeat (100) @(posedge rx_wclk);
     $display("mission PRBS: error_count %0d after 5 corrupted bits", error_count);
     if (error_count < 5 || error_count > 15) fail_check("error_count does not match 5 corrupted bits");
+
+    // PAUSE again, with the clock lost once more during the rescan, then errors while LOCK counts.
+    clock_on = 1'b0;
+    wait_state(RX_PAUSE, 2);
+    visited_cal  = 1'b0;
+    visited_wait = 1'b0;
+    restart_frames;
+    #2000000;
+    clock_on = 1'b1;
+    wait_state(RX_LOCK, 2);
+    #2000000;
+    clock_on = 1'b0;
+    wait_state(RX_PAUSE, 2);
+    restart_frames;
+    #2000000;
+    clock_on = 1'b1;
+    wait_state(RX_ALIGN, 40);
+    error_every = 100;
+    #8000000;
+    error_every = 0;
+    if (rx_state != RX_ALIGN) fail_check("left ALIGN while every hundredth word had an error");
+    wait_state(RX_READY, 40);
+    if (visited_cal || visited_wait) fail_check("a clock lost during the rescan left the PAUSE path");
 
     // An offset beyond the trim range, after a clock lost in SETTLE.
     offset[5] = 40;
