@@ -49,7 +49,7 @@ module pvt_map (
   logic       near;
   logic       hold_done;
   logic       apply;
-  logic [3:0] code;               // code being switched to
+  logic [3:0] code;               // code of the applied count
   logic       seg_valid;          // a read has been applied since reset
 
   assign near      = (count == applied + 5'd1) || (count + 5'd1 == applied);
