@@ -49,10 +49,10 @@ module bsl_rx #(
   logic       divider_clear_n;
   logic       link_clear_n;
 
-  assign prst_n       = pclk_reset[1];
-  assign rx_rst_n     = rx_clk_reset[1];
-  assign wrst_n       = wclk_reset[1];
-  assign lrst_n       = link_reset[1];
+  assign prst_n          = pclk_reset[1];
+  assign rx_rst_n        = rx_clk_reset[1];
+  assign wrst_n          = wclk_reset[1];
+  assign lrst_n          = link_reset[1];
   assign link_clear_n    = rst_n & clock_present;
   assign divider_clear_n = rst_n & !divider_clear;
 

@@ -87,7 +87,7 @@ module slicer_cal #(
 
         FIRST: begin
           counted <= seen_first;
-          phase <= SECOND;
+          phase   <= SECOND;
         end
 
         SECOND: begin
