@@ -13,7 +13,7 @@ SOURCES = [RTL / name for name in ("bsl_pkg.sv", "skew_lines.sv", "clock_detect.
 PASS_LINE = "PASS bsl_rx_tb"
 
 
-class TestbenchError(RuntimeError):
+class BenchError(RuntimeError):
     """The testbench can't be built or run, or its log does not show a clean pass."""
 
 
@@ -22,28 +22,28 @@ def judge(log):
     lines = [line.strip() for line in log.splitlines()]
     bad = [line for line in lines if line.startswith("FAIL") or re.search(r"\berror\b", line, re.I)]
     if bad:
-        raise TestbenchError("testbench reported: " + " | ".join(bad[:5]))
+        raise BenchError("testbench reported: " + " | ".join(bad[:5]))
     if lines.count(PASS_LINE) != 1:
-        raise TestbenchError(f"no single '{PASS_LINE}' line in the log")
+        raise BenchError(f"no single '{PASS_LINE}' line in the log")
 
 
 def run_testbench(folder):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            raise TestbenchError(f"{tool} not found on PATH; Icarus Verilog is needed for bsl_rx_tb")
+            raise BenchError(f"{tool} not found on PATH; Icarus Verilog is needed for bsl_rx_tb")
     for source in SOURCES:
         if not source.is_file():
-            raise TestbenchError(f"missing source {source}")
+            raise BenchError(f"missing source {source}")
     folder.mkdir(parents=True, exist_ok=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "bsl_rx_tb.vvp", *map(str, SOURCES)],
                               cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise TestbenchError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()[-500:]}")
+        raise BenchError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()[-500:]}")
     ran = subprocess.run(["vvp", "-n", "bsl_rx_tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
     log = ran.stdout + ran.stderr
     (folder / "bsl_rx_tb.log").write_text(log)
     if ran.returncode != 0:
-        raise TestbenchError(f"vvp exited with code {ran.returncode}: {log.strip()[-500:]}")
+        raise BenchError(f"vvp exited with code {ran.returncode}: {log.strip()[-500:]}")
     return log
 
 
@@ -66,11 +66,11 @@ def test_judge_passes_a_clean_log():
     "tb.sv:12: error: Unable to bind wire/reg/memory\nPASS bsl_rx_tb\n",
 ])
 def test_judge_rejects_errors_and_a_missing_pass(log):
-    with pytest.raises(TestbenchError):
+    with pytest.raises(BenchError):
         judge(log)
 
 
 def test_missing_icarus_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda tool: None)
-    with pytest.raises(TestbenchError, match="not found"):
+    with pytest.raises(BenchError, match="not found"):
         run_testbench(tmp_path)
