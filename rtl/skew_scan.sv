@@ -77,7 +77,8 @@ module skew_scan #(
   assign width_now  = run_width + 7'd1;
 
   // SCAN
-  // Every move of rx_skew is one step, with SETTLE_WORDS words between steps, so clkrx never makes
+  // A range that starts at the first setting scanned may reach further down than the scan shows, so
+  // an equally wide range found later is taken in its place. Every move of rx_skew is one step, with SETTLE_WORDS words between steps, so clkrx never makes
   // a runt phase. The wait also covers the six words that a decision takes to reach the checker's
   // output, so no error from the previous setting is counted at the new one.
   always_ff @(posedge clk or negedge rst_n)
@@ -151,7 +152,7 @@ module skew_scan #(
               if (passed) begin
                 if (run_width == '0) run_start <= setting;
                 run_width <= width_now;
-                if (width_now > range_width) begin
+                if (width_now > range_width || (width_now == range_width && range_start == low)) begin
                   range_start <= (run_width == '0) ? setting : run_start;
                   range_width <= width_now;
                 end

@@ -124,6 +124,7 @@ module bsl_rx_tb;
   // high it decides 1 once the trim's correction exceeds its offset.
   int   even_low = 20, even_high = 52;
   int   odd_low = 18, odd_high = 50;
+  int   second_low = 200, second_high = 200;   // a second window for both slicers
   int   offset [16];
   int   seed = 17;
   int   corrupt_words = 0;              // mission words to corrupt on pin 3
@@ -156,6 +157,7 @@ module bsl_rx_tb;
 
     open_mask = {8{int'(rx_skew) >= odd_low && int'(rx_skew) <= odd_high,
                    int'(rx_skew) >= even_low && int'(rx_skew) <= even_high}};
+    if (int'(rx_skew) >= second_low && int'(rx_skew) <= second_high) open_mask = 16'hFFFF;
     if (open_mask != 16'hFFFF) begin
       noise = $random(seed);
       pairs = (pairs & open_mask) | (noise[15:0] & ~open_mask);
@@ -301,8 +303,10 @@ module bsl_rx_tb;
   always @(posedge rx_wclk)
     if (dut.setting_done) begin
       logic even_open, odd_open;
-      even_open = int'(dut.last_setting) >= even_low && int'(dut.last_setting) <= even_high;
-      odd_open  = int'(dut.last_setting) >= odd_low && int'(dut.last_setting) <= odd_high;
+      even_open = int'(dut.last_setting) >= even_low && int'(dut.last_setting) <= even_high
+                  || int'(dut.last_setting) >= second_low && int'(dut.last_setting) <= second_high;
+      odd_open  = int'(dut.last_setting) >= odd_low && int'(dut.last_setting) <= odd_high
+                  || int'(dut.last_setting) >= second_low && int'(dut.last_setting) <= second_high;
       settings_judged++;
       if ((dut.last_errors_even == 0) != even_open || (dut.last_errors_odd == 0) != odd_open)
         fail_check($sformatf("setting %0d: %0d even and %0d odd errors with the even eye %s and the odd eye %s",
@@ -442,12 +446,14 @@ module bsl_rx_tb;
     if (fail_cause != CAUSE_SKEW) fail_check("a 5-setting range did not end in FAIL(SKEW)");
     $display("narrow eye: range_start %0d range_width %0d", dut.scan.range_start, dut.scan.range_width);
 
-    // Errors every 300 words after the scan: aligned, never 512 clean words, so FAIL(LOCK) at lock_timeout.
-    even_low = 20; even_high = 52; odd_low = 18; odd_high = 50;
+    // Two equal ranges, the first from setting 0, which may reach further down: the second is taken.
+    // Then errors every 300 words: aligned, never 512 clean words, so FAIL(LOCK) at lock_timeout.
+    even_low = 0; even_high = 20; odd_low = 0; odd_high = 20; second_low = 40; second_high = 60;
     lock_timeout = 24'd2500;
     reset_dut;
     clock_on = 1'b1;
     wait_state(RX_ALIGN, 40);
+    check_centre(40, 60);
     error_every = 300;
     wait_state(RX_FAIL, 30);
     if (fail_cause != CAUSE_LOCK) fail_check("sparse errors after the scan did not end in FAIL(LOCK)");
