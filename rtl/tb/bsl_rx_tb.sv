@@ -128,6 +128,7 @@ module bsl_rx_tb;
   int   offset [16];
   int   seed = 17;
   int   corrupt_words = 0;              // mission words to corrupt on pin 3
+  int   stuck_pin = -1;                 // a pin whose slicers decide 0 whatever arrives
 
   function automatic int correction(input logic [5:0] code);
     return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
@@ -164,6 +165,7 @@ module bsl_rx_tb;
     end
     if (cal != '0)
       for (int s = 0; s < 16; s++) if (cal[s]) pairs[s] = cal_decision(s);
+    if (stuck_pin >= 0 && cal == '0) pairs[2 * stuck_pin +: 2] = 2'b00;
 
     tx_bit += 2;
     if (corrupt_words > 0 && tx_bit == 16) corrupt_words--;
@@ -308,6 +310,10 @@ module bsl_rx_tb;
       odd_open  = int'(dut.last_setting) >= odd_low && int'(dut.last_setting) <= odd_high
                   || int'(dut.last_setting) >= second_low && int'(dut.last_setting) <= second_high;
       settings_judged++;
+      if (stuck_pin >= 0) begin
+        even_open = 1'b0;
+        odd_open  = 1'b0;
+      end
       if ((dut.last_errors_even == 0) != even_open || (dut.last_errors_odd == 0) != odd_open)
         fail_check($sformatf("setting %0d: %0d even and %0d odd errors with the even eye %s and the odd eye %s",
                              dut.last_setting, dut.last_errors_even, dut.last_errors_odd,
@@ -445,6 +451,17 @@ module bsl_rx_tb;
     wait_state(RX_FAIL, 60);
     if (fail_cause != CAUSE_SKEW) fail_check("a 5-setting range did not end in FAIL(SKEW)");
     $display("narrow eye: range_start %0d range_width %0d", dut.scan.range_start, dut.scan.range_width);
+
+    // A pin stuck low satisfies the PRBS7 recurrence and repeats every word, so only the zero rule and
+    // the longest masked run keep it from passing the scan.
+    even_low = 20; even_high = 52; odd_low = 18; odd_high = 50;
+    stuck_pin = 2;
+    reset_dut;
+    clock_on = 1'b1;
+    wait_state(RX_FAIL, 30);
+    if (fail_cause != CAUSE_SKEW || dut.scan.range_width != 0)
+      fail_check($sformatf("pin 2 stuck low: cause %0d, range_width %0d", fail_cause, dut.scan.range_width));
+    stuck_pin = -1;
 
     // Two equal ranges, the first from setting 0, which may reach further down: the second is taken.
     // Then errors every 300 words: aligned, never 512 clean words, so FAIL(LOCK) at lock_timeout.
