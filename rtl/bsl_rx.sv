@@ -146,7 +146,7 @@ module bsl_rx #(
   logic [7:0][15:0] raw;
   logic             aligned_w;
   logic [7:0][3:0]  slip;
-  logic [7:0]       word_delay;
+  logic [7:0][1:0]  word_delay;
   logic             far_ready_w;
 
   rx_deser deser (
@@ -275,9 +275,10 @@ module bsl_rx #(
     end
 
   // MISSION ERRORS
-  // Counting starts four words after rx_valid rises, once the checker no longer holds start-word bits.
+  // Counting starts eight words after rx_valid rises. The checker's output trails the raw words by four
+  // words, and the raw words that hold start-word bits, or take them as history, are flagged.
   logic [15:0] mission_errors;
-  logic [2:0]  holdoff;
+  logic [3:0]  holdoff;
   logic [7:0]  word_errors;
 
   assign word_errors = 8'(sum_even) + 8'(sum_odd);
@@ -290,7 +291,7 @@ module bsl_rx #(
       mission_errors <= '0;
       holdoff        <= '0;
     end else if (rx_valid) begin
-      if (holdoff != 3'd4) holdoff <= holdoff + 3'd1;
+      if (holdoff != 4'd8) holdoff <= holdoff + 4'd1;
       else if ({1'b0, mission_errors} + 17'(word_errors) > 17'hFFFF) mission_errors <= 16'hFFFF;
       else mission_errors <= mission_errors + 16'(word_errors);
     end

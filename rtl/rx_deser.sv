@@ -11,7 +11,7 @@ module rx_deser (
   output logic [7:0][15:0] raw,           // bit 0 received first
   output logic             aligned,
   output logic [7:0][3:0]  slip,
-  output logic [7:0]       word_delay,
+  output logic [7:0][1:0]  word_delay,    // words each pin is held to line up with the latest
   output logic [7:0][15:0] data,
   output logic             valid,
   output logic             far_ready
@@ -45,7 +45,9 @@ module rx_deser (
   for (genvar p = 0; p < 8; p++) begin : pin
     logic [15:0] shifted;
     logic [31:0] window;
-    logic [15:0] held;               // slipped word one rx_wclk earlier
+    logic [15:0] held_one;           // slipped words one, two and three rx_wclk earlier
+    logic [15:0] held_two;
+    logic [15:0] held_three;
 
     always_ff @(posedge rx_clk)
       shifted <= {rx_q[p][0], rx_q[p][1], shifted[15:2]};
@@ -53,7 +55,9 @@ module rx_deser (
     always_ff @(posedge rx_wclk) begin
       raw[p]      <= shifted;
       previous[p] <= raw[p];
-      held        <= slipped[p];
+      held_one    <= slipped[p];
+      held_two    <= held_one;
+      held_three  <= held_two;
     end
 
     assign window = {raw[p], previous[p]};
@@ -72,7 +76,9 @@ module rx_deser (
                            |(rotation_hits & 16'hCCCC), |(rotation_hits & 16'hAAAA)};
 
     assign slipped[p]   = window[{1'b0, slip[p]} +: 16];
-    assign out_word[p]  = word_delay[p] ? held : slipped[p];
+    assign out_word[p]  = (word_delay[p] == 2'd0) ? slipped[p] :
+                          (word_delay[p] == 2'd1) ? held_one :
+                          (word_delay[p] == 2'd2) ? held_two : held_three;
     assign frame_now[p] = (slipped[p] == ALIGN_WORD) || (slipped[p] == READY_WORD);
   end
 
@@ -85,15 +91,17 @@ module rx_deser (
 
   // ALIGNMENT
   // A slip is taken after four words in a row show the alignment word at the same rotation. Since a
-  // slip is found only modulo a word, the block's end then sets the word order: the pins whose block
-  // ends a word before the others are held one word.
-  typedef enum logic [2:0] {IDLE, SEARCH, WAIT_BLOCK, ARMED, SECOND, DONE} phase_t;
+  // slip is found only modulo a word, the block's end then sets the word order: each pin is held as many
+  // words as its block ended before the latest pin's, up to three.
+  typedef enum logic [2:0] {IDLE, SEARCH, WAIT_BLOCK, ARMED, COLLECT, DONE} phase_t;
 
   phase_t          phase;
   logic [7:0]      found;
   logic [7:0][3:0] candidate;
   logic [7:0][1:0] repeats;
-  logic [7:0]      first_ends;
+  logic [7:0]      ended;
+  logic [7:0][1:0] ended_at;         // words after the first end
+  logic [1:0]      window;
 
   always_ff @(posedge rx_wclk or negedge rst_n)
     if (!rst_n) begin
@@ -101,7 +109,9 @@ module rx_deser (
       found      <= '0;
       candidate  <= '0;
       repeats    <= '0;
-      first_ends <= '0;
+      ended      <= '0;
+      ended_at   <= '0;
+      window     <= '0;
       slip       <= '0;
       word_delay <= '0;
       aligned    <= 1'b0;
@@ -141,21 +151,29 @@ module rx_deser (
         WAIT_BLOCK: if (&frame_now) phase <= ARMED;
 
         ARMED: if (|ends) begin
-          first_ends <= ends;
+          ended    <= ends;
+          ended_at <= '0;
+          window   <= 2'd1;
           if (&ends) begin
             word_delay <= '0;
             phase      <= DONE;
           end else begin
-            phase <= SECOND;
+            phase <= COLLECT;
           end
         end
 
-        // A block end spread over more than two words, or a pin ending twice, waits for the next block.
-        SECOND: begin
-          if ((first_ends | ends) == 8'hFF && (first_ends & ends) == 8'h00) begin
-            word_delay <= first_ends;
-            phase      <= DONE;
-          end else begin
+        // A block end spread over more than four words, or a pin ending twice, waits for the next block.
+        COLLECT: begin
+          window <= window + 2'd1;
+          for (int p = 0; p < 8; p++)
+            if (ends[p]) ended_at[p] <= window;
+          ended <= ended | ends;
+          if ((ended & ends) != 8'h00) begin
+            phase <= WAIT_BLOCK;
+          end else if ((ended | ends) == 8'hFF) begin
+            for (int p = 0; p < 8; p++) word_delay[p] <= ends[p] ? 2'd0 : window - ended_at[p];
+            phase <= DONE;
+          end else if (window == 2'd3) begin
             phase <= WAIT_BLOCK;
           end
         end
@@ -200,7 +218,7 @@ module rx_deser (
   logic       in_block;
   logic [4:0] ready_words;
 
-  assign slips_known = (phase == WAIT_BLOCK) || (phase == ARMED) || (phase == SECOND) || (phase == DONE);
+  assign slips_known = (phase == WAIT_BLOCK) || (phase == ARMED) || (phase == COLLECT) || (phase == DONE);
 
   for (genvar p = 0; p < 8; p++) begin : status
     assign ready_slipped[p] = (slipped[p] == READY_WORD);

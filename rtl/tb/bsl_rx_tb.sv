@@ -295,7 +295,7 @@ module bsl_rx_tb;
   endtask
 
   task automatic show_alignment;
-    $display("slips %h, word delays %b", dut.slip, dut.word_delay);
+    $display("slips %h, word delays %h", dut.slip, dut.word_delay);
   endtask
 
   // SCAN COUNTS
@@ -419,6 +419,7 @@ module bsl_rx_tb;
     #2000000;
     clock_on = 1'b0;
     wait_state(RX_PAUSE, 2);
+    lag = '{31, 16, 2, 27, 8, 19, 12, 30};     // block ends spread over three words
     restart_frames;
     #2000000;
     clock_on = 1'b1;
@@ -429,6 +430,13 @@ module bsl_rx_tb;
     if (rx_state != RX_ALIGN) fail_check("left ALIGN while every hundredth word had an error");
     wait_state(RX_READY, 40);
     if (visited_cal || visited_wait) fail_check("a clock lost during the rescan left the PAUSE path");
+    show_alignment;
+    if (dut.word_delay == '0) fail_check("no pin was held, so the word order case was not run");
+    send_start(1'b0);
+    wait (rx_valid === 1'b1);
+    repeat (101) @(posedge rx_wclk);
+    if (expected_count < 100) fail_check($sformatf("only %0d data words checked", expected_count));
+    $display("data: %0d words in order on all pins", expected_count);
 
     // An offset beyond the trim range, after a clock lost in SETTLE.
     offset[5] = 40;
