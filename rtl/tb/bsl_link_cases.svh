@@ -71,8 +71,8 @@ endtask
 task automatic case_clock_late();
   logic [31:0] value;
   limit_us = 290.0;
-  fail_allowed_a = 1'b1;
-  fail_allowed_b = 1'b1;
+  fails_allowed_a = 1;
+  fails_allowed_b = 1;
   bring_up(0.2, 0.3, 210.0, 212.0, FAST_SCAN);
   while (die_a.fails == 0 || die_b.fails == 0) @(posedge pclk_a);
   if (die_a.fail_cause_seen != CAUSE_NO_CLOCK || die_b.fail_cause_seen != CAUSE_NO_CLOCK)
@@ -84,6 +84,7 @@ task automatic case_clock_late();
   die_b.apb.read(STATUS, value);
   if (value[2:0] != RX_FAIL || value[6:4] != CAUSE_NO_CLOCK || value[13] != 1'b1)
     failed($sformatf("die B STATUS reads %h in FAIL(NO_CLOCK)", value));
+  stop_if_failed();
   wait_up();
   wait_words(WORDS);
   if (die_a.fails != 1 || die_b.fails != 1) failed("more than one FAIL");
@@ -115,8 +116,8 @@ endtask
 task automatic case_no_clock();
   logic [31:0] value;
   limit_us = 230.0;
-  fail_allowed_a = 1'b1;
-  fail_allowed_b = 1'b1;
+  fails_allowed_a = 1;
+  fails_allowed_b = 1;
   bring_up(0.2, 0.3, NEVER, NEVER, FAST_SCAN);
   while (die_a.fails == 0 || die_b.fails == 0) @(posedge pclk_a);
   #5_000_000;
@@ -404,7 +405,7 @@ endtask
 task automatic case_overrange();
   logic [31:0] value;
   limit_us = 80.0;
-  fail_allowed_b = 1'b1;
+  fails_allowed_b = 1;
   ab.offset_inject_mv[5] = 250.0;
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   while (die_b.fails == 0) @(posedge pclk_a);
@@ -412,6 +413,7 @@ task automatic case_overrange();
   die_b.apb.read(STATUS, value);
   if (die_b.fail_cause_seen != CAUSE_CAL_RANGE || value[6:4] != CAUSE_CAL_RANGE || value[2:0] != RX_FAIL)
     failed($sformatf("die B failed with cause %0d, STATUS %h, not FAIL(CAL_RANGE)", die_b.fail_cause_seen, value));
+  stop_if_failed();
   while (die_a.rx_ready !== 1'b1) @(posedge pclk_a);
   if (die_a.ctrl.tx_state == TX_MISSION) failed("die A left TRAIN with die B's RX failed");
   finish_case(1'b1, $sformatf("die B FAIL(CAL_RANGE) at %0.1f us, read in STATUS; die A READY on link BA",

@@ -111,8 +111,8 @@ module bsl_link_tb
   string first_failure = "";
   int    failures = 0;
   bit    finished = 1'b0;
-  bit    fail_allowed_a = 1'b0;
-  bit    fail_allowed_b = 1'b0;
+  int    fails_allowed_a = 0;           // entries into FAIL that the case expects
+  int    fails_allowed_b = 0;
   real   limit_us = 0.0;
 
   function automatic void failed(input string message);
@@ -157,6 +157,11 @@ module bsl_link_tb
     $finish;
   endtask
 
+  // A case calls this where nothing after a failed check can pass.
+  task automatic stop_if_failed();
+    if (total_failures() != 0) finish_case(1'b0, "a check failed");
+  endtask
+
   // WATCHDOG
   initial begin
     wait (limit_us > 0.0);
@@ -167,11 +172,11 @@ module bsl_link_tb
 
   // An unexpected FAIL ends the case at once, because nothing after it can pass.
   always @(posedge pclk_a) begin
-    if (die_a.fails > 0 && !fail_allowed_a) begin
+    if (die_a.fails > fails_allowed_a) begin
       failed($sformatf("die A RX entered FAIL with cause %0d", die_a.fail_cause_seen));
       finish_case(1'b0, "unexpected FAIL");
     end
-    if (die_b.fails > 0 && !fail_allowed_b) begin
+    if (die_b.fails > fails_allowed_b) begin
       failed($sformatf("die B RX entered FAIL with cause %0d", die_b.fail_cause_seen));
       finish_case(1'b0, "unexpected FAIL");
     end
