@@ -366,6 +366,23 @@ def table_function(name, corners, params, kind):
     return lines
 
 
+TABLE_KINDS = ("own_rise", "own_fall", "coupled_rise", "coupled_fall")
+
+
+def length_function(corners, params):
+    """Samples stored for each table; later samples hold the final value."""
+    lines = ["  // kind 0 to 3: own rise, own fall, coupled rise, coupled fall",
+             "  function automatic int table_length(input int corner, input int kind, input int code);",
+             "    table_length = TABLE_SAMPLES;", "    case ((corner * 4 + kind) * 16 + code)"]
+    for corner in corners:
+        for code, tables in params[corner]["steps"]["tables"].items():
+            for kind_index, kind in enumerate(TABLE_KINDS):
+                key = (CORNER_INDEX[corner] * 4 + kind_index) * 16 + code
+                lines.append(f"      {key}: table_length = {len(trimmed(tables[kind]))};")
+    lines += ["      default: ;", "    endcase", "  endfunction", ""]
+    return lines
+
+
 def code_function(name, corners, params, key, source):
     lines = [f"  // {source}", f"  function automatic real {name}(input int corner, input int code);",
              f"    {name} = 0.0;", "    case (corner * 16 + code)"]
@@ -444,8 +461,9 @@ def render(params, corners, command, sources):
 
     lines += ["  // CHANNEL", "  // channel_steps tables in mV from the din crossing, each a rising step:",
               "  // own rise and fall of the middle line, and an outer aggressor's rise and fall coupled into it"]
-    for kind in ("own_rise", "own_fall", "coupled_rise", "coupled_fall"):
+    for kind in TABLE_KINDS:
         lines += table_function(f"{kind}_mv", corners, params, kind)
+    lines += length_function(corners, params)
     lines += code_function("swing_mv", corners, params, "swing_mv", "final values of the own tables, mean")
     lines += corner_function("vref_mv", corners, params, "vref_mv", "channel_steps.vref_mv, vrefgen's output, mean over codes")
     lines += code_function("clock_pad_ps", corners, params, "clock_pad_ps",

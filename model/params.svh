@@ -3099,6 +3099,50 @@ package rnm_params;
     endcase
   endfunction
 
+  // kind 0 to 3: own rise, own fall, coupled rise, coupled fall
+  function automatic int table_length(input int corner, input int kind, input int code);
+    table_length = TABLE_SAMPLES;
+    case ((corner * 4 + kind) * 16 + code)
+      5: table_length = 171;
+      21: table_length = 105;
+      37: table_length = 103;
+      53: table_length = 94;
+      6: table_length = 141;
+      22: table_length = 89;
+      38: table_length = 90;
+      54: table_length = 82;
+      7: table_length = 120;
+      23: table_length = 78;
+      39: table_length = 81;
+      55: table_length = 74;
+      8: table_length = 103;
+      24: table_length = 68;
+      40: table_length = 72;
+      56: table_length = 66;
+      9: table_length = 92;
+      25: table_length = 62;
+      41: table_length = 67;
+      57: table_length = 61;
+      11: table_length = 77;
+      27: table_length = 86;
+      43: table_length = 59;
+      59: table_length = 54;
+      13: table_length = 66;
+      29: table_length = 87;
+      45: table_length = 53;
+      61: table_length = 48;
+      14: table_length = 62;
+      30: table_length = 88;
+      46: table_length = 51;
+      62: table_length = 45;
+      15: table_length = 59;
+      31: table_length = 89;
+      47: table_length = 48;
+      63: table_length = 52;
+      default: ;
+    endcase
+  endfunction
+
   // final values of the own tables, mean
   function automatic real swing_mv(input int corner, input int code);
     swing_mv = 0.0;

@@ -40,38 +40,75 @@ module rnm_channel #(
   real coupled_fall [16][rnm_params::TABLE_SAMPLES];
   real swing        [16];
 
+  // Each table is read up to its stored length and then holds its final value. Codes without a table of their
+  // own copy the one they map to, which is always a code with a table.
+  function automatic real sample_mv(input int kind, input int code, input int index);
+    case (kind)
+      0:       return rnm_params::own_rise_mv(TX_CORNER, code, index);
+      1:       return rnm_params::own_fall_mv(TX_CORNER, code, index);
+      2:       return rnm_params::coupled_rise_mv(TX_CORNER, code, index);
+      default: return rnm_params::coupled_fall_mv(TX_CORNER, code, index);
+    endcase
+  endfunction
+
+  task automatic load(input int code);
+    for (int kind = 0; kind < 4; kind++) begin
+      int  length;
+      real value;
+      length = rnm_params::table_length(TX_CORNER, kind, code);
+      for (int index = 0; index < rnm_params::TABLE_SAMPLES; index++) begin
+        if (index < length) value = sample_mv(kind, code, index);
+        else if (index == length) value = sample_mv(kind, code, rnm_params::TABLE_SAMPLES);
+        case (kind)
+          0:       own_rise[code][index]     = value;
+          1:       own_fall[code][index]     = value;
+          2:       coupled_rise[code][index] = value;
+          default: coupled_fall[code][index] = value;
+        endcase
+      end
+    end
+    swing[code] = rnm_params::swing_mv(TX_CORNER, code);
+  endtask
+
   initial begin
+    for (int code = 1; code < 16; code++)
+      if (rnm_params::table_code(TX_CORNER, code) == code) load(code);
     for (int code = 1; code < 16; code++) begin
       int source;
       source = rnm_params::table_code(TX_CORNER, code);
-      swing[code] = rnm_params::swing_mv(TX_CORNER, source);
-      for (int index = 0; index < rnm_params::TABLE_SAMPLES; index++) begin
-        own_rise[code][index]     = rnm_params::own_rise_mv(TX_CORNER, source, index);
-        own_fall[code][index]     = rnm_params::own_fall_mv(TX_CORNER, source, index);
-        coupled_rise[code][index] = rnm_params::coupled_rise_mv(TX_CORNER, source, index);
-        coupled_fall[code][index] = rnm_params::coupled_fall_mv(TX_CORNER, source, index);
+      if (source != code) begin
+        for (int index = 0; index < rnm_params::TABLE_SAMPLES; index++) begin
+          own_rise[code][index]     = own_rise[source][index];
+          own_fall[code][index]     = own_fall[source][index];
+          coupled_rise[code][index] = coupled_rise[source][index];
+          coupled_fall[code][index] = coupled_fall[source][index];
+        end
+        swing[code] = swing[source];
       end
     end
   end
 
   // Linear interpolation on the table grid; zero before the step and the final value after the span.
+  localparam int LAST = rnm_params::TABLE_SAMPLES - 2;
+
   function automatic real step_mv(input int kind, input int code, input real age_ps);
     int  index;
     real share;
-    real low;
-    real high;
     if (age_ps <= 0.0) return 0.0;
-    index = $rtoi($floor(age_ps / rnm_params::TABLE_GRID_PS));
-    if (index >= rnm_params::TABLE_SAMPLES - 1) index = rnm_params::TABLE_SAMPLES - 2;
-    share = age_ps / rnm_params::TABLE_GRID_PS - index;
-    if (share > 1.0) share = 1.0;
+    share = age_ps / rnm_params::TABLE_GRID_PS;
+    index = $rtoi(share);
+    if (index > LAST) begin
+      index = LAST;
+      share = 1.0;
+    end else begin
+      share = share - index;
+    end
     case (kind)
-      0: begin low = own_rise[code][index];     high = own_rise[code][index + 1];     end
-      1: begin low = own_fall[code][index];     high = own_fall[code][index + 1];     end
-      2: begin low = coupled_rise[code][index]; high = coupled_rise[code][index + 1]; end
-      default: begin low = coupled_fall[code][index]; high = coupled_fall[code][index + 1]; end
+      0:       return own_rise[code][index] + share * (own_rise[code][index + 1] - own_rise[code][index]);
+      1:       return own_fall[code][index] + share * (own_fall[code][index + 1] - own_fall[code][index]);
+      2:       return coupled_rise[code][index] + share * (coupled_rise[code][index + 1] - coupled_rise[code][index]);
+      default: return coupled_fall[code][index] + share * (coupled_fall[code][index + 1] - coupled_fall[code][index]);
     endcase
-    return low + share * (high - low);
   endfunction
 
   // TRANSITION HISTORY

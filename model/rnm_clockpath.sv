@@ -20,16 +20,27 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   // DELAY
   // Pad delay of the clock line at the code in force, then clkrx at the setting, scaled by temperature and
   // moved by the rail. The falling edge carries the even/odd spread.
-  function automatic real pad_ps(input logic [3:0] units);
-    return rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, (units == 4'd0) ? 15 : int'(units)));
-  endfunction
+  real        delay0_ps;
+  real        step_ps;
+  real        rail_ps;
+  real        step_rail_ps;
+  real        corner_temp_c;
+  real        spread_ps;
+  real        pad_ps;
+  logic [3:0] pad_code = 4'd0;
+
+  initial begin
+    delay0_ps     = rnm_params::clk_delay0_ps(RX_CORNER);
+    step_ps       = rnm_params::clk_step_ps(RX_CORNER);
+    rail_ps       = rnm_params::rail_ps_per_mv(RX_CORNER);
+    step_rail_ps  = rnm_params::step_ps_per_mv(RX_CORNER);
+    corner_temp_c = rnm_params::temp_c(RX_CORNER);
+    spread_ps     = rnm_params::clk_spread_ps(RX_CORNER);
+  end
 
   function automatic real receiver_ps(input logic [6:0] trim, input real temp, input real rail);
-    real at_zero;
-    real step;
-    at_zero = rnm_params::clk_delay0_ps(RX_CORNER) - rnm_params::rail_ps_per_mv(RX_CORNER) * rail;
-    step    = rnm_params::clk_step_ps(RX_CORNER) + rnm_params::step_ps_per_mv(RX_CORNER) * rail;
-    return (at_zero + step * trim) * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - rnm_params::temp_c(RX_CORNER)));
+    return (delay0_ps - rail_ps * rail + (step_ps + step_rail_ps * rail) * trim)
+           * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - corner_temp_c));
   endfunction
 
   // EDGES
@@ -39,9 +50,14 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   always @(clock_din) begin
     real delay;
     if (driven) begin
-      delay = pad_ps(code) + receiver_ps(setting, temp_c, rail_mv) + offset_ps + jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      if (code != pad_code) begin
+        pad_code = code;
+        pad_ps   = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(code)));
+      end
+      delay = pad_ps + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
+      if (jitter_ps != 0.0) delay += jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
       if (clock_din) rx_clk <= #(delay) 1'b1;
-      else           rx_clk <= #(delay + rnm_params::clk_spread_ps(RX_CORNER)) 1'b0;
+      else           rx_clk <= #(delay + spread_ps) 1'b0;
     end
   end
 

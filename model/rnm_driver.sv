@@ -17,11 +17,24 @@ module rnm_driver #(parameter int CORNER = 0) (
 );
 
   // THEVENIN SOURCE
-  always @* begin
-    r_ohm     = (code != 4'd0) ? rnm_params::ron_ohm(CORNER, rnm_params::table_code(CORNER, int'(code))) : 1.0e12;
-    edge_ps   = (code != 4'd0) ? rnm_params::edge_ps(CORNER, rnm_params::table_code(CORNER, int'(code))) : 0.0;
-    source_mv = (din && driven) ? rnm_params::swing_mv(CORNER, rnm_params::table_code(CORNER, int'(code))) : 0.0;
+  // Looked up again only when the code changes.
+  logic [3:0] source_code = 4'd0;
+  real        swing_mv    = 0.0;
+
+  initial begin
+    r_ohm     = 1.0e12;
+    edge_ps   = 0.0;
+    source_mv = 0.0;
   end
+
+  task automatic follow_code();
+    if (code != source_code && code != 4'd0) begin
+      source_code = code;
+      r_ohm       = rnm_params::ron_ohm(CORNER, rnm_params::table_code(CORNER, int'(code)));
+      edge_ps     = rnm_params::edge_ps(CORNER, rnm_params::table_code(CORNER, int'(code)));
+      swing_mv    = rnm_params::swing_mv(CORNER, rnm_params::table_code(CORNER, int'(code)));
+    end
+  endtask
 
   // TRANSITIONS
   // A pad leaves the float low, so enabling with din high is a rising transition. The count moves last, in the
@@ -37,7 +50,9 @@ module rnm_driver #(parameter int CORNER = 0) (
   logic level = 1'b0;
 
   always @(din or en or code) begin
-    driven = en && (code != 4'd0);
+    follow_code();
+    driven    = en && (code != 4'd0);
+    source_mv = (din && driven) ? swing_mv : 0.0;
     if (!driven) begin
       level = 1'b0;
     end else if (din != level) begin

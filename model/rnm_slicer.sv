@@ -24,12 +24,26 @@ module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
 
   initial own_mv = rnm_params::slicer_offset_mv(RX_CORNER) + rnm_params::SLICER_SIGMA_MV * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
+  real lsb_mv;
+  real lower_mv;
+  real raise_mv;
+  real decision_ps;
+  real to_q_ps;
+
+  initial begin
+    lsb_mv      = rnm_params::trim_lsb_mv(RX_CORNER);
+    lower_mv    = rnm_params::trim_lower_mv(RX_CORNER);
+    raise_mv    = rnm_params::trim_raise_mv(RX_CORNER);
+    decision_ps = rnm_params::decision_ps(RX_CORNER);
+    to_q_ps     = rnm_params::clk_to_q_ps(RX_CORNER);
+  end
+
   // Pad-side bank (trim[5] high) lowers the threshold, the reference-side bank raises it, each limited to its range.
   function automatic real correction_mv(input logic [5:0] code);
     real size;
-    size = code[4:0] * rnm_params::trim_lsb_mv(RX_CORNER);
-    if (code[5]) return (size < rnm_params::trim_lower_mv(RX_CORNER)) ? size : rnm_params::trim_lower_mv(RX_CORNER);
-    return -((size < rnm_params::trim_raise_mv(RX_CORNER)) ? size : rnm_params::trim_raise_mv(RX_CORNER));
+    size = code[4:0] * lsb_mv;
+    if (code[5]) return (size < lower_mv) ? size : lower_mv;
+    return -((size < raise_mv) ? size : raise_mv);
   endfunction
 
   function automatic real threshold_mv(input logic [5:0] code, input real inject);
@@ -45,11 +59,11 @@ module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
   end
 
   always @(posedge clk) begin
-    #(rnm_params::decision_ps(RX_CORNER) - AHEAD_PS) strobe = ~strobe;
+    #(decision_ps - AHEAD_PS) strobe = ~strobe;
     #(AHEAD_PS);
-    level_mv = (cal ? vref_mv : v_mv) + noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    q <= #(rnm_params::clk_to_q_ps(RX_CORNER) - rnm_params::decision_ps(RX_CORNER))
-         (level_mv - vref_mv - threshold_mv(trim, inject_mv) > 0.0);
+    level_mv = cal ? vref_mv : v_mv;
+    if (noise_mv != 0.0) level_mv += noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    q <= #(to_q_ps - decision_ps) (level_mv - vref_mv - threshold_mv(trim, inject_mv) > 0.0);
   end
 
 endmodule
