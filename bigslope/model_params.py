@@ -20,7 +20,7 @@ LIMITS = ROOT / "signoff" / "bigslope.limits.toml"
 CORNERS = ("typical", "slow", "fast")
 SLOTS = 2
 # ngspice processes that a bench runs side by side
-WEIGHT = {"clockpath": 2}
+WEIGHT = {"clockpath": 2, "channel_steps": 2}
 
 UI_PS = 500.0
 DETECTOR_WINDOW_PS = 500.0

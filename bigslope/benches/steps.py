@@ -1,5 +1,6 @@
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
 PVT_MAP = spice.ROOT / "rtl" / "pvt_map.sv"
 
 SEGMENTS = 4
+WORKERS = 2
 DATA_EDGE = 40e-12
 GRID = 10e-12                  # table spacing
 SPAN = 4e-9                    # table length; the 3 mm line settles within about 2 ns
@@ -153,16 +155,25 @@ def tables(time, waves, vdd, vddq):
             "far_rise_ps": far["rise_ps"], "far_fall_ps": far["fall_ps"], "vref_mv": level * 1e3}
 
 
+def run_share(corner, folder, codes, slicer_cap):
+    text = spice.deck("txout steps into the channel", corner, PARENTS, body(corner, codes, slicer_cap))
+    spice.run("steps", text, folder)
+
+
 def measure_steps(corner, folder):
     codes = map_codes(PVT_MAP.read_text())
     folder = Path(folder)
     slicer_cap = txout.slicer_input_cap(corner, folder)
-    text = spice.deck("txout steps into the channel", corner, PARENTS,
-                      body(corner, codes, slicer_cap))
-    spice.run("steps", text, folder)
+    # the codes are shared between WORKERS decks side by side; each code's run starts from its own operating point
+    shares = [codes[index::WORKERS] for index in range(WORKERS)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = [pool.submit(run_share, corner, folder / f"share{index}", share, slicer_cap)
+                for index, share in enumerate(shares) if share]
+        for run in runs:
+            run.result()
     found = {}
-    for code in codes:
-        time, waves = spice.read_wrdata(folder / f"steps_{code}.txt", 7)
+    for index, code in enumerate(codes):
+        time, waves = spice.read_wrdata(folder / f"share{index % WORKERS}" / f"steps_{code}.txt", 7)
         found[code] = tables(time, waves, corner.vdd, corner.vddq)
         ron = txout.drive_resistance(corner, folder / f"ron{code}", code)
         found[code].update(ron_pd_ohm=ron["ron_pd"], ron_pu_ohm=ron["ron_pu"])
