@@ -30,3 +30,17 @@ crossings:
 
 clean:
 	rm -rf build
+
+# LOGIC
+
+.PHONY: logic reset-test training-trace
+
+logic:
+	signoff sim $(CONFIG) logic --corner typical
+
+reset-test:
+	signoff sim $(CONFIG) reset --corner typical
+
+training-trace:
+	$(PYTHON) -m bigslope.logic --case from_reset --out build/logic
+	$(PYTHON) -m bigslope.training_trace build/logic/from_reset/trace.csv doc/training_trace.png

@@ -365,3 +365,30 @@ logic was built, with the testbench's behavioural frame source and ideal eye (ev
   Procedural loops and functions in ``always_comb`` were also slow under Icarus. ``bsl_rx`` alone on random
   decisions took 8.6 s of CPU time for 20 us, and 1.7 s once the popcounts were written out and the rotation
   search became a generate loop of comparators.
+
+Controller top and logic bench (bsl_ctrl)
+-----------------------------------------
+
+These notes come from runs of the logic bench (``rtl/tb/bsl_link_tb.sv``, ``python3 -m bigslope.logic``) on the
+real-number model at typical under Icarus 13, while the controller and its bench were built.
+
+* The core model of the bench computed ``tx_data`` in an ``always`` block that waited for its index to change.
+  At time 0 nothing changed, so the first word accepted in MISSION was unknown, and the far die delivered
+  ``16'hFFFF`` on every pin in its place (case ``start_word``: first word delivered 1, not 0). ``tx_data`` is now a
+  continuous assignment.
+* ``rx_wclk`` rises on the falling edge of ``rx_clk``. The core first sampled ``rx_data`` on that same edge, which
+  is right only by the order of events inside a time step. It now samples on the rising edge half a cycle
+  earlier.
+* vvp crashed in processes forked with ``join_none`` from an automatic task that read the task's arguments after
+  the task had returned, and in a ``case`` statement on a string. The forked processes read static copies, and
+  the case dispatch is an ``if`` chain.
+* Under Icarus 13, ``$isunknown`` of a concatenation reported a known value as unknown. The bench tests the
+  reduction XOR against ``1'bx`` instead.
+* We tried Verilator 5.046 (``--binary --timing``) for speed, because it ran the model alone about 100 times
+  faster. The forwarded clock never toggled there: ``rnm_serialiser`` schedules its bit slots with
+  nonblocking assignments under run-time intra-assignment delays, and ``clock_din`` did not move. The bench stays
+  on Icarus. It costs about 8 CPU seconds a simulated microsecond with both links running on a loaded machine,
+  and about 0.5 with both PLLs stopped, so the cases shorten the scan (8 words a setting) and the minimum
+  training (2 frames) through the registers wherever the case does not test those values.
+* The TX sends at least ``wake_frames`` frames after every DETECT, reset included, so a bring-up with the default
+  of 8 enters MISSION about 70 us after reset, whatever the RX does.
