@@ -268,8 +268,7 @@ def clock_path(found, step_result, corner_vdd):
 
     clockpath gives, for each split-rail case, the setting chosen and where the slicer clocks sit in the eye at
     it. The model's own far-end delays of data and clock are taken out, so that at the same setting the model's
-    clocks sit where the transistors' do. The offsets are known modulo a UI, and both cases are taken to sample
-    the same bit."""
+    clocks sit where the transistors' do. The offsets are known modulo a UI."""
     from bigslope.benches.clockpath import CASES
 
     code = found.integer("segment_code")
@@ -287,6 +286,10 @@ def clock_path(found, step_result, corner_vdd):
     (rail_a, delay_a, step_a, spread_a), (rail_b, delay_b, step_b, spread_b) = points
     if rail_a == rail_b:
         raise ParamsError("the clockpath cases hold the RX rail at one level")
+    # The cases may sample bits a UI apart. A higher rail always shortens the CMOS delay, so the change between
+    # them is taken as the smallest one of that sign.
+    toward = 1.0 if rail_a > rail_b else -1.0
+    delay_b = delay_a + toward * ((toward * (delay_b - delay_a)) % UI_PS)
     slope = (delay_b - delay_a) / (rail_b - rail_a)
 
     def at_nominal(value_a, value_b):

@@ -172,3 +172,18 @@ def test_bench_that_prints_nothing_fails(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch, "exit 1\n")
     with pytest.raises(ParamsError, match="no output"):
         model_params.Runner(tmp_path / "runs").one("detector", "slow")
+
+
+@pytest.mark.parametrize("low_setting, high_setting", [(35, 14), (6, 10)])
+def test_rail_cases_a_ui_apart_give_a_positive_sensitivity(low_setting, high_setting):
+    def settings(text):
+        return (text.replace("setting_tx_low = 35", f"setting_tx_low = {low_setting}")
+                    .replace("setting_tx_high = 14", f"setting_tx_high = {high_setting}"))
+
+    params = model_params.derive(case_figures({"clockpath": settings}), ["typical"])["typical"]
+    data = params["steps"]["per_code"][7]["data_pad_ps"]
+    low = 0.02 * 500 + data - 335 - 1710 / 95 * low_setting
+    high = -0.04 * 500 + data - 335 - 1520 / 95 * high_setting
+    change = (high - low) % 500
+    assert params["rail_ps_per_mv"] == pytest.approx(change / 120)
+    assert params["clk_delay0_ps"] == pytest.approx((low + change / 2) % 500 + 1000)
