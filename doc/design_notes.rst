@@ -306,7 +306,8 @@ are in ``model/params.svh``, which ``python3 -m bigslope.model_params`` writes f
   of the RX rail between the cases. d0 is known modulo a UI and is placed between 1000 and 1500 ps. The two
   cases can settle on bits a UI apart (in the slow run behind ``model/params.svh``, on the schematic, the bench
   chose setting 6 with the RX rail high and 11 with it at the corner's own level), so the change of delay
-  between them is taken modulo a UI as the smallest change that shortens the delay for the higher rail. With no clock pad edges ``rx_clk`` stops.
+  between them is taken modulo a UI as the smallest change that shortens the delay for the higher rail. With no
+  clock pad edges ``rx_clk`` stops.
 * Bench ``clockpath`` centres the slicer clock edge in the eye, whereas a slicer decides ``decision_delay_ps``
   after its edge. At the setting that the bench chooses the model's decisions therefore fall that much after the
   eye centre, and the best setting on the model lies decision_delay_ps / step settings lower (101.1 ps over

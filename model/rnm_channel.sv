@@ -30,8 +30,8 @@ module rnm_channel #(
   output real        v_odd_mv
 );
 
-  localparam int  DEPTH   = 16;                   // transitions a span can hold at 2 Gb/s, with room
-  localparam real AHEAD_PS = 0.01;               // slicers read this long after their request
+  localparam int  DEPTH    = 16;    // transitions a span can hold at 2 Gb/s, with room
+  localparam real AHEAD_PS = 0.01;  // slicers read this long after their request
 
   // STEP TABLES
   real own_rise     [16][rnm_params::TABLE_SAMPLES];
