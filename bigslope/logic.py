@@ -30,21 +30,22 @@ class Case:
     name: str
     variant: str = "typical"
     plusargs: tuple = ()
+    long: bool = False          # started first, so the pool does not end on it
 
 
 CASES = [
-    Case("from_reset", plusargs=("+case=from_reset", "+trace=trace.csv")),
+    Case("from_reset", long=True, plusargs=("+case=from_reset", "+trace=trace.csv")),
     Case("word_order", plusargs=("+case=word_order",)),
     Case("start_word", plusargs=("+case=start_word",)),
     Case("ready_in_frame", plusargs=("+case=ready_in_frame",)),
-    Case("clock_late", plusargs=("+case=clock_late",)),
+    Case("clock_late", long=True, plusargs=("+case=clock_late",)),
     Case("reset_rx_late", plusargs=("+case=reset_rx_late",)),
-    Case("reset_rx_early", plusargs=("+case=reset_rx_early",)),
+    Case("reset_rx_early", long=True, plusargs=("+case=reset_rx_early",)),
     Case("no_clock", plusargs=("+case=no_clock",)),
-    Case("sleep_wake", plusargs=("+case=sleep_wake",)),
-    Case("one_asleep", plusargs=("+case=one_asleep",)),
-    Case("detector_sweep", plusargs=("+case=detector_sweep",)),
-    Case("random_reads", plusargs=("+case=random_reads",)),
+    Case("sleep_wake", long=True, plusargs=("+case=sleep_wake",)),
+    Case("one_asleep", long=True, plusargs=("+case=one_asleep",)),
+    Case("detector_sweep", long=True, plusargs=("+case=detector_sweep",)),
+    Case("random_reads", long=True, plusargs=("+case=random_reads",)),
     *[Case(f"clock_offset_{k}_{k + 4}", plusargs=("+case=clock_offset", f"+offset={k}")) for k in range(4)],
     Case("corners", variant="crossed", plusargs=("+case=corners",)),
     Case("temp_swing", plusargs=("+case=temp_swing",)),
@@ -213,9 +214,11 @@ def run_bench(folder, names=None, jobs=MAX_JOBS):
     folder = Path(folder)
     programs = {variant: compile_bench(folder / "compile", BENCH_TOP, VARIANTS[variant], f"bench_{variant}")
                 for variant in sorted({case.variant for case in cases})}
+    order = sorted(cases, key=lambda case: not case.long)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
-        futures = [pool.submit(run_case, case, programs[case.variant], folder / case.name) for case in cases]
-        results = [future.result() for future in futures]
+        futures = {case.name: pool.submit(run_case, case, programs[case.variant], folder / case.name)
+                   for case in order}
+        results = [futures[case.name].result() for case in cases]
     by_name = {result.name: result for result in results}
     if "from_reset" in by_name and "word_order" in by_name:
         results.append(inside_eye(by_name["from_reset"], by_name["word_order"]))

@@ -208,10 +208,13 @@ endtask
 
 // DETECTOR SWEPT IN MISSION
 // The detector's stage delay is stepped up and back down. The code must follow each way without turning
-// back, and end where it started.
+// back, and end where it started. Only a code held for two tx_clk cycles counts, because a change passes
+// through the OR of the old and new codes for one cycle.
 task automatic case_detector_sweep();
   logic [3:0] start_code;
   logic [3:0] last;
+  logic [3:0] sample;
+  logic [3:0] sample_before;
   int         moves_up;
   int         moves_down;
   int         reversals;
@@ -221,6 +224,7 @@ task automatic case_detector_sweep();
   wait_words(WORDS / 2);
   start_code = a_seg_code;
   last = a_seg_code;
+  sample = a_seg_code;
   moves_up = 0;
   moves_down = 0;
   reversals = 0;
@@ -228,7 +232,9 @@ task automatic case_detector_sweep();
     ab.det_scale = (step <= 12) ? 1.0 + 0.05 * step : 1.0 + 0.05 * (24 - step);
     repeat (150) begin
       @(negedge a_tx_clk);
-      if (a_seg_code != last) begin
+      sample_before = sample;
+      sample = a_seg_code;
+      if (sample == sample_before && sample != last) begin
         if (step <= 12) begin
           if (a_seg_code < last) reversals++;
           moves_up++;
@@ -237,8 +243,8 @@ task automatic case_detector_sweep();
           moves_down++;
         end
         $display("sweep det_scale=%0.2f det_count=%0d seg_code=%0d", ab.det_scale, die_a.ctrl.det_count,
-                 a_seg_code);
-        last = a_seg_code;
+                 sample);
+        last = sample;
       end
     end
   end
