@@ -195,6 +195,104 @@ def decisions(time, q, clock_time, clock, threshold, delay, q_threshold=None):
     return edges, bits.tolist()
 
 
+# SLICER TIMING
+
+def transitions(time, v, level, band):
+    """Times at which v changes side of level, with band of hysteresis either side of it.
+
+    A transition is confirmed once v leaves the band on the far side, and it is timed at the last
+    crossing of level before that. Kickback and ringing inside the band make no transition.
+    Returns (times, states, first), states being the side after each transition (1 above) and
+    first the side before the first one.
+    """
+    time, v = _waveform("input", time, v)
+    level = _finite("level", level)
+    band = _finite("band", band)
+    if band <= 0:
+        raise MeasurementError(f"band must be positive, got {band!r}")
+
+    zone = np.where(v > level + band, 1, np.where(v < level - band, -1, 0))
+    outside = np.flatnonzero(zone)
+    if outside.size == 0:
+        raise MeasurementError(f"input never leaves {level:g} +- {band:g} V")
+    sides = zone[outside]
+    changes = outside[1:][sides[1:] != sides[:-1]]
+
+    # the last crossing of level before each confirmed change
+    above = v >= level
+    crossing = np.flatnonzero(above[:-1] != above[1:])
+    where = np.searchsorted(crossing, changes, side="left") - 1
+    index = crossing[where]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times, (zone[changes] > 0).astype(int), int(sides[0] > 0)
+
+
+def decision_delay(time, v, level, band, edges, bits, window):
+    """How long after its clock edge an input transition still changes a slicer's decision.
+
+    v is the slicer input, level its vref, edges the slicer's clock edges and bits its decisions.
+    Each decision is matched to the stretch of input between two transitions, on the side that it
+    read, nearest to its edge: the one holding the edge, or else the one just before the last
+    transition or just after the next. The decision followed the transition that opens that stretch
+    and missed the one that closes it, each counted when it lies within window of the edge. The
+    decision delay is the latest followed transition from its edge, so it is negative for a slicer
+    that decides before its edge. A decision with no stretch of its side within the window raises,
+    and so does a slide that never passes the delay.
+
+    Returns delay (s), first_missed (s, the earliest missed transition from its edge), late (decisions
+    that followed a transition after their edge) and informative (edges with a transition within the
+    window on either side).
+    """
+    times, states, first = transitions(time, v, level, band)
+    edges = _array("clock edges", edges)
+    bits = _bits("decisions", bits)
+    window = _finite("window", window)
+    if len(bits) != edges.size:
+        raise MeasurementError(f"{edges.size} clock edges and {len(bits)} decisions")
+    if window <= 0:
+        raise MeasurementError(f"window must be positive, got {window!r}")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("clock edges must be strictly increasing")
+    if edges[0] - window < time[0] or edges[-1] + window > time[-1]:
+        raise MeasurementError("the window around every clock edge must lie inside the input waveform")
+
+    def near(edge, index):
+        """Transition index from its edge in s, or None outside the waveform's list or the window."""
+        if 0 <= index < times.size and abs(times[index] - edge) <= window:
+            return times[index] - edge
+        return None
+
+    followed, missed = [], []
+    late = informative = 0
+    for edge, bit in zip(edges, bits):
+        last = np.searchsorted(times, edge, side="right") - 1
+        state = states[last] if last >= 0 else first
+        before, after = near(edge, last), near(edge, last + 1)
+        informative += before is not None or after is not None
+        if bit == state:
+            opening, closing = before, after
+        elif after is not None and (before is None or after <= -before):
+            opening, closing = after, near(edge, last + 2)
+        elif before is not None:
+            opening, closing = near(edge, last - 1), before
+        else:
+            raise MeasurementError(f"the decision {bit} at the clock edge {edge:.6g} s matches no input side "
+                                   f"within {window:.3g} s")
+        if opening is not None:
+            followed.append(opening)
+            late += opening > 0
+        if closing is not None:
+            missed.append(closing)
+
+    if not followed:
+        raise MeasurementError("no decision followed an input transition near its clock edge")
+    delay = max(followed)
+    if not any(value > delay for value in missed):
+        raise MeasurementError("no transition after the decision delay was missed, so the slide never passed it")
+    return dict(delay=float(delay), first_missed=float(min(missed)), late=int(late), informative=int(informative))
+
+
 # EDGE TIME
 
 def edge_times(time, v, low, high):

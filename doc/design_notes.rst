@@ -245,3 +245,34 @@ the fast corner's lane). Against the fine sweep of the CI run of commit
   with reltol alone and 414 with abstol and vntol, with its crossings (far1, near1, cfar, rclk, rclkb and the
   captured decisions) within 1 ps and each supply's charge within 0.01 percent. chgtol 1e-13 took 313 seconds
   but put rclk 10.7 ps late, and trtol 10 took 379 seconds with rclk 3.5 ps late, so neither is used.
+
+Slicer decision delay
+---------------------
+
+Bench slicer_timing measures how long after its clock edge the slicer still follows its input. Two slicers sit
+on the far end of the channel model, loaded by rxcap, with vref from vrefgen. The near end is driven by a
+Thevenin source of 80 ohm with 60 ps edges carrying PRBS7, and the neighbour lines are held low through 80 ohm,
+which gives far-end edges of 121 to 126 ps (20 to 80 percent). The clock period is 1004.5 ps, so each clock
+edge slides 4.5 ps through the data every cycle, and 115 cycles take both slicers once through the whole bit.
+
+For every clock edge the decision is matched to the stretch of input (on the side it read, with 20 mV of
+hysteresis about vref) nearest to the edge. The decision followed the transition that opens that stretch and
+missed the one that closes it. The decision delay is the latest followed transition after its edge, over both
+slicers, and clock-to-q is the median delay from the clock edge to ``q`` crossing mid-rail. The resolution is
+one slide step, and the first missed transition is printed beside the delay, so a grey zone shows as a missed
+transition earlier than the delay.
+
+The slicer as it stood (commit 2f46029) gives the figures below (bench slicer_timing, schematic, run folders
+``/work/runs/slicer/timing_{typical,slow,fast,sscold}_before``; ss at -40 C is the slow corner with
+``--at temp=-40``).
+
+=========  ===================  =================  ===============  ===================
+Corner     Decision delay (ps)  First missed (ps)  Clock-to-q (ps)  Clock-to-q max (ps)
+=========  ===================  =================  ===============  ===================
+typical    101.1                105.6              372              504
+slow       148.4                148.7              494              626
+fast       70.6                 79.9               263              316
+ss, -40 C  152.9                153.5              558              648
+=========  ===================  =================  ===============  ===================
+
+The slow figure is about 3.7 times the 40 ps that the sampling-offset budget allows.

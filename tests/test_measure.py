@@ -394,6 +394,104 @@ def test_energy_bad_input():
         measure.energy(time, np.where(time > 8e-9, np.nan, branch), 1.2, 5e-9, 15e-9, 20)
 
 
+# SLICER TIMING
+
+SLIDE = 4.5 * PS
+
+
+def sliding_slicer(delays, bits=None, start=2000):
+    """NRZ about 0.2 V on a 1 ps grid, clock edges sliding SLIDE a period through it, and the decisions of a
+    slicer that takes the input's side each delay after its edge (one delay for each edge, or a single one).
+    Alternating bits put a transition beside every edge, so the slide samples every SLIDE."""
+    bits = bits if bits is not None else [1, 0] * 150
+    time, v = nrz(bits)
+    edges = start * PS + np.arange(120) * (2 * UI + SLIDE)
+    delays = np.broadcast_to(np.asarray(delays, float), edges.shape)
+    decisions = (np.interp(edges + delays, time, v) > 0.2).astype(int).tolist()
+    return time, v, edges, decisions
+
+
+def test_transitions_are_timed_at_level_and_ignore_small_glitches():
+    time, v = pulses([(0, 0.0), (100, 0.0), (200, 0.4), (600, 0.4), (610, 0.19), (620, 0.4), (700, 0.4)])
+    times, states, first = measure.transitions(time, v, 0.2, 0.02)
+    assert times == pytest.approx([150 * PS], abs=0.5 * PS)
+    assert states.tolist() == [1] and first == 0
+
+
+@pytest.mark.parametrize("delay", [60 * PS, 120 * PS])
+def test_decision_delay_known_answer(delay):
+    time, v, edges, decisions = sliding_slicer(delay)
+    found = measure.decision_delay(time, v, 0.2, 0.02, edges, decisions, UI)
+    assert delay - 5 * PS <= found["delay"] <= delay + 1 * PS
+    assert delay - 1 * PS <= found["first_missed"] <= delay + 5 * PS
+    assert found["late"] > 0 and found["informative"] > found["late"]
+
+
+def test_decision_delay_on_prbs_data():
+    time, v, edges, decisions = sliding_slicer(80 * PS, bits=prbs7(0x7F, 300))
+    found = measure.decision_delay(time, v, 0.2, 0.02, edges, decisions, UI)
+    assert 60 * PS <= found["delay"] <= 81 * PS
+
+
+def test_decision_delay_before_the_edge_is_negative():
+    time, v, edges, decisions = sliding_slicer(-40 * PS)
+    found = measure.decision_delay(time, v, 0.2, 0.02, edges, decisions, UI)
+    assert -45 * PS <= found["delay"] <= -39 * PS
+    assert -41 * PS <= found["first_missed"] <= -35 * PS
+    assert found["late"] == 0
+
+
+def test_decision_delay_follows_the_edges_given():
+    time, v, edges, decisions = sliding_slicer(100 * PS)
+    late_edges = measure.decision_delay(time, v, 0.2, 0.02, edges + 30 * PS, decisions, UI)
+    early_edges = measure.decision_delay(time, v, 0.2, 0.02, edges - 30 * PS, decisions, UI)
+    assert late_edges["delay"] == pytest.approx(early_edges["delay"] - 60 * PS, abs=1 * PS)
+
+
+def test_decision_delay_inverted_input_raises():
+    time, v, edges, decisions = sliding_slicer(60 * PS)
+    with pytest.raises(MeasurementError):
+        measure.decision_delay(time, 0.4 - v, 0.2, 0.02, edges, decisions, UI)
+
+
+def test_decision_delay_takes_the_latest_in_both_orders():
+    parity = np.arange(120) % 2
+    for delays in (np.where(parity, 110 * PS, 30 * PS), np.where(parity, 30 * PS, 110 * PS)):
+        time, v, edges, decisions = sliding_slicer(delays)
+        found = measure.decision_delay(time, v, 0.2, 0.02, edges, decisions, UI)
+        assert 100 * PS <= found["delay"] <= 111 * PS
+        assert 29 * PS <= found["first_missed"] <= 40 * PS
+
+
+def test_decision_delay_slide_short_of_the_delay_raises():
+    time, v, edges, decisions = sliding_slicer(60 * PS)
+    next_crossing = (np.floor(edges / UI - 0.1) + 1.1) * UI - edges  # ramps cross 0.2 V 50 ps into their bit
+    keep = (next_crossing > 0) & (next_crossing < 55 * PS)
+    assert keep.sum() > 3
+    with pytest.raises(MeasurementError, match="slide never passed"):
+        measure.decision_delay(time, v, 0.2, 0.02, edges[keep], np.array(decisions)[keep], UI)
+
+
+def test_decision_delay_bad_input():
+    time, v, edges, decisions = sliding_slicer(60 * PS)
+    with pytest.raises(MeasurementError, match="missing"):
+        measure.decision_delay(time, None, 0.2, 0.02, edges, decisions, UI)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.decision_delay(time, np.where(time > 3e-9, np.nan, v), 0.2, 0.02, edges, decisions, UI)
+    with pytest.raises(MeasurementError, match="decisions"):
+        measure.decision_delay(time, v, 0.2, 0.02, edges, decisions[:-1], UI)
+    with pytest.raises(MeasurementError, match="not a bit"):
+        measure.decision_delay(time, v, 0.2, 0.02, edges, [2] + decisions[1:], UI)
+    with pytest.raises(MeasurementError, match="increasing"):
+        measure.decision_delay(time, v, 0.2, 0.02, edges[::-1], decisions[::-1], UI)
+    with pytest.raises(MeasurementError, match="inside the input"):
+        measure.decision_delay(time, v, 0.2, 0.02, edges + 60e-9, decisions, UI)
+    with pytest.raises(MeasurementError, match="never leaves"):
+        measure.decision_delay(time, 0.2 + 0.01 * v, 0.2, 0.02, edges, decisions, UI)
+    with pytest.raises(MeasurementError, match="band"):
+        measure.decision_delay(time, v, 0.2, 0.0, edges, decisions, UI)
+
+
 # WORST CASE
 
 def test_worst_by_magnitude_both_orders():
