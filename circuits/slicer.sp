@@ -11,25 +11,26 @@ cw1 inpad vss 0.5f $ about 3 um of Metal1
 cw2 inref vss 0.5f $ about 3 um of Metal1
 
 * STRONGARM
-xiclk clkb clk vdd vss sg13g2_inv_2
-xmtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ sets the integration current
-xminp dpad inpad tail vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ area for about 6 mV of pair sigma
-xminr dref inref tail vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmlpp opad oref dpad vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ strong pull-up lifts the latch out of its near-threshold balance
-xmlpr oref opad dref vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xmlnp opad oref vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak, so the outputs rise well above vtn before the pair fights
-xmlnr oref opad vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmrdp dpad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset
+* Only the falling edge of clkb is timed, so its inverter is skewed to a strong NMOS.
+xmckn clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u $ turns the tail on about 20 ps after clk at slow
+xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ takes clkb high within about 150 ps at slow, so the reset completes
+xmtail tail clkb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ tail above 0.9 V about 25 ps after clkb falls
+xminp dpad inpad tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ current for the integration, sources outside to keep dpad light
+xminr dref inref tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xmlpp opad oref dpad vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u $ less load on the integrating node than 3 um
+xmlpr oref opad dref vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u
+xmlnp opad oref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ regenerates once the outputs pass vtn
+xmlnr oref opad vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmrdp dpad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset, the only discharge path of the integrating nodes
 xmrdr dref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmrop opad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmrop opad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset
 xmror oref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-cw3 tail vss 1f $ about 6 um of Metal1
+cw3 tail vss 1.5f $ about 9 um of Metal1
 cw4 dpad vss 0.5f $ about 3 um of Metal1
 cw5 dref vss 0.5f $ about 3 um of Metal1
 cw6 opad vss 1f $ about 6 um of Metal1 to the latch
 cw7 oref vss 1f $ about 6 um of Metal1 to the latch
-cw8 clkb vss 2f $ about 12 um of Metal1 to tail and resets
-
+cw8 clkb vss 2.5f $ about 15 um of Metal1 to tail and resets
 * OUTPUT LATCH
 xnq q opad qb vdd vss sg13g2_nor2_1
 xnqb qb oref q vdd vss sg13g2_nor2_1
@@ -52,17 +53,18 @@ xtr4 enr4 trim5 trim4 vdd vss sg13g2_nor2b_1
 
 * TRIM CAPACITORS
 * PMOS gates on the input-pair drains. A high enable inverts the channel under the gate and a low
-* one leaves it depleted. On the latch outputs the same banks gave more range but doubled the
-* regeneration time, so they stay on the integrating nodes.
-xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr0 enr0 dref enr0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* one leaves it depleted. The reference bank moves the threshold less for the same area, so its
+* gates are longer, and a dummy on dpad balances the extra area while both banks are off.
+xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ LSB under 3 mV, full scale over 80 mV at slow
+xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcr0 enr0 dref enr0 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same threshold move as the pad bank
+xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcpd vss dpad vss vdd sg13_lv_pmos w=0.3u l=3.7u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the reference bank's extra gate area in one gate, so it adds no overlap; always off
 
 .ends slicer
