@@ -219,6 +219,14 @@ def tx_clocks(real_serialisers):
     ]
 
 
+# Every deck that holds clkrx gets these two lines. At ss, 1.14 V and -40 C the floating bottom plates of the off
+# trim units and the tie cells' inner gate nodes keep only off channels and gates, far below the 1e-12 S floor that
+# SPICE assumes, so the matrix is nearly singular: the operating point failed and the transient crawled with sparse
+# pivoting. rshunt puts 1 Tohm on every node (1 pA at the rail), and the nodeset holds the enable at its level while
+# gmin stepping starts (design notes, clkrx).
+CLKRX_START = [".options rshunt=1e12", ".nodeset v(rxhi)={vdd}"]
+
+
 def receiver(trim, setting, real_slicers):
     """The victim's slicers and capture stage, clkrx, and the other pins' slicers and capture stages."""
     trim_nets = " ".join("rxhi" if bit else "rxlo" for bit in bits_of(trim, 6))
@@ -227,6 +235,7 @@ def receiver(trim, setting, real_slicers):
         "* RX",
         "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
         f"xclkrx cfar vref_rx rxhi {skew_lines(setting)} rclk rclkb vdd_crx vss_rx clkrx",
+        *CLKRX_START,
         f"xsle far1 vref_rx rxlo rclk {trim_nets} qe vdd_slc vss_rx slicer",
         f"xslo far1 vref_rx rxlo rclkb {trim_nets} qo vdd_slc vss_rx slicer",
         "xcap qe qo rclk rclkb qe_cap qo_cap vdd_cap vss_rx rxcap",

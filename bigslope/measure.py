@@ -336,6 +336,35 @@ def sample_offset(clock_edge_times, eye_centre_time, ui):
     return float(np.mod(mean + 0.5, 1.0) - 0.5)
 
 
+# EVEN AND ODD CLOCK EDGES
+
+def even_odd_spread(even_edges, odd_edges, period):
+    """Mean odd sampling edge less half a period after the even edge before it, in seconds.
+
+    even_edges and odd_edges are the rising crossings of the even and odd slicer clocks. Each even edge
+    pairs with the first odd edge after it; an edge whose partner lies outside a quarter to three quarters
+    of a period is a lost or runt pulse and raises. Negative means the odd slicer samples early.
+    """
+    even = np.sort(_array("even clock edges", even_edges))
+    odd = np.sort(_array("odd clock edges", odd_edges))
+    period = _finite("period", period)
+    if period <= 0:
+        raise MeasurementError(f"period must be positive, got {period:g}")
+    even = even[even < odd[-1]]
+    odd = odd[odd > even[0]] if even.size else odd[:0]
+    if even.size == 0 or odd.size == 0:
+        raise MeasurementError("no odd clock edge follows an even one")
+    after = odd[np.searchsorted(odd, even, side="right")] - even
+    before = odd - even[np.searchsorted(even, odd, side="left") - 1]
+    for name, gaps, times in (("even", after, even), ("odd", before, odd)):
+        bad = (gaps < period / 4) | (gaps > 3 * period / 4)
+        if np.any(bad):
+            index = int(np.flatnonzero(bad)[0])
+            raise MeasurementError(f"{name} clock edge at {times[index] * 1e9:.4f} ns has no partner near half "
+                                   f"the {period * 1e12:.0f} ps period ({gaps[index] * 1e12:.1f} ps)")
+    return float(np.mean(after) - period / 2)
+
+
 # ENERGY
 
 def energy(time, current, voltage, t_start, t_stop, bits, source_branch=True):

@@ -422,3 +422,30 @@ def test_delay_jump_finds_a_lost_pulse():
     assert clkrx_walk.delay_jump(TIME, pad, vref, clk, 1.2, 0.0) > 900 * PS
     with pytest.raises(spice.SimulationError):
         clkrx_walk.delay_jump(TIME, pad, vref, np.zeros(TIME.shape), 1.2, 0.0)
+
+
+def test_delay_jump_follows_clkb():
+    rises = np.arange(500, 6000, 1000) * PS
+    pad = clock(rises, rises + 500 * PS, high=0.4)
+    vref = np.full(TIME.shape, 0.2)
+    clk = clock(rises + 300 * PS, rises + 800 * PS)
+    falls, lifts = rises + 310 * PS, rises + 810 * PS
+    keep = lifts < 5900 * PS
+    clkb = clock(lifts[keep], falls[keep], start_high=True)
+    assert clkrx_walk.delay_jump(TIME, pad, vref, clk, 1.2, 0.0, clkb) < 1 * PS
+    lost = keep.copy()
+    lost[2] = False
+    clkb = clock(lifts[lost], falls[lost], start_high=True)
+    assert clkrx_walk.delay_jump(TIME, pad, vref, clk, 1.2, 0.0, clkb) > 900 * PS
+
+
+def test_spread_from_clock_edges():
+    pad, clk, clkb = pad_and_clock(300 * PS, 260 * PS)
+    edges = clkrx.clock_edges(TIME, pad, np.full(TIME.shape, 0.2), clk, clkb, 1.2)
+    # clkb rises as clk falls, 40 ps early against half a period
+    assert clkrx.spread(edges, 0.0) == pytest.approx(-40 * PS, abs=1 * PS)
+    pad, clk, clkb = pad_and_clock(300 * PS, 300 * PS, clkb_rise_shift=25 * PS)
+    edges = clkrx.clock_edges(TIME, pad, np.full(TIME.shape, 0.2), clk, clkb, 1.2)
+    assert clkrx.spread(edges, 0.0) == pytest.approx(25 * PS, abs=1 * PS)
+    with pytest.raises(spice.SimulationError):
+        clkrx.spread(edges, 10e-9)

@@ -415,3 +415,42 @@ def test_worst_bad_input():
         measure.worst([])
     with pytest.raises(MeasurementError, match="finite"):
         measure.worst([0.1, math.nan])
+
+
+# EVEN AND ODD CLOCK EDGES
+
+def test_even_odd_spread_known_answer():
+    even = 1e-9 + np.arange(8) * 1e-9
+    assert measure.even_odd_spread(even, even + 470 * PS, 1e-9) == pytest.approx(-30 * PS, abs=1e-15)
+    assert measure.even_odd_spread(even, even + 520 * PS, 1e-9) == pytest.approx(20 * PS, abs=1e-15)
+
+
+def test_even_odd_spread_swapped_clocks_flip_sign():
+    even = 1e-9 + np.arange(8) * 1e-9
+    odd = even + 470 * PS
+    assert measure.even_odd_spread(odd, even, 1e-9) == pytest.approx(30 * PS, abs=1e-15)
+
+
+def test_even_odd_spread_averages_and_ignores_unpaired_ends():
+    even = 1e-9 + np.arange(6) * 1e-9
+    odd = even + np.array([480, 500, 480, 500, 480, 500]) * PS
+    # an odd edge before the first even edge and an even edge after the last odd edge have no partner
+    assert measure.even_odd_spread(np.append(even, 7.1e-9), np.insert(odd, 0, 0.4e-9), 1e-9) == pytest.approx(
+        -10 * PS, abs=1e-15)
+
+
+def test_even_odd_spread_bad_input():
+    even = 1e-9 + np.arange(8) * 1e-9
+    with pytest.raises(MeasurementError, match="empty"):
+        measure.even_odd_spread([], even, 1e-9)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.even_odd_spread(np.append(even, np.nan), even + 500 * PS, 1e-9)
+    with pytest.raises(MeasurementError, match="period"):
+        measure.even_odd_spread(even, even + 500 * PS, 0.0)
+    with pytest.raises(MeasurementError, match="no odd clock edge"):
+        measure.even_odd_spread(even, even[:1] - 100 * PS, 1e-9)
+    # a lost odd pulse and a lost even pulse
+    with pytest.raises(MeasurementError, match="even clock edge at 3.0000 ns"):
+        measure.even_odd_spread(even, np.delete(even + 500 * PS, 2), 1e-9)
+    with pytest.raises(MeasurementError, match="odd clock edge at 3.5000 ns"):
+        measure.even_odd_spread(np.delete(even, 2), even + 500 * PS, 1e-9)

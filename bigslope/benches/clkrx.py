@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bigslope import spice
+from bigslope import measure, spice
 
 PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
 PDK_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -188,7 +188,9 @@ def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES,
         "xvref vddq vref 0 vrefgen",
         f"venin enin 0 {en_level}",
         "xbufen en enin vdds 0 sg13g2_buf_8",
-        f".nodeset v(en)={en_level}",   # the operating point fails at ss and sf, -40 C, without it
+        # the start every deck with clkrx needs (lane.CLKRX_START)
+        ".options rshunt=1e12",
+        f".nodeset v(en)={en_level}",
         "xskewhi skewhi vdds 0 sg13g2_tiehi",
         "xskewlo skewlo vdds 0 sg13g2_tielo",
         extra,
@@ -300,6 +302,15 @@ def clock_shape(edges, start):
         "duty_error": duty(late["clk_rise"], late["clk_fall"]),
         "skew": skew(late["clk_rise"], late["clk_fall"], late["clkb_rise"], late["clkb_fall"]),
     }
+
+
+def spread(edges, start):
+    """Odd sampling edge (clkb rising) less half a period after the even one (clk rising), from start on."""
+    late = {name: value[value >= start] for name, value in edges.items()}
+    try:
+        return measure.even_odd_spread(late["clk_rise"], late["clkb_rise"], PERIOD_S)
+    except measure.MeasurementError as error:
+        raise spice.SimulationError(f"even and odd clocks: {error}") from None
 
 
 def all_crossings(time, value, level):
@@ -562,8 +573,9 @@ def characterise(corner, folder):
     node_delay, rise_delay, fall_delay = chain_delays(time, pad, vref, dict(zip(range(1, CHAIN_NODES + 1), chain)),
                                                       clk, corner.vdd, start)
     # clk's own edges once the chain has filled behind the first pulses
-    zero = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start + rise_delay)
-    zero.update(delay=rise_delay, delay_fall=fall_delay)
+    zero_edges = clock_edges(time, pad, vref, clk, clkb, corner.vdd)
+    zero = clock_shape(zero_edges, start + rise_delay)
+    zero.update(delay=rise_delay, delay_fall=fall_delay, spread=spread(zero_edges, start + rise_delay))
 
     # Changes fall midway between pad crossings.
     pad_rise = crossings(time, pad, float(np.mean(vref)), True)
@@ -575,8 +587,9 @@ def characterise(corner, folder):
     found, time, (pad, vref, clk, clkb, _, *chain) = results["mid"]
     mid_nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))
     mid_delay = followed_delay(time, pad, vref, clk, clkb, mid_nodes, corner.vdd, hops, start)
-    mid = clock_shape(clock_edges(time, pad, vref, clk, clkb, corner.vdd), start + mid_delay)
-    mid["delay"] = mid_delay
+    mid_edges = clock_edges(time, pad, vref, clk, clkb, corner.vdd)
+    mid = clock_shape(mid_edges, start + mid_delay)
+    mid.update(delay=mid_delay, spread=spread(mid_edges, start + mid_delay))
     energy = -found["charge_vdd"] * corner.vdd / (CYCLES - SETTLE_CYCLES)
     offset = travel_offset(node_delay, (mid["delay"] - zero["delay"]) / MID_SETTING)
 
@@ -589,8 +602,18 @@ def characterise(corner, folder):
             "upper": pool.submit(walk, corner, folder / "upper", code, "upper", upper, first=WALK_FIRST_CYCLES,
                                  phases=(phase,), step=WALK_STEP_S, offset=offset, probe=True),
             "parked": pool.submit(disabled, corner, folder / "parked", code),
+            "top": pool.submit(run_receiver, corner, folder / "top", "top",
+                               receiver_body(corner, code, static_lines(TOP_SETTING), name="top", probes=probes),
+                               len(probes)),
         }
         results.update({name: job.result() for name, job in jobs.items()})
+
+    _, time, (pad, vref, clk, clkb, _, *chain) = results["top"]
+    top_delay = followed_delay(time, pad, vref, clk, clkb, dict(zip(range(1, CHAIN_NODES + 1), chain)), corner.vdd,
+                               hops, start)
+    top_edges = clock_edges(time, pad, vref, clk, clkb, corner.vdd)
+    top = clock_shape(top_edges, start + top_delay)
+    top["spread"] = spread(top_edges, start + top_delay)
 
     table = []
     for name in ("lower", "upper"):
@@ -600,8 +623,8 @@ def characterise(corner, folder):
     settings, delay, step = steps(table)
     if settings[0] != 0 or settings[-1] != TOP_SETTING:
         raise spice.SimulationError("the walks do not cover every setting")
-    duty_errors = [row["duty_error"] for row in table] + [zero["duty_error"], mid["duty_error"]]
-    skews = [row["skew"] for row in table] + [zero["skew"], mid["skew"]]
+    duty_errors = [row["duty_error"] for row in table] + [zero["duty_error"], mid["duty_error"], top["duty_error"]]
+    skews = [row["skew"] for row in table] + [zero["skew"], mid["skew"], top["skew"]]
 
     return {
         "code": code,
@@ -616,6 +639,7 @@ def characterise(corner, folder):
         "duty_error_worst_ps": max(duty_errors, key=abs) * 1e12,
         "skew_ps": zero["skew"] * 1e12,
         "skew_worst_ps": max(skews, key=abs) * 1e12,
+        "even_odd_spread_ps": measure.worst([zero["spread"], mid["spread"], top["spread"]]) * 1e12,
         "mid_delay_ps": mid["delay"] * 1e12,
         "energy_pj_per_cycle": energy * 1e12,
         "pad_duty_error_ps": zero["pad_duty_error"] * 1e12,
@@ -659,7 +683,7 @@ def static(corner, folder):
                                                       clk, corner.vdd, start)
     hops = expected_hops(node_delay, rise_delay, fall_delay)
     figures = {"code": code}
-    shapes, narrowest = [], []
+    shapes, narrowest, spreads = [], [], []
     for setting, (_, time, (pad, vref, clk, clkb, _, *chain)) in zip(settings, results):
         nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))
         delay = followed_delay(time, pad, vref, clk, clkb, nodes, corner.vdd, hops, start)
@@ -669,12 +693,16 @@ def static(corner, folder):
         shapes.append(clock_shape(edges, start + delay))
         late_rise, late_fall = edges["clk_rise"], edges["clk_fall"]
         filled = start + delay
+        spreads.append(spread(edges, filled))
+        narrowest.append(min(pulse_widths(late_rise[late_rise >= filled], late_fall[late_fall >= filled])))
+        late_rise, late_fall = edges["clkb_rise"], edges["clkb_fall"]
         narrowest.append(min(pulse_widths(late_rise[late_rise >= filled], late_fall[late_fall >= filled])))
     figures["range_ps"] = figures[f"delay_{TOP_SETTING}_ps"] - figures["delay_0_ps"]
     figures["mean_step_ps"] = figures["range_ps"] / TOP_SETTING
     figures["duty_error_worst_ps"] = max((shape["duty_error"] for shape in shapes), key=abs) * 1e12
     figures["skew_worst_ps"] = max((shape["skew"] for shape in shapes), key=abs) * 1e12
     figures["narrowest_pulse_ps"] = min(narrowest) * 1e12
+    figures["even_odd_spread_ps"] = measure.worst(spreads) * 1e12
     return figures
 
 

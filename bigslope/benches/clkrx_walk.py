@@ -65,21 +65,24 @@ def narrowest(time, clk, clkb, vdd, start):
     return result
 
 
-def delay_jump(time, pad, vref, clk, vdd, start):
-    """Largest change of the pad-to-clk delay from one edge to the next, rising and falling edges apart.
+def delay_jump(time, pad, vref, clk, vdd, start, clkb=None):
+    """Largest change of the pad-to-clock delay from one edge to the next, rising and falling edges apart, on clk
+    and, when given, on clkb (which falls as the pad rises, each chain from its own amplifier output).
 
     A walk moves the delay by one step at a time, so a lost or extra pulse shows as a jump of a
     half period or more."""
     level = float(np.mean(vref))
     jumps = []
-    for rising in (True, False):
-        pad_edges = clkrx.crossings(time, pad, level, rising)
-        clk_edges = clkrx.crossings(time, clk, vdd / 2, rising)
-        delay = clkrx.paired_delays(pad_edges, clk_edges)
-        delay = delay[clk_edges >= start]
-        if delay.size < 2:
-            raise spice.SimulationError("too few clk edges to follow the delay")
-        jumps.append(float(np.max(np.abs(np.diff(delay)))))
+    clocks = [(clk, False)] + ([(clkb, True)] if clkb is not None else [])
+    for wave, inverted in clocks:
+        for rising in (True, False):
+            pad_edges = clkrx.crossings(time, pad, level, rising)
+            clock_edges = clkrx.crossings(time, wave, vdd / 2, rising != inverted)
+            delay = clkrx.paired_delays(pad_edges, clock_edges)
+            delay = delay[clock_edges >= start]
+            if delay.size < 2:
+                raise spice.SimulationError("too few clock edges to follow the delay")
+            jumps.append(float(np.max(np.abs(np.diff(delay)))))
     return max(jumps)
 
 
@@ -105,7 +108,7 @@ def characterise(corner, folder):
     for name in ("single", "up", "down"):
         _, _, time, (pad, vref, clk, clkb, _), _ = results[name]
         widths = narrowest(time, clk, clkb, corner.vdd, start)
-        figures[f"{name}_delay_jump_ps"] = delay_jump(time, pad, vref, clk, corner.vdd, start) * 1e12
+        figures[f"{name}_delay_jump_ps"] = delay_jump(time, pad, vref, clk, corner.vdd, start, clkb) * 1e12
         figures[f"{name}_clk_high_min_ps"] = widths["clk"][0] * 1e12
         figures[f"{name}_clk_low_min_ps"] = widths["clk"][1] * 1e12
         figures[f"{name}_clkb_high_min_ps"] = widths["clkb"][0] * 1e12
