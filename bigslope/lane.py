@@ -219,11 +219,11 @@ def tx_clocks(real_serialisers):
     ]
 
 
-# Every deck that holds clkrx gets these two lines. At ss, 1.14 V and -40 C the floating bottom plates of the off
-# trim units and the tie cells' inner gate nodes keep only off channels and gates, far below the 1e-12 S floor that
-# SPICE assumes, so the matrix is nearly singular: the operating point failed and the transient crawled with sparse
-# pivoting. rshunt puts 1 Tohm on every node (1 pA at the rail), and the nodeset holds the enable at its level while
-# gmin stepping starts (design notes, clkrx).
+# Every deck that holds clkrx gets these two lines. At ss, 1.14 V and -40 C the kit tie cells' inner gate nodes are
+# held only by a diode-connected device at zero current, far below the 1e-12 S floor that SPICE assumes, so the
+# matrix is nearly singular: the operating point failed and the transient crawled with sparse pivoting. rshunt puts
+# 1 Tohm on every node (1 pA at the rail), and the nodeset holds the enable at its level while gmin stepping starts
+# (design notes, clkrx).
 CLKRX_START = [".options rshunt=1e12", ".nodeset v(rxhi)={vdd}"]
 
 
@@ -306,6 +306,8 @@ def timing_body():
     """TX clocks and two serialisers released by the one retimed reset, for the ld_clk edges and their skew."""
     zeros = " ".join(["txlo"] * WORD_BITS)
     lines = rails_and_clocks() + tx_clocks(False) + [
+        "* The tie cells' inner nodes float at -40 C as in CLKRX_START, and this run crawled without the shunt.",
+        CLKRX_START[0],
         "",
         "* SERIALISERS",
         f"xser {zeros} clkd clkdb txhi rst_n ld_clk dout vdd_ser vss_tx ser8to1",
