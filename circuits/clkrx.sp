@@ -2,10 +2,10 @@
 xamp pad vref en p1 n1 vdd vss clkamp
 
 * INPUTS
-* Each amplifier output starts its own chain, so the two inputs also load p1 and n1 alike.
+* Each amplifier output starts its own chain.
 xnin t0 p1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ light load on clkamp
 xpin t0 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ P twice N, as in the chain
-xnjn u0 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ narrower than xnin, so clkb rises later by the 10 to 25 ps that n1 leads p1
+xnjn u0 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ narrower than xnin, so clkb rises later: n1 leads p1 by up to 29 ps (ss, -40 C)
 xpjn u0 n1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ copy of xpin
 cwt0 t0 vss 1f $ about 5 um of Metal1
 cwu0 u0 vss 1f $ about 5 um of Metal1
