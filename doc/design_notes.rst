@@ -245,3 +245,197 @@ the fast corner's lane). Against the fine sweep of the CI run of commit
   with reltol alone and 414 with abstol and vntol, with its crossings (far1, near1, cfar, rclk, rclkb and the
   captured decisions) within 1 ps and each supply's charge within 0.01 percent. chgtol 1e-13 took 313 seconds
   but put rclk 10.7 ps late, and trtol 10 took 379 seconds with rclk 3.5 ps late, so neither is used.
+
+RX clock: even and odd edges, and the cold start (clkrx)
+--------------------------------------------------------
+
+The even slicer fires on ``clk`` rising and the odd one on ``clkb`` rising. With one trim chain and a split
+behind it, ``clkb`` rose on the chain's falling edge, so the chain's rise-fall mismatch put the odd sampling edge
+up to 57 ps away from half a period after the even one (clk duty error -114 to +85 ps at the crossings). clkrx
+now has one trim chain for each slicer clock. ``p1`` of clkamp feeds the even chain (``t0`` to ``t32``) and
+``clk``, ``n1`` feeds the odd chain (``u0`` to ``u32``) and ``clkb``, and each chain drives its clock through its
+own NAND and driver. Both sampling edges are then rising edges of identical chains, so the chains' own mismatch
+no longer reaches the spread. Every ``rx_skew`` line switches the same units on both chains, so the trim map,
+its range and its steps are those of one chain. The split and its keepers are gone. ``clk`` and ``clkb`` are no
+longer forced to cross together, which nothing downstream needs: the slicers sample on rising edges, and the
+odd capture latch only needs ``clk`` high for its own phase.
+
+We chose the second chain over a duty-correction loop. A loop needs a sense stage and a settle time after every
+trim step and every wake from PAUSE, and the lane deck would spend hundreds of ns settling it before the first
+bit. The second chain needs nothing of the logic, has no settle time and keeps the one-step trim moves as they
+were. It costs 32 inverters, 95 units and a driver.
+
+The remaining spread comes from clkamp. ``n1`` rises sooner after the pad falls than ``p1`` after the pad rises,
+most at ss and -40 C, where the far-end clock rises in about 142 ps and falls in 105 ps. The odd chain's input
+NMOS is 0.5 um against 0.6 um on the even side, which delays ``clkb`` rising by about 10 ps at ss and -40 C and
+about 5 ps at fast.
+
+Figures
+~~~~~~~
+
+We measured both designs with bench ``clkrx_static`` (schematic, static runs at settings 0, 48 and 95 driven
+through the clock pin and channel at the detector's code), at the locked corners and the crossings of
+``benches/crossings.toml``. The single chain is the design and bench of commit 2f46029 with the new measure.
+Spread is the worst of the three settings, negative when the odd edge is early, and duty error is ``clk``'s. The
+narrowest pulse counts ``clk`` and, for the two chains, ``clkb``. Runs are in ``/work/runs/clkrx/before_static``
+and ``/work/runs/clkrx/after_static*``. The figure of row ``clock_even_odd`` is the same worst spread, taken from
+bench ``clkrx``'s own static runs, and bench ``clkrx`` itself was not rerun after the change, so its walk (largest
+step, 29.5 ps at slow before) and bench ``clkrx_walk`` (narrowest pulse over one-step moves, 347 ps before) have
+no new figures. Every trim line loads the same units as before on the even chain, which sets ``clk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Single chain: spread, duty error (ps)
+     - Two chains: spread, duty error (ps)
+     - Two chains: range, mean step, narrowest pulse (ps)
+   * - typical
+     - -3.8, -1.9
+     - +10.4, +14.9
+     - 1622, 17.1, 491
+   * - slow
+     - not run (duty -73 in bench clkrx, commit 4b082ea)
+     - +2.3, -48.0
+     - 2577, 27.1, 476
+   * - fast
+     - +11.3, +29.9
+     - +11.6, +30.6
+     - 1017, 10.7, 485
+   * - ss cold
+     - not run (duty -114 in the run of commit 4b082ea)
+     - -14.9, -90.1
+     - 2513, 26.5, 455
+   * - ff hot, rails low
+     - +25.1, +63.4
+     - +13.5, +51.4 (settings 0 and 48; the run at 95 hit the bench's time limit)
+     - not measured
+   * - sf
+     - not run (duty +45 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - fs
+     - not run (duty -41 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - sf, 105 C
+     - not run (duty +85 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - fs, 105 C
+     - not run (duty -18 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - sf, -40 C
+     - not run (duty +25 in the run of commit 4b082ea)
+     - -2.2, +20.4
+     - 1572, 16.5, 484
+   * - fs, -40 C
+     - not run (duty -51 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - tt, wcs passives
+     - not run (duty +3 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - tt, bcs passives
+     - not run (duty -3 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - ss, bcs passives
+     - not run (duty -49 in the run of commit 4b082ea)
+     - not run
+     - 
+   * - ff, wcs passives
+     - not run (duty +32 in the run of commit 4b082ea)
+     - +10.2, +32.9
+     - 1244, 13.1, 484
+
+Energy at typical rises from 2.09 to 3.07 pJ a cycle at setting 48 (supply charge of the same static runs), about
+0.06 pJ a bit in the lane's energy row, which counts an eighth of clkrx. The row read 0.68 pJ a bit in the CI run
+of commit 8e6a464, so it should land near 0.74 against the 1.5 limit. The lane was not rerun at typical.
+
+Failures met
+~~~~~~~~~~~~
+
+* The first cut of the two chains had equal inputs. The spread was -25 to -27 ps at ss, 1.14 V, -40 C (settings
+  0, 48 and 95), -9 ps at slow and +6 ps at fast (bench ``clkrx_static``, schematic, and a one-setting copy of
+  its deck at fast). clkamp alone gave -28.7 ps at ss and -40 C, measured from ``p1`` to ``n1``. An odd-side
+  input NMOS of 0.45 um moved ss and -40 C to -8.3 ps and 0.36 um to +8.8 ps, with fast at +22.5 ps for 0.36 um
+  (same copies of the deck, setting 0). 0.5 um puts the two ends about equally inside 20 ps.
+* The two chains made the clkrx deck about four times slower than the single chain at ss and -40 C (an 8 ns
+  run at the lane's time step: 56 s against 14 s, 43 s of it in the sparse factorisation). The cause was the
+  same near-singular matrix as the failed start below, and the shunt brought the run to 11 s.
+
+Cold start (E7)
+~~~~~~~~~~~~~~~
+
+At ss, 1.14 V and -40 C the operating point of every deck with clkrx failed. gmin stepping, source stepping and
+the transient operating point failed in turn ("timestep too small"), with NaN on every node. At setting 0 the
+transient operating point crawled instead. We reproduced it with clkrx alone (tie cells on ``en`` and the trim
+lines, the pad at 0 V, setting 48): 3.7 CPU minutes to fail. It is only the solver, and clkrx has one operating
+point there:
+
+* with ``en`` tied straight to the supply node the same deck converges in 4 s, and a nodeset on ``en`` gives the
+  same node voltages to seven digits,
+* clkamp alone and the chains alone (with ``p1`` and ``n1`` from sources) both converge,
+* at 105 C gmin stepping fails on the same deck and source stepping recovers.
+
+The nodeset alone is not enough. With the single chain at setting 95 and every line on the tie, the deck still
+failed with the nodeset. The kit tie cells hold an inner gate node only through a diode-connected device at
+zero current (``net1`` of ``sg13g2_tiehi``, ``net2`` of ``sg13g2_tielo``). At -40 C that conductance is far below
+the 1e-12 S that SPICE assumes at every junction, so those rows are nearly singular. In the converged operating
+point they moved by 22 and 61 mV when the shunt went from 1e12 to 1e14 ohm, while no clkrx node moved by more than
+40 nV. Newton steps through them fail during the homotopies, and the sparse solver's pivoting on them made every
+transient slow.
+
+Every deck with clkrx now carries ``.options rshunt=1e12`` (1 pA at the rail on each node) and a nodeset of the
+enable at its driven level (``lane.CLKRX_START``, bench ``clkrx``, bench ``clockpath``). The lane's timing run
+holds the same tie cells without clkrx and also crawled (13 CPU minutes unfinished against 4 with the shunt), so
+it carries the shunt as well. With the shunt every case above converges, and an 8 ns transient of the single
+chain gives the same clock edges to 1 fs while its factorisation time drops from 6.9 s to 0.17 s. In the lane at
+ss, 1.14 V and -40 C the clock probes at settings 48 and 95 still fail gmin stepping, and source stepping then
+finds the operating point.
+
+Lane at the cold slow crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the shunt the lane starts at ss, 1.14 V and -40 C. We ran it once by hand outside CI
+(``signoff sim signoff/bigslope.toml lane --corner slow --at temp=-40``, schematic, run folder
+``/work/runs/clkrx/lane_ss_cold``). Beside it are the slow corner's figures from the CI run of commit 8e6a464,
+with the single chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.14 V, -40 C, two chains
+     - slow (105 C), single chain
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 254
+   * - rx_skew setting, passing range (settings, UI)
+     - 17, 16, 0.79
+     - 10, 16, 0.80
+   * - Eye height (mV), eye width (UI)
+     - 311, 0.88
+     - 306, 0.86
+   * - Far-end rise / fall (ps)
+     - 161 / 118
+     - 163 / 142
+   * - Sampling offset, even / odd (UI)
+     - -0.015 / -0.106
+     - +0.017 / -0.090
+   * - Energy (pJ a bit)
+     - 0.64
+     - 0.60
+   * - CPU seconds a simulated bit
+     - 8.9
+     - 4.6
+
+The odd slicer still samples 0.09 UI before the even one there. In the run from PRBS7 phase 0 the odd clock edge
+sits 45.7 ps early at the slicer clock pins, while the forwarded clock reaches the far-end pad with a duty error of
+-51.9 ps (``clkq`` after the Q-phase split already -29.5 ps, and the far-end edges rise in 161 ps and fall in
+118 ps). clkamp passes half of a pad duty error into the spread, so about 26 ps of the 46 come from the TX die and about
+20 ps from clkrx, which agrees with bench ``clkrx_static`` (-14.9 ps with a pad duty error of +4.8 ps). The TX
+clock pin's duty error is open. The lane was not run at slow (105 C) with the two chains.
