@@ -312,8 +312,8 @@ no new figures. Every trim line loads the same units as before on the even chain
      - not measured
    * - sf
      - not run (duty +45 in the run of commit 4b082ea)
-     - not run
-     - 
+     - +6.3, +40.9
+     - 1600, 16.8, 480
    * - fs
      - not run (duty -41 in the run of commit 4b082ea)
      - not run
@@ -332,8 +332,8 @@ no new figures. Every trim line loads the same units as before on the even chain
      - 1572, 16.5, 484
    * - fs, -40 C
      - not run (duty -51 in the run of commit 4b082ea)
-     - not run
-     - 
+     - +9.2, -23.4
+     - 1609, 16.9, 477
    * - tt, wcs passives
      - not run (duty +3 in the run of commit 4b082ea)
      - not run
@@ -344,8 +344,8 @@ no new figures. Every trim line loads the same units as before on the even chain
      - 
    * - ss, bcs passives
      - not run (duty -49 in the run of commit 4b082ea)
-     - not run
-     - 
+     - +4.6, -34.2
+     - 2106, 22.2, 483
    * - ff, wcs passives
      - not run (duty +32 in the run of commit 4b082ea)
      - +10.2, +32.9
