@@ -52,26 +52,26 @@ First review
      - serious
      - Run the detector every word clock; apply the first count at once and later counts only after a move of
        two stages or four equal reads.
-     - ``pvt_map`` hysteresis cases in ``tests/test_pvtmap.py`` (RTL in Icarus). The logic bench case with
-       the detector's delay swept in MISSION is not built yet.
+     - ``pvt_map`` hysteresis cases in ``tests/test_pvtmap.py`` (RTL in Icarus). Logic bench case
+       ``detector_sweep`` (model, typical): with the stage delay stepped up by 60 percent and back, the code went 7, 8, 9, 11 and back to 7, with no turn back and no data error.
    * - R6
      - Gating the serialiser in SLEEP stopped ``ld_clk``, which is the TX sequencer's own clock.
      - serious
      - ``mux_en`` gates only the 500 MHz and 1 GHz stages; the divider keeps running.
-     - Bench ``ser8to1`` prints ``mux_en_parked`` and keeps counting ``ld_clk`` with ``mux_en`` low. The logic
-       bench sleep and wake case is not built yet.
+     - Bench ``ser8to1`` prints ``mux_en_parked`` and keeps counting ``ld_clk`` with ``mux_en`` low. Logic bench
+       case ``sleep_wake`` (model, typical) counts ``tx_clk`` edges in SLEEP: it kept running for 3 us with ``mux_en`` low on both dies, and both links came back to READY and MISSION.
    * - R7
      - With the clock pad floating, the RX divider could lose phase and deliver rotated words as valid after a
        wake.
      - serious
      - Park every pad low in SLEEP; PAUSE on a stopped clock; ALIGN on its return; two training frames after a
        wake.
-     - Not built yet (logic bench sleep and wake case).
+     - Logic bench case ``sleep_wake`` (model, typical): both TXs slept for 3 us in MISSION and woke. No word with ``rx_valid`` high differed from the word sent; 2 and 3 words accepted before SLEEP were still in the far RX's pipeline when its clock stopped and were not delivered.
    * - R8
      - A fixed training window made bring-up depend on the reset skew between the chiplets.
      - serious
      - Train until ``tx_go``; a clock-present detector starts SETTLE; NO_CLOCK after ``CLOCK_TIMEOUT``.
-     - Not built yet (logic bench cases with skewed resets and a missing clock).
+     - Logic bench cases ``reset_rx_late``, ``reset_rx_early`` and ``no_clock`` (model, typical): die B released 20 us after die A reached READY at 48 and 51 us; die B's RX released 150 us before the clocks started waited without failing and reached READY at 180 us; with no clock, both RXs reported FAIL(NO_CLOCK) at 200.2 and 200.3 us, read in STATUS.
    * - R9
      - The sampling-offset budget left out the low-swing stage in front of the replica, about 0.30 UI at slow.
      - serious
@@ -110,21 +110,21 @@ Second review: bring-up
      - ``clkrep`` has no enable, and ``seg_code`` resets asynchronously to 15 and is never 0.
      - ``tests/test_pvtmap.py`` (reset value 15, never 0). The replica has since been removed (C1), so the TX
        clocks no longer depend on the code at all. The lane's timing run counts ``ld_clk`` edges from reset
-       (``bringup_ld_clk_edges``, held by the project's row ``bringup_tx_clock``). A logic bench case from
-       reset is not built yet.
+       (``bringup_ld_clk_edges``, held by the project's row ``bringup_tx_clock``). Logic bench case
+       ``from_reset`` (model, typical, ``tx_clk`` from the serialiser model): both dies reached READY at 74 us and delivered every word checked.
    * - B2
      - Eight dividers released by an unretimed reset can start one ``clk_dat`` edge apart. Pin 1 then sends
        each word 2 UI later, the slip search finds slips only modulo 16, and ``rx_data`` mixes adjacent words.
      - serious
      - One reset retimed into ``clk_dat`` (``rstsync``) releases every divider.
      - The lane's timing run drives two serialisers from one ``rstsync`` and prints ``ld_clk_skew_ps``, held
-       by the project's row ``serialiser_alignment``. The logic case on word order across pins is not built
-       yet.
+       by the project's row ``serialiser_alignment``. Logic bench case ``word_order`` (model, typical):
+       counting words arrived in order on all eight pins of both dies (1276 and 200 words).
    * - B3
      - Training words reach the core as valid data, and neither core can tell where MISSION starts.
      - serious
      - End training with a start word on every pin; ``rx_valid`` from the next word; a ``tx_ready`` output.
-     - Not built yet (rule in ``doc/logic.rst``).
+     - Logic bench case ``start_word`` (model, typical): no word was taken before MISSION, and word 0 was the first word delivered on both dies.
    * - B4
      - The code budget counted from ``det_start``, but the requirement counts from enable, through a
        synchroniser into ``tx_clk``; the code arrived at 8.6 to 16.6 ns.
@@ -136,13 +136,14 @@ Second review: bring-up
      - READY carried back over the reverse link deadlocks, because both links stay in TRAIN until ``tx_go``.
      - serious
      - Carry the local RX's READY in the training frame and decode it at the far RX.
-     - Not built yet (rule in ``doc/logic.rst``).
+     - Logic bench case ``ready_in_frame`` (model, typical): with only ``auto_go`` and the frames joining the dies, each ``far_ready`` rose after the far RX was READY, and both TXs left TRAIN.
    * - B6
      - An RX released more than ``CLOCK_TIMEOUT`` before the far clock starts enters FAIL(NO_CLOCK) and never
        leaves it.
      - serious
      - Keep the clock detector armed in FAIL(NO_CLOCK); an arriving clock enters SETTLE.
-     - Not built yet (rule in ``doc/logic.rst``; the early-release case must exceed ``CLOCK_TIMEOUT``).
+     - Logic bench case ``clock_late`` (model, typical; both clocks start 210 us after reset):
+       both RXs reported FAIL(NO_CLOCK) at 200.2 and 200.3 us and reached READY at 242 and 240 us with no register written.
 
 Third review: the first transistor cut
 --------------------------------------
@@ -207,8 +208,8 @@ fourth.
    * - C7
      - The code hysteresis is a filter, not a dead band.
      - moderate
-     - Belongs to the logic, which is not built yet.
-     - Not built yet (pvt_map test with random reads between two counts).
+     - A one-stage move is taken only on its 64th equal read in a row.
+     - Logic bench case ``random_reads`` (model, typical): 10^4 reads at random between counts 9 and 10 (5023 and 4977 reads) held code 7 throughout.
    * - C8
      - The detector does not see temperature, while the driver's pull-down does.
      - serious
@@ -246,8 +247,8 @@ Fourth review: the fixes
    * - D1
      - The skew scan counts alignment words as errors.
      - serious
-     - A first ALIGN at the middle setting; only PRBS words are counted; ALIGN again after the scan.
-     - Not built yet (logic bench from reset).
+     - Only PRBS words are counted; the scan needs no first ALIGN (E3), and ALIGN runs at the chosen setting.
+     - Logic bench case ``from_reset`` prints the errors at every setting of both scans: at 64 words a setting the errors were zero between the crossings and in the thousands at them, with no setting failed by the alignment words, and both dies chose 47, the middle of 36 to 58.
    * - D2
      - A delay-only trim can't cover both die orders unless its centre is matched on the TX die.
      - serious
@@ -276,19 +277,60 @@ Fourth review: the fixes
      - The trim drifts after the scan and through PAUSE.
      - moderate
      - Rescan on every exit from PAUSE.
-     - Not built yet (logic bench and model case).
+     - Logic bench cases ``temp_swing`` and ``rail_step`` (model, typical): trained at -40 C and run at 105 C, and the RX rails stepped by -20 and +20 mV after training, every word was delivered right (codes 7 cold and hot). The rescan after PAUSE runs in ``sleep_wake`` and ``one_asleep``.
    * - D7
      - The dead band still toggles or lags.
      - moderate
-     - Hysteresis on the code boundaries.
-     - Not built yet (pvt_map test).
+     - A one-stage move only on its 64th equal read in a row; two stages at once.
+     - ``tests/test_pvtmap.py`` and logic bench case ``random_reads`` (model, typical): 10^4 reads at random between counts 9 and 10 (5023 and 4977 reads) held code 7 throughout.
    * - D8
      - LOCK's time leaves no room for the scan.
      - moderate
      - Time-out and training budget cover the scan.
-     - Not built yet (logic bench from reset).
+     - Logic bench case ``from_reset`` with every register at its default: READY at 74 us with the default 64-word scan, against the default LOCK time-out of 100 us from LOCK, and MISSION after the default eight frames.
    * - D9
      - Equal clock loads cost energy.
      - moderate
      - Accepted.
      - Row ``energy`` at typical.
+
+Fifth review: the lane as built, before the logic
+-------------------------------------------------
+
+One reviewer read the landed clock path, capture stage, driver, map and benches against the plan for the
+logic, by hand arithmetic and one short slicer run. The rows below are those that the logic covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E3
+     - The first ALIGN at the middle setting can sit on a crossing. With the rails split, setting 48 lay 13
+       steps after the chosen 35, where the alignment word is read with errors and no bit slip is found.
+     - serious
+     - The scan needs no alignment. Each slicer's own bits pass a self-synchronising PRBS7 check with the
+       alignment and READY words masked, and ALIGN runs once, at the chosen setting.
+     - Logic bench cases ``clock_offset_0_4`` to ``clock_offset_3_7`` (model, typical), with the clock path
+       offset by each eighth of a UI on one link or the other: every run reached READY at 30.7 us, with settings 15 to 58.
+   * - E4
+     - With one link asleep and the reverse link in MISSION, no frame carries READY back, and the far RX's
+       rescan outlasted the two wake frames.
+     - serious
+     - ``far_ready`` is frozen once data flows. The TX trains for ``wake_frames`` frames after every DETECT
+       (default 8, about 70 us), and the rescan after PAUSE walks 20 settings either side of the kept one at a
+       quarter of ``scan_words``.
+     - Logic bench case ``one_asleep`` (model, typical; 3 wake frames against an 8-word scan): die B's RX was READY again at 60.9 us and die A's TX re-entered MISSION at 74.1 us, link BA kept delivering, and no word differed.
+   * - E5
+     - ``pvt_map`` flipped between codes 8 and 7 about every 30 reads for a die reading 9 and 10, and a code
+       change floated every pad for 90 to 150 ps.
+     - moderate
+     - A one-stage move is taken only on its 64th equal read in a row, and a code change enables the old and
+       new codes together for one ``tx_clk`` cycle.
+     - Logic bench case ``random_reads`` (model, typical): 10^4 reads at random between counts 9 and 10 (5023 and 4977 reads) held code 7 throughout. Every case checks
+       that each change of ``seg_code`` only adds or only removes units. Bench ``txout`` stepping the code at
+       eight data phases is not part of the logic.

@@ -317,6 +317,97 @@ least a quarter of the passing run's width from each end.
      - 250 mV on die B's slicer 5. Die B must end in FAIL(CAL_RANGE), read in STATUS, while die A's RX is
        READY.
 
+Results
+~~~~~~~
+
+The run below is ``signoff sim signoff/bigslope.toml logic --corner typical`` on commit 90424be, with the
+real-number model and Icarus 13, four cases at a time. It printed failures = 1, bits_checked = 5299584 and
+overrange_flagged = 1, and took 7415 s of CPU time (124 min, on a machine loaded to about
+9 on 8 cores). The bits are checked against the words sent, so a short run like this proves no low error rate. The one
+failure is ``corners``: die A's RX (slow RX, fed by a TX at the fast set, which then held the typical
+parameters because the fast set was generated after the run began) ended in FAIL(SKEW), with no passing
+range of ``min_width`` (6) settings at 8 words a setting. It is listed open as ``case_corners``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Case
+     - Result
+     - Reason printed
+   * - ``from_reset``
+     - pass
+     - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
+   * - ``word_order``
+     - pass
+     - 1276 and 200 words in order on all eight pins.
+   * - ``start_word``
+     - pass
+     - No word taken before MISSION, word 0 delivered first on both dies.
+   * - ``ready_in_frame``
+     - pass
+     - Far_ready at 35.2 us (A) and 35.1 us (B) after the far READY, MISSION at 43.8 and 35.2 us.
+   * - ``clock_late``
+     - pass
+     - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register write.
+   * - ``reset_rx_late``
+     - pass
+     - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
+   * - ``reset_rx_early``
+     - pass
+     - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
+   * - ``no_clock``
+     - pass
+     - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
+   * - ``sleep_wake``
+     - pass
+     - Both asleep 3 us with tx_clk running, awake again; words lost in flight 2 (A) and 3 (B).
+   * - ``one_asleep``
+     - pass
+     - Die B READY again at 60.9 us, die A in MISSION at 74.1 us; link BA kept delivering.
+   * - ``detector_sweep``
+     - pass
+     - Code 7, 3 moves up and 3 down with no turn back, back to 7.
+   * - ``random_reads``
+     - pass
+     - 10^4 reads: count 9 5023 times, count 10 4977 times, code 7 held.
+   * - ``clock_offset_0_4``
+     - pass
+     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 19 (B) and 33 (A).
+   * - ``clock_offset_1_5``
+     - pass
+     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 15 (B) and 58 (A).
+   * - ``clock_offset_2_6``
+     - pass
+     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 40 (B) and 55 (A).
+   * - ``clock_offset_3_7``
+     - pass
+     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 37 (B) and 22 (A).
+   * - ``corners``
+     - fail
+     - At 15.8 us: die A RX entered FAIL with cause 3.
+   * - ``temp_swing``
+     - pass
+     - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
+   * - ``rail_step``
+     - pass
+     - RX rails stepped by -20 mV (B) and +20 mV (A) in MISSION.
+   * - ``overrange``
+     - pass
+     - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
+   * - ``scan_words``
+     - pass
+     - Settings chosen with fewer words lie inside the default scan's eye: die A 18 in 8 to 28, die B 19 in 8 to 29.
+
+In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. Die B's errors were zero at 8 to 29, 36
+to 58 and 65 to 87, and in the thousands at the crossings between them, so the eye repeats every 29 settings
+at typical. Both dies chose 47, the middle of 36 to 58, and reached READY at 74 us.
+
+.. figure:: training_trace.png
+
+   Case ``from_reset`` of the run above (real-number model, typical): RX states, ``seg_code``, die B's trims
+   (positive for the pad-side bank) and ``rx_skew`` against time.
+
 Reset test
 ~~~~~~~~~~
 
@@ -326,9 +417,16 @@ own clocks running, after release before the forwarded clock arrives, and with t
 and it reads every register. It prints ``unknown_outputs`` (bits unknown at any of these points) and
 ``outputs_checked``.
 
+On commit 90424be it counts 128 unknown bits of 383. All of them are ``rx_data``, which stays unknown from
+reset until the forwarded clock runs, because the output register of ``rx_deser`` has no reset. Every other
+output bit is known at every point, and ``rx_data`` is known once the forwarded clock has run. The row
+``reset_unknown`` is listed open for it.
+
 Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/logic_trim_bank.patch`` makes ``slicer_cal`` write the trim bank with the opposite convention,
 a slip of the sign convention in the trim code. Every slicer is then trimmed away from its switching point.
-The fault is held to the row ``logic_failures``.
+The fault is held to the row ``logic_failures``. Applied to a copy of commit b754fe0, the bench printed
+failures = 20: every case ended in FAIL(CAL_RANGE) at the end of calibration, except ``no_clock``, where
+no clock ever runs (508 s of CPU time).
