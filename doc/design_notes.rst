@@ -303,8 +303,8 @@ first trim step of 5.9 mV, a full scale of 44 mV down and 32 mV up, a clock char
 (``/work/runs/slicer/search_typical_before``), so it already missed the 80 mV range. Bench pins at typical
 (``/work/runs/slicer/pins_typical``) gives 8.7 fF of clock pin up to mid-rail (14.5 fF over the full swing),
 7.6 fF of pad pin and 9.5 fF of vref pin, which the lane now uses for the other pins' slicers. Bench capture
-at slow and -40 C compares 127 bits with no error and puts the slicer's clock-to-q at 519 ps, against 621 ps
-before (``/work/runs/slicer/capture_sscold_after``).
+at slow compares 127 bits with no error at both 105 and -40 C, and puts the slicer's clock-to-q at 500 and
+519 ps, against 604 and 621 ps before (``/work/runs/slicer/capture_slow_after``).
 
 Most of the sizing was explored in a short deck of ten slicers, each seeing a 300 mV step that crosses vref
 at its own time after the clock edge, and a second deck of nine slicers at fixed input levels for the trim
