@@ -299,8 +299,10 @@ ss, -40 C  88.2                 97.8               450              667
 
 Bench slicer_search at slow (``/work/runs/slicer/search_slow_v4``) gives an untrimmed offset of -2.5 mV, a
 first trim step of 5.9 mV, a full scale of 44 mV down and 32 mV up, a clock charge of 15.2 fF and
-0.126 pJ a decision. The old slicer gave 2.55 mV, 66 and 54 mV, 9.2 fF and 0.103 pJ at typical
-(``/work/runs/slicer/search_typical_before``), so it already missed the 80 mV range. Bench pins at typical
+0.126 pJ a decision. At typical (``/work/runs/slicer/search_typical_after``) it gives -1.5 mV, 8.0 mV,
+111 and 94 mV, 16.2 fF and 0.144 pJ, where the old slicer gave -0.5 mV, 2.55 mV, 66 and 54 mV, 9.2 fF and
+0.103 pJ (``/work/runs/slicer/search_typical_before``), so it already missed the 80 mV range. The slicer
+therefore costs about 0.04 pJ more a decision at typical. Bench pins at typical
 (``/work/runs/slicer/pins_typical``) gives 8.7 fF of clock pin up to mid-rail (14.5 fF over the full swing),
 7.6 fF of pad pin and 9.5 fF of vref pin, which the lane now uses for the other pins' slicers. Bench capture
 at slow compares 127 bits with no error at both 105 and -40 C, and puts the slicer's clock-to-q at 500 and
@@ -335,6 +337,7 @@ decide once, so they cannot show a reset that fails to complete. The following a
 
 Two targets are missed and stay open. The decision delay is 83 ps at slow against 40 ps, so a further
 halving is needed, most of it in the 45 ps from ``clk`` to a conducting tail and in the integration from
-ground to the latch threshold. The capacitor trim compresses on the faster core: at slow the first step is
-5.9 mV and full scale is 44 mV down and 32 mV up (bench slicer_search), against at most 3 mV and at least
-80 mV each way, so the trim needs a new scheme, for example segmented banks on a lighter node.
+ground to the latch threshold. The capacitor trim misses its step everywhere and its range at slow: the first
+step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 94 mV at typical to 44 and
+32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
+tracks the corners, and smaller first steps, need a new scheme.
