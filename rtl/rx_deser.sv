@@ -84,10 +84,14 @@ module rx_deser (
 
   assign ends = frame_before & ~frame_now;
 
-  always_ff @(posedge rx_wclk) begin
-    frame_before <= frame_now;
-    data         <= out_word;
-  end
+  always_ff @(posedge rx_wclk or negedge rst_n)
+    if (!rst_n) begin
+      frame_before <= '0;
+      data         <= '0;
+    end else begin
+      frame_before <= frame_now;
+      data         <= out_word;
+    end
 
   // ALIGNMENT
   // A slip is taken after four words in a row show the alignment word at the same rotation. Since a
