@@ -41,7 +41,7 @@ LINE_DELAY_S = 50e-12   # kit buffer and ramp from the PWL corner to the switch'
 
 # Clock loads of each branch at typical
 SLICERS_PER_BRANCH = 8
-SLICER_PIN_F = 6.7e-15
+SLICER_PIN_F = 14.5e-15  # charge into one slicer clock pin over the full swing, bench pins at typical
 CAPTURES_PER_BRANCH = 8
 CAPTURE_CLK_F = 12.7e-15
 CAPTURE_CLKB_F = 13.2e-15

@@ -24,10 +24,19 @@ so the slicer clock is centred on the eye whatever the two dies' processes, rail
             -> clkrx (rx_skew) -> clk, clkb
 ```
 
+The controller `bsl_ctrl` (SystemVerilog, `rtl/`) brings the link up without software. Its TX half maps the
+detector's count to the segment code with a dead band and make-before-break code changes, and sends training
+frames of PRBS7 and alignment words until the far RX reports READY in those frames. Its RX half calibrates the
+16 slicers, scans `rx_skew` one step at a time with a self-synchronising PRBS7 check, aligns every pin's bit
+slip and word order, and delivers words after the start word. `doc/logic.rst` describes it. It is closed
+around real-number models of the detector, serialiser, driver, channel, slicers, capture stage and clock path
+(`model/`), whose parameters come from block benches at each corner.
+
 ## Results
 
-Every figure below is from the schematic (transistor blocks with junction areas and estimated wire loads, the
-channel model, and no layout), and names the run that made it.
+Every figure below names the run that made it. Transistor figures are from the schematic (transistor blocks
+with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
+from the logic bench, which runs the RTL on the real-number models.
 
 ### Lane
 
@@ -65,6 +74,94 @@ took setting 47. Energy counts the capture stage in full and an eighth of the cl
 CPU seconds a bit depend on the machine's load. In the CI run of commit b65bb62, where up to 17 ngspice
 processes shared the 8 threads, the fast corner's deck took 8.6 CPU seconds a bit; in the run of commit
 8e6a464, with the clock-path bench cheaper and giving way to the lanes, it took 7.0.
+
+### Controller on the model
+
+The logic bench (`make logic`, `signoff sim signoff/bigslope.toml logic`) runs two dies, each with its own
+`bsl_ctrl`, 1 GHz TX clock, `pclk` and reset, joined by one `link_model` each way at full eight-pin width. A
+core on each die sends words while `tx_ready` is high and checks every word delivered with `rx_valid` high
+against the word sent, in order, on every pin. Each case is a separate Icarus run. The figures below come
+from the bench at typical on commit 90424be (models with the parameters committed then), except the
+`corners` case, which was run again on the slow and fast sets of commit 1a3f016. Most cases set the scan to 8
+words a setting and the wake training to 2 frames through the registers; `from_reset` keeps every default.
+
+| Case | Review item | Result |
+|---|---|---|
+| from_reset | B1, D1, D8 | READY at 74.2 us (A) and 74.1 us (B), 96 settings scanned, no data error |
+| word_order | B2 | 1276 and 200 words in order on all eight pins |
+| start_word | B3 | no word taken before MISSION, word 0 delivered first on both dies |
+| ready_in_frame | B5 | far READY decoded at 35.2 and 35.1 us, MISSION with no other path between the dies |
+| clock_late | B6 | FAIL(NO_CLOCK) at 200.2 us, then READY at 242.4 and 240.4 us with no register write |
+| reset_rx_late | R8 | RX released 20 us after the TX, READY at 50.6 and 48.0 us |
+| reset_rx_early | R8 | RX released 149.8 us before the clocks start, READY at 180.4 us |
+| no_clock | | FAIL(NO_CLOCK) at 200.2 us, read in STATUS |
+| sleep_wake | R6, R7 | both links asleep 3 us with `tx_clk` running, no wrong word; 2 and 3 accepted words lost in flight |
+| one_asleep | E4 | die B READY again at 60.9 us, before die A's TX re-entered MISSION at 74.1 us; the other link kept delivering |
+| detector_sweep | R5 | the code follows 7 to 11 and back with no turn back and no data error |
+| random_reads | C7, E5 | 10^4 reads of 9 (5023) and 10 (4977) stages, code 7 held |
+| clock_offset_k_k+4 | E3 | every offset from 0 to 7/8 UI reaches READY at 30.7 us |
+| corners | C1, D2 | slow TX to fast RX chose setting 73 (range 55 to 90), fast TX to slow RX chose 25 (18 to 31); neither hit an end of the range |
+| temp_swing | D6 | scan at -40 C, MISSION at 105 C, no data error |
+| rail_step | E2 | RX rails stepped by -20 and +20 mV in MISSION, no data error |
+| overrange | | an offset beyond the trim range ends in FAIL(CAL_RANGE), read in STATUS |
+
+In that run the bench printed `failures = 1` (the `corners` case, whose fast TX then read the typical set; run again on the committed sets it passes), `bits_checked = 5299584` and
+`overrange_flagged = 1`, in 7415 CPU seconds. The bench costs about 8 CPU seconds a simulated microsecond with
+both links running, so it is the largest logic cost in CI. The reset test (`make reset-test`) checks all 383
+output bits of `bsl_ctrl` after reset and finds none unknown (commit of this change). Sleeping loses the two or
+three words that are still in the far RX's pipeline when its clock stops, which the core must resend.
+
+The model's parameters (`model/params.svh`, written by `python3 -m bigslope.model_params`) come from benches
+detector, ser8to1, slicer_search, channel_steps, clockpath and slicer_timing at typical, slow and fast on the
+blocks as they stood before the slicer and clkrx changes below, so the next run of the generator will move
+the slicer's decision delay and the clock path's figures. The noise (3 mV rms at the slicer) and jitter (3 mV
+rms of RX rail noise times the rail sensitivity, 8 to 14 ps rms) are assumptions stated in that file.
+
+![Training trace, logic bench case from_reset at typical (model)](doc/training_trace.png)
+
+### Slicer decision and clock edges
+
+The slicer decides on its input some time after its clock edge. Bench `slicer_timing` slides a clock with a
+1004.5 ps period through PRBS7 at the far end of the channel model, and the last vref crossing after the clock
+edge that still changes the decision gives the decision delay (schematic):
+
+| Corner | Decision delay, before / after (ps) | Clock-to-q median, before / after (ps) |
+|---|---|---|
+| typical | 101.1 / 59.1 | 372 / 253 |
+| slow | 148.4 / 82.9 | 494 / 423 |
+| fast | 70.6 / 43.1 | 263 / 211 |
+| ss, 1.14 V, -40 C | 152.9 / 88.2 | 558 / 450 |
+
+The faster slicer (a skewed clock inverter, a 10 um tail and 4 um pair, a lighter latch) decides about 40
+percent sooner but still misses the 40 ps that the sampling-offset budget allows, and its trim now misses its
+step and range (first step 5.9 mV and range 44 / 32 mV at slow, against 3 mV and 80 mV). Both stand open in
+`signoff/pending` with the attempts in the design notes.
+
+Each slicer clock now has its own trim chain from one of clkamp's two outputs, so both sampling edges are
+rising edges of equal chains. The odd edge against half a period after the even one, worst of settings 0, 48
+and 95 (bench `clkrx_static`, schematic; negative is early):
+
+| Corner | Before (ps) | After (ps) |
+|---|---|---|
+| typical | -3.8 | +10.4 |
+| slow | | +2.3 |
+| fast | +11.3 | +11.6 |
+| ss, 1.14 V, -40 C | | -14.9 |
+| ff, 1.14 V, 105 C, bcs | +25.1 | +13.5 (settings 0 and 48) |
+| sf; sf -40 C; fs -40 C | | +6.3; -2.2; +9.2 |
+| ss bcs; ff wcs | | +4.6; +10.2 |
+
+Before, clk's duty error (up to -114 ps at ss and -40 C) set the spread, since the odd slicer fired on clk's
+falling edge. The second chain adds about 1 pJ a clock cycle at setting 48, about 0.06 pJ a bit.
+
+The lane deck at ss, 1.14 V and -40 C failed its operating point at high `rx_skew` settings. The cause was the
+solver, not the circuit: the kit tie cells have an inner node held only by a device at zero current, so at
+-40 C the matrix is nearly singular. Every deck that holds clkrx now carries `rshunt=1e12` and the nodeset on
+`en`. The lane there (`signoff sim signoff/bigslope.toml lane --corner slow --at temp=-40`, schematic, with the
+two-chain clkrx and the slicer before its change) compared 254 bits with no error: eye 311 mV and 0.879 UI,
+edges 161 / 118 ps, sampling offsets -0.015 (even) and -0.106 UI (odd), 0.638 pJ a bit, 8.9 CPU s a bit. The
+odd edge is still 46 ps early there because the forwarded clock reaches the far pad with a duty error of
+-52 ps from the TX clock pin, and clkamp passes about half of it on.
 
 ### Fast deck against the reference deck
 
