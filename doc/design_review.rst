@@ -298,7 +298,7 @@ Fifth review: the lane as built, before the logic
 -------------------------------------------------
 
 One reviewer read the landed clock path, capture stage, driver, map and benches against the plan for the
-logic, by hand arithmetic and one short slicer run. The rows below are those that the logic covers.
+logic, by hand arithmetic and one short slicer run. E6 waits for the datasheet's edge table.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +309,33 @@ logic, by hand arithmetic and one short slicer run. The rows below are those tha
      - Severity
      - Fix
      - Test or run
+   * - E1
+     - The slicer decides about 135 ps after its clock edge at ss and -40 C, so an error-based scan puts the
+       clock edge early by that much, and the odd edge sits 0.09 to 0.14 UI earlier than the even one at slow.
+     - serious
+     - A faster slicer (skewed clock inverter, 10 um tail, 4 um pair, lighter latch). Each slicer clock made
+       by its own trim chain from one of clkamp's outputs, so both sampling edges are rising edges of equal
+       chains.
+     - Bench ``slicer_timing`` (schematic): decision delay 148.4 to 82.9 ps at slow, 152.9 to 88.2 ps at ss
+       and -40 C, 101.1 to 59.1 ps at typical, still above 40 ps, so row ``slicer_decision_delay`` stands
+       open with the attempts in the design notes. Bench ``clkrx_static`` (schematic): odd edge within
+       -14.9 to +13.5 ps of half a period at every corner and crossing run, held by row ``clock_even_odd``.
+       The lane at ss and -40 C still puts the odd edge 0.106 UI early, from the TX clock pin's duty error.
+   * - E2
+     - The RX clock path moves about 3 ps for each mV of its rail.
+     - serious
+     - Not redesigned yet. The model carries the measured sensitivity (2.26, 2.74 and 1.76 ps/mV at typical,
+       slow and fast, bench clockpath), and the logic rescans on every exit from PAUSE.
+     - Logic bench case ``rail_step`` (model, typical): the RX rails stepped by -20 and +20 mV after training
+       with no data error. The rail noise itself stays open as ``review_c5_rail_jitter``.
+   * - E7
+     - The lane deck at ss, 1.14 V and -40 C failed its operating point at high ``rx_skew`` settings.
+     - serious
+     - The circuit has one operating point. The kit tie cells hold an inner node only through a device at zero
+       current, so at -40 C the matrix is nearly singular and gmin and source stepping fail. Every deck with
+       clkrx carries ``rshunt=1e12`` (1 pA at the rail) and the nodeset on ``en``.
+     - Lane at ss, 1.14 V and -40 C (schematic, two-chain clkrx, slicer before its change): 0 errors in 254
+       bits, eye 311 mV and 0.879 UI, offsets -0.015 and -0.106 UI.
    * - E3
      - The first ALIGN at the middle setting can sit on a crossing. With the rails split, setting 48 lay 13
        steps after the chosen 35, where the alignment word is read with errors and no bit slip is found.

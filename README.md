@@ -391,7 +391,8 @@ and both rails low, and the capture bench lost 0 of 127 bits at slow at 105 and 
 | slicer | `circuits/slicer.sp` | transistors and kit cells |
 | rxcap | `circuits/rxcap.sp` | kit latch and flops |
 | vrefgen | `circuits/vrefgen.sp` | rhigh and cap_cmim |
-| pvt_map | `rtl/pvt_map.sv` | SystemVerilog |
+| bsl_ctrl | `rtl/bsl_ctrl.sv` with `bsl_tx`, `bsl_rx`, `bsl_regs` and their blocks (`pvt_map` among them) | SystemVerilog |
+| real-number models | `model/*.sv`, `model/params.svh` (written by `python3 -m bigslope.model_params`) | model, not IP |
 | channel, supply | `channel/channel.sp` (written by `python3 -m bigslope.channel --write`), `channel/supply.sp` | model, not IP |
 
 The `rx_skew` trim has 25 lines. Line `skew0` switches one unit of delay, `skew1` two units, and `skew2` to
@@ -414,13 +415,18 @@ pending list, `signoff/pending`.
 | `make crossings` | the block benches at the crossed corners of `benches/crossings.toml` |
 | `make signoff` | `signoff run signoff/bigslope.toml`, the whole sign-off |
 | `make plots` | the channel-loss and eye plots in `doc/` |
+| `make logic` | the logic bench: both controllers on the real-number models, every case |
+| `make reset-test` | the reset test of `bsl_ctrl` in Icarus |
+| `make training-trace` | the `from_reset` case again and `doc/training_trace.png` from its trace |
+| `python3 -m bigslope.model_params` | the model's parameters from block benches at typical, slow and fast, into `model/params.svh` |
 
 `.ci/run` installs what it uses, runs `make check`, runs `signoff run` on every configuration in `signoff/`,
 and prints its own time at the end. The tools come from the machine: ngspice 45, Icarus Verilog 13 and the
-IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest and matplotlib (`requirements.txt`).
+IHP SG13G2 kit under `$PDK_ROOT`. The logic bench and the reset test run on Icarus. Python needs numpy, pytest
+and matplotlib (`requirements.txt`).
 
 ## Documents
 
 - `doc/design_notes.rst`: design failures met, with cause and fix.
 - `doc/design_review.rst`: the review findings and the run that covers each.
-- `doc/logic.rst`: rules for the control logic that is not built yet.
+- `doc/logic.rst`: the controller, its states, time-outs, frame format and registers.
