@@ -41,8 +41,9 @@ from the logic bench, which runs the RTL on the real-number models.
 ### Lane
 
 The lane figures come from the lane bench at each corner in the clean-clone CI run of commit 8e6a464
-(schematic). Each run characterises the detector and the slicer trim at the corner, finds the
-`rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
+(schematic), with the slicer and the single-chain clkrx of that commit; the faster slicer and the two-chain
+clkrx are described under Slicer decision and clock edges. Each run characterises the detector and the slicer
+trim at the corner, finds the `rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
 runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
 preamble, from PRBS7 phases 0 and 64, with both aggressors switching on their own phases. That is 254 bits a
 corner, which proves no low error rate. Bits are read from the capture stage `rxcap`, in the `rx_clk` domain.
