@@ -43,8 +43,8 @@ from the logic bench, which runs the RTL on the real-number models.
 The lane figures come from the lane bench at each corner in the clean-clone CI run of commit 8e6a464
 (schematic), with the slicer and the single-chain clkrx of that commit; the faster slicer and the two-chain
 clkrx are described under Slicer decision and clock edges. Each run characterises the detector and the slicer
-trim at the corner, finds the `rx_skew` setting from three short runs of the victim and the clock pin at settings 0, 48 and 95, and then
-runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
+trim at the corner, finds the `rx_skew` setting from three short runs of the victim and the clock pin at
+settings 0, 48 and 95, and then runs two ngspice processes side by side. Each process compares one PRBS7 period (127 bits) after a 16-bit
 preamble, from PRBS7 phases 0 and 64, with both aggressors switching on their own phases. That is 254 bits a
 corner, which proves no low error rate. Bits are read from the capture stage `rxcap`, in the `rx_clk` domain.
 
@@ -75,6 +75,27 @@ took setting 47. Energy counts the capture stage in full and an eighth of the cl
 CPU seconds a bit depend on the machine's load. In the CI run of commit b65bb62, where up to 17 ngspice
 processes shared the 8 threads, the fast corner's deck took 8.6 CPU seconds a bit; in the run of commit
 8e6a464, with the clock-path bench cheaper and giving way to the lanes, it took 7.0.
+
+### Lane with the faster slicer and the two-chain clkrx
+
+The clean-clone CI run of commit 328d164 ran the same lane bench on the faster slicer and the two-chain clkrx
+(schematic, 254 bits a corner):
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Detector stages, segment code | 10, 7 | 7, 9 | 13, 5 | |
+| rx_skew setting, passing range (settings, UI) | 28, 29, 0.94 | 32, 17, 0.85 | 36, 46, 0.95 | |
+| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 |
+| Far-end edge, rise / fall (ps) | 137 / 126 | 165 / 142 | 137 / 138 | 100 to 170 |
+| Eye height (mV), width (UI) | 337, 0.91 | 305, 0.86 | 345, 0.88 | at least 150 and 0.6 at slow |
+| Sampling offset, even / odd slicer (UI) | -0.022 / -0.045 | -0.016 / -0.073 | -0.025 / -0.032 | within 0.15 |
+| Energy (pJ a bit) | 0.78 | 0.70 | 0.88 | at most 1.5 at typical (stretch 1.0) |
+| CPU seconds a simulated bit, each process | 6.4 | 5.7 | 8.5 | |
+
+Energy at typical rises from 0.68 to 0.78 pJ a bit: the slicers from 0.090 to 0.132 and clkrx from 0.110 to
+0.168, the rest unchanged. The rise on the slow corner's edge (165 ps) leaves 5 ps to the limit. The lane still
+chooses `rx_skew` from its own eye geometrically, so the slicer's decision delay does not move these offsets;
+the odd slicer's offset at slow came in from -0.090 to -0.073 UI.
 
 ### Controller on the model
 
