@@ -363,6 +363,14 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
 
 ### CI
 
+The clean-clone run of `.ci/run` on commit 328d164, the first with the controller, the faster slicer and the
+two-chain clkrx, took 4081 s (68 minutes) and ended SIGNOFF FAIL. Every failure but one stood on the pending
+list, and 358 tests and the logic fault passed. Bench `clockpath` ran out of its 60 minutes at typical and fast:
+the two trim chains double its clock devices, and it ran at niceness 10 beside the lanes and the logic bench
+(about 2 CPU hours in Icarus), at a load average near 17. Its limit is now 150 minutes (commit 936ebf2), which
+was not run again. The 45 minutes asked for CI are missed until the logic bench and bench `clockpath` cost
+less. The earlier runs below used the single chain and no logic bench.
+
 The clean-clone run of `.ci/run` on commit 8e6a464 (a fresh clone with a copy of shared/ beside it, an empty
 HOME, nothing else running on the 8-core machine) took 2132 s, 36 minutes, and ended SIGNOFF OPEN with every
 failure on the pending list: 248 tests passed and 19 of 38 spec items passed, the others being the rows of
