@@ -135,9 +135,11 @@ three words that are still in the far RX's pipeline when its clock stops, which 
 
 The model's parameters (`model/params.svh`, written by `python3 -m bigslope.model_params`) come from benches
 detector, ser8to1, slicer_search, channel_steps, clockpath and slicer_timing at typical, slow and fast on the
-blocks as they stood before the slicer and clkrx changes below, so the next run of the generator will move
-the slicer's decision delay and the clock path's figures. The noise (3 mV rms at the slicer) and jitter (3 mV
-rms of RX rail noise times the rail sensitivity, 8 to 14 ps rms) are assumptions stated in that file.
+schematics with the faster slicer and the two-chain clkrx (commit 9e7c49b). Detector, slicer_timing and
+clockpath at slow are read from the CI run of commit 328d164, whose circuits are the same, ser8to1 from its
+runs of 20 December on the serialiser as it still stands, and the others were run again. The file's header
+lists every run folder. The noise (3 mV rms at the slicer) and jitter (3 mV rms of RX rail noise times the
+rail sensitivity, 8.1 to 14.3 ps rms) are assumptions stated in that file.
 
 ![Training trace, logic bench case from_reset at typical (model)](doc/training_trace.png)
 
