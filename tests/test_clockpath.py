@@ -114,6 +114,21 @@ def test_trim_drive_steps_only_the_lines_that_move():
     assert drivers == []
 
 
+def test_trim_drive_shares_a_buffer_between_lines_that_move_together():
+    # 0 -> 16 -> 63: segments 0 to 3 rise together, the fine lines and segments 4 to 14 rise together later
+    nets, drivers = clockpath.trim_drive([0, 16, 63], "1.2")
+    assert nets[2:6] == ["trim2"] * 4
+    assert nets[0:2] + nets[6:17] == ["trim0"] * 13
+    assert nets[17:] == ["rxlo"] * 8
+    assert len(drivers) == 4
+    # falling the other way, the same two groups
+    nets, drivers = clockpath.trim_drive([63, 16, 0], "1.2")
+    assert nets[2:6] == ["trim2"] * 4 and nets[6] == "trim0" and len(drivers) == 4
+    falling = next(line for line in drivers if line.startswith("vtrimsrc2 "))
+    levels = [float(value) for value in falling[falling.index("(") + 1:-1].split()[1::2]]
+    assert levels == [1.2, 1.2, 0]
+
+
 def test_split_rails_sit_at_the_ends_of_the_range():
     class Corner:
         vdd = 1.14
@@ -125,7 +140,59 @@ def test_split_rails_sit_at_the_ends_of_the_range():
 
 def test_unknown_rail_case_fails():
     with pytest.raises(KeyError):
-        clockpath.body(None, "tx_sideways", 9, 4, [], [], 1e-9, False)
+        clockpath.body(None, "tx_sideways", 9, 4, [], [], 1e-9, False, {"ohm": 60.0, "farad": 50e-15, "flop_farad": 2.5e-15})
+
+
+# STAND-IN LOADS
+
+def standin_run(conductance=1 / 62.5, susceptance=2 * np.pi * 1e9 * 40e-15, charge=-1.8e-15):
+    return {"quiet_conductance": conductance, "quiet_susceptance": susceptance, "flop_rise_charge": charge}
+
+
+def test_standin_loads_of_a_known_run():
+    # 62.5 ohm and 40 fF at 1 GHz; 1.8 fC up to mid-rail of 1.2 V is 3 fF
+    loads = clockpath.standin_loads(standin_run(), 1.2)
+    assert loads["ohm"] == pytest.approx(62.5, rel=1e-6)
+    assert loads["farad"] == pytest.approx(40e-15, rel=1e-6)
+    assert loads["flop_farad"] == pytest.approx(3e-15, rel=1e-6)
+
+
+def test_standin_loads_keep_each_figure_apart():
+    small = clockpath.standin_loads(standin_run(0.02, 2e-4, -1e-15), 1.2)
+    large = clockpath.standin_loads(standin_run(0.01, 4e-4, -1e-15), 0.6)
+    assert large["ohm"] == pytest.approx(2 * small["ohm"])
+    assert large["farad"] == pytest.approx(2 * small["farad"])
+    assert large["flop_farad"] == pytest.approx(2 * small["flop_farad"])
+
+
+@pytest.mark.parametrize("found", [{}, None, {"quiet_conductance": 0.01, "quiet_susceptance": 2e-4},
+                                   standin_run(conductance=-0.01), standin_run(susceptance=-2e-4),
+                                   standin_run(conductance=float("nan")), standin_run(charge=1.8e-15),
+                                   standin_run(charge=float("inf"))])
+def test_standin_loads_fail_on_a_missing_or_garbled_run(found):
+    with pytest.raises(clockpath.BenchError):
+        clockpath.standin_loads(found, 1.2)
+
+
+def test_standin_deck_holds_the_driver_low_at_the_code():
+    class Corner:
+        vddq = 0.4
+    text = clockpath.standin_deck(Corner, 1.26, 1.14, 0b0101, 4)
+    assert "xdrv lo hi hi lo hi lo pad vdd_tx vddq_tx 0 txout" in text
+    assert "vtxdd vdd_tx 0 1.26" in text and "vtxq vddq_tx 0 0.4" in text and "vrxdd vdd_rx 0 1.14" in text
+    assert "ac lin 1 1e+09 1e+09" in text
+    assert "xflop fq fqn flopclk fqn vdd_rx vdd_rx 0 sg13g2_dfrbp_1" in text
+
+
+def test_body_puts_the_standins_on_the_quiet_lines_and_clocks():
+    class Corner:
+        vddq = 0.4
+    loads = {"ohm": 60.0, "farad": 50e-15, "flop_farad": 2.5e-15}
+    text = clockpath.body(Corner, "tx_low", 7, 4, ["rxlo"] * 25, [], 10e-9, True, loads)
+    assert "rquiet0 near0 vss_tx 60" in text and "cquiet2 near2 vss_tx 5e-14" in text
+    assert "cflop_rclk rclk vss_rx 2.5e-15" in text and "cflop_rclkb rclkb vss_rx 2.5e-15" in text
+    instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert "slicer" not in instances and "sg13g2_dfrbp_1" not in instances and instances.count("txout") == 2
 
 
 def test_step_bias_is_measured_less_predicted_for_each_slicer():

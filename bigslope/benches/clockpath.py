@@ -9,6 +9,7 @@ import numpy as np
 
 from bigslope import measure, prbs, pvtmap, skew, spice
 from bigslope.benches.clkrx import TOP_SETTING, line_levels
+from bigslope import lane
 from bigslope.lane import FAST_STEP
 
 UI = 500e-12
@@ -43,6 +44,8 @@ OTHER_SERIALISERS = 7
 SLICER_CLK_PIN = 14.5e-15      # charge into one slicer clock pin over 1.2 V, bench pins at typical
 SLICERS_PER_BRANCH = 8
 BRANCH_WIRE = 10e-15           # as in bench clkrx
+QUIET_FREQUENCY = 1e9
+FLOP_STEP_AT = 0.5e-9
 DATA_SEED = 0x5B
 DATA_EDGE = 40e-12
 LAUNCH_AFTER_EDGE = 100e-12
@@ -147,15 +150,18 @@ def rails(corner, case):
 
 
 def trim_drive(settings, high):
-    """Skew lines for a sweep: a line that moves between windows gets a PWL and a kit buffer, and a line that
-    holds one level through every window is tied off.
+    """Skew lines for a sweep: the lines that move the same way between windows share a PWL and a kit buffer, and
+    a line that holds one level through every window is tied off.
     """
     levels = [line_levels(setting) for setting in settings]
-    nets, drivers = [], []
+    nets, drivers, driven = [], [], {}
     for line in range(len(levels[0])):
-        values = [window[line] for window in levels]
+        values = tuple(window[line] for window in levels)
         if all(value == values[0] for value in values):
             nets.append("rxhi" if values[0] else "rxlo")
+            continue
+        if values in driven:
+            nets.append(driven[values])
             continue
         points = [f"0 {high if values[0] else 0}"]
         for window in range(1, len(values)):
@@ -163,6 +169,7 @@ def trim_drive(settings, high):
                 start = SWEEP_START + window * HOLD_CYCLES * PERIOD + 0.3 * PERIOD
                 points += [f"{start:.6e} {high if values[window - 1] else 0}",
                            f"{start + DATA_EDGE:.6e} {high if values[window] else 0}"]
+        driven[values] = f"trim{line}"
         nets.append(f"trim{line}")
         drivers += [f"vtrimsrc{line} trimsrc{line} 0 pwl({' '.join(points)})",
                     f"xtrimbuf{line} trim{line} trimsrc{line} vdd_rx vss_rx sg13g2_buf_1"]
@@ -171,7 +178,7 @@ def trim_drive(settings, high):
 
 # DECK
 
-def body(corner, case, code, segments, nets, drivers, stop, dummy):
+def body(corner, case, code, segments, nets, drivers, stop, dummy, loads):
     vdd_tx, vdd_rx = rails(corner, case)
     seg_nets = " ".join("txhi" if (code >> index) & 1 else "txlo" for index in range(segments))
     lines = [
@@ -208,9 +215,11 @@ def body(corner, case, code, segments, nets, drivers, stop, dummy):
         *mux_inputs(stop, f"{vdd_tx:.5g}"),
         "xmux a b clkd clkdb txhi dout vdd_tx vss_tx ser_mux",
         f"xdrv dout txhi {seg_nets} near1 vdd_tx vddq_tx vss_tx txout",
-        "* quiet neighbours held low by their own drivers",
-        f"xdrv0 txlo txhi {seg_nets} near0 vdd_tx vddq_tx vss_tx txout",
-        f"xdrv2 txlo txhi {seg_nets} near2 vdd_tx vddq_tx vss_tx txout",
+        "* quiet neighbours held low, each by its driver's pull-down and pad capacitance at this corner and rail",
+        f"rquiet0 near0 vss_tx {loads['ohm']:.5g}",
+        f"cquiet0 near0 vss_tx {loads['farad']:.5g}",
+        f"rquiet2 near2 vss_tx {loads['ohm']:.5g}",
+        f"cquiet2 near2 vss_tx {loads['farad']:.5g}",
         "",
         "* CLOCK PIN",
         "xsplitq clk_q clkq clkqb vdd_tx vss_tx clksplit",
@@ -235,26 +244,31 @@ def body(corner, case, code, segments, nets, drivers, stop, dummy):
         ".options rshunt=1e12",
         f".nodeset v(rxhi)={vdd_rx:.5g}",
         *drivers,
-        "xsle far1 vref_rx rxlo rclk rxlo rxlo rxlo rxlo rxlo rxlo qe vdd_rx vss_rx slicer",
-        "xslo far1 vref_rx rxlo rclkb rxlo rxlo rxlo rxlo rxlo rxlo qo vdd_rx vss_rx slicer",
-        "xlde qel qe vdd_rx vss_rx sg13g2_inv_1",
-        "xldo qol qo vdd_rx vss_rx sg13g2_inv_1",
+        "* far1's even and odd slicers by their pin charge in bench pins, as in the lane",
+        f"cslepad far1 vss_rx {lane.SLICER_PAD_PIN:.4g}",
+        f"cslopad far1 vss_rx {lane.SLICER_PAD_PIN:.4g}",
+        f"cslvref vref_rx vss_rx {2 * lane.SLICER_VREF_PIN:.4g}",
+        f"csleclk rclk vss_rx {lane.SLICER_CLK_PIN:.4g}",
+        f"csloclk rclkb vss_rx {lane.SLICER_CLK_PIN:.4g}",
     ]
     for clock in ("rclk", "rclkb"):
-        lines += [f"* the other slicers on {clock}, by their measured pin charge, and its branch wire and flop",
+        lines += [f"* the other slicers on {clock}, by their measured pin charge, and its branch wire",
                   f"cpins_{clock} {clock} vss_rx {(SLICERS_PER_BRANCH - 1) * SLICER_CLK_PIN + BRANCH_WIRE:.4g}",
-                  f"xflop_{clock} fq_{clock} fqn_{clock} {clock} fqn_{clock} vdd_rx vdd_rx vss_rx sg13g2_dfrbp_1"]
+                  f"* its flop by the clock pin's charge up to mid-rail at this corner and rail",
+                  f"cflop_{clock} {clock} vss_rx {loads['flop_farad']:.5g}"]
     return "\n".join(lines)
 
 
 PROBES = ["v(far1)", "v(vref_rx)", "v(rclk)", "v(rclkb)", "v(cfar)"]
 
-# Time steps: the sweep only chooses the setting, so it runs at the lane's fast settings; the run at the chosen
-# setting, which gives the printed offsets, keeps the fine step and default tolerances.
+# Time steps: the sweep only chooses the setting, so it runs at the lane's fast settings. The run at the chosen
+# setting gives the printed offsets. Its time step is held by maxstep everywhere, so the fast tolerances change
+# nothing there, and a 7 ps step moves its clock edges by about 1 ps against 5 ps (design notes, clockpath).
 SWEEP_STEP = dict(step="2p", maxstep="20p", options=f".options {FAST_STEP['options']}")
-FINE_STEP = dict(step="2p", maxstep="5p", options="")
+FINE_STEP = dict(step="2p", maxstep="7p", options=f".options {FAST_STEP['options']}")
 CONTROL = """
 {options}
+.options klu
 .save {vectors}
 .tran {step} {stop:.6e} 0 {maxstep}
 .control
@@ -321,6 +335,57 @@ def step_bias(choice, offsets):
     return bias
 
 
+def standin_deck(corner, vdd_tx, vdd_rx, code, segments):
+    """One txout held low at the code, its pad at 0 V under a small-signal source at QUIET_FREQUENCY, and one kit
+    flop toggling on a stepped clock pin."""
+    seg_nets = " ".join("hi" if (code >> index) & 1 else "lo" for index in range(segments))
+    rise, fall = FLOP_STEP_AT, FLOP_STEP_AT + PERIOD
+    return "\n".join([
+        "* QUIET DRIVER",
+        f"vtxdd vdd_tx 0 {vdd_tx:.5g}",
+        f"vtxq vddq_tx 0 {corner.vddq:.5g}",
+        "xhi hi vdd_tx 0 sg13g2_tiehi",
+        "xlo lo vdd_tx 0 sg13g2_tielo",
+        f"xdrv lo hi {seg_nets} pad vdd_tx vddq_tx 0 txout",
+        "vpad pad 0 dc 0 ac 1",
+        "",
+        "* BRANCH FLOP",
+        f"vrxdd vdd_rx 0 {vdd_rx:.5g}",
+        f"vflopclk flopclk 0 pwl(0 0 {rise:.4g} 0 {rise + DATA_EDGE:.4g} {vdd_rx:.5g} {fall:.4g} {vdd_rx:.5g} "
+        f"{fall + DATA_EDGE:.4g} 0)",
+        "xflop fq fqn flopclk fqn vdd_rx vdd_rx 0 sg13g2_dfrbp_1",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {QUIET_FREQUENCY:.4g} {QUIET_FREQUENCY:.4g}",
+        "let quiet_conductance = -real(i(vpad))",
+        "let quiet_susceptance = -imag(i(vpad))",
+        "print quiet_conductance",
+        "print quiet_susceptance",
+        f"tran 1p {fall + 2 * DATA_EDGE:.4g} 0 2p",
+        f"meas tran flop_rise_charge integ i(vflopclk) from={rise - 50e-12:.4g} to={rise + DATA_EDGE / 2:.4g}",
+        ".endc",
+    ])
+
+
+def standin_loads(found, vdd_rx):
+    """The quiet driver's pull-down resistance and pad capacitance from its pad admittance, and the flop's clock
+    pin by its charge up to mid-rail on a rising edge, as bench pins takes the slicer's."""
+    try:
+        conductance, susceptance = found["quiet_conductance"], found["quiet_susceptance"]
+        charge = found["flop_rise_charge"]
+    except (KeyError, TypeError):
+        raise BenchError("the stand-in run gave no pad admittance or clock pin charge") from None
+    numbers = (conductance, susceptance, charge)
+    if not all(np.isfinite(value) for value in numbers) or conductance <= 0 or susceptance <= 0:
+        raise BenchError(f"quiet driver: pad admittance {conductance!r} S and {susceptance!r} S is not a pull-down "
+                         "with capacitance")
+    if charge >= 0:
+        raise BenchError(f"flop clock pin: the rising edge drew {charge!r} C out of the source, not into the pin")
+    return {"ohm": 1 / conductance, "farad": susceptance / (2 * np.pi * QUIET_FREQUENCY),
+            "flop_farad": -charge / (vdd_rx / 2)}
+
+
 # RUNS
 
 class Runner:
@@ -333,6 +398,7 @@ class Runner:
         self.segments = segment_lines()
         self.dummy = dummy_load()
         self.cells = stdcell_include(corner)
+        self.loads = {}
 
     def code(self):
         from bigslope.benches import detector
@@ -343,9 +409,22 @@ class Runner:
             raise BenchError(f"segment code {code} does not fit txout's {self.segments} segments")
         return found["stages"], code
 
+    def standins(self, case, code):
+        """The quiet neighbours' and branch flops' stand-ins at this corner and the case's rails."""
+        vdd_tx, vdd_rx = rails(self.corner, case)
+        text = self.cells + "\n" + standin_deck(self.corner, vdd_tx, vdd_rx, code, self.segments)
+        folder = self.folder / case / "standins"
+        with self.slots:
+            log = spice.run("standins", spice.deck(f"stand-in loads, {case} rails", self.corner, (), text), folder,
+                            niceness=NICENESS)
+        return standin_loads(spice.measures(log), vdd_rx)
+
     def simulate(self, case, name, code, settings, stop, step):
         nets, drivers = trim_drive(settings, f"{rails(self.corner, case)[1]:.5g}")
-        text = (self.cells + "\n" + body(self.corner, case, code, self.segments, nets, drivers, stop, self.dummy)
+        if case not in self.loads:
+            self.loads[case] = self.standins(case, code)
+        text = (self.cells + "\n" + body(self.corner, case, code, self.segments, nets, drivers, stop, self.dummy,
+                                         self.loads[case])
                 + CONTROL.format(stop=stop, vectors=" ".join(PROBES), **step))
         folder = self.folder / case / name
         with self.slots:
