@@ -686,3 +686,121 @@ ground to the latch threshold. The capacitor trim misses its step everywhere and
 step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 94 mV at typical to 44 and
 32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
 tracks the corners, and smaller first steps, need a new scheme.
+
+Clock path bench CPU (clockpath)
+--------------------------------
+
+Bench clockpath runs, for each split-rail case, one 62 ns trim sweep at the lane's fast settings and one or two
+10 ns runs at the fine step. At typical it took 1637 CPU seconds (``signoff sim signoff/bigslope.toml clockpath
+--corner typical``, schematic, run folder ``/work/runs/clockfast/base_typical``, commit 9e7c49b, load average 5
+to 9 on the 8 cores). CPU a ngspice run, read from ``/proc`` while it ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - TX low
+     - TX high
+   * - sweep
+     - 502
+     - 577
+   * - fine run at the sweep's choice (setting)
+     - 141 (38)
+     - 174 (17)
+   * - second fine run (setting)
+     - 135 (39)
+     - none
+
+The detector run that gives the segment code took about 98 seconds of the rest. Almost all of a run goes into
+loading the matrix, since every PSP device is evaluated at every Newton iteration: in a fine run the load took
+94 of 105 seconds of transient time. The fine run's step is held by its 5 ps maxstep at every point (2297 points
+in 10 ns, none rejected), so its tolerances made no difference. The sweep deck held 1459 PSP instances, of which
+clkrx has 371. Far1's two slicers had 196, the quiet neighbours' two drivers 172, the two branch flops 68 and the
+trim-line buffers 100, and none of these is part of the clock path.
+
+Each cut was checked on the fine deck at typical with the TX rails high (1.26 / 1.14 V) at setting 17, against
+the fine run of the run above (schematic, run folders ``/work/runs/clockfast/exp/e1_*`` and ``e2_*``). Edges are
+the rising crossings of ``rclk`` and ``rclkb`` at mid-rail, and the crossings of far1 and ``cfar`` at vref.
+
+* The KLU solver gives the same edges within 0.03 ps. It cut the factor time from 11.2 to 4.5 s and the solve
+  time from 2.7 to 1.4 s of a run of about 130 s.
+* The fast tolerances (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) leave the fine run's 2297 points as they are and
+  take 6804 iterations against 7131, with the edges within 0.05 ps.
+* A 7 ps maxstep in the fine run takes 1748 points against 2297 and moves ``rclk`` and ``rclkb`` by +1.0 ps. A
+  10 ps maxstep took 1570 points and moved them by +2.1 ps, so it was not used.
+* Far1's even and odd slicers stand in by their pin charge in bench pins, as the lane's other slicers do (8.7 fF
+  of clock pin up to mid-rail, 7.6 fF of pad pin, 9.5 fF of vref pin). ``rclk`` moved by -0.6 ps, ``rclkb`` by
+  -0.04 ps and far1 by -0.35 ps.
+* The quiet neighbours' drivers stand in by the pull-down resistance and pad capacitance of one txout held low
+  at the corner's code and the case's TX rail, from its pad admittance at 1 GHz (69 and 59 ohm, 53 fF at
+  typical). The branch flops stand in by the kit flop's clock-pin charge up to mid-rail at the case's RX rail
+  (2.6 fF at typical). Both are measured in the bench at every run, in about 4 CPU seconds a case. Against the
+  same deck with the real drivers and flops, run side by side, ``rclk`` and ``rclkb`` moved by -0.13 and -0.10 ps,
+  far1 and ``cfar`` by less than 0.01 ps, and the run took 79 CPU seconds against 107.
+* Trim lines that move together in the sweep share one PWL and kit buffer, so the sweep has 6 buffers rather
+  than 25. The lines settle long before the window's last edges are read.
+
+With these cuts the sweep deck holds 943 PSP instances (1459 before) and the fine deck 919 (1359 before).
+
+We also tried clock sources without breakpoints (tanh edges of the same 10 to 90 percent time), since ngspice
+cuts its step at each of a pulse source's four corners a period. The fine deck took 9 percent fewer points
+with its edges within 0.6 ps, but in the whole bench (run folder ``/work/runs/clockfast/cut1_typical``) the
+sweep took longer steps without the breakpoints. Its clock came 3 to 4 ps later against the fine run, its odd
+offset moved by 5.9 ps and its choice with the TX rails high went from 17 to 16, which needed a second fine
+run. The pulse sources stay.
+
+The whole bench before and after, each ``signoff sim signoff/bigslope.toml clockpath --corner CORNER`` on the
+schematic (user and system CPU of the command, run folders under ``/work/runs/clockfast``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (CPU s)
+     - After (CPU s)
+     - After, a run (CPU s)
+   * - typical
+     - 1637 (``base_typical``)
+     - 1113 (``cut2_typical``)
+     - sweeps 326 and 392, fine runs 85, 84 and 82, detector 124
+   * - slow
+     - not measured
+     - 992 (``cut2_slow``)
+     - sweeps 306 and 321, fine runs 75, 73 and 77, detector 121
+   * - fast
+     - 2293 (``base_fast``)
+     - 1075 (``cut2_fast``)
+     - sweeps 375 and 402, fine runs 83 and 83, detector 117 (before: sweeps 722 and 703, fine runs 196, 196,
+       168 and 180, detector 115)
+
+The machine was shared with other runs, at a load average of 9 to 10 during ``cut2_typical`` and up to 23
+during ``cut2_fast``, against 5 to 9 during ``base_typical``. The detector run, which did not change, took
+124 CPU seconds in ``cut2_typical`` against about 98 in ``base_typical``, so the figures after the cuts carry
+about a quarter more contention than the one before. The 900 CPU seconds a corner asked for the bench are not
+met on these runs. The detector run alone is 100 to 125 seconds of it, and it belongs to the detector bench as
+well.
+
+Every figure that the bench prints at typical is within 0.0035 UI (1.7 ps) of the run before the cuts, with the
+same settings, passing ranges and number of fine runs. At slow every figure is within 0.0036 UI of the clean-clone
+CI run of commit 328d164 (``/work/ci/main/build/signoff/bigslope/spec/clockpath/slow``), with settings 32 and 14
+again. At fast, against the bench before the cuts run the same way (``base_fast``, load average up to 22), the
+worst offset of the row moved from -0.054 to -0.050 UI and both rail cases still meet it, but not every figure
+stayed within 0.01 UI:
+
+* With the TX rails low the setting is 35 in both, with the offsets within 0.0044 UI. The sweep chose 35 rather
+  than 34, so it printed offsets 0.022 UI later and needed no second fine run, and its passing range lost one
+  setting (39 rather than 40, 0.795 rather than 0.816 UI). Its clock at setting 0 came 4.0 ps later.
+* With the TX rails high the setting is 50 rather than 51, so the printed offsets are -0.014 and -0.019 UI
+  rather than +0.012 and +0.005 UI, one trim step away. The passing range gained one setting at its lower end
+  (33 to 68 rather than 34 to 68) when the eye came out 0.6 ps wider, and the middle of the range moved down. On
+  this sweep every bias from -7 to -10 ps gives 50, so the step bias does not decide it.
+
+A range end moves by a setting wherever a clock edge sits nearer the eye's half width than the few tenths of a
+picosecond that a stand-in or a step setting moves it, so the sweep's choice can differ by one setting from run
+to run of a changed deck. The row is met at every corner either way.
+
+A few things were left. The data split's clkdummy (134 PSP instances) is a load copy that sets the data launch,
+and a stand-in for it would need its own comparison. The sweep holds every setting for 8 cycles, which only
+the highest settings at slow need, but shorter windows also shorten the data that the eye is taken from. Cutting
+the eye of ``base_typical`` at 46 ns rather than 62 ns moved its centre by up to 1.8 ps and one end of a passing
+range by one setting, so the windows stay as they are.
