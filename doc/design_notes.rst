@@ -220,7 +220,7 @@ Lane
 * Bench clockpath ran its 62 ns trim sweep at the fine step (at most 5 ps, default tolerances), 27 CPU minutes
   a run, and took six of the eight threads for the first 35 minutes of CI. At the lane's fast settings (at
   most 20 ps, reltol 2e-3) each sweep run took about 8 minutes (bench clockpath at slow, run by hand beside
-the fast corner's lane). Against the fine sweep of the CI run of commit
+  the fast corner's lane). Against the fine sweep of the CI run of commit
   b65bb62 (slow, both rail cases) its data-eye centre moved 0.2 and 1.9 ps, but clk and clkb came 5 to 13 ps
   late, most at the low settings, and with the offsets taken from that sweep the bench chose setting 10
   rather than 11 with the TX rails high. The sweep now only chooses: a run at the fine step at its choice
@@ -427,6 +427,72 @@ ss, -40 C  152.9                153.5              558              648
 
 The slow figure is about 3.7 times the 40 ps that the sampling-offset budget allows.
 
+The slicer was then changed as follows (commit b9ddecd). Only the falling edge of the internal clock starts
+an evaluation, so its inverter is skewed to a 6 um NMOS with a 2 um PMOS. The tail is 10 um and the input
+pair 4 um, with the pair's sources on the outer diffusions so that the integrating nodes stay light. The
+latch PMOS drops from 3 to 2 um and the latch NMOS grows from 0.6 to 1.2 um. The trim gates are longer,
+0.26 um in the pad bank and 0.38 um in the reference bank, with one long always-off gate on ``dpad`` to
+balance the area of the two banks.
+
+The new slicer gives the figures below (bench slicer_timing, schematic, run folders
+``/work/runs/slicer/timing_{typical,fast,sscold}_after`` and ``/work/runs/slicer/timing_slow_v4``). The
+decision delay drops by 39 to 44 percent at every corner but still misses 40 ps everywhere.
+
+=========  ===================  =================  ===============  ===================
+Corner     Decision delay (ps)  First missed (ps)  Clock-to-q (ps)  Clock-to-q max (ps)
+=========  ===================  =================  ===============  ===================
+typical    59.1                 64.5               253              410
+slow       82.9                 93.1               423              491
+fast       43.1                 48.3               211              254
+ss, -40 C  88.2                 97.8               450              667
+=========  ===================  =================  ===============  ===================
+
+Bench slicer_search at slow (``/work/runs/slicer/search_slow_v4``) gives an untrimmed offset of -2.5 mV, a
+first trim step of 5.9 mV, a full scale of 44 mV down and 32 mV up, a clock charge of 15.2 fF and
+0.126 pJ a decision. At typical (``/work/runs/slicer/search_typical_after``) it gives -1.5 mV, 8.0 mV,
+111 and 94 mV, 16.2 fF and 0.144 pJ, where the old slicer gave -0.5 mV, 2.55 mV, 66 and 54 mV, 9.2 fF and
+0.103 pJ (``/work/runs/slicer/search_typical_before``), so it already missed the 80 mV range. The slicer
+therefore costs about 0.04 pJ more a decision at typical. Bench pins at typical
+(``/work/runs/slicer/pins_typical``) gives 8.7 fF of clock pin up to mid-rail (14.5 fF over the full swing),
+7.6 fF of pad pin and 9.5 fF of vref pin, which the lane now uses for the other pins' slicers. Bench capture
+at slow compares 127 bits with no error at both 105 and -40 C, and puts the slicer's clock-to-q at 500 and
+519 ps, against 604 and 621 ps before (``/work/runs/slicer/capture_slow_after``).
+
+Most of the sizing was explored in a short deck of ten slicers, each seeing a 300 mV step that crosses vref
+at its own time after the clock edge, and a second deck of nine slicers at fixed input levels for the trim
+(schematic, ``/work/runs/slicer/explore``). These decks start every slicer from its operating point and
+decide once, so they cannot show a reset that fails to complete. The following attempts failed.
+
+* With the kit's ``inv_2`` driving the tail, the internal clock fell about 28 ps after ``clk`` at typical and
+  the tail reached 0.9 V about 50 ps after the edge, so half the decision delay passed before the pair
+  carried current. With the skewed inverter (5 um NMOS in that deck) and the wider tail, the internal clock
+  falls about 23 ps after ``clk`` at slow and the tail passes 0.9 V about 45 ps after it.
+* An equaliser between ``dpad`` and ``dref`` in place of their ground resets saved about 9 ps at slow in the
+  exploration deck (85 against 94 ps). In bench slicer_search at slow the latch never reset: the latch PMOS
+  held ``oref`` at 0.45 to 0.6 V through the whole low phase from an undischarged ``dref``, and a pad
+  alternating by 20 mV read all ones. A 2 um clock-inverter PMOS in place of 0.6 um did not change it. The
+  ground resets are back.
+* A current trim (binary-weighted PMOS from the tail into the integrating nodes, 0.15 um units at 1 um
+  length) gave 61 ps at slow and 93 and 138 mV of range. The enabled devices' inverted channels acted as
+  tens of femtofarads on ``dpad`` (it swung to -0.37 V on the clock edge), so they moved the threshold by
+  their capacitance, against the sense of their current. Weighting by length (0.27 to 1.08 um) gave only
+  31 mV, and current limiters with their gates on ground added about 9 um by 1 um of channel to the tail and
+  76 ps. The capacitor trim stays.
+* On the faster core the old trim units (0.3 by 0.13 um) gave only 36 and 28 mV at slow, because the tail
+  current now charges the integrating nodes faster. Gates of 0.36 and 0.45 um gave 132 and 104 mV, with a
+  systematic offset of 10.9 mV from the unequal banks.
+* A dummy of 29 unit gates on ``dpad`` to balance the banks' area added its gate overlap as well, and moved
+  the untrimmed offset to -39.5 mV at slow (bench slicer_search), which took the whole pad bank to trim.
+  One gate of the same area (0.3 by 3.7 um) gives -2.5 mV.
+
+Two targets are missed and stay open. The decision delay is 83 ps at slow against 40 ps, so a further
+halving is needed, most of it in the 45 ps from ``clk`` to a conducting tail and in the integration from
+ground to the latch threshold. The capacitor trim misses its step everywhere and its range at slow: the first
+step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 94 mV at typical to 44 and
+32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
+tracks the corners, and smaller first steps, need a new scheme.
+
+
 RX clock: even and odd edges, and the cold start (clkrx)
 --------------------------------------------------------
 
@@ -620,72 +686,6 @@ sits 45.7 ps early at the slicer clock pins, while the forwarded clock reaches t
 118 ps). clkamp passes half of a pad duty error into the spread, so about 26 ps of the 46 come from the TX die and about
 20 ps from clkrx, which agrees with bench ``clkrx_static`` (-14.9 ps with a pad duty error of +4.8 ps). The TX
 clock pin's duty error is open. The lane was not run at slow (105 C) with the two chains.
-=======
-
-The slicer was then changed as follows (commit b9ddecd). Only the falling edge of the internal clock starts
-an evaluation, so its inverter is skewed to a 6 um NMOS with a 2 um PMOS. The tail is 10 um and the input
-pair 4 um, with the pair's sources on the outer diffusions so that the integrating nodes stay light. The
-latch PMOS drops from 3 to 2 um and the latch NMOS grows from 0.6 to 1.2 um. The trim gates are longer,
-0.26 um in the pad bank and 0.38 um in the reference bank, with one long always-off gate on ``dpad`` to
-balance the area of the two banks.
-
-The new slicer gives the figures below (bench slicer_timing, schematic, run folders
-``/work/runs/slicer/timing_{typical,fast,sscold}_after`` and ``/work/runs/slicer/timing_slow_v4``). The
-decision delay drops by 39 to 44 percent at every corner but still misses 40 ps everywhere.
-
-=========  ===================  =================  ===============  ===================
-Corner     Decision delay (ps)  First missed (ps)  Clock-to-q (ps)  Clock-to-q max (ps)
-=========  ===================  =================  ===============  ===================
-typical    59.1                 64.5               253              410
-slow       82.9                 93.1               423              491
-fast       43.1                 48.3               211              254
-ss, -40 C  88.2                 97.8               450              667
-=========  ===================  =================  ===============  ===================
-
-Bench slicer_search at slow (``/work/runs/slicer/search_slow_v4``) gives an untrimmed offset of -2.5 mV, a
-first trim step of 5.9 mV, a full scale of 44 mV down and 32 mV up, a clock charge of 15.2 fF and
-0.126 pJ a decision. At typical (``/work/runs/slicer/search_typical_after``) it gives -1.5 mV, 8.0 mV,
-111 and 94 mV, 16.2 fF and 0.144 pJ, where the old slicer gave -0.5 mV, 2.55 mV, 66 and 54 mV, 9.2 fF and
-0.103 pJ (``/work/runs/slicer/search_typical_before``), so it already missed the 80 mV range. The slicer
-therefore costs about 0.04 pJ more a decision at typical. Bench pins at typical
-(``/work/runs/slicer/pins_typical``) gives 8.7 fF of clock pin up to mid-rail (14.5 fF over the full swing),
-7.6 fF of pad pin and 9.5 fF of vref pin, which the lane now uses for the other pins' slicers. Bench capture
-at slow compares 127 bits with no error at both 105 and -40 C, and puts the slicer's clock-to-q at 500 and
-519 ps, against 604 and 621 ps before (``/work/runs/slicer/capture_slow_after``).
-
-Most of the sizing was explored in a short deck of ten slicers, each seeing a 300 mV step that crosses vref
-at its own time after the clock edge, and a second deck of nine slicers at fixed input levels for the trim
-(schematic, ``/work/runs/slicer/explore``). These decks start every slicer from its operating point and
-decide once, so they cannot show a reset that fails to complete. The following attempts failed.
-
-* With the kit's ``inv_2`` driving the tail, the internal clock fell about 28 ps after ``clk`` at typical and
-  the tail reached 0.9 V about 50 ps after the edge, so half the decision delay passed before the pair
-  carried current. With the skewed inverter (5 um NMOS in that deck) and the wider tail, the internal clock
-  falls about 23 ps after ``clk`` at slow and the tail passes 0.9 V about 45 ps after it.
-* An equaliser between ``dpad`` and ``dref`` in place of their ground resets saved about 9 ps at slow in the
-  exploration deck (85 against 94 ps). In bench slicer_search at slow the latch never reset: the latch PMOS
-  held ``oref`` at 0.45 to 0.6 V through the whole low phase from an undischarged ``dref``, and a pad
-  alternating by 20 mV read all ones. A 2 um clock-inverter PMOS in place of 0.6 um did not change it. The
-  ground resets are back.
-* A current trim (binary-weighted PMOS from the tail into the integrating nodes, 0.15 um units at 1 um
-  length) gave 61 ps at slow and 93 and 138 mV of range. The enabled devices' inverted channels acted as
-  tens of femtofarads on ``dpad`` (it swung to -0.37 V on the clock edge), so they moved the threshold by
-  their capacitance, against the sense of their current. Weighting by length (0.27 to 1.08 um) gave only
-  31 mV, and current limiters with their gates on ground added about 9 um by 1 um of channel to the tail and
-  76 ps. The capacitor trim stays.
-* On the faster core the old trim units (0.3 by 0.13 um) gave only 36 and 28 mV at slow, because the tail
-  current now charges the integrating nodes faster. Gates of 0.36 and 0.45 um gave 132 and 104 mV, with a
-  systematic offset of 10.9 mV from the unequal banks.
-* A dummy of 29 unit gates on ``dpad`` to balance the banks' area added its gate overlap as well, and moved
-  the untrimmed offset to -39.5 mV at slow (bench slicer_search), which took the whole pad bank to trim.
-  One gate of the same area (0.3 by 3.7 um) gives -2.5 mV.
-
-Two targets are missed and stay open. The decision delay is 83 ps at slow against 40 ps, so a further
-halving is needed, most of it in the 45 ps from ``clk`` to a conducting tail and in the integration from
-ground to the latch threshold. The capacitor trim misses its step everywhere and its range at slow: the first
-step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 94 mV at typical to 44 and
-32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
-tracks the corners, and smaller first steps, need a new scheme.
 
 Clock path bench CPU (clockpath)
 --------------------------------
