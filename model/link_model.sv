@@ -82,24 +82,35 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
 
   assign rx_clk_n = ~rx_clk;
 
-  for (genvar pin = 0; pin < 8; pin++) begin : lanes
-    localparam int LEFT  = (pin > 0) ? pin - 1 : pin;
-    localparam int RIGHT = (pin < 7) ? pin + 1 : pin;
+  // CHANNEL
+  // Each driver's transitions go into the channel as they happen, and each slicer's request is answered
+  // with the far-end level AHEAD_PS later.
+  localparam real AHEAD_PS = 0.01;
 
+  logic [7:0] driven;
+
+  rnm_channel #(.TX_CORNER(TX_CORNER)) channel (.driven(driven), .vref_mv(vref_mv));
+
+  for (genvar pin = 0; pin < 8; pin++) begin : lanes
     logic strobe_even, strobe_odd;
     logic even_q, odd_q;
     real  v_even_mv, v_odd_mv;
 
-    rnm_channel #(.TX_CORNER(TX_CORNER), .HAS_LEFT(pin > 0), .HAS_RIGHT(pin < 7)) channel (
-      .driven(drivers[pin].driven), .edge_time(drivers[pin].edge_time), .edge_rising(drivers[pin].edge_rising),
-      .edge_code(drivers[pin].edge_code), .edges(drivers[pin].edges),
-      .left_time(drivers[LEFT].edge_time), .left_rising(drivers[LEFT].edge_rising),
-      .left_code(drivers[LEFT].edge_code), .left_edges(drivers[LEFT].edges),
-      .right_time(drivers[RIGHT].edge_time), .right_rising(drivers[RIGHT].edge_rising),
-      .right_code(drivers[RIGHT].edge_code), .right_edges(drivers[RIGHT].edges),
-      .strobe_even(strobe_even), .strobe_odd(strobe_odd), .vref_mv(vref_mv),
-      .v_even_mv(v_even_mv), .v_odd_mv(v_odd_mv)
-    );
+    assign driven[pin] = drivers[pin].driven;
+
+    always @(drivers[pin].edges)
+      if (drivers[pin].edges != 0)
+        channel.push(pin, drivers[pin].edge_time, drivers[pin].edge_rising, drivers[pin].edge_code);
+
+    always @(negedge drivers[pin].driven) channel.forget(pin);
+
+    initial begin
+      v_even_mv = 0.0;
+      v_odd_mv  = 0.0;
+    end
+
+    always @(strobe_even) v_even_mv = channel.far_mv(pin, $realtime + AHEAD_PS);
+    always @(strobe_odd)  v_odd_mv  = channel.far_mv(pin, $realtime + AHEAD_PS);
 
     rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 2 * pin)) even (
       .clk(rx_clk), .v_mv(v_even_mv), .vref_mv(vref_mv), .cal(cal[2 * pin]), .trim(trim[2 * pin]),

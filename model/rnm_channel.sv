@@ -1,181 +1,195 @@
 `timescale 1ps/1fs
-`include "params.svh"
+`include "rnm_steps.svh"
 
-// Real-number model of one interposer line's far end: step responses summed over recent transitions.
-module rnm_channel #(
-  parameter int TX_CORNER = 0,
-  parameter bit HAS_LEFT  = 1'b1,
-  parameter bit HAS_RIGHT = 1'b1
-) (
-  // own driver
-  input  logic       driven,
-  input  real        edge_time,
-  input  logic       edge_rising,
-  input  logic [3:0] edge_code,
-  input  int         edges,
-  // aggressors, pins p-1 and p+1
-  input  real        left_time,
-  input  logic       left_rising,
-  input  logic [3:0] left_code,
-  input  int         left_edges,
-  input  real        right_time,
-  input  logic       right_rising,
-  input  logic [3:0] right_code,
-  input  int         right_edges,
-  // decision requests from the even and odd slicers, each a toggle
-  input  logic       strobe_even,
-  input  logic       strobe_odd,
-  input  real        vref_mv,
-  output real        v_even_mv,
-  output real        v_odd_mv
+// Real-number model of the eight coupled interposer lines of one direction at their far ends: step responses
+// summed over each line's recent transitions and those of its two neighbours.
+module rnm_channel #(parameter int TX_CORNER = 0) (
+  input  logic [7:0] driven,
+  input  real        vref_mv
 );
 
-  localparam int  DEPTH    = 16;    // transitions a span can hold at 2 Gb/s, with room
-  localparam real AHEAD_PS = 0.01;  // slicers read this long after their request
-
-  // STEP TABLES
-  real own_rise     [16][rnm_params::TABLE_SAMPLES];
-  real own_fall     [16][rnm_params::TABLE_SAMPLES];
-  real coupled_rise [16][rnm_params::TABLE_SAMPLES];
-  real coupled_fall [16][rnm_params::TABLE_SAMPLES];
-  real swing        [16];
-
-  // Each table is read up to its stored length and then holds its final value. Codes without a table of their
-  // own copy the one they map to, which is always a code with a table.
-  function automatic real sample_mv(input int kind, input int code, input int index);
-    case (kind)
-      0:       return rnm_params::own_rise_mv(TX_CORNER, code, index);
-      1:       return rnm_params::own_fall_mv(TX_CORNER, code, index);
-      2:       return rnm_params::coupled_rise_mv(TX_CORNER, code, index);
-      default: return rnm_params::coupled_fall_mv(TX_CORNER, code, index);
-    endcase
-  endfunction
-
-  task automatic load(input int code);
-    for (int kind = 0; kind < 4; kind++) begin
-      int  length;
-      real value;
-      length = rnm_params::table_length(TX_CORNER, kind, code);
-      for (int index = 0; index < rnm_params::TABLE_SAMPLES; index++) begin
-        if (index < length) value = sample_mv(kind, code, index);
-        else if (index == length) value = sample_mv(kind, code, rnm_params::TABLE_SAMPLES);
-        case (kind)
-          0:       own_rise[code][index]     = value;
-          1:       own_fall[code][index]     = value;
-          2:       coupled_rise[code][index] = value;
-          default: coupled_fall[code][index] = value;
-        endcase
-      end
-    end
-    swing[code] = rnm_params::swing_mv(TX_CORNER, code);
-  endtask
-
-  initial begin
-    for (int code = 1; code < 16; code++)
-      if (rnm_params::table_code(TX_CORNER, code) == code) load(code);
-    for (int code = 1; code < 16; code++) begin
-      int source;
-      source = rnm_params::table_code(TX_CORNER, code);
-      if (source != code) begin
-        for (int index = 0; index < rnm_params::TABLE_SAMPLES; index++) begin
-          own_rise[code][index]     = own_rise[source][index];
-          own_fall[code][index]     = own_fall[source][index];
-          coupled_rise[code][index] = coupled_rise[source][index];
-          coupled_fall[code][index] = coupled_fall[source][index];
-        end
-        swing[code] = swing[source];
-      end
-    end
-  end
-
-  // Linear interpolation on the table grid; zero before the step and the final value after the span.
-  localparam int LAST = rnm_params::TABLE_SAMPLES - 2;
-
-  function automatic real step_mv(input int kind, input int code, input real age_ps);
-    int  index;
-    real share;
-    if (age_ps <= 0.0) return 0.0;
-    share = age_ps / rnm_params::TABLE_GRID_PS;
-    index = $rtoi(share);
-    if (index > LAST) begin
-      index = LAST;
-      share = 1.0;
-    end else begin
-      share = share - index;
-    end
-    case (kind)
-      0:       return own_rise[code][index] + share * (own_rise[code][index + 1] - own_rise[code][index]);
-      1:       return own_fall[code][index] + share * (own_fall[code][index + 1] - own_fall[code][index]);
-      2:       return coupled_rise[code][index] + share * (coupled_rise[code][index + 1] - coupled_rise[code][index]);
-      default: return coupled_fall[code][index] + share * (coupled_fall[code][index + 1] - coupled_fall[code][index]);
-    endcase
-  endfunction
+  localparam int  DEPTH        = 16;  // transitions a span can hold at 2 Gb/s, with room
+  localparam int  ROOM         = 64;  // ring storage before it is packed
+  localparam real UI_PS        = rnm_params::UI_PS;
+  localparam real OWN_SPAN_PS  = rnm_params::OWN_SPAN_PS;
+  localparam real COUPLED_SPAN_PS = rnm_params::COUPLED_SPAN_PS;
+  localparam int  OWN_MASK     = (2 << rnm_steps::OWN_SLOTS) - 2;
+  localparam int  COUPLED_MASK = (2 << rnm_steps::COUPLED_SLOTS) - 2;
 
   // TRANSITION HISTORY
-  // Index 0 is the own line, 1 and 2 the aggressors. A transition that has settled leaves the ring, and the own
-  // line's base level becomes the level it settled to.
-  real  times  [3][DEPTH];
-  logic rising [3][DEPTH];
-  int   codes  [3][DEPTH];
-  int   filled [3];
-  real  base_mv;
+  // Each line keeps its transitions in time order. A transition older than the own span has settled: it
+  // leaves the ring, and the line's base level becomes the level it settled to. A neighbour's line is read
+  // through the coupled span, which is shorter, so its ring holds every transition that couples. The rings
+  // are pruned when they are read step by step or when they fill.
+  real times  [8][ROOM];
+  int  codes  [8][ROOM];            // table code
+  real signs  [8][ROOM];
+  int  first  [8];
+  int  filled [8];
+  real base_mv [8];
 
-  initial begin
-    filled  = '{0, 0, 0};
-    base_mv = 0.0;
-  end
+  // The same rings on the bit grid: the newest transition, and bit j set for a transition j UI before it. A
+  // transition off the grid, out of turn or at another code breaks the pattern until it is older than the
+  // span.
+  real  newest_time [8];
+  logic newest_up   [8];
+  int   newest_code [8];
+  bit   started     [8];
+  int   pattern     [8];
+  real  broken_at   [8];
+  bit   own_on_grid [8];            // the line may be read as a whole through the own span
+  bit   coupled_on_grid [8];        // and through the coupled span
+  int   own_key     [8];            // first key of the line's ring in each store of ring levels
+  int   coupled_key [8];
+  logic [3:0] last_code   [8];
+  int         last_source [8];
 
-  task automatic push(input int line, input real when, input logic up, input logic [3:0] code);
-    int  keep;
-    real span;
-    keep = 0;
-    span = (line == 0) ? rnm_params::OWN_SPAN_PS : rnm_params::COUPLED_SPAN_PS;
-    for (int k = 0; k < filled[line]; k++) begin
-      if (when - times[line][k] < span && filled[line] - k < DEPTH) begin
-        times[line][keep]  = times[line][k];
-        rising[line][keep] = rising[line][k];
-        codes[line][keep]  = codes[line][k];
-        keep++;
-      end else if (line == 0) begin
-        base_mv = rising[line][k] ? swing[codes[line][k]] : 0.0;
-      end
+  initial
+    for (int line = 0; line < 8; line++) begin
+      first[line]       = 0;
+      filled[line]      = 0;
+      base_mv[line]     = 0.0;
+      started[line]     = 1'b0;
+      pattern[line]     = 0;
+      broken_at[line]   = -1.0e30;
+      own_on_grid[line] = 1'b0;
+      coupled_on_grid[line] = 1'b0;
+      last_source[line] = -1;
     end
-    times[line][keep]  = when;
-    rising[line][keep] = up;
-    codes[line][keep]  = (code == 4'd0) ? 15 : int'(code);
-    filled[line]       = keep + 1;
-  endtask
 
-  always @(edges) if (edges != 0) push(0, edge_time, edge_rising, edge_code);
-  always @(left_edges) if (HAS_LEFT && left_edges != 0) push(1, left_time, left_rising, left_code);
-  always @(right_edges) if (HAS_RIGHT && right_edges != 0) push(2, right_time, right_rising, right_code);
+  // Drops what has settled, as seen from the newest transition.
+  function void settle(input int line);
+    while (filled[line] > 0 && (newest_time[line] - times[line][first[line]] >= OWN_SPAN_PS || filled[line] > DEPTH)) begin
+      base_mv[line] = (signs[line][first[line]] > 0.0) ? rnm_steps::swing[TX_CORNER * 16 + codes[line][first[line]]] : 0.0;
+      first[line]   = first[line] + 1;
+      filled[line]  = filled[line] - 1;
+    end
+  endfunction
+
+  function void push(input int line, input real when, input logic up, input logic [3:0] code);
+    int source;
+    int slot;
+    int gap;
+    if (code != last_code[line] || last_source[line] < 0) begin
+      last_code[line]   = code;
+      last_source[line] = rnm_steps::table_of(TX_CORNER, code);
+    end
+    source = last_source[line];
+
+    // pattern on the grid
+    gap = int'((when - newest_time[line]) / UI_PS);
+    if (started[line] && up != newest_up[line] && source == newest_code[line] && gap > 0 &&
+        when - newest_time[line] - gap * UI_PS < rnm_steps::ON_GRID_PS &&
+        newest_time[line] + gap * UI_PS - when < rnm_steps::ON_GRID_PS) begin
+      pattern[line] = (gap > 8) ? 0 : ((pattern[line] | 1) << gap) & OWN_MASK;
+    end else begin
+      pattern[line] = 0;
+      if (started[line] || !up) broken_at[line] = when;
+    end
+
+    // ring
+    if (first[line] + filled[line] >= ROOM) begin
+      settle(line);
+      for (int k = 0; k < filled[line]; k++) begin
+        times[line][k] = times[line][first[line] + k];
+        codes[line][k] = codes[line][first[line] + k];
+        signs[line][k] = signs[line][first[line] + k];
+      end
+      first[line] = 0;
+    end
+    slot = first[line] + filled[line];
+    times[line][slot] = when;
+    codes[line][slot] = source;
+    signs[line][slot] = up ? 1.0 : -1.0;
+    filled[line]      = filled[line] + 1;
+
+    newest_time[line] = when;
+    newest_up[line]   = up;
+    newest_code[line] = source;
+    started[line]     = 1'b1;
+    own_on_grid[line]     = rnm_steps::GRID_FITS && when - broken_at[line] >= OWN_SPAN_PS;
+    coupled_on_grid[line] = rnm_steps::GRID_FITS && when - broken_at[line] >= COUPLED_SPAN_PS;
+    own_key[line]     = rnm_steps::key_of(1'b1, TX_CORNER, source, up, pattern[line]);
+    coupled_key[line] = rnm_steps::key_of(1'b0, TX_CORNER, source, up, pattern[line] & COUPLED_MASK);
+  endfunction
 
   // A floating pad forgets its history and starts again from low.
-  always @(negedge driven) begin
-    filled[0] = 0;
-    base_mv   = 0.0;
-  end
+  function void forget(input int line);
+    filled[line]      = 0;
+    base_mv[line]     = 0.0;
+    started[line]     = 1'b0;
+    pattern[line]     = 0;
+    own_on_grid[line] = 1'b0;
+    coupled_on_grid[line] = 1'b0;
+  endfunction
 
   // FAR-END LEVEL
-  function automatic real far_mv(input real now);
+  // One line step by step: every transition younger than the span at its age, oldest first.
+  function real exact_mv(input int line, input bit own, input real now);
     real level;
-    if (!driven) return vref_mv;
-    level = base_mv;
-    for (int k = 0; k < filled[0]; k++)
-      level += rising[0][k] ? step_mv(0, codes[0][k], now - times[0][k]) : -step_mv(1, codes[0][k], now - times[0][k]);
-    for (int line = 1; line < 3; line++)
-      for (int k = 0; k < filled[line]; k++)
-        level += rising[line][k] ? step_mv(2, codes[line][k], now - times[line][k])
-                                 : -step_mv(3, codes[line][k], now - times[line][k]);
+    real span;
+    int  kind;
+    settle(line);
+    level = own ? base_mv[line] : 0.0;
+    span  = own ? OWN_SPAN_PS : COUPLED_SPAN_PS;
+    for (int slot = first[line]; slot < first[line] + filled[line]; slot++)
+      if (newest_time[line] - times[line][slot] < span) begin
+        kind   = (own ? 0 : 2) + ((signs[line][slot] > 0.0) ? 0 : 1);
+        level += signs[line][slot] * rnm_steps::step_mv(TX_CORNER, kind * 16 + codes[line][slot], now - times[line][slot]);
+      end
     return level;
   endfunction
 
-  initial begin
-    v_even_mv = 0.0;
-    v_odd_mv  = 0.0;
-  end
+  // Own line and both neighbours, each read as a whole where it lies on the grid.
+  function real far_mv(input int pin, input real now);
+    real level;
+    real share;
+    int  place;
+    int  key;
+    bit  own;
+    bit  done;
+    if (!driven[pin]) return vref_mv;
+    level = 0.0;
+    for (int line = (pin > 0) ? pin - 1 : pin; line <= pin + 1 && line < 8; line++) begin
+      own = (line == pin);
+      if (filled[line] == 0) begin
+        if (own) level += base_mv[line];
+      end else if (!(own ? own_on_grid[line] : coupled_on_grid[line]) || now <= newest_time[line]) begin
+        level += exact_mv(line, own, now);
+      end else begin
+        share = (now - newest_time[line]) / rnm_steps::GRID_PS;
+        if (share >= rnm_steps::LAST + 1) begin
+          place = rnm_steps::LAST + 1;
+          share = 0.0;
+        end else begin
+          place = int'(share);
+          if (place > share) place = place - 1;
+          share = share - place;
+        end
+        if (own) begin
+          key = own_key[line] + place;
+          if (!rnm_steps::own_known[key])
+            done = rnm_steps::fill(1'b1, key, TX_CORNER, newest_code[line], newest_up[line], pattern[line], place);
+          level += rnm_steps::own_a[key] + share * rnm_steps::own_b[key];
+        end else begin
+          key = coupled_key[line] + place;
+          if (!rnm_steps::coupled_known[key])
+            done = rnm_steps::fill(1'b0, key, TX_CORNER, newest_code[line], newest_up[line],
+                                   pattern[line] & COUPLED_MASK, place);
+          level += rnm_steps::coupled_a[key] + share * rnm_steps::coupled_b[key];
+        end
+      end
+    end
+    return level;
+  endfunction
 
-  always @(strobe_even) v_even_mv = far_mv($realtime + AHEAD_PS);
-  always @(strobe_odd)  v_odd_mv  = far_mv($realtime + AHEAD_PS);
+  function real far_exact_mv(input int pin, input real now);
+    real level;
+    if (!driven[pin]) return vref_mv;
+    level = exact_mv(pin, 1'b1, now);
+    if (pin > 0) level += exact_mv(pin - 1, 1'b0, now);
+    if (pin < 7) level += exact_mv(pin + 1, 1'b0, now);
+    return level;
+  endfunction
 
 endmodule

@@ -38,7 +38,7 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
     spread_ps     = rnm_params::clk_spread_ps(RX_CORNER);
   end
 
-  function automatic real receiver_ps(input logic [6:0] trim, input real temp, input real rail);
+  function real receiver_ps(input logic [6:0] trim, input real temp, input real rail);
     return (delay0_ps - rail_ps * rail + (step_ps + step_rail_ps * rail) * trim)
            * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - corner_temp_c));
   endfunction

@@ -27,14 +27,14 @@ module rnm_driver #(parameter int CORNER = 0) (
     source_mv = 0.0;
   end
 
-  task automatic follow_code();
+  function void follow_code();
     if (code != source_code && code != 4'd0) begin
       source_code = code;
       r_ohm       = rnm_params::ron_ohm(CORNER, rnm_params::table_code(CORNER, int'(code)));
       edge_ps     = rnm_params::edge_ps(CORNER, rnm_params::table_code(CORNER, int'(code)));
       swing_mv    = rnm_params::swing_mv(CORNER, rnm_params::table_code(CORNER, int'(code)));
     end
-  endtask
+  endfunction
 
   // TRANSITIONS
   // A pad leaves the float low, so enabling with din high is a rising transition. The count moves last, in the

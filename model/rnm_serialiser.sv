@@ -37,14 +37,18 @@ module rnm_serialiser #(parameter int CORNER = 0) (
   // the bit parity in its top bit, so that every boundary changes it.
   logic [8:0] slot = '0;
 
-  function automatic logic [8:0] slot_of(input logic [63:0] word, input int bit_index);
+  function logic [8:0] slot_of(input logic [63:0] word, input int bit_index);
     slot_of[8] = bit_index[0];
     for (int pin = 0; pin < 8; pin++) slot_of[pin] = word[8 * pin + bit_index];
   endfunction
 
+  real latency_ps;
+
+  initial latency_ps = rnm_params::ser_latency_ps(CORNER);
+
   always @(negedge ld_clk)
     for (int k = 0; k < 8; k++)
-      slot <= #(rnm_params::ser_latency_ps(CORNER) + k * rnm_params::UI_PS) slot_of(d, k);
+      slot <= #(latency_ps + k * rnm_params::UI_PS) slot_of(d, k);
 
   // PARKING
   // The output latch follows mux_en during the low clock phase, so the pads park after a low phase and

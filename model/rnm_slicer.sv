@@ -39,14 +39,14 @@ module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
   end
 
   // Pad-side bank (trim[5] high) lowers the threshold, the reference-side bank raises it, each limited to its range.
-  function automatic real correction_mv(input logic [5:0] code);
+  function real correction_mv(input logic [5:0] code);
     real size;
     size = code[4:0] * lsb_mv;
     if (code[5]) return (size < lower_mv) ? size : lower_mv;
     return -((size < raise_mv) ? size : raise_mv);
   endfunction
 
-  function automatic real threshold_mv(input logic [5:0] code, input real inject);
+  function real threshold_mv(input logic [5:0] code, input real inject);
     return own_mv + inject - correction_mv(code);
   endfunction
 
@@ -58,12 +58,32 @@ module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
     q      = 1'b0;
   end
 
+  // A level more than NOISE_REACH sigmas from the threshold can't be turned by the noise, so no draw is
+  // made for it. This keeps the draws off the wide-open bits, where they cost the most simulation time.
+  localparam real NOISE_REACH = 10.0;
+
+  real        margin_mv;
+  bit         threshold_known = 1'b0;  // threshold kept for the last trim and injection
+  logic [5:0] trim_used;
+  real        inject_used;
+  real        threshold_used;
+
   always @(posedge clk) begin
     #(decision_ps - AHEAD_PS) strobe = ~strobe;
     #(AHEAD_PS);
-    level_mv = cal ? vref_mv : v_mv;
-    if (noise_mv != 0.0) level_mv += noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    q <= #(to_q_ps - decision_ps) (level_mv - vref_mv - threshold_mv(trim, inject_mv) > 0.0);
+    if (!threshold_known || trim !== trim_used || inject_mv != inject_used) begin
+      threshold_known = 1'b1;
+      trim_used       = trim;
+      inject_used     = inject_mv;
+      threshold_used  = threshold_mv(trim, inject_mv);
+    end
+    level_mv  = cal ? vref_mv : v_mv;
+    margin_mv = level_mv - vref_mv - threshold_used;
+    if (noise_mv != 0.0 && margin_mv < NOISE_REACH * noise_mv && margin_mv > -NOISE_REACH * noise_mv) begin
+      level_mv += noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      margin_mv = level_mv - vref_mv - threshold_used;
+    end
+    q <= #(to_q_ps - decision_ps) (margin_mv > 0.0);
   end
 
 endmodule

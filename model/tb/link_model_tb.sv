@@ -141,14 +141,14 @@ module link_model_tb;
     launch = dut.drivers[PIN].edge_time;
     #4500;
     for (int index = 0; index < 120; index += 20) begin
-      level = dut.lanes[PIN].channel.far_mv(launch + index * rnm_params::TABLE_GRID_PS);
+      level = dut.channel.far_mv(PIN, launch + index * rnm_params::TABLE_GRID_PS);
       check($sformatf("far-end level %0d ps after the step (mV)", $rtoi(index * rnm_params::TABLE_GRID_PS)),
             level, rnm_params::own_rise_mv(CORNER, code, index), 1e-6);
     end
     swing = rnm_params::swing_mv(CORNER, code);
     half_time = -1.0;
     for (real age = 0.0; age < 4000.0; age += 0.05)
-      if (half_time < 0.0 && dut.lanes[PIN].channel.far_mv(launch + age) >= swing / 2) half_time = age;
+      if (half_time < 0.0 && dut.channel.far_mv(PIN, launch + age) >= swing / 2) half_time = age;
     check("far-end 50 percent time (ps)", half_time, table_crossing(code, swing / 2), 0.1);
 
     // RX CLOCK DELAY PER SETTING
