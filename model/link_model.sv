@@ -83,8 +83,8 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   assign rx_clk_n = ~rx_clk;
 
   // CHANNEL
-  // Each driver's transitions go into the channel as they happen, and each slicer's request is answered
-  // with the far-end level AHEAD_PS later.
+  // Each driver's transitions go into the channel as they happen, and each bank of slicers' request is
+  // answered with the far-end levels AHEAD_PS later.
   localparam real AHEAD_PS = 0.01;
 
   logic [7:0] driven;
@@ -92,10 +92,6 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   rnm_channel #(.TX_CORNER(TX_CORNER)) channel (.driven(driven), .vref_mv(vref_mv));
 
   for (genvar pin = 0; pin < 8; pin++) begin : lanes
-    logic strobe_even, strobe_odd;
-    logic even_q, odd_q;
-    real  v_even_mv, v_odd_mv;
-
     assign driven[pin] = drivers[pin].driven;
 
     always @(drivers[pin].edges)
@@ -103,28 +99,47 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
         channel.push(pin, drivers[pin].edge_time, drivers[pin].edge_rising, drivers[pin].edge_code);
 
     always @(negedge drivers[pin].driven) channel.forget(pin);
+  end
 
-    initial begin
-      v_even_mv = 0.0;
-      v_odd_mv  = 0.0;
+  // SLICERS AND CAPTURE
+  logic       strobe_even, strobe_odd;
+  real        v_even_mv [8];
+  real        v_odd_mv  [8];
+  logic [7:0] even_q, odd_q;
+  logic [7:0] q_even, q_odd;
+  int         even_pin;
+  int         odd_pin;
+
+  initial
+    for (int pin = 0; pin < 8; pin++) begin
+      v_even_mv[pin] = 0.0;
+      v_odd_mv[pin]  = 0.0;
     end
 
-    always @(strobe_even) v_even_mv = channel.far_mv(pin, $realtime + AHEAD_PS);
-    always @(strobe_odd)  v_odd_mv  = channel.far_mv(pin, $realtime + AHEAD_PS);
+  always @(strobe_even) begin
+    channel.levels($realtime + AHEAD_PS);
+    for (even_pin = 0; even_pin < 8; even_pin++) v_even_mv[even_pin] = channel.level_mv[even_pin];
+  end
 
-    rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 2 * pin)) even (
-      .clk(rx_clk), .v_mv(v_even_mv), .vref_mv(vref_mv), .cal(cal[2 * pin]), .trim(trim[2 * pin]),
-      .inject_mv(offset_inject_mv[2 * pin]), .noise_mv(noise_mv), .strobe(strobe_even), .q(even_q)
-    );
+  always @(strobe_odd) begin
+    channel.levels($realtime + AHEAD_PS);
+    for (odd_pin = 0; odd_pin < 8; odd_pin++) v_odd_mv[odd_pin] = channel.level_mv[odd_pin];
+  end
 
-    rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 2 * pin + 1)) odd (
-      .clk(rx_clk_n), .v_mv(v_odd_mv), .vref_mv(vref_mv), .cal(cal[2 * pin + 1]), .trim(trim[2 * pin + 1]),
-      .inject_mv(offset_inject_mv[2 * pin + 1]), .noise_mv(noise_mv), .strobe(strobe_odd), .q(odd_q)
-    );
+  rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000), .FIRST(0)) even (
+    .clk(rx_clk), .v_mv(v_even_mv), .vref_mv(vref_mv), .cal(cal), .trim(trim), .inject_mv(offset_inject_mv),
+    .noise_mv(noise_mv), .strobe(strobe_even), .q(even_q)
+  );
 
-    rnm_capture capture (
-      .rx_clk(rx_clk), .even_in(even_q), .odd_in(odd_q), .q_even(rx_q[pin][0]), .q_odd(rx_q[pin][1])
-    );
+  rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 1), .FIRST(1)) odd (
+    .clk(rx_clk_n), .v_mv(v_odd_mv), .vref_mv(vref_mv), .cal(cal), .trim(trim), .inject_mv(offset_inject_mv),
+    .noise_mv(noise_mv), .strobe(strobe_odd), .q(odd_q)
+  );
+
+  rnm_capture capture (.rx_clk(rx_clk), .even_in(even_q), .odd_in(odd_q), .q_even(q_even), .q_odd(q_odd));
+
+  for (genvar pin = 0; pin < 8; pin++) begin : outputs
+    assign rx_q[pin] = {q_odd[pin], q_even[pin]};
   end
 
 endmodule

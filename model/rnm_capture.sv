@@ -1,19 +1,20 @@
 `timescale 1ps/1fs
 
-// Real-number model of rxcap: even decisions through a flop, odd ones through a latch and a flop.
+// Real-number model of the eight rxcap stages of one direction: even decisions through a flop, odd ones
+// through a latch and a flop.
 module rnm_capture (
-  input  logic rx_clk,
-  input  logic even_in,
-  input  logic odd_in,
-  output logic q_even,       // decision of the previous rising edge
-  output logic q_odd         // decision of the falling edge before that
+  input  logic       rx_clk,
+  input  logic [7:0] even_in,
+  input  logic [7:0] odd_in,
+  output logic [7:0] q_even,       // decisions of the previous rising edge
+  output logic [7:0] q_odd         // decisions of the falling edge before that
 );
 
-  logic odd_held = 1'b0;
+  logic [7:0] odd_held = '0;
 
   initial begin
-    q_even = 1'b0;
-    q_odd  = 1'b0;
+    q_even = '0;
+    q_odd  = '0;
   end
 
   // The latch is open while rx_clk is high, so an odd decision that lands after the next rising edge still

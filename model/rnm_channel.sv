@@ -14,7 +14,6 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
   localparam real OWN_SPAN_PS  = rnm_params::OWN_SPAN_PS;
   localparam real COUPLED_SPAN_PS = rnm_params::COUPLED_SPAN_PS;
   localparam int  OWN_MASK     = (2 << rnm_steps::OWN_SLOTS) - 2;
-  localparam int  COUPLED_MASK = (2 << rnm_steps::COUPLED_SLOTS) - 2;
 
   // TRANSITION HISTORY
   // Each line keeps its transitions in time order. A transition older than the own span has settled: it
@@ -37,10 +36,8 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
   bit   started     [8];
   int   pattern     [8];
   real  broken_at   [8];
-  bit   own_on_grid [8];            // the line may be read as a whole through the own span
-  bit   coupled_on_grid [8];        // and through the coupled span
-  int   own_key     [8];            // first key of the line's ring in each store of ring levels
-  int   coupled_key [8];
+  bit   on_grid     [8];            // the line may be read as a whole through both spans
+  int   key_base    [8];            // first key of the line's ring in the store of ring levels
   logic [3:0] last_code   [8];
   int         last_source [8];
 
@@ -52,8 +49,7 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
       started[line]     = 1'b0;
       pattern[line]     = 0;
       broken_at[line]   = -1.0e30;
-      own_on_grid[line] = 1'b0;
-      coupled_on_grid[line] = 1'b0;
+      on_grid[line]     = 1'b0;
       last_source[line] = -1;
     end
 
@@ -107,10 +103,9 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     newest_up[line]   = up;
     newest_code[line] = source;
     started[line]     = 1'b1;
-    own_on_grid[line]     = rnm_steps::GRID_FITS && when - broken_at[line] >= OWN_SPAN_PS;
-    coupled_on_grid[line] = rnm_steps::GRID_FITS && when - broken_at[line] >= COUPLED_SPAN_PS;
-    own_key[line]     = rnm_steps::key_of(1'b1, TX_CORNER, source, up, pattern[line]);
-    coupled_key[line] = rnm_steps::key_of(1'b0, TX_CORNER, source, up, pattern[line] & COUPLED_MASK);
+    on_grid[line]     = rnm_steps::GRID_FITS && when - broken_at[line] >= OWN_SPAN_PS;
+    key_base[line]    = (((TX_CORNER * 16 + source) * 2 + up) * rnm_steps::PATTERNS + (pattern[line] >> 1))
+                        * rnm_steps::PLACES;
   endfunction
 
   // A floating pad forgets its history and starts again from low.
@@ -119,8 +114,7 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     base_mv[line]     = 0.0;
     started[line]     = 1'b0;
     pattern[line]     = 0;
-    own_on_grid[line] = 1'b0;
-    coupled_on_grid[line] = 1'b0;
+    on_grid[line]     = 1'b0;
   endfunction
 
   // FAR-END LEVEL
@@ -129,10 +123,11 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     real level;
     real span;
     int  kind;
+    int  slot;
     settle(line);
     level = own ? base_mv[line] : 0.0;
     span  = own ? OWN_SPAN_PS : COUPLED_SPAN_PS;
-    for (int slot = first[line]; slot < first[line] + filled[line]; slot++)
+    for (slot = first[line]; slot < first[line] + filled[line]; slot++)
       if (newest_time[line] - times[line][slot] < span) begin
         kind   = (own ? 0 : 2) + ((signs[line][slot] > 0.0) ? 0 : 1);
         level += signs[line][slot] * rnm_steps::step_mv(TX_CORNER, kind * 16 + codes[line][slot], now - times[line][slot]);
@@ -140,47 +135,55 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     return level;
   endfunction
 
-  // Own line and both neighbours, each read as a whole where it lies on the grid.
-  function real far_mv(input int pin, input real now);
-    real level;
-    real share;
-    int  place;
-    int  key;
-    bit  own;
-    bit  done;
-    if (!driven[pin]) return vref_mv;
-    level = 0.0;
-    for (int line = (pin > 0) ? pin - 1 : pin; line <= pin + 1 && line < 8; line++) begin
-      own = (line == pin);
+  // Each line once, as its own pin sees it and as its neighbours do, read as a whole where it lies on the
+  // grid. Then each pin sums its own line and its neighbours' (vref while the pads float).
+  real level_mv     [8];
+  real own_part     [8];
+  real coupled_part [10];           // line l at index l + 1, with an empty line at each end
+
+  real share;
+  int  place;
+  int  key;
+  int  line;
+  int  pin;
+  bit  done;
+
+  initial begin
+    coupled_part[0] = 0.0;
+    coupled_part[9] = 0.0;
+  end
+
+  function void levels(input real now);
+    for (line = 0; line < 8; line++) begin
       if (filled[line] == 0) begin
-        if (own) level += base_mv[line];
-      end else if (!(own ? own_on_grid[line] : coupled_on_grid[line]) || now <= newest_time[line]) begin
-        level += exact_mv(line, own, now);
+        own_part[line]         = base_mv[line];
+        coupled_part[line + 1] = 0.0;
+      end else if (!on_grid[line] || now <= newest_time[line]) begin
+        own_part[line]         = exact_mv(line, 1'b1, now);
+        coupled_part[line + 1] = exact_mv(line, 1'b0, now);
       end else begin
         share = (now - newest_time[line]) / rnm_steps::GRID_PS;
         if (share >= rnm_steps::LAST + 1) begin
           place = rnm_steps::LAST + 1;
           share = 0.0;
         end else begin
-          place = int'(share);
-          if (place > share) place = place - 1;
+          place = int'(share - 0.5);  // floor, as share is above 0
           share = share - place;
         end
-        if (own) begin
-          key = own_key[line] + place;
-          if (!rnm_steps::own_known[key])
-            done = rnm_steps::fill(1'b1, key, TX_CORNER, newest_code[line], newest_up[line], pattern[line], place);
-          level += rnm_steps::own_a[key] + share * rnm_steps::own_b[key];
-        end else begin
-          key = coupled_key[line] + place;
-          if (!rnm_steps::coupled_known[key])
-            done = rnm_steps::fill(1'b0, key, TX_CORNER, newest_code[line], newest_up[line],
-                                   pattern[line] & COUPLED_MASK, place);
-          level += rnm_steps::coupled_a[key] + share * rnm_steps::coupled_b[key];
-        end
+        key = key_base[line] + place;
+        if (!rnm_steps::known[key])
+          done = rnm_steps::fill(key, TX_CORNER, newest_code[line], newest_up[line], pattern[line], place);
+        own_part[line]         = rnm_steps::own_a[key] + share * rnm_steps::own_b[key];
+        coupled_part[line + 1] = rnm_steps::coupled_a[key] + share * rnm_steps::coupled_b[key];
       end
     end
-    return level;
+    for (pin = 0; pin < 8; pin++)
+      level_mv[pin] = driven[pin] ? own_part[pin] + coupled_part[pin] + coupled_part[pin + 2] : vref_mv;
+  endfunction
+
+  function real far_mv(input int pin_read, input real now);
+    levels(now);
+    return level_mv[pin_read];
   endfunction
 
   function real far_exact_mv(input int pin, input real now);

@@ -1,28 +1,45 @@
 `timescale 1ps/1fs
 `include "params.svh"
 
-// Real-number model of one slicer with its trim banks: a decision on the far-end level against vref.
+// Real-number model of the eight slicers of one direction that fire on the same clock edge, each with its
+// trim banks: a decision on the far-end level against vref.
 // verilator lint_off ZERODLY
-module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
-  input  logic       clk,          // rx_clk for an even slicer, its complement for an odd one
-  input  real        v_mv,         // far-end level at the decision, from the channel model
-  input  real        vref_mv,
-  input  logic       cal,          // input tied to vref
-  input  logic [5:0] trim,
-  input  real        inject_mv,
-  input  real        noise_mv,
-  output logic       strobe,       // toggles to ask the channel for v_mv
-  output logic       q
+module rnm_slicer #(
+  parameter int RX_CORNER = 0,
+  parameter int SEED      = 1,      // seed of the first slicer; slicer k has SEED + 2 * k
+  parameter int FIRST     = 0       // 0 for the even slicers (2 * pin), 1 for the odd ones (2 * pin + 1)
+) (
+  input  logic             clk,        // rx_clk for the even slicers, its complement for the odd ones
+  input  real              v_mv [8],   // far-end level of each pin at the decision, from the channel model
+  input  real              vref_mv,
+  input  logic [15:0]      cal,        // input tied to vref, slicer 2 * pin + FIRST
+  input  logic [15:0][5:0] trim,
+  input  real              inject_mv [16],
+  input  real              noise_mv,
+  output logic             strobe,     // toggles to ask the channel for v_mv
+  output logic [7:0]       q
 );
 
   localparam real AHEAD_PS = 0.01;  // the channel answers this long before the decision
 
-  // OFFSET
-  // The own offset is one draw about the corner's offset, fixed for the run.
-  int  seed = SEED;
-  real own_mv;
+  // A level more than NOISE_REACH sigmas from the threshold can't be turned by the noise, so no draw is
+  // made for it. This keeps the draws off the wide-open bits, where they cost the most simulation time.
+  localparam real NOISE_REACH = 10.0;
 
-  initial own_mv = rnm_params::slicer_offset_mv(RX_CORNER) + rnm_params::SLICER_SIGMA_MV * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  // OFFSET
+  // Each own offset is one draw about the corner's offset, fixed for the run, and each slicer draws its
+  // noise from its own seed. $dist_normal takes no array word as its seed, so each draw goes through seed.
+  int  seeds  [8];
+  int  seed;
+  real own_mv [8];
+
+  initial
+    for (int index = 0; index < 8; index++) begin
+      seed          = SEED + 2 * index;
+      own_mv[index] = rnm_params::slicer_offset_mv(RX_CORNER)
+                      + rnm_params::SLICER_SIGMA_MV * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      seeds[index]  = seed;
+    end
 
   real lsb_mv;
   real lower_mv;
@@ -46,44 +63,53 @@ module rnm_slicer #(parameter int RX_CORNER = 0, parameter int SEED = 1) (
     return -((size < raise_mv) ? size : raise_mv);
   endfunction
 
-  function real threshold_mv(input logic [5:0] code, input real inject);
-    return own_mv + inject - correction_mv(code);
+  function real threshold_mv(input int slicer, input logic [5:0] code, input real inject);
+    return own_mv[slicer] + inject - correction_mv(code);
   endfunction
 
   // DECISION
-  real level_mv;
+  // Each threshold is kept until its trim or injection changes.
+  logic [15:0][5:0] trims_seen;
+  bit         known     [8];
+  real        inject_used    [8];
+  real        threshold_used [8];
+  real        level_mv;
+  real        margin_mv;
+  logic [7:0] decided;
+  int         k;
+  int         slicer;
 
   initial begin
     strobe = 1'b0;
-    q      = 1'b0;
+    q      = '0;
+    for (int index = 0; index < 8; index++) known[index] = 1'b0;
   end
-
-  // A level more than NOISE_REACH sigmas from the threshold can't be turned by the noise, so no draw is
-  // made for it. This keeps the draws off the wide-open bits, where they cost the most simulation time.
-  localparam real NOISE_REACH = 10.0;
-
-  real        margin_mv;
-  bit         threshold_known = 1'b0;  // threshold kept for the last trim and injection
-  logic [5:0] trim_used;
-  real        inject_used;
-  real        threshold_used;
 
   always @(posedge clk) begin
     #(decision_ps - AHEAD_PS) strobe = ~strobe;
     #(AHEAD_PS);
-    if (!threshold_known || trim !== trim_used || inject_mv != inject_used) begin
-      threshold_known = 1'b1;
-      trim_used       = trim;
-      inject_used     = inject_mv;
-      threshold_used  = threshold_mv(trim, inject_mv);
+    if (trim !== trims_seen) begin
+      trims_seen = trim;
+      for (k = 0; k < 8; k++) known[k] = 1'b0;
     end
-    level_mv  = cal ? vref_mv : v_mv;
-    margin_mv = level_mv - vref_mv - threshold_used;
-    if (noise_mv != 0.0 && margin_mv < NOISE_REACH * noise_mv && margin_mv > -NOISE_REACH * noise_mv) begin
-      level_mv += noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      margin_mv = level_mv - vref_mv - threshold_used;
+    for (k = 0; k < 8; k++) begin
+      slicer = 2 * k + FIRST;
+      if (!known[k] || inject_mv[slicer] != inject_used[k]) begin
+        known[k]          = 1'b1;
+        inject_used[k]    = inject_mv[slicer];
+        threshold_used[k] = threshold_mv(k, trim[slicer], inject_mv[slicer]);
+      end
+      level_mv  = cal[slicer] ? vref_mv : v_mv[k];
+      margin_mv = level_mv - vref_mv - threshold_used[k];
+      if (noise_mv != 0.0 && margin_mv < NOISE_REACH * noise_mv && margin_mv > -NOISE_REACH * noise_mv) begin
+        seed      = seeds[k];
+        level_mv += noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        seeds[k]  = seed;
+        margin_mv = level_mv - vref_mv - threshold_used[k];
+      end
+      decided[k] = margin_mv > 0.0;
     end
-    q <= #(to_q_ps - decision_ps) (margin_mv > 0.0);
+    q <= #(to_q_ps - decision_ps) decided;
   end
 
 endmodule

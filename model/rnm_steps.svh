@@ -87,21 +87,22 @@ package rnm_steps;
   localparam int COUPLED_SLOTS = int'((rnm_params::COUPLED_SPAN_PS - ON_GRID_PS) / UI_PS - 0.5);
   localparam int PER_UI        = int'(UI_PS / GRID_PS);
   localparam int PLACES        = LAST + 2;   // sample indices 0 to LAST, and one for a settled ring
-  localparam int OWN_KEYS      = 16 * 2 * (1 << OWN_SLOTS) * PLACES;
-  localparam int COUPLED_KEYS  = 16 * 2 * (1 << COUPLED_SLOTS) * PLACES;
+  localparam int PATTERNS      = 1 << OWN_SLOTS;
+  localparam int KEYS          = 16 * 2 * PATTERNS * PLACES;
 
   // The grid form holds only where a UI is a whole number of samples and no span ends within ON_GRID_PS of a
   // whole number of UI. Elsewhere every ring is summed step by step.
-  localparam bit GRID_FITS = PER_UI * GRID_PS == UI_PS && OWN_SLOTS <= 6 && COUPLED_SLOTS <= 6 &&
+  localparam bit GRID_FITS = PER_UI * GRID_PS == UI_PS && OWN_SLOTS <= 6 && COUPLED_SLOTS <= OWN_SLOTS &&
                              (OWN_SLOTS + 1) * UI_PS >= rnm_params::OWN_SPAN_PS + ON_GRID_PS &&
                              (COUPLED_SLOTS + 1) * UI_PS >= rnm_params::COUPLED_SPAN_PS + ON_GRID_PS;
 
-  real own_a         [CORNERS * OWN_KEYS];
-  real own_b         [CORNERS * OWN_KEYS];
-  bit  own_known     [CORNERS * OWN_KEYS];
-  real coupled_a     [CORNERS * COUPLED_KEYS];
-  real coupled_b     [CORNERS * COUPLED_KEYS];
-  bit  coupled_known [CORNERS * COUPLED_KEYS];
+  // One key for the ring seen through both spans: the coupled view keeps the pattern's first COUPLED_SLOTS
+  // bits.
+  real own_a     [CORNERS * KEYS];
+  real own_b     [CORNERS * KEYS];
+  real coupled_a [CORNERS * KEYS];
+  real coupled_b [CORNERS * KEYS];
+  bit  known     [CORNERS * KEYS];
 
   real sum_a;
   real sum_b;
@@ -140,26 +141,18 @@ package rnm_steps;
     if (own) sum_a += base;
   endfunction
 
-  // Sums the ring behind one key into the own or the coupled store. It returns 1, because Icarus can't
-  // call a void function of a package as a statement.
-  function bit fill(input bit own, input int key, input int corner, input int code, input logic up,
-                     input int pattern, input int place);
-    sum_ring(corner, own, code, up, pattern, place);
-    if (own) begin
-      own_a[key]     = sum_a;
-      own_b[key]     = sum_b;
-      own_known[key] = 1'b1;
-    end else begin
-      coupled_a[key]     = sum_a;
-      coupled_b[key]     = sum_b;
-      coupled_known[key] = 1'b1;
-    end
+  // Sums the ring behind one key through both spans. It returns 1, because Icarus can't call a void function
+  // of a package as a statement.
+  function bit fill(input int key, input int corner, input int code, input logic up, input int pattern,
+                    input int place);
+    sum_ring(corner, 1'b1, code, up, pattern, place);
+    own_a[key] = sum_a;
+    own_b[key] = sum_b;
+    sum_ring(corner, 1'b0, code, up, pattern, place);
+    coupled_a[key] = sum_a;
+    coupled_b[key] = sum_b;
+    known[key]     = 1'b1;
     return 1'b1;
-  endfunction
-
-  // First key of a ring's sample indices.
-  function int key_of(input bit own, input int corner, input int code, input logic up, input int pattern);
-    return (((corner * 16 + code) * 2 + up) * (1 << (own ? OWN_SLOTS : COUPLED_SLOTS)) + (pattern >> 1)) * PLACES;
   endfunction
 
 endpackage

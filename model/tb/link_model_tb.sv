@@ -38,22 +38,33 @@ module link_model_tb;
 
   link_model #(.TX_CORNER(CORNER), .RX_CORNER(CORNER), .SEED(3)) dut (.*);
 
-  // STANDALONE SLICER
-  logic slicer_clk = 1'b0;
-  real  slicer_v_mv = 0.0;
-  logic [5:0] slicer_trim = '0;
-  logic slicer_strobe, slicer_q;
+  // STANDALONE SLICERS
+  // The even bank, read at slicer 0.
+  logic             slicer_clk = 1'b0;
+  real              slicer_v_mv [8];
+  real              slicer_inject_mv [16];
+  logic [15:0][5:0] slicer_trims;
+  logic [5:0]       slicer_trim = '0;
+  logic             slicer_strobe;
+  logic [7:0]       slicer_q;
+
+  assign slicer_trims = {90'd0, slicer_trim};
+
+  initial for (int k = 0; k < 16; k++) begin
+    slicer_inject_mv[k] = 0.0;
+    if (k < 8) slicer_v_mv[k] = 0.0;
+  end
 
   rnm_slicer #(.RX_CORNER(CORNER), .SEED(11)) slicer (
-    .clk(slicer_clk), .v_mv(slicer_v_mv), .vref_mv(200.0), .cal(1'b0), .trim(slicer_trim), .inject_mv(0.0),
-    .noise_mv(0.0), .strobe(slicer_strobe), .q(slicer_q)
+    .clk(slicer_clk), .v_mv(slicer_v_mv), .vref_mv(200.0), .cal(16'h0000), .trim(slicer_trims),
+    .inject_mv(slicer_inject_mv), .noise_mv(0.0), .strobe(slicer_strobe), .q(slicer_q)
   );
 
   task automatic decide(input real level_mv, output logic decision);
-    slicer_v_mv = level_mv;
+    slicer_v_mv[0] = level_mv;
     #500 slicer_clk = 1'b1;
     #500 slicer_clk = 1'b0;
-    decision = slicer_q;
+    decision = slicer_q[0];
   endtask
 
   // Level at which the decision turns to 1, by bisection over +-150 mV about vref
