@@ -5,6 +5,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -72,6 +73,8 @@ class Result:
     reason: str
     scan: dict = field(default_factory=dict)
     chosen: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
 
 
 def _package_first(paths):
@@ -158,14 +161,27 @@ def parse_case(name, output, returncode):
     return Result(name, passed, failures, int(match[4]), match[5].strip(), scan, chosen)
 
 
+def run_measured(command, folder):
+    """Runs one simulation with its output in folder/bench.log, and returns its exit code, its output, and
+    the CPU and wall seconds that it took on its own."""
+    log = Path(folder) / "bench.log"
+    start = time.monotonic()
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    wall = time.monotonic() - start
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime, wall
+
+
 def run_case(case, program, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    ran = subprocess.run(["vvp", "-n", str(program), *case.plusargs], cwd=folder, capture_output=True,
-                         text=True)
-    output = ran.stdout + ran.stderr
-    (folder / "bench.log").write_text(output)
-    return parse_case(case.name, output, ran.returncode)
+    returncode, output, cpu, wall = run_measured(["vvp", "-n", str(program), *case.plusargs], folder)
+    result = parse_case(case.name, output, returncode)
+    result.cpu_seconds = cpu
+    result.wall_seconds = wall
+    return result
 
 
 def scan_summary(result):
@@ -233,6 +249,9 @@ def report_bench(results, full):
     for result in results:
         verdict = "PASS" if result.passed else "FAIL"
         print(f"case {result.name}: {verdict}, {result.reason}")
+    for result in results:
+        if result.wall_seconds > 0.0:
+            print(f"time case {result.name}: {result.cpu_seconds:.1f} CPU s, {result.wall_seconds:.1f} s wall")
     failures = sum(result.failures if not result.passed else 0 for result in results)
     bits = sum(result.bits for result in results)
     overrange = next((result for result in results if result.name == "overrange"), None)

@@ -20,9 +20,9 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
   // leaves the ring, and the line's base level becomes the level it settled to. A neighbour's line is read
   // through the coupled span, which is shorter, so its ring holds every transition that couples. The rings
   // are pruned when they are read step by step or when they fill.
-  real times  [8][ROOM];
-  int  codes  [8][ROOM];            // table code
-  real signs  [8][ROOM];
+  real times  [8 * ROOM];           // line l at l * ROOM + first[l] and on
+  int  codes  [8 * ROOM];           // table code
+  real signs  [8 * ROOM];
   int  first  [8];
   int  filled [8];
   real base_mv [8];
@@ -55,28 +55,32 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
 
   // Drops what has settled, as seen from the newest transition.
   function void settle(input int line);
-    while (filled[line] > 0 && (newest_time[line] - times[line][first[line]] >= OWN_SPAN_PS || filled[line] > DEPTH)) begin
-      base_mv[line] = (signs[line][first[line]] > 0.0) ? rnm_steps::swing[TX_CORNER * 16 + codes[line][first[line]]] : 0.0;
+    int oldest;
+    oldest = line * ROOM + first[line];
+    while (filled[line] > 0 && (newest_time[line] - times[oldest] >= OWN_SPAN_PS || filled[line] > DEPTH)) begin
+      base_mv[line] = (signs[oldest] > 0.0) ? rnm_steps::swing[TX_CORNER * 16 + codes[oldest]] : 0.0;
       first[line]   = first[line] + 1;
       filled[line]  = filled[line] - 1;
+      oldest        = oldest + 1;
     end
   endfunction
 
   function void push(input int line, input real when, input logic up, input logic [3:0] code);
-    int source;
-    int slot;
-    int gap;
-    if (code != last_code[line] || last_source[line] < 0) begin
+    int  source;
+    int  slot;
+    int  gap;
+    real since;
+    if (code !== last_code[line] || last_source[line] < 0) begin
       last_code[line]   = code;
       last_source[line] = rnm_steps::table_of(TX_CORNER, code);
     end
     source = last_source[line];
 
     // pattern on the grid
-    gap = int'((when - newest_time[line]) / UI_PS);
+    since = when - newest_time[line];
+    gap   = int'(since / UI_PS);
     if (started[line] && up != newest_up[line] && source == newest_code[line] && gap > 0 &&
-        when - newest_time[line] - gap * UI_PS < rnm_steps::ON_GRID_PS &&
-        newest_time[line] + gap * UI_PS - when < rnm_steps::ON_GRID_PS) begin
+        since - gap * UI_PS < rnm_steps::ON_GRID_PS && gap * UI_PS - since < rnm_steps::ON_GRID_PS) begin
       pattern[line] = (gap > 8) ? 0 : ((pattern[line] | 1) << gap) & OWN_MASK;
     end else begin
       pattern[line] = 0;
@@ -87,17 +91,17 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     if (first[line] + filled[line] >= ROOM) begin
       settle(line);
       for (int k = 0; k < filled[line]; k++) begin
-        times[line][k] = times[line][first[line] + k];
-        codes[line][k] = codes[line][first[line] + k];
-        signs[line][k] = signs[line][first[line] + k];
+        times[line * ROOM + k] = times[line * ROOM + first[line] + k];
+        codes[line * ROOM + k] = codes[line * ROOM + first[line] + k];
+        signs[line * ROOM + k] = signs[line * ROOM + first[line] + k];
       end
       first[line] = 0;
     end
-    slot = first[line] + filled[line];
-    times[line][slot] = when;
-    codes[line][slot] = source;
-    signs[line][slot] = up ? 1.0 : -1.0;
-    filled[line]      = filled[line] + 1;
+    slot         = line * ROOM + first[line] + filled[line];
+    times[slot]  = when;
+    codes[slot]  = source;
+    signs[slot]  = up ? 1.0 : -1.0;
+    filled[line] = filled[line] + 1;
 
     newest_time[line] = when;
     newest_up[line]   = up;
@@ -127,10 +131,10 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     settle(line);
     level = own ? base_mv[line] : 0.0;
     span  = own ? OWN_SPAN_PS : COUPLED_SPAN_PS;
-    for (slot = first[line]; slot < first[line] + filled[line]; slot++)
-      if (newest_time[line] - times[line][slot] < span) begin
-        kind   = (own ? 0 : 2) + ((signs[line][slot] > 0.0) ? 0 : 1);
-        level += signs[line][slot] * rnm_steps::step_mv(TX_CORNER, kind * 16 + codes[line][slot], now - times[line][slot]);
+    for (slot = line * ROOM + first[line]; slot < line * ROOM + first[line] + filled[line]; slot++)
+      if (newest_time[line] - times[slot] < span) begin
+        kind   = (own ? 0 : 2) + ((signs[slot] > 0.0) ? 0 : 1);
+        level += signs[slot] * rnm_steps::step_mv(TX_CORNER, kind * 16 + codes[slot], now - times[slot]);
       end
     return level;
   endfunction

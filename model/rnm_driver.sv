@@ -50,7 +50,7 @@ module rnm_driver #(parameter int CORNER = 0) (
   logic level = 1'b0;
 
   always @(din or en or code) begin
-    follow_code();
+    if (code != source_code && code != 4'd0) follow_code();
     driven    = en && (code != 4'd0);
     source_mv = (din && driven) ? swing_mv : 0.0;
     if (!driven) begin

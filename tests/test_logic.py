@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 from bigslope import logic, training_trace
@@ -166,3 +168,19 @@ def test_missing_trace_fails(tmp_path):
     with pytest.raises(TraceError, match="no trace file"):
         read_trace(tmp_path / "none.csv")
     assert training_trace.main([str(tmp_path / "none.csv"), str(tmp_path / "out.png")]) == 1
+
+
+def test_each_run_is_timed_on_its_own(tmp_path):
+    code, output, cpu, wall = logic.run_measured(
+        [sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\nprint('done')"],
+        tmp_path)
+    assert code == 0 and output.strip() == "done" and (tmp_path / "bench.log").read_text().strip() == "done"
+    assert 0.38 < cpu < 0.75 and wall >= cpu * 0.5
+
+
+def test_a_failing_run_keeps_its_exit_code(tmp_path):
+    code, output, cpu, wall = logic.run_measured([sys.executable, "-c", "import sys; print('x'); sys.exit(3)"],
+                                                 tmp_path)
+    assert code == 3 and output.strip() == "x"
+    result = parse_case("from_reset", output, code)
+    assert not result.passed

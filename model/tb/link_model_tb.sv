@@ -119,6 +119,8 @@ module link_model_tb;
     real  offset_mv, lower_mv, raised_mv;
     real  launch, half_time, level, swing;
     real  first_edge, later_edge;
+    real  worst, error;
+    int   seed;
 
     dut.noise_mv  = 0.0;
     dut.jitter_ps = 0.0;
@@ -161,6 +163,26 @@ module link_model_tb;
     for (real age = 0.0; age < 4000.0; age += 0.05)
       if (half_time < 0.0 && dut.channel.far_mv(PIN, launch + age) >= swing / 2) half_time = age;
     check("far-end 50 percent time (ps)", half_time, table_crossing(code, swing / 2), 0.1);
+
+    // RING STORE AGAINST STEP BY STEP
+    // Random words on every pin with a code change half way, so that rings break and mend.
+    worst = 0.0;
+    seed  = 5;
+    for (int word = 0; word < 40; word++) begin
+      @(posedge tx_clk);
+      ser_d <= {$urandom(seed), $urandom(seed)};
+      if (word == 20) seg_code <= 4'd9;
+      repeat (8) begin
+        #247.3;
+        for (int pin = 0; pin < 8; pin++) begin
+          error = dut.channel.far_mv(pin, $realtime) - dut.channel.far_exact_mv(pin, $realtime);
+          if (error < 0.0) error = -error;
+          if (error > worst) worst = error;
+        end
+      end
+    end
+    check("ring store against step by step, random words and a code change (mV)", worst, 0.0, 1.0e-6);
+    seg_code = 4'd15;
 
     // RX CLOCK DELAY PER SETTING
     rising_edge_at(7'd0, first_edge);
