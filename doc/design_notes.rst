@@ -686,3 +686,82 @@ ground to the latch threshold. The capacitor trim misses its step everywhere and
 step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 94 mV at typical to 44 and
 32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
 tracks the corners, and smaller first steps, need a new scheme.
+
+Logic bench CPU time
+--------------------
+
+The logic bench cost 7094.7 CPU seconds for its 21 Icarus runs in the clean-clone CI run of commit 328d164,
+about 7 CPU seconds a simulated microsecond with both links running. Icarus on these machines executes about
+3 to 5 million vvp instructions a second, because every load of a variable goes through a C++ dynamic cast
+whose type check compares strings. The cost is therefore the number of statements executed per bit, not the
+arithmetic.
+
+Profile
+~~~~~~~
+
+We timed the first 8 us of case ``clock_offset_0_4`` (reset, CAL and the first quarter of the scan) with pieces
+of the model stubbed in a scratch copy outside the repository, all variants side by side on the same load.
+Shares of the CPU time of the model as it stood:
+
+* Channel far-end sums: about 60 percent. Each of the 16 slicer decisions a nanosecond summed up to 11 step
+  responses by interpolation, each through an automatic function call.
+* Transition history: about 20 percent. Each driver transition was pushed into three rings (its own channel
+  and both neighbours' channels), each push walking the ring.
+* Slicer handshakes and noise: about 12 percent. Every decision drew a normal deviate through
+  ``$dist_normal``, recomputed its threshold through two function calls and exchanged a request event with
+  its channel.
+* RTL, serialiser, drivers, detector and clock path together: about 4 percent.
+* Start-up: 2.9 s a run, most of it each of the 16 channels loading its own copy of the step tables.
+
+Changes
+~~~~~~~
+
+* The channel is one model per direction for all eight lines (``rnm_channel``). Each transition is stored
+  once, in its own line's ring, and a neighbour reads it through the coupled span. The step tables live in a
+  package (``model/rnm_steps.svh``) shared by every line of a TX corner and are loaded on a code's first use.
+* On the bit grid every step of a ring sits a whole number of table samples behind the newest one, so the
+  ring's level is A + share x B. A and B depend only on the newest step's sample index, direction and code and
+  on the pattern of older transitions in whole UI. They are summed once on first use and kept, for the own and
+  the coupled view together. A ring that leaves the grid (a transition off the grid, out of turn, at another
+  code, or a first transition that falls) is summed step by step until the break is older than the span.
+* The eight slicers of one clock edge decide in one process with one request for all eight levels, and each
+  threshold is kept until its trim or injection changes. No noise draw is made for a level more than 10 sigma
+  (30 mV) from its threshold, since the draw can't turn that decision.
+* The eight capture stages are one 8-bit model. Per-event function calls in the driver and serialiser were
+  replaced by lookups on a code change.
+
+The model test (``model/tb/link_model_tb.sv``) compares the ring store with the step-by-step sum on random
+words with a code change half way: the largest difference is 1.2e-13 mV. The same test fails on a store
+whose second step is read one sample late (0.30 mV) and on a swapped base level.
+
+Two behaviours differ from the model before. The noise draws are skipped on wide-open bits, so the sequence
+of draws differs, and the error counts at the eye crossings and the calibration's majority votes on slicers
+near zero offset differ from run to run of the two models. A neighbour's transitions are forgotten when the
+pads float, with the line's own. Before, each channel kept its copy of its neighbours' transitions until their
+next transition. All eight pads of a direction float together, so this moves only the decisions between
+re-enable and a neighbour's first transition, by the settled coupled values (within 0.5 mV each).
+
+Result
+~~~~~~
+
+The whole bench (``python3 -m bigslope.logic --jobs 3``, commit d0eec0b, run folder
+``/work/runs/logicfast/bench2``, model) took 2476.8 CPU seconds and 18.1 min of wall time, with every case
+passing, bits_checked = 5462912 and overrange_flagged = 1. That is 2.9 times less than the CI run of 328d164
+and misses the 1000 s asked of it. A case of about 45 us now costs 100 to 120 CPU seconds, about 2.3 CPU
+seconds a simulated microsecond on a machine loaded to about 9. The RTL, serialiser, drivers and clock path
+alone cost about 0.3 of those seconds (model stubbed out in the scratch copy), and the channel levels, the
+transition pushes and the slicer process share the rest in roughly equal parts. Each is now a few tens of
+statements a bit, so a further large step needs fewer events a bit rather than cheaper ones.
+
+Every case reaches READY and MISSION at the same times as in the CI run, the four ``clock_offset`` cases
+choose the same ``rx_skew`` settings, and ``from_reset`` chooses 47 in 36 to 58 on both dies as before.
+
+Shorter training
+~~~~~~~~~~~~~~~~
+
+A scan of 4 words a setting (case ``start_word``, in a scratch copy of the bench and an intermediate model)
+ended die A's LOCK at 14.0 us and die B's at 17.7 us, so die A's RX was READY at 22.0 us, one frame before die
+B's at 30.6 us. Die B's TX left TRAIN at 26.5 us on die A's READY, its frames stopped, die A never decoded
+``far_ready`` and its TX stayed in TRAIN until the 80 us limit. A TX that leaves TRAIN before its own die's RX
+is READY can therefore hold the other direction in TRAIN for good. With 8 words both scans end in the same
+frame. The bench keeps 8 words, the RTL is unchanged, and the hazard is open.

@@ -242,11 +242,12 @@ Each case is a separate run, selected by ``+case=``, and prints one line with it
 the bits it checked and a reason. ``python3 -m bigslope.logic`` compiles the bench with Icarus, runs the cases
 at most four at a time in folders of their own, and reads their lines strictly: a missing or garbled line, a
 crash or a simulated-time limit is a failure. It prints ``failures``, ``bits_checked`` and
-``overrange_flagged``. Except where a case says otherwise, the model is at its typical parameters, and the
-cases write ``scan_words`` = 8 and ``wake_frames`` = 2, which only shorten the simulation. Case ``from_reset``
-keeps every register at its default. A pseudo-case, ``scan_words``, checks that the settings chosen with 8
-words (case ``word_order``) lie inside the eye measured with the default 64 words (case ``from_reset``), at
-least a quarter of the passing run's width from each end.
+``overrange_flagged``, and the CPU and wall seconds of each case. Except where a case says otherwise, the
+model is at its typical parameters, and the cases write ``scan_words`` = 8 and ``wake_frames`` = 2, which
+only shorten the simulation. Case ``from_reset`` keeps every register at its default. A pseudo-case,
+``scan_words``, checks that the settings chosen with 8 words (case ``word_order``) lie inside the eye
+measured with the default 64 words (case ``from_reset``), at least a quarter of the passing run's width from
+each end.
 
 .. list-table::
    :header-rows: 1
@@ -320,88 +321,112 @@ least a quarter of the passing run's width from each end.
 Results
 ~~~~~~~
 
-The run below is ``signoff sim signoff/bigslope.toml logic --corner typical`` on commit 90424be, with the
-real-number model and Icarus 13, four cases at a time. It printed failures = 1, bits_checked = 5299584 and
-overrange_flagged = 1, and took 7415 s of CPU time (124 min, on a machine loaded to about
-9 on 8 cores). The bits are checked against the words sent, so a short run like this proves no low error rate. The one
-failure is ``corners``: die A's RX (slow RX, fed by a TX at the fast set, which then held the typical
-parameters because the fast set was generated after the run began) ended in FAIL(SKEW), with no passing
-range of ``min_width`` (6) settings at 8 words a setting. It is listed open as ``case_corners``.
+The run below is ``python3 -m bigslope.logic --jobs 3`` on commit d0eec0b (run folder
+``/work/runs/logicfast/bench2``), with the real-number model and Icarus 13, three cases at a time. It printed
+failures = 0, bits_checked = 5462912 and overrange_flagged = 1, and took 2476.8 s of CPU time and 18.1 min
+of wall time on a machine loaded to about 9 on 8 cores. The clean-clone CI run of commit 328d164, with the
+model as it stood before, took 7094.7 s for the same cases. The bits are checked against the words sent, so
+a short run like this proves no low error rate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 70
+   :widths: 20 7 9 64
 
    * - Case
      - Result
+     - CPU (s)
      - Reason printed
    * - ``from_reset``
      - pass
+     - 237.1
      - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
    * - ``word_order``
      - pass
+     - 112.1
      - 1276 and 200 words in order on all eight pins.
    * - ``start_word``
      - pass
+     - 108.5
      - No word taken before MISSION, word 0 delivered first on both dies.
    * - ``ready_in_frame``
      - pass
+     - 111.7
      - Far_ready at 35.2 us (A) and 35.1 us (B) after the far READY, MISSION at 43.8 and 35.2 us.
    * - ``clock_late``
      - pass
+     - 121.5
      - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register write.
    * - ``reset_rx_late``
      - pass
+     - 123.5
      - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
    * - ``reset_rx_early``
      - pass
+     - 119.1
      - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
    * - ``no_clock``
      - pass
+     - 2.0
      - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
    * - ``sleep_wake``
      - pass
+     - 162.6
      - Both asleep 3 us with tx_clk running, awake again; words lost in flight 2 (A) and 3 (B).
    * - ``one_asleep``
      - pass
+     - 189.6
      - Die B READY again at 60.9 us, die A in MISSION at 74.1 us; link BA kept delivering.
    * - ``detector_sweep``
      - pass
+     - 150.1
      - Code 7, 3 moves up and 3 down with no turn back, back to 7.
    * - ``random_reads``
      - pass
+     - 227.4
      - 10^4 reads: count 9 5023 times, count 10 4977 times, code 7 held.
    * - ``clock_offset_0_4``
      - pass
+     - 103.3
      - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 19 (B) and 33 (A).
    * - ``clock_offset_1_5``
      - pass
+     - 105.2
      - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 15 (B) and 58 (A).
    * - ``clock_offset_2_6``
      - pass
+     - 106.6
      - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 40 (B) and 55 (A).
    * - ``clock_offset_3_7``
      - pass
+     - 105.4
      - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 37 (B) and 22 (A).
    * - ``corners``
-     - fail
-     - At 15.8 us: die A RX entered FAIL with cause 3.
+     - pass
+     - 103.0
+     - AB corners 1 to 2: die B rx_skew 26 range 9 to 43; BA corners 2 to 1: die A rx_skew 25 range 18 to 31.
    * - ``temp_swing``
      - pass
+     - 115.7
      - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
    * - ``rail_step``
      - pass
+     - 101.6
      - RX rails stepped by -20 mV (B) and +20 mV (A) in MISSION.
    * - ``overrange``
      - pass
+     - 69.3
      - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
    * - ``scan_words``
      - pass
-     - Settings chosen with fewer words lie inside the default scan's eye: die A 18 in 8 to 28, die B 19 in 8 to 29.
+     - 
+     - Settings chosen with fewer words lie inside the default scan's eye: die A 18 in 8 to 29, die B 19 in 8 to 29.
 
 In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. Die B's errors were zero at 8 to 29, 36
 to 58 and 65 to 87, and in the thousands at the crossings between them, so the eye repeats every 29 settings
-at typical. Both dies chose 47, the middle of 36 to 58, and reached READY at 74 us.
+at typical. Both dies chose 47, the middle of 36 to 58, and reached READY at 74 us, as in the CI run. Die A's
+first passing run ends at 29 here and at 28 in the CI run, where setting 29 had 3 errors. In ``corners`` link
+AB's fast RX has two passing runs of about the same width (9 to 43 here, 55 to 90 in the CI run, 35 and 36
+settings), and the noise at their edges decides which is the widest.
 
 .. figure:: training_trace.png
 
@@ -427,6 +452,7 @@ Planted fault
 
 ``tests/faults/logic_trim_bank.patch`` makes ``slicer_cal`` write the trim bank with the opposite convention,
 a slip of the sign convention in the trim code. Every slicer is then trimmed away from its switching point.
-The fault is held to the row ``logic_failures``. Applied to a copy of commit b754fe0, the bench printed
-failures = 20: every case ended in FAIL(CAL_RANGE) at the end of calibration, except ``no_clock``, where
-no clock ever runs (508 s of CPU time).
+The fault is held to the row ``logic_failures``. In ``signoff run signoff/bigslope.toml --only faults`` on
+commit d0eec0b the patched bench printed failures = 20: every case ended in FAIL(CAL_RANGE) at the end of
+calibration, except ``no_clock``, where no clock ever runs, and the pseudo-case ``scan_words`` failed for want
+of a chosen setting (166.6 s of CPU time).
