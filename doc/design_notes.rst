@@ -699,7 +699,7 @@ arithmetic.
 Profile
 ~~~~~~~
 
-We timed the first 8 us of case ``clock_offset_0_4`` (reset, CAL and the first quarter of the scan) with pieces
+We timed the first 8 us of case ``clock_offset_0_4`` (reset, CAL and the first part of the scan) with pieces
 of the model stubbed in a scratch copy outside the repository, all variants side by side on the same load.
 Shares of the CPU time of the model as it stood:
 
@@ -727,8 +727,8 @@ Changes
 * The eight slicers of one clock edge decide in one process with one request for all eight levels, and each
   threshold is kept until its trim or injection changes. No noise draw is made for a level more than 10 sigma
   (30 mV) from its threshold, since the draw can't turn that decision.
-* The eight capture stages are one 8-bit model. Per-event function calls in the driver and serialiser were
-  replaced by lookups on a code change.
+* The eight capture stages are one 8-bit model. The driver looks its code up only when the code changes, and
+  the serialiser reads its latency once.
 
 The model test (``model/tb/link_model_tb.sv``) compares the ring store with the step-by-step sum on random
 words with a code change half way: the largest difference is 1.2e-13 mV. The same test fails on a store
@@ -736,7 +736,7 @@ whose second step is read one sample late (0.30 mV) and on a swapped base level.
 
 Two behaviours differ from the model before. The noise draws are skipped on wide-open bits, so the sequence
 of draws differs, and the error counts at the eye crossings and the calibration's majority votes on slicers
-near zero offset differ from run to run of the two models. A neighbour's transitions are forgotten when the
+near zero offset differ between the two models. A neighbour's transitions are forgotten when the
 pads float, with the line's own. Before, each channel kept its copy of its neighbours' transitions until their
 next transition. All eight pads of a direction float together, so this moves only the decisions between
 re-enable and a neighbour's first transition, by the settled coupled values (within 0.5 mV each).
