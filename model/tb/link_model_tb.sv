@@ -38,22 +38,33 @@ module link_model_tb;
 
   link_model #(.TX_CORNER(CORNER), .RX_CORNER(CORNER), .SEED(3)) dut (.*);
 
-  // STANDALONE SLICER
-  logic slicer_clk = 1'b0;
-  real  slicer_v_mv = 0.0;
-  logic [5:0] slicer_trim = '0;
-  logic slicer_strobe, slicer_q;
+  // STANDALONE SLICERS
+  // The even bank, read at slicer 0.
+  logic             slicer_clk = 1'b0;
+  real              slicer_v_mv [8];
+  real              slicer_inject_mv [16];
+  logic [15:0][5:0] slicer_trims;
+  logic [5:0]       slicer_trim = '0;
+  logic             slicer_strobe;
+  logic [7:0]       slicer_q;
+
+  assign slicer_trims = {90'd0, slicer_trim};
+
+  initial for (int k = 0; k < 16; k++) begin
+    slicer_inject_mv[k] = 0.0;
+    if (k < 8) slicer_v_mv[k] = 0.0;
+  end
 
   rnm_slicer #(.RX_CORNER(CORNER), .SEED(11)) slicer (
-    .clk(slicer_clk), .v_mv(slicer_v_mv), .vref_mv(200.0), .cal(1'b0), .trim(slicer_trim), .inject_mv(0.0),
-    .noise_mv(0.0), .strobe(slicer_strobe), .q(slicer_q)
+    .clk(slicer_clk), .v_mv(slicer_v_mv), .vref_mv(200.0), .cal(16'h0000), .trim(slicer_trims),
+    .inject_mv(slicer_inject_mv), .noise_mv(0.0), .strobe(slicer_strobe), .q(slicer_q)
   );
 
   task automatic decide(input real level_mv, output logic decision);
-    slicer_v_mv = level_mv;
+    slicer_v_mv[0] = level_mv;
     #500 slicer_clk = 1'b1;
     #500 slicer_clk = 1'b0;
-    decision = slicer_q;
+    decision = slicer_q[0];
   endtask
 
   // Level at which the decision turns to 1, by bisection over +-150 mV about vref
@@ -108,6 +119,8 @@ module link_model_tb;
     real  offset_mv, lower_mv, raised_mv;
     real  launch, half_time, level, swing;
     real  first_edge, later_edge;
+    real  worst, error;
+    int   seed;
 
     dut.noise_mv  = 0.0;
     dut.jitter_ps = 0.0;
@@ -141,15 +154,35 @@ module link_model_tb;
     launch = dut.drivers[PIN].edge_time;
     #4500;
     for (int index = 0; index < 120; index += 20) begin
-      level = dut.lanes[PIN].channel.far_mv(launch + index * rnm_params::TABLE_GRID_PS);
+      level = dut.channel.far_mv(PIN, launch + index * rnm_params::TABLE_GRID_PS);
       check($sformatf("far-end level %0d ps after the step (mV)", $rtoi(index * rnm_params::TABLE_GRID_PS)),
             level, rnm_params::own_rise_mv(CORNER, code, index), 1e-6);
     end
     swing = rnm_params::swing_mv(CORNER, code);
     half_time = -1.0;
     for (real age = 0.0; age < 4000.0; age += 0.05)
-      if (half_time < 0.0 && dut.lanes[PIN].channel.far_mv(launch + age) >= swing / 2) half_time = age;
+      if (half_time < 0.0 && dut.channel.far_mv(PIN, launch + age) >= swing / 2) half_time = age;
     check("far-end 50 percent time (ps)", half_time, table_crossing(code, swing / 2), 0.1);
+
+    // RING STORE AGAINST STEP BY STEP
+    // Random words on every pin with a code change half way, so that rings break and mend.
+    worst = 0.0;
+    seed  = 5;
+    for (int word = 0; word < 40; word++) begin
+      @(posedge tx_clk);
+      ser_d <= {$urandom(seed), $urandom(seed)};
+      if (word == 20) seg_code <= 4'd9;
+      repeat (8) begin
+        #247.3;
+        for (int pin = 0; pin < 8; pin++) begin
+          error = dut.channel.far_mv(pin, $realtime) - dut.channel.far_exact_mv(pin, $realtime);
+          if (error < 0.0) error = -error;
+          if (error > worst) worst = error;
+        end
+      end
+    end
+    check("ring store against step by step, random words and a code change (mV)", worst, 0.0, 1.0e-6);
+    seg_code = 4'd15;
 
     // RX CLOCK DELAY PER SETTING
     rising_edge_at(7'd0, first_edge);
