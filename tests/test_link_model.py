@@ -8,7 +8,6 @@ MODEL = Path(__file__).resolve().parent.parent / "model"
 SOURCES = sorted(MODEL.glob("*.sv"))
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_checks_pass(tmp_path):
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(tmp_path / "tb.vvp"),
                                *map(str, SOURCES), str(MODEL / "tb" / "link_model_tb.sv")],
@@ -20,7 +19,6 @@ def test_model_checks_pass(tmp_path):
     assert "PASS" in lines, ran.stdout
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
 def test_models_lint_clean():
     done = subprocess.run(["verilator", "--lint-only", "--timing", f"-I{MODEL}", *map(str, SOURCES),
                            "--top-module", "link_model"], capture_output=True, text=True)
