@@ -890,3 +890,32 @@ B's at 30.6 us. Die B's TX left TRAIN at 26.5 us on die A's READY, its frames st
 ``far_ready`` and its TX stayed in TRAIN until the 80 us limit. A TX that leaves TRAIN before its own die's RX
 is READY can therefore hold the other direction in TRAIN for good. With 8 words both scans end in the same
 frame. The bench keeps 8 words, the RTL is unchanged, and the hazard is open.
+
+Lane run time
+-------------
+
+The fast corner's lane bench is the longest path of CI. Per corner it runs the detector, the slicer trim and the
+TX timing run side by side, then the three clock probes, then the two PRBS7 runs. At fast, the bench of commit
+9e7c49b (``/work/runs/lanefast/base_fast``, schematic) printed the figures of the CI run of commit 328d164
+exactly and took 4452 CPU seconds. Its serial path took 2108: 223 in the timing run, 436 in the probe at setting
+0 (352 and 345 at settings 48 and 95), and 1449 and 1412 in the two PRBS7 runs of 92.7 ns. The load on the
+machine (5 to 23 on 8 cores) added 5 to 30 percent to the CPU seconds of a deck, so each deck's accepted time
+points were counted as well and converted at the first run's CPU seconds a point.
+
+None of the following was kept, so the bench is as it was.
+
+* Starting the probes and the PRBS7 runs on the first ld_clk edge after the reset release (4 ns sooner at
+  typical and fast), with the two periods in three runs side by side (``/work/runs/lanefast/new_fast``), moved
+  the passing range down by one setting and the search to setting 35 rather than 36, and both sampling offsets
+  by 0.027 UI. The probe at setting 0 then reads its clock delay at a pad edge that has not settled.
+* Four PRBS7 runs of 62 to 64 bits behind an 8-bit preamble (``/work/runs/lanefast/new3_fast``) cut the path to
+  1363 CPU seconds by points, 35 percent less, for about 5 percent more CPU. Setting, codes, errors, edges,
+  offsets and energy held, but the eye height read 4.9 mV taller, because each run's eye covers only its own
+  64 bits. Folded over all four runs at one centre the same waveforms give 345.9 mV but a width 0.011 UI
+  narrower than the two-run bench. A combined eye and the cause of the wider crossings (the earlier start or
+  the shorter preamble) would need another comparison run at two corners.
+* Pausing the timing run at 25.5 ns to hand its early ld_clk edges to the probes saves about 82 CPU seconds of
+  the path (4 percent). The resume restarts the step control, which moved the later edges by up to 2.1 ps at
+  fast, and the bench in that form was not run to the end, so it was left out.
+* KLU in place of Sparse 1.3 on 20 ns of the fast corner's PRBS7 deck took 289 CPU seconds against 322 and moved
+  the ld_clk and rclk crossings by up to 2 ps.
