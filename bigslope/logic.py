@@ -42,6 +42,7 @@ CASES = [
     Case("clock_late", long=True, plusargs=("+case=clock_late",)),
     Case("reset_rx_late", plusargs=("+case=reset_rx_late",)),
     Case("reset_rx_early", long=True, plusargs=("+case=reset_rx_early",)),
+    Case("late_ready", long=True, plusargs=("+case=late_ready",)),
     Case("no_clock", plusargs=("+case=no_clock",)),
     Case("sleep_wake", long=True, plusargs=("+case=sleep_wake",)),
     Case("one_asleep", long=True, plusargs=("+case=one_asleep",)),

@@ -65,13 +65,20 @@ module bsl_ctrl
   logic [15:0] error_count;
 
   // GO
-  // The register's part is retimed on pclk before the OR, so that no glitch of the AND reaches the TX's
-  // synchroniser. The core's tx_go enters it directly.
+  // The register's parts are retimed on pclk, so that no glitch of the AND reaches the TX's
+  // synchroniser. The core's tx_go enters with the register bit. Auto-go stays apart, because the TX
+  // holds it until its own READY has been sent.
   logic go_registered;
+  logic auto_registered;
 
   always_ff @(posedge pclk or negedge preset_n) begin
-    if (!preset_n) go_registered <= 1'b0;
-    else           go_registered <= go_bit || (auto_go && far_ready);
+    if (!preset_n) begin
+      go_registered   <= 1'b0;
+      auto_registered <= 1'b0;
+    end else begin
+      go_registered   <= go_bit;
+      auto_registered <= auto_go && far_ready;
+    end
   end
 
   // TX HALF
@@ -89,6 +96,7 @@ module bsl_ctrl
     .tx_en,
     .mux_en,
     .tx_go       (tx_go || go_registered),
+    .auto_go     (auto_registered),
     .tx_sleep    (sleep_bit),
     .local_ready (rx_ready),
     .prbs_mission,

@@ -15,6 +15,7 @@ module bsl_tx
   output logic             tx_en,
   output logic             mux_en,
   input  logic             tx_go,
+  input  logic             auto_go,     // auto_go AND far_ready, retimed on pclk
   input  logic             tx_sleep,
   input  logic             local_ready,
   input  logic             prbs_mission,
@@ -26,8 +27,8 @@ module bsl_tx
   // RESET AND INPUT SYNCHRONISERS
   logic [1:0] reset_stages;
   logic       reset_n;
-  logic [3:0] async_meta;
-  logic [3:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission
+  logic [4:0] async_meta;
+  logic [4:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission, auto_go
 
   always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) reset_stages <= '0;
@@ -41,7 +42,7 @@ module bsl_tx
       async_meta <= '0;
       async_sync <= '0;
     end else begin
-      async_meta <= {prbs_mission, local_ready, tx_sleep, tx_go};
+      async_meta <= {auto_go, prbs_mission, local_ready, tx_sleep, tx_go};
       async_sync <= async_meta;
     end
   end
@@ -50,6 +51,7 @@ module bsl_tx
   tx_state_t        state;
   logic             word_edge;
   logic             frame_last;
+  logic             ready_sent;
   logic             send_start;
   logic             direct;
   logic [7:0][15:0] word;
@@ -69,10 +71,12 @@ module bsl_tx
     .word_edge    (word_edge),
     .tx_enable    (tx_enable),
     .go           (async_sync[0]),
+    .auto_go      (async_sync[4]),
     .sleep        (async_sync[1]),
     .prbs_mission (async_sync[3]),
     .wake_frames  (wake_frames),
     .frame_last   (frame_last),
+    .ready_sent   (ready_sent),
     .det_start    (det_start),
     .direct       (direct),
     .tx_en        (tx_en),
@@ -92,6 +96,7 @@ module bsl_tx
     .local_ready (async_sync[2]),
     .tx_data     (tx_data),
     .frame_last  (frame_last),
+    .ready_sent  (ready_sent),
     .word        (word)
   );
 

@@ -11,6 +11,7 @@ module tx_frame
   input  logic             local_ready,  // synchronised
   input  logic [7:0][15:0] tx_data,
   output logic             frame_last,
+  output logic             ready_sent,   // with frame_last: the whole status block carried READY
   output logic [7:0][15:0] word
 );
 
@@ -29,6 +30,7 @@ module tx_frame
   assign mission    = (state == TX_MISSION);
   assign frame_last = train && !send_start && position == 11'(FRAME_WORDS - 1);
   assign status     = (position == 11'(FIRST_STATUS)) ? local_ready : ready_held;
+  assign ready_sent = ready_held;
 
   // PRBS7 PER PIN
   // The generators hold through the alignment words and run on into MISSION, so each pin sends

@@ -6,11 +6,13 @@ module tx_seq
   input  logic        rst_n,
   input  logic        word_edge,    // the coming edge raises tx_wclk
   input  logic        tx_enable,    // tx_wclk domain, not retimed
-  input  logic        go,           // synchronised tx_go
+  input  logic        go,           // synchronised tx_go from the core or the register
+  input  logic        auto_go,      // synchronised auto_go AND far_ready
   input  logic        sleep,        // synchronised tx_sleep
   input  logic        prbs_mission, // synchronised
   input  logic [7:0]  wake_frames,
   input  logic        frame_last,   // the word loaded on this word edge ends a frame
+  input  logic        ready_sent,   // this frame's status block carried READY
   output logic        det_start,
   output logic        direct,       // drivers off, so the map takes the read directly
   output logic        tx_en,
@@ -29,7 +31,9 @@ module tx_seq
   logic [7:0] frames;             // training frames sent, saturating
   logic [7:0] min_frames;
   logic       go_seen;
+  logic       auto_seen;
   logic       enough;
+  logic       leave;
 
   // DETECTOR REQUEST
   // tx_enable reaches det_start through one gate, and the count is mapped on the tx_clk edge 4 ns
@@ -49,6 +53,12 @@ module tx_seq
   assign min_frames = (wake_frames < 8'd2) ? 8'd2 : wake_frames;
   assign enough     = (frames == 8'hFF) || (frames + 8'd1 >= min_frames);
 
+  // TRAIN EXIT
+  // Under auto-go the TX leaves only after a frame whose whole status block carried its own RX's READY.
+  // The far TX can't leave before it has decoded that READY, so neither direction is left training
+  // with no frames coming back. A manual tx_go leaves after the wake frames whatever the local RX does.
+  assign leave = (go || go_seen || ((auto_go || auto_seen) && ready_sent)) && enough;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= TX_OFF;
@@ -58,6 +68,7 @@ module tx_seq
       tx_ready     <= 1'b0;
       send_start   <= 1'b0;
       go_seen      <= 1'b0;
+      auto_seen    <= 1'b0;
       frames       <= '0;
       detect_words <= '0;
       park_count   <= '0;
@@ -69,6 +80,7 @@ module tx_seq
       tx_ready    <= 1'b0;
       send_start  <= 1'b0;
       go_seen     <= 1'b0;
+      auto_seen   <= 1'b0;
     end else begin
       det_request <= !word_edge && state != TX_SLEEP;
 
@@ -90,9 +102,10 @@ module tx_seq
         TX_DETECT: begin
           if (word_edge) begin
             if (detect_words == 2'(DETECT_WORDS - 1)) begin
-              state   <= TX_TRAIN;
-              frames  <= '0;
-              go_seen <= 1'b0;
+              state     <= TX_TRAIN;
+              frames    <= '0;
+              go_seen   <= 1'b0;
+              auto_seen <= 1'b0;
             end
             detect_words <= detect_words + 2'd1;
           end
@@ -100,13 +113,14 @@ module tx_seq
 
         TX_TRAIN: begin
           if (go) go_seen <= 1'b1;
+          if (auto_go) auto_seen <= 1'b1;
           if (word_edge && send_start) begin
             state      <= TX_MISSION;
             send_start <= 1'b0;
             tx_ready   <= !prbs_mission;
           end else if (word_edge && frame_last) begin
             if (frames != 8'hFF) frames <= frames + 8'd1;
-            if ((go || go_seen) && enough) send_start <= 1'b1;
+            if (leave) send_start <= 1'b1;
           end
         end
 

@@ -6,6 +6,7 @@ task automatic case_from_reset();
   limit_us = 150.0;
   die_a.print_scan = 1'b1;
   die_b.print_scan = 1'b1;
+  // every register at its default
   bring_up(0.2, 0.3, 0.0, 0.0, 0);
   wait_up();
   wait_words(WORDS);
@@ -22,7 +23,8 @@ task automatic case_word_order();
   limit_us = 80.0;
   die_a.core.pattern = 1;
   die_b.core.pattern = 1;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(2 * WORDS);
   finish_case(1'b1, $sformatf("%0d and %0d words in order on all eight pins", die_a.core.checked,
@@ -34,7 +36,8 @@ task automatic case_start_word();
   int a_sent;
   int b_sent;
   limit_us = 80.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   fork
     begin while (die_a.ctrl.tx_state != TX_MISSION) @(negedge a_tx_clk); a_sent = die_a.core.sent; end
     begin while (die_b.ctrl.tx_state != TX_MISSION) @(negedge b_tx_clk); b_sent = die_b.core.sent; end
@@ -52,7 +55,8 @@ endtask
 // Only auto_go and the frames join the dies: the core's tx_go and the register's are left low.
 task automatic case_ready_in_frame();
   limit_us = 80.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS);
   if (die_a.far_ready_time < die_b.ready_time)
@@ -73,6 +77,7 @@ task automatic case_clock_late();
   limit_us = 290.0;
   fails_allowed_a = 1;
   fails_allowed_b = 1;
+  // SCAN scan_words 8, CONTROL wake_frames 2
   bring_up(0.2, 0.3, 210.0, 212.0, FAST_SCAN);
   while (die_a.fails == 0 || die_b.fails == 0) @(posedge pclk_a);
   if (die_a.fail_cause_seen != CAUSE_NO_CLOCK || die_b.fail_cause_seen != CAUSE_NO_CLOCK)
@@ -95,6 +100,7 @@ endtask
 // RX RELEASED 20 US AFTER THE TX
 task automatic case_reset_rx_late();
   limit_us = 100.0;
+  // SCAN scan_words 8, CONTROL wake_frames 2
   bring_up(0.2, 20.2, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
@@ -105,10 +111,30 @@ endtask
 // Die B's RX leaves reset 150 us before die A and both PLLs start, inside CLOCK_TIMEOUT.
 task automatic case_reset_rx_early();
   limit_us = 220.0;
+  // SCAN scan_words 8, CONTROL wake_frames 2
   bring_up(150.0, 0.2, 150.0, 150.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
   finish_case(1'b1, $sformatf("die B released 149.8 us before the clocks start, %s", up_times()));
+endtask
+
+// ONE RX READY LATE
+// Die B scans 24 words a setting against die A's 4, so die B's RX is READY more than a frame after die
+// A's wake frames have run out and die A's READY has reached die B. Both TXs must still reach MISSION.
+task automatic case_late_ready();
+  limit_us = 100.0;
+  scan_words_b_set = 24;
+  // SCAN scan_words 4 (die A) and 24 (die B), CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  wait_up();
+  wait_words(WORDS);
+  if (die_b.mission_time < die_b.ready_time)
+    failed($sformatf("die B's TX left TRAIN at %0.1f us, before its own RX was READY at %0.1f us",
+                     die_b.mission_time / 1.0e6, die_b.ready_time / 1.0e6));
+  if (die_a.mission_time < die_a.ready_time)
+    failed("die A's TX left TRAIN before its own RX was READY");
+  finish_case(1'b1, $sformatf("%s, MISSION at %0.1f us (A) and %0.1f us (B)", up_times(),
+                              die_a.mission_time / 1.0e6, die_b.mission_time / 1.0e6));
 endtask
 
 // A CLOCK THAT NEVER ARRIVES
@@ -118,6 +144,7 @@ task automatic case_no_clock();
   limit_us = 230.0;
   fails_allowed_a = 1;
   fails_allowed_b = 1;
+  // SCAN scan_words 8, CONTROL wake_frames 2
   bring_up(0.2, 0.3, NEVER, NEVER, FAST_SCAN);
   while (die_a.fails == 0 || die_b.fails == 0) @(posedge pclk_a);
   #5_000_000;
@@ -140,7 +167,8 @@ endtask
 task automatic case_sleep_wake();
   int edges;
   limit_us = 150.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS);
   fork
@@ -183,6 +211,7 @@ task automatic case_one_asleep();
   realtime a_mission_again;
   limit_us = 200.0;
   wake_frames_set = 3;
+  // SCAN scan_words 8, CONTROL wake_frames 3
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
@@ -219,7 +248,8 @@ task automatic case_detector_sweep();
   int         moves_down;
   int         reversals;
   limit_us = 150.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS / 2);
   start_code = a_seg_code;
@@ -274,7 +304,8 @@ task automatic case_random_reads();
   int         b_target;
   logic [3:0] held;
   limit_us = 220.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS / 2);
 
@@ -348,6 +379,7 @@ task automatic case_clock_offset(input int k);
   limit_us = 80.0;
   ab.clk_offset_ps = 62.5 * k;
   ba.clk_offset_ps = 62.5 * (k + 4);
+  // SCAN scan_words 8, CONTROL wake_frames 2
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
@@ -359,6 +391,7 @@ endtask
 // Compiled with link AB slow TX and fast RX, link BA fast TX and slow RX.
 task automatic case_corners();
   limit_us = 100.0;
+  // SCAN scan_words 8, CONTROL wake_frames 2
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
@@ -375,7 +408,8 @@ task automatic case_temp_swing();
   ab.rx_temp_c = -40.0;
   ba.tx_temp_c = -40.0;
   ba.rx_temp_c = -40.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS / 2);
   a_cold = a_seg_code;
@@ -396,7 +430,8 @@ endtask
 // RAIL STEP AFTER TRAINING
 task automatic case_rail_step();
   limit_us = 100.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS / 2);
   ab.rx_rail_mv = -20.0;
@@ -413,7 +448,8 @@ task automatic case_overrange();
   limit_us = 80.0;
   fails_allowed_b = 1;
   ab.offset_inject_mv[5] = 250.0;
-  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   while (die_b.fails == 0) @(posedge pclk_a);
   #2_000_000;
   die_b.apb.read(STATUS, value);

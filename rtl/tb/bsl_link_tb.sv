@@ -20,6 +20,7 @@ module bsl_link_tb
 
   localparam int  WORDS      = 100;        // words checked each way after READY
   localparam int  FAST_SCAN  = 8;          // scan words a setting where the case does not use the default
+  localparam int  SHORT_SCAN = 4;          // scan words a setting where the scan is not the case's subject
   localparam int  FAST_WAKE  = 2;          // training frames after DETECT where the case does not wake a link
   localparam real NEVER      = -1.0;
 
@@ -186,6 +187,7 @@ module bsl_link_tb
   // With scan_words given, the scan and the training frames are shortened to keep the bench fast; the
   // cases that sleep and wake keep the default wake_frames.
   int wake_frames_set = FAST_WAKE;
+  int scan_words_b_set = 0;               // die B's own scan words, where they differ from die A's
 
   task automatic configure_a(input int words);
     logic [31:0] value;
@@ -226,7 +228,12 @@ module bsl_link_tb
   task start_dies();
     fork
       begin #100_000; preset_a = 1'b1; if (scan_words_set > 0) configure_a(scan_words_set); end
-      begin #100_000; preset_b = 1'b1; if (scan_words_set > 0) configure_b(scan_words_set); end
+      begin
+        #100_000;
+        preset_b = 1'b1;
+        if (scan_words_b_set > 0) configure_b(scan_words_b_set);
+        else if (scan_words_set > 0) configure_b(scan_words_set);
+      end
       begin #(a_release_us * 1.0e6); rst_a = 1'b1; end
       begin #(b_release_us * 1.0e6); rst_b = 1'b1; end
       if (a_clock_us >= 0.0) begin #(a_clock_us * 1.0e6); pll_a_on = 1'b1; end
@@ -342,6 +349,7 @@ module bsl_link_tb
     else if (case_name == "clock_late")     case_clock_late();
     else if (case_name == "reset_rx_late")  case_reset_rx_late();
     else if (case_name == "reset_rx_early") case_reset_rx_early();
+    else if (case_name == "late_ready")     case_late_ready();
     else if (case_name == "no_clock")       case_no_clock();
     else if (case_name == "sleep_wake")     case_sleep_wake();
     else if (case_name == "one_asleep")     case_one_asleep();

@@ -21,6 +21,7 @@ module bsl_tx_tb;
   logic             tx_en;
   logic             mux_en;
   logic             tx_go = 1'b0;
+  logic             auto_go = 1'b0;
   logic             tx_sleep = 1'b0;
   logic             local_ready = 1'b0;
   logic             prbs_mission = 1'b0;
@@ -382,8 +383,28 @@ module bsl_tx_tb;
     word_clocks(300);
     expect_true(prbs_mission_words > 250 && core_index == accepted, "PRBS in MISSION took core words or stopped");
 
+    // AUTO-GO WAITS FOR ITS OWN READY BLOCK
+    enable_request = 1'b0;
+    word_clocks(2);
+    wait (mode == IDLE);
+    prbs_mission = 1'b0;
+    tx_go = 1'b0;
+    local_ready = 1'b0;
+    auto_go = 1'b1;
+    wake_frames = 8'd2;
+    word_clocks(10);
+    enable_request = 1'b1;
+    wait_frames(4, FIRST_STATUS + 5);
+    expect_true(tx_state == 3'(TX_TRAIN), "auto-go left TRAIN with the local RX not READY");
+    #1234 local_ready = 1'b1;
+    wait (mode == MISSION);
+    expect_true(frames_at_start == 6,
+                $sformatf("auto-go start word after %0d frames, not 6 (READY rose inside frame 4's status block)",
+                          frames_at_start));
+    word_clocks(50);
+
     // RESULT
-    expect_true(enables == 2, $sformatf("%0d enables from OFF checked, not 2", enables));
+    expect_true(enables == 3, $sformatf("%0d enables from OFF checked, not 3", enables));
     if (errors == 0) $display("PASS bsl_tx_tb: %0d checks", checks);
     else             $display("FAIL bsl_tx_tb: %0d errors in %0d checks", errors, checks);
     $finish;
