@@ -890,3 +890,32 @@ B's at 30.6 us. Die B's TX left TRAIN at 26.5 us on die A's READY, its frames st
 ``far_ready`` and its TX stayed in TRAIN until the 80 us limit. A TX that leaves TRAIN before its own die's RX
 is READY can therefore hold the other direction in TRAIN for good. With 8 words both scans end in the same
 frame. The bench keeps 8 words, the RTL is unchanged, and the hazard is open.
+
+Training exit (bsl_tx)
+----------------------
+
+The TX left TRAIN on ``tx_go``, which held the OR of the core's pin, the register bit and ``auto_go`` AND
+``far_ready``, once the wake-frame minimum had been sent. Nothing tied the exit to the local RX, so a die
+whose TX decoded the far READY first could stop its frames before its own RX was READY. The far RX then
+never decoded ``far_ready`` and the far TX stayed in TRAIN for good (see Shorter training above).
+
+We added case ``late_ready`` to the logic bench. Die A scans 4 words a setting and die B 24, with 2 wake
+frames on both. On a scratch copy of the RTL of commit bf74c2e outside the repository, with the new
+bench (run folder ``/work/runs/trainfix/prefix_late_ready``, model at typical), die A's RX was READY at
+22.0 us and die B's TX left TRAIN at 35.2 us on that READY. Die B's RX was READY at 39.3 us, after its
+frames had stopped, and die A's TX never left TRAIN. The case printed
+``case late_ready FAIL failures=1 bits=1036672 : at 100.0 us: simulated time limit of 100 us reached``.
+
+Fix: the TX keeps manual go and auto-go apart (``tx_go`` and ``auto_go`` of ``bsl_tx``, each retimed on
+``pclk`` and synchronised into ``tx_clk``). Under auto-go it leaves only at the end of a frame whose
+status block carried READY in every word, which ``tx_frame`` reports as ``ready_sent`` (its
+``ready_held``, taken from the local READY at the block's first word). A manual ``tx_go`` still leaves
+after the wake frames whatever the local RX does. The register map and its reset values are unchanged.
+``bsl_tx_tb`` now checks that auto-go holds the TX in TRAIN with the local RX not READY, and that a READY
+that rises inside a status block lets the TX go one frame later.
+
+With the fix the same case on commit 00c59d0 (run folder ``/work/runs/trainfix/bench``, model, typical)
+passed: READY at 22.0 us (A) and 39.3 us (B), and MISSION at 43.9 us (B) and 52.5 us (A), each TX after its
+own READY. The cases that kept their registers (``from_reset``, ``clock_offset``, ``clock_late``,
+``reset_rx_late``, ``reset_rx_early``, ``one_asleep``) reached READY at the same times as in the run of
+commit d0eec0b.

@@ -136,7 +136,10 @@ Second review: bring-up
      - READY carried back over the reverse link deadlocks, because both links stay in TRAIN until ``tx_go``.
      - serious
      - Carry the local RX's READY in the training frame and decode it at the far RX.
-     - Logic bench case ``ready_in_frame`` (model, typical): with only ``auto_go`` and the frames joining the dies, each ``far_ready`` rose after the far RX was READY, and both TXs left TRAIN.
+     - Logic bench case ``ready_in_frame`` (model, typical): with only ``auto_go`` and the frames joining the dies, each ``far_ready`` rose after the far RX was READY, and both TXs left TRAIN. Case ``late_ready`` (model,
+       typical, run folder ``/work/runs/trainfix/bench``): with die B's RX READY 17 us after die A's, both
+       TXs reached MISSION, each after its own READY had been sent. Before the TRAIN exit rule of
+       ``doc/logic.rst`` it hung with die A's TX in TRAIN.
    * - B6
      - An RX released more than ``CLOCK_TIMEOUT`` before the far clock starts enters FAIL(NO_CLOCK) and never
        leaves it.

@@ -58,8 +58,8 @@ TX half
      - Four word clocks of zeros with the drivers on, so that ``mux_en`` has reached the serialisers
        before the first training word.
    * - TRAIN
-     - Training frames, repeated until ``tx_go`` and at least ``wake_frames`` frames (never fewer than
-       two) have been sent, then one start word.
+     - Training frames, repeated until at least ``wake_frames`` frames (never fewer than two) have been
+       sent and the exit rule below is met at the end of a frame, then one start word.
    * - MISSION
      - ``tx_data`` from the core while ``tx_ready`` is high, or PRBS7 when ``prbs_mission`` is set.
    * - SLEEP
@@ -143,12 +143,28 @@ together. With the default 64 words a setting the scan takes about 55 us.
 Leaving training
 ~~~~~~~~~~~~~~~~
 
-The TX leaves TRAIN when its ``tx_go`` is high, which is the OR of the core's ``tx_go`` port, the
-register bit ``tx_go`` and (``auto_go`` AND ``far_ready``). The register part is retimed on ``pclk``
-before the OR. With ``auto_go`` set, which is its reset value, the two dies come up without software:
-each RX reports READY in its own die's frames, and the far RX decodes it. ``far_ready`` is frozen once
-data flows, so a TX that wakes while the reverse link stays in MISSION keeps it and trains for
-``wake_frames`` frames (default 8, about 70 us), which covers the far RX's exit from PAUSE.
+The TX decides at the end of each frame, once the wake-frame minimum has been sent. It leaves TRAIN when
+one of these holds:
+
+* a manual ``tx_go`` (the core's ``tx_go`` port OR the register bit ``tx_go``) has been high since the
+  TX entered TRAIN,
+* auto-go (``auto_go`` AND ``far_ready``) has been high since the TX entered TRAIN, and the frame just
+  ended carried READY in every word of its status block.
+
+The status block carries READY only when the local RX was READY at its first word, so under auto-go a
+TX never leaves before its own RX is READY and the far RX has been sent a whole READY block. Both
+halves of the rule are needed. Without the second, a TX that decodes the far READY first can leave
+while its own RX is still in LOCK or ALIGN, its frames stop, the far TX never decodes ``far_ready``
+and stays in TRAIN for good. That happens whenever one die's RX is READY later than the other's by more
+than the TX's remaining wake frames (an RX released late, a slow clock, a longer scan set in SCAN).
+
+A manual ``tx_go`` does not wait for the local RX. It serves one-way links and test modes, and the
+software or core that raises it must make sure that the far die has what it needs. The register parts
+(``tx_go`` and ``auto_go`` AND ``far_ready``) are retimed on ``pclk`` before they cross into ``tx_clk``.
+With ``auto_go`` set, which is its reset value, the two dies come up without software. ``far_ready`` is
+frozen once data flows, so a TX that wakes while the reverse link stays in MISSION keeps it, trains for
+``wake_frames`` frames (default 8, about 70 us) and leaves as soon as its own READY block has gone out.
+The eight frames cover the far RX's exit from PAUSE.
 
 Registers
 ---------
@@ -243,11 +259,20 @@ the bits it checked and a reason. ``python3 -m bigslope.logic`` compiles the ben
 at most four at a time in folders of their own, and reads their lines strictly: a missing or garbled line, a
 crash or a simulated-time limit is a failure. It prints ``failures``, ``bits_checked`` and
 ``overrange_flagged``, and the CPU and wall seconds of each case. Except where a case says otherwise, the
-model is at its typical parameters, and the cases write ``scan_words`` = 8 and ``wake_frames`` = 2, which
-only shorten the simulation. Case ``from_reset`` keeps every register at its default. A pseudo-case,
-``scan_words``, checks that the settings chosen with 8 words (case ``word_order``) lie inside the eye
-measured with the default 64 words (case ``from_reset``), at least a quarter of the passing run's width from
-each end.
+model is at its typical parameters. Every case shortens its training through SCAN and CONTROL, which
+only shortens the simulation, and ``bsl_link_cases.svh`` names the registers that each case writes:
+
+* ``from_reset`` keeps every register at its default.
+* The cases whose subject is the scan, the bring-up times or wake training (``clock_offset``, ``corners``,
+  ``clock_late``, ``reset_rx_late``, ``reset_rx_early``, ``one_asleep``) write ``scan_words`` = 8 and
+  ``wake_frames`` = 2 (3 in ``one_asleep``).
+* The others write ``scan_words`` = 4 and ``wake_frames`` = 2. Their scans then end before the second
+  frame's alignment block, and the link is up one frame sooner.
+* ``late_ready`` writes 4 words on die A and 24 on die B.
+
+A pseudo-case, ``scan_words``, checks that the settings chosen with 4 words (case ``word_order``) lie inside
+the eye measured with the default 64 words (case ``from_reset``), at least a quarter of the passing run's
+width from each end.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +306,11 @@ each end.
    * - ``reset_rx_early``
      - R8
      - Die B's RX is released 150 us before die A and the clocks start.
+   * - ``late_ready``
+     - B5
+     - Die B scans 24 words a setting and die A 4, so die B's RX is READY about 17 us after die A's and
+       more than a frame after die B's TX has decoded ``far_ready``. Both TXs must reach MISSION, neither
+       before its own RX is READY, and data is checked both ways.
    * - ``no_clock``
      - R8
      - Neither PLL starts. Both RXs report FAIL(NO_CLOCK) in STATUS.
@@ -321,12 +351,11 @@ each end.
 Results
 ~~~~~~~
 
-The run below is ``python3 -m bigslope.logic --jobs 3`` on commit d0eec0b (run folder
-``/work/runs/logicfast/bench2``), with the real-number model and Icarus 13, three cases at a time. It printed
-failures = 0, bits_checked = 5462912 and overrange_flagged = 1, and took 2476.8 s of CPU time and 18.1 min
-of wall time on a machine loaded to about 9 on 8 cores. The clean-clone CI run of commit 328d164, with the
-model as it stood before, took 7094.7 s for the same cases. The bits are checked against the words sent, so
-a short run like this proves no low error rate.
+The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/trainfix/bench`` on commit 00c59d0
+(real-number model at the parameters of commit bf74c2e, Icarus 13, three cases at a time). It printed
+failures = 0, bits_checked = 5626112 and overrange_flagged = 1, and took 2389.8 s of CPU time and 14 min of
+wall time on a machine loaded to about 20 on 8 cores. The 1000 s asked of the bench is missed. The bits are
+checked against the words sent, so a short run like this proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -338,95 +367,107 @@ a short run like this proves no low error rate.
      - Reason printed
    * - ``from_reset``
      - pass
-     - 237.1
+     - 212.0
      - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
    * - ``word_order``
      - pass
-     - 112.1
+     - 89.3
      - 1276 and 200 words in order on all eight pins.
    * - ``start_word``
      - pass
-     - 108.5
+     - 88.5
      - No word taken before MISSION, word 0 delivered first on both dies.
    * - ``ready_in_frame``
      - pass
-     - 111.7
-     - Far_ready at 35.2 us (A) and 35.1 us (B) after the far READY, MISSION at 43.8 and 35.2 us.
+     - 87.0
+     - Far_ready at 26.5 us (A) and 26.4 us (B) after the far READY, MISSION at 35.1 and 26.5 us.
    * - ``clock_late``
      - pass
-     - 121.5
+     - 106.9
      - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register write.
    * - ``reset_rx_late``
      - pass
-     - 123.5
+     - 127.1
      - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
    * - ``reset_rx_early``
      - pass
-     - 119.1
+     - 113.7
      - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
+   * - ``late_ready``
+     - pass
+     - 130.6
+     - READY at 22.0 us (A) and 39.3 us (B), MISSION at 52.5 us (A) and 43.9 us (B).
    * - ``no_clock``
      - pass
-     - 2.0
+     - 2.1
      - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
    * - ``sleep_wake``
      - pass
-     - 162.6
+     - 128.9
      - Both asleep 3 us with tx_clk running, awake again; words lost in flight 2 (A) and 3 (B).
    * - ``one_asleep``
      - pass
-     - 189.6
+     - 182.0
      - Die B READY again at 60.9 us, die A in MISSION at 74.1 us; link BA kept delivering.
    * - ``detector_sweep``
      - pass
-     - 150.1
+     - 128.2
      - Code 7, 3 moves up and 3 down with no turn back, back to 7.
    * - ``random_reads``
      - pass
-     - 227.4
+     - 195.7
      - 10^4 reads: count 9 5023 times, count 10 4977 times, code 7 held.
    * - ``clock_offset_0_4``
      - pass
-     - 103.3
-     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 19 (B) and 33 (A).
+     - 106.8
+     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 53 (B) and 39 (A).
    * - ``clock_offset_1_5``
      - pass
-     - 105.2
-     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 15 (B) and 58 (A).
+     - 109.0
+     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 50 (B) and 35 (A).
    * - ``clock_offset_2_6``
      - pass
-     - 106.6
-     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 40 (B) and 55 (A).
+     - 110.7
+     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 17 (B) and 31 (A).
    * - ``clock_offset_3_7``
      - pass
-     - 105.4
-     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 37 (B) and 22 (A).
+     - 108.3
+     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 13 (B) and 28 (A).
    * - ``corners``
      - pass
-     - 103.0
-     - AB corners 1 to 2: die B rx_skew 26 range 9 to 43; BA corners 2 to 1: die A rx_skew 25 range 18 to 31.
+     - 110.5
+     - AB corners 1 to 2: die B rx_skew 33 range 15 to 50; BA corners 2 to 1: die A rx_skew 11 range 4 to 18.
    * - ``temp_swing``
      - pass
-     - 115.7
+     - 107.6
      - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
    * - ``rail_step``
      - pass
-     - 101.6
+     - 91.4
      - RX rails stepped by -20 mV (B) and +20 mV (A) in MISSION.
    * - ``overrange``
      - pass
-     - 69.3
+     - 52.1
      - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
    * - ``scan_words``
      - pass
-     - 
-     - Settings chosen with fewer words lie inside the default scan's eye: die A 18 in 8 to 29, die B 19 in 8 to 29.
+     -
+     - Settings chosen with fewer words lie inside the default scan's eye: die A 53 in 42 to 64, die B 53 in 42 to 64.
 
-In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. Die B's errors were zero at 8 to 29, 36
-to 58 and 65 to 87, and in the thousands at the crossings between them, so the eye repeats every 29 settings
-at typical. Both dies chose 47, the middle of 36 to 58, and reached READY at 74 us, as in the CI run. Die A's
-first passing run ends at 29 here and at 28 in the CI run, where setting 29 had 3 errors. In ``corners`` link
-AB's fast RX has two passing runs of about the same width (9 to 43 here, 55 to 90 in the CI run, 35 and 36
-settings), and the noise at their edges decides which is the widest.
+In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 13 to
+35, 42 to 64 and 71 to 93 on die A (12 to 35, 42 to 64 and 70 to 93 on die B, which also passed 0 to 6), so
+the eye repeats every 29 settings at typical. Die A chose 24 in 13 to 35 and die B 24 in 12 to 35, and both
+reached READY at 74 us. ``from_reset`` entered MISSION at 78.7 us (B) and 87.3 us (A). One TX always leaves
+a frame after the other when both RXs become READY in the same frame, because each decodes the far READY
+only after the end of the far status block. In ``corners`` the fast RX of link AB chose 33 in 15 to 50 and
+the slow RX of link BA 11 in 4 to 18, and neither range reached an end of the trim.
+
+With 4 scan words the scans end at 15.5 us, before the second frame's alignment block, and the link is up
+at 26.5 and 35.1 us rather than 35.2 and 43.8 us. Against the run of commit d0eec0b (run folder
+``/work/runs/logicfast/bench2``, another load) the nine cases that use it cost 8 to 34 CPU seconds less
+each. The bench still costs about 2.3 CPU seconds a simulated microsecond with both links running.
+``from_reset``, the cases kept at 8 words and the new case ``late_ready`` cost 1417.6 s together, more
+than the 1000 s asked of the whole bench.
 
 .. figure:: training_trace.png
 
@@ -455,4 +496,8 @@ a slip of the sign convention in the trim code. Every slicer is then trimmed awa
 The fault is held to the row ``logic_failures``. In ``signoff run signoff/bigslope.toml --only faults`` on
 commit d0eec0b the patched bench printed failures = 20: every case ended in FAIL(CAL_RANGE) at the end of
 calibration, except ``no_clock``, where no clock ever runs, and the pseudo-case ``scan_words`` failed for want
-of a chosen setting (166.6 s of CPU time).
+of a chosen setting (166.6 s of CPU time). On commit 00c59d0 the patch applied to a copy of the tree outside the repository and
+``python3 -m bigslope.logic --case from_reset --case overrange`` (run folder ``/work/runs/trainfix/fault``)
+printed failures = 2: both cases stopped at 2.9 us on an RX in FAIL(CAL_RANGE), and ``overrange`` did so on
+die A, whose slicers carry no injected offset.
+

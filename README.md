@@ -103,35 +103,43 @@ The logic bench (`make logic`, `signoff sim signoff/bigslope.toml logic`) runs t
 `bsl_ctrl`, 1 GHz TX clock, `pclk` and reset, joined by one `link_model` each way at full eight-pin width. A
 core on each die sends words while `tx_ready` is high and checks every word delivered with `rx_valid` high
 against the word sent, in order, on every pin. Each case is a separate Icarus run. The figures below come
-from the bench at typical on commit 90424be (models with the parameters committed then), except the
-`corners` case, which was run again on the slow and fast sets of commit 1a3f016. Most cases set the scan to 8
-words a setting and the wake training to 2 frames through the registers; `from_reset` keeps every default.
+from `python3 -m bigslope.logic --jobs 3` on commit 00c59d0 at typical, with the model parameters of commit
+bf74c2e (run folder `/work/runs/trainfix/bench`, model). Every case shortens its training through the SCAN and
+CONTROL registers: the cases about the scan, bring-up times and wake training scan 8 words a setting, the
+others 4, all train at least 2 frames (3 in `one_asleep`), and `from_reset` keeps every default.
 
 | Case | Review item | Result |
 |---|---|---|
-| from_reset | B1, D1, D8 | READY at 74.2 us (A) and 74.1 us (B), 96 settings scanned, no data error |
+| from_reset | B1, D1, D8 | READY at 74.2 us (A) and 74.1 us (B), 96 settings scanned, setting 24 chosen (13 to 35 on A, 12 to 35 on B), no data error |
 | word_order | B2 | 1276 and 200 words in order on all eight pins |
 | start_word | B3 | no word taken before MISSION, word 0 delivered first on both dies |
-| ready_in_frame | B5 | far READY decoded at 35.2 and 35.1 us, MISSION with no other path between the dies |
+| ready_in_frame | B5 | far READY decoded at 26.5 and 26.4 us, MISSION with no other path between the dies |
 | clock_late | B6 | FAIL(NO_CLOCK) at 200.2 us, then READY at 242.4 and 240.4 us with no register write |
 | reset_rx_late | R8 | RX released 20 us after the TX, READY at 50.6 and 48.0 us |
 | reset_rx_early | R8 | RX released 149.8 us before the clocks start, READY at 180.4 us |
+| late_ready | B5 | die B's RX READY at 39.3 us, 17 us after die A's; both TXs in MISSION (43.9 and 52.5 us), neither before its own READY |
 | no_clock | | FAIL(NO_CLOCK) at 200.2 us, read in STATUS |
 | sleep_wake | R6, R7 | both links asleep 3 us with `tx_clk` running, no wrong word; 2 and 3 accepted words lost in flight |
 | one_asleep | E4 | die B READY again at 60.9 us, before die A's TX re-entered MISSION at 74.1 us; the other link kept delivering |
-| detector_sweep | R5 | the code follows 7 to 11 and back with no turn back and no data error |
+| detector_sweep | R5 | the code follows the detector 3 steps up and 3 down from 7 with no turn back and no data error |
 | random_reads | C7, E5 | 10^4 reads of 9 (5023) and 10 (4977) stages, code 7 held |
 | clock_offset_k_k+4 | E3 | every offset from 0 to 7/8 UI reaches READY at 30.7 us |
-| corners | C1, D2 | slow TX to fast RX chose setting 73 (range 55 to 90), fast TX to slow RX chose 25 (18 to 31); neither hit an end of the range |
+| corners | C1, D2 | slow TX to fast RX chose setting 33 (range 15 to 50), fast TX to slow RX chose 11 (4 to 18); neither hit an end of the range |
 | temp_swing | D6 | scan at -40 C, MISSION at 105 C, no data error |
 | rail_step | E2 | RX rails stepped by -20 and +20 mV in MISSION, no data error |
 | overrange | | an offset beyond the trim range ends in FAIL(CAL_RANGE), read in STATUS |
 
-In that run the bench printed `failures = 1` (the `corners` case, whose fast TX then read the typical set; run again on the committed sets it passes), `bits_checked = 5299584` and
-`overrange_flagged = 1`, in 7415 CPU seconds. The bench costs about 8 CPU seconds a simulated microsecond with
-both links running, so it is the largest logic cost in CI. The reset test (`make reset-test`) checks all 383
-output bits of `bsl_ctrl` after reset and finds none unknown (commit of this change). Sleeping loses the two or
-three words that are still in the far RX's pipeline when its clock stops, which the core must resend.
+The bench printed `failures = 0`, `bits_checked = 5626112` and `overrange_flagged = 1`, in 2389.8 CPU
+seconds and 14 minutes of wall time, three cases at a time on a machine loaded to about 20. That misses the
+1000 CPU seconds asked of it. The bench costs about 2.3 CPU seconds a simulated microsecond with both links
+running, and `from_reset`, the cases kept at 8 scan words and `late_ready` took 1418 of those seconds. The
+reset test (`python3 -m bigslope.logic --reset`, run folder `/work/runs/trainfix/reset`) checks all 383 output
+bits of `bsl_ctrl` after reset and finds none unknown. Sleeping loses the two or three words that are still in
+the far RX's pipeline when its clock stops, which the core must resend.
+
+Under auto-go a TX leaves TRAIN only after a frame whose whole status block carried its own RX's READY, as
+well as the far READY and the wake-frame minimum. Before this rule, case `late_ready` hung with die A's TX in
+TRAIN (`doc/design_notes.rst`, Training exit).
 
 The model's parameters (`model/params.svh`, written by `python3 -m bigslope.model_params`) come from benches
 detector, ser8to1, slicer_search, channel_steps, clockpath and slicer_timing at typical, slow and fast on the
