@@ -391,8 +391,9 @@ real-number model at typical under Icarus 13, while the controller and its bench
   faster. The forwarded clock never toggled there: ``rnm_serialiser`` schedules its bit slots with
   nonblocking assignments under run-time intra-assignment delays, and ``clock_din`` did not move. The bench stays
   on Icarus. It costs about 8 CPU seconds a simulated microsecond with both links running on a loaded machine,
-  and about 0.5 with both PLLs stopped, so the cases shorten the scan (8 words a setting) and the minimum
-  training (2 frames) through the registers wherever the case does not test those values.
+  and about 0.5 with both PLLs stopped, so the cases shorten the scan and the minimum training (2 frames)
+  through the registers wherever the case does not test those values (``doc/logic.rst`` lists each case's
+  settings).
 * The TX sends at least ``wake_frames`` frames after every DETECT, reset included, so a bring-up with the default
   of 8 enters MISSION about 70 us after reset, whatever the RX does.
 
@@ -889,7 +890,7 @@ ended die A's LOCK at 14.0 us and die B's at 17.7 us, so die A's RX was READY at
 B's at 30.6 us. Die B's TX left TRAIN at 26.5 us on die A's READY, its frames stopped, die A never decoded
 ``far_ready`` and its TX stayed in TRAIN until the 80 us limit. A TX that leaves TRAIN before its own die's RX
 is READY can therefore hold the other direction in TRAIN for good. With 8 words both scans end in the same
-frame. The bench keeps 8 words, the RTL is unchanged, and the hazard is open.
+frame. The hazard was then closed in the RTL (Training exit, below).
 
 Lane run time
 -------------
