@@ -373,20 +373,38 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
 
 ### CI
 
-The clean-clone run of `.ci/run` on commit 328d164, the first with the controller, the faster slicer and the
-two-chain clkrx, took 4081 s (68 minutes) and ended SIGNOFF FAIL. Every failure but one stood on the pending
-list, and 358 tests and the logic fault passed. Bench `clockpath` ran out of its 60 minutes at typical and fast:
-the two trim chains double its clock devices, and it ran at niceness 10 beside the lanes and the logic bench
-(about 2 CPU hours in Icarus), at a load average near 17. Its limit is now 150 minutes (commit 936ebf2), which
-was not run again. The 45 minutes asked for CI are missed until the logic bench and bench `clockpath` cost
-less. The earlier runs below used the single chain and no logic bench.
+The clean-clone run of `.ci/run` on commit ce65488 (a fresh clone with a copy of shared/ beside it, an empty
+HOME, nothing else running on the 8-core machine) took 3027 s (50 minutes) and ended SIGNOFF OPEN with every
+failure on the pending list: 373 tests passed, 25 of 40 spec items passed in 2868 s, and the logic fault was
+caught in 47 s. The specification aims CI at 30 minutes, and 45 is the most we allow it, so this run is about
+5 minutes over. The run is CPU-bound: its ngspice
+and vvp processes used about 21000 CPU seconds (sampled every 10 s from /proc), 7.3 of the 8 threads on
+average over the spec check.
+
+| Bench | CPU seconds, three corners | |
+|---|---|---|
+| lane | 11743 | two PRBS7 runs a corner, 5.7 to 8.2 CPU s a simulated bit |
+| clockpath | 2958 | 1637 at typical and 2293 at fast before its stand-ins and KLU (design notes, Clock path bench CPU) |
+| logic | 2557 | 7095 before the faster models (design notes, Logic bench CPU time) |
+| clkrx_static | 1506 | |
+| slicer_timing | 1190 | |
+| txout_own, detector, capture | 1061 | |
+
+Bench `clockpath` finished every corner, with worst sampling offsets of -0.027, -0.045 and -0.050 UI at
+typical, slow and fast. The fast corner's lane was the last to finish: its PRBS7 runs started 22 minutes into
+the run and took 23 more beside the other benches. A further cut of about 2500 CPU seconds is needed, most
+likely in the lane, where the attempts so far are in the design notes (Lane run time).
+
+The run of commit 328d164, the first with the controller, the faster slicer and the two-chain clkrx, took
+4081 s and ended SIGNOFF FAIL, because bench `clockpath` ran out of its 60 minutes at typical and fast.
+The earlier runs below used the single chain and no logic bench.
 
 The clean-clone run of `.ci/run` on commit 8e6a464 (a fresh clone with a copy of shared/ beside it, an empty
 HOME, nothing else running on the 8-core machine) took 2132 s, 36 minutes, and ended SIGNOFF OPEN with every
 failure on the pending list: 248 tests passed and 19 of 38 spec items passed, the others being the rows of
 parts not built yet. The runs of commits b65bb62 and 7f7ce11 took 3362 s and 2803 s.
 
-Three changes brought it under the 45 minutes asked:
+Three changes brought it under 45 minutes:
 - Bench `clockpath` ran its 62 ns trim sweep at the fine step, 27 CPU minutes a run and six runs. The sweep now
   runs at the lane's fast settings and only chooses the setting; a run at the fine step at that setting gives
   the offsets, the setting is chosen again on the sweep's edges moved by that run's offset error, and a second
