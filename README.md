@@ -376,8 +376,8 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
 The clean-clone run of `.ci/run` on commit ce65488 (a fresh clone with a copy of shared/ beside it, an empty
 HOME, nothing else running on the 8-core machine) took 3027 s (50 minutes) and ended SIGNOFF OPEN with every
 failure on the pending list: 373 tests passed, 25 of 40 spec items passed in 2868 s, and the logic fault was
-caught in 47 s. The specification aims CI at 30 minutes, and 45 is the most we allow it, so this run is about
-5 minutes over. The run is CPU-bound: its ngspice
+caught in 47 s. The specification aims CI at 30 minutes, and we hold it to 45 at most, which this run misses by
+about 5 minutes. The run is CPU-bound: its ngspice
 and vvp processes used about 21000 CPU seconds (sampled every 10 s from /proc), 7.3 of the 8 threads on
 average over the spec check.
 
