@@ -1,8 +1,5 @@
-import shutil
 import subprocess
 from pathlib import Path
-
-import pytest
 
 MODEL = Path(__file__).resolve().parent.parent / "model"
 SOURCES = sorted(MODEL.glob("*.sv"))

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bigslope import measure, prbs, pvtmap, skew, spice
+from bigslope import lane, measure, prbs, pvtmap, skew, spice
 from bigslope.benches.clkrx import TOP_SETTING, line_levels
-from bigslope import lane
 from bigslope.lane import FAST_STEP
 
 UI = 500e-12

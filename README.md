@@ -79,7 +79,8 @@ processes shared the 8 threads, the fast corner's deck took 8.6 CPU seconds a bi
 ### Lane with the faster slicer and the two-chain clkrx
 
 The clean-clone CI run of commit 328d164 ran the same lane bench on the faster slicer and the two-chain clkrx
-(schematic, 254 bits a corner):
+(schematic, 254 bits a corner). The CI run of commit ce65488, on the same circuits and lane bench, printed the
+same figures to the digits below, except 8.2 rather than 8.5 CPU seconds a bit at fast:
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
