@@ -18,6 +18,10 @@ BENCH_TOP = "bsl_link_tb"
 RESET_TOP = "bsl_reset_tb"
 BENCH_FILES = ["apb_master.sv", "bsl_core.sv", "bsl_die.sv", "bsl_link_tb.sv"]
 MAX_JOBS = 4
+SIMULATORS = ("verilator", "icarus")
+
+# Variables start at 0 whatever the run's plusargs, and modules without a timescale take the bench's.
+VERILATOR_OPTIONS = ["--binary", "--timing", "--timescale", "1ps/1fs", "--x-assign", "0", "--x-initial", "0"]
 
 # Link AB runs a slow TX into a fast RX, link BA a fast TX into a slow RX (corner 0 typical, 1 slow, 2 fast).
 VARIANTS = {
@@ -103,23 +107,47 @@ def sources(top):
     return _package_first(rtl) + _package_first(models) + tb
 
 
-def compile_bench(folder, top, parameters=None, name=None):
-    for tool in ("iverilog", "vvp"):
+@dataclass
+class Program:
+    simulator: str
+    path: Path
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
+
+    def command(self, plusargs):
+        if self.simulator == "icarus":
+            return ["vvp", "-n", str(self.path), *plusargs]
+        return [str(self.path), *plusargs]
+
+
+def compile_bench(folder, top, parameters=None, name=None, simulator="icarus", jobs=1):
+    if simulator not in SIMULATORS:
+        raise LogicError(f"no such simulator: {simulator}")
+    tools = ("iverilog", "vvp") if simulator == "icarus" else ("verilator",)
+    for tool in tools:
         if shutil.which(tool) is None:
-            raise LogicError(f"{tool} not found on PATH; Icarus Verilog runs the logic bench")
+            raise LogicError(f"{tool} not found on PATH; the logic bench was asked to run on {simulator}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = folder / f"{name or top}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, "-I", str(TB), "-I", str(MODEL)]
-    for key, value in (parameters or {}).items():
-        command += ["-P", f"{top}.{key}={value}"]
-    command += [str(path) for path in sources(top)]
-    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"{name or top}.compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0 or not output.is_file():
-        text = (compiled.stderr or compiled.stdout).strip()
-        raise LogicError(f"iverilog failed on {top}: {text[-2000:]}")
-    return output
+    name = name or top
+    files = [str(path) for path in sources(top)]
+    if simulator == "icarus":
+        output = folder / f"{name}.vvp"
+        command = ["iverilog", "-g2012", "-o", str(output), "-s", top, "-I", str(TB), "-I", str(MODEL)]
+        command += [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
+    else:
+        build = folder / name
+        output = build / name
+        command = ["verilator", *VERILATOR_OPTIONS, "-j", str(max(1, jobs)), "--Mdir", str(build), "-o", name,
+                   "--top-module", top, f"-I{TB}", f"-I{MODEL}"]
+        command += [f"-G{key}={value}" for key, value in (parameters or {}).items()]
+    command += files
+
+    # Compiler output goes to the log; the compile's CPU time is the bench's too.
+    returncode, text, cpu, wall = run_measured(command, folder, f"{name}.compile.log")
+    if returncode != 0 or not output.is_file():
+        raise LogicError(f"{command[0]} failed on {top}: {text.strip()[-2000:]}")
+    return Program(simulator, output, cpu, wall)
 
 
 def parse_case(name, output, returncode):
@@ -145,7 +173,7 @@ def parse_case(name, output, returncode):
             chosen[match[1]] = (int(match[2]), int(match[3]), int(match[4]), bool(match[5]))
 
     if returncode != 0:
-        return Result(name, False, 1, 0, f"vvp exited with code {returncode}", scan, chosen)
+        return Result(name, False, 1, 0, f"the simulation exited with code {returncode}", scan, chosen)
     if not found:
         return Result(name, False, 1, 0, "no case line (crash or early end)", scan, chosen)
     if len(found) > 1:
@@ -162,10 +190,10 @@ def parse_case(name, output, returncode):
     return Result(name, passed, failures, int(match[4]), match[5].strip(), scan, chosen)
 
 
-def run_measured(command, folder):
-    """Runs one simulation with its output in folder/bench.log, and returns its exit code, its output, and
-    the CPU and wall seconds that it took on its own."""
-    log = Path(folder) / "bench.log"
+def run_measured(command, folder, log_name="bench.log"):
+    """Runs one command with its output in folder/log_name, and returns its exit code, its output, and
+    the CPU and wall seconds that it and its children took."""
+    log = Path(folder) / log_name
     start = time.monotonic()
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -178,7 +206,7 @@ def run_measured(command, folder):
 def run_case(case, program, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    returncode, output, cpu, wall = run_measured(["vvp", "-n", str(program), *case.plusargs], folder)
+    returncode, output, cpu, wall = run_measured(program.command(case.plusargs), folder)
     result = parse_case(case.name, output, returncode)
     result.cpu_seconds = cpu
     result.wall_seconds = wall
@@ -223,26 +251,39 @@ def inside_eye(reference, fast):
                                     + ", ".join(notes))
 
 
-def run_bench(folder, names=None, jobs=MAX_JOBS):
+def run_bench(folder, names=None, jobs=MAX_JOBS, simulator="verilator"):
+    """Compiles the bench once for each variant the cases need, then runs the cases. Returns the results
+    and the compiled programs."""
     cases = [case for case in CASES if names is None or case.name in names]
     if names is not None and len(cases) != len(set(names)):
         unknown = sorted(set(names) - {case.name for case in CASES})
         raise LogicError(f"no such case: {', '.join(unknown)}")
     folder = Path(folder)
-    programs = {variant: compile_bench(folder / "compile", BENCH_TOP, VARIANTS[variant], f"bench_{variant}")
-                for variant in sorted({case.variant for case in cases})}
+    jobs = max(1, min(jobs, MAX_JOBS))
+    variants = sorted({case.variant for case in cases})
+
+    # COMPILE
+    # Each variant compiles with an equal share of the jobs, all at once.
+    share = max(1, jobs // len(variants))
+    with ThreadPoolExecutor(max_workers=min(jobs, len(variants))) as pool:
+        futures = {variant: pool.submit(compile_bench, folder / "compile", BENCH_TOP, VARIANTS[variant],
+                                        f"bench_{variant}", simulator, share)
+                   for variant in variants}
+        programs = {variant: future.result() for variant, future in futures.items()}
+
+    # CASES
     order = sorted(cases, key=lambda case: not case.long)
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case.name: pool.submit(run_case, case, programs[case.variant], folder / case.name)
                    for case in order}
         results = [futures[case.name].result() for case in cases]
     by_name = {result.name: result for result in results}
     if "from_reset" in by_name and "word_order" in by_name:
         results.append(inside_eye(by_name["from_reset"], by_name["word_order"]))
-    return results
+    return results, programs
 
 
-def report_bench(results, full):
+def report_bench(results, full, programs=None, simulator="verilator"):
     for result in results:
         if result.name == "from_reset":
             for line in scan_summary(result):
@@ -250,9 +291,12 @@ def report_bench(results, full):
     for result in results:
         verdict = "PASS" if result.passed else "FAIL"
         print(f"case {result.name}: {verdict}, {result.reason}")
+    for variant, program in sorted((programs or {}).items()):
+        print(f"time compile {variant}: {program.cpu_seconds:.1f} CPU s, {program.wall_seconds:.1f} s wall")
     for result in results:
         if result.wall_seconds > 0.0:
             print(f"time case {result.name}: {result.cpu_seconds:.1f} CPU s, {result.wall_seconds:.1f} s wall")
+    print(f"simulator = {simulator}")
     failures = sum(result.failures if not result.passed else 0 for result in results)
     bits = sum(result.bits for result in results)
     overrange = next((result for result in results if result.name == "overrange"), None)
@@ -266,9 +310,10 @@ def report_bench(results, full):
 
 
 def run_reset(folder):
+    """The reset test runs on Icarus only, because it looks for unknown bits."""
     folder = Path(folder)
     program = compile_bench(folder / "compile", RESET_TOP)
-    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    ran = subprocess.run(program.command([]), cwd=folder, capture_output=True, text=True)
     output = ran.stdout + ran.stderr
     (folder / "reset.log").write_text(output)
     if ran.returncode != 0:
@@ -286,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--reset", action="store_true", help="run the reset test instead of the bench")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="simulations at once, at most 4")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator",
+                        help="simulator of the bench (the reset test always runs on Icarus)")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/logic)")
     args = parser.parse_args(argv)
 
@@ -296,11 +343,11 @@ def main(argv=None):
             print(f"unknown_outputs = {unknown}")
             print(f"outputs_checked = {checked}")
             return 0
-        results = run_bench(folder, args.case, args.jobs)
+        results, programs = run_bench(folder, args.case, args.jobs, args.simulator)
     except LogicError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    report_bench(results, args.case is None)
+    report_bench(results, args.case is None, programs, args.simulator)
     return 0
 
 

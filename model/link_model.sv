@@ -78,9 +78,11 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
     .rail_mv(rx_rail_mv), .offset_ps(clk_offset_ps), .jitter_ps(jitter_ps), .rx_clk(rx_clk)
   );
 
-  logic rx_clk_n;
+  // Starts high without an edge. A continuous inverse rose from unknown at time 0 in Icarus and made the odd
+  // slicers decide once on the floating pads, which a 2-state simulator does not do.
+  logic rx_clk_n = 1'b1;
 
-  assign rx_clk_n = ~rx_clk;
+  always @(rx_clk) rx_clk_n = ~rx_clk;
 
   // CHANNEL
   // Each driver's transitions go into the channel as they happen, and each bank of slicers' request is

@@ -15,7 +15,10 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   output logic       rx_clk
 );
 
-  int seed = SEED;
+  // Each draw goes through seed and is kept in draws, because Verilator 5.046 takes the seed of $dist_normal
+  // for an output only and drops a value that it was given before.
+  int draws = SEED;
+  int seed;
 
   // DELAY
   // Pad delay of the clock line at the code in force, then clkrx at the setting, scaled by temperature and
@@ -47,17 +50,30 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   // A floating clock pad gives no edges, so rx_clk stops.
   initial rx_clk = 1'b0;
 
-  always @(clock_din) begin
+  // The path is longer than a clock period, so each edge waits in a forked process of its own.
+  task automatic arrive(input logic level, input real delay);
+    #(delay);
+    rx_clk <= level;
+  endtask
+
+  always begin
     real delay;
+    @(clock_din);
     if (driven) begin
       if (code != pad_code) begin
         pad_code = code;
         pad_ps   = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(code)));
       end
       delay = pad_ps + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
-      if (jitter_ps != 0.0) delay += jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      if (clock_din) rx_clk <= #(delay) 1'b1;
-      else           rx_clk <= #(delay + spread_ps) 1'b0;
+      if (jitter_ps != 0.0) begin
+        seed   = draws;
+        delay += jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        draws  = seed;
+      end
+      if (!clock_din) delay += spread_ps;
+      fork
+        arrive(clock_din, delay);
+      join_none
     end
   end
 

@@ -46,9 +46,22 @@ module rnm_serialiser #(parameter int CORNER = 0) (
 
   initial latency_ps = rnm_params::ser_latency_ps(CORNER);
 
-  always @(negedge ld_clk)
-    for (int k = 0; k < 8; k++)
-      slot <= #(latency_ps + k * rnm_params::UI_PS) slot_of(d, k);
+  // Each word runs in a forked process of its own, because the latency is longer than a word and Verilator
+  // keeps a single pending value for each intra-assignment delay.
+  task automatic send(input logic [63:0] word);
+    #(latency_ps);
+    for (int k = 0; k < 8; k++) begin
+      if (k > 0) #(rnm_params::UI_PS);
+      slot <= slot_of(word, k);
+    end
+  endtask
+
+  always begin
+    @(negedge ld_clk);
+    fork
+      send(d);
+    join_none
+  end
 
   // PARKING
   // The output latch follows mux_en during the low clock phase, so the pads park after a low phase and

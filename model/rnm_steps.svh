@@ -23,7 +23,9 @@ package rnm_steps;
   bit  loaded    [CORNERS * 16];
   int  source_of [CORNERS * 16];    // table code of each code plus one, 0 until its first use
 
+  // Kept out of line, because Verilator would otherwise copy the four tables into every caller.
   function automatic real sample_mv(input int corner, input int kind, input int code, input int index);
+    /* verilator no_inline_task */
     case (kind)
       0:       return rnm_params::own_rise_mv(corner, code, index);
       1:       return rnm_params::own_fall_mv(corner, code, index);

@@ -161,7 +161,7 @@ module bsl_die
   always @(posedge ctrl.rx.scan.setting_done) begin
     #1;
     scan_settings++;
-    scan_errors[ctrl.rx.scan.last_setting] = ctrl.rx.scan.last_errors;
+    scan_errors[ctrl.rx.scan.last_setting] = int'(ctrl.rx.scan.last_errors);
     if (print_scan)
       $display("scan die=%s setting=%0d errors=%0d", name, ctrl.rx.scan.last_setting, ctrl.rx.scan.last_errors);
     if (trace != 0)
@@ -196,8 +196,8 @@ module bsl_die
     int    start;
     int    width;
     string end_note;
-    start = ctrl.rx.scan.range_start;
-    width = ctrl.rx.scan.range_width;
+    start = int'(ctrl.rx.scan.range_start);
+    width = int'(ctrl.rx.scan.range_width);
     end_note = "";
     if (start == 0 || start + width - 1 >= SKEW_TOP) end_note = " at an end";
     return $sformatf("die %s rx_skew %0d range %0d to %0d%s", name, rx_skew, start, start + width - 1, end_note);

@@ -301,6 +301,7 @@ task automatic case_random_reads();
   int         seen_high;
   int         changes;
   int         seed;
+  int         coin;
   int         b_target;
   logic [3:0] held;
   limit_us = 220.0;
@@ -314,7 +315,7 @@ task automatic case_random_reads();
     scales[k] = 0.8 + 0.02 * k;
     ab.det_scale = scales[k];
     repeat (24) @(negedge a_tx_clk);
-    counts[k] = die_a.ctrl.det_count;
+    counts[k] = int'(die_a.ctrl.det_count);
   end
 
   // The first boundary of the code at or above the nominal delay (k = 10), else the nearest below it
@@ -348,11 +349,12 @@ task automatic case_random_reads();
   seen_low = 0;
   seen_high = 0;
   changes = 0;
+  // The reads are drawn with $dist_normal, which gives the same sequence in Icarus and Verilator.
   seed = 5;
   for (int read = 0; read < 10000; read++) begin
     @(posedge die_a.tx_wclk);
-    ab.det_scale = ($urandom(seed) % 2 == 0) ? scale_low : scale_high;
-    seed = seed + 1;
+    coin = $dist_normal(seed, 0, 1000);
+    ab.det_scale = (coin < 0) ? scale_low : scale_high;
     @(negedge die_a.tx_wclk);
     if (die_a.ctrl.det_count == 5'(counts[low])) seen_low++;
     else if (die_a.ctrl.det_count == 5'(counts[high])) seen_high++;

@@ -1,5 +1,6 @@
 // Logic bench: two dies, each with its controller and core, joined by one link model each way.
 `timescale 1ps/1fs
+// verilator lint_off ZERODLY
 module bsl_link_tb
   import bsl_pkg::*;
 #(
