@@ -1,4 +1,6 @@
+import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -184,3 +186,89 @@ def test_a_failing_run_keeps_its_exit_code(tmp_path):
     assert code == 3 and output.strip() == "x"
     result = parse_case("from_reset", output, code)
     assert not result.passed
+
+
+def test_missing_verilator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None if tool == "verilator" else "/usr/bin/" + tool)
+    with pytest.raises(LogicError, match="verilator not found"):
+        logic.compile_bench(tmp_path, logic.BENCH_TOP, simulator="verilator")
+
+
+def test_unknown_simulator_is_refused(tmp_path):
+    with pytest.raises(LogicError, match="no such simulator"):
+        logic.compile_bench(tmp_path, logic.BENCH_TOP, simulator="nokit")
+
+
+def test_each_simulator_runs_its_own_program(tmp_path):
+    assert logic.Program("icarus", tmp_path / "b.vvp").command(["+case=x"]) == ["vvp", "-n", str(tmp_path / "b.vvp"),
+                                                                               "+case=x"]
+    assert logic.Program("verilator", tmp_path / "b").command(["+case=x"]) == [str(tmp_path / "b"), "+case=x"]
+
+
+def test_verilator_options_stay_portable():
+    assert not any("march" in option for option in logic.VERILATOR_OPTIONS)
+    assert "--timing" in logic.VERILATOR_OPTIONS
+
+
+def test_failed_compile_is_reported(tmp_path, monkeypatch):
+    tb = tmp_path / "tb"
+    tb.mkdir()
+    (tb / "bsl_reset_tb.sv").write_text("module bsl_reset_tb; initial begin x = 1; end endmodule\n")
+    monkeypatch.setattr(logic, "TB", tb)
+    with pytest.raises(LogicError, match="iverilog failed"):
+        logic.compile_bench(tmp_path / "run", logic.RESET_TOP)
+
+
+# SIMULATORS AGREE
+# The serialiser and clock path alone, in both simulators: every forwarded clock edge at the same time.
+EDGES_TB = Path(__file__).resolve().parent / "cases" / "model_edges_tb.sv"
+EDGE_SOURCES = [logic.MODEL / "rnm_serialiser.sv", logic.MODEL / "rnm_clockpath.sv", EDGES_TB]
+
+
+def edges_log(tmp_path, simulator):
+    folder = tmp_path / simulator
+    folder.mkdir()
+    if simulator == "icarus":
+        build = ["iverilog", "-g2012", f"-I{logic.MODEL}", "-o", str(folder / "edges.vvp"), *map(str, EDGE_SOURCES)]
+        run = ["vvp", "-n", str(folder / "edges.vvp")]
+    else:
+        build = ["verilator", *logic.VERILATOR_OPTIONS, "-j", "1", "--Mdir", str(folder), "-o", "edges",
+                 "--top-module", "model_edges_tb", f"-I{logic.MODEL}", *map(str, EDGE_SOURCES)]
+        run = [str(folder / "edges")]
+    built = subprocess.run(build, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    ran = subprocess.run(run, capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 0, ran.stderr
+    return [line for line in ran.stdout.splitlines() if line.split(" ")[0] in ("din", "rx_clk", "edges")]
+
+
+def read_edges(lines):
+    edges = {"din": [], "rx_clk": []}
+    for line in lines:
+        kind, *rest = line.split()
+        if kind in edges:
+            edges[kind].append((float(rest[0]), int(rest[1])))
+    return edges
+
+
+def test_simulators_agree_on_forwarded_clock(tmp_path):
+    icarus = edges_log(tmp_path, "icarus")
+    verilator = edges_log(tmp_path, "verilator")
+    assert icarus[-1] == "edges din=86 rx_clk=81 pin0=45", icarus[-1]
+    assert verilator == icarus
+
+    edges = read_edges(icarus)
+    din = edges["din"]
+    assert [level for _, level in din] == [1, 0] * 43
+    assert all(abs(later - earlier - 500.0) < 1e-6 for (earlier, _), (later, _) in zip(din, din[1:]))
+
+    # Each rx_clk edge follows its own clock_din edge by the path delay, with jitter.
+    delays = [clock - start for (start, _), (clock, _) in zip(din, edges["rx_clk"])]
+    assert all(1900.0 < delay < 2400.0 for delay in delays)
+    assert max(delays) - min(delays) > 10.0
+    assert [level for _, level in edges["rx_clk"]] == [level for _, level in din[:81]]
+
+
+def test_edge_log_read_in_order():
+    edges = read_edges(["din 10.0 1", "rx_clk 1510.5 1", "din 510.0 0", "edges din=2 rx_clk=1 pin0=0"])
+    assert edges == {"din": [(10.0, 1), (510.0, 0)], "rx_clk": [(1510.5, 1)]}

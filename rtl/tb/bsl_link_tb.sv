@@ -47,6 +47,13 @@ module bsl_link_tb
   logic preset_b;
 
   initial begin
+`ifdef VERILATOR
+    // A 2-state simulator starts them at 0, which would give no falling edge.
+    rst_a    = 1'b1;
+    rst_b    = 1'b1;
+    preset_a = 1'b1;
+    preset_b = 1'b1;
+`endif
     #1;
     rst_a    = 1'b0;
     rst_b    = 1'b0;
