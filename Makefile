@@ -42,5 +42,5 @@ reset-test:
 	signoff sim $(CONFIG) reset --corner typical
 
 training-trace:
-	$(PYTHON) -m bigslope.logic --case from_reset --out build/logic
+	$(PYTHON) -m bigslope.logic --simulator icarus --case from_reset --out build/logic
 	$(PYTHON) -m bigslope.training_trace build/logic/from_reset/trace.csv doc/training_trace.png

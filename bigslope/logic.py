@@ -296,7 +296,7 @@ def report_bench(results, full, programs=None, simulator="verilator"):
     for result in results:
         if result.wall_seconds > 0.0:
             print(f"time case {result.name}: {result.cpu_seconds:.1f} CPU s, {result.wall_seconds:.1f} s wall")
-    print(f"simulator = {simulator}")
+    print(f"simulator: {simulator}")
     failures = sum(result.failures if not result.passed else 0 for result in results)
     bits = sum(result.bits for result in results)
     overrange = next((result for result in results if result.name == "overrange"), None)

@@ -389,8 +389,9 @@ real-number model at typical under Icarus 13, while the controller and its bench
   reduction XOR against ``1'bx`` instead.
 * We tried Verilator 5.046 (``--binary --timing``) for speed, because it ran the model alone about 100 times
   faster. The forwarded clock never toggled there: ``rnm_serialiser`` schedules its bit slots with
-  nonblocking assignments under run-time intra-assignment delays, and ``clock_din`` did not move. The bench stays
-  on Icarus. It costs about 8 CPU seconds a simulated microsecond with both links running on a loaded machine,
+  nonblocking assignments under run-time intra-assignment delays, and ``clock_din`` did not move. The bench stayed
+  on Icarus then (the cause and the move to Verilator are under Logic bench CPU time, Verilator). It cost about 8
+  CPU seconds a simulated microsecond with both links running on a loaded machine,
   and about 0.5 with both PLLs stopped, so the cases shorten the scan and the minimum training (2 frames)
   through the registers wherever the case does not test those values (``doc/logic.rst`` lists each case's
   settings).
@@ -891,6 +892,76 @@ B's at 30.6 us. Die B's TX left TRAIN at 26.5 us on die A's READY, its frames st
 ``far_ready`` and its TX stayed in TRAIN until the 80 us limit. A TX that leaves TRAIN before its own die's RX
 is READY can therefore hold the other direction in TRAIN for good. With 8 words both scans end in the same
 frame. The hazard was then closed in the RTL (Training exit, below).
+
+Verilator
+~~~~~~~~~
+
+The bench now runs on Verilator 5.046 (``--binary --timing``). ``python3 -m bigslope.logic`` compiles the
+bench top once for each model variant (typical and crossed), both at once, and runs the cases with the same
+plusargs as before. ``--simulator icarus`` runs the bench on Icarus as before, and the reset test stays on
+Icarus, because it looks for unknown bits. We found four causes of the stalled forwarded clock met earlier and
+of differences between the two simulators, by printing the clock edges, the slicer seeds and the decisions of
+case ``from_reset`` in scratch copies under both:
+
+* Verilator keeps one pending value for each statement with an intra-assignment delay (``x <= #d v``). A
+  second assignment from the same statement before the first lands replaces the value in flight. The
+  serialiser placed a word's eight bits with one such statement, and the clock path's delay (1.3 ns at
+  setting 0, more above it) is longer than half a clock period, so ``clock_din`` and ``rx_clk`` hardly moved.
+  Each word and each clock edge now waits in a forked process of its own (``fork`` and ``join_none`` around an
+  automatic task). The
+  other intra-assignment delays (``ld_clk``, the detector's hold, the slicer's clock-to-q, the core's 1 ps)
+  never have two values in flight from one statement.
+* Verilator 5.046 takes the seed of ``$dist_normal`` for an output only. In the clock path, where
+  ``int seed = SEED`` was read nowhere else, it dropped the initial value and started the jitter draws from
+  seed 0. The clock path now copies its state into the seed before each draw and back after it, as the
+  slicers already did.
+* ``rx_clk_n`` was a continuous ``~rx_clk``. In Icarus it rose from unknown at time 0, so the odd slicers
+  decided once on the floating pads and each drew one noise sample that Verilator never drew. Every later
+  draw was then one apart, and the error counts at the eye edges differed (913 in Icarus against 919 in
+  Verilator at die A's setting 8). ``rx_clk_n`` now starts high without an edge.
+* ``$urandom(seed)`` gives another sequence in each simulator, so ``random_reads`` draws its reads with
+  ``$dist_normal``.
+
+Verilator first copied the four step tables into every caller of ``rnm_steps::load``: 157 MB of C++ and 283
+CPU seconds of compile. ``sample_mv`` is now kept out of line (``verilator no_inline_task``), which gives 13 MB
+and 60 to 90 CPU seconds a variant, depending on the load. At ``-O1`` the compile took as long, and at ``-O0`` it
+took 42 s but ``from_reset`` ran 56 s rather than 9 s, so the default (``-Os``) is kept. The bench resets start
+high under Verilator (``ifdef VERILATOR``), so that every flop on ``rst_n`` or ``preset_n`` sees the falling edge
+at 1 ps as in Icarus.
+
+The two simulators then agree exactly. The Icarus bench on commit 20e67d8 (run folder
+``/work/runs/logicvl/ic_bench1``) and the Verilator bench on commit 5b7978f (``/work/runs/logicvl/vl_bench2``),
+whose sources differ only in the reset block that Icarus does not compile, printed the same lines in every
+case: verdicts, reasons, READY, MISSION and FAIL times, chosen settings and ranges, every scan count, words
+checked and lost. Only the order of the state lines at time 0 differs. The trace of ``from_reset`` differs
+before the first ``tx_clk`` edge only. Under Verilator, flops behind the reset synchronisers are 0 until their
+clock's first edge (``seg_code`` reads 0 until 201.6 ns on die A and 302.0 ns on die B), where Icarus
+records the reset values at 1 ps. The bench's checks for unknown values (``seg_code`` unknown, ``rx_valid``
+unknown) can't fire in a 2-state simulator. The reset test covers unknown outputs, and ``--simulator icarus``
+runs the bench 4-state.
+
+Against the Icarus bench of commit 3bc40e9 before these changes (``/work/runs/logicvl/icarus_base``), every
+case gives the same verdict, READY and MISSION times and chosen settings on the new models. Two figures
+moved: the eye-edge error counts of ``from_reset`` (the time-0 draw), which moved die A's passing run from
+13 to 35 to 12 to 35 with 24 still chosen, and the ``random_reads`` split, 4958 and 5042 rather than 5023
+and 4977.
+
+CPU time of the whole bench, ``python3 -m bigslope.logic --jobs 3`` on this machine at a load of 2 to 7 (model):
+
+=========  =======  ==================================  ============  =============  ========
+Simulator  Commit   Run folder                          CPU s, total  of it compile  Wall
+=========  =======  ==================================  ============  =============  ========
+Icarus     3bc40e9  ``/work/runs/logicvl/icarus_base``  1064.2        0.9            9.1 min
+Icarus     20e67d8  ``/work/runs/logicvl/ic_bench1``    1144.3        0.8            6.5 min
+Verilator  5b7978f  ``/work/runs/logicvl/vl_bench2``    284.1         175.7          2.1 min
+=========  =======  ==================================  ============  =============  ========
+
+The Icarus run of 3bc40e9 ran two cases at a time, the others three. Every run printed failures = 0,
+bits_checked = 5626112 and overrange_flagged = 1. The Verilator cases took 108.2 CPU seconds together (Icarus
+1143.6), about 0.13 CPU seconds a simulated microsecond in ``from_reset`` against about 1.3 in Icarus, so most
+of the bench is now its two compiles. In the CI run of commit ce65488 the Icarus bench took 2557 CPU seconds on
+a fully loaded machine. On the figures above the Verilator bench should take about a quarter of that, but it
+has not yet been run in CI.
 
 Lane run time
 -------------

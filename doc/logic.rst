@@ -255,8 +255,9 @@ change only adds or only removes units, that ``rx_skew`` moves one setting at a 
 only in MISSION, that ``rx_valid`` is high only in READY, and that no RX enters FAIL unless the case expects it.
 
 Each case is a separate run, selected by ``+case=``, and prints one line with its verdict, its failed checks,
-the bits it checked and a reason. ``python3 -m bigslope.logic`` compiles the bench with Icarus, runs the cases
-at most four at a time in folders of their own, and reads their lines strictly: a missing or garbled line, a
+the bits it checked and a reason. ``python3 -m bigslope.logic`` compiles the bench with Verilator, once for
+each model variant (``--simulator icarus`` compiles it with Icarus), runs the cases at most four at a time in
+folders of their own, and reads their lines strictly: a missing or garbled line, a
 crash or a simulated-time limit is a failure. It prints ``failures``, ``bits_checked`` and
 ``overrange_flagged``, and the CPU and wall seconds of each case. Except where a case says otherwise, the
 model is at its typical parameters. Every case shortens its training through SCAN and CONTROL, which
@@ -351,113 +352,138 @@ width from each end.
 Results
 ~~~~~~~
 
-The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/trainfix/bench`` on commit 00c59d0
-(real-number model at the parameters of commit bf74c2e, Icarus 13, three cases at a time). It printed
-failures = 0, bits_checked = 5626112 and overrange_flagged = 1, and took 2389.8 s of CPU time and 14 min of
-wall time on a machine loaded to about 20 on 8 cores. The bits are
-checked against the words sent, so a short run like this proves no low error rate.
+The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/logicvl/vl_bench2`` on commit 5b7978f
+(real-number model at the parameters of commit bf74c2e, Verilator 5.046, three cases at a time). It printed
+failures = 0, bits_checked = 5626112 and overrange_flagged = 1, and took 284.1 s of CPU time (175.7 s of it in
+the two compiles) and 2.1 min of wall time on a machine loaded to about 5 on 8 cores. The same bench on Icarus
+13 (``--simulator icarus``, commit 20e67d8, run folder ``/work/runs/logicvl/ic_bench1``, whose sources differ
+only in a reset block that Icarus does not compile) printed the same lines in every case and took 1144.3 s of
+CPU time and 6.5 min. The bits are checked against the words sent, so a short run like this proves no low
+error rate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 7 9 64
+   :widths: 18 7 9 9 57
 
    * - Case
      - Result
-     - CPU (s)
+     - CPU, Verilator (s)
+     - CPU, Icarus (s)
      - Reason printed
    * - ``from_reset``
      - pass
-     - 212.0
+     - 11.1
+     - 111.5
      - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
    * - ``word_order``
      - pass
-     - 89.3
+     - 2.7
+     - 30.6
      - 1276 and 200 words in order on all eight pins.
    * - ``start_word``
      - pass
-     - 88.5
+     - 2.9
+     - 33.4
      - No word taken before MISSION, word 0 delivered first on both dies.
    * - ``ready_in_frame``
      - pass
-     - 87.0
+     - 3.8
+     - 36.2
      - Far_ready at 26.5 us (A) and 26.4 us (B) after the far READY, MISSION at 35.1 and 26.5 us.
    * - ``clock_late``
      - pass
-     - 106.9
+     - 5.9
+     - 60.5
      - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register write.
    * - ``reset_rx_late``
      - pass
-     - 127.1
+     - 5.2
+     - 54.4
      - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
    * - ``reset_rx_early``
      - pass
-     - 113.7
+     - 6.2
+     - 59.9
      - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
    * - ``late_ready``
      - pass
-     - 130.6
+     - 5.9
+     - 56.5
      - READY at 22.0 us (A) and 39.3 us (B), MISSION at 52.5 us (A) and 43.9 us (B).
    * - ``no_clock``
      - pass
-     - 2.1
+     - 0.3
+     - 0.8
      - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
    * - ``sleep_wake``
      - pass
-     - 128.9
+     - 7.4
+     - 60.7
      - Both asleep 3 us with tx_clk running, awake again; words lost in flight 2 (A) and 3 (B).
    * - ``one_asleep``
      - pass
-     - 182.0
+     - 8.2
+     - 74.7
      - Die B READY again at 60.9 us, die A in MISSION at 74.1 us; link BA kept delivering.
    * - ``detector_sweep``
      - pass
-     - 128.2
+     - 4.8
+     - 52.6
      - Code 7, 3 moves up and 3 down with no turn back, back to 7.
    * - ``random_reads``
      - pass
-     - 195.7
-     - 10^4 reads: count 9 5023 times, count 10 4977 times, code 7 held.
+     - 8.5
+     - 76.6
+     - 10^4 reads: count 9 4958 times, count 10 5042 times, code 7 held.
    * - ``clock_offset_0_4``
      - pass
-     - 106.8
+     - 4.5
+     - 54.5
      - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 53 (B) and 39 (A).
    * - ``clock_offset_1_5``
      - pass
-     - 109.0
+     - 5.1
+     - 59.7
      - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 50 (B) and 35 (A).
    * - ``clock_offset_2_6``
      - pass
-     - 110.7
+     - 4.9
+     - 63.8
      - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 17 (B) and 31 (A).
    * - ``clock_offset_3_7``
      - pass
-     - 108.3
+     - 4.5
+     - 62.0
      - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 13 (B) and 28 (A).
    * - ``corners``
      - pass
-     - 110.5
+     - 4.4
+     - 60.6
      - AB corners 1 to 2: die B rx_skew 33 range 15 to 50; BA corners 2 to 1: die A rx_skew 11 range 4 to 18.
    * - ``temp_swing``
      - pass
-     - 107.6
+     - 5.5
+     - 55.0
      - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
    * - ``rail_step``
      - pass
-     - 91.4
+     - 4.3
+     - 51.2
      - RX rails stepped by -20 mV (B) and +20 mV (A) in MISSION.
    * - ``overrange``
      - pass
-     - 52.1
+     - 2.1
+     - 28.4
      - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
    * - ``scan_words``
      - pass
      -
+     -
      - Settings chosen with fewer words lie inside the default scan's eye: die A 53 in 42 to 64, die B 53 in 42 to 64.
 
-In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 13 to
-35, 42 to 64 and 71 to 93 on die A (12 to 35, 42 to 64 and 70 to 93 on die B, which also passed 0 to 6), so
-the eye repeats every 29 settings at typical. Die A chose 24 in 13 to 35 and die B 24 in 12 to 35, and both
-reached READY at 74 us. ``from_reset`` entered MISSION at 78.7 us (B) and 87.3 us (A). One TX always leaves
+In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 12 to
+35, 42 to 64 and 71 to 93 on die A (70 to 93 on die B), so the eye repeats every 29 settings at typical. Both
+dies chose 24 in 12 to 35 and reached READY at 74 us. ``from_reset`` entered MISSION at 78.7 us (B) and 87.3 us (A). One TX always leaves
 a frame after the other when both RXs become READY in the same frame, because each decodes the far READY
 only after the end of the far status block. In ``corners`` the fast RX of link AB chose 33 in 15 to 50 and
 the slow RX of link BA 11 in 4 to 18, and neither range reached an end of the trim.
@@ -465,14 +491,14 @@ the slow RX of link BA 11 in 4 to 18, and neither range reached an end of the tr
 With 4 scan words the scans end at 15.5 us, before the second frame's alignment block, and the link is up
 at 26.5 and 35.1 us rather than 35.2 and 43.8 us. Against the run of commit d0eec0b (run folder
 ``/work/runs/logicfast/bench2``, another load) the nine cases that use it cost 8 to 34 CPU seconds less
-each. The bench still costs about 2.3 CPU seconds a simulated microsecond with both links running.
-``from_reset``, the cases kept at 8 words and the new case ``late_ready`` cost 1417.6 s together, so a
-further cut needs a cheaper model rather than shorter cases.
+each. On Verilator a case costs about 0.13 CPU seconds a simulated microsecond with both links running,
+against about 1.3 on Icarus at the same load, and the two compiles are most of the bench's CPU time.
 
 .. figure:: training_trace.png
 
-   Case ``from_reset`` of the run above (real-number model, typical): RX states, ``seg_code``, die B's trims
-   (positive for the pad-side bank) and ``rx_skew`` against time.
+   Case ``from_reset`` of the Icarus run above (``/work/runs/logicvl/ic_bench1``, real-number model, typical):
+   RX states, ``seg_code``, die B's trims (positive for the pad-side bank) and ``rx_skew`` against time. The
+   Icarus trace is drawn because it records the reset values at 1 ps (``make training-trace``).
 
 Reset test
 ~~~~~~~~~~
@@ -499,5 +525,8 @@ calibration, except ``no_clock``, where no clock ever runs, and the pseudo-case 
 of a chosen setting (166.6 s of CPU time). On commit 00c59d0 the patch applied to a copy of the tree outside the repository and
 ``python3 -m bigslope.logic --case from_reset --case overrange`` (run folder ``/work/runs/trainfix/fault``)
 printed failures = 2: both cases stopped at 2.9 us on an RX in FAIL(CAL_RANGE), and ``overrange`` did so on
-die A, whose slicers carry no injected offset.
+die A, whose slicers carry no injected offset. On Verilator, the patch applied to a copy of commit 5b7978f
+and the whole bench (``python3 -m bigslope.logic --jobs 3``, run folder ``/work/runs/logicvl/fault_vl2``)
+printed failures = 21 in 163.8 s of CPU time: every case but ``no_clock`` stopped on an RX in
+FAIL(CAL_RANGE), and ``scan_words`` failed for want of a chosen setting.
 

@@ -272,3 +272,17 @@ def test_simulators_agree_on_forwarded_clock(tmp_path):
 def test_edge_log_read_in_order():
     edges = read_edges(["din 10.0 1", "rx_clk 1510.5 1", "din 510.0 0", "edges din=2 rx_clk=1 pin0=0"])
     assert edges == {"din": [(10.0, 1), (510.0, 0)], "rx_clk": [(1510.5, 1)]}
+
+
+def test_report_prints_numbers_under_names(capsys):
+    results = [parse_case("from_reset", PASS_LOG, 0),
+               parse_case("overrange", "case overrange PASS failures=0 bits=0 : x\n", 0)]
+    programs = {"typical": logic.Program("verilator", Path("bench_typical"), 61.2, 61.3)}
+    logic.report_bench(results, True, programs, "verilator")
+    printed = capsys.readouterr().out.splitlines()
+    named = [line.split(" = ") for line in printed if " = " in line]
+    assert {name for name, _ in named} >= {"cpu_seconds", "bits_checked", "failures", "overrange_flagged"}
+    for name, value in named:
+        float(value)
+    assert "time compile typical: 61.2 CPU s, 61.3 s wall" in printed
+    assert dict(named)["bits_checked"] == "51200" and dict(named)["failures"] == "0"

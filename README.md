@@ -103,15 +103,18 @@ the odd slicer's offset at slow came in from -0.090 to -0.073 UI.
 The logic bench (`make logic`, `signoff sim signoff/bigslope.toml logic`) runs two dies, each with its own
 `bsl_ctrl`, 1 GHz TX clock, `pclk` and reset, joined by one `link_model` each way at full eight-pin width. A
 core on each die sends words while `tx_ready` is high and checks every word delivered with `rx_valid` high
-against the word sent, in order, on every pin. Each case is a separate Icarus run. The figures below come
-from `python3 -m bigslope.logic --jobs 3` on commit 00c59d0 at typical, with the model parameters of commit
-bf74c2e (run folder `/work/runs/trainfix/bench`, model). Every case shortens its training through the SCAN and
-CONTROL registers: the cases about the scan, bring-up times and wake training scan 8 words a setting, the
-others 4, all train at least 2 frames (3 in `one_asleep`), and `from_reset` keeps every default.
+against the word sent, in order, on every pin. The bench is compiled with Verilator once for each model
+variant, and each case is a separate run of it (`--simulator icarus` runs it on Icarus). The figures below
+come from `python3 -m bigslope.logic --jobs 3` on commit 5b7978f at typical, with the model parameters of
+commit bf74c2e (run folder `/work/runs/logicvl/vl_bench2`, model, Verilator). The same bench on Icarus (commit
+20e67d8, `/work/runs/logicvl/ic_bench1`) printed the same lines in every case. Every case shortens its
+training through the SCAN and CONTROL registers: the cases about the scan, bring-up times and wake training
+scan 8 words a setting, the others 4, all train at least 2 frames (3 in `one_asleep`), and `from_reset` keeps
+every default.
 
 | Case | Review item | Result |
 |---|---|---|
-| from_reset | B1, D1, D8 | READY at 74.2 us (A) and 74.1 us (B), 96 settings scanned, setting 24 chosen (13 to 35 on A, 12 to 35 on B), no data error |
+| from_reset | B1, D1, D8 | READY at 74.2 us (A) and 74.1 us (B), 96 settings scanned, setting 24 chosen (12 to 35 on both dies), no data error |
 | word_order | B2 | 1276 and 200 words in order on all eight pins |
 | start_word | B3 | no word taken before MISSION, word 0 delivered first on both dies |
 | ready_in_frame | B5 | far READY decoded at 26.5 and 26.4 us, MISSION with no other path between the dies |
@@ -123,17 +126,18 @@ others 4, all train at least 2 frames (3 in `one_asleep`), and `from_reset` keep
 | sleep_wake | R6, R7 | both links asleep 3 us with `tx_clk` running, no wrong word; 2 and 3 accepted words lost in flight |
 | one_asleep | E4 | die B READY again at 60.9 us, before die A's TX re-entered MISSION at 74.1 us; the other link kept delivering |
 | detector_sweep | R5 | the code follows the detector 3 steps up and 3 down from 7 with no turn back and no data error |
-| random_reads | C7, E5 | 10^4 reads of 9 (5023) and 10 (4977) stages, code 7 held |
+| random_reads | C7, E5 | 10^4 reads of 9 (4958) and 10 (5042) stages, code 7 held |
 | clock_offset_k_k+4 | E3 | every offset from 0 to 7/8 UI reaches READY at 30.7 us |
 | corners | C1, D2 | slow TX to fast RX chose setting 33 (range 15 to 50), fast TX to slow RX chose 11 (4 to 18); neither hit an end of the range |
 | temp_swing | D6 | scan at -40 C, MISSION at 105 C, no data error |
 | rail_step | E2 | RX rails stepped by -20 and +20 mV in MISSION, no data error |
 | overrange | | an offset beyond the trim range ends in FAIL(CAL_RANGE), read in STATUS |
 
-The bench printed `failures = 0`, `bits_checked = 5626112` and `overrange_flagged = 1`, in 2389.8 CPU
-seconds and 14 minutes of wall time, three cases at a time on a machine loaded to about 20. It is still the largest CPU cost in CI after the
-lane. The bench costs about 2.3 CPU seconds a simulated microsecond with both links
-running, and `from_reset`, the cases kept at 8 scan words and `late_ready` took 1418 of those seconds. The
+The bench printed `failures = 0`, `bits_checked = 5626112` and `overrange_flagged = 1`, in 284.1 CPU
+seconds and 2.1 minutes of wall time, three cases at a time on a machine loaded to about 5. Of those seconds
+175.7 went to the two compiles and 108.2 to the cases. The Icarus run took 1144.3 CPU seconds and 6.5 minutes
+at the same load (`doc/design_notes.rst`, Logic bench CPU time, Verilator). Verilator is 2-state, so the
+bench's checks for unknown values act only on Icarus, and the reset test runs on Icarus. The
 reset test (`python3 -m bigslope.logic --reset`, run folder `/work/runs/trainfix/reset`) checks all 383 output
 bits of `bsl_ctrl` after reset and finds none unknown. Sleeping loses the two or three words that are still in
 the far RX's pipeline when its clock stops, which the core must resend.
@@ -476,13 +480,13 @@ pending list, `signoff/pending`.
 | `make plots` | the channel-loss and eye plots in `doc/` |
 | `make logic` | the logic bench: both controllers on the real-number models, every case |
 | `make reset-test` | the reset test of `bsl_ctrl` in Icarus |
-| `make training-trace` | the `from_reset` case again and `doc/training_trace.png` from its trace |
+| `make training-trace` | the `from_reset` case again on Icarus and `doc/training_trace.png` from its trace |
 | `python3 -m bigslope.model_params` | the model's parameters from block benches at typical, slow and fast, into `model/params.svh` |
 
 `.ci/run` installs what it uses, runs `make check`, runs `signoff run` on every configuration in `signoff/`,
-and prints its own time at the end. The tools come from the machine: ngspice 45, Icarus Verilog 13 and the
-IHP SG13G2 kit under `$PDK_ROOT`. The logic bench and the reset test run on Icarus. Python needs numpy, pytest
-and matplotlib (`requirements.txt`).
+and prints its own time at the end. The tools come from the machine: ngspice 45, Icarus Verilog 13, Verilator
+5.046 and the IHP SG13G2 kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on
+Icarus. Python needs numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Documents
 
