@@ -813,6 +813,162 @@ step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 
 32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
 tracks the corners, and smaller first steps, need a new scheme.
 
+Block bench CPU (detector code, clkrx_static, slicer_timing, capture, txout_own)
+--------------------------------------------------------------------------------
+
+Every bench that needs the segment code ran the whole detector deck (22 ns, two measurements), and
+``clkrx_static``, ``slicer_timing`` and ``capture`` each run a few long decks at every corner. We tried the cuts
+below one at a time against the bench as it was, on the schematic. Run folders are under
+``/work/runs/blockcut``. A bench's CPU is the user and system time of its ``signoff sim`` command, and the machine
+was shared with other runs at a load average of 4 to 7, which moved the CPU of one deck by a third or more
+between runs. Where a change is small, we compare ngspice's own counts instead (``rusage all``: iterations,
+accepted time points, and the load, factor and solve times of one run).
+
+Detector code
+~~~~~~~~~~~~~
+
+The segment code needs only the first count, which is read 20 ps before the third ``tx_clk`` edge at 9.1 ns.
+``detector.count`` runs the same deck, with the same circuit and stimulus, stopped at 9.4 ns and writing only
+``start``, ``tx_clk`` and the 16 thermometer levels. It takes 2021 time points against 4727. Bench
+``detector`` keeps its full run and every figure. ``clkrx`` (and so ``clkrx_static``, ``clkrx_walk`` and
+``clkrx_noise``), ``clockpath`` and ``txout`` (and ``txout_own``) now call ``detector.count``. Bench ``lane``
+still runs ``detector.measure``.
+
+The full and the short run side by side in one bench at each corner (schematic, run folders
+``det2_compare_CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stages, full / short
+     - Largest level difference (mV)
+     - CPU s, full / short
+   * - typical
+     - 10 / 10
+     - 0
+     - 60.1 / 23.1
+   * - fast
+     - 13 / 13
+     - 0
+     - 48.3 / 30.4
+   * - slow
+     - 7 / 7
+     - 0
+     - 75.6 / 33.0
+   * - slow, -40 C
+     - 7 / 7
+     - 0
+     - 82.6 / 33.9
+
+The levels agree to the last digit, because up to its stop the short run takes the same time points as the
+full one. The CPU of one run moved with the load (41.5 and 45.0 s for the full run in ``det_compare_typical``
+and ``det_compare_fast``), and the short run saves 18 to 49 CPU seconds wherever the code is needed.
+
+KLU in the short run took the same 5616 transient iterations, halved the factor and solve time (0.83 against
+1.65 s of a 25 s run) and left every level within 1 nV (``exp/det_acct``, ``det_compare_*``). It was not kept:
+the gain is about 3 percent, and KLU failed the capture deck's operating point at -40 C (below), while the
+short run serves every corner and crossing.
+
+clkrx_static
+~~~~~~~~~~~~
+
+The bench runs three static decks of 12 ns, at settings 0, 48 and 95, with 32 chain probes written. At 2 ps a
+deck took 6152 time points and about 62 s, of which 54 s was the load of the PSP devices, 3.4 s the
+factorisation and 1.0 s the solve (``exp/cr_acct``, setting 48 at typical). Changes tried:
+
+* KLU left every figure within 0.0002 ps at typical and fast (``cr_klu_save_*``) and took the same 18353
+  transient iterations. It cut the factor and solve time from 4.4 to 2.7 s, but its operating point took 1877
+  iterations against 597 (gmin stepping), which costs more than it saves. Not kept.
+* A save list of the written vectors and the supply current (``.save``) cut the deck's memory from 186 to
+  62 MB and left the waveforms as they were. Its CPU gain is within the noise. Kept, since up to 8 decks share
+  the machine's memory in CI.
+* A 5 ps maxstep (the step stays 2 ps) takes 2553 time points against 6152 and 7898 transient iterations
+  against 18353, and the deck took 28 s against 62 s. The clock edges come later by 0.4 to 1.8 ps, most at
+  setting 0, and the row's figure (``even_odd_spread_ps``) moves by 0.03 ps. Kept.
+* A 10 ps maxstep took 94 CPU s for the bench against 110 s at 5 ps, and moved the spread by -0.29 ps and the
+  delay at setting 0 by +5.2 ps at typical (``cr_klu_save_10p_*``). Not kept.
+
+The bench before (``cr_base_CORNER``) and with the save list and the 5 ps maxstep (``cr_final_CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - typical
+     - fast
+     - slow
+   * - even_odd_spread_ps
+     - 10.357 / 10.322
+     - 11.610 / 11.640
+     - 2.079 / 2.051
+   * - delay_0_ps
+     - 1548.2 / 1549.4
+     - 1129.0 / 1130.8
+     - 2176.3 / 2177.2
+   * - delay_48_ps
+     - 2355.8 / 2356.5
+     - 1634.4 / 1635.5
+     - 3461.0 / 3461.5
+   * - delay_95_ps
+     - 3170.6 / 3171.1
+     - 2145.7 / 2146.5
+     - 4753.5 / 4753.9
+   * - duty_error_worst_ps
+     - 11.51 / 11.46
+     - 30.74 / 30.75
+     - -63.59 / -63.68
+   * - skew_worst_ps
+     - 6.16 / 6.14
+     - 7.42 / 7.43
+     - 33.87 / 33.89
+   * - narrowest_pulse_ps
+     - 488.78 / 488.83
+     - 484.54 / 484.53
+     - 468.17 / 468.13
+   * - bench CPU s
+     - 261 / 147
+     - 226 / 152
+     - 205 / 161
+
+Both columns ran with the short detector run, and with ``WORKERS`` at 1 in the run copy, so one deck ran at a
+time. The bench CPU carries the load noise (the run with only KLU and the save list took 200 s at typical),
+so the deck's own count, 62 against 28 s, is the better measure of the cut.
+
+Fewer chain probes were not tried. The edges are followed node by node through the chain, so probing fewer
+nodes would change the measurement, and with the save list the probes cost little.
+
+slicer_timing
+~~~~~~~~~~~~~
+
+The bench's one deck (125 ns at a 5 ps maxstep) takes 27602 time points at typical, and 88 percent of its run
+goes into loading the devices (211 of 241 s, ``exp/st_acct/base``). With KLU (``st_klu_slow``,
+``st_klu_typical``) every figure stayed within 0.0001 ps at slow and typical, with the same time points:
+decision delay 82.95 and 59.06 ps, first missed 93.08 and 64.52 ps, clock-to-q 423.2 and 252.8 ps. The factor
+and solve time fell from 17.8 to 11.6 s, but the operating point took 1255 iterations against 254, so the net
+gain is about 4 s of 240 (``exp/st_acct/klu``). The bench CPU varied more than that from run to run (177 and
+198 s at typical, 226 and 158 s at slow). KLU was not kept, because it saves under 2 percent and its
+operating point is untried at fast. The slide step, the cycles and the 5 ps maxstep set what the row measures,
+so they stay, and this bench has no cut.
+
+capture
+~~~~~~~
+
+The bench at slow, -40 and 105 C (``cap_base``) took 235 CPU s, its two capture decks 111 and 107 s of
+analysis with 9407 and 8981 time points. With KLU (``cap_klu``) the clock run at -40 C failed its operating
+point ("Transient op failed, timestep too small"), and the capture deck at 105 C ran for more than 7.5 CPU
+minutes before we stopped it. KLU was not kept, and nothing else was tried on this bench.
+
+txout_own
+~~~~~~~~~
+
+Besides the shorter detector run, we tried KLU in the edge sweep at both crossings of its rows. The figures
+stayed the same to 0.00001 ps (rise 143.618 and fall 105.841 ps at ss and -40 C, 123.108 and 131.763 ps at
+ff, 105 C and rails low), with the same 11496 and 11327 transient iterations. At ss and -40 C it cut the factor
+and solve time from 5.3 to 1.8 s of a 53 s run (``tx_base_ss_cold``, ``tx_klu_ss_cold``). At ff and 105 C
+its operating point took 1253 iterations against 175 (``tx_base_ff_hot``, ``tx_klu_ff_hot``), more than the
+factor and solve time that it saves. It was not kept.
+
 Logic bench CPU time
 --------------------
 

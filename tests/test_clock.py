@@ -449,3 +449,40 @@ def test_spread_from_clock_edges():
     assert clkrx.spread(edges, 0.0) == pytest.approx(25 * PS, abs=1 * PS)
     with pytest.raises(spice.SimulationError):
         clkrx.spread(edges, 10e-9)
+
+
+def test_saved_receiver_deck_only_adds_the_save_list():
+    class Corner:
+        vdd, vddq = 1.2, 0.4
+
+    probes = [clkrx.node_name(node) for node in (1, 2, 32)]
+    plain = clkrx.receiver_body(Corner(), 7, clkrx.static_lines(48), name="run", probes=probes).split("\n")
+    saved = clkrx.receiver_body(Corner(), 7, clkrx.static_lines(48), name="run", probes=probes,
+                                only_written=True).split("\n")
+    added = [line for line in saved if line not in plain]
+    assert [line for line in saved if line not in added] == plain
+    assert len(added) == 1 and added[0].startswith(".save ")
+    written = next(line for line in plain if line.startswith("wrdata")).split()[2:]
+    assert set(added[0].split()[1:]) == set(written) | {"i(vddrx)"}
+    assert {"v(xdut.t1)", "v(xdut.t32)", "i(vpadsense)"} <= set(written)
+    assert saved.index(added[0]) < next(index for index, line in enumerate(saved) if line.startswith(".tran"))
+
+
+def test_static_runs_save_only_what_they_write_at_their_maxstep(monkeypatch, tmp_path):
+    class Corner:
+        vdd, vddq = 1.2, 0.4
+
+    bodies = []
+
+    def run_receiver(corner, folder, name, body, probes=0):
+        bodies.append(body.split("\n"))
+        raise spice.SimulationError("stopped after the deck")
+
+    monkeypatch.setattr(clkrx, "segment_code", lambda corner, folder: 7)
+    monkeypatch.setattr(clkrx, "run_receiver", run_receiver)
+    with pytest.raises(spice.SimulationError, match="stopped"):
+        clkrx.static(Corner(), tmp_path)
+    assert len(bodies) == 3
+    for lines in bodies:
+        assert sum(line.startswith(".save ") for line in lines) == 1
+        assert f".tran {clkrx.STEP_S:.4g} {clkrx.CYCLES * clkrx.PERIOD_S:.4g} 0 5e-12" in lines

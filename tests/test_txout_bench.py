@@ -112,14 +112,14 @@ def test_figures_with_a_reversed_supply_fail():
 
 @pytest.mark.parametrize("code", [0, 1 << txout.SEGMENTS])
 def test_detector_code_out_of_range_fails(code, monkeypatch, tmp_path):
-    monkeypatch.setattr(txout.detector, "measure", lambda *args: {"stages": 10, "therm_bits": [1] * 10 + [0] * 6})
+    monkeypatch.setattr(txout.detector, "count", lambda *args: {"stages": 10, "therm_bits": [1] * 10 + [0] * 6})
     monkeypatch.setattr(txout.pvtmap, "code_from_therm", lambda *args: code)
     with pytest.raises(txout.BenchError, match="segment code"):
         txout.detector_code(corner(), tmp_path)
 
 
 def test_detector_code_passes_the_map_through(monkeypatch, tmp_path):
-    monkeypatch.setattr(txout.detector, "measure", lambda *args: {"stages": 7, "therm_bits": [1] * 7 + [0] * 9})
+    monkeypatch.setattr(txout.detector, "count", lambda *args: {"stages": 7, "therm_bits": [1] * 7 + [0] * 9})
     monkeypatch.setattr(txout.pvtmap, "code_from_therm", lambda bits, folder: sum(bits) + 4)
     assert txout.detector_code(corner("slow"), tmp_path) == (7, 11)
 

@@ -17,6 +17,7 @@ PERIOD_S = 1e-9
 CYCLES = 12
 SETTLE_CYCLES = 4
 STEP_S = 2e-12
+STATIC_MAXSTEP_S = 5e-12  # edges lag by up to 2 ps against a 2 ps step, the even-odd spread by under 0.05 ps
 
 # TRIM CODE
 LINES = 25
@@ -61,7 +62,7 @@ def segment_code(corner, folder):
     from bigslope import pvtmap
     from bigslope.benches import detector
 
-    found = detector.measure(corner, folder)
+    found = detector.count(corner, folder)
     code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
     if not 1 <= code <= 15:
         raise spice.SimulationError(f"segment code {code} out of range")
@@ -176,10 +177,12 @@ def node_name(node):
 
 
 def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES, name="clkrx",
-                  rail=None, step=STEP_S, probes=()):
+                  rail=None, step=STEP_S, probes=(), only_written=False, maxstep=None):
     stop = cycles * PERIOD_S
     start = SETTLE_CYCLES * PERIOD_S
     en_level = corner.vdd if enable else 0.0
+    written = ["v(pad)", "v(vref)", "v(clk)", "v(clkb)", "i(vpadsense)"] + [f"v({net})" for net in probes]
+    saved = [".save " + " ".join(written + ["i(vddrx)"])] if only_written else []
     return "\n".join([
         f"vdds vdds 0 {corner.vdd}",
         f"vddtx vddtx 0 {corner.vdd}",
@@ -198,12 +201,13 @@ def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES,
         f"xdut pad vref en {skew_nets} clk clkb vddrx 0 clkrx",
         branch_load("clk", "clk", CAPTURE_CLK_F),
         branch_load("clkb", "clkb", CAPTURE_CLKB_F),
-        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        *saved,
+        f".tran {step:.4g} {stop:.4g} 0 {maxstep or step:.4g}",
         ".control",
         "set num_threads=1",
         "run",
         f"meas tran charge_vdd integ i(vddrx) from={start:.4g} to={stop:.4g}",
-        f"wrdata {name}.txt v(pad) v(vref) v(clk) v(clkb) i(vpadsense)" + "".join(f" v({net})" for net in probes),
+        f"wrdata {name}.txt " + " ".join(written),
         ".endc",
     ])
 
@@ -674,7 +678,8 @@ def static(corner, folder):
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(run_receiver, corner, folder / f"static{setting}", f"static{setting}",
                             receiver_body(corner, code, static_lines(setting), name=f"static{setting}",
-                                          probes=probes), len(probes)) for setting in settings]
+                                          probes=probes, only_written=True, maxstep=STATIC_MAXSTEP_S), len(probes))
+                for setting in settings]
         results = [job.result() for job in jobs]
 
     start = SETTLE_CYCLES * PERIOD_S

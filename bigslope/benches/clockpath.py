@@ -402,7 +402,7 @@ class Runner:
     def code(self):
         from bigslope.benches import detector
 
-        found = detector.measure(self.corner, self.folder)
+        found = detector.count(self.corner, self.folder)
         code = pvtmap.code_from_therm(found["therm_bits"], self.folder / "pvtmap")
         if not 1 <= code < 1 << self.segments:
             raise BenchError(f"segment code {code} does not fit txout's {self.segments} segments")

@@ -16,8 +16,12 @@ TX_CLOCK_START = 1.1e-9        # tx_clk rises at 1.1, 5.1, 9.1 ns, just after a 
 TX_PERIOD = 4e-9
 ENABLE_EDGES = (1, 3)          # tx_clk edges that raise start; each is lowered one edge later
 STOP = 22e-9
+COUNT_STOP = TX_CLOCK_START + (ENABLE_EDGES[0] + 1) * TX_PERIOD + 0.3e-9  # just past the first capture edge
 THERM_LOAD = 5e-15             # logic input and about 20 um of Metal2
 SEG_LOAD = 260e-15             # nine txout segment inputs of about 20 fF and 400 um of Metal3
+THERMS = [f"v(therm{k})" for k in range(STAGES)]
+WAVES = ["v(clk)", "v(start)", "v(tx_clk)", "v(seg)", "i(vclkpin)", "i(vstartpin)", "i(vdet)"] + THERMS
+COUNT_WAVES = ["v(start)", "v(tx_clk)"] + THERMS
 
 
 class BenchError(RuntimeError):
@@ -36,7 +40,7 @@ def logic_request(corner):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def deck_body(corner):
+def deck_body(corner, stop=STOP, waves=WAVES):
     therms = " ".join(f"therm{k}" for k in range(STAGES))
     lines = [
         f'.include "{os.path.expandvars(KIT_CELLS)}"',
@@ -72,9 +76,8 @@ def deck_body(corner):
         "",
         ".control",
         "set num_threads=1",
-        f"tran 1p {STOP:.4g} 0 5p",
-        "wrdata detector.txt v(clk) v(start) v(tx_clk) v(seg) i(vclkpin) i(vstartpin) i(vdet) "
-        + " ".join(f"v(therm{k})" for k in range(STAGES)),
+        f"tran 1p {stop:.4g} 0 5p",
+        "wrdata detector.txt " + " ".join(waves),
         ".endc",
     ]
     return "\n".join(lines)
@@ -84,6 +87,32 @@ def deck_body(corner):
 
 def level_at(time, level, when):
     return float(np.interp(when, time, level))
+
+
+def first_count(time, start, tx_clk, therm, vdd):
+    """Stage count and thermometer levels of the first measurement, read 20 ps before its capture edge."""
+    half = vdd / 2
+    try:
+        tx_edges = crossings(time, tx_clk, half)
+        start_rises = crossings(time, start, half)
+    except MeasurementError as error:
+        raise BenchError(f"first measurement: {error}") from None
+    capture = ENABLE_EDGES[0] + 1
+    if len(tx_edges) <= capture:
+        raise BenchError(f"tx_clk rose {len(tx_edges)} times, the first capture needs {capture + 1}")
+    if not tx_edges[ENABLE_EDGES[0]] < start_rises[0] < tx_edges[capture]:
+        raise BenchError("start did not rise between the first enable edge and its capture edge")
+    sample = tx_edges[capture] - 20e-12
+    levels = [level_at(time, wave, sample) for wave in therm]
+    try:
+        stages = thermometer.count(levels, vdd)
+    except thermometer.ThermometerError as error:
+        raise BenchError(f"first measurement: {error}") from None
+    return {
+        "stages": stages,
+        "therm": levels,
+        "therm_bits": [int(level > half) for level in levels],
+    }
 
 
 def figures(time, waves, vdd):
@@ -151,8 +180,18 @@ def measure(corner, folder):
     folder = Path(folder) / "detector"
     text = spice.deck("pvtdet one-shot count", corner, PARENTS, deck_body(corner))
     spice.run("detector", text, folder)
-    time, waves = spice.read_wrdata(folder / "detector.txt", 7 + STAGES)
+    time, waves = spice.read_wrdata(folder / "detector.txt", len(WAVES))
     return figures(time, waves, corner.vdd)
+
+
+def count(corner, folder):
+    """The first measurement's stage count and levels alone, from the same deck stopped just after the first
+    capture, for the benches that need only the segment code."""
+    folder = Path(folder) / "detector_count"
+    body = deck_body(corner, COUNT_STOP, COUNT_WAVES)
+    spice.run("detector", spice.deck("pvtdet first count", corner, PARENTS, body), folder)
+    time, waves = spice.read_wrdata(folder / "detector.txt", len(COUNT_WAVES))
+    return first_count(time, waves[0], waves[1], waves[2:], corner.vdd)
 
 
 def main():

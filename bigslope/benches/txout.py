@@ -67,7 +67,7 @@ def run_deck(corner, folder, name, body, expect=()):
 
 def detector_code(corner, folder):
     """Stage count and the segment code that pvt_map picks from it, at this corner."""
-    found = detector.measure(corner, folder)
+    found = detector.count(corner, folder)
     code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
     if code not in CODES:
         raise BenchError(f"pvt_map gave segment code {code} for {found['stages']} stages")
