@@ -834,8 +834,8 @@ The segment code needs only the first count, which is read 20 ps before the thir
 ``clkrx_noise``), ``clockpath`` and ``txout`` (and ``txout_own``) now call ``detector.count``. Bench ``lane``
 still runs ``detector.measure``.
 
-The full and the short run side by side in one bench at each corner (schematic, run folders
-``det2_compare_CORNER``):
+We ran the full and then the short run in one scratch bench at each corner (schematic, run folders
+``det2_compare_CORNER``, script ``scratch/det_compare.py``):
 
 .. list-table::
    :header-rows: 1
@@ -866,9 +866,14 @@ full one. The CPU of one run moved with the load (41.5 and 45.0 s for the full r
 and ``det_compare_fast``), and the short run saves 18 to 49 CPU seconds wherever the code is needed.
 
 KLU in the short run took the same 5616 transient iterations, halved the factor and solve time (0.83 against
-1.65 s of a 25 s run) and left every level within 1 nV (``exp/det_acct``, ``det_compare_*``). It was not kept:
+1.65 s of a 25 s run) and left every level within 1 nV (``exp/det_acct``, ``exp/det_noklu``). It was not kept:
 the gain is about 3 percent, and KLU failed the capture deck's operating point at -40 C (below), while the
 short run serves every corner and crossing.
+
+On commit 370a56b, bench ``detector`` at typical printed the same figures as before (``commit_detector_typical``,
+stages 10 and 10, 2.829 ns start to held, 1.932 pJ), and clockpath's code step alone gave stages 10, 13 and 7
+and codes 7, 5 and 9 at typical, fast and slow (``commit_clockpath_code``). Bench ``clockpath`` itself was not
+run again.
 
 clkrx_static
 ~~~~~~~~~~~~
@@ -888,6 +893,10 @@ factorisation and 1.0 s the solve (``exp/cr_acct``, setting 48 at typical). Chan
   setting 0, and the row's figure (``even_odd_spread_ps``) moves by 0.03 ps. Kept.
 * A 10 ps maxstep took 94 CPU s for the bench against 110 s at 5 ps, and moved the spread by -0.29 ps and the
   delay at setting 0 by +5.2 ps at typical (``cr_klu_save_10p_*``). Not kept.
+* The fast tolerances of the lane (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) on top of the 5 ps maxstep kept
+  the 2553 time points and took 7737 transient iterations against 7898 at setting 48, typical. Every figure
+  stayed within 0.04 ps at typical and fast (``cr_tol_*`` against ``cr_final_*``). The 2 percent was not worth
+  a second set of tolerances, so they were not kept.
 
 The bench before (``cr_base_CORNER``) and with the save list and the 5 ps maxstep (``cr_final_CORNER``):
 
@@ -935,6 +944,13 @@ Both columns ran with the short detector run, and with ``WORKERS`` at 1 in the r
 time. The bench CPU carries the load noise (the run with only KLU and the save list took 200 s at typical),
 so the deck's own count, 62 against 28 s, is the better measure of the cut.
 
+At ss and -40 C, with both benches run side by side on the same load (``cr_base_ss_cold`` and
+``cr_commit_w1_ss_cold``, commit 370a56b with ``WORKERS`` at 1), the spread moved from -15.209 to -15.243 ps,
+the delays by +0.3 to +0.6 ps, the worst duty error from -102.06 to -102.18 ps and the narrowest pulse from
+448.96 to 448.90 ps, and the bench took 150 CPU s against 271. On commit 370a56b as it stands (two workers), the
+bench at typical took 128 CPU s and 96 s of wall time with the figures of ``cr_final_typical``
+(``commit_clkrx_static_typical``).
+
 Fewer chain probes were not tried. The edges are followed node by node through the chain, so probing fewer
 nodes would change the measurement, and with the save list the probes cost little.
 
@@ -948,8 +964,11 @@ decision delay 82.95 and 59.06 ps, first missed 93.08 and 64.52 ps, clock-to-q 4
 and solve time fell from 17.8 to 11.6 s, but the operating point took 1255 iterations against 254, so the net
 gain is about 4 s of 240 (``exp/st_acct/klu``). The bench CPU varied more than that from run to run (177 and
 198 s at typical, 226 and 158 s at slow). KLU was not kept, because it saves under 2 percent and its
-operating point is untried at fast. The slide step, the cycles and the 5 ps maxstep set what the row measures,
-so they stay, and this bench has no cut.
+operating point is untried at fast. The lane's fast tolerances (``st_tol_slow``, ``st_tol_typical``) took 82136
+transient iterations against 84601 and 27433 time points against 27602 at typical, about 3 percent less. They
+moved the decision delay by -0.08 ps at typical and +0.007 ps at slow, and clock-to-q by up to 0.3 ps at slow,
+and were not kept either. The slide step, the cycles and the 5 ps maxstep set what the row measures, so they
+stay, and this bench has no cut.
 
 capture
 ~~~~~~~
