@@ -52,9 +52,13 @@ TIMING_STOP = 40e-9
 # waveforms of the CI run of commit 7f7ce11 gave the same eye width within 0.001 UI and latency within 0.4 ps at
 # each corner (design notes, Lane).
 PROBE_BITS = 24
-# The probes above setting 0 give only clock edges: the first data bit reaches far1 about 4 ns after its launch
-# edge, and six more clock periods settle and pair the pad and rclk edges there.
+# The clock decks give only clock edges: the first data bit reaches far1 about 4 ns after its launch edge, and six
+# more clock periods settle and pair the pad and rclk edges there.
 CLOCK_PROBE_STOP = 10e-9
+# The probe and the clock decks that the search runs side by side
+PROBE_WORKERS = 3
+# A clock deck's pad edge may differ this much from the probe's, which carries aggressors and crosstalk
+PAD_EDGE_TOLERANCE = 50e-12
 # The probes read far1 and the clocks but no captured decision, so they stop 1.5 ns after the last word leaves
 # dout rather than 12 ns after its launch
 PROBE_TAIL = 9e-9
@@ -65,8 +69,9 @@ PROBE_TAIL = 9e-9
 # abstol and vntol at 1e-10 A and 10 uV cut 7 percent of the fast deck's CPU, and moved its crossings by at most
 # 1 ps and its supply charge by 0.01 percent (30 ns of the fast corner's deck against reltol alone; design
 # notes, Lane).
-FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3 abstol=1e-10 vntol=1e-5")
-REFERENCE_STEP = dict(step="2p", maxstep="5p", options="")
+# The fast decks solve with KLU. The reference deck keeps Sparse 1.3, so that it also checks the solver.
+FAST_STEP = dict(step="2p", maxstep="20p", options="reltol=2e-3 abstol=1e-10 vntol=1e-5", klu=True)
+REFERENCE_STEP = dict(step="2p", maxstep="5p", options="", klu=False)
 
 
 def fail(message):
@@ -344,9 +349,46 @@ def probe_body(plan, code, trim, setting):
     return "\n".join(lines)
 
 
+def clock_body(code, setting, loads):
+    """The clock pin, the channel with its three data lines held low, and clkrx at one rx_skew setting, with every
+    slicer, capture stage and deserialiser flop by its pin charge. It gives the delay that the trim adds from cfar
+    to rclk and rclkb.
+    """
+    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
+    lines = rails_and_clocks() + [
+        "",
+        "* TX CLOCK SPLIT",
+        "xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
+        "xqload clkq clkqb vdd_cpin vss_tx clkdummy",
+        "",
+        "* QUIET DATA LINES",
+        "* each driver by its pull-down and pad capacitance held low at this corner, as bench clockpath measures them",
+    ]
+    for index, near in enumerate(("near0", "near1", "near2")):
+        lines += [f"rquiet{index} {near} vss_tx {loads['ohm']:.5g}",
+                  f"cquiet{index} {near} vss_tx {loads['farad']:.5g}"]
+    lines += clock_pin_and_channel(seg_nets) + [
+        "",
+        "* RX",
+        "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
+        f"xclkrx cfar vref_rx rxhi {skew_lines(setting)} rclk rclkb vdd_crx vss_rx clkrx",
+        *CLKRX_START,
+        "* every slicer and capture stage by its pin charge in bench pins",
+        *[f"cslpad{pin} {far} vss_rx {2 * SLICER_PAD_PIN:.4g}" for pin, far in enumerate(("far0", "far1", "far2"))],
+        f"cslclk rclk vss_rx {PINS * (SLICER_CLK_PIN + CAPTURE_CLK_PIN):.4g}",
+        f"cslclkb rclkb vss_rx {PINS * (SLICER_CLK_PIN + CAPTURE_CLKB_PIN):.4g}",
+        f"cslvref vref_rx vss_rx {SLICERS * SLICER_VREF_PIN:.4g}",
+        "* the deserialiser's two first flops by their clock pin's charge up to mid-rail (bench clockpath's flop has",
+        "* the same clock input)",
+        f"cflops rclk vss_rx {2 * loads['flop_farad']:.5g}",
+    ]
+    return "\n".join(lines)
+
+
 # Only the probed vectors are kept: a whole lane run keeps over 2 GB of node voltages otherwise.
 CONTROL = """
 .options {options}
+{solver}
 .save {vectors}
 .tran {step} {stop} 0 {maxstep}
 .control
@@ -361,6 +403,7 @@ wrdata {probes} {vectors}
 PROBES = ["v(far1)", "v(rclk)", "v(rclkb)", "v(qe_cap)", "v(qo_cap)", "v(ld_clk)", "v(near1)", "v(cfar)",
           "v(vref_rx)", "v(vdd_tx)", "v(vddq_tx)", "v(vdd_rx)", "v(clkd)", "v(clkq)"]
 PROBE_RUN_PROBES = ["v(far1)", "v(cfar)", "v(rclk)", "v(rclkb)", "v(vdout)", "v(vref_rx)", "v(a0src)", "v(a0dout)"]
+CLOCK_RUN_PROBES = ["v(cfar)", "v(rclk)", "v(rclkb)", "v(vref_rx)"]
 GROUPS = {
     "serialiser": (["vm_ser"], "vdd_tx"),
     "predriver": (["vm_pre"], "vdd_tx"),
@@ -384,8 +427,9 @@ def probe_vectors():
 # RUNS
 
 def control(stop, probes, vectors, settings):
-    return CONTROL.format(stop=f"{stop:.4e}", probes=probes, vectors=" ".join(vectors),
-                          **{key: value or "reltol=1e-3" for key, value in settings.items()})
+    return CONTROL.format(stop=f"{stop:.4e}", probes=probes, vectors=" ".join(vectors), step=settings["step"],
+                          maxstep=settings["maxstep"], options=settings["options"] or "reltol=1e-3",
+                          solver=".options klu" if settings["klu"] else "")
 
 
 def load_edges(corner, folder, parents, settings):
@@ -427,6 +471,23 @@ def finish(name, folder, running):
         raise spice.SimulationError(f"ngspice {name} failed: {found[0] if found else f'exit code {code}'}")
 
 
+def run_pool(jobs, workers):
+    """Run (name, text, folder) decks with at most workers ngspice processes, in the order given."""
+
+    def one(job):
+        name, text, folder = job
+        try:
+            finish(name, folder, start(name, text, folder))
+        except spice.SimulationError as error:
+            return str(error)
+        return None
+
+    with ThreadPoolExecutor(workers) as pool:
+        failures = [failure for failure in pool.map(one, jobs) if failure]
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+
+
 def run_all(jobs):
     """Run (name, text, folder) decks side by side, one ngspice process each, and wait for all."""
     running = [(name, folder, start(name, text, folder)) for name, text, folder in jobs]
@@ -442,31 +503,51 @@ def run_all(jobs):
 
 # CLOCK SEARCH
 
+def quiet_loads(corner, code, folder):
+    """The quiet data drivers' and the deserialiser flops' stand-ins, measured as bench clockpath measures them."""
+    from .benches import clockpath
+
+    text = clockpath.stdcell_include(corner) + "\n" + clockpath.standin_deck(corner, corner.vdd, corner.vdd, code, 4)
+    log = spice.run("standins", spice.deck("lane clock deck stand-ins", corner, (), text), folder)
+    try:
+        return clockpath.standin_loads(spice.measures(log), corner.vdd)
+    except clockpath.BenchError as error:
+        raise spice.SimulationError(str(error)) from None
+
+
 def probe_clock(corner, edges, start_word, code, trim, folder, parents, settings):
-    """Short runs at a few rx_skew settings: the data eye at far1 against the slicer clocks, and the timing
-    that the aggressor stand-ins copy. Returns the chosen setting, the search record and the Timing.
+    """The clock search: one probe of the whole victim at setting 0 for the data eye, the serialiser's latency
+    and the clock delay, and a clock deck at each probed setting for the delay that the trim adds. Returns the
+    search record and the Timing.
     """
     plan = Plan(RUN_PHASES[0], edges, start_word, bits=PROBE_BITS, tail=PROBE_TAIL)
-    jobs = []
-    for setting in PROBE_SETTINGS:
-        body = probe_body(plan, code, trim, setting)
-        # the first probe gives the eye and the serialiser's latency, the others only clock edges
-        stop = plan.stop if setting == PROBE_SETTINGS[0] else edges[start_word] + CLOCK_PROBE_STOP
-        text = spice.deck(f"lane clock search at rx_skew {setting}", corner, parents,
-                          body + control(stop, "probe.txt", PROBE_RUN_PROBES, settings))
-        jobs.append(("probe", text, folder / f"skew{setting}"))
-    run_all(jobs)
+    text = spice.deck(f"lane clock search at rx_skew {PROBE_SETTINGS[0]}", corner, parents,
+                      probe_body(plan, code, trim, PROBE_SETTINGS[0])
+                      + control(plan.stop, "probe.txt", PROBE_RUN_PROBES, settings))
+    with ThreadPoolExecutor(2) as pool:
+        probe = pool.submit(run_pool, [("probe", text, folder / f"skew{PROBE_SETTINGS[0]}")], 1)
+        loads = quiet_loads(corner, code, folder / "standins")
+        jobs = []
+        for setting in PROBE_SETTINGS:
+            text = spice.deck(f"lane clock deck at rx_skew {setting}", corner, parents,
+                              clock_body(code, setting, loads)
+                              + control(edges[start_word] + CLOCK_PROBE_STOP, "clock.txt", CLOCK_RUN_PROBES,
+                                        settings))
+            jobs.append(("clock", text, folder / f"clock{setting}"))
+        run_pool(jobs, PROBE_WORKERS - 1)
+        probe.result()
     return analyse_probes(corner.vdd, plan, folder)
 
 
 def analyse_probes(vdd, plan, folder):
     """The setting search and the stand-ins' Timing from the probe runs in folder."""
     threshold = vdd / 2
-    waves = {}
+    time_axis, columns = spice.read_wrdata(folder / f"skew{PROBE_SETTINGS[0]}" / "probe.txt", len(PROBE_RUN_PROBES))
+    wave = dict(zip(PROBE_RUN_PROBES, columns))
+    clocks = {}
     for setting in PROBE_SETTINGS:
-        time_axis, columns = spice.read_wrdata(folder / f"skew{setting}" / "probe.txt", len(PROBE_RUN_PROBES))
-        waves[setting] = (time_axis, dict(zip(PROBE_RUN_PROBES, columns)))
-    time_axis, wave = waves[PROBE_SETTINGS[0]]
+        clock_axis, columns = spice.read_wrdata(folder / f"clock{setting}" / "clock.txt", len(CLOCK_RUN_PROBES))
+        clocks[setting] = (clock_axis, dict(zip(CLOCK_RUN_PROBES, columns)))
     launch = plan.load_edges[plan.start_word]
 
     # serialiser latency and the kit buffer's delay, for the aggressor stand-ins
@@ -482,19 +563,29 @@ def analyse_probes(vdd, plan, folder):
     vref = float(np.mean(wave["v(vref_rx)"][time_axis >= t0]))
     opening = measure.eye(time_axis, wave["v(far1)"], UI, t0, vref, count=plan.bits - 2)
 
-    # slicer clock delays from one clock pad edge at each probed setting, then every setting between; clkb
-    # rises on the pad's falling edge
-    edges = []
+    # slicer clock delays from one clock pad edge: the probe's own at setting 0, and the clock decks' added delay
+    # at each probed setting, then every setting between; clkb rises on the pad's falling edge
+    edges, pad_shift = [], []
     for clock, rising in (("v(rclk)", True), ("v(rclkb)", False)):
         pad = measure.crossings(time_axis, wave["v(cfar)"], vref, rising=rising)
         index = int(np.searchsorted(pad, t0))
-        delays = unwrap_lost(PROBE_SETTINGS, [
-            clock_delay(pad, measure.crossings(waves[setting][0], waves[setting][1][clock], threshold, rising=True),
-                        index) for setting in PROBE_SETTINGS])
+        delay = clock_delay(pad, measure.crossings(time_axis, wave[clock], threshold, rising=True), index)
+        pads, found = [], []
+        for setting in PROBE_SETTINGS:
+            clock_axis, clock_wave = clocks[setting]
+            clock_vref = float(np.mean(clock_wave["v(vref_rx)"][clock_axis >= t0]))
+            clock_pad = measure.crossings(clock_axis, clock_wave["v(cfar)"], clock_vref, rising=rising)
+            found.append(clock_delay(clock_pad, measure.crossings(clock_axis, clock_wave[clock], threshold,
+                                                                  rising=True), index))
+            pads.append(clock_pad[index])
+        pad_shift += [(when - pad[index]) * 1e12 for when in pads]
+        delays = measure.carried_delays(pad[index], delay, pads, unwrap_lost(PROBE_SETTINGS, found),
+                                        PAD_EDGE_TOLERANCE)
         edges.append(float(pad[index]) + skew.interpolate(PROBE_SETTINGS, delays, SETTINGS))
     chosen = skew.choose(np.column_stack(edges), opening["centre_time"], opening["width_ui"] * UI, UI)
     chosen.update(probe_eye_width_ui=opening["width_ui"],
-                  trim_added_ps=[float(edges[0][setting] - edges[0][0]) * 1e12 for setting in PROBE_SETTINGS])
+                  trim_added_ps=[float(edges[0][setting] - edges[0][0]) * 1e12 for setting in PROBE_SETTINGS],
+                  clock_deck_pad_ps=[float(shift) for shift in pad_shift])
     return chosen, timing
 
 

@@ -434,6 +434,31 @@ def sample_offset(clock_edge_times, eye_centre_time, ui):
     return float(np.mod(mean + 0.5, 1.0) - 0.5)
 
 
+# DELAYS CARRIED BETWEEN DECKS
+
+def carried_delays(reference_edge, reference_delay, edges, delays, tolerance):
+    """Delays of a lighter deck moved onto a reference deck.
+
+    delays are measured at several settings in the lighter deck, each from its own pad edge in edges, the first at
+    the reference setting. Each keeps its difference to the first, and the first becomes reference_delay, which the
+    reference deck measured from reference_edge. Every pad edge must lie within tolerance of reference_edge, so
+    that both decks time the same edge of the same pulse train.
+    """
+    reference_edge = _finite("reference edge", reference_edge)
+    reference_delay = _finite("reference delay", reference_delay)
+    edges = _array("pad edges", edges)
+    delays = _array("delays", delays, edges.size)
+    tolerance = _finite("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasurementError(f"tolerance must be positive, got {tolerance:g}")
+    apart = np.abs(edges - reference_edge)
+    if np.any(apart > tolerance):
+        index = int(np.argmax(apart))
+        raise MeasurementError(f"pad edge {index} lies {apart[index] * 1e12:.1f} ps from the reference deck's, more "
+                               f"than {tolerance * 1e12:.1f} ps")
+    return [float(reference_delay + delay - delays[0]) for delay in delays]
+
+
 # EVEN AND ODD CLOCK EDGES
 
 def even_odd_spread(even_edges, odd_edges, period):

@@ -204,3 +204,57 @@ def test_unwrap_lost_refuses_impossible_steps():
         lane.unwrap_lost((0, 48, 95), [3e-9, 3e-9, 3e-9], steps=(30e-12, 31e-12))
     with pytest.raises(spice.SimulationError):
         lane.unwrap_lost((48, 95), [3e-9, 4e-9])
+
+
+def test_carried_delays_keep_each_difference_to_setting_zero():
+    pads = [15.0e-9 + 3e-12, 15.0e-9 - 2e-12, 15.0e-9 + 1e-12]
+    found = [2.30e-9, 2.83e-9, 3.30e-9]
+    carried = measure.carried_delays(15.0e-9, 2.37e-9, pads, found, 50e-12)
+    assert carried == pytest.approx([2.37e-9, 2.90e-9, 3.37e-9], abs=1e-15)
+    # a delay that falls with the setting keeps its sign, and the first setting is the one moved onto the reference
+    assert measure.carried_delays(15.0e-9, 2.37e-9, pads, found[::-1], 50e-12) == pytest.approx(
+        [2.37e-9, 1.90e-9, 1.37e-9], abs=1e-15)
+
+
+def test_carried_delays_need_the_same_pad_edge_and_numbers():
+    pads = [15.0e-9, 15.0e-9 + 60e-12, 15.0e-9]
+    with pytest.raises(measure.MeasurementError, match="60.0 ps"):
+        measure.carried_delays(15.0e-9, 2.37e-9, pads, [2.3e-9, 2.8e-9, 3.3e-9], 50e-12)
+    # an edge a whole period away is another pulse
+    with pytest.raises(measure.MeasurementError):
+        measure.carried_delays(15.0e-9, 2.37e-9, [15e-9, 16e-9, 15e-9], [2.3e-9, 2.8e-9, 3.3e-9], 50e-12)
+    for pads, found in (([15e-9] * 3, [2.3e-9, float("nan"), 3.3e-9]), ([15e-9] * 3, [2.3e-9, 2.8e-9]),
+                        ([15e-9] * 3, None), ([15e-9] * 3, ["2.3n", "2.8n", "3.3n"]), ([], [])):
+        with pytest.raises(measure.MeasurementError):
+            measure.carried_delays(15.0e-9, 2.37e-9, pads, found, 50e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.carried_delays(None, 2.37e-9, [15e-9] * 3, [2.3e-9, 2.8e-9, 3.3e-9], 50e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.carried_delays(15e-9, 2.37e-9, [15e-9] * 3, [2.3e-9, 2.8e-9, 3.3e-9], 0)
+
+
+def test_clock_deck_holds_the_clock_path_and_stand_ins():
+    loads = {"ohm": 61.0, "farad": 52e-15, "flop_farad": 2.6e-15}
+    body = lane.clock_body(9, 48, loads)
+    for block, count in (("clkrx", 1), ("txout", 1), ("ser_mux", 1), ("clksplit", 1), ("clkdummy", 1),
+                         ("channel", 1), ("vrefgen", 1), ("supply", 2), ("slicer", 0), ("rxcap", 0), ("ser8to1", 0),
+                         ("sg13g2_dfrbpq_1", 0)):
+        assert deck_count(body, block) == count, block
+    for near in ("near0", "near1", "near2"):
+        assert re.search(rf"(?m)^rquiet\d {near} vss_tx 61$", body)
+        assert re.search(rf"(?m)^cquiet\d {near} vss_tx 5\.2e-14$", body)
+    # eight pins of slicer and capture clock pins, and the two flops on rclk
+    assert re.search(r"(?m)^cslclk rclk vss_rx 1\.448e-13$", body)
+    assert re.search(r"(?m)^cslclkb rclkb vss_rx 1\.472e-13$", body)
+    assert re.search(r"(?m)^cflops rclk vss_rx 5\.2e-15$", body)
+    for line in lane.CLKRX_START:
+        assert line in body
+    assert lane.skew_lines(48) in body
+
+
+def test_fast_decks_solve_with_klu_and_the_reference_does_not():
+    fast = lane.control(20e-9, "probes.txt", ["v(far1)"], lane.FAST_STEP)
+    reference = lane.control(20e-9, "probes.txt", ["v(far1)"], lane.REFERENCE_STEP)
+    assert re.search(r"(?m)^\.options klu$", fast) and "klu" not in reference
+    assert ".tran 2p 2.0000e-08 0 20p" in fast and ".tran 2p 2.0000e-08 0 5p" in reference
+    assert ".options reltol=2e-3 abstol=1e-10 vntol=1e-5" in fast and ".options reltol=1e-3" in reference
