@@ -209,7 +209,8 @@ Lane
   (lane bench, typical, commit 14c135e). The reference deck keeps every part and the first lane's settings.
 * Without the replica the RX clock reaches the slicers 1.4 to 5 ns after the pad, several periods, so the clock
   search pairs the n-th rclk edge with the n-th pad edge from a quiet start rather than taking the next edge.
-  It runs the victim, the clock pin and clkrx at settings 0, 48 and 95 and interpolates the rest.
+  It runs the victim, the clock pin and clkrx at setting 0, and the clock pin and clkrx alone at settings 0,
+  48 and 95, and interpolates the rest (Lane run time).
 * The first stand-ins for the other pins' RX clock pins were their charge over the full swing (6.7 fF a slicer,
   12.7 and 13.2 fF a capture stage). Against the same deck with all sixteen slicers and eight capture stages
   (bench lane_real_slicers, typical, PRBS7 phase 0) rclk crossed 12 ps late and both sampling offsets read
@@ -903,7 +904,7 @@ exactly and took 4452 CPU seconds. Its serial path took 2108: 223 in the timing 
 machine (5 to 23 on 8 cores) added 5 to 30 percent to the CPU seconds of a deck, so each deck's accepted time
 points were counted as well and converted at the first run's CPU seconds a point.
 
-None of the following was kept, so the bench is as it was.
+None of the following was kept.
 
 * Starting the probes and the PRBS7 runs on the first ld_clk edge after the reset release (4 ns sooner at
   typical and fast), with the two periods in three runs side by side (``/work/runs/lanefast/new_fast``), moved
@@ -919,7 +920,166 @@ None of the following was kept, so the bench is as it was.
   the path (4 percent). The resume restarts the step control, which moved the later edges by up to 2.1 ps at
   fast, and the bench in that form was not run to the end, so it was left out.
 * KLU in place of Sparse 1.3 on 20 ns of the fast corner's PRBS7 deck took 289 CPU seconds against 322 and moved
-  the ld_clk and rclk crossings by up to 2 ps.
+  the ld_clk and rclk crossings by up to 2 ps. It was kept later, after the comparison below.
+
+KLU and clock decks
+~~~~~~~~~~~~~~~~~~~
+
+Two changes were kept (commit f6a2c21). Both were first compared deck by deck, in a scratch copy of the bench
+that ran the old and the new decks side by side at one corner on the same ld_clk edges and codes (run folders
+``/work/runs/lanecut/exp_fast`` and ``/work/runs/lanecut/exp_typical``, schematic, CPU by ``/usr/bin/time`` on
+each ngspice run, load average 4 to 7).
+
+Every fast deck of the lane now solves with KLU: the timing run, the clock search and the PRBS7 runs. The
+deck start of ``CLKRX_START`` is kept, and the operating point held at both corners. The reference deck keeps
+Sparse 1.3, so that it also checks the solver. Against Sparse on the same decks:
+
+* The timing run kept its ld_clk edges, with every ld_clk and ld_clk2 crossing within 1.0 ps at fast and 0.9 ps
+  at typical. It did not get cheaper (137.5 CPU seconds against 133.3 at typical), since its matrix is small.
+* The probe at setting 0 kept every crossing count. far1, cfar and dout moved by at most 1.3 ps, and rclk and
+  rclkb by at most 3.4 ps at fast and 2.4 ps at typical at single edges, with their mean after 12 ns within
+  0.35 ps. Its eye width moved by 0.001 and 0.002 UI and the latency by less than 0.1 ps. It took 242 CPU
+  seconds against 263 at fast and 207 against 225 at typical, 8 percent less.
+
+The probes at settings 48 and 95 are replaced by clock decks. A clock deck holds the clock pin's clksplit and
+clkdummy, its ser_mux and txout, the channel, vrefgen and clkrx. The three data lines are held low by one
+txout's pull-down resistance and pad capacitance at the corner's code, which bench clockpath's stand-in deck
+measures at each run in about 2 CPU seconds. Every slicer and capture stage stands in by its pin charge from
+bench pins, and the deserialiser's two first flops by the kit flop's clock charge up to mid-rail from the same
+stand-in deck. That deck measures ``sg13g2_dfrbp_1``, whose clock input devices are those of the lane's
+``sg13g2_dfrbpq_1``. The search runs clock decks at settings 0, 48 and 95 beside the probe at setting 0, with
+at most three ngspice processes. The delay that the trim adds at 48 and 95 is each clock deck's delay less its
+own delay at setting 0, and it is added to the probe's delay at setting 0. The probe still gives the eye, the
+latency and the delay at setting 0, and the clock decks' own delay at 0 (6.5 ps longer at fast, 0.9 ps at
+typical, for rclk) drops out.
+
+The table compares the full probes of the old search (Sparse) with the clock decks. The search figures are
+those of the probe at setting 0 on Sparse with the clock decks' added delay, so that only the decks differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast, probes
+     - Fast, clock decks
+     - Typical, probes
+     - Typical, clock decks
+   * - Added delay of rclk at 48 / 95 (ps)
+     - 500.2 / 1011.4
+     - 498.2 / 1007.5
+     - 803.5 / 1616.3
+     - 802.6 / 1615.8
+   * - Added delay of rclkb at 48 / 95 (ps)
+     - 501.9 / 1013.4
+     - 500.0 / 1008.9
+     - 805.6 / 1617.9
+     - 802.4 / 1614.7
+   * - Setting, passing range (settings, UI)
+     - 36, 46, 0.948
+     - 36, 46, 0.944
+     - 28, 29, 0.937
+     - 28, 29, 0.936
+   * - Search offsets, even / odd (UI)
+     - -0.005 / -0.010
+     - -0.008 / -0.013
+     - +0.010 / -0.011
+     - +0.008 / -0.015
+   * - CPU seconds of the runs at 48 and 95
+     - 217 and 177
+     - 34 and 34 (48 at setting 0)
+     - 175 and 151
+     - 33 and 38 (37 at setting 0)
+
+The clock decks add 0.5 to 4.5 ps less delay than the probes, at most 0.05 ps a setting, and the search chose
+the same setting with the same number of passing settings at both corners. With KLU as well, the search
+offsets were -0.012 / -0.015 UI at fast and +0.007 / -0.015 UI at typical, again at settings 36 and 28. The
+printed sampling offsets come from the PRBS7 runs at the chosen setting, so the search offsets print nowhere.
+
+The whole bench with both changes (``signoff sim signoff/bigslope.toml lane --corner CORNER --out
+/work/runs/lanecut/lane_CORNER``, commit f6a2c21, schematic) printed the figures of the CI run of commit
+ce65488 at fast and typical within their printed digits, with the same settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast, ce65488
+     - Fast, f6a2c21
+     - Typical, ce65488
+     - Typical, f6a2c21
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+   * - Eye height (mV), width (UI)
+     - 345, 0.885
+     - 344.8, 0.884
+     - 337, 0.905
+     - 337.0, 0.905
+   * - Edge, rise / fall (ps)
+     - 137 / 138
+     - 137.1 / 137.6
+     - 137 / 126
+     - 136.8 / 126.5
+   * - Sampling offset, even / odd (UI)
+     - -0.025 / -0.032
+     - -0.025 / -0.032
+     - -0.022 / -0.045
+     - -0.022 / -0.044
+   * - Energy (pJ a bit)
+     - 0.88
+     - 0.879
+     - 0.78
+     - 0.781
+   * - rx_skew setting
+     - 36
+     - 36
+     - 28
+     - 28
+   * - CPU seconds a simulated bit
+     - 8.21
+     - 4.98
+     - 6.45
+     - 3.94
+
+CPU seconds of each ngspice run, sampled every 2 s from ``/proc`` while the bench ran (load average 4 to 6 on
+the 8 cores, from other work on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fast
+     - Typical
+   * - detector, slicer trim (all runs)
+     - 53, 30
+     - 77, 51
+   * - timing run
+     - 119
+     - 133
+   * - probe at setting 0
+     - 235
+     - 226
+   * - stand-in deck
+     - 2
+     - 1
+   * - clock decks at 0, 48 and 95
+     - 45, 51, 49
+     - 36, 44, 45
+   * - PRBS7 runs, phases 0 and 64
+     - 913, 934
+     - 725, 739
+   * - whole command (user and system)
+     - 2467
+     - 2111
+
+The fast corner's serial path (timing run, probe at setting 0, the longer PRBS7 run) took 1288 CPU seconds and
+the command 21.6 minutes of wall time. The bench of commit 9e7c49b took 4452 CPU seconds at fast with a serial
+path of 2108, but at a load of 5 to 23, so the two totals do not compare directly. At one load, the clock decks
+cost 116 CPU seconds at fast and 108 at typical in place of 394 and 326 for the two probes, and KLU cuts the
+probe at setting 0 by 8 percent. The PRBS7 runs took 12077 and 11942 time points at fast and 9776 and 9780 at
+typical. The clock decks add nothing to the serial path, since they finish before the probe at setting 0.
 
 Training exit (bsl_tx)
 ----------------------

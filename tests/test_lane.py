@@ -258,3 +258,86 @@ def test_fast_decks_solve_with_klu_and_the_reference_does_not():
     assert re.search(r"(?m)^\.options klu$", fast) and "klu" not in reference
     assert ".tran 2p 2.0000e-08 0 20p" in fast and ".tran 2p 2.0000e-08 0 5p" in reference
     assert ".options reltol=2e-3 abstol=1e-10 vntol=1e-5" in fast and ".options reltol=1e-3" in reference
+
+
+def square(time, rising, width, high, edge=40e-12):
+    """A pulse train of the given rising edges and width, from 0 to high, with linear edges."""
+    wave = np.zeros_like(time)
+    for start in rising:
+        up = np.clip((time - start) / edge + 0.5, 0, 1)
+        down = np.clip((time - start - width) / edge + 0.5, 0, 1)
+        wave += high * (up - down)
+    return wave
+
+
+def nrz(time, bits, first, high, edge=60e-12):
+    levels = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        previous = bits[index - 1] if index else 0
+        if bit != previous:
+            step = np.clip((time - first - index * lane.UI) / edge + 0.5, 0, 1)
+            levels += (bit - previous) * high * step
+    return levels
+
+
+def write_columns(path, time, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack([time] + columns))
+
+
+def write_search(folder, clock_delays, pad_shift=0.0, step=16.9e-12, deck_delay=1.525e-9):
+    """A probe at setting 0 and three clock decks whose clocks follow the pad by known delays."""
+    plan = lane.Plan(0, edges(), 0, bits=lane.PROBE_BITS, tail=lane.PROBE_TAIL)
+    time = np.arange(0, plan.stop, 2e-12)
+    launch = plan.load_edges[0]
+    start = launch + 3.3e-9
+    pad_rise = 1.57e-9 + 1e-9 * np.arange(int(plan.stop / 1e-9))
+    probe = {"v(far1)": nrz(time, plan.victim, start + 0.3e-9, 0.4), "v(cfar)": square(time, pad_rise, lane.UI, 0.4),
+             "v(rclk)": square(time, pad_rise + clock_delays[0], lane.UI, 1.2),
+             "v(rclkb)": square(time, pad_rise + lane.UI + clock_delays[1], lane.UI, 1.2),
+             "v(vdout)": nrz(time, plan.victim, start, 1.2), "v(vref_rx)": np.full(time.size, 0.2),
+             "v(a0src)": square(time, [launch + 2e-9], 1, 1.2), "v(a0dout)": square(time, [launch + 2.04e-9], 1, 1.2)}
+    write_columns(folder / "skew0" / "probe.txt", time, [probe[name] for name in lane.PROBE_RUN_PROBES])
+    for setting in lane.PROBE_SETTINGS:
+        pad = pad_rise + (pad_shift if setting == 48 else 0.5e-12)
+        clock = {"v(cfar)": square(time, pad, lane.UI, 0.4),
+                 "v(rclk)": square(time, pad + deck_delay + step * setting, lane.UI, 1.2),
+                 "v(rclkb)": square(time, pad + lane.UI + deck_delay + 3e-12 + step * setting, lane.UI, 1.2),
+                 "v(vref_rx)": np.full(time.size, 0.2)}
+        write_columns(folder / f"clock{setting}" / "clock.txt", time,
+                      [clock[name] for name in lane.CLOCK_RUN_PROBES])
+    return plan
+
+
+def test_clock_search_adds_the_clock_decks_trim_to_the_probes_delay(tmp_path):
+    plan = write_search(tmp_path, (1.531e-9, 1.533e-9))
+    chosen, timing = lane.analyse_probes(1.2, plan, tmp_path)
+    assert timing.latency == pytest.approx(3.3e-9, abs=1e-12)
+    assert chosen["trim_added_ps"] == pytest.approx([0, 48 * 16.9, 95 * 16.9], abs=0.05)
+    assert max(abs(shift) for shift in chosen["clock_deck_pad_ps"]) == pytest.approx(0.5, abs=0.05)
+
+    # the clock decks' own delay at setting 0 drops out
+    other, _ = lane.analyse_probes(1.2, write_search(tmp_path / "deck", (1.531e-9, 1.533e-9), deck_delay=1.4e-9),
+                                   tmp_path / "deck")
+    assert other["setting"] == chosen["setting"]
+    assert other["offsets_ui"] == pytest.approx(chosen["offsets_ui"], abs=1e-4)
+
+    # the probe's own delay at setting 0 is the base: 4 ps more on clkb moves only the odd edge, by 0.008 UI
+    other, _ = lane.analyse_probes(1.2, write_search(tmp_path / "late", (1.531e-9, 1.537e-9)), tmp_path / "late")
+    assert other["setting"] == chosen["setting"]
+    assert other["offsets_ui"][1] - chosen["offsets_ui"][1] == pytest.approx(4e-12 / lane.UI, abs=2e-4)
+    assert other["offsets_ui"][0] == pytest.approx(chosen["offsets_ui"][0], abs=1e-4)
+
+
+def test_clock_search_refuses_a_clock_deck_on_another_pulse_or_missing(tmp_path):
+    plan = write_search(tmp_path, (1.531e-9, 1.533e-9), pad_shift=1e-9)
+    with pytest.raises((measure.MeasurementError, spice.SimulationError)):
+        lane.analyse_probes(1.2, plan, tmp_path)
+    plan = write_search(tmp_path / "missing", (1.531e-9, 1.533e-9))
+    (tmp_path / "missing" / "clock95" / "clock.txt").unlink()
+    with pytest.raises(spice.SimulationError, match="missing waveform"):
+        lane.analyse_probes(1.2, plan, tmp_path / "missing")
+    plan = write_search(tmp_path / "garbled", (1.531e-9, 1.533e-9))
+    (tmp_path / "garbled" / "clock48" / "clock.txt").write_text("time v(cfar)\n1e-9 0.2 oops\n")
+    with pytest.raises(spice.SimulationError):
+        lane.analyse_probes(1.2, plan, tmp_path / "garbled")

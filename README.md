@@ -204,13 +204,13 @@ streams through kit buffers, timed from the victim serialiser's own latency, and
 capture stages by their pin capacitance from bench `pins` at typical (6.0 fF of slicer pad pin and 8.0 fF of
 slicer vref pin by charge over swing; 4.75 fF of slicer clock pin and 9.4 and 9.7 fF of capture clock pins by
 a rising edge's charge up to mid-rail). It runs with the largest time step at 20 ps, reltol at 2e-3, abstol at
-1e-10 A and vntol at 10 uV. The reference deck (`make lane-reference`) keeps all sixteen slicers, all capture
-stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at most 5 ps) and the default
-tolerances.
+1e-10 A and vntol at 10 uV, and solves with KLU. The reference deck (`make lane-reference`) keeps all
+sixteen slicers, all capture stages and the aggressors' own serialisers, with the first lane's steps (2 ps, at
+most 5 ps), the default tolerances and the Sparse solver.
 
-The clock search (three short runs at settings 0, 48 and 95; the last two stop once their clock edges have
-paired with the pad's) and the timing run use the fast settings in every deck, so that each deck's figures are
-measured at one `rx_skew` setting. Three recorded runs at typical, each
+The clock search (a short run of the victim at setting 0, and clock decks without the data path at settings 0,
+48 and 95 that stop once their clock edges have paired with the pad's) and the timing run use the fast settings
+in every deck, so that each deck's figures are measured at one `rx_skew` setting. Three recorded runs at typical, each
 `signoff sim signoff/bigslope.toml BENCH --corner typical` with the circuits of commit e80e65e (unchanged since)
 and the first clock-pin stand-ins, chose setting 23:
 
