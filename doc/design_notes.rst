@@ -931,7 +931,7 @@ that ran the old and the new decks side by side at one corner on the same ld_clk
 each ngspice run, load average 4 to 7).
 
 Every fast deck of the lane now solves with KLU: the timing run, the clock search and the PRBS7 runs. The
-deck start of ``CLKRX_START`` is kept, and the operating point held at both corners. The reference deck keeps
+deck start of ``CLKRX_START`` is kept, and the operating point held at every corner. The reference deck keeps
 Sparse 1.3, so that it also checks the solver. Against Sparse on the same decks:
 
 * The timing run kept its ld_clk edges, with every ld_clk and ld_clk2 crossing within 1.0 ps at fast and 0.9 ps
@@ -940,6 +940,12 @@ Sparse 1.3, so that it also checks the solver. Against Sparse on the same decks:
   rclkb by at most 3.4 ps at fast and 2.4 ps at typical at single edges, with their mean after 12 ns within
   0.35 ps. Its eye width moved by 0.001 and 0.002 UI and the latency by less than 0.1 ps. It took 242 CPU
   seconds against 263 at fast and 207 against 225 at typical, 8 percent less.
+* The first 30 ns of the fast corner's PRBS7 deck (phase 0 of the whole bench below, run by hand on both
+  solvers side by side, ``/work/runs/lanecut/prbs_solver``) took 318 CPU seconds against 342 and 3596 time
+  points against 3608. Every crossing of far1, near1, rclk, rclkb, clkd and clkq stayed within 1.2 ps, cfar and
+  ld_clk within 2.2 ps with means within 0.3 ps, and each supply group's charge after 10 ns within 0.02 percent.
+  The capture flops settle from power-up to other states before 6 ns, before the first launch edge, so no
+  compared decision changes. Every later capture crossing stayed within 0.7 ps.
 
 The probes at settings 48 and 95 are replaced by clock decks. A clock deck holds the clock pin's clksplit and
 clkdummy, its ser_mux and txout, the channel, vrefgen and clkrx. The three data lines are held low by one
@@ -990,14 +996,14 @@ those of the probe at setting 0 on Sparse with the clock decks' added delay, so 
      - 175 and 151
      - 33 and 38 (37 at setting 0)
 
-The clock decks add 0.5 to 4.5 ps less delay than the probes, at most 0.05 ps a setting, and the search chose
+The clock decks add 0.5 to 4.5 ps less delay than the probes, at most 0.07 ps a setting, and the search chose
 the same setting with the same number of passing settings at both corners. With KLU as well, the search
 offsets were -0.012 / -0.015 UI at fast and +0.007 / -0.015 UI at typical, again at settings 36 and 28. The
 printed sampling offsets come from the PRBS7 runs at the chosen setting, so the search offsets print nowhere.
 
 The whole bench with both changes (``signoff sim signoff/bigslope.toml lane --corner CORNER --out
 /work/runs/lanecut/lane_CORNER``, commit f6a2c21, schematic) printed the figures of the CI run of commit
-ce65488 at fast and typical within their printed digits, with the same settings:
+ce65488 at each corner within their printed digits, with the same settings:
 
 .. list-table::
    :header-rows: 1
@@ -1007,7 +1013,11 @@ ce65488 at fast and typical within their printed digits, with the same settings:
      - Fast, f6a2c21
      - Typical, ce65488
      - Typical, f6a2c21
+     - Slow, ce65488
+     - Slow, f6a2c21
    * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 254
      - 0 of 254
      - 0 of 254
      - 0 of 254
@@ -1017,31 +1027,43 @@ ce65488 at fast and typical within their printed digits, with the same settings:
      - 344.8, 0.884
      - 337, 0.905
      - 337.0, 0.905
+     - 305, 0.863
+     - 305.4, 0.863
    * - Edge, rise / fall (ps)
      - 137 / 138
      - 137.1 / 137.6
      - 137 / 126
      - 136.8 / 126.5
+     - 165 / 142
+     - 165.1 / 142.3
    * - Sampling offset, even / odd (UI)
      - -0.025 / -0.032
      - -0.025 / -0.032
      - -0.022 / -0.045
      - -0.022 / -0.044
+     - -0.016 / -0.073
+     - -0.016 / -0.073
    * - Energy (pJ a bit)
      - 0.88
      - 0.879
      - 0.78
      - 0.781
+     - 0.70
+     - 0.701
    * - rx_skew setting
      - 36
      - 36
      - 28
      - 28
+     - 32
+     - 32
    * - CPU seconds a simulated bit
      - 8.21
      - 4.98
      - 6.45
      - 3.94
+     - 5.71
+     - 3.33
 
 CPU seconds of each ngspice run, sampled every 2 s from ``/proc`` while the bench ran (load average 4 to 6 on
 the 8 cores, from other work on the machine):
@@ -1052,34 +1074,44 @@ the 8 cores, from other work on the machine):
    * - Run
      - Fast
      - Typical
+     - Slow
    * - detector, slicer trim (all runs)
      - 53, 30
      - 77, 51
+     - 75, 47
    * - timing run
      - 119
      - 133
+     - 129
    * - probe at setting 0
      - 235
      - 226
+     - 131
    * - stand-in deck
      - 2
+     - 1
      - 1
    * - clock decks at 0, 48 and 95
      - 45, 51, 49
      - 36, 44, 45
+     - 33, 29, 29
    * - PRBS7 runs, phases 0 and 64
      - 913, 934
      - 725, 739
+     - 594, 596
    * - whole command (user and system)
      - 2467
      - 2111
+     - 1698
 
 The fast corner's serial path (timing run, probe at setting 0, the longer PRBS7 run) took 1288 CPU seconds and
 the command 21.6 minutes of wall time. The bench of commit 9e7c49b took 4452 CPU seconds at fast with a serial
 path of 2108, but at a load of 5 to 23, so the two totals do not compare directly. At one load, the clock decks
 cost 116 CPU seconds at fast and 108 at typical in place of 394 and 326 for the two probes, and KLU cuts the
-probe at setting 0 by 8 percent. The PRBS7 runs took 12077 and 11942 time points at fast and 9776 and 9780 at
-typical. The clock decks add nothing to the serial path, since they finish before the probe at setting 0.
+probe at setting 0 by 8 percent. The PRBS7 runs took 12077 and 11942 time points at fast, 9776 and 9780 at
+typical and 8373 and 8355 at slow. The three corners together took 6276 CPU seconds against the 11743 of the
+CI run, at a lower load. At slow the clock decks were not compared with the full probes, and the search chose
+setting 32 with 17 passing settings (0.854 UI), the setting of the CI run. The clock decks add nothing to the serial path, since they finish before the probe at setting 0.
 
 Training exit (bsl_tx)
 ----------------------

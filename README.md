@@ -394,7 +394,11 @@ average over the spec check.
 Bench `clockpath` finished every corner, with worst sampling offsets of -0.027, -0.045 and -0.050 UI at
 typical, slow and fast. The fast corner's lane was the last to finish: its PRBS7 runs started 22 minutes into
 the run and took 23 more beside the other benches. A further cut of about 2500 CPU seconds is needed, most
-likely in the lane, where the attempts so far are in the design notes (Lane run time).
+likely in the lane, where the attempts so far are in the design notes (Lane run time). Since then the lane's
+fast decks solve with KLU and its clock search runs clock decks at settings 48 and 95 in place of whole
+probes. Run alone at a load of 4 to 6, the three corners of the lane bench took 6276 CPU seconds on commit
+f6a2c21 and printed the figures of ce65488 with the same settings (design notes, KLU and clock decks). CI has
+not been run on that commit.
 
 The run of commit 328d164, the first with the controller, the faster slicer and the two-chain clkrx, took
 4081 s and ended SIGNOFF FAIL, because bench `clockpath` ran out of its 60 minutes at typical and fast.
