@@ -395,8 +395,8 @@ Bench `clockpath` finished every corner, with worst sampling offsets of -0.027, 
 typical, slow and fast. The fast corner's lane was the last to finish: its PRBS7 runs started 22 minutes into
 the run and took 23 more beside the other benches. A further cut of about 2500 CPU seconds is needed, most
 likely in the lane, where the attempts so far are in the design notes (Lane run time). Since then the lane's
-fast decks solve with KLU and its clock search runs clock decks at settings 48 and 95 in place of whole
-probes. Run alone at a load of 4 to 6, the three corners of the lane bench took 6276 CPU seconds on commit
+fast decks solve with KLU, and its clock search runs clock decks at settings 0, 48 and 95 in place of the whole
+probes at 48 and 95. Run one corner at a time at a load of 4 to 6 from other work, the three corners of the lane bench took 6276 CPU seconds on commit
 f6a2c21 and printed the figures of ce65488 with the same settings (design notes, KLU and clock decks). CI has
 not been run on that commit.
 
