@@ -85,7 +85,7 @@ def segment_code(corner, folder):
     from .benches import detector
     from . import pvtmap
 
-    found = detector.measure(corner, folder)
+    found = detector.count(corner, folder)
     code = pvtmap.code_from_therm(found["therm_bits"], folder / "pvtmap")
     if not 1 <= code <= 15:
         raise spice.SimulationError(f"segment code {code} out of range")
