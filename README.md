@@ -80,7 +80,10 @@ processes shared the 8 threads, the fast corner's deck took 8.6 CPU seconds a bi
 
 The clean-clone CI run of commit 328d164 ran the same lane bench on the faster slicer and the two-chain clkrx
 (schematic, 254 bits a corner). The CI run of commit ce65488, on the same circuits and lane bench, printed the
-same figures to the digits below, except 8.2 rather than 8.5 CPU seconds a bit at fast:
+same figures to the digits below, except 8.2 rather than 8.5 CPU seconds a bit at fast. The CI run of commit
+1377f03, whose lane solves with KLU and takes the trim's delays at 48 and 95 from clock decks, printed them
+within 1 mV, 0.5 ps and 0.001 UI, with the same settings and a passing range at fast 0.944 UI wide rather than
+0.948, at 4.2, 3.6 and 5.1 CPU seconds a bit (typical, slow, fast):
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -378,31 +381,28 @@ followed through the chain, and clk's duty error and narrowest pulse once the ch
 
 ### CI
 
-The clean-clone run of `.ci/run` on commit ce65488 (a fresh clone with a copy of shared/ beside it, an empty
-HOME, nothing else running on the 8-core machine) took 3027 s (50 minutes) and ended SIGNOFF OPEN with every
-failure on the pending list: 373 tests passed, 25 of 40 spec items passed in 2868 s, and the logic fault was
-caught in 47 s. The specification aims CI at 30 minutes, and we hold it to 45 at most, which this run misses by
-about 5 minutes. The run is CPU-bound: its ngspice
-and vvp processes used about 21000 CPU seconds (sampled every 10 s from /proc), 7.3 of the 8 threads on
-average over the spec check.
+The clean-clone run of `.ci/run` on commit 1377f03 (a fresh clone with a copy of shared/ beside it, an empty
+HOME, nothing else running on the 8-core machine) took 1578 s (26 minutes) and ended SIGNOFF OPEN with every
+failure on the pending list. 401 tests passed beside the sign-off, 25 of 40 spec items passed in 1515 s, and
+the logic fault was caught in 57 s. The specification aims CI at 30 minutes, and we hold it to 45 at most. The
+ngspice, Verilator and vvp processes used about 10700 CPU seconds (sampled every 2 s from /proc), against
+about 21000 in the run of commit ce65488, which took 3027 s.
 
-| Bench | CPU seconds, three corners | |
-|---|---|---|
-| lane | 11743 | two PRBS7 runs a corner, 5.7 to 8.2 CPU s a simulated bit |
-| clockpath | 2958 | 1637 at typical and 2293 at fast before its stand-ins and KLU (design notes, Clock path bench CPU) |
-| logic | 2557 | 7095 before the faster models (design notes, Logic bench CPU time) |
-| clkrx_static | 1506 | |
-| slicer_timing | 1190 | |
-| txout_own, detector, capture | 1061 | |
+| Bench | CPU seconds, three corners, 1377f03 | ce65488 | Change |
+|---|---|---|---|
+| lane | 6475 | 11743 | KLU in the fast decks, clock decks in place of the probes at 48 and 95 (design notes, KLU and clock decks) |
+| clockpath | 1942 | 2958 | the segment code from the detector's short run |
+| slicer_timing | 707 | 1190 | none (the load was lower) |
+| clkrx_static | 494 | 1506 | only the written vectors saved, at most 5 ps a step (design notes, Block bench CPU) |
+| logic | 396 | 2557 | Verilator in place of Icarus (design notes, Logic bench CPU time) |
+| txout_own, detector, capture | 650 | 1061 | the segment code from the detector's short run |
 
-Bench `clockpath` finished every corner, with worst sampling offsets of -0.027, -0.045 and -0.050 UI at
-typical, slow and fast. The fast corner's lane was the last to finish: its PRBS7 runs started 22 minutes into
-the run and took 23 more beside the other benches. A further cut of about 2500 CPU seconds is needed, most
-likely in the lane, where the attempts so far are in the design notes (Lane run time). Since then the lane's
-fast decks solve with KLU, and its clock search runs clock decks at settings 0, 48 and 95 in place of the whole
-probes at 48 and 95. Run one corner at a time at a load of 4 to 6 from other work, the three corners of the lane bench took 6276 CPU seconds on commit
-f6a2c21 and printed the figures of ce65488 with the same settings (design notes, KLU and clock decks). CI has
-not been run on that commit.
+The figures of the run agree with those of ce65488 as this README rounds them (eye within 1 mV, edges within
+0.5 ps, offsets within 0.001 UI). The lane printed 0 errors in 254 bits
+at each corner and the same `rx_skew` settings (28, 32 and 36 at typical, slow and fast), bench `clockpath`
+gave worst sampling offsets of -0.027, -0.045 and -0.050 UI, and the logic bench printed `failures = 0`,
+`bits_checked = 5626112` and `overrange_flagged = 1`. The fast corner's lane was again the last bench to
+finish, at 5.1 CPU seconds a simulated bit against 8.2.
 
 The run of commit 328d164, the first with the controller, the faster slicer and the two-chain clkrx, took
 4081 s and ended SIGNOFF FAIL, because bench `clockpath` ran out of its 60 minutes at typical and fast.
@@ -487,7 +487,7 @@ pending list, `signoff/pending`.
 | `make training-trace` | the `from_reset` case again on Icarus and `doc/training_trace.png` from its trace |
 | `python3 -m bigslope.model_params` | the model's parameters from block benches at typical, slow and fast, into `model/params.svh` |
 
-`.ci/run` installs what it uses, runs `make check`, runs `signoff run` on every configuration in `signoff/`,
+`.ci/run` installs what it uses, runs `make check` beside `signoff run` on every configuration in `signoff/`,
 and prints its own time at the end. The tools come from the machine: ngspice 45, Icarus Verilog 13, Verilator
 5.046 and the IHP SG13G2 kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on
 Icarus. Python needs numpy, pytest and matplotlib (`requirements.txt`).
