@@ -1,9 +1,13 @@
 import re
+from functools import partial
 
 import numpy as np
 import pytest
 
+import waves
 from bigslope import lane, measure, prbs, spice
+
+square = partial(waves.square, edge=40e-12)
 
 
 def edges(count=40, first=9.4e-9):
@@ -28,7 +32,7 @@ def test_skew_lines_hold_two_bits_and_a_thermometer():
 
 
 def test_pwl_steps_only_on_change():
-    line = lane.pwl("x", "n", [1e-9, 2e-9, 3e-9], [0, 1, 1, 0], edge=40e-12)
+    line = lane.pwl("x", "n", [1e-9, 2e-9, 3e-9], [0, 1, 1, 0])
     points = re.findall(r"(\S+) (0|\{vdd\})", line[line.index("(") + 1:-1])
     assert [float(time) for time, _ in points] == pytest.approx([0, 1e-9, 1.04e-9, 3e-9, 3.04e-9])
     assert [level for _, level in points] == ["0", "0", "{vdd}", "{vdd}", "0"]
@@ -258,16 +262,6 @@ def test_fast_decks_solve_with_klu_and_the_reference_does_not():
     assert re.search(r"(?m)^\.options klu$", fast) and "klu" not in reference
     assert ".tran 2p 2.0000e-08 0 20p" in fast and ".tran 2p 2.0000e-08 0 5p" in reference
     assert ".options reltol=2e-3 abstol=1e-10 vntol=1e-5" in fast and ".options reltol=1e-3" in reference
-
-
-def square(time, rising, width, high, edge=40e-12):
-    """A pulse train of the given rising edges and width, from 0 to high, with linear edges."""
-    wave = np.zeros_like(time)
-    for start in rising:
-        up = np.clip((time - start) / edge + 0.5, 0, 1)
-        down = np.clip((time - start - width) / edge + 0.5, 0, 1)
-        wave += high * (up - down)
-    return wave
 
 
 def nrz(time, bits, first, high, edge=60e-12):
