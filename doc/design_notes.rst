@@ -833,8 +833,8 @@ The segment code needs only the first count, which is read 20 ps before the thir
 ``detector.count`` runs the same deck, with the same circuit and stimulus, stopped at 9.4 ns and writing only
 ``start``, ``tx_clk`` and the 16 thermometer levels. It takes 2021 time points against 4727. Bench
 ``detector`` keeps its full run and every figure. ``clkrx`` (and so ``clkrx_static``, ``clkrx_walk`` and
-``clkrx_noise``), ``clockpath`` and ``txout`` (and ``txout_own``) now call ``detector.count``. Bench ``lane``
-still runs ``detector.measure``.
+``clkrx_noise``), ``clockpath``, ``txout`` (and ``txout_own``) and ``lane`` now call ``detector.count``, and
+bench ``detector`` and the short run read the count through the same function.
 
 We ran the full and then the short run in one scratch bench at each corner (schematic, run folders
 ``det2_compare_CORNER``, script ``scratch/det_compare.py``):
@@ -1136,8 +1136,8 @@ The Icarus run of 3bc40e9 ran two cases at a time, the others three. Every run p
 bits_checked = 5626112 and overrange_flagged = 1. The Verilator cases took 108.2 CPU seconds together (Icarus
 1143.6), about 0.13 CPU seconds a simulated microsecond in ``from_reset`` against about 1.3 in Icarus, so most
 of the bench is now its two compiles. In the CI run of commit ce65488 the Icarus bench took 2557 CPU seconds on
-a fully loaded machine. On the figures above the Verilator bench should take about a quarter of that, but it
-has not yet been run in CI.
+a fully loaded machine. In the clean-clone CI run of commit 1377f03 the Verilator bench printed the same three
+figures and cpu_seconds = 282.2, of which 179.1 went to the two compiles.
 
 Lane run time
 -------------

@@ -17,6 +17,7 @@ TX_PERIOD = 4e-9
 ENABLE_EDGES = (1, 3)          # tx_clk edges that raise start; each is lowered one edge later
 STOP = 22e-9
 COUNT_STOP = TX_CLOCK_START + (ENABLE_EDGES[0] + 1) * TX_PERIOD + 0.3e-9  # just past the first capture edge
+CAPTURE_LEAD = 20e-12          # the logic reads the count this long before its capture edge
 THERM_LOAD = 5e-15             # logic input and about 20 um of Metal2
 SEG_LOAD = 260e-15             # nine txout segment inputs of about 20 fF and 400 um of Metal3
 THERMS = [f"v(therm{k})" for k in range(STAGES)]
@@ -89,8 +90,17 @@ def level_at(time, level, when):
     return float(np.interp(when, time, level))
 
 
+def count_before(time, therm, capture, vdd, label):
+    """Stage count and thermometer levels read just before a capture edge of tx_clk."""
+    levels = [level_at(time, wave, capture - CAPTURE_LEAD) for wave in therm]
+    try:
+        return thermometer.count(levels, vdd), levels
+    except thermometer.ThermometerError as error:
+        raise BenchError(f"{label}: {error}") from None
+
+
 def first_count(time, start, tx_clk, therm, vdd):
-    """Stage count and thermometer levels of the first measurement, read 20 ps before its capture edge."""
+    """Stage count and thermometer levels of the first measurement."""
     half = vdd / 2
     try:
         tx_edges = crossings(time, tx_clk, half)
@@ -102,12 +112,7 @@ def first_count(time, start, tx_clk, therm, vdd):
         raise BenchError(f"tx_clk rose {len(tx_edges)} times, the first capture needs {capture + 1}")
     if not tx_edges[ENABLE_EDGES[0]] < start_rises[0] < tx_edges[capture]:
         raise BenchError("start did not rise between the first enable edge and its capture edge")
-    sample = tx_edges[capture] - 20e-12
-    levels = [level_at(time, wave, sample) for wave in therm]
-    try:
-        stages = thermometer.count(levels, vdd)
-    except thermometer.ThermometerError as error:
-        raise BenchError(f"first measurement: {error}") from None
+    stages, levels = count_before(time, therm, tx_edges[capture], vdd, "first measurement")
     return {
         "stages": stages,
         "therm": levels,
@@ -131,12 +136,9 @@ def figures(time, waves, vdd):
         enable = tx_edges[edge]
         capture = tx_edges[edge + 1]
         rise = start_rises[order]
-        sample = capture - 20e-12
-        levels = [level_at(time, wave, sample) for wave in therm]
-        try:
-            counts.append(thermometer.count(levels, vdd))
-        except thermometer.ThermometerError as error:
-            raise BenchError(f"measurement {order + 1}: {error}") from None
+        sample = capture - CAPTURE_LEAD
+        stages, levels = count_before(time, therm, capture, vdd, f"measurement {order + 1}")
+        counts.append(stages)
         samples.append(levels)
         held.append(thermometer.held_time(time, therm, vdd, rise, sample) - rise)
         seg_rises = [t for t in crossings(time, seg, half) if t > enable]
