@@ -3,9 +3,10 @@ Design review
 
 Two reviews of the lane plan, made before design work from the requirements and the plan alone, worked concrete
 cases through it by hand. Nothing was simulated in either one. Two more reviews followed the first transistor
-cut and its fixes. The plan was fixed for each finding below, and each one names the test or run that covers
-it, or says plainly that the part is not built yet. Severity is serious where the case breaks a row or the
-link, and moderate where it moves a budget.
+cut and its fixes, a fifth read the lane as built before the logic, and a sixth read the controller, its
+models and the faster slicer. The plan was fixed for each finding below, and each one names the test or run
+that covers it, or says plainly that the part is not built yet. Severity is serious where the case breaks a
+row or the link, and moderate where it moves a budget.
 
 First review
 ------------
@@ -227,8 +228,8 @@ fourth.
        run of commit b65bb62, where the fast corner missed the 8 asked under load). At typical and one
        ``rx_skew`` setting the fast deck agrees with ``make lane-reference`` within 1.9 mV, 0.004 UI, 0.6 ps,
        0.006 UI and 0.85 percent (commit d1f68a5), and the stand-in runs (benches ``lane_real_slicers`` and
-       ``lane_real_serialisers``) hold each stand-in inside the same bounds (README, fast deck against the
-       reference deck). CI took 2132 s on commit 8e6a464.
+       ``lane_real_serialisers``) hold each stand-in inside the same bounds (design notes, Run history, fast
+       deck against the reference deck). CI took 2132 s on commit 8e6a464.
    * - C10
      - The txout bench sized the driver into a lumped load.
      - moderate
@@ -257,13 +258,21 @@ Fourth review: the fixes
      - serious
      - The trim spans one UI plus an eye width at the fast RX die; a late clock moves on to the next eye.
      - The lane's clock search prints the range at each corner (1014 ps at fast, mean step 27.2 ps at slow).
-       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. The
-       model cases with the dies crossed are not built yet.
+       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. Bench
+       ``model`` trains with TX and RX from ff and ss both ways, each die on parameters made fresh at its own
+       corner, and prints the chosen setting and whether it hit an end of the range. The bench's row on its
+       cases holds any failure. Logic bench case ``corners`` runs the same pairs on the committed sets.
    * - D3
      - Model errors go straight into the transistor rows.
      - serious
-     - The model takes its count and clock delays from the benches.
-     - Not built yet (the model).
+     - The model's parameters are made in the same run, at the bench's own corner: the count from the
+       detector's own deck, and the clock delay, step and even/odd spread from clock decks with the lane's
+       clock loads at the corner's rails.
+     - The lane's rows on the logic's codes at every corner: the model's detector count equal to the lane's,
+       each slicer's sampling offset within 0.05 UI of the lane's at the logic's setting, the even/odd clock
+       spread within 10 ps of the lane's, and rows ``rnm_eye_error`` and ``rnm_edge_error`` on the lane's own
+       pattern. Bench ``model`` trains from reset at every corner on the set made at that corner (row
+       ``model_training``).
    * - D4
      - A large trim step on the running clock makes a runt phase.
      - serious
@@ -281,6 +290,9 @@ Fourth review: the fixes
      - moderate
      - Rescan on every exit from PAUSE.
      - Logic bench cases ``temp_swing`` and ``rail_step`` (model, typical): trained at -40 C and run at 105 C, and the RX rails stepped by -20 and +20 mV after training, every word was delivered right (codes 7 cold and hot). The rescan after PAUSE runs in ``sleep_wake`` and ``one_asleep``.
+       Bench ``model`` at every corner scans at -40 C and runs at 105 C on parameters made fresh at both
+       temperatures, and steps the RX rail by 20 mV after training with the slope of the fresh set. The
+       bench's row on its cases holds any failure.
    * - D7
      - The dead band still toggles or lags.
      - moderate
@@ -364,3 +376,71 @@ logic, by hand arithmetic and one short slicer run. E6 waits for the datasheet's
      - Logic bench case ``random_reads`` (model, typical): 10^4 reads at random between counts 9 and 10 (5023 and 4977 reads) held code 7 throughout. Every case checks
        that each change of ``seg_code`` only adds or only removes units. Bench ``txout`` stepping the code at
        eight data phases is not part of the logic.
+
+Sixth review: the controller, its models and the faster slicer
+--------------------------------------------------------------
+
+One reviewer read the landed controller, real-number models, parameter generator, faster slicer and two-chain
+clkrx against the plan, worked cases by hand and ran the logic bench with cases of its own. Runs made for the
+review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The logic's scan centres the slicer's decision on the eye, and the decision follows the clock edge by
+       83 ps at slow and 88 ps at ss, 1.14 V, -40 C (bench ``slicer_timing``). The clock edge then lands about
+       0.17 UI before the eye centre at slow, and the odd one a further 28 to 46 ps earlier. The lane held at
+       setting 29, about where such a scan would put it, gave offsets of -0.175 UI (even) and -0.232 UI (odd).
+       CI showed the row met only because the lane chose ``rx_skew`` by a geometric search.
+     - serious
+     - The slicer must decide within 40 ps of its clock edge at every corner and at ss, 1.14 V, -40 C, and the
+       even and odd slicer clocks must rise within 20 ps of half a period apart at the slicer pins. The lane
+       takes ``rx_skew`` and the trims from the logic's training run on the model at its corner. No fixed
+       bias is added after the scan, because it would move the decision off the eye centre. The slicer and
+       clock path changes are in the design notes (Slicer decision delay, and RX clock: even and odd edges).
+     - Row ``sample_offset`` for both slicers at the setting that the logic finds on the model at every
+       corner. Project row ``slicer_decision_delay`` (bench ``slicer_timing``). The lane prints
+       ``even_odd_spread_ps`` at the slicer clock pins, held to the model's spread by a project row, and row
+       ``clock_even_odd`` holds bench ``clkrx_static``.
+   * - F2
+     - Bench ``clockpath`` ran only the split-rail pairs, and ``model_params.clock_path`` interpolated to the
+       corner's RX rail and ignored the TX rail. The model at slow took the pair with the TX at 1.26 V and at
+       fast the pair with the TX at 1.14 V, so its even/odd spread was -6.0 ps at slow and -32.2 ps at fast
+       against -28.5 and -3.5 ps in the lane.
+     - serious
+     - The clock path's delay at setting 0, its step and the even/odd spread come from clock decks with both
+       dies at the corner's own rails and the lane's full clock loads, made in the same run as the bench that
+       uses them (``bigslope.characterise``). Two more decks with only the RX rail 5 percent up and down give
+       the RX-rail slope of the delay and the step.
+     - The lane's project rows at every corner: the model's even/odd spread within 10 ps of the lane's at the
+       slicer pins, and each slicer's sampling offset, model against lane, within 0.05 UI. Bench ``model``
+       trains from reset at every corner on the set made at that corner (row ``model_training``).
+   * - F7
+     - The model's slicer trim moved 7.97 mV a code, while the transistor slicer at typical moves 6.1, 9.4,
+       19.2, 66.7 and 59.1 mV at codes 1, 2, 4, 15 and 16 and is not monotonic at the top bit.
+     - moderate
+     - The model's correction is a table of threshold against trim code for both banks, measured on the
+       transistor slicer at the corner in the same run and written into ``params.svh``.
+     - Bench ``model`` calibrates every slicer on that table in its ``from_reset`` case at every corner (row
+       ``model_training``), and its overrange case must end in FAIL(CAL_RANGE) (row ``model_overrange``). The
+       co-simulated residual against the model's (row ``slicer_residual``) is not built and stays in
+       ``signoff/pending``.
+   * - F10
+     - The detector counts 13 at ff at both ends of temperature, so the hot fast die got the cold die's code
+       5, and the lane at ff, 1.26 V, 105 C fell in 186.4 ps against 170. The crossing row sat at ff, 105 C
+       with the rails low, which is not the worst fast point, on bench ``txout_own``, which read 15 to 20 ps
+       faster than the lane. At the other end the lane at ss, 1.26 V, -40 C fell in 100.3 ps.
+     - serious
+     - Bench ``txout_own`` drives txout as the lane does (its drive, switching neighbours and far-end load),
+       so that its edge agrees with the lane's within 5 ps. The code chosen for each count must hold the
+       lane's rise and fall inside 100 to 170 ps at ff and ss at both ends of temperature and of the rails.
+       The map and its runs are in the design notes (Driver).
+     - Project edge rows at the four extremes, the weakest and the strongest drive at ff and at ss, on the
+       bench held to the lane. The lane is recorded once at each extreme (``make lane-extremes``).
