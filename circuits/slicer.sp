@@ -2,13 +2,24 @@
 
 * INPUT SWITCHES
 xical calb cal vdd vss sg13g2_inv_1
-xmser pad calb inpad vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens in calibration
-xmcal vref cal inpad vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties the input to vref in calibration
-* The vref side copies both switches so that each input sees the same resistance, junctions and kickback path.
-xmserd vref vdd inref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always on
-xmcald vref vss inref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always off
-cw1 inpad vss 0.5f $ about 3 um of Metal1
-cw2 inref vss 0.5f $ about 3 um of Metal1
+xmser pad calb inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens in calibration, half the sampling switch's track time
+xmcal vref cal inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ties the input to vref in calibration
+* The vref side copies every switch so that each input sees the same resistance, junctions and kickback path.
+xmserd vref vdd inref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always on
+xmcald vref vss inref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always off
+cw1 inpad0 vss 0.5f $ about 3 um of Metal1
+cw2 inref0 vss 0.5f $ about 3 um of Metal1
+
+* SAMPLING SWITCHES
+* clkb opens both at the clock edge, and the input is then held on the pair's gates while the latch
+* resolves it. The hold capacitors keep the gates within about 0.2 V of the sample while the tail and
+* the integrating nodes rise under them, because a bare gate followed them by 0.5 V and the pair stopped.
+xmsmp inpad0 clkb inpad vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ track time about 40 ps at ss and -40 C with the hold capacitor
+xmsmr inref0 clkb inref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same injection and feedthrough as the pad side
+xchp inpad vss cap_cmim w=2.58u l=2.58u $ about 10 fF
+xchr inref vss cap_cmim w=2.58u l=2.58u $ about 10 fF
+cw10 inpad vss 0.5f $ about 3 um of Metal1
+cw11 inref vss 0.5f $ about 3 um of Metal1
 
 * STRONGARM
 * Only the falling edge of clkb is timed, so its inverter is skewed to a strong NMOS.
