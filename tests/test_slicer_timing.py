@@ -44,7 +44,7 @@ def test_the_slide_covers_a_whole_bit():
     assert slicer_timing.CYCLES * slicer_timing.SLIDE >= UI
 
 
-@pytest.mark.parametrize("delay", [40 * PS, 90 * PS])
+@pytest.mark.parametrize("delay", [-10 * PS, 15 * PS, 40 * PS, 90 * PS])
 def test_slicer_timing_known_answer(delay):
     bits = prbs7(0x7F, 280)
     time, clock, q, pad, vref = bench_waves(delay, bits)
