@@ -31,15 +31,15 @@ xmckn clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12
 xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ takes clkb high within about 150 ps at slow, so the reset completes
 xmtail tail clkb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ tail above 0.9 V about 25 ps after clkb falls
 xminp dpad inpad tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ current for the integration, sources outside to keep dpad light
-xminr dref inref tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xminr dref inref tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ same as xminp
 xmlpp opad oref dpad vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u $ less load on the integrating node than 3 um
-xmlpr oref opad dref vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u
+xmlpr oref opad dref vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u $ same as xmlpp
 xmlnp opad oref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ regenerates once the outputs pass vtn
-xmlnr oref opad vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmlnr oref opad vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as xmlnp
 xmrdp dpad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset, the only discharge path of the integrating nodes
-xmrdr dref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmrdr dref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as xmrdp
 xmrop opad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset
-xmror oref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmror oref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as xmrop
 cw3 tail vss 1.5f $ about 9 um of Metal1
 cw4 dpad vss 0.5f $ about 3 um of Metal1
 cw5 dref vss 0.5f $ about 3 um of Metal1
@@ -70,16 +70,18 @@ xtr4 enr4 trim5 trim4 vdd vss sg13g2_nor2b_1
 * PMOS gates on the input-pair drains. A high enable inverts the channel under the gate and a low
 * one leaves it depleted. The reference bank moves the threshold less for the same area, so its
 * gates are longer, and a dummy on dpad balances the extra area while both banks are off.
-xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ LSB under 3 mV, full scale over 80 mV at slow
-xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The first step is 4.1 mV at slow and 8.0 mV at typical. Full scale lowers the threshold by 34 mV and
+* raises it by 17 mV at slow, and by 109 and 96 mV at typical.
+xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, 0.26 um long for range at slow, where 0.13 um gave 36 mV
+xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
 xcr0 enr0 dref enr0 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same threshold move as the pad bank
-xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
 xcpd vss dpad vss vdd sg13_lv_pmos w=0.3u l=3.7u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the reference bank's extra gate area in one gate, so it adds no overlap; always off
 
 .ends slicer

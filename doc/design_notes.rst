@@ -488,13 +488,115 @@ decide once, so they cannot show a reset that fails to complete. The following a
   the untrimmed offset to -39.5 mV at slow (bench slicer_search), which took the whole pad bank to trim.
   One gate of the same area (0.3 by 3.7 um) gives -2.5 mV.
 
-Two targets are missed and stay open. The decision delay is 83 ps at slow against 40 ps, so a further
-halving is needed, most of it in the 45 ps from ``clk`` to a conducting tail and in the integration from
-ground to the latch threshold. The capacitor trim misses its step everywhere and its range at slow: the first
-step is 5.9 mV at slow and 8.0 mV at typical, and full scale moves from 111 and 94 mV at typical to 44 and
-32 mV at slow (bench slicer_search), against at most 3 mV and at least 80 mV each way. A trim whose effect
-tracks the corners, and smaller first steps, need a new scheme.
+With these attempts the decision delay still missed 40 ps at every corner (83 ps at slow), most of it in the
+45 ps from ``clk`` to a conducting tail and in the integration from ground to the latch threshold. The
+capacitor trim misses its step everywhere and its range at slow: the first step is 5.9 mV at slow and 8.0 mV
+at typical, and full scale moves from 111 and 94 mV at typical to 44 and 32 mV at slow (bench
+slicer_search), against at most 3 mV and at least 80 mV each way.
 
+Sampling switch
+~~~~~~~~~~~~~~~
+
+The slicer now samples its input at the clock edge instead of integrating it until the latch decides. A
+sampling switch sits between each calibration switch and its input-pair gate, on the pad side and on the
+vref side alike, and opens when ``clkb`` falls. The gates then hold the sample on 10 fF MIM capacitors while
+the latch resolves it, and the switches close again when ``clkb`` rises for the reset. An rppd resistor of
+about 3 kohm between ``clkb`` and the switch gates delays the opening by about 15 ps. The calibration switch
+stays in front, so that calibration sees the same path. The ports are unchanged. This is attempt 9 below,
+commit 822d6d0.
+
+It gives the figures below (bench slicer_timing, schematic, run folders
+``/work/runs/slicer/timing_{typical,slow,fast,sscold}_a5r6``). Ss at -40 C is the slow corner with
+``--at temp=-40``. Each run took 255 to 280 CPU seconds.
+
+=========  ===================  =================  ===============  ===================
+Corner     Decision delay (ps)  First missed (ps)  Clock-to-q (ps)  Clock-to-q max (ps)
+=========  ===================  =================  ===============  ===================
+typical    7.7                  10.3               259              433
+slow       3.0                  7.5                436              518
+fast       7.1                  12.0               218              246
+ss, -40 C  18.2                 12.2               465              697
+=========  ===================  =================  ===============  ===================
+
+Transitions of PRBS7 come near a clock edge only every 5 to 20 ps of the slide, so each slicer's sample lies
+between the latest transition that it followed and the earliest that it missed. At slow these are +1 and
++6 ps for the even slicer, and at ss and -40 C +6 and +10 ps for the even slicer and +16 and +21 ps for the
+odd one. The first missed column is the earliest over both slicers.
+
+The sample costs pin load, energy and trim range (schematic, commit 822d6d0, bench slicer_search in
+``/work/runs/slicer/search_{slow,typical}_a5r6`` and bench pins in ``/work/runs/slicer/pins_typical_a5r6``).
+The figures before are those of commit b9ddecd above.
+
+=================================  ============  ============  ===============  ===============
+Figure                             Slow before   Slow now      Typical before   Typical now
+=================================  ============  ============  ===============  ===============
+Untrimmed offset (mV)              -2.5          0.5           -1.5             0.5
+First trim step (mV)               5.9           4.1           8.0              8.0
+Full scale down (mV)               44            34.4          111              109.4
+Full scale up (mV)                 32            16.9          94               95.6
+Clock charge (fF)                  15.2          15.1          16.2             16.0
+Energy (pJ a decision)             0.126         0.134         0.144            0.154
+Pad pin (fF)                                                   7.6              27.7
+Vref pin (fF)                                                  9.5              31.6
+Clock pin to mid-rail (fF)                                     8.7              8.8
+Clock pin, full swing (fF)                                     14.5             14.5
+=================================  ============  ============  ===============  ===============
+
+Bench capture at slow compares 127 bits with no error at 105 C and at -40 C, and puts the slicer's clock-to-q
+at 542 and 579 ps, against 500 and 519 ps before (``/work/runs/slicer/capture_{slow,sscold}_a5r6``). The even
+setup margin is 470 and 432 ps.
+
+We checked the hazards of the sample as follows.
+
+* The switches open when ``smp`` falls below the input plus a threshold. A slower gate edge makes this time
+  depend on the slope of the input, so the resistor stays small. With a 4 um resistor the short deck put
+  the sample at ss and -40 C 10 ps later for a falling input than for a rising one.
+* Charge injection and clock feedthrough land on both gates alike, because the vref side copies every switch
+  and capacitor, and near the threshold the two gates sit at the same voltage. The untrimmed offset is
+  0.5 mV at slow and at typical.
+* The switches stay open for the whole high phase of the clock (500 ps). The slowest decisions, for inputs
+  at vref at the sample, reach a clock-to-q of 697 ps at ss and -40 C, against 667 ps before.
+* While the switches are closed the gate follows the pad with a time constant of about 25 ps at ss and
+  -40 C (short deck), well inside the 500 ps low phase.
+* The switches close only when ``clkb`` rises for the reset, about 100 ps after ``clk`` falls at ss (short
+  deck), so the charge that the held gates return to the pad and to vref arrives after the other slicer on
+  the pad has taken its sample.
+
+Two costs remain open. The pad pin grows from 7.6 to 27.7 fF and the vref pin from 9.5 to 31.6 fF at
+typical, which the lane's stand-in loads must follow. The raise range at slow falls from 32 to 16.9 mV.
+Hold capacitors of 20 fF gave 18.1 mV (``/work/runs/slicer/search_slow_h20``), so the coupling into the held
+gates is not its main cause. The reference bank's longer gates were sized to match the pad bank on the
+unsampled core, and they may need to grow again for the raise side. This was not tried.
+
+The attempts were these (bench slicer_timing, schematic, run folders under ``/work/runs/slicer``).
+
+* Attempt 4, a 1 um switch on each input, driven by ``clkb``, with bare gates: -15.2 ps at slow with the
+  first miss at -41.8 ps and a clock-to-q of 615 ps (771 ps worst), and at ss and -40 C a decision that
+  matched neither side of the input (``timing_{slow,sscold}_a4``). The held gates followed the tail and the
+  integrating nodes up by about 0.45 V, so the pair nearly stopped and the latch had not resolved when the
+  clock fell (short deck ``explore/a4_cold.sp``).
+* Attempt 5, the same with 10 fF hold capacitors and 2 um switches (commit 6aa8a10): -14.3 ps at slow and
+  -9.9 ps at ss and -40 C, clock-to-q 432 and 457 ps (``timing_{slow,sscold}_a4b``). It met 40 ps but
+  sampled at or just before the clock crossing, and a negative delay is of no use to the model's slicer,
+  which decides after its edge. Less hold capacitance with wider series switches (6 fF, 3 um) gave -14.0 ps
+  at slow (``timing_slow_v7a``), and a 4 um PMOS in the ``clkb`` inverter gave -15.5 ps
+  (``timing_slow_v7b``). Neither moved the sample past the next PRBS7 transition at +1 ps.
+* Attempt 6, an inverter of its own from ``clk`` for the switches (0.7 um NMOS, 0.3 by 0.3 um PMOS, so that
+  the switches close late): -21.3 ps at slow and 6.8 ps at ss and -40 C, with the odd slicer at -15.9 ps
+  there (``timing_{slow,sscold}_a5``). The small inverter trips low on the 80 to 95 ps clock edge of the
+  bench, and earlier when hot, so the sample moved by 28 ps between the two points.
+* Attempt 7, two balanced inverters ahead of the ``clkb`` driver: 125.3 ps at slow, because each stage took
+  about 50 ps at ss and 105 C, and at ss and -40 C the operating point failed (``timing_{slow,sscold}_a6``).
+* Attempt 8, two inverters after ``clkb`` for the switch gates (0.5 and 2 um, then 3 and 0.5 um), put the
+  sample more than 36 ps after the edge in the short deck at ss at both ends of temperature
+  (``explore/s2b_*``), so it was not run in the bench.
+* Attempt 9, the rppd resistor between ``clkb`` and the switch gates, is the design described above.
+
+The short deck (``explore/explore2.py``) drives ten slicers from one clock with a 130 ps ramp, close to the
+bench's 80 to 95 ps from 20 to 80 percent, and gives each slicer a 120 ps pad edge that crosses vref at its
+own time from the edge. There attempt 5 sampled at about -3 ps at ss and 105 C and at +3 (rising) to +7 ps
+(falling) at ss and -40 C, and a 4 um gate resistor moved the sample 10 to 15 ps later, so the bench design
+took 6 um.
 
 RX clock: even and odd edges, and the cold start (clkrx)
 --------------------------------------------------------
