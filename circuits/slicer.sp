@@ -2,7 +2,7 @@
 
 * INPUT SWITCHES
 xical calb cal vdd vss sg13g2_inv_1
-xmser pad calb inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens in calibration, half the sampling switch's track time
+xmser pad calb inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens in calibration, as wide as the sampling switch for the track time
 xmcal vref cal inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ties the input to vref in calibration
 * The vref side copies every switch so that each input sees the same resistance, junctions and kickback path.
 xmserd vref vdd inref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always on
@@ -12,15 +12,15 @@ cw2 inref0 vss 0.5f $ about 3 um of Metal1
 
 * SAMPLING SWITCHES
 * clkb opens both switches at the clock edge, and the input is then held on the pair's gates while the
-* latch resolves it. The gate resistor puts the sample about 10 ps after clk crosses mid-rail, because
-* clkb alone took it at the crossing or just before. The hold capacitors keep the gates within about 0.2 V
-* of the sample while the tail and the integrating nodes rise under them, because a bare gate followed
-* them by 0.5 V and the pair stopped.
-xrsmp clkb smp vss rppd w=0.5u l=6u $ about 3 kohm, 15 to 20 ps with the switch gates
-xmsmp inpad0 smp inpad vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tracks the pad within about 30 ps at ss and -40 C with the hold capacitor
+* latch resolves it. The gate resistor puts the sample 3 to 20 ps after clk crosses mid-rail, because
+* clkb alone took it at the crossing or up to 15 ps before. The hold capacitors keep the gates within about
+* 0.2 V of the sample while the tail and the integrating nodes rise under them, because a bare gate
+* followed them by 0.5 V and the pair stopped.
+xrsmp clkb smp vss rppd w=0.5u l=6u $ about 3 kohm, delays the opening by about 15 ps
+xmsmp inpad0 smp inpad vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ track time constant about 25 ps at ss and -40 C with the hold capacitor
 xmsmr inref0 smp inref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same injection and feedthrough as the pad side
-xchp inpad vss cap_cmim w=2.58u l=2.58u $ about 10 fF
-xchr inref vss cap_cmim w=2.58u l=2.58u $ about 10 fF
+xchp inpad vss cap_cmim w=2.58u l=2.58u $ about 10 fF, near twice the gate of xminp
+xchr inref vss cap_cmim w=2.58u l=2.58u $ same as xchp
 cw10 inpad vss 0.5f $ about 3 um of Metal1
 cw11 inref vss 0.5f $ about 3 um of Metal1
 cw12 smp vss 1f $ about 6 um of Metal1 to the switches

@@ -562,8 +562,12 @@ We checked the hazards of the sample as follows.
   deck), so the charge that the held gates return to the pad and to vref arrives after the other slicer on
   the pad has taken its sample.
 
-Two costs remain open. The pad pin grows from 7.6 to 27.7 fF and the vref pin from 9.5 to 31.6 fF at
-typical, which the lane's stand-in loads must follow. The raise range at slow falls from 32 to 16.9 mV.
+Three costs remain open. The pad pin grows from 7.6 to 27.7 fF and the vref pin from 9.5 to 31.6 fF at
+typical, which the lane's stand-in loads must follow. Under 16 slicers the mean of vref moves by 10.75 mV at
+slow, against 2.26 mV with the unsampled slicer, while its ripple stays at 4.4 mV (bench vrefgen,
+``/work/runs/slicer/vrefgen_slow_{a5r6,before}``). The reference gates come back from each decision about
+0.15 V above vref, and the charge that they return when the switches close is not drawn back during the
+cycle, so vref settles higher. The calibration ties the input to vref and does not see this shift. The raise range at slow falls from 32 to 16.9 mV.
 Hold capacitors of 20 fF gave 18.1 mV (``/work/runs/slicer/search_slow_h20``), so the coupling into the held
 gates is not its main cause. The reference bank's longer gates were sized to match the pad bank on the
 unsampled core, and they may need to grow again for the raise side. This was not tried.
