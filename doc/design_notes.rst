@@ -542,6 +542,10 @@ Clock pin to mid-rail (fF)                                     8.7              
 Clock pin, full swing (fF)                                     14.5             14.5
 =================================  ============  ============  ===============  ===============
 
+At ss and -40 C the same bench gives an untrimmed offset of -0.5 mV, a first step of 6.1 mV and a full scale
+of 50.6 mV down and 46.9 mV up (``/work/runs/slicer/search_sscold_a5r6``), so the raise side is narrowest at
+slow.
+
 Bench capture at slow compares 127 bits with no error at 105 C and at -40 C, and puts the slicer's clock-to-q
 at 542 and 579 ps, against 500 and 519 ps before (``/work/runs/slicer/capture_{slow,sscold}_a5r6``). The even
 setup margin is 470 and 432 ps.
@@ -567,7 +571,11 @@ typical, which the lane's stand-in loads must follow. Under 16 slicers the mean 
 slow, against 2.26 mV with the unsampled slicer, while its ripple stays at 4.4 mV (bench vrefgen,
 ``/work/runs/slicer/vrefgen_slow_{a5r6,before}``). The reference gates come back from each decision about
 0.15 V above vref, and the charge that they return when the switches close is not drawn back during the
-cycle, so vref settles higher. The calibration ties the input to vref and does not see this shift. The raise range at slow falls from 32 to 16.9 mV.
+cycle, so vref settles higher. The calibration ties the input to vref and does not see this shift. At typical the shift is 15.98 mV
+(``/work/runs/slicer/vrefgen_typical_a5r6``). We tried to close the switches later, with a diode-connected
+1 um NMOS across a 10 kohm resistor in place of the gate resistor. In the short deck at ss and -40 C the
+switches then closed about 110 ps after ``clk`` fell, with the reference gate still 0.14 V above vref, and
+the sample moved to +27 ps (rising) and +37 ps (falling), so it was not kept (``explore/e2_d1_cold``). The raise range at slow falls from 32 to 16.9 mV.
 Hold capacitors of 20 fF gave 18.1 mV (``/work/runs/slicer/search_slow_h20``), so the coupling into the held
 gates is not its main cause. The reference bank's longer gates were sized to match the pad bank on the
 unsampled core, and they may need to grow again for the raise side. This was not tried.
