@@ -567,18 +567,22 @@ We checked the hazards of the sample as follows.
   the pad has taken its sample.
 
 Three costs remain open. The pad pin grows from 7.6 to 27.7 fF and the vref pin from 9.5 to 31.6 fF at
-typical, which the lane's stand-in loads must follow. Under 16 slicers the mean of vref moves by 10.75 mV at
-slow, against 2.26 mV with the unsampled slicer, while its ripple stays at 4.4 mV (bench vrefgen,
-``/work/runs/slicer/vrefgen_slow_{a5r6,before}``). The reference gates come back from each decision about
-0.15 V above vref, and the charge that they return when the switches close is not drawn back during the
-cycle, so vref settles higher. The calibration ties the input to vref and does not see this shift. At typical the shift is 15.98 mV
-(``/work/runs/slicer/vrefgen_typical_a5r6``). We tried to close the switches later, with a diode-connected
-1 um NMOS across a 10 kohm resistor in place of the gate resistor. In the short deck at ss and -40 C the
-switches then closed about 110 ps after ``clk`` fell, with the reference gate still 0.14 V above vref, and
-the sample moved to +27 ps (rising) and +37 ps (falling), so it was not kept (``explore/e2_d1_cold``). The raise range at slow falls from 32 to 16.9 mV.
-Hold capacitors of 20 fF gave 18.1 mV (``/work/runs/slicer/search_slow_h20``), so the coupling into the held
-gates is not its main cause. The reference bank's longer gates were sized to match the pad bank on the
-unsampled core, and they may need to grow again for the raise side. This was not tried.
+typical, which the lane's stand-in loads must follow.
+
+Under 16 slicers the mean of vref moves by 10.75 mV at slow and 15.98 mV at typical, against 2.26 mV at slow
+with the unsampled slicer, while its ripple stays at 4.4 mV at slow (bench vrefgen,
+``/work/runs/slicer/vrefgen_{slow,typical}_a5r6`` and ``vrefgen_slow_before``). The reference gates come back
+from each decision about 0.15 V above vref, and the charge that they return when the switches close is not
+drawn back during the cycle, so vref settles higher. The calibration ties the input to vref and does not see
+this shift. We tried to close the switches later, with a diode-connected 1 um NMOS across a 10 kohm resistor
+in place of the gate resistor. In the short deck at ss and -40 C the switches then closed about 110 ps after
+``clk`` fell, with the reference gate still 0.14 V above vref, and the sample moved to +27 ps (rising) and
++37 ps (falling), so it was not kept (``explore/e2_d1_cold``).
+
+The raise range at slow falls from 32 to 16.9 mV. Hold capacitors of 20 fF gave 18.1 mV
+(``/work/runs/slicer/search_slow_h20``), so the coupling into the held gates is not its main cause. The
+reference bank's longer gates were sized to match the pad bank on the unsampled core, and they may need to
+grow again for the raise side, which would also coarsen the first step on that side. This was not tried.
 
 The attempts were these (bench slicer_timing, schematic, run folders under ``/work/runs/slicer``).
 
