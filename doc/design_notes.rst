@@ -566,18 +566,20 @@ We checked the hazards of the sample as follows.
   deck), so the charge that the held gates return to the pad and to vref arrives after the other slicer on
   the pad has taken its sample.
 
-Three costs remain open. The pad pin grows from 7.6 to 27.7 fF and the vref pin from 9.5 to 31.6 fF at
-typical, which the lane's stand-in loads must follow.
+Two costs remain open, and a start-up shift of vref grows. The pad pin grows from 7.6 to 27.7 fF and the vref
+pin from 9.5 to 31.6 fF at typical, which the lane's stand-in loads must follow.
 
-Under 16 slicers the mean of vref moves by 10.75 mV at slow and 15.98 mV at typical, against 2.26 mV at slow
-with the unsampled slicer, while its ripple stays at 4.4 mV at slow (bench vrefgen,
-``/work/runs/slicer/vrefgen_{slow,typical}_a5r6`` and ``vrefgen_slow_before``). The reference gates come back
-from each decision about 0.15 V above vref, and the charge that they return when the switches close is not
-drawn back during the cycle, so vref settles higher. The calibration ties the input to vref and does not see
-this shift. We tried to close the switches later, with a diode-connected 1 um NMOS across a 10 kohm resistor
-in place of the gate resistor. In the short deck at ss and -40 C the switches then closed about 110 ps after
-``clk`` fell, with the reference gate still 0.14 V above vref, and the sample moved to +27 ps (rising) and
-+37 ps (falling), so it was not kept (``explore/e2_d1_cold``).
+Bench vrefgen averages vref from 3 to 8 ns after the clock starts under 16 slicers. Its shift grows from 2.26
+mV with the unsampled slicer to 10.75 mV at slow and 15.98 mV at typical, while the ripple stays at 4.4 mV at
+slow (``/work/runs/slicer/vrefgen_{slow,typical}_a5r6`` and ``vrefgen_slow_before``). The same deck run for
+100 ns at slow (``/work/runs/slicer/vref_long``, about 400 CPU seconds each) shows that this is charge shared
+once when the clock starts, with the reference gates coming back from the first decisions about 0.15 V above
+vref. The shift falls to 6.2 mV by 100 ns (1.2 mV before) with a time constant of about 170 ns in both,
+towards zero, and the ripple stays at 4.5 to 4.6 mV. We tried to close the switches later, with a
+diode-connected 1 um NMOS across a 10 kohm resistor in place of the gate resistor. In the short deck at ss and
+-40 C the switches then closed about 110 ps after ``clk`` fell, with the reference gate still 0.14 V above
+vref, and the sample moved to +27 ps (rising) and +37 ps (falling), so it was not kept
+(``explore/e2_d1_cold``).
 
 The raise range at slow falls from 32 to 16.9 mV. Hold capacitors of 20 fF gave 18.1 mV
 (``/work/runs/slicer/search_slow_h20``), so the coupling into the held gates is not its main cause. The
