@@ -2,13 +2,28 @@
 
 * INPUT SWITCHES
 xical calb cal vdd vss sg13g2_inv_1
-xmser pad calb inpad vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens in calibration
-xmcal vref cal inpad vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties the input to vref in calibration
-* The vref side copies both switches so that each input sees the same resistance, junctions and kickback path.
-xmserd vref vdd inref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always on
-xmcald vref vss inref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ always off
-cw1 inpad vss 0.5f $ about 3 um of Metal1
-cw2 inref vss 0.5f $ about 3 um of Metal1
+xmser pad calb inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens in calibration, as wide as the sampling switch for the track time
+xmcal vref cal inpad0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ties the input to vref in calibration
+* The vref side copies every switch so that each input sees the same resistance, junctions and kickback path.
+xmserd vref vdd inref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always on
+xmcald vref vss inref0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always off
+cw1 inpad0 vss 0.5f $ about 3 um of Metal1
+cw2 inref0 vss 0.5f $ about 3 um of Metal1
+
+* SAMPLING SWITCHES
+* clkb opens both switches at the clock edge, and the input is then held on the pair's gates while the
+* latch resolves it. The gate resistor puts the sample 3 to 20 ps after clk crosses mid-rail, because
+* clkb alone took it at the crossing or up to 15 ps before. The hold capacitors keep the gates within about
+* 0.2 V of the sample while the tail and the integrating nodes rise under them, because a bare gate
+* followed them by 0.5 V and the pair stopped.
+xrsmp clkb smp vss rppd w=0.5u l=6u $ about 3 kohm, delays the opening by about 15 ps
+xmsmp inpad0 smp inpad vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ track time constant about 25 ps at ss and -40 C with the hold capacitor
+xmsmr inref0 smp inref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same injection and feedthrough as the pad side
+xchp inpad vss cap_cmim w=2.58u l=2.58u $ about 10 fF, near twice the gate of xminp
+xchr inref vss cap_cmim w=2.58u l=2.58u $ same as xchp
+cw10 inpad vss 0.5f $ about 3 um of Metal1
+cw11 inref vss 0.5f $ about 3 um of Metal1
+cw12 smp vss 1f $ about 6 um of Metal1 to the switches
 
 * STRONGARM
 * Only the falling edge of clkb is timed, so its inverter is skewed to a strong NMOS.
@@ -16,15 +31,15 @@ xmckn clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12
 xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ takes clkb high within about 150 ps at slow, so the reset completes
 xmtail tail clkb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ tail above 0.9 V about 25 ps after clkb falls
 xminp dpad inpad tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ current for the integration, sources outside to keep dpad light
-xminr dref inref tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xminr dref inref tail vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ same as xminp
 xmlpp opad oref dpad vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u $ less load on the integrating node than 3 um
-xmlpr oref opad dref vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u
+xmlpr oref opad dref vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u $ same as xmlpp
 xmlnp opad oref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ regenerates once the outputs pass vtn
-xmlnr oref opad vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmlnr oref opad vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as xmlnp
 xmrdp dpad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset, the only discharge path of the integrating nodes
-xmrdr dref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmrdr dref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as xmrdp
 xmrop opad clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ reset
-xmror oref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmror oref clkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as xmrop
 cw3 tail vss 1.5f $ about 9 um of Metal1
 cw4 dpad vss 0.5f $ about 3 um of Metal1
 cw5 dref vss 0.5f $ about 3 um of Metal1
@@ -55,16 +70,18 @@ xtr4 enr4 trim5 trim4 vdd vss sg13g2_nor2b_1
 * PMOS gates on the input-pair drains. A high enable inverts the channel under the gate and a low
 * one leaves it depleted. The reference bank moves the threshold less for the same area, so its
 * gates are longer, and a dummy on dpad balances the extra area while both banks are off.
-xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ LSB under 3 mV, full scale over 80 mV at slow
-xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The first step is 4.1 mV at slow, 6.1 mV at ss and -40 C and 8.0 mV at typical. Full scale lowers the
+* threshold by 34, 51 and 109 mV and raises it by 17, 47 and 96 mV at the same points.
+xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, 0.26 um long for range at slow, where 0.13 um gave 36 mV
+xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
 xcr0 enr0 dref enr0 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same threshold move as the pad bank
-xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
+xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
 xcpd vss dpad vss vdd sg13_lv_pmos w=0.3u l=3.7u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the reference bank's extra gate area in one gate, so it adds no overlap; always off
 
 .ends slicer
