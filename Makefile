@@ -2,13 +2,21 @@ PYTHON ?= python3
 CONFIG := signoff/bigslope.toml
 CORNER ?= typical
 
-.PHONY: lane lane-reference check signoff plots bench crossings clean
+.PHONY: lane lane-reference lane-neighbours budget check signoff plots bench crossings clean
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 lane-reference:
 	signoff sim $(CONFIG) lane_reference --corner typical
+
+lane-neighbours:
+	signoff sim $(CONFIG) lane_quiet lane_complement --corner slow --out build/signoff/lane_neighbours
+
+LANE_RUNS ?= build/signoff/bigslope.sim.lane/spec/lane
+
+budget:
+	$(PYTHON) -m bigslope.budget $(LANE_RUNS)/typical/lane.json $(LANE_RUNS)/slow/lane.json $(LANE_RUNS)/fast/lane.json
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

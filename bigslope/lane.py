@@ -1,4 +1,4 @@
-"""The lane bench: block characterisation, a clock search, then the whole transistor deck at one corner."""
+"""The lane bench: the logic's training run on the model, then the whole transistor deck at one corner on its codes."""
 
 import argparse
 import json
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, skew, spice
+from . import measure, model_eye, prbs, skew, spice
 from .benches.clkrx import TOP_SETTING, line_levels
 
 UI = 500e-12
@@ -79,26 +79,36 @@ def fail(message):
     sys.exit(1)
 
 
-# CHARACTERISATION
+# CODES FROM THE LOGIC
 
-def segment_code(corner, folder):
-    from .benches import detector
-    from . import pvtmap
-
-    found = detector.count(corner, folder)
-    code = pvtmap.code_from_therm(found["therm_bits"], folder / "pvtmap")
-    if not 1 <= code <= 15:
-        raise spice.SimulationError(f"segment code {code} out of range")
-    return found["stages"], code
+CODE_KEYS = ("segment_code", "stages", "trim_even", "trim_odd", "rx_skew", "range_low", "range_high", "params")
 
 
-def slicer_trim(corner, folder):
-    from .benches import slicer
+def logic_codes(corner, folder, stand_in=False):
+    """The segment code, both victim slicers' trims and rx_skew that the logic found in its training run on the
+    model at this corner, with the parameter set made for that run."""
+    if stand_in:
+        from . import lane_standin as source
+    else:
+        from . import model as source
+    return check_codes(source.train(corner, folder))
 
-    found = slicer.calibrate(corner, folder / "slicer" / "calibrate")
-    if not found.get("in_range", True):
-        raise spice.SimulationError("slicer offset beyond the trim range")
-    return found["trim"], found
+
+def check_codes(codes):
+    if not isinstance(codes, dict):
+        raise spice.SimulationError(f"training returned {type(codes).__name__}, not a dict")
+    missing = [key for key in CODE_KEYS if key not in codes]
+    if missing:
+        raise spice.SimulationError(f"training returned no {', '.join(missing)}")
+    for key, top in (("segment_code", 15), ("stages", 16), ("trim_even", 63), ("trim_odd", 63), ("rx_skew", TOP_SETTING)):
+        value = codes[key]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise spice.SimulationError(f"training returned {key} = {value!r}, not a whole number 0 to {top}")
+    if codes["segment_code"] == 0:
+        raise spice.SimulationError("training returned segment code 0, which drives nothing")
+    if not isinstance(codes["params"], dict):
+        raise spice.SimulationError("training returned no parameter set")
+    return codes
 
 
 # DECK
@@ -232,17 +242,26 @@ def tx_clocks(real_serialisers):
 CLKRX_START = [".options rshunt=1e12", ".nodeset v(rxhi)={vdd}"]
 
 
-def receiver(trim, setting, real_slicers):
-    """The victim's slicers and capture stage, clkrx, and the other pins' slicers and capture stages."""
-    trim_nets = " ".join("rxhi" if bit else "rxlo" for bit in bits_of(trim, 6))
+def trim_lines(trims):
+    """Tie nets of the even and the odd slicers' trim codes, from a (even, odd) pair or one code for both."""
+    pair = (trims, trims) if isinstance(trims, (int, np.integer)) and not isinstance(trims, bool) else tuple(trims)
+    if len(pair) != 2:
+        raise spice.SimulationError(f"two trim codes are needed, got {trims!r}")
+    return [" ".join("rxhi" if bit else "rxlo" for bit in bits_of(int(code), 6)) for code in pair]
+
+
+def receiver(trims, setting, real_slicers):
+    """The victim's slicers and capture stage, clkrx, and the other pins' slicers and capture stages. Every even
+    slicer takes the first trim code and every odd one the second."""
+    even_nets, odd_nets = trim_lines(trims)
     lines = [
         "",
         "* RX",
         "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
         f"xclkrx cfar vref_rx rxhi {skew_lines(setting)} rclk rclkb vdd_crx vss_rx clkrx",
         *CLKRX_START,
-        f"xsle far1 vref_rx rxlo rclk {trim_nets} qe vdd_slc vss_rx slicer",
-        f"xslo far1 vref_rx rxlo rclkb {trim_nets} qo vdd_slc vss_rx slicer",
+        f"xsle far1 vref_rx rxlo rclk {even_nets} qe vdd_slc vss_rx slicer",
+        f"xslo far1 vref_rx rxlo rclkb {odd_nets} qo vdd_slc vss_rx slicer",
         "xcap qe qo rclk rclkb qe_cap qo_cap vdd_cap vss_rx rxcap",
         "* the deserialiser's first flops",
         "xnde nde rclk qe_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
@@ -250,14 +269,14 @@ def receiver(trim, setting, real_slicers):
     ]
     if real_slicers:
         for pin, far in ((0, "far0"), (2, "far2")):
-            lines += [f"xsl{pin}e {far} vref_rx rxlo rclk {trim_nets} q{pin}e vdd_rx vss_rx slicer",
-                      f"xsl{pin}o {far} vref_rx rxlo rclkb {trim_nets} q{pin}o vdd_rx vss_rx slicer",
+            lines += [f"xsl{pin}e {far} vref_rx rxlo rclk {even_nets} q{pin}e vdd_rx vss_rx slicer",
+                      f"xsl{pin}o {far} vref_rx rxlo rclkb {odd_nets} q{pin}o vdd_rx vss_rx slicer",
                       f"xcap{pin} q{pin}e q{pin}o rclk rclkb q{pin}e_cap q{pin}o_cap vdd_rx vss_rx rxcap"]
         # the other pins' pads are quiet lines at mid-rail, held by a divider of their own
         lines.append("xvrefsp vddq_rx vref_sp vss_rx vrefgen")
         for index in range(SLICERS - 6):
-            clock = "rclk" if index % 2 == 0 else "rclkb"
-            lines += [f"xsp{index} vref_sp vref_rx rxlo {clock} {trim_nets} qs{index} vdd_rx vss_rx slicer"]
+            clock, nets = ("rclk", even_nets) if index % 2 == 0 else ("rclkb", odd_nets)
+            lines += [f"xsp{index} vref_sp vref_rx rxlo {clock} {nets} qs{index} vdd_rx vss_rx slicer"]
         for index in range(PINS - 3):
             lines += [f"xcapsp{index} qs{2 * index} qs{2 * index + 1} rclk rclkb qsc{index}e qsc{index}o vdd_rx vss_rx rxcap"]
         return lines
@@ -286,7 +305,7 @@ def clock_pin_and_channel(seg_nets):
     ]
 
 
-def lane_body(plan, code, trim, setting, timing, real_serialisers=False, real_slicers=False):
+def lane_body(plan, code, trims, setting, timing, real_serialisers=False, real_slicers=False):
     seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
     d = lambda prefix: " ".join(f"{prefix}d{index}" for index in range(WORD_BITS))
     lines = rails_and_clocks() + tx_clocks(real_serialisers)
@@ -303,7 +322,7 @@ def lane_body(plan, code, trim, setting, timing, real_serialisers=False, real_sl
         else:
             lines += serial_source(prefix, bits[:plan.bits + WORD_BITS], plan, timing)
         lines.append(f"xdrv{prefix} {prefix}dout txhi {seg_nets} {near} vdd_tx vddq_tx vss_tx txout")
-    lines += clock_pin_and_channel(seg_nets) + receiver(trim, setting, real_slicers)
+    lines += clock_pin_and_channel(seg_nets) + receiver(trims, setting, real_slicers)
     return "\n".join(lines)
 
 
@@ -662,6 +681,43 @@ def serial_latency(bits, crossings, launch):
                                 f"for {changes.size} transitions)")
 
 
+# STAND-IN TIMING AND NEIGHBOURS
+
+def stand_in_timing(corner, edges, start_word, code, trims, folder, parents, settings):
+    """The serialiser's latency and a kit buffer's delay, which time the aggressors' serial streams, from the
+    probe deck of the victim at setting 0."""
+    plan = Plan(RUN_PHASES[0], edges, start_word, bits=PROBE_BITS, tail=PROBE_TAIL)
+    text = spice.deck("lane serialiser timing at rx_skew 0", corner, parents,
+                      probe_body(plan, code, trims, 0) + control(plan.stop, "probe.txt", PROBE_RUN_PROBES, settings))
+    run_pool([("probe", text, folder)], 1)
+    time_axis, columns = spice.read_wrdata(folder / "probe.txt", len(PROBE_RUN_PROBES))
+    return probe_timing(corner.vdd, plan, time_axis, dict(zip(PROBE_RUN_PROBES, columns)))
+
+
+def probe_timing(vdd, plan, time_axis, wave):
+    threshold = vdd / 2
+    launch = plan.load_edges[plan.start_word]
+    dout = np.concatenate([measure.crossings(time_axis, wave["v(vdout)"], threshold, rising=True),
+                           measure.crossings(time_axis, wave["v(vdout)"], threshold, rising=False)])
+    source = measure.crossings(time_axis, wave["v(a0src)"], threshold, rising=True)[0]
+    buffered = measure.crossings(time_axis, wave["v(a0dout)"], threshold, rising=True)[0]
+    return Timing(serial_latency(plan.victim, dout, launch), buffered - source)
+
+
+NEIGHBOURS = ("random", "quiet", "complement")
+
+
+def neighbour_bits(plan, kind):
+    """Both aggressors' bits: their own PRBS7 phases, held low, or the victim's complement."""
+    if kind == "random":
+        return [prbs.phase(0x7F, plan.phase + shift, len(plan.victim)) for shift in AGGRESSOR_SHIFTS]
+    if kind == "quiet":
+        return [[0] * len(plan.victim) for _ in AGGRESSOR_SHIFTS]
+    if kind == "complement":
+        return [[1 - bit for bit in plan.victim] for _ in AGGRESSOR_SHIFTS]
+    raise spice.SimulationError(f"neighbours must be one of {', '.join(NEIGHBOURS)}, got {kind!r}")
+
+
 # ANALYSIS
 
 def captured(time_axis, wave, threshold):
@@ -695,11 +751,12 @@ def analyse(corner, plan, folder):
     vref = float(np.mean(wave["v(vref_rx)"][inside]))
     edges = measure.edge_time(time_axis[inside], pad[inside], corner.vddq)
     opening = measure.eye(time_axis, pad, UI, window[0], vref, count=PERIOD)
-    offsets = {}
+    offsets, sampling = {}, {}
     for name, clock in (("even", "v(rclk)"), ("odd", "v(rclkb)")):
         clock_edges = measure.crossings(time_axis, wave[clock], threshold, rising=True)
-        clock_edges = clock_edges[(clock_edges >= window[0]) & (clock_edges <= window[1])]
-        offsets[name] = measure.sample_offset(clock_edges, opening["centre_time"], UI)
+        sampling[name] = clock_edges[(clock_edges >= window[0]) & (clock_edges <= window[1])]
+        offsets[name] = measure.sample_offset(sampling[name], opening["centre_time"], UI)
+    spreads = measure.even_odd_spreads(sampling["even"], sampling["odd"], 2 * UI)
 
     # the data and clock pin splits, rising edges paired
     data_clock = measure.crossings(time_axis, wave["v(clkd)"], threshold)
@@ -716,8 +773,45 @@ def analyse(corner, plan, folder):
     return {"errors": result["errors"], "compared": result["compared"], "latency": result["latency"],
             "rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"], "eye_height_mv": opening["height"] * 1e3,
             "eye_width_ui": opening["width_ui"], "offset_even_ui": offsets["even"], "offset_odd_ui": offsets["odd"],
-            "energy": energy, "vref": vref, "split_skew_ps": split_skew * 1e12, "window": window,
+            "even_odd_spread_ps": measure.worst(spreads) * 1e12, "energy": energy, "vref": vref, "split_skew_ps": split_skew * 1e12, "window": window,
             "eye_centre_time": opening["centre_time"], "folder": str(folder)}
+
+
+# MODEL AGAINST THE TRANSISTORS
+
+def model_comparison(codes, setting, plans, results, vddq):
+    """The model's far end, sampling offsets, even/odd spread and detector count against the transistor lane's,
+    on each run's own pattern, at the logic's codes and the lane's rx_skew setting."""
+    params = codes["params"]
+    code = codes["segment_code"]
+    eyes = [model_eye.eye(params, code, plan.victim, plan.aggressors, PREAMBLE, PERIOD, vddq) for plan, _ in plans]
+    height = min(each["height_mv"] for each in eyes)
+    rise = float(np.median([each["rise_ps"] for each in eyes]))
+    fall = float(np.median([each["fall_ps"] for each in eyes]))
+    lane_height = min(result["eye_height_mv"] for result in results)
+    lane_rise = float(np.median([result["rise_ps"] for result in results]))
+    lane_fall = float(np.median([result["fall_ps"] for result in results]))
+    rise_error = model_eye.error_pct(rise, lane_rise)
+    fall_error = model_eye.error_pct(fall, lane_fall)
+
+    offsets = [model_eye.sample_offsets(params, code, setting, each["centre_ps"]) for each in eyes]
+    figures = {
+        "model_eye_height_mv": height, "model_rise_ps": rise, "model_fall_ps": fall,
+        "rnm_eye_error_pct": model_eye.error_pct(height, lane_height),
+        "rnm_rise_error_pct": rise_error, "rnm_fall_error_pct": fall_error,
+        "rnm_edge_error_pct": max(rise_error, fall_error),
+    }
+    for index, slicer in enumerate(("even", "odd")):
+        figures[f"model_offset_{slicer}_ui"] = measure.worst([each[index] for each in offsets])
+        figures[f"rnm_offset_{slicer}_error_ui"] = measure.worst(
+            [model_eye.offset_difference(each[index], result[f"offset_{slicer}_ui"])
+             for each, result in zip(offsets, results)])
+    spread = measure.worst([result["even_odd_spread_ps"] for result in results])
+    model_spread = float(params["clk_spread_ps"])
+    figures.update(model_spread_ps=model_spread, even_odd_spread_ps=spread,
+                   rnm_spread_error_ps=model_spread - spread, model_stages=codes["stages"],
+                   stages=int(params["stages"]), rnm_stages_error=codes["stages"] - int(params["stages"]))
+    return figures
 
 
 def main():
@@ -728,9 +822,14 @@ def main():
     parser.add_argument("--real-slicers", action="store_true", help="all sixteen slicers and eight capture stages")
     parser.add_argument("--real-serialisers", action="store_true", help="the aggressors' own serialisers")
     parser.add_argument("--phases", type=int, nargs="+", default=list(RUN_PHASES), help="PRBS7 phases, one run each")
+    parser.add_argument("--neighbours", choices=NEIGHBOURS, default="random",
+                        help="both aggressors on their own PRBS7 phases, held low, or on the victim's complement")
     parser.add_argument("--setting", type=int, choices=range(SETTINGS), metavar=f"0..{TOP_SETTING}",
-                        help="hold rx_skew at this setting rather than the search's choice, to compare two decks at "
-                             "one setting")
+                        help="hold rx_skew at this setting rather than the logic's, to compare two decks at one "
+                             "setting")
+    parser.add_argument("--stand-in", action="store_true",
+                        help="recorded codes and the committed model parameters in place of the logic's training "
+                             "run (bigslope/lane_standin.py)")
     arguments = parser.parse_args()
     settings = REFERENCE_STEP if arguments.reference else FAST_STEP
     real_slicers = arguments.reference or arguments.real_slicers
@@ -739,24 +838,24 @@ def main():
     try:
         corner = spice.Corner()
         folder = corner.folder
-        # the detector, the slicer trim and the TX timing run are independent, so they run side by side
-        with ThreadPoolExecutor(3) as pool:
-            coded = pool.submit(segment_code, corner, folder)
-            trimmed = pool.submit(slicer_trim, corner, folder)
-            timed = pool.submit(load_edges, corner, folder / "timing", parents, FAST_STEP)
-            stages, code = coded.result()
-            trim, _ = trimmed.result()
-            bringup_edges, ld_clk_skew, edges = timed.result()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        codes = logic_codes(corner, folder / "training", arguments.stand_in)
+        code = codes["segment_code"]
+        trims = (codes["trim_even"], codes["trim_odd"])
+        setting = codes["rx_skew"] if arguments.setting is None else arguments.setting
+        training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+        bringup_edges, ld_clk_skew, edges = load_edges(corner, folder / "timing", parents, FAST_STEP)
         start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
-        search, timing = probe_clock(corner, edges, start_word, code, trim, folder / "clock", parents, FAST_STEP)
-        setting = search["setting"] if arguments.setting is None else arguments.setting
+        timing = stand_in_timing(corner, edges, start_word, code, trims, folder / "probe", parents, FAST_STEP)
 
         plans, jobs = [], []
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         for phase in arguments.phases:
             plan = Plan(phase, edges, start_word)
+            plan.aggressors = neighbour_bits(plan, arguments.neighbours)
             run_folder = folder / f"run{phase}"
-            body = lane_body(plan, code, trim, setting, timing, real_serialisers, real_slicers)
+            body = lane_body(plan, code, trims, setting, timing, real_serialisers, real_slicers)
             text = spice.deck(f"lane from PRBS7 phase {phase}", corner, parents,
                               body + control(plan.stop, "probes.txt", probe_vectors(), settings))
             plans.append((plan, run_folder))
@@ -764,27 +863,34 @@ def main():
         run_all(jobs)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         results = [analyse(corner, plan, run_folder) for plan, run_folder in plans]
-    except (spice.SimulationError, measure.MeasurementError, skew.SkewError, FileNotFoundError, ValueError) as error:
+        model = model_comparison(codes, setting, plans, results, corner.vddq)
+    except (spice.SimulationError, measure.MeasurementError, model_eye.ModelEyeError, FileNotFoundError,
+            ValueError, KeyError) as error:
         fail(str(error))
-    except RuntimeError as error:
+    except (RuntimeError, ImportError) as error:
         fail(f"{type(error).__name__}: {error}")
 
     simulated = sum(plan.stop for plan, _ in plans) / UI
     figures = {
-        "stages": stages, "segment_code": code, "trim_code": trim,
-        "skew_setting": setting, "skew_search_setting": search["setting"],
-        "skew_passing_settings": search["range_settings"],
-        "skew_passing_ui": search["range_ui"], "skew_search_offset_ui": search["offset_ui"],
+        "segment_code": code, "trim_even_code": trims[0], "trim_odd_code": trims[1], "skew_setting": setting,
+        "skew_logic_setting": codes["rx_skew"],
         "bit_errors": sum(result["errors"] for result in results),
         "bits_compared": sum(result["compared"] for result in results),
         "eye_height_mv": min(result["eye_height_mv"] for result in results),
         "eye_width_ui": min(result["eye_width_ui"] for result in results),
         "energy_pj_per_bit": float(np.mean([sum(result["energy"].values()) for result in results])),
         "seconds_per_bit": cpu / simulated,
+        "training_cpu_s": training_cpu,
+        "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        + resource.getrusage(resource.RUSAGE_SELF).ru_utime,
         "bringup_ld_clk_edges": bringup_edges,
         "ld_clk_skew_ps": ld_clk_skew * 1e12,
         "split_skew_ps": measure.worst([result["split_skew_ps"] for result in results]),
     }
+    for key in ("range_low", "range_high"):
+        if codes[key] is not None:
+            figures[f"skew_{key}"] = codes[key]
+    figures.update(model)
     rise = float(np.median([result["rise_ps"] for result in results]))
     fall = float(np.median([result["fall_ps"] for result in results]))
     for name, value in figures.items():
@@ -800,7 +906,9 @@ def main():
     for group in GROUPS:
         share = float(np.mean([result["energy"][group] for result in results]))
         print(f"energy_{group}_pj_per_bit = {share:.4g}")
-    record = {"corner": corner.name, "vddq": corner.vddq, "figures": figures, "search": search,
+    kept = {key: value for key, value in codes["params"].items() if key != "steps"}
+    record = {"corner": corner.name, "vddq": corner.vddq, "neighbours": arguments.neighbours, "figures": figures,
+              "codes": {key: value for key, value in codes.items() if key != "params"}, "params": kept,
               "timing": vars(timing), "runs": results}
     Path(arguments.json or folder / "lane.json").write_text(json.dumps(record, indent=1, default=float))
 

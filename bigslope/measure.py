@@ -462,7 +462,13 @@ def carried_delays(reference_edge, reference_delay, edges, delays, tolerance):
 # EVEN AND ODD CLOCK EDGES
 
 def even_odd_spread(even_edges, odd_edges, period):
-    """Mean odd sampling edge less half a period after the even edge before it, in seconds.
+    """Mean odd sampling edge less half a period after the even edge before it, in seconds."""
+    return float(np.mean(even_odd_spreads(even_edges, odd_edges, period)))
+
+
+def even_odd_spreads(even_edges, odd_edges, period):
+    """Each odd sampling edge less half a period after the even edge before it, in seconds, one for each even
+    edge that an odd one follows.
 
     even_edges and odd_edges are the rising crossings of the even and odd slicer clocks. Each even edge
     pairs with the first odd edge after it; an edge whose partner lies outside a quarter to three quarters
@@ -485,7 +491,7 @@ def even_odd_spread(even_edges, odd_edges, period):
             index = int(np.flatnonzero(bad)[0])
             raise MeasurementError(f"{name} clock edge at {times[index] * 1e9:.4f} ns has no partner near half "
                                    f"the {period * 1e12:.0f} ps period ({gaps[index] * 1e12:.1f} ps)")
-    return float(np.mean(after) - period / 2)
+    return after - period / 2
 
 
 # ENERGY

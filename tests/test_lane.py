@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import waves
-from bigslope import lane, measure, prbs, spice
+from bigslope import lane, measure, model_eye, prbs, spice
 
 square = partial(waves.square, edge=40e-12)
 
@@ -335,3 +335,122 @@ def test_clock_search_refuses_a_clock_deck_on_another_pulse_or_missing(tmp_path)
     (tmp_path / "garbled" / "clock48" / "clock.txt").write_text("time v(cfar)\n1e-9 0.2 oops\n")
     with pytest.raises(spice.SimulationError):
         lane.analyse_probes(1.2, plan, tmp_path / "garbled")
+
+
+# CODES FROM THE LOGIC
+
+def training(**changes):
+    from test_model_eye import parameter_set
+
+    codes = {"segment_code": 9, "stages": 10, "trim_even": 3, "trim_odd": 37, "rx_skew": 29, "range_low": 12,
+             "range_high": 41, "params": parameter_set()}
+    codes.update(changes)
+    return codes
+
+
+def test_codes_from_training_are_checked():
+    assert lane.check_codes(training())["trim_odd"] == 37
+    for key in ("segment_code", "trim_odd", "params"):
+        codes = training()
+        del codes[key]
+        with pytest.raises(spice.SimulationError, match=key):
+            lane.check_codes(codes)
+    for key, bad in (("segment_code", 16), ("segment_code", 0), ("trim_even", 64), ("trim_odd", -1),
+                     ("rx_skew", 96), ("rx_skew", 12.0), ("stages", "10"), ("trim_even", True), ("params", None)):
+        with pytest.raises(spice.SimulationError):
+            lane.check_codes(training(**{key: bad}))
+    with pytest.raises(spice.SimulationError):
+        lane.check_codes([9, 10])
+
+
+def test_each_slicer_takes_its_own_trim():
+    body = "\n".join(lane.receiver((3, 37), 20, False))
+    even = re.search(r"(?m)^xsle far1 vref_rx rxlo rclk (.*) qe ", body)[1].split()
+    odd = re.search(r"(?m)^xslo far1 vref_rx rxlo rclkb (.*) qo ", body)[1].split()
+    assert even == ["rxhi", "rxhi", "rxlo", "rxlo", "rxlo", "rxlo"]
+    assert odd == ["rxhi", "rxlo", "rxhi", "rxlo", "rxlo", "rxhi"]
+    # every other pin's slicer on rclkb carries the odd code
+    body = "\n".join(lane.receiver((3, 37), 20, True))
+    for line in body.splitlines():
+        if re.match(r"x(sl\d|sp\d)", line):
+            assert (" rclkb " + " ".join(odd)) in line or (" rclk " + " ".join(even)) in line, line
+    # a clock deck's single code trims both
+    single = "\n".join(lane.receiver(3, 20, False))
+    assert f"rclk {' '.join(even)} qe " in single and f"rclkb {' '.join(even)} qo " in single
+    with pytest.raises(spice.SimulationError):
+        lane.receiver((3, 4, 5), 20, False)
+
+
+def test_neighbour_patterns():
+    plan = lane.Plan(64, edges(), 0)
+    assert lane.neighbour_bits(plan, "random") == plan.aggressors
+    assert lane.neighbour_bits(plan, "quiet") == [[0] * len(plan.victim)] * 2
+    complement = lane.neighbour_bits(plan, "complement")
+    assert all(a + b == 1 for a, b in zip(complement[0], plan.victim)) and complement[0] == complement[1]
+    with pytest.raises(spice.SimulationError):
+        lane.neighbour_bits(plan, "loud")
+
+
+def test_probe_timing_known_answer():
+    plan = lane.Plan(0, edges(), 0, bits=lane.PROBE_BITS, tail=lane.PROBE_TAIL)
+    time_axis = np.arange(0, plan.stop, 2e-12)
+    launch = plan.load_edges[0]
+    dout = np.zeros_like(time_axis)
+    for index, bit in enumerate(plan.victim):
+        dout[time_axis >= launch + 3.35e-9 + index * lane.UI] = 1.2 * bit
+    wave = {"v(vdout)": dout, "v(a0src)": square(time_axis, [12e-9], 1),
+            "v(a0dout)": square(time_axis, [12.045e-9], 1)}
+    timing = lane.probe_timing(1.2, plan, time_axis, wave)
+    assert timing.latency == pytest.approx(3.35e-9, abs=2e-12)
+    assert timing.buffer_delay == pytest.approx(45e-12, abs=1e-15)
+    wave["v(a0dout)"] = np.zeros_like(time_axis)
+    with pytest.raises(measure.MeasurementError):
+        lane.probe_timing(1.2, plan, time_axis, wave)
+
+
+# MODEL AGAINST THE TRANSISTORS
+
+def lane_result(height=380.0, rise=70.0, fall=65.0, even=0.1, odd=0.06, spread=-18.0):
+    return {"eye_height_mv": height, "rise_ps": rise, "fall_ps": fall, "offset_even_ui": even,
+            "offset_odd_ui": odd, "even_odd_spread_ps": spread}
+
+
+def comparison(results, **changes):
+    plans = [(lane.Plan(phase, edges(), 0), None) for phase in (0, 64)]
+    for plan, _ in plans:
+        plan.aggressors = lane.neighbour_bits(plan, "quiet")
+    return lane.model_comparison(training(**changes), 5, plans, results, 0.4)
+
+
+def test_model_comparison_known_answers():
+    # the ramp tables give 400 mV, 60 ps edges, offsets 0.1 and 0.06 UI at setting 5 and a -20 ps spread
+    found = comparison([lane_result(), lane_result()], segment_code=5)
+    assert found["model_eye_height_mv"] == pytest.approx(400.0)
+    assert found["rnm_eye_error_pct"] == pytest.approx(100 * 20 / 380)
+    assert found["rnm_rise_error_pct"] == pytest.approx(100 * 10 / 70)
+    assert found["rnm_fall_error_pct"] == pytest.approx(100 * 5 / 65)
+    assert found["rnm_edge_error_pct"] == pytest.approx(100 * 10 / 70)
+    assert found["model_offset_even_ui"] == pytest.approx(0.1)
+    assert found["model_offset_odd_ui"] == pytest.approx(0.06)
+    assert found["rnm_offset_even_error_ui"] == pytest.approx(0.0, abs=1e-12)
+    assert found["rnm_spread_error_ps"] == pytest.approx(-2.0)
+    assert found["rnm_stages_error"] == 0 and found["stages"] == 10
+
+
+def test_model_comparison_takes_the_worst_run_in_either_order():
+    runs = [lane_result(height=380.0, even=0.13, odd=0.02, spread=-25.0),
+            lane_result(height=350.0, even=0.09, odd=0.05, spread=-18.0)]
+    for ordered in (runs, runs[::-1]):
+        found = comparison(ordered, segment_code=5)
+        assert found["rnm_eye_error_pct"] == pytest.approx(100 * 50 / 350)
+        assert found["rnm_offset_even_error_ui"] == pytest.approx(-0.03)
+        assert found["rnm_offset_odd_error_ui"] == pytest.approx(0.04)
+        assert found["even_odd_spread_ps"] == pytest.approx(-25.0)
+        assert found["rnm_spread_error_ps"] == pytest.approx(5.0)
+
+
+def test_model_comparison_counts_stages_and_fails_on_a_garbled_set():
+    found = comparison([lane_result()], segment_code=5, stages=11)
+    assert found["rnm_stages_error"] == 1 and found["model_stages"] == 11
+    with pytest.raises(model_eye.ModelEyeError):
+        comparison([lane_result()], segment_code=5, params={"vref_mv": 200.0})

@@ -552,3 +552,14 @@ def test_even_odd_spread_bad_input():
         measure.even_odd_spread(even, np.delete(even + 500 * PS, 2), 1e-9)
     with pytest.raises(MeasurementError, match="odd clock edge at 3.5000 ns"):
         measure.even_odd_spread(np.delete(even, 2), even + 500 * PS, 1e-9)
+
+
+def test_even_odd_spreads_give_each_pair_and_their_worst_in_either_order():
+    even = np.arange(6) * 1e-9 + 2e-9
+    odd = even + np.array([500, 488, 503, 470, 497, 501]) * PS
+    spreads = measure.even_odd_spreads(even, odd, 1e-9)
+    assert spreads == pytest.approx(np.array([0, -12, 3, -30, -3, 1]) * PS, abs=1e-15)
+    assert measure.worst(spreads) == pytest.approx(-30 * PS, abs=1e-15)
+    assert measure.worst(spreads[::-1]) == pytest.approx(-30 * PS, abs=1e-15)
+    with pytest.raises(measure.MeasurementError):
+        measure.even_odd_spreads(even, np.delete(odd, 3), 1e-9)
