@@ -28,6 +28,7 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   real clk_offset_ps = 0.0;
   real offset_inject_mv [16] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real noise_mv      = rnm_params::NOISE_MV;
+  real offset_sigma_mv = rnm_params::SLICER_SIGMA_MV;
   real jitter_ps     = rnm_params::jitter_ps(RX_CORNER);
 
   // TX DIE
@@ -130,12 +131,12 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
 
   rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000), .FIRST(0)) even (
     .clk(rx_clk), .v_mv(v_even_mv), .vref_mv(vref_mv), .cal(cal), .trim(trim), .inject_mv(offset_inject_mv),
-    .noise_mv(noise_mv), .strobe(strobe_even), .q(even_q)
+    .noise_mv(noise_mv), .sigma_mv(offset_sigma_mv), .strobe(strobe_even), .q(even_q)
   );
 
   rnm_slicer #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 1), .FIRST(1)) odd (
     .clk(rx_clk_n), .v_mv(v_odd_mv), .vref_mv(vref_mv), .cal(cal), .trim(trim), .inject_mv(offset_inject_mv),
-    .noise_mv(noise_mv), .strobe(strobe_odd), .q(odd_q)
+    .noise_mv(noise_mv), .sigma_mv(offset_sigma_mv), .strobe(strobe_odd), .q(odd_q)
   );
 
   rnm_capture capture (.rx_clk(rx_clk), .even_in(even_q), .odd_in(odd_q), .q_even(q_even), .q_odd(q_odd));

@@ -16,6 +16,7 @@ module rnm_slicer #(
   input  logic [15:0][5:0] trim,
   input  real              inject_mv [16],
   input  real              noise_mv,
+  input  real              sigma_mv,   // offset sigma, read at each decision
   output logic             strobe,     // toggles to ask the channel for v_mv
   output logic [7:0]       q
 );
@@ -27,19 +28,23 @@ module rnm_slicer #(
   localparam real NOISE_REACH = 10.0;
 
   // OFFSET
-  // Each own offset is one draw about the corner's offset, fixed for the run, and each slicer draws its
-  // noise from its own seed. $dist_normal takes no array word as its seed, so each draw goes through seed.
+  // Each slicer draws one unit normal for its offset, fixed for the run, and then its noise from its own seed.
+  // $dist_normal takes no array word as its seed, so each draw goes through seed. The draw is scaled by
+  // sigma_mv at the decision, so a testbench may set the sigma at time 0 in any order against this initial.
   int  seeds  [8];
   int  seed;
-  real own_mv [8];
+  real unit   [8];
 
   initial
     for (int index = 0; index < 8; index++) begin
-      seed          = SEED + 2 * index;
-      own_mv[index] = rnm_params::slicer_offset_mv(RX_CORNER)
-                      + rnm_params::SLICER_SIGMA_MV * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      seeds[index]  = seed;
+      seed         = SEED + 2 * index;
+      unit[index]  = $dist_normal(seed, 0, 1000000) / 1.0e6;
+      seeds[index] = seed;
     end
+
+  function real own_mv(input int slicer);
+    return rnm_params::slicer_offset_mv(RX_CORNER) + sigma_mv * unit[slicer];
+  endfunction
 
   real lsb_mv;
   real lower_mv;
@@ -64,7 +69,7 @@ module rnm_slicer #(
   endfunction
 
   function real threshold_mv(input int slicer, input logic [5:0] code, input real inject);
-    return own_mv[slicer] + inject - correction_mv(code);
+    return own_mv(slicer) + inject - correction_mv(code);
   endfunction
 
   // DECISION
@@ -73,6 +78,7 @@ module rnm_slicer #(
   bit         known     [8];
   real        inject_used    [8];
   real        threshold_used [8];
+  real        sigma_used;
   real        level_mv;
   real        margin_mv;
   logic [7:0] decided;
@@ -88,8 +94,9 @@ module rnm_slicer #(
   always @(posedge clk) begin
     #(decision_ps - AHEAD_PS) strobe = ~strobe;
     #(AHEAD_PS);
-    if (trim !== trims_seen) begin
+    if (trim !== trims_seen || sigma_mv != sigma_used) begin
       trims_seen = trim;
+      sigma_used = sigma_mv;
       for (k = 0; k < 8; k++) known[k] = 1'b0;
     end
     for (k = 0; k < 8; k++) begin

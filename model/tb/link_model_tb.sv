@@ -57,7 +57,8 @@ module link_model_tb;
 
   rnm_slicer #(.RX_CORNER(CORNER), .SEED(11)) slicer (
     .clk(slicer_clk), .v_mv(slicer_v_mv), .vref_mv(200.0), .cal(16'h0000), .trim(slicer_trims),
-    .inject_mv(slicer_inject_mv), .noise_mv(0.0), .strobe(slicer_strobe), .q(slicer_q)
+    .inject_mv(slicer_inject_mv), .noise_mv(0.0), .sigma_mv(rnm_params::SLICER_SIGMA_MV), .strobe(slicer_strobe),
+    .q(slicer_q)
   );
 
   task automatic decide(input real level_mv, output logic decision);
