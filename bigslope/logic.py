@@ -120,7 +120,9 @@ class Program:
         return [str(self.path), *plusargs]
 
 
-def compile_bench(folder, top, parameters=None, name=None, simulator="icarus", jobs=1):
+def compile_bench(folder, top, parameters=None, name=None, simulator="icarus", jobs=1, includes=()):
+    """Compiles one bench top. Folders in includes are searched for include files before the testbench's
+    and the model's own, so a params.svh there replaces the committed one."""
     if simulator not in SIMULATORS:
         raise LogicError(f"no such simulator: {simulator}")
     tools = ("iverilog", "vvp") if simulator == "icarus" else ("verilator",)
@@ -131,15 +133,22 @@ def compile_bench(folder, top, parameters=None, name=None, simulator="icarus", j
     folder.mkdir(parents=True, exist_ok=True)
     name = name or top
     files = [str(path) for path in sources(top)]
+    extra = [Path(each).resolve() for each in includes]
+    for each in extra:
+        if not each.is_dir():
+            raise LogicError(f"missing include folder {each}")
     if simulator == "icarus":
         output = folder / f"{name}.vvp"
-        command = ["iverilog", "-g2012", "-o", str(output), "-s", top, "-I", str(TB), "-I", str(MODEL)]
+        command = ["iverilog", "-g2012", "-o", str(output), "-s", top]
+        for each in extra:
+            command += ["-I", str(each)]
+        command += ["-I", str(TB), "-I", str(MODEL)]
         command += [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
     else:
         build = folder / name
         output = build / name
         command = ["verilator", *VERILATOR_OPTIONS, "-j", str(max(1, jobs)), "--Mdir", str(build), "-o", name,
-                   "--top-module", top, f"-I{TB}", f"-I{MODEL}"]
+                   "--top-module", top, *(f"-I{each}" for each in extra), f"-I{TB}", f"-I{MODEL}"]
         command += [f"-G{key}={value}" for key, value in (parameters or {}).items()]
     command += files
 

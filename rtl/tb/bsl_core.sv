@@ -77,6 +77,8 @@ module bsl_core #(
   longint bits = 0;
   int errors   = 0;
   int skipped  = 0;                       // words lost across pauses
+  int pin_errors [8] = '{0, 0, 0, 0, 0, 0, 0, 0};  // words wrong on each pin
+  longint bit_errors = 0;
   int first_index = -1;
   int unknown  = 0;
   bit gap      = 1'b0;
@@ -116,6 +118,11 @@ module bsl_core #(
     end
 
     errors++;
+    for (int pin = 0; pin < 8; pin++)
+      if (data[pin] !== word_of(FAR, expected, pin, pattern)) begin
+        pin_errors[pin]++;
+        bit_errors += $countones(data[pin] ^ word_of(FAR, expected, pin, pattern));
+      end
     if (first_error == "") begin
       $sformat(first_error, "word %0d at %0t ps:", expected, $time);
       for (int pin = 0; pin < 8; pin++)

@@ -12,6 +12,8 @@ task automatic case_from_reset();
   wait_words(WORDS);
   check_registers_a();
   check_registers_b();
+  show_registers_a();
+  show_registers_b();
   if (die_a.scan_settings == 0 || die_b.scan_settings == 0) failed("no scan setting reported");
   finish_case(1'b1, $sformatf("%s, %0d and %0d settings scanned", up_times(), die_a.scan_settings,
                               die_b.scan_settings));
@@ -462,4 +464,48 @@ task automatic case_overrange();
   if (die_a.ctrl.tx_state == TX_MISSION) failed("die A left TRAIN with die B's RX failed");
   finish_case(1'b1, $sformatf("die B FAIL(CAL_RANGE) at %0.1f us, read in STATUS; die A READY on link BA",
                               die_b.fail_time / 1.0e6));
+endtask
+
+// LONG MISSION RUN
+// Every decision of the run is checked against the far core's words, so the bits counted are bits decided.
+task automatic case_long_run(input int words);
+  limit_us = 60.0 + 0.012 * words;
+  // SCAN scan_words 8, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  wait_up();
+  show_registers_a();
+  show_registers_b();
+  wait_words(words);
+  if (!link_up()) failed("the link left MISSION or READY in the long run");
+  finish_case(1'b1, $sformatf("%s, %0d words a way in MISSION, %0d and %0d bit errors", up_times(),
+                              words, die_a.core.bit_errors, die_b.core.bit_errors));
+endtask
+
+// SCAN COLD, RUN HOT
+// Compiled with the cold set first and the hot set as the swapped pair. Both links train on the cold set, and
+// then each receiver and detector is handed over to the hot set, with the trims and rx_skew of the cold scan.
+task automatic case_scan_cold();
+  logic [3:0] a_cold;
+  logic [3:0] b_cold;
+  limit_us = 100.0;
+  if (SWAP_CORNER < 0) begin
+    failed("compiled without a swapped set");
+    finish_case(1'b0, "no hot set");
+  end
+  // SCAN scan_words 8, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  wait_up();
+  wait_words(WORDS / 2);
+  a_cold = a_seg_code;
+  b_cold = b_seg_code;
+  fork
+    swap_ab();
+    swap_ba();
+  join
+  #5_000_000;
+  wait_words(2 * WORDS);
+  if (!link_up()) failed("the link left MISSION or READY when hot");
+  finish_case(1'b1, $sformatf("trained on set %0d, %0d words a way on set %0d; codes %0d/%0d cold, %0d/%0d hot; %s",
+                              AB_TX_CORNER, 2 * WORDS, SWAP_CORNER, a_cold, b_cold, a_seg_code, b_seg_code,
+                              up_times()));
 endtask

@@ -7,7 +7,8 @@ module bsl_link_tb
   parameter int AB_TX_CORNER = 0,
   parameter int AB_RX_CORNER = 0,
   parameter int BA_TX_CORNER = 0,
-  parameter int BA_RX_CORNER = 0
+  parameter int BA_RX_CORNER = 0,
+  parameter int SWAP_CORNER  = -1        // second set of both links, switched in by a case; -1 for none
 );
 
   // REGISTER MAP
@@ -16,6 +17,7 @@ module bsl_link_tb
   localparam logic [7:0] CODE          = 8'h08;
   localparam logic [7:0] SKEW          = 8'h0C;
   localparam logic [7:0] TRIM0         = 8'h10;
+  localparam logic [7:0] TRIM3         = 8'h1C;
   localparam logic [7:0] CLOCK_TIMEOUT = 8'h24;
   localparam logic [7:0] SCAN          = 8'h30;
 
@@ -103,17 +105,108 @@ module bsl_link_tb
     .rx_clk(b_rx_clk), .rx_q(b_rx_q), .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew)
   );
 
+  // LINK MODELS
+  logic [15:0]     ab_det_therm;
+  logic            ab_rx_clk;
+  logic [7:0][1:0] ab_rx_q;
+  logic [15:0]     ba_det_therm;
+  logic            ba_rx_clk;
+  logic [7:0][1:0] ba_rx_q;
+
   link_model #(.TX_CORNER(AB_TX_CORNER), .RX_CORNER(AB_RX_CORNER), .SEED(11)) ab (
     .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code),
-    .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(a_det_therm),
-    .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(b_rx_clk), .rx_q(b_rx_q)
+    .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(ab_det_therm),
+    .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_rx_clk), .rx_q(ab_rx_q)
   );
 
   link_model #(.TX_CORNER(BA_TX_CORNER), .RX_CORNER(BA_RX_CORNER), .SEED(23)) ba (
     .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code),
-    .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(b_det_therm),
-    .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(a_rx_clk), .rx_q(a_rx_q)
+    .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(ba_det_therm),
+    .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_rx_clk), .rx_q(ba_rx_q)
   );
+
+  // SWAPPED MODELS
+  // A second pair at SWAP_CORNER sees the same inputs from time 0. A case hands each die's receiver, and then
+  // its detector, over to it; the tx_clk of every set is the same, so the first pair's stays in use.
+  bit              ab_rx_swapped  = 1'b0;
+  bit              ba_rx_swapped  = 1'b0;
+  bit              ab_det_swapped = 1'b0;
+  bit              ba_det_swapped = 1'b0;
+  logic [15:0]     ab_swap_det_therm;
+  logic            ab_swap_rx_clk;
+  logic [7:0][1:0] ab_swap_rx_q;
+  logic [15:0]     ba_swap_det_therm;
+  logic            ba_swap_rx_clk;
+  logic [7:0][1:0] ba_swap_rx_q;
+
+  if (SWAP_CORNER >= 0) begin : swap
+    logic tx_clk_ab;
+    logic tx_clk_ba;
+
+    link_model #(.TX_CORNER(SWAP_CORNER), .RX_CORNER(SWAP_CORNER), .SEED(11)) ab (
+      .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(tx_clk_ab), .ser_d(a_ser_d), .seg_code(a_seg_code),
+      .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(ab_swap_det_therm),
+      .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_swap_rx_clk), .rx_q(ab_swap_rx_q)
+    );
+
+    link_model #(.TX_CORNER(SWAP_CORNER), .RX_CORNER(SWAP_CORNER), .SEED(23)) ba (
+      .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(tx_clk_ba), .ser_d(b_ser_d), .seg_code(b_seg_code),
+      .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(ba_swap_det_therm),
+      .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_swap_rx_clk), .rx_q(ba_swap_rx_q)
+    );
+
+    initial
+      if ($test$plusargs("nominal_slicers")) begin
+        ab.offset_sigma_mv = 0.0;
+        ba.offset_sigma_mv = 0.0;
+      end
+  end else begin : no_swap
+    assign ab_swap_det_therm = '0;
+    assign ab_swap_rx_clk    = 1'b0;
+    assign ab_swap_rx_q      = '0;
+    assign ba_swap_det_therm = '0;
+    assign ba_swap_rx_clk    = 1'b0;
+    assign ba_swap_rx_q      = '0;
+  end
+
+  assign a_det_therm = ab_det_swapped ? ab_swap_det_therm : ab_det_therm;
+  assign b_rx_clk    = ab_rx_swapped ? ab_swap_rx_clk : ab_rx_clk;
+  assign b_rx_q      = ab_rx_swapped ? ab_swap_rx_q : ab_rx_q;
+  assign b_det_therm = ba_det_swapped ? ba_swap_det_therm : ba_det_therm;
+  assign a_rx_clk    = ba_rx_swapped ? ba_swap_rx_clk : ba_rx_clk;
+  assign a_rx_q      = ba_rx_swapped ? ba_swap_rx_q : ba_rx_q;
+
+  // Each receiver is handed over 1 ps after the later rising edge of its two clocks, with both high and both
+  // captures holding the same decisions, so that the deserialiser sees no runt and no extra edge. A detector
+  // is handed over while det_start is low and both thermometers read the same.
+  task automatic swap_ab();
+    while (ab_rx_clk !== 1'b1 || ab_swap_rx_clk !== 1'b1) @(ab_rx_clk or ab_swap_rx_clk);
+    #1;
+    ab_rx_swapped = 1'b1;
+    while (a_det_start !== 1'b0 || ab_det_therm !== ab_swap_det_therm)
+      @(a_det_start or ab_det_therm or ab_swap_det_therm);
+    ab_det_swapped = 1'b1;
+  endtask
+
+  task automatic swap_ba();
+    while (ba_rx_clk !== 1'b1 || ba_swap_rx_clk !== 1'b1) @(ba_rx_clk or ba_swap_rx_clk);
+    #1;
+    ba_rx_swapped = 1'b1;
+    while (b_det_start !== 1'b0 || ba_det_therm !== ba_swap_det_therm)
+      @(b_det_start or ba_det_therm or ba_swap_det_therm);
+    ba_det_swapped = 1'b1;
+  endtask
+
+  // NOMINAL SLICERS
+  // With +nominal_slicers every slicer sits at its corner's own offset, without the random draw.
+  bit nominal_slicers = 1'b0;
+
+  initial
+    if ($test$plusargs("nominal_slicers")) begin
+      nominal_slicers = 1'b1;
+      ab.offset_sigma_mv = 0.0;
+      ba.offset_sigma_mv = 0.0;
+    end
 
   // CASE RESULT
   string case_name = "unknown";
@@ -146,6 +239,13 @@ module bsl_link_tb
     return "";
   endfunction
 
+  function automatic string pin_list(input int counts [8]);
+    string text;
+    text = $sformatf("%0d", counts[0]);
+    for (int pin = 1; pin < 8; pin++) text = {text, $sformatf(",%0d", counts[pin])};
+    return text;
+  endfunction
+
   task automatic finish_case(input bit reached, input string reason);
     int    count;
     string why;
@@ -158,6 +258,10 @@ module bsl_link_tb
     if (count != 0 && failure_reason() != "") why = failure_reason();
     $display("words die=A checked=%0d skipped=%0d die=B checked=%0d skipped=%0d", die_a.core.checked,
              die_a.core.skipped, die_b.core.checked, die_b.core.skipped);
+    $display("lanes die=A ready=%0d bit_errors=%0d pin_errors=%s", die_a.rx_ready === 1'b1,
+             die_a.core.bit_errors, pin_list(die_a.core.pin_errors));
+    $display("lanes die=B ready=%0d bit_errors=%0d pin_errors=%s", die_b.rx_ready === 1'b1,
+             die_b.core.bit_errors, pin_list(die_b.core.pin_errors));
     if (count == 0) verdict = "PASS";
     else verdict = "FAIL";
     $display("case %s %s failures=%0d bits=%0d : %s", case_name, verdict, count,
@@ -280,6 +384,33 @@ module bsl_link_tb
     $display("chosen %s", die_b.chosen());
   endtask
 
+  // REGISTER READOUT
+  task automatic show_registers_a();
+    logic [31:0] status;
+    logic [31:0] code;
+    logic [31:0] skew;
+    logic [31:0] trims [4];
+    die_a.apb.read(STATUS, status);
+    die_a.apb.read(CODE, code);
+    die_a.apb.read(SKEW, skew);
+    for (int r = 0; r < 4; r++) die_a.apb.read(TRIM0 + 8'(4 * r), trims[r]);
+    $display("registers die=A status=%h code=%h skew=%h trim=%h,%h,%h,%h", status, code, skew, trims[0],
+             trims[1], trims[2], trims[3]);
+  endtask
+
+  task automatic show_registers_b();
+    logic [31:0] status;
+    logic [31:0] code;
+    logic [31:0] skew;
+    logic [31:0] trims [4];
+    die_b.apb.read(STATUS, status);
+    die_b.apb.read(CODE, code);
+    die_b.apb.read(SKEW, skew);
+    for (int r = 0; r < 4; r++) die_b.apb.read(TRIM0 + 8'(4 * r), trims[r]);
+    $display("registers die=B status=%h code=%h skew=%h trim=%h,%h,%h,%h", status, code, skew, trims[0],
+             trims[1], trims[2], trims[3]);
+  endtask
+
   // REGISTERS AGAINST THE CONTROLLER
   task automatic check_registers_a();
     logic [31:0] value;
@@ -339,6 +470,7 @@ module bsl_link_tb
   initial begin
     string trace_path;
     int    offset;
+    int    long_words;
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("case unknown FAIL failures=1 bits=0 : no +case= given");
       $finish;
@@ -349,6 +481,7 @@ module bsl_link_tb
       $fdisplay(die_a.trace, "time_ns,die,signal,value,extra");
     end
     if (!$value$plusargs("offset=%d", offset)) offset = 0;
+    if (!$value$plusargs("long_words=%d", long_words)) long_words = 4096;
 
     if      (case_name == "from_reset")     case_from_reset();
     else if (case_name == "word_order")     case_word_order();
@@ -368,6 +501,8 @@ module bsl_link_tb
     else if (case_name == "temp_swing")     case_temp_swing();
     else if (case_name == "rail_step")      case_rail_step();
     else if (case_name == "overrange")      case_overrange();
+    else if (case_name == "long_run")       case_long_run(long_words);
+    else if (case_name == "scan_cold")      case_scan_cold();
     else begin
       $display("case %s FAIL failures=1 bits=0 : no such case", case_name);
       $finish;

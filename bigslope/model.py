@@ -1,0 +1,467 @@
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bigslope import logic
+from bigslope.logic import Case, LogicError
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED_PARAMS = ROOT / "model" / "params.svh"
+CORNER_INDEX = {"typical": 0, "slow": 1, "fast": 2}
+COLD_INDEX = 3
+HOT_INDEX = 4
+COLD_C = -40.0
+HOT_C = 105.0
+PINS = 8
+LONG_WORDS = 4096                        # words a way; 2 x 4096 x 128 bits is just over 10^6
+CONFIDENCE = 0.95
+MAX_JOBS = 2
+
+REGISTERS_LINE = re.compile(r"^registers die=([AB]) status=([0-9a-f]{8}) code=([0-9a-f]{8}) skew=([0-9a-f]{8}) "
+                            r"trim=([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8})$")
+LANES_LINE = re.compile(r"^lanes die=([AB]) ready=([01]) bit_errors=(\d+) pin_errors=(\d+(?:,\d+){7})$")
+
+
+class ModelError(RuntimeError):
+    """The model bench can't build its parameters, compile or read a case."""
+
+
+# PARAMETER SETS
+# The committed model/params.svh stands in for a fresh characterisation at the corner until
+# bigslope.characterise is merged; the two names bound at the end of this section are the switch.
+
+SCALAR = re.compile(r"function automatic (?:real|int) (\w+)\(input int corner\);\s*case \(corner\)\s*(.*?)endcase",
+                    re.S)
+PER_CODE = re.compile(r"function automatic (?:real|int) (\w+)\(input int corner, input int code\);\s*\w+ = [^;]*;\s*"
+                      r"case \(corner \* 16 \+ code\)\s*(.*?)endcase", re.S)
+ARM = re.compile(r"^\s*(\d+|default): \w+ = ([-+0-9.eE]+);", re.M)
+LOCALPARAM = re.compile(r"localparam (?:real|int) (\w+) = ([-+0-9.eE]+);")
+
+
+def read_sets(text):
+    """Every corner set that a params.svh holds, as {index: {name: value}}. Per-code values sit under
+    'per_code' as {code: {name: value}}."""
+    sets = {}
+    for name, body in SCALAR.findall(text):
+        for key, value in ARM.findall(body):
+            if key != "default":
+                sets.setdefault(int(key), {"per_code": {}})[name] = float(value)
+    if not sets:
+        raise ModelError("no corner set found in the parameter file")
+    for name, body in PER_CODE.findall(text):
+        for key, value in ARM.findall(body):
+            if key != "default":
+                index, code = divmod(int(key), 16)
+                if index in sets:
+                    sets[index]["per_code"].setdefault(code, {})[name] = float(value)
+    constants = {name: float(value) for name, value in LOCALPARAM.findall(text)}
+    for values in sets.values():
+        values["constants"] = dict(constants)
+    return sets
+
+
+def corner_name(corner):
+    name = getattr(corner, "name", corner)
+    if name not in CORNER_INDEX:
+        raise ModelError(f"no corner index for {name!r}; the model knows {', '.join(CORNER_INDEX)}")
+    return name
+
+
+def stand_in_characterise(corner, folder, workers=2, temp=None):
+    """The committed set of the corner, read from model/params.svh. It has no set away from the corner's own
+    temperature, so a temperature is refused."""
+    if temp is not None:
+        raise ModelError(f"the committed parameters hold no set at {temp:g} C")
+    if not COMMITTED_PARAMS.is_file():
+        raise ModelError(f"missing {COMMITTED_PARAMS}")
+    sets = read_sets(COMMITTED_PARAMS.read_text())
+    index = CORNER_INDEX[corner_name(corner)]
+    if index not in sets:
+        raise ModelError(f"{COMMITTED_PARAMS.name} holds no set {index}")
+    return dict(sets[index], stand_in=str(COMMITTED_PARAMS.relative_to(ROOT)))
+
+
+def stand_in_write_params(sets, path, sources=()):
+    """Copies model/params.svh, which already holds every committed set at its own index."""
+    committed = read_sets(COMMITTED_PARAMS.read_text())
+    for index, values in sets.items():
+        if index not in committed or not values.get("stand_in"):
+            raise ModelError(f"set {index} is not a committed set")
+    shutil.copyfile(COMMITTED_PARAMS, path)
+
+
+characterise = stand_in_characterise
+write_params = stand_in_write_params
+
+
+def corner_value(text, name, index):
+    values = read_sets(text).get(index)
+    if values is None or name not in values:
+        raise ModelError(f"no {name} for set {index} in the parameter file")
+    return values[name]
+
+
+# CASE OUTPUT
+
+@dataclass
+class Readout:
+    result: logic.Result
+    registers: dict = field(default_factory=dict)   # die: (status, code, skew, [trim words])
+    lanes: dict = field(default_factory=dict)       # die: (ready, bit errors, [word errors a pin])
+
+
+def parse_output(name, output, returncode):
+    """A case's result with its register and lane lines. A register or lane line that can't be read fails
+    the whole case."""
+    result = logic.parse_case(name, output, returncode)
+    readout = Readout(result)
+    for line in output.splitlines():
+        if line.startswith("registers "):
+            match = REGISTERS_LINE.match(line)
+            if match is None:
+                raise ModelError(f"case {name}: unparsed register line: {line[:200]}")
+            words = [int(match[k], 16) for k in range(2, 9)]
+            readout.registers[match[1]] = (words[0], words[1], words[2], words[3:])
+        elif line.startswith("lanes "):
+            match = LANES_LINE.match(line)
+            if match is None:
+                raise ModelError(f"case {name}: unparsed lanes line: {line[:200]}")
+            pins = [int(each) for each in match[4].split(",")]
+            readout.lanes[match[1]] = (match[2] == "1", int(match[3]), pins)
+    return readout
+
+
+def signed_trim(field_value):
+    """A trim field as the testbench traces it: bit 5 high (pad-side bank, threshold lowered) is positive."""
+    size = field_value & 0x1F
+    return size if field_value & 0x20 else -size
+
+
+def trims(words):
+    return [signed_trim((words[slicer // 4] >> (8 * (slicer % 4))) & 0x3F) for slicer in range(16)]
+
+
+def train_failures(readout):
+    """Lanes of both directions that did not calibrate, lock or align: all eight pins of a receiver that is
+    not READY at the end of the case, and each pin of a READY one with a wrong word."""
+    failures = 0
+    for die in "AB":
+        if die not in readout.lanes:
+            raise ModelError(f"case {readout.result.name}: no lanes line for die {die}")
+        ready, _, pins = readout.lanes[die]
+        failures += sum(1 for count in pins if count > 0) if ready else PINS
+    return failures
+
+
+def long_figures(readout):
+    """Bits decided and bit errors of the long run, both directions."""
+    if set(readout.lanes) != {"A", "B"}:
+        raise ModelError(f"case {readout.result.name}: lanes lines missing")
+    errors = sum(readout.lanes[die][1] for die in "AB")
+    bits = readout.result.bits if readout.result.passed or errors else 0
+    return bits, errors
+
+
+def poisson_upper(errors, confidence=CONFIDENCE):
+    """Upper bound on the mean of a Poisson count at the given confidence, for the count seen."""
+    if errors < 0:
+        raise ValueError("negative error count")
+    if errors == 0:
+        return -math.log(1.0 - confidence)
+
+    def below(mean):
+        term = math.exp(-mean)
+        total = term
+        for k in range(1, errors + 1):
+            term *= mean / k
+            total += term
+        return total
+
+    low, high = float(errors), float(errors) + 10.0 * math.sqrt(errors) + 10.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if below(middle) > 1.0 - confidence:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def error_rate_bound(errors, bits, confidence=CONFIDENCE):
+    if bits <= 0:
+        raise ModelError("no bits decided, so no error rate")
+    return poisson_upper(errors, confidence) / bits
+
+
+def overrange_flagged(readout):
+    """The overrange case passes only when die B's STATUS reads FAIL(CAL_RANGE)."""
+    return 1 if readout.result.passed else 0
+
+
+# RUNS
+
+CASES = {
+    "from_reset": Case("from_reset", plusargs=("+case=from_reset",)),
+    "overrange": Case("overrange", plusargs=("+case=overrange",)),
+    "long_run": Case("long_run", long=True, plusargs=("+case=long_run", f"+long_words={LONG_WORDS}")),
+    "rail_step": Case("rail_step", plusargs=("+case=rail_step",)),
+    "scan_cold": Case("scan_cold", variant="cold", plusargs=("+case=scan_cold",)),
+}
+
+
+def uniform(index):
+    return {"AB_TX_CORNER": index, "AB_RX_CORNER": index, "BA_TX_CORNER": index, "BA_RX_CORNER": index}
+
+
+def run_case(case, program, folder, extra=()):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    returncode, output, cpu, wall = logic.run_measured(program.command([*case.plusargs, *extra]), folder)
+    readout = parse_output(case.name, output, returncode)
+    readout.result.cpu_seconds = cpu
+    readout.result.wall_seconds = wall
+    return readout
+
+
+def compile_variant(folder, name, parameters, jobs=1):
+    return logic.compile_bench(folder / "compile", logic.BENCH_TOP, parameters, name, "verilator", jobs,
+                               includes=[folder])
+
+
+def train(corner, folder, params=None):
+    """The training case at the corner with every slicer at its nominal offset. The figures are those of pin 0
+    of link AB: the segment code and detector count of die A's TX, and the trims, rx_skew and passing range of
+    die B's RX."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    index = CORNER_INDEX[corner_name(corner)]
+    if params is None:
+        params = characterise(corner, folder / "characterise")
+    write_params({index: params}, folder / "params.svh", sources=[f"{corner_name(corner)} train"])
+    program = compile_variant(folder, "train", uniform(index))
+    readout = run_case(CASES["from_reset"], program, folder / "from_reset", ("+nominal_slicers",))
+    result = readout.result
+    if not result.passed:
+        raise ModelError(f"training at {corner_name(corner)} failed: {result.reason} (see {folder / 'from_reset'})")
+    if "A" not in readout.registers or "B" not in readout.registers or "B" not in result.chosen:
+        raise ModelError(f"training at {corner_name(corner)}: registers or chosen setting not printed")
+    _, code, _, _ = readout.registers["A"]
+    _, _, skew, words = readout.registers["B"]
+    setting, low, high, _ = result.chosen["B"]
+    if skew & 0x7F != setting:
+        raise ModelError(f"SKEW reads {skew & 0x7F} against the chosen setting {setting}")
+    slicer_trims = trims(words)
+    return {"segment_code": code & 0xF, "stages": (code >> 8) & 0x1F, "trim_even": slicer_trims[0],
+            "trim_odd": slicer_trims[1], "rx_skew": setting, "range_low": low, "range_high": high,
+            "params": params}
+
+
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@dataclass
+class Bench:
+    corner: str
+    index: int
+    sets: dict = field(default_factory=dict)
+    missing: dict = field(default_factory=dict)      # variant: why it has no parameters
+    readouts: dict = field(default_factory=dict)
+    programs: dict = field(default_factory=dict)
+    cpu_characterise: float = 0.0
+
+
+def make_sets(corner, folder, bench):
+    """The corner's own set at its index, and the cold and hot sets of the same process at 3 and 4. A corner
+    that sits at -40 or 105 C reuses its own set for that end."""
+    own = characterise(corner, folder / "characterise")
+    bench.sets[bench.index] = own
+    ends = {}
+    for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
+        if abs(own.get("temp_c", float("nan")) - temp) < 0.5:
+            ends[index] = own
+            continue
+        try:
+            ends[index] = characterise(corner, folder / f"characterise_{temp:+.0f}C", temp=temp)
+        except ModelError as error:
+            bench.missing["cold"] = str(error)
+    if "cold" not in bench.missing:
+        bench.sets.update(ends)
+    sources = [f"{bench.corner} set {index}" for index in sorted(bench.sets)]
+    write_params(bench.sets, folder / "params.svh", sources=sources)
+
+
+def run_bench(corner, folder, jobs=MAX_JOBS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(corner_name(corner), CORNER_INDEX[corner_name(corner)])
+
+    # PARAMETERS
+    start = cpu_now()
+    make_sets(corner, folder, bench)
+    bench.cpu_characterise = cpu_now() - start
+
+    # COMPILE
+    variants = {"corner": uniform(bench.index)}
+    if "cold" not in bench.missing:
+        variants["cold"] = dict(uniform(COLD_INDEX), SWAP_CORNER=HOT_INDEX)
+    with ThreadPoolExecutor(max_workers=min(jobs, len(variants))) as pool:
+        futures = {name: pool.submit(compile_variant, folder, f"bench_{name}", parameters)
+                   for name, parameters in variants.items()}
+        bench.programs = {name: future.result() for name, future in futures.items()}
+
+    # CASES
+    cases = [case for case in CASES.values() if case.variant in bench.programs or case.variant == "typical"]
+    order = sorted(cases, key=lambda case: not case.long)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {case.name: pool.submit(run_or_fail, case, bench.programs[variant_of(case)],
+                                          folder / case.name) for case in order}
+        for case in cases:
+            bench.readouts[case.name] = futures[case.name].result()
+    for case in CASES.values():
+        if case.name not in bench.readouts:
+            reason = bench.missing.get(case.variant, "not run")
+            bench.readouts[case.name] = Readout(logic.Result(case.name, False, 1, 0, f"not run: {reason}"))
+    return bench
+
+
+def variant_of(case):
+    return "corner" if case.variant == "typical" else case.variant
+
+
+def run_or_fail(case, program, folder):
+    """A case whose output can't be read is a failed case, with the reason."""
+    try:
+        return run_case(case, program, folder)
+    except ModelError as error:
+        return Readout(logic.Result(case.name, False, 1, 0, str(error)))
+
+
+# REPORT
+
+def figure(lines, name, value, problems):
+    try:
+        number = value()
+    except (ModelError, KeyError, ValueError) as error:
+        problems.append(f"{name}: {error}")
+        return None
+    lines.append(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
+    return number
+
+
+def report(bench, params_text, lines=None):
+    """The bench's lines. Returns them and the problems that left a figure out."""
+    lines = [] if lines is None else lines
+    problems = []
+    readouts = bench.readouts
+    if any(values.get("stand_in") for values in bench.sets.values()):
+        lines.append(f"parameters: committed {COMMITTED_PARAMS.relative_to(ROOT)} at set {bench.index} "
+                     "(stand-in for the characterisation at the corner)")
+    else:
+        lines.append(f"parameters: characterised at {bench.corner}, sets {', '.join(map(str, sorted(bench.sets)))}")
+
+    training = readouts["from_reset"]
+    for die in sorted(training.result.scan):
+        for setting, errors in sorted(training.result.scan[die].items()):
+            lines.append(f"scan die={die} setting={setting} errors={errors}")
+    for name, readout in readouts.items():
+        verdict = "PASS" if readout.result.passed else "FAIL"
+        lines.append(f"case {name}: {verdict}, {readout.result.reason}")
+    failed = [name for name, readout in readouts.items() if not readout.result.passed]
+    lines.append(f"failed cases: {', '.join(failed) if failed else 'none'}")
+
+    # PER DIE
+    for die in "AB":
+        lower = die.lower()
+        if die in training.registers:
+            _, code, skew, words = training.registers[die]
+            lines.append(f"segment_code_{lower} = {code & 0xF}")
+            lines.append(f"det_count_{lower} = {(code >> 8) & 0x1F}")
+            lines.append(f"rx_skew_{lower} = {skew & 0x7F}")
+            lines.append(f"trims die {die}, slicers 0 to 15 (positive lowers the threshold): "
+                         + " ".join(str(value) for value in trims(words)))
+        else:
+            problems.append(f"die {die}: no register line in from_reset")
+        if die in training.result.chosen:
+            _, low, high, at_end = training.result.chosen[die]
+            lines.append(f"range_low_{lower} = {low}")
+            lines.append(f"range_high_{lower} = {high}")
+            if at_end:
+                lines.append(f"die {die}'s passing range reaches an end of rx_skew")
+
+    # ROWS
+    figure(lines, "train_failures", lambda: train_failures(training), problems)
+    figure(lines, "overrange_flagged", lambda: overrange_flagged(readouts["overrange"]), problems)
+    long_run = None
+    try:
+        long_run = long_figures(readouts["long_run"])
+    except ModelError as error:
+        problems.append(f"long run: {error}")
+    if long_run is not None:
+        bits, errors = long_run
+        lines.append(f"long_bits = {bits}")
+        lines.append(f"long_errors = {errors}")
+    noise = figure(lines, "noise_mv", lambda: read_sets(params_text)[bench.index]["constants"]["NOISE_MV"],
+                   problems)
+    jitter = figure(lines, "jitter_ps", lambda: corner_value(params_text, "jitter_ps", bench.index), problems)
+    if long_run is not None and noise is not None and jitter is not None:
+        rate = figure(lines, "error_rate_estimate", lambda: error_rate_bound(long_run[1], long_run[0]), problems)
+        if rate is not None:
+            lines.append(f"error_rate_estimate is the {CONFIDENCE * 100:.0f} percent upper bound from {long_run[1]} "
+                         f"errors in {long_run[0]} decisions on the model, with {noise:g} mV rms of slicer noise and "
+                         f"{jitter:.3g} ps rms of clock jitter assumed")
+    lines.append(f"case_failures = {len(failed)}")
+    return lines, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bigslope.model",
+                                     description="The logic on real-number models made fresh at the corner")
+    parser.add_argument("--corner", help="corner name, for a run outside signoff")
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="simulations at once, at most 2")
+    args = parser.parse_args(argv)
+
+    folder = args.out or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("model bench: no run folder (--out or $SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        if os.environ.get("SIGNOFF_CORNER") and not args.corner:
+            from bigslope.spice import Corner
+            corner = Corner()
+        elif args.corner:
+            corner = args.corner
+        else:
+            raise ModelError("no corner (--corner or $SIGNOFF_CORNER)")
+        bench = run_bench(corner, folder, max(1, min(args.jobs, MAX_JOBS)))
+        params_text = (Path(folder) / "params.svh").read_text()
+    except (ModelError, LogicError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    lines, problems = report(bench, params_text)
+    for line in lines:
+        print(line)
+    for name, program in sorted(bench.programs.items()):
+        print(f"time compile {name}: {program.cpu_seconds:.1f} CPU s")
+    for name, readout in bench.readouts.items():
+        if readout.result.wall_seconds > 0.0:
+            print(f"time case {name}: {readout.result.cpu_seconds:.1f} CPU s")
+    print(f"cpu_characterise = {bench.cpu_characterise:.1f}")
+    print(f"cpu_seconds = {cpu_now():.1f}")
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
