@@ -1,0 +1,190 @@
+import math
+
+import pytest
+
+from bigslope import logic, model
+from bigslope.model import ModelError, parse_output
+
+LANES_CLEAN = """lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
+lanes die=B ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
+"""
+
+REGISTERS = """registers die=A status=00005205 code=00000a07 skew=00000019 trim=21000101,03010000,00000103,01010022
+registers die=B status=00005305 code=00000c09 skew=00000035 trim=01000021,01010201,01002200,01020101
+"""
+
+TRAINING = ("scan die=B setting=52 errors=0\nscan die=B setting=53 errors=0\n"
+            "chosen die A rx_skew 25 range 13 to 37\nchosen die B rx_skew 53 range 41 to 65\n"
+            + REGISTERS + LANES_CLEAN
+            + "case from_reset PASS failures=0 bits=51200 : READY at 60.1 us (A) and 60.2 us (B)\n")
+
+
+def case_log(name, lanes=LANES_CLEAN, verdict="PASS failures=0", bits=1048576):
+    return lanes + f"case {name} {verdict} bits={bits} : done\n"
+
+
+def test_training_figures_are_read():
+    readout = parse_output("from_reset", TRAINING, 0)
+    assert readout.result.passed
+    assert model.train_failures(readout) == 0
+    status, code, skew, words = readout.registers["B"]
+    assert (code & 0xF, (code >> 8) & 0x1F, skew) == (9, 12, 0x35)
+    assert readout.result.chosen["B"] == (53, 41, 65, False)
+
+
+def test_trim_fields_keep_their_slicer_and_sign():
+    # TRIM0 of die B is 01000021: slicer 0 pad-side 1, slicer 1 0, slicer 2 0, slicer 3 reference-side 1
+    values = model.trims([0x01000021, 0x01010201, 0x01002200, 0x01020101])
+    assert values[:4] == [1, 0, 0, -1]
+    assert values[4:8] == [-1, -2, -1, -1]
+    assert values[9] == 2 and values[10] == 0
+    assert model.signed_trim(0x3F) == 31 and model.signed_trim(0x1F) == -31
+
+
+def test_failed_lanes_are_counted_by_pin_and_by_receiver():
+    lanes = ("lanes die=A ready=1 bit_errors=9 pin_errors=0,3,0,0,0,0,1,0\n"
+             "lanes die=B ready=0 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0\n")
+    readout = parse_output("from_reset", case_log("from_reset", lanes, "FAIL failures=2"), 0)
+    assert model.train_failures(readout) == 2 + 8
+    lanes = lanes.replace("ready=0", "ready=1").replace("ready=1 bit_errors=9", "ready=0 bit_errors=9")
+    readout = parse_output("from_reset", case_log("from_reset", lanes, "FAIL failures=2"), 0)
+    assert model.train_failures(readout) == 8 + 0
+
+
+def test_long_run_counts_bits_and_errors_of_both_ways():
+    lanes = ("lanes die=A ready=1 bit_errors=2 pin_errors=0,1,0,0,0,0,0,0\n"
+             "lanes die=B ready=1 bit_errors=5 pin_errors=0,0,0,0,0,0,0,2\n")
+    readout = parse_output("long_run", case_log("long_run", lanes, "FAIL failures=3", 1048576), 0)
+    assert model.long_figures(readout) == (1048576, 7)
+    readout = parse_output("long_run", case_log("long_run"), 0)
+    assert model.long_figures(readout) == (1048576, 0)
+
+
+def test_a_crashed_long_run_decides_no_bits():
+    readout = parse_output("long_run", LANES_CLEAN, 139)
+    assert not readout.result.passed
+    assert model.long_figures(readout) == (0, 0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "case from_reset PASS failures=0 bits=10\n",
+    "lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0\n" + TRAINING,
+    "registers die=A status=5205 code=0a07\n" + TRAINING,
+])
+def test_missing_or_garbled_lines_fail(text):
+    try:
+        readout = parse_output("from_reset", text, 0)
+    except ModelError:
+        return
+    assert not readout.result.passed
+    with pytest.raises(ModelError):
+        model.train_failures(readout)
+
+
+def test_missing_case_line_fails_the_training_row():
+    readout = parse_output("from_reset", TRAINING.splitlines(True)[-1].replace("case", "lost") + LANES_CLEAN, 0)
+    assert not readout.result.passed
+    readout = parse_output("from_reset", TRAINING.rsplit("case ", 1)[0], 0)
+    assert not readout.result.passed and "no case line" in readout.result.reason
+
+
+def test_overrange_flag_follows_the_case():
+    passed = parse_output("overrange", case_log("overrange"), 0)
+    failed = parse_output("overrange", case_log("overrange", verdict="FAIL failures=1"), 0)
+    assert model.overrange_flagged(passed) == 1 and model.overrange_flagged(failed) == 0
+
+
+def test_error_rate_bound_arithmetic():
+    assert model.error_rate_bound(0, 1_000_000) == pytest.approx(2.9957e-6, rel=1e-4)
+    assert model.poisson_upper(0) == pytest.approx(-math.log(0.05))
+    # Poisson 95 percent upper bounds for 1 and 5 counts
+    assert model.poisson_upper(1) == pytest.approx(4.744, abs=2e-3)
+    assert model.poisson_upper(5) == pytest.approx(10.513, abs=2e-3)
+    assert model.error_rate_bound(5, 2_000_000) == pytest.approx(10.513 / 2e6, rel=1e-3)
+    with pytest.raises(ModelError):
+        model.error_rate_bound(0, 0)
+
+
+PARAMS = """package rnm_params;
+  localparam real NOISE_MV = 3.0;
+  // note
+  function automatic real jitter_ps(input int corner);
+    case (corner)
+      0: jitter_ps = 1.5;
+      1: jitter_ps = 2.25;
+      default: jitter_ps = 1.5;
+    endcase
+  endfunction
+
+  function automatic real clock_pad_ps(input int corner, input int code);
+    clock_pad_ps = 0.0;
+    case (corner * 16 + code)
+      7: clock_pad_ps = 150.0;
+      23: clock_pad_ps = 180.5;
+      default: ;
+    endcase
+  endfunction
+endpackage
+"""
+
+
+def test_parameter_sets_are_read_by_index():
+    sets = model.read_sets(PARAMS)
+    assert sorted(sets) == [0, 1]
+    assert sets[0]["jitter_ps"] == 1.5 and sets[1]["jitter_ps"] == 2.25
+    assert sets[1]["per_code"][7]["clock_pad_ps"] == 180.5 and sets[0]["per_code"][7]["clock_pad_ps"] == 150.0
+    assert sets[0]["constants"]["NOISE_MV"] == 3.0
+    assert model.corner_value(PARAMS, "jitter_ps", 1) == 2.25
+    with pytest.raises(ModelError):
+        model.corner_value(PARAMS, "jitter_ps", 4)
+    with pytest.raises(ModelError):
+        model.read_sets("package rnm_params;\nendpackage\n")
+
+
+def test_committed_set_stands_in_at_its_own_index():
+    typical = model.stand_in_characterise("typical", None)
+    slow = model.stand_in_characterise("slow", None)
+    assert typical["temp_c"] == 25.0 and slow["temp_c"] == 105.0
+    with pytest.raises(ModelError):
+        model.stand_in_characterise("typical", None, temp=-40)
+    with pytest.raises(ModelError):
+        model.corner_name("nokit")
+
+
+def report_bench(readouts):
+    bench = model.Bench("typical", 0, sets={0: {"stand_in": "model/params.svh"}})
+    bench.readouts = readouts
+    return model.report(bench, PARAMS)
+
+
+def test_report_prints_each_figure():
+    lines, problems = report_bench({
+        "from_reset": parse_output("from_reset", TRAINING, 0),
+        "overrange": parse_output("overrange", case_log("overrange"), 0),
+        "long_run": parse_output("long_run", case_log("long_run"), 0),
+        "scan_cold": model.Readout(logic.Result("scan_cold", False, 1, 0, "not run: no hot set")),
+    })
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert problems == []
+    assert figures["train_failures"] == "0" and figures["overrange_flagged"] == "1"
+    assert figures["long_bits"] == "1048576" and figures["long_errors"] == "0"
+    assert figures["noise_mv"] == "3" and figures["jitter_ps"] == "1.5"
+    assert float(figures["error_rate_estimate"]) == pytest.approx(2.857e-6, rel=1e-3)
+    assert figures["segment_code_b"] == "9" and figures["rx_skew_b"] == "53"
+    assert figures["range_low_b"] == "41" and figures["range_high_b"] == "65"
+    assert figures["case_failures"] == "1"
+    assert "failed cases: scan_cold" in lines
+    assert "scan die=B setting=53 errors=0" in lines
+
+
+def test_report_leaves_out_what_it_cannot_read():
+    lines, problems = report_bench({
+        "from_reset": parse_output("from_reset", "", 0),
+        "overrange": parse_output("overrange", case_log("overrange"), 0),
+        "long_run": parse_output("long_run", "", 0),
+    })
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert "train_failures" not in figures and "long_errors" not in figures
+    assert any("train_failures" in problem for problem in problems)
+    assert figures["case_failures"] == "2"
