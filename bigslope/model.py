@@ -208,7 +208,7 @@ def overrange_flagged(readout):
 # RUNS
 
 CASES = {
-    "from_reset": Case("from_reset", plusargs=("+case=from_reset",)),
+    "from_reset": Case("from_reset", plusargs=("+case=from_reset", "+trace=trace.csv")),
     "overrange": Case("overrange", plusargs=("+case=overrange",)),
     "long_run": Case("long_run", long=True, plusargs=("+case=long_run", f"+long_words={LONG_WORDS}")),
     "rail_step": Case("rail_step", plusargs=("+case=rail_step",)),

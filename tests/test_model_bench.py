@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bigslope import logic, model
+from bigslope import logic, margin_scan, model
 from bigslope.model import ModelError, parse_output
 
 LANES_CLEAN = """lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
@@ -188,3 +188,35 @@ def test_report_leaves_out_what_it_cannot_read():
     assert "train_failures" not in figures and "long_errors" not in figures
     assert any("train_failures" in problem for problem in problems)
     assert figures["case_failures"] == "2"
+
+
+def scan_text(skip=None, chosen="rx_skew_a = 24\nrx_skew_b = 30\n"):
+    lines = [f"scan die={die} setting={setting} errors={0 if 12 <= setting <= 35 else 100}"
+             for die in "AB" for setting in range(96) if (die, setting) != skip]
+    return "\n".join(lines) + "\n" + chosen
+
+
+def test_margin_scan_reads_both_dies():
+    errors, chosen = margin_scan.read_scan(scan_text())
+    assert chosen == {"A": 24, "B": 30}
+    assert errors["B"][11] == 100 and errors["B"][12] == 0 and len(errors["A"]) == 96
+
+
+@pytest.mark.parametrize("text", [
+    scan_text(skip=("B", 40)),
+    scan_text(chosen="rx_skew_a = 24\n"),
+    scan_text() + "scan die=A setting=3 errors=x\n",
+    scan_text() + "scan die=A setting=3 errors=0\n",
+])
+def test_margin_scan_refuses_an_incomplete_log(text):
+    with pytest.raises(margin_scan.ScanError):
+        margin_scan.read_scan(text)
+
+
+def test_margin_scan_draws(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(scan_text())
+    assert margin_scan.main([str(log), "--lane-setting", "26", "--out", str(tmp_path / "scan.png")]) == 0
+    assert (tmp_path / "scan.png").stat().st_size > 1000
+    assert margin_scan.main([str(log), "--lane-setting", "96", "--out", str(tmp_path / "bad.png")]) == 1
+    assert margin_scan.main([str(tmp_path / "missing.log")]) == 1
