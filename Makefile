@@ -33,7 +33,7 @@ clean:
 
 # LOGIC
 
-.PHONY: logic reset-test training-trace
+.PHONY: logic reset-test
 
 logic:
 	signoff sim $(CONFIG) logic --corner typical
@@ -41,6 +41,21 @@ logic:
 reset-test:
 	signoff sim $(CONFIG) reset --corner typical
 
-training-trace:
-	$(PYTHON) -m bigslope.logic --simulator icarus --case from_reset --out build/logic
-	$(PYTHON) -m bigslope.training_trace build/logic/from_reset/trace.csv doc/training_trace.png
+# MODEL
+# The plots read the model bench's run at typical; LANE_SETTING marks the lane bench's rx_skew on the scan.
+
+.PHONY: model margin-scan training-trace
+
+MODEL_RUN := build/signoff/model_typical/spec/model/typical
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+$(MODEL_RUN)/command.log:
+	signoff sim $(CONFIG) model --corner typical --out build/signoff/model_typical
+
+margin-scan: $(MODEL_RUN)/command.log
+	$(PYTHON) -m bigslope.margin_scan $< $(if $(LANE_SETTING),--lane-setting $(LANE_SETTING))
+
+training-trace: $(MODEL_RUN)/command.log
+	$(PYTHON) -m bigslope.training_trace $(MODEL_RUN)/from_reset/trace.csv doc/training_trace.png
