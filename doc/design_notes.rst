@@ -399,6 +399,104 @@ real-number model at typical under Icarus 13, while the controller and its bench
 * The TX sends at least ``wake_frames`` frames after every DETECT, reset included, so a bring-up with the default
   of 8 enters MISSION about 70 us after reset, whatever the RX does.
 
+Model bench
+-----------
+
+Bench ``model`` (``python3 -m bigslope.model``) runs both dies' ``bsl_ctrl`` on the real-number models with
+parameters made for its own corner in the same run. It characterises the blocks at the corner, writes
+``params.svh`` into its run folder, and compiles the logic bench under Verilator with that folder first on the
+include path, so the committed ``model/params.svh`` is not read. The corner's own set sits at its usual index
+(0 typical, 1 slow, 2 fast). The same process and rails at -40 C and 105 C sit at indices 3 and 4, and a corner
+that is already at one of those temperatures reuses its own set there.
+
+Two variants are compiled at once. The corner variant has both links at the corner's index. The cold variant
+has both links at index 3 and a second pair of links at index 4 that sees the same inputs from time 0
+(testbench parameter ``SWAP_CORNER``). The cases are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Case
+     - Variant
+     - What it checks
+   * - ``from_reset``
+     - corner
+     - Training with every register at its default. Gives ``train_failures``, the scan, the chosen settings
+       and the registers of both dies.
+   * - ``overrange``
+     - corner
+     - 250 mV on die B's slicer 5 must end in FAIL(CAL_RANGE), read in STATUS (``overrange_flagged``).
+   * - ``long_run``
+     - corner
+     - 4096 words a way in MISSION after an 8-word scan, every decision checked (``long_bits``,
+       ``long_errors``).
+   * - ``rail_step``
+     - corner
+     - The RX rails step by -20 mV (die B) and +20 mV (die A) after training, with the rail slopes of the
+       fresh set.
+   * - ``scan_cold``
+     - cold
+     - Both links train on the cold set, and then each receiver and detector is handed over to the hot set
+       with the cold trims and ``rx_skew``. 200 words a way must pass after 5 us on the hot set.
+
+A lane fails training when its receiver is not READY at the end of ``from_reset`` (all eight pins of that
+direction count) or when a word on that pin is wrong after READY. ``case_failures`` counts every case that
+fails, and each failing case is named on a ``failed cases`` line.
+
+The error rate is given as an estimate: the 95 percent upper bound on a Poisson rate for the errors seen in
+``long_bits`` decisions (3.0 / bits for none), under the assumed slicer noise (``noise_mv``) and clock jitter
+(``jitter_ps``) of the set, both printed beside it.
+
+The hand-over to the hot set is made so that the deserialiser sees no runt. Each receiver switches 1 ps after
+the later rising edge of its two ``rx_clk`` copies, when both are high and both captures hold the same
+decisions. Each detector switches while ``det_start`` is low and both thermometers read the same. With the
+same set on both sides (``SWAP_CORNER`` equal to the first pair's index) the case passed with no bit error in
+``/work/runs/modelbench/t1/c`` (model), which shows that the hand-over itself loses nothing.
+
+``train(corner, folder, params=None)`` serves the lane bench. It runs ``from_reset`` with the slicers' random
+offset draw at zero (``offset_sigma_mv`` set to 0 by the testbench plusarg ``+nominal_slicers``) and returns pin
+0 of link AB: the segment code and detector count of die A's TX from CODE, and the trims of slicers 0 (even) and
+1 (odd), ``rx_skew`` and the passing range of die B's RX, read from TRIM0, SKEW and the scan. A trim is
+positive when the pad-side bank is selected (threshold lowered). With no draw every pin's slicers carry the same
+offset, so pin 0 stands for all. At typical on the committed set it returned code 7, 10 stages, both trims 0 and
+``rx_skew`` 24 in 12 to 35, for 98 CPU s, most of it the compile
+(``/work/runs/modelbench/train_typ``, model).
+
+Until the characterisation at the corner is merged, the committed ``model/params.svh`` stands in for it
+(``stand_in_characterise`` and ``stand_in_write_params`` in ``bigslope/model.py``). The stand-in has no cold or
+hot set, so ``scan_cold`` is listed as failed, and signoff refuses its figures because the command never reads
+``$SIGNOFF_NETLIST``.
+
+Figures on the committed typical set (``python3 -m bigslope.model --corner typical``, run folder
+``/work/runs/modelbench/m1``, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - train_failures
+     - 0
+   * - overrange_flagged
+     - 1
+   * - long_bits
+     - 1198336
+   * - long_errors
+     - 0
+   * - error_rate_estimate (3 mV rms noise, 10.9 ps rms jitter)
+     - 2.5e-6
+   * - rx_skew, dies A and B
+     - 24 in 12 to 35, 24 in 12 to 35
+   * - segment_code, dies A and B
+     - 7, 7
+
+The bench took 109.4 CPU s: 85.2 for the compile, 9.0 for ``from_reset``, 8.1 for ``long_run``, 4.7 for
+``rail_step`` and 2.1 for ``overrange``. The cold variant adds a compile of about 115 CPU s (four links) and
+``scan_cold`` about 10 CPU s. The testbench changes (lane and register lines, the second pair of links, the
+long and cold cases) left every case of bench logic passing (``/work/runs/modelbench/logic``, 354.9 CPU s,
+bits_checked = 5639168).
+
 Slicer decision delay
 ---------------------
 
