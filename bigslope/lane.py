@@ -51,18 +51,23 @@ def check_codes(codes):
     missing = [key for key in CODE_KEYS if key not in codes]
     if missing:
         raise spice.SimulationError(f"training returned no {', '.join(missing)}")
-    for key, top in (("segment_code", 15), ("stages", 16), ("trim_even", 63), ("trim_odd", 63), ("rx_skew", TOP_SETTING)):
+    for key, low, top in (("segment_code", 1, 15), ("stages", 0, 16), ("trim_even", -31, 31), ("trim_odd", -31, 31),
+                          ("rx_skew", 0, TOP_SETTING)):
         value = codes[key]
-        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
-            raise spice.SimulationError(f"training returned {key} = {value!r}, not a whole number 0 to {top}")
-    if codes["segment_code"] == 0:
-        raise spice.SimulationError("training returned segment code 0, which drives nothing")
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= top:
+            raise spice.SimulationError(f"training returned {key} = {value!r}, not a whole number {low} to {top}")
     if not isinstance(codes["params"], dict):
         raise spice.SimulationError("training returned no parameter set")
     return codes
 
 
 # DECK
+
+def trim_code(size):
+    """The slicer's six trim bits for a signed trim as the logic reports it: a positive size on the pad-side bank
+    (trim5 high, threshold lowered), a negative one on the reference side."""
+    return 32 | size if size > 0 else -size
+
 
 def trim_lines(trims):
     """Tie nets of the even and the odd slicers' trim codes, from a (even, odd) pair or one code for both."""
@@ -333,7 +338,7 @@ def main():
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         codes = logic_codes(corner, folder / "training", arguments.stand_in)
         code = codes["segment_code"]
-        trims = (codes["trim_even"], codes["trim_odd"])
+        trims = (trim_code(codes["trim_even"]), trim_code(codes["trim_odd"]))
         setting = codes["rx_skew"] if arguments.setting is None else arguments.setting
         training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -364,7 +369,7 @@ def main():
 
     simulated = sum(plan.stop for plan, _ in plans) / UI
     figures = {
-        "segment_code": code, "trim_even_code": trims[0], "trim_odd_code": trims[1], "skew_setting": setting,
+        "segment_code": code, "trim_even": codes["trim_even"], "trim_odd": codes["trim_odd"], "skew_setting": setting,
         "skew_logic_setting": codes["rx_skew"],
         "bit_errors": sum(result["errors"] for result in results),
         "bits_compared": sum(result["compared"] for result in results),

@@ -76,9 +76,10 @@ def read_set(text, corner):
 
 
 def nominal_trim(params):
-    """The trim code that cancels the set's own slicer offset: the lower bank (bit 5) for a positive offset."""
+    """The signed trim that cancels the set's own slicer offset, positive on the pad-side bank, which lowers the
+    threshold."""
     size = min(round(abs(params["slicer_offset_mv"]) / params["trim_lsb_mv"]), 31)
-    return size | 32 if params["slicer_offset_mv"] > 0 else size
+    return size if params["slicer_offset_mv"] > 0 else -size
 
 
 def train(corner, folder):

@@ -342,25 +342,32 @@ def test_clock_search_refuses_a_clock_deck_on_another_pulse_or_missing(tmp_path)
 def training(**changes):
     from test_model_eye import parameter_set
 
-    codes = {"segment_code": 9, "stages": 10, "trim_even": 3, "trim_odd": 37, "rx_skew": 29, "range_low": 12,
+    codes = {"segment_code": 9, "stages": 10, "trim_even": -3, "trim_odd": 5, "rx_skew": 29, "range_low": 12,
              "range_high": 41, "params": parameter_set()}
     codes.update(changes)
     return codes
 
 
 def test_codes_from_training_are_checked():
-    assert lane.check_codes(training())["trim_odd"] == 37
+    assert lane.check_codes(training())["trim_odd"] == 5
     for key in ("segment_code", "trim_odd", "params"):
         codes = training()
         del codes[key]
         with pytest.raises(spice.SimulationError, match=key):
             lane.check_codes(codes)
-    for key, bad in (("segment_code", 16), ("segment_code", 0), ("trim_even", 64), ("trim_odd", -1),
+    for key, bad in (("segment_code", 16), ("segment_code", 0), ("trim_even", 32), ("trim_odd", -32),
                      ("rx_skew", 96), ("rx_skew", 12.0), ("stages", "10"), ("trim_even", True), ("params", None)):
         with pytest.raises(spice.SimulationError):
             lane.check_codes(training(**{key: bad}))
     with pytest.raises(spice.SimulationError):
         lane.check_codes([9, 10])
+
+
+def test_signed_trims_become_the_slicers_trim_bits():
+    assert lane.trim_code(5) == 37
+    assert lane.trim_code(-5) == 5
+    assert lane.trim_code(0) == 0
+    assert lane.trim_code(31) == 63 and lane.trim_code(-31) == 31
 
 
 def test_each_slicer_takes_its_own_trim():

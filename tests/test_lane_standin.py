@@ -81,9 +81,9 @@ def test_a_corner_without_tables_or_grid_fails():
 
 
 def test_nominal_trim_takes_the_bank_by_the_offset_sign():
-    assert lane_standin.nominal_trim({"slicer_offset_mv": -12.0, "trim_lsb_mv": 6.0}) == 2
-    assert lane_standin.nominal_trim({"slicer_offset_mv": 12.0, "trim_lsb_mv": 6.0}) == 34
-    assert lane_standin.nominal_trim({"slicer_offset_mv": -900.0, "trim_lsb_mv": 6.0}) == 31
+    assert lane_standin.nominal_trim({"slicer_offset_mv": -12.0, "trim_lsb_mv": 6.0}) == -2
+    assert lane_standin.nominal_trim({"slicer_offset_mv": 12.0, "trim_lsb_mv": 6.0}) == 2
+    assert lane_standin.nominal_trim({"slicer_offset_mv": -900.0, "trim_lsb_mv": 6.0}) == -31
 
 
 def test_the_committed_file_reads_at_every_corner():
