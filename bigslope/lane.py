@@ -35,14 +35,23 @@ def fail(message):
 CODE_KEYS = ("segment_code", "stages", "trim_even", "trim_odd", "rx_skew", "range_low", "range_high", "params")
 
 
-def logic_codes(corner, folder, stand_in=False):
+def logic_codes(corner, folder):
     """The segment code, both victim slicers' trims and rx_skew that the logic found in its training run on the
-    model at this corner, with the parameter set made for that run."""
-    if stand_in:
-        from . import lane_standin as source
-    else:
-        from . import model as source
-    return check_codes(source.train(corner, folder))
+    model at this corner, with the parameter set of that run."""
+    from . import lane_standin, model
+
+    codes = check_codes(model.train(corner, folder))
+    codes["params"] = lane_standin.full_set(codes["params"], corner)
+    return codes
+
+
+def check_model(codes, setting):
+    """The model figures that the comparison needs, taken before any transistor deck runs."""
+    model_eye.Tables(codes["params"], codes["segment_code"])
+    model_eye.clock_edges(codes["params"], codes["segment_code"], setting)
+    for key in ("vref_mv", "stages", "clk_spread_ps"):
+        if key not in codes["params"]:
+            raise model_eye.ModelEyeError(f"parameter set has no {key}")
 
 
 def check_codes(codes):
@@ -324,9 +333,6 @@ def main():
     parser.add_argument("--setting", type=int, choices=range(SETTINGS), metavar=f"0..{TOP_SETTING}",
                         help="hold rx_skew at this setting rather than the logic's, to compare two decks at one "
                              "setting")
-    parser.add_argument("--stand-in", action="store_true",
-                        help="recorded codes and the committed model parameters in place of the logic's training "
-                             "run (bigslope/lane_standin.py)")
     arguments = parser.parse_args()
     settings = REFERENCE_STEP if arguments.reference else FAST_STEP
     real_slicers = arguments.reference or arguments.real_slicers
@@ -336,10 +342,11 @@ def main():
         corner = spice.Corner()
         folder = corner.folder
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        codes = logic_codes(corner, folder / "training", arguments.stand_in)
+        codes = logic_codes(corner, folder / "training")
         code = codes["segment_code"]
         trims = (trim_code(codes["trim_even"]), trim_code(codes["trim_odd"]))
         setting = codes["rx_skew"] if arguments.setting is None else arguments.setting
+        check_model(codes, setting)
         training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
         bringup_edges, ld_clk_skew, edges = load_edges(corner, folder / "timing", parents, FAST_STEP)
@@ -364,7 +371,7 @@ def main():
     except (spice.SimulationError, measure.MeasurementError, model_eye.ModelEyeError, FileNotFoundError,
             ValueError, KeyError) as error:
         fail(str(error))
-    except (RuntimeError, ImportError) as error:
+    except RuntimeError as error:
         fail(f"{type(error).__name__}: {error}")
 
     simulated = sum(plan.stop for plan, _ in plans) / UI

@@ -1,5 +1,5 @@
-"""Stand-in for bigslope.model.train while the model bench is not on this branch: the codes of a recorded lane
-run and the committed model/params.svh set, read back into the form that model_params.derive() gives."""
+"""The committed model/params.svh set of one corner, read back into the form that model_params.derive() gives. It
+stands in while bench model trains on the committed sets rather than on a characterisation at the corner."""
 
 import re
 from pathlib import Path
@@ -8,9 +8,6 @@ from .model_params import CORNER_INDEX
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params.svh"
-
-# Detector stages, segment code and rx_skew setting of the lane bench's clean-clone CI run of commit 1377f03
-RECORDED = {"typical": (10, 7, 28), "slow": (7, 9, 32), "fast": (13, 5, 36)}
 
 SCALAR = re.compile(r"function automatic (?:real|int) (\w+)\(input int corner\);(.*?)endfunction", re.S)
 BY_CODE = re.compile(r"function automatic (?:real|int) (\w+)\(input int corner, input int code\);(.*?)endfunction",
@@ -75,19 +72,11 @@ def read_set(text, corner):
     return params
 
 
-def nominal_trim(params):
-    """The signed trim that cancels the set's own slicer offset, positive on the pad-side bank, which lowers the
-    threshold."""
-    size = min(round(abs(params["slicer_offset_mv"]) / params["trim_lsb_mv"]), 31)
-    return size if params["slicer_offset_mv"] > 0 else -size
-
-
-def train(corner, folder):
-    name = getattr(corner, "name", corner)
-    if name not in RECORDED:
-        raise StandInError(f"no recorded codes for corner {name}")
-    params = read_set(PARAMS.read_text(), name)
-    stages, code, setting = RECORDED[name]
-    trim = nominal_trim(params)
-    return {"segment_code": code, "stages": stages, "trim_even": trim, "trim_odd": trim, "rx_skew": setting,
-            "range_low": None, "range_high": None, "params": params}
+def full_set(params, corner):
+    """A committed set in full, for a set that bench model marks as read from the committed file; a fresh set is
+    returned as it is."""
+    if not isinstance(params, dict) or not params.get("stand_in"):
+        return params
+    if Path(params["stand_in"]) != PARAMS.relative_to(ROOT):
+        raise StandInError(f"the set stands in from {params['stand_in']}, not {PARAMS.relative_to(ROOT)}")
+    return dict(read_set(PARAMS.read_text(), getattr(corner, "name", corner)), stand_in=params["stand_in"])

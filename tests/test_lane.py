@@ -461,3 +461,15 @@ def test_model_comparison_counts_stages_and_fails_on_a_garbled_set():
     assert found["rnm_stages_error"] == 1 and found["model_stages"] == 11
     with pytest.raises(model_eye.ModelEyeError):
         comparison([lane_result()], segment_code=5, params={"vref_mv": 200.0})
+
+
+def test_the_model_set_is_checked_before_any_deck():
+    lane.check_model(training(segment_code=5), 29)
+    codes = training()
+    del codes["params"]["steps"]
+    with pytest.raises(model_eye.ModelEyeError, match="steps"):
+        lane.check_model(codes, 29)
+    codes = training()
+    del codes["params"]["stages"]
+    with pytest.raises(model_eye.ModelEyeError, match="stages"):
+        lane.check_model(codes, 29)

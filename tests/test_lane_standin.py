@@ -80,15 +80,13 @@ def test_a_corner_without_tables_or_grid_fails():
         lane_standin.read_set(text_with_tables().replace("TABLE_SAMPLES", "SAMPLES"), "slow")
 
 
-def test_nominal_trim_takes_the_bank_by_the_offset_sign():
-    assert lane_standin.nominal_trim({"slicer_offset_mv": -12.0, "trim_lsb_mv": 6.0}) == -2
-    assert lane_standin.nominal_trim({"slicer_offset_mv": 12.0, "trim_lsb_mv": 6.0}) == 2
-    assert lane_standin.nominal_trim({"slicer_offset_mv": -900.0, "trim_lsb_mv": 6.0}) == -31
-
-
-def test_the_committed_file_reads_at_every_corner():
-    for corner in ("typical", "slow", "fast"):
-        codes = lane_standin.train(corner, None)
-        assert codes["params"]["steps"]["samples"] == len(codes["params"]["steps"]["tables"][9]["own_rise"])
+def test_only_a_set_marked_as_committed_is_read_again():
+    fresh = {"steps": {}, "vref_mv": 200.0}
+    assert lane_standin.full_set(fresh, "slow") is fresh
+    full = lane_standin.full_set({"stand_in": "model/params.svh", "vref_mv": 1.0}, "slow")
+    assert full["steps"]["samples"] == len(full["steps"]["tables"][9]["own_rise"])
+    assert full["stand_in"] == "model/params.svh" and full["vref_mv"] != 1.0
     with pytest.raises(lane_standin.StandInError):
-        lane_standin.train("nokit", None)
+        lane_standin.full_set({"stand_in": "build/other.svh"}, "slow")
+    with pytest.raises(KeyError):
+        lane_standin.full_set({"stand_in": "model/params.svh"}, "nokit")
