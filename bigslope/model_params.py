@@ -1,6 +1,7 @@
 """Parameters of the real-number models, from block benches, written as model/params.svh."""
 
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -39,7 +40,9 @@ DETECTOR_START_TO_STROBE_PS = 2200.0
 NOISE_MV = 3.0                 # rms at the slicer input
 RX_RAIL_NOISE_MV = 3.0         # rms on the RX 1.2 V rail, turned into clock jitter by the rail sensitivity
 CLOCK_TEMP_PER_C = 0.02 / 145  # clock path delay, from the crossing table of review E2
-SLICER_SIGMA_MV = 12.0         # offset sigma until a mismatch run of slicer_search gives one
+# The larger of the two recorded mismatch runs of slicer_search: 9.6 mV from 10 samples at typical. The 20
+# samples at slow gave 5.9 mV, and no run exists at fast.
+SLICER_SIGMA_MV = 9.6
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -322,8 +325,16 @@ def derive(figures, corners):
         params["vref_mv"] = sum(each["vref_mv"] for each in table["per_code"].values()) / len(table["per_code"])
         middle = params["rail_ps_per_mv"] - params["step_ps_per_mv"] * SKEW_MIDDLE
         params["jitter_ps"] = abs(middle) * RX_RAIL_NOISE_MV
+        params["trim_table"] = straight_trim(params)
         result[corner] = params
     return result
+
+
+def straight_trim(params):
+    """Trim tables of a bench run that gives only the LSB and the ranges: a straight line held at each range."""
+    lsb = params["trim_lsb_mv"]
+    return {"lower": [min(code * lsb, params["trim_lower_mv"]) for code in range(TRIM_FULL_SCALE + 1)],
+            "raise": [min(code * lsb, params["trim_raise_mv"]) for code in range(TRIM_FULL_SCALE + 1)]}
 
 
 # WRITING
@@ -332,17 +343,19 @@ def number(value):
     return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
 
 
-def corner_function(name, corners, params, key, source, kind="real"):
+def corner_function(name, sets, key, source, kind="real"):
     def text(value):
         return str(int(value)) if kind == "int" else number(value)
 
+    first = min(sets)
     lines = [f"  // {source}", f"  function automatic {kind} {name}(input int corner);", "    case (corner)"]
-    lines += [f"      {CORNER_INDEX[corner]}: {name} = {text(params[corner][key])};" for corner in corners]
-    lines += [f"      default: {name} = {text(params[corners[0]][key])};", "    endcase", "  endfunction", ""]
+    lines += [f"      {index}: {name} = {text(sets[index][key])};" for index in sorted(sets)]
+    lines += [f"      default: {name} = {text(sets[first][key])};", "    endcase", "  endfunction", ""]
     return lines
 
 
 CORNER_INDEX = {"typical": 0, "slow": 1, "fast": 2}
+INDEX_CORNER = {index: name for name, index in CORNER_INDEX.items()}
 
 
 def trimmed(table):
@@ -355,13 +368,13 @@ def trimmed(table):
     return table[:last + 2]
 
 
-def table_function(name, corners, params, kind):
+def table_function(name, sets, kind):
     lines = [f"  function automatic real {name}(input int corner, input int code, input int index);",
              f"    {name} = 0.0;", "    case (corner * 16 + code)"]
-    for corner in corners:
-        for code, tables in params[corner]["steps"]["tables"].items():
+    for corner in sorted(sets):
+        for code, tables in sets[corner]["steps"]["tables"].items():
             values = trimmed(tables[kind])
-            lines.append(f"      {CORNER_INDEX[corner] * 16 + code}: case (index)")
+            lines.append(f"      {corner * 16 + code}: case (index)")
             lines += [f"        {index}: {name} = {number(value)};" for index, value in enumerate(values)]
             lines.append(f"        default: {name} = {number(tables[kind][-1])};")
             lines.append("      endcase")
@@ -372,130 +385,156 @@ def table_function(name, corners, params, kind):
 TABLE_KINDS = ("own_rise", "own_fall", "coupled_rise", "coupled_fall")
 
 
-def length_function(corners, params):
+def length_function(sets):
     """Samples stored for each table; later samples hold the final value."""
     lines = ["  // kind 0 to 3: own rise, own fall, coupled rise, coupled fall",
              "  function automatic int table_length(input int corner, input int kind, input int code);",
              "    table_length = TABLE_SAMPLES;", "    case ((corner * 4 + kind) * 16 + code)"]
-    for corner in corners:
-        for code, tables in params[corner]["steps"]["tables"].items():
+    for corner in sorted(sets):
+        for code, tables in sets[corner]["steps"]["tables"].items():
             for kind_index, kind in enumerate(TABLE_KINDS):
-                key = (CORNER_INDEX[corner] * 4 + kind_index) * 16 + code
+                key = (corner * 4 + kind_index) * 16 + code
                 lines.append(f"      {key}: table_length = {len(trimmed(tables[kind]))};")
     lines += ["      default: ;", "    endcase", "  endfunction", ""]
     return lines
 
 
-def code_function(name, corners, params, key, source):
+def code_function(name, sets, key, source):
     lines = [f"  // {source}", f"  function automatic real {name}(input int corner, input int code);",
              f"    {name} = 0.0;", "    case (corner * 16 + code)"]
-    for corner in corners:
-        for code, values in params[corner]["steps"]["per_code"].items():
-            lines.append(f"      {CORNER_INDEX[corner] * 16 + code}: {name} = {number(values[key])};")
+    for corner in sorted(sets):
+        for code, values in sets[corner]["steps"]["per_code"].items():
+            lines.append(f"      {corner * 16 + code}: {name} = {number(values[key])};")
     lines += ["      default: ;", "    endcase", "  endfunction", ""]
     return lines
 
 
-def nearest_code_function(corners, params):
+def nearest_code_function(sets):
     """Every code 1 to 15 onto the nearest code with a step table, the stronger one on a tie."""
     lines = ["  // codes without a step table take the nearest one that has it",
              "  function automatic int table_code(input int corner, input int code);",
              "    table_code = code;", "    case (corner * 16 + code)"]
-    for corner in corners:
-        measured = sorted(params[corner]["steps"]["tables"])
+    for corner in sorted(sets):
+        measured = sorted(sets[corner]["steps"]["tables"])
         for code in range(1, 16):
             nearest = min(measured, key=lambda each: (abs(each - code), -each))
             if nearest != code:
-                lines.append(f"      {CORNER_INDEX[corner] * 16 + code}: table_code = {nearest};")
+                lines.append(f"      {corner * 16 + code}: table_code = {nearest};")
     lines += ["      default: ;", "    endcase", "  endfunction", ""]
     return lines
 
 
-def render(params, corners, command, sources):
-    missing = [corner for corner in CORNERS if corner not in corners]
-    first = corners[0]
+def trim_function(sets):
+    """Threshold move of each bank and code, in mV and positive: bank 1 is the pad-side bank (trim5 high), which
+    lowers the threshold, and bank 0 the reference-side bank, which raises it."""
+    lines = ["  function automatic real trim_mv(input int corner, input int bank, input int code);",
+             "    trim_mv = 0.0;", "    case ((corner * 2 + bank) * 32 + code)"]
+    for corner in sorted(sets):
+        for bank, name in ((0, "raise"), (1, "lower")):
+            table = sets[corner]["trim_table"][name]
+            if len(table) != TRIM_FULL_SCALE + 1 or table[0] != 0:
+                raise ParamsError(f"set {corner}: the {name} trim table must hold codes 0 to {TRIM_FULL_SCALE} "
+                                  "from 0 mV")
+            lines += [f"      {(corner * 2 + bank) * 32 + code}: trim_mv = {number(value)};"
+                      for code, value in enumerate(table) if code]
+    lines += ["      default: ;", "    endcase", "  endfunction", ""]
+    return lines
+
+
+def generator(command):
+    found = re.match(r"python3 -m [\w.]+", command)
+    if not found:
+        raise ParamsError(f"command {command!r} does not name its module")
+    return found[0]
+
+
+def render(sets, command, sources):
+    """params.svh text with each set at its index: 0 typical, 1 slow, 2 fast, and further indices for other
+    temperatures. An index without a set takes the lowest one's."""
+    if not sets or any(not isinstance(index, int) or index < 0 for index in sets):
+        raise ParamsError(f"sets must be keyed by indices 0 and up, got {sorted(sets)!r}")
+    first = min(sets)
+    grid = sets[first]["steps"]["grid_ps"]
+    samples = sets[first]["steps"]["samples"]
+    for index, params in sets.items():
+        if params["steps"]["grid_ps"] != grid or params["steps"]["samples"] != samples:
+            raise ParamsError(f"step tables of set {index} are on another grid")
+    missing = [name for name, index in CORNER_INDEX.items() if index not in sets]
     lines = [
-        "// Generated by python3 -m bigslope.model_params; do not edit.",
+        f"// Generated by {generator(command)}; do not edit.",
         f"// Command: {command}",
-        f"// Benches: {', '.join(BENCHES)} at {', '.join(corners)}, each a signoff sim run read from its folder:",
+        *(f"// Set {index}: {params.get('corner', INDEX_CORNER.get(index, '?'))} at {params['temp_c']:g} C, "
+          f"{params['vdd']:g} V" for index, params in sorted(sets.items())),
         *(f"// Run: {source}" for source in sources),
         "// Assumptions, not measured:",
         f"//   noise_mv {NOISE_MV:g} mV rms at the slicer input",
         f"//   jitter_ps from {RX_RAIL_NOISE_MV:g} mV rms of RX rail noise times the rail sensitivity at setting {SKEW_MIDDLE}",
         f"//   clock path delay {CLOCK_TEMP_PER_C * 100:.4g} percent a degree C (the crossing table of review E2)",
-        f"//   slicer offset sigma {SLICER_SIGMA_MV:g} mV (the architecture's figure)",
+        f"//   slicer offset sigma {SLICER_SIGMA_MV:g} mV (10-sample mismatch run of slicer_search at typical, "
+        "sixth review; 5.9 mV from 20 samples at slow)",
     ]
     if missing:
-        lines.append(f"// Corners not generated ({', '.join(missing)}) take the {first} set.")
+        lines.append(f"// Corners not generated ({', '.join(missing)}) take set {first}.")
     lines += ["", "`ifndef RNM_PARAMS_SVH", "`define RNM_PARAMS_SVH", "", "package rnm_params;", ""]
 
     lines += ["  // GRID AND CORNERS", f"  localparam real UI_PS = {number(UI_PS)};",
-              f"  localparam real TABLE_GRID_PS = {number(params[first]['steps']['grid_ps'])};",
-              f"  localparam int TABLE_SAMPLES = {params[first]['steps']['samples']};"]
-    grid = params[first]["steps"]["grid_ps"]
+              f"  localparam real TABLE_GRID_PS = {number(grid)};",
+              f"  localparam int TABLE_SAMPLES = {samples};"]
     for name, kinds in (("OWN_SPAN_PS", ("own_rise", "own_fall")), ("COUPLED_SPAN_PS", ("coupled_rise", "coupled_fall"))):
-        length = max(len(trimmed(tables[kind])) for corner in corners
-                     for tables in params[corner]["steps"]["tables"].values() for kind in kinds)
+        length = max(len(trimmed(tables[kind])) for params in sets.values()
+                     for tables in params["steps"]["tables"].values() for kind in kinds)
         lines.append(f"  localparam real {name} = {number(length * grid)};  // tables within "
                      f"{TABLE_TOLERANCE_MV:g} mV of their final value after this")
     lines.append("")
-    for corner in corners:
-        step = params[corner]["steps"]
-        if step["grid_ps"] != params[first]["steps"]["grid_ps"] or step["samples"] != params[first]["steps"]["samples"]:
-            raise ParamsError(f"step tables at {corner} are on another grid")
-    lines += corner_function("temp_c", corners, params, "temp_c", "corner temperature, signoff/bigslope.limits.toml")
+    lines += corner_function("temp_c", sets, "temp_c", "temperature of the set")
 
     lines += ["  // DETECTOR"]
-    lines += corner_function("det_stages", corners, params, "det_stages", "detector.stages", "int")
-    lines += corner_function("det_stage_ps", corners, params, "det_stage_ps",
-                             "500 ps / (detector.stages + 0.5), so floor(500 / t) gives the count")
-    lines += corner_function("det_hold_ps", corners, params, "det_hold_ps",
-                             "detector.start_to_held_ns less 2.2 ns from start to the strobe in that bench")
+    lines += corner_function("det_stages", sets, "det_stages", "detector count", "int")
+    lines += corner_function("det_stage_ps", sets, "det_stage_ps",
+                             "500 ps / (count + 0.5), so floor(500 / t) gives the count")
+    lines += corner_function("det_hold_ps", sets, "det_hold_ps",
+                             "start to the last therm move, less 2.2 ns from start to the strobe in bench detector")
 
     lines += ["  // SERIALISER"]
-    lines += corner_function("ser_latency_ps", corners, params, "ser_latency_ps",
-                             "ser8to1.latency_ps, ld_clk falling to the first bit at dout")
+    lines += corner_function("ser_latency_ps", sets, "ser_latency_ps", "ld_clk falling to the first bit at dout")
 
     lines += ["  // DRIVER"]
-    lines += code_function("ron_ohm", corners, params, "ron_ohm", "channel_steps.ron_pd_ohm and ron_pu_ohm, mean")
-    lines += code_function("edge_ps", corners, params, "edge_ps",
-                           "channel_steps.pad_rise_ps and pad_fall_ps, 20 to 80 percent at the pad, mean")
-    lines += nearest_code_function(corners, params)
+    lines += code_function("ron_ohm", sets, "ron_ohm", "pull-down and pull-up resistance at vddq/2, mean")
+    lines += code_function("edge_ps", sets, "edge_ps", "pad rise and fall, 20 to 80 percent, mean")
+    lines += nearest_code_function(sets)
 
-    lines += ["  // CHANNEL", "  // channel_steps tables in mV from the din crossing, each a rising step:",
+    lines += ["  // CHANNEL", "  // step tables in mV from the din crossing, each a rising step:",
               "  // own rise and fall of the middle line, and an outer aggressor's rise and fall coupled into it"]
     for kind in TABLE_KINDS:
-        lines += table_function(f"{kind}_mv", corners, params, kind)
-    lines += length_function(corners, params)
-    lines += code_function("swing_mv", corners, params, "swing_mv", "final values of the own tables, mean")
-    lines += corner_function("vref_mv", corners, params, "vref_mv", "channel_steps.vref_mv, vrefgen's output, mean over codes")
-    lines += code_function("clock_pad_ps", corners, params, "clock_pad_ps",
-                           "channel_steps.clock_rise_ps and clock_fall_ps, din to the far clock pad at vref, mean")
+        lines += table_function(f"{kind}_mv", sets, kind)
+    lines += length_function(sets)
+    lines += code_function("swing_mv", sets, "swing_mv", "final values of the own tables, mean")
+    lines += corner_function("vref_mv", sets, "vref_mv", "vrefgen's output, mean over codes")
+    lines += code_function("clock_pad_ps", sets, "clock_pad_ps",
+                           "din to the far clock pad at vref, rise and fall, mean")
 
     lines += ["  // SLICER"]
-    lines += corner_function("slicer_offset_mv", corners, params, "slicer_offset_mv", "slicer_search.offset_mv")
-    lines += [f"  // assumption", f"  localparam real SLICER_SIGMA_MV = {number(SLICER_SIGMA_MV)};", ""]
-    lines += corner_function("trim_lsb_mv", corners, params, "trim_lsb_mv", "slicer_search.lsb_mv")
-    lines += corner_function("trim_lower_mv", corners, params, "trim_lower_mv", "slicer_search.range_lower_mv")
-    lines += corner_function("trim_raise_mv", corners, params, "trim_raise_mv", "slicer_search.range_raise_mv")
-    lines += corner_function("decision_ps", corners, params, "decision_ps", "slicer_timing.decision_delay_ps")
-    lines += corner_function("clk_to_q_ps", corners, params, "clk_to_q_ps", "slicer_timing.clk_to_q_ps")
+    lines += corner_function("slicer_offset_mv", sets, "slicer_offset_mv", "untrimmed offset")
+    lines += ["  // assumption", f"  localparam real SLICER_SIGMA_MV = {number(SLICER_SIGMA_MV)};", ""]
+    lines += corner_function("trim_lsb_mv", sets, "trim_lsb_mv", "larger move of code 1 of either bank")
+    lines += corner_function("trim_lower_mv", sets, "trim_lower_mv", "pad-side bank at full scale")
+    lines += corner_function("trim_raise_mv", sets, "trim_raise_mv", "reference-side bank at full scale")
+    lines += trim_function(sets)
+    lines += corner_function("decision_ps", sets, "decision_ps", "decision delay on the sliding clock")
+    lines += corner_function("clk_to_q_ps", sets, "clk_to_q_ps", "clock to q, median")
 
-    lines += ["  // CLOCK PATH", "  // clockpath, both split-rail cases brought to the corner's own RX rail"]
-    lines += corner_function("clk_delay0_ps", corners, params, "clk_delay0_ps",
+    lines += ["  // CLOCK PATH"]
+    lines += corner_function("clk_delay0_ps", sets, "clk_delay0_ps",
                              "far clock pad to rx_clk at setting 0, modulo a UI, placed in the third UI")
-    lines += corner_function("clk_step_ps", corners, params, "clk_step_ps", "clockpath.trim_range_ps / 95")
-    lines += corner_function("clk_spread_ps", corners, params, "clk_spread_ps",
-                             "clockpath.sample_offset_odd_ui less sample_offset_ui, in ps")
-    lines += corner_function("rail_ps_per_mv", corners, params, "rail_ps_per_mv",
-                             "clockpath delay at setting 0 against the RX rail, between the cases (less delay "
-                             "for a higher rail)")
-    lines += corner_function("step_ps_per_mv", corners, params, "step_ps_per_mv",
-                             "clockpath trim step against the RX rail, between the cases")
-    lines += [f"  // assumption", f"  localparam real CLOCK_TEMP_PER_C = {CLOCK_TEMP_PER_C:.6g};", ""]
+    lines += corner_function("clk_step_ps", sets, "clk_step_ps", "trim step a setting")
+    lines += corner_function("clk_spread_ps", sets, "clk_spread_ps", "odd sample offset less the even one, in ps")
+    lines += corner_function("rail_ps_per_mv", sets, "rail_ps_per_mv",
+                             "delay at setting 0 against the RX rail (less delay for a higher rail)")
+    lines += corner_function("step_ps_per_mv", sets, "step_ps_per_mv", "trim step against the RX rail")
+    lines += ["  // assumption", f"  localparam real CLOCK_TEMP_PER_C = {CLOCK_TEMP_PER_C:.6g};", ""]
 
     lines += ["  // NOISE AND JITTER (assumptions)", f"  localparam real NOISE_MV = {number(NOISE_MV)};"]
-    lines += corner_function("jitter_ps", corners, params, "jitter_ps",
+    lines += corner_function("jitter_ps", sets, "jitter_ps",
                              f"rail sensitivity at setting {SKEW_MIDDLE} times {RX_RAIL_NOISE_MV:g} mV rms of "
                              "assumed RX rail noise")
     lines += ["endpackage", "", "`endif", ""]
@@ -512,6 +551,19 @@ def parse_given(items):
     return given
 
 
+def load_set(path, index):
+    """One set written by the characterise bench (sets.json in its run folder), with its codes as numbers."""
+    try:
+        written = json.loads(Path(path).read_text())
+        params = written[str(index)]
+        for key in ("tables", "per_code"):
+            params["steps"][key] = {int(code): value for code, value in params["steps"][key].items()}
+        params["steps"]["codes"] = [int(code) for code in params["steps"]["codes"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ParamsError(f"{path}: no set {index} ({type(error).__name__}: {error})") from None
+    return params
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bigslope.model_params")
     parser.add_argument("--corners", default=",".join(CORNERS))
@@ -519,7 +571,12 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/model_params", help="folder for the bench runs")
     parser.add_argument("--given", action="append", metavar="BENCH:CORNER=FOLDER",
                         help="read an existing signoff sim output folder instead of running that bench")
+    parser.add_argument("--sets", action="append", metavar="CORNER=FILE",
+                        help="take every corner's set from the sets.json of a characterise run instead")
     args = parser.parse_args(argv)
+    command = "python3 -m bigslope.model_params " + " ".join(argv if argv is not None else sys.argv[1:])
+    if args.sets:
+        return write_sets(args.sets, ROOT / args.out, command.strip())
     corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
     try:
         unknown = [corner for corner in corners if corner not in CORNERS]
@@ -531,8 +588,7 @@ def main(argv=None):
         params = derive(figures, corners)
         sources = [f"{bench} {corner} {given.get((bench, corner), Path(args.runs) / f'{bench}_{corner}')}"
                    for corner in corners for bench in BENCHES]
-        command = "python3 -m bigslope.model_params " + " ".join(argv if argv is not None else sys.argv[1:])
-        text = render(params, corners, command.strip(), sources)
+        text = render({CORNER_INDEX[corner]: params[corner] for corner in corners}, command.strip(), sources)
     except (ParamsError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
@@ -540,6 +596,25 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {args.out}")
+    return 0
+
+
+def write_sets(items, out, command):
+    sets, sources = {}, []
+    try:
+        for item in items:
+            corner, _, path = item.partition("=")
+            if corner not in CORNER_INDEX or not path:
+                raise ParamsError(f"--sets takes CORNER=FILE with a corner among {', '.join(CORNERS)}, got {item!r}")
+            sets[CORNER_INDEX[corner]] = load_set(path, CORNER_INDEX[corner])
+            sources.append(f"characterise {corner} {path}")
+        text = render(sets, command, sources)
+    except (ParamsError, OSError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
     return 0
 
 

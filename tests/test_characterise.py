@@ -1,0 +1,260 @@
+import json
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from bigslope import characterise, clockprobe, measure, model_params
+from bigslope.characterise import CharacteriseError
+from test_model_params import case_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+
+
+# TRIM TABLE
+
+def moves(scale=1.0, top=110.0):
+    return {1: 6.1 * scale, 2: 9.4 * scale, 4: 19.2 * scale, 8: 31.9 * scale, 16: 59.1 * scale, 31: top * scale}
+
+
+def test_trim_table_keeps_measured_codes_and_sums_the_bits():
+    table = characterise.trim_table(moves())
+    assert len(table) == 32 and table[0] == 0.0
+    assert table[1] == 6.1 and table[16] == 59.1 and table[31] == 110.0
+    assert table[3] == pytest.approx(15.5)
+    assert table[15] == pytest.approx(66.6)
+    # not monotonic at the top bit, as measured
+    assert table[16] < table[15]
+    # held to the full-scale move
+    assert table[30] == 110.0
+
+
+def test_trim_table_scales_with_the_moves():
+    single = characterise.trim_table(moves())
+    double = characterise.trim_table(moves(2.0))
+    assert np.allclose(np.array(double), 2 * np.array(single))
+
+
+def test_trim_table_takes_an_extra_measured_code():
+    found = moves() | {3: 14.0}
+    assert characterise.trim_table(found)[3] == 14.0
+
+
+@pytest.mark.parametrize("broken", [{16: None}, {8: -2.0}, {1: float("nan")}])
+def test_trim_table_refuses_missing_or_bad_moves(broken):
+    found = moves()
+    for code, value in broken.items():
+        if value is None:
+            del found[code]
+        else:
+            found[code] = value
+    with pytest.raises(CharacteriseError):
+        characterise.trim_table(found)
+
+
+def test_trim_code_cancels_the_offset_in_either_direction():
+    table = {"lower": characterise.trim_table(moves()), "raise": characterise.trim_table(moves(0.5))}
+    # a positive threshold is lowered by the pad-side bank (trim5 high)
+    assert characterise.trim_code(table, 9.0) == 32 | 2
+    # a negative one is raised by the reference-side bank, whose table is half as steep here
+    assert characterise.trim_code(table, -9.0) == 4
+    assert characterise.trim_code(table, 0.5) == 0
+
+
+def test_bisection_steps_reach_the_resolution():
+    for window in (16.0, 52.0, 201.0):
+        steps = characterise.bisection_steps(window)
+        assert window / 2 ** steps <= characterise.RESOLUTION_MV < window / 2 ** (steps - 1)
+
+
+# STEP CODES
+
+def test_step_codes_are_the_own_code_and_its_neighbours():
+    mapped = [5, 6, 7, 9, 11, 13, 15]
+    assert characterise.step_codes(9, mapped) == [7, 9, 11]
+    assert characterise.step_codes(5, mapped) == [5, 6]
+    assert characterise.step_codes(15, mapped) == [13, 15]
+    with pytest.raises(CharacteriseError):
+        characterise.step_codes(8, mapped)
+
+
+def test_step_figures_carry_the_bench_names_in_mv():
+    table = {name: 1.0 for name in ("clock_rise_ps", "clock_fall_ps", "pad_rise_ps", "pad_fall_ps", "far_rise_ps",
+                                    "far_fall_ps", "ron_pd_ohm", "ron_pu_ohm", "vref_mv")}
+    table.update({kind: np.array([0.0, 0.2, 0.4]) for kind in ("own_rise", "own_fall", "coupled_rise",
+                                                               "coupled_fall")})
+    found = characterise.step_figures({7: table}, 10.0, 3)
+    assert found["own_rise_mv_code7_2"] == pytest.approx(400.0)
+    assert found["vref_mv_code7"] == 1.0 and found["samples"] == 3
+
+
+# SERIALISER
+
+def test_serialiser_latency_counts_from_the_next_falling_edge():
+    falls = [8e-9, 12e-9, 16e-9]
+    # launch at 10 ns, the word loaded at 12 ns and its first bit out 1.5 ns later
+    assert characterise.ser_latency(3.5e-9, 10e-9, falls) == pytest.approx(1.5e-9)
+    assert characterise.ser_latency(3.5e-9, 10e-9, falls[::-1]) == pytest.approx(1.5e-9)
+    with pytest.raises(CharacteriseError):
+        characterise.ser_latency(3.5e-9, 17e-9, falls)
+    with pytest.raises(CharacteriseError):
+        characterise.ser_latency(1.0e-9, 10e-9, falls)
+
+
+# DETECTOR
+
+def test_detector_hold_is_the_last_therm_move_after_start():
+    time = np.linspace(0, 12e-9, 12001)
+    vdd = 1.2
+    def rise(at):
+        return vdd * np.clip((time - at) / 20e-12, 0.0, 1.0)
+
+    tx_clk = rise(2e-9) - rise(4e-9) + rise(6e-9) - rise(8e-9) + rise(10e-9)
+    start = rise(5e-9)
+    therm = [rise(5.4e-9), rise(5.9e-9), np.zeros_like(time)]
+    hold = characterise.detector_hold(time, start, tx_clk, therm, vdd)
+    assert hold == pytest.approx(0.9e-9 + 18e-12 - 10e-12, abs=2e-12)
+    with pytest.raises((CharacteriseError, measure.MeasurementError)):
+        characterise.detector_hold(time, np.zeros_like(time), tx_clk, therm, vdd)
+
+
+# CLOCK PATH
+
+def test_near_moves_by_whole_periods():
+    assert characterise.near(0.2e-9, 2.1e-9, 1e-9) == pytest.approx(2.2e-9)
+    assert characterise.near(0.9e-9, 2.1e-9, 1e-9) == pytest.approx(1.9e-9)
+
+
+def test_rail_slopes_known_answer_in_both_orders():
+    # 2 ps/mV less delay and 0.03 ps/mV less step a setting for a higher rail, 60 mV either side of 1.2 V
+    nominal = [2.30e-9, 2.30e-9 + 48 * 17e-12]
+    rails = (1.14, 1.26)
+
+    def case(rail):
+        millivolts = (rail - 1.2) * 1e3
+        zero = nominal[0] - 2e-12 * millivolts
+        added = 48 * (17e-12 - 0.03e-12 * millivolts)
+        return [zero % 1e-9, (zero + added) % 1e-9]
+
+    found = characterise.rail_slopes([case(rail) for rail in rails], nominal, rails)
+    assert found["rail_ps_per_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert found["step_ps_per_mv"] == pytest.approx(-0.03, rel=1e-6)
+    swapped = characterise.rail_slopes([case(rail) for rail in rails[::-1]], nominal, rails[::-1])
+    assert swapped == pytest.approx(found)
+
+
+@pytest.mark.parametrize("delays, rails", [([[1e-10, 2e-10]], (1.14, 1.26)),
+                                           ([[1e-10, 2e-10], [1e-10, 2e-10]], (1.2, 1.2)),
+                                           ([[1e-10, float("nan")], [1e-10, 2e-10]], (1.14, 1.26)),
+                                           ([[1e-10], [1e-10, 2e-10]], (1.14, 1.26))])
+def test_rail_slopes_refuse_broken_cases(delays, rails):
+    with pytest.raises(CharacteriseError):
+        characterise.rail_slopes(delays, [2e-9, 3e-9], rails)
+
+
+def sweep_waves(delays, period=1e-9):
+    """Clock pad rising every period from 1 ns and rclk following it by each window's delay."""
+    time = np.arange(0, 30e-9, 1e-12)
+    pad = np.where(((time - 1e-9) % period) < period / 2, 0.4, 0.0) * (time >= 1e-9)
+    shift = np.full_like(time, delays[0])
+    for window, delay in enumerate(delays):
+        start = characterise.clockpath.SWEEP_START + window * characterise.clockpath.HOLD_CYCLES * period
+        shift[time >= start + 0.3e-9] = delay
+    clock = np.where(((time - 1e-9 - shift) % period) < period / 2, 1.2, 0.0) * (time >= 1e-9 + shift)
+    return time, pad, clock
+
+
+def test_pad_delays_read_each_window_modulo_the_period():
+    windows = [characterise.clockpath.SWEEP_START + index * characterise.clockpath.HOLD_CYCLES * 1e-9
+               for index in range(2)]
+    time, pad, clock = sweep_waves([2.3e-9, 3.1e-9])
+    found = characterise.pad_delays(time, pad, clock, 0.2, 1.2, windows)
+    assert found == pytest.approx([0.3e-9, 0.1e-9], abs=2e-12)
+    time, pad, clock = sweep_waves([3.1e-9, 2.3e-9])
+    found = characterise.pad_delays(time, pad, clock, 0.2, 1.2, windows)
+    assert found == pytest.approx([0.1e-9, 0.3e-9], abs=2e-12)
+
+
+def test_pad_delays_fail_without_clock_edges():
+    windows = [characterise.clockpath.SWEEP_START]
+    time, pad, clock = sweep_waves([2.3e-9])
+    with pytest.raises((CharacteriseError, measure.MeasurementError)):
+        characterise.pad_delays(time, pad, np.zeros_like(clock), 0.2, 1.2, windows)
+    with pytest.raises(CharacteriseError):
+        characterise.pad_delays(time, pad, np.where(time < 6.5e-9, clock, 0.0), 0.2, 1.2, windows)
+
+
+def test_rail_deck_moves_only_the_rx_rail_and_sweeps_the_trim():
+    loads = {"ohm": 100.0, "farad": 1e-12, "flop_farad": 2e-15}
+    text = characterise.rx_rail_deck(clockprobe.clock_body(9, 0, loads), 1.26)
+    assert "vrxdd rxvdd_pkg 0 1.26" in text and "vtxdd txvdd_pkg 0 {vdd}" in text
+    assert ".nodeset v(rxhi)=1.26" in text
+    assert "TRIM SWEEP" in text and "pwl(" in text
+    with pytest.raises(CharacteriseError):
+        characterise.rx_rail_deck("* no clock receiver here", 1.26)
+
+
+def test_clock_path_places_the_clock_against_the_eye():
+    clock = {"offset_even_ui": 0.1, "offset_odd_ui": 0.06, "clk_step_ps": 17.0}
+    own = {"data_pad_ps": 700.0, "clock_pad_ps": 380.0}
+    found = characterise.clock_path(clock, {"rail_ps_per_mv": 2.0, "step_ps_per_mv": -0.03}, own)
+    assert found["clk_delay0_ps"] == pytest.approx((50.0 + 700.0 - 380.0) % 500.0 + 1000.0)
+    assert found["clk_spread_ps"] == pytest.approx(-20.0)
+    assert found["rail_ps_per_mv"] == 2.0
+    with pytest.raises(CharacteriseError):
+        characterise.clock_path(clock | {"clk_step_ps": -1.0}, {}, own)
+
+
+# TEMPERATURE
+
+def test_shifted_corner_appends_a_temperature_line(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.temp 25\n.param vdd=1.2\n")
+    corner = SimpleNamespace(header=header, netlist=tmp_path / "cells.spice", name="typical", process="tt", vdd=1.2,
+                             vddq=0.4, temp=25.0, seed="")
+    hot = characterise.Shifted(corner, 105, tmp_path / "hot")
+    lines = hot.header.read_text().splitlines()
+    assert lines[-1] == ".temp 105" and ".temp 25" in lines
+    assert hot.temp == 105.0 and hot.vdd == 1.2 and hot.name == "typical_105c"
+    assert header.read_text().endswith(".param vdd=1.2\n")
+    with pytest.raises(CharacteriseError):
+        characterise.Shifted(corner, 400, tmp_path / "oven")
+
+
+# WRITING
+
+def written_set(corner="typical", temp=25.0):
+    params = model_params.derive(case_figures(), ["typical"])["typical"]
+    params["trim_table"] = {"lower": characterise.trim_table(moves()), "raise": characterise.trim_table(moves(0.8))}
+    params["corner"] = corner
+    params["temp_c"] = temp
+    return params
+
+
+def test_written_sets_reach_the_model(tmp_path):
+    sets = {0: written_set(), 3: written_set("typical_105c", 105.0)}
+    path = characterise.write_params(sets, tmp_path / "params.svh", ["test"])
+    text = path.read_text()
+    assert text.startswith("// Generated by python3 -m bigslope.characterise; do not edit.")
+    assert "// Set 3: typical_105c at 105 C" in text
+    assert "      3: temp_c = 105.0;" in text
+    # pad-side bank 1 and reference-side bank 0 of set 0, code 16
+    assert f"      {(0 * 2 + 1) * 32 + 16}: trim_mv = 59.1;" in text
+    assert f"      {(0 * 2 + 0) * 32 + 16}: trim_mv = 47.28;" in text
+
+
+def test_sets_round_trip_through_json(tmp_path):
+    sets = {1: written_set("slow", 105.0)}
+    (tmp_path / "sets.json").write_text(json.dumps(sets, default=float))
+    loaded = model_params.load_set(tmp_path / "sets.json", 1)
+    assert sorted(loaded["steps"]["tables"]) == sorted(sets[1]["steps"]["tables"])
+    assert model_params.render({1: loaded}, "python3 -m bigslope.model_params", []) == \
+        model_params.render(sets, "python3 -m bigslope.model_params", [])
+    with pytest.raises(model_params.ParamsError):
+        model_params.load_set(tmp_path / "sets.json", 2)
+    (tmp_path / "broken.json").write_text("{not json")
+    with pytest.raises(model_params.ParamsError):
+        model_params.load_set(tmp_path / "broken.json", 1)
