@@ -247,6 +247,141 @@ Lane
   captured decisions) within 1 ps and each supply's charge within 0.01 percent. chgtol 1e-13 took 313 seconds
   but put rclk 10.7 ps late, and trtol 10 took 379 seconds with rclk 3.5 ps late, so neither is used.
 
+Lane on the logic's codes
+-------------------------
+
+The lane first runs the logic's training case on the model at its own corner (``bigslope.model.train``, case
+``from_reset`` with every slicer at its nominal offset) and takes four codes from it: the segment code, the
+trims of the even and odd victim slicers and the ``rx_skew`` setting. Every other even slicer in the deck takes
+the even trim and every other odd slicer the odd one, because the training draws no offsets. The Python code
+map, the slicer trim search and the geometric clock search no longer choose anything in the lane. The
+training reports a trim as a signed size, positive on the pad-side bank, and the lane turns it into the
+slicer's six trim bits (trim5 high for the pad-side bank).
+
+The aggressors' serial streams are still timed from the victim serialiser's latency and a kit buffer's delay,
+so the TX timing run and the probe of the victim at setting 0 (``clockprobe``) run after the training. The two
+PRBS7 decks follow as before.
+
+The parameter set of the training run comes back with the codes, and the lane holds the model to its own
+transistors on the same pattern (both PRBS7 phases, both aggressors):
+
+* The model's far end is summed in ``bigslope/model_eye.py`` from the set's step tables as ``rnm_channel``
+  sums them. Each line keeps a ring of its transitions. A transition leaves the ring once it is an own span
+  older than the newest one, or when the ring holds more than 16, and the line then starts from the code's
+  swing or from zero. Both spans are counted from the newest transition. The waveform is summed on the 10 ps
+  table grid, which holds the model's level exactly, because every transition lies on a whole UI and the
+  tables are linear between samples. A step-by-step ring sum gives the same levels within 1e-9 mV in the tests.
+* The eye height and the 20 to 80 percent edges are measured on that waveform by the lane's own functions,
+  against the set's vref and the corner's vddq, over the 127 compared bits.
+* The model's clock edges follow ``rnm_clockpath`` at the corner's own rail and temperature. The clock
+  driver's din rises half a UI into each even bit, ``rx_clk`` follows after the clock pad delay at the code
+  plus ``clk_delay0_ps`` and ``clk_step_ps`` times the setting, and the odd slicer's edge comes half a period
+  later plus ``clk_spread_ps``. Each offset is the edge less the model's own eye centre, modulo a UI.
+* Until bench model characterises at the corner, its training runs on the committed ``model/params.svh`` and
+  marks its set as such. The lane then reads the same committed set in full (``bigslope/lane_standin.py``), so
+  the model figures below come from the committed set, and the detector count of that set is the detector
+  bench's from the run named in the file.
+
+The lane prints these comparisons, each as the model less the transistors or as a percentage of the
+transistor figure:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure
+     - Comparison
+     - Row
+   * - ``rnm_eye_error_pct``
+     - far-end eye height, lowest of the two runs
+     - at most 20 (locked)
+   * - ``rnm_edge_error_pct``
+     - far-end rise and fall, median of the two runs, the worse of the two
+     - at most 20 (locked)
+   * - ``rnm_stages_error``
+     - detector count that the logic reads from the model, less the transistor count
+     - exactly 0
+   * - ``rnm_offset_even_error_ui``, ``rnm_offset_odd_error_ui``
+     - sampling offset at the lane's setting, worst of the two runs
+     - within 0.05 UI
+   * - ``rnm_spread_error_ps``
+     - ``clk_spread_ps`` less ``even_odd_spread_ps``, the lane's worst pair at the slicer clock pins
+     - within 10 ps
+
+Row ``sample_offset`` now reads both slicers at the logic's setting. The slicer decides about 59 ps after its
+clock edge at typical and 83 ps at slow, and the logic centres the decision on the eye, so the clock edge is
+expected well before the eye centre. No offset is added after the scan.
+
+Results
+~~~~~~~
+
+The lane at typical on the logic's codes (``signoff sim signoff/bigslope.toml lane --corner typical``,
+``/work/runs/lanecodes/typical``, schematic, 254 bits) trained on the committed set, which its training run
+took from bench model's stand-in. The transistor figures are from the schematic and the model figures from
+that committed set:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Transistors
+     - Model
+     - Comparison
+   * - Detector stages, segment code
+     - 10, 7
+     - 10, 7
+     - 0 stages
+   * - Trims (even, odd), ``rx_skew`` setting and passing range
+     - 0, 0, 24
+     - scan 12 to 35
+     -
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     -
+     -
+   * - Far-end eye height (mV), width (UI)
+     - 334.9, 0.905
+     - 348.0
+     - 3.9 percent
+   * - Far-end rise, fall (ps)
+     - 136.4, 126.7
+     - 140.5, 128.9
+     - 3.0, 1.7 percent
+   * - Sampling offset, even (UI)
+     - -0.152
+     - -0.101
+     - 0.051 UI
+   * - Sampling offset, odd (UI)
+     - -0.175
+     - -0.130
+     - 0.045 UI
+   * - Even/odd spread at the slicer clock pins (ps)
+     - -15.2 (worst pair)
+     - -14.5
+     - 0.7 ps
+   * - Energy (pJ a bit)
+     - 0.777
+     -
+     -
+
+The bench took 2183 CPU seconds in all, of which the training run took 104 (the Verilator compile and case
+``from_reset``, with no characterisation), and the two PRBS7 decks 4.51 CPU seconds a simulated bit.
+
+* The sampling offset row is missed at typical, -0.152 UI even and -0.175 UI odd against 0.15. The logic
+  centres the model slicer's decision on the model's eye, and the decision lies 59 ps after the clock edge at
+  typical, so the edge is expected about 0.12 UI early. The model's clock path then sits 0.045 to 0.051 UI
+  (23 to 25 ps) later than the transistors' at the same setting, so the logic's setting is about one and a
+  half steps too early for the transistor lane. The committed clock figures come from bench clockpath's
+  split-rail cases brought to the corner's rail (review F2), not from the lane's own clock decks. Each offset
+  is taken against its own eye centre, and the model's eye height and edges agree within 4 percent, so the
+  difference lies in the clock path or in the far-end delay that the committed clock figures were placed
+  against.
+* A check of the new path with the codes of the CI run of commit 1377f03 (code 7, trims 0, setting 28, phase
+  0 only, ``/work/runs/lanecodes/standin_typical``) gave that run's figures within 0.3 mV, 0.3 ps and 0.002 UI:
+  eye 337.0 mV and 0.907 UI, edges 136.7 and 126.4 ps, offsets -0.021 and -0.043 UI. At that setting the
+  model's offsets were +0.037 and +0.008 UI, again 0.051 to 0.058 UI later than the transistors.
+
 TX controller (bsl_tx)
 ----------------------
 
