@@ -279,7 +279,8 @@ def analyse(corner, plan, folder):
     return {"errors": result["errors"], "compared": result["compared"], "latency": result["latency"],
             "rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"], "eye_height_mv": opening["height"] * 1e3,
             "eye_width_ui": opening["width_ui"], "offset_even_ui": offsets["even"], "offset_odd_ui": offsets["odd"],
-            "even_odd_spread_ps": measure.worst(spreads) * 1e12, "energy": energy, "vref": vref, "split_skew_ps": split_skew * 1e12, "window": window,
+            "even_odd_spread_ps": measure.worst(spreads) * 1e12, "energy": energy, "vref": vref,
+            "split_skew_ps": split_skew * 1e12, "window": window,
             "eye_centre_time": opening["centre_time"], "folder": str(folder)}
 
 
