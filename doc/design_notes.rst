@@ -315,68 +315,66 @@ expected well before the eye centre. No offset is added after the scan.
 Results
 ~~~~~~~
 
-The lane at typical on the logic's codes (``signoff sim signoff/bigslope.toml lane --corner typical``,
-``/work/runs/lanecodes/typical``, schematic, 254 bits) trained on the committed set, which its training run
-took from bench model's stand-in. The transistor figures are from the schematic and the model figures from
-that committed set:
+The lane ran at typical and at slow on the logic's codes (``signoff sim signoff/bigslope.toml lane --corner
+typical`` and ``--corner slow``, run folders ``/work/runs/lanecodes/typical`` and ``/work/runs/lanecodes/slow``,
+254 bits each). Its training took the committed set from bench model's stand-in. The transistor figures are
+from the schematic and the model figures from that committed set:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 30 30
 
    * - Figure
-     - Transistors
-     - Model
-     - Comparison
-   * - Detector stages, segment code
-     - 10, 7
-     - 10, 7
-     - 0 stages
-   * - Trims (even, odd), ``rx_skew`` setting and passing range
-     - 0, 0, 24
-     - scan 12 to 35
-     -
+     - Typical
+     - Slow
+   * - Detector stages (model, transistors), segment code
+     - 10, 10, 7
+     - 7, 7, 9
+   * - Trims (even, odd), ``rx_skew`` setting, passing range in the scan
+     - 0, 0, 24, 12 to 35
+     - 0, 0, 11, 4 to 18
    * - PRBS7 errors, bits compared
      - 0 of 254
-     -
-     -
-   * - Far-end eye height (mV), width (UI)
-     - 334.9, 0.905
-     - 348.0
-     - 3.9 percent
-   * - Far-end rise, fall (ps)
-     - 136.4, 126.7
-     - 140.5, 128.9
-     - 3.0, 1.7 percent
-   * - Sampling offset, even (UI)
-     - -0.152
-     - -0.101
-     - 0.051 UI
-   * - Sampling offset, odd (UI)
-     - -0.175
-     - -0.130
-     - 0.045 UI
-   * - Even/odd spread at the slicer clock pins (ps)
-     - -15.2 (worst pair)
-     - -14.5
-     - 0.7 ps
-   * - Energy (pJ a bit)
-     - 0.777
-     -
-     -
+     - 0 of 254
+   * - Far-end eye height, transistors and model (mV)
+     - 334.9, 348.0 (3.9 percent)
+     - 305.1, 317.2 (4.0 percent)
+   * - Far-end rise, transistors and model (ps)
+     - 136.4, 140.5 (3.0 percent)
+     - 164.3, 167.3 (1.8 percent)
+   * - Far-end fall, transistors and model (ps)
+     - 126.7, 128.9 (1.7 percent)
+     - 142.4, 146.2 (2.7 percent)
+   * - Even sampling offset, transistors and model (UI)
+     - -0.152, -0.101 (0.051 later)
+     - -0.127, -0.158 (0.031 earlier)
+   * - Odd sampling offset, transistors and model (UI)
+     - -0.175, -0.130 (0.045 later)
+     - -0.183, -0.170 (0.013 later)
+   * - Even/odd spread, lane's worst pair and model (ps)
+     - -15.2, -14.5 (0.7)
+     - -31.0, -6.0 (25.0)
+   * - Eye width (UI), energy (pJ a bit)
+     - 0.905, 0.777
+     - 0.862, 0.678
+   * - CPU seconds: whole bench, training run, a simulated bit of the PRBS7 decks
+     - 2183, 104, 4.51
+     - 1709, 97, 3.57
 
-The bench took 2183 CPU seconds in all, of which the training run took 104 (the Verilator compile and case
-``from_reset``, with no characterisation), and the two PRBS7 decks 4.51 CPU seconds a simulated bit.
+The training run is the Verilator compile and case ``from_reset``, with no characterisation yet.
 
-* The sampling offset row is missed at typical, -0.152 UI even and -0.175 UI odd against 0.15. The logic
-  centres the model slicer's decision on the model's eye, and the decision lies 59 ps after the clock edge at
-  typical, so the edge is expected about 0.12 UI early. The model's clock path then sits 0.045 to 0.051 UI
-  (23 to 25 ps) later than the transistors' at the same setting, so the logic's setting is about one and a
-  half steps too early for the transistor lane. The committed clock figures come from bench clockpath's
-  split-rail cases brought to the corner's rail (review F2), not from the lane's own clock decks. Each offset
-  is taken against its own eye centre, and the model's eye height and edges agree within 4 percent, so the
+* The sampling offset row is missed at both corners: -0.152 and -0.175 UI at typical, -0.127 and -0.183 UI at
+  slow, against 0.15. The logic centres the model slicer's decision on the model's eye, and the decision lies
+  59 ps after the clock edge at typical and 83 ps at slow, so the edge is expected 0.12 to 0.17 UI early, and
+  the odd edge earlier still by the even/odd spread.
+* At typical the model's clock sits 0.045 to 0.051 UI (23 to 25 ps) later than the transistors' at the same
+  setting, so the logic's setting is about one and a half steps early for the transistor lane. Each offset is
+  taken against its own eye centre, and the model's eye height and edges agree within 4 percent, so the
   difference lies in the clock path or in the far-end delay that the committed clock figures were placed
-  against.
+  against. The committed clock figures come from bench clockpath's split-rail cases brought to the corner's
+  rail, not from the lane's own clock decks.
+* At slow the model's even/odd spread is -6.0 ps against the lane's -31.0 ps, as review F2 found for the
+  committed set (its slow case has the TX clock pin at the opposite rail).
 * A check of the new path with the codes of the CI run of commit 1377f03 (code 7, trims 0, setting 28, phase
   0 only, ``/work/runs/lanecodes/standin_typical``) gave that run's figures within 0.3 mV, 0.3 ps and 0.002 UI:
   eye 337.0 mV and 0.907 UI, edges 136.7 and 126.4 ps, offsets -0.021 and -0.043 UI. At that setting the
