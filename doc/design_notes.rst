@@ -380,6 +380,48 @@ The training run is the Verilator compile and case ``from_reset``, with no chara
   eye 337.0 mV and 0.907 UI, edges 136.7 and 126.4 ps, offsets -0.021 and -0.043 UI. At that setting the
   model's offsets were +0.037 and +0.008 UI, again 0.051 to 0.058 UI later than the transistors.
 
+Neighbour patterns
+~~~~~~~~~~~~~~~~~~
+
+``--neighbours quiet`` holds both aggressors low and ``--neighbours complement`` drives both with the
+victim's complement. ``make lane-neighbours`` runs the two at slow for the datasheet's edge table, outside CI
+(benches ``lane_quiet`` and ``lane_complement``, run folders ``/work/runs/lanecodes/neighbours_quiet`` and
+``/work/runs/lanecodes/neighbours_complement``, schematic, 254 bits each, logic's setting 11 as in the random
+run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Slow corner
+     - Random
+     - Quiet
+     - Complement
+   * - Far-end rise, fall (ps)
+     - 164.3, 142.4
+     - 164.9, 143.0
+     - 206.2, 184.5
+   * - Model rise, fall (ps)
+     - 167.3, 146.2
+     - 167.3, 145.9
+     - 196.2, 178.6
+   * - Eye height (mV), width (UI)
+     - 305.1, 0.862
+     - 327.7, 0.940
+     - 313.7, 0.948
+   * - Sampling offset, even and odd (UI)
+     - -0.127, -0.183
+     - -0.117, -0.175
+     - -0.172, -0.228
+   * - PRBS7 errors
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+
+With both neighbours switching against the victim the far-end edge slows by about 40 ps, to 206 ps rising,
+well past the 170 ps limit of the edge row, which the random pattern meets with 5.7 ps to spare. The model
+follows within 5 percent.
+
 TX controller (bsl_tx)
 ----------------------
 
