@@ -17,13 +17,21 @@ setup:
 	  { [ -x $(VENV)/bin/python3 ] || python3 -m venv --system-site-packages $(VENV); } && \
 	  $(VENV)/bin/python3 -m pip install -q -r requirements.txt && $(IMPORT_REQUIREMENTS); }
 
-.PHONY: lane lane-reference check signoff plots bench crossings clean
+.PHONY: lane lane-reference lane-neighbours budget check signoff plots bench crossings clean
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 lane-reference: setup
 	signoff sim $(CONFIG) lane_reference --corner typical
+
+lane-neighbours: setup
+	signoff sim $(CONFIG) lane_quiet lane_complement --corner slow --out build/signoff/lane_neighbours
+
+LANE_RUNS ?= build/signoff/bigslope.sim.lane/spec/lane
+
+budget: setup
+	$(PYTHON) -m bigslope.budget $(LANE_RUNS)/typical/lane.json $(LANE_RUNS)/slow/lane.json $(LANE_RUNS)/fast/lane.json
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -48,7 +56,7 @@ clean:
 
 # LOGIC
 
-.PHONY: logic reset-test training-trace
+.PHONY: logic reset-test
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner typical
@@ -56,6 +64,21 @@ logic: setup
 reset-test: setup
 	signoff sim $(CONFIG) reset --corner typical
 
-training-trace: setup
-	$(PYTHON) -m bigslope.logic --simulator icarus --case from_reset --out build/logic
-	$(PYTHON) -m bigslope.training_trace build/logic/from_reset/trace.csv doc/training_trace.png
+# MODEL
+# The plots read the model bench's run at typical; LANE_SETTING marks the lane bench's rx_skew on the scan.
+
+.PHONY: model margin-scan training-trace
+
+MODEL_RUN := build/signoff/model_typical/spec/model/typical
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+$(MODEL_RUN)/command.log: | setup
+	signoff sim $(CONFIG) model --corner typical --out build/signoff/model_typical
+
+margin-scan: $(MODEL_RUN)/command.log | setup
+	$(PYTHON) -m bigslope.margin_scan $< $(if $(LANE_SETTING),--lane-setting $(LANE_SETTING))
+
+training-trace: $(MODEL_RUN)/command.log | setup
+	$(PYTHON) -m bigslope.training_trace $(MODEL_RUN)/from_reset/trace.csv doc/training_trace.png

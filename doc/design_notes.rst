@@ -247,6 +247,181 @@ Lane
   captured decisions) within 1 ps and each supply's charge within 0.01 percent. chgtol 1e-13 took 313 seconds
   but put rclk 10.7 ps late, and trtol 10 took 379 seconds with rclk 3.5 ps late, so neither is used.
 
+Lane on the logic's codes
+-------------------------
+
+The lane first runs the logic's training case on the model at its own corner (``bigslope.model.train``, case
+``from_reset`` with every slicer at its nominal offset) and takes four codes from it: the segment code, the
+trims of the even and odd victim slicers and the ``rx_skew`` setting. Every other even slicer in the deck takes
+the even trim and every other odd slicer the odd one, because the training draws no offsets. The Python code
+map, the slicer trim search and the geometric clock search no longer choose anything in the lane. The
+training reports a trim as a signed size, positive on the pad-side bank, and the lane turns it into the
+slicer's six trim bits (trim5 high for the pad-side bank).
+
+The aggressors' serial streams are still timed from the victim serialiser's latency and a kit buffer's delay,
+so the TX timing run and the probe of the victim at setting 0 (``clockprobe``) run after the training. The two
+PRBS7 decks follow as before.
+
+The parameter set of the training run comes back with the codes, and the lane holds the model to its own
+transistors on the same pattern (both PRBS7 phases, both aggressors):
+
+* The model's far end is summed in ``bigslope/model_eye.py`` from the set's step tables as ``rnm_channel``
+  sums them. Each line keeps a ring of its transitions. A transition leaves the ring once it is an own span
+  older than the newest one, or when the ring holds more than 16, and the line then starts from the code's
+  swing or from zero. Both spans are counted from the newest transition. The waveform is summed on the 10 ps
+  table grid, which holds the model's level exactly, because every transition lies on a whole UI and the
+  tables are linear between samples. A step-by-step ring sum gives the same levels within 1e-9 mV in the tests.
+* The eye height and the 20 to 80 percent edges are measured on that waveform by the lane's own functions,
+  against the set's vref and the corner's vddq, over the 127 compared bits.
+* The model's clock edges follow ``rnm_clockpath`` at the corner's own rail and temperature. The clock
+  driver's din rises half a UI into each even bit, ``rx_clk`` follows after the clock pad delay at the code
+  plus ``clk_delay0_ps`` and ``clk_step_ps`` times the setting, and the odd slicer's edge comes half a period
+  later plus ``clk_spread_ps``. Each offset is the edge less the model's own eye centre, modulo a UI.
+* Until bench model characterises at the corner, its training runs on the committed ``model/params.svh`` and
+  marks its set as such. The lane then reads the same committed set in full (``bigslope/lane_standin.py``), so
+  the model figures below come from the committed set, and the detector count of that set is the detector
+  bench's from the run named in the file.
+
+The lane prints these comparisons, each as the model less the transistors or as a percentage of the
+transistor figure:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure
+     - Comparison
+     - Row
+   * - ``rnm_eye_error_pct``
+     - far-end eye height, lowest of the two runs
+     - at most 20 (locked)
+   * - ``rnm_edge_error_pct``
+     - far-end rise and fall, median of the two runs, the worse of the two
+     - at most 20 (locked)
+   * - ``rnm_stages_error``
+     - detector count that the logic reads from the model, less the transistor count
+     - exactly 0
+   * - ``rnm_offset_even_error_ui``, ``rnm_offset_odd_error_ui``
+     - sampling offset at the lane's setting, worst of the two runs
+     - within 0.05 UI
+   * - ``rnm_spread_error_ps``
+     - ``clk_spread_ps`` less ``even_odd_spread_ps``, the lane's worst pair at the slicer clock pins
+     - within 10 ps
+
+Row ``sample_offset`` now reads both slicers at the logic's setting. The slicer decides about 59 ps after its
+clock edge at typical and 83 ps at slow, and the logic centres the decision on the eye, so the clock edge is
+expected well before the eye centre. No offset is added after the scan.
+
+Results
+~~~~~~~
+
+The lane ran at typical and at slow on the logic's codes (``signoff sim signoff/bigslope.toml lane --corner
+typical`` and ``--corner slow``, run folders ``/work/runs/lanecodes/typical`` and ``/work/runs/lanecodes/slow``,
+254 bits each). Its training took the committed set from bench model's stand-in. The transistor figures are
+from the schematic and the model figures from that committed set:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Typical
+     - Slow
+   * - Detector stages (model, transistors), segment code
+     - 10, 10, 7
+     - 7, 7, 9
+   * - Trims (even, odd), ``rx_skew`` setting, passing range in the scan
+     - 0, 0, 24, 12 to 35
+     - 0, 0, 11, 4 to 18
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 254
+   * - Far-end eye height, transistors and model (mV)
+     - 334.9, 348.0 (3.9 percent)
+     - 305.1, 317.2 (4.0 percent)
+   * - Far-end rise, transistors and model (ps)
+     - 136.4, 140.5 (3.0 percent)
+     - 164.3, 167.3 (1.8 percent)
+   * - Far-end fall, transistors and model (ps)
+     - 126.7, 128.9 (1.7 percent)
+     - 142.4, 146.2 (2.7 percent)
+   * - Even sampling offset, transistors and model (UI)
+     - -0.152, -0.101 (0.051 later)
+     - -0.127, -0.158 (0.031 earlier)
+   * - Odd sampling offset, transistors and model (UI)
+     - -0.175, -0.130 (0.045 later)
+     - -0.183, -0.170 (0.013 later)
+   * - Even/odd spread, lane's worst pair and model (ps)
+     - -15.2, -14.5 (0.7)
+     - -31.0, -6.0 (25.0)
+   * - Eye width (UI), energy (pJ a bit)
+     - 0.905, 0.777
+     - 0.862, 0.678
+   * - CPU seconds: whole bench, training run, a simulated bit of the PRBS7 decks
+     - 2183, 104, 4.51
+     - 1709, 97, 3.57
+
+The training run is the Verilator compile and case ``from_reset``, with no characterisation yet.
+
+* The sampling offset row is missed at both corners: -0.152 and -0.175 UI at typical, -0.127 and -0.183 UI at
+  slow, against 0.15. The logic centres the model slicer's decision on the model's eye, and the decision lies
+  59 ps after the clock edge at typical and 83 ps at slow, so the edge is expected 0.12 to 0.17 UI early, and
+  the odd edge earlier still by the even/odd spread.
+* At typical the model's clock sits 0.045 to 0.051 UI (23 to 25 ps) later than the transistors' at the same
+  setting, so the logic's setting is about one and a half steps early for the transistor lane. Each offset is
+  taken against its own eye centre, and the model's eye height and edges agree within 4 percent, so the
+  difference lies in the clock path or in the far-end delay that the committed clock figures were placed
+  against. The committed clock figures come from bench clockpath's split-rail cases brought to the corner's
+  rail, not from the lane's own clock decks.
+* At slow the model's even/odd spread is -6.0 ps against the lane's -31.0 ps, as review F2 found for the
+  committed set (its slow case has the TX clock pin at the opposite rail).
+* A check of the new path with the codes of the CI run of commit 1377f03 (code 7, trims 0, setting 28, phase
+  0 only, ``/work/runs/lanecodes/standin_typical``) gave that run's figures within 0.3 mV, 0.3 ps and 0.002 UI:
+  eye 337.0 mV and 0.907 UI, edges 136.7 and 126.4 ps, offsets -0.021 and -0.043 UI. At that setting the
+  model's offsets were +0.037 and +0.008 UI, again 0.051 to 0.058 UI later than the transistors.
+
+Neighbour patterns
+~~~~~~~~~~~~~~~~~~
+
+``--neighbours quiet`` holds both aggressors low and ``--neighbours complement`` drives both with the
+victim's complement. ``make lane-neighbours`` runs the two at slow for the datasheet's edge table, outside CI
+(benches ``lane_quiet`` and ``lane_complement``, run folders ``/work/runs/lanecodes/neighbours_quiet`` and
+``/work/runs/lanecodes/neighbours_complement``, schematic, 254 bits each, logic's setting 11 as in the random
+run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Slow corner
+     - Random
+     - Quiet
+     - Complement
+   * - Far-end rise, fall (ps)
+     - 164.3, 142.4
+     - 164.9, 143.0
+     - 206.2, 184.5
+   * - Model rise, fall (ps)
+     - 167.3, 146.2
+     - 167.3, 145.9
+     - 196.2, 178.6
+   * - Eye height (mV), width (UI)
+     - 305.1, 0.862
+     - 327.7, 0.940
+     - 313.7, 0.948
+   * - Sampling offset, even and odd (UI)
+     - -0.127, -0.183
+     - -0.117, -0.175
+     - -0.172, -0.228
+   * - PRBS7 errors
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+
+With both neighbours switching against the victim the far-end edge slows by about 40 ps, to 206 ps rising,
+well past the 170 ps limit of the edge row, which the random pattern meets with 5.7 ps to spare. The model
+follows within 5 percent.
+
 TX controller (bsl_tx)
 ----------------------
 
@@ -398,6 +573,104 @@ real-number model at typical under Icarus 13, while the controller and its bench
   settings).
 * The TX sends at least ``wake_frames`` frames after every DETECT, reset included, so a bring-up with the default
   of 8 enters MISSION about 70 us after reset, whatever the RX does.
+
+Model bench
+-----------
+
+Bench ``model`` (``python3 -m bigslope.model``) runs both dies' ``bsl_ctrl`` on the real-number models with
+parameters made for its own corner in the same run. It characterises the blocks at the corner, writes
+``params.svh`` into its run folder, and compiles the logic bench under Verilator with that folder first on the
+include path, so the committed ``model/params.svh`` is not read. The corner's own set sits at its usual index
+(0 typical, 1 slow, 2 fast). The same process and rails at -40 C and 105 C sit at indices 3 and 4, and a corner
+that is already at one of those temperatures reuses its own set there.
+
+Two variants are compiled at once. The corner variant has both links at the corner's index. The cold variant
+has both links at index 3 and a second pair of links at index 4 that sees the same inputs from time 0
+(testbench parameter ``SWAP_CORNER``). The cases are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Case
+     - Variant
+     - What it checks
+   * - ``from_reset``
+     - corner
+     - Training with every register at its default. Gives ``train_failures``, the scan, the chosen settings
+       and the registers of both dies.
+   * - ``overrange``
+     - corner
+     - 250 mV on die B's slicer 5 must end in FAIL(CAL_RANGE), read in STATUS (``overrange_flagged``).
+   * - ``long_run``
+     - corner
+     - 4096 words a way in MISSION after an 8-word scan, every decision checked (``long_bits``,
+       ``long_errors``).
+   * - ``rail_step``
+     - corner
+     - The RX rails step by -20 mV (die B) and +20 mV (die A) after training, with the rail slopes of the
+       fresh set.
+   * - ``scan_cold``
+     - cold
+     - Both links train on the cold set, and then each receiver and detector is handed over to the hot set
+       with the cold trims and ``rx_skew``. 200 words a way must pass after 5 us on the hot set.
+
+A lane fails training when its receiver is not READY at the end of ``from_reset`` (all eight pins of that
+direction count) or when a word on that pin is wrong after READY. ``case_failures`` counts every case that
+fails, and each failing case is named on a ``failed cases`` line.
+
+The error rate is given as an estimate: the 95 percent upper bound on a Poisson rate for the errors seen in
+``long_bits`` decisions (3.0 / bits for none), under the assumed slicer noise (``noise_mv``) and clock jitter
+(``jitter_ps``) of the set, both printed beside it.
+
+The hand-over to the hot set is made so that the deserialiser sees no runt. Each receiver switches 1 ps after
+the later rising edge of its two ``rx_clk`` copies, when both are high and both captures hold the same
+decisions. Each detector switches while ``det_start`` is low and both thermometers read the same. With the
+same set on both sides (``SWAP_CORNER`` equal to the first pair's index) the case passed with no bit error in
+``/work/runs/modelbench/t1/c`` (model), which shows that the hand-over itself loses nothing.
+
+``train(corner, folder, params=None)`` serves the lane bench. It runs ``from_reset`` with the slicers' random
+offset draw at zero (``offset_sigma_mv`` set to 0 by the testbench plusarg ``+nominal_slicers``) and returns pin
+0 of link AB: the segment code and detector count of die A's TX from CODE, and the trims of slicers 0 (even) and
+1 (odd), ``rx_skew`` and the passing range of die B's RX, read from TRIM0, SKEW and the scan. A trim is
+positive when the pad-side bank is selected (threshold lowered). With no draw every pin's slicers carry the same
+offset, so pin 0 stands for all. At typical on the committed set it returned code 7, 10 stages, both trims 0 and
+``rx_skew`` 24 in 12 to 35, for 98 CPU s, most of it the compile
+(``/work/runs/modelbench/train_typ``, model).
+
+Until the characterisation at the corner is merged, the committed ``model/params.svh`` stands in for it
+(``stand_in_characterise`` and ``stand_in_write_params`` in ``bigslope/model.py``). The stand-in has no cold or
+hot set, so ``scan_cold`` is listed as failed, and signoff refuses its figures because the command never reads
+``$SIGNOFF_NETLIST``.
+
+Figures on the committed typical set (``python3 -m bigslope.model --corner typical``, run folder
+``/work/runs/modelbench/m1``, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - train_failures
+     - 0
+   * - overrange_flagged
+     - 1
+   * - long_bits
+     - 1198336
+   * - long_errors
+     - 0
+   * - error_rate_estimate (3 mV rms noise, 10.9 ps rms jitter)
+     - 2.5e-6
+   * - rx_skew, dies A and B
+     - 24 in 12 to 35, 24 in 12 to 35
+   * - segment_code, dies A and B
+     - 7, 7
+
+The bench took 109.4 CPU s: 85.2 for the compile, 9.0 for ``from_reset``, 8.1 for ``long_run``, 4.7 for
+``rail_step`` and 2.1 for ``overrange``. The cold variant adds a compile of about 115 CPU s (four links) and
+``scan_cold`` about 10 CPU s. The testbench changes (lane and register lines, the second pair of links, the
+long and cold cases) left every case of bench logic passing (``/work/runs/modelbench/logic``, 354.9 CPU s,
+bits_checked = 5639168).
 
 Slicer decision delay
 ---------------------
