@@ -12,15 +12,14 @@ import numpy as np
 
 from bigslope import clockprobe, measure, model_params, pvtmap, skew, spice, thermometer
 from bigslope.benches import clockpath, detector, slicer, slicer_timing, steps, txout
-from bigslope.benches.clkrx import TOP_SETTING
 from bigslope.model_params import Figures, ParamsError
 from bigslope.prbs import prbs7
 
 UI = 500e-12
 UI_PS = 500.0
 
-# Slicer trim: each bank's binary bits and its full-scale code, every threshold found to RESOLUTION_MV
-TRIM_CODES = (1, 2, 4, 8, 16, 31)
+# Slicer trim: each bank's binary bits and four codes that combine them, every threshold found to RESOLUTION_MV
+TRIM_CODES = (1, 2, 3, 4, 8, 12, 16, 24, 31)
 RESOLUTION_MV = 0.25
 OFFSET_WINDOW_MV = 64.0
 MOVE_PER_CODE_MV = 12.0        # widest move a code seen at any corner, with room
@@ -64,6 +63,47 @@ class Shifted:
         self.vddq = corner.vddq
         self.temp = float(temp)
         self.seed = corner.seed
+
+
+# TX TIMING
+
+# ld_clk rises near 6, 10, 14, 18 and 22 ns after the retimed reset, enough for the launch edge after 9 ns and the
+# period check on the last four edges
+LAUNCH_STOP = 24e-9
+
+
+def launch_body():
+    """TX clocks and one serialiser from reset, for the ld_clk edges that time the probe's data."""
+    zeros = " ".join(["txlo"] * clockprobe.WORD_BITS)
+    return "\n".join(clockprobe.rails_and_clocks() + clockprobe.tx_clocks(False) + [
+        clockprobe.CLKRX_START[0],
+        "",
+        "* SERIALISER",
+        f"xser {zeros} clkd clkdb txhi rst_n ld_clk dout vdd_ser vss_tx ser8to1",
+        "cdout dout vss_tx 15f",
+    ])
+
+
+def ld_clk_edges(time, ld_clk, vdd, stop):
+    """Rising and falling ld_clk edges, the rising ones carried on at the measured period past the run."""
+    rises = measure.crossings(time, ld_clk, vdd / 2)
+    falls = measure.crossings(time, ld_clk, vdd / 2, rising=False)
+    if len(rises) < 4:
+        raise CharacteriseError(f"ld_clk made {len(rises)} rising edges in {stop * 1e9:g} ns")
+    period = float(np.diff(rises[-4:]).mean())
+    if abs(period - 4e-9) > 0.05e-9:
+        raise CharacteriseError(f"ld_clk period {period * 1e9:.3f} ns, expected 4 ns")
+    carried = [float(edge) for edge in rises] + [float(rises[-1]) + period * (index + 1) for index in range(40)]
+    return carried, [float(edge) for edge in falls]
+
+
+def launch_edges(corner, folder):
+    folder = Path(folder)
+    text = spice.deck("ld_clk edges", corner, clockprobe.PARENTS,
+                      launch_body() + clockprobe.control(LAUNCH_STOP, "timing.txt", ["v(ld_clk)"], clockprobe.FAST_STEP))
+    run_deck("timing", text, folder)
+    time, (ld_clk,) = spice.read_wrdata(folder / "timing.txt", 1)
+    return ld_clk_edges(time, ld_clk, corner.vdd, LAUNCH_STOP)
 
 
 # DETECTOR
@@ -128,23 +168,28 @@ def trim_moves(corner, folder, bank, offset_mv, shift, codes=TRIM_CODES):
     return moves
 
 
+def bit_sum(moves, code):
+    return sum(moves[1 << bit] for bit in range(slicer.TRIM_BITS) if code >> bit & 1)
+
+
 def trim_table(moves):
-    """Move of every code 0 to 31 of one bank: a measured code keeps its own move, and any other code takes the
-    sum of its bits' moves, held to the full-scale move."""
+    """Move of every code 0 to 31 of one bank. A measured code keeps its own move. The bits do not add (a bank's
+    move falls short of its bits' sum as the code grows), so any other code takes the sum of its bits' moves
+    mapped through the measured codes that combine bits: linear between those codes' sums and moves."""
     bits = [1 << bit for bit in range(slicer.TRIM_BITS)]
-    missing = [bit for bit in bits if bit not in moves]
-    if missing or slicer.FULL_SCALE not in moves:
-        raise CharacteriseError(f"trim table needs codes {bits} and {slicer.FULL_SCALE}, missing "
-                                f"{missing + ([] if slicer.FULL_SCALE in moves else [slicer.FULL_SCALE])}")
-    if any(not math.isfinite(value) or value <= 0 for value in moves.values()):
+    missing = [code for code in bits + [slicer.FULL_SCALE] if code not in moves]
+    if missing:
+        raise CharacteriseError(f"trim table needs codes {bits} and {slicer.FULL_SCALE}, missing {missing}")
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0 for value in moves.values()):
         raise CharacteriseError(f"trim moves must be positive numbers, got {moves}")
-    top = moves[slicer.FULL_SCALE]
+    knots = sorted([(0.0, 0.0)] + [(bit_sum(moves, code), moves[code]) for code in moves if code not in bits])
+    sums, values = zip(*knots)
     table = [0.0]
     for code in range(1, slicer.FULL_SCALE + 1):
         if code in moves:
             table.append(float(moves[code]))
         else:
-            table.append(min(sum(moves[bit] for bit in bits if code & bit), top))
+            table.append(float(np.interp(bit_sum(moves, code), sums, values)))
     return table
 
 
@@ -162,15 +207,16 @@ def trim_code(table, offset_mv):
 def slicer_decisions(corner, folder):
     """Decision delay and clock-to-q from bench slicer_timing's sliding clock."""
     folder = Path(folder)
-    bits = prbs7(slicer_timing.SEED, int(np.ceil((slicer_timing.CLOCK_START + (slicer_timing.PREAMBLE
-                                                   + slicer_timing.CYCLES + 2) * slicer_timing.PERIOD
+    period = slicer_timing.PERIOD
+    start = slicer_timing.CLOCK_START
+    stop = start + (slicer_timing.PREAMBLE + slicer_timing.CYCLES + 1.5) * period
+    bits = prbs7(slicer_timing.SEED, int(np.ceil((start + (slicer_timing.PREAMBLE + slicer_timing.CYCLES + 2) * period
                                                   - slicer_timing.DATA_START) / UI)))
-    stop = slicer_timing.CLOCK_START + (slicer_timing.PREAMBLE + slicer_timing.CYCLES + 1.5) * slicer_timing.PERIOD
     spice.run("slicer_timing", slicer_timing.bench_deck(corner, bits, stop), folder)
     time, (clk, clkb, pad, vref, d_even, d_odd) = spice.read_wrdata(folder / "waves", 6)
     level = corner.vdd / 2
-    first = slicer_timing.CLOCK_START + slicer_timing.PREAMBLE * slicer_timing.PERIOD
-    last = first + slicer_timing.CYCLES * slicer_timing.PERIOD
+    first = start + slicer_timing.PREAMBLE * period
+    last = first + slicer_timing.CYCLES * period
     even, even_to_q = slicer_timing.slicer_timing(time, clk, d_even, pad, vref, level, first, last)
     odd, odd_to_q = slicer_timing.slicer_timing(time, clkb, d_odd, pad, vref, level, first, last)
     return {"decision_delay_ps": max(even["delay"], odd["delay"]) * 1e12,
@@ -341,15 +387,15 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
 
     # DETECTOR, TX TIMING, SLICER OFFSET AND TIMING
     first = jobs.run({
-        "detector": lambda: detector_figures(corner, folder / "detector"),
-        "edges": lambda: clockprobe.load_edges(corner, folder / "timing", parents, settings),
         "timing": lambda: slicer_decisions(corner, folder / "slicer_timing"),
+        "edges": lambda: launch_edges(corner, folder / "timing"),
+        "detector": lambda: detector_figures(corner, folder / "detector"),
         "offset": lambda: slicer_offset(corner, folder / "slicer" / "offset"),
         "slicer_cap": lambda: txout.slicer_input_cap(corner, folder / "steps"),
     })
     found = first["detector"]
     code = found["segment_code"]
-    _, _, edges = first["edges"]
+    edges, falls = first["edges"]
     offset_mv, shift = first["offset"]
     slicer_cap = first["slicer_cap"]
     start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
@@ -407,9 +453,7 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
         rail_delays.append(pad_delays(time, wave["v(cfar)"], wave["v(rclk)"], vref, rail, windows))
     slopes = rail_slopes(rail_delays, nominal, rails)
 
-    time, (ld_clk, _) = spice.read_wrdata(folder / "timing" / "timing.txt", 2)
-    launch = edges[start_word]
-    latency = ser_latency(clock["latency_s"], launch, measure.crossings(time, ld_clk, corner.vdd / 2, rising=False))
+    latency = ser_latency(clock["latency_s"], edges[start_word], falls)
 
     # SET
     ron = second["ron"]
@@ -499,11 +543,14 @@ def main(argv=None):
         index = model_params.CORNER_INDEX.get(corner.name)
         if index is None:
             raise CharacteriseError(f"corner {corner.name} has no index in params.svh")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = {}
+        before = child_cpu()
         sets = {index: characterise(corner, corner.folder / "characterise", args.workers, trim_codes=codes)}
+        cpu[index] = child_cpu() - before
         if args.temp is not None:
+            before = child_cpu()
             sets[3] = characterise(corner, corner.folder / "characterise", args.workers, args.temp, codes)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu[3] = child_cpu() - before
         write_params(sets, corner.folder / "params.svh", [f"characterise {corner.name} {corner.folder}"])
         (corner.folder / "sets.json").write_text(json.dumps(sets, indent=1, default=float))
     except (CharacteriseError, ParamsError, spice.SimulationError, measure.MeasurementError, skew.SkewError,
@@ -513,11 +560,14 @@ def main(argv=None):
         return 1
     for key, params in sets.items():
         prefix = "" if key == index else "hot_" if params["temp_c"] > corner.temp else "cold_"
-        for line in printed(params):
+        for line in printed(params) + [f"cpu_seconds = {cpu[key]:.0f}"]:
             print(prefix + line)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"cpu_seconds = {cpu:.0f}")
     return 0
+
+
+def child_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 if __name__ == "__main__":

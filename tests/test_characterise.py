@@ -16,34 +16,46 @@ MODEL = ROOT / "model"
 
 # TRIM TABLE
 
-def moves(scale=1.0, top=110.0):
-    return {1: 6.1 * scale, 2: 9.4 * scale, 4: 19.2 * scale, 8: 31.9 * scale, 16: 59.1 * scale, 31: top * scale}
+def moves(scale=1.0, share=1.0):
+    """Bit moves, and the combined codes at share of their bits' sum."""
+    bits = {1: 6.1, 2: 9.4, 4: 19.2, 8: 31.9, 16: 59.1}
+    found = dict(bits)
+    for code in (3, 12, 24, 31):
+        found[code] = share * sum(value for bit, value in bits.items() if code & bit)
+    return {code: value * scale for code, value in found.items()}
 
 
-def test_trim_table_keeps_measured_codes_and_sums_the_bits():
+def test_trim_table_adds_bits_that_add():
     table = characterise.trim_table(moves())
     assert len(table) == 32 and table[0] == 0.0
-    assert table[1] == 6.1 and table[16] == 59.1 and table[31] == 110.0
-    assert table[3] == pytest.approx(15.5)
+    assert table[1] == 6.1 and table[16] == 59.1
+    assert table[5] == pytest.approx(25.3)
     assert table[15] == pytest.approx(66.6)
+    assert table[31] == pytest.approx(125.7)
     # not monotonic at the top bit, as measured
     assert table[16] < table[15]
-    # held to the full-scale move
-    assert table[30] == 110.0
+
+
+def test_trim_table_follows_the_combined_codes_that_fall_short():
+    table = characterise.trim_table(moves(share=0.8))
+    assert table[12] == pytest.approx(0.8 * 51.1)
+    assert table[15] == pytest.approx(0.8 * 66.6)
+    assert table[30] == pytest.approx(0.8 * (9.4 + 19.2 + 31.9 + 59.1))
+    assert table[2] == 9.4
 
 
 def test_trim_table_scales_with_the_moves():
-    single = characterise.trim_table(moves())
-    double = characterise.trim_table(moves(2.0))
+    single = characterise.trim_table(moves(share=0.9))
+    double = characterise.trim_table(moves(2.0, share=0.9))
     assert np.allclose(np.array(double), 2 * np.array(single))
 
 
 def test_trim_table_takes_an_extra_measured_code():
-    found = moves() | {3: 14.0}
-    assert characterise.trim_table(found)[3] == 14.0
+    found = moves() | {15: 60.0}
+    assert characterise.trim_table(found)[15] == 60.0
 
 
-@pytest.mark.parametrize("broken", [{16: None}, {8: -2.0}, {1: float("nan")}])
+@pytest.mark.parametrize("broken", [{16: None}, {31: None}, {8: -2.0}, {1: float("nan")}, {3: "1"}])
 def test_trim_table_refuses_missing_or_bad_moves(broken):
     found = moves()
     for code, value in broken.items():
