@@ -270,3 +270,32 @@ def test_sets_round_trip_through_json(tmp_path):
     (tmp_path / "broken.json").write_text("{not json")
     with pytest.raises(model_params.ParamsError):
         model_params.load_set(tmp_path / "broken.json", 1)
+
+
+# TX TIMING
+
+def ld_clk_wave(period=4e-9, first=6.2e-9, stop=24e-9):
+    time = np.arange(0, stop, 1e-12)
+    phase = (time - first) % period
+    return time, np.where((time >= first) & (phase < period / 2), 1.2, 0.0)
+
+
+def test_ld_clk_edges_rising_carried_on_and_falling():
+    time, wave = ld_clk_wave()
+    rises, falls = characterise.ld_clk_edges(time, wave, 1.2, 24e-9)
+    assert rises[:5] == pytest.approx([6.2e-9, 10.2e-9, 14.2e-9, 18.2e-9, 22.2e-9], abs=2e-12)
+    assert rises[5] == pytest.approx(26.2e-9, abs=2e-12) and len(rises) == 45
+    assert falls[:2] == pytest.approx([8.2e-9, 12.2e-9], abs=2e-12)
+
+
+@pytest.mark.parametrize("period, stop", [(4.5e-9, 30e-9), (4e-9, 16e-9)])
+def test_ld_clk_edges_refuse_a_wrong_period_or_too_few_edges(period, stop):
+    time, wave = ld_clk_wave(period, stop=stop)
+    with pytest.raises(CharacteriseError):
+        characterise.ld_clk_edges(time, wave, 1.2, stop)
+
+
+def test_launch_deck_holds_one_serialiser():
+    text = characterise.launch_body()
+    instances = [line for line in text.splitlines() if line.startswith("x") and line.endswith(" ser8to1")]
+    assert len(instances) == 1 and "rshunt" in text
