@@ -100,7 +100,8 @@ def ld_clk_edges(time, ld_clk, vdd, stop):
 def launch_edges(corner, folder):
     folder = Path(folder)
     text = spice.deck("ld_clk edges", corner, clockprobe.PARENTS,
-                      launch_body() + clockprobe.control(LAUNCH_STOP, "timing.txt", ["v(ld_clk)"], clockprobe.FAST_STEP))
+                      launch_body() + clockprobe.control(LAUNCH_STOP, "timing.txt", ["v(ld_clk)"],
+                                                         clockprobe.FAST_STEP))
     run_deck("timing", text, folder)
     time, (ld_clk,) = spice.read_wrdata(folder / "timing.txt", 1)
     return ld_clk_edges(time, ld_clk, corner.vdd, LAUNCH_STOP)
