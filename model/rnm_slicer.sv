@@ -46,26 +46,19 @@ module rnm_slicer #(
     return rnm_params::slicer_offset_mv(RX_CORNER) + sigma_mv * unit[slicer];
   endfunction
 
-  real lsb_mv;
-  real lower_mv;
-  real raise_mv;
   real decision_ps;
   real to_q_ps;
 
   initial begin
-    lsb_mv      = rnm_params::trim_lsb_mv(RX_CORNER);
-    lower_mv    = rnm_params::trim_lower_mv(RX_CORNER);
-    raise_mv    = rnm_params::trim_raise_mv(RX_CORNER);
     decision_ps = rnm_params::decision_ps(RX_CORNER);
     to_q_ps     = rnm_params::clk_to_q_ps(RX_CORNER);
   end
 
-  // Pad-side bank (trim[5] high) lowers the threshold, the reference-side bank raises it, each limited to its range.
+  // Pad-side bank (trim[5] high) lowers the threshold and the reference-side bank raises it, each by its
+  // measured table, which is not a straight line.
   function real correction_mv(input logic [5:0] code);
-    real size;
-    size = code[4:0] * lsb_mv;
-    if (code[5]) return (size < lower_mv) ? size : lower_mv;
-    return -((size < raise_mv) ? size : raise_mv);
+    if (code[5]) return rnm_params::trim_mv(RX_CORNER, 1, int'(code[4:0]));
+    return -rnm_params::trim_mv(RX_CORNER, 0, int'(code[4:0]));
   endfunction
 
   function real threshold_mv(input int slicer, input logic [5:0] code, input real inject);

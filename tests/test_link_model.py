@@ -3,6 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from bigslope import characterise
+from test_characterise import written_set
+
 MODEL = Path(__file__).resolve().parent.parent / "model"
 SOURCES = sorted(MODEL.glob("*.sv"))
 
@@ -65,3 +68,25 @@ def test_offset_sigma_knob_set_at_time_zero(tmp_path, simulator):
     # thresholds placed for another sigma than the one set
     assert found["sigma12_placed0"] != placed
     assert found["sigma12_placed6"] != placed
+
+
+# TRIM TABLE
+
+def test_written_trim_table_sets_the_model_thresholds(tmp_path):
+    """The standalone slicer in the model's testbench finds the written moves of code 5 in both banks."""
+    text = characterise.write_params({0: written_set()}, tmp_path / "params.svh", ["test"]).read_text()
+    assert "trim_mv" in text
+    for path in [*MODEL.glob("*.sv"), *[p for p in MODEL.glob("*.svh") if p.name != "params.svh"],
+                 MODEL / "tb" / "link_model_tb.sv"]:
+        (tmp_path / path.name).write_text(path.read_text())
+    sources = sorted(path.name for path in tmp_path.glob("*.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", *sources], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    ran = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    lowered = [line for line in ran.stdout.splitlines() if "lowered by pad-side trim 5" in line]
+    raised = [line for line in ran.stdout.splitlines() if "raised by reference-side trim 5" in line]
+    assert lowered and lowered[0].startswith("ok")
+    assert float(lowered[0].split()[-1]) == pytest.approx(6.1 + 19.2, abs=0.02)
+    assert raised and raised[0].startswith("ok")
+    assert float(raised[0].split()[-1]) == pytest.approx(0.8 * 25.3, abs=0.02)

@@ -131,9 +131,9 @@ module link_model_tb;
     threshold({1'b1, 5'd5}, lower_mv);
     threshold({1'b0, 5'd5}, raised_mv);
     check("slicer threshold lowered by pad-side trim 5 (mV)", offset_mv - lower_mv,
-          5 * rnm_params::trim_lsb_mv(CORNER), 0.01);
+          rnm_params::trim_mv(CORNER, 1, 5), 0.01);
     check("slicer threshold raised by reference-side trim 5 (mV)", raised_mv - offset_mv,
-          5 * rnm_params::trim_lsb_mv(CORNER), 0.01);
+          rnm_params::trim_mv(CORNER, 0, 5), 0.01);
 
     // DETECTOR COUNT
     #20000 ser_rst_n = 1'b1;
