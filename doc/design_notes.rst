@@ -263,9 +263,10 @@ Real-number models
 ------------------
 
 The models in ``model/`` carry one direction of the link for the logic bench (``link_model``). Their parameters
-are in ``model/params.svh``, which ``python3 -m bigslope.model_params`` writes from the block benches
-``detector``, ``ser8to1``, ``slicer_search``, ``slicer_timing``, ``channel_steps`` and ``clockpath``, each run by
-``signoff sim`` at each corner on the schematics. Each parameter's comment names its bench and figure.
+are in ``model/params.svh``, which ``python3 -m bigslope.model_params`` writes. Without ``--sets`` it runs the
+block benches ``detector``, ``ser8to1``, ``slicer_search``, ``slicer_timing``, ``channel_steps`` and
+``clockpath`` by ``signoff sim`` at each corner on the schematics. The committed file is written with ``--sets``
+from the runs of bench ``characterise`` (Model characterisation at the corner).
 
 * Detector: the count is floor(500 ps / (t_stage x ``det_scale``)), limited to 16, where 500 ps is the time
   from the launch edge to the strobe. t_stage is 500 ps / (stages + 0.5), with stages the detector bench's own
@@ -291,9 +292,10 @@ are in ``model/params.svh``, which ``python3 -m bigslope.model_params`` writes f
   Codes without a table take the nearest one that has it. With ``tx_en`` low the far end sits at vref.
 * Slicer: the decision is taken at the clock edge plus ``decision_delay_ps`` on v - vref - offset, and it
   appears after ``clk_to_q_ps`` (both from bench ``slicer_timing``). The offset is the corner's own offset
-  (``slicer_search.offset_mv``) plus a seeded draw of the assumed sigma, plus ``offset_inject_mv[s]``, less the
-  trim correction: trim[4:0] times ``lsb_mv``, limited to ``range_lower_mv`` with trim[5] high (threshold
-  lowered) and to ``range_raise_mv`` with trim[5] low (threshold raised). With ``cal[s]`` high the input is vref.
+  (``slicer_search.offset_mv``) plus a seeded unit draw times ``offset_sigma_mv``, plus ``offset_inject_mv[s]``,
+  less the trim correction: the measured move of trim[4:0] in ``trim_mv``, lowering the threshold with trim[5]
+  high and raising it with trim[5] low (the table is described under Model characterisation at the corner).
+  With ``cal[s]`` high the input is vref.
 * Capture: ``q_even`` is the even decision taken on the previous rising edge. The odd decision passes a latch
   that is open while ``rx_clk`` is high and then the same flop bank, so ``q_odd`` is one cycle older.
 * Clock path: each edge of the clock driver's din reaches the far pad after the clock line's own delay at the
@@ -322,7 +324,8 @@ Assumptions, not measured, each a value in ``params.svh``:
 * k_T: the clock path's delay moves 2 percent from -40 to 105 C (the crossing table of review E2), so
   ``rx_temp_c`` scales d by 0.0138 percent a degree. No bench gives TX figures away from the corner's own
   temperature, so ``tx_temp_c`` moves nothing (the detector does not see temperature).
-* Slicer offset sigma 12 mV, the architecture's figure, until a mismatch run of ``slicer_search`` gives one.
+* Slicer offset sigma 9.6 mV, from a 10-sample mismatch run of ``slicer_search`` at typical (the 20-sample run
+  at slow gave 5.9 mV).
 
 The model's error rates are estimates under these assumptions. Notes from building the models:
 
@@ -333,6 +336,164 @@ The model's error rates are estimates under these assumptions. Notes from buildi
   call ``$dist_normal`` on the module's seed directly.
 * Verilator reports every delay taken from a parameter function as possibly zero (ZERODLY). None can be zero,
   so the warning is turned off in the four models that schedule such delays.
+
+Model characterisation at the corner
+------------------------------------
+
+``bigslope/characterise.py`` makes one parameter set of the real-number models from decks run at the corner
+that signoff hands over (``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``), in the same run as the bench that uses
+it. The lane and bench ``model`` call ``characterise(corner, folder)`` and write the set with
+``write_params({index: set}, path, sources)``, so nothing is carried between benches or runs. Bench
+``characterise`` does the same on its own, prints the figures and writes ``params.svh`` and ``sets.json`` into
+its run folder. ``python3 -m bigslope.model_params --sets CORNER=FILE`` writes ``model/params.svh`` from the
+``sets.json`` of such runs.
+
+Each figure comes from the bench modules' own functions at the corner, all on the schematic:
+
+* Detector: the count and thermometer bits of the short run (``detector.count``), and the hold from the same
+  waveforms (start rising to the last thermometer move before the capture edge). The segment code is
+  ``pvt_map``'s for that thermometer.
+* Serialiser: the probe's latency from its launch edge, less the time from the launch edge to the falling
+  ``ld_clk`` edge that loads the word. The ``ld_clk`` edges come from a 24 ns deck of the TX clocks and one
+  serialiser, which is the probe's own load.
+* Slicer trim: bench slicer_search's bisection (majority of three decisions) gives the untrimmed offset and the
+  threshold at codes 1, 2, 3, 4, 8, 12, 16, 24 and 31 of each bank, to 0.25 mV. A code that is not measured takes
+  the sum of its bits' moves, mapped through the measured codes that combine bits (3, 12, 24 and 31), linearly
+  between their bit sums and moves. The probe's slicers take the table's best code for the offset.
+* Slicer timing: bench slicer_timing's sliding-clock deck. The decision delay is the later of the two slicers'
+  and is printed as ``decision_delay_ps``, and the clock-to-q is the median.
+* Step tables: bench channel_steps's deck at the corner's own code and its neighbours among the codes that
+  ``pvt_map`` can give, with txout's resistance at each. Other codes take the nearest table.
+* Clock path: the lane's probe at setting 0 (both dies at the corner's rails, the lane's clock loads) gives where
+  rclk and rclkb sit in the data eye, and the lane's clock decks at settings 0, 48 and 95 give the step a
+  setting. The delay at setting 0 is placed so that the model's clock sits in the model's eye where the probe's
+  sits in the transistors' eye. The spread is the odd offset less the even one.
+* RX rail: two more clock decks with only the RX package rail at the corner's rail less and plus 5 percent,
+  each sweeping the trim from setting 0 to 48 in two windows of 8 clock cycles. The delay at setting 0 and the
+  delay added by 48 settings, each unwrapped to the value of the corner rail's clock decks, give
+  ``rail_ps_per_mv`` and ``step_ps_per_mv``.
+
+``temp=`` gives a set for the same process and rails at another temperature, made fresh in the same run, for a
+model case that scans cold and runs hot. The corner's header is copied with a second ``.temp`` line at its end.
+A short deck (a resistor with ``tc1``, ``/work/runs/charmodel/tempcheck``) showed that ngspice takes the last
+``.temp`` line of a deck, and that ``.options temp`` is ignored when the header holds a ``.temp``, whether it
+comes before or after it. Bench ``characterise --temp T`` writes that set at index 3, and every parameter
+function of ``params.svh`` takes it as a corner index.
+
+Assumptions that no run at the corner gives, each in ``params.svh``:
+
+========================= ======================= ==========================================================
+Figure                    Value                   Recorded run
+========================= ======================= ==========================================================
+Slicer input noise        3 mV rms                none, the architecture's figure
+RX rail noise             3 mV rms                none, turned into jitter by the measured rail slope at
+                                                  setting 48
+Clock temperature         0.0138 percent a degree bench clkrx crossing table of review E2 (2 percent from
+coefficient                                       -40 to 105 C)
+Slicer offset sigma       9.6 mV                  10-sample mismatch run of slicer_search at typical (sixth
+                                                  review); the 20-sample run at slow gave 5.9 mV
+========================= ======================= ==========================================================
+
+The link model's ``offset_sigma_mv`` knob (default ``SLICER_SIGMA_MV``) scales each slicer's unit draw at the
+decision, so a testbench can set it to 0 at time 0 for nominal slicers in any order against the draws, in
+Icarus and in Verilator (``tests/cases/model_sigma_tb.sv``).
+
+Results
+~~~~~~~
+
+Bench ``characterise`` on the schematic, one run a corner (``/work/runs/charmodel/typ3``, ``slow1`` and
+``fast1``, each under ``spec/characterise/CORNER``). ``model/params.svh`` holds these three sets, written by
+``model_params --sets`` from their ``sets.json``.
+
+================================= ========= ========= =========
+Figure                            Typical   Slow      Fast
+================================= ========= ========= =========
+Detector count                    10        7         13
+Segment code                      7         9         5
+Detector hold (ps)                629.2     658.1     415
+Serialiser latency (ps)           1530      1331      1655
+Slicer offset (mV)                -1.625    -2.375    -4.125
+Trim code 1, larger bank (mV)     8.098     5.707     12.08
+Pad-side bank, code 31 (mV)       110.8     44.44     146.5
+Reference-side bank, code 31 (mV) 94.89     31.49     136.5
+Decision delay (ps)               59.06     82.95     43.11
+Clock to q (ps)                   252.8     423.2     211.4
+vref (mV)                         200.2     190.2     210.3
+Clock delay at setting 0 (ps)     1034      1150      1120
+Trim step (ps)                    17.01     27.1      10.6
+Even/odd spread (ps)              -11.3     -26.76    -2.778
+Rail slope of the delay (ps/mV)   2.416     3.846     1.531
+Rail slope of the step (ps/mV)    -0.03088  -0.05451  -0.01789
+Jitter (ps rms)                   11.69     19.39     7.168
+CPU (s)                           1504      1487      1436
+================================= ========= ========= =========
+
+The step tables were taken at codes 6, 7 and 8 at typical, 8, 9 and 11 at slow and 5 and 6 at fast (the own
+code and its neighbours among ``pvt_map``'s codes). Against the split-rail clockpath runs behind the previous
+``params.svh``, the even/odd spread now follows the lane (-26.8 ps at slow and -2.8 ps at fast, where the lane
+gave -28.5 and -3.5 ps in review F2, and the split-rail cases -6.0 and -32.2 ps).
+
+Trim table
+~~~~~~~~~~
+
+The first run measured only the bits and full scale of each bank and summed the bits for every other code. A
+run with codes 3, 15 and 24 also measured (``/work/runs/charmodel/typ2``, typical) showed that the bits do not
+add at the top of a bank:
+
+==== ============ ========== ============ ==========
+Code Lower, sum   Lower      Raise, sum   Raise
+==== ============ ========== ============ ==========
+3    13.6         14.1       21.7         22.6
+15   67.5         65.6       88.9         74.8
+24   93.4         86.6       84.0         71.7
+==== ============ ========== ============ ==========
+
+(mV, threshold move from the untrimmed offset.) The raise bank falls 14 mV short of its bits' sum at code 15,
+so the table now maps the bit sum through the measured combined codes. From the same run, mapping through codes
+3, 24 and 31 alone puts code 15 at 63.2 mV (lower, 2.4 mV short) and 74.0 mV (raise, 0.8 mV short), so code 12
+was added as a fourth knot. With the knots of the final typical run (``/work/runs/charmodel/typ3``) the map puts
+code 15 at 65.2 mV (lower) and 74.6 mV (raise), within 0.4 mV of the values that ``typ2`` measured. Note that
+code 16 moves less than code 15 on both banks (58.2 against 65.6 mV and 44.1 against 74.8 mV), so the table is
+not monotonic at the top bit.
+
+At slow the map is not checked. There the raise bank's code 16 moves less than its code 8 (17.6 against
+21.4 mV), and codes 12 and 24 have almost the same bit sum (38.7 and 39.0 mV) but move 31.4 and 23.1 mV, so
+codes 13 to 15, which map between codes 24 and 31, are probably placed too low. A run at slow with code 15 also
+measured is the next check. The measured codes of every run are printed as ``trim_BANK_mv_codeN``.
+
+CPU
+~~~
+
+Each run below is bench ``characterise`` or the same function, 2 ngspice processes at a time.
+
+========================== ============ ======= ===================================================
+Run                        Corner       CPU (s) Deck set
+========================== ============ ======= ===================================================
+``typ1``                   typical      1359    first version: six trim codes a bank, the lane's
+                                                40 ns timing deck
+``typ2``                   typical      1219    cuts on trial, codes 3, 15 and 24 added
+``typ3``                   typical      1504    final: nine trim codes a bank, 24 ns timing deck
+``slow1``                  slow         1487    final
+``fast1``                  fast         1436    final
+========================== ============ ======= ===================================================
+
+At typical the decks took, in wall time on a shared machine (``typ2``): the probe 323 s, the three step codes
+285 s, the slicer trim 245 s, the five clock decks 352 s, the sliding clock 153 s (cut, 311 s in full), the
+timing deck 65 s and the detector 38 s.
+
+The aim of 900 CPU s a corner is not met. Cuts tried against the full first run
+(``/work/runs/charmodel/typ1``, typical):
+
+* ``ld_clk`` edges from a 24 ns deck with one serialiser instead of the lane's 40 ns deck with two: 197 s of the
+  deck's wall time down to 65 s. The serialiser latency moved from 1524.9 to 1529.7 ps, because the lane's timing
+  deck loads the clock split with one serialiser more than the probe does. Kept.
+* The sliding clock started 250 ps before a bit boundary, 64 cycles instead of 115: 311 s down to 153 s. The
+  decision delay moved from 59.1 to 62.3 ps (within the 4.5 ps slide), but the clock-to-q moved from 252.8 to
+  290.9 ps, because its median over a set that is bimodal by output direction (205 and 308 ps) depends on the
+  phases covered. Not kept.
+* One decision after the dropped first instead of the majority of three: each run 2.5 instead of 4.5 ns. Codes
+  1 to 4 stayed within 0.25 mV, codes 8 to 31 moved 0.6 to 1.4 mV, so the latch carries some memory between
+  decisions. Not kept.
 
 RX controller (bsl_rx)
 ----------------------
