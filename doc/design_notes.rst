@@ -307,14 +307,15 @@ from the runs of bench ``characterise`` (Model characterisation at the corner).
   at the same setting. The step is ``trim_range_ps`` / 95, and the spread is the odd offset less the even one.
   d0 and the step are the cases' values brought to the corner's own rail, s and g their changes over the change
   of the RX rail between the cases. d0 is known modulo a UI and is placed between 1000 and 1500 ps. The two
-  cases can settle on bits a UI apart (in the slow run behind ``model/params.svh``, on the schematic, the bench
-  chose setting 32 with the RX rail high and 14 with it at the corner's own level), so the change of delay
-  between them is taken modulo a UI as the smallest change that shortens the delay for the higher rail. With no
-  clock pad edges ``rx_clk`` stops.
+  cases can settle on bits a UI apart (in a slow run on the schematic, the bench chose setting 32 with the RX
+  rail high and 14 with it at the corner's own level), so the change of delay between them is taken modulo a
+  UI as the smallest change that shortens the delay for the higher rail. The committed ``params.svh`` takes these
+  figures from the lane's probe and clock decks at the corner's own rails instead (Model characterisation at the
+  corner). With no clock pad edges ``rx_clk`` stops.
 * Bench ``clockpath`` centres the slicer clock edge in the eye, whereas a slicer decides ``decision_delay_ps``
   after its edge. At the setting that the bench chooses the model's decisions therefore fall that much after the
   eye centre, and the best setting on the model lies decision_delay_ps / step settings lower (59.1 ps over
-  17.24 ps, about 3 settings, with the typical parameters of ``model/params.svh``).
+  17.0 ps, about 3 settings, with the typical parameters of ``model/params.svh``).
 
 Assumptions, not measured, each a value in ``params.svh``:
 
