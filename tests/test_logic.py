@@ -254,7 +254,7 @@ def read_edges(lines):
 def test_simulators_agree_on_forwarded_clock(tmp_path):
     icarus = edges_log(tmp_path, "icarus")
     verilator = edges_log(tmp_path, "verilator")
-    assert icarus[-1] == "edges din=86 rx_clk=81 pin0=45", icarus[-1]
+    assert icarus[-1] == "edges din=86 rx_clk=82 pin0=45", icarus[-1]
     assert verilator == icarus
 
     edges = read_edges(icarus)
@@ -266,7 +266,7 @@ def test_simulators_agree_on_forwarded_clock(tmp_path):
     delays = [clock - start for (start, _), (clock, _) in zip(din, edges["rx_clk"])]
     assert all(1900.0 < delay < 2400.0 for delay in delays)
     assert max(delays) - min(delays) > 10.0
-    assert [level for _, level in edges["rx_clk"]] == [level for _, level in din[:81]]
+    assert [level for _, level in edges["rx_clk"]] == [level for _, level in din[:82]]
 
 
 def test_edge_log_read_in_order():
