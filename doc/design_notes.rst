@@ -434,6 +434,15 @@ code and its neighbours among ``pvt_map``'s codes). Against the split-rail clock
 ``params.svh``, the even/odd spread now follows the lane (-26.8 ps at slow and -2.8 ps at fast, where the lane
 gave -28.5 and -3.5 ps in review F2, and the split-rail cases -6.0 and -32.2 ps).
 
+The same function with ``temp=105`` at typical (``/work/runs/charmodel/hot1``, run outside signoff on the typical
+header and netlist of this branch, 1570 CPU s) gives a fresh set at 105 C: detector count 9 and segment code 8,
+serialiser latency 1519.2 ps, decision delay 55.8 ps, trim step 17.32 ps, spread -7.2 ps and rail slope
+2.22 ps/mV. The trim step moves 1.9 percent from 25 to 105 C, about 0.024 percent a degree, against the 0.0138
+percent that the model assumes for the clock path's temperature coefficient.
+
+The logic bench passed every case on the new ``params.svh`` (``python3 -m bigslope.logic --jobs 2``, Verilator,
+``/work/runs/charmodel/logic``, 22 cases, 308 CPU s, failures 0, overrange_flagged 1).
+
 Trim table
 ~~~~~~~~~~
 
