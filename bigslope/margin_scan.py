@@ -48,16 +48,17 @@ def draw(errors, chosen, lane_setting, output, title):
     import matplotlib.pyplot as plot
 
     figure, axes = plot.subplots(figsize=(6.4, 3.6), dpi=90)
-    for die, colour in (("A", "tab:blue"), ("B", "tab:orange")):
+    for die, colour, style in (("A", "tab:blue", "--"), ("B", "tab:orange", "-.")):
         settings = sorted(errors[die])
         axes.step(settings, [errors[die][setting] for setting in settings], where="mid", color=colour,
                   label=f"die {die} RX")
-        axes.axvline(chosen[die], color=colour, linestyle="--", linewidth=1.0,
+        axes.axvline(chosen[die], color=colour, linestyle=style, linewidth=1.0,
                      label=f"die {die} chosen ({chosen[die]})")
     if lane_setting is not None:
         axes.axvline(lane_setting, color="black", linestyle=":", linewidth=1.2, label=f"lane ({lane_setting})")
     axes.set_yscale("symlog", linthresh=1.0)
     axes.set_xlim(0, SETTINGS - 1)
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("rx_skew setting")
     axes.set_ylabel("errors in the scan")
     axes.set_title(title, fontsize=9)
