@@ -3,17 +3,17 @@ import math
 import os
 import re
 import resource
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from bigslope import logic
+from bigslope.characterise import CharacteriseError, characterise, write_params
 from bigslope.logic import Case, LogicError
+from bigslope.spice import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-COMMITTED_PARAMS = ROOT / "model" / "params.svh"
 CORNER_INDEX = {"typical": 0, "slow": 1, "fast": 2}
 COLD_INDEX = 3
 HOT_INDEX = 4
@@ -33,9 +33,7 @@ class ModelError(RuntimeError):
     """The model bench can't build its parameters, compile or read a case."""
 
 
-# PARAMETER SETS
-# The committed model/params.svh stands in for a fresh characterisation at the corner until
-# bigslope.characterise is merged; the two names bound at the end of this section are the switch.
+# PARAMETER FILE
 
 SCALAR = re.compile(r"function automatic (?:real|int) (\w+)\(input int corner\);\s*case \(corner\)\s*(.*?)endcase",
                     re.S)
@@ -72,33 +70,6 @@ def corner_name(corner):
     if name not in CORNER_INDEX:
         raise ModelError(f"no corner index for {name!r}; the model knows {', '.join(CORNER_INDEX)}")
     return name
-
-
-def stand_in_characterise(corner, folder, workers=2, temp=None):
-    """The committed set of the corner, read from model/params.svh. It has no set away from the corner's own
-    temperature, so a temperature is refused."""
-    if temp is not None:
-        raise ModelError(f"the committed parameters hold no set at {temp:g} C")
-    if not COMMITTED_PARAMS.is_file():
-        raise ModelError(f"missing {COMMITTED_PARAMS}")
-    sets = read_sets(COMMITTED_PARAMS.read_text())
-    index = CORNER_INDEX[corner_name(corner)]
-    if index not in sets:
-        raise ModelError(f"{COMMITTED_PARAMS.name} holds no set {index}")
-    return dict(sets[index], stand_in=str(COMMITTED_PARAMS.relative_to(ROOT)))
-
-
-def stand_in_write_params(sets, path, sources=()):
-    """Copies model/params.svh, which already holds every committed set at its own index."""
-    committed = read_sets(COMMITTED_PARAMS.read_text())
-    for index, values in sets.items():
-        if index not in committed or not values.get("stand_in"):
-            raise ModelError(f"set {index} is not a committed set")
-    shutil.copyfile(COMMITTED_PARAMS, path)
-
-
-characterise = stand_in_characterise
-write_params = stand_in_write_params
 
 
 def corner_value(text, name, index):
@@ -274,7 +245,6 @@ class Bench:
     corner: str
     index: int
     sets: dict = field(default_factory=dict)
-    missing: dict = field(default_factory=dict)      # variant: why it has no parameters
     readouts: dict = field(default_factory=dict)
     programs: dict = field(default_factory=dict)
     cpu_characterise: float = 0.0
@@ -285,19 +255,14 @@ def make_sets(corner, folder, bench):
     that sits at -40 or 105 C reuses its own set for that end."""
     own = characterise(corner, folder / "characterise")
     bench.sets[bench.index] = own
-    ends = {}
     for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
-        if abs(own.get("temp_c", float("nan")) - temp) < 0.5:
-            ends[index] = own
-            continue
-        try:
-            ends[index] = characterise(corner, folder / f"characterise_{temp:+.0f}C", temp=temp)
-        except ModelError as error:
-            bench.missing["cold"] = str(error)
-    if "cold" not in bench.missing:
-        bench.sets.update(ends)
-    sources = [f"{bench.corner} set {index}" for index in sorted(bench.sets)]
-    write_params(bench.sets, folder / "params.svh", sources=sources)
+        if abs(own["temp_c"] - temp) < 0.5:
+            bench.sets[index] = own
+        else:
+            bench.sets[index] = characterise(corner, folder / f"characterise_{temp:+.0f}C", temp=temp)
+    sources = [f"set {index}: {bench.corner} at {values['temp_c']:g} C" for index, values in sorted(bench.sets.items())]
+    write_params(bench.sets, folder / "params.svh", sources=sources,
+                 command=f"python3 -m bigslope.model at {bench.corner}")
 
 
 def run_bench(corner, folder, jobs=MAX_JOBS):
@@ -311,26 +276,20 @@ def run_bench(corner, folder, jobs=MAX_JOBS):
     bench.cpu_characterise = cpu_now() - start
 
     # COMPILE
-    variants = {"corner": uniform(bench.index)}
-    if "cold" not in bench.missing:
-        variants["cold"] = dict(uniform(COLD_INDEX), SWAP_CORNER=HOT_INDEX)
+    variants = {"corner": uniform(bench.index), "cold": dict(uniform(COLD_INDEX), SWAP_CORNER=HOT_INDEX)}
     with ThreadPoolExecutor(max_workers=min(jobs, len(variants))) as pool:
         futures = {name: pool.submit(compile_variant, folder, f"bench_{name}", parameters)
                    for name, parameters in variants.items()}
         bench.programs = {name: future.result() for name, future in futures.items()}
 
     # CASES
-    cases = [case for case in CASES.values() if case.variant in bench.programs or case.variant == "typical"]
+    cases = list(CASES.values())
     order = sorted(cases, key=lambda case: not case.long)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case.name: pool.submit(run_or_fail, case, bench.programs[variant_of(case)],
                                           folder / case.name) for case in order}
         for case in cases:
             bench.readouts[case.name] = futures[case.name].result()
-    for case in CASES.values():
-        if case.name not in bench.readouts:
-            reason = bench.missing.get(case.variant, "not run")
-            bench.readouts[case.name] = Readout(logic.Result(case.name, False, 1, 0, f"not run: {reason}"))
     return bench
 
 
@@ -363,11 +322,8 @@ def report(bench, params_text, lines=None):
     lines = [] if lines is None else lines
     problems = []
     readouts = bench.readouts
-    if any(values.get("stand_in") for values in bench.sets.values()):
-        lines.append(f"parameters: committed {COMMITTED_PARAMS.relative_to(ROOT)} at set {bench.index} "
-                     "(stand-in for the characterisation at the corner)")
-    else:
-        lines.append(f"parameters: characterised at {bench.corner}, sets {', '.join(map(str, sorted(bench.sets)))}")
+    temps = ", ".join(f"{index} at {values['temp_c']:g} C" for index, values in sorted(bench.sets.items()))
+    lines.append(f"parameters: characterised at {bench.corner} in this run, sets {temps}")
 
     training = readouts["from_reset"]
     for die in sorted(training.result.scan):
@@ -426,7 +382,6 @@ def report(bench, params_text, lines=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bigslope.model",
                                      description="The logic on real-number models made fresh at the corner")
-    parser.add_argument("--corner", help="corner name, for a run outside signoff")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="simulations at once, at most 2")
     args = parser.parse_args(argv)
@@ -436,16 +391,10 @@ def main(argv=None):
         print("model bench: no run folder (--out or $SIGNOFF_DIR)", file=sys.stderr)
         return 1
     try:
-        if os.environ.get("SIGNOFF_CORNER") and not args.corner:
-            from bigslope.spice import Corner
-            corner = Corner()
-        elif args.corner:
-            corner = args.corner
-        else:
-            raise ModelError("no corner (--corner or $SIGNOFF_CORNER)")
+        corner = Corner()
         bench = run_bench(corner, folder, max(1, min(args.jobs, MAX_JOBS)))
         params_text = (Path(folder) / "params.svh").read_text()
-    except (ModelError, LogicError, OSError) as error:
+    except (ModelError, LogicError, CharacteriseError, SimulationError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     lines, problems = report(bench, params_text)

@@ -142,18 +142,14 @@ def test_parameter_sets_are_read_by_index():
         model.read_sets("package rnm_params;\nendpackage\n")
 
 
-def test_committed_set_stands_in_at_its_own_index():
-    typical = model.stand_in_characterise("typical", None)
-    slow = model.stand_in_characterise("slow", None)
-    assert typical["temp_c"] == 25.0 and slow["temp_c"] == 105.0
-    with pytest.raises(ModelError):
-        model.stand_in_characterise("typical", None, temp=-40)
+def test_unknown_corner_is_refused():
     with pytest.raises(ModelError):
         model.corner_name("nokit")
+    assert model.corner_name("slow") == "slow"
 
 
 def report_bench(readouts):
-    bench = model.Bench("typical", 0, sets={0: {"stand_in": "model/params.svh"}})
+    bench = model.Bench("typical", 0, sets={0: {"temp_c": 25.0}, 3: {"temp_c": -40.0}, 4: {"temp_c": 105.0}})
     bench.readouts = readouts
     return model.report(bench, PARAMS)
 
@@ -163,7 +159,7 @@ def test_report_prints_each_figure():
         "from_reset": parse_output("from_reset", TRAINING, 0),
         "overrange": parse_output("overrange", case_log("overrange"), 0),
         "long_run": parse_output("long_run", case_log("long_run"), 0),
-        "scan_cold": model.Readout(logic.Result("scan_cold", False, 1, 0, "not run: no hot set")),
+        "scan_cold": parse_output("scan_cold", case_log("scan_cold", verdict="FAIL failures=1"), 0),
     })
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert problems == []
