@@ -15,8 +15,11 @@ from bigslope.spice import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_INDEX = {"typical": 0, "slow": 1, "fast": 2}
-COLD_INDEX = 3
-HOT_INDEX = 4
+# The run's own params.svh holds the corner's set at 0 and its process at -40 and 105 C at 1 and 2, because the
+# channel model's table store (rnm_steps) has room for three sets.
+OWN_INDEX = 0
+COLD_INDEX = 1
+HOT_INDEX = 2
 COLD_C = -40.0
 HOT_C = 105.0
 PINS = 8
@@ -212,7 +215,7 @@ def train(corner, folder, params=None):
     die B's RX."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    index = CORNER_INDEX[corner_name(corner)]
+    index = OWN_INDEX
     if params is None:
         params = characterise(corner, folder / "characterise")
     write_params({index: params}, folder / "params.svh", sources=[f"{corner_name(corner)} train"])
@@ -251,8 +254,8 @@ class Bench:
 
 
 def make_sets(corner, folder, bench):
-    """The corner's own set at its index, and the cold and hot sets of the same process at 3 and 4. A corner
-    that sits at -40 or 105 C reuses its own set for that end."""
+    """The corner's own set, and the cold and hot sets of the same process. A corner that sits at -40 or 105 C
+    reuses its own set for that end."""
     own = characterise(corner, folder / "characterise")
     bench.sets[bench.index] = own
     for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
@@ -268,7 +271,7 @@ def make_sets(corner, folder, bench):
 def run_bench(corner, folder, jobs=MAX_JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bench = Bench(corner_name(corner), CORNER_INDEX[corner_name(corner)])
+    bench = Bench(corner_name(corner), OWN_INDEX)
 
     # PARAMETERS
     start = cpu_now()
