@@ -405,13 +405,14 @@ Model bench
 Bench ``model`` (``python3 -m bigslope.model``) runs both dies' ``bsl_ctrl`` on the real-number models with
 parameters made for its own corner in the same run. It characterises the blocks at the corner, writes
 ``params.svh`` into its run folder, and compiles the logic bench under Verilator with that folder first on the
-include path, so the committed ``model/params.svh`` is not read. The corner's own set sits at its usual index
-(0 typical, 1 slow, 2 fast). The same process and rails at -40 C and 105 C sit at indices 3 and 4, and a corner
-that is already at one of those temperatures reuses its own set there.
+include path, so the committed ``model/params.svh`` is not read. The corner's own set sits at index 0, and the
+same process and rails at -40 C and 105 C at indices 1 and 2. A corner that is already at one of those
+temperatures reuses its own set there. Only three indices are used because ``rnm_steps`` stores the step
+tables of three sets.
 
-Two variants are compiled at once. The corner variant has both links at the corner's index. The cold variant
-has both links at index 3 and a second pair of links at index 4 that sees the same inputs from time 0
-(testbench parameter ``SWAP_CORNER``). The cases are:
+Two variants are compiled at once. The corner variant has both links at index 0. The cold variant has both
+links at index 1 and a second pair of links at index 2 that sees the same inputs from time 0 (testbench
+parameter ``SWAP_CORNER``). The cases are:
 
 .. list-table::
    :header-rows: 1
@@ -463,13 +464,17 @@ offset, so pin 0 stands for all. At typical on the committed set it returned cod
 ``rx_skew`` 24 in 12 to 35, for 98 CPU s, most of it the compile
 (``/work/runs/modelbench/train_typ``, model).
 
-Until the characterisation at the corner is merged, the committed ``model/params.svh`` stands in for it
-(``stand_in_characterise`` and ``stand_in_write_params`` in ``bigslope/model.py``). The stand-in has no cold or
-hot set, so ``scan_cold`` is listed as failed, and signoff refuses its figures because the command never reads
+The bench first ran on the committed ``model/params.svh`` standing in for the characterisation, before
+``bigslope.characterise`` was merged. On the committed typical set (``/work/runs/modelbench/m1``, model) it gave
+``train_failures`` = 0, ``overrange_flagged`` = 1, ``long_bits`` = 1198336 and ``long_errors`` = 0, both dies chose
+``rx_skew`` 24 in 12 to 35 with segment code 7, and the estimate was 2.5e-6 with 3 mV rms of noise and 10.9 ps
+rms of jitter. The slow set (``/work/runs/modelbench/m_slow``) gave the same four figures, with die A at 66 in 59
+to 73 and die B at 11 in 4 to 18, code 9, and the fast set (``/work/runs/modelbench/m_fast``) gave them too, both
+dies at 33 in 15 to 50, code 5. Signoff refuses such a run, because its command never reads
 ``$SIGNOFF_NETLIST``.
 
-Figures on the committed typical set (``python3 -m bigslope.model --corner typical``, run folder
-``/work/runs/modelbench/m1``, model):
+Results on the schematic's characterisation at typical (``signoff sim signoff/bigslope.toml model --corner
+typical``, run folder ``/work/runs/modelbench/so2_typical``, commit 1a583c7, model):
 
 .. list-table::
    :header-rows: 1
@@ -484,18 +489,39 @@ Figures on the committed typical set (``python3 -m bigslope.model --corner typic
      - 1198336
    * - long_errors
      - 0
-   * - error_rate_estimate (3 mV rms noise, 10.9 ps rms jitter)
+   * - error_rate_estimate (3 mV rms noise, 11.7 ps rms jitter)
      - 2.5e-6
    * - rx_skew, dies A and B
-     - 24 in 12 to 35, 24 in 12 to 35
-   * - segment_code, dies A and B
-     - 7, 7
+     - 54 in 42 to 65, 54 in 42 to 65
+   * - segment_code and detector count, dies A and B
+     - 7 and 10, 7 and 10
+   * - trims, die A, slicers 0 to 15
+     - -1 -1 0 1 0 0 -1 -2 -2 -1 0 0 1 0 0 -1
+   * - trims, die B, slicers 0 to 15
+     - 0 0 0 -1 -1 -1 -1 0 0 1 0 0 -1 -1 -1 -1
 
-The bench took 109.4 CPU s: 85.2 for the compile, 9.0 for ``from_reset``, 8.1 for ``long_run``, 4.7 for
-``rail_step`` and 2.1 for ``overrange``. The cold variant adds a compile of about 115 CPU s (four links) and
-``scan_cold`` about 10 CPU s. The testbench changes (lane and register lines, the second pair of links, the
-long and cold cases) left every case of bench logic passing (``/work/runs/modelbench/logic``, 354.9 CPU s,
-bits_checked = 5639168).
+The run took 4800.8 CPU s and 56 min of wall time on a machine loaded to about 9. The three
+characterisations took 4553.8 CPU s (about 1500 each), the two compiles 99.6 and 110.9 CPU s, and the five
+cases 36 CPU s together.
+
+``scan_cold`` failed in that run (FAIL(SKEW) on die B after the scan). The sets then sat at indices 3 and 4,
+beyond the three sets that ``rnm_steps`` stores, so the channel gave no levels and every setting of the scan
+failed (8192 errors at every setting of ``from_reset`` on the cold variant, ``/work/runs/modelbench/cold_fr``).
+The sets now sit at 0 to 2. The case run again on the same three sets, written at 0 to 2
+(``/work/runs/modelbench/d6_typical``), passed: trained on the -40 C set with codes 7 and 7, then 200 words
+a way without an error on the 105 C set, where the codes moved to 8 and 8.
+
+The slicer offset of the three sets is the same (-1.625 mV at 25, -40 and 105 C), which is worth a look in
+the characterisation's temperature handling.
+
+``case_skew_dies`` (TX and RX from ss and ff both ways on fresh sets) is not built. It needs a second process
+characterised in the same run, at least another 1500 CPU s at slow and at fast and two more at typical. With
+the cold and hot sets the bench already costs about 4800 CPU s at typical and 3000 at slow and at fast, more
+than half of the 12,000 CPU s that CI has for everything, so a second process does not fit. The logic bench's
+``corners`` case still runs the crossing on the committed sets.
+
+Bench ``model`` reruns whole at every corner for each fault on its rows, about 11,000 CPU s a fault with the
+cold and hot sets.
 
 Slicer decision delay
 ---------------------
