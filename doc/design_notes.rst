@@ -521,7 +521,15 @@ than half of the 12,000 CPU s that CI has for everything, so a second process do
 ``corners`` case still runs the crossing on the committed sets.
 
 Bench ``model`` reruns whole at every corner for each fault on its rows, about 11,000 CPU s a fault with the
-cold and hot sets.
+cold and hot sets, which is most of what CI has. No fault on the model's rows is in the configuration yet. The
+one drafted moves the slicer's wire estimate on ``dpad`` from 0.5 fF to 5 fF, which should lower the untrimmed
+threshold beyond what the reference-side bank can raise at slow (32 mV of range in the committed slow set). It
+was not run, because the runs above took the whole time and their ngspice slots.
+
+``make margin-scan LANE_SETTING=N`` draws ``doc/margin_scan.png`` from the bench's scan lines at typical, with
+the lane's setting N and each die's chosen setting marked, and ``make training-trace`` draws
+``doc/training_trace.png`` from the trace of the same run's ``from_reset``. Both plots in ``doc/`` come from
+``/work/runs/modelbench/so2_typical`` (model), without a lane setting.
 
 Slicer decision delay
 ---------------------
