@@ -216,3 +216,18 @@ def test_margin_scan_draws(tmp_path):
     assert (tmp_path / "scan.png").stat().st_size > 1000
     assert margin_scan.main([str(log), "--lane-setting", "96", "--out", str(tmp_path / "bad.png")]) == 1
     assert margin_scan.main([str(tmp_path / "missing.log")]) == 1
+
+
+def test_every_set_fits_the_channel_table_store():
+    import re
+    text = (model.ROOT / "model" / "rnm_steps.svh").read_text()
+    stored = int(re.search(r"localparam int\s+CORNERS\s*=\s*(\d+);", text)[1])
+    assert max(model.OWN_INDEX, model.COLD_INDEX, model.HOT_INDEX) < stored
+    assert len({model.OWN_INDEX, model.COLD_INDEX, model.HOT_INDEX}) == 3
+
+
+def test_cases_use_the_compiled_variants():
+    assert {model.variant_of(case) for case in model.CASES.values()} == {"corner", "cold"}
+    assert "+nominal_slicers" not in model.CASES["from_reset"].plusargs
+    assert any(arg.startswith("+long_words=") for arg in model.CASES["long_run"].plusargs)
+    assert 2 * model.LONG_WORDS * 128 >= 1_000_000
