@@ -14,7 +14,7 @@ from bigslope.logic import Case, LogicError
 from bigslope.spice import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNER_INDEX = {"typical": 0, "slow": 1, "fast": 2}
+CORNERS = ("typical", "slow", "fast")
 # The run's own params.svh holds the corner's set at 0 and its process at -40 and 105 C at 1 and 2, because the
 # channel model's table store (rnm_steps) has room for three sets.
 OWN_INDEX = 0
@@ -70,8 +70,8 @@ def read_sets(text):
 
 def corner_name(corner):
     name = getattr(corner, "name", corner)
-    if name not in CORNER_INDEX:
-        raise ModelError(f"no corner index for {name!r}; the model knows {', '.join(CORNER_INDEX)}")
+    if name not in CORNERS:
+        raise ModelError(f"unknown corner {name!r}; the model bench runs at {', '.join(CORNERS)}")
     return name
 
 
@@ -212,7 +212,7 @@ def compile_variant(folder, name, parameters, jobs=1):
 def train(corner, folder, params=None):
     """The training case at the corner with every slicer at its nominal offset. The figures are those of pin 0
     of link AB: the segment code and detector count of die A's TX, and the trims, rx_skew and passing range of
-    die B's RX."""
+    die B's RX. A trim is signed in LSB, positive on the pad-side bank, which lowers the threshold."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     index = OWN_INDEX
