@@ -504,7 +504,15 @@ The run took 4800.8 CPU s and 56 min of wall time on a machine loaded to about 9
 characterisations took 4553.8 CPU s (about 1500 each), the two compiles 99.6 and 110.9 CPU s, and the five
 cases 36 CPU s together.
 
-``scan_cold`` failed in that run (FAIL(SKEW) on die B after the scan). The sets then sat at indices 3 and 4,
+At slow (``/work/runs/modelbench/so2_slow``, commit b5ddc51, model) every row was met and every case passed:
+``train_failures`` = 0, ``overrange_flagged`` = 1, ``long_bits`` = 1198336, ``long_errors`` = 0 and
+``case_failures`` = 0. Both dies chose ``rx_skew`` 10 in 4 to 16 with segment code 9 and detector count 7, and
+the estimate was 2.5e-6 with 19.4 ps rms of jitter. ``scan_cold`` trained on the -40 C set and ran on the slow
+corner's own 105 C set with codes 9 and 9 at both ends. The run took 3442.6 CPU s and 38 min of wall time: two
+characterisations 3192.5 CPU s, the compiles 93.9 and 109.7 CPU s, the cases 46 CPU s. Note that the passing
+range at slow is 13 settings wide against 24 at typical.
+
+``scan_cold`` failed in the typical run (FAIL(SKEW) on die B after the scan). The sets then sat at indices 3 and 4,
 beyond the three sets that ``rnm_steps`` stores, so the channel gave no levels and every setting of the scan
 failed (8192 errors at every setting of ``from_reset`` on the cold variant, ``/work/runs/modelbench/cold_fr``).
 The sets now sit at 0 to 2. The case run again on the same three sets, written at 0 to 2
