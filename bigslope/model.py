@@ -22,6 +22,9 @@ COLD_INDEX = 1
 HOT_INDEX = 2
 COLD_C = -40.0
 HOT_C = 105.0
+# The scan-cold, run-hot case needs a second characterisation of the process (about 1500 CPU s), so it runs only
+# at the slow corner, whose own set is the hot end.
+SCAN_COLD_CORNERS = ("slow",)
 PINS = 8
 LONG_WORDS = 4096                        # words a way; 2 x 4096 x 128 bits is just over 10^6
 CONFIDENCE = 0.95
@@ -258,6 +261,10 @@ def make_sets(corner, folder, bench):
     reuses its own set for that end."""
     own = characterise(corner, folder / "characterise")
     bench.sets[bench.index] = own
+    if bench.corner not in SCAN_COLD_CORNERS:
+        write_params(bench.sets, folder / "params.svh", sources=[f"set {bench.index}: {bench.corner}"],
+                     command=f"python3 -m bigslope.model at {bench.corner}")
+        return
     for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
         if abs(own["temp_c"] - temp) < 0.5:
             bench.sets[index] = own
@@ -279,14 +286,16 @@ def run_bench(corner, folder, jobs=MAX_JOBS):
     bench.cpu_characterise = cpu_now() - start
 
     # COMPILE
-    variants = {"corner": uniform(bench.index), "cold": dict(uniform(COLD_INDEX), SWAP_CORNER=HOT_INDEX)}
+    variants = {"corner": uniform(bench.index)}
+    if bench.corner in SCAN_COLD_CORNERS:
+        variants["cold"] = dict(uniform(COLD_INDEX), SWAP_CORNER=HOT_INDEX)
     with ThreadPoolExecutor(max_workers=min(jobs, len(variants))) as pool:
         futures = {name: pool.submit(compile_variant, folder, f"bench_{name}", parameters)
                    for name, parameters in variants.items()}
         bench.programs = {name: future.result() for name, future in futures.items()}
 
     # CASES
-    cases = list(CASES.values())
+    cases = [case for case in CASES.values() if variant_of(case) in variants]
     order = sorted(cases, key=lambda case: not case.long)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case.name: pool.submit(run_or_fail, case, bench.programs[variant_of(case)],
@@ -335,6 +344,8 @@ def report(bench, params_text, lines=None):
     for name, readout in readouts.items():
         verdict = "PASS" if readout.result.passed else "FAIL"
         lines.append(f"case {name}: {verdict}, {readout.result.reason}")
+    if bench.corner not in SCAN_COLD_CORNERS:
+        lines.append(f"case scan_cold: not run at {bench.corner}, only at {', '.join(SCAN_COLD_CORNERS)}")
     failed = [name for name, readout in readouts.items() if not readout.result.passed]
     lines.append(f"failed cases: {', '.join(failed) if failed else 'none'}")
 
