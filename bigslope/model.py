@@ -369,6 +369,7 @@ def report(bench, params_text, lines=None):
                 lines.append(f"die {die}'s passing range reaches an end of rx_skew")
 
     # ROWS
+    figure(lines, "decision_delay_ps", lambda: float(bench.sets[bench.index]["decision_delay_ps"]), problems)
     figure(lines, "train_failures", lambda: train_failures(training), problems)
     figure(lines, "overrange_flagged", lambda: overrange_flagged(readouts["overrange"]), problems)
     long_run = None

@@ -149,7 +149,7 @@ def test_unknown_corner_is_refused():
 
 
 def report_bench(readouts):
-    bench = model.Bench("typical", 0, sets={0: {"temp_c": 25.0}, 3: {"temp_c": -40.0}, 4: {"temp_c": 105.0}})
+    bench = model.Bench("slow", 0, sets={0: {"temp_c": 105.0, "decision_delay_ps": 3.0}, 1: {"temp_c": -40.0}})
     bench.readouts = readouts
     return model.report(bench, PARAMS)
 
@@ -170,6 +170,7 @@ def test_report_prints_each_figure():
     assert figures["segment_code_b"] == "9" and figures["rx_skew_b"] == "53"
     assert figures["range_low_b"] == "41" and figures["range_high_b"] == "65"
     assert figures["case_failures"] == "1"
+    assert figures["decision_delay_ps"] == "3"
     assert "failed cases: scan_cold" in lines
     assert "scan die=B setting=53 errors=0" in lines
 
