@@ -1296,6 +1296,33 @@ sits 45.7 ps early at the slicer clock pins, while the forwarded clock reaches t
 20 ps from clkrx, which agrees with bench ``clkrx_static`` (-14.9 ps with a pad duty error of +4.8 ps). The TX
 clock pin's duty error is open. The lane was not run at slow (105 C) with the two chains.
 
+Duty loop, built and kept out of the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane's clock deck at ss, 1.14 V, -40 C with probes along the path (setting 0, schematic, 14 ns,
+``/work/runs/clockduty/budget_sscold``) puts the odd slicer clock 46.8 ps early at the slicer pins. The far-end
+pad carries a duty error of -51.2 ps, which gives -25.6 ps of spread, and most of it arises in the clock pin's
+txout, whose rise is slower than its fall at that corner (-15.6 ps after the pin's ser_mux, -70.2 ps at the
+near-end pad). clkamp adds about 32 ps of its own, since the far-end pad rises in about 160 ps and falls in about
+120 ps.
+
+A duty loop was then designed in clkrx with its ports kept: a latch set by ``t3`` and reset by ``u3`` (three
+stages into each chain), two rhigh dividers with cap_cmim filters, a PMOS-input integrator with a 40 kohm and
+200 fF zero, and a series NMOS under the odd input stage driven by the integrator (an equal device held on by
+``en`` under the even one). Sensing at ``clk`` and ``clkb`` rang at ss, -40 C, so the loop senses at ``t3`` and
+``u3``. With the TX clock pin and the lane's clock loads in bench ``clkrx_static`` (runs
+``/work/runs/clockduty/static_CORNER``, schematic, read after 70 ns) the odd edge sat +6.5 / +6.9 / +6.2 ps
+(typical), +4.3 / +3.2 / +5.6 (slow), +9.4 / +9.4 / +9.3 (fast) and +6.4 / +6.7 / +11.6 ps (ss, 1.14 V, -40 C)
+after half a period at settings 0, 48 and 95, and the lane's clock deck gave +5.5 ps at ss cold, setting 0.
+
+The loop starts at either end of its control range and needs 50 to 66 ns to settle. The characterisation's
+clock decks stop 10 ns after the first launch, clockpath settles for 6 ns, and the lane's PRBS7 decks compare
+bits from about 10 ns on, so every one of them would measure the loop unsettled, and the model's spread and the
+lane's sampling offsets would come from a transient that the link never sees after its 2 us settle time. The
+loop is therefore not in ``circuits/clkrx.sp``. It needs a settled start in every deck that holds clkrx (its
+control node set from a settling run at the corner, or a settle period ahead of the first launch), which is not
+built, so the lane's spread at the slicer pins stays open in ``signoff/pending``.
+
 Clock path bench CPU (clockpath)
 --------------------------------
 
