@@ -138,3 +138,95 @@ def test_pwl_steps_only_on_change():
     first, second = txout.START + txout.UI, txout.START + 3 * txout.UI
     assert times == pytest.approx([0, first, first + txout.DATA_EDGE, second, second + txout.DATA_EDGE])
     assert levels == [0, 0, VDD, VDD, 0]
+
+
+# LANE-HELD RUN
+
+def test_mux_inputs_send_even_bits_on_a_and_odd_bits_on_b():
+    lines = txout.mux_inputs("v", [1, 0, 1, 1, 0], "vdd_ser", "vss_tx")
+    points = {}
+    for line in lines[:2]:
+        words = re.search(r"pwl\((.*)\)", line)[1].split()
+        points[line.split()[0]] = (words[0::2], words[1::2])
+    first = txout.clock_rise(txout.LANE_FIRST_PERIOD)
+    a_times, a_levels = points["vva"]
+    b_times, b_levels = points["vvb"]
+    # a carries bits 0, 2 and 4 (1, 1, 0), b bits 1, 3 and the padding (0, 1, 0)
+    assert a_levels == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert float(a_times[1]) == pytest.approx(first - 250e-12)
+    assert float(a_times[3]) == pytest.approx(first + 2e-9 - 250e-12)
+    assert b_levels == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert float(b_times[1]) == pytest.approx(first + 1e-9 + 250e-12)
+    assert float(b_times[3]) == pytest.approx(first + 2e-9 + 250e-12)
+    assert lines[2].endswith("vdd_ser vss_tx sg13g2_buf_1")
+
+
+def lane_run(rise, fall, preamble_edge=40e-12, delay=300e-12, stop_bits=None):
+    """Probe columns of a lane-held run: dout follows the victim's bits, far1 the same bits delay later, with
+    preamble edges of preamble_edge and the rest of rise and fall."""
+    victim, _ = txout.lane_patterns()
+    first = txout.clock_rise(txout.LANE_FIRST_PERIOD)
+    bits = len(victim) if stop_bits is None else stop_bits
+    time = np.arange(0, first + bits * txout.UI + txout.LANE_TAIL, 2 * STEP)
+    dout_edges, far_edges, slow_edges = [], [], []
+    for index in range(1, bits):
+        if victim[index] != victim[index - 1]:
+            start = first + index * txout.UI
+            rising = bool(victim[index])
+            dout_edges.append((start - 10e-12, rising))
+            early = index < 16
+            length = preamble_edge if early else (rise if rising else fall)
+            (slow_edges if not early else far_edges).append((start + delay - length / 2, rising))
+    dout = ramp_wave(time, dout_edges, 20e-12, 20e-12, 0.0, VDD)
+    far = ramp_wave(time, far_edges, preamble_edge, preamble_edge, 0.0, VDDQ)
+    for start, rising in slow_edges:
+        length = rise if rising else fall
+        share = np.clip((time - start) / length, 0, 1)
+        after = time >= start
+        far[after] = VDDQ * share[after] if rising else VDDQ * (1 - share[after])
+    columns = {"v(far1)": far, "v(vdout)": dout, "i(vm_pre)": np.full(time.size, 1e-3),
+               "i(vm_drv)": np.full(time.size, 0.5e-3), "v(vdd_tx)": np.full(time.size, VDD),
+               "v(vddq_tx)": np.full(time.size, VDDQ)}
+    return time, [columns[name] for name in txout.LANE_PROBES]
+
+
+def test_lane_figures_read_the_period_after_the_preamble():
+    time, waves = lane_run(150e-12, 100e-12)
+    found = txout.lane_figures(time, waves, corner())
+    assert found["rise_ps"] == pytest.approx(90, abs=1)
+    assert found["fall_ps"] == pytest.approx(60, abs=1)
+    assert found["delay_rise_ps"] == pytest.approx(300, abs=2)
+    # the meters read current into the block: 1 mA at 1.2 V and 0.5 mA at 0.4 V over a 500 ps bit
+    assert found["predriver_energy"] == pytest.approx(0.6, rel=1e-3)
+    assert found["driver_energy"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_lane_figures_with_rise_and_fall_swapped():
+    time, waves = lane_run(100e-12, 150e-12)
+    found = txout.lane_figures(time, waves, corner())
+    assert found["rise_ps"] == pytest.approx(60, abs=1)
+    assert found["fall_ps"] == pytest.approx(90, abs=1)
+
+
+def test_lane_figures_of_a_short_run_fail():
+    time, waves = lane_run(150e-12, 100e-12, stop_bits=100)
+    with pytest.raises(txout.BenchError, match="before the window"):
+        txout.lane_figures(time, waves, corner())
+
+
+def test_lane_figures_with_a_garbled_waveform_fail():
+    time, waves = lane_run(150e-12, 100e-12)
+    waves[0][5000] = np.nan
+    with pytest.raises(measure.MeasurementError, match="NaN"):
+        txout.lane_figures(time, waves, corner())
+
+
+def test_lane_held_deck_uses_the_lane_rails_and_both_neighbours():
+    text = txout.lane_held_body(6)
+    assert "xdrv vdout txhi txlo txhi txhi txlo near1 vdd_pre vddq_drv vss_tx txout" in text
+    assert "xsuptx txvdd_pkg txvddq_pkg 0 vdd_tx vddq_tx vss_tx supply" in text
+    for index, near in enumerate(("near0", "near2")):
+        assert f"xdrva{index} a{index}dout txhi txlo txhi txhi txlo {near} vdd_tx vddq_tx vss_tx txout" in text
+    quiet = txout.lane_held_body(6, switching=False)
+    assert "va0a a0asrc 0 pwl(0.00000e+00 0)" in quiet
+    assert "va0a a0asrc 0 pwl(0.00000e+00 0)" not in text

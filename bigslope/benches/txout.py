@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -5,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bigslope import measure, prbs, pvtmap, spice
+from bigslope import lane, measure, prbs, pvtmap, spice
 from bigslope.benches import detector
 
 PARENTS = ["channel/channel.sp"]
+LANE_PARENTS = ["channel/channel.sp", "channel/supply.sp"]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SEGMENTS = 4
@@ -28,6 +30,14 @@ CLOCK_PHASE = 250e-12                  # slicer clocks mid-bit, as clkrx deliver
 # Edges from the third bit on, so the operating point's start is left out. The long runs give the
 # weakest codes, whose edges last longer than a bit, settled edges too.
 SETTLE = START + 2 * UI
+
+
+# The lane-held run sends one PRBS7 period after the lane's preamble, from this 1 GHz clock period on, and
+# reads the far-end edges of that period alone, as the lane does.
+LANE_FIRST_PERIOD = 2
+LANE_BITS = lane.PREAMBLE + lane.PERIOD + 2
+LANE_TAIL = 1.5e-9
+LANE_PROBES = ["v(far1)", "v(vdout)", "i(vm_pre)", "i(vm_drv)", "v(vdd_tx)", "v(vddq_tx)"]
 
 
 class BenchError(RuntimeError):
@@ -226,6 +236,116 @@ def figures(time, far, din, i_vdd, i_vddq, corner):
     return result
 
 
+# LANE-HELD EDGE
+
+def clock_rise(period):
+    """Start of the rise of clk_i in a 1 GHz period, as the lane's bench clock makes it."""
+    return 1e-9 + period * 1e-9
+
+
+def mux_inputs(prefix, bits, supply, ground):
+    """The last 2:1 stage's two inputs, each through a kit buffer, moving mid-phase while the other is sent.
+
+    The stage sends a while clk is high and b while it is low, so bit 2n goes on a and bit 2n+1 on b.
+    """
+    pairs = -(-len(bits) // 2)
+    padded = list(bits) + [0] * (2 * pairs - len(bits))
+    a_times = [clock_rise(LANE_FIRST_PERIOD + n) - 250e-12 for n in range(pairs)]
+    b_times = [clock_rise(LANE_FIRST_PERIOD + n) + 250e-12 for n in range(pairs)]
+    return [lane.pwl(f"{prefix}a", f"{prefix}asrc", a_times, [0] + padded[0::2]),
+            lane.pwl(f"{prefix}b", f"{prefix}bsrc", b_times, [0] + padded[1::2]),
+            f"x{prefix}abuf {prefix}a {prefix}asrc {supply} {ground} sg13g2_buf_1",
+            f"x{prefix}bbuf {prefix}b {prefix}bsrc {supply} {ground} sg13g2_buf_1"]
+
+
+def lane_patterns(phase=lane.RUN_PHASES[0]):
+    victim = prbs.phase(SEED, phase, LANE_BITS)
+    return victim, [prbs.phase(SEED, phase + shift, LANE_BITS) for shift in lane.AGGRESSOR_SHIFTS]
+
+
+def lane_stop():
+    return clock_rise(LANE_FIRST_PERIOD) + LANE_BITS * UI + LANE_TAIL
+
+
+def lane_held_body(code, switching=True):
+    """The lane's TX side around the victim: its rails, package and clock split, the clock pin, both neighbours
+    at the same code, and the last serialiser stage driving each txout, with the lane's slicer loads at the far
+    ends. With switching False the neighbours hold low.
+    """
+    victim, aggressors = lane_patterns()
+    if not switching:
+        aggressors = [[0] * LANE_BITS for _ in aggressors]
+    seg_nets = " ".join("txhi" if bit else "txlo" for bit in lane.bits_of(code, SEGMENTS))
+    lines = lane.rails_and_clocks() + lane.tx_clocks(False)
+    lines += ["", "* VICTIM"]
+    lines += mux_inputs("v", victim, "vdd_ser", "vss_tx")
+    lines += ["xvmux va vb clkd clkdb txhi vdout vdd_ser vss_tx ser_mux",
+              f"xdrv vdout txhi {seg_nets} near1 vdd_pre vddq_drv vss_tx txout",
+              "", "* AGGRESSORS"]
+    for index, (bits, near) in enumerate(zip(aggressors, ("near0", "near2"))):
+        prefix = f"a{index}"
+        lines += mux_inputs(prefix, bits, "vdd_tx", "vss_tx")
+        lines += [f"x{prefix}mux {prefix}a {prefix}b clkd clkdb txhi {prefix}dout vdd_tx vss_tx ser_mux",
+                  f"xdrv{prefix} {prefix}dout txhi {seg_nets} {near} vdd_tx vddq_tx vss_tx txout"]
+    lines += lane.clock_pin_and_channel(seg_nets)
+
+    # far-end loads as the lane's, with the victim's slicers clocked mid-bit by the bench
+    lines += [
+        "",
+        "* RX",
+        "rcfar cfar vss_rx 100k",
+        "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
+        f"vrclk rclksrc 0 pulse(0 {{vdd}} {clock_rise(0) + CLOCK_PHASE:.4g} 30p 30p 470p 1n)",
+        f"vrclkb rclkbsrc 0 pulse(0 {{vdd}} {clock_rise(0) + CLOCK_PHASE + UI:.4g} 30p 30p 470p 1n)",
+        "xrclk rclk rclksrc vdd_bench 0 sg13g2_buf_4",
+        "xrclkb rclkb rclkbsrc vdd_bench 0 sg13g2_buf_4",
+        "xsle far1 vref_rx rxlo rclk rxlo rxlo rxlo rxlo rxlo rxlo qe vdd_slc vss_rx slicer",
+        "xslo far1 vref_rx rxlo rclkb rxlo rxlo rxlo rxlo rxlo rxlo qo vdd_slc vss_rx slicer",
+        "xlde qle qe vdd_slc vss_rx sg13g2_inv_1",
+        "xldo qlo qo vdd_slc vss_rx sg13g2_inv_1",
+        f"cslpad0 far0 vss_rx {2 * lane.SLICER_PAD_PIN:.4g}",
+        f"cslpad2 far2 vss_rx {2 * lane.SLICER_PAD_PIN:.4g}",
+        *lane.CLKRX_START[:1],
+    ]
+    return "\n".join(lines)
+
+
+def lane_window(time, far, dout, corner):
+    """The far-end window of the PRBS7 period after the preamble, placed by the victim's own dout-to-far delay."""
+    first = clock_rise(LANE_FIRST_PERIOD) + lane.PREAMBLE * UI
+    found = delays(time, dout, far, corner.vdd, corner.vddq, first - UI)
+    delay = 0.5 * (found["delay_rise_ps"] + found["delay_fall_ps"]) * 1e-12
+    start = first + delay - UI / 2
+    stop = start + lane.PERIOD * UI
+    if stop > time[-1]:
+        raise BenchError(f"the run ends at {time[-1] * 1e9:.3g} ns, before the window's end at {stop * 1e9:.3g} ns")
+    return start, stop, found
+
+
+def lane_figures(time, waves, corner):
+    """Edge, delay and energy figures of the lane-held run, over one PRBS7 period."""
+    wave = dict(zip(LANE_PROBES, waves))
+    start, stop, found = lane_window(time, wave["v(far1)"], wave["v(vdout)"], corner)
+    inside = (time >= start) & (time <= stop)
+    edges = measure.edge_time(time[inside], wave["v(far1)"][inside], corner.vddq)
+    result = {"rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"], **found}
+    result["predriver_energy"] = measure.energy(time, wave["i(vm_pre)"], wave["v(vdd_tx)"], start, stop,
+                                                lane.PERIOD, source_branch=False)
+    result["driver_energy"] = measure.energy(time, wave["i(vm_drv)"], wave["v(vddq_tx)"], start, stop,
+                                             lane.PERIOD, source_branch=False)
+    return result
+
+
+def lane_held(corner, folder, code, switching=True):
+    """Figures of the lane-held run at one code."""
+    folder = Path(folder)
+    body = lane_held_body(code, switching) + lane.control(lane_stop(), "lane_held.txt", LANE_PROBES, lane.FAST_STEP)
+    text = spice.deck(f"txout in the lane's TX side at code {code}", corner, LANE_PARENTS, kit_cells() + "\n" + body)
+    spice.run("lane_held", text, folder)
+    time, waves = spice.read_wrdata(folder / "lane_held.txt", len(LANE_PROBES))
+    return lane_figures(time, waves, corner)
+
+
 # DRIVE STRENGTH
 
 def drive_resistance(corner, folder, code):
@@ -313,14 +433,15 @@ def characterise(corner, folder, whole=True):
     folder = Path(folder)
     stages, code = detector_code(corner, folder)
     result = {"stages": stages, "code": code}
+    if not whole:
+        result["own"] = lane_held(corner, folder / "own", code)
+        return result
+    with ThreadPoolExecutor(WORKERS) as pool:
+        own = pool.submit(lane_held, corner, folder / "own", code)
+        quiet = pool.submit(lane_held, corner, folder / "quiet", code, False)
+        result["own"], result["quiet"] = own.result(), quiet.result()
     slicer_cap = slicer_input_cap(corner, folder)
     result["slicer_cap_ff"] = slicer_cap * 1e15
-    own = sweep(corner, folder / "own", [code], True, slicer_cap, True, "txout_own")[code]
-    result["own"] = figures(*own, corner)
-    if not whole:
-        return result
-    quiet = sweep(corner, folder / "quiet", [code], False, slicer_cap, True, "txout_quiet")[code]
-    result["quiet"] = figures(*quiet, corner)
     result["codes"] = {each: figures(*wave, corner) for each, wave in split_sweep(corner, folder, CODES, slicer_cap).items()}
     result.update(drive_resistance(corner, folder, code))
     result.update(capacitances(corner, folder))
@@ -328,15 +449,39 @@ def characterise(corner, folder, whole=True):
     return result
 
 
+def lane_codes(corner, folder, codes):
+    """The lane-held edge at each of the given codes, two runs side by side."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = {code: pool.submit(lane_held, corner, Path(folder) / f"code{code}", code) for code in codes}
+        return {code: run.result() for code, run in runs.items()}
+
+
 def main():
-    whole = "--own" not in sys.argv[1:]
+    parser = argparse.ArgumentParser(description="txout into the channel")
+    parser.add_argument("--own", action="store_true", help="only the edge at the detector's own code")
+    parser.add_argument("--codes", type=int, nargs="+", choices=CODES, metavar="1..15",
+                        help="only the lane-held edge at these codes, without the detector")
+    arguments = parser.parse_args()
+    errors = (spice.SimulationError, BenchError, measure.MeasurementError, pvtmap.PvtMapError, detector.BenchError)
+    if arguments.codes:
+        try:
+            corner = spice.Corner()
+            found = lane_codes(corner, corner.folder, arguments.codes)
+        except errors as error:
+            print(f"txout: {error}", file=sys.stderr)
+            return 1
+        for code, edges in found.items():
+            print(f"rise_ps_code{code} = {edges['rise_ps']:.4g}")
+            print(f"fall_ps_code{code} = {edges['fall_ps']:.4g}")
+        return 0
+
     try:
         corner = spice.Corner()
-        result = characterise(corner, corner.folder, whole)
-    except (spice.SimulationError, BenchError, measure.MeasurementError, pvtmap.PvtMapError,
-            detector.BenchError) as error:
+        result = characterise(corner, corner.folder, not arguments.own)
+    except errors as error:
         print(f"txout: {error}", file=sys.stderr)
         return 1
+    whole = not arguments.own
 
     code = result["code"]
     own = result["own"]
