@@ -31,6 +31,19 @@ crossings:
 clean:
 	rm -rf build
 
+# LANE AT THE EDGE EXTREMES
+
+# Outside CI, one run at a time: each lane run takes two cores and 20 to 40 minutes.
+EXTREMES := build/signoff/lane-extremes
+
+.PHONY: lane-extremes
+
+lane-extremes:
+	signoff sim $(CONFIG) lane --corner fast --at temp=105 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ff_1v26_105c
+	signoff sim $(CONFIG) lane --corner fast --at temp=-40 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ff_1v26_m40c
+	signoff sim $(CONFIG) lane --corner slow --at temp=-40 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ss_1v26_m40c
+	signoff sim $(CONFIG) lane --corner slow --at temp=105 --at vdd=1.14 --at vddq=0.38 --out $(EXTREMES)/ss_1v14_105c
+
 # LOGIC
 
 .PHONY: logic reset-test training-trace
