@@ -21,10 +21,12 @@ module pvt_map (
   end
 
   // MAP
-  // Codes from txout sweeps into the channel at each corner and at ss cold and ff hot with low rails.
-  // The detector does not see temperature or VDDQ. Count 7 is set for the cold ss fall and the hot ss
-  // rise together, and counts 10 and 11 share a code to hold the hot ff die with low rails inside the
-  // edge window. Code 0 would leave the pad floating, so it is never used.
+  // Codes from the far-end edge of txout in the lane's TX side at ff, ss and tt, each at -40 and 105 C
+  // with both rails low and high. The detector does not see temperature or VDDQ, so each count must hold
+  // the hot rise and the cold fall of every die that gives it. The ff die with high rails counts 13 at
+  // both ends and takes code 6, and the ss die with low rails counts 7 at both ends and takes code 9.
+  // Count 9 takes code 8, because code 7 would slow the tt die with low rails at 105 C to 167 ps. Code 0
+  // would leave the pad floating, so it is never used.
   function automatic logic [3:0] units(input logic [4:0] stages);
     case (stages)
       5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5: units = 4'd15;
@@ -34,8 +36,7 @@ module pvt_map (
       5'd9:  units = 4'd8;
       5'd10: units = 4'd7;
       5'd11: units = 4'd7;
-      5'd12: units = 4'd6;
-      default: units = 4'd5;      // 13 to 16
+      default: units = 4'd6;      // 12 to 16
     endcase
   endfunction
 

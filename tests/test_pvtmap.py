@@ -15,7 +15,7 @@ def word(stages):
 # MAP
 
 @pytest.mark.parametrize("stages, code", [(0, 15), (5, 15), (6, 11), (7, 9), (8, 8), (9, 8), (10, 7), (11, 7),
-                                          (12, 6), (13, 5), (16, 5)])
+                                          (12, 6), (13, 6), (16, 6)])
 def test_map(stages, code, tmp_path):
     assert code_from_therm(word(stages), tmp_path) == code
 
@@ -70,8 +70,8 @@ def test_one_stage_move_applies_on_the_64th_read(tmp_path):
 
 
 def test_one_stage_move_down_applies_on_the_64th_read(tmp_path):
-    reset, codes = run_reads([word(13)] + [word(12)] * HOLD, tmp_path)
-    assert codes == [5] * HOLD + [6]
+    reset, codes = run_reads([word(12)] + [word(11)] * HOLD, tmp_path)
+    assert codes == [6] * HOLD + [7]
 
 
 def test_interrupted_move_starts_counting_again(tmp_path):
@@ -99,7 +99,8 @@ def test_count_held_at_a_shared_code_moves_the_band(tmp_path):
     ([10, 8], 7, 8),                          # two stages, 0111 to 1000
     ([9] + [10] * HOLD, 8, 7),                # one stage held, 1000 to 0111
     ([7, 5], 9, 15),                          # 1001 to 1111
-    ([13, 11], 5, 7),                         # 0101 to 0111
+    ([13, 11], 6, 7),                         # 0110 to 0111
+    ([13, 8], 6, 8),                          # 0110 to 1000
 ])
 def test_code_change_is_old_or_new_for_one_cycle(reads, old, new, tmp_path):
     reset, trace = run_trace([word(stages) for stages in reads], tmp_path)
