@@ -230,3 +230,56 @@ def test_lane_held_deck_uses_the_lane_rails_and_both_neighbours():
     quiet = txout.lane_held_body(6, switching=False)
     assert "va0a a0asrc 0 pwl(0.00000e+00 0)" in quiet
     assert "va0a a0asrc 0 pwl(0.00000e+00 0)" not in text
+
+
+def test_characterise_runs_the_lane_held_deck_switching_and_quiet(monkeypatch, tmp_path):
+    calls = []
+
+    def held(corner, folder, code, switching=True):
+        calls.append((folder.name, code, switching))
+        return {"rise_ps": 120.0 if switching else 110.0}
+
+    monkeypatch.setattr(txout, "detector_code", lambda corner, folder: (13, 6))
+    monkeypatch.setattr(txout, "lane_held", held)
+    monkeypatch.setattr(txout, "slicer_input_cap", lambda corner, folder: 8e-15)
+    monkeypatch.setattr(txout, "split_sweep", lambda corner, folder, codes, cap: {})
+    monkeypatch.setattr(txout, "drive_resistance", lambda corner, folder, code: {"ron_pd": 60.0})
+    monkeypatch.setattr(txout, "capacitances", lambda corner, folder: {})
+    monkeypatch.setattr(txout, "high_impedance", lambda corner, folder: {})
+    result = txout.characterise(corner(), tmp_path)
+    assert sorted(calls) == [("own", 6, True), ("quiet", 6, False)]
+    assert result["own"]["rise_ps"] == 120.0 and result["quiet"]["rise_ps"] == 110.0
+
+    calls.clear()
+    result = txout.characterise(corner(), tmp_path, whole=False)
+    assert calls == [("own", 6, True)] and "quiet" not in result
+
+
+def test_main_prints_the_own_edge_and_fails_on_a_bench_error(monkeypatch, capsys, tmp_path):
+    here = SimpleNamespace(name="fast", vdd=1.26, vddq=0.42, folder=tmp_path)
+    monkeypatch.setattr(txout.spice, "Corner", lambda: here)
+    monkeypatch.setattr(txout, "characterise", lambda corner, folder, whole: {
+        "stages": 13, "code": 6, "own": {"rise_ps": 134.5, "fall_ps": 151.3}})
+    monkeypatch.setattr(txout.sys, "argv", ["txout", "--own"])
+    assert txout.main() == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert "edge_time_ps = 134.5" in printed and "edge_time_ps = 151.3" in printed
+    assert "fall_ps = 151.3" in printed and "code = 6" in printed
+
+    def broken(*args):
+        raise txout.BenchError("no far-end rise follows a din rise")
+
+    monkeypatch.setattr(txout, "characterise", broken)
+    assert txout.main() == 1
+    assert "no far-end rise" in capsys.readouterr().err
+
+
+def test_main_with_codes_prints_each_code(monkeypatch, capsys, tmp_path):
+    here = SimpleNamespace(name="slow", vdd=1.26, vddq=0.42, folder=tmp_path)
+    monkeypatch.setattr(txout.spice, "Corner", lambda: here)
+    monkeypatch.setattr(txout, "lane_held", lambda corner, folder, code: {"rise_ps": 100.0 + code,
+                                                                          "fall_ps": 90.0 + code})
+    monkeypatch.setattr(txout.sys, "argv", ["txout", "--codes", "7", "8"])
+    assert txout.main() == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert {"rise_ps_code7 = 107", "fall_ps_code7 = 97", "rise_ps_code8 = 108", "fall_ps_code8 = 98"} <= set(printed)
