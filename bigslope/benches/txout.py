@@ -289,7 +289,7 @@ def lane_held_body(code, switching=True):
                   f"xdrv{prefix} {prefix}dout txhi {seg_nets} {near} vdd_tx vddq_tx vss_tx txout"]
     lines += lane.clock_pin_and_channel(seg_nets)
 
-    # far-end loads as the lane's, with the victim's slicers clocked mid-bit by the bench
+    # the lane's far-end loads, with a bench clock on the victim's slicers
     lines += [
         "",
         "* RX",
@@ -475,13 +475,13 @@ def main():
             print(f"fall_ps_code{code} = {edges['fall_ps']:.4g}")
         return 0
 
+    whole = not arguments.own
     try:
         corner = spice.Corner()
-        result = characterise(corner, corner.folder, not arguments.own)
+        result = characterise(corner, corner.folder, whole)
     except errors as error:
         print(f"txout: {error}", file=sys.stderr)
         return 1
-    whole = not arguments.own
 
     code = result["code"]
     own = result["own"]
