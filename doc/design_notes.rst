@@ -55,6 +55,187 @@ Driver (txout)
 * Every code in the map keeps its source resistance below the 99 ohm riser of 2.6 Z0 (code 7 at typical is
   83 ohm pull-down, 84 ohm pull-up).
 
+Edge at the extremes
+~~~~~~~~~~~~~~~~~~~~
+
+The detector counts 13 stages at ff with 1.26 V at both -40 and 105 C, and the lane there fell in 186.4 ps at
+code 5 (rise 165.2, 254 bits, 0 errors; ``/work/runs/edgemap/lane_ff_1v26_105c_old``, schematic). Bench
+``txout_own`` read the same point at 144.9/166.9 ps, so the crossing rows were judged on a bench 15 to 20 ps
+faster than the lane.
+
+* The old bench drove txout from a kit buffer on ideal rails and read 26 bits. In the lane the TX rails ring
+  through the package (``vddq_tx`` moves between 0.386 and 0.453 V in the run above), and the far-end edges of
+  one PRBS7 period spread widely (rises from 142 to 190 ps between the 10th and 90th percentiles), so the
+  median of a short pattern is not the median of the period.
+* The bench now builds the lane's TX side around the victim from the lane's own deck functions: the package
+  and on-die supply, both clock splits with the clock pin, the tie cells, the last 2:1 serialiser stage
+  (``ser_mux``) driving each txout from the real clock split, both neighbours at the same code with the lane's
+  PRBS7 phases, and the lane's far-end loads. It reads one PRBS7 period after the lane's 16-bit preamble with
+  the lane's solver settings. A run costs 7 to 10 CPU minutes. The whole ``txout`` bench runs it twice (own
+  code with the neighbours switching and quiet), and the short deck stays for the code sweep and the other
+  figures.
+
+Agreement of the lane-held bench with the lane (schematic, median rise/fall in ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - Lane
+     - Bench
+   * - ff, 1.26/0.42 V, 105 C
+     - 5
+     - 165.2 / 186.4 (``lane_ff_1v26_105c_old``)
+     - 164.3 / 186.9 (``own_ff_1v26_105c_code5``)
+   * - ss, 1.26/0.42 V, -40 C
+     - 8
+     - 121.2 / 100.4 (``lane_ss_1v26_m40c_new``)
+     - 120.4 / 100.8 (``codes/ss_1v26_m40c_c8``)
+   * - ff, 1.26/0.42 V, 105 C
+     - 6
+     - 135.2 / 151.1 (``lane_ff_1v26_105c_new``)
+     - 134.5 / 151.3 (``codes/ff_1v26_105c_c6``)
+
+Run folders are under ``/work/runs/edgemap``. The detector's short run at each end of temperature and rails
+(``detector_sweep``, schematic) gives these counts. The detector runs on VDD alone, so VDDQ does not move
+them, and no count moves between -40 and 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 1.14 V, -40 C
+     - 1.14 V, 105 C
+     - 1.26 V, -40 C
+     - 1.26 V, 105 C
+   * - ff
+     - 11
+     - 11
+     - 13
+     - 13
+   * - tt
+     - 9
+     - 9
+     - 11
+     - 11
+   * - ss
+     - 7
+     - 7
+     - 9
+     - 9
+
+The lane-held bench at the codes that decide the map (``codes/POINT_cCODE``, schematic, VDDQ 0.38 V with
+1.14 V and 0.42 V with 1.26 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Count
+     - Code
+     - Rise / fall (ps)
+   * - ff, 1.26 V, -40 C
+     - 13
+     - 6
+     - 111.4 / 111.9
+   * - ff, 1.26 V, 105 C
+     - 13
+     - 6
+     - 134.5 / 151.3
+   * - ff, 1.14 V, -40 C
+     - 11
+     - 7
+     - 125.0 / 115.1
+   * - ff, 1.14 V, 105 C
+     - 11
+     - 7
+     - 138.9 / 147.0
+   * - ss, 1.26 V, -40 C
+     - 9
+     - 8
+     - 120.4 / 100.8
+   * - ss, 1.26 V, -40 C
+     - 9
+     - 7
+     - 142.6 / 119.6
+   * - ss, 1.26 V, 105 C
+     - 9
+     - 7
+     - 157.0 / 157.7
+   * - tt, 1.14 V, 105 C
+     - 9
+     - 7
+     - 167.1 / 166.6
+
+* Counts 12 to 16 now take code 6 rather than 5 (counts 13 to 16). Code 6 holds the ff die with high rails
+  at both ends of temperature, from 111.4 ps cold to 151.3 ps hot, so one code is enough there and a
+  detector that sees temperature (C8) is not needed for ff. Such a detector would need a new sensing stage in
+  ``pvtdet``, and the map change needs no circuit change.
+* Count 9 keeps code 8. Code 7 would centre the ss die with high rails cold (119.6 ps fall), but count 9
+  also comes from the tt die with low rails, which then rises in 167.1 ps at 105 C, and a slower sf die
+  would pass 170. Code 8 leaves the cold ss fall at 100.8 ps on the bench (100.4 in the lane), less than
+  1 ps inside the floor. This is the narrowest margin of the map, and a detector stage that tracks an NMOS
+  in triode, or one that sees temperature, is the way to widen it.
+* The crossing rows ``edge_time_ff_hot`` and ``edge_time_ss_cold`` now sit at ff, 1.26/0.42 V, 105 C and
+  ss, 1.26/0.42 V, -40 C on the lane-held ``txout_own``, the slowest and the fastest edge that the sweep
+  shows. ``make lane-extremes`` runs the lane at those two points and at ff, 1.26 V, -40 C (the strongest
+  ff driver) and ss, 1.14 V, 105 C (the weakest driver of all, the slow corner), one at a time.
+* Only counts of 13 and more change code. Of the crossings in ``benches/crossings.toml`` whose counts are
+  recorded, only ``ff_wcs`` (13) is one, and the lane-held bench was not run at the crossings with the new
+  map.
+* The ss die with low rails (count 7, code 9) was not rerun on the lane-held bench. The lane at the slow
+  corner gave 165.1/142.3 ps at code 9 (run of commit f6a2c21 in Lane run time below), 4.9 ps inside the
+  ceiling, and the old bench's 142/105 ps at ss, 1.14 V, -40 C would read about 15 to 20 ps slower in the
+  lane.
+
+Lane runs at the extremes (``signoff sim signoff/bigslope.toml lane --corner CORNER --at temp=T --at vdd=V
+--at vddq=Q``, schematic, two PRBS7 runs of 127 compared bits each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.26/0.42 V, 105 C, old map
+     - ff, 1.26/0.42 V, 105 C
+     - ss, 1.26/0.42 V, -40 C
+   * - Run folder
+     - ``lane_ff_1v26_105c_old``
+     - ``lane_ff_1v26_105c_new``
+     - ``lane_ss_1v26_m40c_new``
+   * - Stages, code
+     - 13, 5
+     - 13, 6
+     - 9, 8
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+   * - Edge, rise / fall (ps)
+     - 165.2 / 186.4
+     - 135.2 / 151.1
+     - 121.2 / 100.4
+   * - Eye height (mV), width (UI)
+     - 313.9, 0.866
+     - 341.8, 0.877
+     - 369.2, 0.914
+   * - Sampling offset, even / odd (UI)
+     - -0.028 / -0.016
+     - -0.018 / -0.011
+     - -0.029 / -0.077
+   * - Energy (pJ a bit)
+     - 0.899
+     - 0.909
+     - 0.835
+   * - rx_skew setting
+     - 27
+     - 28
+     - 19
+   * - CPU seconds a simulated bit
+     - 4.05
+     - 4.50
+     - 5.33
+
 Detector (pvtdet)
 -----------------
 
