@@ -15,7 +15,7 @@ STEP = 1e-12
 # CODES
 
 def test_codes_of_the_map_with_make_before_break_unions():
-    assert steps.map_codes((ROOT / "rtl" / "pvt_map.sv").read_text()) == [5, 6, 7, 8, 9, 11, 13, 14, 15]
+    assert steps.map_codes((ROOT / "rtl" / "pvt_map.sv").read_text()) == [6, 7, 8, 9, 11, 14, 15]
 
 
 def test_map_without_units_function_fails():

@@ -53,8 +53,7 @@ module bsl_tx_tb;
       7:       units = 4'd9;
       8, 9:    units = 4'd8;
       10, 11:  units = 4'd7;
-      12:      units = 4'd6;
-      default: units = 4'd5;
+      default: units = 4'd6;
     endcase
   endfunction
 
