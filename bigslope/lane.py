@@ -38,11 +38,9 @@ CODE_KEYS = ("segment_code", "stages", "trim_even", "trim_odd", "rx_skew", "rang
 def logic_codes(corner, folder):
     """The segment code, both victim slicers' trims and rx_skew that the logic found in its training run on the
     model at this corner, with the parameter set of that run."""
-    from . import lane_standin, model
+    from . import model
 
-    codes = check_codes(model.train(corner, folder))
-    codes["params"] = lane_standin.full_set(codes["params"], corner)
-    return codes
+    return check_codes(model.train(corner, folder))
 
 
 def check_model(codes, setting):
