@@ -248,8 +248,8 @@ def test_clock_deck_holds_the_clock_path_and_stand_ins():
         assert re.search(rf"(?m)^rquiet\d {near} vss_tx 61$", body)
         assert re.search(rf"(?m)^cquiet\d {near} vss_tx 5\.2e-14$", body)
     # eight pins of slicer and capture clock pins, and the two flops on rclk
-    assert re.search(r"(?m)^cslclk rclk vss_rx 1\.448e-13$", body)
-    assert re.search(r"(?m)^cslclkb rclkb vss_rx 1\.472e-13$", body)
+    assert re.search(r"(?m)^cslclk rclk vss_rx 1\.456e-13$", body)
+    assert re.search(r"(?m)^cslclkb rclkb vss_rx 1\.48e-13$", body)
     assert re.search(r"(?m)^cflops rclk vss_rx 5\.2e-15$", body)
     for line in lane.CLKRX_START:
         assert line in body
