@@ -61,7 +61,7 @@ EXTREMES := build/signoff/lane-extremes
 
 .PHONY: lane-extremes
 
-lane-extremes:
+lane-extremes: setup
 	signoff sim $(CONFIG) lane --corner fast --at temp=105 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ff_1v26_105c
 	signoff sim $(CONFIG) lane --corner fast --at temp=-40 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ff_1v26_m40c
 	signoff sim $(CONFIG) lane --corner slow --at temp=-40 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ss_1v26_m40c

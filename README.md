@@ -61,18 +61,23 @@ pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the typical lane: characterisation, clock search, then the fast transistor deck, printing its figures |
+| `make lane` | the typical lane: the blocks characterised at the corner, the logic trained on the model made from them, then the transistor deck on the logic's codes, printing its figures and the model against the transistors |
 | `make check` | the tests (pytest) |
 | `make setup` | the Python packages of `requirements.txt`, installed only when one fails to import |
+| `make model CORNER=slow` | bench model at one corner: the characterisation, the logic's cases on the model made from it, the long run |
 | `make lane-reference` | the reference deck at typical: every part as transistors, fine time step |
+| `make lane-neighbours` | the lane at slow with the aggressors quiet and with them switching as the victim's complement |
+| `make lane-extremes` | the lane at ff and ss, each at its weakest and strongest drive |
+| `make budget` | energy by block and the eye margins from the lane's runs at each corner |
 | `make bench BENCH=txout CORNER=slow` | one bench at one corner |
 | `make crossings` | the block benches at the crossed corners of `benches/crossings.toml` |
 | `make signoff` | `signoff run signoff/bigslope.toml`, the whole sign-off |
 | `make plots` | the channel-loss and eye plots in `doc/` |
-| `make logic` | the logic bench: both controllers on the real-number models, every case |
+| `make margin-scan LANE_SETTING=N` | `doc/margin_scan.png` from bench model at typical, with the lane's setting marked |
+| `make training-trace` | `doc/training_trace.png` from the `from_reset` case of bench model at typical |
+| `make logic` | the logic bench: both controllers on the committed real-number models, every case |
 | `make reset-test` | the reset test of `bsl_ctrl` in Icarus |
-| `make training-trace` | the `from_reset` case again on Icarus and `doc/training_trace.png` from its trace |
-| `python3 -m bigslope.model_params` | the model's parameters from block benches at typical, slow and fast, into `model/params.svh` |
+| `python3 -m bigslope.model_params --sets CORNER=FILE` | the committed `model/params.svh` for bench logic, from the `sets.json` of bench characterise's runs |
 
 Every make target that runs Python runs `make setup` first, so a fresh clone needs no other step. When a
 package is missing, setup installs `requirements.txt` with pip into a venv in `build/venv` that also sees the
