@@ -359,8 +359,10 @@ def report(bench, params_text, lines=None):
             lines.append(f"rx_skew_{lower} = {skew & 0x7F}")
             lines.append(f"trims die {die}, slicers 0 to 15 (positive lowers the threshold): "
                          + " ".join(str(value) for value in trims(words)))
-        else:
+        elif training.result.passed:
             problems.append(f"die {die}: no register line in from_reset")
+        else:
+            lines.append(f"die {die}: no register line, because from_reset failed")
         if die in training.result.chosen:
             _, low, high, at_end = training.result.chosen[die]
             lines.append(f"range_low_{lower} = {low}")
@@ -384,7 +386,9 @@ def report(bench, params_text, lines=None):
     noise = figure(lines, "noise_mv", lambda: read_sets(params_text)[bench.index]["constants"]["NOISE_MV"],
                    problems)
     jitter = figure(lines, "jitter_ps", lambda: corner_value(params_text, "jitter_ps", bench.index), problems)
-    if long_run is not None and noise is not None and jitter is not None:
+    if long_run is not None and long_run[0] == 0 and not readouts["long_run"].result.passed:
+        lines.append("error_rate_estimate: none, because the long run decided no bits")
+    elif long_run is not None and noise is not None and jitter is not None:
         rate = figure(lines, "error_rate_estimate", lambda: error_rate_bound(long_run[1], long_run[0]), problems)
         if rate is not None:
             lines.append(f"error_rate_estimate is the {CONFIDENCE * 100:.0f} percent upper bound from {long_run[1]} "

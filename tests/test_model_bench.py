@@ -232,3 +232,17 @@ def test_cases_use_the_compiled_variants():
     assert "+nominal_slicers" not in model.CASES["from_reset"].plusargs
     assert any(arg.startswith("+long_words=") for arg in model.CASES["long_run"].plusargs)
     assert 2 * model.LONG_WORDS * 128 >= 1_000_000
+
+
+def test_failed_training_is_a_figure_not_a_lost_run():
+    lanes_down = LANES_CLEAN.replace("ready=1", "ready=0")
+    lines, problems = report_bench({
+        "from_reset": parse_output("from_reset", case_log("from_reset", lanes_down, "FAIL failures=1", 0), 0),
+        "overrange": parse_output("overrange", case_log("overrange", lanes_down, "FAIL failures=1", 0), 0),
+        "long_run": parse_output("long_run", case_log("long_run", lanes_down, "FAIL failures=1", 0), 0),
+    })
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert problems == []
+    assert figures["train_failures"] == "16" and figures["overrange_flagged"] == "0"
+    assert figures["long_bits"] == "0" and "error_rate_estimate" not in figures
+    assert "die A: no register line, because from_reset failed" in lines
