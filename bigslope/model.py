@@ -382,7 +382,10 @@ def report(bench, params_text, lines=None):
     if long_run is not None:
         bits, errors = long_run
         lines.append(f"long_bits = {bits}")
-        lines.append(f"long_errors = {errors}")
+        if bits > 0:
+            lines.append(f"long_errors = {errors}")
+        else:
+            lines.append("long_errors: none counted, because the long run decided no bits")
     noise = figure(lines, "noise_mv", lambda: read_sets(params_text)[bench.index]["constants"]["NOISE_MV"],
                    problems)
     jitter = figure(lines, "jitter_ps", lambda: corner_value(params_text, "jitter_ps", bench.index), problems)

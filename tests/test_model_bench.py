@@ -244,5 +244,5 @@ def test_failed_training_is_a_figure_not_a_lost_run():
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert problems == []
     assert figures["train_failures"] == "16" and figures["overrange_flagged"] == "0"
-    assert figures["long_bits"] == "0" and "error_rate_estimate" not in figures
+    assert figures["long_bits"] == "0" and "error_rate_estimate" not in figures and "long_errors" not in figures
     assert "die A: no register line, because from_reset failed" in lines
