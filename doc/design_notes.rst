@@ -1283,6 +1283,22 @@ own time from the edge. There attempt 5 sampled at about -3 ps at ss and 105 C a
 (falling) at ss and -40 C, and a 4 um gate resistor moved the sample 10 to 15 ps later, so the bench design
 took 6 um.
 
+Trim range of the sampled slicer at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sampling switches the reference-side bank raises the threshold by only 16.9 mV at slow (32 mV
+before), against 34.4 mV for the pad-side bank. Bench model draws every model slicer's offset with the assumed
+9.6 mV sigma, so at slow the raise range is 1.8 sigma, and in the clean-clone CI run of commit d6ea828 (model)
+die A's calibration ended in FAIL(CAL_RANGE) at 2.9 us in from_reset, overrange, long_run and rail_step. The
+scan-cold case, which trains on the ss set at -40 C (raise range 46.9 mV), passed. The lane itself trains on
+nominal slicers and is not affected.
+
+* Attempt 1, the reference bank's gates from 0.38 to 0.56 um long and the balancing dummy on ``dpad`` from 3.7 to
+  9.3 um: bench slicer_search at slow stopped at its first check, the slicer reading +20 and -20 mV wrongly in
+  three of seven cycles (``/work/runs/lead/search_slow_l56``, schematic). Not kept. The dummy's gate, now three
+  times larger, loads ``dpad`` with about 6 fF more than ``dref`` sees while both banks are off, which is the
+  likely cause, and a bank whose area is balanced without one long gate is the next step.
+
 RX clock: even and odd edges, and the cold start (clkrx)
 --------------------------------------------------------
 
