@@ -1295,9 +1295,8 @@ nominal slicers and is not affected.
 
 * Attempt 1, the reference bank's gates from 0.38 to 0.56 um long and the balancing dummy on ``dpad`` from 3.7 to
   9.3 um: bench slicer_search at slow stopped at its first check, the slicer reading +20 and -20 mV wrongly in
-  three of seven cycles (``/work/runs/lead/search_slow_l56``, schematic). Not kept. The dummy's gate, now three
-  times larger, loads ``dpad`` with about 6 fF more than ``dref`` sees while both banks are off, which is the
-  likely cause, and a bank whose area is balanced without one long gate is the next step.
+  three of seven cycles (``/work/runs/lead/search_slow_l56``, schematic). Not kept. The cause was not traced;
+  the dummy's gate, now 2.5 times longer, is the largest change on ``dpad``.
 
 RX clock: even and odd edges, and the cold start (clkrx)
 --------------------------------------------------------
