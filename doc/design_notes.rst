@@ -2224,6 +2224,32 @@ Every figure below names the run that made it. Transistor figures are from the s
 with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
 from the logic bench, which runs the RTL on the real-number models.
 
+Lane and controller, CI run of commit 1377f03
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last run in which the lane took its segment code from a Python map, its slicer trim from a Python search
+and ``rx_skew`` from a geometric search of its own eye, with the StrongARM slicer before its sampling switches.
+The clean-clone run took 1578 s on the 8-core machine and ended SIGNOFF OPEN; 401 tests passed, and 25 of 40
+spec items passed.
+
+====================================================================  ==========================  ===============  ===============  ====================================  ========================================================  =============
+Figure                                                                Typical                     Slow             Fast             Limit                                 Run                                                       From
+====================================================================  ==========================  ===============  ===============  ====================================  ========================================================  =============
+Detector stages, segment code                                         10, 7                       7, 9             13, 5                                                  CI run of 1377f03, bench lane                             schematic
+rx_skew setting, passing range (settings, UI)                         28, 29, 0.94                32, 17, 0.85     36, 46, 0.94                                           CI run of 1377f03, bench lane                             schematic
+PRBS7 errors, bits compared                                           0 of 254                    0 of 254         0 of 254         0, at least 254                       CI run of 1377f03, bench lane                             schematic
+Far-end edge, rise / fall (ps)                                        137 / 126                   165 / 142        137 / 138        100 to 170                            CI run of 1377f03, bench lane                             schematic
+Eye height (mV), width (UI)                                           337, 0.91                   305, 0.86        345, 0.88        at least 150 and 0.6 at slow          CI run of 1377f03, bench lane                             schematic
+Sampling offset, even / odd slicer (UI)                               -0.022 / -0.045             -0.016 / -0.073  -0.025 / -0.032  within 0.15                           CI run of 1377f03, bench lane                             schematic
+Sampling offset with the rails split, worst (UI)                      -0.027                      -0.045           -0.050           within 0.15                           CI run of 1377f03, bench clockpath                        schematic
+Energy (pJ a bit)                                                     0.78                        0.70             0.88             at most 1.5 at typical (stretch 1.0)  CI run of 1377f03, bench lane                             schematic
+CPU seconds a simulated bit, each process                             4.2                         3.6              5.1                                                    CI run of 1377f03, bench lane                             schematic
+Logic bench failures, bits checked                                    0, 5626112                                                    0, at least 80000                     CI run of 1377f03, bench logic                            model
+Overrange case ends in FAIL(CAL_RANGE)                                1                                                             1                                     CI run of 1377f03, bench logic                            model
+from_reset: READY on die A / B (us), rx_skew setting (passing range)  74.2 / 74.1, 24 (12 to 35)                                                                          bench logic on 5b7978f, ``/work/runs/logicvl/vl_bench2``  model
+Output bits unknown after reset, of 383                               0                                                             0                                     reset test, ``/work/runs/trainfix/reset``                 RTL on Icarus
+====================================================================  ==========================  ===============  ===============  ====================================  ========================================================  =============
+
 Lane, CI run of commit 8e6a464
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -92,30 +92,53 @@ kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on I
 
 ## Results
 
-Each row holds the newest figure and the run that made it, and the last column says whether it comes from the
-schematic or the model. Schematic figures are from transistor blocks with junction areas and estimated wire
-loads, the channel model, and no layout. Model figures are from the logic bench, which runs the RTL on the
-real-number models, and the reset test runs the RTL alone. The lane compares 254 bits a corner, which proves
-no low error rate. Earlier runs and their accounts are kept in `doc/design_notes.rst` (Run history).
+Every figure below comes from the clean-clone CI run of commit d6ea828 (`.ci/run` on a fresh clone, 8 cores),
+and the last column says whether it comes from the schematic or the model. Schematic figures are from
+transistor blocks with junction areas and estimated wire loads, the channel model, and no layout. Model figures
+are from the real-number models with parameters characterised at the same corner in the same bench run. The
+lane compares 254 bits a corner, which proves no low error rate, and a rate from the model is an estimate with
+the noise and jitter that the model assumes.
 
-| Figure | Typical | Slow | Fast | Limit | Run | From |
-|---|---|---|---|---|---|---|
-| Detector stages, segment code | 10, 7 | 7, 9 | 13, 5 | | CI run of 1377f03, bench lane | schematic |
-| rx_skew setting, passing range (settings, UI) | 28, 29, 0.94 | 32, 17, 0.85 | 36, 46, 0.94 | | CI run of 1377f03, bench lane | schematic |
-| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | CI run of 1377f03, bench lane | schematic |
-| Far-end edge, rise / fall (ps) | 137 / 126 | 165 / 142 | 137 / 138 | 100 to 170 | CI run of 1377f03, bench lane | schematic |
-| Eye height (mV), width (UI) | 337, 0.91 | 305, 0.86 | 345, 0.88 | at least 150 and 0.6 at slow | CI run of 1377f03, bench lane | schematic |
-| Sampling offset, even / odd slicer (UI) | -0.022 / -0.045 | -0.016 / -0.073 | -0.025 / -0.032 | within 0.15 | CI run of 1377f03, bench lane | schematic |
-| Sampling offset with the rails split, worst (UI) | -0.027 | -0.045 | -0.050 | within 0.15 | CI run of 1377f03, bench clockpath | schematic |
-| Energy (pJ a bit) | 0.78 | 0.70 | 0.88 | at most 1.5 at typical (stretch 1.0) | CI run of 1377f03, bench lane | schematic |
-| CPU seconds a simulated bit, each process | 4.2 | 3.6 | 5.1 | | CI run of 1377f03, bench lane | schematic |
-| Logic bench failures, bits checked | 0, 5626112 | | | 0, at least 80000 | CI run of 1377f03, bench logic | model |
-| Overrange case ends in FAIL(CAL_RANGE) | 1 | | | 1 | CI run of 1377f03, bench logic | model |
-| from_reset: READY on die A / B (us), rx_skew setting (passing range) | 74.2 / 74.1, 24 (12 to 35) | | | | bench logic on 5b7978f, `/work/runs/logicvl/vl_bench2` | model |
-| Output bits unknown after reset, of 383 | 0 | | | 0 | reset test, `/work/runs/trainfix/reset` | RTL on Icarus |
+At each corner the lane characterises its blocks, trains the logic on the model made from them (slicers at
+their nominal offset), and runs the transistor deck on the codes that the logic found: the segment code, both
+victim slicers' trims and `rx_skew`.
 
-The clean-clone CI run of commit 1377f03 took 1578 s on the 8-core machine and ended SIGNOFF OPEN, with every
-failure on the pending list. 401 tests passed, and 25 of 40 spec items passed.
+| Figure | Typical | Slow | Fast | Limit | From |
+|---|---|---|---|---|---|
+| Detector stages, segment code | 10, 7 | 7, 9 | 13, 6 | | schematic |
+| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 57 (45 to 68) | 0, 0, 13 (7 to 19) | 0, 0, 36 (16 to 56) | | model |
+| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
+| Far-end edge, rise / fall (ps) | 140.1 / 128.9 | 168.4 / 145.6 | 113.2 / 114.2 | 100 to 170 | schematic |
+| Eye at the slicer input, height (mV), width (UI) | 332.8, 0.909 | 301.5, 0.862 | 364.8, 0.905 | at least 150 and 0.6 at slow | schematic |
+| Sampling offset at the logic's setting, even / odd (UI) | -0.026 / -0.050 | -0.021 / -0.078 | -0.043 / -0.054 | within 0.15 | schematic |
+| Odd slicer clock less half a period after the even one, slicer pins (ps) | -15.4 | -33.1 | -8.3 | within 20 (open) | schematic |
+| Energy (pJ a bit) | 0.823 | 0.688 | 0.899 | at most 1.5 at typical (stretch 1.0) | schematic |
+| Model against transistors: eye height, edge time (percent) | 4.0, 2.1 | 4.6, 2.2 | 3.3, 3.3 | at most 20 | model and schematic |
+| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.035 / 0.031, 1.9 | 0.034 / 0.034, 4.9 | 0.026 / 0.026, 2.7 | 0.05, 10 | model and schematic |
+| Slicer decision delay after its clock edge (ps) | 7.9 | 3.1 | 7.3 | at most 40 (18.3 at ss, 1.14 V, -40 C) | schematic |
+| Logic on the model: lanes failing to train, overrange flagged | 0, 1 | 16, 0 (open) | 0, 1 | 0, 1 | model |
+| Long run on the model: bits, errors, rate estimate | 1198336, 0, 2.5e-6 | not run (open) | 1198336, 0, 2.5e-6 | at least 10^6, 0 | model |
+| Noise and jitter assumed (mV rms, ps rms) | 3, 11.7 | 3, 19.4 | 3, 7.1 | | model |
+| Edge at the extremes, rise / fall (ps) | | 123.0 / 102.9 (1.26 V, -40 C) | 137.3 / 155.5 (1.26 V, 105 C) | 100 to 170 | schematic, txout_own |
+| CPU seconds a simulated bit, each PRBS7 process | 3.5 | 3.1 | 4.9 | | schematic |
+
+The error-rate estimate is the 95 percent upper bound for 0 errors in 1198336 decisions on the model, with the
+noise and jitter of the table. At slow the model's calibration ends in FAIL(CAL_RANGE), because the sampled
+slicer's raise range there (16.9 mV) is 1.8 times the assumed 9.6 mV offset sigma (`signoff/pending`). The
+logic bench (committed parameters, typical) printed `failures = 0`, `bits_checked = 5502976` and
+`overrange_flagged = 1`, and the reset test found 0 unknown bits of 383 (RTL on Icarus).
+
+Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.142, capture 0.062,
+local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.200, 0.823 in all.
+
+The run took 3142 s and 22085 CPU seconds (368 CPU minutes) and ended with 32 of 47 spec items passed and the
+logic fault caught; its tests had one failure, a stale slicer clock charge in a lane test, mended in the next
+commit. The lane at each corner took 3000 to 4100 CPU seconds, of which about 1600 went to its characterisation,
+and bench model 1740 (typical), 3400 (slow, with the scan-cold set) and about 1900 (fast).
+
+![Errors against rx_skew, bench model at typical (model)](doc/margin_scan.png)
+
+![Training trace, bench model at typical (model)](doc/training_trace.png)
 
 ## Documents
 
