@@ -258,10 +258,11 @@ Fourth review: the fixes
      - serious
      - The trim spans one UI plus an eye width at the fast RX die; a late clock moves on to the next eye.
      - The lane's clock search prints the range at each corner (1014 ps at fast, mean step 27.2 ps at slow).
-       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. Bench
-       ``model`` trains with TX and RX from ff and ss both ways, each die on parameters made fresh at its own
-       corner, and prints the chosen setting and whether it hit an end of the range. The bench's row on its
-       cases holds any failure. Logic bench case ``corners`` runs the same pairs on the committed sets.
+       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. Logic
+       bench case ``corners`` runs TX and RX from ss and ff both ways on the committed sets. The same pairs on
+       sets made fresh at both process corners in one run of bench ``model`` are not built, because a second
+       process's characterisation costs about 1600 CPU seconds more a corner (``signoff/pending``,
+       ``case_skew_dies``).
    * - D3
      - Model errors go straight into the transistor rows.
      - serious
@@ -271,8 +272,9 @@ Fourth review: the fixes
      - The lane's rows on the logic's codes at every corner: the model's detector count equal to the lane's,
        each slicer's sampling offset within 0.05 UI of the lane's at the logic's setting, the even/odd clock
        spread within 10 ps of the lane's, and rows ``rnm_eye_error`` and ``rnm_edge_error`` on the lane's own
-       pattern. Bench ``model`` trains from reset at every corner on the set made at that corner (row
-       ``model_training``).
+       pattern. In the clean-clone CI run of d6ea828 (schematic and model) the counts were equal at every
+       corner, the offsets agreed within 0.035 UI, the spreads within 4.9 ps, the eye heights within 4.6
+       percent and the edges within 3.3 percent.
    * - D4
      - A large trim step on the running clock makes a runt phase.
      - serious
@@ -290,9 +292,11 @@ Fourth review: the fixes
      - moderate
      - Rescan on every exit from PAUSE.
      - Logic bench cases ``temp_swing`` and ``rail_step`` (model, typical): trained at -40 C and run at 105 C, and the RX rails stepped by -20 and +20 mV after training, every word was delivered right (codes 7 cold and hot). The rescan after PAUSE runs in ``sleep_wake`` and ``one_asleep``.
-       Bench ``model`` at every corner scans at -40 C and runs at 105 C on parameters made fresh at both
-       temperatures, and steps the RX rail by 20 mV after training with the slope of the fresh set. The
-       bench's row on its cases holds any failure.
+       Bench ``model`` steps the RX rail by 20 mV after training at every corner with the slope of the set
+       made at that corner (case ``rail_step``), and at slow it scans at -40 C and runs at 105 C on sets made
+       fresh at both temperatures (case ``scan_cold``). In the clean-clone CI run of d6ea828 (model)
+       ``rail_step`` passed at typical and fast and ``scan_cold`` passed at slow (codes 9 cold and hot);
+       ``rail_step`` at slow did not train (F5, ``signoff/pending``).
    * - D7
      - The dead band still toggles or lags.
      - moderate
@@ -406,9 +410,11 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        bias is added after the scan, because it would move the decision off the eye centre. The slicer and
        clock path changes are in the design notes (Slicer decision delay, and RX clock: even and odd edges).
      - Row ``sample_offset`` for both slicers at the setting that the logic finds on the model at every
-       corner. Project row ``slicer_decision_delay`` (bench ``slicer_timing``). The lane prints
-       ``even_odd_spread_ps`` at the slicer clock pins, held to the model's spread by a project row, and row
-       ``clock_even_odd`` holds bench ``clkrx_static``.
+       corner: -0.026 / -0.050 UI (typical), -0.021 / -0.078 (slow) and -0.043 / -0.054 (fast) in the
+       clean-clone CI run of d6ea828 (schematic), with a sampling switch ahead of each slicer input. Project
+       row ``slicer_decision_delay`` (bench ``model``'s characterisation): 7.9, 3.1 and 7.3 ps, and 18.3 ps at
+       ss, 1.14 V, -40 C (bench ``slicer_timing``). Project row ``lane_even_odd`` on the lane's slicer pins:
+       -15.4, -33.1 and -8.3 ps, open at slow (``signoff/pending``).
    * - F2
      - Bench ``clockpath`` ran only the split-rail pairs, and ``model_params.clock_path`` interpolated to the
        corner's RX rail and ignored the TX rail. The model at slow took the pair with the TX at 1.26 V and at
@@ -420,8 +426,9 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        uses them (``bigslope.characterise``). Two more decks with only the RX rail 5 percent up and down give
        the RX-rail slope of the delay and the step.
      - The lane's project rows at every corner: the model's even/odd spread within 10 ps of the lane's at the
-       slicer pins, and each slicer's sampling offset, model against lane, within 0.05 UI. Bench ``model``
-       trains from reset at every corner on the set made at that corner (row ``model_training``).
+       slicer pins, and each slicer's sampling offset, model against lane, within 0.05 UI. In the clean-clone
+       CI run of d6ea828 the model's spread was -13.5, -28.3 and -5.6 ps against the lane's -15.4, -33.1 and
+       -8.3 ps, and the offsets agreed within 0.035 UI.
    * - F7
      - The model's slicer trim moved 7.97 mV a code, while the transistor slicer at typical moves 6.1, 9.4,
        19.2, 66.7 and 59.1 mV at codes 1, 2, 4, 15 and 16 and is not monotonic at the top bit.
@@ -429,9 +436,11 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - The model's correction is a table of threshold against trim code for both banks, measured on the
        transistor slicer at the corner in the same run and written into ``params.svh``.
      - Bench ``model`` calibrates every slicer on that table in its ``from_reset`` case at every corner (row
-       ``model_training``), and its overrange case must end in FAIL(CAL_RANGE) (row ``model_overrange``). The
-       co-simulated residual against the model's (row ``slicer_residual``) is not built and stays in
-       ``signoff/pending``.
+       ``model_training``), and its overrange case must end in FAIL(CAL_RANGE) (row ``model_overrange``). Both
+       were met at typical and fast in the clean-clone CI run of d6ea828. At slow the table shows the sampled
+       slicer's raise range at 16.9 mV, so calibration on the assumed 9.6 mV sigma ended in FAIL(CAL_RANGE)
+       (``signoff/pending``). The co-simulated residual against the model's (row ``slicer_residual``) is not
+       built.
    * - F10
      - The detector counts 13 at ff at both ends of temperature, so the hot fast die got the cold die's code
        5, and the lane at ff, 1.26 V, 105 C fell in 186.4 ps against 170. The crossing row sat at ff, 105 C
@@ -442,5 +451,9 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        so that its edge agrees with the lane's within 5 ps. The code chosen for each count must hold the
        lane's rise and fall inside 100 to 170 ps at ff and ss at both ends of temperature and of the rails.
        The map and its runs are in the design notes (Driver).
-     - Project edge rows at the four extremes, the weakest and the strongest drive at ff and at ss, on the
-       bench held to the lane. The lane is recorded once at each extreme (``make lane-extremes``).
+     - Counts 12 to 16 now take code 6. Bench ``txout_own`` agrees with the lane within 1 ps at three points.
+       Project edge rows at ff, 1.26 V, 105 C (137.3 / 155.5 ps) and ss, 1.26 V, -40 C (123.0 / 102.9 ps) on
+       that bench, in the clean-clone CI run of d6ea828 (schematic). The lane at ff, 1.26 V, 105 C gave
+       135.2 / 151.1 ps and at ss, 1.26 V, -40 C 121.2 / 100.4 ps with the new map, and the CI run's lane at
+       fast (ff, 1.26 V, -40 C) 113.2 / 114.2 ps and at slow (ss, 1.14 V, 105 C) 168.4 / 145.6 ps
+       (``make lane-extremes``, schematic).
