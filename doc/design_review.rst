@@ -454,6 +454,7 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - Counts 12 to 16 now take code 6. Bench ``txout_own`` agrees with the lane within 1 ps at three points.
        Project edge rows at ff, 1.26 V, 105 C (137.3 / 155.5 ps) and ss, 1.26 V, -40 C (123.0 / 102.9 ps) on
        that bench, in the clean-clone CI run of d6ea828 (schematic). The lane at ff, 1.26 V, 105 C gave
-       135.2 / 151.1 ps and at ss, 1.26 V, -40 C 121.2 / 100.4 ps with the new map, and the CI run's lane at
+       135.2 / 151.1 ps and at ss, 1.26 V, -40 C 121.2 / 100.4 ps with the new map, before the slicer's
+       sampling switches added about 40 fF at each far-end pad, and the CI run's lane at
        fast (ff, 1.26 V, -40 C) 113.2 / 114.2 ps and at slow (ss, 1.14 V, 105 C) 168.4 / 145.6 ps
        (``make lane-extremes``, schematic).
