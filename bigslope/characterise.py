@@ -88,12 +88,10 @@ def ld_clk_edges(time, ld_clk, vdd, stop):
     """Rising and falling ld_clk edges, the rising ones carried on at the measured period past the run."""
     rises = measure.crossings(time, ld_clk, vdd / 2)
     falls = measure.crossings(time, ld_clk, vdd / 2, rising=False)
-    if len(rises) < 4:
-        raise CharacteriseError(f"ld_clk made {len(rises)} rising edges in {stop * 1e9:g} ns")
-    period = float(np.diff(rises[-4:]).mean())
-    if abs(period - 4e-9) > 0.05e-9:
-        raise CharacteriseError(f"ld_clk period {period * 1e9:.3f} ns, expected 4 ns")
-    carried = [float(edge) for edge in rises] + [float(rises[-1]) + period * (index + 1) for index in range(40)]
+    try:
+        carried = clockprobe.carried_rises(rises, stop)
+    except spice.SimulationError as error:
+        raise CharacteriseError(str(error)) from None
     return carried, [float(edge) for edge in falls]
 
 

@@ -323,15 +323,20 @@ def load_edges(corner, folder, parents, settings):
     spice.run("timing", text, folder)
     time_axis, (ld_clk, ld_clk2) = spice.read_wrdata(folder / "timing.txt", 2)
     edges = measure.crossings(time_axis, ld_clk, corner.vdd / 2, rising=True)
-    if len(edges) < 4:
-        raise spice.SimulationError(f"ld_clk made {len(edges)} rising edges in {TIMING_STOP * 1e9:g} ns")
-    period = np.diff(edges[-4:]).mean()
-    if abs(period - 4e-9) > 0.05e-9:
-        raise spice.SimulationError(f"ld_clk period {period * 1e9:.3f} ns, expected 4 ns")
+    carried = carried_rises(edges, TIMING_STOP)
     other = measure.crossings(time_axis, ld_clk2, corner.vdd / 2, rising=True)
     skew = max(float(np.min(np.abs(other - edge))) for edge in edges)
-    last = edges[-1]
-    return (len(edges), skew, [float(edge) for edge in edges] + [last + period * (index + 1) for index in range(40)])
+    return len(edges), skew, carried
+
+
+def carried_rises(edges, stop, count=40):
+    """ld_clk's rising edges, carried on at the period of the last three beyond the end of the run."""
+    if len(edges) < 4:
+        raise spice.SimulationError(f"ld_clk made {len(edges)} rising edges in {stop * 1e9:g} ns")
+    period = float(np.diff(edges[-4:]).mean())
+    if abs(period - 4e-9) > 0.05e-9:
+        raise spice.SimulationError(f"ld_clk period {period * 1e9:.3f} ns, expected 4 ns")
+    return [float(edge) for edge in edges] + [float(edges[-1]) + period * (index + 1) for index in range(count)]
 
 
 def start(name, text, folder):
