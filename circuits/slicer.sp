@@ -70,8 +70,9 @@ xtr4 enr4 trim5 trim4 vdd vss sg13g2_nor2b_1
 * PMOS gates on the input-pair drains. A high enable inverts the channel under the gate and a low
 * one leaves it depleted. The reference bank moves the threshold less for the same area, so its
 * gates are longer, and a dummy on dpad balances the extra area while both banks are off.
-* The first step is 4.1 mV at slow, 6.1 mV at ss and -40 C and 8.0 mV at typical. Full scale lowers the
-* threshold by 34, 51 and 109 mV and raises it by 17, 47 and 96 mV at the same points.
+* Bench slicer_search (schematic) gives a first step of 4.1 mV at slow, 6.1 mV at ss and -40 C and 8.0 mV at
+* typical. Full scale lowers the threshold by 34, 51 and 109 mV and raises it by 17, 47 and 96 mV at the same
+* points.
 xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, 0.26 um long for range at slow, where 0.13 um gave 36 mV
 xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
 xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
