@@ -134,7 +134,7 @@ local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.200, 0.823 in al
 The run took 3142 s and 22085 CPU seconds (368 CPU minutes) and ended with 32 of 47 spec items passed and the
 logic fault caught; its tests had one failure, a stale slicer clock charge in a lane test, mended in the next
 commit. The lane at each corner took 3000 to 4100 CPU seconds, of which about 1600 went to its characterisation,
-and bench model 1740 (typical), 3400 (slow, with the scan-cold set) and about 1900 (fast).
+and bench model 1739 (typical), 3396 (slow, with the scan-cold set) and 1864 (fast). A second clean-clone run, on commit c632dd1 with the lane test and the model bench's exit mended, ended SIGNOFF OPEN with exit 0, 508 tests passed and 33 of 47 spec items passed, in 3620 s and 25452 CPU seconds with a lane run beside it on two threads.
 
 ![Errors against rx_skew, bench model at typical (model)](doc/margin_scan.png)
 
