@@ -10,6 +10,7 @@ from pathlib import Path
 
 from bigslope import logic
 from bigslope.characterise import CharacteriseError, characterise, write_params
+from bigslope.corners import CornerError, TableCorner
 from bigslope.logic import Case, LogicError
 from bigslope.spice import Corner, SimulationError
 
@@ -25,6 +26,12 @@ HOT_C = 105.0
 # The scan-cold, run-hot case needs a second characterisation of the process (about 1500 CPU s), so it runs only
 # at the slow corner, whose own set is the hot end.
 SCAN_COLD_CORNERS = ("slow",)
+# At fast a second set is made at the whole slow corner (process, rails, temperature and the extracted parts), and
+# case skew_dies joins a die on each set, because the slow corner already carries the cold set.
+SKEW_DIES_CORNERS = ("fast",)
+OTHER_DIE_CORNER = "slow"
+OTHER_INDEX = 1
+SKEW_TOP = 95
 PINS = 8
 LONG_WORDS = 4096                        # words a way; 2 x 4096 x 128 bits is just over 10^6
 CONFIDENCE = 0.95
@@ -33,6 +40,8 @@ MAX_JOBS = 2
 REGISTERS_LINE = re.compile(r"^registers die=([AB]) status=([0-9a-f]{8}) code=([0-9a-f]{8}) skew=([0-9a-f]{8}) "
                             r"trim=([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8})$")
 LANES_LINE = re.compile(r"^lanes die=([AB]) ready=([01]) bit_errors=(\d+) pin_errors=(\d+(?:,\d+){7})$")
+SLICER_SCAN_LINE = re.compile(r"^slicer_scan at=\S*\bdie_([ab])\.\S* setting=(\d+) even=(\d+) odd=(\d+)$")
+ALIGN_LINE = re.compile(r"^align at=\S*\bdie_([ab])\.\S* slips=(\d+(?:,\d+){7}) word_delays=(\d+(?:,\d+){7})$")
 
 
 class ModelError(RuntimeError):
@@ -92,6 +101,8 @@ class Readout:
     result: logic.Result
     registers: dict = field(default_factory=dict)   # die: (status, code, skew, [trim words])
     lanes: dict = field(default_factory=dict)       # die: (ready, bit errors, [word errors a pin])
+    slicers: dict = field(default_factory=dict)     # RX die: {setting: (even errors, odd errors)}
+    aligns: dict = field(default_factory=dict)      # RX die: [(slips, word delays) at each ALIGN]
 
 
 def parse_output(name, output, returncode):
@@ -112,6 +123,20 @@ def parse_output(name, output, returncode):
                 raise ModelError(f"case {name}: unparsed lanes line: {line[:200]}")
             pins = [int(each) for each in match[4].split(",")]
             readout.lanes[match[1]] = (match[2] == "1", int(match[3]), pins)
+        elif line.startswith("slicer_scan "):
+            match = SLICER_SCAN_LINE.match(line)
+            if match is None:
+                raise ModelError(f"case {name}: unparsed slicer_scan line: {line[:200]}")
+            readout.slicers.setdefault(match[1].upper(), {})[int(match[2])] = (int(match[3]), int(match[4]))
+        elif line.startswith("align "):
+            match = ALIGN_LINE.match(line)
+            if match is None:
+                raise ModelError(f"case {name}: unparsed align line: {line[:200]}")
+            slips = [int(each) for each in match[2].split(",")]
+            delays = [int(each) for each in match[3].split(",")]
+            if max(slips) > 15 or max(delays) > 3:
+                raise ModelError(f"case {name}: slip or word delay out of range: {line[:200]}")
+            readout.aligns.setdefault(match[1].upper(), []).append((slips, delays))
     return readout
 
 
@@ -182,6 +207,85 @@ def overrange_flagged(readout):
     return 1 if readout.result.passed else 0
 
 
+# DIES ON DIFFERENT SETS
+
+DIRECTIONS = (("AB", "A", "B"), ("BA", "B", "A"))   # link, TX die, RX die
+
+
+def passing_runs(errors):
+    """Runs of settings without error, as (first, last), from one slicer's count at every setting."""
+    if sorted(errors) != list(range(SKEW_TOP + 1)):
+        raise ModelError(f"the scan covers {len(errors)} of the {SKEW_TOP + 1} settings")
+    runs = []
+    for setting in range(SKEW_TOP + 1):
+        if errors[setting] == 0:
+            if runs and runs[-1][1] == setting - 1:
+                runs[-1] = (runs[-1][0], setting)
+            else:
+                runs.append((setting, setting))
+    return runs
+
+
+def runs_text(runs, setting):
+    """The run that holds the setting first, then the others."""
+    if not runs:
+        return "no setting"
+    holding = [run for run in runs if run[0] <= setting <= run[1]]
+    others = [run for run in runs if run not in holding]
+    text = ", ".join(f"{low} to {high}" for low, high in holding + others)
+    return text if holding else f"{text} (none holds {setting})"
+
+
+def alignment_text(slips, delays):
+    odd = [pin for pin, slip in enumerate(slips) if slip % 2]
+    if not odd:
+        swap = "every slip even, so no even/odd swap"
+    elif len(odd) == len(slips):
+        swap = "every slip odd, so the even and odd slicers swap places in the word"
+    else:
+        swap = f"odd slips on pins {','.join(map(str, odd))}, whose even and odd slicers swap places in the word"
+    return (f"slips {','.join(map(str, slips))}, word delays {','.join(map(str, delays))} ({swap})")
+
+
+def skew_dies_lines(bench, readout, indices):
+    """The chosen setting, each slicer's passing settings and ALIGN's slips of both directions. A missing
+    print raises, because the case is then not judged."""
+    lines = [f"skew_dies: die A on set {indices['A']} ({bench.sets[indices['A']]['corner']}), die B on set "
+             f"{indices['B']} ({bench.sets[indices['B']]['corner']})",
+             "skew_dies: the model takes the serialiser, the data and clock drivers and the channel from the TX "
+             "die's set, and clkrx (delay at setting 0, step, rail slope, temperature, even/odd spread, jitter), "
+             "vref and the slicers from the RX die's set. The RX set's clkrx delay was found against its own TX, "
+             "so the skew between data and clock inside the TX die before the pads travels with the RX set."]
+    result = readout.result
+    for link, tx, rx in DIRECTIONS:
+        lower = link.lower()
+        if rx not in result.chosen:
+            raise ModelError(f"no chosen setting for die {rx}")
+        if not readout.aligns.get(rx):
+            raise ModelError(f"no ALIGN line for die {rx}")
+        setting, low, high, at_end = result.chosen[rx]
+        slicers = readout.slicers.get(rx, {})
+        even = passing_runs({key: value[0] for key, value in slicers.items()})
+        odd = passing_runs({key: value[1] for key, value in slicers.items()})
+        step = float(bench.sets[indices[rx]]["clk_step_ps"])
+        span = SKEW_TOP * step / 500.0
+        where = "reaches an end of rx_skew" if at_end else "lies inside rx_skew"
+        lines += [
+            f"skew_dies {link}: {bench.sets[indices[tx]]['corner']} TX (die {tx}) into "
+            f"{bench.sets[indices[rx]]['corner']} RX (die {rx}), rx_skew {setting}, passing range {low} to {high}, "
+            f"which {where}",
+            f"skew_dies {link}: even slicers pass at {runs_text(even, setting)}, odd slicers at "
+            f"{runs_text(odd, setting)}",
+            f"skew_dies {link}: ALIGN {alignment_text(*readout.aligns[rx][-1])}",
+            f"skew_dies {link}: rx_skew spans {span:.2f} UI at die {rx} ({SKEW_TOP} steps of {step:.2f} ps)",
+            f"skew_dies_rx_skew_{lower} = {setting}",
+            f"skew_dies_range_low_{lower} = {low}",
+            f"skew_dies_range_high_{lower} = {high}",
+            f"skew_dies_at_end_{lower} = {1 if at_end else 0}",
+        ]
+    return lines
+
+
 # RUNS
 
 CASES = {
@@ -190,6 +294,7 @@ CASES = {
     "long_run": Case("long_run", long=True, plusargs=("+case=long_run", f"+long_words={LONG_WORDS}")),
     "rail_step": Case("rail_step", plusargs=("+case=rail_step",)),
     "scan_cold": Case("scan_cold", variant="cold", plusargs=("+case=scan_cold",)),
+    "skew_dies": Case("skew_dies", variant="skew", plusargs=("+case=from_reset", "+watch_rx")),
 }
 
 
@@ -197,11 +302,20 @@ def uniform(index):
     return {"AB_TX_CORNER": index, "AB_RX_CORNER": index, "BA_TX_CORNER": index, "BA_RX_CORNER": index}
 
 
+def testbench_case(case):
+    """The testbench's own name of the case, which a bench case may share with another."""
+    names = [each.split("=", 1)[1] for each in case.plusargs if each.startswith("+case=")]
+    if len(names) != 1:
+        raise ModelError(f"case {case.name} names {len(names)} testbench cases")
+    return names[0]
+
+
 def run_case(case, program, folder, extra=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     returncode, output, cpu, wall = logic.run_measured(program.command([*case.plusargs, *extra]), folder)
-    readout = parse_output(case.name, output, returncode)
+    readout = parse_output(testbench_case(case), output, returncode)
+    readout.result.name = case.name
     readout.result.cpu_seconds = cpu
     readout.result.wall_seconds = wall
     return readout
@@ -254,22 +368,37 @@ class Bench:
     readouts: dict = field(default_factory=dict)
     programs: dict = field(default_factory=dict)
     cpu_characterise: float = 0.0
+    cpu_sets: dict = field(default_factory=dict)    # index: CPU s of its characterisation
+    dies: dict = field(default_factory=dict)        # die: set index, where the dies sit on different sets
+
+
+def measured(bench, index, make):
+    start = cpu_now()
+    bench.sets[index] = make()
+    bench.cpu_sets[index] = cpu_now() - start
 
 
 def make_sets(corner, folder, bench):
-    """The corner's own set, and the cold and hot sets of the same process. A corner that sits at -40 or 105 C
-    reuses its own set for that end."""
-    own = characterise(corner, folder / "characterise")
-    bench.sets[bench.index] = own
+    """The corner's own set, with the cold and hot sets of the same process at the scan-cold corners and the
+    other die's corner at the skew-dies corners. A corner that sits at -40 or 105 C reuses its own set for that
+    end."""
+    measured(bench, bench.index, lambda: characterise(corner, folder / "characterise"))
+    own = bench.sets[bench.index]
+    if bench.corner in SKEW_DIES_CORNERS:
+        other = TableCorner(corner, OTHER_DIE_CORNER, folder / f"characterise_{OTHER_DIE_CORNER}")
+        measured(bench, OTHER_INDEX, lambda: characterise(other, other.folder))
+        bench.dies = {"A": bench.index, "B": OTHER_INDEX}
     if bench.corner not in SCAN_COLD_CORNERS:
-        write_params(bench.sets, folder / "params.svh", sources=[f"set {bench.index}: {bench.corner}"],
+        sources = [f"set {index}: {values['corner']} at {values['temp_c']:g} C"
+                   for index, values in sorted(bench.sets.items())]
+        write_params(bench.sets, folder / "params.svh", sources=sources,
                      command=f"python3 -m bigslope.model at {bench.corner}")
         return
     for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
         if abs(own["temp_c"] - temp) < 0.5:
             bench.sets[index] = own
         else:
-            bench.sets[index] = characterise(corner, folder / f"characterise_{temp:+.0f}C", temp=temp)
+            measured(bench, index, lambda: characterise(corner, folder / f"characterise_{temp:+.0f}C", temp=temp))
     sources = [f"set {index}: {bench.corner} at {values['temp_c']:g} C" for index, values in sorted(bench.sets.items())]
     write_params(bench.sets, folder / "params.svh", sources=sources,
                  command=f"python3 -m bigslope.model at {bench.corner}")
@@ -289,6 +418,9 @@ def run_bench(corner, folder, jobs=MAX_JOBS):
     variants = {"corner": uniform(bench.index)}
     if bench.corner in SCAN_COLD_CORNERS:
         variants["cold"] = dict(uniform(COLD_INDEX), SWAP_CORNER=HOT_INDEX)
+    if bench.dies:
+        variants["skew"] = {"AB_TX_CORNER": bench.dies["A"], "AB_RX_CORNER": bench.dies["B"],
+                            "BA_TX_CORNER": bench.dies["B"], "BA_RX_CORNER": bench.dies["A"]}
     with ThreadPoolExecutor(max_workers=min(jobs, len(variants))) as pool:
         futures = {name: pool.submit(compile_variant, folder, f"bench_{name}", parameters)
                    for name, parameters in variants.items()}
@@ -319,6 +451,18 @@ def run_or_fail(case, program, folder):
 
 # REPORT
 
+def judge_skew_dies(bench, readout, lines):
+    """The case's lines. A print that is missing fails the case, which passed only on the testbench's word."""
+    try:
+        lines += skew_dies_lines(bench, readout, bench.dies)
+    except (ModelError, KeyError) as error:
+        lines.append(f"skew_dies: {error}")
+        if readout.result.passed:
+            readout.result.passed = False
+            readout.result.failures = 1
+            readout.result.reason = f"not judged: {error}"
+
+
 def figure(lines, name, value, problems):
     try:
         number = value()
@@ -334,8 +478,11 @@ def report(bench, params_text, lines=None):
     lines = [] if lines is None else lines
     problems = []
     readouts = bench.readouts
-    temps = ", ".join(f"{index} at {values['temp_c']:g} C" for index, values in sorted(bench.sets.items()))
-    lines.append(f"parameters: characterised at {bench.corner} in this run, sets {temps}")
+    temps = ", ".join(f"{index} {values.get('corner', bench.corner)} at {values['temp_c']:g} C"
+                      for index, values in sorted(bench.sets.items()))
+    lines.append(f"parameters: characterised for {bench.corner} in this run, sets {temps}")
+    if "skew_dies" in readouts:
+        judge_skew_dies(bench, readouts["skew_dies"], lines)
 
     training = readouts["from_reset"]
     for die in sorted(training.result.scan):
@@ -346,6 +493,8 @@ def report(bench, params_text, lines=None):
         lines.append(f"case {name}: {verdict}, {readout.result.reason}")
     if bench.corner not in SCAN_COLD_CORNERS:
         lines.append(f"case scan_cold: not run at {bench.corner}, only at {', '.join(SCAN_COLD_CORNERS)}")
+    if bench.corner not in SKEW_DIES_CORNERS:
+        lines.append(f"case skew_dies: not run at {bench.corner}, only at {', '.join(SKEW_DIES_CORNERS)}")
     failed = [name for name, readout in readouts.items() if not readout.result.passed]
     lines.append(f"failed cases: {', '.join(failed) if failed else 'none'}")
 
@@ -416,7 +565,7 @@ def main(argv=None):
         corner = Corner()
         bench = run_bench(corner, folder, max(1, min(args.jobs, MAX_JOBS)))
         params_text = (Path(folder) / "params.svh").read_text()
-    except (ModelError, LogicError, CharacteriseError, SimulationError, OSError) as error:
+    except (ModelError, LogicError, CharacteriseError, CornerError, SimulationError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     lines, problems = report(bench, params_text)
@@ -428,6 +577,9 @@ def main(argv=None):
         if readout.result.wall_seconds > 0.0:
             print(f"time case {name}: {readout.result.cpu_seconds:.1f} CPU s")
     print(f"cpu_characterise = {bench.cpu_characterise:.1f}")
+    for index, seconds in sorted(bench.cpu_sets.items()):
+        values = bench.sets[index]
+        print(f"time set {index} ({values['corner']} at {values['temp_c']:g} C): {seconds:.1f} CPU s")
     print(f"cpu_seconds = {cpu_now():.1f}")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)

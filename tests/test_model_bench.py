@@ -1,4 +1,6 @@
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -228,7 +230,10 @@ def test_every_set_fits_the_channel_table_store():
 
 
 def test_cases_use_the_compiled_variants():
-    assert {model.variant_of(case) for case in model.CASES.values()} == {"corner", "cold"}
+    assert {model.variant_of(case) for case in model.CASES.values()} == {"corner", "cold", "skew"}
+    assert model.testbench_case(model.CASES["skew_dies"]) == "from_reset"
+    assert "+watch_rx" in model.CASES["skew_dies"].plusargs
+    assert "+nominal_slicers" not in model.CASES["skew_dies"].plusargs
     assert "+nominal_slicers" not in model.CASES["from_reset"].plusargs
     assert any(arg.startswith("+long_words=") for arg in model.CASES["long_run"].plusargs)
     assert 2 * model.LONG_WORDS * 128 >= 1_000_000
@@ -246,3 +251,144 @@ def test_failed_training_is_a_figure_not_a_lost_run():
     assert figures["train_failures"] == "16" and figures["overrange_flagged"] == "0"
     assert figures["long_bits"] == "0" and "error_rate_estimate" not in figures and "long_errors" not in figures
     assert "die A: no register line, because from_reset failed" in lines
+
+
+# DIES ON DIFFERENT SETS
+
+def slicer_lines(die, even, odd):
+    """Scan lines of one RX die: each slicer passes inside its own (first, last) runs."""
+    lines = []
+    for setting in range(96):
+        counts = [0 if any(low <= setting <= high for low, high in runs) else 7 for runs in (even, odd)]
+        lines.append(f"slicer_scan at=bsl_link_tb.die_{die}.ctrl.rx.watch setting={setting} "
+                     f"even={counts[0]} odd={counts[1]}")
+    return "\n".join(lines) + "\n"
+
+
+SKEW_LOG = (slicer_lines("b", [(10, 20), (40, 50)], [(11, 21), (41, 52)])
+            + slicer_lines("a", [(3, 30), (70, 95)], [(5, 28), (71, 95)])
+            + "align at=bsl_link_tb.die_b.ctrl.rx.watch slips=2,2,2,2,2,2,2,2 word_delays=0,0,0,0,0,0,0,0\n"
+            + "align at=bsl_link_tb.die_b.ctrl.rx.watch slips=3,3,3,3,3,3,3,3 word_delays=1,0,0,0,0,0,0,0\n"
+            + "align at=bsl_link_tb.die_a.ctrl.rx.watch slips=6,6,7,6,6,6,6,6 word_delays=0,0,0,0,0,0,0,0\n"
+            + "chosen die A rx_skew 75 range 71 to 95 at an end\nchosen die B rx_skew 46 range 41 to 50\n"
+            + REGISTERS + LANES_CLEAN
+            + "case from_reset PASS failures=0 bits=51200 : READY at 60.1 us (A) and 60.2 us (B)\n")
+
+SKEW_SETS = {0: {"corner": "fast", "temp_c": -40.0, "clk_step_ps": 20.0, "decision_delay_ps": 7.0},
+             1: {"corner": "slow", "temp_c": 105.0, "clk_step_ps": 30.0}}
+
+
+def skew_bench():
+    return model.Bench("fast", 0, sets=dict(SKEW_SETS), dies={"A": 0, "B": 1})
+
+
+def test_skew_dies_prints_both_directions():
+    readout = parse_output("from_reset", SKEW_LOG, 0)
+    lines = model.skew_dies_lines(skew_bench(), readout, {"A": 0, "B": 1})
+    text = "\n".join(lines)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert figures["skew_dies_rx_skew_ab"] == "46" and figures["skew_dies_rx_skew_ba"] == "75"
+    assert (figures["skew_dies_range_low_ab"], figures["skew_dies_range_high_ab"]) == ("41", "50")
+    assert figures["skew_dies_at_end_ab"] == "0" and figures["skew_dies_at_end_ba"] == "1"
+    assert "skew_dies AB: fast TX (die A) into slow RX (die B), rx_skew 46" in text
+    assert "skew_dies BA: slow TX (die B) into fast RX (die A), rx_skew 75" in text
+    # the run that holds the chosen setting comes first
+    assert "skew_dies AB: even slicers pass at 40 to 50, 10 to 20, odd slicers at 41 to 52, 11 to 21" in text
+    assert "skew_dies BA: even slicers pass at 70 to 95, 3 to 30, odd slicers at 71 to 95, 5 to 28" in text
+    # the last ALIGN counts
+    assert "AB: ALIGN slips 3,3,3,3,3,3,3,3, word delays 1,0,0,0,0,0,0,0 (every slip odd" in text
+    assert "BA: ALIGN slips 6,6,7,6,6,6,6,6" in text and "odd slips on pins 2," in text
+    assert "rx_skew spans 5.70 UI at die B" in text and "rx_skew spans 3.80 UI at die A" in text
+
+
+def test_passing_runs():
+    errors = {setting: 0 if setting in (0, 1, 2, 50, 94, 95) else 3 for setting in range(96)}
+    assert model.passing_runs(errors) == [(0, 2), (50, 50), (94, 95)]
+    assert model.passing_runs({setting: 1 for setting in range(96)}) == []
+    assert model.runs_text([], 5) == "no setting"
+    assert model.runs_text([(0, 2), (50, 50)], 7) == "0 to 2, 50 to 50 (none holds 7)"
+    del errors[40]
+    with pytest.raises(ModelError):
+        model.passing_runs(errors)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("align at=bsl_link_tb.die_a", "lost at=bsl_link_tb.die_a"),
+    lambda text: text.replace("chosen die B rx_skew 46 range 41 to 50\n", ""),
+    lambda text: text.replace("slicer_scan at=bsl_link_tb.die_b.ctrl.rx.watch setting=33 ", "lost "),
+])
+def test_skew_dies_without_its_prints_fails(change):
+    bench = skew_bench()
+    bench.readouts = {"skew_dies": parse_output("from_reset", change(SKEW_LOG), 0)}
+    bench.readouts["skew_dies"].result.name = "skew_dies"
+    lines = []
+    model.judge_skew_dies(bench, bench.readouts["skew_dies"], lines)
+    result = bench.readouts["skew_dies"].result
+    assert not result.passed and result.failures == 1 and result.reason.startswith("not judged")
+
+
+@pytest.mark.parametrize("line", [
+    "slicer_scan at=bsl_link_tb.die_b.ctrl.rx.watch setting=3 even=x odd=0",
+    "slicer_scan at=bsl_link_tb.die_c.ctrl.rx.watch setting=3 even=0 odd=0",
+    "align at=bsl_link_tb.die_a.ctrl.rx.watch slips=6,6,7 word_delays=0,0,0",
+    "align at=bsl_link_tb.die_a.ctrl.rx.watch slips=6,6,7,6,6,6,6,16 word_delays=0,0,0,0,0,0,0,0",
+    "align at=bsl_link_tb.die_a.ctrl.rx.watch slips=6,6,7,6,6,6,6,6 word_delays=0,0,0,0,0,0,0,4",
+])
+def test_a_garbled_watch_line_fails(line):
+    with pytest.raises(ModelError):
+        parse_output("from_reset", SKEW_LOG + line + "\n", 0)
+
+
+def test_a_failed_skew_case_counts_at_fast():
+    bench = skew_bench()
+    failed = SKEW_LOG.replace("PASS failures=0", "FAIL failures=3")
+    bench.readouts = {
+        "from_reset": parse_output("from_reset", TRAINING, 0),
+        "overrange": parse_output("overrange", case_log("overrange"), 0),
+        "long_run": parse_output("long_run", case_log("long_run"), 0),
+        "skew_dies": parse_output("from_reset", failed, 0),
+    }
+    bench.readouts["skew_dies"].result.name = "skew_dies"
+    lines, problems = model.report(bench, PARAMS)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert figures["case_failures"] == "1" and "failed cases: skew_dies" in lines
+    assert figures["skew_dies_rx_skew_ab"] == "46"
+    bench.readouts["skew_dies"] = parse_output("from_reset", SKEW_LOG, 0)
+    lines, problems = model.report(bench, PARAMS)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert figures["case_failures"] == "0"
+
+
+def test_fast_makes_the_slow_set_beside_its_own(tmp_path, monkeypatch):
+    header = tmp_path / "fast.spice"
+    header.write_text((Path(__file__).resolve().parent / "cases" / "header_fast.spice").read_text())
+    corner = SimpleNamespace(name="fast", header=header, netlist=tmp_path / "cells.spice", seed="1",
+                             folder=tmp_path, process="ff", vdd=1.26, vddq=0.42, temp=-40.0)
+    made = []
+
+    def fake_characterise(each, folder, workers=2, temp=None):
+        made.append((each.name, each.process, each.vdd, each.temp, temp, Path(folder)))
+        return {"corner": each.name, "temp_c": each.temp}
+
+    written = {}
+    monkeypatch.setattr(model, "characterise", fake_characterise)
+    monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: written.update(sets=dict(sets)))
+    bench = model.Bench("fast", model.OWN_INDEX)
+    model.make_sets(corner, tmp_path, bench)
+    assert made[0][:5] == ("fast", "ff", 1.26, -40.0, None)
+    assert made[1][:5] == ("slow", "ss", 1.14, 105.0, None)
+    assert (made[1][5] / "header.spice").read_text().startswith("* slow\n")
+    assert "mos_ss" in (made[1][5] / "header.spice").read_text()
+    assert bench.dies == {"A": 0, "B": 1} and sorted(written["sets"]) == [0, 1]
+    assert written["sets"][1]["corner"] == "slow" and set(bench.cpu_sets) == {0, 1}
+
+
+def test_typical_makes_one_set(tmp_path, monkeypatch):
+    corner = SimpleNamespace(name="typical", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", seed="1",
+                             folder=tmp_path, process="tt", vdd=1.2, vddq=0.4, temp=25.0)
+    monkeypatch.setattr(model, "characterise", lambda each, folder, workers=2, temp=None:
+                        {"corner": each.name, "temp_c": each.temp})
+    monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: None)
+    bench = model.Bench("typical", model.OWN_INDEX)
+    model.make_sets(corner, tmp_path, bench)
+    assert sorted(bench.sets) == [0] and bench.dies == {}
