@@ -932,14 +932,18 @@ Model bench
 Bench ``model`` (``python3 -m bigslope.model``) runs both dies' ``bsl_ctrl`` on the real-number models with
 parameters made for its own corner in the same run. It characterises the blocks at the corner, writes
 ``params.svh`` into its run folder, and compiles the logic bench under Verilator with that folder first on the
-include path, so the committed ``model/params.svh`` is not read. The corner's own set sits at index 0, and the
-same process and rails at -40 C and 105 C at indices 1 and 2. A corner that is already at one of those
-temperatures reuses its own set there. Only three indices are used because ``rnm_steps`` stores the step
+include path, so the committed ``model/params.svh`` is not read. The corner's own set sits at index 0. At slow
+the same process and rails at -40 C and 105 C sit at indices 1 and 2, and a corner that is already at one of
+those temperatures reuses its own set there. At fast index 1 holds a set made at the whole slow corner of the
+locked table (ss, 1.14 V, 105 C, wcs resistors, capacitors and HBTs, VDDQ 0.38 V). Its header is the bench's
+own with the ``.lib`` sections, ``.temp`` and ``.param`` lines rewritten (``bigslope/corners.py``) and is
+written beside the set in the run folder. Only three indices are used because ``rnm_steps`` stores the step
 tables of three sets.
 
-Two variants are compiled at once. The corner variant has both links at index 0. The cold variant has both
-links at index 1 and a second pair of links at index 2 that sees the same inputs from time 0 (testbench
-parameter ``SWAP_CORNER``). The cases are:
+Two variants are compiled at once. The corner variant has both links at index 0. The cold variant (slow) has
+both links at index 1 and a second pair of links at index 2 that sees the same inputs from time 0 (testbench
+parameter ``SWAP_CORNER``). The skew variant (fast) has die A on index 0 and die B on index 1, so link AB runs
+the fast TX into the slow RX and link BA the reverse. The cases are:
 
 .. list-table::
    :header-rows: 1
@@ -967,6 +971,11 @@ parameter ``SWAP_CORNER``). The cases are:
      - cold
      - Both links train on the cold set, and then each receiver and detector is handed over to the hot set
        with the cold trims and ``rx_skew``. 200 words a way must pass after 5 us on the hot set.
+   * - ``skew_dies``
+     - skew
+     - Training from reset as ``from_reset``, with the dies on different sets. Both dies must reach MISSION
+       with no word in error. Prints for each direction the chosen ``rx_skew``, its passing range and whether
+       it reaches an end of the trim, each slicer's passing settings, and ALIGN's slips.
 
 A lane fails training when its receiver is not READY at the end of ``from_reset`` (all eight pins of that
 direction count) or when a word on that pin is wrong after READY. ``case_failures`` counts every case that
@@ -1049,11 +1058,46 @@ a way without an error on the 105 C set, where the codes moved to 8 and 8.
 The slicer offset of the three sets is the same (-1.625 mV at 25, -40 and 105 C), which is worth a look in
 the characterisation's temperature handling.
 
-``case_skew_dies`` (TX and RX from ss and ff both ways on fresh sets) is not built. It needs a second process
-characterised in the same run, at least another 1500 CPU s at slow and at fast and two more at typical. With
-the cold and hot sets the bench already costs about 4800 CPU s at typical and 3000 at slow and at fast, more
-than half of the 12,000 CPU s that CI has for everything, so a second process does not fit. The logic bench's
-``corners`` case still runs the crossing on the committed sets.
+Case ``skew_dies`` runs only at fast. The slow corner already carries the cold set, and one run covers the
+pair of process corners both ways. The logic testbench prints neither each slicer's scan errors nor ALIGN's
+slips, so ``model/rx_watch.sv`` is bound into ``bsl_rx`` under Verilator and prints both when the run is given
+``+watch_rx``. Icarus has no ``bind``, so that build leaves it out. In a mixed pair the model takes the
+serialiser, detector, drivers and channel from the TX die's set, and clkrx (delay at setting 0, step, rail
+slopes, temperature, even/odd spread and jitter), vref and the slicers from the RX die's set. clkrx's delay at
+setting 0 is found against the RX corner's own TX (the probe's sampling offset plus its data pad delay less its
+clock pad delay). The TX die's skew between data and clock before the pads, and the TX clock pin's share of
+the even/odd spread, therefore come with the RX set, not with the TX die.
+
+The case passed at fast (``/work/runs/skewdies/model_fast``, commit e8ab072, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Direction
+     - ``rx_skew``, passing range
+     - Even slicers pass
+     - Odd slicers pass
+     - Trim span
+     - ALIGN slips
+   * - AB, ff TX into ss RX
+     - 14 in 8 to 19
+     - 7 to 19 (and 0 to 1, 26 to 38, 44 to 55, 62 to 74, 80 to 93)
+     - 8 to 20 (and 0 to 1, 27 to 38, 45 to 57, 63 to 75, 82 to 94)
+     - 5.15 UI (27.10 ps a step)
+     - 4 on every pin
+   * - BA, ss TX into ff RX
+     - 36 in 18 to 54
+     - 17 to 54 (and 0 to 7, 64 to 95)
+     - 18 to 55 (and 0 to 7, 64 to 95)
+     - 2.02 UI (10.62 ps a step)
+     - 10 on every pin
+
+Neither range reached an end of ``rx_skew``, every slip was even, so ALIGN swapped no even and odd slicers,
+and no word delay was needed. At the fast RX die the trim spans 2.02 UI against the 1.79 UI (one UI plus the
+0.79 UI eye) that a late clock needs to reach the next eye. The other cases passed too, with code 6 and count
+13 on both dies, both dies at 36 in 16 to 56 in ``from_reset``, and 0 errors in 1198336 long-run decisions. The
+run took 2984 CPU s and 33 min of wall time. The fast set took 1588 CPU s and the slow set 1189, and the skew
+variant's compile added 84 CPU s and its case 12.
 
 Bench ``model`` reruns whole at every corner for each fault on its rows, about 11,000 CPU s a fault with the
 cold and hot sets, which is most of what CI has. No fault on the model's rows is in the configuration yet. The

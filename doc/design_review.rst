@@ -258,11 +258,16 @@ Fourth review: the fixes
      - serious
      - The trim spans one UI plus an eye width at the fast RX die; a late clock moves on to the next eye.
      - The lane's clock search prints the range at each corner (1014 ps at fast, mean step 27.2 ps at slow).
-       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. Logic
-       bench case ``corners`` runs TX and RX from ss and ff both ways on the committed sets. The same pairs on
-       sets made fresh at both process corners in one run of bench ``model`` are not built, because a second
-       process's characterisation costs about 1600 CPU seconds more a corner (``signoff/pending``,
-       ``case_skew_dies``).
+       Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. Case
+       ``skew_dies`` of bench ``model`` at fast puts die A on the fast set and die B on a slow set made in the
+       same run, so link AB runs an ff TX into an ss RX and link BA the reverse. In
+       ``/work/runs/skewdies/model_fast`` (commit e8ab072, model) both dies reached MISSION with no word in
+       error. Die B chose 14 in 8 to 19 of a trim that spans 5.15 UI, and die A chose 36 in 18 to 54 of a trim
+       that spans 2.02 UI, more than one UI plus its 0.79 UI eye. Neither range reached an end of ``rx_skew``,
+       and ALIGN took even slips (4 and 10) with no even/odd swap. The model takes the clock pad delay from the
+       TX die's set and clkrx from the RX die's set. clkrx's delay was found against the RX corner's own TX,
+       so the TX die's skew between data and clock before the pads comes with the RX set. Logic bench case
+       ``corners`` runs the same pairs on the committed sets.
    * - D3
      - Model errors go straight into the transistor rows.
      - serious
