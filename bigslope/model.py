@@ -32,6 +32,7 @@ SKEW_DIES_CORNERS = ("fast",)
 OTHER_DIE_CORNER = "slow"
 OTHER_INDEX = 1
 SKEW_TOP = 95
+UI_PS = 500.0
 PINS = 8
 LONG_WORDS = 4096                        # words a way; 2 x 4096 x 128 bits is just over 10^6
 CONFIDENCE = 0.95
@@ -213,7 +214,8 @@ DIRECTIONS = (("AB", "A", "B"), ("BA", "B", "A"))   # link, TX die, RX die
 
 
 def passing_runs(errors):
-    """Runs of settings without error, as (first, last), from one slicer's count at every setting."""
+    """Runs of settings without error, as (first, last), from the even or the odd slicers' count, summed over
+    the pins, at every setting."""
     if sorted(errors) != list(range(SKEW_TOP + 1)):
         raise ModelError(f"the scan covers {len(errors)} of the {SKEW_TOP + 1} settings")
     runs = []
@@ -268,7 +270,7 @@ def skew_dies_lines(bench, readout, indices):
         even = passing_runs({key: value[0] for key, value in slicers.items()})
         odd = passing_runs({key: value[1] for key, value in slicers.items()})
         step = float(bench.sets[indices[rx]]["clk_step_ps"])
-        span = SKEW_TOP * step / 500.0
+        span = SKEW_TOP * step / UI_PS
         where = "reaches an end of rx_skew" if at_end else "lies inside rx_skew"
         lines += [
             f"skew_dies {link}: {bench.sets[indices[tx]]['corner']} TX (die {tx}) into "
