@@ -1519,6 +1519,91 @@ loop is therefore not in ``circuits/clkrx.sp``. It needs a settled start in ever
 control node set from a settling run at the corner, or a settle period ahead of the first launch), which is not
 built, so the lane's spread at the slicer pins stays open in ``signoff/pending``.
 
+Settled start, second attempt
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+We ran the loop of the first attempt (``circuits/clkrx.sp`` of commit 6755e30, which is the present clkrx with
+the loop added) in the lane's own clock deck (``clock_body`` at the lane's fast step, code 9, setting 0,
+schematic, run folders ``/work/runs/duty/attempt/loop_*``). Every deck ties ``en`` high from the operating point on, and the pad stays
+quiet until the TX clock starts at about 2 ns, so the latch sits in one state and the integrator runs towards
+one end of its range before the first edge arrives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start of the loop
+     - Spread at the slicer pins (ps)
+     - CPU (s)
+   * - slow, 80 ns from the operating point
+     - ``vc`` at 1.07 V, the top of its range
+     - -58 at 6 ns, -50 at 14 ns, -21 at 42 ns, -5 at 60 ns, -2.2 from 60 to 80 ns
+     - 238
+   * - ss, 1.14 V, -40 C, 80 ns from the operating point
+     - ``vc`` near 0 V, and ``clkb`` loses or misplaces pulses until 16 ns
+     - swings of +68, -50 and +97 between 16 and 32 ns, inside 20 ps from 48 ns, +6.6 from 60 to 80 ns
+     - 360
+   * - ss, 1.14 V, -40 C, 24 ns from an ``.ic`` of the settled loop
+     - ``vc`` and ``vz`` at 0.728 V, ``fq`` at 0.318 V and ``fqb`` at 0.307 V, from the run above
+     - ``clkb`` pulses lost or misplaced until 8 ns, -49 to -61 from 10 to 17 ns, -10.5 at 22 ns
+     - 122
+
+The ``.ic`` run shows that the loop's state can't be carried into a deck from a settling run. Before the first
+clock edge the quiet pad pulled ``fq`` to 0.21 V, ``fqb`` to 0.38 V and ``vc`` down to 0.48 V, and the loop then
+needed about 18 ns to come back. A settled start would need every node of the clock path from a run that is
+already clocking, or a settle period of 50 to 66 ns ahead of the first launch in every deck with clkrx. At the
+lane's step such a period costs about 180 CPU s at slow and 270 CPU s at ss, -40 C in a clock deck (60 ns of the
+80 ns runs above), and more in a PRBS7 deck. The lane's characterisation alone holds clkrx in a probe, three
+clock decks and two rail decks, and the lane adds its own probe and two PRBS7 decks, so the lane would grow by
+far more than the 10 percent that CI can carry.
+
+A preset applied while ``en`` is low does nothing in these decks, since ``en`` is high from the start. The
+settled control voltage lies close at both corners (0.69 V at slow, 0.73 V at ss, -40 C), so a loop that
+presets ``vc`` and ``vz`` from a divider while the pad is quiet, and holds its integrator until the filters have
+seen a few clock periods, could start near its end point. That needs a clock-activity detector and a faster
+final approach than the present 15 to 20 ns, and it is not built. The loop stays out of ``circuits/clkrx.sp``.
+
+Because both dies of the lane sit at the same corner, we also measured how far the present static skew of the
+odd input stage (``xnjn``, 0.5 um against 0.6 um on the even side) would have to move to centre the lane's
+spread. The table gives the mean spread of the pairs after 10 ns in the same clock deck (20 ns, runs
+``/work/runs/duty/attempt/odd*``), at setting 0 and, where given, at setting 95 after the slash.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Odd input NMOS
+     - ss, 1.14 V, -40 C
+     - slow
+     - typical
+     - fast
+   * - 0.5 um (circuit)
+     - -46.2
+     - -26.6
+     - -9.9
+     - -5.2
+   * - 0.36 um
+     - -22.4
+     - -4.3
+     - +5.8
+     - +5.3
+   * - 0.33 um
+     - -15.4 / -14.0
+     - +3.8 / +5.2
+     - +9.5 / +11.1
+     - +8.5
+   * - 0.3 um
+     - -7.9
+     - +13.6
+     - +13.9
+     - +12.8
+
+The lane's worst pair reads 3 to 7 ps below the deck's mean (CI run of d6ea828 against the first row). A
+0.33 um input would bring all four points inside 20 ps, but it is not taken. It cancels the TX die's duty error,
+about half of the spread, with a fixed skew on the RX die, which holds only while both dies share process, rail
+and temperature. It would also shift bench ``clkrx_static``, whose pin has no Q-phase split and no ser_mux, by
+about +14 to +31 ps (the shifts in the table), out of row ``clock_even_odd`` at slow and typical. A fix of the
+clock pin's rise-fall mismatch on the TX die would remove the larger part without that dependence.
+
 Clock path bench CPU (clockpath)
 --------------------------------
 
