@@ -1522,11 +1522,12 @@ built, so the lane's spread at the slicer pins stays open in ``signoff/pending``
 Settled start, second attempt
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-We ran the loop of the first attempt (``circuits/clkrx.sp`` of commit 6755e30, which is the present clkrx with
-the loop added) in the lane's own clock deck (``clock_body`` at the lane's fast step, code 9, setting 0,
-schematic, run folders ``/work/runs/duty/attempt/loop_*``). Every deck ties ``en`` high from the operating point on, and the pad stays
-quiet until the TX clock starts at about 2 ns, so the latch sits in one state and the integrator runs towards
-one end of its range before the first edge arrives.
+We ran the loop of the first attempt (``circuits/clkrx.sp`` of commit 6755e30, which is the present clkrx with the
+loop added) in the lane's own clock deck (``clock_body`` at the lane's fast step, code 9, setting 0, schematic,
+run folders ``/work/runs/duty/attempt/loop_*``). Every deck ties ``en`` high from the operating point on, and the
+pad stays quiet until the TX clock starts at about 2 ns, so the latch sits in one state and the integrator runs
+towards one end of its range before the first edge arrives. Run times are the wall time of the single-threaded
+ngspice process on a loaded machine, a little above its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1534,7 +1535,7 @@ one end of its range before the first edge arrives.
    * - Run
      - Start of the loop
      - Spread at the slicer pins (ps)
-     - CPU (s)
+     - Run time (s)
    * - slow, 80 ns from the operating point
      - ``vc`` at 1.07 V, the top of its range
      - -58 at 6 ns, -50 at 14 ns, -21 at 42 ns, -5 at 60 ns, -2.2 from 60 to 80 ns
@@ -1552,8 +1553,8 @@ The ``.ic`` run shows that the loop's state can't be carried into a deck from a 
 clock edge the quiet pad pulled ``fq`` to 0.21 V, ``fqb`` to 0.38 V and ``vc`` down to 0.48 V, and the loop then
 needed about 18 ns to come back. A settled start would need every node of the clock path from a run that is
 already clocking, or a settle period of 50 to 66 ns ahead of the first launch in every deck with clkrx. At the
-lane's step such a period costs about 180 CPU s at slow and 270 CPU s at ss, -40 C in a clock deck (60 ns of the
-80 ns runs above), and more in a PRBS7 deck. The lane's characterisation alone holds clkrx in a probe, three
+lane's step such a period takes about 180 s at slow and 270 s at ss, -40 C in a clock deck (60 ns of the 80 ns
+runs above), and more in a PRBS7 deck. The lane's characterisation alone holds clkrx in a probe, three
 clock decks and two rail decks, and the lane adds its own probe and two PRBS7 decks, so the lane would grow by
 far more than the 10 percent that CI can carry.
 
