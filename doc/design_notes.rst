@@ -1601,9 +1601,10 @@ spread. The table gives the mean spread of the pairs after 10 ns in the same clo
 The lane's worst pair reads 3 to 7 ps below the deck's mean (CI run of d6ea828 against the first row). A
 0.33 um input would bring all four points inside 20 ps, but it is not taken. It cancels the TX die's duty error,
 about half of the spread, with a fixed skew on the RX die, which holds only while both dies share process, rail
-and temperature. It would also shift bench ``clkrx_static``, whose pin has no Q-phase split and no ser_mux, by
-about +14 to +31 ps (the shifts in the table), out of row ``clock_even_odd`` at slow and typical. A fix of the
-clock pin's rise-fall mismatch on the TX die would remove the larger part without that dependence.
+and temperature. It also moves bench ``clkrx_static``, whose pin has no Q-phase split and no ser_mux, out of row
+``clock_even_odd``: +36.4 ps at slow and +31.9 ps at typical against +2.1 and +10.3 ps with 0.5 um (worst of
+settings 0, 48 and 95, runs ``/work/runs/duty/attempt/static_*``). A fix of the clock pin's rise-fall mismatch
+on the TX die would remove the larger part of the spread without that dependence.
 
 Clock path bench CPU (clockpath)
 --------------------------------
