@@ -1606,6 +1606,51 @@ and temperature. It also moves bench ``clkrx_static``, whose pin has no Q-phase 
 settings 0, 48 and 95, runs ``/work/runs/duty/attempt/static_*``). A fix of the clock pin's rise-fall mismatch
 on the TX die would remove the larger part of the spread without that dependence.
 
+With the loop out, the lane on the present circuit (commit 0fc535b, schematic, 254 bits a run) gave these
+figures. The clock decks' spread is the mean of each deck's pairs after 10 ns at settings 0, 48 and 95.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - ss, 1.14 V, -40 C
+   * - Run folder
+     - ``/work/runs/duty/lane_slow``
+     - ``/work/runs/lead/lane_sscold2``
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 254
+   * - Spread at the slicer pins, worst pair (ps)
+     - -33.1
+     - -49.7
+   * - Spread in the characterisation's clock decks (ps)
+     - -26.6, -28.5, -33.3
+     - -46.2, -46.1, -50.8
+   * - ``rx_skew`` setting (passing range)
+     - 13 (7 to 19)
+     - 16 (11 to 21)
+   * - Sampling offset, even / odd (UI)
+     - -0.021 / -0.078
+     - -0.036 / -0.128
+   * - Eye height (mV), width (UI)
+     - 301.5, 0.862
+     - 308.1, 0.878
+   * - Far-end rise / fall (ps)
+     - 168.4 / 145.6
+     - 167.6 / 119.6
+   * - Slicer decision delay, characterisation (ps)
+     - 3.1
+     - 18.3
+   * - Energy, of it clkrx (pJ a bit)
+     - 0.688, 0.133
+     - 0.689, 0.135
+   * - Bench CPU, of it training (s)
+     - 2635, 1308
+     - 3914, 2014
+
+At ss, 1.14 V, -40 C the odd offset of -0.128 UI leaves 0.022 UI to the 0.15 UI limit.
+
 Clock path bench CPU (clockpath)
 --------------------------------
 
