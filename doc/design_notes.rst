@@ -1598,15 +1598,16 @@ spread. The table gives the mean spread of the pairs after 10 ns in the same clo
      - +13.9
      - +12.8
 
-The lane's worst pair reads 3 to 7 ps below the deck's mean (CI run of d6ea828 against the first row). A
-0.33 um input would bring all four points inside 20 ps, but it is not taken. It cancels the TX die's duty error,
+The lane's worst pair reads 3 to 7 ps below the deck's mean (the lane runs below and the CI run of d6ea828,
+against the first row). A 0.33 um input brings all four points inside 20 ps, the one at ss, -40 C with about
+1 ps to spare after that difference, but it is not taken. It cancels the TX die's duty error,
 about half of the spread, with a fixed skew on the RX die, which holds only while both dies share process, rail
 and temperature. It also moves bench ``clkrx_static``, whose pin has no Q-phase split and no ser_mux, out of row
 ``clock_even_odd``: +36.4 ps at slow and +31.9 ps at typical against +2.1 and +10.3 ps with 0.5 um (worst of
 settings 0, 48 and 95, runs ``/work/runs/duty/attempt/static_*``). A fix of the clock pin's rise-fall mismatch
 on the TX die would remove the larger part of the spread without that dependence.
 
-With the loop out, the lane on the present circuit (commit 0fc535b, schematic, 254 bits a run) gave these
+With the loop out, the lane on the present circuit (commit 0fc535b, schematic, two runs of 127 bits) gave these
 figures. The clock decks' spread is the mean of each deck's pairs after 10 ns at settings 0, 48 and 95.
 
 .. list-table::
