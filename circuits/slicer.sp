@@ -52,37 +52,48 @@ xnqb qb oref q vdd vss sg13g2_nor2_1
 cw9 q vss 1f $ about 6 um of Metal1
 
 * TRIM DECODE
-* trim5 high enables the pad-side bank, which lowers the threshold. Each enable comes from a
-* static gate beside its bank, because a pass gate let the bank's channel follow the node and
-* lost a fifth of the range.
-xtp0 enp0 trim0 trim5 vdd vss sg13g2_and2_1
-xtp1 enp1 trim1 trim5 vdd vss sg13g2_and2_1
-xtp2 enp2 trim2 trim5 vdd vss sg13g2_and2_1
-xtp3 enp3 trim3 trim5 vdd vss sg13g2_and2_1
-xtp4 enp4 trim4 trim5 vdd vss sg13g2_and2_1
-xtr0 enr0 trim5 trim0 vdd vss sg13g2_nor2b_1
-xtr1 enr1 trim5 trim1 vdd vss sg13g2_nor2b_1
-xtr2 enr2 trim5 trim2 vdd vss sg13g2_nor2b_1
-xtr3 enr3 trim5 trim3 vdd vss sg13g2_nor2b_1
-xtr4 enr4 trim5 trim4 vdd vss sg13g2_nor2b_1
+* trim5 high enables the bank beside xminr, which lowers the threshold. The enables are active low, for the
+* PMOS switches.
+xtp0 nlow0 trim0 trim5 vdd vss sg13g2_nand2_1
+xtp1 nlow1 trim1 trim5 vdd vss sg13g2_nand2_1
+xtp2 nlow2 trim2 trim5 vdd vss sg13g2_nand2_1
+xtp3 nlow3 trim3 trim5 vdd vss sg13g2_nand2_1
+xtp4 nlow4 trim4 trim5 vdd vss sg13g2_nand2_1
+xtr0 nraise0 trim5 trim0 vdd vss sg13g2_nand2b_1
+xtr1 nraise1 trim5 trim1 vdd vss sg13g2_nand2b_1
+xtr2 nraise2 trim5 trim2 vdd vss sg13g2_nand2b_1
+xtr3 nraise3 trim5 trim3 vdd vss sg13g2_nand2b_1
+xtr4 nraise4 trim5 trim4 vdd vss sg13g2_nand2b_1
 
-* TRIM CAPACITORS
-* PMOS gates on the input-pair drains. A high enable inverts the channel under the gate and a low
-* one leaves it depleted. The reference bank moves the threshold less for the same area, so its
-* gates are longer, and a dummy on dpad balances the extra area while both banks are off.
-* Bench slicer_search (schematic) gives a first step of 4.1 mV at slow, 6.1 mV at ss and -40 C and 8.0 mV at
-* typical. Full scale lowers the threshold by 34, 51 and 109 mV and raises it by 17, 47 and 96 mV at the same
-* points.
-xcp0 enp0 dpad enp0 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, 0.26 um long for range at slow, where 0.13 um gave 36 mV
-xcp1 enp1 dpad enp1 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcp2 enp2 dpad enp2 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcp3 enp3 dpad enp3 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcp4 enp4 dpad enp4 vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcr0 enr0 dref enr0 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same threshold move as the pad bank
-xcr1 enr1 dref enr1 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcr2 enr2 dref enr2 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcr3 enr3 dref enr3 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcr4 enr4 dref enr4 vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ binary weight
-xcpd vss dpad vss vdd sg13_lv_pmos w=0.3u l=3.7u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the reference bank's extra gate area in one gate, so it adds no overlap; always off
+* TRIM DEVICES
+* Each bank is a binary-weighted copy of one input device, switched from the tail, so a code adds a share of
+* that side's current and the move follows the pair over the corners. Gate capacitors on dpad and dref moved
+* the threshold fourfold from typical to slow. Each bank's gates sit on its own side's held input, so that both
+* held inputs carry the same load. The switches sit on the tail side, because a trim device with its gate at
+* 0 V on dref pushed the threshold the wrong way: its channel charge outweighed its current.
+* Bench slicer_search (schematic) gives a first step of FIRSTSTEP. Full scale lowers the threshold by
+* LOWERRANGE and raises it by RAISERANGE.
+xsl0 sl0 nlow0 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
+xil0 hl0 inref sl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ two units in series, about half a unit
+xjl0 dref inref hl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1
+xsl1 sl1 nlow1 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
+xil1 dref inref sl1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ unit, the smallest lv PMOS
+xsl2 sl2 nlow2 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2 $ switch, the same size as its devices
+xil2 dref inref sl2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2 $ binary weight
+xsl3 sl3 nlow3 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=4 $ switch, the same size as its devices
+xil3 dref inref sl3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=4 $ binary weight
+xsl4 sl4 nlow4 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=8 $ switch, the same size as its devices
+xil4 dref inref sl4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=8 $ binary weight
+xsr0 sr0 nraise0 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
+xir0 hr0 inpad sr0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ two units in series, about half a unit
+xjr0 dpad inpad hr0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1
+xsr1 sr1 nraise1 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
+xir1 dpad inpad sr1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ unit, the smallest lv PMOS
+xsr2 sr2 nraise2 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2 $ switch, the same size as its devices
+xir2 dpad inpad sr2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2 $ binary weight
+xsr3 sr3 nraise3 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=4 $ switch, the same size as its devices
+xir3 dpad inpad sr3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=4 $ binary weight
+xsr4 sr4 nraise4 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=8 $ switch, the same size as its devices
+xir4 dpad inpad sr4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=8 $ binary weight
 
 .ends slicer
