@@ -71,8 +71,9 @@ xtr4 nraise4 trim5 trim4 vdd vss sg13g2_nand2b_1
 * the threshold fourfold from typical to slow. Each bank's gates sit on its own side's held input, so that both
 * held inputs carry the same load. The switches sit on the tail side, because a trim device with its gate at
 * 0 V on dref pushed the threshold the wrong way: its channel charge outweighed its current.
-* Bench slicer_search (schematic) gives a first step of FIRSTSTEP. Full scale lowers the threshold by
-* LOWERRANGE and raises it by RAISERANGE.
+* Bench slicer_search (schematic) gives a first step of 4.4 mV at typical, 2.6 mV at slow, 6.8 mV at fast and
+* 1.1 mV at ss, 1.14 V and -40 C. Full scale lowers the threshold by 86, 73, 128 and 72 mV and raises it by
+* 84, 63, 117 and 53 mV at the same points.
 xsl0 sl0 nlow0 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
 xil0 hl0 inref sl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ two units in series, about half a unit
 xjl0 dref inref hl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1
