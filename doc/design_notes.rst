@@ -1298,6 +1298,95 @@ nominal slicers and is not affected.
   three of seven cycles (``/work/runs/lead/search_slow_l56``, schematic). Not kept. The cause was not traced;
   the dummy's gate, now 2.5 times longer, is the largest change on ``dpad``.
 
+We then left gate capacitance for a trim that acts on current. The attempts below ran in a short script that
+calls bench slicer_search's own threshold search at one corner on a variant of the slicer
+(``/work/runs/trim/explore``, schematic). Each move is the threshold's change from code 0, positive in the
+bank's own direction.
+
+* Attempt 2, PMOS devices from ``tail`` into ``dref`` (lower bank) and ``dpad`` (raise bank), their gates on
+  active-low enables, binary weights of a 0.15 by 0.5 um unit: at slow the first step was 3.2 mV down and
+  3.9 mV up, and full scale 47.2 mV down and 84.9 mV up (``v1_0.5u_slow``). With a 1 um unit no code moved the
+  threshold (``v1_1u_slow``). An enabled device at 0 V on its gate drained the tail's charge into ``dref``
+  through the whole reset, so ``dref`` still stood at 0.6 V when the next evaluation began (``dbg1``). Not
+  kept.
+* Attempt 3, the same devices fed from a node of their own (``ttail``), switched from ``tail`` or from vdd by
+  a PMOS on ``clkb``, with and without an NMOS that grounds it in reset: codes 1 and 4 moved the threshold
+  alike by 5.4 to 5.8 mV and code 31 by 77 mV (``v2w_1u_slow``), or every code moved it the wrong way
+  (``v4_*_slow``). With ``ttail`` from vdd and grounded in reset, full scale moved it 82 mV down and 95 mV up
+  from the lower and raise codes, each the wrong way (``v6s_1u_slow``). The 31 gates of a bank, 0.15 by 1 um
+  at 0 V, hold about 37 fF of channel on the integrating node, and that charge outweighed their current
+  (``dbg6``). Not kept.
+* Attempt 4, NMOS sinks from ``dpad`` and ``dref`` to ground, gated by the enables: one 0.15 by 0.13 um device
+  moved the threshold by 93 mV at slow, and more than 160 mV from ``opad`` and ``oref`` (``vA_slow``,
+  ``vB_slow``). The integrating nodes are far too sensitive to a conductance that small parts can reach.
+  Not kept.
+* Attempt 5, binary-weighted copies of the input device beside each input transistor, switched from
+  ``tail``, with both banks' gates on ``inref``: moves were monotonic, but the untrimmed offset was 42.6 mV at
+  slow, because the held reference carried both banks' gates (``v7_slow``). Not kept.
+* Attempt 6, the same with each bank's gates on its own side's held input (``inref`` for the lower bank on
+  ``dref``, ``inpad`` for the raise bank on ``dpad``), is the design now in ``circuits/slicer.sp``. Each bit
+  is a 0.15 by 0.13 um PMOS switch from ``tail`` in series with as many unit devices. Bit 0 is two units in
+  series.
+
+The figures of attempt 6 below come from bench slicer_search (``/work/runs/trim/search_{typical,slow,fast,
+sscold}``), bench slicer_timing at ss, 1.14 V and -40 C (``/work/runs/trim/timing_sscold``) and the model
+bench's characterisation at slow (``/work/runs/trim/model_slow``), all on the schematic.
+
+=====================================  ========  ========  ========  ===============
+Figure                                 Typical   Slow      Fast      ss, 1.14 V, -40 C
+=====================================  ========  ========  ========  ===============
+Untrimmed offset (mV)                  -0.5      1.5       -1.5      -0.5
+First trim step, larger side (mV)      4.38      2.62      6.84      1.15
+Full scale down (mV)                   85.6      73.1      128.1     71.9
+Full scale up (mV)                     84.4      63.1      116.9     53.1
+Residual after the bench's search (mV) 1.13      1.63      1.88      1.13
+Decision delay, sliding clock (ps)               3.1                 18.5
+Clock charge (fF)                      16.0      15.1      20.1      15.7
+Energy (pJ a decision)                 0.130     0.114     0.151     0.109
+=====================================  ========  ========  ========  ===============
+
+The narrowest side, 53.1 mV up at ss and -40 C, is 5.5 times the assumed 9.6 mV sigma, and full scale varies
+by 2.4 times over the four points, against 6.5 times for the gate capacitors (16.9 to 109.4 mV). The model
+bench at slow then trained every lane: ``train_failures`` 0, ``overrange_flagged`` 1, 1198336 bits with no
+error in the long run, and no failed case (``/work/runs/trim/model_slow``, model on parameters characterised
+from the schematic, 2209 CPU seconds). Its characterised table is monotonic over the nine codes of each bank,
+and so is the same characterisation at fast (``/work/runs/trim/trimcheck``), where code 1 moves the
+threshold 3.6 mV down and 8.1 mV up.
+
+The first step misses 3 mV at typical and at fast. Near its threshold the slicer alternates its decisions
+on a steady input, by about 3 mV at fast, and this was so with the gate capacitors too. A first step of half
+a unit is about as small as the trim can keep above that band, because characterisation fails on a code that
+moves the threshold the wrong way. Two units in series give about half a unit's current, and a smaller bit 0
+was not tried.
+
+Bench pins at typical gives 29.9 fF on the pad pin and 33.8 fF on the vref pin (27.7 and 31.6 fF before), and
+the clock pin is unchanged at 8.8 fF to mid-rail and 14.5 fF over the full swing (``/work/runs/trim/pins_typical``).
+The stand-ins ``SLICER_PAD_PIN`` and ``SLICER_VREF_PIN`` in ``bigslope/clockprobe.py`` still carry the old
+figures.
+
+Bench vrefgen at slow gives a start-up shift of 11.03 mV and a ripple of 4.90 mV, against 10.75 and 4.4 mV
+with the gate capacitors (``/work/runs/trim/vrefgen_slow``). The trim's gates add to the charge that the held
+references share with vref once the clock starts.
+
+Bench slicer_timing at ss, 1.14 V and -40 C gives a decision delay of 18.5 ps and a worst clock-to-q of 753 ps
+(18.2 and 697 ps before), and at tt, 1.2 V and -40 C 9.3 ps (``/work/runs/trim/timing_{sscold,typical}``). The
+model bench's characterisation at slow gives 3.1 ps. The bench was not run again at typical, 25 C, or at fast.
+
+Planted circuit fault
+~~~~~~~~~~~~~~~~~~~~~
+
+Fault ``slicer_clock_inverter`` narrows the NMOS of the slicer's ``clkb`` inverter from 6 to 0.6 um, so the tail
+turns on and the sampling switches open late. On a patched copy the model's characterisation
+(``characterise.slicer_decisions`` alone, outside signoff) gives a decision delay of 70.2 ps at slow
+(``/work/runs/trim/fault_char2/ckn``), and bench slicer_timing at ss, 1.14 V and -40 C gives 56.9 ps
+(``/work/runs/trim/fault_timing_ckn``), both against 40 ps.
+
+We first planted a sampling gate resistor ten times too long (``xrsmp`` 60 um). It gave 61.0 ps in bench
+slicer_timing at ss and -40 C on the gate-capacitor trim (``/work/runs/trim/fault_timing``), but on the new
+trim the characterisation gave only 29.7, 21.3 and 6.8 ps at slow, typical and fast
+(``/work/runs/trim/fault_char2``). Why the new trim shortens the effect was not traced. With a resistor 100
+times too long the measurement found a decision that matched no input, which is no catch.
+
 RX clock: even and odd edges, and the cold start (clkrx)
 --------------------------------------------------------
 
