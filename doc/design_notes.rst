@@ -1328,36 +1328,34 @@ bank's own direction.
   is a 0.15 by 0.13 um PMOS switch from ``tail`` in series with as many unit devices. Bit 0 is two units in
   series.
 
-The figures of attempt 6 below come from bench slicer_search (``/work/runs/trim/search_{typical,slow,fast,
-sscold}``), bench slicer_timing at ss, 1.14 V and -40 C (``/work/runs/trim/timing_sscold``) and the model
+The figures of attempt 6 below come from bench slicer_search (``/work/runs/trim/search_*``), bench slicer_timing at ss, 1.14 V and -40 C (``/work/runs/trim/timing_sscold``) and the model
 bench's characterisation at slow (``/work/runs/trim/model_slow``), all on the schematic.
 
-=====================================  ========  ========  ========  ===============
-Figure                                 Typical   Slow      Fast      ss, 1.14 V, -40 C
-=====================================  ========  ========  ========  ===============
-Untrimmed offset (mV)                  -0.5      1.5       -1.5      -0.5
-First trim step, larger side (mV)      4.38      2.62      6.84      1.15
-Full scale down (mV)                   85.6      73.1      128.1     71.9
-Full scale up (mV)                     84.4      63.1      116.9     53.1
-Residual after the bench's search (mV) 1.13      1.63      1.88      1.13
-Decision delay, sliding clock (ps)               3.1                 18.5
-Clock charge (fF)                      16.0      15.1      20.1      15.7
-Energy (pJ a decision)                 0.130     0.114     0.151     0.109
-=====================================  ========  ========  ========  ===============
+======================================  =======  =====  =====  =================
+Figure                                  Typical  Slow   Fast   ss, 1.14 V, -40 C
+======================================  =======  =====  =====  =================
+Untrimmed offset (mV)                   -0.5     1.5    -1.5   -0.5
+First trim step, larger side (mV)       4.38     2.62   6.84   1.15
+Full scale down (mV)                    85.6     73.1   128.1  71.9
+Full scale up (mV)                      84.4     63.1   116.9  53.1
+Residual after the bench's search (mV)  1.13     1.63   1.88   1.13
+Decision delay, sliding clock (ps)               3.1           18.5
+Clock charge (fF)                       16.0     15.1   20.1   15.7
+Energy (pJ a decision)                  0.130    0.114  0.151  0.109
+======================================  =======  =====  =====  =================
 
 The narrowest side, 53.1 mV up at ss and -40 C, is 5.5 times the assumed 9.6 mV sigma, and full scale varies
 by 2.4 times over the four points, against 6.5 times for the gate capacitors (16.9 to 109.4 mV). The model
 bench at slow then trained every lane: ``train_failures`` 0, ``overrange_flagged`` 1, 1198336 bits with no
 error in the long run, and no failed case (``/work/runs/trim/model_slow``, model on parameters characterised
 from the schematic, 2209 CPU seconds). Its characterised table is monotonic over the nine codes of each bank,
-and so is the same characterisation at fast (``/work/runs/trim/trimcheck``), where code 1 moves the
-threshold 3.6 mV down and 8.1 mV up.
+and so is the same characterisation at typical and at fast (``/work/runs/trim/trimcheck``), where code 1
+moves the threshold 1.7 and 3.6 mV down and 4.8 and 8.1 mV up.
 
 The first step misses 3 mV at typical and at fast. Near its threshold the slicer alternates its decisions
-on a steady input, by about 3 mV at fast, and this was so with the gate capacitors too. A first step of half
-a unit is about as small as the trim can keep above that band, because characterisation fails on a code that
-moves the threshold the wrong way. Two units in series give about half a unit's current, and a smaller bit 0
-was not tried.
+on a steady input over a band of a few mV, and this was so with the gate capacitors too. We kept bit 0 at
+about half a unit, because characterisation fails on a code that moves the threshold the wrong way, and a
+smaller step would sit inside that band at fast. A smaller bit 0 was not tried.
 
 Bench pins at typical gives 29.9 fF on the pad pin and 33.8 fF on the vref pin (27.7 and 31.6 fF before), and
 the clock pin is unchanged at 8.8 fF to mid-rail and 14.5 fF over the full swing (``/work/runs/trim/pins_typical``).
