@@ -225,11 +225,11 @@ def slicer_decisions(corner, folder):
 # STEP TABLES
 
 def step_codes(code, mapped):
-    """The corner's own code and its neighbours among the codes that the map can give."""
+    """The corner's own code, the only one that a case on this set applies for longer than a code change. The
+    model gives a code without a table the nearest code's."""
     if code not in mapped:
         raise CharacteriseError(f"segment code {code} is not among the map's codes {mapped}")
-    index = mapped.index(code)
-    return mapped[max(0, index - 1):index + 2]
+    return [code]
 
 
 def step_figures(found, grid_ps, samples):
@@ -323,7 +323,7 @@ def clock_figures(vdd, plan, folder):
     added = search["trim_added_ps"]
     return {"offset_even_ui": offsets["even"], "offset_odd_ui": offsets["odd"],
             "clk_step_ps": (added[-1] - added[0]) / (clockprobe.PROBE_SETTINGS[-1] - clockprobe.PROBE_SETTINGS[0]),
-            "latency_s": timing.latency, "trim_added_ps": added}
+            "latency_s": timing.latency, "buffer_delay_s": timing.buffer_delay, "trim_added_ps": added}
 
 
 def nominal_delays(folder, settings=RAIL_SETTINGS):
@@ -484,6 +484,8 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
         "jitter_ps": abs(middle) * RX_RAIL_NOISE_MV, "noise_mv": NOISE_MV, "offset_sigma_mv": SLICER_SIGMA_MV,
         "clock_temp_per_c": CLOCK_TEMP_PER_C, "clock_code": code, "rails_v": list(rails),
         "trim_added_ps": clock["trim_added_ps"],
+        "probe": {"segment_code": code, "ld_clk_edges": [float(edge) for edge in edges], "start_word": start_word,
+                  "latency_s": clock["latency_s"], "buffer_delay_s": clock["buffer_delay_s"]},
     })
     return result
 

@@ -84,11 +84,11 @@ def test_bisection_steps_reach_the_resolution():
 
 # STEP CODES
 
-def test_step_codes_are_the_own_code_and_its_neighbours():
+def test_step_codes_are_the_own_code_alone():
     mapped = [5, 6, 7, 9, 11, 13, 15]
-    assert characterise.step_codes(9, mapped) == [7, 9, 11]
-    assert characterise.step_codes(5, mapped) == [5, 6]
-    assert characterise.step_codes(15, mapped) == [13, 15]
+    assert characterise.step_codes(9, mapped) == [9]
+    assert characterise.step_codes(5, mapped) == [5]
+    assert characterise.step_codes(15, mapped) == [15]
     with pytest.raises(CharacteriseError):
         characterise.step_codes(8, mapped)
 
