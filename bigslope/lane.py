@@ -198,6 +198,26 @@ def stand_in_timing(corner, edges, start_word, code, trims, folder, parents, set
     return probe_timing(corner.vdd, plan, time_axis, dict(zip(PROBE_RUN_PROBES, columns)))
 
 
+def training_probe(params, code):
+    """ld_clk edges, the start word and the stand-ins' Timing from the probe that the training's characterisation
+    ran in this run, or None when it ran at another segment code or the set holds no probe."""
+    probe = params.get("probe")
+    if not isinstance(probe, dict) or probe.get("segment_code") != code:
+        return None
+    try:
+        edges = [float(edge) for edge in probe["ld_clk_edges"]]
+        start_word = probe["start_word"]
+        latency, buffer_delay = float(probe["latency_s"]), float(probe["buffer_delay_s"])
+    except (KeyError, TypeError, ValueError):
+        raise spice.SimulationError("the training's probe record is incomplete") from None
+    if isinstance(start_word, bool) or not isinstance(start_word, int) or not 0 <= start_word < len(edges):
+        raise spice.SimulationError(f"the training's probe gives start word {start_word!r} of {len(edges)} edges")
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0) and 0 < latency < 4e-9
+            and 0 < buffer_delay < 1e-9):
+        raise spice.SimulationError("the training's probe gives edges or delays out of range")
+    return edges, start_word, Timing(latency, buffer_delay)
+
+
 def probe_timing(vdd, plan, time_axis, wave):
     threshold = vdd / 2
     launch = plan.load_edges[plan.start_word]
@@ -348,9 +368,18 @@ def main():
         check_model(codes, setting)
         training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-        bringup_edges, ld_clk_skew, edges = load_edges(corner, folder / "timing", parents, FAST_STEP)
-        start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
-        timing = stand_in_timing(corner, edges, start_word, code, trims, folder / "probe", parents, FAST_STEP)
+        # The training's characterisation has just run the same probe deck at the same corner, so its edges and
+        # Timing are taken whenever it ran at the lane's segment code. Its ld_clk edges come from a deck with one
+        # serialiser, which the lane's own ld_clk follows more closely than the edges of the two-serialiser run.
+        bringup_edges, ld_clk_skew, own_edges = load_edges(corner, folder / "timing", parents, FAST_STEP)
+        shared = training_probe(codes["params"], code)
+        if shared is None:
+            edges = own_edges
+            start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
+            timing = stand_in_timing(corner, edges, start_word, code, trims, folder / "probe", parents, FAST_STEP)
+        else:
+            edges, start_word, timing = shared
+        print(f"stand-in timing: {'own probe' if shared is None else 'the training probe'} at segment code {code}")
 
         plans, jobs = [], []
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -415,6 +415,33 @@ def test_probe_timing_known_answer():
         lane.probe_timing(1.2, plan, time_axis, wave)
 
 
+def training_set(**changes):
+    probe = {"segment_code": 7, "ld_clk_edges": [6e-9 + 4e-9 * index for index in range(12)], "start_word": 1,
+             "latency_s": 1.53e-9, "buffer_delay_s": 45e-12}
+    probe.update(changes)
+    return {"probe": probe}
+
+
+def test_training_probe_is_taken_at_the_same_code():
+    edges, start_word, timing = lane.training_probe(training_set(), 7)
+    assert edges[1] == pytest.approx(10e-9) and len(edges) == 12 and start_word == 1
+    assert timing.latency == pytest.approx(1.53e-9) and timing.buffer_delay == pytest.approx(45e-12)
+    assert lane.training_probe(training_set(), 8) is None
+    assert lane.training_probe({}, 7) is None
+
+
+@pytest.mark.parametrize("changes", [
+    {"latency_s": None}, {"latency_s": 5e-9}, {"buffer_delay_s": -1e-12}, {"start_word": 12},
+    {"start_word": True}, {"ld_clk_edges": [10e-9, 6e-9]}, {"ld_clk_edges": "edges"}])
+def test_training_probe_refuses_a_garbled_record(changes):
+    with pytest.raises(spice.SimulationError):
+        lane.training_probe(training_set(**changes), 7)
+    garbled = training_set()
+    del garbled["probe"]["latency_s"]
+    with pytest.raises(spice.SimulationError):
+        lane.training_probe(garbled, 7)
+
+
 # MODEL AGAINST THE TRANSISTORS
 
 def lane_result(height=380.0, rise=70.0, fall=65.0, even=0.1, odd=0.06, spread=-18.0):
