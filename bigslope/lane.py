@@ -368,9 +368,10 @@ def main():
         check_model(codes, setting)
         training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-        # The training's characterisation has just run the same probe deck at the same corner, so its edges and
-        # Timing are taken whenever it ran at the lane's segment code. Its ld_clk edges come from a deck with one
-        # serialiser, which the lane's own ld_clk follows more closely than the edges of the two-serialiser run.
+        # The training's characterisation has just run the same probe deck at the same corner, with its own trim
+        # on both slicers, so its edges and Timing are taken whenever it ran at the lane's segment code. Its ld_clk
+        # edges come from a deck with one serialiser, which the lane's own ld_clk follows more closely than the
+        # edges of the two-serialiser run.
         bringup_edges, ld_clk_skew, own_edges = load_edges(corner, folder / "timing", parents, FAST_STEP)
         shared = training_probe(codes["params"], code)
         if shared is None:
