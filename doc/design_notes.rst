@@ -1819,6 +1819,122 @@ and solve time from 5.3 to 1.8 s of a 53 s run (``tx_base_ss_cold``, ``tx_klu_ss
 its operating point took 1253 iterations against 175 (``tx_base_ff_hot``, ``tx_klu_ff_hot``), more than the
 factor and solve time that it saves. It was not kept.
 
+CI CPU
+------
+
+The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
+machine in 120 minutes (``/work/ci2``, command logs under ``build/signoff/bigslope/spec``). Seven
+characterisations make up half of it: one in each corner's lane (its training), one in each corner's model
+bench, and the cold set of the model bench at slow. The lane's two PRBS7 decks take most of the rest of the
+lane.
+
+==================== ========== ========== ========== ====================================================
+Bench (CI, c632dd1)  Slow       Typical    Fast       Of which
+==================== ========== ========== ========== ====================================================
+lane                 3441       3977       4716       training 1679 / 1768 / 1875
+model                3955       1811       1918       characterisation 3709 / 1681 / 1790
+clockpath            about 1942 over the corners      not printed by the bench then
+==================== ========== ========== ========== ====================================================
+
+CPU of each deck in one characterisation, read from ``/proc`` while it ran (schematic, seconds, 2 ngspice
+processes at a time on a machine shared with other runs). ``base`` is bench ``characterise`` at typical on
+commit 0fc535b (``/work/runs/cpu/char_base_typ``), ``lane`` the characterisation in the lane's training at
+typical after the cuts below (``/work/runs/cpu/lane_typ``), and ``slow`` the same function at slow with one
+worker, run outside signoff on the header and netlist of the CI run (``/work/runs/cpu/char_slow_w1``).
+
+============================================ ======== ======== ========
+Deck                                         base     lane     slow
+============================================ ======== ======== ========
+slicer_timing (sliding clock, 126 ns)        264      252      220
+clock probe at setting 0 (30 ns)             233      227      181
+step tables                                  241      62       71
+slicer trim, pad-side bank (79 runs)         137      125      97
+slicer trim, reference-side bank (79 runs)   132      122      137
+clock decks at settings 0, 48 and 95         157      156      95
+RX rail decks                                105      98       80
+ld_clk timing deck (24 ns)                   55       58       50
+detector count                               37       32       30
+untrimmed offset (9 runs)                    18       13       15
+all decks                                    1382     1148     979
+the bench's ``cpu_seconds``                  1458     none     1060
+============================================ ======== ======== ========
+
+The figures of one deck move by 10 to 20 percent from run to run with the load, so the cuts below were judged
+by what they remove and by the figures, not by a bench's total.
+
+Cuts kept
+~~~~~~~~~
+
+* The step tables are taken at the corner's own segment code only, not at its two neighbours among the map's
+  codes. Every case of bench model and the lane applies the set's own code, and a code without a table takes the
+  nearest one's in the model, so the neighbours' tables were never read except for a code change of one
+  ``tx_clk`` cycle. The step deck went from 241 to 62 CPU s at typical. ``vref_mv``, the mean over the tabled
+  codes, moves by less than 0.001 mV (codes 6, 7 and 8 at typical gave 200.2275, 200.2277 and 200.2278 mV in the
+  CI run). ``params.svh`` loses the neighbours' tables, and its table spans, which follow the slowest table,
+  shorten from 1430 to 1210 ps (own) and 910 to 820 ps (coupled) at typical and from 1640 to 1460 ps and 1020 to
+  950 ps at slow. The own code's tables are within 0.5 mV of their final value after the shorter span. Every
+  other value of ``params.svh`` is the same to the last printed digit at typical, and every printed figure of
+  the set at slow is the same. At fast (same function, one worker, ``/work/runs/cpu/char_fast_w1``) the own
+  code 6 already had the slowest table, so the spans stay at 980 and 700 ps and every value that the set keeps
+  is the same as in CI.
+* The lane takes its ld_clk edges, start word, serialiser latency and buffer delay from the probe that its
+  training's characterisation ran in the same run, when that probe ran at the lane's segment code, and runs its
+  own probe otherwise. It still runs its own 40 ns timing deck with two serialisers for the bring-up count and
+  their skew (139 CPU s at typical). This removes one 30 ns probe deck (227 CPU s at typical). The
+  characterisation's edges come from a deck with one serialiser, and the lane's own ld_clk follows them within
+  0.2 to 3.7 ps at typical (first four edges in the CI run), against 3.6 to 7.3 ps for the two-serialiser
+  deck's edges, so the lane's data sources now step about 7 ps earlier than before. The serialiser's latency is taken from
+  the same edges, so the aggressors keep their place against the victim.
+* Bench clockpath prints ``cpu_seconds``, as the lane and the model do.
+
+The lane at typical after both cuts (``/work/runs/cpu/lane_typ``) against the CI run: the codes, settings,
+passing range, errors and bits compared, bring-up edges and ld_clk skew, and every model figure are the same.
+The eye height moved by -0.21 mV (332.82 to 332.60 mV), the eye width by -0.0006 UI, the sampling offsets by
++0.0005 UI (0.25 ps), the even/odd spread by -0.13 ps, the split skew by +0.006 ps, the rise time by +0.1 ps and
+the energy by less than 1e-5 pJ. We hold 1 ps on clock and timing figures, 0.5 mV on eye and trim figures, and
+exactly equal codes, counts and settings. The bench took 2775 CPU s with 1317 s of training, against 3977 and
+1768 s in CI, but the same two PRBS7 decks took 658 and 659 CPU s here against about 886 each in CI, so most of
+that difference is the load of the CI machine. At equal load the two cuts remove about 400 CPU s from the lane
+and about 170 s from each characterisation, about 2000 CPU s of a CI run.
+
+Bench model at typical (``/work/runs/cpu/model_typ``) printed every line of the CI run again, each scan count,
+case, register and figure, so the shorter table spans change none of the model's decisions there. It took
+1100.8 CPU s with 1024.3 s in its characterisation, against 1810.6 and 1681.2 s in CI.
+
+Cuts tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~
+
+* One-sided rail slope. From the CI waveforms, the slope of the delay from one RX rail case against the corner
+  rail's clock decks is 2.67 ps/mV (rail low) or 2.19 ps/mV (rail high) at typical against 2.43 ps/mV from both
+  cases, and 4.28 or 3.42 against 3.85 ps/mV at slow. The delay is curved in the rail, so both cases stay.
+* Fewer trim codes. From the CI sets, leaving out code 3, 12 or 24 and mapping it through the other measured
+  codes moves the table by 0.6 to 10.8 mV at the dropped code (worst at slow, raise bank, code 12). No bank's
+  table is straight enough at any corner.
+* The data split's clkdummy in bench clockpath by the capacitance of the seven serialisers that it copies (the
+  bench's own stand-in when there is no dummy). In the fine run at typical, TX rails high, setting 17
+  (``/work/runs/cpu/x2``), ``rclk`` and ``rclkb`` moved by less than 0.2 ps but far1's crossings moved by up to
+  4.2 ps, because the dummy sets the data launch, and the run took 55 CPU s against 59.
+* A shorter tail on the lane's PRBS7 decks. Cut from the CI waveforms, a 10 ns tail after the last needed
+  launch edge rather than 12 ns gives every figure unchanged at the three corners, but a 9 ns tail already
+  loses a compared bit, which leaves too little room at the crossings for 2 percent of the deck.
+* A shorter tail on the probe. The probe's eye window ends about 2 ns before the deck, so there is nothing to
+  cut.
+* Earlier reads in the RX rail decks. The delay read at each of a window's eight cycles wanders by 2 to 3 ps,
+  so a shorter window moves the rail slope.
+
+Where the rest goes
+~~~~~~~~~~~~~~~~~~~
+
+The aims of about 2200 CPU s for the lane, 1300 for the model at a corner and 1000 for clockpath over the
+corners are not met. A characterisation now costs about 1150 CPU s at typical, and most of what is left are
+decks whose length the measurement sets (the sliding clock, the probe's eye, the trim bisections of the slicer
+bench). The lane's two PRBS7 decks alone cost about 1300 to 1800 CPU s a corner, depending on the load. Bench
+clockpath's sweeps and fine runs keep their settle and hold windows, which earlier cuts showed move its
+figures (Clock path bench CPU). The largest cut left is outside these benches: the lane's training and bench
+model characterise the same corner with the same decks and write the same ``params.svh`` (the CI run's two
+files at typical differ only in their header), so three of the seven characterisations, about 3500 CPU s,
+would go if one bench printed both benches' figures, but the rows name their bench.
+
 Logic bench CPU time
 --------------------
 
