@@ -1836,8 +1836,9 @@ model                3955       1811       1918       characterisation 3709 / 16
 clockpath            about 1942 over the corners      not printed by the bench then
 ==================== ========== ========== ========== ====================================================
 
-CPU of each deck in one characterisation, read from ``/proc`` while it ran (schematic, seconds, 2 ngspice
-processes at a time on a machine shared with other runs). ``base`` is bench ``characterise`` at typical on
+CPU of each deck in one characterisation, read from ``/proc`` once a second while it ran (schematic, seconds,
+2 ngspice processes at a time on a machine shared with other runs), so each of the short slicer runs may read up
+to a second low. ``base`` is bench ``characterise`` at typical on
 commit 0fc535b (``/work/runs/cpu/char_base_typ``), ``lane`` the characterisation in the lane's training at
 typical after the cuts below (``/work/runs/cpu/lane_typ``), and ``slow`` the same function at slow with one
 worker, run outside signoff on the header and netlist of the CI run (``/work/runs/cpu/char_slow_w1``).
@@ -1897,9 +1898,27 @@ exactly equal codes, counts and settings. The bench took 2775 CPU s with 1317 s 
 that difference is the load of the CI machine. At equal load the two cuts remove about 400 CPU s from the lane
 and about 170 s from each characterisation, about 2000 CPU s of a CI run.
 
+The lane at slow (``/work/runs/cpu/lane_slow``) against the CI run: the codes, settings, passing range, errors
+and bits compared, bring-up edges and ld_clk skew, and every model figure are the same. The eye height moved by
+-0.15 mV, the eye width by +0.0005 UI, the even and odd sampling offsets by -0.0011 and -0.0005 UI (0.54 and
+0.24 ps), the even/odd spread by +0.26 ps, the split skew by -0.06 ps, the rise and fall times by -0.1 and
++0.2 ps and the energy by less than 1e-5 pJ, all within the tolerances above. The training's ``params.svh``
+differs from CI's only in the neighbours' tables and the spans, as above.
+
 Bench model at typical (``/work/runs/cpu/model_typ``) printed every line of the CI run again, each scan count,
 case, register and figure, so the shorter table spans change none of the model's decisions there. It took
 1100.8 CPU s with 1024.3 s in its characterisation, against 1810.6 and 1681.2 s in CI.
+
+Load
+~~~~
+
+The CPU that a deck takes depends on how busy the machine is, by up to a factor of two on these 8 cores. The lane
+at slow took 1511 CPU s with 729 s of training at a load average of 2 to 3 (``lane_slow``), against 3441 and 1679
+s in CI, where the benches ran side by side on the 8 cores, and its PRBS7 decks took 1.99 CPU seconds a simulated
+bit against 3.93. The same sliding-clock deck at slow took 220 CPU s at a load average near 10 (``char_slow_w1``)
+and 119 s at 2 to 3 (``lane_slow``). A 2-core machine running two processes would see figures nearer the quiet
+ones, so the CI total of a loaded 8-core run overstates what it would take there, but by how much is not measured
+here.
 
 Cuts tried and not kept
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1925,15 +1944,20 @@ Cuts tried and not kept
 Where the rest goes
 ~~~~~~~~~~~~~~~~~~~
 
-The aims of about 2200 CPU s for the lane, 1300 for the model at a corner and 1000 for clockpath over the
-corners are not met. A characterisation now costs about 1150 CPU s at typical, and most of what is left are
-decks whose length the measurement sets (the sliding clock, the probe's eye, the trim bisections of the slicer
-bench). The lane's two PRBS7 decks alone cost about 1300 to 1800 CPU s a corner, depending on the load. Bench
-clockpath's sweeps and fine runs keep their settle and hold windows, which earlier cuts showed move its
-figures (Clock path bench CPU). The largest cut left is outside these benches: the lane's training and bench
-model characterise the same corner with the same decks and write the same ``params.svh`` (the CI run's two
-files at typical differ only in their header), so three of the seven characterisations, about 3500 CPU s,
-would go if one bench printed both benches' figures, but the rows name their bench.
+Measured here, the aims of about 2200 CPU s for the lane, 1300 for bench model at a corner and 1000 for clockpath
+over the corners are met by the runs made on a lightly loaded machine and missed by those made on a loaded one.
+The lane at slow took 1511 CPU s and bench model at typical 1101 s, and bench clockpath at typical took 315 CPU s
+at a load average of about 2 (``/work/runs/cpu/clockpath_typ``, every figure as in CI, ``cpu_seconds`` printed),
+against 1113 s at a load of 9 to 10 in its own notes. The lane at typical, run at a load of about 10, took 2775 s.
+In a CI run the benches run side by side on the 8 cores (an earlier CI run reached a load average of 15.6), and
+the same decks cost about twice as much.
+
+What is left in a characterisation are decks whose length the measurement sets (the sliding clock, the probe's
+eye, the trim bisections of the slicer bench), and the lane's two PRBS7 decks cost 700 to 1800 CPU s a corner,
+depending on the load. The largest cut left is outside these benches: the lane's training and bench model
+characterise the same corner with the same decks and write the same ``params.svh`` (the CI run's two files at
+typical differ only in their header), so three of the seven characterisations would go if one bench printed
+both benches' figures, but the rows name their bench.
 
 Logic bench CPU time
 --------------------
