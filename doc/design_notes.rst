@@ -1896,7 +1896,10 @@ the energy by less than 1e-5 pJ. We hold 1 ps on clock and timing figures, 0.5 m
 exactly equal codes, counts and settings. The bench took 2775 CPU s with 1317 s of training, against 3977 and
 1768 s in CI, but the same two PRBS7 decks took 658 and 659 CPU s here against about 886 each in CI, so most of
 that difference is the load of the CI machine. At equal load the two cuts remove about 400 CPU s from the lane
-and about 170 s from each characterisation, about 2000 CPU s of a CI run.
+and about 170 s from each characterisation, about 2000 CPU s of a CI run. Run again alone at a load of 2 to 5
+(``/work/runs/cpu/quiet_removed``), the removed decks took 76 CPU s (the step deck of codes 6 and 8) and 126 s
+(the probe), against 160 and 233 s in the loaded run, so on a quiet machine the cuts are worth about 200 CPU s
+a lane and 76 s a characterisation.
 
 The lane at slow (``/work/runs/cpu/lane_slow``) against the CI run: the codes, settings, passing range, errors
 and bits compared, bring-up edges and ld_clk skew, and every model figure are the same. The eye height moved by
@@ -1907,7 +1910,10 @@ differs from CI's only in the neighbours' tables and the spans, as above.
 
 Bench model at typical (``/work/runs/cpu/model_typ``) printed every line of the CI run again, each scan count,
 case, register and figure, so the shorter table spans change none of the model's decisions there. It took
-1100.8 CPU s with 1024.3 s in its characterisation, against 1810.6 and 1681.2 s in CI.
+1100.8 CPU s with 1024.3 s in its characterisation, against 1810.6 and 1681.2 s in CI. At slow
+(``/work/runs/cpu/model_slow``) it printed every line of the CI run again too, the four failed cases and the
+``scan_cold`` case trained at -40 C and run at 105 C on code 9 at both ends included. It took 1657.7 CPU s with
+1528.2 s in its two characterisations, against 3954.5 and 3708.6 s in CI, at a load average of 2 to 6.
 
 Load
 ~~~~
@@ -1946,11 +1952,11 @@ Where the rest goes
 
 Measured here, the aims of about 2200 CPU s for the lane, 1300 for bench model at a corner and 1000 for clockpath
 over the corners are met by the runs made on a lightly loaded machine and missed by those made on a loaded one.
-The lane at slow took 1511 CPU s and bench model at typical 1101 s, and bench clockpath at typical took 315 CPU s
-at a load average of about 2 (``/work/runs/cpu/clockpath_typ``, every figure as in CI, ``cpu_seconds`` printed),
-against 1113 s at a load of 9 to 10 in its own notes. The lane at typical, run at a load of about 10, took 2775 s.
-In a CI run the benches run side by side on the 8 cores (an earlier CI run reached a load average of 15.6), and
-the same decks cost about twice as much.
+The lane at slow took 1511 CPU s, bench model 1101 s at typical and 1658 s at slow with its cold set, and bench
+clockpath at typical took 315 CPU s at a load average of about 2 (``/work/runs/cpu/clockpath_typ``, every figure
+as in CI, ``cpu_seconds`` printed), against 1113 s at a load of 9 to 10 in its own notes. The lane at typical, run
+at a load of about 10, took 2775 s. In a CI run the benches run side by side on the 8 cores (an earlier CI run
+reached a load average of 15.6), and the same decks cost about twice as much.
 
 What is left in a characterisation are decks whose length the measurement sets (the sliding clock, the probe's
 eye, the trim bisections of the slicer bench), and the lane's two PRBS7 decks cost 700 to 1800 CPU s a corner,
@@ -1958,6 +1964,11 @@ depending on the load. The largest cut left is outside these benches: the lane's
 characterise the same corner with the same decks and write the same ``params.svh`` (the CI run's two files at
 typical differ only in their header), so three of the seven characterisations would go if one bench printed
 both benches' figures, but the rows name their bench.
+
+The slicer bench runs one ngspice process for each decision, and loading the deck and finding its operating
+point took 0.95 CPU s of a 2.5 s run at typical (``/work/runs/cpu/t_slicer2``, the same deck with its transient
+left out). Several decisions in one process would cut the trim's 158 runs a characterisation by up to a third.
+The slicer bench is not changed here.
 
 Logic bench CPU time
 --------------------
