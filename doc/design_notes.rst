@@ -1884,8 +1884,8 @@ Cuts kept
   their skew (139 CPU s at typical). This removes one 30 ns probe deck (227 CPU s at typical). The
   characterisation's edges come from a deck with one serialiser, and the lane's own ld_clk follows them within
   0.2 to 3.7 ps at typical (first four edges in the CI run), against 3.6 to 7.3 ps for the two-serialiser
-  deck's edges, so the lane's data sources now step about 7 ps earlier than before. The serialiser's latency is taken from
-  the same edges, so the aggressors keep their place against the victim.
+  deck's edges, so the lane's data sources now step about 7 ps earlier than before. The serialiser's latency is
+  taken from the same edges, so the aggressors keep their place against the victim.
 * Bench clockpath prints ``cpu_seconds``, as the lane and the model do.
 
 The lane at typical after both cuts (``/work/runs/cpu/lane_typ``) against the CI run: the codes, settings,
