@@ -28,8 +28,8 @@ SLICERS = 2 * PINS
 SER_CLK_PIN = 12e-15           # one ser8to1 on clk and on clkb, bench ser8to1
 SER_RST_PIN = 17e-15           # one ser8to1 on rst_n, bench ser8to1
 SLICER_CLK_PIN = 8.8e-15       # one slicer's clk pin to mid-rail, bench pins (14.5 fF over the full swing)
-SLICER_VREF_PIN = 31.6e-15     # one slicer's vref pin with its sampling switch and hold capacitor, bench pins
-SLICER_PAD_PIN = 27.7e-15      # one slicer's pad pin with its sampling switch and hold capacitor, bench pins
+SLICER_VREF_PIN = 33.8e-15     # one slicer's vref pin with its sampling switch and hold capacitor, bench pins
+SLICER_PAD_PIN = 29.9e-15      # one slicer's pad pin with its sampling switch and hold capacitor, bench pins
 CAPTURE_CLK_PIN = 9.4e-15      # one pin's rxcap on clk to mid-rail, bench pins (12.7 fF over the full swing)
 CAPTURE_CLKB_PIN = 9.7e-15     # one pin's rxcap on clkb to mid-rail, bench pins (13.2 fF over the full swing)
 
