@@ -1403,7 +1403,7 @@ smaller step would sit inside that band at fast. A smaller bit 0 was not tried.
 
 Bench pins at typical gives 29.9 fF on the pad pin and 33.8 fF on the vref pin (27.7 and 31.6 fF before), and
 the clock pin is unchanged at 8.8 fF to mid-rail and 14.5 fF over the full swing (``/work/runs/trim/pins_typical``).
-The stand-ins ``SLICER_PAD_PIN`` and ``SLICER_VREF_PIN`` in ``bigslope/clockprobe.py`` still carry the old
+The stand-ins ``SLICER_PAD_PIN`` and ``SLICER_VREF_PIN`` in ``bigslope/clockprobe.py`` now carry these
 figures.
 
 Bench vrefgen at slow gives a start-up shift of 11.03 mV and a ripple of 4.90 mV, against 10.75 and 4.4 mV
