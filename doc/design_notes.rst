@@ -1348,8 +1348,8 @@ The narrowest side, 53.1 mV up at ss and -40 C, is 5.5 times the assumed 9.6 mV 
 by 2.4 times over the four points, against 6.5 times for the gate capacitors (16.9 to 109.4 mV). The model
 bench at slow then trained every lane: ``train_failures`` 0, ``overrange_flagged`` 1, 1198336 bits with no
 error in the long run, and no failed case (``/work/runs/trim/model_slow``, model on parameters characterised
-from the schematic, 2209 CPU seconds), and so did the model bench at typical, with a decision delay of 8.0 ps
-(``/work/runs/trim/model_typical``, 891 CPU seconds). The table characterised at slow is monotonic over the
+from the schematic, 2209 CPU seconds), and so did the model bench at typical and at fast, with decision delays
+of 8.0 and 7.4 ps (``/work/runs/trim/model_{typical,fast}``, 891 and 931 CPU seconds). The table characterised at slow is monotonic over the
 nine codes of each bank, and so is the same characterisation at typical and at fast
 (``/work/runs/trim/trimcheck``), where code 1 moves the threshold 1.7 and 3.6 mV down and 4.8 and 8.1 mV up.
 
@@ -1369,7 +1369,7 @@ references share with vref once the clock starts.
 
 Bench slicer_timing at ss, 1.14 V and -40 C gives a decision delay of 18.5 ps and a worst clock-to-q of 753 ps
 (18.2 and 697 ps before), and at tt, 1.2 V and -40 C 9.3 ps (``/work/runs/trim/timing_{sscold,typical}``). The
-model bench's characterisation gives 3.1 ps at slow and 8.0 ps at typical.
+model bench's characterisation gives 3.1 ps at slow, 8.0 ps at typical and 7.4 ps at fast.
 
 Planted circuit fault
 ~~~~~~~~~~~~~~~~~~~~~
