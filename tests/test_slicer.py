@@ -119,14 +119,43 @@ def test_search_trim_flags_offsets_beyond_the_range(offset):
 
 
 def test_threshold_bisection_finds_known_offset():
-    model = ModelBench(0.0173)
-    bench = slicer.Bench.__new__(slicer.Bench)
+    found = bench_on(ModelBench(0.0173)).threshold(0, -0.128, 0.128, 9)
+    assert found == pytest.approx(0.0173, abs=0.256 / 2 ** 9)
+
+
+
+def bench_on(model):
+    bench = object.__new__(REAL_BENCH)
     bench.corner = type("Corner", (), {"vddq": 0.4})()
     bench.shift = 0.0
     bench.decide = model.decide
-    found = bench.threshold(0, -0.128, 0.128, 9)
-    assert found == pytest.approx(0.0173, abs=0.256 / 2 ** 9)
+    return bench
 
+
+REAL_BENCH = slicer.Bench
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_threshold_outside_its_window_fails(offset):
+    with pytest.raises(spice.SimulationError, match="edge of its window"):
+        slicer.inside_threshold(bench_on(ModelBench(offset)), 0, -0.016, 0.016, 7)
+
+
+def test_trim_steps_are_positive_moves_each_way(monkeypatch):
+    model = ModelBench(0.003, lsb=0.002)
+    monkeypatch.setattr(slicer, "Bench", lambda corner, folder: bench_on(model))
+    moves = slicer.trim_steps(None, None, 3.0)
+    assert moves["lsb_lower"] == pytest.approx(2.0, abs=0.1)
+    assert moves["lsb_raise"] == pytest.approx(2.0, abs=0.1)
+    assert moves["range_lower"] == pytest.approx(62.0, abs=1.5)
+    assert moves["range_raise"] == pytest.approx(62.0, abs=1.5)
+
+
+def test_trim_step_the_wrong_way_fails(monkeypatch):
+    model = ModelBench(0.003, lsb=-0.002)
+    monkeypatch.setattr(slicer, "Bench", lambda corner, folder: bench_on(model))
+    with pytest.raises(spice.SimulationError, match="wrong way|edge of its window"):
+        slicer.trim_steps(None, None, 3.0)
 
 # VREF MEASUREMENTS
 

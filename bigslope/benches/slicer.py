@@ -205,11 +205,20 @@ def search_trim(bench, samples):
     return (sign | magnitude if magnitude else 0), in_range
 
 
+def inside_threshold(bench, code, low, high, steps):
+    """The bisection's threshold, which must not lie at an edge of its window, where the window clipped it."""
+    found = bench.threshold(code, low, high, steps)
+    if min(found - low, high - found) <= (high - low) / 2 ** steps:
+        raise spice.SimulationError(f"slicer threshold at code {code} lies at the edge of its window "
+                                    f"{low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    return found
+
+
 def calibrate(corner, folder, samples=15):
     bench = Bench(corner, folder)
-    offset = bench.threshold(0, -0.128, 0.128, 8)
+    offset = inside_threshold(bench, 0, -0.128, 0.128, 8)
     code, in_range = search_trim(bench, samples)
-    residual = bench.threshold(code, -0.016, 0.016, 7)
+    residual = inside_threshold(bench, code, -0.016, 0.016, 7)
     return {"trim": code, "offset_mv": offset * 1e3, "residual_mv": residual * 1e3, "in_range": in_range}
 
 
@@ -222,7 +231,10 @@ def trim_steps(corner, folder, offset_mv):
                                   ("lsb_raise", 1, offset - 0.001, offset + 0.008),
                                   ("range_lower", SIGN | FULL_SCALE, offset - 0.160, offset),
                                   ("range_raise", FULL_SCALE, offset, offset + 0.160)):
-        moves[name] = abs(bench.threshold(code, low, high, 7) - offset) * 1e3
+        move = (inside_threshold(bench, code, low, high, 7) - offset) * 1e3
+        if (move < 0) != name.endswith("lower"):
+            raise spice.SimulationError(f"slicer trim {name} moves the threshold {move:+.2f} mV, the wrong way")
+        moves[name] = abs(move)
     return moves
 
 
