@@ -236,6 +236,26 @@ Lane runs at the extremes (``signoff sim signoff/bigslope.toml lane --corner COR
      - 4.50
      - 5.33
 
+Rise at slow with the input-copy trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input-copy trim puts the raise bank's gates on the held pad input, and bench pins at typical gives 29.9 fF
+on the pad pin against 27.7 fF before. With the lane's stand-ins moved to that figure, the CI run of fc4ca4d
+gave a rise of 170.5 ps at slow, 0.5 ps past the row (168.4 ps in the CI run of d6ea828).
+
+* Attempt 1 narrowed each hold capacitor from 2.58 to 2.28 um a side, so that the node with the trim gates
+  held about 10 fF as before. Bench pins gave 27.65 fF again and slicer_timing at ss, 1.14 V, -40 C 18.39 ps,
+  but at ss, 1.14 V, -40 C the characterisation's trim code 1 on the pad side moved the threshold 1.5 mV the
+  wrong way (``/work/runs/lead/hold/char_sscold``, ``search_sscold2``), so bench model's cold set would fail.
+  Not kept.
+* Attempt 2 widened txout's pull-up unit from 1.6 to 1.7 times the pull-down width. The rise had already
+  drifted 11 ps above the fall at typical (140.5 / 129.2 ps) as the far-end load grew with the sampling
+  switches, and the wider follower brings it to 131.2 / 129.5 ps. In the CI run of c4b4cb9 the lane rose
+  in 157.9 ps at slow and 104.5 ps at fast, and bench txout_own gave 114.3 / 103.4 ps at ss, 1.26 V, -40 C
+  and 128.9 / 155.8 ps at ff, 1.26 V, 105 C. The lane's even/odd spread at slow moved from -31.0 to -25.2 ps,
+  because the clock pin's txout is the same cell. Kept. The lane at ss, 1.14 V, -40 C was not run again with
+  it (167.6 / 119.6 ps on commit 0fc535b).
+
 Detector (pvtdet)
 -----------------
 
@@ -2639,6 +2659,22 @@ Run history
 Every figure below names the run that made it. Transistor figures are from the schematic (transistor blocks
 with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
 from the logic bench, which runs the RTL on the real-number models.
+
+Lane on the logic's codes, CI runs of d6ea828, fc4ca4d and c4b4cb9
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes from the logic on the model.
+
+* d6ea828, the slicer with sampling switches and the capacitive trim: 3142 s and 22,085 CPU s, 32 of 47 spec
+  items. Rise / fall 140.1 / 128.9, 168.4 / 145.6 and 113.2 / 114.2 ps, eye at slow 301.5 mV and 0.862 UI,
+  sampling offsets -0.026 / -0.050, -0.021 / -0.078 and -0.043 / -0.054 UI, even/odd spread -15.4, -33.1 and
+  -8.3 ps, energy 0.823 pJ a bit at typical (typical, slow, fast). Bench model at slow ended in
+  FAIL(CAL_RANGE).
+* fc4ca4d, the input-copy trim, the CPU cuts and case ``skew_dies``: 1969 s and 13,265 CPU s, SIGNOFF FAIL
+  with 37 of 47 items, because the lane at slow rose in 170.5 ps against 170 (below). Bench model met every
+  row at every corner, and both planted faults were caught.
+* c4b4cb9, the txout pull-up at 1.7 times the pull-down: 1775 s and 12,799 CPU s, SIGNOFF OPEN with 38 of 47
+  items, 560 tests. Its figures are the README's.
 
 Lane and controller, CI run of commit 1377f03
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -442,10 +442,12 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        transistor slicer at the corner in the same run and written into ``params.svh``.
      - Bench ``model`` calibrates every slicer on that table in its ``from_reset`` case at every corner (row
        ``model_training``), and its overrange case must end in FAIL(CAL_RANGE) (row ``model_overrange``). Both
-       were met at typical and fast in the clean-clone CI run of d6ea828. At slow the table shows the sampled
-       slicer's raise range at 16.9 mV, so calibration on the assumed 9.6 mV sigma ended in FAIL(CAL_RANGE)
-       (``signoff/pending``). The co-simulated residual against the model's (row ``slicer_residual``) is not
-       built.
+       were met at typical and fast in the clean-clone CI run of d6ea828. At slow that table showed the
+       capacitive trim's raise range at 16.9 mV, so calibration on the assumed 9.6 mV sigma ended in
+       FAIL(CAL_RANGE). The trim now switches copies of the input devices, with at least 53.1 mV each way at
+       every corner and at ss, 1.14 V, -40 C (bench slicer_search, schematic), and both rows were met at every
+       corner in the clean-clone CI run of c4b4cb9 (model). The co-simulated residual against the model's (row
+       ``slicer_residual``) is not built.
    * - F10
      - The detector counts 13 at ff at both ends of temperature, so the hot fast die got the cold die's code
        5, and the lane at ff, 1.26 V, 105 C fell in 186.4 ps against 170. The crossing row sat at ff, 105 C
@@ -457,9 +459,10 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        lane's rise and fall inside 100 to 170 ps at ff and ss at both ends of temperature and of the rails.
        The map and its runs are in the design notes (Driver).
      - Counts 12 to 16 now take code 6. Bench ``txout_own`` agrees with the lane within 1 ps at three points.
-       Project edge rows at ff, 1.26 V, 105 C (137.3 / 155.5 ps) and ss, 1.26 V, -40 C (123.0 / 102.9 ps) on
-       that bench, in the clean-clone CI run of d6ea828 (schematic). The lane at ff, 1.26 V, 105 C gave
-       135.2 / 151.1 ps and at ss, 1.26 V, -40 C 121.2 / 100.4 ps with the new map, before the slicer's
-       sampling switches added about 40 fF at each far-end pad, and the CI run's lane at
-       fast (ff, 1.26 V, -40 C) 113.2 / 114.2 ps and at slow (ss, 1.14 V, 105 C) 168.4 / 145.6 ps
-       (``make lane-extremes``, schematic).
+       With txout's pull-up at 1.7 times the pull-down, the clean-clone CI run of c4b4cb9 gave 128.9 / 155.8 ps
+       at ff, 1.26 V, 105 C and 114.3 / 103.4 ps at ss, 1.26 V, -40 C on that bench (project edge rows), and
+       the lane 104.5 / 114.8 ps at fast (ff, 1.26 V, -40 C) and 157.9 / 145.8 ps at slow (ss, 1.14 V, 105 C),
+       schematic. The lane at ss, 1.14 V, -40 C gave 167.6 / 119.6 ps on commit 0fc535b, before the wider
+       pull-up. The lanes at ff, 1.26 V, 105 C (135.2 / 151.1 ps) and ss, 1.26 V, -40 C (121.2 / 100.4 ps)
+       ran with the new map before the slicer's sampling switches and were not run again (``make
+       lane-extremes``).

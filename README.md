@@ -92,49 +92,53 @@ kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on I
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit d6ea828 (`.ci/run` on a fresh clone, 8 cores),
-and the last column says whether it comes from the schematic or the model. Schematic figures are from
-transistor blocks with junction areas and estimated wire loads, the channel model, and no layout. Model figures
-are from the real-number models with parameters characterised at the same corner in the same bench run. The
-lane compares 254 bits a corner, which proves no low error rate, and a rate from the model is an estimate with
-the noise and jitter that the model assumes.
+Every figure below comes from the clean-clone CI run of commit c4b4cb9 (`.ci/run` on a fresh clone, 8 cores),
+unless its row names another run, and the last column says whether it comes from the schematic or the model.
+Schematic figures are from transistor blocks with junction areas and estimated wire loads, the channel model,
+and no layout. Model figures are from the real-number models with parameters characterised at the same corner
+in the same bench run. The lane compares 254 bits a corner, which proves no low error rate, and a rate from the
+model is an estimate with the noise and jitter that the model assumes.
 
 At each corner the lane characterises its blocks, trains the logic on the model made from them (slicers at
 their nominal offset), and runs the transistor deck on the codes that the logic found: the segment code, both
-victim slicers' trims and `rx_skew`.
+victim slicers' trims and `rx_skew`. The column ss, 1.14 V, -40 C is the lane of commit 0fc535b, before the
+slicer's input-copy trim and the wider txout pull-up (`signoff sim ... lane --corner slow --at temp=-40`).
 
-| Figure | Typical | Slow | Fast | Limit | From |
-|---|---|---|---|---|---|
-| Detector stages, segment code | 10, 7 | 7, 9 | 13, 6 | | schematic |
-| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 57 (45 to 68) | 0, 0, 13 (7 to 19) | 0, 0, 36 (16 to 56) | | model |
-| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
-| Far-end edge, rise / fall (ps) | 140.1 / 128.9 | 168.4 / 145.6 | 113.2 / 114.2 | 100 to 170 | schematic |
-| Eye at the slicer input, height (mV), width (UI) | 332.8, 0.909 | 301.5, 0.862 | 364.8, 0.905 | at least 150 and 0.6 at slow | schematic |
-| Sampling offset at the logic's setting, even / odd (UI) | -0.026 / -0.050 | -0.021 / -0.078 | -0.043 / -0.054 | within 0.15 | schematic |
-| Odd slicer clock less half a period after the even one, slicer pins (ps) | -15.4 | -33.1 | -8.3 | within 20 (open) | schematic |
-| Energy (pJ a bit) | 0.823 | 0.688 | 0.899 | at most 1.5 at typical (stretch 1.0) | schematic |
-| Model against transistors: eye height, edge time (percent) | 4.0, 2.1 | 4.6, 2.2 | 3.3, 3.3 | at most 20 | model and schematic |
-| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.035 / 0.031, 1.9 | 0.034 / 0.034, 4.9 | 0.026 / 0.026, 2.7 | 0.05, 10 | model and schematic |
-| Slicer decision delay after its clock edge (ps) | 7.9 | 3.1 | 7.3 | at most 40 (18.3 at ss, 1.14 V, -40 C) | schematic |
-| Logic on the model: lanes failing to train, overrange flagged | 0, 1 | 16, 0 (open) | 0, 1 | 0, 1 | model |
-| Long run on the model: bits, errors, rate estimate | 1198336, 0, 2.5e-6 | not run (open) | 1198336, 0, 2.5e-6 | at least 10^6, 0 | model |
-| Noise and jitter assumed (mV rms, ps rms) | 3, 11.7 | 3, 19.4 | 3, 7.1 | | model |
-| Edge at the extremes, rise / fall (ps) | | 123.0 / 102.9 (1.26 V, -40 C) | 137.3 / 155.5 (1.26 V, 105 C) | 100 to 170 | schematic, txout_own |
-| CPU seconds a simulated bit, each PRBS7 process | 3.5 | 3.1 | 4.9 | | schematic |
+| Figure | Typical | Slow | Fast | ss, 1.14 V, -40 C | Limit | From |
+|---|---|---|---|---|---|---|
+| Detector stages, segment code | 10, 7 | 7, 9 | 13, 6 | 7, 9 | | schematic |
+| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 28 (16 to 39) | 0, 0, 69 (62 to 75) | 0, 0, 36 (16 to 56) | 0, 0, 16 (11 to 21) | | model |
+| PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
+| Far-end edge, rise / fall (ps) | 131.2 / 129.5 | 157.9 / 145.8 | 104.5 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
+| Eye at the slicer input, height (mV), width (UI) | 337.7, 0.905 | 304.5, 0.872 | 369.7, 0.901 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
+| Sampling offset at the logic's setting, even / odd (UI) | -0.034 / -0.044 | +0.006 / -0.039 | -0.055 / -0.055 | -0.036 / -0.128 | within 0.15 | schematic |
+| Odd slicer clock less half a period after the even one, slicer pins (ps) | -8.0 | -25.2 (open) | +2.9 | -49.7 (open) | within 20 | schematic |
+| Energy (pJ a bit) | 0.768 | 0.731 | 0.873 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
+| Model against transistors: eye height, edge time (percent) | 3.8, 1.9 | 4.6, 2.7 | 3.0, 3.7 | 5.9, 1.8 | at most 20 | model and schematic |
+| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.038 / 0.036, 1.8 | 0.033 / 0.039, 6.4 | 0.026 / 0.025, -3.3 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
+| Slicer decision delay after its clock edge (ps) | 8.0 | 3.2 | 7.4 | 18.6 (bench slicer_timing) | at most 40 | schematic |
+| Logic on the model: lanes failing to train, overrange flagged, failed cases | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | | 0, 1, 0 | model |
+| Long run on the model: bits, errors, rate estimate | 1198336, 0, 2.5e-6 | 1198336, 0, 2.5e-6 | 1198336, 0, 2.5e-6 | | at least 10^6, 0 | model |
+| Noise and jitter assumed (mV rms, ps rms) | 3, 11.7 | 3, 19.4 | 3, 7.1 | | | model |
+| Edge at the extremes, rise / fall (ps) | | 114.3 / 103.4 (1.26 V, -40 C) | 128.9 / 155.8 (1.26 V, 105 C) | | 100 to 170 | schematic, txout_own |
+| CPU seconds a simulated bit, each PRBS7 process | 2.4 | 2.1 | 3.0 | 4.2 | | schematic |
 
 The error-rate estimate is the 95 percent upper bound for 0 errors in 1198336 decisions on the model, with the
-noise and jitter of the table. At slow the model's calibration ends in FAIL(CAL_RANGE), because the sampled
-slicer's raise range there (16.9 mV) is 1.8 times the assumed 9.6 mV offset sigma (`signoff/pending`). The
-logic bench (committed parameters, typical) printed `failures = 0`, `bits_checked = 5502976` and
-`overrange_flagged = 1`, and the reset test found 0 unknown bits of 383 (RTL on Icarus).
+noise and jitter of the table. Bench model's cases are training from reset, overrange, the long run, a 20 mV RX
+rail step after training, a scan on the cold set run on the hot set (slow), and at fast a die on the fast set
+facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose `rx_skew` 32 in
+26 to 38, and the ss TX into the ff RX 36 in 17 to 55, neither at an end of the range. The logic bench
+(committed parameters, typical) printed `failures = 0`, `bits_checked = 5502976` and `overrange_flagged = 1`,
+and the reset test found 0 unknown outputs of 383 (RTL on Icarus).
 
-Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.142, capture 0.062,
-local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.200, 0.823 in all.
+Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.117, capture 0.062,
+local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.168, 0.768 in all.
 
-The run took 3142 s and 22085 CPU seconds (368 CPU minutes) and ended with 32 of 47 spec items passed and the
-logic fault caught; its tests had one failure, a stale slicer clock charge in a lane test, mended in the next
-commit. The lane at each corner took 3000 to 4100 CPU seconds, of which about 1600 went to its characterisation,
-and bench model 1739 (typical), 3396 (slow, with the scan-cold set) and 1864 (fast). A second clean-clone run, on commit c632dd1 with the lane test and the model bench's exit mended, ended SIGNOFF OPEN with exit 0, 508 tests passed and 33 of 47 spec items passed, in 3620 s and 25452 CPU seconds with a lane run beside it on two threads.
+The run took 1775 s and 12799 CPU seconds (213 CPU minutes, against the 200 that a 2-core machine has in 120
+minutes), ended SIGNOFF OPEN with 38 of 47 spec items passed, both planted faults caught and 560 tests passed.
+The lane took 1822 (typical), 1579 (slow) and 2170 (fast) CPU seconds, of which 848, 748 and 935 went to its
+characterisation and training, and bench model 870, 1740 (with the cold set) and 1681 (with the slow set). The
+earlier runs are in the run history of `doc/design_notes.rst`.
 
 ![Errors against rx_skew, bench model at typical (model)](doc/margin_scan.png)
 
