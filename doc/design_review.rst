@@ -264,7 +264,11 @@ Fourth review: the fixes
        ``/work/runs/skewdies/model_fast`` (commit e8ab072, model) both dies reached MISSION with no word in
        error. Die B chose 14 in 8 to 19 of a trim that spans 5.15 UI, and die A chose 36 in 18 to 54 of a trim
        that spans 2.02 UI, more than one UI plus its 0.79 UI eye. Neither range reached an end of ``rx_skew``,
-       and ALIGN took even slips (4 and 10) with no even/odd swap. The model takes the clock pad delay from the
+       and ALIGN took even slips (4 and 10) with no even/odd swap. In the clean-clone CI run of c4b4cb9
+       (model), with the input-copy trim and the wider txout pull-up, die B chose 32 in 26 to 38 and die A 36
+       in 17 to 55, neither at an end. ALIGN slipped link AB by 3 bits on every pin, so its even and odd
+       slicers swap places in the word, and both dies still reached MISSION with no word in error. The model
+       takes the clock pad delay from the
        TX die's set and clkrx from the RX die's set. clkrx's delay was found against the RX corner's own TX,
        so the TX die's skew between data and clock before the pads comes with the RX set. Logic bench case
        ``corners`` runs the same pairs on the committed sets.
