@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -12,7 +11,7 @@ from bigslope import logic
 from bigslope.characterise import CharacteriseError, characterise, write_params
 from bigslope.corners import CornerError, TableCorner
 from bigslope.logic import Case, LogicError
-from bigslope.spice import Corner, SimulationError
+from bigslope.spice import Corner, SimulationError, cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow", "fast")
@@ -356,12 +355,6 @@ def train(corner, folder, params=None):
             "params": params}
 
 
-def cpu_now():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 @dataclass
 class Bench:
     corner: str
@@ -375,9 +368,9 @@ class Bench:
 
 
 def measured(bench, index, make):
-    start = cpu_now()
+    start = cpu_seconds()
     bench.sets[index] = make()
-    bench.cpu_sets[index] = cpu_now() - start
+    bench.cpu_sets[index] = cpu_seconds() - start
 
 
 def make_sets(corner, folder, bench):
@@ -412,9 +405,9 @@ def run_bench(corner, folder, jobs=MAX_JOBS):
     bench = Bench(corner_name(corner), OWN_INDEX)
 
     # PARAMETERS
-    start = cpu_now()
+    start = cpu_seconds()
     make_sets(corner, folder, bench)
-    bench.cpu_characterise = cpu_now() - start
+    bench.cpu_characterise = cpu_seconds() - start
 
     # COMPILE
     variants = {"corner": uniform(bench.index)}
@@ -582,7 +575,7 @@ def main(argv=None):
     for index, seconds in sorted(bench.cpu_sets.items()):
         values = bench.sets[index]
         print(f"time set {index} ({values['corner']} at {values['temp_c']:g} C): {seconds:.1f} CPU s")
-    print(f"cpu_seconds = {cpu_now():.1f}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -123,3 +124,10 @@ def report(name, work, errors=(SimulationError, ValueError, KeyError)):
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
     return 0
+
+
+def cpu_seconds():
+    """User and system time of this process and of every run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

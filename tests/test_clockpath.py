@@ -207,9 +207,3 @@ def test_step_bias_moves_the_choice_towards_the_fine_clock():
 def test_step_bias_fails_on_a_missing_or_garbled_offset(offsets):
     with pytest.raises(clockpath.BenchError):
         clockpath.step_bias({"offsets_ui": [0.0, 0.0]}, offsets)
-
-
-def test_cpu_seconds_count_the_bench_and_its_runs():
-    before = clockpath.cpu_seconds()
-    sum(index * index for index in range(300000))
-    assert 0 < before < clockpath.cpu_seconds()

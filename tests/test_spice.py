@@ -26,3 +26,9 @@ def test_run_gives_the_same_answer_at_any_niceness(tmp_path, niceness):
 def test_run_refuses_a_niceness_outside_the_range(tmp_path, niceness):
     with pytest.raises(spice.SimulationError):
         spice.run("rc", RC_DECK, tmp_path, niceness=niceness)
+
+
+def test_cpu_seconds_count_the_bench_and_its_runs():
+    before = spice.cpu_seconds()
+    sum(index * index for index in range(300000))
+    assert 0 < before < spice.cpu_seconds()

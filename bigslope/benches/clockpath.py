@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -517,15 +516,8 @@ def main():
     worst = measure.worst([found[key] for found in results.values()
                            for key in ("sample_offset_ui", "sample_offset_odd_ui")])
     print(f"sample_offset_ui = {worst:.4g}")
-    print(f"cpu_seconds = {cpu_seconds():.0f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.0f}")
     return 0
-
-
-def cpu_seconds():
-    """User and system time of the bench and every ngspice run it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
