@@ -76,7 +76,7 @@ xtr4 nraise4 trim5 trim4 vdd vss sg13g2_nand2b_1
 * 84, 63, 117 and 53 mV at the same points.
 xsl0 sl0 nlow0 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
 xil0 hl0 inref sl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ two units in series, about half a unit
-xjl0 dref inref hl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1
+xjl0 dref inref hl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ with xil0 half a unit for the first step; less would sit inside the latch's band near threshold
 xsl1 sl1 nlow1 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
 xil1 dref inref sl1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ unit, the smallest lv PMOS
 xsl2 sl2 nlow2 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2 $ switch, the same size as its devices
@@ -87,7 +87,7 @@ xsl4 sl4 nlow4 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps
 xil4 dref inref sl4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=8 $ binary weight
 xsr0 sr0 nraise0 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
 xir0 hr0 inpad sr0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ two units in series, about half a unit
-xjr0 dpad inpad hr0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1
+xjr0 dpad inpad hr0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ with xir0 half a unit for the first step; less would sit inside the latch's band near threshold
 xsr1 sr1 nraise1 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ switch, the same size as its devices
 xir1 dpad inpad sr1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1 $ unit, the smallest lv PMOS
 xsr2 sr2 nraise2 tail vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2 $ switch, the same size as its devices

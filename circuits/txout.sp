@@ -59,7 +59,8 @@ xnpdg0 pdg0 pdn0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p p
 xppdg0 pdg0 pdn0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * The pull-up is a source follower with about half the pull-down's overdrive near the top
 * of a rising edge, so its unit is 1.7 times as wide. That matches rise and fall into the
-* channel and the sampled slicers' pad load at typical, where 1.6 gave 140.5/129.2 ps at code 7.
+* channel and the sampled slicers' pad load at typical, where 1.6 gave 140.5/129.2 ps at code 7
+* (lane, clean-clone CI run of fc4ca4d) and 1.7 gives 131.2/129.5 ps (CI run of c4b4cb9).
 * The pad takes the inner strips.
 xmu0 vddq pug0 pad vss sg13_lv_nmos w=2.72u l=0.13u ng=2 as=0.5168p ad=0.9248p ps=3.527u pd=6.885u
 xmd0 pad pdg0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u

@@ -1433,7 +1433,8 @@ references share with vref once the clock starts.
 
 Bench slicer_timing at ss, 1.14 V and -40 C gives a decision delay of 18.5 ps and a worst clock-to-q of 753 ps
 (18.2 and 697 ps before), and at tt, 1.2 V and -40 C 9.3 ps (``/work/runs/trim/timing_{sscold,typical}``). The
-model bench's characterisation gives 3.1 ps at slow, 8.0 ps at typical and 7.4 ps at fast.
+model bench's characterisation gives 3.1 ps at slow, 8.0 ps at typical and 7.4 ps at fast
+(``/work/runs/trim/model_{slow,typical,fast}``).
 
 Planted circuit fault
 ~~~~~~~~~~~~~~~~~~~~~
@@ -2254,6 +2255,16 @@ The slicer bench runs one ngspice process for each decision, and loading the dec
 point took 0.95 CPU s of a 2.5 s run at typical (``/work/runs/cpu/t_slicer2``, the same deck with its transient
 left out). Several decisions in one process would cut the trim's 158 runs a characterisation by up to a third.
 The slicer bench is not changed here.
+
+CI runs with the cuts
+~~~~~~~~~~~~~~~~~~~~~
+
+Two clean-clone CI runs on a machine that carried nothing else took 13,265 CPU s and 1969 s (commit fc4ca4d)
+and 12,799 CPU s and 1775 s (commit c4b4cb9), against 25,452 CPU s for c632dd1, which ran beside other work.
+Both also carry the input-copy trim and case ``skew_dies``, which adds a second set to bench model at fast. In
+the run of c4b4cb9 the lane took 1822, 1579 and 2170 CPU s at typical, slow and fast (848, 748 and 935 of them
+in training), bench model 870, 1740 and 1681, and bench clockpath 431, 386 and 397. The run is still about
+800 CPU s over the 12,000 that a 2-core machine has in 120 minutes (``signoff/pending``, ``ci_cpu``).
 
 Logic bench CPU time
 --------------------
