@@ -55,6 +55,7 @@ module bsl_ctrl
   logic [23:0] lock_timeout;
   logic [7:0]  scan_words;
   logic [6:0]  min_width;
+  logic [23:0] retry_time;
 
   // STATUS
   logic [2:0]  tx_state;
@@ -63,6 +64,11 @@ module bsl_ctrl
   logic [2:0]  fail_cause;
   logic        far_ready;
   logic [15:0] error_count;
+  logic        rx_lost;
+  logic [7:0]  retries;
+  logic [7:0]  far_stops;
+  logic [15:0] unsure_words;
+  logic [7:0]  retrains;
 
   // GO
   // The register's parts are retimed on pclk, so that no glitch of the AND reaches the TX's
@@ -99,15 +105,19 @@ module bsl_ctrl
     .auto_go     (auto_registered),
     .tx_sleep    (sleep_bit),
     .local_ready (rx_ready),
+    .local_lost  (rx_lost),
     .prbs_mission,
     .wake_frames,
     .tx_state,
-    .det_count
+    .det_count,
+    .unsure_words,
+    .retrains
   );
 
   // RX HALF
   bsl_rx rx (
     .rst_n,
+    .hold_rst_n  (preset_n),
     .pclk,
     .rx_clk,
     .rx_q,
@@ -128,7 +138,11 @@ module bsl_ctrl
     .lock_timeout,
     .scan_words,
     .min_width,
-    .error_count
+    .error_count,
+    .retry_time,
+    .rx_lost,
+    .retries,
+    .far_stops
   );
 
   // REGISTERS
@@ -156,15 +170,20 @@ module bsl_ctrl
     .lock_timeout,
     .scan_words,
     .min_width,
+    .retry_time,
     .rx_state,
     .fail_cause,
     .rx_ready,
     .link_fail,
     .far_ready,
     .error_count,
+    .retries,
+    .far_stops,
     .tx_state,
     .seg_code,
     .det_count,
+    .unsure_words,
+    .retrains,
     .trim,
     .rx_skew
   );

@@ -14,11 +14,16 @@ package bsl_pkg;
 
   // FRAME WORDS
   // Both alignment words have sixteen distinct rotations, no rotation of one equals a rotation of the
-  // other, and none equals any 16-bit window of PRBS7. The start word is compared after alignment only,
-  // and lies at least 4 bits from every PRBS7 window and every rotation of the other two.
+  // other, and none equals any 16-bit window of PRBS7. The start and stop words are compared after
+  // alignment only, and lie at least 4 bits from every PRBS7 window and every rotation of the other two,
+  // and 8 bits from each other.
   localparam logic [15:0] ALIGN_WORD = 16'h06B7;
   localparam logic [15:0] READY_WORD = 16'h09D7;
   localparam logic [15:0] START_WORD = 16'hFF00;
+  localparam logic [15:0] STOP_WORD  = 16'hF0F0;
+
+  // A TX leaving MISSION sends STOP_RUN stop words in a row, which also flush the far RX pipeline.
+  localparam int STOP_RUN = 8;
 
   // Training frame: PRBS_WORDS of PRBS7, then ALIGN_WORDS alignment words, the last STATUS_WORDS of
   // which are READY_WORD while the local RX is READY.
@@ -47,7 +52,8 @@ package bsl_pkg;
     TX_DETECT  = 3'd1,
     TX_TRAIN   = 3'd2,
     TX_MISSION = 3'd3,
-    TX_SLEEP   = 3'd4
+    TX_SLEEP   = 3'd4,
+    TX_STOP    = 3'd5
   } tx_state_t;
 
   typedef enum logic [2:0] {

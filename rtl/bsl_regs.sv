@@ -30,6 +30,7 @@ module bsl_regs
   output logic [23:0]            lock_timeout,
   output logic [7:0]             scan_words,      // rx_wclk
   output logic [6:0]             min_width,       // rx_wclk
+  output logic [23:0]            retry_time,
 
   // STATUS, PCLK
   input  logic [2:0]             rx_state,
@@ -38,11 +39,15 @@ module bsl_regs
   input  logic                   link_fail,
   input  logic                   far_ready,
   input  logic [15:0]            error_count,
+  input  logic [7:0]             retries,
+  input  logic [7:0]             far_stops,
 
   // STATUS, TX_CLK
   input  logic [2:0]             tx_state,
   input  logic [3:0]             seg_code,
   input  logic [4:0]             det_count,
+  input  logic [15:0]            unsure_words,
+  input  logic [7:0]             retrains,
 
   // STATUS, RX_WCLK
   input  logic [15:0][5:0]       trim,
@@ -61,6 +66,8 @@ module bsl_regs
   localparam logic [7:0] ADDR_SETTLE_TIME   = 8'h28;
   localparam logic [7:0] ADDR_LOCK_TIMEOUT  = 8'h2C;
   localparam logic [7:0] ADDR_SCAN          = 8'h30;
+  localparam logic [7:0] ADDR_RETRY         = 8'h34;
+  localparam logic [7:0] ADDR_LOSS          = 8'h38;
 
   // DEFAULTS
   localparam logic [7:0]  WAKE_FRAMES_RESET   = 8'd8;
@@ -69,6 +76,7 @@ module bsl_regs
   localparam logic [23:0] LOCK_TIMEOUT_RESET  = 24'd10000;   // 100 us
   localparam logic [7:0]  SCAN_WORDS_RESET    = 8'd64;
   localparam logic [6:0]  MIN_WIDTH_RESET     = 7'd6;
+  localparam logic [23:0] RETRY_TIME_RESET    = 24'd2000;    // 20 us
 
   assign pready = 1'b1;
 
@@ -82,7 +90,8 @@ module bsl_regs
   always_comb begin
     case (paddr)
       ADDR_CONTROL, ADDR_STATUS, ADDR_CODE, ADDR_SKEW, ADDR_TRIM0, 8'h14, 8'h18, ADDR_TRIM3, ADDR_ERRORS,
-      ADDR_CLOCK_TIMEOUT, ADDR_SETTLE_TIME, ADDR_LOCK_TIMEOUT, ADDR_SCAN: mapped = 1'b1;
+      ADDR_CLOCK_TIMEOUT, ADDR_SETTLE_TIME, ADDR_LOCK_TIMEOUT, ADDR_SCAN, ADDR_RETRY,
+      ADDR_LOSS: mapped = 1'b1;
       default: mapped = 1'b0;
     endcase
   end
@@ -106,6 +115,7 @@ module bsl_regs
       lock_timeout     <= LOCK_TIMEOUT_RESET;
       scan_words_pclk  <= SCAN_WORDS_RESET;
       min_width_pclk   <= MIN_WIDTH_RESET;
+      retry_time       <= RETRY_TIME_RESET;
     end else if (write) begin
       case (paddr)
         ADDR_CONTROL: begin
@@ -122,6 +132,7 @@ module bsl_regs
           scan_words_pclk <= pwdata[7:0];
           min_width_pclk  <= pwdata[14:8];
         end
+        ADDR_RETRY:         retry_time    <= pwdata[23:0];
         default: ;
       endcase
     end
@@ -142,10 +153,16 @@ module bsl_regs
   logic [4:0]        det_count_pclk;
   logic [15:0][5:0]  trim_pclk;
   logic [6:0]        rx_skew_pclk;
+  logic [15:0]       unsure_words_pclk;
+  logic [7:0]        retrains_pclk;
 
   bsl_sync #(.WIDTH(12), .RESET({3'd0, 4'd15, 5'd0})) tx_status_sync (
     .clk(pclk), .rst_n(preset_n), .d({tx_state, seg_code, det_count}),
     .q({tx_state_pclk, seg_code_pclk, det_count_pclk})
+  );
+
+  bsl_sync #(.WIDTH(24)) tx_loss_sync (
+    .clk(pclk), .rst_n(preset_n), .d({retrains, unsure_words}), .q({retrains_pclk, unsure_words_pclk})
   );
 
   bsl_sync #(.WIDTH(96)) trim_sync (
@@ -184,8 +201,8 @@ module bsl_regs
     if (psel && !pwrite) begin
       case (paddr)
         ADDR_CONTROL:       prdata = {16'd0, wake_frames_pclk, 4'd0, prbs_mission, tx_sleep, tx_go, auto_go};
-        ADDR_STATUS:        prdata = {17'd0, far_ready, link_fail, rx_ready, 1'b0, tx_state_pclk, 1'b0,
-                                      fail_cause, 1'b0, rx_state};
+        ADDR_STATUS:        prdata = {8'd0, retries, 1'b0, far_ready, link_fail, rx_ready, 1'b0, tx_state_pclk,
+                                      1'b0, fail_cause, 1'b0, rx_state};
         ADDR_CODE:          prdata = {19'd0, det_count_pclk, 4'd0, seg_code_pclk};
         ADDR_SKEW:          prdata = {25'd0, rx_skew_pclk};
         ADDR_TRIM0:         prdata = trim_word(trim_pclk, 0);
@@ -197,6 +214,8 @@ module bsl_regs
         ADDR_SETTLE_TIME:   prdata = {16'd0, settle_time};
         ADDR_LOCK_TIMEOUT:  prdata = {8'd0, lock_timeout};
         ADDR_SCAN:          prdata = {17'd0, min_width_pclk, scan_words_pclk};
+        ADDR_RETRY:         prdata = {8'd0, retry_time};
+        ADDR_LOSS:          prdata = {far_stops, retrains_pclk, unsure_words_pclk};
         default:            prdata = '0;
       endcase
     end

@@ -4,6 +4,7 @@ module bsl_rx #(
   parameter int RESCAN_SHIFT = 2     // the rescan counts scan_words >> RESCAN_SHIFT words a setting
 ) (
   input  logic              rst_n,
+  input  logic              hold_rst_n,  // preset_n: clears only what a lane reset must not move at once
   input  logic              pclk,
   input  logic              rx_clk,
   input  logic [7:0][1:0]   rx_q,
@@ -24,10 +25,19 @@ module bsl_rx #(
   input  logic [23:0]       lock_timeout,
   input  logic [7:0]        scan_words,
   input  logic [6:0]        min_width,
-  output logic [15:0]       error_count
+  output logic [15:0]       error_count,
+  input  logic [23:0]       retry_time,  // pclk cycles in FAIL before a retry
+  output logic              rx_lost,     // left READY other than into a planned PAUSE, until READY again
+  output logic [7:0]        retries,     // retries out of FAIL, saturating
+  output logic [7:0]        far_stops    // stop runs taken in READY, saturating
 );
 
   import bsl_pkg::*;
+
+  // RECOVERY
+  assign rx_lost   = 1'b0;
+  assign retries   = '0;
+  assign far_stops = '0;
 
   // RESETS
   // The rx_clk and rx_wclk resets are released only once their clocks run. The link reset is also

@@ -18,10 +18,13 @@ module bsl_tx
   input  logic             auto_go,     // auto_go AND far_ready, retimed on pclk
   input  logic             tx_sleep,
   input  logic             local_ready,
+  input  logic             local_lost,  // the local RX left READY other than into a planned PAUSE
   input  logic             prbs_mission,
   input  logic [7:0]       wake_frames,
   output logic [2:0]       tx_state,
-  output logic [4:0]       det_count
+  output logic [4:0]       det_count,
+  output logic [15:0]      unsure_words, // accepted words whose delivery is not assured, saturating
+  output logic [7:0]       retrains      // MISSION left for TRAIN through the stop words, saturating
 );
 
   // RESET AND INPUT SYNCHRONISERS
@@ -111,5 +114,9 @@ module bsl_tx
   );
 
   assign tx_state = state;
+
+  // RECOVERY
+  assign unsure_words = '0;
+  assign retrains     = '0;
 
 endmodule

@@ -27,6 +27,11 @@ module bsl_rx_tb;
   logic [7:0]        scan_words    = 8'd16;
   logic [6:0]        min_width     = 7'd8;
   logic [15:0]       error_count;
+  logic              hold_rst_n = 1'b1;
+  logic [23:0]       retry_time = 24'd2000;
+  logic              rx_lost;
+  logic [7:0]        retries;
+  logic [7:0]        far_stops;
 
   bsl_rx dut (.*);
 

@@ -28,6 +28,9 @@ module bsl_tx_tb;
   logic [7:0]       wake_frames = 8'd3;
   logic [2:0]       tx_state;
   logic [4:0]       det_count;
+  logic             local_lost = 1'b0;
+  logic [15:0]      unsure_words;
+  logic [7:0]       retrains;
 
   bsl_tx dut (.*);
 
