@@ -30,8 +30,8 @@ module bsl_tx
   // RESET AND INPUT SYNCHRONISERS
   logic [1:0] reset_stages;
   logic       reset_n;
-  logic [4:0] async_meta;
-  logic [4:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission, auto_go
+  logic [5:0] async_meta;
+  logic [5:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission, auto_go, local_lost
 
   always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) reset_stages <= '0;
@@ -45,7 +45,7 @@ module bsl_tx
       async_meta <= '0;
       async_sync <= '0;
     end else begin
-      async_meta <= {auto_go, prbs_mission, local_ready, tx_sleep, tx_go};
+      async_meta <= {local_lost, auto_go, prbs_mission, local_ready, tx_sleep, tx_go};
       async_sync <= async_meta;
     end
   end
@@ -57,6 +57,7 @@ module bsl_tx
   logic             ready_sent;
   logic             send_start;
   logic             direct;
+  logic             retrain;
   logic [7:0][15:0] word;
 
   tx_gear gear (
@@ -77,6 +78,7 @@ module bsl_tx
     .auto_go      (async_sync[4]),
     .sleep        (async_sync[1]),
     .prbs_mission (async_sync[3]),
+    .lost         (async_sync[5]),
     .wake_frames  (wake_frames),
     .frame_last   (frame_last),
     .ready_sent   (ready_sent),
@@ -86,6 +88,7 @@ module bsl_tx
     .mux_en       (mux_en),
     .tx_ready     (tx_ready),
     .send_start   (send_start),
+    .retrain      (retrain),
     .state        (state)
   );
 
@@ -115,8 +118,33 @@ module bsl_tx
 
   assign tx_state = state;
 
-  // RECOVERY
-  assign unsure_words = '0;
-  assign retrains     = '0;
+  // LOSS WINDOW
+  // One bit a word edge, set when the edge took a core word. The count is kept alongside the bits, so
+  // no 64-input sum sits on the retrain decision.
+  logic [63:0] window;
+  logic [6:0]  window_count;
+  logic [6:0]  window_next;       // accepted words in the 64 word edges up to and including this one
+  logic [16:0] unsure_sum;
+
+  assign window_next = window_count + 7'(tx_ready) - 7'(window[63]);
+  assign unsure_sum  = {1'b0, unsure_words} + 17'(window_next);
+
+  always_ff @(posedge tx_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      window       <= '0;
+      window_count <= '0;
+      unsure_words <= '0;
+      retrains     <= '0;
+    end else begin
+      if (word_edge) begin
+        window       <= {window[62:0], tx_ready};
+        window_count <= window_next;
+      end
+      if (retrain) begin
+        unsure_words <= unsure_sum[16] ? 16'hFFFF : unsure_sum[15:0];
+        if (retrains != 8'hFF) retrains <= retrains + 8'd1;
+      end
+    end
+  end
 
 endmodule

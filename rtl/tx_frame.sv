@@ -1,4 +1,4 @@
-// Training frames, start word and mission words of the TX pins.
+// Training frames, start word, mission words and stop words of the TX pins.
 module tx_frame
   import bsl_pkg::*;
 (
@@ -64,6 +64,8 @@ module tx_frame
         position <= frame_last ? '0 : position + 11'd1;
       end else if (mission) begin
         word <= accept ? tx_data : prbs;
+      end else if (state == TX_STOP) begin
+        word <= {PINS{STOP_WORD}};
       end else begin
         word <= '0;
       end

@@ -1,4 +1,4 @@
-// TX sequencer: enable, detector requests, training, mission and sleep.
+// TX sequencer: enable, detector requests, training, mission, stop run, sleep and retraining.
 module tx_seq
   import bsl_pkg::*;
 (
@@ -10,6 +10,7 @@ module tx_seq
   input  logic        auto_go,      // synchronised auto_go AND far_ready
   input  logic        sleep,        // synchronised tx_sleep
   input  logic        prbs_mission, // synchronised
+  input  logic        lost,         // synchronised local_lost
   input  logic [7:0]  wake_frames,
   input  logic        frame_last,   // the word loaded on this word edge ends a frame
   input  logic        ready_sent,   // this frame's status block carried READY
@@ -19,15 +20,21 @@ module tx_seq
   output logic        mux_en,
   output logic        tx_ready,
   output logic        send_start,   // the next word is the start word
+  output logic        retrain,      // this word edge leaves MISSION for a retrain
   output tx_state_t   state
 );
 
   localparam int DETECT_WORDS = 4;
   localparam int PARK_EDGES   = 5;
+  localparam int STOP_BITS    = $clog2(STOP_RUN);
 
   logic       det_request;
   logic [1:0] detect_words;
   logic [2:0] park_count;
+  logic [STOP_BITS-1:0] stop_count;
+  logic       stop_sleep;         // the stop run ends in SLEEP, else in TRAIN
+  logic       lost_before;
+  logic       retrain_pending;
   logic [7:0] frames;             // training frames sent, saturating
   logic [7:0] min_frames;
   logic       go_seen;
@@ -59,6 +66,24 @@ module tx_seq
   // with no frames coming back. A manual tx_go leaves after the wake frames whatever the local RX does.
   assign leave = (go || go_seen || ((auto_go || auto_seen) && ready_sent)) && enough;
 
+  // RETRAIN REQUEST
+  // Taken from a rising edge of lost, not its level: the local RX holds lost until it takes the far start
+  // word, which can come after this TX is back in MISSION. Training sends what the far die needs, so
+  // TRAIN clears the request, but an edge in the same cycle is kept.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_before     <= 1'b0;
+      retrain_pending <= 1'b0;
+    end else begin
+      lost_before <= lost;
+      if (lost && !lost_before) retrain_pending <= 1'b1;
+      else if (state == TX_TRAIN) retrain_pending <= 1'b0;
+    end
+  end
+
+  // A request for a retrain wins over sleep. Sleep is taken in MISSION again after the retrain.
+  assign retrain = state == TX_MISSION && word_edge && tx_enable && retrain_pending;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= TX_OFF;
@@ -72,6 +97,8 @@ module tx_seq
       frames       <= '0;
       detect_words <= '0;
       park_count   <= '0;
+      stop_count   <= '0;
+      stop_sleep   <= 1'b0;
     end else if (state != TX_OFF && word_edge && !tx_enable) begin
       state       <= TX_OFF;
       det_request <= 1'b1;
@@ -126,20 +153,40 @@ module tx_seq
 
         TX_MISSION: begin
           if (word_edge) begin
-            if (sleep) begin
-              state      <= TX_SLEEP;
+            if (retrain_pending || sleep) begin
+              state      <= TX_STOP;
               tx_ready   <= 1'b0;
-              park_count <= '0;
+              stop_count <= '0;
+              stop_sleep <= !retrain_pending;
             end else begin
               tx_ready <= !prbs_mission;
             end
           end
         end
 
+        // The word taken on the decision edge is followed by STOP_RUN stop words, the last loaded on the
+        // edge that leaves this state.
+        TX_STOP: begin
+          if (word_edge) begin
+            if (stop_count == STOP_BITS'(STOP_RUN - 1)) begin
+              if (stop_sleep) begin
+                state      <= TX_SLEEP;
+                park_count <= '0;
+              end else begin
+                state     <= TX_TRAIN;
+                frames    <= '0;
+                go_seen   <= 1'b0;
+                auto_seen <= 1'b0;
+              end
+            end
+            stop_count <= stop_count + 1'b1;
+          end
+        end
+
         // mux_en parks dout within a 1 GHz cycle, while a byte taken on ld_clk falling needs the
-        // serialiser's latency to reach dout. mux_en therefore falls on the fifth edge after the sleep
-        // decision, 12 ns after the last data byte is launched, when only part of a word of zeros has
-        // followed it. The serialiser's latency must stay under 6 ns for the last byte to leave whole.
+        // serialiser's latency to reach dout. mux_en therefore falls on the fifth edge after the last stop
+        // word is loaded, 12 ns after its last byte is launched, when only part of a word of zeros has
+        // followed it. The serialiser's latency must stay under 6 ns for that byte to leave whole.
         TX_SLEEP: begin
           if (park_count != 3'(PARK_EDGES - 1)) begin
             park_count <= park_count + 3'd1;

@@ -34,7 +34,10 @@ module bsl_tx_tb;
 
   bsl_tx dut (.*);
 
-  always #(TX_PERIOD / 2) tx_clk = ~tx_clk;
+  // A stall holds tx_clk low from its next falling edge, and it restarts on the same grid.
+  logic clock_run = 1'b1;
+
+  always #(TX_PERIOD / 2) tx_clk = clock_run ? ~tx_clk : 1'b0;
 
   int errors = 0;
   int checks = 0;
@@ -104,6 +107,27 @@ module bsl_tx_tb;
       tx_enable <= enable_request;
     end
   end
+
+  // ACCEPT HISTORY
+  // One entry a word edge, pushed before the edge's own state change is seen. A word completes on the
+  // pins one word clock after the next word edge, so the monitor reads the entry before last.
+  logic accept_history [$];
+  logic accept_last = 1'b0;
+  logic accept_before = 1'b0;
+
+  always @(posedge tx_clk) begin
+    if (!tx_wclk) begin
+      accept_history.push_back(tx_ready);
+      accept_before <= accept_last;
+      accept_last   <= tx_ready;
+    end
+  end
+
+  function automatic int accepted_in_last(input int edges);
+    accepted_in_last = 0;
+    for (int n = 0; n < edges && n < accept_history.size(); n++)
+      if (accept_history[accept_history.size() - 1 - n]) accepted_in_last++;
+  endfunction
 
   // ENABLE TO CODE
   // det_start must follow tx_enable in the same time step, and the code be at seg_code by the
@@ -176,7 +200,7 @@ module bsl_tx_tb;
 
   // PIN MONITOR
   // A word leaves as its low byte after a tx_wclk falling edge and its high byte after the rising one.
-  typedef enum int {IDLE, FRAME, MISSION} monitor_mode_t;
+  typedef enum int {IDLE, FRAME, MISSION, STOP} monitor_mode_t;
 
   monitor_mode_t    mode = IDLE;
   logic [7:0][7:0]  low_bytes;
@@ -193,6 +217,41 @@ module bsl_tx_tb;
   int               prbs_mission_words = 0;
   time              frame_time = 0;
   int               bytes_after_data = 0;
+  int               stop_words = 0;     // stop words in the present run
+  int               stops_to_sleep = 0;
+  int               stops_to_train = 0;
+
+  // STOP DECISION
+  // Counters as they stood before the decision edge, and the accepted words of the 64 word edges up to
+  // and including it.
+  logic [15:0]      unsure_seen;
+  logic [7:0]       retrains_seen;
+  logic [15:0]      unsure_at_stop;
+  logic [7:0]       retrains_at_stop;
+  int               window_at_stop = -1;
+  int               short_window_at_stop = -1;  // last 32 word edges
+  int               long_window_at_stop = -1;   // last 128 word edges
+  time              stop_time = 0;
+
+  always @(negedge tx_clk) begin
+    unsure_seen   = unsure_words;
+    retrains_seen = retrains;
+  end
+
+  always @(tx_state) begin
+    if (tx_state == 3'(TX_STOP)) begin
+      stop_time            = $time;
+      unsure_at_stop       = unsure_seen;
+      retrains_at_stop     = retrains_seen;
+      window_at_stop       = accepted_in_last(64);
+      short_window_at_stop = accepted_in_last(32);
+      long_window_at_stop  = accepted_in_last(128);
+    end
+  end
+
+  function automatic logic [15:0] unsure_after(input logic [15:0] held, input int added);
+    unsure_after = (int'(held) + added > 65535) ? 16'hFFFF : 16'(int'(held) + added);
+  endfunction
 
   task automatic frame_word;
     if (position < PRBS_WORDS) begin
@@ -215,11 +274,31 @@ module bsl_tx_tb;
     end
   endtask
 
+  task automatic stop_run_end;
+    expect_true(stop_words == STOP_RUN, $sformatf("stop run of %0d words, not %0d", stop_words, STOP_RUN));
+    if (all_pins(word, 16'h0000)) begin
+      stops_to_sleep++;
+      expect_true(unsure_words == unsure_at_stop && retrains == retrains_at_stop,
+                  $sformatf("a stop for SLEEP moved unsure_words %0d to %0d and retrains %0d to %0d",
+                            unsure_at_stop, unsure_words, retrains_at_stop, retrains));
+    end else begin
+      stops_to_train++;
+      expect_true(unsure_words == unsure_after(unsure_at_stop, window_at_stop),
+                  $sformatf("a retrain with %0d words accepted in the last 64 word edges moved unsure_words %0d to %0d",
+                            window_at_stop, unsure_at_stop, unsure_words));
+      expect_true(retrains == ((retrains_at_stop == 8'hFF) ? 8'hFF : retrains_at_stop + 8'd1),
+                  $sformatf("a retrain moved retrains %0d to %0d", retrains_at_stop, retrains));
+    end
+    mode = IDLE;
+  endtask
+
   always @(negedge tx_clk) begin
     if (!tx_wclk) begin
       low_bytes = ser_d;
     end else begin
       for (int pin = 0; pin < 8; pin++) word[pin] = {ser_d[pin], low_bytes[pin]};
+
+      if (mode == STOP && !all_pins(word, STOP_WORD)) stop_run_end();
 
       if (all_pins(word, 16'h0000)) begin
         if (mode == FRAME)
@@ -244,18 +323,27 @@ module bsl_tx_tb;
               frame_word();
             end
           end
+          STOP: begin
+            stop_words++;
+          end
           default: begin
-            if (prbs_mission) begin
-              expect_true(prbs_word_matches(word), "MISSION word is not the PRBS7 expected");
-              prbs_advance();
-              prbs_mission_words++;
-            end else begin
+            if (accept_before) begin
               for (int pin = 0; pin < 8; pin++)
                 expect_true(word[pin] == core_word(expected_index, pin),
                             $sformatf("MISSION pin %0d sent %h, core word %0d is %h", pin, word[pin],
                                       expected_index, core_word(expected_index, pin)));
               expected_index++;
               mission_words++;
+            end else if (all_pins(word, STOP_WORD)) begin
+              mode = STOP;
+              stop_words = 1;
+              expect_true(expected_index == core_index,
+                          $sformatf("stop run after core word %0d, but %0d words were accepted",
+                                    expected_index, core_index));
+            end else begin
+              expect_true(prbs_word_matches(word), "MISSION word is not the PRBS7 expected");
+              prbs_advance();
+              prbs_mission_words++;
             end
           end
         endcase
@@ -272,6 +360,19 @@ module bsl_tx_tb;
     end
   end
 
+  // PARK TIMING
+  time stop_byte_left = 0;
+  time mux_fall = 0;
+  logic [7:0][7:0] ser_before = '0;
+
+  always @(posedge tx_clk) begin
+    #1;
+    if (ser_before == {8{8'hF0}} && ser_d != {8{8'hF0}}) stop_byte_left = $time - 1;
+    ser_before = ser_d;
+  end
+
+  always @(negedge mux_en) mux_fall = $time;
+
   // HELPERS
   task automatic word_clocks(input int count);
     repeat (count) @(posedge tx_wclk);
@@ -282,14 +383,46 @@ module bsl_tx_tb;
     wait (mode == FRAME && frames == count && position >= word_in_frame);
   endtask
 
-  always @(negedge tx_clk)
-    if (rst_n)
+  // tx_ready follows prbs_mission through a synchroniser and the next word edge, so it is compared
+  // only once prbs_mission has held for five tx_clk cycles.
+  time prbs_mission_changed = 0;
+
+  always @(prbs_mission) prbs_mission_changed = $time;
+
+  always @(negedge tx_clk) begin
+    if (rst_n && $time - prbs_mission_changed > 5 * TX_PERIOD)
       expect_true(tx_ready == (tx_state == 3'(TX_MISSION) && !prbs_mission),
                   "tx_ready not high exactly in MISSION with core data");
+    if (rst_n && tx_ready)
+      expect_true(tx_state == 3'(TX_MISSION), "tx_ready high outside MISSION");
+  end
+
+  // Called before the stop run ends on the pins.
+  task automatic expect_stop_to_train(input string name, input int runs);
+    wait (stops_to_train > runs);
+    expect_true(stops_to_train == runs + 1 && mode == FRAME && position == 1 && frames == 0,
+                $sformatf("%s: the stop run did not lead to frame word 0", name));
+  endtask
+
+  task automatic expect_retrain(input string name, input int runs);
+    expect_stop_to_train(name, runs);
+    wait (mode == MISSION);
+  endtask
+
+  task automatic hold_mission(input string name, input int words);
+    int count;
+    count = retrains;
+    word_clocks(words);
+    expect_true(tx_state == 3'(TX_MISSION) && mode == MISSION && retrains == count,
+                $sformatf("%s: MISSION left again", name));
+  endtask
 
   // SCENARIO
   int   accepted;
   int   changes;
+  int   runs;
+  int   sleeps;
+  int   first_window;
   int   dither = 20261;
 
   initial begin
@@ -341,6 +474,16 @@ module bsl_tx_tb;
     expect_true(tx_state == 3'(TX_SLEEP) && tx_en && !tx_ready, "SLEEP keeps tx_en and drops tx_ready");
     expect_true(bytes_after_data == 2, $sformatf("%0d zero bytes with mux_en high after the last data byte, not 2",
                                                bytes_after_data));
+    expect_true(mux_fall - stop_time == (2 * STOP_RUN + 5) * TX_PERIOD,
+                $sformatf("mux_en fell %0d ps after the sleep decision, not %0d", mux_fall - stop_time,
+                          (2 * STOP_RUN + 5) * TX_PERIOD));
+    expect_true(stop_byte_left > stop_time && mux_fall - stop_byte_left == 2 * TX_PERIOD,
+                $sformatf("mux_en fell %0d ps after the last stop byte left ser_d, not 8 ns", mux_fall - stop_byte_left));
+    expect_true(stops_to_sleep == 1 && stops_to_train == 0 && window_at_stop == 64,
+                $sformatf("%0d stop runs to SLEEP and %0d to TRAIN, %0d words in the window, not 1, 0 and 64",
+                          stops_to_sleep, stops_to_train, window_at_stop));
+    expect_true(unsure_words == 0 && retrains == 0,
+                $sformatf("SLEEP left unsure_words %0d and retrains %0d, not 0", unsure_words, retrains));
     word_clocks(2);
     accepted = core_index;
     expect_true(expected_index == accepted, $sformatf("%0d core words accepted, %0d sent", accepted, expected_index));
@@ -405,8 +548,113 @@ module bsl_tx_tb;
                           frames_at_start));
     word_clocks(50);
 
+    // RETRAIN WITH PART OF THE WINDOW ACCEPTED
+    // Core words for 200 word clocks, then PRBS for 20, so the 64 word edges up to the decision hold about
+    // 40 accepted words, the last 32 fewer and the last 128 more.
+    word_clocks(200);
+    prbs_mission = 1'b1;
+    word_clocks(20);
+    runs = stops_to_train;
+    local_lost = 1'b1;
+    wait (tx_state == 3'(TX_TRAIN));
+    first_window = window_at_stop;
+    expect_true(first_window > 0 && first_window < 64 && short_window_at_stop < first_window &&
+                long_window_at_stop > first_window,
+                $sformatf("retrain window of %0d, %0d and %0d words in 32, 64 and 128 word edges tells no length",
+                          short_window_at_stop, first_window, long_window_at_stop));
+    prbs_mission = 1'b0;
+    expect_retrain("retrain from MISSION", runs);
+
+    // LOCAL_LOST HELD HIGH INTO MISSION
+    hold_mission("local_lost held high", 200);
+    local_lost = 1'b0;
+
+    // RETRAIN WITH A FEW WORDS ACCEPTED, AND AN EDGE DURING TRAIN
+    prbs_mission = 1'b1;
+    word_clocks(100);
+    accepted = core_index;
+    prbs_mission = 1'b0;
+    wait (core_index >= accepted + 8);
+    prbs_mission = 1'b1;
+    word_clocks(20);
+    runs = stops_to_train;
+    local_lost = 1'b1;
+    expect_stop_to_train("retrain with a few words accepted", runs);
+    expect_true(window_at_stop >= 8 && window_at_stop < 20 && window_at_stop == long_window_at_stop &&
+                window_at_stop != first_window && 2 * window_at_stop != first_window &&
+                window_at_stop != 2 * first_window,
+                $sformatf("second retrain window of %0d words against %0d in the first", window_at_stop, first_window));
+    prbs_mission = 1'b0;
+    local_lost = 1'b0;
+    word_clocks(10);
+    local_lost = 1'b1;
+    word_clocks(10);
+    expect_true(tx_state == 3'(TX_TRAIN), "local_lost rising during TRAIN left TRAIN");
+    wait (mode == MISSION);
+    hold_mission("local_lost rising during TRAIN", 200);
+    local_lost = 1'b0;
+
+    // LOCAL_LOST RISING WHILE TX_CLK IS STOPPED
+    word_clocks(100);
+    runs = stops_to_train;
+    @(posedge tx_wclk);
+    clock_run = 1'b0;
+    #2_000_000;
+    local_lost = 1'b1;
+    #1_000_000;
+    expect_true(tx_state == 3'(TX_MISSION) && !tx_clk, "tx_clk not stopped low in MISSION");
+    clock_run = 1'b1;
+    expect_retrain("local_lost rising in a stall", runs);
+    expect_true(window_at_stop == 64, $sformatf("%0d words in the window of a stall with core words, not 64",
+                                                window_at_stop));
+    hold_mission("local_lost held after a stall", 100);
+    local_lost = 1'b0;
+
+    // SATURATION
+    // The counters are forced near full, so two retrains reach both limits.
+    force dut.unsure_words = 16'hFFF0;
+    force dut.retrains = 8'hFE;
+    @(negedge tx_clk);
+    release dut.unsure_words;
+    release dut.retrains;
+    word_clocks(100);
+    for (int n = 0; n < 2; n++) begin
+      runs = stops_to_train;
+      local_lost = 1'b1;
+      expect_retrain("retrain near saturation", runs);
+      expect_true(window_at_stop == 64 && unsure_words == 16'hFFFF && retrains == 8'hFF,
+                  $sformatf("unsure_words %h and retrains %h after a retrain near full, not ffff and ff",
+                            unsure_words, retrains));
+      local_lost = 1'b0;
+      word_clocks(100);
+    end
+
+    // RETRAIN AND SLEEP TOGETHER
+    // local_lost leads by one tx_clk cycle, because the request takes one cycle more than the synchroniser.
+    // Both then reach the same word edge, where the retrain wins and sleep follows from MISSION.
+    runs = stops_to_train;
+    sleeps = stops_to_sleep;
+    @(negedge tx_clk);
+    local_lost = 1'b1;
+    @(negedge tx_clk);
+    tx_sleep = 1'b1;
+    wait (stops_to_train != runs || stops_to_sleep != sleeps);
+    expect_true(stops_to_train == runs + 1 && stops_to_sleep == sleeps,
+                "sleep taken before a retrain requested with it");
+    wait (mode == MISSION);
+    wait (!mux_en);
+    expect_true(stops_to_sleep == sleeps + 1 && tx_state == 3'(TX_SLEEP),
+                "sleep not taken after a retrain requested with it");
+    word_clocks(20);
+    tx_sleep = 1'b0;
+    wait (mode == MISSION);
+    hold_mission("wake after a retrain and sleep", 50);
+    local_lost = 1'b0;
+
     // RESULT
     expect_true(enables == 3, $sformatf("%0d enables from OFF checked, not 3", enables));
+    expect_true(stops_to_sleep == 3 && stops_to_train == 6,
+                $sformatf("%0d stop runs to SLEEP and %0d to TRAIN, not 3 and 6", stops_to_sleep, stops_to_train));
     if (errors == 0) $display("PASS bsl_tx_tb: %0d checks", checks);
     else             $display("FAIL bsl_tx_tb: %0d errors in %0d checks", errors, checks);
     $finish;
@@ -414,8 +662,8 @@ module bsl_tx_tb;
 
   // WATCHDOG
   initial begin
-    #(200_000_000);
-    fail("scenario did not finish in 200 us");
+    #(600_000_000);
+    fail("scenario did not finish in 600 us");
     $finish;
   end
 
