@@ -28,19 +28,19 @@ module tx_seq
   localparam int PARK_EDGES   = 5;
   localparam int STOP_BITS    = $clog2(STOP_RUN);
 
-  logic       det_request;
-  logic [1:0] detect_words;
-  logic [2:0] park_count;
+  logic                 det_request;
+  logic [1:0]           detect_words;
+  logic [2:0]           park_count;
   logic [STOP_BITS-1:0] stop_count;
-  logic       stop_sleep;         // the stop run ends in SLEEP, else in TRAIN
-  logic       lost_before;
-  logic       retrain_pending;
-  logic [7:0] frames;             // training frames sent, saturating
-  logic [7:0] min_frames;
-  logic       go_seen;
-  logic       auto_seen;
-  logic       enough;
-  logic       leave;
+  logic                 stop_sleep;       // the stop run ends in SLEEP, else in TRAIN
+  logic                 lost_before;
+  logic                 retrain_pending;
+  logic [7:0]           frames;           // training frames sent, saturating
+  logic [7:0]           min_frames;
+  logic                 go_seen;
+  logic                 auto_seen;
+  logic                 enough;
+  logic                 leave;
 
   // DETECTOR REQUEST
   // tx_enable reaches det_start through one gate, and the count is mapped on the tx_clk edge 4 ns
@@ -55,8 +55,8 @@ module tx_seq
   // link in MISSION can't report back: clock detect 1 us, a rescan of about 32 settings of 64 words
   // with their settling words (17 us), up to a frame to reach the next alignment block (8.7 us) and
   // LOCK (4.1 us) make about 31 us. Eight frames also hold a full 96-setting scan (about 63 us).
-  // The minimum holds after every DETECT, so a re-enable with tx_go still high trains as long, and
-  // fewer than two frames are never sent.
+  // The minimum holds after every DETECT and every stop run into TRAIN, so a re-enable or a retrain
+  // with tx_go still high trains as long, and fewer than two frames are never sent.
   assign min_frames = (wake_frames < 8'd2) ? 8'd2 : wake_frames;
   assign enough     = (frames == 8'hFF) || (frames + 8'd1 >= min_frames);
 
@@ -81,7 +81,9 @@ module tx_seq
     end
   end
 
-  // A request for a retrain wins over sleep. Sleep is taken in MISSION again after the retrain.
+  // A retrain wins over sleep on the same word edge. A sleep would end in a planned pause at the far RX,
+  // which reports no loss, so the far TX would never retrain. Sleep is taken from MISSION after the
+  // retrain.
   assign retrain = state == TX_MISSION && word_edge && tx_enable && retrain_pending;
 
   always_ff @(posedge clk or negedge rst_n) begin
