@@ -27,17 +27,12 @@ module bsl_rx #(
   input  logic [6:0]        min_width,
   output logic [15:0]       error_count,
   input  logic [23:0]       retry_time,  // pclk cycles in FAIL before a retry
-  output logic              rx_lost,     // left READY other than into a planned PAUSE, until READY again
+  output logic              rx_lost,     // left READY other than into a planned PAUSE, until the far start word
   output logic [7:0]        retries,     // retries out of FAIL, saturating
   output logic [7:0]        far_stops    // stop runs taken in READY, saturating
 );
 
   import bsl_pkg::*;
-
-  // RECOVERY
-  assign rx_lost   = 1'b0;
-  assign retries   = '0;
-  assign far_stops = '0;
 
   // RESETS
   // The rx_clk and rx_wclk resets are released only once their clocks run. The link reset is also
@@ -102,55 +97,69 @@ module bsl_rx #(
 
   // SEQUENCER
   logic cal_done, cal_fail, scan_done, scan_fail, aligned, locked;     // synchronised to pclk
-  logic cal_run, scan_run, rescan, align_run, ready_run;               // on pclk
+  logic start_taken, stop_taken, far_retrain, far_ready_decoded;
+  logic cal_run, scan_run, rescan, align_run, ready_run, far_stale;    // on pclk
 
   rx_seq sequencer (
     .pclk          (pclk),
     .rst_n         (prst_n),
+    .hold_rst_n    (hold_rst_n),
     .clock_present (clock_present),
     .clock_timeout (clock_timeout),
     .settle_time   (settle_time),
     .lock_timeout  (lock_timeout),
+    .retry_time    (retry_time),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail),
     .scan_done     (scan_done),
     .scan_fail     (scan_fail),
     .aligned       (aligned),
     .locked        (locked),
+    .start_taken   (start_taken),
+    .stop_taken    (stop_taken),
+    .far_retrain   (far_retrain),
     .state         (rx_state),
     .cause         (fail_cause),
     .cal_run       (cal_run),
     .scan_run      (scan_run),
     .rescan        (rescan),
     .align_run     (align_run),
-    .ready_run     (ready_run)
+    .ready_run     (ready_run),
+    .far_stale     (far_stale),
+    .rx_lost       (rx_lost),
+    .retries       (retries),
+    .far_stops     (far_stops)
   );
 
+  // far_ready is held low from the rise of rx_lost until the frames are decoded again in ALIGN.
   always_ff @(posedge pclk or negedge prst_n)
     if (!prst_n) begin
       rx_ready  <= 1'b0;
       link_fail <= 1'b0;
+      far_ready <= 1'b0;
     end else begin
       rx_ready  <= (rx_state == RX_READY);
       link_fail <= (rx_state == RX_FAIL);
+      far_ready <= far_ready_decoded && !far_stale;
     end
 
   // COMMANDS TO RX_WCLK
   // Each command is a level that holds for a whole state, so two-flop synchronisers are enough.
-  logic [4:0] command_meta;
-  logic [4:0] command;
-  logic       cal_run_w, scan_run_w, rescan_w, align_run_w, ready_run_w;
+  // far_stale holds from the rise of rx_lost through PAUSE and LOCK, whose scan runs on the clock.
+  logic [5:0] command_meta;
+  logic [5:0] command;
+  logic       cal_run_w, scan_run_w, rescan_w, align_run_w, ready_run_w, far_stale_w;
 
   always_ff @(posedge rx_wclk or negedge lrst_n)
     if (!lrst_n) begin
       command_meta <= '0;
       command      <= '0;
     end else begin
-      command_meta <= {cal_run, scan_run, rescan, align_run, ready_run};
+      command_meta <= {cal_run, scan_run, rescan, align_run, ready_run, far_stale};
       command      <= command_meta;
     end
 
-  assign {cal_run_w, scan_run_w, rescan_w, align_run_w, ready_run_w} = command;
+  assign {cal_run_w, scan_run_w, rescan_w, align_run_w, ready_run_w, far_stale_w} = command;
 
   // DESERIALISER
   logic [7:0][15:0] raw;
@@ -158,23 +167,30 @@ module bsl_rx #(
   logic [7:0][3:0]  slip;
   logic [7:0][1:0]  word_delay;
   logic             far_ready_w;
+  logic             start_taken_w;
+  logic             stop_taken_w;
+  logic             far_retrain_w;
 
   rx_deser deser (
-    .rx_clk     (rx_clk),
-    .rx_rst_n   (rx_rst_n),
-    .rx_q       (rx_q),
-    .rx_wclk    (rx_wclk),
-    .rst_n      (wrst_n),
-    .link_rst_n (lrst_n),
-    .align_run  (align_run_w),
-    .ready_run  (ready_run_w),
-    .raw        (raw),
-    .aligned    (aligned_w),
-    .slip       (slip),
-    .word_delay (word_delay),
-    .data       (rx_data),
-    .valid      (rx_valid),
-    .far_ready  (far_ready_w)
+    .rx_clk      (rx_clk),
+    .rx_rst_n    (rx_rst_n),
+    .rx_q        (rx_q),
+    .rx_wclk     (rx_wclk),
+    .rst_n       (wrst_n),
+    .link_rst_n  (lrst_n),
+    .align_run   (align_run_w),
+    .ready_run   (ready_run_w),
+    .raw         (raw),
+    .aligned     (aligned_w),
+    .slip        (slip),
+    .word_delay  (word_delay),
+    .data        (rx_data),
+    .valid       (rx_valid),
+    .far_stale   (far_stale_w),
+    .far_ready   (far_ready_w),
+    .start_taken (start_taken_w),
+    .stop_taken  (stop_taken_w),
+    .far_retrain (far_retrain_w)
   );
 
   // PRBS CHECK
@@ -308,20 +324,24 @@ module bsl_rx #(
 
   // STATUS TO PCLK
   // Every result is set at least two rx_wclk cycles before its done flag, so one two-flop stage a bit
-  // cannot deliver done ahead of the result.
-  logic [6:0] status_meta;
-  logic [6:0] status;
+  // cannot deliver done ahead of the result. The start, stop and retrain flags are levels that hold
+  // from their word to the end of READY, and the clock runs at least twelve pclk cycles after the
+  // last of them before PAUSE, so each reaches pclk before READY is left.
+  logic [9:0] status_meta;
+  logic [9:0] status;
 
   always_ff @(posedge pclk or negedge prst_n)
     if (!prst_n) begin
       status_meta <= '0;
       status      <= '0;
     end else begin
-      status_meta <= {cal_done_w, cal_fail_w, scan_done_w, scan_fail_w, aligned_w, locked_w, far_ready_w};
+      status_meta <= {cal_done_w, cal_fail_w, scan_done_w, scan_fail_w, aligned_w, locked_w, far_ready_w,
+                      start_taken_w, stop_taken_w, far_retrain_w};
       status      <= status_meta;
     end
 
-  assign {cal_done, cal_fail, scan_done, scan_fail, aligned, locked, far_ready} = status;
+  assign {cal_done, cal_fail, scan_done, scan_fail, aligned, locked, far_ready_decoded,
+          start_taken, stop_taken, far_retrain} = status;
 
   // ERROR COUNT TO PCLK
   // A request and acknowledge toggle pair: the held copy is stable from the request until pclk takes it.

@@ -1,4 +1,4 @@
-// Deserialises the eight pins 2:16, aligns their words and delivers them after the start word.
+// Deserialises the eight pins 2:16, aligns their words and delivers them from the start word to the stop word.
 module rx_deser (
   input  logic             rx_clk,
   input  logic             rx_rst_n,      // divider reset, released on rx_clk falling edges
@@ -14,7 +14,11 @@ module rx_deser (
   output logic [7:0][1:0]  word_delay,    // words each pin is held to line up with the latest
   output logic [7:0][15:0] data,
   output logic             valid,
-  output logic             far_ready
+  input  logic             far_stale,     // far_ready is cleared while high
+  output logic             far_ready,
+  output logic             start_taken,   // the start word was taken in this READY
+  output logic             stop_taken,    // a stop word ended delivery in this READY
+  output logic             far_retrain    // frames followed the stop run with the clock running
 );
 
   import bsl_pkg::*;
@@ -193,30 +197,57 @@ module rx_deser (
   endfunction
 
   logic [7:0] start_pins;
+  logic [7:0] stop_pins;
+  logic       stop_now;
 
   for (genvar p = 0; p < 8; p++) begin : vote
     assign start_pins[p] = (out_word[p] == START_WORD);
+    assign stop_pins[p]  = (out_word[p] == STOP_WORD);
   end
 
-  // START AND VALID
-  // The start word itself goes out with valid low, so the first valid word is the one after it.
-  logic started;
+  assign stop_now = most(stop_pins);
+
+  // START, STOP AND VALID
+  // The start word itself goes out with valid low, so the first valid word is the one after it. The stop
+  // word goes out with valid low too and ends delivery until READY is left. Four words in a row after the
+  // stop run that are not stop words mean the far TX went back to training with its clock running.
+  logic       started;
+  logic [1:0] after_stop;            // words in a row since the stop run that were not stop words
 
   always_ff @(posedge rx_wclk or negedge link_rst_n)
     if (!link_rst_n) begin
-      started <= 1'b0;
-      valid   <= 1'b0;
+      started     <= 1'b0;
+      valid       <= 1'b0;
+      start_taken <= 1'b0;
+      stop_taken  <= 1'b0;
+      far_retrain <= 1'b0;
+      after_stop  <= '0;
     end else if (!ready_run || !aligned) begin
-      started <= 1'b0;
-      valid   <= 1'b0;
+      started     <= 1'b0;
+      valid       <= 1'b0;
+      start_taken <= 1'b0;
+      stop_taken  <= 1'b0;
+      far_retrain <= 1'b0;
+      after_stop  <= '0;
     end else begin
-      if (most(start_pins)) started <= 1'b1;
-      valid <= started;
+      if (!start_taken && most(start_pins)) begin
+        started     <= 1'b1;
+        start_taken <= 1'b1;
+      end
+      if (started && stop_now) begin
+        started    <= 1'b0;
+        stop_taken <= 1'b1;
+      end
+      valid <= started && !stop_now;
+
+      if (!stop_taken || stop_now)  after_stop  <= '0;
+      else if (after_stop == 2'd3)  far_retrain <= 1'b1;
+      else                          after_stop  <= after_stop + 2'd1;
     end
 
   // FAR READY
   // Decoded at the end of each block from the READY words it held, on the slipped words, so the block
-  // that ALIGN uses already gives it. It is frozen once data flows.
+  // that ALIGN uses already gives it. It is frozen once data flows, and cleared while far_stale is high.
   logic       slips_known;
   logic [7:0] ready_slipped;
   logic       in_block;
@@ -233,10 +264,14 @@ module rx_deser (
       in_block    <= 1'b0;
       ready_words <= '0;
       far_ready   <= 1'b0;
+    end else if (far_stale) begin
+      in_block    <= 1'b0;
+      ready_words <= '0;
+      far_ready   <= 1'b0;
     end else if (!align_run || !slips_known) begin
       in_block    <= 1'b0;
       ready_words <= '0;
-    end else if (!started) begin
+    end else if (!start_taken) begin
       in_block <= most(frame_now);
       if (most(frame_now)) begin
         if (most(ready_slipped) && ready_words != 5'h1F) ready_words <= ready_words + 5'd1;
