@@ -27,7 +27,7 @@ module bsl_rx_tb;
   logic [7:0]        scan_words    = 8'd16;
   logic [6:0]        min_width     = 7'd8;
   logic [15:0]       error_count;
-  logic              hold_rst_n = 1'b1;
+  logic              hold_rst_n = 1'b0;        // released with the first lane reset, then held high
   logic [23:0]       retry_time = 24'd2000;
   logic              rx_lost;
   logic [7:0]        retries;
@@ -58,7 +58,7 @@ module bsl_rx_tb;
   // TX FRAME SOURCE
   localparam int FRAME_WORDS = PRBS_WORDS + ALIGN_WORDS;
 
-  typedef enum int {TRAIN, START, DATA, PRBS} mode_t;
+  typedef enum int {TRAIN, START, DATA, PRBS, STOP, PARK} mode_t;
 
   mode_t       mode = TRAIN;
   int          frame_position = 0;
@@ -67,6 +67,12 @@ module bsl_rx_tb;
   logic        go = 1'b0;               // send the start word after this frame
   logic        mission_prbs = 1'b0;
   int          data_count = 0;
+  int          fake_stop_at = -1;       // data word whose pins 0 to 3 carry the stop word
+  logic        stop_request = 1'b0;     // a stop run after the next data word
+  logic        frames_after_stop = 1'b0;  // frames follow the stop run, else the clock parks
+  int          stop_words = 0;
+  int          stop_gap = 0;            // words of zeros after the stop run, then a second stop run
+  int          sent_before_stop = -1;
   logic [6:0]  prbs_state [8];
   logic [15:0] tx_word [8];
   int          tx_bit = 16;             // next pair to send, from bit 0
@@ -101,7 +107,12 @@ module bsl_rx_tb;
           else if (far_status && frame_position >= FRAME_WORDS - STATUS_WORDS) tx_word[p] = READY_WORD;
           else                                                       tx_word[p] = ALIGN_WORD;
         START: tx_word[p] = START_WORD;
-        DATA:  tx_word[p] = {4'(p), 12'(data_count)};
+        DATA:  tx_word[p] = (data_count == fake_stop_at && p < 4) ? STOP_WORD : {4'(p), 12'(data_count)};
+        STOP:
+          if (stop_words == 0 && p >= 5)                                    tx_word[p] = {4'(p), 12'(data_count)};
+          else if (stop_words >= STOP_RUN && stop_words < STOP_RUN + stop_gap) tx_word[p] = '0;
+          else                                                              tx_word[p] = STOP_WORD;
+        PARK:  tx_word[p] = '0;
         default: tx_word[p] = prbs_word(p);
       endcase
 
@@ -119,21 +130,48 @@ module bsl_rx_tb;
       START:
         if (mission_prbs) mode = PRBS;
         else              mode = DATA;
-      DATA:  data_count++;
+      DATA: begin
+        data_count++;
+        if (stop_request) begin
+          stop_request     = 1'b0;
+          stop_words       = 0;
+          sent_before_stop = data_count;
+          mode             = STOP;
+        end
+      end
+      STOP: begin
+        stop_words++;
+        if (stop_words == STOP_RUN && frames_after_stop) begin
+          mode           = TRAIN;
+          frame_position = 0;
+          go             = 1'b0;
+          for (int p = 0; p < 8; p++) prbs_state[p] = prbs_seed(p);
+        end else if (stop_words == STOP_RUN + ((stop_gap > 0) ? stop_gap + STOP_RUN : 0)) begin
+          mode = PARK;
+        end
+      end
+      PARK: clock_on = 1'b0;
       default: ;
     endcase
   endtask
 
   // EYE AND SLICERS
-  // A slicer decides right only while rx_skew lies inside its window, and at random outside it. With cal
-  // high it decides 1 once the trim's correction exceeds its offset.
+  // A slicer decides right only while rx_skew lies inside its window, which repeats every eye_period
+  // settings, and at random outside it. With cal high it decides 1 once the trim's correction exceeds
+  // its offset.
   int   even_low = 20, even_high = 52;
   int   odd_low = 18, odd_high = 50;
-  int   second_low = 200, second_high = 200;   // a second window for both slicers
+  int   eye_period = 48;
   int   offset [16];
   int   seed = 17;
   int   corrupt_words = 0;              // mission words to corrupt on pin 3
   int   stuck_pin = -1;                 // a pin whose slicers decide 0 whatever arrives
+
+  function automatic logic in_eye(input int setting, input int low, input int high);
+    for (int k = -2; k <= 2; k++)
+      if (setting >= low + k * eye_period && setting <= high + k * eye_period) return 1'b1;
+    return 1'b0;
+  endfunction
 
   function automatic int correction(input logic [5:0] code);
     return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
@@ -161,9 +199,7 @@ module bsl_rx_tb;
     end
     if (corrupt_words > 0 && mode == PRBS && tx_bit == 14) pairs[6] = ~pairs[6];
 
-    open_mask = {8{int'(rx_skew) >= odd_low && int'(rx_skew) <= odd_high,
-                   int'(rx_skew) >= even_low && int'(rx_skew) <= even_high}};
-    if (int'(rx_skew) >= second_low && int'(rx_skew) <= second_high) open_mask = 16'hFFFF;
+    open_mask = {8{in_eye(int'(rx_skew), odd_low, odd_high), in_eye(int'(rx_skew), even_low, even_high)}};
     if (open_mask != 16'hFFFF) begin
       noise = $random(seed);
       pairs = (pairs & open_mask) | (noise[15:0] & ~open_mask);
@@ -214,9 +250,12 @@ module bsl_rx_tb;
         if (expected_count < 0 && words[11:0] != 12'd0)
           fail_check($sformatf("first valid word %h is not the one after the start word", words[15:0]));
         if (expected_count < 0) expected_count = 0;
-        for (int p = 0; p < 8; p++)
-          if (words[16 * p +: 16] != {4'(p), 12'(expected_count)})
+        for (int p = 0; p < 8; p++) begin
+          logic [15:0] sent;
+          sent = (expected_count == fake_stop_at && p < 4) ? STOP_WORD : {4'(p), 12'(expected_count)};
+          if (words[16 * p +: 16] != sent)
             fail_check($sformatf("pin %0d delivered %h for word %0d", p, words[16 * p +: 16], expected_count));
+        end
         expected_count++;
       end
     end
@@ -225,6 +264,7 @@ module bsl_rx_tb;
   logic [2:0] state_before = 3'd0;
   logic       visited_cal = 1'b0;
   logic       visited_wait = 1'b0;
+  logic       visited_pause = 1'b0;
 
   function automatic string state_name(input logic [2:0] state);
     case (state)
@@ -245,8 +285,58 @@ module bsl_rx_tb;
                fail_cause);
       if (rx_state == RX_CAL)        visited_cal = 1'b1;
       if (rx_state == RX_WAIT_CLOCK) visited_wait = 1'b1;
+      if (rx_state == RX_PAUSE)      visited_pause = 1'b1;
       state_before <= rx_state;
     end
+
+  // LOSS MONITORS
+  // rx_lost stays low until the first READY after reset and falls only in READY. far_ready is low from
+  // two pclk cycles after rx_lost rises until ALIGN decodes the frames again. The cycles of each stay
+  // in FAIL are counted as rx_state reads on pclk.
+  logic ready_since_reset = 1'b0;
+  logic lost_before = 1'b0;
+  int   far_grace = -1;
+  int   fail_cycles = 0;
+  int   last_fail_cycles = -1;
+
+  always @(posedge pclk) begin
+    if (rx_state == RX_READY) ready_since_reset = 1'b1;
+    if (rx_lost === 1'b1 && !ready_since_reset) fail_check("rx_lost high before the first READY");
+    if (rx_lost === 1'b0 && lost_before === 1'b1 && rst_n && rx_state != RX_READY)
+      fail_check($sformatf("rx_lost fell in %s", state_name(rx_state)));
+    if (rx_lost === 1'b1 && lost_before === 1'b0) begin
+      $display("%t: rx_lost rises in %s", $realtime, state_name(rx_state));
+      far_grace = 2;
+    end else if (far_grace > 0) begin
+      far_grace--;
+    end
+    if (rx_state == RX_ALIGN) far_grace = -1;
+    if (far_grace == 0 && far_ready !== 1'b0) fail_check("far_ready high after rx_lost rose, before ALIGN");
+    if (rx_lost === 1'b0 && lost_before === 1'b1) $display("%t: rx_lost falls", $realtime);
+    lost_before = rx_lost;
+
+    if (rx_state == RX_FAIL) begin
+      fail_cycles++;
+    end else if (fail_cycles > 0) begin
+      last_fail_cycles = fail_cycles;
+      fail_cycles      = 0;
+    end
+  end
+
+  // SCAN MONITOR
+  // Each scan's kind is read as the scan takes its run command, and its settings are counted.
+  logic scan_was_rescan = 1'b0;
+  logic scan_run_before = 1'b0;
+  int   scan_settings = 0;
+
+  always @(posedge rx_wclk) begin
+    if (dut.scan_run_w && !scan_run_before) begin
+      scan_was_rescan = dut.rescan_w;
+      scan_settings   = 0;
+    end
+    if (dut.scan_run_w && dut.setting_done) scan_settings++;
+    scan_run_before = dut.scan_run_w;
+  end
 
   // HELPERS
   task automatic wait_state(input logic [2:0] state, input int limit_us);
@@ -265,9 +355,11 @@ module bsl_rx_tb;
     rst_n    = 1'b0;
     restart_frames;
     #100000;
+    ready_since_reset = 1'b0;
     skew_before    = '0;
     lines_expected = '0;
-    rst_n = 1'b1;
+    hold_rst_n = 1'b1;
+    rst_n      = 1'b1;
   endtask
 
   task automatic check_trims;
@@ -304,16 +396,15 @@ module bsl_rx_tb;
   endtask
 
   // SCAN COUNTS
-  // Errors must be charged to the slicer whose window is closed, and only to it.
-  int settings_judged = 0;
+  // Errors must be charged to the slicer whose window is closed, and only to it, while the source sends PRBS.
+  int   settings_judged = 0;
+  logic judge_scan = 1'b1;
 
   always @(posedge rx_wclk)
-    if (dut.setting_done) begin
+    if (dut.setting_done && judge_scan) begin
       logic even_open, odd_open;
-      even_open = int'(dut.last_setting) >= even_low && int'(dut.last_setting) <= even_high
-                  || int'(dut.last_setting) >= second_low && int'(dut.last_setting) <= second_high;
-      odd_open  = int'(dut.last_setting) >= odd_low && int'(dut.last_setting) <= odd_high
-                  || int'(dut.last_setting) >= second_low && int'(dut.last_setting) <= second_high;
+      even_open = in_eye(int'(dut.last_setting), even_low, even_high);
+      odd_open  = in_eye(int'(dut.last_setting), odd_low, odd_high);
       settings_judged++;
       if (stuck_pin >= 0) begin
         even_open = 1'b0;
@@ -339,6 +430,7 @@ module bsl_rx_tb;
     wait_state(RX_FAIL, 20);
     repeat (2) @(posedge pclk);
     if (fail_cause != CAUSE_NO_CLOCK || !link_fail) fail_check("no clock did not end in FAIL(NO_CLOCK)");
+    if (rx_lost !== 1'b0) fail_check("rx_lost high in FAIL before the first READY");
     #2000000;
     clock_on = 1'b1;
     wait_state(RX_SETTLE, 2);
@@ -364,7 +456,42 @@ module bsl_rx_tb;
     if (expected_count < 300) fail_check($sformatf("only %0d data words checked", expected_count));
     $display("data: %0d words in order on all pins", expected_count);
 
-    // PAUSE: the clock stops, the eye drifts and the slips change, and the clock returns with training.
+    // Stop run, then the clock parks: a planned PAUSE. One data word carries the stop word on four pins
+    // and must be delivered, and the first stop word lacks it on three pins and must still end delivery.
+    // Three words of zeros and a second stop run come before the clock parks, which is no retrain.
+    fake_stop_at = data_count + 10;
+    wait (data_count == fake_stop_at + 10);
+    frames_after_stop = 1'b0;
+    stop_gap          = 3;
+    stop_request      = 1'b1;
+    wait (clock_on === 1'b0);
+    $display("stop run: %0d words sent before it, %0d delivered, rx_valid %b as the clock parks",
+             sent_before_stop, expected_count, rx_valid);
+    if (expected_count != sent_before_stop) fail_check("words delivered before the stop run differ from words sent");
+    if (rx_valid !== 1'b0) fail_check("rx_valid high as the clock parked after the stop run");
+    wait_state(RX_PAUSE, 2);
+    repeat (2) @(posedge pclk);
+    if (rx_lost !== 1'b0) fail_check("rx_lost high in a planned PAUSE");
+    if (far_stops !== 8'd1) fail_check($sformatf("far_stops %0d after one stop run", far_stops));
+    #1000000;
+    if (far_ready !== 1'b1) fail_check("a planned PAUSE did not keep far_ready");
+    restart_frames;
+    clock_on = 1'b1;
+    wait_state(RX_LOCK, 2);
+    wait_state(RX_READY, 60);
+    $display("planned PAUSE: rescan of %0d settings, rx_lost %b, far_ready %b", scan_settings, rx_lost, far_ready);
+    if (!scan_was_rescan) fail_check("the way back from a planned PAUSE ran a full scan");
+    if (rx_lost !== 1'b0) fail_check("rx_lost high after a planned PAUSE");
+    if (far_ready !== 1'b1) fail_check("far_ready low in READY on frames with READY words");
+    fake_stop_at = -1;
+    send_start(1'b0);
+    wait (rx_valid === 1'b1);
+    repeat (101) @(posedge rx_wclk);
+    if (expected_count < 100) fail_check($sformatf("only %0d data words checked", expected_count));
+    $display("data: %0d words in order on all pins", expected_count);
+
+    // PAUSE without a stop run: the clock stops, the eye drifts and the slips change, and the clock returns
+    // with training. The link counts as lost until the start word.
     clock_on = 1'b0;
     begin
       realtime stopped;
@@ -379,6 +506,7 @@ module bsl_rx_tb;
     end
     #1000000;
     if (rx_state != RX_PAUSE || rx_ready) fail_check("stopped clock in READY did not enter PAUSE");
+    if (rx_lost !== 1'b1) fail_check("a clock lost without a stop run left rx_lost low");
     begin
       logic [95:0] kept;
       logic [6:0]  skew_kept;
@@ -400,11 +528,16 @@ module bsl_rx_tb;
       show_alignment;
       if (trim !== kept) fail_check("trims changed on the way back from PAUSE");
     end
+    #2000000;
+    if (rx_lost !== 1'b1) fail_check("rx_lost fell in READY before the start word");
+    if (far_ready !== 1'b1) fail_check("far_ready not decoded again from the frames");
 
     // A new start word before rx_valid, then PRBS in mission with a few errors injected.
     if (rx_valid) fail_check("rx_valid high before the new start word");
     send_start(1'b1);
     wait (rx_valid === 1'b1);
+    repeat (4) @(posedge pclk);
+    if (rx_lost !== 1'b0) fail_check("rx_lost still high once data flows");
     repeat (200) @(posedge rx_wclk);
     if (error_count != 0) fail_check($sformatf("error_count %0d on clean PRBS", error_count));
     corrupt_words = 5;
@@ -443,6 +576,77 @@ module bsl_rx_tb;
     if (expected_count < 100) fail_check($sformatf("only %0d data words checked", expected_count));
     $display("data: %0d words in order on all pins", expected_count);
 
+    // Far retrain: a stop run, then frames from word 0 with the clock running. Data checking stays on,
+    // so a frame word delivered as valid fails.
+    visited_cal   = 1'b0;
+    visited_wait  = 1'b0;
+    visited_pause = 1'b0;
+    frames_after_stop = 1'b1;
+    stop_request      = 1'b1;
+    wait_state(RX_LOCK, 2);
+    $display("far retrain: %0d words sent before the stop run, %0d delivered", sent_before_stop, expected_count);
+    if (expected_count != sent_before_stop) fail_check("words delivered before the stop run differ from words sent");
+    if (rx_lost !== 1'b1) fail_check("a far retrain left rx_lost low");
+    wait_state(RX_READY, 60);
+    $display("far retrain: rescan of %0d settings, far_stops %0d", scan_settings, far_stops);
+    if (visited_pause || visited_cal || visited_wait) fail_check("a far retrain left the rescan path");
+    if (!scan_was_rescan || scan_settings >= SKEW_TOP + 1) fail_check("a far retrain was not followed by a rescan");
+    if (far_stops !== 8'd2) fail_check($sformatf("far_stops %0d after two stop runs", far_stops));
+    #2000000;
+    if (rx_lost !== 1'b1) fail_check("rx_lost fell in READY before the start word");
+    if (far_ready !== 1'b1) fail_check("far_ready not decoded again from the frames");
+    send_start(1'b0);
+    wait (rx_valid === 1'b1);
+    repeat (4) @(posedge pclk);
+    if (rx_lost !== 1'b0) fail_check("rx_lost still high once data flows");
+    repeat (101) @(posedge rx_wclk);
+    if (expected_count < 100) fail_check($sformatf("only %0d data words checked", expected_count));
+    $display("data: %0d words in order on all pins", expected_count);
+
+    // A clock lost without a stop run while the far TX stays in MISSION: the rescan and the full scans see
+    // no PRBS and end in FAIL(SKEW), which is retried after retry_time, and PRBS frames bring the link back.
+    begin
+      int retries_before;
+      scan_words = 8'd4;
+      retry_time = 24'd300;
+      visited_cal = 1'b0;
+      check_data  = 1'b0;
+      judge_scan  = 1'b0;
+      clock_on    = 1'b0;
+      wait_state(RX_PAUSE, 2);
+      #1000000;
+      clock_on = 1'b1;
+      wait_state(RX_FAIL, 20);
+      if (fail_cause != CAUSE_SKEW) fail_check("a rescan on data without PRBS did not end in FAIL(SKEW)");
+      if (rx_lost !== 1'b1) fail_check("rx_lost low in FAIL after READY");
+      retries_before = retries;
+      wait_state(RX_LOCK, 10);
+      $display("retry: %0d pclk cycles in FAIL with retry_time %0d", last_fail_cycles, retry_time);
+      if (last_fail_cycles != 300) fail_check("time in FAIL differs from retry_time");
+      retry_time = 24'd700;
+      wait_state(RX_FAIL, 30);
+      $display("retry: full scan of %0d settings", scan_settings);
+      if (scan_was_rescan || scan_settings != SKEW_TOP + 1) fail_check("a retry did not run a full scan");
+      restart_frames;
+      judge_scan = 1'b1;
+      wait_state(RX_LOCK, 10);
+      $display("retry: %0d pclk cycles in FAIL with retry_time %0d, retries %0d", last_fail_cycles, retry_time,
+               retries);
+      if (last_fail_cycles != 700) fail_check("time in FAIL differs from retry_time");
+      if (retries !== 8'(retries_before + 2)) fail_check("retries did not count two retries");
+      wait_state(RX_READY, 60);
+      if (visited_cal) fail_check("a retry ran CAL");
+      check_centre(23, 53);
+      if (rx_lost !== 1'b1) fail_check("rx_lost fell before the start word");
+      send_start(1'b0);
+      wait (rx_valid === 1'b1);
+      repeat (4) @(posedge pclk);
+      if (rx_lost !== 1'b0) fail_check("rx_lost still high once data flows");
+      repeat (101) @(posedge rx_wclk);
+      if (expected_count < 100) fail_check($sformatf("only %0d data words checked", expected_count));
+      $display("data: %0d words in order on all pins", expected_count);
+    end
+
     // An offset beyond the trim range, after a clock lost in SETTLE.
     offset[5] = 40;
     reset_dut;
@@ -454,15 +658,23 @@ module bsl_rx_tb;
     wait_state(RX_FAIL, 10);
     if (fail_cause != CAUSE_CAL_RANGE) fail_check("offset of 40 LSB did not end in FAIL(CAL_RANGE)");
     if (dut.out_of_range != 16'h0020) fail_check($sformatf("out_of_range %h", dut.out_of_range));
+    begin
+      int retries_before;
+      retries_before = retries;
+      #10000000;
+      if (rx_state != RX_FAIL || fail_cause != CAUSE_CAL_RANGE || retries !== 8'(retries_before))
+        fail_check("FAIL(CAL_RANGE) was retried");
+    end
     offset[5] = -12;
 
     // A passing range narrower than min_width.
-    even_low = 60; even_high = 64; odd_low = 58; odd_high = 64;
+    even_low = 60; even_high = 63; odd_low = 58; odd_high = 63;
     scan_words = 8'd4;
     reset_dut;
     clock_on = 1'b1;
     wait_state(RX_FAIL, 60);
-    if (fail_cause != CAUSE_SKEW) fail_check("a 5-setting range did not end in FAIL(SKEW)");
+    if (fail_cause != CAUSE_SKEW) fail_check("a 4-setting range did not end in FAIL(SKEW)");
+    if (rx_lost !== 1'b0) fail_check("rx_lost high in FAIL before the first READY");
     $display("narrow eye: range_start %0d range_width %0d", dut.scan.range_start, dut.scan.range_width);
 
     // A pin stuck low satisfies the PRBS7 recurrence and repeats every word, so only the zero rule and
@@ -478,7 +690,7 @@ module bsl_rx_tb;
 
     // Two equal ranges, the first from setting 0, which may reach further down: the second is taken.
     // Then errors every 300 words: aligned, never 512 clean words, so FAIL(LOCK) at lock_timeout.
-    even_low = 0; even_high = 20; odd_low = 0; odd_high = 20; second_low = 40; second_high = 60;
+    even_low = 0; even_high = 20; odd_low = 0; odd_high = 20; eye_period = 40;
     lock_timeout = 24'd2500;
     reset_dut;
     clock_on = 1'b1;
@@ -497,8 +709,8 @@ module bsl_rx_tb;
 
   // WATCHDOG
   initial begin
-    #400000000;
-    fail_check("simulation ran past 400 us");
+    #700000000;
+    fail_check("simulation ran past 700 us");
     $finish;
   end
 
