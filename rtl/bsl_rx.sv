@@ -325,8 +325,8 @@ module bsl_rx #(
   // STATUS TO PCLK
   // Every result is set at least two rx_wclk cycles before its done flag, so one two-flop stage a bit
   // cannot deliver done ahead of the result. The start, stop and retrain flags are levels that hold
-  // from their word to the end of READY, and the clock runs at least twelve pclk cycles after the
-  // last of them before PAUSE, so each reaches pclk before READY is left.
+  // from their word to the end of READY. PAUSE follows the clock's last toggle by twelve pclk cycles,
+  // so each of them is seen on pclk before READY is left.
   logic [9:0] status_meta;
   logic [9:0] status;
 
