@@ -917,6 +917,42 @@ logic was built, with the testbench's behavioural frame source and ideal eye (ev
   decisions took 8.6 s of CPU time for 20 us, and 1.7 s once the popcounts were written out and the rotation
   search became a generate loop of comparators.
 
+Recovery in the RX
+~~~~~~~~~~~~~~~~~~
+
+These notes come from the RX testbench under Icarus 13 with its behavioural TX and an ideal eye that now
+repeats every 48 settings (even slicer passing at 20 to 52, odd at 18 to 50), not from the models or the
+schematics.
+
+* A far retrain leaves READY straight for LOCK. ``scan_run`` and ``rescan`` would then rise on the same
+  pclk edge and cross into ``rx_wclk`` through separate two-flop stages, so the scan could take its run
+  command one word clock before the rescan flag and run a full scan. ``rescan`` is now high from READY on,
+  and it has settled long before either way out of READY starts a scan.
+* A retry that follows FAIL(SKEW) at once could read the failed scan's done flag, which falls about two
+  pclk cycles and three word clocks after LOCK is left, and fail again without scanning. A retry waits at
+  least 16 pclk cycles (``RETRY_FLOOR`` in ``rx_seq``), so a ``retry_time`` below 16 acts as 16.
+* The first run of the new checks compared ``retries`` and ``far_stops`` with ``!=`` while the testbench
+  never asserted ``hold_rst_n``. Both counts were unknown and the checks passed on X. The testbench now
+  holds ``hold_rst_n`` low until its first lane reset and compares the counts with ``!==``.
+* We ran twelve single changes to the RX logic against the testbench (run folder
+  ``/work/runs/rx22/mut``): no drop of ``rx_valid`` on the stop word, a stop word on all eight pins, a
+  four-pin majority, one cycle more in FAIL, ``rx_lost`` cleared on entering READY, ``far_ready`` kept on
+  a loss, every PAUSE taken as planned, no far retrain, FAIL(CAL_RANGE) retried, a retrain after two
+  words, ``rx_lost`` before the first READY and ``retries`` not counted. Eleven failed the testbench. The
+  retrain after two words passed, because every stop run was followed either by frames or by a parked
+  clock. The planned PAUSE case now sends three words of zeros and a second stop run before the clock
+  parks, which must not count as a retrain, and that change fails it too.
+* In the testbench run on commit a60be8d (run folder ``/work/runs/rx22/tb1``, 22.8 s of CPU time) the stop run before the planned PAUSE came after 326 data words
+  and 326 were delivered, with ``rx_valid`` low as the clock parked. The far retrain came after 107 words
+  and 107 were delivered, and its rescan covered 41 settings. FAIL(SKEW) on data without PRBS lasted
+  exactly 300 and 700 pclk cycles for ``retry_time`` 300 and 700, both retries ran a full scan of 96
+  settings, and ``retries`` counted 2.
+* On this branch with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
+  run folder ``/work/runs/rx22/link1``, real-number model, Verilator 5.046) printed failures = 0 in all 22
+  cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in
+  ``sleep_wake`` and ``one_asleep`` the RX takes each pause as unplanned and raises ``rx_lost``, and 2 and 3
+  words are still lost in flight.
+
 Controller top and logic bench (bsl_ctrl)
 -----------------------------------------
 
