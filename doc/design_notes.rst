@@ -942,11 +942,11 @@ schematics.
   retrain after two words passed, because every stop run was followed either by frames or by a parked
   clock. The planned PAUSE case now sends three words of zeros and a second stop run before the clock
   parks, which must not count as a retrain, and that change fails it too.
-* In the testbench run on commit a60be8d (run folder ``/work/runs/rx22/tb1``, 22.8 s of CPU time) the stop run before the planned PAUSE came after 326 data words
-  and 326 were delivered, with ``rx_valid`` low as the clock parked. The far retrain came after 107 words
-  and 107 were delivered, and its rescan covered 41 settings. FAIL(SKEW) on data without PRBS lasted
-  exactly 300 and 700 pclk cycles for ``retry_time`` 300 and 700, both retries ran a full scan of 96
-  settings, and ``retries`` counted 2.
+* In the testbench run on commit a60be8d (run folder ``/work/runs/rx22/tb1``, 22.8 s of CPU time) the stop run
+  before the planned PAUSE came after 326 data words and 326 were delivered, with ``rx_valid`` low as the
+  clock parked. The far retrain came after 107 words and 107 were delivered, and its rescan covered 41
+  settings. FAIL(SKEW) on data without PRBS lasted exactly 300 and 700 pclk cycles for ``retry_time`` 300 and
+  700, both retries ran a full scan of 96 settings, and ``retries`` counted 2.
 * On this branch with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
   run folder ``/work/runs/rx22/link1``, real-number model, Verilator 5.046) printed failures = 0 in all 22
   cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in

@@ -27,7 +27,7 @@ module bsl_rx #(
   input  logic [6:0]        min_width,
   output logic [15:0]       error_count,
   input  logic [23:0]       retry_time,  // pclk cycles in FAIL before a retry
-  output logic              rx_lost,     // left READY other than into a planned PAUSE, until the far start word
+  output logic              rx_lost,     // left READY but into a planned PAUSE, until the far start word
   output logic [7:0]        retries,     // retries out of FAIL, saturating
   output logic [7:0]        far_stops    // stop runs taken in READY, saturating
 );

@@ -1,4 +1,4 @@
-// Deserialises the eight pins 2:16, aligns their words and delivers them from the start word to the stop word.
+// Deserialises the eight pins 2:16, aligns their words and delivers them between the start and stop words.
 module rx_deser (
   input  logic             rx_clk,
   input  logic             rx_rst_n,      // divider reset, released on rx_clk falling edges

@@ -210,7 +210,7 @@ module rx_seq #(
     end else begin
       stop_before <= stop_taken;
       if (current == RX_FAIL && next != RX_FAIL && retryable && retries != 8'hFF) retries <= retries + 8'd1;
-      if (stop_taken && !stop_before && far_stops != 8'hFF)                      far_stops <= far_stops + 8'd1;
+      if (stop_taken && !stop_before && far_stops != 8'hFF) far_stops <= far_stops + 8'd1;
     end
 
 endmodule

@@ -52,7 +52,7 @@ def test_bsl_rx_testbench(tmp_path):
     judge(log)
     assert "scan: range_start 20 range_width 31, rx_skew 35" in log
     assert re.search(r"stop run: (\d+) words sent before it, \1 delivered, rx_valid 0", log)
-    assert re.search(r"far retrain: (\d+) words sent before the stop run, \1 delivered", log)
+    assert re.search(r"far retrain: (\d+) words sent before the stop run,\s+\1 delivered", log)
     assert "retry: 300 pclk cycles in FAIL with retry_time 300" in log
     assert "retry: 700 pclk cycles in FAIL with retry_time 700, retries 2" in log
 

@@ -109,9 +109,10 @@ module bsl_rx_tb;
         START: tx_word[p] = START_WORD;
         DATA:  tx_word[p] = (data_count == fake_stop_at && p < 4) ? STOP_WORD : {4'(p), 12'(data_count)};
         STOP:
-          if (stop_words == 0 && p >= 5)                                    tx_word[p] = {4'(p), 12'(data_count)};
-          else if (stop_words >= STOP_RUN && stop_words < STOP_RUN + stop_gap) tx_word[p] = '0;
-          else                                                              tx_word[p] = STOP_WORD;
+          if (stop_words == 0 && p >= 5)                   tx_word[p] = {4'(p), 12'(data_count)};
+          else if (stop_words >= STOP_RUN
+                   && stop_words < STOP_RUN + stop_gap)    tx_word[p] = '0;
+          else                                             tx_word[p] = STOP_WORD;
         PARK:  tx_word[p] = '0;
         default: tx_word[p] = prbs_word(p);
       endcase
@@ -467,7 +468,7 @@ module bsl_rx_tb;
     wait (clock_on === 1'b0);
     $display("stop run: %0d words sent before it, %0d delivered, rx_valid %b as the clock parks",
              sent_before_stop, expected_count, rx_valid);
-    if (expected_count != sent_before_stop) fail_check("words delivered before the stop run differ from words sent");
+    if (expected_count != sent_before_stop) fail_check("words delivered differ from words sent");
     if (rx_valid !== 1'b0) fail_check("rx_valid high as the clock parked after the stop run");
     wait_state(RX_PAUSE, 2);
     repeat (2) @(posedge pclk);
@@ -479,7 +480,8 @@ module bsl_rx_tb;
     clock_on = 1'b1;
     wait_state(RX_LOCK, 2);
     wait_state(RX_READY, 60);
-    $display("planned PAUSE: rescan of %0d settings, rx_lost %b, far_ready %b", scan_settings, rx_lost, far_ready);
+    $display("planned PAUSE: rescan of %0d settings, rx_lost %b, far_ready %b", scan_settings, rx_lost,
+             far_ready);
     if (!scan_was_rescan) fail_check("the way back from a planned PAUSE ran a full scan");
     if (rx_lost !== 1'b0) fail_check("rx_lost high after a planned PAUSE");
     if (far_ready !== 1'b1) fail_check("far_ready low in READY on frames with READY words");
@@ -584,13 +586,15 @@ module bsl_rx_tb;
     frames_after_stop = 1'b1;
     stop_request      = 1'b1;
     wait_state(RX_LOCK, 2);
-    $display("far retrain: %0d words sent before the stop run, %0d delivered", sent_before_stop, expected_count);
-    if (expected_count != sent_before_stop) fail_check("words delivered before the stop run differ from words sent");
+    $display("far retrain: %0d words sent before the stop run, %0d delivered", sent_before_stop,
+             expected_count);
+    if (expected_count != sent_before_stop) fail_check("words delivered differ from words sent");
     if (rx_lost !== 1'b1) fail_check("a far retrain left rx_lost low");
     wait_state(RX_READY, 60);
     $display("far retrain: rescan of %0d settings, far_stops %0d", scan_settings, far_stops);
     if (visited_pause || visited_cal || visited_wait) fail_check("a far retrain left the rescan path");
-    if (!scan_was_rescan || scan_settings >= SKEW_TOP + 1) fail_check("a far retrain was not followed by a rescan");
+    if (!scan_was_rescan || scan_settings >= SKEW_TOP + 1)
+      fail_check("a far retrain was not followed by a rescan");
     if (far_stops !== 8'd2) fail_check($sformatf("far_stops %0d after two stop runs", far_stops));
     #2000000;
     if (rx_lost !== 1'b1) fail_check("rx_lost fell in READY before the start word");
@@ -630,8 +634,8 @@ module bsl_rx_tb;
       restart_frames;
       judge_scan = 1'b1;
       wait_state(RX_LOCK, 10);
-      $display("retry: %0d pclk cycles in FAIL with retry_time %0d, retries %0d", last_fail_cycles, retry_time,
-               retries);
+      $display("retry: %0d pclk cycles in FAIL with retry_time %0d, retries %0d", last_fail_cycles,
+               retry_time, retries);
       if (last_fail_cycles != 700) fail_check("time in FAIL differs from retry_time");
       if (retries !== 8'(retries_before + 2)) fail_check("retries did not count two retries");
       wait_state(RX_READY, 60);
