@@ -690,6 +690,14 @@ module bsl_rx_tb;
     wait_state(RX_FAIL, 30);
     if (fail_cause != CAUSE_SKEW || dut.scan.range_width != 0)
       fail_check($sformatf("pin 2 stuck low: cause %0d, range_width %0d", fail_cause, dut.scan.range_width));
+
+    // The retries count saturates: set one below the top, two more retries leave it at the top.
+    dut.sequencer.retries = 8'hFE;
+    wait_state(RX_LOCK, 10);
+    wait_state(RX_FAIL, 30);
+    wait_state(RX_LOCK, 10);
+    $display("retries %0d after two retries from 254", retries);
+    if (retries !== 8'hFF) fail_check("retries does not saturate at 255");
     stuck_pin = -1;
 
     // Two equal ranges, the first from setting 0, which may reach further down: the second is taken.
