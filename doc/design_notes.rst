@@ -934,24 +934,25 @@ schematics.
 * The first run of the new checks compared ``retries`` and ``far_stops`` with ``!=`` while the testbench
   never asserted ``hold_rst_n``. Both counts were unknown and the checks passed on X. The testbench now
   holds ``hold_rst_n`` low until its first lane reset and compares the counts with ``!==``.
-* We ran twelve single changes to the RX logic against the testbench (run folder
-  ``/work/runs/rx22/mut``): no drop of ``rx_valid`` on the stop word, a stop word on all eight pins, a
-  four-pin majority, one cycle more in FAIL, ``rx_lost`` cleared on entering READY, ``far_ready`` kept on
-  a loss, every PAUSE taken as planned, no far retrain, FAIL(CAL_RANGE) retried, a retrain after two
-  words, ``rx_lost`` before the first READY and ``retries`` not counted. Eleven failed the testbench. The
-  retrain after two words passed, because every stop run was followed either by frames or by a parked
-  clock. The planned PAUSE case now sends three words of zeros and a second stop run before the clock
-  parks, which must not count as a retrain, and that change fails it too.
+* We ran thirteen single changes to the RX logic against the testbench (run folder ``/work/runs/rx22/mut``):
+  no drop of ``rx_valid`` on the stop word, a stop word needed on all eight pins, a four-pin majority, one
+  cycle more in FAIL, ``rx_lost`` cleared on entering READY, ``far_ready`` kept on a loss, every PAUSE taken
+  as planned, no far retrain, FAIL(CAL_RANGE) retried, a retrain after two words, ``rx_lost`` before the first
+  READY, ``retries`` not counted and ``retries`` wrapping past 255. A retrain after two words passed at first,
+  because every stop run was followed either by frames or by a parked clock. The planned PAUSE case now sends
+  three words of zeros and a second stop run before the clock parks, which must not count as a retrain, and on
+  commit b835d9a all thirteen changes fail the testbench. The rescan flag's crossing is not among them,
+  because both flags cross on the same edge in simulation.
 * In the testbench run on commit a60be8d (run folder ``/work/runs/rx22/tb1``, 22.8 s of CPU time) the stop run
   before the planned PAUSE came after 326 data words and 326 were delivered, with ``rx_valid`` low as the
   clock parked. The far retrain came after 107 words and 107 were delivered, and its rescan covered 41
   settings. FAIL(SKEW) on data without PRBS lasted exactly 300 and 700 pclk cycles for ``retry_time`` 300 and
   700, both retries ran a full scan of 96 settings, and ``retries`` counted 2.
-* On this branch with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
+* On commit 17f30d3, with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
   run folder ``/work/runs/rx22/link1``, real-number model, Verilator 5.046) printed failures = 0 in all 22
-  cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in
-  ``sleep_wake`` and ``one_asleep`` the RX takes each pause as unplanned and raises ``rx_lost``, and 2 and 3
-  words are still lost in flight.
+  cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in ``sleep_wake``
+  and ``one_asleep`` the RX takes each pause as unplanned and raises ``rx_lost``, and 2 and 3 words are still
+  lost in flight.
 
 Controller top and logic bench (bsl_ctrl)
 -----------------------------------------
