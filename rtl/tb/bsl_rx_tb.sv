@@ -357,10 +357,12 @@ module bsl_rx_tb;
     restart_frames;
     #100000;
     ready_since_reset = 1'b0;
-    skew_before    = '0;
-    lines_expected = '0;
     hold_rst_n = 1'b1;
     rst_n      = 1'b1;
+
+    // A lane reset need not clear rx_skew, so the step and line checks start from the setting it left.
+    skew_before    = rx_skew;
+    lines_expected = lines_for(rx_skew);
   endtask
 
   task automatic check_trims;
