@@ -934,6 +934,15 @@ schematics.
 * The first run of the new checks compared ``retries`` and ``far_stops`` with ``!=`` while the testbench
   never asserted ``hold_rst_n``. Both counts were unknown and the checks passed on X. The testbench now
   holds ``hold_rst_n`` low until its first lane reset and compares the counts with ``!==``.
+* We ran the testbench on a copy of the tree with a skew scan that keeps ``rx_skew`` and its lines through a
+  lane reset, measures the eye period and sizes the rescan from the last full scan (run folder
+  ``/work/runs/rx22/combo``). Three things in the testbench broke there. Its step and line checks restarted
+  from setting 0 at each lane reset, so they now start from the setting the reset left. Its ``hold_rst_n``
+  began low at time 0, which is no edge, so a preset released on ``rx_wclk`` never reset and ``rx_skew``
+  stayed unknown. It is now pulsed 1 ns into the first reset. The case that must end in FAIL(LOCK) had a
+  ``lock_timeout`` of 25 us, and with the walk down from the kept setting the scan ended 19.4 us after LOCK
+  and the RX failed in ALIGN. It now has 40 us. With these changes the testbench passes on both scans, and the
+  rescans cover 49 settings instead of 41.
 * We ran thirteen single changes to the RX logic against the testbench (run folder ``/work/runs/rx22/mut``):
   no drop of ``rx_valid`` on the stop word, a stop word needed on all eight pins, a four-pin majority, one
   cycle more in FAIL, ``rx_lost`` cleared on entering READY, ``far_ready`` kept on a loss, every PAUSE taken

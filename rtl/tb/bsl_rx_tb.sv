@@ -27,7 +27,7 @@ module bsl_rx_tb;
   logic [7:0]        scan_words    = 8'd16;
   logic [6:0]        min_width     = 7'd8;
   logic [15:0]       error_count;
-  logic              hold_rst_n = 1'b0;        // released with the first lane reset, then held high
+  logic              hold_rst_n = 1'b1;        // pulsed with the first lane reset only
   logic [23:0]       retry_time = 24'd2000;
   logic              rx_lost;
   logic [7:0]        retries;
@@ -351,11 +351,17 @@ module bsl_rx_tb;
       fail_check($sformatf("no %s within %0d us (state %s)", state_name(state), limit_us, state_name(rx_state)));
   endtask
 
+  logic power_on = 1'b1;
+
+  // The first reset also pulses hold_rst_n, 1 ns in, so that its fall is an edge every process sees.
   task automatic reset_dut;
     clock_on = 1'b0;
     rst_n    = 1'b0;
     restart_frames;
-    #100000;
+    #1000;
+    if (power_on) hold_rst_n = 1'b0;
+    power_on = 1'b0;
+    #99000;
     ready_since_reset = 1'b0;
     hold_rst_n = 1'b1;
     rst_n      = 1'b1;
@@ -705,7 +711,7 @@ module bsl_rx_tb;
     // Two equal ranges, the first from setting 0, which may reach further down: the second is taken.
     // Then errors every 300 words: aligned, never 512 clean words, so FAIL(LOCK) at lock_timeout.
     even_low = 0; even_high = 20; odd_low = 0; odd_high = 20; eye_period = 40;
-    lock_timeout = 24'd2500;
+    lock_timeout = 24'd4000;
     reset_dut;
     clock_on = 1'b1;
     wait_state(RX_ALIGN, 40);
