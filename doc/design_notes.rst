@@ -950,13 +950,14 @@ schematics.
   READY, ``retries`` not counted and ``retries`` wrapping past 255. A retrain after two words passed at first,
   because every stop run was followed either by frames or by a parked clock. The planned PAUSE case now sends
   three words of zeros and a second stop run before the clock parks, which must not count as a retrain, and on
-  commit b835d9a all thirteen changes fail the testbench. The rescan flag's crossing is not among them,
+  commit 4e21a09 all thirteen changes fail the testbench. The rescan flag's crossing is not among them,
   because both flags cross on the same edge in simulation.
-* In the testbench run on commit a60be8d (run folder ``/work/runs/rx22/tb1``, 22.8 s of CPU time) the stop run
+* In the testbench run on commit 4e21a09 (run folder ``/work/runs/rx22/tb2``, 23.6 s of CPU time) the stop run
   before the planned PAUSE came after 326 data words and 326 were delivered, with ``rx_valid`` low as the
   clock parked. The far retrain came after 107 words and 107 were delivered, and its rescan covered 41
   settings. FAIL(SKEW) on data without PRBS lasted exactly 300 and 700 pclk cycles for ``retry_time`` 300 and
-  700, both retries ran a full scan of 96 settings, and ``retries`` counted 2.
+  700, both retries ran a full scan of 96 settings, and ``retries`` counted 2. Two retries from 254 left
+  ``retries`` at 255.
 * On commit 17f30d3, with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
   run folder ``/work/runs/rx22/link1``, real-number model, Verilator 5.046) printed failures = 0 in all 22
   cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in ``sleep_wake``
