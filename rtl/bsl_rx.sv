@@ -231,12 +231,22 @@ module bsl_rx #(
   logic [6:0]  range_start;
   logic [6:0]  range_width;
 
+  // The preset is released on rx_wclk, because a scan may be stepping when it rises.
+  logic [1:0] hold_reset;
+  logic       hrst_n;
+
+  assign hrst_n = hold_reset[1];
+
+  always_ff @(posedge rx_wclk or negedge hold_rst_n)
+    if (!hold_rst_n) hold_reset <= '0;
+    else             hold_reset <= {hold_reset[0], 1'b1};
+
   skew_scan #(
-    .RESCAN_HALF  (RESCAN_HALF),
     .RESCAN_SHIFT (RESCAN_SHIFT)
   ) scan (
     .clk              (rx_wclk),
     .rst_n            (wrst_n),
+    .hold_rst_n       (hrst_n),
     .run              (scan_run_w),
     .rescan           (rescan_w),
     .scan_words       (scan_words),
@@ -257,10 +267,10 @@ module bsl_rx #(
   );
 
   skew_lines decode (
-    .clk     (rx_wclk),
-    .rst_n   (wrst_n),
-    .setting (rx_skew),
-    .lines   (rx_skew_lines)
+    .clk        (rx_wclk),
+    .hold_rst_n (hrst_n),
+    .setting    (rx_skew),
+    .lines      (rx_skew_lines)
   );
 
   // LOCK CHECK

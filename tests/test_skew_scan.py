@@ -1,0 +1,107 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = [RTL / name for name in ("bsl_pkg.sv", "skew_scan.sv", "tb/skew_scan_tb.sv")]
+PASS_LINE = "PASS skew_scan_tb"
+
+# Lines the testbench prints for its known answers
+EXPECTED = [
+    "period 30, min_width 42: fail 0, period 30, range 5 width 20, setting 15, judged 0 to 95",
+    "period 30, min_width 43: fail 1,",
+    "period 47, min_width 54: fail 0, period 47, range 16 width 40, setting 36, judged 0 to 95",
+    "period 47, min_width 55: fail 1,",
+    "single range: fail 1, period 0,",
+    "glitch in the first eye: fail 1, period 6,",
+    "rescan, kept width 21: window 0 to 32",
+    "rescan, kept period 30, min_width 45: fail 1,",
+    "rescan, kept width 42: window 5 to 69",
+    "rescan, eye moved by 3: fail 0, period 0, range 19 width 42, setting 40, judged 5 to 69",
+    "rescan, clipped at 95: window 37 to 95",
+    "rescan, kept width 3: window 1 to 9",
+    "lane reset: setting 76 before, 76 after, 0 moves",
+    "rescan with no full scan since the lane reset: fail 1,",
+]
+
+
+class BenchError(RuntimeError):
+    """The testbench can't be built or run, or its log does not show a clean pass."""
+
+
+def judge(log):
+    """Raise unless the log holds no error line, exactly the pass line and every expected answer."""
+    lines = [line.strip() for line in log.splitlines()]
+    bad = [line for line in lines if line.startswith("FAIL") or re.search(r"\berror\b", line, re.I)]
+    if bad:
+        raise BenchError("testbench reported: " + " | ".join(bad[:5]))
+    if lines.count(PASS_LINE) != 1:
+        raise BenchError(f"no single '{PASS_LINE}' line in the log")
+    missing = [answer for answer in EXPECTED if not any(line.startswith(answer) for line in lines)]
+    if missing:
+        raise BenchError("answers missing from the log: " + " | ".join(missing))
+
+
+def run_testbench(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found on PATH; Icarus Verilog is needed for skew_scan_tb")
+    for source in SOURCES:
+        if not source.is_file():
+            raise BenchError(f"missing source {source}")
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "skew_scan_tb.vvp", *map(str, SOURCES)],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()[-500:]}")
+    ran = subprocess.run(["vvp", "-n", "skew_scan_tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = ran.stdout + ran.stderr
+    (folder / "skew_scan_tb.log").write_text(log)
+    if ran.returncode != 0:
+        raise BenchError(f"vvp exited with code {ran.returncode}: {log.strip()[-500:]}")
+    return log
+
+
+def test_skew_scan_testbench(tmp_path):
+    judge(run_testbench(tmp_path))
+
+
+def clean_log():
+    return "\n".join(EXPECTED) + "\nPASS skew_scan_tb\n"
+
+
+def test_judge_passes_a_clean_log():
+    judge(clean_log())
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    clean_log().replace("PASS skew_scan_tb", "FAIL skew_scan_tb: 1 errors"),
+    clean_log() + "PASS skew_scan_tb\n",
+    "ERROR at 5 ps: setting moved from 3 to 5 in one step\n" + clean_log(),
+    clean_log().replace("period 30, range 5", "period 60, range 5"),
+    clean_log().replace("period 47, range 16", "period 46, range 16"),
+    clean_log().replace("window 5 to 69", "window 17 to 57"),
+    clean_log().replace("76 after, 0 moves", "0 after, 1 moves"),
+    "\n".join(EXPECTED[1:]) + "\nPASS skew_scan_tb\n",
+])
+def test_judge_rejects_errors_wrong_answers_and_a_missing_pass(log):
+    with pytest.raises(BenchError):
+        judge(log)
+
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
+    with pytest.raises(BenchError, match="not found"):
+        run_testbench(tmp_path)
+
+
+def test_missing_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "SOURCES", [*SOURCES, tmp_path / "nowhere.sv"])
+    with pytest.raises(BenchError, match="missing source"):
+        run_testbench(tmp_path)
