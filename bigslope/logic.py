@@ -63,6 +63,7 @@ CASE_LINE = re.compile(r"^case (\S+) (PASS|FAIL) failures=(\d+) bits=(\d+) : (.*
 SCAN_LINE = re.compile(r"^scan die=([AB]) setting=(\d+) errors=(\d+)$")
 CHOSEN_LINE = re.compile(r"^chosen die ([AB]) rx_skew (\d+) range (-?\d+) to (-?\d+)( at an end)?$")
 RESET_LINE = re.compile(r"^reset unknown=(\d+) checked=(\d+)$", re.M)
+SKEW_HOLD_LINE = re.compile(r"^reset skew_moves=(\d+) setting=(\d+)$", re.M)
 
 
 class LogicError(RuntimeError):
@@ -319,7 +320,8 @@ def report_bench(results, full, programs=None, simulator="verilator"):
 
 
 def run_reset(folder):
-    """The reset test runs on Icarus only, because it looks for unknown bits."""
+    """The reset test runs on Icarus only, because it looks for unknown bits. Returns the unknown and
+    checked output bits and the moves of rx_skew or its lines through a lane reset."""
     folder = Path(folder)
     program = compile_bench(folder / "compile", RESET_TOP)
     ran = subprocess.run(program.command([]), cwd=folder, capture_output=True, text=True)
@@ -331,7 +333,15 @@ def run_reset(folder):
     if len(found) != 1:
         raise LogicError(f"the reset test's result can't be read ({len(found)} result lines, see {folder})")
     unknown, checked = (int(value) for value in found[0])
-    return unknown, checked
+
+    # A lane reset at setting 0 would show no move whatever the logic does.
+    held = SKEW_HOLD_LINE.findall(output)
+    if len(held) != 1:
+        raise LogicError(f"the reset test's lane reset result can't be read ({len(held)} lines, see {folder})")
+    moves, setting = (int(value) for value in held[0])
+    if setting == 0:
+        raise LogicError("the lane reset came at rx_skew 0, so it can't show that the setting is held")
+    return unknown, checked, moves
 
 
 def main(argv=None):
@@ -348,9 +358,10 @@ def main(argv=None):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     try:
         if args.reset:
-            unknown, checked = run_reset(folder / "reset")
+            unknown, checked, moves = run_reset(folder / "reset")
             print(f"unknown_outputs = {unknown}")
             print(f"outputs_checked = {checked}")
+            print(f"rx_skew_moves = {moves}")
             return 0
         results, programs = run_bench(folder, args.case, args.jobs, args.simulator)
     except LogicError as error:

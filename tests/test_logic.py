@@ -105,8 +105,9 @@ FAKE_CTRL = """module bsl_ctrl (
   output logic rx_ready, output logic link_fail, input logic pclk, input logic preset_n,
   input logic [7:0] paddr, input logic psel, input logic penable, input logic pwrite,
   input logic [31:0] pwdata, output logic [31:0] prdata, output logic pready, output logic pslverr);
-  assign {tx_wclk, ser_d, det_start, tx_en, mux_en, rx_wclk, rx_data, rx_valid, cal, trim, rx_skew,
+  assign {tx_wclk, ser_d, det_start, tx_en, mux_en, rx_wclk, rx_data, rx_valid, cal, trim,
           rx_skew_lines, rx_ready, link_fail, pready, pslverr} = '0;
+  assign rx_skew = 7'd9;
   assign tx_ready = 1'bz;
   assign seg_code = {2'bxx, 2'b00};
   assign prdata = psel ? 32'h0000_00x0 : 32'd0;
@@ -119,8 +120,37 @@ def test_reset_test_counts_unknown_bits(tmp_path, monkeypatch):
     rtl.mkdir()
     (rtl / "bsl_ctrl.sv").write_text(FAKE_CTRL)
     monkeypatch.setattr(logic, "RTL", rtl)
-    unknown, checked = logic.run_reset(tmp_path / "run")
-    assert (unknown, checked) == (7, 383)       # tx_ready, two seg_code bits, four prdata bits on reads
+    unknown, checked, moves = logic.run_reset(tmp_path / "run")
+    assert (unknown, checked, moves) == (7, 383, 0)   # tx_ready, two seg_code bits, four prdata bits on reads
+
+
+def fake_skew(tmp_path, monkeypatch, skew):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "bsl_ctrl.sv").write_text(FAKE_CTRL.replace("assign rx_skew = 7'd9;", f"assign rx_skew = {skew};"))
+    monkeypatch.setattr(logic, "RTL", rtl)
+
+
+def test_reset_test_counts_skew_moves_in_a_lane_reset(tmp_path, monkeypatch):
+    fake_skew(tmp_path, monkeypatch, "rst_n ? 7'd9 : 7'd0")
+    assert logic.run_reset(tmp_path / "run") == (7, 383, 2)   # down as rst_n falls, up as it rises
+
+
+def test_lane_reset_at_setting_zero_fails(tmp_path, monkeypatch):
+    fake_skew(tmp_path, monkeypatch, "7'd0")
+    with pytest.raises(LogicError, match="rx_skew 0"):
+        logic.run_reset(tmp_path / "run")
+
+
+def test_lane_reset_result_must_be_read(tmp_path, monkeypatch):
+    tb = tmp_path / "tb"
+    tb.mkdir()
+    source = (logic.TB / "bsl_reset_tb.sv").read_text()
+    assert "reset skew_moves=" in source
+    (tb / "bsl_reset_tb.sv").write_text(source.replace("reset skew_moves=", "reset moves="))
+    monkeypatch.setattr(logic, "TB", tb)
+    with pytest.raises(LogicError, match="lane reset result"):
+        logic.run_reset(tmp_path / "run")
 
 
 def test_reset_result_must_be_read(tmp_path, monkeypatch):

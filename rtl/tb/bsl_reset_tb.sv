@@ -1,4 +1,4 @@
-// Reset test: every output bit of bsl_ctrl must be known in reset and after it, with the inputs quiet.
+// Reset test: every output bit of bsl_ctrl must be known in reset and after it, and a lane reset must hold rx_skew.
 `timescale 1ps/1fs
 module bsl_reset_tb;
 
@@ -50,6 +50,21 @@ module bsl_reset_tb;
 
   bsl_ctrl dut (.*);
 
+  // SLICERS
+  // Quiet data, and in calibration each slicer decides 1 once its trim's correction exceeds an offset of
+  // 5 LSB, so CAL passes and the scan walks rx_skew over settings that all fail.
+  function automatic logic decision(input logic [5:0] code);
+    return (code[5] ? int'(code[4:0]) : -int'(code[4:0])) > 5;
+  endfunction
+
+  always @(posedge rx_clk) begin
+    logic [15:0] pairs;
+    logic [95:0] trims;
+    trims = trim;
+    for (int s = 0; s < 16; s++) pairs[s] = (cal[s] === 1'b1) ? decision(trims[6 * s +: 6]) : 1'b0;
+    #100 rx_q = pairs;
+  end
+
   // OUTPUTS
   logic [OUTPUT_BITS-1:0] outputs;
   assign outputs = {tx_wclk, tx_ready, ser_d, det_start, seg_code, tx_en, mux_en, rx_wclk, rx_data, rx_valid,
@@ -70,6 +85,19 @@ module bsl_reset_tb;
     end
     return "?";
   endfunction
+
+  // SKEW HOLD
+  // rx_skew and its lines must not move while rst_n is low and for 1 us after, which ends before the
+  // RX leaves SETTLE.
+  logic [6:0] held = '0;
+  bit         watching = 1'b0;
+  int         skew_moves = 0;
+
+  always @(rx_skew or rx_skew_lines)
+    if (watching) begin
+      skew_moves++;
+      $display("lane reset: rx_skew %0d, lines %h", rx_skew, rx_skew_lines);
+    end
 
   task automatic check(input string when);
     int    count;
@@ -138,6 +166,28 @@ module bsl_reset_tb;
     #2_000_000;
     check("forwarded clock running");
     for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
+
+    // Lane reset during the scan, every clock running
+    begin
+      int waited;
+      waited = 0;
+      while (!(rx_skew >= 7'd8) && waited < 10_000) begin
+        @(posedge pclk);
+        waited++;
+      end
+    end
+    #20_000;                           // the lines follow a word later, the next step comes 8 words later
+    held = rx_skew;
+    watching = 1'b1;
+    rst_n = 1'b0;
+    #1_000_000;
+    check("lane reset, clocks running");
+    rst_n = 1'b1;
+    #1_000_000;
+    watching = 1'b0;
+    check("after the lane reset");
+    for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
+    $display("reset skew_moves=%0d setting=%0d", skew_moves, held);
 
     total = 0;
     for (int k = 0; k < OUTPUT_BITS; k++) if (unknown[k]) total++;
