@@ -1,6 +1,7 @@
 // Scans rx_skew one step at a time and centres it in the widest range free of PRBS errors.
 module skew_scan #(
   parameter int SETTLE_WORDS = 8,    // words after each step before errors are counted
+  parameter int EDGE_WIDTH   = 4,    // least width of a passing range whose edges time the period
   parameter int RESCAN_MIN   = 4,    // least half-width of the rescan window, in settings
   parameter int RESCAN_SHIFT = 2     // a rescan counts scan_words >> RESCAN_SHIFT words a setting
 ) (
@@ -62,7 +63,8 @@ module skew_scan #(
   // The window is sized from the last full scan and centred on the last setting chosen, so a rescan
   // cut short by a lost clock starts again from the same window.
   logic [6:0] kept_width;
-  logic [6:0] kept_period;
+  logic [7:0] kept_span;
+  logic [6:0] kept_periods;
   logic [6:0] kept_setting;
 
   // WINDOW
@@ -95,34 +97,62 @@ module skew_scan #(
   assign setting_end = (phase == COUNT) && checked && (counted == words - 8'd1);
 
   // PERIOD
-  // Settings between like edges of two successive passing ranges, from the first such pair that a full
-  // scan meets. An edge needs a judged setting on each side, so a range cut off by the end of the scan
-  // gives only its inner edge.
-  logic       judged;                // a setting of this scan has been judged
-  logic       was_passing;
-  logic       rise_seen;
-  logic       fall_seen;
-  logic [6:0] rise_at;
-  logic [6:0] fall_at;
-  logic [6:0] period;                // 0 until measured
+  // The eye period is the mean distance between like edges of successive passing ranges over the whole
+  // full scan, rising and falling edges both, kept as a span of settings and the periods in it. One pair
+  // alone reads up to 2 settings off at slow and -40 C, where the crossings are 6 settings wide. A range
+  // gives its edges once it closes, and only if it is at least EDGE_WIDTH wide, because a noisy crossing
+  // can pass at a lone setting. A range that starts at the first setting scanned gives no rising edge.
+  // Like edges closer than the widest range is wide mean a split eye, and fail.
+  logic [5:0] rises;
+  logic [5:0] falls;
+  logic [6:0] first_rise;
+  logic [6:0] last_rise;
+  logic [6:0] first_fall;
+  logic [6:0] last_fall;
+  logic [6:0] shortest;              // shortest distance between like edges
+  logic [6:0] range_first;
+  logic [6:0] closing_width;
+  logic       closes;
   logic       rising;
   logic       falling;
+  logic [6:0] rise_gap;
+  logic [6:0] fall_gap;
+  logic [6:0] closest;
+  logic [7:0] span;
+  logic [6:0] periods;
 
-  assign rising  = !rescanning && judged && passed && !was_passing;
-  assign falling = !rescanning && judged && !passed && was_passing;
+  assign range_first   = (run_width == '0) ? setting : run_start;
+  assign closing_width = passed ? width_now : run_width;
+  assign closes        = !rescanning && setting_end && (passed ? setting == high : run_width != '0)
+                         && closing_width >= 7'(EDGE_WIDTH);
+  assign rising        = closes && range_first != low;
+  assign falling       = closes && !passed;
+  assign rise_gap      = range_first - last_rise;
+  assign fall_gap      = setting - last_fall;
+  assign span          = ((rises > 6'd1) ? 8'(last_rise - first_rise) : 8'd0)
+                       + ((falls > 6'd1) ? 8'(last_fall - first_fall) : 8'd0);
+  assign periods       = ((rises > 6'd1) ? 7'(rises - 6'd1) : 7'd0) + ((falls > 6'd1) ? 7'(falls - 6'd1) : 7'd0);
+
+  always_comb begin
+    closest = shortest;
+    if (rising && rises != '0 && rise_gap < closest)  closest = rise_gap;
+    if (falling && falls != '0 && fall_gap < closest) closest = fall_gap;
+  end
 
   // WIDTH CHECK
-  // min_width is converted by the period in settings: a range passes when
-  // range_width / period >= min_width / 64. A rescan uses the last full scan's period.
-  logic [6:0]  scale;
-  logic [13:0] needed;
-  logic [13:0] offered;
+  // min_width is converted by the period: a range passes when range_width / (span / periods) is at least
+  // min_width / 64. A rescan uses the last full scan's span and periods.
+  logic [7:0]  use_span;
+  logic [6:0]  use_periods;
+  logic [19:0] needed;
+  logic [19:0] offered;
   logic        measured;
 
-  assign scale    = rescanning ? kept_period : period;
-  assign needed   = 14'(min_width) * 14'(scale);
-  assign offered  = {1'b0, range_width, 6'd0};
-  assign measured = (scale != '0) && (rescanning || period > range_width);
+  assign use_span    = rescanning ? kept_span : span;
+  assign use_periods = rescanning ? kept_periods : periods;
+  assign needed      = 20'(min_width) * 20'(use_span);
+  assign offered     = (20'(range_width) * 20'(use_periods)) << 6;
+  assign measured    = (use_periods != '0) && (rescanning || shortest > range_width);
 
   // SETTING
   // Every move of rx_skew is one step, with SETTLE_WORDS words between steps, so clkrx never makes a
@@ -167,15 +197,16 @@ module skew_scan #(
       run_width        <= '0;
       range_start      <= '0;
       range_width      <= '0;
-      judged           <= 1'b0;
-      was_passing      <= 1'b0;
-      rise_seen        <= 1'b0;
-      fall_seen        <= 1'b0;
-      rise_at          <= '0;
-      fall_at          <= '0;
-      period           <= '0;
+      rises            <= '0;
+      falls            <= '0;
+      first_rise       <= '0;
+      last_rise        <= '0;
+      first_fall       <= '0;
+      last_fall        <= '0;
+      shortest         <= '1;
       kept_width       <= '0;
-      kept_period      <= '0;
+      kept_span        <= '0;
+      kept_periods     <= '0;
       kept_setting     <= '0;
       last_setting     <= '0;
       last_errors      <= '0;
@@ -203,11 +234,9 @@ module skew_scan #(
             run_width   <= '0;
             range_start <= '0;
             range_width <= '0;
-            judged      <= 1'b0;
-            was_passing <= 1'b0;
-            rise_seen   <= 1'b0;
-            fall_seen   <= 1'b0;
-            period      <= '0;
+            rises       <= '0;
+            falls       <= '0;
+            shortest    <= '1;
             paced       <= '0;
             phase       <= WALK_IN;
           end
@@ -244,18 +273,17 @@ module skew_scan #(
                 run_width <= '0;
               end
 
-              judged      <= 1'b1;
-              was_passing <= passed;
               if (rising) begin
-                rise_seen <= 1'b1;
-                rise_at   <= setting;
-                if (rise_seen && period == '0) period <= setting - rise_at;
+                if (rises == '0) first_rise <= range_first;
+                last_rise <= range_first;
+                rises     <= rises + 6'd1;
               end
               if (falling) begin
-                fall_seen <= 1'b1;
-                fall_at   <= setting;
-                if (fall_seen && period == '0) period <= setting - fall_at;
+                if (falls == '0) first_fall <= setting;
+                last_fall <= setting;
+                falls     <= falls + 6'd1;
               end
+              shortest <= closest;
 
               phase <= STEP;
               paced <= '0;
@@ -278,8 +306,9 @@ module skew_scan #(
               paced <= '0;
             end else begin
               if (!rescanning) begin
-                kept_width  <= range_width;
-                kept_period <= period;
+                kept_width   <= range_width;
+                kept_span    <= span;
+                kept_periods <= periods;
               end
               target       <= range_start + (range_width >> 1);
               kept_setting <= range_start + (range_width >> 1);

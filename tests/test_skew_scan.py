@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SOURCES = [RTL / name for name in ("bsl_pkg.sv", "skew_scan.sv", "tb/skew_scan_tb.sv")]
 PASS_LINE = "PASS skew_scan_tb"
+LANE_RESET = re.compile(r"^lane reset: setting ([1-9]\d*) before, \1 after, 0 moves$", re.M)
 
 # Lines the testbench prints for its known answers
 EXPECTED = [
@@ -18,14 +19,16 @@ EXPECTED = [
     "period 47, min_width 54: fail 0, period 47, range 16 width 40, setting 36, judged 0 to 95",
     "period 47, min_width 55: fail 1,",
     "single range: fail 1, period 0,",
-    "glitch in the first eye: fail 1, period 6,",
+    "glitch in the first eye: fail 1,",
+    "glitch: shortest 6",
+    "late edge: fail 0, period 30, range 5 width 20, setting 15, judged 0 to 95",
+    "lone passing setting: fail 0, period 30, range 5 width 20, setting 15, judged 0 to 95",
     "rescan, kept width 21: window 0 to 32",
     "rescan, kept period 30, min_width 45: fail 1,",
     "rescan, kept width 42: window 5 to 69",
     "rescan, eye moved by 3: fail 0, period 0, range 19 width 42, setting 40, judged 5 to 69",
     "rescan, clipped at 95: window 37 to 95",
-    "rescan, kept width 3: window 1 to 9",
-    "lane reset: setting 76 before, 76 after, 0 moves",
+    "rescan, kept width 4: window 6 to 14",
     "rescan with no full scan since the lane reset: fail 1,",
 ]
 
@@ -45,6 +48,8 @@ def judge(log):
     missing = [answer for answer in EXPECTED if not any(line.startswith(answer) for line in lines)]
     if missing:
         raise BenchError("answers missing from the log: " + " | ".join(missing))
+    if LANE_RESET.search(log) is None:
+        raise BenchError("no lane reset that held a setting above 0")
 
 
 def run_testbench(folder):
@@ -72,7 +77,7 @@ def test_skew_scan_testbench(tmp_path):
 
 
 def clean_log():
-    return "\n".join(EXPECTED) + "\nPASS skew_scan_tb\n"
+    return "\n".join(EXPECTED) + "\nlane reset: setting 73 before, 73 after, 0 moves\nPASS skew_scan_tb\n"
 
 
 def test_judge_passes_a_clean_log():
@@ -87,7 +92,9 @@ def test_judge_passes_a_clean_log():
     clean_log().replace("period 30, range 5", "period 60, range 5"),
     clean_log().replace("period 47, range 16", "period 46, range 16"),
     clean_log().replace("window 5 to 69", "window 17 to 57"),
-    clean_log().replace("76 after, 0 moves", "0 after, 1 moves"),
+    clean_log().replace("73 after, 0 moves", "0 after, 1 moves"),
+    clean_log().replace("73 after, 0 moves", "72 after, 0 moves"),
+    clean_log().replace("setting 73 before, 73 after", "setting 0 before, 0 after"),
     "\n".join(EXPECTED[1:]) + "\nPASS skew_scan_tb\n",
 ])
 def test_judge_rejects_errors_wrong_answers_and_a_missing_pass(log):

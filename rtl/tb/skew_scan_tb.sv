@@ -40,15 +40,18 @@ module skew_scan_tb;
 
   // EYE
   // A setting passes when it lies less than eye_width settings above eye_start, modulo eye_period. With
-  // eye_period 0 only the one range passes. A glitch setting fails whatever the eye.
+  // eye_period 0 only the one range passes. A glitch setting fails and a spark setting passes whatever
+  // the eye.
   int eye_period = 30;
   int eye_start  = 5;
   int eye_width  = 20;
   int glitch     = -1;
+  int spark      = -1;
 
   function automatic bit passes(input int at);
     int offset;
     if (at == glitch) return 1'b0;
+    if (at == spark) return 1'b1;
     offset = at - eye_start;
     if (eye_period > 0) begin
       offset = offset % eye_period;
@@ -113,6 +116,13 @@ module skew_scan_tb;
     end
 
   // HELPERS
+  // The period as the scan holds it, -1 where the span is not a whole number of periods
+  function automatic int period_read;
+    if (dut.periods == '0) return 0;
+    if (int'(dut.span) % int'(dut.periods) != 0) return -1;
+    return int'(dut.span) / int'(dut.periods);
+  endfunction
+
   task automatic scan(input bit again, input int limit_words);
     int waited;
     lowest_judged  = 1000;
@@ -140,10 +150,10 @@ module skew_scan_tb;
     int centre;
     centre = start + width / 2;
     $display("%s: fail %0d, period %0d, range %0d width %0d, setting %0d, judged %0d to %0d", name, fail,
-             dut.period, range_start, range_width, setting, lowest_judged, highest_judged);
+             period_read(), range_start, range_width, setting, lowest_judged, highest_judged);
     if (fail !== 1'b0) fail_check($sformatf("%s failed", name));
-    if (period > 0 && int'(dut.period) != period)
-      fail_check($sformatf("%s: period %0d, expected %0d", name, dut.period, period));
+    if (period > 0 && period_read() != period)
+      fail_check($sformatf("%s: period %0d, expected %0d", name, period_read(), period));
     if (int'(range_start) != start || int'(range_width) != width)
       fail_check($sformatf("%s: range %0d width %0d, expected %0d width %0d", name, range_start, range_width,
                            start, width));
@@ -151,8 +161,8 @@ module skew_scan_tb;
   endtask
 
   task automatic expect_fail(input string name);
-    $display("%s: fail %0d, period %0d, range %0d width %0d, setting %0d", name, fail, dut.period, range_start,
-             range_width, setting);
+    $display("%s: fail %0d, period %0d, range %0d width %0d, setting %0d", name, fail, period_read(),
+             range_start, range_width, setting);
     if (fail !== 1'b1) fail_check($sformatf("%s passed", name));
   endtask
 
@@ -168,6 +178,7 @@ module skew_scan_tb;
     eye_start  = start;
     eye_width  = width;
     glitch     = -1;
+    spark      = -1;
   endtask
 
   localparam int SCAN_LIMIT = 20000;
@@ -207,16 +218,34 @@ module skew_scan_tb;
     min_width = 7'd1;
     scan(1'b0, SCAN_LIMIT);
     expect_fail("single range");
-    if (dut.period != '0) fail_check($sformatf("single range: period %0d", dut.period));
+    if (period_read() != 0) fail_check($sformatf("single range: period %0d", period_read()));
     stop;
 
-    // A failing setting inside the first eye gives a like-edge distance of 6, shorter than the widest range
+    // A failing setting inside the first eye gives like edges 6 apart, closer than the widest range is wide.
     eye(30, 5, 20);
     glitch    = 10;
     min_width = 7'd1;
     scan(1'b0, SCAN_LIMIT);
     expect_fail("glitch in the first eye");
-    if (dut.period != 7'd6) fail_check($sformatf("glitch: period %0d, expected 6", dut.period));
+    $display("glitch: shortest %0d", dut.shortest);
+    if (dut.shortest != 7'd6) fail_check($sformatf("glitch: shortest %0d, expected 6", dut.shortest));
+    stop;
+
+    // The second range starts a setting late: the first rising pair alone reads 31, which fails min_width
+    // 42, and the mean over all five like-edge pairs reads 30.
+    eye(30, 5, 20);
+    glitch    = 35;
+    min_width = 7'd42;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("late edge", 5, 20, 30);
+    stop;
+
+    // A lone passing setting in a crossing gives no edges.
+    eye(30, 5, 20);
+    spark     = 28;
+    min_width = 7'd42;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("lone passing setting", 5, 20, 30);
     stop;
 
     // Rescan windows. Kept width 21 at 16: half 16 (15.75 rounded up), window 0 to 32.
@@ -248,7 +277,7 @@ module skew_scan_tb;
     eye(47, 19, 42);
     scan(1'b1, SCAN_LIMIT);
     expect_pass("rescan, eye moved by 3", 19, 42, 0);
-    if (dut.period != '0) fail_check("a rescan measured a period");
+    if (dut.periods != '0) fail_check("a rescan measured a period");
     expect_window("rescan, eye moved by 3", 5, 69);
     if (setting != 7'd40) fail_check($sformatf("rescan after a move of 3 chose %0d, not 40", setting));
     if (range_start <= 7'd5 || range_start + range_width - 7'd1 >= 7'd69)
@@ -265,14 +294,14 @@ module skew_scan_tb;
     expect_window("rescan, clipped at 95", 37, 95);
     stop;
 
-    // A narrow eye keeps the window at 4 either side: width 3 of 12 is 16/64.
-    eye(12, 40, 3);
+    // A narrow eye keeps the window at 4 either side: width 4 of 16 is 16/64.
+    eye(16, 40, 4);
     min_width = 7'd16;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("period 12, eye 3", 4, 3, 12);
+    expect_pass("period 16, eye 4", 8, 4, 16);
     stop;
     scan(1'b1, SCAN_LIMIT);
-    expect_window("rescan, kept width 3", 1, 9);
+    expect_window("rescan, kept width 4", 6, 14);
     stop;
     min_width = 7'd39;
 
