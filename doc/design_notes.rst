@@ -946,6 +946,83 @@ real-number model at typical under Icarus 13, while the controller and its bench
 * The TX sends at least ``wake_frames`` frames after every DETECT, reset included, so a bring-up with the default
   of 8 enters MISSION about 70 us after reset, whatever the RX does.
 
+Skew scan limits and lane reset (skew_scan)
+-------------------------------------------
+
+``min_width`` (SCAN[14:8]) is in 1/64 UI. The full scan measures the eye period in settings and passes its
+widest range when ``range_width / period >= min_width / 64``, compared as products, so no divider is needed.
+The period is the mean distance between like edges of successive passing ranges over the whole scan, rising
+and falling edges both, held as a span of settings and the number of periods in it. A range gives its edges
+only once it closes and only if it is at least 4 settings wide, and a range that starts at the scan's first
+setting gives no rising edge. The scan ends in FAIL(SKEW) when no period is measured (fewer than two like
+edges of either kind) or when two like edges lie closer than the widest range is wide, which means a split
+eye. A rescan uses the span and periods of the last full scan that passed.
+
+The rescan window is centred on the setting that the last scan chose, with a half-width of three quarters of
+the last full scan's passing range, rounded up, at least 4 settings, clipped to 0 to 95. At fast (range 42)
+that is 32 settings either side, against 20 before.
+
+``rx_skew`` and ``rx_skew_lines`` are cleared only by ``hold_rst_n`` (``preset_n``), which is released on
+``rx_wclk`` through two flops. A lane reset (``rst_n``) leaves them where they are, and the next scan walks
+from there one step at a time with eight words between steps, as after any other scan.
+
+Reset value of min_width
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset value is 39 (0.61 UI), the smallest value at or above the 0.6 UI eye of the specification. At
+slow an eye measured at 12 settings (0.65 UI) passes and one at 11 settings (0.59 UI) fails. The figures
+below are from the logic bench on the real-number model (not the schematic), with a monitor bound into
+``skew_scan`` from the run folder ``/work/runs/scan22/probe`` (``probe3.log``). Typical and the crossed case
+use the committed ``model/params.svh``. Slow, slow at -40 C and fast use the sets that bench ``model``
+made in the clean-clone CI run of 0dc676a. Case ``from_reset`` scans 64 words a setting, ``corners`` and
+``scan_cold`` 8, and ``rail_step`` 4.
+
+=================== =========== === ====== ===== =========== ====== ================
+Set                 Case        Die Period Range Eye (1/64)  Needed Margin
+=================== =========== === ====== ===== =========== ====== ================
+typical             from_reset  A   29.20  24    52.6        18     6 (13.6/64)
+typical             from_reset  B   29.40  24    52.2        18     6 (13.2/64)
+slow                from_reset  A   18.50  13    45.0        12     1 (6.0/64)
+slow                from_reset  B   18.62  14    48.1        12     2 (9.1/64)
+slow, -40 C         scan_cold   A   19.00  14    47.2        12     2 (8.2/64)
+slow, -40 C         scan_cold   B   18.75  13    44.4        12     1 (5.4/64)
+fast                from_reset  A   47.50  42    56.6        29     13 (17.6/64)
+fast                from_reset  B   47.00  41    55.8        29     12 (16.8/64)
+fast TX, slow RX    skew_dies   B   18.50  13    45.0        12     1 (6.0/64)
+slow TX, fast RX    corners     B   47.00  39    53.1        29     10 (14.1/64)
+fast TX, slow RX    corners     A   18.62  14    48.1        12     2 (9.1/64)
+=================== =========== === ====== ===== =========== ====== ================
+
+Period and range are in settings, the needed width in whole settings and the margin in settings and in 1/64
+UI. The smallest margin is at slow, one setting or 5.4/64 UI (42 ps), because the model's slow eye is
+0.69 to 0.75 UI wide against the 0.78 UI of the architecture's budget. Every case in the table passed.
+
+Failures met while building it:
+
+* The rescan was first centred on the setting at its start. In the RX testbench's case where the clock is
+  lost again during a rescan, the second rescan started wherever the first had stopped, its window cut the
+  eye, and the range failed the new width check (FAIL(SKEW) at 96 us, ``/work/runs/scan22/rx_tb``). The
+  window is now centred on the setting chosen by the last scan that passed.
+* The first cut took the period from the first pair of like edges. At slow and -40 C the crossings are 6
+  settings wide, and die A read 21 from its first falling pair against 19.0 from every pair of the scan
+  (``/work/runs/scan22/probe/probe_cold.log``), so the needed width rose by a setting. The mean over every
+  pair replaced it.
+* With the mean over every pair, a lone passing setting inside a crossing (die B at slow and -40 C, setting
+  67 between 30 and 3 errors) gave like edges 2 settings apart, and case ``scan_cold`` ended in FAIL(SKEW).
+  Ranges narrower than 4 settings now give no edges. An eye of 0.6 UI is 11 settings at slow, the model's
+  shortest period, so no eye that can pass is left out.
+
+Reset test
+~~~~~~~~~~
+
+The reset test (``python3 -m bigslope.logic --reset``, Icarus) now drives the slicers in calibration, so
+CAL passes and the scan walks ``rx_skew``. Once it reaches 8 it pulses ``rst_n`` for 1 us with every clock
+running, and it counts every move of ``rx_skew`` or its lines from then until 1 us after release, which
+ends before the RX leaves SETTLE. With the setting reset by ``rst_n`` as before, the count was 2 (setting
+8 to 0, lines following). Now it is 0, and the unknown bits stay at 0 of 383 in all six checks
+(``/work/runs/scan22/reset4``). Row ``reset_skew_hold`` holds the count at 0, and a lane reset that comes at
+setting 0 fails the test, because it could not show a held setting.
+
 Model bench
 -----------
 
