@@ -997,6 +997,23 @@ Period and range are in settings, the needed width in whole settings and the mar
 UI. The smallest margin is at slow, one setting or 5.4/64 UI (42 ps), because the model's slow eye is
 0.69 to 0.75 UI wide against the 0.78 UI of the architecture's budget. Every case in the table passed.
 
+Case ``sleep_wake`` (both dies sleep and wake, 4 words a setting, so a quarter rounds up to one word a
+rescanned setting) shows the rescan windows on the same sets (``/work/runs/scan22/probe/probe4.log``):
+
+========= === ============= ============== ==========
+Set       Die Kept range    Rescan window  Rescanned
+========= === ============= ============== ==========
+typical   A   12 to 37 (26) 5 to 45        12 to 37
+typical   B   12 to 37 (26) 5 to 45        12 to 36
+slow      A   25 to 39 (15) 20 to 44       25 to 39
+slow      B   6 to 20 (15)  1 to 25        7 to 19
+fast      A   15 to 57 (43) 3 to 69        16 to 57
+fast      B   16 to 57 (42) 5 to 69        15 to 58
+========= === ============= ============== ==========
+
+Every rescanned range lies at least 5 settings inside its window. The case's RX rails do not move, so
+this shows the window's size and not yet a move of the eye.
+
 Failures met while building it:
 
 * The rescan was first centred on the setting at its start. In the RX testbench's case where the clock is
