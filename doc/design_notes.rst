@@ -1012,7 +1012,26 @@ fast      B   16 to 57 (42) 5 to 69        15 to 58
 ========= === ============= ============== ==========
 
 Every rescanned range lies at least 5 settings inside its window. The case's RX rails do not move, so
-this shows the window's size and not yet a move of the eye.
+this shows the window's size and not yet a move of the eye. For the move we ran the same case with the RX
+rails stepped in MISSION before the sleep (-20 mV on die B, +20 mV on die A), from a copy of the case file in
+``/work/runs/scan22/probe/step_cases`` (``step.log``):
+
+========= === ============= ============== ============= ==============
+Set       Die Kept range    Rescan window  Rescanned     Centre moved
+========= === ============= ============== ============= ==============
+typical   A   12 to 37      5 to 45        15 to 41      25 to 28
+typical   B   12 to 37      5 to 45        9 to 33       25 to 21
+slow      A   25 to 39      20 to 44       28 to 43      32 to 36
+slow      B   6 to 20       1 to 25        3 to 17       13 to 10
+fast      A   15 to 57      3 to 69        19 to 62      36 to 41
+fast      B   16 to 57      5 to 69        12 to 53      37 to 33
+========= === ============= ============== ============= ==============
+
+The model's rail slope predicts 2.8 to 2.9 settings for 20 mV at every corner, and the centres moved by 3 to
+5, because the range's width changes with the step too. At fast both ends stay at least 7 settings inside the
+window. At slow the window's three quarters of a 15-setting range leave about 4 settings beyond each end of
+the kept range, and die A's rescanned range ended 1 setting inside the window's top, so a step much beyond
+20 mV at slow would cut the range at the window's edge.
 
 Failures met while building it:
 
