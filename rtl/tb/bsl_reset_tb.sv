@@ -3,6 +3,7 @@
 module bsl_reset_tb;
 
   localparam int OUTPUT_BITS = 383;
+  localparam int LAST_ADDRESS = 8'h38;     // LOSS
 
   // CLOCKS
   logic pclk   = 1'b0;
@@ -159,13 +160,13 @@ module bsl_reset_tb;
     rst_n = 1'b1;
     #2_000_000;
     check("released, no forwarded clock");
-    for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
+    for (int address = 0; address <= LAST_ADDRESS; address += 4) read(8'(address));
 
     // Forwarded clock running, slicers quiet
     far_on = 1'b1;
     #2_000_000;
     check("forwarded clock running");
-    for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
+    for (int address = 0; address <= LAST_ADDRESS; address += 4) read(8'(address));
 
     // Lane reset during the scan, every clock running
     begin
@@ -186,7 +187,7 @@ module bsl_reset_tb;
     #1_000_000;
     watching = 1'b0;
     check("after the lane reset");
-    for (int address = 0; address <= 8'h30; address += 4) read(8'(address));
+    for (int address = 0; address <= LAST_ADDRESS; address += 4) read(8'(address));
     $display("reset skew_moves=%0d setting=%0d", skew_moves, held);
 
     total = 0;
