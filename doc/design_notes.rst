@@ -1063,8 +1063,9 @@ CAL passes and the scan walks ``rx_skew``. Once it reaches 8 it pulses ``rst_n``
 running, and it counts every move of ``rx_skew`` or its lines from then until 1 us after release, which
 ends before the RX leaves SETTLE. With the setting reset by ``rst_n`` as before, the count was 2 (setting
 8 to 0, lines following, ``/work/runs/scan22/oldreset``). Now it is 0, and the unknown bits stay at 0 of 383
-in all six checks, with every register through LOSS read at three of them (``/work/runs/scan22/reset5``). Row ``reset_skew_hold`` holds the count at 0, and a lane reset that comes at
-setting 0 fails the test, because it could not show a held setting.
+in all six checks, with every register through LOSS read at three of them (``/work/runs/scan22/reset5``).
+Row ``reset_skew_hold`` holds the count at 0, and a lane reset that comes at setting 0 fails the test,
+because it could not show a held setting.
 
 Model bench
 -----------
