@@ -22,6 +22,8 @@ EXPECTED = [
     "glitch in the first eye: fail 1,",
     "glitch: shortest 6",
     "late edge: fail 0, period 30, range 5 width 20, setting 15, judged 0 to 95",
+    "narrower range first: fail 0, period -1, range 35 width 20, setting 45, judged 0 to 95",
+    "wider range first: fail 0, period 30, range 5 width 20, setting 15, judged 0 to 95",
     "lone passing setting: fail 0, period 30, range 5 width 20, setting 15, judged 0 to 95",
     "rescan, kept width 21: window 0 to 32",
     "rescan, kept period 30, min_width 45: fail 1,",

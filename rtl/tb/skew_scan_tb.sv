@@ -240,6 +240,19 @@ module skew_scan_tb;
     expect_pass("late edge", 5, 20, 30);
     stop;
 
+    // The widest range wins whichever comes first.
+    eye(30, 5, 20);
+    glitch    = 24;
+    min_width = 7'd39;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("narrower range first", 35, 20, 0);
+    stop;
+    eye(30, 5, 20);
+    glitch = 54;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("wider range first", 5, 20, 0);
+    stop;
+
     // A lone passing setting in a crossing gives no edges.
     eye(30, 5, 20);
     spark     = 28;
