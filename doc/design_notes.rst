@@ -917,6 +917,53 @@ logic was built, with the testbench's behavioural frame source and ideal eye (ev
   decisions took 8.6 s of CPU time for 20 us, and 1.7 s once the popcounts were written out and the rotation
   search became a generate loop of comparators.
 
+Recovery in the RX
+~~~~~~~~~~~~~~~~~~
+
+These notes come from the RX testbench under Icarus 13 with its behavioural TX and an ideal eye that now
+repeats every 48 settings (even slicer passing at 20 to 52, odd at 18 to 50), not from the models or the
+schematics.
+
+* A far retrain leaves READY straight for LOCK. ``scan_run`` and ``rescan`` would then rise on the same
+  pclk edge and cross into ``rx_wclk`` through separate two-flop stages, so the scan could take its run
+  command one word clock before the rescan flag and run a full scan. ``rescan`` is now high from READY on,
+  and it has settled long before either way out of READY starts a scan.
+* A retry that follows FAIL(SKEW) at once could read the failed scan's done flag, which falls about two
+  pclk cycles and three word clocks after LOCK is left, and fail again without scanning. A retry waits at
+  least 16 pclk cycles (``RETRY_FLOOR`` in ``rx_seq``), so a ``retry_time`` below 16 acts as 16.
+* The first run of the new checks compared ``retries`` and ``far_stops`` with ``!=`` while the testbench
+  never asserted ``hold_rst_n``. Both counts were unknown and the checks passed on X. The testbench now
+  holds ``hold_rst_n`` low until its first lane reset and compares the counts with ``!==``.
+* We ran the testbench on a copy of the tree with a skew scan that keeps ``rx_skew`` and its lines through a
+  lane reset, measures the eye period and sizes the rescan from the last full scan (run folder
+  ``/work/runs/rx22/combo``). Three things in the testbench broke there. Its step and line checks restarted
+  from setting 0 at each lane reset, so they now start from the setting the reset left. Its ``hold_rst_n``
+  began low at time 0, which is no edge, so a preset released on ``rx_wclk`` never reset and ``rx_skew``
+  stayed unknown. It is now pulsed 1 ns into the first reset. The case that must end in FAIL(LOCK) had a
+  ``lock_timeout`` of 25 us, and with the walk down from the kept setting the scan ended 19.4 us after LOCK
+  and the RX failed in ALIGN. It now has 40 us. With these changes the testbench passes on both scans, and the
+  rescans cover 49 settings instead of 41.
+* We ran thirteen single changes to the RX logic against the testbench (run folder ``/work/runs/rx22/mut``):
+  no drop of ``rx_valid`` on the stop word, a stop word needed on all eight pins, a four-pin majority, one
+  cycle more in FAIL, ``rx_lost`` cleared on entering READY, ``far_ready`` kept on a loss, every PAUSE taken
+  as planned, no far retrain, FAIL(CAL_RANGE) retried, a retrain after two words, ``rx_lost`` before the first
+  READY, ``retries`` not counted and ``retries`` wrapping past 255. A retrain after two words passed at first,
+  because every stop run was followed either by frames or by a parked clock. The planned PAUSE case now sends
+  three words of zeros and a second stop run before the clock parks, which must not count as a retrain, and on
+  commit 4e21a09 all thirteen changes fail the testbench. The rescan flag's crossing is not among them,
+  because both flags cross on the same edge in simulation.
+* In the testbench run on commit 4e21a09 (run folder ``/work/runs/rx22/tb2``, 23.6 s of CPU time) the stop run
+  before the planned PAUSE came after 326 data words and 326 were delivered, with ``rx_valid`` low as the
+  clock parked. The far retrain came after 107 words and 107 were delivered, and its rescan covered 41
+  settings. FAIL(SKEW) on data without PRBS lasted exactly 300 and 700 pclk cycles for ``retry_time`` 300 and
+  700, both retries ran a full scan of 96 settings, and ``retries`` counted 2. Two retries from 254 left
+  ``retries`` at 255.
+* On commit 17f30d3, with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
+  run folder ``/work/runs/rx22/link1``, real-number model, Verilator 5.046) printed failures = 0 in all 22
+  cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in ``sleep_wake``
+  and ``one_asleep`` the RX takes each pause as unplanned and raises ``rx_lost``, and 2 and 3 words are still
+  lost in flight.
+
 Controller top and logic bench (bsl_ctrl)
 -----------------------------------------
 
@@ -945,6 +992,127 @@ real-number model at typical under Icarus 13, while the controller and its bench
   settings).
 * The TX sends at least ``wake_frames`` frames after every DETECT, reset included, so a bring-up with the default
   of 8 enters MISSION about 70 us after reset, whatever the RX does.
+
+Skew scan limits and lane reset (skew_scan)
+-------------------------------------------
+
+``min_width`` (SCAN[14:8]) is in 1/64 UI. The full scan measures the eye period in settings and passes its
+widest range when ``range_width / period >= min_width / 64``, compared as products, so no divider is needed.
+The period is the mean distance between like edges of successive passing ranges over the whole scan, rising
+and falling edges both, held as a span of settings and the number of periods in it. A range gives its edges
+only once it closes and only if it is at least 4 settings wide, and a range that starts at the scan's first
+setting gives no rising edge. The scan ends in FAIL(SKEW) when no period is measured (fewer than two like
+edges of either kind) or when two like edges lie closer than the widest range is wide, which means a split
+eye. A rescan uses the span and periods of the last full scan that passed.
+
+The rescan window is centred on the setting that the last scan chose, with a half-width of three quarters of
+the last full scan's passing range, rounded up, at least 4 settings, clipped to 0 to 95. At fast (range 42)
+that is 32 settings either side, against 20 before.
+
+``rx_skew`` and ``rx_skew_lines`` are cleared only by ``hold_rst_n`` (``preset_n``), which is released on
+``rx_wclk`` through two flops. A lane reset (``rst_n``) leaves them where they are, and the next scan walks
+from there one step at a time with eight words between steps, as after any other scan.
+
+Reset value of min_width
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset value is 39 (0.61 UI), the smallest value at or above the 0.6 UI eye of the specification. At
+slow an eye measured at 12 settings (0.65 UI) passes and one at 11 settings (0.59 UI) fails. The figures
+below are from the logic bench on the real-number model (not the schematic), with a monitor bound into
+``skew_scan`` from the run folder ``/work/runs/scan22/probe`` (``probe3.log``). Typical and the crossed case
+use the committed ``model/params.svh``. Slow, slow at -40 C and fast use the sets that bench ``model``
+made in the clean-clone CI run of 0dc676a. Case ``from_reset`` scans 64 words a setting, ``corners`` and
+``scan_cold`` 8, and ``rail_step`` 4.
+
+=================== =========== === ====== ===== =========== ====== ================
+Set                 Case        Die Period Range Eye (1/64)  Needed Margin
+=================== =========== === ====== ===== =========== ====== ================
+typical             from_reset  A   29.20  24    52.6        18     6 (13.6/64)
+typical             from_reset  B   29.40  24    52.2        18     6 (13.2/64)
+slow                from_reset  A   18.50  13    45.0        12     1 (6.0/64)
+slow                from_reset  B   18.62  14    48.1        12     2 (9.1/64)
+slow, -40 C         scan_cold   A   19.00  14    47.2        12     2 (8.2/64)
+slow, -40 C         scan_cold   B   18.75  13    44.4        12     1 (5.4/64)
+fast                from_reset  A   47.50  42    56.6        29     13 (17.6/64)
+fast                from_reset  B   47.00  41    55.8        29     12 (16.8/64)
+fast TX, slow RX    skew_dies   B   18.50  13    45.0        12     1 (6.0/64)
+slow TX, fast RX    corners     B   47.00  39    53.1        29     10 (14.1/64)
+fast TX, slow RX    corners     A   18.62  14    48.1        12     2 (9.1/64)
+=================== =========== === ====== ===== =========== ====== ================
+
+Period and range are in settings, the needed width in whole settings and the margin in settings and in 1/64
+UI. The smallest margin is at slow, one setting or 5.4/64 UI (42 ps), because the model's slow eye is
+0.69 to 0.75 UI wide against the 0.78 UI of the architecture's budget. Every case in the table passed, and
+so did every other case of bench ``model`` (``overrange``, ``long_run``, ``rail_step``) on the same sets
+(``probe5.log``). These runs compile the logic bench on the CI sets and are not runs of bench ``model``.
+
+The conversion holds on the model's own scans. Case ``from_reset`` at slow with ``min_width`` forced from
+a copy of the case file (``/work/runs/scan22/probe/width_cases``, ``width2.log``) passed die A at 44 and
+failed it at 45 (13 settings of a 18.50-setting period is 44.97/64), and passed die B at 48 and failed it
+at 49 (48.1/64).
+
+Case ``sleep_wake`` (both dies sleep and wake, 4 words a setting, so a quarter rounds up to one word a
+rescanned setting) shows the rescan windows on the same sets (``/work/runs/scan22/probe/probe4.log``):
+
+========= === ============= ============== ==========
+Set       Die Kept range    Rescan window  Rescanned
+========= === ============= ============== ==========
+typical   A   12 to 37 (26) 5 to 45        12 to 37
+typical   B   12 to 37 (26) 5 to 45        12 to 36
+slow      A   25 to 39 (15) 20 to 44       25 to 39
+slow      B   6 to 20 (15)  1 to 25        7 to 19
+fast      A   15 to 57 (43) 3 to 69        16 to 57
+fast      B   16 to 57 (42) 5 to 69        15 to 58
+========= === ============= ============== ==========
+
+Every rescanned range lies at least 5 settings inside its window. The case's RX rails do not move, so
+this shows the window's size and not yet a move of the eye. For the move we ran the same case with the RX
+rails stepped in MISSION before the sleep (-20 mV on die B, +20 mV on die A), from a copy of the case file in
+``/work/runs/scan22/probe/step_cases`` (``step.log``):
+
+========= === ============= ============== ============= ==============
+Set       Die Kept range    Rescan window  Rescanned     Centre moved
+========= === ============= ============== ============= ==============
+typical   A   12 to 37      5 to 45        15 to 41      25 to 28
+typical   B   12 to 37      5 to 45        9 to 33       25 to 21
+slow      A   25 to 39      20 to 44       28 to 43      32 to 36
+slow      B   6 to 20       1 to 25        3 to 17       13 to 10
+fast      A   15 to 57      3 to 69        19 to 62      36 to 41
+fast      B   16 to 57      5 to 69        12 to 53      37 to 33
+========= === ============= ============== ============= ==============
+
+The model's rail slope predicts 2.8 to 2.9 settings for 20 mV at every corner, and the centres moved by 3 to
+5, because the range's width changes with the step too. At fast both ends stay at least 7 settings inside the
+window. At slow the window's three quarters of a 15-setting range leave about 4 settings beyond each end of
+the kept range, and die A's rescanned range ended 1 setting inside the window's top, so a step much beyond
+20 mV at slow would cut the range at the window's edge.
+
+Failures met while building it:
+
+* The rescan was first centred on the setting at its start. In the RX testbench's case where the clock is
+  lost again during a rescan, the second rescan started wherever the first had stopped, its window cut the
+  eye, and the range failed the new width check (FAIL(SKEW) at 96 us, ``/work/runs/scan22/rx_tb``). The
+  window is now centred on the setting chosen by the last scan that passed.
+* The first cut took the period from the first pair of like edges. At slow and -40 C the crossings are 6
+  settings wide, and die A read 21 from its first falling pair against 19.0 from every pair of the scan
+  (``/work/runs/scan22/probe/probe_cold.log``), so the needed width rose by a setting. The mean over every
+  pair replaced it.
+* With the mean over every pair, a lone passing setting inside a crossing (die B at slow and -40 C, setting
+  67 between 30 and 3 errors) gave like edges 2 settings apart, and case ``scan_cold`` ended in FAIL(SKEW).
+  Ranges narrower than 4 settings now give no edges. An eye of 0.6 UI is 11 settings at slow, the model's
+  shortest period, so no eye that can pass is left out.
+
+Reset test
+~~~~~~~~~~
+
+The reset test (``python3 -m bigslope.logic --reset``, Icarus) now drives the slicers in calibration, so
+CAL passes and the scan walks ``rx_skew``. Once it reaches 8 it pulses ``rst_n`` for 1 us with every clock
+running, and it counts every move of ``rx_skew`` or its lines from then until 1 us after release, which
+ends before the RX leaves SETTLE. With the setting reset by ``rst_n`` as before, the count was 2 (setting
+8 to 0, lines following, ``/work/runs/scan22/oldreset``). Now it is 0, and the unknown bits stay at 0 of 383
+in all six checks, with every register through LOSS read at three of them (``/work/runs/scan22/reset5``).
+Row ``reset_skew_hold`` holds the count at 0, and a lane reset that comes at setting 0 fails the test,
+because it could not show a held setting.
 
 Model bench
 -----------

@@ -1,15 +1,17 @@
 // Scans rx_skew one step at a time and centres it in the widest range free of PRBS errors.
 module skew_scan #(
   parameter int SETTLE_WORDS = 8,    // words after each step before errors are counted
-  parameter int RESCAN_HALF  = 20,   // settings either side of the kept setting after PAUSE
+  parameter int EDGE_WIDTH   = 4,    // least width of a passing range whose edges time the period
+  parameter int RESCAN_MIN   = 4,    // least half-width of the rescan window, in settings
   parameter int RESCAN_SHIFT = 2     // a rescan counts scan_words >> RESCAN_SHIFT words a setting
 ) (
   input  logic        clk,           // rx_wclk
   input  logic        rst_n,
+  input  logic        hold_rst_n,    // the only reset of setting
   input  logic        run,
   input  logic        rescan,
   input  logic [7:0]  scan_words,
-  input  logic [6:0]  min_width,
+  input  logic [6:0]  min_width,     // 1/64 UI
   input  logic        checked,       // no pin's word was masked
   input  logic [6:0]  errors_even,   // summed over the pins
   input  logic [6:0]  errors_odd,
@@ -30,6 +32,7 @@ module skew_scan #(
   typedef enum logic [2:0] {IDLE, WALK_IN, COUNT, STEP, WALK_OUT, FINISH, HOLD} phase_t;
 
   phase_t      phase;
+  logic        rescanning;
   logic [6:0]  low;
   logic [6:0]  high;
   logic [6:0]  target;
@@ -56,35 +59,132 @@ module skew_scan #(
     sum_both = total[16] ? 16'hFFFF : total[15:0];
   endfunction
 
+  // KEPT
+  // The window is sized from the last full scan and centred on the last setting chosen, so a rescan
+  // cut short by a lost clock starts again from the same window.
+  logic [6:0] kept_width;
+  logic [7:0] kept_span;
+  logic [6:0] kept_periods;
+  logic [6:0] kept_setting;
+
   // WINDOW
+  // Three quarters of the kept width either side, rounded up.
+  logic [8:0] three_quarters;
+  logic [6:0] half;
+  logic [7:0] reach;
   logic [6:0] rescan_low;
   logic [6:0] rescan_high;
   logic [7:0] rescan_words;
 
-  assign rescan_low   = (setting > 7'(RESCAN_HALF)) ? setting - 7'(RESCAN_HALF) : 7'd0;
-  assign rescan_high  = (setting + 7'(RESCAN_HALF) > TOP) ? TOP : setting + 7'(RESCAN_HALF);
-  assign rescan_words = scan_words >> RESCAN_SHIFT;
+  assign three_quarters = (9'(kept_width) * 9'd3 + 9'd3) >> 2;
+  assign half           = (three_quarters < 9'(RESCAN_MIN)) ? 7'(RESCAN_MIN) : three_quarters[6:0];
+  assign reach          = 8'(kept_setting) + 8'(half);
+  assign rescan_low     = (kept_setting > half) ? kept_setting - half : 7'd0;
+  assign rescan_high    = (reach > 8'(TOP)) ? TOP : reach[6:0];
+  assign rescan_words   = scan_words >> RESCAN_SHIFT;
 
   // SETTING RESULT
   logic [15:0] total_even;
   logic [15:0] total_odd;
   logic        passed;
   logic [6:0]  width_now;
+  logic        setting_end;
 
-  assign total_even = add_saturating(sum_even, errors_even);
-  assign total_odd  = add_saturating(sum_odd, errors_odd);
-  assign passed     = (total_even == '0) && (total_odd == '0);
-  assign width_now  = run_width + 7'd1;
+  assign total_even  = add_saturating(sum_even, errors_even);
+  assign total_odd   = add_saturating(sum_odd, errors_odd);
+  assign passed      = (total_even == '0) && (total_odd == '0);
+  assign width_now   = run_width + 7'd1;
+  assign setting_end = (phase == COUNT) && checked && (counted == words - 8'd1);
+
+  // PERIOD
+  // The eye period is the mean distance between like edges of successive passing ranges over the whole
+  // full scan, rising and falling edges both, kept as a span of settings and the periods in it. One pair
+  // alone reads up to 2 settings off at slow and -40 C, where the crossings are 6 settings wide. A range
+  // gives its edges once it closes, and only if it is at least EDGE_WIDTH wide, because a noisy crossing
+  // can pass at a lone setting. A range that starts at the first setting scanned gives no rising edge.
+  // Like edges closer than the widest range is wide mean a split eye, and fail.
+  logic [5:0] rises;
+  logic [5:0] falls;
+  logic [6:0] first_rise;
+  logic [6:0] last_rise;
+  logic [6:0] first_fall;
+  logic [6:0] last_fall;
+  logic [6:0] shortest;              // shortest distance between like edges
+  logic [6:0] range_first;
+  logic [6:0] closing_width;
+  logic       closes;
+  logic       rising;
+  logic       falling;
+  logic [6:0] rise_gap;
+  logic [6:0] fall_gap;
+  logic [6:0] closest;
+  logic [7:0] span;
+  logic [6:0] periods;
+
+  assign range_first   = (run_width == '0) ? setting : run_start;
+  assign closing_width = passed ? width_now : run_width;
+  assign closes        = !rescanning && setting_end && (passed ? setting == high : run_width != '0)
+                         && closing_width >= 7'(EDGE_WIDTH);
+  assign rising        = closes && range_first != low;
+  assign falling       = closes && !passed;
+  assign rise_gap      = range_first - last_rise;
+  assign fall_gap      = setting - last_fall;
+  assign span          = ((rises > 6'd1) ? 8'(last_rise - first_rise) : 8'd0)
+                       + ((falls > 6'd1) ? 8'(last_fall - first_fall) : 8'd0);
+  assign periods       = ((rises > 6'd1) ? 7'(rises - 6'd1) : 7'd0) + ((falls > 6'd1) ? 7'(falls - 6'd1) : 7'd0);
+
+  always_comb begin
+    closest = shortest;
+    if (rising && rises != '0 && rise_gap < closest)  closest = rise_gap;
+    if (falling && falls != '0 && fall_gap < closest) closest = fall_gap;
+  end
+
+  // WIDTH CHECK
+  // min_width is converted by the period: a range passes when range_width / (span / periods) is at least
+  // min_width / 64. A rescan uses the last full scan's span and periods.
+  logic [7:0]  use_span;
+  logic [6:0]  use_periods;
+  logic [19:0] needed;
+  logic [19:0] offered;
+  logic        measured;
+
+  assign use_span    = rescanning ? kept_span : span;
+  assign use_periods = rescanning ? kept_periods : periods;
+  assign needed      = 20'(min_width) * 20'(use_span);
+  assign offered     = (20'(range_width) * 20'(use_periods)) << 6;
+  assign measured    = (use_periods != '0) && (rescanning || shortest > range_width);
+
+  // SETTING
+  // Every move of rx_skew is one step, with SETTLE_WORDS words between steps, so clkrx never makes a
+  // runt phase. The wait also covers the six words that a decision takes to reach the checker's output,
+  // so no error from the previous setting is counted at the new one. A lane reset leaves the setting
+  // where it is, and the next scan walks it from there.
+  logic [6:0] setting_next;
+
+  always_comb begin
+    setting_next = setting;
+    if (run)
+      case (phase)
+        WALK_IN:  if (settled && setting != low)
+                    setting_next = (setting > low) ? setting - 7'd1 : setting + 7'd1;
+        COUNT:    if (setting_end && setting != high) setting_next = setting + 7'd1;
+        WALK_OUT: if (settled && setting != target)
+                    setting_next = (setting > target) ? setting - 7'd1 : setting + 7'd1;
+        default: ;
+      endcase
+  end
+
+  always_ff @(posedge clk or negedge hold_rst_n)
+    if (!hold_rst_n) setting <= '0;
+    else             setting <= setting_next;
 
   // SCAN
   // A range that starts at the first setting scanned may reach further down than the scan shows, so
-  // an equally wide range found later is taken in its place. Every move of rx_skew is one step, with SETTLE_WORDS words between steps, so clkrx never makes
-  // a runt phase. The wait also covers the six words that a decision takes to reach the checker's
-  // output, so no error from the previous setting is counted at the new one.
+  // an equally wide range found later is taken in its place.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase            <= IDLE;
-      setting          <= '0;
+      rescanning       <= 1'b0;
       low              <= '0;
       high             <= '0;
       target           <= '0;
@@ -97,6 +197,17 @@ module skew_scan #(
       run_width        <= '0;
       range_start      <= '0;
       range_width      <= '0;
+      rises            <= '0;
+      falls            <= '0;
+      first_rise       <= '0;
+      last_rise        <= '0;
+      first_fall       <= '0;
+      last_fall        <= '0;
+      shortest         <= '1;
+      kept_width       <= '0;
+      kept_span        <= '0;
+      kept_periods     <= '0;
+      kept_setting     <= '0;
       last_setting     <= '0;
       last_errors      <= '0;
       last_errors_even <= '0;
@@ -115,6 +226,7 @@ module skew_scan #(
       end else begin
         case (phase)
           IDLE: begin
+            rescanning  <= rescan;
             low         <= rescan ? rescan_low : 7'd0;
             high        <= rescan ? rescan_high : TOP;
             words       <= rescan ? ((rescan_words == '0) ? 8'd1 : rescan_words)
@@ -122,6 +234,9 @@ module skew_scan #(
             run_width   <= '0;
             range_start <= '0;
             range_width <= '0;
+            rises       <= '0;
+            falls       <= '0;
+            shortest    <= '1;
             paced       <= '0;
             phase       <= WALK_IN;
           end
@@ -133,8 +248,6 @@ module skew_scan #(
               sum_even <= '0;
               sum_odd  <= '0;
               phase    <= COUNT;
-            end else begin
-              setting <= (setting > low) ? setting - 7'd1 : setting + 7'd1;
             end
           end
 
@@ -142,7 +255,7 @@ module skew_scan #(
             sum_even <= total_even;
             sum_odd  <= total_odd;
             if (checked) counted <= counted + 8'd1;
-            if (checked && counted == words - 8'd1) begin
+            if (setting_end) begin
               setting_done     <= 1'b1;
               last_setting     <= setting;
               last_errors_even <= total_even;
@@ -160,10 +273,21 @@ module skew_scan #(
                 run_width <= '0;
               end
 
+              if (rising) begin
+                if (rises == '0) first_rise <= range_first;
+                last_rise <= range_first;
+                rises     <= rises + 6'd1;
+              end
+              if (falling) begin
+                if (falls == '0) first_fall <= setting;
+                last_fall <= setting;
+                falls     <= falls + 6'd1;
+              end
+              shortest <= closest;
+
               phase <= STEP;
               paced <= '0;
               if (setting == high) phase <= FINISH;
-              else                 setting <= setting + 7'd1;
             end
           end
 
@@ -174,22 +298,27 @@ module skew_scan #(
             phase    <= COUNT;
           end
 
-          // The range is final here. A range narrower than min_width fails before any move.
+          // The range is final here. A range too narrow, or a period not measured, fails before any move.
           FINISH: begin
-            if (range_width == '0 || range_width < min_width) begin
+            if (range_width == '0 || !measured || offered < needed) begin
               fail  <= 1'b1;
               phase <= HOLD;
               paced <= '0;
             end else begin
-              target <= range_start + (range_width >> 1);
-              phase  <= WALK_OUT;
+              if (!rescanning) begin
+                kept_width   <= range_width;
+                kept_span    <= span;
+                kept_periods <= periods;
+              end
+              target       <= range_start + (range_width >> 1);
+              kept_setting <= range_start + (range_width >> 1);
+              phase        <= WALK_OUT;
             end
           end
 
           WALK_OUT: if (settled) begin
             paced <= '0;
             if (setting == target) phase <= HOLD;
-            else setting <= (setting > target) ? setting - 7'd1 : setting + 7'd1;
           end
 
           // Done follows the fail flag by two words, so pclk never takes done with a stale result.
