@@ -97,7 +97,7 @@ module bsl_rx #(
 
   // SEQUENCER
   logic cal_done, cal_fail, scan_done, scan_fail, aligned, locked;     // synchronised to pclk
-  logic start_taken, stop_taken, far_retrain, far_ready_decoded;
+  logic start_taken, stop_taken, far_retrain, far_unready, far_ready_decoded;
   logic cal_run, scan_run, rescan, align_run, ready_run, far_stale;    // on pclk
 
   rx_seq sequencer (
@@ -118,6 +118,7 @@ module bsl_rx #(
     .start_taken   (start_taken),
     .stop_taken    (stop_taken),
     .far_retrain   (far_retrain),
+    .far_unready   (far_unready),
     .state         (rx_state),
     .cause         (fail_cause),
     .cal_run       (cal_run),
@@ -170,6 +171,7 @@ module bsl_rx #(
   logic             start_taken_w;
   logic             stop_taken_w;
   logic             far_retrain_w;
+  logic             far_unready_w;
 
   rx_deser deser (
     .rx_clk      (rx_clk),
@@ -190,7 +192,8 @@ module bsl_rx #(
     .far_ready   (far_ready_w),
     .start_taken (start_taken_w),
     .stop_taken  (stop_taken_w),
-    .far_retrain (far_retrain_w)
+    .far_retrain (far_retrain_w),
+    .far_unready (far_unready_w)
   );
 
   // PRBS CHECK
@@ -337,8 +340,8 @@ module bsl_rx #(
   // cannot deliver done ahead of the result. The start, stop and retrain flags are levels that hold
   // from their word to the end of READY. PAUSE follows the clock's last toggle by twelve pclk cycles,
   // so each of them is seen on pclk before READY is left.
-  logic [9:0] status_meta;
-  logic [9:0] status;
+  logic [10:0] status_meta;
+  logic [10:0] status;
 
   always_ff @(posedge pclk or negedge prst_n)
     if (!prst_n) begin
@@ -346,12 +349,12 @@ module bsl_rx #(
       status      <= '0;
     end else begin
       status_meta <= {cal_done_w, cal_fail_w, scan_done_w, scan_fail_w, aligned_w, locked_w, far_ready_w,
-                      start_taken_w, stop_taken_w, far_retrain_w};
+                      start_taken_w, stop_taken_w, far_retrain_w, far_unready_w};
       status      <= status_meta;
     end
 
   assign {cal_done, cal_fail, scan_done, scan_fail, aligned, locked, far_ready_decoded,
-          start_taken, stop_taken, far_retrain} = status;
+          start_taken, stop_taken, far_retrain, far_unready} = status;
 
   // ERROR COUNT TO PCLK
   // A request and acknowledge toggle pair: the held copy is stable from the request until pclk takes it.

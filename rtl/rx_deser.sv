@@ -16,6 +16,7 @@ module rx_deser (
   output logic             valid,
   input  logic             far_stale,     // far_ready is cleared while high
   output logic             far_ready,
+  output logic             far_unready,   // in READY before the start word, the last status block had no READY
   output logic             start_taken,   // the start word was taken in this READY
   output logic             stop_taken,    // a stop word ended delivery in this READY
   output logic             far_retrain    // frames followed the stop run with the clock running
@@ -259,26 +260,34 @@ module rx_deser (
     assign ready_slipped[p] = (slipped[p] == READY_WORD);
   end
 
+  // A block without READY seen in READY means the far RX has lost its link while this one is up again,
+  // so this die's TX must train for it (far_unready).
   always_ff @(posedge rx_wclk or negedge rst_n)
     if (!rst_n) begin
       in_block    <= 1'b0;
       ready_words <= '0;
       far_ready   <= 1'b0;
+      far_unready <= 1'b0;
     end else if (far_stale) begin
       in_block    <= 1'b0;
       ready_words <= '0;
       far_ready   <= 1'b0;
+      far_unready <= 1'b0;
     end else if (!align_run || !slips_known) begin
       in_block    <= 1'b0;
       ready_words <= '0;
+      far_unready <= 1'b0;
     end else if (!start_taken) begin
       in_block <= most(frame_now);
       if (most(frame_now)) begin
         if (most(ready_slipped) && ready_words != 5'h1F) ready_words <= ready_words + 5'd1;
       end else if (in_block) begin
         far_ready   <= (ready_words >= 5'(STATUS_WORDS / 2));
+        far_unready <= ready_run && (ready_words < 5'(STATUS_WORDS / 2));
         ready_words <= '0;
       end
+    end else begin
+      far_unready <= 1'b0;
     end
 
 endmodule

@@ -19,6 +19,7 @@ module rx_seq #(
   input  logic        start_taken,     // synchronised levels that hold for the rest of READY
   input  logic        stop_taken,
   input  logic        far_retrain,
+  input  logic        far_unready,     // synchronised: a status block without READY, in READY before start
   output logic [2:0]  state,           // rx_state_t
   output logic [2:0]  cause,           // fail_cause_t
   output logic        cal_run,
@@ -141,13 +142,19 @@ module rx_seq #(
 
   // LOSS
   // Every way out of READY but a planned PAUSE, and every FAIL after the first READY, loses the link.
+  // A far RX that reports no READY while this one waits for the start word loses it too, though this RX
+  // stays in READY: after a planned PAUSE the far TX may be in MISSION with the far RX unable to train,
+  // and only a retrain of this die's TX gives it PRBS again. far_ready is not made stale by it, because it
+  // is decoded on in READY.
   logic leaving_ready;
   logic lost_now;
+  logic lost_far;
   logic next_resuming;
 
   assign leaving_ready = (current == RX_READY) && (next != RX_READY);
   assign lost_now      = (leaving_ready && !(next == RX_PAUSE && (planned || stop_taken)))
                          || (next == RX_FAIL && current != RX_FAIL && been_ready);
+  assign lost_far      = (current == RX_READY) && (next == RX_READY) && far_unready && !start_taken;
 
   always_comb begin
     next_resuming = resuming;
@@ -184,7 +191,7 @@ module rx_seq #(
 
       // rx_lost is cleared only by data flowing again, not by READY alone, so a TX whose clock was
       // stalled still sees it when its clock returns.
-      if (lost_now)                                                   rx_lost <= 1'b1;
+      if (lost_now || lost_far)                                       rx_lost <= 1'b1;
       else if (current == RX_READY && next == RX_READY && start_taken) rx_lost <= 1'b0;
 
       if (lost_now && !rx_lost) far_stale <= 1'b1;
