@@ -18,7 +18,10 @@ module bsl_core #(
   input  logic [7:0][15:0]    rx_data
 );
 
-  localparam int LOOKAHEAD = 64;          // words a pause may swallow
+  // A word after a gap in rx_valid is looked for this far ahead of the one due. Every word passed over
+  // counts as skipped, and the case holds the count to its bound, so the search reaches well past the
+  // 64-word loss window of a retrain.
+  localparam int LOOKAHEAD = 2048;
 
   int pattern   = 0;                      // 0 hashed words, 1 counting words
   bit enable    = 1'b0;
@@ -76,7 +79,9 @@ module bsl_core #(
   int checked  = 0;
   longint bits = 0;
   int errors   = 0;
-  int skipped  = 0;                       // words lost across pauses
+  int skipped  = 0;                       // words missing across gaps in rx_valid
+  int gaps     = 0;                       // gaps with words missing
+  int largest_gap = 0;
   int pin_errors [8] = '{0, 0, 0, 0, 0, 0, 0, 0};  // words wrong on each pin
   longint bit_errors = 0;
   int first_index = -1;
@@ -110,6 +115,8 @@ module bsl_core #(
 
     if (gap && found > 0) begin
       skipped += found;
+      gaps++;
+      if (found > largest_gap) largest_gap = found;
       expected += found + 1;
       checked++;
       bits += 128;
