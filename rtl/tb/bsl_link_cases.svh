@@ -166,6 +166,8 @@ task automatic case_no_clock();
 endtask
 
 // SLEEP AND WAKE IN MISSION
+// The stop run ahead of the parked clock delivers every word that either TX accepted, so no word may be
+// missing on either die. A sleep adds nothing to unsure_words and retrains nothing.
 task automatic case_sleep_wake();
   int edges;
   limit_us = 150.0;
@@ -173,6 +175,8 @@ task automatic case_sleep_wake();
   bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS);
+  die_a.mark();
+  die_b.mark();
   fork
     set_sleep_a(1'b1);
     set_sleep_b(1'b1);
@@ -199,8 +203,11 @@ task automatic case_sleep_wake();
   while (link_up()) @(posedge pclk_a);
   wait_up();
   wait_words(WORDS);
-  finish_case(1'b1, $sformatf("both asleep 3 us with tx_clk running, awake again; words lost in flight %0d (A) and %0d (B)",
-                              die_a.core.skipped, die_b.core.skipped));
+  read_recovery_both();
+  die_a.check_planned(1);
+  die_b.check_planned(1);
+  finish_case(1'b1, $sformatf("both asleep 3 us with tx_clk running, awake again; A: %s; B: %s",
+                              die_a.planned_fields(), die_b.planned_fields()));
 endtask
 
 // ONE DIRECTION ASLEEP
@@ -217,6 +224,8 @@ task automatic case_one_asleep();
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS);
+  die_a.mark();
+  die_b.mark();
   set_sleep_a(1'b1);
   while (die_a.ctrl.tx_state != TX_SLEEP || die_b.ctrl.rx_state != RX_PAUSE) @(posedge pclk_a);
   a_checked = die_a.core.checked;
@@ -233,8 +242,13 @@ task automatic case_one_asleep();
                      a_mission_again / 1.0e6, b_ready_again / 1.0e6));
   wait_words(WORDS);
   if (die_b.ctrl.tx_state != TX_MISSION) failed("die B's TX left MISSION");
-  finish_case(1'b1, $sformatf("die B READY again at %0.1f us, die A in MISSION at %0.1f us; link BA kept delivering",
-                              b_ready_again / 1.0e6, a_mission_again / 1.0e6));
+  if (die_a.ready_left_after != 0) failed("die A's RX left READY while only die A's TX slept");
+  read_recovery_both();
+  die_a.check_planned(0);
+  die_b.check_planned(1);
+  finish_case(1'b1, $sformatf("die B READY again at %0.1f us, die A in MISSION at %0.1f us; link BA kept delivering; A: %s; B: %s",
+                              b_ready_again / 1.0e6, a_mission_again / 1.0e6, die_a.planned_fields(),
+                              die_b.planned_fields()));
 endtask
 
 // DETECTOR SWEPT IN MISSION
@@ -432,17 +446,74 @@ task automatic case_temp_swing();
 endtask
 
 // RAIL STEP AFTER TRAINING
+// The RX rails step by -20 mV (die B) and +20 mV (die A) in MISSION. Both TXs then sleep and wake, and each
+// RX's rescan after its planned pause must move the chosen setting by the clock path's shift at the kept
+// setting, with both ends of its passing range inside its window. The scan counts 16 words a setting, so the
+// rescan counts 4 and places the range's ends within a setting.
+localparam real RAIL_STEP_A_MV   = 20.0;
+localparam real RAIL_STEP_B_MV   = -20.0;
+localparam real SHIFT_SLACK      = 1.5;   // settings: each end of the range within one, halved in the middle
+localparam int  RAIL_SCAN_WORDS  = 16;
+
+// Setting at the stepped rail whose clkrx delay equals the delay at the kept setting before the step,
+// from the model's own clock path (delay0 - rail_ps * mv + (step + step_rail * mv) * setting).
+function automatic real rail_shift(input int corner, input int setting, input real mv);
+  real step;
+  step = rnm_params::clk_step_ps(corner);
+  return (step * setting + rnm_params::rail_ps_per_mv(corner) * mv)
+         / (step + rnm_params::step_ps_per_mv(corner) * mv) - setting;
+endfunction
+
 task automatic case_rail_step();
-  limit_us = 100.0;
-  // SCAN scan_words 4, CONTROL wake_frames 2
-  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  int a_full;
+  int b_full;
+  int a_first;
+  int b_first;
+  string a_fields;
+  string b_fields;
+  limit_us = 200.0;
+  // SCAN scan_words 16, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, RAIL_SCAN_WORDS);
   wait_up();
   wait_words(WORDS / 2);
-  ab.rx_rail_mv = -20.0;
-  ba.rx_rail_mv = 20.0;
-  wait_words(2 * WORDS);
+  a_full = die_a.last_scan(1'b0, 0);
+  b_full = die_b.last_scan(1'b0, 0);
+  if (a_full < 0 || b_full < 0) begin
+    failed("no full scan recorded");
+    finish_case(1'b0, "no full scan");
+  end
+  ab.rx_rail_mv = RAIL_STEP_B_MV;
+  ba.rx_rail_mv = RAIL_STEP_A_MV;
+  wait_words(WORDS);
   if (!link_up()) failed("the link left MISSION or READY after the step");
-  finish_case(1'b1, "RX rails stepped by -20 mV (B) and +20 mV (A) in MISSION");
+  a_first = die_a.scans;
+  b_first = die_b.scans;
+  die_a.mark();
+  die_b.mark();
+  fork
+    set_sleep_a(1'b1);
+    set_sleep_b(1'b1);
+  join
+  while (die_a.ctrl.tx_state != TX_SLEEP || die_b.ctrl.tx_state != TX_SLEEP) @(posedge pclk_a);
+  while (die_a.ctrl.rx_state != RX_PAUSE || die_b.ctrl.rx_state != RX_PAUSE) @(posedge pclk_a);
+  #1_000_000;
+  fork
+    set_sleep_a(1'b0);
+    set_sleep_b(1'b0);
+  join
+  while (link_up()) @(posedge pclk_a);
+  wait_up();
+  wait_words(WORDS);
+  read_recovery_both();
+  die_a.check_planned(1);
+  die_b.check_planned(1);
+  a_fields = die_a.rescan_fields(a_full, a_first, rail_shift(BA_RX_CORNER, die_a.scan_chosen[a_full], RAIL_STEP_A_MV),
+                                 SHIFT_SLACK);
+  b_fields = die_b.rescan_fields(b_full, b_first, rail_shift(AB_RX_CORNER, die_b.scan_chosen[b_full], RAIL_STEP_B_MV),
+                                 SHIFT_SLACK);
+  finish_case(1'b1, $sformatf("RX rails stepped by %0.0f mV (B) and %0.0f mV (A) in MISSION, then a pause; A: %s %s; B: %s %s",
+                              RAIL_STEP_B_MV, RAIL_STEP_A_MV, a_fields, die_a.planned_fields(), b_fields,
+                              die_b.planned_fields()));
 endtask
 
 // OFFSET BEYOND THE TRIM RANGE
@@ -508,4 +579,155 @@ task automatic case_scan_cold();
   finish_case(1'b1, $sformatf("trained on set %0d, %0d words a way on set %0d; codes %0d/%0d cold, %0d/%0d hot; %s",
                               AB_TX_CORNER, 2 * WORDS, SWAP_CORNER, a_cold, b_cold, a_seg_code, b_seg_code,
                               up_times()));
+endtask
+
+// RECOVERY
+// A die reset loses the words in its own pipelines, which no TX counts: the word register and the gear of
+// its TX and the word in its serialiser, one on the pins, and the far RX's raw word, slip window, up to three
+// delay words and data register.
+localparam int RESET_LOSS_WORDS = 10;
+localparam int LOSS_WINDOW      = 64;     // word edges that a TX counts back on a retrain
+localparam int RECOVERY_FAILS   = 2;      // FAIL entries that a recovery may pass through, each retried
+
+task automatic read_recovery_both();
+  fork
+    die_a.read_recovery();
+    die_b.read_recovery();
+  join
+endtask
+
+function automatic bit recovered(input realtime since);
+  return link_up() && die_a.ready_last > since && die_b.ready_last > since && die_a.mission_last > since &&
+         die_b.mission_last > since;
+endfunction
+
+// Checks common to the recovery cases, on each die's words missing against its bound.
+function automatic void check_recovery(input int a_bound, input int b_bound);
+  if (die_a.core.skipped > a_bound)
+    failed($sformatf("die A found %0d words of die B missing against a bound of %0d", die_a.core.skipped, a_bound));
+  if (die_b.core.skipped > b_bound)
+    failed($sformatf("die B found %0d words of die A missing against a bound of %0d", die_b.core.skipped, b_bound));
+  if (!die_a.retry_causes_only() || !die_b.retry_causes_only())
+    failed($sformatf("FAIL causes %s (A) and %s (B), not SKEW, ALIGN or LOCK", die_a.fail_cause_list(),
+                     die_b.fail_cause_list()));
+  if (die_a.retries != die_a.fails_left || die_b.retries != die_b.fails_left)
+    failed($sformatf("retries %0d (A) and %0d (B) against %0d and %0d exits from FAIL", die_a.retries,
+                     die_b.retries, die_a.fails_left, die_b.fails_left));
+  if (die_a.unsure_words > LOSS_WINDOW * die_a.retrains || die_b.unsure_words > LOSS_WINDOW * die_b.retrains)
+    failed($sformatf("unsure_words %0d (A) and %0d (B) beyond %0d a retrain", die_a.unsure_words,
+                     die_b.unsure_words, LOSS_WINDOW));
+endfunction
+
+function automatic string recovery_text(input int a_bound, input int b_bound);
+  return $sformatf("A: %s %s skipped=%0d bound=%0d checked=%0d; B: %s %s skipped=%0d bound=%0d checked=%0d",
+                   die_a.event_fields(), die_a.recovery_fields(), die_a.core.skipped, a_bound, die_a.core.checked,
+                   die_b.event_fields(), die_b.recovery_fields(), die_b.core.skipped, b_bound, die_b.core.checked);
+endfunction
+
+// CLOCK STALL IN MISSION
+// Die B's PLL stops for 2 us. Die A's RX loses the clock without a stop run, so its TX retrains, and die
+// B's RX sees the stop run and the frames after it and retrains die B's TX once its clock is back. Each
+// core may find missing only the words that the far TX counted in unsure_words.
+task automatic case_clock_stall();
+  realtime stall_at;
+  limit_us = 160.0;
+  fails_allowed_a = RECOVERY_FAILS;
+  fails_allowed_b = RECOVERY_FAILS;
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  wait_up();
+  wait_words(WORDS);
+  stall_at = $realtime;
+  die_a.mark();
+  die_b.mark();
+  pll_b_on = 1'b0;
+  #2_000_000;
+  pll_b_on = 1'b1;
+  while (!recovered(stall_at)) @(posedge pclk_a);
+  wait_words(WORDS);
+  read_recovery_both();
+  check_recovery(die_b.unsure_words, die_a.unsure_words);
+  if (die_a.retrains < 1 || die_b.retrains < 1)
+    failed($sformatf("retrains %0d (A) and %0d (B); both TXs must retrain", die_a.retrains, die_b.retrains));
+  if (die_b.far_stops < 1) failed("die B's RX counted no stop run from die A's retrain");
+  finish_case(1'b1, $sformatf("die B's PLL stopped at=%0.2f us for length=2.00 us; %s", stall_at / 1.0e6,
+                              recovery_text(die_b.unsure_words, die_a.unsure_words)));
+endtask
+
+// ONE DIE RESET IN MISSION
+// Die B's rst_n is held low for 1 us with its preset_n high, so its registers keep their values. Die B's
+// words lost with its own pipelines are held to RESET_LOSS_WORDS, and die A's to die A's unsure_words.
+task automatic case_die_reset();
+  realtime reset_at;
+  limit_us = 170.0;
+  fails_allowed_a = RECOVERY_FAILS;
+  fails_allowed_b = RECOVERY_FAILS;
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  wait_up();
+  wait_words(WORDS);
+  reset_at = $realtime;
+  die_a.mark();
+  die_b.mark();
+  rst_b = 1'b0;
+  #1_000_000;
+  rst_b = 1'b1;
+  while (!recovered(reset_at)) @(posedge pclk_a);
+  wait_words(WORDS);
+  read_recovery_both();
+  check_recovery(RESET_LOSS_WORDS, die_a.unsure_words);
+  if (die_a.retrains < 1) failed("die A's TX did not retrain");
+  finish_case(1'b1, $sformatf("die B's rst_n low at=%0.2f us for length=1.00 us; %s", reset_at / 1.0e6,
+                              recovery_text(RESET_LOSS_WORDS, die_a.unsure_words)));
+endtask
+
+// EYE BELOW THE MINIMUM WIDTH
+// Link AB's clock jitter is raised from reset, which narrows die B's eye below min_width, written as 32/64
+// UI: the healthy eye at typical is about 0.8 UI, the narrowed one well under half. Die B's RX must end in
+// FAIL(SKEW), retry after retry_time (the default 20 us) and fail again, and once the jitter is back at its
+// corner's value the next retry must bring the link up.
+localparam int  NARROW_MIN_WIDTH = 32;
+localparam real NARROW_JITTER_PS = 60.0;
+localparam int  NARROW_FAILS     = 2;
+localparam real RETRY_US         = 20.0;
+localparam real RETRY_SLACK_US   = 0.1;
+
+task automatic case_narrow_eye();
+  realtime     restored_at;
+  real         jitter_before;
+  real         gap_us;
+  string       gaps;
+  limit_us = 160.0;
+  fails_allowed_b = NARROW_FAILS;
+  jitter_before = ab.jitter_ps;
+  ab.jitter_ps = NARROW_JITTER_PS;
+  min_width_set = NARROW_MIN_WIDTH;
+  // SCAN scan_words 4 and min_width 32, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  while (die_b.fails < NARROW_FAILS) @(posedge pclk_b);
+  ab.jitter_ps = jitter_before;
+  restored_at = $realtime;
+  die_a.mark();
+  die_b.mark();
+  wait_up();
+  wait_words(WORDS);
+  read_recovery_both();
+  if (die_b.fail_causes[0] != CAUSE_SKEW || die_b.fail_causes[1] != CAUSE_SKEW)
+    failed($sformatf("die B failed with causes %s, not SKEW", die_b.fail_cause_list()));
+  if (die_b.retries != NARROW_FAILS || die_b.fails_left != NARROW_FAILS)
+    failed($sformatf("die B STATUS retries %0d and %0d exits from FAIL against %0d FAILs", die_b.retries,
+                     die_b.fails_left, NARROW_FAILS));
+  gaps = "";
+  for (int k = 0; k < NARROW_FAILS && k < die_b.fails_left; k++) begin
+    gap_us = (die_b.fail_left_at[k] - die_b.fail_at[k]) / 1.0e6;
+    if (gap_us < RETRY_US - RETRY_SLACK_US || gap_us > RETRY_US + RETRY_SLACK_US)
+      failed($sformatf("die B left FAIL %0.2f us after entering it, not after retry_time", gap_us));
+    gaps = {gaps, (k > 0) ? "," : "", $sformatf("%0.2f", gap_us)};
+  end
+  if (die_b.ready_time < restored_at) failed("die B's RX was READY before its eye was restored");
+  if (die_a.core.skipped != 0 || die_b.core.skipped != 0) failed("words missing after a first bring-up");
+  finish_case(1'b1, $sformatf("link AB jitter %0.1f ps rms until restored=%0.2f us, then %0.1f; min_width=%0d; A: %s %s skipped=%0d bound=0; B: %s %s retry_gaps=%s skipped=%0d bound=0",
+                              NARROW_JITTER_PS, restored_at / 1.0e6, jitter_before, NARROW_MIN_WIDTH,
+                              die_a.event_fields(), die_a.recovery_fields(), die_a.core.skipped,
+                              die_b.event_fields(), die_b.recovery_fields(), gaps, die_b.core.skipped));
 endtask

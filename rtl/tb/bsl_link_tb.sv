@@ -20,6 +20,7 @@ module bsl_link_tb
   localparam logic [7:0] TRIM3         = 8'h1C;
   localparam logic [7:0] CLOCK_TIMEOUT = 8'h24;
   localparam logic [7:0] SCAN          = 8'h30;
+  localparam logic [7:0] RETRY         = 8'h34;
 
   localparam int  WORDS      = 100;        // words checked each way after READY
   localparam int  FAST_SCAN  = 8;          // scan words a setting where the case does not use the default
@@ -211,6 +212,7 @@ module bsl_link_tb
   // CASE RESULT
   string case_name = "unknown";
   string first_failure = "";
+  realtime first_failure_at = 0;
   int    failures = 0;
   bit    finished = 1'b0;
   int    fails_allowed_a = 0;           // entries into FAIL that the case expects
@@ -220,6 +222,7 @@ module bsl_link_tb
   function automatic void failed(input string message);
     failures++;
     if (failures <= 20) $display("check failed: at %0t ps: %s", $time, message);
+    if (first_failure == "") first_failure_at = $realtime;
     if (first_failure == "") $sformat(first_failure, "at %0.1f us: %s", $realtime / 1.0e6, message);
   endfunction
 
@@ -228,10 +231,23 @@ module bsl_link_tb
            + die_a.core.unknown + die_b.core.unknown + die_a.apb.errors + die_b.apb.errors;
   endfunction
 
+  // The earliest failed check leads, and the bench's own follows a die's, because a time limit carries
+  // where the dies were held.
   function automatic string failure_reason();
+    string   die_first;
+    realtime die_at;
+    die_first = "";
+    if (die_a.first_failure != "" && (die_b.first_failure == "" || die_a.first_failure_at <= die_b.first_failure_at)) begin
+      die_first = die_a.first_failure;
+      die_at = die_a.first_failure_at;
+    end else if (die_b.first_failure != "") begin
+      die_first = die_b.first_failure;
+      die_at = die_b.first_failure_at;
+    end
+    if (first_failure != "" && die_first != "")
+      return (die_at <= first_failure_at) ? {die_first, "; ", first_failure} : {first_failure, "; ", die_first};
     if (first_failure != "") return first_failure;
-    if (die_a.first_failure != "") return die_a.first_failure;
-    if (die_b.first_failure != "") return die_b.first_failure;
+    if (die_first != "") return die_first;
     if (die_a.core.first_error != "") return {"die A received ", die_a.core.first_error};
     if (die_b.core.first_error != "") return {"die B received ", die_b.core.first_error};
     if (die_a.core.unknown + die_b.core.unknown != 0) return "rx_valid unknown";
@@ -276,10 +292,12 @@ module bsl_link_tb
   endtask
 
   // WATCHDOG
+  // The message carries both dies' states, which tell where a case that runs out of time was held.
   initial begin
     wait (limit_us > 0.0);
     #(limit_us * 1.0e6);
-    failed($sformatf("simulated time limit of %0.0f us reached", limit_us));
+    failed($sformatf("simulated time limit of %0.0f us reached; %s, FAIL at %s; %s, FAIL at %s", limit_us,
+                     die_a.state_text(), die_a.fail_times(1'b0), die_b.state_text(), die_b.fail_times(1'b0)));
     finish_case(1'b0, "simulated time limit");
   end
 
@@ -300,11 +318,16 @@ module bsl_link_tb
   // cases that sleep and wake keep the default wake_frames.
   int wake_frames_set = FAST_WAKE;
   int scan_words_b_set = 0;               // die B's own scan words, where they differ from die A's
+  int min_width_set = -1;                 // SCAN min_width of both dies, where the case sets it
+
+  function automatic logic [31:0] scan_value(input logic [31:0] value, input int words);
+    return {value[31:15], (min_width_set >= 0) ? 7'(min_width_set) : value[14:8], 8'(words)};
+  endfunction
 
   task automatic configure_a(input int words);
     logic [31:0] value;
     die_a.apb.read(SCAN, value);
-    die_a.apb.write(SCAN, {value[31:8], 8'(words)});
+    die_a.apb.write(SCAN, scan_value(value, words));
     die_a.apb.read(CONTROL, value);
     if (wake_frames_set > 0) die_a.apb.write(CONTROL, {value[31:16], 8'(wake_frames_set), value[7:0]});
   endtask
@@ -312,7 +335,7 @@ module bsl_link_tb
   task automatic configure_b(input int words);
     logic [31:0] value;
     die_b.apb.read(SCAN, value);
-    die_b.apb.write(SCAN, {value[31:8], 8'(words)});
+    die_b.apb.write(SCAN, scan_value(value, words));
     die_b.apb.read(CONTROL, value);
     if (wake_frames_set > 0) die_b.apb.write(CONTROL, {value[31:16], 8'(wake_frames_set), value[7:0]});
   endtask
@@ -503,6 +526,9 @@ module bsl_link_tb
     else if (case_name == "overrange")      case_overrange();
     else if (case_name == "long_run")       case_long_run(long_words);
     else if (case_name == "scan_cold")      case_scan_cold();
+    else if (case_name == "clock_stall")    case_clock_stall();
+    else if (case_name == "die_reset")      case_die_reset();
+    else if (case_name == "narrow_eye")     case_narrow_eye();
     else begin
       $display("case %s FAIL failures=1 bits=0 : no such case", case_name);
       $finish;
