@@ -27,6 +27,7 @@ VERILATOR_OPTIONS = ["--binary", "--timing", "--timescale", "1ps/1fs", "--x-assi
 VARIANTS = {
     "typical": {},
     "crossed": {"AB_TX_CORNER": 1, "AB_RX_CORNER": 2, "BA_TX_CORNER": 2, "BA_RX_CORNER": 1},
+    "fast": {"AB_TX_CORNER": 2, "AB_RX_CORNER": 2, "BA_TX_CORNER": 2, "BA_RX_CORNER": 2},
 }
 
 
@@ -55,8 +56,11 @@ CASES = [
     *[Case(f"clock_offset_{k}_{k + 4}", plusargs=("+case=clock_offset", f"+offset={k}")) for k in range(4)],
     Case("corners", variant="crossed", plusargs=("+case=corners",)),
     Case("temp_swing", plusargs=("+case=temp_swing",)),
-    Case("rail_step", plusargs=("+case=rail_step",)),
+    Case("rail_step", variant="fast", long=True, plusargs=("+case=rail_step",)),
     Case("overrange", plusargs=("+case=overrange",)),
+    Case("clock_stall", long=True, plusargs=("+case=clock_stall",)),
+    Case("die_reset", long=True, plusargs=("+case=die_reset",)),
+    Case("narrow_eye", long=True, plusargs=("+case=narrow_eye",)),
 ]
 
 CASE_LINE = re.compile(r"^case (\S+) (PASS|FAIL) failures=(\d+) bits=(\d+) : (.*)$")
@@ -67,6 +71,211 @@ RESET_LINE = re.compile(r"^reset unknown=(\d+) checked=(\d+)$", re.M)
 
 class LogicError(RuntimeError):
     """The logic bench can't be compiled or started."""
+
+
+# RECOVERY FIGURES
+# The recovery cases print their figures in the reason line as name=value pairs: the case's own first, then
+# one group a die, "A: ..." and "B: ...". A passing case whose line lacks a field, or whose counts break the
+# protocol, fails here too, so a case line can't pass on figures that it did not print.
+FIELD = re.compile(r"(\w+)=(\S+)")
+DIE_COUNTS = ("fails", "retries", "unsure_words", "retrains", "far_stops", "skipped", "bound")
+DIE_TIMES = ("left_ready", "ready_again", "left_mission", "mission_again")
+DIE_LISTS = ("fail_at", "causes", "left_fail_at")
+RESCAN_FIELDS = ("before", "range_before", "predicted", "after", "shift", "window", "expected_window",
+                 "rescan_range")
+EVENTS_KEPT = 8                  # FAIL entries that a die lists
+LOSS_WINDOW = 64                 # word edges that a TX counts back on a retrain
+RESET_LOSS_WORDS = 10            # words that a die reset loses in its own pipelines
+RETRY_CAUSES = {3, 4, 5}         # SKEW, ALIGN and LOCK
+SHIFT_SLACK = 1.5                # settings between the rescan's move and the rail step's shift
+RETRY_US = 20.0
+RETRY_SLACK_US = 0.1
+SKEW_TOP = 95
+RECOVERY_CASES = ("clock_stall", "die_reset", "narrow_eye", "sleep_wake", "one_asleep", "rail_step")
+
+
+class FieldError(ValueError):
+    """A recovery case's line lacks a field or carries a bad count."""
+
+
+def split_fields(reason):
+    """The case's own pairs and each die's, from a reason line."""
+    head = {}
+    dies = {}
+    for group in reason.split("; "):
+        label = group[:3]
+        pairs = dict(FIELD.findall(group))
+        if label in ("A: ", "B: "):
+            if label[0] in dies:
+                raise FieldError(f"two groups for die {label[0]}")
+            dies[label[0]] = pairs
+        else:
+            head.update(pairs)
+    for die in "AB":
+        if die not in dies:
+            raise FieldError(f"no group for die {die}")
+    return head, dies
+
+
+def _field(pairs, name, where):
+    if name not in pairs:
+        raise FieldError(f"{where} has no {name}")
+    return pairs[name]
+
+
+def _count(pairs, name, where):
+    text = _field(pairs, name, where)
+    if not text.isdigit():
+        raise FieldError(f"{where} {name}={text} is not a count")
+    return int(text)
+
+
+def _number(pairs, name, where):
+    text = _field(pairs, name, where)
+    try:
+        return float(text)
+    except ValueError:
+        raise FieldError(f"{where} {name}={text} is not a number") from None
+
+
+def _time(pairs, name, where):
+    """A time in us, or None where the line says none."""
+    text = _field(pairs, name, where)
+    return None if text == "none" else _number(pairs, name, where)
+
+
+def _list(pairs, name, where, kind=float):
+    text = _field(pairs, name, where)
+    if text == "none":
+        return []
+    try:
+        return [kind(each) for each in text.split(",")]
+    except ValueError:
+        raise FieldError(f"{where} {name}={text} is not a list of numbers") from None
+
+
+def _span(pairs, name, where):
+    match = re.fullmatch(r"(\d+)\.\.(\d+)", _field(pairs, name, where))
+    if match is None:
+        raise FieldError(f"{where} {name}={pairs[name]} is not a span of settings")
+    low, high = int(match[1]), int(match[2])
+    if low > high or high > SKEW_TOP:
+        raise FieldError(f"{where} {name}={pairs[name]} is not a span of settings")
+    return low, high
+
+
+def die_figures(pairs, die):
+    """One die's figures, checked against each other."""
+    where = f"die {die}"
+    figures = {name: _count(pairs, name, where) for name in DIE_COUNTS}
+    figures.update({name: _time(pairs, name, where) for name in DIE_TIMES})
+    fail_at = _list(pairs, "fail_at", where)
+    causes = _list(pairs, "causes", where, int)
+    left_fail_at = _list(pairs, "left_fail_at", where)
+    kept = min(figures["fails"], EVENTS_KEPT)
+    if len(fail_at) != kept or len(causes) != kept:
+        raise FieldError(f"{where} lists {len(fail_at)} FAIL times and {len(causes)} causes for "
+                         f"fails={figures['fails']}")
+    if len(left_fail_at) > kept:
+        raise FieldError(f"{where} left FAIL {len(left_fail_at)} times after {kept} entries")
+    if figures["skipped"] > figures["bound"]:
+        raise FieldError(f"{where} skipped={figures['skipped']} beyond bound={figures['bound']}")
+    if figures["retries"] > figures["fails"]:
+        raise FieldError(f"{where} retries={figures['retries']} beyond fails={figures['fails']}")
+    if figures["unsure_words"] > LOSS_WINDOW * figures["retrains"]:
+        raise FieldError(f"{where} unsure_words={figures['unsure_words']} beyond {LOSS_WINDOW} a retrain "
+                         f"(retrains={figures['retrains']})")
+    figures.update(fail_at=fail_at, causes=causes, left_fail_at=left_fail_at)
+    return figures
+
+
+def _recovered(figures, die, since):
+    for name in ("ready_again", "mission_again"):
+        if figures[name] is None or figures[name] <= since:
+            raise FieldError(f"die {die} {name} is not after the event at {since} us")
+
+
+def _retried(figures, die):
+    if not set(figures["causes"]) <= RETRY_CAUSES:
+        raise FieldError(f"die {die} FAIL causes {figures['causes']} are not all retried")
+    if figures["retries"] != len(figures["left_fail_at"]):
+        raise FieldError(f"die {die} retries={figures['retries']} against {len(figures['left_fail_at'])} "
+                         f"exits from FAIL")
+
+
+def _planned(figures, die, stops):
+    for name, value in (("skipped", 0), ("bound", 0), ("unsure_words", 0), ("retrains", 0), ("far_stops", stops),
+                        ("fails", 0)):
+        if figures[name] != value:
+            raise FieldError(f"die {die} {name}={figures[name]} after a planned pause, not {value}")
+
+
+def _rescan(pairs, die):
+    where = f"die {die}"
+    before = _count(pairs, "before", where)
+    after = _count(pairs, "after", where)
+    shift = int(_number(pairs, "shift", where))
+    predicted = _number(pairs, "predicted", where)
+    window = _span(pairs, "window", where)
+    expected = _span(pairs, "expected_window", where)
+    found = _span(pairs, "rescan_range", where)
+    _span(pairs, "range_before", where)
+    if shift != after - before:
+        raise FieldError(f"{where} shift={shift} is not after less before ({after - before})")
+    if abs(shift - predicted) > SHIFT_SLACK:
+        raise FieldError(f"{where} moved {shift} against {predicted:.2f} predicted")
+    if window != expected:
+        raise FieldError(f"{where} rescan window {window} is not the expected {expected}")
+    if (found[0] <= window[0] and window[0] != 0) or (found[1] >= window[1] and window[1] != SKEW_TOP):
+        raise FieldError(f"{where} rescan range {found} reaches an end of its window {window}")
+
+
+def check_fields(name, reason):
+    """Raises FieldError where a recovery case's line lacks a figure or breaks a rule."""
+    if name not in RECOVERY_CASES:
+        return
+    head, pairs = split_fields(reason)
+    dies = {die: die_figures(pairs[die], die) for die in "AB"}
+    a, b = dies["A"], dies["B"]
+    if name in ("clock_stall", "die_reset"):
+        since = _number(head, "at", "the case")
+        _number(head, "length", "the case")
+        for die in "AB":
+            _recovered(dies[die], die, since)
+            _retried(dies[die], die)
+        if a["retrains"] < 1:
+            raise FieldError("die A's TX did not retrain")
+        if b["bound"] != a["unsure_words"]:
+            raise FieldError(f"die B's bound {b['bound']} is not die A's unsure_words {a['unsure_words']}")
+        if name == "clock_stall":
+            if b["retrains"] < 1:
+                raise FieldError("die B's TX did not retrain")
+            if a["bound"] != b["unsure_words"]:
+                raise FieldError(f"die A's bound {a['bound']} is not die B's unsure_words {b['unsure_words']}")
+        elif a["bound"] != RESET_LOSS_WORDS:
+            raise FieldError(f"die A's bound {a['bound']} is not the reset's {RESET_LOSS_WORDS} words")
+    elif name in ("sleep_wake", "one_asleep", "rail_step"):
+        _planned(a, "A", 0 if name == "one_asleep" else 1)
+        _planned(b, "B", 1)
+        if name == "rail_step":
+            for die in "AB":
+                _rescan(pairs[die], die)
+    else:
+        restored = _number(head, "restored", "the case")
+        if _count(head, "min_width", "the case") < 1:
+            raise FieldError("min_width is 0")
+        if b["fails"] < 1 or b["retries"] != b["fails"] or set(b["causes"]) != {3}:
+            raise FieldError(f"die B fails={b['fails']} causes={b['causes']} retries={b['retries']}, not each "
+                             f"FAIL(SKEW) retried")
+        gaps = _list(pairs["B"], "retry_gaps", "die B")
+        if len(gaps) != b["retries"] or any(abs(gap - RETRY_US) > RETRY_SLACK_US for gap in gaps):
+            raise FieldError(f"die B retry gaps {gaps} us, not {RETRY_US} us each")
+        _recovered(b, "B", restored)
+        for die in "AB":
+            if dies[die]["skipped"] != 0:
+                raise FieldError(f"die {die} skipped words in a first bring-up")
+        if a["fails"] != 0:
+            raise FieldError(f"die A fails={a['fails']} with a healthy eye")
 
 
 @dataclass
@@ -196,7 +405,13 @@ def parse_case(name, output, returncode):
         return Result(name, False, failures, int(match[4]), "PASS with failures counted", scan, chosen)
     if not passed and failures == 0:
         failures = 1
-    return Result(name, passed, failures, int(match[4]), match[5].strip(), scan, chosen)
+    reason = match[5].strip()
+    if passed:
+        try:
+            check_fields(name, reason)
+        except FieldError as error:
+            return Result(name, False, 1, int(match[4]), f"reason line: {error}: {reason}", scan, chosen)
+    return Result(name, passed, failures, int(match[4]), reason, scan, chosen)
 
 
 def run_measured(command, folder, log_name="bench.log"):

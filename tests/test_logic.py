@@ -95,6 +95,165 @@ def test_every_case_has_a_unique_name():
     assert all(isinstance(case, Case) and case.variant in logic.VARIANTS for case in logic.CASES)
 
 
+def test_recovery_cases_are_listed():
+    cases = {case.name: case for case in logic.CASES}
+    assert set(logic.RECOVERY_CASES) <= set(cases)
+    for name in logic.RECOVERY_CASES:
+        assert cases[name].plusargs == (f"+case={name}",)
+    assert cases["rail_step"].variant == "fast"
+    assert logic.VARIANTS["fast"] == {f"{link}_{end}_CORNER": 2 for link in ("AB", "BA") for end in ("TX", "RX")}
+    assert all(cases[name].variant == "typical" for name in logic.RECOVERY_CASES if name != "rail_step")
+
+
+# RECOVERY FIGURES
+def die_group(die, **changes):
+    fields = {"left_ready": "36.33", "ready_again": "48.10", "left_mission": "36.40", "mission_again": "57.00",
+              "fails": "0", "fail_at": "none", "causes": "none", "left_fail_at": "none", "retries": "0",
+              "unsure_words": "63", "retrains": "1", "far_stops": "1", "skipped": "5", "bound": "64",
+              "checked": "300"}
+    fields.update(changes)
+    return f"{die}: " + " ".join(f"{name}={value}" for name, value in fields.items() if value is not None)
+
+
+def stall_line(a=None, b=None, head="die B's PLL stopped at=36.20 us for length=2.00 us"):
+    # A finds 5 of B's words missing against B's 40 unsure words, B none of A's 63
+    a = {"unsure_words": "63", "bound": "40", "skipped": "5", **(a or {})}
+    b = {"unsure_words": "40", "bound": "63", "skipped": "0", **(b or {})}
+    return f"{head}; {die_group('A', **a)}; {die_group('B', **b)}"
+
+
+def reset_line(a=None, b=None):
+    a = {"unsure_words": "25", "bound": "10", "skipped": "7", **(a or {})}
+    b = {"unsure_words": "0", "retrains": "0", "bound": "25", "skipped": "20", "fails": "1", "fail_at": "48.81",
+         "causes": "3", "left_fail_at": "68.81", "retries": "1", **(b or {})}
+    return f"die B's rst_n low at=35.90 us for length=1.00 us; {die_group('A', **a)}; {die_group('B', **b)}"
+
+
+PLANNED = {"unsure_words": "0", "retrains": "0", "skipped": "0", "bound": "0"}
+
+
+def sleep_line(a=None, b=None, name="sleep_wake"):
+    a = {**PLANNED, "far_stops": "0" if name == "one_asleep" else "1", **(a or {})}
+    b = {**PLANNED, "far_stops": "1", **(b or {})}
+    return f"both asleep 3 us with tx_clk running, awake again; {die_group('A', **a)}; {die_group('B', **b)}"
+
+
+def rescan_text(before=36, after=40, predicted="4.14", window="5..67", expected="5..67", found="19..61", shift=None):
+    shift = after - before if shift is None else shift
+    return (f"before={before} range_before=16..56 predicted={predicted} after={after} shift={shift} "
+            f"window={window} expected_window={expected} rescan_range={found}")
+
+
+def rail_line(a_rescan=None, b_rescan=None, a=None):
+    a_rescan = a_rescan or rescan_text()
+    b_rescan = b_rescan or rescan_text(after=32, predicted="-3.84", found="12..52")
+    a_group = die_group("A", **{**PLANNED, **(a or {})})
+    b_group = die_group("B", **PLANNED)
+    return (f"RX rails stepped by -20 mV (B) and 20 mV (A) in MISSION, then a pause; A: {a_rescan} {a_group[3:]}; "
+            f"B: {b_rescan} {b_group[3:]}")
+
+
+def narrow_line(b=None, gaps="20.00,20.00"):
+    b = {"fails": "2", "fail_at": "12.80,41.90", "causes": "3,3", "left_fail_at": "32.80,61.90", "retries": "2",
+         "unsure_words": "0", "retrains": "0", "skipped": "0", "bound": "0", "left_ready": "none",
+         "ready_again": "75.10", "mission_again": "80.20", **(b or {})}
+    a = {**PLANNED, "far_stops": "0"}
+    return (f"link AB jitter 60.0 ps rms until restored=41.95 us, then 11.7; min_width=32; {die_group('A', **a)}; "
+            f"{die_group('B', **b)} retry_gaps={gaps}")
+
+
+GOOD_LINES = {
+    "clock_stall": stall_line(),
+    "die_reset": reset_line(),
+    "sleep_wake": sleep_line(),
+    "one_asleep": sleep_line(name="one_asleep"),
+    "rail_step": rail_line(),
+    "narrow_eye": narrow_line(),
+}
+
+
+def case_log(name, reason):
+    return f"case {name} PASS failures=0 bits=1280 : {reason}\n"
+
+
+@pytest.mark.parametrize("name", sorted(GOOD_LINES))
+def test_recovery_line_with_every_figure_passes(name):
+    result = parse_case(name, case_log(name, GOOD_LINES[name]), 0)
+    assert result.passed, result.reason
+    assert result.reason == GOOD_LINES[name]
+
+
+@pytest.mark.parametrize("name, line, message", [
+    ("clock_stall", stall_line(a={"skipped": "41"}), "skipped=41 beyond bound=40"),
+    ("clock_stall", stall_line(b={"skipped": "64"}), "skipped=64 beyond bound=63"),
+    ("clock_stall", stall_line(a={"bound": "63"}), "is not die B's unsure_words"),        # own count as the bound
+    ("clock_stall", stall_line(b={"bound": "40"}), "is not die A's unsure_words"),
+    ("clock_stall", stall_line(a={"retrains": "0", "unsure_words": "0", "bound": "40"}, b={"bound": "0"}),
+     "die A's TX did not retrain"),
+    ("clock_stall", stall_line(b={"retrains": "0", "unsure_words": "0"}, a={"bound": "0", "skipped": "0"}),
+     "die B's TX did not retrain"),
+    ("clock_stall", stall_line(a={"unsure_words": "65"}, b={"bound": "65"}), "beyond 64 a retrain"),
+    ("clock_stall", stall_line(a={"skipped": "x"}), "skipped=x is not a count"),
+    ("clock_stall", stall_line(a={"skipped": "-1"}), "is not a count"),
+    ("clock_stall", stall_line(b={"unsure_words": None}), "die B has no unsure_words"),
+    ("clock_stall", stall_line(a={"far_stops": None}), "die A has no far_stops"),
+    ("clock_stall", stall_line(b={"retries": None}), "die B has no retries"),
+    ("clock_stall", stall_line(a={"mission_again": "none"}), "die A mission_again is not after"),
+    ("clock_stall", stall_line(b={"ready_again": "30.00"}), "die B ready_again is not after"),
+    ("clock_stall", stall_line(head="die B's PLL stopped for length=2.00 us"), "the case has no at"),
+    ("clock_stall", stall_line(a={"fails": "1", "fail_at": "42.38", "causes": "2", "left_fail_at": "62.38",
+                                  "retries": "1"}), "are not all retried"),
+    ("clock_stall", stall_line(a={"fails": "1", "fail_at": "42.38", "causes": "3", "left_fail_at": "62.38",
+                                  "retries": "0"}), "retries=0 against 1 exits"),
+    ("clock_stall", stall_line(a={"fails": "1", "fail_at": "42.38", "causes": "3", "left_fail_at": "none",
+                                  "retries": "2"}), "retries=2 beyond fails=1"),
+    ("clock_stall", stall_line(a={"fails": "2", "fail_at": "42.38", "causes": "3"}), "lists 1 FAIL times"),
+    ("clock_stall", stall_line().split("; B: ")[0], "no group for die B"),
+    ("die_reset", reset_line(a={"bound": "64", "skipped": "7"}), "is not the reset's 10 words"),
+    ("die_reset", reset_line(a={"skipped": "11"}), "skipped=11 beyond bound=10"),
+    ("die_reset", reset_line(b={"skipped": "26"}), "skipped=26 beyond bound=25"),
+    ("die_reset", reset_line(b={"bound": "10", "skipped": "5"}), "is not die A's unsure_words"),
+    ("sleep_wake", sleep_line(a={"skipped": "2", "bound": "2"}), "die A skipped=2 after a planned pause"),
+    ("sleep_wake", sleep_line(b={"skipped": "3"}), "skipped=3 beyond bound=0"),
+    ("sleep_wake", sleep_line(b={"far_stops": "0"}), "die B far_stops=0 after a planned pause, not 1"),
+    ("sleep_wake", sleep_line(a={"far_stops": "8"}), "die A far_stops=8"),
+    ("sleep_wake", sleep_line(a={"retrains": "1", "unsure_words": "64"}), "die A unsure_words=64"),
+    ("one_asleep", sleep_line(name="one_asleep", a={"far_stops": "1"}), "die A far_stops=1"),
+    ("rail_step", rail_line(a_rescan=rescan_text(after=37)), "moved 1 against 4.14 predicted"),
+    ("rail_step", rail_line(b_rescan=rescan_text(after=34, predicted="-3.84")), "moved -2 against -3.84"),
+    ("rail_step", rail_line(a_rescan=rescan_text(shift=3)), "shift=3 is not after less before"),
+    ("rail_step", rail_line(a_rescan=rescan_text(window="16..56", expected="5..67", found="19..56")),
+     "is not the expected"),
+    ("rail_step", rail_line(a_rescan=rescan_text(window="16..56", expected="16..56", found="19..56")),
+     "reaches an end of its window"),
+    ("rail_step", rail_line(a_rescan=rescan_text(found="5..40")), "reaches an end of its window"),
+    ("rail_step", rail_line(a_rescan=rescan_text(window="5..96", expected="5..96")), "not a span of settings"),
+    ("rail_step", rail_line(a_rescan=rescan_text().replace(" predicted=4.14", "")), "die A has no predicted"),
+    ("rail_step", rail_line(a={"skipped": "2", "bound": "2"}), "die A skipped=2"),
+    ("narrow_eye", narrow_line(gaps="20.00,5.00"), "not 20.0 us each"),
+    ("narrow_eye", narrow_line(gaps="20.00"), "not 20.0 us each"),
+    ("narrow_eye", narrow_line(b={"retries": "0", "left_fail_at": "none"}, gaps="none"), "not each FAIL(SKEW)"),
+    ("narrow_eye", narrow_line(b={"causes": "3,2"}), "not each FAIL(SKEW)"),
+    ("narrow_eye", narrow_line(b={"fails": "0", "fail_at": "none", "causes": "none", "left_fail_at": "none",
+                                  "retries": "0"}, gaps="none"), "not each FAIL(SKEW)"),
+    ("narrow_eye", narrow_line(b={"ready_again": "40.00"}), "ready_again is not after"),
+    ("narrow_eye", narrow_line().replace(" min_width=32;", ";"), "the case has no min_width"),
+])
+def test_recovery_line_with_a_bad_count_or_missing_field_fails(name, line, message):
+    result = parse_case(name, case_log(name, line), 0)
+    assert not result.passed and result.failures == 1
+    assert result.reason.startswith("reason line:") and message in result.reason, result.reason
+
+
+def test_other_cases_keep_their_prose():
+    assert parse_case("word_order", case_log("word_order", "1276 and 200 words in order on all eight pins"), 0).passed
+
+
+def test_failed_recovery_case_keeps_its_own_reason():
+    result = parse_case("clock_stall", "case clock_stall FAIL failures=3 bits=0 : die A at 42.4 us: x\n", 0)
+    assert not result.passed and result.failures == 3 and result.reason == "die A at 42.4 us: x"
+
+
 FAKE_CTRL = """module bsl_ctrl (
   input logic rst_n, input logic tx_clk, output logic tx_wclk, input logic tx_enable,
   input logic [7:0][15:0] tx_data, output logic tx_ready, input logic tx_go, output logic [7:0][7:0] ser_d,
