@@ -682,28 +682,30 @@ task automatic case_die_reset();
 endtask
 
 // EYE BELOW THE MINIMUM WIDTH
-// Link AB's clock jitter is raised from reset, which narrows die B's eye below min_width, written as 32/64
-// UI: the healthy eye at typical is about 0.8 UI, the narrowed one well under half. Die B's RX must end in
+// Link AB's clock jitter is raised from reset to 60 ps rms, which narrows die B's eye to about a third of a UI,
+// against min_width written as 32/64 UI; the healthy eye at typical is about 0.8 UI. Die B's RX must end in
 // FAIL(SKEW), retry after retry_time (the default 20 us) and fail again, and once the jitter is back at its
-// corner's value the next retry must bring the link up.
-localparam int  NARROW_MIN_WIDTH = 32;
-localparam real NARROW_JITTER_PS = 60.0;
-localparam int  NARROW_FAILS     = 2;
-localparam real RETRY_US         = 20.0;
-localparam real RETRY_SLACK_US   = 0.1;
+// corner's value the next retry must bring the link up. The scan counts 16 words a setting: at 4, single
+// passing settings inside the jittered edges are common enough to be taken for the eye's period.
+localparam int  NARROW_MIN_WIDTH  = 32;
+localparam real NARROW_JITTER_PS  = 60.0;
+localparam int  NARROW_FAILS      = 2;
+localparam int  NARROW_SCAN_WORDS = 16;
+localparam real RETRY_US          = 20.0;
+localparam real RETRY_SLACK_US    = 0.1;
 
 task automatic case_narrow_eye();
   realtime     restored_at;
   real         jitter_before;
   real         gap_us;
   string       gaps;
-  limit_us = 160.0;
+  limit_us = 200.0;
   fails_allowed_b = NARROW_FAILS;
   jitter_before = ab.jitter_ps;
   ab.jitter_ps = NARROW_JITTER_PS;
   min_width_set = NARROW_MIN_WIDTH;
-  // SCAN scan_words 4 and min_width 32, CONTROL wake_frames 2
-  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  // SCAN scan_words 16 and min_width 32, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, NARROW_SCAN_WORDS);
   while (die_b.fails < NARROW_FAILS) @(posedge pclk_b);
   ab.jitter_ps = jitter_before;
   restored_at = $realtime;
