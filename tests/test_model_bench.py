@@ -392,3 +392,24 @@ def test_typical_makes_one_set(tmp_path, monkeypatch):
     bench = model.Bench("typical", model.OWN_INDEX)
     model.make_sets(corner, tmp_path, bench)
     assert sorted(bench.sets) == [0] and bench.dies == {}
+
+
+RAIL_GROUP = ("left_ready=54.03 ready_again=76.75 left_mission=53.79 mission_again=81.24 fails=0 fail_at=none "
+              "causes=none left_fail_at=none retries=0 unsure_words=0 retrains=0 far_stops=1 skipped=0 bound=0")
+RAIL_LINE = ("RX rails stepped by -20 mV (B) and 20 mV (A) in MISSION, then a pause; "
+             "A: before=33 range_before=12..53 predicted=4.14 after=37 shift=4 window=1..65 expected_window=1..65 "
+             f"rescan_range=16..57 {RAIL_GROUP}; "
+             "B: before=32 range_before=12..52 predicted=-3.84 after=29 shift=-3 window=1..63 expected_window=1..63 "
+             f"rescan_range=9..48 {RAIL_GROUP}")
+
+
+def test_rail_step_runs_at_the_corner_and_its_figures_are_checked():
+    case = model.CASES["rail_step"]
+    assert model.variant_of(case) == "corner" and model.testbench_case(case) == "rail_step"
+    log = LANES_CLEAN + f"case rail_step PASS failures=0 bits=71680 : {RAIL_LINE}\n"
+    assert parse_output("rail_step", log, 0).result.passed
+    moved_less = log.replace("after=37 shift=4", "after=35 shift=2")
+    cut = log.replace("rescan_range=16..57", "rescan_range=16..65")
+    for text, message in ((moved_less, "moved 2 against 4.14"), (cut, "reaches an end of its window")):
+        result = parse_output("rail_step", text, 0).result
+        assert not result.passed and message in result.reason
