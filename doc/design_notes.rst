@@ -2664,6 +2664,107 @@ own READY. The cases that kept their registers (``from_reset``, ``clock_offset``
 ``reset_rx_late``, ``reset_rx_early``, ``one_asleep``) reached READY at the same times as in the run of
 commit d0eec0b.
 
+Recovery cases (logic bench)
+----------------------------
+
+The logic bench holds six cases for the link's recovery (F3, F4, F6 and F8 of the sixth review). Each prints
+its figures in its case line as name=value pairs, the case's own first and then one group a die, and
+``bigslope.logic`` fails a passing line that lacks a figure or whose counts break the protocol. The core model
+counts every word that it finds missing after a gap in ``rx_valid`` (it looks up to 2048 words ahead), and a
+word with ``rx_valid`` high that matches no sent word is still an error. The die checks now hold ``rx_skew`` to
+one setting a move and at most one move every 4 words (32 ns, measured in time, also across a lane reset), and
+``rx_valid`` to READY alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Case
+     - Limit (us)
+     - What it does and checks
+   * - ``clock_stall``
+     - 160
+     - Die B's PLL stops for 2 us in MISSION. Both dies must leave READY and be READY and in MISSION again, and
+       each core may find missing at most the far die's ``unsure_words``. Both TXs must retrain, die B's RX must
+       count die A's stop run, and any FAIL on the way (two at most a die) must be SKEW, ALIGN or LOCK and be
+       retried.
+   * - ``die_reset``
+     - 170
+     - Die B's ``rst_n`` is low for 1 us in MISSION with ``preset_n`` high. Die A may find at most 10 of die B's
+       words missing (die B's word register and gear, its serialiser, the pins and die A's RX pipeline), and die
+       B at most die A's ``unsure_words``. Die A's TX must retrain.
+   * - ``narrow_eye``
+     - 200
+     - Link AB's clock jitter is 60 ps rms from reset and ``min_width`` is 32/64 UI, with 16 scan words. Die B's
+       RX must fail with SKEW twice, each retry 20 us after its FAIL (within 0.1 us), with STATUS ``retries`` 2.
+       The jitter then goes back to 11.7 ps and the next retry must bring the link up.
+   * - ``sleep_wake``
+     - 150
+     - Both TXs sleep for 3 us and wake. No word may be missing, each RX counts one stop run, and neither die
+       counts a retrain or an unsure word.
+   * - ``one_asleep``
+     - 200
+     - Die A's TX sleeps and wakes while die B's stays in MISSION, with the same counts (die A's RX sees no stop
+       run and must stay READY).
+   * - ``rail_step``
+     - 200
+     - On the fast set (both links), 16 scan words. The RX rails step by -20 mV (B) and +20 mV (A) in MISSION,
+       and both TXs sleep and wake. Each rescan must cover the window that the protocol sizes from the full
+       scan, both ends of its passing range must lie inside that window, and its chosen setting must move by
+       the shift that the model's clock path predicts at the kept setting, within 1.5 settings.
+
+At jitter 40 ps rms die B's full scan (4 words) passed 17 settings (16 to 32, 0.59 UI at 29 settings a UI), and
+at 60 ps 9 settings (21 to 29, 0.31 UI), run folder ``/work/runs/bench22/probe`` (model, typical). With 4 scan
+words the jittered edges still hold single passing settings. On the RX and scan branches merged for a trial
+(run ``/work/runs/bench22/t1``) such a setting at 18, between failing settings 2 and 19, gave an eye period of
+17 settings in place of 29, and the 10-setting range 50 to 59 (0.34 UI) passed the 0.5 UI minimum. The case now
+scans 16 words a setting, and with them die B failed as it should (run ``/work/runs/bench22/t2``). The period
+taken from the first pair of like edges is fragile on a jittery eye at any word count.
+
+On the controller of ``main`` (commit 7290f70, logic bench of commit 19ea652, run ``/work/runs/bench22/r4``,
+model, Verilator) every one of the six cases fails for the reason that the review gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Case
+     - CPU (s)
+     - Reason printed
+   * - ``clock_stall``
+     - 13.0
+     - Time limit: die A's RX in FAIL(SKEW) since 42.38 us, both TXs in MISSION (F3).
+   * - ``die_reset``
+     - 13.4
+     - Die B at 35.9 us: ``rx_skew`` moved from 25 to 0 in one step; then the time limit with die B's RX in
+       FAIL(SKEW) since 48.82 us and die A's TX in MISSION (F3).
+   * - ``narrow_eye``
+     - 1.7
+     - Die A's RX entered FAIL(SKEW) at 22.5 us on its healthy eye, because ``min_width`` 32 is read as settings
+       (F8), and no FAIL is retried.
+   * - ``sleep_wake``
+     - 5.0
+     - 2 (A) and 3 (B) words missing across the pause, no stop run counted (F4).
+   * - ``one_asleep``
+     - 6.3
+     - 3 words missing at die B, no stop run counted (F4).
+   * - ``rail_step``
+     - 6.1
+     - 2 and 3 words missing (F4); windows 13 to 53 and 12 to 52 against 1 to 65 and 1 to 63 from the full
+       scans, both rescan ranges cut by their window, and moves of 1 and -2 settings against 4.14 and -3.84
+       predicted (F6).
+
+The two compiles took 76.6 and 76.7 CPU seconds, and the six cases 45.5.
+
+At slow the window is too narrow for a 20 mV step. Case ``rail_step`` compiled on the committed slow set (run
+``/work/runs/bench22/t4``, the TX, RX and scan branches merged, model) chose 29 in 22 to 35 on die A and 66 in
+59 to 72 on die B. The window's margin on each side is a quarter of the width, 3.5 settings, while the clock
+path moves the eye by 4.2 settings (A, +20 mV) and 5.3 (B, -20 mV) of 27.1 ps. Both rescan ranges were cut by
+their windows (27 to 40 in 18 to 40, 55 to 66 in 55 to 77), and die B delivered one wrong word after the
+rescan. At typical the same case passed (shifts 4 and -3 against 3.89 and -3.58). Bench model runs this case
+at every corner on its own sets, so its row at slow is expected to fail on the merged controller until the
+window covers the rail's shift there.
+
 Run history
 -----------
 
