@@ -144,6 +144,14 @@ module bsl_core #(
     gap = 1'b0;
   endtask
 
+  // Words wrong on each pin, comma-separated.
+  function automatic string pin_text();
+    string text;
+    text = $sformatf("%0d", pin_errors[0]);
+    for (int pin = 1; pin < 8; pin++) text = {text, $sformatf(",%0d", pin_errors[pin])};
+    return text;
+  endfunction
+
   always @(posedge rx_wclk) begin
     if (valid_seen === 1'b1) check_word(data_seen);
     else if (valid_seen !== 1'b0) unknown++;

@@ -288,64 +288,6 @@ module bsl_die
     return 1'b1;
   endfunction
 
-  // A planned pause loses no word, adds nothing to unsure_words and retrains nothing. The RX that saw
-  // its far TX sleep counts one stop run.
-  function automatic void check_planned(input int stops);
-    if (core.skipped != 0) failed($sformatf("%0d words missing across a planned pause", core.skipped));
-    if (unsure_words != 0) failed($sformatf("unsure_words %0d after a planned pause", unsure_words));
-    if (retrains != 0) failed($sformatf("retrains %0d after a planned pause", retrains));
-    if (far_stops != stops) failed($sformatf("far_stops %0d, %0d stop runs sent", far_stops, stops));
-  endfunction
-
-  function automatic string planned_fields();
-    return $sformatf("%s %s skipped=%0d bound=0", event_fields(), recovery_fields(), core.skipped);
-  endfunction
-
-  // RESCAN AFTER A PAUSE
-  // The window is the span that the rescan counted; the protocol sizes it from the full scan's passing
-  // range (half-width three quarters of its width, rounded up, at least 4, clipped to the trim) around the
-  // kept setting. The chosen setting must move by the predicted shift, and both ends of the rescan's range
-  // must lie inside its window unless that end is the trim's own.
-  function automatic string rescan_fields(input int full, input int first, input real predicted, input real slack);
-    int  rescan;
-    int  width;
-    int  half;
-    int  expect_low;
-    int  expect_high;
-    int  shift;
-    rescan = last_scan(1'b1, first);
-    if (full < 0 || full >= SCANS || scan_failed[full]) begin
-      failed("no passing full scan before the pause");
-      return "no full scan";
-    end
-    if (rescan < 0 || rescan >= SCANS || scan_done_at[rescan] == 0) begin
-      failed("no rescan after the pause");
-      return "no rescan";
-    end
-    width = scan_range_high[full] - scan_range_low[full] + 1;
-    half = (3 * width + 3) / 4;
-    if (half < 4) half = 4;
-    expect_low = scan_chosen[full] - half;
-    if (expect_low < 0) expect_low = 0;
-    expect_high = scan_chosen[full] + half;
-    if (expect_high > SKEW_TOP) expect_high = SKEW_TOP;
-    shift = scan_chosen[rescan] - scan_chosen[full];
-    if (scan_failed[rescan]) failed("the rescan after the pause failed");
-    if (scan_low[rescan] != expect_low || scan_high[rescan] != expect_high)
-      failed($sformatf("rescan window %0d to %0d, %0d to %0d from the full scan's range", scan_low[rescan],
-                       scan_high[rescan], expect_low, expect_high));
-    if ((scan_range_low[rescan] <= scan_low[rescan] && scan_low[rescan] != 0) ||
-        (scan_range_high[rescan] >= scan_high[rescan] && scan_high[rescan] != SKEW_TOP))
-      failed($sformatf("rescan range %0d to %0d reaches an end of its window %0d to %0d", scan_range_low[rescan],
-                       scan_range_high[rescan], scan_low[rescan], scan_high[rescan]));
-    if (shift - predicted > slack || predicted - shift > slack)
-      failed($sformatf("rescan moved rx_skew by %0d against %0.2f predicted", shift, predicted));
-    return $sformatf("before=%0d range_before=%0d..%0d predicted=%0.2f after=%0d shift=%0d window=%0d..%0d expected_window=%0d..%0d rescan_range=%0d..%0d",
-                     scan_chosen[full], scan_range_low[full], scan_range_high[full], predicted,
-                     scan_chosen[rescan], shift, scan_low[rescan], scan_high[rescan], expect_low, expect_high,
-                     scan_range_low[rescan], scan_range_high[rescan]);
-  endfunction
-
   function automatic string state_text();
     return $sformatf("die %s rx_state %0d cause %0d tx_state %0d", name, ctrl.rx_state, ctrl.fail_cause,
                      ctrl.tx_state);
@@ -452,6 +394,64 @@ module bsl_die
     end_note = "";
     if (start == 0 || start + width - 1 >= SKEW_TOP) end_note = " at an end";
     return $sformatf("die %s rx_skew %0d range %0d to %0d%s", name, rx_skew, start, start + width - 1, end_note);
+  endfunction
+
+  // A planned pause loses no word, adds nothing to unsure_words and retrains nothing. The RX that saw
+  // its far TX sleep counts one stop run.
+  function automatic void check_planned(input int stops);
+    if (core.skipped != 0) failed($sformatf("%0d words missing across a planned pause", core.skipped));
+    if (unsure_words != 0) failed($sformatf("unsure_words %0d after a planned pause", unsure_words));
+    if (retrains != 0) failed($sformatf("retrains %0d after a planned pause", retrains));
+    if (far_stops != stops) failed($sformatf("far_stops %0d, %0d stop runs sent", far_stops, stops));
+  endfunction
+
+  function automatic string planned_fields();
+    return $sformatf("%s %s skipped=%0d bound=0", event_fields(), recovery_fields(), core.skipped);
+  endfunction
+
+  // RESCAN AFTER A PAUSE
+  // The window is the span that the rescan counted; the protocol sizes it from the full scan's passing
+  // range (half-width three quarters of its width, rounded up, at least 4, clipped to the trim) around the
+  // kept setting. The chosen setting must move by the predicted shift, and both ends of the rescan's range
+  // must lie inside its window unless that end is the trim's own.
+  function automatic string rescan_fields(input int full, input int first, input real predicted, input real slack);
+    int  rescan;
+    int  width;
+    int  half;
+    int  expect_low;
+    int  expect_high;
+    int  shift;
+    rescan = last_scan(1'b1, first);
+    if (full < 0 || full >= SCANS || scan_failed[full]) begin
+      failed("no passing full scan before the pause");
+      return "no full scan";
+    end
+    if (rescan < 0 || rescan >= SCANS || scan_done_at[rescan] == 0) begin
+      failed("no rescan after the pause");
+      return "no rescan";
+    end
+    width = scan_range_high[full] - scan_range_low[full] + 1;
+    half = (3 * width + 3) / 4;
+    if (half < 4) half = 4;
+    expect_low = scan_chosen[full] - half;
+    if (expect_low < 0) expect_low = 0;
+    expect_high = scan_chosen[full] + half;
+    if (expect_high > SKEW_TOP) expect_high = SKEW_TOP;
+    shift = scan_chosen[rescan] - scan_chosen[full];
+    if (scan_failed[rescan]) failed("the rescan after the pause failed");
+    if (scan_low[rescan] != expect_low || scan_high[rescan] != expect_high)
+      failed($sformatf("rescan window %0d to %0d, %0d to %0d from the full scan's range", scan_low[rescan],
+                       scan_high[rescan], expect_low, expect_high));
+    if ((scan_range_low[rescan] <= scan_low[rescan] && scan_low[rescan] != 0) ||
+        (scan_range_high[rescan] >= scan_high[rescan] && scan_high[rescan] != SKEW_TOP))
+      failed($sformatf("rescan range %0d to %0d reaches an end of its window %0d to %0d", scan_range_low[rescan],
+                       scan_range_high[rescan], scan_low[rescan], scan_high[rescan]));
+    if (shift - predicted > slack || predicted - shift > slack)
+      failed($sformatf("rescan moved rx_skew by %0d against %0.2f predicted", shift, predicted));
+    return $sformatf("before=%0d range_before=%0d..%0d predicted=%0.2f after=%0d shift=%0d window=%0d..%0d expected_window=%0d..%0d rescan_range=%0d..%0d",
+                     scan_chosen[full], scan_range_low[full], scan_range_high[full], predicted,
+                     scan_chosen[rescan], shift, scan_low[rescan], scan_high[rescan], expect_low, expect_high,
+                     scan_range_low[rescan], scan_range_high[rescan]);
   endfunction
 
 endmodule

@@ -255,13 +255,6 @@ module bsl_link_tb
     return "";
   endfunction
 
-  function automatic string pin_list(input int counts [8]);
-    string text;
-    text = $sformatf("%0d", counts[0]);
-    for (int pin = 1; pin < 8; pin++) text = {text, $sformatf(",%0d", counts[pin])};
-    return text;
-  endfunction
-
   task automatic finish_case(input bit reached, input string reason);
     int    count;
     string why;
@@ -275,9 +268,9 @@ module bsl_link_tb
     $display("words die=A checked=%0d skipped=%0d die=B checked=%0d skipped=%0d", die_a.core.checked,
              die_a.core.skipped, die_b.core.checked, die_b.core.skipped);
     $display("lanes die=A ready=%0d bit_errors=%0d pin_errors=%s", die_a.rx_ready === 1'b1,
-             die_a.core.bit_errors, pin_list(die_a.core.pin_errors));
+             die_a.core.bit_errors, die_a.core.pin_text());
     $display("lanes die=B ready=%0d bit_errors=%0d pin_errors=%s", die_b.rx_ready === 1'b1,
-             die_b.core.bit_errors, pin_list(die_b.core.pin_errors));
+             die_b.core.bit_errors, die_b.core.pin_text());
     if (count == 0) verdict = "PASS";
     else verdict = "FAIL";
     $display("case %s %s failures=%0d bits=%0d : %s", case_name, verdict, count,
