@@ -210,10 +210,12 @@ module bsl_die
     $display("fail die=%s cause=%0d at %0.2f us", name, ctrl.fail_cause, $realtime / 1.0e6);
   end
 
-  always @(negedge link_fail) begin
-    if (fails_left < EVENTS) fail_left_at[fails_left] = $realtime;
-    fails_left++;
-  end
+  // Only an exit after an entry counts, because a 4-state simulator sees link_fail fall from unknown at reset.
+  always @(negedge link_fail)
+    if (fails > fails_left) begin
+      if (fails_left < EVENTS) fail_left_at[fails_left] = $realtime;
+      fails_left++;
+    end
 
   // Times of the recorded FAIL entries or exits, in us, as a comma-separated list.
   function automatic string fail_times(input bit left);
