@@ -2756,6 +2756,13 @@ model, Verilator) every one of the six cases fails for the reason that the revie
 
 The two compiles took 76.6 and 76.7 CPU seconds, and the six cases 45.5.
 
+The bench of ``main`` no longer compiled under Icarus 13 (a function port with an unpacked dimension in the
+pin counts), and the recovery records first added two more faults there (variables used before their
+declaration, and an exit from FAIL counted when ``link_fail`` fell from unknown at reset). With those fixed,
+Icarus printed the same case lines as Verilator for ``clock_stall``, ``die_reset``, ``sleep_wake`` and
+``rail_step`` on the merged trial (run ``/work/runs/bench22/t7ic`` against ``/work/runs/bench22/t5``), in 37.7 to
+56.3 CPU seconds a case against 4.6 to 6.7.
+
 At slow the window is too narrow for a 20 mV step. Case ``rail_step`` compiled on the committed slow set (run
 ``/work/runs/bench22/t4``, the TX, RX and scan branches merged, model) chose 29 in 22 to 35 on die A and 66 in
 59 to 72 on die B. The window's margin on each side is a quarter of the width, 3.5 settings, while the clock
