@@ -1016,35 +1016,40 @@ from there one step at a time with eight words between steps, as after any other
 Reset value of min_width
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reset value is 39 (0.61 UI), the smallest value at or above the 0.6 UI eye of the specification. At
-slow an eye measured at 12 settings (0.65 UI) passes and one at 11 settings (0.59 UI) fails. The figures
-below are from the logic bench on the real-number model (not the schematic), with a monitor bound into
-``skew_scan`` from the run folder ``/work/runs/scan22/probe`` (``probe3.log``). Typical and the crossed case
-use the committed ``model/params.svh``. Slow, slow at -40 C and fast use the sets that bench ``model``
-made in the clean-clone CI run of 0dc676a. Case ``from_reset`` scans 64 words a setting, ``corners`` and
-``scan_cold`` 8, and ``rail_step`` 4.
+The reset value is 31 (0.48 UI). The scan's passing range is the eye less the slicer's aperture and the
+jitter that the scan's words see. In the lane at slow the eye is 0.872 UI wide (clean-clone CI run of
+c4b4cb9, schematic) while the model's passing range there is 13 to 14 settings of an 18.5-setting period,
+about 0.75 UI, so the range runs about 0.12 UI short of the eye. An eye at the specification's 0.6 UI would
+then leave about 0.48 UI of clean sampling positions, and that is the floor. A first choice of 39 (0.61 UI),
+the eye limit itself, left one setting of margin at slow and would have rejected eyes that meet the
+specification. The figures below are from the logic bench on the real-number model (not the schematic),
+with a monitor bound into ``skew_scan`` from the run folder ``/work/runs/scan22/probe`` (``probe3.log``).
+Typical and the crossed case use the committed ``model/params.svh``. Slow, slow at -40 C and fast use the
+sets that bench ``model`` made in the clean-clone CI run of 0dc676a. Case ``from_reset`` scans 64 words a
+setting, ``corners`` and ``scan_cold`` 8, and ``rail_step`` 4.
 
 =================== =========== === ====== ===== =========== ====== ================
 Set                 Case        Die Period Range Eye (1/64)  Needed Margin
 =================== =========== === ====== ===== =========== ====== ================
-typical             from_reset  A   29.20  24    52.6        18     6 (13.6/64)
-typical             from_reset  B   29.40  24    52.2        18     6 (13.2/64)
-slow                from_reset  A   18.50  13    45.0        12     1 (6.0/64)
-slow                from_reset  B   18.62  14    48.1        12     2 (9.1/64)
-slow, -40 C         scan_cold   A   19.00  14    47.2        12     2 (8.2/64)
-slow, -40 C         scan_cold   B   18.75  13    44.4        12     1 (5.4/64)
-fast                from_reset  A   47.50  42    56.6        29     13 (17.6/64)
-fast                from_reset  B   47.00  41    55.8        29     12 (16.8/64)
-fast TX, slow RX    skew_dies   B   18.50  13    45.0        12     1 (6.0/64)
-slow TX, fast RX    corners     B   47.00  39    53.1        29     10 (14.1/64)
-fast TX, slow RX    corners     A   18.62  14    48.1        12     2 (9.1/64)
+typical             from_reset  A   29.20  24    52.6        15     9 (21.6/64)
+typical             from_reset  B   29.40  24    52.2        15     9 (21.2/64)
+slow                from_reset  A   18.50  13    45.0        9      4 (14.0/64)
+slow                from_reset  B   18.62  14    48.1        10     4 (17.1/64)
+slow, -40 C         scan_cold   A   19.00  14    47.2        10     4 (16.2/64)
+slow, -40 C         scan_cold   B   18.75  13    44.4        10     3 (13.4/64)
+fast                from_reset  A   47.50  42    56.6        24     18 (25.6/64)
+fast                from_reset  B   47.00  41    55.8        23     18 (24.8/64)
+fast TX, slow RX    skew_dies   B   18.50  13    45.0        9      4 (14.0/64)
+slow TX, fast RX    corners     B   47.00  39    53.1        23     16 (22.1/64)
+fast TX, slow RX    corners     A   18.62  14    48.1        10     4 (17.1/64)
 =================== =========== === ====== ===== =========== ====== ================
 
 Period and range are in settings, the needed width in whole settings and the margin in settings and in 1/64
-UI. The smallest margin is at slow, one setting or 5.4/64 UI (42 ps), because the model's slow eye is
-0.69 to 0.75 UI wide against the 0.78 UI of the architecture's budget. Every case in the table passed, and
-so did every other case of bench ``model`` (``overrange``, ``long_run``, ``rail_step``) on the same sets
-(``probe5.log``). These runs compile the logic bench on the CI sets and are not runs of bench ``model``.
+UI. The smallest margin is at slow and -40 C, three settings or 13.4/64 UI (105 ps). The ranges were
+measured with 39 as the reset value, and no range depends on the threshold as long as it passes, so the
+table holds for 31. Every case in the table passed, and so did every other case of bench ``model``
+(``overrange``, ``long_run``, ``rail_step``) on the same sets (``probe5.log``). These runs compile the logic
+bench on the CI sets and are not runs of bench ``model``.
 
 The conversion holds on the model's own scans. Case ``from_reset`` at slow with ``min_width`` forced from
 a copy of the case file (``/work/runs/scan22/probe/width_cases``, ``width2.log``) passed die A at 44 and

@@ -75,7 +75,7 @@ module bsl_regs
   localparam logic [15:0] SETTLE_TIME_RESET   = 16'd200;     // 2 us
   localparam logic [23:0] LOCK_TIMEOUT_RESET  = 24'd10000;   // 100 us
   localparam logic [7:0]  SCAN_WORDS_RESET    = 8'd64;
-  localparam logic [6:0]  MIN_WIDTH_RESET     = 7'd39;       // 0.61 UI
+  localparam logic [6:0]  MIN_WIDTH_RESET     = 7'd31;       // 0.48 UI of clean sampling positions
   localparam logic [23:0] RETRY_TIME_RESET    = 24'd2000;    // 20 us
 
   assign pready = 1'b1;
