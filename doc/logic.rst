@@ -61,10 +61,15 @@ TX half
      - Training frames, repeated until at least ``wake_frames`` frames (never fewer than two) have been
        sent and the exit rule below is met at the end of a frame, then one start word.
    * - MISSION
-     - ``tx_data`` from the core while ``tx_ready`` is high, or PRBS7 when ``prbs_mission`` is set.
+     - ``tx_data`` from the core while ``tx_ready`` is high, or PRBS7 when ``prbs_mission`` is set. A sleep
+       decision or a retrain request leads to STOP on the next word edge, where ``tx_ready`` falls.
+   * - STOP
+     - ``STOP_RUN`` (8) stop words on every pin after the last accepted word, then SLEEP for a sleep, or
+       TRAIN from word 0 for a retrain. A retrain wins over a sleep on the same edge.
    * - SLEEP
-     - ``mux_en`` falls five ``tx_clk`` edges after the sleep decision, which parks every pad low after a
-       low clock phase. ``tx_clk`` keeps running. The fall of ``tx_sleep`` leads back through DETECT.
+     - ``mux_en`` falls five ``tx_clk`` edges after the last stop word is loaded (84 ns after the
+       decision), which parks every pad low after a low clock phase. ``tx_clk`` keeps running. The fall of
+       ``tx_sleep`` leads back through DETECT.
 
 The detector runs once every word clock from OFF on. ``pvt_map`` takes a count two or more stages away
 from the applied one at once, and a count one stage away only on its 64th equal read in a row, so a
@@ -97,6 +102,9 @@ sequence.
    * - once, at the end
      - ``START_WORD`` (``16'hFF00``)
      - ends training; ``rx_valid`` rises with the word after it
+   * - 8, leaving MISSION
+     - ``STOP_WORD`` (``16'hF0F0``)
+     - ends delivery; ``rx_valid`` falls with the first of them, and the run flushes the far RX pipeline
 
 A frame lasts 1088 words, 8.7 us.
 
@@ -128,17 +136,64 @@ RX half
        order across the pins from the end of the alignment block. Then 512 PRBS words in a row must pass
        on every pin.
    * - READY
-     - Delivers words from the one after the start word, with ``rx_valid`` high.
+     - Delivers words from the one after the start word up to the stop word, with ``rx_valid`` high. Four
+       words in a row after a stop run that are not stop words, with the clock running, mean the far TX
+       trains again, and lead to a rescan as after PAUSE.
    * - PAUSE
      - Entered from READY when the clock stops (12 ``pclk`` cycles without a toggle). ``rx_valid``
-       drops at once and the trims are kept. The returning clock leads to a rescan of 20 settings either
-       side of the kept one at a quarter of ``scan_words``, then ALIGN.
+       drops at once and the trims and ``rx_skew`` are kept. The pause is planned when a stop run came
+       first. The returning clock leads to a rescan at a quarter of ``scan_words``, then ALIGN.
    * - FAIL
-     - Holds its cause until reset, except NO_CLOCK, which the detector leaves armed: an arriving clock
-       clears it and enters SETTLE.
+     - FAIL(SKEW), FAIL(ALIGN) and FAIL(LOCK) retry with a full scan after ``retry_time``, trims kept.
+       FAIL(CAL_RANGE) holds until reset, because a retry can't widen the trim. FAIL(NO_CLOCK) is left
+       armed: an arriving clock clears it and enters SETTLE.
 
 LOCK's time-out runs on through ALIGN, so it covers the scan, the alignment and the error-free run
 together. With the default 64 words a setting the scan takes about 55 us.
+
+The full scan also measures the eye's period in settings, the mean distance between like edges of
+successive passing ranges at least 4 settings wide. ``min_width`` is given in 1/64 UI and is converted by
+that period, so the minimum is the same time at every corner. A scan whose widest range is narrower, whose
+period can't be measured (fewer than two like edges), or whose like edges lie closer than its widest range
+(a split eye) ends in FAIL(SKEW). The default of 31/64 UI is the specification's 0.6 UI eye less the
+0.12 UI that the slicer's aperture and the scan's jitter take from it at slow.
+
+A rescan keeps the period of the last full scan. Its window is centred on the setting that the last scan
+chose, with a half-width of three quarters of the last full scan's passing range, rounded up, at least 4
+settings, within 0 to 95. The eye can then move by a quarter of its width and both its ends stay in view, so
+the new centre follows the move (about 20 settings either side at typical, 12 at slow and 33 at fast).
+
+``rx_skew`` and ``rx_skew_lines`` are cleared only by ``preset_n``. A lane reset (``rst_n``) with the
+clock running leaves them where they are, and the next scan walks from there, one step every eight words,
+so no change of ``rx_skew`` ever cuts a slicer clock phase short.
+
+Recovery
+--------
+
+A TX leaves MISSION only through STOP. The stop words end delivery at the far RX, which drops ``rx_valid``
+on the first of them (five of eight pins), and they push every word accepted before them out of the far RX
+pipeline (raw word, slip window, up to three delay words and the data register). A sleep therefore loses no
+word. ``STOP_WORD`` is reserved in MISSION. A core word that carries it on five or more pins ends delivery
+at the far RX, which then sees frames no more and loses the link, and the loss window below counts it.
+
+The RX raises ``rx_lost`` on every exit from READY except into a planned PAUSE: a clock lost without a stop
+run, a far retrain, a failed rescan, or a FAIL after the first READY. It raises it also when, in READY
+before the start word, it decodes a status block without READY, because then the far RX has lost its link
+while the far TX may still be in MISSION after a planned pause. ``rx_lost`` holds until the RX takes the
+far start word, so a TX whose own clock was stalled still sees it when the clock returns. A new loss also
+clears ``far_ready`` until the frames are decoded again in ALIGN.
+
+A rising edge of ``rx_lost``, through the TX's two-flop synchroniser, sets a retrain request, which TRAIN
+clears. A TX in MISSION with the request set goes through STOP into TRAIN. Its frames carry no READY, the
+far RX sees the stop run followed by frames and loses its link too, and the far TX retrains. Both dies then
+train as at bring-up and leave TRAIN by the exit rule below. An edge, not the level, starts a retrain,
+because ``rx_lost`` stays high until the far start word, which can come after this TX is back in MISSION.
+
+The TX keeps one bit for each of its last 64 word edges, set when a core word was accepted. On a retrain
+it adds the accepted words of that window to ``unsure_words`` (LOSS). Those are the words whose delivery it
+can't be sure of: a far clock stall or a far reset loses what was in flight, and the far RX's detection and
+the way back to this TX fit in the window. A sleep adds nothing. A die that is itself reset loses the words
+in its own TX pipeline with the reset, at most a few words, and its core knows of the reset.
 
 Leaving training
 ~~~~~~~~~~~~~~~~
@@ -189,7 +244,8 @@ APB on ``pclk``, 32-bit, no wait states. An unmapped address answers with ``pslv
      - STATUS
      - RO
      - [2:0] ``rx_state``, [6:4] ``fail_cause``, [10:8] ``tx_state``, [12] ``rx_ready``, [13]
-       ``link_fail``, [14] ``far_ready``
+       ``link_fail``, [14] ``far_ready``, [23:16] ``retries`` (retries out of FAIL, saturating, kept
+       through a lane reset)
      -
    * - 0x08
      - CODE
@@ -230,11 +286,22 @@ APB on ``pclk``, 32-bit, no wait states. An unmapped address answers with ``pslv
    * - 0x30
      - SCAN
      - RW
-     - [7:0] ``scan_words``, [14:8] ``min_width`` (settings)
-     - 64, 6
+     - [7:0] ``scan_words``, [14:8] ``min_width`` (1/64 UI)
+     - 64, 31
+   * - 0x34
+     - RETRY
+     - RW
+     - [23:0] ``retry_time``, ``pclk`` cycles in FAIL before a retry (at least 16)
+     - 2000 (20 us)
+   * - 0x38
+     - LOSS
+     - RO
+     - [15:0] ``unsure_words``, [23:16] ``retrains`` (MISSION left through STOP for TRAIN), [31:24]
+       ``far_stops`` (stop runs taken in READY, kept through a lane reset), all saturating
+     - 0
 
 States and causes are coded as in ``rtl/bsl_pkg.sv``: RX 0 WAIT_CLOCK to 7 FAIL in the order of the
-table above, TX 0 OFF to 4 SLEEP, and causes 1 NO_CLOCK, 2 CAL_RANGE, 3 SKEW, 4 ALIGN and 5 LOCK.
+table above, TX 0 OFF, 1 DETECT, 2 TRAIN, 3 MISSION, 4 SLEEP and 5 STOP, and causes 1 NO_CLOCK, 2 CAL_RANGE, 3 SKEW, 4 ALIGN and 5 LOCK.
 
 The scan's chosen range is not in SKEW, because ``bsl_rx`` has no port for it. The logic bench reads it
 from ``skew_scan`` directly.

@@ -68,16 +68,15 @@ module skew_scan #(
   logic [6:0] kept_setting;
 
   // WINDOW
-  // Three quarters of the kept width either side, rounded up.
-  logic [8:0] three_quarters;
+  // The kept width either side, so the eye can move by half its width and both its ends stay in view. A
+  // 20 mV RX rail step moves the eye by up to 5.3 settings at slow, where the range is 13 to 15 wide.
   logic [6:0] half;
   logic [7:0] reach;
   logic [6:0] rescan_low;
   logic [6:0] rescan_high;
   logic [7:0] rescan_words;
 
-  assign three_quarters = (9'(kept_width) * 9'd3 + 9'd3) >> 2;
-  assign half           = (three_quarters < 9'(RESCAN_MIN)) ? 7'(RESCAN_MIN) : three_quarters[6:0];
+  assign half           = (kept_width < 7'(RESCAN_MIN)) ? 7'(RESCAN_MIN) : kept_width;
   assign reach          = 8'(kept_setting) + 8'(half);
   assign rescan_low     = (kept_setting > half) ? kept_setting - half : 7'd0;
   assign rescan_high    = (reach > 8'(TOP)) ? TOP : reach[6:0];

@@ -413,7 +413,7 @@ module bsl_die
 
   // RESCAN AFTER A PAUSE
   // The window is the span that the rescan counted; the protocol sizes it from the full scan's passing
-  // range (half-width three quarters of its width, rounded up, at least 4, clipped to the trim) around the
+  // range (half-width its width, at least 4, clipped to the trim) around the
   // kept setting. The chosen setting must move by the predicted shift, and both ends of the rescan's range
   // must lie inside its window unless that end is the trim's own.
   function automatic string rescan_fields(input int full, input int first, input real predicted, input real slack);
@@ -433,7 +433,7 @@ module bsl_die
       return "no rescan";
     end
     width = scan_range_high[full] - scan_range_low[full] + 1;
-    half = (3 * width + 3) / 4;
+    half = width;
     if (half < 4) half = 4;
     expect_low = scan_chosen[full] - half;
     if (expect_low < 0) expect_low = 0;

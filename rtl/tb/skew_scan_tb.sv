@@ -261,7 +261,7 @@ module skew_scan_tb;
     expect_pass("lone passing setting", 5, 20, 30);
     stop;
 
-    // Rescan windows. Kept width 21 at 16: half 16 (15.75 rounded up), window 0 to 32.
+    // Rescan windows. Kept width 21 at 16: half 21, window 0 to 37.
     eye(30, 6, 21);
     min_width = 7'd39;
     scan(1'b0, SCAN_LIMIT);
@@ -269,7 +269,7 @@ module skew_scan_tb;
     stop;
     scan(1'b1, SCAN_LIMIT);
     expect_pass("rescan, kept width 21", 6, 21, 0);
-    expect_window("rescan, kept width 21", 0, 32);
+    expect_window("rescan, kept width 21", 0, 37);
     stop;
 
     // The rescan above could not measure a period, so it passed on the kept one: 45/64 of 30 needs 21.1.
@@ -279,32 +279,32 @@ module skew_scan_tb;
     stop;
     min_width = 7'd39;
 
-    // Kept width 42 at 37: half 32 (31.5 rounded up), window 5 to 69. The eye then moves up by 3.
+    // Kept width 42 at 37: half 42, window 0 to 79. The eye then moves up by 3.
     eye(47, 16, 42);
     scan(1'b0, SCAN_LIMIT);
     expect_pass("period 47, eye 42", 16, 42, 47);
     stop;
     scan(1'b1, SCAN_LIMIT);
-    expect_window("rescan, kept width 42", 5, 69);
+    expect_window("rescan, kept width 42", 0, 79);
     stop;
     eye(47, 19, 42);
     scan(1'b1, SCAN_LIMIT);
     expect_pass("rescan, eye moved by 3", 19, 42, 0);
     if (dut.periods != '0) fail_check("a rescan measured a period");
-    expect_window("rescan, eye moved by 3", 5, 69);
+    expect_window("rescan, eye moved by 3", 0, 79);
     if (setting != 7'd40) fail_check($sformatf("rescan after a move of 3 chose %0d, not 40", setting));
-    if (range_start <= 7'd5 || range_start + range_width - 7'd1 >= 7'd69)
+    if (range_start == 7'd0 || range_start + range_width - 7'd1 >= 7'd79)
       fail_check("the moved eye touches an end of the rescan window");
     stop;
 
     // The range from setting 0 gives way to an equal one at 47, and the window is clipped at the top:
-    // kept width 40 at 67, half 30.
+    // kept width 40 at 67, half 40.
     eye(47, 47, 40);
     scan(1'b0, SCAN_LIMIT);
     expect_pass("period 47, eye 40 from 0 and 47", 47, 40, 47);
     stop;
     scan(1'b1, SCAN_LIMIT);
-    expect_window("rescan, clipped at 95", 37, 95);
+    expect_window("rescan, clipped at 95", 27, 95);
     stop;
 
     // A narrow eye keeps the window at 4 either side: width 4 of 16 is 16/64.
