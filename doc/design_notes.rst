@@ -2756,6 +2756,46 @@ model, Verilator) every one of the six cases fails for the reason that the revie
 
 The two compiles took 76.6 and 76.7 CPU seconds, and the six cases 45.5.
 
+With the TX, RX and scan halves of the recovery merged (commits 4eb3cf5, 7faa887 and 1ac58fc on top of commit
+1cdaef8 of the bench, run ``/work/runs/bench22/final``, model, Verilator, two cases at a time) every case of the
+bench passed: ``failures = 0``, ``bits_checked = 6300416`` and ``overrange_flagged = 1`` in 322.9 CPU seconds,
+of which 215.2 went to the three compiles. The recovery cases printed these figures (times in us):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Case
+     - CPU (s)
+     - Figures printed
+   * - ``clock_stall``
+     - 5.0
+     - Stall at 35.91. Die A left READY at 36.05 and its TX retrained (unsure_words 64), READY again at 50.91.
+       Die B's TX retrained at 37.93, as its clock came back (unsure_words 64), and its RX counted one stop run
+       and was READY again at 49.03. Both in MISSION by 62.23. Missing words 7 at die A against 64, none at
+       die B. No FAIL.
+   * - ``die_reset``
+     - 6.5
+     - Reset at 35.91. Die A's TX retrained (unsure_words 64), READY again at 49.87 and MISSION at 79.64. Die B
+       READY again at 66.43 and MISSION at 71.78. Missing words 4 at die A against the reset's 10, and 23 at
+       die B against 64. No FAIL, and ``rx_skew`` walked down one step at a time.
+   * - ``narrow_eye``
+     - 11.6
+     - Die B in FAIL(SKEW) at 22.22 and 67.86, each retried 19.99 later, STATUS ``retries`` 2. The jitter was
+       restored at 67.87, die B was READY at 126.31, and both TXs in MISSION by 139.51.
+   * - ``sleep_wake``
+     - 4.5
+     - No word missing, one stop run at each RX, no retrain, READY again at 52.23 and MISSION at 56.73.
+   * - ``one_asleep``
+     - 6.2
+     - No word missing, one stop run at die B, none at die A, whose RX stayed READY. Die B READY again at 60.93,
+       die A in MISSION at 74.14.
+   * - ``rail_step``
+     - 6.9
+     - Die A chose 33 in 12 to 53, rescanned 1 to 65 and chose 37 (+4 against +4.14 predicted, range 16 to 57).
+       Die B chose 32 in 12 to 52, rescanned 1 to 63 and chose 29 (-3 against -3.84, range 9 to 48). No word
+       missing.
+
 The bench of ``main`` no longer compiled under Icarus 13 (a function port with an unpacked dimension in the
 pin counts), and the recovery records first added two more faults there (variables used before their
 declaration, and an exit from FAIL counted when ``link_fail`` fell from unknown at reset). With those fixed,
