@@ -2976,14 +2976,24 @@ Icarus printed the same case lines as Verilator for ``clock_stall``, ``die_reset
 ``rail_step`` on the merged trial (run ``/work/runs/bench22/t7ic`` against ``/work/runs/bench22/t5``), in 37.7 to
 56.3 CPU seconds a case against 4.6 to 6.7.
 
-At slow the window is too narrow for a 20 mV step. Case ``rail_step`` compiled on the committed slow set (run
-``/work/runs/bench22/t4``, the TX, RX and scan branches merged, model) chose 29 in 22 to 35 on die A and 66 in
-59 to 72 on die B. The window's margin on each side is a quarter of the width, 3.5 settings, while the clock
-path moves the eye by 4.2 settings (A, +20 mV) and 5.3 (B, -20 mV) of 27.1 ps. Both rescan ranges were cut by
-their windows (27 to 40 in 18 to 40, 55 to 66 in 55 to 77), and die B delivered one wrong word after the
-rescan. At typical the same case passed (shifts 4 and -3 against 3.89 and -3.58). Bench model runs this case
-at every corner on its own sets, so its row at slow is expected to fail on the merged controller until the
-window covers the rail's shift there.
+At slow the first window was too narrow for a 20 mV step. Case ``rail_step`` compiled on the committed slow set
+(run ``/work/runs/bench22/t4``, the TX, RX and scan branches merged, model) chose 29 in 22 to 35 on die A and 66
+in 59 to 72 on die B. A half-width of three quarters of the range left a quarter of the width, 3.5 settings, on
+each side, while the clock path moves the eye by 4.2 settings (A, +20 mV) and 5.3 (B, -20 mV) of 27.1 ps. Both
+rescan ranges were cut by their windows (27 to 40 in 18 to 40, 55 to 66 in 55 to 77). The half-width is now the
+whole width of the kept range, which leaves half the width on each side (7 settings at slow, 21 at fast).
+With it, case ``rail_step`` compiled on the sets that bench model made in the clean-clone CI run of 0dc676a
+passed at typical (+4 and -4 against +4.01 and -3.74 predicted), slow (+3 and -4 against +3.54 and -3.27) and
+fast (+4 and -5 against +4.23 and -3.96), and so did ``sleep_wake`` and ``clock_stall`` there (run
+``/work/runs/int22/rc1``, model). On the committed slow set the same case still fails, and not in the rescan:
+die B receives one wrong word (pin 6) at 44.89 us in MISSION, 0.6 us after the -20 mV step and before the pause
+(run ``/work/runs/int22/rs1``). The committed set's die B sits 6 settings from each end of its range, and the
+step moves the eye by 5.3. The sets that bench model makes at each corner hold the step, and only the fast set
+runs ``rail_step`` in the logic bench.
+
+The period was first taken from the first pair of like edges, and the jittered eye above showed it fragile.
+``skew_scan`` now takes the mean over every pair of the full scan from ranges at least 4 settings wide (Skew
+scan limits and lane reset, above).
 
 Run history
 -----------
