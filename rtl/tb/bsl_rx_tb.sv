@@ -198,7 +198,12 @@ module bsl_rx_tb;
       pairs[2 * p]     = line[p][lag[p]];
       pairs[2 * p + 1] = line[p][lag[p] + 1];
     end
-    if (corrupt_words > 0 && mode == PRBS && tx_bit == 14) pairs[6] = ~pairs[6];
+    // Only a 0 is corrupted, to a 1. A lone 1 cleared can leave the slicer eight zeros in a word, which the
+    // checker flags on all eight bits as a stuck slicer rather than three times.
+    if (corrupt_words > 0 && mode == PRBS && tx_bit == 14 && !pairs[6]) begin
+      pairs[6] = 1'b1;
+      corrupt_words--;
+    end
 
     open_mask = {8{in_eye(int'(rx_skew), odd_low, odd_high), in_eye(int'(rx_skew), even_low, even_high)}};
     if (open_mask != 16'hFFFF) begin
@@ -210,7 +215,6 @@ module bsl_rx_tb;
     if (stuck_pin >= 0 && cal == '0) pairs[2 * stuck_pin +: 2] = 2'b00;
 
     tx_bit += 2;
-    if (corrupt_words > 0 && tx_bit == 16) corrupt_words--;
     #100 rx_q = pairs;
   end
 
@@ -553,7 +557,7 @@ module bsl_rx_tb;
     corrupt_words = 5;
     repeat (100) @(posedge rx_wclk);
     $display("mission PRBS: error_count %0d after 5 corrupted bits", error_count);
-    if (error_count < 5 || error_count > 15) fail_check("error_count does not match 5 corrupted bits");
+    if (error_count != 15) fail_check("error_count does not match 5 corrupted bits");
 
     // PAUSE again, with the clock lost once more during the rescan, then errors while LOCK counts.
     clock_on = 1'b0;
