@@ -265,7 +265,7 @@ APB on ``pclk``, 32-bit, no wait states. An unmapped address answers with ``pslv
    * - 0x20
      - ERRORS
      - RO
-     - [15:0] ``error_count`` (PRBS errors in READY with ``prbs_mission``, saturating), [23:16] entries
+     - [15:0] ``error_count`` (bits that the PRBS check flags in READY with ``prbs_mission``, three for each isolated error, saturating), [23:16] entries
        into FAIL, [31:24] entries into PAUSE (both saturating)
      - 0
    * - 0x24
@@ -316,10 +316,13 @@ The logic bench (``rtl/tb/bsl_link_tb.sv``) holds two dies, A and B, each with i
 1 GHz PLL clock and ``pclk`` at unrelated phases, its own resets, a core model and an APB master. One
 ``link_model`` joins A's TX to B's RX and another B's TX to A's RX, at full eight-pin width. Each core sends
 words whenever ``tx_ready`` is high and checks that every word delivered with ``rx_valid`` high equals the far
-core's next word on every pin. Across a pause, where the words in flight are lost, it may skip up to 64 words,
-but a word that matches none is an error. The bench also checks that ``seg_code`` is never 0 and that each
-change only adds or only removes units, that ``rx_skew`` moves one setting at a time, that ``tx_ready`` is high
-only in MISSION, that ``rx_valid`` is high only in READY, and that no RX enters FAIL unless the case expects it.
+core's next word on every pin. After a gap in ``rx_valid`` it looks up to 2048 words ahead, and counts every word
+passed over as missing. A sleep case must miss none, and a recovery case may miss at most what the sending TX
+counted in ``unsure_words`` (and, for a die that is itself reset, the words in its own pipelines, which the
+case bounds). A word that matches none is an error. The bench also checks that ``seg_code`` is never 0 and that
+each change only adds or only removes units, that ``rx_skew`` moves one setting at a time and at most once every
+4 words (also across a lane reset), that ``tx_ready`` is high only in MISSION, that ``rx_valid`` is high only in
+READY, and that no RX enters FAIL unless the case expects it.
 
 Each case is a separate run, selected by ``+case=``, and prints one line with its verdict, its failed checks,
 the bits it checked and a reason. ``python3 -m bigslope.logic`` compiles the bench with Verilator, once for
@@ -331,6 +334,8 @@ model is at its typical parameters. Every case shortens its training through SCA
 only shortens the simulation, and ``bsl_link_cases.svh`` names the registers that each case writes:
 
 * ``from_reset`` keeps every register at its default.
+* ``rail_step`` and ``narrow_eye`` write ``scan_words`` = 16, so that a rescan counts 4 words and places the
+  range's ends within a setting, and ``narrow_eye`` writes ``min_width`` = 32.
 * The cases whose subject is the scan, the bring-up times or wake training (``clock_offset``, ``corners``,
   ``clock_late``, ``reset_rx_late``, ``reset_rx_early``, ``one_asleep``) write ``scan_words`` = 8 and
   ``wake_frames`` = 2 (3 in ``one_asleep``).
@@ -383,12 +388,28 @@ width from each end.
      - R8
      - Neither PLL starts. Both RXs report FAIL(NO_CLOCK) in STATUS.
    * - ``sleep_wake``
-     - R6, R7
-     - Both TXs sleep for 3 us in MISSION with ``tx_clk`` running and ``mux_en`` low, then wake.
+     - R6, R7, F4
+     - Both TXs sleep for 3 us in MISSION with ``tx_clk`` running and ``mux_en`` low, then wake. No word may
+       be missing, each RX counts one stop run, and neither die counts a retrain or an unsure word.
    * - ``one_asleep``
-     - E4
+     - E4, F4
      - Die A's TX sleeps and wakes while die B's TX stays in MISSION. Die B's RX must be READY before die
-       A's TX re-enters MISSION, and link BA keeps delivering.
+       A's TX re-enters MISSION, link BA keeps delivering and die A's RX stays READY, and no word is missing.
+   * - ``clock_stall``
+     - F3
+     - Die B's PLL stops for 2 us in MISSION. Both dies must be READY and in MISSION again, each core may
+       miss at most the far die's ``unsure_words``, both TXs must retrain, and any FAIL on the way (two at
+       most a die) must be SKEW, ALIGN or LOCK and be retried.
+   * - ``die_reset``
+     - F3, D4
+     - Die B's ``rst_n`` is low for 1 us in MISSION with ``preset_n`` high. Die A may miss at most 10 of die
+       B's words (die B's word register, gear and serialiser, the pins and die A's RX pipeline), die B at most
+       die A's ``unsure_words``, and die A's TX must retrain.
+   * - ``narrow_eye``
+     - F8
+     - Link AB's clock jitter is 60 ps rms from reset, which leaves die B an eye of about a third of a UI. Die
+       B's RX must end in FAIL(SKEW) twice, each retried 20 us later, with STATUS ``retries`` 2. With the
+       jitter back at its corner's value the next retry must bring the link up.
    * - ``detector_sweep``
      - R5
      - The detector's stage delay on link AB is stepped up by 60 percent and back in MISSION. The code must
@@ -409,8 +430,11 @@ width from each end.
      - D6
      - Trained at -40 C, then both dies warm to 105 C in MISSION.
    * - ``rail_step``
-     - E2
-     - The RX rails step by -20 mV (die B) and +20 mV (die A) after training.
+     - E2, F6
+     - On the fast set for both links. The RX rails step by -20 mV (die B) and +20 mV (die A) in MISSION, and
+       both TXs sleep and wake. Each rescan must cover its window, both ends of its passing range must lie
+       inside it, and its chosen setting must move by the shift that the model's clock path predicts, within
+       1.5 settings.
    * - ``overrange``
      - over-range row
      - 250 mV on die B's slicer 5. Die B must end in FAIL(CAL_RANGE), read in STATUS, while die A's RX is
@@ -419,151 +443,149 @@ width from each end.
 Results
 ~~~~~~~
 
-The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/logicvl/vl_bench2`` on commit 5b7978f
-(real-number model at the parameters of commit bf74c2e, Verilator 5.046, three cases at a time). It printed
-failures = 0, bits_checked = 5626112 and overrange_flagged = 1, and took 284.1 s of CPU time (175.7 s of it in
-the two compiles) and 2.1 min of wall time on a machine loaded to about 5 on 8 cores. The same bench on Icarus
-13 (``--simulator icarus``, commit 20e67d8, run folder ``/work/runs/logicvl/ic_bench1``, whose sources differ
-only in a reset block that Icarus does not compile) printed the same lines in every case and took 1144.3 s of
-CPU time and 6.5 min. The bits are checked against the words sent, so a short run like this proves no low
-error rate.
+The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/int22/l2`` on the controller with its
+recovery (real-number model at the committed parameters, Verilator 5.046, three cases at a time). It printed
+failures = 0, bits_checked = 6300416 and overrange_flagged = 1, and took 343.2 s of CPU time, 234.1 s of it in
+the three compiles (typical, crossed and fast). The bits are checked against the words sent, so a short run like
+this proves no low error rate. The Icarus run (``--simulator icarus``) is not repeated here. On the merged
+recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset``, ``sleep_wake`` and
+``rail_step`` at about ten times the CPU time (doc/design_notes.rst, Recovery cases).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 7 9 9 57
+   :widths: 18 7 9 66
 
    * - Case
      - Result
-     - CPU, Verilator (s)
-     - CPU, Icarus (s)
+     - CPU (s)
      - Reason printed
    * - ``from_reset``
      - pass
-     - 11.1
-     - 111.5
+     - 7.4
      - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
    * - ``word_order``
      - pass
-     - 2.7
-     - 30.6
+     - 3.0
      - 1276 and 200 words in order on all eight pins.
    * - ``start_word``
      - pass
-     - 2.9
-     - 33.4
+     - 3.0
      - No word taken before MISSION, word 0 delivered first on both dies.
    * - ``ready_in_frame``
      - pass
-     - 3.8
-     - 36.2
+     - 2.9
      - Far_ready at 26.5 us (A) and 26.4 us (B) after the far READY, MISSION at 35.1 and 26.5 us.
    * - ``clock_late``
      - pass
-     - 5.9
-     - 60.5
-     - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register write.
+     - 3.7
+     - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register
+       write.
    * - ``reset_rx_late``
      - pass
-     - 5.2
-     - 54.4
+     - 4.3
      - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
    * - ``reset_rx_early``
      - pass
-     - 6.2
-     - 59.9
+     - 3.8
      - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
    * - ``late_ready``
      - pass
-     - 5.9
-     - 56.5
+     - 4.4
      - READY at 22.0 us (A) and 39.3 us (B), MISSION at 52.5 us (A) and 43.9 us (B).
    * - ``no_clock``
      - pass
-     - 0.3
-     - 0.8
+     - 0.2
      - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
    * - ``sleep_wake``
      - pass
-     - 7.4
-     - 60.7
-     - Both asleep 3 us with tx_clk running, awake again; words lost in flight 2 (A) and 3 (B).
+     - 4.6
+     - Both asleep 3 us with tx_clk running, awake again. Each RX left READY at 36.2 us on one stop run, READY
+       again at 52.2 us, both TXs in MISSION at 56.7 us. No word missing, no retrain.
    * - ``one_asleep``
      - pass
-     - 8.2
-     - 74.7
-     - Die B READY again at 60.9 us, die A in MISSION at 74.1 us; link BA kept delivering.
+     - 6.1
+     - Die B READY again at 60.9 us, die A in MISSION at 74.1 us, link BA kept delivering and die A's RX stayed
+       READY. One stop run at die B, no word missing.
+   * - ``clock_stall``
+     - pass
+     - 5.5
+     - Die B's PLL stopped at 35.91 us for 2 us. Die A's RX left READY at 36.05 us and its TX retrained, die B's
+       TX retrained at 37.93 us as its clock came back, READY again at 50.91 (A) and 49.03 us (B), both in
+       MISSION by 62.23 us. unsure_words 64 on each die. Die A missed 7 of die B's words, die B none. No FAIL.
+   * - ``die_reset``
+     - pass
+     - 6.9
+     - Die B's rst_n low at 35.91 us for 1 us. Die A's TX retrained (unsure_words 64), READY again at 49.87 (A)
+       and 66.43 us (B), MISSION at 79.64 (A) and 71.78 us (B). Die A missed 4 of die B's words (bound 10), die
+       B 23 of die A's (bound 64). rx_skew walked one step at a time.
    * - ``detector_sweep``
      - pass
-     - 4.8
-     - 52.6
+     - 4.2
      - Code 7, 3 moves up and 3 down with no turn back, back to 7.
    * - ``random_reads``
      - pass
-     - 8.5
-     - 76.6
+     - 7.0
      - 10^4 reads: count 9 4958 times, count 10 5042 times, code 7 held.
    * - ``clock_offset_0_4``
      - pass
-     - 4.5
-     - 54.5
-     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 53 (B) and 39 (A).
+     - 3.6
+     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 22.0 us (A) and 30.6 us (B), rx_skew 54 (B) and 68 (A).
    * - ``clock_offset_1_5``
      - pass
-     - 5.1
-     - 59.7
-     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 50 (B) and 35 (A).
+     - 3.9
+     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 21 (B) and 35 (A).
    * - ``clock_offset_2_6``
      - pass
-     - 4.9
-     - 63.8
-     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 17 (B) and 31 (A).
+     - 2.9
+     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 21.9 us (B), rx_skew 76 (B) and 32
+       (A).
    * - ``clock_offset_3_7``
      - pass
-     - 4.5
-     - 62.0
-     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 13 (B) and 28 (A).
+     - 3.7
+     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 13 (B) and 28
+       (A).
    * - ``corners``
      - pass
-     - 4.4
-     - 60.6
-     - AB corners 1 to 2: die B rx_skew 33 range 15 to 50; BA corners 2 to 1: die A rx_skew 11 range 4 to 18.
+     - 3.8
+     - AB corners 1 to 2: die B rx_skew 32 range 13 to 51; BA corners 2 to 1: die A rx_skew 48 range 41 to 54.
    * - ``temp_swing``
      - pass
-     - 5.5
-     - 55.0
+     - 3.4
      - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
    * - ``rail_step``
      - pass
-     - 4.3
-     - 51.2
-     - RX rails stepped by -20 mV (B) and +20 mV (A) in MISSION.
+     - 7.1
+     - Fast set. Die A chose 33 in 12 to 53, rescanned 0 to 75 and chose 37 (+4 against +4.14 predicted, range
+       15 to 58). Die B chose 32 in 12 to 52 and moved to 29 (-3 against -3.84). No word missing.
    * - ``overrange``
      - pass
-     - 2.1
-     - 28.4
+     - 1.8
      - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
+   * - ``narrow_eye``
+     - pass
+     - 11.7
+     - Die B in FAIL(SKEW) at 22.22 and 67.86 us, each retried 19.99 us later, retries 2. With the jitter
+       restored at 67.87 us, die B READY at 126.31 us and both in MISSION by 139.51 us.
    * - ``scan_words``
      - pass
      -
-     -
-     - Settings chosen with fewer words lie inside the default scan's eye: die A 53 in 42 to 64, die B 53 in 42 to 64.
+     - Settings chosen with fewer words lie inside the default scan's eye: die A 25 in 13 to 35, die B 25 in 13
+       to 36.
 
-In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 12 to
-35, 42 to 64 and 71 to 93 on die A (70 to 93 on die B), so the eye repeats every 29 settings at typical. Both
-dies chose 24 in 12 to 35 and reached READY at 74 us. ``from_reset`` entered MISSION at 78.7 us (B) and 87.3 us (A). One TX always leaves
-a frame after the other when both RXs become READY in the same frame, because each decodes the far READY
-only after the end of the far status block. In ``corners`` the fast RX of link AB chose 33 in 15 to 50 and
-the slow RX of link BA 11 in 4 to 18, and neither range reached an end of the trim.
+In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 13 to
+35, 42 to 65 and 71 to 94 on die A (13 to 36 and 72 to 94 on die B), so the eye repeats every 29 settings at
+typical. The dies chose 24 and 25 and reached READY at 74 us, and their TXs entered MISSION at 78.7 us (B) and
+87.3 us (A). One TX always leaves a frame after the other when both RXs become READY in the same frame, because
+each decodes the far READY only after the end of the far status block. In ``corners`` the fast RX of link AB
+chose 32 in 13 to 51 and the slow RX of link BA 48 in 41 to 54, and neither range reached an end of the trim.
 
-With 4 scan words the scans end at 15.5 us, before the second frame's alignment block, and the link is up
-at 26.5 and 35.1 us rather than 35.2 and 43.8 us. Against the run of commit d0eec0b (run folder
-``/work/runs/logicfast/bench2``, another load) the nine cases that use it cost 8 to 34 CPU seconds less
-each. On Verilator a case costs about 0.13 CPU seconds a simulated microsecond with both links running,
-against about 1.3 on Icarus at the same load, and the two compiles are most of the bench's CPU time.
+With 4 scan words the scans end at 15.5 us, before the second frame's alignment block, and the link is up about
+a frame sooner. On Verilator a case costs about 0.13 CPU seconds a simulated microsecond with both links
+running, against about 1.3 on Icarus, and the three compiles are most of the bench's CPU time.
 
 .. figure:: training_trace.png
 
-   Case ``from_reset`` of the Icarus run above (``/work/runs/logicvl/ic_bench1``, real-number model, typical):
+   Case ``from_reset`` of an Icarus run of commit 20e67d8 (``/work/runs/logicvl/ic_bench1``, real-number model, typical):
    RX states, ``seg_code``, die B's trims (positive for the pad-side bank) and ``rx_skew`` against time. The
    Icarus trace is drawn because it records the reset values at 1 ps (``make training-trace``).
 
@@ -576,10 +598,12 @@ own clocks running, after release before the forwarded clock arrives, and with t
 and it reads every register. It prints ``unknown_outputs`` (bits unknown at any of these points) and
 ``outputs_checked``.
 
-On commit 90424be it counts 128 unknown bits of 383. All of them are ``rx_data``, which stays unknown from
-reset until the forwarded clock runs, because the output register of ``rx_deser`` has no reset. Every other
-output bit is known at every point, and ``rx_data`` is known once the forwarded clock has run. The row
-``reset_unknown`` is listed open for it.
+It also drives the slicers through calibration so that the scan walks ``rx_skew``, pulses ``rst_n`` for 1 us
+with every clock running once the setting reaches 8, and counts every move of ``rx_skew`` or its lines from
+then until 1 us after release (``rx_skew_moves``, project row ``reset_skew_hold``). On the controller with
+its recovery (run ``/work/runs/int22/reset2``) it printed ``unknown_outputs`` = 0 of 383 and
+``rx_skew_moves`` = 0. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same point counted
+2 moves.
 
 Planted fault
 ~~~~~~~~~~~~~
