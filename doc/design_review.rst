@@ -438,6 +438,49 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        slicer pins, and each slicer's sampling offset, model against lane, within 0.05 UI. In the clean-clone
        CI run of d6ea828 the model's spread was -13.5, -28.3 and -5.6 ps against the lane's -15.4, -33.1 and
        -8.3 ps, and the offsets agreed within 0.035 UI.
+   * - F3
+     - A 2 us stall of one die's clock in MISSION, or a 1 us reset of one die, left the far RX in FAIL(SKEW)
+       for good. It rescanned on core data, only TRAIN sent PRBS, a TX in MISSION never went back to TRAIN, and
+       FAIL held until reset. The reset also dropped ``rx_skew`` from 53 to 0 in one step on a running clock.
+     - serious
+     - A TX leaves MISSION only through a run of 8 stop words. An RX that leaves READY other than into a
+       planned pause raises ``rx_lost``, whose rising edge sends its own TX through the stop run into TRAIN.
+       The far RX sees the stop run followed by frames, loses its link too, and the far TX retrains. An RX
+       that is READY again before the start word and decodes a status block without READY raises it as well.
+       FAIL(SKEW), FAIL(ALIGN) and FAIL(LOCK) retry after ``retry_time`` (RETRY, 20 us), counted in STATUS.
+       The TX counts the accepted words of its last 64 word edges in ``unsure_words`` (LOSS) on a retrain.
+       ``rx_skew`` is cleared only by ``preset_n`` and moves one step every eight words (doc/logic.rst,
+       Recovery).
+     - Logic bench (model, typical, run ``/work/runs/int22/l2``). ``clock_stall``: both dies in MISSION again
+       by 62.2 us, 26 us after the stall, die A missed 7 of die B's words against die B's ``unsure_words`` of
+       64. ``die_reset``: both in MISSION by 79.6 us, die A missed 4 words (the reset's own pipelines, bound
+       10) and die B 23 (bound 64). Every delivered word matched. The reset test counted no move of
+       ``rx_skew`` through a lane reset on a running clock (row ``reset_skew_hold``). On the controller before
+       the recovery both cases failed as the finding says (``/work/runs/bench22/r4``).
+   * - F4
+     - SLEEP parked the clock about three quarters of a word after the last data, while the far RX pipeline
+       still held two or three accepted words, and the bench passed only because its core could skip words
+       across a pause.
+     - serious
+     - The stop run of 8 words flushes the far RX pipeline before the clock parks (``mux_en`` falls 84 ns
+       after the decision). The RX drops ``rx_valid`` on the first stop word (five of eight pins) and delivers
+       every word before it. A clock lost after a stop run is a planned pause, which keeps the reverse link in
+       MISSION.
+     - Cases ``sleep_wake`` and ``one_asleep`` (run ``/work/runs/int22/l2``, model, typical): no word missing,
+       one stop run counted at each RX whose far TX slept, no retrain. The TX testbench checks the stop run and
+       the park on ``ser_d``, and the RX testbench counts every word delivered before the stop word.
+   * - F6
+     - The rescan after PAUSE covered 20 settings either side of the kept setting, 0.43 UI at fast against a
+       44-setting eye, so a 20 mV droop of 3.1 settings was corrected by 1.
+     - moderate
+     - The rescan window is centred on the last chosen setting with a half-width of the last full scan's
+       passing width (at least 4), so the eye can move by half its width with both ends in view. A first
+       half-width of three quarters of the width cut both rescan ranges at slow, where the step moves the eye
+       by up to 5.3 settings.
+     - Case ``rail_step`` on the fast set (run ``/work/runs/int22/l2``): die A moved from 33 to 37 against
+       +4.14 predicted and die B from 32 to 29 against -3.84, both ranges inside their windows. On the sets of
+       the CI run of 0dc676a it passed at typical, slow and fast (``/work/runs/int22/rc1``), and bench
+       ``model`` runs it at every corner (row ``model_cases``).
    * - F7
      - The model's slicer trim moved 7.97 mV a code, while the transistor slicer at typical moves 6.1, 9.4,
        19.2, 66.7 and 59.1 mV at codes 1, 2, 4, 15 and 16 and is not monotonic at the top bit.
@@ -452,6 +495,17 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        every corner and at ss, 1.14 V, -40 C (bench slicer_search, schematic), and both rows were met at every
        corner in the clean-clone CI run of c4b4cb9 (model). The co-simulated residual against the model's (row
        ``slicer_residual``) is not built.
+   * - F8
+     - ``min_width`` was 6 settings, which accepted 64 ps (0.13 UI) at fast and needed 163 ps at slow.
+     - moderate
+     - ``min_width`` is in 1/64 UI, converted by the eye period that the full scan measures (the mean distance
+       between like edges of its passing ranges). A scan with no measurable period or a split eye fails. The
+       default of 31/64 UI is the specification's 0.6 UI eye less the 0.12 UI that the slicer's aperture
+       takes from it at slow.
+     - Case ``narrow_eye`` (run ``/work/runs/int22/l2``): 60 ps rms of clock jitter leaves die B about a third
+       of a UI, its RX ends in FAIL(SKEW) twice, each retried 20 us later, and with the jitter restored the
+       link is in MISSION by 139.5 us. The ``skew_scan`` testbench checks the period at 30 and 47 settings and
+       ranges just either side of the converted width.
    * - F10
      - The detector counts 13 at ff at both ends of temperature, so the hot fast die got the cold die's code
        5, and the lane at ff, 1.26 V, 105 C fell in 186.4 ps against 170. The crossing row sat at ff, 105 C

@@ -28,7 +28,10 @@ The controller `bsl_ctrl` (SystemVerilog, `rtl/`) brings the link up without sof
 detector's count to the segment code with a dead band and make-before-break code changes, and sends training
 frames of PRBS7 and alignment words until the far RX reports READY in those frames. Its RX half calibrates the
 16 slicers, scans `rx_skew` one step at a time with a self-synchronising PRBS7 check, aligns every pin's bit
-slip and word order, and delivers words after the start word. `doc/logic.rst` describes it. It is closed
+slip and word order, and delivers words from the start word to the stop word. A TX leaves MISSION only through
+a run of stop words that flushes the far RX, so a sleep loses no word, and an RX that loses its link sends its own
+TX back to training, which brings the far die back too after a clock stall or a one-die reset. A failed scan or
+alignment is retried. `doc/logic.rst` describes it. It is closed
 around real-number models of the detector, serialiser, driver, channel, slicers, capture stage and clock path
 (`model/`), whose parameters come from block benches at each corner.
 
