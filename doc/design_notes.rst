@@ -1005,9 +1005,10 @@ setting gives no rising edge. The scan ends in FAIL(SKEW) when no period is meas
 edges of either kind) or when two like edges lie closer than the widest range is wide, which means a split
 eye. A rescan uses the span and periods of the last full scan that passed.
 
-The rescan window is centred on the setting that the last scan chose, with a half-width of three quarters of
-the last full scan's passing range, rounded up, at least 4 settings, clipped to 0 to 95. At fast (range 42)
-that is 32 settings either side, against 20 before.
+The rescan window is centred on the setting that the last scan chose, with a half-width of the last full
+scan's passing width, at least 4 settings, clipped to 0 to 95. At fast (range 42) that is 42 settings either
+side, against 20 before. The first cut used three quarters of the width, and the two tables below were made
+with it. It proved too narrow at slow for a 20 mV step (Recovery cases, below).
 
 ``rx_skew`` and ``rx_skew_lines`` are cleared only by ``hold_rst_n`` (``preset_n``), which is released on
 ``rx_wclk`` through two flops. A lane reset (``rst_n``) leaves them where they are, and the next scan walks

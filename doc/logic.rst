@@ -159,9 +159,10 @@ period can't be measured (fewer than two like edges), or whose like edges lie cl
 0.12 UI that the slicer's aperture and the scan's jitter take from it at slow.
 
 A rescan keeps the period of the last full scan. Its window is centred on the setting that the last scan
-chose, with a half-width of three quarters of the last full scan's passing range, rounded up, at least 4
-settings, within 0 to 95. The eye can then move by a quarter of its width and both its ends stay in view, so
-the new centre follows the move (about 20 settings either side at typical, 12 at slow and 33 at fast).
+chose, with a half-width of the last full scan's passing width, at least 4 settings, within 0 to 95. The eye
+can then move by half its width and both its ends stay in view, so the new centre follows the move (about 24
+settings either side at typical, 14 at slow and 42 at fast). A 20 mV RX rail step moves it by up to 5.3
+settings at slow.
 
 ``rx_skew`` and ``rx_skew_lines`` are cleared only by ``preset_n``. A lane reset (``rst_n``) with the
 clock running leaves them where they are, and the next scan walks from there, one step every eight words,
