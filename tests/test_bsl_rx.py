@@ -1,9 +1,11 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import icarus
+from icarus import BenchError, judge_clean
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -13,38 +15,13 @@ SOURCES = [RTL / name for name in ("bsl_pkg.sv", "skew_lines.sv", "clock_detect.
 PASS_LINE = "PASS bsl_rx_tb"
 
 
-class BenchError(RuntimeError):
-    """The testbench can't be built or run, or its log does not show a clean pass."""
-
-
 def judge(log):
     """Raise unless the log holds no error line and exactly the pass line."""
-    lines = [line.strip() for line in log.splitlines()]
-    bad = [line for line in lines if line.startswith("FAIL") or re.search(r"\berror\b", line, re.I)]
-    if bad:
-        raise BenchError("testbench reported: " + " | ".join(bad[:5]))
-    if lines.count(PASS_LINE) != 1:
-        raise BenchError(f"no single '{PASS_LINE}' line in the log")
+    judge_clean(log, PASS_LINE)
 
 
 def run_testbench(folder):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found on PATH; Icarus Verilog is needed for bsl_rx_tb")
-    for source in SOURCES:
-        if not source.is_file():
-            raise BenchError(f"missing source {source}")
-    folder.mkdir(parents=True, exist_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "bsl_rx_tb.vvp", *map(str, SOURCES)],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()[-500:]}")
-    ran = subprocess.run(["vvp", "-n", "bsl_rx_tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = ran.stdout + ran.stderr
-    (folder / "bsl_rx_tb.log").write_text(log)
-    if ran.returncode != 0:
-        raise BenchError(f"vvp exited with code {ran.returncode}: {log.strip()[-500:]}")
-    return log
+    return icarus.run_testbench(folder, SOURCES, "bsl_rx_tb", timeout=600)
 
 
 def test_bsl_rx_testbench(tmp_path):

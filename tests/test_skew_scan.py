@@ -1,10 +1,12 @@
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import icarus
+from icarus import BenchError, judge_clean
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -35,18 +37,9 @@ EXPECTED = [
 ]
 
 
-class BenchError(RuntimeError):
-    """The testbench can't be built or run, or its log does not show a clean pass."""
-
-
 def judge(log):
     """Raise unless the log holds no error line, exactly the pass line and every expected answer."""
-    lines = [line.strip() for line in log.splitlines()]
-    bad = [line for line in lines if line.startswith("FAIL") or re.search(r"\berror\b", line, re.I)]
-    if bad:
-        raise BenchError("testbench reported: " + " | ".join(bad[:5]))
-    if lines.count(PASS_LINE) != 1:
-        raise BenchError(f"no single '{PASS_LINE}' line in the log")
+    lines = judge_clean(log, PASS_LINE)
     missing = [answer for answer in EXPECTED if not any(line.startswith(answer) for line in lines)]
     if missing:
         raise BenchError("answers missing from the log: " + " | ".join(missing))
@@ -55,23 +48,7 @@ def judge(log):
 
 
 def run_testbench(folder):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found on PATH; Icarus Verilog is needed for skew_scan_tb")
-    for source in SOURCES:
-        if not source.is_file():
-            raise BenchError(f"missing source {source}")
-    folder.mkdir(parents=True, exist_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "skew_scan_tb.vvp", *map(str, SOURCES)],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()[-500:]}")
-    ran = subprocess.run(["vvp", "-n", "skew_scan_tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = ran.stdout + ran.stderr
-    (folder / "skew_scan_tb.log").write_text(log)
-    if ran.returncode != 0:
-        raise BenchError(f"vvp exited with code {ran.returncode}: {log.strip()[-500:]}")
-    return log
+    return icarus.run_testbench(folder, SOURCES, "skew_scan_tb", timeout=300)
 
 
 def test_skew_scan_testbench(tmp_path):
