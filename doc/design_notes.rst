@@ -3003,8 +3003,8 @@ Every figure below names the run that made it. Transistor figures are from the s
 with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
 from the logic bench, which runs the RTL on the real-number models.
 
-Lane on the logic's codes, CI runs of d6ea828, fc4ca4d and c4b4cb9
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9 and 6854dd4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes from the logic on the model.
 
@@ -3017,7 +3017,12 @@ Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes
   with 37 of 47 items, because the lane at slow rose in 170.5 ps against 170 (below). Bench model met every
   row at every corner, and both planted faults were caught.
 * c4b4cb9, the txout pull-up at 1.7 times the pull-down: 1775 s and 12,799 CPU s, SIGNOFF OPEN with 38 of 47
-  items, 560 tests. Its figures are the README's.
+  items, 560 tests.
+* 6854dd4, the controller with its recovery (stop run, retrain, retries, rescan window and minimum width in
+  UI): 1827 s and 13,276 CPU s, SIGNOFF OPEN with 39 of 48 items (row ``reset_skew_hold`` is new), 634 tests,
+  both planted faults caught. Every lane and model figure equals that of c4b4cb9. The logic bench checked
+  6,300,416 bits in 25 cases in 357 CPU s, and bench model's ``rail_step`` passed at every corner. Its figures
+  are the README's.
 
 Lane and controller, CI run of commit 1377f03
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
