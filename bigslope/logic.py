@@ -60,6 +60,7 @@ CASES = [
     Case("overrange", plusargs=("+case=overrange",)),
     Case("clock_stall", long=True, plusargs=("+case=clock_stall",)),
     Case("die_reset", long=True, plusargs=("+case=die_reset",)),
+    Case("stall_asleep", long=True, plusargs=("+case=stall_asleep",)),
     Case("narrow_eye", long=True, plusargs=("+case=narrow_eye",)),
 ]
 
@@ -92,7 +93,7 @@ SHIFT_SLACK = 1.5                # settings between the rescan's move and the ra
 RETRY_US = 20.0
 RETRY_SLACK_US = 0.1
 SKEW_TOP = 95
-RECOVERY_CASES = ("clock_stall", "die_reset", "narrow_eye", "sleep_wake", "one_asleep", "rail_step")
+RECOVERY_CASES = ("clock_stall", "die_reset", "stall_asleep", "narrow_eye", "sleep_wake", "one_asleep", "rail_step")
 
 
 class FieldError(ValueError):
@@ -165,8 +166,9 @@ def _span(pairs, name, where):
     return low, high
 
 
-def die_figures(pairs, die):
-    """One die's figures, checked against each other."""
+def die_figures(pairs, die, blind=False):
+    """One die's figures, checked against each other. A die whose RX was blind may count more than its
+    window a retrain."""
     where = f"die {die}"
     figures = {name: _count(pairs, name, where) for name in DIE_COUNTS}
     figures.update({name: _time(pairs, name, where) for name in DIE_TIMES})
@@ -183,7 +185,7 @@ def die_figures(pairs, die):
         raise FieldError(f"{where} skipped={figures['skipped']} beyond bound={figures['bound']}")
     if figures["retries"] > figures["fails"]:
         raise FieldError(f"{where} retries={figures['retries']} beyond fails={figures['fails']}")
-    if figures["unsure_words"] > LOSS_WINDOW * figures["retrains"]:
+    if not blind and figures["unsure_words"] > LOSS_WINDOW * figures["retrains"]:
         raise FieldError(f"{where} unsure_words={figures['unsure_words']} beyond {LOSS_WINDOW} a retrain "
                          f"(retrains={figures['retrains']})")
     figures.update(fail_at=fail_at, causes=causes, left_fail_at=left_fail_at)
@@ -236,7 +238,7 @@ def check_fields(name, reason):
     if name not in RECOVERY_CASES:
         return
     head, pairs = split_fields(reason)
-    dies = {die: die_figures(pairs[die], die) for die in "AB"}
+    dies = {die: die_figures(pairs[die], die, blind=(name == "stall_asleep")) for die in "AB"}
     a, b = dies["A"], dies["B"]
     if name in ("clock_stall", "die_reset"):
         since = _number(head, "at", "the case")
@@ -255,6 +257,17 @@ def check_fields(name, reason):
                 raise FieldError(f"die A's bound {a['bound']} is not die B's unsure_words {b['unsure_words']}")
         elif a["bound"] != RESET_LOSS_WORDS:
             raise FieldError(f"die A's bound {a['bound']} is not the reset's {RESET_LOSS_WORDS} words")
+    elif name == "stall_asleep":
+        since = _number(head, "at", "the case")
+        for die in "AB":
+            _recovered(dies[die], die, since)
+            _retried(dies[die], die)
+        if b["retrains"] < 1:
+            raise FieldError("die B's TX did not retrain")
+        if b["unsure_words"] <= LOSS_WINDOW:
+            raise FieldError(f"die B's unsure_words {b['unsure_words']} after a blind spell is within its window")
+        if a["bound"] != b["unsure_words"] or b["bound"] != a["unsure_words"]:
+            raise FieldError("a die's bound is not the far die's unsure_words")
     elif name in ("sleep_wake", "one_asleep", "rail_step"):
         _planned(a, "A", 0 if name == "one_asleep" else 1)
         _planned(b, "B", 1)

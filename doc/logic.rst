@@ -196,6 +196,11 @@ can't be sure of: a far clock stall or a far reset loses what was in flight, and
 the way back to this TX fit in the window. A sleep adds nothing. A die that is itself reset loses the words
 in its own TX pipeline with the reset, at most a few words, and its core knows of the reset.
 
+While the far TX sleeps no frame reports the far RX, so a far clock stall or a far reset in that time is heard
+of only when the far TX wakes. The RX is then blind (``rx_blind``, from a planned PAUSE until the far start word),
+and the TX counts every core word taken while it is. A retrain adds that count where it is more than the
+window's, so the words sent into a far RX that could not take them are counted, never dropped silently.
+
 Leaving training
 ~~~~~~~~~~~~~~~~
 
@@ -297,7 +302,8 @@ APB on ``pclk``, 32-bit, no wait states. An unmapped address answers with ``pslv
    * - 0x38
      - LOSS
      - RO
-     - [15:0] ``unsure_words``, [23:16] ``retrains`` (MISSION left through STOP for TRAIN), [31:24]
+     - [15:0] ``unsure_words`` (words whose delivery is not assured: the window, or the words taken while
+       the RX was blind), [23:16] ``retrains`` (MISSION left through STOP for TRAIN), [31:24]
        ``far_stops`` (stop runs taken in READY, kept through a lane reset), all saturating
      - 0
 
@@ -401,6 +407,12 @@ width from each end.
      - Die B's PLL stops for 2 us in MISSION. Both dies must be READY and in MISSION again, each core may
        miss at most the far die's ``unsure_words``, both TXs must retrain, and any FAIL on the way (two at
        most a die) must be SKEW, ALIGN or LOCK and be retried.
+   * - ``stall_asleep``
+     - F3, F4
+     - Die A's TX sleeps, die B's PLL stops for 2 us, and die A wakes 3 us later. Die B's RX, READY again
+       before the start word, must see die A's frames without READY and send die B's TX back to TRAIN. Both
+       dies must be in MISSION again, and die A may miss at most die B's ``unsure_words``, which must hold
+       more than the 64-word window.
    * - ``die_reset``
      - F3, D4
      - Die B's ``rst_n`` is low for 1 us in MISSION with ``preset_n`` high. Die A may miss at most 10 of die

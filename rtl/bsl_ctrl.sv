@@ -65,6 +65,7 @@ module bsl_ctrl
   logic        far_ready;
   logic [15:0] error_count;
   logic        rx_lost;
+  logic        rx_blind;
   logic [7:0]  retries;
   logic [7:0]  far_stops;
   logic [15:0] unsure_words;
@@ -106,6 +107,7 @@ module bsl_ctrl
     .tx_sleep    (sleep_bit),
     .local_ready (rx_ready),
     .local_lost  (rx_lost),
+    .local_blind (rx_blind),
     .prbs_mission,
     .wake_frames,
     .tx_state,
@@ -141,6 +143,7 @@ module bsl_ctrl
     .error_count,
     .retry_time,
     .rx_lost,
+    .rx_blind,
     .retries,
     .far_stops
   );

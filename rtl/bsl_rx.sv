@@ -28,6 +28,7 @@ module bsl_rx #(
   output logic [15:0]       error_count,
   input  logic [23:0]       retry_time,  // pclk cycles in FAIL before a retry
   output logic              rx_lost,     // left READY but into a planned PAUSE, until the far start word
+  output logic              rx_blind,    // from a planned PAUSE until the far start word
   output logic [7:0]        retries,     // retries out of FAIL, saturating
   output logic [7:0]        far_stops    // stop runs taken in READY, saturating
 );
@@ -128,6 +129,7 @@ module bsl_rx #(
     .ready_run     (ready_run),
     .far_stale     (far_stale),
     .rx_lost       (rx_lost),
+    .rx_blind      (rx_blind),
     .retries       (retries),
     .far_stops     (far_stops)
   );

@@ -19,6 +19,7 @@ module bsl_tx
   input  logic             tx_sleep,
   input  logic             local_ready,
   input  logic             local_lost,  // the local RX left READY other than into a planned PAUSE
+  input  logic             local_blind, // the local RX is on its way back from a planned PAUSE
   input  logic             prbs_mission,
   input  logic [7:0]       wake_frames,
   output logic [2:0]       tx_state,
@@ -30,8 +31,8 @@ module bsl_tx
   // RESET AND INPUT SYNCHRONISERS
   logic [1:0] reset_stages;
   logic       reset_n;
-  logic [5:0] async_meta;
-  logic [5:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission, auto_go, local_lost
+  logic [6:0] async_meta;
+  logic [6:0] async_sync;        // tx_go, tx_sleep, local_ready, prbs_mission, auto_go, local_lost, local_blind
 
   always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) reset_stages <= '0;
@@ -45,7 +46,7 @@ module bsl_tx
       async_meta <= '0;
       async_sync <= '0;
     end else begin
-      async_meta <= {local_lost, auto_go, prbs_mission, local_ready, tx_sleep, tx_go};
+      async_meta <= {local_blind, local_lost, auto_go, prbs_mission, local_ready, tx_sleep, tx_go};
       async_sync <= async_meta;
     end
   end
@@ -124,18 +125,30 @@ module bsl_tx
   logic [63:0] window;
   logic [6:0]  window_count;
   logic [6:0]  window_next;       // accepted words in the 64 word edges up to and including this one
+  logic [15:0] blind_count;       // accepted words since the local RX went blind, saturating
+  logic [15:0] blind_next;
+  logic [15:0] lost_words;
   logic [16:0] unsure_sum;
 
+  // BLIND WORDS
+  // While the far TX sleeps no frame reports the far RX, so a far reset or a far clock loss in that time
+  // is heard of only when the far TX wakes. A retrain then counts every word taken since the local RX
+  // went blind, where that is more than the window.
+  assign blind_next = !async_sync[6] ? '0 :
+                      (tx_ready && word_edge && blind_count != 16'hFFFF) ? blind_count + 16'd1 : blind_count;
+  assign lost_words = (async_sync[6] && blind_next > 16'(window_next)) ? blind_next : 16'(window_next);
   assign window_next = window_count + 7'(tx_ready) - 7'(window[63]);
-  assign unsure_sum  = {1'b0, unsure_words} + 17'(window_next);
+  assign unsure_sum  = {1'b0, unsure_words} + {1'b0, lost_words};
 
   always_ff @(posedge tx_clk or negedge reset_n) begin
     if (!reset_n) begin
       window       <= '0;
       window_count <= '0;
+      blind_count  <= '0;
       unsure_words <= '0;
       retrains     <= '0;
     end else begin
+      blind_count <= blind_next;
       if (word_edge) begin
         window       <= {window[62:0], tx_ready};
         window_count <= window_next;

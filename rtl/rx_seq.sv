@@ -29,6 +29,7 @@ module rx_seq #(
   output logic        ready_run,
   output logic        far_stale,
   output logic        rx_lost,
+  output logic        rx_blind,        // from a planned PAUSE until data flows again
   output logic [7:0]  retries,
   output logic [7:0]  far_stops
 );
@@ -172,6 +173,7 @@ module rx_seq #(
       planned    <= 1'b0;
       been_ready <= 1'b0;
       rx_lost    <= 1'b0;
+      rx_blind   <= 1'b0;
       far_stale  <= 1'b0;
       cal_run    <= 1'b0;
       scan_run   <= 1'b0;
@@ -193,6 +195,9 @@ module rx_seq #(
       // stalled still sees it when its clock returns.
       if (lost_now || lost_far)                                       rx_lost <= 1'b1;
       else if (current == RX_READY && next == RX_READY && start_taken) rx_lost <= 1'b0;
+
+      if (leaving_ready && next == RX_PAUSE && (planned || stop_taken))  rx_blind <= 1'b1;
+      else if (current == RX_READY && next == RX_READY && start_taken)  rx_blind <= 1'b0;
 
       if (lost_now && !rx_lost) far_stale <= 1'b1;
       else if (next == RX_ALIGN) far_stale <= 1'b0;

@@ -129,6 +129,15 @@ def reset_line(a=None, b=None):
     return f"die B's rst_n low at=35.90 us for length=1.00 us; {die_group('A', **a)}; {die_group('B', **b)}"
 
 
+def asleep_line(a=None, b=None):
+    # B counts 2698 words taken while blind, A finds 2577 of them missing, B none of A's words
+    a = {"unsure_words": "0", "retrains": "0", "bound": "2698", "skipped": "2577", "fails": "1",
+         "fail_at": "44.79", "causes": "3", "left_fail_at": "64.79", "retries": "1", **(a or {})}
+    b = {"unsure_words": "2698", "retrains": "1", "bound": "0", "skipped": "0", **(b or {})}
+    return (f"die A asleep, die B's PLL stopped at=37.22 us for length=2.00 us, die A woke 3 us later; "
+            f"{die_group('A', **a)}; {die_group('B', **b)}")
+
+
 PLANNED = {"unsure_words": "0", "retrains": "0", "skipped": "0", "bound": "0"}
 
 
@@ -165,6 +174,7 @@ def narrow_line(b=None, gaps="20.00,20.00"):
 GOOD_LINES = {
     "clock_stall": stall_line(),
     "die_reset": reset_line(),
+    "stall_asleep": asleep_line(),
     "sleep_wake": sleep_line(),
     "one_asleep": sleep_line(name="one_asleep"),
     "rail_step": rail_line(),
@@ -211,6 +221,11 @@ def test_recovery_line_with_every_figure_passes(name):
     ("clock_stall", stall_line().split("; B: ")[0], "no group for die B"),
     ("die_reset", reset_line(a={"bound": "64", "skipped": "7"}), "is not the reset's 10 words"),
     ("die_reset", reset_line(a={"skipped": "11"}), "skipped=11 beyond bound=10"),
+    ("stall_asleep", asleep_line(a={"skipped": "2699"}), "skipped=2699 beyond bound=2698"),
+    ("stall_asleep", asleep_line(b={"unsure_words": "64"}, a={"bound": "64", "skipped": "60"}), "within its window"),
+    ("stall_asleep", asleep_line(b={"retrains": "0"}), "die B's TX did not retrain"),
+    ("stall_asleep", asleep_line(a={"bound": "2697", "skipped": "2577"}), "is not the far die's unsure_words"),
+    ("stall_asleep", asleep_line(b={"unsure_words": "many"}), "unsure_words=many is not a count"),
     ("die_reset", reset_line(b={"skipped": "26"}), "skipped=26 beyond bound=25"),
     ("die_reset", reset_line(b={"bound": "10", "skipped": "5"}), "is not die A's unsure_words"),
     ("sleep_wake", sleep_line(a={"skipped": "2", "bound": "2"}), "die A skipped=2 after a planned pause"),

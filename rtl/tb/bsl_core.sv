@@ -21,7 +21,7 @@ module bsl_core #(
   // A word after a gap in rx_valid is looked for this far ahead of the one due. Every word passed over
   // counts as skipped, and the case holds the count to its bound, so the search reaches well past the
   // 64-word loss window of a retrain.
-  localparam int LOOKAHEAD = 2048;
+  localparam int LOOKAHEAD = 16384;
 
   int pattern   = 0;                      // 0 hashed words, 1 counting words
   bit enable    = 1'b0;

@@ -601,8 +601,9 @@ function automatic bit recovered(input realtime since);
          die_b.mission_last > since;
 endfunction
 
-// Checks common to the recovery cases, on each die's words missing against its bound.
-function automatic void check_recovery(input int a_bound, input int b_bound);
+// Checks common to the recovery cases, on each die's words missing against its bound. A TX whose RX was
+// blind counts every word taken since, so its count may pass the window.
+function automatic void check_recovery(input int a_bound, input int b_bound, input bit blind = 1'b0);
   if (die_a.core.skipped > a_bound)
     failed($sformatf("die A found %0d words of die B missing against a bound of %0d", die_a.core.skipped, a_bound));
   if (die_b.core.skipped > b_bound)
@@ -613,7 +614,7 @@ function automatic void check_recovery(input int a_bound, input int b_bound);
   if (die_a.retries != die_a.fails_left || die_b.retries != die_b.fails_left)
     failed($sformatf("retries %0d (A) and %0d (B) against %0d and %0d exits from FAIL", die_a.retries,
                      die_b.retries, die_a.fails_left, die_b.fails_left));
-  if (die_a.unsure_words > LOSS_WINDOW * die_a.retrains || die_b.unsure_words > LOSS_WINDOW * die_b.retrains)
+  if (!blind && (die_a.unsure_words > LOSS_WINDOW * die_a.retrains || die_b.unsure_words > LOSS_WINDOW * die_b.retrains))
     failed($sformatf("unsure_words %0d (A) and %0d (B) beyond %0d a retrain", die_a.unsure_words,
                      die_b.unsure_words, LOSS_WINDOW));
 endfunction
@@ -679,6 +680,44 @@ task automatic case_die_reset();
   if (die_a.retrains < 1) failed("die A's TX did not retrain");
   finish_case(1'b1, $sformatf("die B's rst_n low at=%0.2f us for length=1.00 us; %s", reset_at / 1.0e6,
                               recovery_text(RESET_LOSS_WORDS, die_a.unsure_words)));
+endtask
+
+// CLOCK STALL WHILE THE FAR TX SLEEPS
+// Die A's TX sleeps, so die B's RX takes a planned pause and no frame tells die B of die A's RX. Die B's PLL
+// then stops for 2 us, and die A's RX loses its clock without a stop run. Die B's TX stays in MISSION on
+// its returning clock, and die A's RX can't train on its words. Die A wakes 3 us after the stall, its
+// frames carry no READY, and die B's RX, READY again before the start word, must send die B's TX back to
+// TRAIN. Die B counts every word taken while blind, so die A may find missing at most that many.
+task automatic case_stall_asleep();
+  realtime stall_at;
+  limit_us = 220.0;
+  fails_allowed_a = 4;
+  fails_allowed_b = RECOVERY_FAILS;
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  wait_up();
+  wait_words(WORDS);
+  set_sleep_a(1'b1);
+  while (die_a.ctrl.tx_state != TX_SLEEP || die_b.ctrl.rx_state != RX_PAUSE) @(posedge pclk_a);
+  #1_000_000;
+  stall_at = $realtime;
+  die_a.mark();
+  die_b.mark();
+  pll_b_on = 1'b0;
+  #2_000_000;
+  pll_b_on = 1'b1;
+  #3_000_000;
+  set_sleep_a(1'b0);
+  while (!recovered(stall_at)) @(posedge pclk_a);
+  wait_words(WORDS);
+  read_recovery_both();
+  check_recovery(die_b.unsure_words, die_a.unsure_words, 1'b1);
+  if (die_b.retrains < 1) failed("die B's TX did not retrain");
+  if (die_b.unsure_words <= LOSS_WINDOW)
+    failed($sformatf("die B counted %0d unsure words, no more than its window, after a blind spell",
+                     die_b.unsure_words));
+  finish_case(1'b1, $sformatf("die A asleep, die B's PLL stopped at=%0.2f us for length=2.00 us, die A woke 3 us later; %s",
+                              stall_at / 1.0e6, recovery_text(die_b.unsure_words, die_a.unsure_words)));
 endtask
 
 // EYE BELOW THE MINIMUM WIDTH

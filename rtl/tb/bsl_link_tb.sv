@@ -520,6 +520,7 @@ module bsl_link_tb
     else if (case_name == "long_run")       case_long_run(long_words);
     else if (case_name == "scan_cold")      case_scan_cold();
     else if (case_name == "clock_stall")    case_clock_stall();
+    else if (case_name == "stall_asleep")   case_stall_asleep();
     else if (case_name == "die_reset")      case_die_reset();
     else if (case_name == "narrow_eye")     case_narrow_eye();
     else begin

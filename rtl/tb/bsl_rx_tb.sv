@@ -30,6 +30,7 @@ module bsl_rx_tb;
   logic              hold_rst_n = 1'b1;        // pulsed with the first lane reset only
   logic [23:0]       retry_time = 24'd2000;
   logic              rx_lost;
+  logic              rx_blind;
   logic [7:0]        retries;
   logic [7:0]        far_stops;
 

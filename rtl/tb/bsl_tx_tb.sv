@@ -29,6 +29,7 @@ module bsl_tx_tb;
   logic [2:0]       tx_state;
   logic [4:0]       det_count;
   logic             local_lost = 1'b0;
+  logic             local_blind = 1'b0;
   logic [15:0]      unsure_words;
   logic [7:0]       retrains;
 
@@ -122,6 +123,12 @@ module bsl_tx_tb;
       accept_last   <= tx_ready;
     end
   end
+
+  function automatic int accepted_since(input int first);
+    accepted_since = 0;
+    for (int n = first; n < accept_history.size(); n++)
+      if (accept_history[n]) accepted_since++;
+  endfunction
 
   function automatic int accepted_in_last(input int edges);
     accepted_in_last = 0;
@@ -229,6 +236,8 @@ module bsl_tx_tb;
   logic [15:0]      unsure_at_stop;
   logic [7:0]       retrains_at_stop;
   int               window_at_stop = -1;
+  int               blind_from = -1;            // first word edge of the history taken while blind
+  int               blind_at_stop = -1;         // accepted words since then, -1 when not blind
   int               short_window_at_stop = -1;  // last 32 word edges
   int               long_window_at_stop = -1;   // last 128 word edges
   time              stop_time = 0;
@@ -246,6 +255,7 @@ module bsl_tx_tb;
       window_at_stop       = accepted_in_last(64);
       short_window_at_stop = accepted_in_last(32);
       long_window_at_stop  = accepted_in_last(128);
+      blind_at_stop        = local_blind ? accepted_since(blind_from) : -1;
     end
   end
 
@@ -283,9 +293,10 @@ module bsl_tx_tb;
                             unsure_at_stop, unsure_words, retrains_at_stop, retrains));
     end else begin
       stops_to_train++;
-      expect_true(unsure_words == unsure_after(unsure_at_stop, window_at_stop),
-                  $sformatf("a retrain with %0d words accepted in the last 64 word edges moved unsure_words %0d to %0d",
-                            window_at_stop, unsure_at_stop, unsure_words));
+      expect_true(unsure_words == unsure_after(unsure_at_stop, (blind_at_stop > window_at_stop) ? blind_at_stop
+                                                                                                 : window_at_stop),
+                  $sformatf("a retrain with %0d words accepted in the last 64 word edges and %0d while blind moved unsure_words %0d to %0d",
+                            window_at_stop, blind_at_stop, unsure_at_stop, unsure_words));
       expect_true(retrains == ((retrains_at_stop == 8'hFF) ? 8'hFF : retrains_at_stop + 8'd1),
                   $sformatf("a retrain moved retrains %0d to %0d", retrains_at_stop, retrains));
     end
@@ -651,10 +662,56 @@ module bsl_tx_tb;
     hold_mission("wake after a retrain and sleep", 50);
     local_lost = 1'b0;
 
+    // RETRAIN WHILE BLIND
+    // The local RX is blind from a planned PAUSE. A retrain then counts every core word taken since, about
+    // 150 here against at most 64 in the window, and a short blind spell leaves the window's count. The core
+    // takes a word or two more than asked while prbs_mission crosses its synchroniser.
+    prbs_mission = 1'b1;
+    word_clocks(100);
+    local_blind = 1'b1;
+    word_clocks(10);
+    blind_from = accept_history.size();
+    accepted = core_index;
+    prbs_mission = 1'b0;
+    wait (core_index >= accepted + 150);
+    prbs_mission = 1'b1;
+    runs = stops_to_train;
+    @(negedge tx_clk);
+    local_lost = 1'b1;
+    expect_retrain("retrain while blind", runs);
+    expect_true(blind_at_stop >= 150 && blind_at_stop <= 154 && window_at_stop <= 64,
+                $sformatf("blind retrain with %0d words while blind and %0d in the window, not about 150 and 64",
+                          blind_at_stop, window_at_stop));
+    local_lost = 1'b0;
+    local_blind = 1'b0;
+    word_clocks(20);
+
+    prbs_mission = 1'b0;
+    word_clocks(40);
+    prbs_mission = 1'b1;
+    local_blind = 1'b1;
+    word_clocks(4);
+    blind_from = accept_history.size();
+    accepted = core_index;
+    prbs_mission = 1'b0;
+    wait (core_index >= accepted + 6);
+    prbs_mission = 1'b1;
+    runs = stops_to_train;
+    @(negedge tx_clk);
+    local_lost = 1'b1;
+    expect_retrain("short blind spell", runs);
+    expect_true(blind_at_stop >= 6 && blind_at_stop <= 10 && window_at_stop > blind_at_stop,
+                $sformatf("short blind spell with %0d words while blind and %0d in the window, not about 6 and more",
+                          blind_at_stop, window_at_stop));
+    local_lost = 1'b0;
+    local_blind = 1'b0;
+    prbs_mission = 1'b0;
+    word_clocks(20);
+
     // RESULT
     expect_true(enables == 3, $sformatf("%0d enables from OFF checked, not 3", enables));
-    expect_true(stops_to_sleep == 3 && stops_to_train == 6,
-                $sformatf("%0d stop runs to SLEEP and %0d to TRAIN, not 3 and 6", stops_to_sleep, stops_to_train));
+    expect_true(stops_to_sleep == 3 && stops_to_train == 8,
+                $sformatf("%0d stop runs to SLEEP and %0d to TRAIN, not 3 and 8", stops_to_sleep, stops_to_train));
     if (errors == 0) $display("PASS bsl_tx_tb: %0d checks", checks);
     else             $display("FAIL bsl_tx_tb: %0d errors in %0d checks", errors, checks);
     $finish;
