@@ -2992,6 +2992,19 @@ die B receives one wrong word (pin 6) at 44.89 us in MISSION, 0.6 us after the -
 step moves the eye by 5.3. The sets that bench model makes at each corner hold the step, and only the fast set
 runs ``rail_step`` in the logic bench.
 
+Two hazards of the protocol were found while the halves were merged, and neither had a case. A TX whose RX
+loses its link while the TX sleeps clears its retrain request in the wake's TRAIN, and a die reset while the
+die's own TX sleeps leaves the far RX in a planned pause. In both the far TX stays in MISSION and the RX that
+needs its PRBS fails for good, because the far RX reports no loss. An RX that is READY again before the start
+word and decodes a status block without READY now raises ``rx_lost`` too, so its TX retrains. The words
+that the far TX sends meanwhile go into an RX that can't take them, thousands of words in the case below
+against a loss window of 64, so the TX also counts every word taken while its RX is blind (from a planned
+PAUSE until the far start word) and a retrain adds that count where it is more. Case ``stall_asleep`` (die A
+asleep, die B's clock stopped for 2 us, die A awake 3 us later) passed with both dies in MISSION by 94.7 us,
+die A missing 2577 words against die B's 2698 (run ``/work/runs/blind22/l3``, model, typical). With the
+status-block rule taken out of a copy (``/tmp/mut1``), the case failed at 183.6 us with die A's RX in
+FAIL(SKEW) once more than the case allows. The die reset while its own TX sleeps has no case.
+
 The period was first taken from the first pair of like edges, and the jittered eye above showed it fragile.
 ``skew_scan`` now takes the mean over every pair of the full scan from ranges at least 4 settings wide (Skew
 scan limits and lane reset, above).

@@ -446,15 +446,19 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - A TX leaves MISSION only through a run of 8 stop words. An RX that leaves READY other than into a
        planned pause raises ``rx_lost``, whose rising edge sends its own TX through the stop run into TRAIN.
        The far RX sees the stop run followed by frames, loses its link too, and the far TX retrains. An RX
-       that is READY again before the start word and decodes a status block without READY raises it as well.
+       that is READY again before the start word and decodes a status block without READY raises it as well,
+       because after a planned pause the far TX may be in MISSION while the far RX can't train.
        FAIL(SKEW), FAIL(ALIGN) and FAIL(LOCK) retry after ``retry_time`` (RETRY, 20 us), counted in STATUS.
-       The TX counts the accepted words of its last 64 word edges in ``unsure_words`` (LOSS) on a retrain.
+       The TX counts the accepted words of its last 64 word edges in ``unsure_words`` (LOSS) on a retrain, or
+       every word taken since its RX went blind in a planned pause, where that is more.
        ``rx_skew`` is cleared only by ``preset_n`` and moves one step every eight words (doc/logic.rst,
        Recovery).
-     - Logic bench (model, typical, run ``/work/runs/int22/l2``). ``clock_stall``: both dies in MISSION again
+     - Logic bench (model, typical, run ``/work/runs/blind22/l3``). ``clock_stall``: both dies in MISSION again
        by 62.2 us, 26 us after the stall, die A missed 7 of die B's words against die B's ``unsure_words`` of
        64. ``die_reset``: both in MISSION by 79.6 us, die A missed 4 words (the reset's own pipelines, bound
-       10) and die B 23 (bound 64). Every delivered word matched. The reset test counted no move of
+       10) and die B 23 (bound 64). ``stall_asleep`` (die A asleep while die B's clock stalls): both in MISSION
+       by 94.7 us, die A missed 2577 words against die B's 2698 counted while blind. Every delivered word
+       matched. The reset test counted no move of
        ``rx_skew`` through a lane reset on a running clock (row ``reset_skew_hold``). On the controller before
        the recovery both cases failed as the finding says (``/work/runs/bench22/r4``).
    * - F4
@@ -466,7 +470,7 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        after the decision). The RX drops ``rx_valid`` on the first stop word (five of eight pins) and delivers
        every word before it. A clock lost after a stop run is a planned pause, which keeps the reverse link in
        MISSION.
-     - Cases ``sleep_wake`` and ``one_asleep`` (run ``/work/runs/int22/l2``, model, typical): no word missing,
+     - Cases ``sleep_wake`` and ``one_asleep`` (run ``/work/runs/blind22/l3``, model, typical): no word missing,
        one stop run counted at each RX whose far TX slept, no retrain. The TX testbench checks the stop run and
        the park on ``ser_d``, and the RX testbench counts every word delivered before the stop word.
    * - F6
@@ -477,7 +481,7 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        passing width (at least 4), so the eye can move by half its width with both ends in view. A first
        half-width of three quarters of the width cut both rescan ranges at slow, where the step moves the eye
        by up to 5.3 settings.
-     - Case ``rail_step`` on the fast set (run ``/work/runs/int22/l2``): die A moved from 33 to 37 against
+     - Case ``rail_step`` on the fast set (run ``/work/runs/blind22/l3``): die A moved from 33 to 37 against
        +4.14 predicted and die B from 32 to 29 against -3.84, both ranges inside their windows. On the sets of
        the CI run of 0dc676a it passed at typical, slow and fast (``/work/runs/int22/rc1``), and bench
        ``model`` runs it at every corner (row ``model_cases``).
@@ -502,7 +506,7 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        between like edges of its passing ranges). A scan with no measurable period or a split eye fails. The
        default of 31/64 UI is the specification's 0.6 UI eye less the 0.12 UI that the slicer's aperture
        takes from it at slow.
-     - Case ``narrow_eye`` (run ``/work/runs/int22/l2``): 60 ps rms of clock jitter leaves die B about a third
+     - Case ``narrow_eye`` (run ``/work/runs/blind22/l3``): 60 ps rms of clock jitter leaves die B about a third
        of a UI, its RX ends in FAIL(SKEW) twice, each retried 20 us later, and with the jitter restored the
        link is in MISSION by 139.5 us. The ``skew_scan`` testbench checks the period at 30 and 47 settings and
        ranges just either side of the converted width.

@@ -456,9 +456,9 @@ width from each end.
 Results
 ~~~~~~~
 
-The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/int22/l2`` on the controller with its
+The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/blind22/l3`` on the controller with its
 recovery (real-number model at the committed parameters, Verilator 5.046, three cases at a time). It printed
-failures = 0, bits_checked = 6300416 and overrange_flagged = 1, and took 343.2 s of CPU time, 234.1 s of it in
+failures = 0, bits_checked = 6516224 and overrange_flagged = 1, and took 352.8 s of CPU time, 232.0 s of it in
 the three compiles (typical, crossed and fast). The bits are checked against the words sent, so a short run like
 this proves no low error rate. The Icarus run (``--simulator icarus``) is not repeated here. On the merged
 recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset``, ``sleep_wake`` and
@@ -474,11 +474,11 @@ recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset
      - Reason printed
    * - ``from_reset``
      - pass
-     - 7.4
+     - 7.9
      - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
    * - ``word_order``
      - pass
-     - 3.0
+     - 3.1
      - 1276 and 200 words in order on all eight pins.
    * - ``start_word``
      - pass
@@ -490,7 +490,7 @@ recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset
      - Far_ready at 26.5 us (A) and 26.4 us (B) after the far READY, MISSION at 35.1 and 26.5 us.
    * - ``clock_late``
      - pass
-     - 3.7
+     - 4.0
      - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register
        write.
    * - ``reset_rx_late``
@@ -499,62 +499,69 @@ recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset
      - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
    * - ``reset_rx_early``
      - pass
-     - 3.8
+     - 3.9
      - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
    * - ``late_ready``
      - pass
-     - 4.4
+     - 4.7
      - READY at 22.0 us (A) and 39.3 us (B), MISSION at 52.5 us (A) and 43.9 us (B).
    * - ``no_clock``
      - pass
-     - 0.2
+     - 0.3
      - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
    * - ``sleep_wake``
      - pass
-     - 4.6
+     - 4.9
      - Both asleep 3 us with tx_clk running, awake again. Each RX left READY at 36.2 us on one stop run, READY
        again at 52.2 us, both TXs in MISSION at 56.7 us. No word missing, no retrain.
    * - ``one_asleep``
      - pass
-     - 6.1
+     - 7.8
      - Die B READY again at 60.9 us, die A in MISSION at 74.1 us, link BA kept delivering and die A's RX stayed
        READY. One stop run at die B, no word missing.
    * - ``clock_stall``
      - pass
-     - 5.5
+     - 5.2
      - Die B's PLL stopped at 35.91 us for 2 us. Die A's RX left READY at 36.05 us and its TX retrained, die B's
        TX retrained at 37.93 us as its clock came back, READY again at 50.91 (A) and 49.03 us (B), both in
        MISSION by 62.23 us. unsure_words 64 on each die. Die A missed 7 of die B's words, die B none. No FAIL.
    * - ``die_reset``
      - pass
-     - 6.9
+     - 6.6
      - Die B's rst_n low at 35.91 us for 1 us. Die A's TX retrained (unsure_words 64), READY again at 49.87 (A)
        and 66.43 us (B), MISSION at 79.64 (A) and 71.78 us (B). Die A missed 4 of die B's words (bound 10), die
        B 23 of die A's (bound 64). rx_skew walked one step at a time.
+   * - ``stall_asleep``
+     - pass
+     - 7.7
+     - Die A asleep, die B's PLL stopped at 37.22 us for 2 us, die A woke 3 us later. Die A's RX in FAIL(SKEW)
+       at 44.79 us, retried at 64.79 us. Die B's RX READY again at 55.22 us, and its TX retrained at 59.80 us on
+       die A's frames without READY. Both in MISSION by 94.69 us. Die B counted 2698 unsure words while blind,
+       die A missed 2577 of them.
    * - ``detector_sweep``
      - pass
-     - 4.2
+     - 4.6
      - Code 7, 3 moves up and 3 down with no turn back, back to 7.
    * - ``random_reads``
      - pass
-     - 7.0
+     - 7.3
      - 10^4 reads: count 9 4958 times, count 10 5042 times, code 7 held.
    * - ``clock_offset_0_4``
      - pass
-     - 3.6
+     - 3.8
      - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 22.0 us (A) and 30.6 us (B), rx_skew 54 (B) and 68 (A).
    * - ``clock_offset_1_5``
      - pass
-     - 3.9
+     - 3.6
      - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 21 (B) and 35 (A).
    * - ``clock_offset_2_6``
      - pass
-     - 2.9
+     - 3.2
      - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 21.9 us (B), rx_skew 76 (B) and 32
        (A).
    * - ``clock_offset_3_7``
      - pass
-     - 3.7
+     - 4.0
      - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 13 (B) and 28
        (A).
    * - ``corners``
@@ -563,20 +570,20 @@ recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset
      - AB corners 1 to 2: die B rx_skew 32 range 13 to 51; BA corners 2 to 1: die A rx_skew 48 range 41 to 54.
    * - ``temp_swing``
      - pass
-     - 3.4
+     - 3.6
      - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
    * - ``rail_step``
      - pass
-     - 7.1
+     - 7.0
      - Fast set. Die A chose 33 in 12 to 53, rescanned 0 to 75 and chose 37 (+4 against +4.14 predicted, range
        15 to 58). Die B chose 32 in 12 to 52 and moved to 29 (-3 against -3.84). No word missing.
    * - ``overrange``
      - pass
-     - 1.8
+     - 1.9
      - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
    * - ``narrow_eye``
      - pass
-     - 11.7
+     - 11.9
      - Die B in FAIL(SKEW) at 22.22 and 67.86 us, each retried 19.99 us later, retries 2. With the jitter
        restored at 67.87 us, die B READY at 126.31 us and both in MISSION by 139.51 us.
    * - ``scan_words``
@@ -614,7 +621,7 @@ and it reads every register. It prints ``unknown_outputs`` (bits unknown at any 
 It also drives the slicers through calibration so that the scan walks ``rx_skew``, pulses ``rst_n`` for 1 us
 with every clock running once the setting reaches 8, and counts every move of ``rx_skew`` or its lines from
 then until 1 us after release (``rx_skew_moves``, project row ``reset_skew_hold``). On the controller with
-its recovery (run ``/work/runs/int22/reset2``) it printed ``unknown_outputs`` = 0 of 383 and
+its recovery (run ``/work/runs/blind22/reset3``) it printed ``unknown_outputs`` = 0 of 383 and
 ``rx_skew_moves`` = 0. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same point counted
 2 moves.
 
