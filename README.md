@@ -134,7 +134,8 @@ facing a die on a slow set made in the same run (D2). In that case the ff TX int
 (committed parameters, 25 cases with the recovery cases of `doc/logic.rst`) printed `failures = 0`,
 `bits_checked = 6300416` and `overrange_flagged = 1`, and the reset test found 0 unknown outputs of 383 and no
 move of `rx_skew` through a lane reset (RTL on Icarus). Case `stall_asleep`, added after that run, brings the
-bench to 26 cases and 6516224 bits (logic bench of commit f9b1017, `doc/logic.rst`). In bench model's `rail_step` the rescan moved the chosen
+bench to 26 cases and 6516224 bits (logic bench of commit f9b1017, `doc/logic.rst`).
+In bench model's `rail_step` the rescan moved the chosen
 setting by +4 and -4 settings at typical, +3 and -4 at slow and +4 and -5 at fast, against +4.0 and -3.7, +3.5
 and -3.3 and +4.2 and -4.0 that the model's clock path predicts.
 
