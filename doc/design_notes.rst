@@ -3016,8 +3016,8 @@ Every figure below names the run that made it. Transistor figures are from the s
 with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
 from the logic bench, which runs the RTL on the real-number models.
 
-Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9 and 6854dd4
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9, 6854dd4 and de6688b
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes from the logic on the model.
 
@@ -3034,8 +3034,10 @@ Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes
 * 6854dd4, the controller with its recovery (stop run, retrain, retries, rescan window and minimum width in
   UI): 1827 s and 13,276 CPU s, SIGNOFF OPEN with 39 of 48 items (row ``reset_skew_hold`` is new), 634 tests,
   both planted faults caught. Every lane and model figure equals that of c4b4cb9. The logic bench checked
-  6,300,416 bits in 25 cases in 357 CPU s, and bench model's ``rail_step`` passed at every corner. Its figures
-  are the README's.
+  6,300,416 bits in 25 cases in 357 CPU s, and bench model's ``rail_step`` passed at every corner.
+* de6688b, with the blind count and case ``stall_asleep``: 1684 s and 12,374 CPU s on a quieter machine, SIGNOFF
+  OPEN with 39 of 48 items, 640 tests, both planted faults caught. The logic bench checked 6,516,224 bits in 26
+  cases in 347 CPU s, and every other figure equals that of 6854dd4. Its figures are the README's.
 
 Lane and controller, CI run of commit 1377f03
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -95,7 +95,7 @@ kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on I
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 6854dd4 (`.ci/run` on a fresh clone, 8 cores),
+Every figure below comes from the clean-clone CI run of commit de6688b (`.ci/run` on a fresh clone, 8 cores),
 unless its row names another run, and the last column says whether it comes from the schematic or the model.
 Schematic figures are from transistor blocks with junction areas and estimated wire loads, the channel model,
 and no layout. Model figures are from the real-number models with parameters characterised at the same corner
@@ -131,22 +131,20 @@ noise and jitter of the table. Bench model's cases are training from reset, over
 rail step after training followed by a sleep and wake whose rescan must follow the step, a scan on the cold set run on the hot set (slow), and at fast a die on the fast set
 facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose `rx_skew` 32 in
 26 to 38, and the ss TX into the ff RX 36 in 17 to 55, neither at an end of the range. The logic bench
-(committed parameters, 25 cases with the recovery cases of `doc/logic.rst`) printed `failures = 0`,
-`bits_checked = 6300416` and `overrange_flagged = 1`, and the reset test found 0 unknown outputs of 383 and no
-move of `rx_skew` through a lane reset (RTL on Icarus). Case `stall_asleep`, added after that run, brings the
-bench to 26 cases and 6516224 bits (logic bench of commit f9b1017, `doc/logic.rst`).
-In bench model's `rail_step` the rescan moved the chosen
+(committed parameters, 26 cases with the recovery cases of `doc/logic.rst`) printed `failures = 0`,
+`bits_checked = 6516224` and `overrange_flagged = 1`, and the reset test found 0 unknown outputs of 383 and no
+move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the rescan moved the chosen
 setting by +4 and -4 settings at typical, +3 and -4 at slow and +4 and -5 at fast, against +4.0 and -3.7, +3.5
 and -3.3 and +4.2 and -4.0 that the model's clock path predicts.
 
 Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.117, capture 0.062,
 local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.168, 0.768 in all.
 
-The run took 1827 s and 13276 CPU seconds (221 CPU minutes, against the 200 that a 2-core machine has in 120
-minutes), ended SIGNOFF OPEN with 39 of 48 spec items passed, both planted faults caught and 634 tests passed.
-The lane took 1830 (typical), 1531 (slow) and 2228 (fast) CPU seconds, of which 847, 759 and 945 went to its
-characterisation and training, bench model 872, 1763 (with the cold set) and 1640 (with the slow set), and the
-logic bench 357. Every lane and model figure equals that of the run of c4b4cb9, whose controller had no
+The run took 1684 s and 12374 CPU seconds (206 CPU minutes, against the 200 that a 2-core machine has in 120
+minutes), ended SIGNOFF OPEN with 39 of 48 spec items passed, both planted faults caught and 640 tests passed.
+The lane took 1695 (typical), 1453 (slow) and 2061 (fast) CPU seconds, of which 801, 707 and 894 went to its
+characterisation and training, bench model 832, 1657 (with the cold set) and 1589 (with the slow set), and the
+logic bench 347. Every lane and model figure equals that of the run of c4b4cb9, whose controller had no
 recovery. The
 earlier runs are in the run history of `doc/design_notes.rst`.
 
