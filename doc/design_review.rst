@@ -467,7 +467,7 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        across a pause.
      - serious
      - The stop run of 8 words flushes the far RX pipeline before the clock parks (``mux_en`` falls 84 ns
-       after the decision). The RX drops ``rx_valid`` on the first stop word (five of eight pins) and delivers
+       after the decision in the TX testbench, ``/work/runs/tx22/tb``). The RX drops ``rx_valid`` on the first stop word (five of eight pins) and delivers
        every word before it. A clock lost after a stop run is a planned pause, which keeps the reverse link in
        MISSION.
      - Cases ``sleep_wake`` and ``one_asleep`` (run ``/work/runs/blind22/l3``, model, typical): no word missing,
@@ -480,7 +480,7 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - The rescan window is centred on the last chosen setting with a half-width of the last full scan's
        passing width (at least 4), so the eye can move by half its width with both ends in view. A first
        half-width of three quarters of the width cut both rescan ranges at slow, where the step moves the eye
-       by up to 5.3 settings.
+       by up to 5.3 settings (committed slow set, ``/work/runs/bench22/t4``, model).
      - Case ``rail_step`` on the fast set (run ``/work/runs/blind22/l3``): die A moved from 33 to 37 against
        +4.14 predicted and die B from 32 to 29 against -3.84, both ranges inside their windows. On the sets of
        the CI run of 0dc676a it passed at typical, slow and fast (``/work/runs/int22/rc1``), and bench
@@ -505,7 +505,8 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - ``min_width`` is in 1/64 UI, converted by the eye period that the full scan measures (the mean distance
        between like edges of its passing ranges). A scan with no measurable period or a split eye fails. The
        default of 31/64 UI is the specification's 0.6 UI eye less the 0.12 UI that the slicer's aperture
-       takes from it at slow.
+       takes from it at slow (lane eye 0.872 UI in the CI run of c4b4cb9, schematic, against a model passing
+       range of about 0.75 UI in ``/work/runs/scan22/probe``).
      - Case ``narrow_eye`` (run ``/work/runs/blind22/l3``): 60 ps rms of clock jitter leaves die B about a third
        of a UI, its RX ends in FAIL(SKEW) twice, each retried 20 us later, and with the jitter restored the
        link is in MISSION by 139.5 us. The ``skew_scan`` testbench checks the period at 30 and 47 settings and

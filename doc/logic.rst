@@ -68,7 +68,7 @@ TX half
        TRAIN from word 0 for a retrain. A retrain wins over a sleep on the same edge.
    * - SLEEP
      - ``mux_en`` falls five ``tx_clk`` edges after the last stop word is loaded (84 ns after the
-       decision), which parks every pad low after a low clock phase. ``tx_clk`` keeps running. The fall of
+       decision in the TX testbench, ``/work/runs/tx22/tb``), which parks every pad low after a low clock phase. ``tx_clk`` keeps running. The fall of
        ``tx_sleep`` leads back through DETECT.
 
 The detector runs once every word clock from OFF on. ``pvt_map`` takes a count two or more stages away
@@ -156,13 +156,17 @@ successive passing ranges at least 4 settings wide. ``min_width`` is given in 1/
 that period, so the minimum is the same time at every corner. A scan whose widest range is narrower, whose
 period can't be measured (fewer than two like edges), or whose like edges lie closer than its widest range
 (a split eye) ends in FAIL(SKEW). The default of 31/64 UI is the specification's 0.6 UI eye less the
-0.12 UI that the slicer's aperture and the scan's jitter take from it at slow.
+0.12 UI that the slicer's aperture and the scan's jitter take from it at slow: the lane's eye there is
+0.872 UI wide (clean-clone CI run of c4b4cb9, schematic) and the model's passing range about 0.75 UI
+(``/work/runs/scan22/probe``, model). The design notes give the margin at every corner (Skew scan limits and
+lane reset).
 
 A rescan keeps the period of the last full scan. Its window is centred on the setting that the last scan
 chose, with a half-width of the last full scan's passing width, at least 4 settings, within 0 to 95. The eye
-can then move by half its width and both its ends stay in view, so the new centre follows the move (about 24
-settings either side at typical, 14 at slow and 42 at fast). A 20 mV RX rail step moves it by up to 5.3
-settings at slow.
+can then move by half its width and both its ends stay in view, so the new centre follows the move. With
+the model's passing ranges of 24, 14 and 42 settings (``/work/runs/scan22/probe``, model) that is 24 settings
+either side at typical, 14 at slow and 42 at fast, and a 20 mV RX rail step moves the eye by up to 5.3
+settings at slow (committed slow set, ``/work/runs/bench22/t4``, model).
 
 ``rx_skew`` and ``rx_skew_lines`` are cleared only by ``preset_n``. A lane reset (``rst_n``) with the
 clock running leaves them where they are, and the next scan walks from there, one step every eight words,

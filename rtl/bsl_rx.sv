@@ -1,6 +1,5 @@
 // RX half of the lane controller.
 module bsl_rx #(
-  parameter int RESCAN_HALF  = 20,   // settings either side of the kept setting after PAUSE
   parameter int RESCAN_SHIFT = 2     // the rescan counts scan_words >> RESCAN_SHIFT words a setting
 ) (
   input  logic              rst_n,
@@ -27,7 +26,7 @@ module bsl_rx #(
   input  logic [6:0]        min_width,
   output logic [15:0]       error_count,
   input  logic [23:0]       retry_time,  // pclk cycles in FAIL before a retry
-  output logic              rx_lost,     // left READY but into a planned PAUSE, until the far start word
+  output logic              rx_lost,     // link lost, until the far start word is taken again
   output logic              rx_blind,    // from a planned PAUSE until the far start word
   output logic [7:0]        retries,     // retries out of FAIL, saturating
   output logic [7:0]        far_stops    // stop runs taken in READY, saturating
@@ -339,9 +338,9 @@ module bsl_rx #(
 
   // STATUS TO PCLK
   // Every result is set at least two rx_wclk cycles before its done flag, so one two-flop stage a bit
-  // cannot deliver done ahead of the result. The start, stop and retrain flags are levels that hold
-  // from their word to the end of READY. PAUSE follows the clock's last toggle by twelve pclk cycles,
-  // so each of them is seen on pclk before READY is left.
+  // cannot deliver done ahead of the result. The start, stop, retrain and far-unready flags are levels
+  // that hold from their word to the end of READY or to the start word. PAUSE follows the clock's last
+  // toggle by twelve pclk cycles, so each of them is seen on pclk before READY is left.
   logic [10:0] status_meta;
   logic [10:0] status;
 

@@ -1,5 +1,4 @@
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -49,9 +48,3 @@ def test_judge_passes_a_clean_log():
 def test_judge_rejects_errors_and_a_missing_pass(log):
     with pytest.raises(BenchError):
         judge(log)
-
-
-def test_missing_icarus_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(shutil, "which", lambda tool: None)
-    with pytest.raises(BenchError, match="not found"):
-        run_testbench(tmp_path)

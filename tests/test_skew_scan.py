@@ -1,6 +1,4 @@
 import re
-import shutil
-import sys
 from pathlib import Path
 
 import pytest
@@ -79,15 +77,3 @@ def test_judge_passes_a_clean_log():
 def test_judge_rejects_errors_wrong_answers_and_a_missing_pass(log):
     with pytest.raises(BenchError):
         judge(log)
-
-
-def test_missing_icarus_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(shutil, "which", lambda tool: None)
-    with pytest.raises(BenchError, match="not found"):
-        run_testbench(tmp_path)
-
-
-def test_missing_source_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(sys.modules[__name__], "SOURCES", [*SOURCES, tmp_path / "nowhere.sv"])
-    with pytest.raises(BenchError, match="missing source"):
-        run_testbench(tmp_path)

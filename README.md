@@ -128,7 +128,8 @@ slicer's input-copy trim and the wider txout pull-up (`signoff sim ... lane --co
 
 The error-rate estimate is the 95 percent upper bound for 0 errors in 1198336 decisions on the model, with the
 noise and jitter of the table. Bench model's cases are training from reset, overrange, the long run, a 20 mV RX
-rail step after training followed by a sleep and wake whose rescan must follow the step, a scan on the cold set run on the hot set (slow), and at fast a die on the fast set
+rail step after training followed by a sleep and wake whose rescan must follow the step, a scan on the cold
+set run on the hot set (slow), and at fast a die on the fast set
 facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose `rx_skew` 32 in
 26 to 38, and the ss TX into the ff RX 36 in 17 to 55, neither at an end of the range. The logic bench
 (committed parameters, 26 cases with the recovery cases of `doc/logic.rst`) printed `failures = 0`,
