@@ -95,3 +95,13 @@ margin-scan: $(MODEL_RUN)/command.log | setup
 
 training-trace: $(MODEL_RUN)/command.log | setup
 	$(PYTHON) -m bigslope.training_trace $(MODEL_RUN)/from_reset/trace.csv doc/training_trace.png
+
+# CLOCK DRIFT AT THE COMBINED MOVES
+
+# Outside CI: the RX die's rail and temperature moved together from one end to the other after training.
+.PHONY: clock-drift-extremes
+
+clock-drift-extremes: setup
+	signoff sim $(CONFIG) clockdrift_extremes --corner typical --out build/signoff/clock-drift-extremes/typical
+	signoff sim $(CONFIG) clockdrift_extremes --corner slow --out build/signoff/clock-drift-extremes/slow
+	signoff sim $(CONFIG) clockdrift_extremes --corner fast --out build/signoff/clock-drift-extremes/fast

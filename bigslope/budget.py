@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bigslope.limits.toml"
 BLOCKS = ("serialiser", "predriver", "driver", "slicers", "capture", "local_clocks", "clock_pin", "clock_pin_q",
-          "clkrx")
+          "clkrx", "clock_samplers")
 
 
 class BudgetError(ValueError):

@@ -23,7 +23,7 @@ TRIM_CODES = (1, 2, 3, 4, 8, 12, 16, 24, 31)
 RESOLUTION_MV = 0.25
 OFFSET_WINDOW_MV = 64.0
 MOVE_PER_CODE_MV = 12.0        # widest move a code seen at any corner, with room
-MOVE_WINDOW_MV = 200.0
+MOVE_WINDOW_MV = {"slicer": 200.0, "clksampler": 400.0}
 PAD_SIDE, REFERENCE_SIDE = "lower", "raise"
 
 # RX rail cases for the slopes, each a trim sweep of two windows in one deck
@@ -31,10 +31,14 @@ RAIL_SHARE = 0.05
 RAIL_SETTINGS = (0, model_params.SKEW_MIDDLE)
 RAIL_STOP = clockpath.SWEEP_START + len(RAIL_SETTINGS) * clockpath.HOLD_CYCLES * clockpath.PERIOD
 
+# Clock path against temperature: one clock deck at the middle setting at the other end of the range
+TEMP_SETTING = model_params.SKEW_MIDDLE
+COLD_C, HOT_C = -40.0, 105.0
+TEMP_SPLIT_C = 65.0
+
 # ASSUMPTIONS
 NOISE_MV = model_params.NOISE_MV
 RX_RAIL_NOISE_MV = model_params.RX_RAIL_NOISE_MV
-CLOCK_TEMP_PER_C = model_params.CLOCK_TEMP_PER_C
 SLICER_SIGMA_MV = model_params.SLICER_SIGMA_MV
 
 
@@ -136,8 +140,8 @@ def bisection_steps(window_mv):
     return max(1, math.ceil(math.log2(window_mv / RESOLUTION_MV)))
 
 
-def slicer_offset(corner, folder):
-    bench = slicer.Bench(corner, Path(folder))
+def slicer_offset(corner, folder, cell="slicer"):
+    bench = slicer.Bench(corner, Path(folder), cell)
     window = OFFSET_WINDOW_MV / 1e3
     offset = bench.threshold(0, -window, window, bisection_steps(2 * OFFSET_WINDOW_MV))
     if abs(offset) > window - 2 * RESOLUTION_MV / 1e3:
@@ -145,13 +149,14 @@ def slicer_offset(corner, folder):
     return offset * 1e3, bench.shift
 
 
-def trim_moves(corner, folder, bank, offset_mv, shift, codes=TRIM_CODES):
-    """Threshold move from the untrimmed offset for each code of one bank, in mV, as a positive number."""
-    bench = slicer.Bench(corner, Path(folder))
+def trim_moves(corner, folder, bank, offset_mv, shift, codes=TRIM_CODES, cell="slicer"):
+    """Threshold move from the untrimmed offset for each code of one bank of a slicer or clock sampler, in mV, as a
+    positive number."""
+    bench = slicer.Bench(corner, Path(folder), cell)
     bench.shift = shift
     moves = {}
     for code in codes:
-        reach = min(code * MOVE_PER_CODE_MV + 4.0, MOVE_WINDOW_MV)
+        reach = min(code * MOVE_PER_CODE_MV + 4.0, MOVE_WINDOW_MV[cell])
         margin = 1.0
         if bank == PAD_SIDE:
             low, high, trim = offset_mv - reach, offset_mv + margin, slicer.SIGN | code
@@ -159,10 +164,10 @@ def trim_moves(corner, folder, bank, offset_mv, shift, codes=TRIM_CODES):
             low, high, trim = offset_mv - margin, offset_mv + reach, code
         found = bench.threshold(trim, low / 1e3, high / 1e3, bisection_steps(reach + margin)) * 1e3
         if min(found - low, high - found) < 2 * RESOLUTION_MV:
-            raise CharacteriseError(f"slicer trim {bank} code {code}: threshold at the edge of its window")
+            raise CharacteriseError(f"{cell} trim {bank} code {code}: threshold at the edge of its window")
         move = offset_mv - found if bank == PAD_SIDE else found - offset_mv
         if move <= 0:
-            raise CharacteriseError(f"slicer trim {bank} code {code} moves the threshold {move:.2f} mV the wrong way")
+            raise CharacteriseError(f"{cell} trim {bank} code {code} moves the threshold {move:.2f} mV the wrong way")
         moves[code] = move
     return moves
 
@@ -341,6 +346,39 @@ def nominal_delays(folder, settings=RAIL_SETTINGS):
     return [float(np.interp(setting, clockprobe.PROBE_SETTINGS, delays)) for setting in settings]
 
 
+def other_temp(temp):
+    """The far end of the temperature range from a corner's own temperature."""
+    return HOT_C if temp < TEMP_SPLIT_C else COLD_C
+
+
+def clock_deck_delay(path):
+    """rclk after the clock pad's rising crossing of vref, counted from rest, from one clock deck's waves."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no clock deck output at {path}")
+    time, columns = spice.read_wrdata(path, len(clockprobe.CLOCK_RUN_PROBES))
+    wave = dict(zip(clockprobe.CLOCK_RUN_PROBES, columns))
+    vref = float(np.mean(wave["v(vref_rx)"][time >= time[-1] / 2]))
+    pad = measure.crossings(time, wave["v(cfar)"], vref)
+    clock = measure.crossings(time, wave["v(rclk)"], float(np.max(wave["v(rclk)"])) / 2)
+    return clockprobe.clock_delay(pad, clock, min(pad.size, clock.size) - 1)
+
+
+def temp_coefficient(own_ps, own_c, other_ps, other_c, period_ps=2 * UI_PS):
+    """Clock path delay change in percent a degree, from the delay at the corner's own temperature and at
+    another. The other delay is known modulo the clock period (a start-up pulse may be lost), so it is taken
+    as the one nearest the own delay."""
+    values = (own_ps, own_c, other_ps, other_c)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise CharacteriseError(f"clock delays and temperatures {values} are not all numbers")
+    if own_ps <= 0 or other_ps <= 0:
+        raise CharacteriseError(f"clock delays {own_ps:g} and {other_ps:g} ps are not both positive")
+    if abs(other_c - own_c) < 1.0:
+        raise CharacteriseError(f"clock decks at {own_c:g} and {other_c:g} C are one temperature")
+    other_ps = near(other_ps, own_ps, period_ps)
+    return (other_ps / own_ps - 1.0) / (other_c - own_c) * 100.0
+
+
 def ser_latency(latency, launch, ld_clk_falls):
     """ld_clk falling after the launch edge to the first bit at dout, as bench ser8to1 counts it, in s."""
     falls = np.sort(np.asarray(ld_clk_falls, dtype=float))
@@ -390,12 +428,14 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
         "edges": lambda: launch_edges(corner, folder / "timing"),
         "detector": lambda: detector_figures(corner, folder / "detector"),
         "offset": lambda: slicer_offset(corner, folder / "slicer" / "offset"),
+        "edge_offset": lambda: slicer_offset(corner, folder / "clksampler" / "offset", "clksampler"),
         "slicer_cap": lambda: txout.slicer_input_cap(corner, folder / "steps"),
     })
     found = first["detector"]
     code = found["segment_code"]
     edges, falls = first["edges"]
     offset_mv, shift = first["offset"]
+    edge_offset_mv, edge_shift = first["edge_offset"]
     slicer_cap = first["slicer_cap"]
     start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
 
@@ -405,6 +445,9 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
     tasks = {f"trim_{bank}": (lambda bank=bank: trim_moves(corner, folder / "slicer" / bank, bank, offset_mv, shift,
                                                             trim_codes))
              for bank in (PAD_SIDE, REFERENCE_SIDE)}
+    tasks |= {f"edge_trim_{bank}": (lambda bank=bank: trim_moves(corner, folder / "clksampler" / bank, bank,
+                                                                  edge_offset_mv, edge_shift, trim_codes, "clksampler"))
+              for bank in (PAD_SIDE, REFERENCE_SIDE)}
     for index, share in enumerate(shares):
         tasks[f"steps{index}"] = (lambda index=index, share=share:
                                   steps.run_share(corner, folder / "steps" / f"share{index}", share, slicer_cap))
@@ -414,6 +457,8 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
     second = jobs.run(tasks)
     moves = {bank: second[f"trim_{bank}"] for bank in (PAD_SIDE, REFERENCE_SIDE)}
     table = {bank: trim_table(moves[bank]) for bank in moves}
+    edge_moves = {bank: second[f"edge_trim_{bank}"] for bank in (PAD_SIDE, REFERENCE_SIDE)}
+    edge_table = {bank: trim_table(edge_moves[bank]) for bank in edge_moves}
     trim = trim_code(table, offset_mv)
     loads = second["loads"]
 
@@ -431,6 +476,14 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
                           + clockprobe.control(edges[start_word] + clockprobe.CLOCK_PROBE_STOP, "clock.txt",
                                                clockprobe.CLOCK_RUN_PROBES, settings))
         decks[f"clock{setting}"] = ("clock", text, clock_folder / f"clock{setting}")
+    hot_or_cold = other_temp(corner.temp)
+    shifted = Shifted(corner, hot_or_cold, clock_folder / f"temp{hot_or_cold:g}")
+    text = spice.deck(f"clock deck at rx_skew {TEMP_SETTING}, {hot_or_cold:g} C", shifted, parents,
+                      clockprobe.clock_body(code, TEMP_SETTING, loads)
+                      + clockprobe.control(edges[start_word] + clockprobe.CLOCK_PROBE_STOP, "clock.txt",
+                                           clockprobe.CLOCK_RUN_PROBES, settings))
+    temp_folder = clock_folder / f"clock{TEMP_SETTING}_{hot_or_cold:g}c"
+    decks["clock_temp"] = ("clock", text, temp_folder)
     rails = (corner.vdd * (1 - RAIL_SHARE), corner.vdd * (1 + RAIL_SHARE))
     for rail in rails:
         body = rx_rail_deck(clockprobe.clock_body(code, RAIL_SETTINGS[0], loads), rail)
@@ -441,6 +494,8 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
 
     clock = clock_figures(corner.vdd, plan, clock_folder)
     nominal = nominal_delays(clock_folder)
+    temp_ps = clock_deck_delay(temp_folder / "clock.txt") * 1e12
+    temp_pct = temp_coefficient(nominal[1] * 1e12, corner.temp, temp_ps, hot_or_cold)
     windows = [clockpath.SWEEP_START + index * clockpath.HOLD_CYCLES * clockpath.PERIOD
                for index in range(len(RAIL_SETTINGS))]
     rail_delays = []
@@ -474,15 +529,20 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
                                                  "start_to_held_ns": found["start_to_held_ns"]}, {}, source)))
     result.update(model_params.serialiser(Figures({"latency_ps": latency * 1e12}, {}, source)))
     result.update(model_params.slicer(Figures(search, {}, source), Figures(figures, {}, source)))
-    result.update(clock_path(clock, slopes, step_result["per_code"][code]))
+    result.update(clock_path(clock, slopes, step_result["per_code"][code], nominal[0] * 1e12))
     middle = result["rail_ps_per_mv"] - result["step_ps_per_mv"] * model_params.SKEW_MIDDLE
     result.update({
         "stages": found["stages"], "therm_bits": list(found["therm_bits"]), "segment_code": code,
         "trim_code": trim, "trim_table": table, "trim_measured": {bank: sorted(moves[bank]) for bank in moves},
+        "edge_offset_mv": edge_offset_mv, "edge_trim_table": edge_table,
+        "edge_trim_measured": {bank: sorted(edge_moves[bank]) for bank in edge_moves},
         "decision_delay_ps": timing["decision_delay_ps"], "steps": step_result, "step_codes": codes,
         "vref_mv": float(np.mean([each["vref_mv"] for each in step_result["per_code"].values()])),
         "jitter_ps": abs(middle) * RX_RAIL_NOISE_MV, "noise_mv": NOISE_MV, "offset_sigma_mv": SLICER_SIGMA_MV,
-        "clock_temp_per_c": CLOCK_TEMP_PER_C, "clock_code": code, "rails_v": list(rails),
+        "clk_path0_ps": nominal[0] * 1e12, "clock_temp_pct_per_c": temp_pct,
+        "clock_temp_run": {"setting": TEMP_SETTING, "own_c": corner.temp, "own_ps": nominal[1] * 1e12,
+                           "other_c": hot_or_cold, "other_ps": temp_ps},
+        "clock_code": code, "rails_v": list(rails),
         "trim_added_ps": clock["trim_added_ps"],
         "probe": {"segment_code": code, "ld_clk_edges": [float(edge) for edge in edges], "start_word": start_word,
                   "latency_s": clock["latency_s"], "buffer_delay_s": clock["buffer_delay_s"]},
@@ -494,14 +554,19 @@ def shares_index(shares, code):
     return next(index for index, share in enumerate(shares) if code in share)
 
 
-def clock_path(clock, slopes, own):
-    """The model's clock figures: rclk placed against the data eye as in the transistors, at setting 0."""
+def clock_path(clock, slopes, own, path0_ps=None):
+    """The model's clock figures: rclk placed against the data eye as in the transistors, at setting 0. The
+    placement is known modulo a UI from the eye, and goes in the third or fourth UI, whichever puts rclk in
+    the same half of the clock period after the clock pad's crossing as the whole delay path0_ps does, so a
+    clock sampler on the pad sees a crossing of the same direction as in the transistors."""
     delay = clock["offset_even_ui"] * UI_PS + own["data_pad_ps"] - own["clock_pad_ps"]
     spread = model_params.wrap((clock["offset_odd_ui"] - clock["offset_even_ui"]) * UI_PS, UI_PS)
     if not 0 < clock["clk_step_ps"] < 100:
         raise CharacteriseError(f"trim step {clock['clk_step_ps']:.3g} ps a setting")
-    return {"clk_delay0_ps": delay % UI_PS + 2 * UI_PS, "clk_step_ps": clock["clk_step_ps"], "clk_spread_ps": spread,
-            **slopes}
+    placed = delay % UI_PS + 2 * UI_PS
+    if path0_ps is not None and abs(model_params.wrap(placed - path0_ps, 2 * UI_PS)) > UI_PS / 2:
+        placed += UI_PS
+    return {"clk_delay0_ps": placed, "clk_step_ps": clock["clk_step_ps"], "clk_spread_ps": spread, **slopes}
 
 
 # WRITING
@@ -517,15 +582,22 @@ def write_params(sets, path, sources=(), command="python3 -m bigslope.characteri
 
 PRINTED = ("stages", "segment_code", "det_stage_ps", "det_hold_ps", "ser_latency_ps", "slicer_offset_mv",
            "trim_code", "trim_lsb_mv", "trim_lower_mv", "trim_raise_mv", "decision_delay_ps", "clk_to_q_ps",
-           "vref_mv", "clk_delay0_ps", "clk_step_ps", "clk_spread_ps", "rail_ps_per_mv", "step_ps_per_mv",
-           "jitter_ps")
+           "vref_mv", "edge_offset_mv", "clk_delay0_ps", "clk_step_ps", "clk_spread_ps", "rail_ps_per_mv", "step_ps_per_mv",
+           "clk_path0_ps", "clock_temp_pct_per_c", "jitter_ps")
 
 
 def printed(params):
     lines = [f"{name} = {params[name]:.6g}" for name in PRINTED]
+    run = params["clock_temp_run"]
+    for end in ("own", "other"):
+        label = f"{run[end + '_c']:g}".replace("-", "m")
+        lines.append(f"clock_delay{run['setting']}_ps_{label}c = {run[end + '_ps']:.6g}")
     for bank in (PAD_SIDE, REFERENCE_SIDE):
         for code in params["trim_measured"][bank]:
             lines.append(f"trim_{bank}_mv_code{code} = {params['trim_table'][bank][code]:.4g}")
+    for bank in (PAD_SIDE, REFERENCE_SIDE):
+        for code in params["edge_trim_measured"][bank]:
+            lines.append(f"edge_trim_{bank}_mv_code{code} = {params['edge_trim_table'][bank][code]:.4g}")
     lines += [f"step_code{index} = {code}" for index, code in enumerate(params["step_codes"])]
     return lines
 

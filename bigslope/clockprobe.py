@@ -20,6 +20,9 @@ PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/ser8to1.sp", "ci
 # Pins beside the simulated victim, and slicers on the simulated pins
 PINS = 8
 SLICERS = 2 * PINS
+# The clock samplers, an even and an odd clksampler on the clock pad, with their own rxcap on both clocks. Their pins
+# take the slicer's charge within 0.5 percent (bench pins, typical), so they stand in by the slicer's figures.
+CLOCK_SAMPLERS = 2
 
 # Pin capacitance of the parts that the fast deck leaves out (typical corner, charge over swing). The RX clock
 # pins are gate loads that take less charge below mid-rail than above, so they stand in by the charge of a
@@ -153,6 +156,7 @@ def rails_and_clocks():
         "vm_slc vdd_rx vdd_slc 0",
         "vm_cap vdd_rx vdd_cap 0",
         "vm_crx vdd_rx vdd_crx 0",
+        "vm_csmp vdd_rx vdd_csmp 0",
         "",
         "* BENCH CLOCKS AND RESET",
         "vclki clki_src 0 pulse(0 {vdd} 1n 40p 40p 460p 1n)",
@@ -223,7 +227,7 @@ def timing_body():
     return "\n".join(lines)
 
 
-def probe_body(plan, code, trim, setting):
+def probe_body(plan, code, trim, setting, edge_trims=(0, 0)):
     """The victim, the clock pin, the channel and clkrx at one rx_skew setting, with aggressor 0 stepping once
     through a kit buffer and aggressor 2 quiet. It gives the data eye against the clock and the serialiser's
     latency.
@@ -248,14 +252,14 @@ def probe_body(plan, code, trim, setting):
         f"xdrva0 a0dout txhi {seg_nets} near0 vdd_tx vddq_tx vss_tx txout",
         f"xdrva1 txlo txhi {seg_nets} near2 vdd_tx vddq_tx vss_tx txout",
     ]
-    lines += clock_pin_and_channel(seg_nets) + receiver(trim, setting, False)
+    lines += clock_pin_and_channel(seg_nets) + receiver(trim, setting, False, edge_trims)
     return "\n".join(lines)
 
 
 def clock_body(code, setting, loads):
     """The clock pin, the channel with its three data lines held low, and clkrx at one rx_skew setting, with every
-    slicer, capture stage and deserialiser flop by its pin charge. It gives the delay that the trim adds from cfar
-    to rclk and rclkb.
+    slicer, capture stage and deserialiser flop by its pin charge, the clock samplers' among them. It gives the
+    delay that the trim adds from cfar to rclk and rclkb.
     """
     seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
     lines = rails_and_clocks() + [
@@ -276,14 +280,15 @@ def clock_body(code, setting, loads):
         "xvrefrx vddq_rx vref_rx vss_rx vrefgen",
         f"xclkrx cfar vref_rx rxhi {skew_lines(setting)} rclk rclkb vdd_crx vss_rx clkrx",
         *CLKRX_START,
-        "* every slicer and capture stage by its pin charge in bench pins",
+        "* every slicer and capture stage by its pin charge in bench pins, the clock samplers' on cfar",
         *[f"cslpad{pin} {far} vss_rx {2 * SLICER_PAD_PIN:.4g}" for pin, far in enumerate(("far0", "far1", "far2"))],
-        f"cslclk rclk vss_rx {PINS * (SLICER_CLK_PIN + CAPTURE_CLK_PIN):.4g}",
-        f"cslclkb rclkb vss_rx {PINS * (SLICER_CLK_PIN + CAPTURE_CLKB_PIN):.4g}",
-        f"cslvref vref_rx vss_rx {SLICERS * SLICER_VREF_PIN:.4g}",
-        "* the deserialiser's two first flops by their clock pin's charge up to mid-rail (bench clockpath's flop has",
-        "* the same clock input)",
-        f"cflops rclk vss_rx {2 * loads['flop_farad']:.5g}",
+        f"csmppad cfar vss_rx {CLOCK_SAMPLERS * SLICER_PAD_PIN:.4g}",
+        f"cslclk rclk vss_rx {(PINS + 1) * (SLICER_CLK_PIN + CAPTURE_CLK_PIN):.4g}",
+        f"cslclkb rclkb vss_rx {(PINS + 1) * (SLICER_CLK_PIN + CAPTURE_CLKB_PIN):.4g}",
+        f"cslvref vref_rx vss_rx {(SLICERS + CLOCK_SAMPLERS) * SLICER_VREF_PIN:.4g}",
+        "* the deserialiser's first flops of the victim and of the clock samplers, by their clock pin's charge up to",
+        "* mid-rail (bench clockpath's flop has the same clock input)",
+        f"cflops rclk vss_rx {(2 + CLOCK_SAMPLERS) * loads['flop_farad']:.5g}",
     ]
     return "\n".join(lines)
 

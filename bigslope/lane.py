@@ -32,15 +32,32 @@ def fail(message):
 
 # CODES FROM THE LOGIC
 
-CODE_KEYS = ("segment_code", "stages", "trim_even", "trim_odd", "rx_skew", "range_low", "range_high", "params")
+CODE_KEYS = ("segment_code", "stages", "trim_even", "trim_odd", "edge_trim_even", "edge_trim_odd", "rx_skew",
+             "range_low", "range_high", "params")
+EDGE_TRIM_KEYS = ("edge_trim_even", "edge_trim_odd")
 
 
-def logic_codes(corner, folder):
-    """The segment code, both victim slicers' trims and rx_skew that the logic found in its training run on the
-    model at this corner, with the parameter set of that run."""
+def logic_codes(corner, folder, edge_trims=None):
+    """The segment code, both victim slicers' and both clock samplers' trims and rx_skew that the logic found in
+    its training run on the model at this corner, with the parameter set of that run. edge_trims stands in for
+    the clock samplers' trims of a logic that gives none."""
     from . import model
 
-    return check_codes(model.train(corner, folder))
+    return check_codes(given_edge_trims(model.train(corner, folder), edge_trims))
+
+
+def given_edge_trims(codes, edge_trims):
+    """The logic's codes with the clock samplers' trims from edge_trims (even, odd) added. They are refused where
+    the logic gives its own, so they never hide the logic's result."""
+    if edge_trims is None or not isinstance(codes, dict):
+        return codes
+    found = [key for key in EDGE_TRIM_KEYS if key in codes]
+    if found:
+        raise spice.SimulationError(f"the logic gives {', '.join(found)} itself, so no clock sampler trims may be "
+                                    "given")
+    if len(edge_trims) != 2:
+        raise spice.SimulationError(f"two clock sampler trims are needed, got {edge_trims!r}")
+    return {**codes, **dict(zip(EDGE_TRIM_KEYS, edge_trims))}
 
 
 def check_model(codes, setting):
@@ -59,7 +76,7 @@ def check_codes(codes):
     if missing:
         raise spice.SimulationError(f"training returned no {', '.join(missing)}")
     for key, low, top in (("segment_code", 1, 15), ("stages", 0, 16), ("trim_even", -31, 31), ("trim_odd", -31, 31),
-                          ("rx_skew", 0, TOP_SETTING)):
+                          ("edge_trim_even", -31, 31), ("edge_trim_odd", -31, 31), ("rx_skew", 0, TOP_SETTING)):
         value = codes[key]
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= top:
             raise spice.SimulationError(f"training returned {key} = {value!r}, not a whole number {low} to {top}")
@@ -84,10 +101,12 @@ def trim_lines(trims):
     return [" ".join("rxhi" if bit else "rxlo" for bit in bits_of(int(code), 6)) for code in pair]
 
 
-def receiver(trims, setting, real_slicers):
-    """The victim's slicers and capture stage, clkrx, and the other pins' slicers and capture stages. Every even
-    slicer takes the first trim code and every odd one the second."""
+def receiver(trims, setting, real_slicers, edge_trims=(0, 0)):
+    """The victim's slicers and capture stage, the clock samplers and theirs, clkrx, and the other pins' slicers
+    and capture stages. Every even data slicer takes the first trim code and every odd one the second, and the
+    clock samplers take the codes of edge_trims in the same order."""
     even_nets, odd_nets = trim_lines(trims)
+    edge_even_nets, edge_odd_nets = trim_lines(edge_trims)
     lines = [
         "",
         "* RX",
@@ -100,6 +119,13 @@ def receiver(trims, setting, real_slicers):
         "* the deserialiser's first flops",
         "xnde nde rclk qe_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
         "xndo ndo rclk qo_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
+        "",
+        "* CLOCK SAMPLERS",
+        f"xsce cfar vref_rx rxlo rclk {edge_even_nets} qce vdd_csmp vss_rx clksampler",
+        f"xsco cfar vref_rx rxlo rclkb {edge_odd_nets} qco vdd_csmp vss_rx clksampler",
+        "xcapc qce qco rclk rclkb qce_cap qco_cap vdd_csmp vss_rx rxcap",
+        "xnce nce rclk qce_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
+        "xnco nco rclk qco_cap rxhi vdd_rx vss_rx sg13g2_dfrbpq_1",
     ]
     if real_slicers:
         for pin, far in ((0, "far0"), (2, "far2")):
@@ -127,7 +153,7 @@ def receiver(trims, setting, real_slicers):
     return lines
 
 
-def lane_body(plan, code, trims, setting, timing, real_serialisers=False, real_slicers=False):
+def lane_body(plan, code, trims, setting, timing, real_serialisers=False, real_slicers=False, edge_trims=(0, 0)):
     seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
     d = lambda prefix: " ".join(f"{prefix}d{index}" for index in range(WORD_BITS))
     lines = rails_and_clocks() + tx_clocks(real_serialisers)
@@ -144,12 +170,12 @@ def lane_body(plan, code, trims, setting, timing, real_serialisers=False, real_s
         else:
             lines += serial_source(prefix, bits[:plan.bits + WORD_BITS], plan, timing)
         lines.append(f"xdrv{prefix} {prefix}dout txhi {seg_nets} {near} vdd_tx vddq_tx vss_tx txout")
-    lines += clock_pin_and_channel(seg_nets) + receiver(trims, setting, real_slicers)
+    lines += clock_pin_and_channel(seg_nets) + receiver(trims, setting, real_slicers, edge_trims)
     return "\n".join(lines)
 
 
 PROBES = ["v(far1)", "v(rclk)", "v(rclkb)", "v(qe_cap)", "v(qo_cap)", "v(ld_clk)", "v(near1)", "v(cfar)",
-          "v(vref_rx)", "v(vdd_tx)", "v(vddq_tx)", "v(vdd_rx)", "v(clkd)", "v(clkq)"]
+          "v(vref_rx)", "v(vdd_tx)", "v(vddq_tx)", "v(vdd_rx)", "v(clkd)", "v(clkq)", "v(qce_cap)", "v(qco_cap)"]
 GROUPS = {
     "serialiser": (["vm_ser"], "vdd_tx"),
     "predriver": (["vm_pre"], "vdd_tx"),
@@ -160,10 +186,11 @@ GROUPS = {
     "clock_pin": (["vm_cpin"], "vdd_tx"),
     "clock_pin_q": (["vm_cpinq"], "vddq_tx"),
     "clkrx": (["vm_crx"], "vdd_rx"),
+    "clock_samplers": (["vm_csmp"], "vdd_rx"),
 }
 # Share of each group in one data bit: blocks that serve the eight pins count an eighth
 SHARE = {"serialiser": 1, "predriver": 1, "driver": 1, "slicers": 1, "capture": 1, "local_clocks": 1 / 8,
-         "clock_pin": 1 / 8, "clock_pin_q": 1 / 8, "clkrx": 1 / 8}
+         "clock_pin": 1 / 8, "clock_pin_q": 1 / 8, "clkrx": 1 / 8, "clock_samplers": 1 / 8}
 
 
 def probe_vectors():
@@ -187,12 +214,13 @@ def run_all(jobs):
 
 # STAND-IN TIMING AND NEIGHBOURS
 
-def stand_in_timing(corner, edges, start_word, code, trims, folder, parents, settings):
+def stand_in_timing(corner, edges, start_word, code, trims, folder, parents, settings, edge_trims=(0, 0)):
     """The serialiser's latency and a kit buffer's delay, which time the aggressors' serial streams, from the
     probe deck of the victim at setting 0."""
     plan = Plan(RUN_PHASES[0], edges, start_word, bits=PROBE_BITS, tail=PROBE_TAIL)
     text = spice.deck("lane serialiser timing at rx_skew 0", corner, parents,
-                      probe_body(plan, code, trims, 0) + control(plan.stop, "probe.txt", PROBE_RUN_PROBES, settings))
+                      probe_body(plan, code, trims, 0, edge_trims)
+                      + control(plan.stop, "probe.txt", PROBE_RUN_PROBES, settings))
     run_pool([("probe", text, folder)], 1)
     time_axis, columns = spice.read_wrdata(folder / "probe.txt", len(PROBE_RUN_PROBES))
     return probe_timing(corner.vdd, plan, time_axis, dict(zip(PROBE_RUN_PROBES, columns)))
@@ -244,14 +272,57 @@ def neighbour_bits(plan, kind):
 
 # ANALYSIS
 
-def captured(time_axis, wave, threshold):
-    """Decisions as the capture stage holds them, each placed at the time its slicer fired."""
-    even_edges, even_bits = measure.decisions(time_axis, wave["v(qe_cap)"], time_axis, wave["v(rclk)"], threshold,
+def captured_pair(time_axis, wave, threshold, even="v(qe_cap)", odd="v(qo_cap)"):
+    """The (times, bits) decisions of a slicer pair's even and odd slicers as their capture stage holds them, each
+    placed at the time its slicer fired."""
+    even_edges, even_bits = measure.decisions(time_axis, wave[even], time_axis, wave["v(rclk)"], threshold,
                                               CAPTURE_READ)
-    odd_edges, odd_bits = measure.decisions(time_axis, wave["v(qo_cap)"], time_axis, wave["v(rclk)"], threshold,
+    odd_edges, odd_bits = measure.decisions(time_axis, wave[odd], time_axis, wave["v(rclk)"], threshold,
                                             CAPTURE_READ)
     # the even flop holds the decision of the rclk edge before; the odd decision waits a latch phase more
-    return measure.merge_slicers((even_edges - 2 * UI, even_bits), (odd_edges - 3 * UI, odd_bits))
+    return (even_edges - 2 * UI, even_bits), (odd_edges - 3 * UI, odd_bits)
+
+
+def captured(time_axis, wave, threshold):
+    """The victim's decisions in time order."""
+    return measure.merge_slicers(*captured_pair(time_axis, wave, threshold))
+
+
+def late_votes(time_axis, wave, threshold, vref, window):
+    """Each clock sampler's decisions in the window, counted as the logic's tracking counts them. A decision is
+    late when it equals the level that follows the clock pad's crossing of vref nearest its sampling edge.
+    Returns, for the even and the odd sampler, the decisions, the late ones and those taken on a rising
+    crossing."""
+    rising = measure.crossings(time_axis, wave["v(cfar)"], vref, rising=True)
+    falling = measure.crossings(time_axis, wave["v(cfar)"], vref, rising=False)
+    pairs = captured_pair(time_axis, wave, threshold, "v(qce_cap)", "v(qco_cap)")
+    votes = {}
+    for name, clock, (times, bits) in zip(("even", "odd"), ("v(rclk)", "v(rclkb)"), pairs):
+        edges = measure.crossings(time_axis, wave[clock], threshold, rising=True)
+        keep = (times >= window[0]) & (times <= window[1])
+        if not keep.any():
+            raise measure.MeasurementError(f"the {name} clock sampler made no decision in the window")
+        late = on_rising = 0
+        for fired, bit in zip(times[keep], np.array(bits)[keep]):
+            edge = edges[np.argmin(np.abs(edges - fired))]
+            if abs(edge - fired) > UI / 2:
+                raise measure.MeasurementError(f"no {clock} edge near the {name} clock sampler's decision at "
+                                               f"{fired * 1e9:.3f} ns")
+            after_rise = np.min(np.abs(rising - edge)) < np.min(np.abs(falling - edge))
+            late += int(bit == int(after_rise))
+            on_rising += int(after_rise)
+        votes[name] = {"decisions": int(keep.sum()), "late": late, "on_rising": on_rising}
+    return votes
+
+
+def group_energy(time_axis, wave, window):
+    """Energy of each supply group in pJ a data bit over the window of PERIOD bits, at its share."""
+    energy = {}
+    for group, (sources, rail) in GROUPS.items():
+        picojoules = sum(measure.energy(time_axis, wave[f"i({source})"], wave[f"v({rail})"], window[0], window[1],
+                                        PERIOD, source_branch=False) for source in sources)
+        energy[group] = picojoules * SHARE[group]
+    return energy
 
 
 def analyse(corner, plan, folder):
@@ -289,17 +360,26 @@ def analyse(corner, plan, folder):
     split_skew = float(np.mean([pin_clock[np.argmin(np.abs(pin_clock - edge - UI / 2))] - edge - UI / 2
                                 for edge in data_clock]))
 
-    energy = {}
-    for group, (sources, rail) in GROUPS.items():
-        joules = sum(measure.energy(time_axis, wave[f"i({source})"], wave[f"v({rail})"], window[0], window[1],
-                                    PERIOD, source_branch=False) for source in sources)
-        energy[group] = joules * SHARE[group]
+    energy = group_energy(time_axis, wave, window)
+    votes = late_votes(time_axis, wave, threshold, vref, window)
     return {"errors": result["errors"], "compared": result["compared"], "latency": result["latency"],
             "rise_ps": edges["rise_ps"], "fall_ps": edges["fall_ps"], "eye_height_mv": opening["height"] * 1e3,
             "eye_width_ui": opening["width_ui"], "offset_even_ui": offsets["even"], "offset_odd_ui": offsets["odd"],
             "even_odd_spread_ps": measure.worst(spreads) * 1e12, "energy": energy, "vref": vref,
-            "split_skew_ps": split_skew * 1e12, "window": window,
+            "split_skew_ps": split_skew * 1e12, "window": window, "late_votes": votes,
             "eye_centre_time": opening["centre_time"], "folder": str(folder)}
+
+
+def late_shares(votes):
+    """Each clock sampler's share of late votes and of decisions on a rising crossing over the runs' late_votes."""
+    figures = {}
+    for name in ("even", "odd"):
+        decisions = sum(run[name]["decisions"] for run in votes)
+        if decisions == 0:
+            raise measure.MeasurementError(f"the {name} clock sampler made no decision in any run")
+        figures[f"edge_late_share_{name}"] = sum(run[name]["late"] for run in votes) / decisions
+        figures[f"edge_on_rising_share_{name}"] = sum(run[name]["on_rising"] for run in votes) / decisions
+    return figures
 
 
 # MODEL AGAINST THE TRANSISTORS
@@ -352,6 +432,8 @@ def main():
     parser.add_argument("--setting", type=int, choices=range(SETTINGS), metavar=f"0..{TOP_SETTING}",
                         help="hold rx_skew at this setting rather than the logic's, to compare two decks at one "
                              "setting")
+    parser.add_argument("--edge-trims", type=int, nargs=2, metavar=("EVEN", "ODD"),
+                        help="the clock samplers' signed trims, only for a logic that gives none")
     arguments = parser.parse_args()
     settings = REFERENCE_STEP if arguments.reference else FAST_STEP
     real_slicers = arguments.reference or arguments.real_slicers
@@ -361,9 +443,10 @@ def main():
         corner = spice.Corner()
         folder = corner.folder
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        codes = logic_codes(corner, folder / "training")
+        codes = logic_codes(corner, folder / "training", arguments.edge_trims)
         code = codes["segment_code"]
         trims = (trim_code(codes["trim_even"]), trim_code(codes["trim_odd"]))
+        edge_trims = (trim_code(codes["edge_trim_even"]), trim_code(codes["edge_trim_odd"]))
         setting = codes["rx_skew"] if arguments.setting is None else arguments.setting
         check_model(codes, setting)
         training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -377,7 +460,8 @@ def main():
         if shared is None:
             edges = own_edges
             start_word = next(index for index, edge in enumerate(edges) if edge > 9e-9)
-            timing = stand_in_timing(corner, edges, start_word, code, trims, folder / "probe", parents, FAST_STEP)
+            timing = stand_in_timing(corner, edges, start_word, code, trims, folder / "probe", parents, FAST_STEP,
+                                     edge_trims)
         else:
             edges, start_word, timing = shared
         print(f"stand-in timing: {'own probe' if shared is None else 'the training probe'} at segment code {code}")
@@ -388,7 +472,7 @@ def main():
             plan = Plan(phase, edges, start_word)
             plan.aggressors = neighbour_bits(plan, arguments.neighbours)
             run_folder = folder / f"run{phase}"
-            body = lane_body(plan, code, trims, setting, timing, real_serialisers, real_slicers)
+            body = lane_body(plan, code, trims, setting, timing, real_serialisers, real_slicers, edge_trims)
             text = spice.deck(f"lane from PRBS7 phase {phase}", corner, parents,
                               body + control(plan.stop, "probes.txt", probe_vectors(), settings))
             plans.append((plan, run_folder))
@@ -397,6 +481,7 @@ def main():
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         results = [analyse(corner, plan, run_folder) for plan, run_folder in plans]
         model = model_comparison(codes, setting, plans, results, corner.vddq)
+        shares = late_shares([result["late_votes"] for result in results])
     except (spice.SimulationError, measure.MeasurementError, model_eye.ModelEyeError, FileNotFoundError,
             ValueError, KeyError) as error:
         fail(str(error))
@@ -405,7 +490,8 @@ def main():
 
     simulated = sum(plan.stop for plan, _ in plans) / UI
     figures = {
-        "segment_code": code, "trim_even": codes["trim_even"], "trim_odd": codes["trim_odd"], "skew_setting": setting,
+        "segment_code": code, "trim_even": codes["trim_even"], "trim_odd": codes["trim_odd"],
+        "edge_trim_even": codes["edge_trim_even"], "edge_trim_odd": codes["edge_trim_odd"], "skew_setting": setting,
         "skew_logic_setting": codes["rx_skew"],
         "bit_errors": sum(result["errors"] for result in results),
         "bits_compared": sum(result["compared"] for result in results),
@@ -423,6 +509,7 @@ def main():
     for key in ("range_low", "range_high"):
         if codes[key] is not None:
             figures[f"skew_{key}"] = codes[key]
+    figures.update(shares)
     figures.update(model)
     rise = float(np.median([result["rise_ps"] for result in results]))
     fall = float(np.median([result["fall_ps"] for result in results]))

@@ -62,6 +62,9 @@ CASES = [
     Case("die_reset", long=True, plusargs=("+case=die_reset",)),
     Case("stall_asleep", long=True, plusargs=("+case=stall_asleep",)),
     Case("narrow_eye", long=True, plusargs=("+case=narrow_eye",)),
+    Case("rail_drift", long=True, plusargs=("+case=rail_drift",)),
+    Case("temp_drift", long=True, plusargs=("+case=temp_drift",)),
+    Case("drift_worst", long=True, plusargs=("+case=drift_worst",)),
 ]
 
 CASE_LINE = re.compile(r"^case (\S+) (PASS|FAIL) failures=(\d+) bits=(\d+) : (.*)$")
@@ -94,6 +97,8 @@ RETRY_US = 20.0
 RETRY_SLACK_US = 0.1
 SKEW_TOP = 95
 RECOVERY_CASES = ("clock_stall", "die_reset", "stall_asleep", "narrow_eye", "sleep_wake", "one_asleep", "rail_step")
+DRIFT_CASES = ("rail_drift", "temp_drift", "drift_worst", "drift")   # drift runs in bench model
+SAMPLING_LIMIT_UI = 0.15          # the specification's sampling offset from the eye centre
 
 
 class FieldError(ValueError):
@@ -229,12 +234,55 @@ def _rescan(pairs, die):
         raise FieldError(f"{where} moved {shift} against {predicted:.2f} predicted")
     if window != expected:
         raise FieldError(f"{where} rescan window {window} is not the expected {expected}")
+    kept = _count(pairs, "kept", where)
+    if not expected[0] <= kept <= expected[1]:
+        raise FieldError(f"{where} kept setting {kept} outside its window {expected}")
     if (found[0] <= window[0] and window[0] != 0) or (found[1] >= window[1] and window[1] != SKEW_TOP):
         raise FieldError(f"{where} rescan range {found} reaches an end of its window {window}")
 
 
+def sampling_worst(pairs, die):
+    """The worst sampling instant of either slicer phase of a die, in UI from the eye centre, checked against
+    the specification's limit."""
+    where = f"die {die}"
+    if _count(pairs, "samples", where) == 0:
+        raise FieldError(f"{where} watched no sampling instant")
+    worst = 0.0
+    for name in ("worst_even_ui", "worst_odd_ui"):
+        value = _number(pairs, name, where)
+        if abs(value) > SAMPLING_LIMIT_UI:
+            raise FieldError(f"{where} {name}={value:+.3f} beyond {SAMPLING_LIMIT_UI} UI")
+        if abs(value) > abs(worst):
+            worst = value
+    return worst
+
+
+def check_drift(reason):
+    """A drift case's line: no word lost, no retrain, die B's tracking calibrated and stepping, and both dies'
+    sampling instants within the limit. Returns the worst instant of each die."""
+    _, pairs = split_fields(reason)
+    worst = {}
+    for die in "AB":
+        figures = pairs[die]
+        where = f"die {die}"
+        for name, value in (("skipped", 0), ("retrains", 0), ("unsure_words", 0), ("fails", 0), ("faulty", 0),
+                            ("calibrated", 1)):
+            if _count(figures, name, where) != value:
+                raise FieldError(f"{where} {name}={figures[name]} in a drift, not {value}")
+        _count(figures, "steps", where)
+        worst[die] = sampling_worst(figures, die)
+    if _count(pairs["B"], "steps", "die B") == 0:
+        raise FieldError("die B's tracking took no step")
+    if _count(pairs["B"], "limit", "die B") != 0:
+        raise FieldError("die B's tracking reached an end of rx_skew")
+    return worst
+
+
 def check_fields(name, reason):
-    """Raises FieldError where a recovery case's line lacks a figure or breaks a rule."""
+    """Raises FieldError where a recovery or drift case's line lacks a figure or breaks a rule."""
+    if name in DRIFT_CASES:
+        check_drift(reason)
+        return
     if name not in RECOVERY_CASES:
         return
     head, pairs = split_fields(reason)
@@ -529,6 +577,12 @@ def report_bench(results, full, programs=None, simulator="verilator"):
     for result in results:
         verdict = "PASS" if result.passed else "FAIL"
         print(f"case {result.name}: {verdict}, {result.reason}")
+    drift_worst = 0.0
+    for result in results:
+        if result.name in DRIFT_CASES and result.passed:
+            worst = check_drift(result.reason)
+            print(f"sampling {result.name}: worst {worst['B']:+.4f} UI (die B), {worst['A']:+.4f} UI (die A)")
+            drift_worst = max(drift_worst, *(abs(value) for value in worst.values()))
     for variant, program in sorted((programs or {}).items()):
         print(f"time compile {variant}: {program.cpu_seconds:.1f} CPU s, {program.wall_seconds:.1f} s wall")
     for result in results:
@@ -543,6 +597,8 @@ def report_bench(results, full, programs=None, simulator="verilator"):
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     if full or overrange is not None:
         print(f"overrange_flagged = {1 if overrange is not None and overrange.passed else 0}")
+    if any(result.name in DRIFT_CASES and result.passed for result in results):
+        print(f"drift_sampling_worst_ui = {drift_worst:.4f}")
     print(f"bits_checked = {bits}")
     print(f"failures = {failures}")
 

@@ -38,7 +38,8 @@ CONFIDENCE = 0.95
 MAX_JOBS = 2
 
 REGISTERS_LINE = re.compile(r"^registers die=([AB]) status=([0-9a-f]{8}) code=([0-9a-f]{8}) skew=([0-9a-f]{8}) "
-                            r"trim=([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8})$")
+                            r"trim=([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8}),([0-9a-f]{8}) track=([0-9a-f]{8}) "
+                            r"edge_trim=(-?\d+),(-?\d+)$")
 LANES_LINE = re.compile(r"^lanes die=([AB]) ready=([01]) bit_errors=(\d+) pin_errors=(\d+(?:,\d+){7})$")
 SLICER_SCAN_LINE = re.compile(r"^slicer_scan at=\S*\bdie_([ab])\.\S* setting=(\d+) even=(\d+) odd=(\d+)$")
 ALIGN_LINE = re.compile(r"^align at=\S*\bdie_([ab])\.\S* slips=(\d+(?:,\d+){7}) word_delays=(\d+(?:,\d+){7})$")
@@ -100,6 +101,7 @@ def corner_value(text, name, index):
 class Readout:
     result: logic.Result
     registers: dict = field(default_factory=dict)   # die: (status, code, skew, [trim words])
+    tracks: dict = field(default_factory=dict)      # die: (TRACK word, (even, odd) clock sampler trims)
     lanes: dict = field(default_factory=dict)       # die: (ready, bit errors, [word errors a pin])
     slicers: dict = field(default_factory=dict)     # RX die: {setting: (even errors, odd errors)}
     aligns: dict = field(default_factory=dict)      # RX die: [(slips, word delays) at each ALIGN]
@@ -115,8 +117,12 @@ def parse_output(name, output, returncode):
             match = REGISTERS_LINE.match(line)
             if match is None:
                 raise ModelError(f"case {name}: unparsed register line: {line[:200]}")
-            words = [int(match[k], 16) for k in range(2, 9)]
-            readout.registers[match[1]] = (words[0], words[1], words[2], words[3:])
+            words = [int(match[k], 16) for k in range(2, 10)]
+            edges = (int(match[10]), int(match[11]))
+            if any(abs(value) > 31 for value in edges):
+                raise ModelError(f"case {name}: clock sampler trim out of range: {line[:200]}")
+            readout.registers[match[1]] = (words[0], words[1], words[2], words[3:7])
+            readout.tracks[match[1]] = (words[7], edges)
         elif line.startswith("lanes "):
             match = LANES_LINE.match(line)
             if match is None:
@@ -296,6 +302,7 @@ CASES = {
     "rail_step": Case("rail_step", plusargs=("+case=rail_step",)),
     "scan_cold": Case("scan_cold", variant="cold", plusargs=("+case=scan_cold",)),
     "skew_dies": Case("skew_dies", variant="skew", plusargs=("+case=from_reset", "+watch_rx")),
+    "drift": Case("drift", long=True, plusargs=("+case=drift",)),
 }
 
 
@@ -347,12 +354,16 @@ def train(corner, folder, params=None):
     _, code, _, _ = readout.registers["A"]
     _, _, skew, words = readout.registers["B"]
     setting, low, high, _ = result.chosen["B"]
-    if skew & 0x7F != setting:
-        raise ModelError(f"SKEW reads {skew & 0x7F} against the chosen setting {setting}")
+    # The tracking may have stepped from the chosen setting by the time the registers are read.
+    if not low <= skew & 0x7F <= high:
+        raise ModelError(f"SKEW reads {skew & 0x7F}, outside the passing range {low} to {high} of setting {setting}")
+    track, (edge_even, edge_odd) = readout.tracks["B"]
+    if not track & 1 or track & 2:
+        raise ModelError(f"die B's clock samplers are not calibrated (TRACK reads {track:08x})")
     slicer_trims = trims(words)
     return {"segment_code": code & 0xF, "stages": (code >> 8) & 0x1F, "trim_even": slicer_trims[0],
-            "trim_odd": slicer_trims[1], "rx_skew": setting, "range_low": low, "range_high": high,
-            "params": params}
+            "trim_odd": slicer_trims[1], "edge_trim_even": edge_even, "edge_trim_odd": edge_odd,
+            "rx_skew": setting, "range_low": low, "range_high": high, "params": params}
 
 
 @dataclass
@@ -458,6 +469,15 @@ def judge_skew_dies(bench, readout, lines):
             readout.result.reason = f"not judged: {error}"
 
 
+def drift_worst(readout):
+    """The drift case's worst sampling instant of either die, in UI from the eye centre (the model's watch)."""
+    try:
+        worst = logic.check_drift(readout.result.reason)
+    except logic.FieldError as error:
+        raise ModelError(f"drift: {error}") from None
+    return max(abs(value) for value in worst.values())
+
+
 def figure(lines, name, value, problems):
     try:
         number = value()
@@ -492,6 +512,8 @@ def report(bench, params_text, lines=None):
         lines.append(f"case skew_dies: not run at {bench.corner}, only at {', '.join(SKEW_DIES_CORNERS)}")
     failed = [name for name, readout in readouts.items() if not readout.result.passed]
     lines.append(f"failed cases: {', '.join(failed) if failed else 'none'}")
+    if "drift" in readouts and readouts["drift"].result.passed:
+        figure(lines, "drift_sampling_worst_ui", lambda: drift_worst(readouts["drift"]), problems)
 
     # PER DIE
     for die in "AB":

@@ -39,7 +39,9 @@ DETECTOR_START_TO_STROBE_PS = 2200.0
 # ASSUMPTIONS
 NOISE_MV = 3.0                 # rms at the slicer input
 RX_RAIL_NOISE_MV = 3.0         # rms on the RX 1.2 V rail, turned into clock jitter by the rail sensitivity
-CLOCK_TEMP_PER_C = 0.02 / 145  # clock path delay, from the crossing table of review E2
+# Clock path delay against temperature where no clock deck ran at a second temperature (bench clockpath's
+# route), from the crossing table of review E2
+CLOCK_TEMP_PCT_PER_C = 2.0 / 145
 # The larger of the two recorded mismatch runs of slicer_search: 9.6 mV from 10 samples at typical. The 20
 # samples at slow gave 5.9 mV, and no run exists at fast.
 SLICER_SIGMA_MV = 9.6
@@ -306,7 +308,7 @@ def clock_path(found, step_result, corner_vdd):
             "rail_ps_per_mv": -slope, "step_ps_per_mv": (step_b - step_a) / (rail_b - rail_a), "clock_code": code}
 
 
-BENCHES = ("detector", "ser8to1", "slicer_search", "slicer_timing", "channel_steps", "clockpath")
+BENCHES = ("detector", "ser8to1", "slicer_search", "clksampler_search", "slicer_timing", "channel_steps", "clockpath")
 
 
 def derive(figures, corners):
@@ -322,10 +324,14 @@ def derive(figures, corners):
         params.update(slicer(figures[("slicer_search", corner)], figures[("slicer_timing", corner)]))
         params.update(clock_path(figures[("clockpath", corner)], table, params["vdd"]))
         params["steps"] = table
+        params["clock_temp_pct_per_c"] = CLOCK_TEMP_PCT_PER_C
+        params["clk_path0_ps"] = params["clk_delay0_ps"]
+        params["clock_temp_assumed"] = True
         params["vref_mv"] = sum(each["vref_mv"] for each in table["per_code"].values()) / len(table["per_code"])
         middle = params["rail_ps_per_mv"] - params["step_ps_per_mv"] * SKEW_MIDDLE
         params["jitter_ps"] = abs(middle) * RX_RAIL_NOISE_MV
         params["trim_table"] = straight_trim(params)
+        params.update(clock_sampler(figures[("clksampler_search", corner)]))
         result[corner] = params
     return result
 
@@ -335,6 +341,16 @@ def straight_trim(params):
     lsb = params["trim_lsb_mv"]
     return {"lower": [min(code * lsb, params["trim_lower_mv"]) for code in range(TRIM_FULL_SCALE + 1)],
             "raise": [min(code * lsb, params["trim_raise_mv"]) for code in range(TRIM_FULL_SCALE + 1)]}
+
+
+def clock_sampler(search):
+    """The clock sampler's offset and a straight trim table from bench clksampler_search's first step and ranges."""
+    lsb = search["lsb_mv"]
+    lower, raise_ = search["range_lower_mv"], search["range_raise_mv"]
+    if not 0 < lsb < lower / 4 or not 0 < lsb < raise_ / 4:
+        raise ParamsError(f"{search.source}: trim LSB {lsb} mV against ranges {lower} and {raise_} mV")
+    table = straight_trim({"trim_lsb_mv": lsb, "trim_lower_mv": lower, "trim_raise_mv": raise_})
+    return {"edge_offset_mv": search["offset_mv"], "edge_trim_table": table}
 
 
 # WRITING
@@ -424,21 +440,36 @@ def nearest_code_function(sets):
     return lines
 
 
-def trim_function(sets):
+def trim_function(sets, function="trim_mv", key="trim_table"):
     """Threshold move of each bank and code, in mV and positive: bank 1 is the pad-side bank (trim5 high), which
     lowers the threshold, and bank 0 the reference-side bank, which raises it."""
-    lines = ["  function automatic real trim_mv(input int corner, input int bank, input int code);",
-             "    trim_mv = 0.0;", "    case ((corner * 2 + bank) * 32 + code)"]
+    lines = [f"  function automatic real {function}(input int corner, input int bank, input int code);",
+             f"    {function} = 0.0;", "    case ((corner * 2 + bank) * 32 + code)"]
     for corner in sorted(sets):
+        tables = sets[corner].get(key)
+        if not isinstance(tables, dict):
+            raise ParamsError(f"set {corner}: no {key}")
         for bank, name in ((0, "raise"), (1, "lower")):
-            table = sets[corner]["trim_table"][name]
-            if len(table) != TRIM_FULL_SCALE + 1 or table[0] != 0:
-                raise ParamsError(f"set {corner}: the {name} trim table must hold codes 0 to {TRIM_FULL_SCALE} "
+            table = tables.get(name)
+            if not isinstance(table, list) or len(table) != TRIM_FULL_SCALE + 1 or table[0] != 0:
+                raise ParamsError(f"set {corner}: the {name} bank of {key} must hold codes 0 to {TRIM_FULL_SCALE} "
                                   "from 0 mV")
-            lines += [f"      {(corner * 2 + bank) * 32 + code}: trim_mv = {number(value)};"
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in table):
+                raise ParamsError(f"set {corner}: the {name} bank of {key} holds a value that is not a move in mV")
+            lines += [f"      {(corner * 2 + bank) * 32 + code}: {function} = {number(value)};"
                       for code, value in enumerate(table) if code]
     lines += ["      default: ;", "    endcase", "  endfunction", ""]
     return lines
+
+
+def check_clock_temp(params, where):
+    """A set must carry the clock path's whole delay and its temperature coefficient."""
+    for key in ("clk_path0_ps", "clock_temp_pct_per_c"):
+        value = params.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParamsError(f"{where}: no {key}; its characterisation ran no clock deck at a second temperature")
+    if params["clk_path0_ps"] <= 0:
+        raise ParamsError(f"{where}: clock path delay {params['clk_path0_ps']:g} ps")
 
 
 def generator(command):
@@ -459,6 +490,8 @@ def render(sets, command, sources):
     for index, params in sets.items():
         if params["steps"]["grid_ps"] != grid or params["steps"]["samples"] != samples:
             raise ParamsError(f"step tables of set {index} are on another grid")
+    for index, params in sets.items():
+        check_clock_temp(params, f"set {index}")
     missing = [name for name, index in CORNER_INDEX.items() if index not in sets]
     lines = [
         f"// Generated by {generator(command)}; do not edit.",
@@ -469,7 +502,9 @@ def render(sets, command, sources):
         "// Assumptions, not measured:",
         f"//   noise_mv {NOISE_MV:g} mV rms at the slicer input",
         f"//   jitter_ps from {RX_RAIL_NOISE_MV:g} mV rms of RX rail noise times the rail sensitivity at setting {SKEW_MIDDLE}",
-        f"//   clock path delay {CLOCK_TEMP_PER_C * 100:.4g} percent a degree C (the crossing table of review E2)",
+        *(f"//   clock path delay {CLOCK_TEMP_PCT_PER_C:.4g} percent a degree C in set {index} (the crossing table of "
+          "review E2), scaling the placed delay" for index, params in sorted(sets.items())
+          if params.get("clock_temp_assumed")),
         f"//   slicer offset sigma {SLICER_SIGMA_MV:g} mV (10-sample mismatch run of slicer_search at typical, "
         "sixth review; 5.9 mV from 20 samples at slow)",
     ]
@@ -523,6 +558,13 @@ def render(sets, command, sources):
     lines += corner_function("decision_ps", sets, "decision_ps", "decision delay on the sliding clock")
     lines += corner_function("clk_to_q_ps", sets, "clk_to_q_ps", "clock to q, median")
 
+    lines += ["  // CLOCK SAMPLER"]
+    for index, params in sets.items():
+        if not isinstance(params.get("edge_offset_mv"), (int, float)) or not math.isfinite(params["edge_offset_mv"]):
+            raise ParamsError(f"set {index}: no edge_offset_mv")
+    lines += corner_function("edge_offset_mv", sets, "edge_offset_mv", "untrimmed offset")
+    lines += trim_function(sets, "edge_trim_mv", "edge_trim_table")
+
     lines += ["  // CLOCK PATH"]
     lines += corner_function("clk_delay0_ps", sets, "clk_delay0_ps",
                              "far clock pad to rx_clk at setting 0, modulo a UI, placed in the third UI")
@@ -531,7 +573,9 @@ def render(sets, command, sources):
     lines += corner_function("rail_ps_per_mv", sets, "rail_ps_per_mv",
                              "delay at setting 0 against the RX rail (less delay for a higher rail)")
     lines += corner_function("step_ps_per_mv", sets, "step_ps_per_mv", "trim step against the RX rail")
-    lines += ["  // assumption", f"  localparam real CLOCK_TEMP_PER_C = {CLOCK_TEMP_PER_C:.6g};", ""]
+    lines += corner_function("clk_path0_ps", sets, "clk_path0_ps", "far clock pad to rx_clk at setting 0, whole")
+    lines += corner_function("clock_temp_pct", sets, "clock_temp_pct_per_c",
+                             "clock path delay against temperature, percent a degree")
 
     lines += ["  // NOISE AND JITTER (assumptions)", f"  localparam real NOISE_MV = {number(NOISE_MV)};"]
     lines += corner_function("jitter_ps", sets, "jitter_ps",
@@ -561,6 +605,7 @@ def load_set(path, index):
         params["steps"]["codes"] = [int(code) for code in params["steps"]["codes"]]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ParamsError(f"{path}: no set {index} ({type(error).__name__}: {error})") from None
+    check_clock_temp(params, f"{path} set {index}")
     return params
 
 

@@ -612,7 +612,7 @@ xnka k sin kx vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u 
 xnkb kx en vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ series twin of xnka
 xpka k sin vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u $ 2.6 um, so clk does not fall late into its load
 xpkb k en vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u $ as xpka
-xnkd clk k vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ about 170 fF of slicer and capture clock pins and branch wire
+xnkd clk k vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ about 175 fF of nine slicer and capture clock pins and branch wire
 xpkd clk k vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ P twice N for equal edges
 
 * CLKB DRIVER

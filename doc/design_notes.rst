@@ -338,8 +338,30 @@ Clock receiver and trim (clkrx)
   comes straight from its split, and the RX clock path has a delay trim (``rx_skew``) that the logic sets by a
   PRBS eye scan, so nothing is matched across the dies. The trim's own delay is not tracked either, so a
   replica would only have cancelled clkrx's amplifier and buffers, a small part of what drifts after training.
-  Drift is taken up by the scan, which runs again on every exit from PAUSE. Removing it saves its energy
+  Drift after training is taken up by the clock-edge tracking (Clock drift after training, below). Removing it saves its energy
   (about 0.03 pJ a bit) and its devices in every lane run.
+
+Clock drift after training
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The scan set ``rx_skew`` once and the RX held it, while the RX clock path is about 2 ns of CMOS delay on the
+  RX 1.2 V rail. With the trained setting held, bench clockdrift (commit 47be415 at typical, d9c8fcf at slow
+  and fast, schematic) moved the slicer clock in the eye by +0.565 UI at tt from 1.2 to 1.14 V, -0.46 UI to
+  1.26 V, +0.25 UI from -40 to 105 C, -1.28 UI at ss from 1.14 to 1.26 V and +0.65 UI at ff from 1.26 to
+  1.14 V. Every lane run and model row trained and measured at one condition, and the model's clock path
+  took an assumed 0.0138 percent a degree, less than half of the transistors' figure.
+* Fix: two clock samplers on the clock pad, trimmed onto the forwarded clock's crossings at the trained
+  setting, and a bang-bang loop in ``skew_track`` that steps ``rx_skew`` to hold them there
+  (``doc/logic.rst``). The model's clock path coefficient is now measured by characterise at both ends of
+  temperature (``doc/model.rst``).
+* With the data slicer as the sampler, the odd sampler's flip lay beyond trim +31 at both slow training points
+  (bench clockdrift, d9c8fcf), because there the samplers sit up to about 45 ps from the crossings and the pad
+  rises at about 1.4 mV/ps. Two, three and six times the same-side trim banks gave only 65, 62 and 68 mV up at
+  ss, 1.14 V, -40 C, since a bank gated by its own input only widens that side. ``clksampler`` gates each bank
+  by the opposite side's held input.
+* A temperature move of both dies also moves the data eye against the clock crossing, because the PRBS data
+  and the clock pattern see the channel's loss differently. The loop does not take this up: at ss from -40 to
+  105 C the tracked offset is +0.133 UI (bench clockdrift at slow on c60ec70, schematic).
 
 Decision capture (rxcap) and clock split load (clkdummy)
 --------------------------------------------------------
@@ -698,9 +720,9 @@ Assumptions, not measured, each a value in ``params.svh``:
 * ``noise_mv``: 3 mV rms of Gaussian noise at every slicer decision.
 * ``jitter_ps``: Gaussian jitter on every ``rx_clk`` edge, 3 mV rms of RX rail noise times the rail sensitivity
   at setting 48 (s - 48 g).
-* k_T: the clock path's delay moves 2 percent from -40 to 105 C (the crossing table of review E2), so
-  ``rx_temp_c`` scales d by 0.0138 percent a degree. No bench gives TX figures away from the corner's own
-  temperature, so ``tx_temp_c`` moves nothing (the detector does not see temperature).
+* No bench gives TX figures away from the corner's own temperature, so ``tx_temp_c`` moves nothing (the
+  detector does not see temperature). The clock path's temperature coefficient is measured, not assumed
+  (``doc/model.rst``).
 * Slicer offset sigma 9.6 mV, from a 10-sample mismatch run of ``slicer_search`` at typical (the 20-sample run
   at slow gave 5.9 mV).
 
@@ -765,8 +787,6 @@ Figure                    Value                   Recorded run
 Slicer input noise        3 mV rms                none, the architecture's figure
 RX rail noise             3 mV rms                none, turned into jitter by the measured rail slope at
                                                   setting 48
-Clock temperature         0.0138 percent a degree bench clkrx crossing table of review E2 (2 percent from
-coefficient                                       -40 to 105 C)
 Slicer offset sigma       9.6 mV                  10-sample mismatch run of slicer_search at typical (sixth
                                                   review); the 20-sample run at slow gave 5.9 mV
 ========================= ======================= ==========================================================
@@ -813,8 +833,7 @@ gave -28.5 and -3.5 ps in review F2, and the split-rail cases -6.0 and -32.2 ps)
 The same function with ``temp=105`` at typical (``/work/runs/charmodel/hot1``, run outside signoff on the typical
 header and netlist of this branch, 1570 CPU s) gives a fresh set at 105 C: detector count 9 and segment code 8,
 serialiser latency 1519.2 ps, decision delay 55.8 ps, trim step 17.32 ps, spread -7.2 ps and rail slope
-2.22 ps/mV. The trim step moves 1.9 percent from 25 to 105 C, about 0.024 percent a degree, against the 0.0138
-percent that the model assumes for the clock path's temperature coefficient.
+2.22 ps/mV. The trim step moves 1.9 percent from 25 to 105 C, about 0.024 percent a degree.
 
 The logic bench passed every case on the new ``params.svh`` (``python3 -m bigslope.logic --jobs 2``, Verilator,
 ``/work/runs/charmodel/logic``, 22 cases, 308 CPU s, failures 0, overrange_flagged 1).

@@ -352,10 +352,10 @@ logic, by hand arithmetic and one short slicer run. E6 waits for the datasheet's
    * - E2
      - The RX clock path moves about 3 ps for each mV of its rail.
      - serious
-     - Not redesigned yet. The model carries the measured sensitivity (2.26, 2.74 and 1.76 ps/mV at typical,
-       slow and fast, bench clockpath), and the logic rescans on every exit from PAUSE.
-     - Logic bench case ``rail_step`` (model, typical): the RX rails stepped by -20 and +20 mV after training
-       with no data error. The rail noise itself stays open as ``review_c5_rail_jitter``.
+     - Two clock samplers on the clock pad and a loop that steps ``rx_skew`` to hold them on the forwarded
+       clock's crossings, so a slow move of the rail or temperature after training is followed.
+     - Row ``sample_offset_drift`` (bench clockdrift, schematic); logic cases ``rail_drift``, ``temp_drift``
+       and ``drift_worst``. Rail noise stays open as ``review_c5_rail_jitter``.
    * - E7
      - The lane deck at ss, 1.14 V and -40 C failed its operating point at high ``rx_skew`` settings.
      - serious

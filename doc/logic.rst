@@ -3,8 +3,8 @@ Lane control logic
 
 The controller ``bsl_ctrl`` serves the TX and the RX halves of one die's lane. It holds three blocks:
 ``bsl_tx`` (gear, PRBS7 generators, frames, sequencer and the detector-to-segment map ``pvt_map``),
-``bsl_rx`` (deserialiser with bit-slip alignment, PRBS7 checkers, slicer calibration, skew scan and
-sequencer) and ``bsl_regs`` (APB registers). It is synthesisable SystemVerilog and reads clean in Icarus
+``bsl_rx`` (deserialiser with bit-slip alignment, PRBS7 checkers, slicer calibration, skew scan,
+clock-edge tracking and sequencer) and ``bsl_regs`` (APB registers). It is synthesisable SystemVerilog and reads clean in Icarus
 (``-g2012``), ``verilator --lint-only`` and Yosys ``read_slang`` with ``synth``.
 
 Clocks
@@ -25,10 +25,10 @@ Clocks
      - words from the core (``tx_data``, ``tx_ready``, ``tx_enable``)
    * - ``rx_clk``
      - clkrx, 1 GHz
-     - only the shift registers that take ``rx_q``
+     - only the shift registers that take ``rx_q`` and ``rx_edge_q``
    * - ``rx_wclk``
      - ``rx_clk`` / 8
-     - word alignment, PRBS checks, calibration, skew scan, words to the core
+     - word alignment, PRBS checks, calibration, skew scan, tracking, words to the core
    * - ``pclk``
      - APB clock, 100 MHz
      - RX sequencer, every time-out, registers
@@ -129,8 +129,9 @@ RX half
    * - LOCK
      - Walks ``rx_skew`` one setting at a time over 0 to 95, eight settling words a step, and counts PRBS7
        errors on each slicer's own bits for ``scan_words`` words a setting with a self-synchronising
-       check, alignment and READY words masked. It walks to the middle of the widest passing range, or
-       ends in FAIL(SKEW) if that range is narrower than ``min_width``.
+       check, alignment and READY words masked. It walks to the middle of the chosen passing range, or
+       ends in FAIL(SKEW) if the widest range is narrower than ``min_width``, then calibrates the clock
+       samplers there before it reports the scan done.
    * - ALIGN
      - Finds each pin's bit slip from four alignment words in a row at one rotation, and sets the word
        order across the pins from the end of the alignment block. Then 512 PRBS words in a row must pass
@@ -161,6 +162,12 @@ period can't be measured (fewer than two like edges), or whose like edges lie cl
 (``/work/runs/scan22/probe``, model). The design notes give the margin at every corner (Skew scan limits and
 lane reset).
 
+The full scan records the passing ranges at least 4 settings wide that touch neither end of the scan (the
+first eight). Among those that pass the width check it takes the one whose centre lies nearest setting 48,
+the first of two equally near, so the tracking below has at least half a UI of room either way. With none,
+it takes the widest range, and a range from setting 0 gives way to an equally wide one found later. A
+rescan takes the widest range in its window.
+
 A rescan keeps the period of the last full scan. Its window is centred on the setting that the last scan
 chose, with a half-width of the last full scan's passing width, at least 4 settings, within 0 to 95. The eye
 can then move by half its width and both its ends stay in view, so the new centre follows the move. With
@@ -171,6 +178,81 @@ settings at slow (committed slow set, ``/work/runs/bench22/t4``, model).
 ``rx_skew`` and ``rx_skew_lines`` are cleared only by ``preset_n``. A lane reset (``rst_n``) with the
 clock running leaves them where they are, and the next scan walks from there, one step every eight words,
 so no change of ``rx_skew`` ever cuts a slicer clock phase short.
+
+Clock-edge tracking
+~~~~~~~~~~~~~~~~~~~
+
+The RX clock path (clkamp, the trim chains of clkrx, the split and the clock drivers) runs on the RX
+1.2 V rail, and nothing on the data side follows it. After training, a move of that rail or of the RX
+die's temperature moves the slicer clock out of the eye centre. ``skew_track`` holds it there with a
+digital delay-locked loop that uses ``rx_skew`` as its delay line.
+
+Two clock samplers (``clksampler``, the data slicer with wider trim banks) on the data slicers' ``clk`` and
+``clkb``, vref and rail, sample the RX clock pad. Their decisions come through one more ``rxcap`` as a ninth pin, ``rx_edge_q``, and their
+trims go out as ``edge_trim`` in the data slicers' code. Their ``cal`` pins are tied low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Port of ``bsl_ctrl``
+     - Dir
+     - Use
+   * - ``rx_edge_q[1:0]``
+     - in
+     - clock samplers through their ``rxcap``, ``rx_clk`` domain as one ``rx_q[pin]``: bit 0 the even
+       sampler on ``clk``, bit 1 the odd one on ``clkb``
+   * - ``edge_trim[1:0][5:0]``
+     - out
+     - trims of the clock samplers, index 0 even and 1 odd, bit 5 the pad-side bank (positive), bits 4:0
+       its size
+
+At the data eye's centre the forwarded clock, sent a quarter period after the data, is at a crossing.
+When a scan (full or rescan) has walked to its chosen setting s0, it hands over, and ``skew_track``
+calibrates:
+
+* Each sampler is trimmed by successive approximation over the signed codes -31 to +31, with a majority
+  over 8 words (64 decisions) a trial, to the lowest code whose majority is ones. Its threshold then sits
+  on the pad level at its own sampling instant, on a crossing of the forwarded clock. A sampler that reads
+  ones at -31 or zeros at +31 has no flip in range.
+* ``rx_skew`` moves up (later) by 2 steps, and the sampler that now reads mostly ones sits on the rising
+  crossing. The other must read mostly zeros.
+* ``rx_skew`` steps back to s0, and only then does the scan report done.
+
+A sampler without a flip, both samplers reading alike in the probe, or s0 above 93 (no room for the probe)
+marks the tracking faulty for that scan. The link then goes on untracked, and the fault is read in TRACK.
+
+In LOCK after the scan, ALIGN and READY the loop counts late votes over both samplers' decisions in every
+32 words (512 votes). A decision is late when it equals the level that follows its sampler's crossing:
+ones on the rising crossing, zeros on the falling one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Late votes of 512
+     - Action
+   * - 384 or more (3/4)
+     - ``rx_skew`` one step down (earlier)
+   * - 128 or fewer (1/4)
+     - one step up (later)
+   * - between
+     - hold
+
+Each step is followed by the scan's 8 settling words before the next count, so no decision made at the
+old setting is counted and clkrx never makes a runt. A step is therefore at most every 40 words (320 ns),
+33 to 84 ps a microsecond with steps of 10.6 to 27 ps, against rail and temperature moves that take
+milliseconds. At 0 and at 95 the loop holds and sets the limit flag. The scan takes the steps only after
+it is done, clamps them at both ends, and its kept setting follows each one, so a rescan is centred on
+the tracked setting. A lane reset, a new scan, PAUSE and FAIL stop the tracking, and the next scan
+calibrates again.
+
+Because the clock samplers share the data slicers' clock nets, vref and rail, and the TX clock pin is the
+data path's twin, the loop holds every slicer's sampling instant at its trained place relative to the
+forwarded clock's crossing while the RX die's rail and temperature move. A bang-bang loop without noise
+alternates between the two settings either side of that place, so the sampling instant stays within one
+step of it. The trim search ends up to 1 LSB past a sampler's 50 percent point, which shifts that place
+by at most 1 LSB over the pad's slope.
 
 Recovery
 --------
@@ -310,6 +392,14 @@ APB on ``pclk``, 32-bit, no wait states. An unmapped address answers with ``pslv
        the RX was blind), [23:16] ``retrains`` (MISSION left through STOP for TRAIN), [31:24]
        ``far_stops`` (stop runs taken in READY, kept through a lane reset), all saturating
      - 0
+   * - 0x3C
+     - TRACK
+     - RO
+     - [0] calibrated, [1] faulty, [2] at a limit (0 or 95), [3] the odd sampler sits on the rising
+       crossing, [4] tracking now, [14:8] setting at calibration, [23:16] net moves since calibration
+       (signed, saturating at -128 and +127), [31:24] steps since calibration (saturating). Cleared at
+       each calibration.
+     - 0
 
 States and causes are coded as in ``rtl/bsl_pkg.sv``: RX 0 WAIT_CLOCK to 7 FAIL in the order of the
 table above, TX 0 OFF, 1 DETECT, 2 TRAIN, 3 MISSION, 4 SLEEP and 5 STOP, and causes 1 NO_CLOCK, 2 CAL_RANGE, 3 SKEW, 4 ALIGN and 5 LOCK.
@@ -345,6 +435,7 @@ model is at its typical parameters. Every case shortens its training through SCA
 only shortens the simulation, and ``bsl_link_cases.svh`` names the registers that each case writes:
 
 * ``from_reset`` keeps every register at its default.
+* The drift cases write ``scan_words`` = 8 and ``wake_frames`` = 2.
 * ``rail_step`` and ``narrow_eye`` write ``scan_words`` = 16, so that a rescan counts 4 words and places the
   range's ends within a setting, and ``narrow_eye`` writes ``min_width`` = 32.
 * The cases whose subject is the scan, the bring-up times or wake training (``clock_offset``, ``corners``,
@@ -456,6 +547,21 @@ width from each end.
      - over-range row
      - 250 mV on die B's slicer 5. Die B must end in FAIL(CAL_RANGE), read in STATUS, while die A's RX is
        READY.
+   * - ``rail_drift``
+     - clock tracking
+     - Die B's RX rail ramps from 0 to -60 mV, to +60 mV and back to 0 in MISSION, each leg over 20 us, while
+       PRBS words flow. No word may be missing or wrong, no RX may leave READY and no TX MISSION, nothing
+       retrains, die B's TRACK register must read calibrated, not faulty and not at a limit with at least one
+       step, and both slicer phases of both receivers must sample within 0.15 UI of the eye centre throughout
+       MISSION (the model's sampling watch, jitter left out).
+   * - ``temp_drift``
+     - clock tracking
+     - Trained with die B's RX at -40 C, which ramps to 105 C and back in MISSION, each leg over 20 us. The
+       checks of ``rail_drift``.
+   * - ``drift_worst``
+     - clock tracking
+     - Trained with die B's RX at +60 mV and -40 C, then ramped to -60 mV and 105 C over 20 us, the largest
+       move of its clock path. The checks of ``rail_drift``.
 
 Results
 ~~~~~~~
@@ -595,6 +701,21 @@ recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset
      -
      - Settings chosen with fewer words lie inside the default scan's eye: die A 25 in 13 to 35, die B 25 in 13
        to 36.
+   * - ``rail_drift``
+     - pass
+     - 19.2
+     - Run ``signoff sim signoff/bigslope.toml logic --corner typical --out /work/runs/track-model/logic`` on
+       commit c9657a7 with the tracking in place, as are the two rows below. Die B calibrated at setting 56,
+       took 58 steps, net 0, and sampled at worst -0.046 UI from the eye centre (die A +0.013 UI). No word
+       missing, no retrain.
+   * - ``temp_drift``
+     - pass
+     - 16.2
+     - Die B calibrated at 59, took 14 steps, net 0, worst +0.045 UI. No word missing, no retrain.
+   * - ``drift_worst``
+     - pass
+     - 14.2
+     - Die B calibrated at 42 and stepped down 28 settings, worst +0.053 UI. No word missing, no retrain.
 
 In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 13 to
 35, 42 to 65 and 71 to 94 on die A (13 to 36 and 72 to 94 on die B), so the eye repeats every 29 settings at
@@ -617,7 +738,7 @@ Reset test
 ~~~~~~~~~~
 
 ``python3 -m bigslope.logic --reset`` runs ``rtl/tb/bsl_reset_tb.sv`` in Icarus on ``bsl_ctrl`` alone with its
-inputs quiet. It checks all 383 output bits for X or Z in reset before any clock edge, in reset with the die's
+inputs quiet. It checks all 395 output bits for X or Z in reset before any clock edge, in reset with the die's
 own clocks running, after release before the forwarded clock arrives, and with the forwarded clock running,
 and it reads every register. It prints ``unknown_outputs`` (bits unknown at any of these points) and
 ``outputs_checked``.
@@ -625,9 +746,10 @@ and it reads every register. It prints ``unknown_outputs`` (bits unknown at any 
 It also drives the slicers through calibration so that the scan walks ``rx_skew``, pulses ``rst_n`` for 1 us
 with every clock running once the setting reaches 8, and counts every move of ``rx_skew`` or its lines from
 then until 1 us after release (``rx_skew_moves``, project row ``reset_skew_hold``). On the controller with
-its recovery (run ``/work/runs/blind22/reset3``) it printed ``unknown_outputs`` = 0 of 383 and
-``rx_skew_moves`` = 0. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same point counted
-2 moves.
+its clock-edge tracking (commit c3b2ca8, ``signoff sim signoff/bigslope.toml reset --corner typical``, run
+``/work/runs/track-rtl/reset``, RTL on Icarus) it printed ``unknown_outputs`` = 0 of 395 and
+``rx_skew_moves`` = 0 at setting 8. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same
+point counted 2 moves.
 
 Planted fault
 ~~~~~~~~~~~~~

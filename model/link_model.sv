@@ -17,7 +17,9 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   input  logic [15:0][5:0] trim,
   input  logic [6:0]       rx_skew,
   output logic             rx_clk,
-  output logic [7:0][1:0]  rx_q
+  output logic [7:0][1:0]  rx_q,
+  input  logic [1:0][5:0]  edge_trim,   // clock samplers, 0 even and 1 odd
+  output logic [1:0]       edge_q
 );
 
   // KNOBS
@@ -74,9 +76,11 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
 
   initial vref_mv = rnm_params::vref_mv(RX_CORNER);
 
+  real quiet_ps;
+
   rnm_clockpath #(.TX_CORNER(TX_CORNER), .RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 99)) clockpath (
     .clock_din(clock_din), .driven(drivers[8].driven), .code(seg_code), .setting(rx_skew), .temp_c(rx_temp_c),
-    .rail_mv(rx_rail_mv), .offset_ps(clk_offset_ps), .jitter_ps(jitter_ps), .rx_clk(rx_clk)
+    .rail_mv(rx_rail_mv), .offset_ps(clk_offset_ps), .jitter_ps(jitter_ps), .rx_clk(rx_clk), .quiet_ps(quiet_ps)
   );
 
   // Starts high without an edge. A continuous inverse rose from unknown at time 0 in Icarus and made the odd
@@ -144,5 +148,52 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   for (genvar pin = 0; pin < 8; pin++) begin : outputs
     assign rx_q[pin] = {q_odd[pin], q_even[pin]};
   end
+
+  // CLOCK SAMPLERS
+  // The data slicers' twins on the far clock pad, the even one on rx_clk and the odd one on its complement.
+  localparam real PAD_AHEAD_PS = 0.01;
+
+  logic [1:0] edge_strobe;
+  real        edge_v_mv [2];
+  logic [1:0] edge_decided;
+  logic [0:0] edge_q_even, edge_q_odd;
+
+  initial begin
+    edge_v_mv[0] = 0.0;
+    edge_v_mv[1] = 0.0;
+  end
+
+  rnm_clock_pad #(.TX_CORNER(TX_CORNER)) clock_pad (
+    .clock_din(clock_din), .driven(drivers[8].driven), .code(seg_code)
+  );
+
+  always @(edge_strobe[0]) edge_v_mv[0] = clock_pad.level_mv($realtime + PAD_AHEAD_PS);
+  always @(edge_strobe[1]) edge_v_mv[1] = clock_pad.level_mv($realtime + PAD_AHEAD_PS);
+
+  rnm_edge_sampler #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 40)) edge_even (
+    .clk(rx_clk), .v_mv(edge_v_mv[0]), .vref_mv(vref_mv), .trim(edge_trim[0]), .noise_mv(noise_mv),
+    .sigma_mv(offset_sigma_mv), .strobe(edge_strobe[0]), .q(edge_decided[0])
+  );
+
+  rnm_edge_sampler #(.RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 41)) edge_odd (
+    .clk(rx_clk_n), .v_mv(edge_v_mv[1]), .vref_mv(vref_mv), .trim(edge_trim[1]), .noise_mv(noise_mv),
+    .sigma_mv(offset_sigma_mv), .strobe(edge_strobe[1]), .q(edge_decided[1])
+  );
+
+  rnm_capture #(.PINS(1)) edge_capture (
+    .rx_clk(rx_clk), .even_in(edge_decided[0]), .odd_in(edge_decided[1]), .q_even(edge_q_even),
+    .q_odd(edge_q_odd)
+  );
+
+  assign edge_q = {edge_q_odd[0], edge_q_even[0]};
+
+  // SAMPLING INSTANT
+  // Pin 0's transitions give the data eye; a testbench enables the watch where it judges the instant.
+  logic watching = 1'b0;
+
+  rnm_sample_watch #(.TX_CORNER(TX_CORNER), .RX_CORNER(RX_CORNER)) sampling (
+    .rx_clk(rx_clk), .quiet_ps(quiet_ps), .data_edge_ps(drivers[0].edge_time), .data_code(drivers[0].edge_code),
+    .data_edges(drivers[0].edges), .vref_mv(vref_mv), .enable(watching)
+  );
 
 endmodule

@@ -1,16 +1,16 @@
 `timescale 1ps/1fs
 
-// Real-number model of the eight rxcap stages of one direction: even decisions through a flop, odd ones
-// through a latch and a flop.
-module rnm_capture (
-  input  logic       rx_clk,
-  input  logic [7:0] even_in,
-  input  logic [7:0] odd_in,
-  output logic [7:0] q_even,       // decisions of the previous rising edge
-  output logic [7:0] q_odd         // decisions of the falling edge before that
+// Real-number model of the rxcap stages of one direction: even decisions through a flop, odd ones through a
+// latch and a flop.
+module rnm_capture #(parameter int PINS = 8) (
+  input  logic            rx_clk,
+  input  logic [PINS-1:0] even_in,
+  input  logic [PINS-1:0] odd_in,
+  output logic [PINS-1:0] q_even,  // decisions of the previous rising edge
+  output logic [PINS-1:0] q_odd    // decisions of the falling edge before that
 );
 
-  logic [7:0] odd_held = '0;
+  logic [PINS-1:0] odd_held = '0;
 
   initial begin
     q_even = '0;

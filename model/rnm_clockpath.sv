@@ -12,7 +12,8 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   input  real        rail_mv,      // RX 1.2 V rail deviation
   input  real        offset_ps,
   input  real        jitter_ps,
-  output logic       rx_clk
+  output logic       rx_clk,
+  output real        quiet_ps      // time of the latest rx_clk edge less its jitter draw
 );
 
   // Each draw goes through seed and is kept in draws, because Verilator 5.046 takes the seed of $dist_normal
@@ -21,9 +22,12 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   int seed;
 
   // DELAY
-  // Pad delay of the clock line at the code in force, then clkrx at the setting, scaled by temperature and
-  // moved by the rail. The falling edge carries the even/odd spread.
+  // Pad delay of the clock line at the code in force, then clkrx at the setting, moved by the rail. The
+  // temperature scales the whole clkrx delay (path0_ps at setting 0), while delay0_ps is placed modulo a UI.
+  // The falling edge carries the even/odd spread.
   real        delay0_ps;
+  real        path0_ps;
+  real        temp_per_c;
   real        step_ps;
   real        rail_ps;
   real        step_rail_ps;
@@ -34,6 +38,8 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
 
   initial begin
     delay0_ps     = rnm_params::clk_delay0_ps(RX_CORNER);
+    path0_ps      = rnm_params::clk_path0_ps(RX_CORNER);
+    temp_per_c    = rnm_params::clock_temp_pct(RX_CORNER) / 100.0;
     step_ps       = rnm_params::clk_step_ps(RX_CORNER);
     rail_ps       = rnm_params::rail_ps_per_mv(RX_CORNER);
     step_rail_ps  = rnm_params::step_ps_per_mv(RX_CORNER);
@@ -42,37 +48,44 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   end
 
   function real receiver_ps(input logic [6:0] trim, input real temp, input real rail);
-    return (delay0_ps - rail_ps * rail + (step_ps + step_rail_ps * rail) * trim)
-           * (1.0 + rnm_params::CLOCK_TEMP_PER_C * (temp - corner_temp_c));
+    real path;
+    path = path0_ps - rail_ps * rail + (step_ps + step_rail_ps * rail) * trim;
+    return delay0_ps - path0_ps + path * (1.0 + temp_per_c * (temp - corner_temp_c));
   endfunction
 
   // EDGES
   // A floating clock pad gives no edges, so rx_clk stops.
-  initial rx_clk = 1'b0;
+  initial begin
+    rx_clk   = 1'b0;
+    quiet_ps = 0.0;
+  end
 
   // The path is longer than a clock period, so each edge waits in a forked process of its own.
-  task automatic arrive(input logic level, input real delay);
+  task automatic arrive(input logic level, input real delay, input real jitter);
     #(delay);
+    quiet_ps = $realtime - jitter;
     rx_clk <= level;
   endtask
 
   always begin
     real delay;
+    real jitter;
     @(clock_din);
     if (driven) begin
       if (code != pad_code) begin
         pad_code = code;
         pad_ps   = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(code)));
       end
-      delay = pad_ps + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
+      delay  = pad_ps + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
+      jitter = 0.0;
       if (jitter_ps != 0.0) begin
         seed   = draws;
-        delay += jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        jitter = jitter_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
         draws  = seed;
       end
       if (!clock_din) delay += spread_ps;
       fork
-        arrive(clock_din, delay);
+        arrive(clock_din, delay + jitter, jitter);
       join_none
     end
   end

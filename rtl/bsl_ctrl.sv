@@ -21,11 +21,13 @@ module bsl_ctrl
   // RX
   input  logic                   rx_clk,
   input  logic [7:0][1:0]        rx_q,
+  input  logic [1:0]             rx_edge_q,
   output logic                   rx_wclk,
   output logic [7:0][15:0]       rx_data,
   output logic                   rx_valid,
   output logic [15:0]            cal,
   output logic [15:0][5:0]       trim,
+  output logic [1:0][5:0]        edge_trim,
   output logic [6:0]             rx_skew,
   output logic [24:0]            rx_skew_lines,
   output logic                   rx_ready,
@@ -70,6 +72,14 @@ module bsl_ctrl
   logic [7:0]  far_stops;
   logic [15:0] unsure_words;
   logic [7:0]  retrains;
+  logic        track_calibrated;
+  logic        track_faulty;
+  logic        track_limit;
+  logic        track_rising_odd;
+  logic        track_active;
+  logic [6:0]  track_origin;
+  logic [7:0]  track_moves;
+  logic [7:0]  track_steps;
 
   // GO
   // The register's parts are retimed on pclk, so that no glitch of the AND reaches the TX's
@@ -123,11 +133,13 @@ module bsl_ctrl
     .pclk,
     .rx_clk,
     .rx_q,
+    .rx_edge_q,
     .rx_wclk,
     .rx_data,
     .rx_valid,
     .cal,
     .trim,
+    .edge_trim,
     .rx_skew,
     .rx_skew_lines,
     .rx_ready,
@@ -145,7 +157,15 @@ module bsl_ctrl
     .rx_lost,
     .rx_blind,
     .retries,
-    .far_stops
+    .far_stops,
+    .track_calibrated,
+    .track_faulty,
+    .track_limit,
+    .track_rising_odd,
+    .track_active,
+    .track_origin,
+    .track_moves,
+    .track_steps
   );
 
   // REGISTERS
@@ -188,7 +208,15 @@ module bsl_ctrl
     .unsure_words,
     .retrains,
     .trim,
-    .rx_skew
+    .rx_skew,
+    .track_calibrated,
+    .track_faulty,
+    .track_limit,
+    .track_rising_odd,
+    .track_active,
+    .track_origin,
+    .track_moves,
+    .track_steps
   );
 
 endmodule

@@ -51,7 +51,15 @@ module bsl_regs
 
   // STATUS, RX_WCLK
   input  logic [15:0][5:0]       trim,
-  input  logic [6:0]             rx_skew
+  input  logic [6:0]             rx_skew,
+  input  logic                   track_calibrated,
+  input  logic                   track_faulty,
+  input  logic                   track_limit,
+  input  logic                   track_rising_odd,
+  input  logic                   track_active,
+  input  logic [6:0]             track_origin,
+  input  logic [7:0]             track_moves,
+  input  logic [7:0]             track_steps
 );
 
   // MAP
@@ -68,6 +76,7 @@ module bsl_regs
   localparam logic [7:0] ADDR_SCAN          = 8'h30;
   localparam logic [7:0] ADDR_RETRY         = 8'h34;
   localparam logic [7:0] ADDR_LOSS          = 8'h38;
+  localparam logic [7:0] ADDR_TRACK         = 8'h3C;
 
   // DEFAULTS
   localparam logic [7:0]  WAKE_FRAMES_RESET   = 8'd8;
@@ -91,7 +100,7 @@ module bsl_regs
     case (paddr)
       ADDR_CONTROL, ADDR_STATUS, ADDR_CODE, ADDR_SKEW, ADDR_TRIM0, 8'h14, 8'h18, ADDR_TRIM3, ADDR_ERRORS,
       ADDR_CLOCK_TIMEOUT, ADDR_SETTLE_TIME, ADDR_LOCK_TIMEOUT, ADDR_SCAN, ADDR_RETRY,
-      ADDR_LOSS: mapped = 1'b1;
+      ADDR_LOSS, ADDR_TRACK: mapped = 1'b1;
       default: mapped = 1'b0;
     endcase
   end
@@ -173,6 +182,15 @@ module bsl_regs
     .clk(pclk), .rst_n(preset_n), .d(rx_skew), .q(rx_skew_pclk)
   );
 
+  logic [27:0] track_pclk;
+
+  bsl_sync #(.WIDTH(28)) track_sync (
+    .clk(pclk), .rst_n(preset_n),
+    .d({track_steps, track_moves, track_origin, track_active, track_rising_odd, track_limit, track_faulty,
+        track_calibrated}),
+    .q(track_pclk)
+  );
+
   // EVENT COUNTS
   logic [7:0] fails;
   logic [7:0] pauses;
@@ -216,6 +234,7 @@ module bsl_regs
         ADDR_SCAN:          prdata = {17'd0, min_width_pclk, scan_words_pclk};
         ADDR_RETRY:         prdata = {8'd0, retry_time};
         ADDR_LOSS:          prdata = {far_stops, retrains_pclk, unsure_words_pclk};
+        ADDR_TRACK:         prdata = {track_pclk[27:12], 1'b0, track_pclk[11:5], 3'd0, track_pclk[4:0]};
         default:            prdata = '0;
       endcase
     end

@@ -7,11 +7,13 @@ module bsl_rx #(
   input  logic              pclk,
   input  logic              rx_clk,
   input  logic [7:0][1:0]   rx_q,
+  input  logic [1:0]        rx_edge_q,   // clock samplers, as one pin of rx_q
   output logic              rx_wclk,
   output logic [7:0][15:0]  rx_data,
   output logic              rx_valid,
   output logic [15:0]       cal,
   output logic [15:0][5:0]  trim,
+  output logic [1:0][5:0]   edge_trim,   // [0] even clock sampler, [1] odd
   output logic [6:0]        rx_skew,
   output logic [24:0]       rx_skew_lines,
   output logic              rx_ready,
@@ -29,10 +31,20 @@ module bsl_rx #(
   output logic              rx_lost,     // link lost, until the far start word is taken again
   output logic              rx_blind,    // from a planned PAUSE until the far start word
   output logic [7:0]        retries,     // retries out of FAIL, saturating
-  output logic [7:0]        far_stops    // stop runs taken in READY, saturating
+  output logic [7:0]        far_stops,   // stop runs taken in READY, saturating
+  output logic              track_calibrated,
+  output logic              track_faulty,
+  output logic              track_limit,
+  output logic              track_rising_odd,
+  output logic              track_active,
+  output logic [6:0]        track_origin,
+  output logic [7:0]        track_moves,  // signed
+  output logic [7:0]        track_steps
 );
 
   import bsl_pkg::*;
+
+  localparam int SETTLE_WORDS = 8;   // words after each step of rx_skew, for the scan and the tracking
 
   // RESETS
   // The rx_clk and rx_wclk resets are released only once their clocks run. The link reset is also
@@ -261,7 +273,15 @@ module bsl_rx #(
     if (!hold_rst_n) hold_reset <= '0;
     else             hold_reset <= {hold_reset[0], 1'b1};
 
+  logic handover;
+  logic track_done;
+  logic track_up;
+  logic track_down;
+  logic track_enable;
+  logic track_counting;
+
   skew_scan #(
+    .SETTLE_WORDS (SETTLE_WORDS),
     .RESCAN_SHIFT (RESCAN_SHIFT)
   ) scan (
     .clk              (rx_wclk),
@@ -283,7 +303,40 @@ module bsl_rx #(
     .last_errors_odd  (last_errors_odd),
     .setting_done     (setting_done),
     .range_start      (range_start),
-    .range_width      (range_width)
+    .range_width      (range_width),
+    .handover         (handover),
+    .track_done       (track_done),
+    .step_up          (track_up),
+    .step_down        (track_down)
+  );
+
+  // CLOCK-EDGE TRACKING
+  // Runs from the end of a passing scan through ALIGN and READY, and stops in every other state.
+  assign track_enable = (scan_run_w && scan_done_w && !scan_fail_w) || align_run_w;
+  assign track_done   = track_calibrated || track_faulty;
+  assign track_active = track_enable && track_calibrated;
+
+  skew_track #(
+    .SETTLE_WORDS (SETTLE_WORDS)
+  ) track (
+    .rx_clk     (rx_clk),
+    .rx_edge_q  (rx_edge_q),
+    .clk        (rx_wclk),
+    .rst_n      (wrst_n),
+    .handover   (handover),
+    .enable     (track_enable),
+    .setting    (rx_skew),
+    .edge_trim  (edge_trim),
+    .step_up    (track_up),
+    .step_down  (track_down),
+    .calibrated (track_calibrated),
+    .faulty     (track_faulty),
+    .at_limit   (track_limit),
+    .rising_odd (track_rising_odd),
+    .origin     (track_origin),
+    .net_moves  (track_moves),
+    .steps      (track_steps),
+    .counting   (track_counting)
   );
 
   skew_lines decode (

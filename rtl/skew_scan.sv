@@ -1,4 +1,4 @@
-// Scans rx_skew one step at a time and centres it in the widest range free of PRBS errors.
+// Scans rx_skew one step at a time, centres it in a range free of PRBS errors and hands it to the tracking.
 module skew_scan #(
   parameter int SETTLE_WORDS = 8,    // words after each step before errors are counted
   parameter int EDGE_WIDTH   = 4,    // least width of a passing range whose edges time the period
@@ -24,12 +24,19 @@ module skew_scan #(
   output logic [15:0] last_errors_odd,
   output logic        setting_done,
   output logic [6:0]  range_start,
-  output logic [6:0]  range_width
+  output logic [6:0]  range_width,
+  output logic        handover,      // at the chosen setting, waiting for the tracking's calibration
+  input  logic        track_done,    // calibrated or faulty
+  input  logic        step_up,       // from the tracking
+  input  logic        step_down
 );
 
-  localparam logic [6:0] TOP = 7'(bsl_pkg::SKEW_TOP);
+  localparam logic [6:0] TOP        = 7'(bsl_pkg::SKEW_TOP);
+  localparam logic [6:0] MIDDLE     = 7'((bsl_pkg::SKEW_TOP + 1) / 2);
+  localparam int         CANDIDATES = 8;
 
-  typedef enum logic [2:0] {IDLE, WALK_IN, COUNT, STEP, WALK_OUT, FINISH, HOLD} phase_t;
+  typedef enum logic [3:0] {IDLE, WALK_IN, COUNT, STEP, FINISH, CHOOSE, WALK_OUT, HANDOVER, CALIBRATE,
+                            HOLD} phase_t;
 
   phase_t      phase;
   logic        rescanning;
@@ -153,6 +160,60 @@ module skew_scan #(
   assign offered     = (20'(range_width) * 20'(use_periods)) << 6;
   assign measured    = (use_periods != '0) && (rescanning || shortest > range_width);
 
+  // CHOICE
+  // A full scan records the closed ranges at least EDGE_WIDTH wide that touch neither end of the scan,
+  // the first CANDIDATES of them. Once the period is known it takes, among those that pass the width
+  // check, the one whose centre lies nearest the middle of the trim, so the tracking has room either
+  // way, and the first of two equally near. With none, the widest range is taken. A rescan always takes
+  // the widest range in its window.
+  logic [CANDIDATES-1:0][6:0] candidate_start;
+  logic [CANDIDATES-1:0][6:0] candidate_width;
+  logic [3:0]  candidates;
+  logic [3:0]  choice;
+  logic        found;
+  logic [6:0]  best_start;
+  logic [6:0]  best_width;
+  logic [6:0]  best_distance;
+  logic [6:0]  trial_start;
+  logic [6:0]  trial_width;
+  logic [6:0]  trial_centre;
+  logic [6:0]  trial_distance;
+  logic [19:0] trial_offered;
+  logic        trial_better;
+  logic [6:0]  chosen_start;
+  logic [6:0]  chosen_width;
+  logic        recorded;
+
+  assign trial_start    = candidate_start[choice[2:0]];
+  assign trial_width    = candidate_width[choice[2:0]];
+  assign trial_centre   = trial_start + (trial_width >> 1);
+  assign trial_distance = (trial_centre > MIDDLE) ? trial_centre - MIDDLE : MIDDLE - trial_centre;
+  assign trial_offered  = (20'(trial_width) * 20'(periods)) << 6;
+  assign trial_better   = trial_offered >= needed && (!found || trial_distance < best_distance);
+  assign chosen_start   = found ? best_start : range_start;
+  assign chosen_width   = found ? best_width : range_width;
+  assign recorded       = !rescanning && setting_end && !passed && run_width >= 7'(EDGE_WIDTH)
+                          && run_start != low && candidates != 4'(CANDIDATES);
+
+  // TRACKING STEPS
+  // The probe's steps are taken while the tracking calibrates, and the tracking's own once the scan is
+  // done, in LOCK and after it, until the next scan starts or a lane reset. The kept setting follows the
+  // tracking, so a rescan is centred on the tracked setting. A request is taken only once the last step
+  // has settled, and never past either end.
+  logic tracked;                     // the tracking owns the setting
+  logic probing;
+  logic following;
+  logic rise;
+  logic fall;
+  logic step_taken;
+
+  assign handover   = run && (phase == HANDOVER || phase == CALIBRATE);
+  assign probing    = handover;
+  assign following  = tracked && (!run || (phase == HOLD && done));
+  assign rise       = step_up && !step_down && setting != TOP;
+  assign fall       = step_down && !step_up && setting != '0;
+  assign step_taken = (probing || following) && settled && (rise || fall);
+
   // SETTING
   // Every move of rx_skew is one step, with SETTLE_WORDS words between steps, so clkrx never makes a
   // runt phase. The wait also covers the six words that a decision takes to reach the checker's output,
@@ -162,7 +223,9 @@ module skew_scan #(
 
   always_comb begin
     setting_next = setting;
-    if (run)
+    if (step_taken)
+      setting_next = rise ? setting + 7'd1 : setting - 7'd1;
+    else if (run)
       case (phase)
         WALK_IN:  if (settled && setting != low)
                     setting_next = (setting > low) ? setting - 7'd1 : setting + 7'd1;
@@ -207,6 +270,15 @@ module skew_scan #(
       kept_span        <= '0;
       kept_periods     <= '0;
       kept_setting     <= '0;
+      candidate_start  <= '0;
+      candidate_width  <= '0;
+      candidates       <= '0;
+      choice           <= '0;
+      found            <= 1'b0;
+      best_start       <= '0;
+      best_width       <= '0;
+      best_distance    <= '0;
+      tracked          <= 1'b0;
       last_setting     <= '0;
       last_errors      <= '0;
       last_errors_even <= '0;
@@ -217,6 +289,11 @@ module skew_scan #(
     end else begin
       setting_done <= 1'b0;
       if (!settled) paced <= paced + 4'd1;
+
+      if (step_taken) begin
+        paced <= '0;
+        if (following) kept_setting <= setting_next;
+      end
 
       if (!run) begin
         phase <= IDLE;
@@ -236,6 +313,8 @@ module skew_scan #(
             rises       <= '0;
             falls       <= '0;
             shortest    <= '1;
+            candidates  <= '0;
+            tracked     <= 1'b0;
             paced       <= '0;
             phase       <= WALK_IN;
           end
@@ -260,6 +339,12 @@ module skew_scan #(
               last_errors_even <= total_even;
               last_errors_odd  <= total_odd;
               last_errors      <= sum_both(total_even, total_odd);
+
+              if (recorded) begin
+                candidate_start[candidates[2:0]] <= run_start;
+                candidate_width[candidates[2:0]] <= run_width;
+                candidates                       <= candidates + 4'd1;
+              end
 
               if (passed) begin
                 if (run_width == '0) run_start <= setting;
@@ -297,31 +382,62 @@ module skew_scan #(
             phase    <= COUNT;
           end
 
-          // The range is final here. A range too narrow, or a period not measured, fails before any move.
+          // The widest range is final here. A range too narrow, or a period not measured, fails before any
+          // move.
           FINISH: begin
             if (range_width == '0 || !measured || offered < needed) begin
               fail  <= 1'b1;
               phase <= HOLD;
               paced <= '0;
-            end else begin
-              if (!rescanning) begin
-                kept_width   <= range_width;
-                kept_span    <= span;
-                kept_periods <= periods;
-              end
+            end else if (rescanning) begin
               target       <= range_start + (range_width >> 1);
               kept_setting <= range_start + (range_width >> 1);
               phase        <= WALK_OUT;
+            end else begin
+              kept_span    <= span;
+              kept_periods <= periods;
+              choice       <= '0;
+              found        <= 1'b0;
+              phase        <= CHOOSE;
             end
           end
 
+          // One candidate a word
+          CHOOSE:
+            if (choice == candidates) begin
+              range_start  <= chosen_start;
+              range_width  <= chosen_width;
+              kept_width   <= chosen_width;
+              target       <= chosen_start + (chosen_width >> 1);
+              kept_setting <= chosen_start + (chosen_width >> 1);
+              phase        <= WALK_OUT;
+            end else begin
+              if (trial_better) begin
+                found         <= 1'b1;
+                best_start    <= trial_start;
+                best_width    <= trial_width;
+                best_distance <= trial_distance;
+              end
+              choice <= choice + 4'd1;
+            end
+
           WALK_OUT: if (settled) begin
             paced <= '0;
-            if (setting == target) phase <= HOLD;
+            if (setting == target) phase <= HANDOVER;
           end
 
-          // Done follows the fail flag by two words, so pclk never takes done with a stale result.
-          default: done <= (paced >= 4'd2);
+          // The tracking clears its last result on this word, so it is read from the next one.
+          HANDOVER: phase <= CALIBRATE;
+
+          CALIBRATE: if (track_done) begin
+            tracked <= 1'b1;
+            paced   <= '0;
+            phase   <= HOLD;
+          end
+
+          // Done follows the fail flag or the calibration by two words, so pclk never takes done with a
+          // stale result. A tracking step restarts the pacing but does not drop done.
+          default: done <= done || (paced >= 4'd2);
         endcase
       end
     end

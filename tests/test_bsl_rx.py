@@ -9,8 +9,8 @@ from icarus import BenchError, judge_clean
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SOURCES = [RTL / name for name in ("bsl_pkg.sv", "skew_lines.sv", "clock_detect.sv", "prbs7_check.sv",
-                                   "slicer_cal.sv", "skew_scan.sv", "rx_deser.sv", "rx_seq.sv", "bsl_rx.sv",
-                                   "tb/bsl_rx_tb.sv")]
+                                   "slicer_cal.sv", "skew_scan.sv", "skew_track.sv", "rx_deser.sv", "rx_seq.sv",
+                                   "bsl_rx.sv", "tb/bsl_rx_tb.sv")]
 PASS_LINE = "PASS bsl_rx_tb"
 
 
@@ -31,6 +31,9 @@ def test_bsl_rx_testbench(tmp_path):
     assert re.search(r"far retrain: (\d+) words sent before the stop run,\s+\1 delivered", log)
     assert "retry: 300 pclk cycles in FAIL with retry_time 300" in log
     assert "retry: 700 pclk cycles in FAIL with retry_time 700, retries 2" in log
+    assert "clock samplers at 0: track_calibrated 0, track_faulty 1, edge_trim 000" in log
+    assert "tracking: calibrated 1, faulty 0, rising_odd 0, origin 35" in log
+    assert re.search(r"tracking: drift of 3 steps, rx_skew 3[123], moves -[234], steps \d+, active 1", log)
 
 
 def test_judge_passes_a_clean_log():

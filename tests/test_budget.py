@@ -5,7 +5,7 @@ import pytest
 from bigslope import budget
 
 ENERGY = {"serialiser": 0.12, "predriver": 0.08, "driver": 0.2, "slicers": 0.13, "capture": 0.05,
-          "local_clocks": 0.01, "clock_pin": 0.02, "clock_pin_q": 0.01, "clkrx": 0.02}
+          "local_clocks": 0.01, "clock_pin": 0.02, "clock_pin_q": 0.01, "clkrx": 0.02, "clock_samplers": 0.03}
 
 
 def write(path, corner="slow", height=305.0, width=0.86, runs=None):
@@ -29,7 +29,8 @@ def test_known_record_gives_energy_by_block_and_margins(tmp_path):
     bounds = budget.limits()
     assert bounds == {"height_mv": 150.0, "width_ui": 0.6, "offset_ui": 0.15}
     text = budget.tables([record], bounds)
-    assert "| total | 0.690 |" in text
+    assert "| total | 0.720 |" in text
+    assert "| clock_samplers | 0.030 |" in text
     assert "| eye height above 150 mV (mV) | 155 |" in text
     assert "| eye width above 0.6 UI (UI) | 0.260 |" in text
     assert "| even offset inside 0.15 UI (UI) | -0.020 |" in text
@@ -42,6 +43,21 @@ def test_the_worst_offset_is_taken_in_either_order(tmp_path):
     for ordered in (runs, runs[::-1]):
         record = budget.read_record(write(tmp_path / "lane.json", runs=ordered))
         assert record["offsets"] == {"even": -0.09, "odd": -0.12}
+
+
+def test_clock_samplers_are_averaged_over_the_runs_and_summed(tmp_path):
+    runs = [{"energy": {**ENERGY, "clock_samplers": 0.012}, "offset_even_ui": 0.0, "offset_odd_ui": 0.0},
+            {"energy": {**ENERGY, "clock_samplers": 0.020}, "offset_even_ui": 0.0, "offset_odd_ui": 0.0}]
+    record = budget.read_record(write(tmp_path / "lane.json", runs=runs))
+    assert record["energy"]["clock_samplers"] == pytest.approx(0.016)
+    text = budget.tables([record], budget.limits())
+    assert "| clock_samplers | 0.016 |" in text and "| total | 0.656 |" in text
+    path = write(tmp_path / "lane.json")
+    saved = json.loads(path.read_text())
+    del saved["runs"][0]["energy"]["clock_samplers"]
+    path.write_text(json.dumps(saved))
+    with pytest.raises(budget.BudgetError, match="clock_samplers"):
+        budget.read_record(path)
 
 
 def test_columns_follow_the_files(tmp_path):

@@ -220,6 +220,14 @@ def test_clock_path_places_the_clock_against_the_eye():
         characterise.clock_path(clock | {"clk_step_ps": -1.0}, {}, own)
 
 
+@pytest.mark.parametrize("path0, placed", [(1370.0, 1370.0), (1870.0, 1870.0), (2360.0, 1370.0), (2880.0, 1870.0)])
+def test_clock_path_keeps_the_crossing_direction_of_the_whole_delay(path0, placed):
+    clock = {"offset_even_ui": 0.1, "offset_odd_ui": 0.06, "clk_step_ps": 17.0}
+    own = {"data_pad_ps": 700.0, "clock_pad_ps": 380.0}
+    found = characterise.clock_path(clock, {}, own, path0)
+    assert found["clk_delay0_ps"] == pytest.approx(placed)
+
+
 # TEMPERATURE
 
 def test_shifted_corner_appends_a_temperature_line(tmp_path):
@@ -256,6 +264,34 @@ def test_written_sets_reach_the_model(tmp_path):
     # pad-side bank 1 and reference-side bank 0 of set 0, code 16
     assert f"      {(0 * 2 + 1) * 32 + 16}: trim_mv = 59.1;" in text
     assert f"      {(0 * 2 + 0) * 32 + 16}: trim_mv = 47.28;" in text
+
+
+def test_clock_sampler_table_is_written_apart_from_the_slicer_table(tmp_path):
+    params = written_set()
+    params["edge_offset_mv"] = -2.25
+    params["edge_trim_table"] = {"lower": characterise.trim_table(moves(2.0)),
+                                 "raise": characterise.trim_table(moves(1.5))}
+    text = characterise.write_params({0: params}, tmp_path / "params.svh", ["test"]).read_text()
+    # code 16 of the pad-side bank 1 and the reference-side bank 0
+    assert f"      {(0 * 2 + 1) * 32 + 16}: edge_trim_mv = 118.2;" in text
+    assert f"      {(0 * 2 + 0) * 32 + 16}: edge_trim_mv = 88.65;" in text
+    assert f"      {(0 * 2 + 1) * 32 + 16}: trim_mv = 59.1;" in text
+    assert "      0: edge_offset_mv = -2.25;" in text
+
+
+@pytest.mark.parametrize("key, value", [("edge_trim_table", None), ("edge_trim_table", {"lower": [0.0] * 32}),
+                                        ("edge_trim_table", {"lower": [0.0] * 31, "raise": [0.0] * 32}),
+                                        ("edge_trim_table", {"lower": [0.0] + [float("nan")] * 31,
+                                                             "raise": [0.0] * 32}),
+                                        ("edge_offset_mv", None)])
+def test_missing_or_broken_clock_sampler_table_fails(tmp_path, key, value):
+    params = written_set()
+    if value is None:
+        del params[key]
+    else:
+        params[key] = value
+    with pytest.raises(model_params.ParamsError, match=key):
+        characterise.write_params({0: params}, tmp_path / "params.svh", ["test"])
 
 
 def test_sets_round_trip_through_json(tmp_path):
@@ -299,3 +335,67 @@ def test_launch_deck_holds_one_serialiser():
     text = characterise.launch_body()
     instances = [line for line in text.splitlines() if line.startswith("x") and line.endswith(" ser8to1")]
     assert len(instances) == 1 and "rshunt" in text
+
+
+# CLOCK PATH AGAINST TEMPERATURE
+
+def test_other_temperature_is_the_far_end():
+    assert characterise.other_temp(25.0) == 105.0
+    assert characterise.other_temp(-40.0) == 105.0
+    assert characterise.other_temp(105.0) == -40.0
+
+
+def test_temperature_coefficient_in_both_orders():
+    # 2000 ps at 25 C and 2080 ps at 105 C: 4 percent over 80 degrees
+    assert characterise.temp_coefficient(2000.0, 25.0, 2080.0, 105.0) == pytest.approx(0.05)
+    # the same path seen from the hot end, and a cold run that is faster
+    assert characterise.temp_coefficient(2080.0, 105.0, 2000.0, 25.0) == pytest.approx(100 * (2000 / 2080 - 1) / -80)
+    assert characterise.temp_coefficient(1900.0, -40.0, 2033.0, 105.0) == pytest.approx(100 * 133 / 1900 / 145)
+
+
+def test_temperature_coefficient_takes_the_nearest_period():
+    # a start-up pulse lost in the second deck leaves its delay one 1 ns period short
+    assert characterise.temp_coefficient(2000.0, 25.0, 1080.0, 105.0) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("values", [(0.0, 25.0, 2000.0, 105.0), (2000.0, 25.0, float("nan"), 105.0),
+                                    (2000.0, 25.0, 2010.0, 25.0), (2000.0, 25.0, None, 105.0)])
+def test_temperature_coefficient_refuses_bad_runs(values):
+    with pytest.raises(CharacteriseError):
+        characterise.temp_coefficient(*values)
+
+
+def test_missing_temperature_deck_fails(tmp_path):
+    with pytest.raises(CharacteriseError):
+        characterise.clock_deck_delay(tmp_path / "clock48_105c" / "clock.txt")
+
+
+def test_clock_deck_delay_pairs_pad_and_clock_edges(tmp_path):
+    time = np.arange(0, 20e-9, 1e-12)
+    # pad rising through vref at 0.25 ns and every ns on, rclk 2.3 ns after each
+    pad = 0.2 - 0.2 * np.cos(2 * np.pi * 1e9 * time)
+    clock = np.where(np.sin(2 * np.pi * 1e9 * (time - 2.55e-9)) > 0, 1.2, 0.0) * (time > 2.55e-9)
+    columns = [time, pad, time, clock, time, 1.2 - clock, time, np.full_like(time, 0.2)]
+    np.savetxt(tmp_path / "clock.txt", np.column_stack(columns))
+    assert characterise.clock_deck_delay(tmp_path / "clock.txt") == pytest.approx(2.3e-9, abs=2e-12)
+
+
+def test_set_without_a_temperature_run_is_refused(tmp_path):
+    params = written_set()
+    for key in ("clock_temp_pct_per_c", "clk_path0_ps"):
+        broken = dict(params)
+        del broken[key]
+        with pytest.raises(model_params.ParamsError):
+            model_params.render({0: broken}, "python3 -m bigslope.model_params", [])
+        (tmp_path / "sets.json").write_text(json.dumps({"0": broken}, default=float))
+        with pytest.raises(model_params.ParamsError):
+            model_params.load_set(tmp_path / "sets.json", 0)
+
+
+def test_written_coefficient_reaches_params(tmp_path):
+    params = dict(written_set(), clock_temp_pct_per_c=0.0345, clk_path0_ps=1812.5)
+    params.pop("clock_temp_assumed")
+    text = model_params.render({0: params}, "python3 -m bigslope.model_params", [])
+    assert "      0: clock_temp_pct = 0.0345;" in text
+    assert "      0: clk_path0_ps = 1812.5;" in text
+    assert "review E2" not in text

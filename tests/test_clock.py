@@ -486,3 +486,17 @@ def test_static_runs_save_only_what_they_write_at_their_maxstep(monkeypatch, tmp
     for lines in bodies:
         assert sum(line.startswith(".save ") for line in lines) == 1
         assert f".tran {clkrx.STEP_S:.4g} {clkrx.CYCLES * clkrx.PERIOD_S:.4g} 0 5e-12" in lines
+
+
+def test_branch_loads_hold_nine_pins_and_the_pad_the_clock_samplers():
+    assert clkrx.branch_load("clk", "clk", clkrx.CAPTURE_CLK_F).splitlines() == [
+        "cslicers_clk clk 0 1.305e-13", "ccaptures_clk clk 0 1.143e-13", "cwire_clk clk 0 1e-14"]
+    assert "ccaptures_clkb clkb 0 1.188e-13" in clkrx.branch_load("clkb", "clkb", clkrx.CAPTURE_CLKB_F)
+    assert clkrx.sampler_pads("pad") == "csamplers_pad pad 0 5.98e-14"
+
+    class Corner:
+        vdd, vddq = 1.2, 0.4
+
+    body = clkrx.receiver_body(Corner(), 7, clkrx.static_lines(48), name="run").splitlines()
+    # behind the pad's current sense, so the pad capacitance counts the samplers
+    assert "csamplers_pad pad 0 5.98e-14" in body and "vpadsense far pad 0" in body

@@ -184,6 +184,10 @@ def test_body_puts_the_standins_on_the_quiet_lines_and_clocks():
     assert "cflop_rclk rclk vss_rx 2.5e-15" in text and "cflop_rclkb rclkb vss_rx 2.5e-15" in text
     instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
     assert "slicer" not in instances and "sg13g2_dfrbp_1" not in instances and instances.count("txout") == 2
+    # eight more slicers and nine capture stages on each clock, the clock samplers' inputs on the pad and vref
+    assert "cpins_rclk rclk vss_rx 1.26e-13" in text and "cpins_rclkb rclkb vss_rx 1.26e-13" in text
+    assert "ccaptures_rclk rclk vss_rx 1.143e-13" in text and "ccaptures_rclkb rclkb vss_rx 1.188e-13" in text
+    assert "csmppad cfar vss_rx 5.98e-14" in text and "csmpvref vref_rx vss_rx 6.76e-14" in text
 
 
 def test_step_bias_is_measured_less_predicted_for_each_slicer():

@@ -85,9 +85,10 @@ def deck_count(body, block):
 def test_fast_deck_holds_the_victim_and_stand_ins():
     plan = lane.Plan(0, edges(), 0)
     body = lane.lane_body(plan, 9, 0, 20, lane.Timing(3e-9, 40e-12))
-    for block, count in (("ser8to1", 1), ("txout", 4), ("slicer", 2), ("rxcap", 1), ("clkrx", 1), ("clksplit", 2),
+    for block, count in (("ser8to1", 1), ("txout", 4), ("slicer", 2), ("clksampler", 2), ("rxcap", 2), ("clkrx", 1),
+                         ("clksplit", 2),
                          ("clkdummy", 1), ("vrefgen", 1), ("channel", 1), ("supply", 2), ("ser_mux", 1),
-                         ("clkrep", 0)):
+                         ("sg13g2_dfrbpq_1", 4), ("clkrep", 0)):
         assert deck_count(body, block) == count, block
     # code 9 ties segments 0 and 3 high on every driver
     assert body.count("txhi txlo txlo txhi") == 4
@@ -99,7 +100,7 @@ def test_fast_deck_holds_the_victim_and_stand_ins():
 def test_reference_deck_holds_every_real_part():
     plan = lane.Plan(0, edges(), 0)
     body = lane.lane_body(plan, 9, 0, 20, None, real_serialisers=True, real_slicers=True)
-    for block, count in (("ser8to1", 3), ("slicer", 16), ("rxcap", 8), ("txout", 4)):
+    for block, count in (("ser8to1", 3), ("slicer", 16), ("clksampler", 2), ("rxcap", 9), ("txout", 4)):
         assert deck_count(body, block) == count, block
     assert "cslclk" not in body and re.search(r"(?m)^cpinclk clkd vss_tx 6e-14$", body)
 
@@ -247,10 +248,13 @@ def test_clock_deck_holds_the_clock_path_and_stand_ins():
     for near in ("near0", "near1", "near2"):
         assert re.search(rf"(?m)^rquiet\d {near} vss_tx 61$", body)
         assert re.search(rf"(?m)^cquiet\d {near} vss_tx 5\.2e-14$", body)
-    # eight pins of slicer and capture clock pins, and the two flops on rclk
-    assert re.search(r"(?m)^cslclk rclk vss_rx 1\.456e-13$", body)
-    assert re.search(r"(?m)^cslclkb rclkb vss_rx 1\.48e-13$", body)
-    assert re.search(r"(?m)^cflops rclk vss_rx 5\.2e-15$", body)
+    # eight pins and the clock samplers: nine slicer and capture clock pins a clock, four flops on rclk, and two
+    # slicer inputs on the clock pad
+    assert re.search(r"(?m)^cslclk rclk vss_rx 1\.638e-13$", body)
+    assert re.search(r"(?m)^cslclkb rclkb vss_rx 1\.665e-13$", body)
+    assert re.search(r"(?m)^cflops rclk vss_rx 1\.04e-14$", body)
+    assert re.search(r"(?m)^csmppad cfar vss_rx 5\.98e-14$", body)
+    assert re.search(r"(?m)^cslvref vref_rx vss_rx 6\.084e-13$", body)
     for line in lane.CLKRX_START:
         assert line in body
     assert lane.skew_lines(48) in body
@@ -342,25 +346,42 @@ def test_clock_search_refuses_a_clock_deck_on_another_pulse_or_missing(tmp_path)
 def training(**changes):
     from test_model_eye import parameter_set
 
-    codes = {"segment_code": 9, "stages": 10, "trim_even": -3, "trim_odd": 5, "rx_skew": 29, "range_low": 12,
-             "range_high": 41, "params": parameter_set()}
+    codes = {"segment_code": 9, "stages": 10, "trim_even": -3, "trim_odd": 5, "edge_trim_even": 7,
+             "edge_trim_odd": -2, "rx_skew": 29, "range_low": 12, "range_high": 41, "params": parameter_set()}
     codes.update(changes)
     return codes
 
 
 def test_codes_from_training_are_checked():
     assert lane.check_codes(training())["trim_odd"] == 5
-    for key in ("segment_code", "trim_odd", "params"):
+    assert lane.check_codes(training())["edge_trim_odd"] == -2
+    for key in ("segment_code", "trim_odd", "edge_trim_even", "edge_trim_odd", "params"):
         codes = training()
         del codes[key]
         with pytest.raises(spice.SimulationError, match=key):
             lane.check_codes(codes)
     for key, bad in (("segment_code", 16), ("segment_code", 0), ("trim_even", 32), ("trim_odd", -32),
-                     ("rx_skew", 96), ("rx_skew", 12.0), ("stages", "10"), ("trim_even", True), ("params", None)):
+                     ("rx_skew", 96), ("rx_skew", 12.0), ("stages", "10"), ("trim_even", True), ("params", None),
+                     ("edge_trim_even", 32), ("edge_trim_odd", -32), ("edge_trim_odd", 1.0), ("edge_trim_even", None)):
         with pytest.raises(spice.SimulationError):
             lane.check_codes(training(**{key: bad}))
     with pytest.raises(spice.SimulationError):
         lane.check_codes([9, 10])
+
+
+def test_clock_sampler_trims_are_given_only_where_the_logic_has_none():
+    codes = training()
+    del codes["edge_trim_even"], codes["edge_trim_odd"]
+    with pytest.raises(spice.SimulationError, match="edge_trim_even, edge_trim_odd"):
+        lane.check_codes(lane.given_edge_trims(dict(codes), None))
+    given = lane.check_codes(lane.given_edge_trims(dict(codes), [4, -6]))
+    assert (given["edge_trim_even"], given["edge_trim_odd"]) == (4, -6)
+    with pytest.raises(spice.SimulationError, match="itself"):
+        lane.given_edge_trims(training(), [4, -6])
+    with pytest.raises(spice.SimulationError, match="two"):
+        lane.given_edge_trims(dict(codes), [4])
+    with pytest.raises(spice.SimulationError):
+        lane.check_codes(lane.given_edge_trims(dict(codes), [40, 0]))
 
 
 def test_signed_trims_become_the_slicers_trim_bits():
@@ -386,6 +407,115 @@ def test_each_slicer_takes_its_own_trim():
     assert f"rclk {' '.join(even)} qe " in single and f"rclkb {' '.join(even)} qo " in single
     with pytest.raises(spice.SimulationError):
         lane.receiver((3, 4, 5), 20, False)
+
+
+def test_clock_samplers_sit_on_the_clock_pad_with_their_own_trims_and_rail():
+    for real in (False, True):
+        body = "\n".join(lane.receiver((3, 37), 20, real, (33, 2)))
+        even = re.search(r"(?m)^xsce cfar vref_rx rxlo rclk (.*) qce vdd_csmp vss_rx clksampler$", body)[1].split()
+        odd = re.search(r"(?m)^xsco cfar vref_rx rxlo rclkb (.*) qco vdd_csmp vss_rx clksampler$", body)[1].split()
+        assert even == ["rxhi", "rxlo", "rxlo", "rxlo", "rxlo", "rxhi"]
+        assert odd == ["rxlo", "rxhi", "rxlo", "rxlo", "rxlo", "rxlo"]
+        assert re.search(r"(?m)^xcapc qce qco rclk rclkb qce_cap qco_cap vdd_csmp vss_rx rxcap$", body)
+        for flop in ("xnce nce rclk qce_cap", "xnco nco rclk qco_cap"):
+            assert f"{flop} rxhi vdd_rx vss_rx sg13g2_dfrbpq_1" in body
+        assert len(re.findall(r"(?m)^\S+ cfar ", body)) == 3
+    # the stand-ins for the other pins are those of seven pins, as before
+    body = "\n".join(lane.receiver((3, 37), 20, False, (33, 2)))
+    assert re.search(r"(?m)^cslclk rclk vss_rx 1\.274e-13$", body)
+    assert re.search(r"(?m)^cslvref vref_rx vss_rx 4\.732e-13$", body)
+    # no logic result: both samplers untrimmed
+    plain = "\n".join(lane.receiver((3, 37), 20, False))
+    assert "rclk rxlo rxlo rxlo rxlo rxlo rxlo qce " in plain and "rclkb rxlo rxlo rxlo rxlo rxlo rxlo qco " in plain
+
+
+def test_clock_sampler_supply_is_its_own_energy_group():
+    text = "\n".join(lane.rails_and_clocks())
+    assert re.search(r"(?m)^vm_csmp vdd_rx vdd_csmp 0$", text)
+    assert lane.GROUPS["clock_samplers"] == (["vm_csmp"], "vdd_rx")
+    assert lane.SHARE["clock_samplers"] == pytest.approx(1 / 8)
+    assert "i(vm_csmp)" in lane.probe_vectors()
+
+
+def energy_wave(time, currents, vdd=1.2):
+    wave = {f"v({rail})": np.full(time.size, vdd) for rail in ("vdd_tx", "vddq_tx", "vdd_rx")}
+    wave["v(vddq_tx)"] = np.full(time.size, 0.4)
+    for group, (sources, _) in lane.GROUPS.items():
+        for source in sources:
+            wave[f"i({source})"] = np.full(time.size, currents.get(group, 0.0))
+    return wave
+
+
+def test_group_energy_of_known_currents():
+    # 1 mA from 1.2 V over 127 bits of 500 ps is 0.6 pJ a bit, an eighth of it for the clock lane's groups
+    time = np.linspace(0, 80e-9, 8001)
+    window = (10e-9, 10e-9 + lane.PERIOD * lane.UI)
+    found = lane.group_energy(time, energy_wave(time, {"clock_samplers": 1e-3, "slicers": 2e-3}), window)
+    assert found["clock_samplers"] == pytest.approx(0.6 / 8, rel=1e-6)
+    assert found["slicers"] == pytest.approx(1.2, rel=1e-6)
+    assert found["clkrx"] == 0.0
+    assert sum(found.values()) == pytest.approx(1.275, rel=1e-6)
+    wave = energy_wave(time, {"clock_samplers": 1e-3})
+    del wave["i(vm_csmp)"]
+    with pytest.raises(KeyError):
+        lane.group_energy(time, wave, window)
+    with pytest.raises(measure.MeasurementError):
+        lane.group_energy(time, energy_wave(time, {"clock_samplers": -1e-3}), window)
+
+
+# CLOCK SAMPLERS' LATE VOTES
+
+def sampler_run(even_bits, odd_bits, pad_shift=0.0, vdd=1.2, vddq=0.4):
+    """rclk rising at 1, 2, 3 ... ns and rclkb half a period later, the clock pad rising at each rclk edge plus
+    pad_shift and falling at each rclkb edge plus pad_shift, and the samplers' captured decisions laid out as
+    the capture stage holds them."""
+    time = np.arange(0, 14e-9, 5e-12)
+    rclk = clock_wave(time, 1e-9, vdd=vdd)
+    rclkb = clock_wave(time, 1.5e-9, vdd=vdd)
+    pad = vddq * (clock_wave(time, 1e-9 + pad_shift, vdd=1.0))
+    even = np.zeros_like(time)
+    odd = np.zeros_like(time)
+    for index, bit in enumerate(even_bits):
+        even[time >= 1e-9 + index * 1e-9 + 1e-9 + 200e-12] = bit
+    for index, bit in enumerate(odd_bits):
+        odd[time >= 1.5e-9 + index * 1e-9 + 1.5e-9 + 200e-12] = bit
+    return time, {"v(rclk)": rclk, "v(rclkb)": rclkb, "v(cfar)": pad, "v(qce_cap)": vdd * even,
+                  "v(qco_cap)": vdd * odd}
+
+
+def test_late_votes_follow_the_direction_of_the_crossing():
+    # even sampler on the rising crossings, odd one on the falling: ones are late for the even, zeros for the odd
+    even_bits = [1, 1, 0, 1, 1, 1, 0, 1, 1, 1]
+    odd_bits = [0, 0, 0, 1, 0, 1, 1, 0, 1, 1]
+    time, wave = sampler_run(even_bits, odd_bits)
+    votes = lane.late_votes(time, wave, 0.6, 0.2, (1.5e-9, 9.2e-9))
+    assert votes["even"] == {"decisions": 8, "late": 6, "on_rising": 8}
+    assert votes["odd"] == {"decisions": 8, "late": 5, "on_rising": 0}
+    # the pad half a period later: the even sampler now sits on falling crossings and the odd one on rising
+    time, wave = sampler_run(even_bits, odd_bits, pad_shift=0.5e-9)
+    votes = lane.late_votes(time, wave, 0.6, 0.2, (1.5e-9, 9.2e-9))
+    assert votes["even"] == {"decisions": 8, "late": 2, "on_rising": 0}
+    assert votes["odd"] == {"decisions": 8, "late": 3, "on_rising": 8}
+    shares = lane.late_shares([votes, {"even": {"decisions": 8, "late": 8, "on_rising": 0},
+                                       "odd": {"decisions": 8, "late": 1, "on_rising": 8}}])
+    assert shares == pytest.approx({"edge_late_share_even": 10 / 16, "edge_late_share_odd": 4 / 16,
+                                    "edge_on_rising_share_even": 0.0, "edge_on_rising_share_odd": 1.0})
+
+
+def test_late_votes_need_every_column_and_a_decision():
+    time, wave = sampler_run([1] * 10, [0] * 10)
+    for column in ("v(cfar)", "v(qce_cap)", "v(qco_cap)", "v(rclkb)"):
+        partial_wave = {key: value for key, value in wave.items() if key != column}
+        with pytest.raises(KeyError):
+            lane.late_votes(time, partial_wave, 0.6, 0.2, (1.5e-9, 9.2e-9))
+    flat = dict(wave, **{"v(cfar)": np.zeros(time.size)})
+    with pytest.raises(measure.MeasurementError):
+        lane.late_votes(time, flat, 0.6, 0.2, (1.5e-9, 9.2e-9))
+    with pytest.raises(measure.MeasurementError):
+        lane.late_votes(time, wave, 0.6, 0.2, (20e-9, 30e-9))
+    with pytest.raises(measure.MeasurementError):
+        lane.late_shares([{"even": {"decisions": 0, "late": 0, "on_rising": 0},
+                           "odd": {"decisions": 0, "late": 0, "on_rising": 0}}])
 
 
 def test_neighbour_patterns():

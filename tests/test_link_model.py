@@ -90,3 +90,30 @@ def test_written_trim_table_sets_the_model_thresholds(tmp_path):
     assert float(lowered[0].split()[-1]) == pytest.approx(6.1 + 19.2, abs=0.02)
     assert raised and raised[0].startswith("ok")
     assert float(raised[0].split()[-1]) == pytest.approx(0.8 * 25.3, abs=0.02)
+
+
+# CLOCK SAMPLERS AND SAMPLING WATCH
+
+def known_answer_log(tmp_path, name):
+    bench = Path(__file__).resolve().parent / "cases" / f"{name}.sv"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-s", name, "-o", str(tmp_path / "tb.vvp"),
+                               *map(str, SOURCES), str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=300)
+    return ran.stdout.splitlines()
+
+
+def test_clock_sampler_flips_on_the_ramp_and_its_trim_moves_the_flip(tmp_path):
+    lines = known_answer_log(tmp_path, "model_clock_sampler_tb")
+    assert not [line for line in lines if line.startswith("FAIL")], lines
+    assert "PASS" in lines
+    # a rising and a falling crossing, and the trim's move both ways
+    checked = [line for line in lines if line.startswith("ok ")]
+    assert len([line for line in checked if "flip" in line]) == 4
+
+
+def test_sampling_watch_reads_offsets_and_the_worst_either_way(tmp_path):
+    lines = known_answer_log(tmp_path, "model_sample_watch_tb")
+    assert not [line for line in lines if line.startswith("FAIL")], lines
+    assert "PASS" in lines
+    assert len([line for line in lines if line.startswith("ok ")]) == 10

@@ -147,9 +147,10 @@ def sleep_line(a=None, b=None, name="sleep_wake"):
     return f"both asleep 3 us with tx_clk running, awake again; {die_group('A', **a)}; {die_group('B', **b)}"
 
 
-def rescan_text(before=36, after=40, predicted="4.14", window="5..67", expected="5..67", found="19..61", shift=None):
+def rescan_text(before=36, after=40, predicted="4.14", window="5..67", expected="5..67", found="19..61", shift=None,
+                kept=36):
     shift = after - before if shift is None else shift
-    return (f"before={before} range_before=16..56 predicted={predicted} after={after} shift={shift} "
+    return (f"before={before} range_before=16..56 kept={kept} predicted={predicted} after={after} shift={shift} "
             f"window={window} expected_window={expected} rescan_range={found}")
 
 
@@ -171,7 +172,24 @@ def narrow_line(b=None, gaps="20.00,20.00"):
             f"{die_group('B', **b)} retry_gaps={gaps}")
 
 
+def drift_group(die, **changes):
+    fields = {"calibrated": "1", "faulty": "0", "limit": "0", "rising_odd": "1", "active": "1", "origin": "40",
+              "moves": "-12", "steps": "140", "worst_even_ui": "0.0612", "worst_odd_ui": "-0.0480",
+              "samples": "120000", "fails": "0", "fail_at": "none", "causes": "none", "left_fail_at": "none",
+              "retries": "0", "unsure_words": "0", "retrains": "0", "far_stops": "0", "skipped": "0",
+              "checked": "9000", **changes}
+    return f"{die}: " + " ".join(f"{name}={value}" for name, value in fields.items() if value is not None)
+
+
+def drift_line(a=None, b=None):
+    return (f"die B RX rail 0 to -60 to 60 to 0 mV legs=20 us limit_ui=0.15; {drift_group('A', **(a or {}))}; "
+            f"{drift_group('B', **(b or {}))}")
+
+
 GOOD_LINES = {
+    "rail_drift": drift_line(),
+    "temp_drift": drift_line(),
+    "drift_worst": drift_line(b={"moves": "-33"}),
     "clock_stall": stall_line(),
     "die_reset": reset_line(),
     "stall_asleep": asleep_line(),
@@ -245,6 +263,8 @@ def test_recovery_line_with_every_figure_passes(name):
     ("rail_step", rail_line(a_rescan=rescan_text(window="5..96", expected="5..96")), "not a span of settings"),
     ("rail_step", rail_line(a_rescan=rescan_text().replace(" predicted=4.14", "")), "die A has no predicted"),
     ("rail_step", rail_line(a={"skipped": "2", "bound": "2"}), "die A skipped=2"),
+    ("rail_step", rail_line(a_rescan=rescan_text(kept=70)), "kept setting 70 outside its window"),
+    ("rail_step", rail_line(a_rescan=rescan_text().replace(" kept=36", "")), "die A has no kept"),
     ("narrow_eye", narrow_line(gaps="20.00,5.00"), "not 20.0 us each"),
     ("narrow_eye", narrow_line(gaps="20.00"), "not 20.0 us each"),
     ("narrow_eye", narrow_line(b={"retries": "0", "left_fail_at": "none"}, gaps="none"), "not each FAIL(SKEW)"),
@@ -253,6 +273,17 @@ def test_recovery_line_with_every_figure_passes(name):
                                   "retries": "0"}, gaps="none"), "not each FAIL(SKEW)"),
     ("narrow_eye", narrow_line(b={"ready_again": "40.00"}), "ready_again is not after"),
     ("narrow_eye", narrow_line().replace(" min_width=32;", ";"), "the case has no min_width"),
+    ("rail_drift", drift_line(b={"worst_even_ui": "0.1510"}), "die B worst_even_ui=+0.151 beyond 0.15"),
+    ("rail_drift", drift_line(a={"worst_odd_ui": "-0.1600"}), "die A worst_odd_ui=-0.160 beyond 0.15"),
+    ("temp_drift", drift_line(b={"worst_odd_ui": None}), "die B has no worst_odd_ui"),
+    ("temp_drift", drift_line(b={"samples": "0"}), "die B watched no sampling instant"),
+    ("rail_drift", drift_line(b={"steps": "0"}), "die B's tracking took no step"),
+    ("rail_drift", drift_line(b={"limit": "1"}), "reached an end of rx_skew"),
+    ("drift_worst", drift_line(b={"skipped": "3"}), "die B skipped=3 in a drift"),
+    ("drift_worst", drift_line(a={"retrains": "1", "unsure_words": "12"}), "die A retrains=1 in a drift"),
+    ("drift_worst", drift_line(b={"calibrated": "0"}), "die B calibrated=0 in a drift"),
+    ("drift_worst", drift_line(b={"faulty": "1"}), "die B faulty=1 in a drift"),
+    ("rail_drift", drift_line(b={"worst_even_ui": "late"}), "worst_even_ui=late is not a number"),
 ])
 def test_recovery_line_with_a_bad_count_or_missing_field_fails(name, line, message):
     result = parse_case(name, case_log(name, line), 0)
@@ -273,13 +304,14 @@ FAKE_CTRL = """module bsl_ctrl (
   input logic rst_n, input logic tx_clk, output logic tx_wclk, input logic tx_enable,
   input logic [7:0][15:0] tx_data, output logic tx_ready, input logic tx_go, output logic [7:0][7:0] ser_d,
   output logic det_start, input logic [15:0] det_therm, output logic [3:0] seg_code, output logic tx_en,
-  output logic mux_en, input logic rx_clk, input logic [7:0][1:0] rx_q, output logic rx_wclk,
-  output logic [7:0][15:0] rx_data, output logic rx_valid, output logic [15:0] cal,
-  output logic [15:0][5:0] trim, output logic [6:0] rx_skew, output logic [24:0] rx_skew_lines,
+  output logic mux_en, input logic rx_clk, input logic [7:0][1:0] rx_q, input logic [1:0] rx_edge_q,
+  output logic rx_wclk, output logic [7:0][15:0] rx_data, output logic rx_valid, output logic [15:0] cal,
+  output logic [15:0][5:0] trim, output logic [1:0][5:0] edge_trim, output logic [6:0] rx_skew,
+  output logic [24:0] rx_skew_lines,
   output logic rx_ready, output logic link_fail, input logic pclk, input logic preset_n,
   input logic [7:0] paddr, input logic psel, input logic penable, input logic pwrite,
   input logic [31:0] pwdata, output logic [31:0] prdata, output logic pready, output logic pslverr);
-  assign {tx_wclk, ser_d, det_start, tx_en, mux_en, rx_wclk, rx_data, rx_valid, cal, trim,
+  assign {tx_wclk, ser_d, det_start, tx_en, mux_en, rx_wclk, rx_data, rx_valid, cal, trim, edge_trim,
           rx_skew_lines, rx_ready, link_fail, pready, pslverr} = '0;
   assign rx_skew = 7'd9;
   assign tx_ready = 1'bz;
@@ -295,7 +327,7 @@ def test_reset_test_counts_unknown_bits(tmp_path, monkeypatch):
     (rtl / "bsl_ctrl.sv").write_text(FAKE_CTRL)
     monkeypatch.setattr(logic, "RTL", rtl)
     unknown, checked, moves = logic.run_reset(tmp_path / "run")
-    assert (unknown, checked, moves) == (7, 383, 0)   # tx_ready, two seg_code bits, four prdata bits on reads
+    assert (unknown, checked, moves) == (7, 395, 0)   # tx_ready, two seg_code bits, four prdata bits on reads
 
 
 def fake_skew(tmp_path, monkeypatch, skew):
@@ -307,7 +339,7 @@ def fake_skew(tmp_path, monkeypatch, skew):
 
 def test_reset_test_counts_skew_moves_in_a_lane_reset(tmp_path, monkeypatch):
     fake_skew(tmp_path, monkeypatch, "rst_n ? 7'd9 : 7'd0")
-    assert logic.run_reset(tmp_path / "run") == (7, 383, 2)   # down as rst_n falls, up as it rises
+    assert logic.run_reset(tmp_path / "run") == (7, 395, 2)   # down as rst_n falls, up as it rises
 
 
 def test_lane_reset_at_setting_zero_fails(tmp_path, monkeypatch):
@@ -458,7 +490,7 @@ def read_edges(lines):
 def test_simulators_agree_on_forwarded_clock(tmp_path):
     icarus = edges_log(tmp_path, "icarus")
     verilator = edges_log(tmp_path, "verilator")
-    assert icarus[-1] == "edges din=86 rx_clk=82 pin0=45", icarus[-1]
+    assert icarus[-1] == "edges din=86 rx_clk=80 pin0=45", icarus[-1]
     assert verilator == icarus
 
     edges = read_edges(icarus)
@@ -468,9 +500,9 @@ def test_simulators_agree_on_forwarded_clock(tmp_path):
 
     # Each rx_clk edge follows its own clock_din edge by the path delay, with jitter.
     delays = [clock - start for (start, _), (clock, _) in zip(din, edges["rx_clk"])]
-    assert all(1900.0 < delay < 2400.0 for delay in delays)
+    assert all(2400.0 < delay < 2900.0 for delay in delays)
     assert max(delays) - min(delays) > 10.0
-    assert [level for _, level in edges["rx_clk"]] == [level for _, level in din[:82]]
+    assert [level for _, level in edges["rx_clk"]] == [level for _, level in din[:80]]
 
 
 def test_edge_log_read_in_order():
@@ -490,3 +522,19 @@ def test_report_prints_numbers_under_names(capsys):
         float(value)
     assert "time compile typical: 61.2 CPU s, 61.3 s wall" in printed
     assert dict(named)["bits_checked"] == "51200" and dict(named)["failures"] == "0"
+
+
+def test_drift_worst_is_the_larger_either_way():
+    # unequal values in both orders and signs: the larger magnitude wins, sign kept
+    worst = logic.check_drift(drift_line(a={"worst_even_ui": "0.02", "worst_odd_ui": "-0.09"},
+                                         b={"worst_even_ui": "0.11", "worst_odd_ui": "-0.03"}))
+    assert worst == {"A": -0.09, "B": 0.11}
+    worst = logic.check_drift(drift_line(a={"worst_even_ui": "-0.09", "worst_odd_ui": "0.02"},
+                                         b={"worst_even_ui": "-0.03", "worst_odd_ui": "0.11"}))
+    assert worst == {"A": -0.09, "B": 0.11}
+
+
+def test_drift_cases_are_in_the_bench():
+    names = {case.name for case in logic.CASES}
+    assert {"rail_drift", "temp_drift", "drift_worst"} <= names
+    assert "drift" not in names

@@ -11,8 +11,8 @@ LANES_CLEAN = """lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
 lanes die=B ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
 """
 
-REGISTERS = """registers die=A status=00005205 code=00000a07 skew=00000019 trim=21000101,03010000,00000103,01010022
-registers die=B status=00005305 code=00000c09 skew=00000035 trim=01000021,01010201,01002200,01020101
+REGISTERS = """registers die=A status=00005205 code=00000a07 skew=00000019 trim=21000101,03010000,00000103,01010022 track=00001919 edge_trim=2,-1
+registers die=B status=00005305 code=00000c09 skew=00000035 trim=01000021,01010201,01002200,01020101 track=00003511 edge_trim=-4,7
 """
 
 TRAINING = ("scan die=B setting=52 errors=0\nscan die=B setting=53 errors=0\n"
@@ -68,9 +68,37 @@ def test_a_crashed_long_run_decides_no_bits():
     assert model.long_figures(readout) == (0, 0)
 
 
+def fake_training(monkeypatch, text=TRAINING):
+    monkeypatch.setattr(model, "write_params", lambda *args, **kwargs: None)
+    monkeypatch.setattr(model, "compile_variant", lambda *args, **kwargs: None)
+    monkeypatch.setattr(model, "run_case", lambda case, program, folder, extra=(): parse_output("from_reset", text, 0))
+
+
+def test_training_gives_the_clock_sampler_trims(tmp_path, monkeypatch):
+    fake_training(monkeypatch)
+    codes = model.train("typical", tmp_path, params={})
+    # die B's clock samplers: even -4 (reference-side 4), odd +7 (pad-side 7)
+    assert (codes["edge_trim_even"], codes["edge_trim_odd"]) == (-4, 7)
+    assert (codes["trim_even"], codes["trim_odd"], codes["rx_skew"]) == (1, 0, 53)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("track=00003511", "track=00003513", "not calibrated"),      # faulty
+    ("track=00003511", "track=00003510", "not calibrated"),
+    ("skew=00000035", "skew=00000042", "outside the passing range"),
+])
+def test_training_refuses_uncalibrated_samplers_or_a_setting_outside_the_range(tmp_path, monkeypatch, old, new,
+                                                                                message):
+    fake_training(monkeypatch, TRAINING.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        model.train("typical", tmp_path, params={})
+
+
 @pytest.mark.parametrize("text", [
     "",
     "case from_reset PASS failures=0 bits=10\n",
+    TRAINING.replace(" edge_trim=-4,7", ""),
+    TRAINING.replace("edge_trim=-4,7", "edge_trim=-4,37"),
     "lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0\n" + TRAINING,
     "registers die=A status=5205 code=0a07\n" + TRAINING,
 ])
@@ -397,9 +425,9 @@ def test_typical_makes_one_set(tmp_path, monkeypatch):
 RAIL_GROUP = ("left_ready=54.03 ready_again=76.75 left_mission=53.79 mission_again=81.24 fails=0 fail_at=none "
               "causes=none left_fail_at=none retries=0 unsure_words=0 retrains=0 far_stops=1 skipped=0 bound=0")
 RAIL_LINE = ("RX rails stepped by -20 mV (B) and 20 mV (A) in MISSION, then a pause; "
-             "A: before=33 range_before=12..53 predicted=4.14 after=37 shift=4 window=1..65 expected_window=1..65 "
+             "A: before=33 range_before=12..53 kept=37 predicted=4.14 after=37 shift=4 window=1..65 expected_window=1..65 "
              f"rescan_range=16..57 {RAIL_GROUP}; "
-             "B: before=32 range_before=12..52 predicted=-3.84 after=29 shift=-3 window=1..63 expected_window=1..63 "
+             "B: before=32 range_before=12..52 kept=31 predicted=-3.84 after=29 shift=-3 window=1..63 expected_window=1..63 "
              f"rescan_range=9..48 {RAIL_GROUP}")
 
 
@@ -413,3 +441,17 @@ def test_rail_step_runs_at_the_corner_and_its_figures_are_checked():
     for text, message in ((moved_less, "moved 2 against 4.14"), (cut, "reaches an end of its window")):
         result = parse_output("rail_step", text, 0).result
         assert not result.passed and message in result.reason
+
+
+def test_drift_runs_at_the_corner_and_gives_its_worst_instant():
+    from test_logic import drift_line
+    case = model.CASES["drift"]
+    assert model.variant_of(case) == "corner" and model.testbench_case(case) == "drift"
+    line = drift_line(a={"worst_even_ui": "0.03", "worst_odd_ui": "-0.05"},
+                      b={"worst_even_ui": "-0.12", "worst_odd_ui": "0.08"})
+    readout = parse_output("drift", LANES_CLEAN + f"case drift PASS failures=0 bits=4096 : {line}\n", 0)
+    assert readout.result.passed
+    assert model.drift_worst(readout) == pytest.approx(0.12)
+    late = line.replace("worst_even_ui=-0.12", "worst_even_ui=-0.17")
+    readout = parse_output("drift", LANES_CLEAN + f"case drift PASS failures=0 bits=4096 : {late}\n", 0)
+    assert not readout.result.passed and "beyond 0.15" in readout.result.reason

@@ -33,6 +33,9 @@ def test_known_output():
     assert params["ser_latency_ps"] == pytest.approx(1533.59)
     assert params["trim_lsb_mv"] == 3 and params["trim_lower_mv"] == 93 and params["trim_raise_mv"] == 90
     assert params["decision_ps"] == 60 and params["clk_to_q_ps"] == 380
+    assert params["edge_offset_mv"] == -1.5
+    assert params["edge_trim_table"]["lower"][:3] == [0, 5, 10] and params["edge_trim_table"]["lower"][31] == 130
+    assert params["edge_trim_table"]["raise"][31] == 120
 
     # code 7 steps after 300 ps with a 100 ps time constant, on a 100 ps grid
     isolated = 300 + 100 * 200 / (400 * (1 - math.exp(-1)))
@@ -59,6 +62,7 @@ def test_nearest_code_prefers_the_stronger_on_a_tie():
 
 
 @pytest.mark.parametrize("bench, line", [("ser8to1", "latency_ps"), ("detector", "stages"),
+                                         ("clksampler_search", "range_raise_mv"),
                                          ("clockpath", "setting_tx_high"), ("channel_steps", "own_rise_mv_code7_12")])
 def test_missing_figure_fails(bench, line):
     def drop(text):

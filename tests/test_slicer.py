@@ -143,7 +143,7 @@ def test_threshold_outside_its_window_fails(offset):
 
 def test_trim_steps_are_positive_moves_each_way(monkeypatch):
     model = ModelBench(0.003, lsb=0.002)
-    monkeypatch.setattr(slicer, "Bench", lambda corner, folder: bench_on(model))
+    monkeypatch.setattr(slicer, "Bench", lambda corner, folder, cell="slicer": bench_on(model))
     moves = slicer.trim_steps(None, None, 3.0)
     assert moves["lsb_lower"] == pytest.approx(2.0, abs=0.1)
     assert moves["lsb_raise"] == pytest.approx(2.0, abs=0.1)
@@ -151,9 +151,24 @@ def test_trim_steps_are_positive_moves_each_way(monkeypatch):
     assert moves["range_raise"] == pytest.approx(62.0, abs=1.5)
 
 
+def test_clock_sampler_steps_reach_past_the_data_slicer_window(monkeypatch):
+    model = ModelBench(0.003, lsb=0.006)
+    monkeypatch.setattr(slicer, "Bench", lambda corner, folder, cell="slicer": bench_on(model))
+    moves = slicer.trim_steps(None, None, 3.0, "clksampler")
+    assert moves["lsb_raise"] == pytest.approx(6.0, abs=0.2)
+    assert moves["range_lower"] == pytest.approx(186.0, abs=1.5)
+    with pytest.raises(spice.SimulationError, match="edge of its window"):
+        slicer.trim_steps(None, None, 3.0)
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(ValueError, match="nokit_slicer"):
+        slicer.Bench(None, None, "nokit_slicer")
+
+
 def test_trim_step_the_wrong_way_fails(monkeypatch):
     model = ModelBench(0.003, lsb=-0.002)
-    monkeypatch.setattr(slicer, "Bench", lambda corner, folder: bench_on(model))
+    monkeypatch.setattr(slicer, "Bench", lambda corner, folder, cell="slicer": bench_on(model))
     with pytest.raises(spice.SimulationError, match="wrong way|edge of its window"):
         slicer.trim_steps(None, None, 3.0)
 

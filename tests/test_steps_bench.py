@@ -93,3 +93,12 @@ def test_missing_din_step_fails():
     found[1] = np.zeros(time.size)
     with pytest.raises((steps.BenchError, measure.MeasurementError)):
         steps.tables(time, found, VDD, VDDQ)
+
+
+def test_deck_loads_the_clock_line_with_the_clock_samplers():
+    class Corner:
+        vdd, vddq = 1.2, 0.4
+
+    text = steps.body(Corner(), [7], 30e-15)
+    assert "cslicers1 far1 0 6e-14" in text and "cslicersc cfar 0 6e-14" in text
+    assert "cslicers_clk clk 0 1.305e-13" in text and "ccaptures_clkb clkb 0 1.188e-13" in text

@@ -40,13 +40,16 @@ WALK_FIRST_CYCLES = 5
 WALK_START_S = 2e-9   # clkamp and the chain start up from a quiet pad
 LINE_DELAY_S = 50e-12   # kit buffer and ramp from the PWL corner to the switch's gate
 
-# Clock loads of each branch at typical
-SLICERS_PER_BRANCH = 8
+# Clock loads of each branch at typical: eight data pins and the clock samplers
+SLICERS_PER_BRANCH = 9
 SLICER_PIN_F = 14.5e-15  # charge into one slicer clock pin over the full swing, bench pins at typical
-CAPTURES_PER_BRANCH = 8
+CAPTURES_PER_BRANCH = 9
 CAPTURE_CLK_F = 12.7e-15
 CAPTURE_CLKB_F = 13.2e-15
 BRANCH_WIRE_F = 10e-15
+# Pad load of the clock samplers
+CLOCK_SAMPLERS = 2
+SLICER_PAD_F = 29.9e-15  # one slicer's pad pin with its sampling switch and hold capacitor, bench pins at typical
 
 
 def stdcell_include(corner, cells=KIT_CELLS):
@@ -90,12 +93,17 @@ def clock_pin(corner, code):
 
 
 def branch_load(net, tag, capture_pin):
-    """Eight slicer clock pins, eight capture stages and the branch wire."""
+    """The slicer clock pins and capture stages of one clock, and its branch wire."""
     return "\n".join([
         f"cslicers_{tag} {net} 0 {SLICERS_PER_BRANCH * SLICER_PIN_F:.4g}",
         f"ccaptures_{tag} {net} 0 {CAPTURES_PER_BRANCH * capture_pin:.4g}",
         f"cwire_{tag} {net} 0 {BRANCH_WIRE_F:.4g}",
     ])
+
+
+def sampler_pads(net):
+    """The clock samplers' pad pins on the clock pad."""
+    return f"csamplers_pad {net} 0 {CLOCK_SAMPLERS * SLICER_PAD_F:.4g}"
 
 
 def line_levels(setting):
@@ -199,6 +207,7 @@ def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES,
         extra,
         clock_pin(corner, code),
         f"xdut pad vref en {skew_nets} clk clkb vddrx 0 clkrx",
+        sampler_pads("pad"),
         branch_load("clk", "clk", CAPTURE_CLK_F),
         branch_load("clkb", "clkb", CAPTURE_CLKB_F),
         *saved,

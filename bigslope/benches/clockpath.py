@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from bigslope import lane, measure, prbs, pvtmap, skew, spice
-from bigslope.benches.clkrx import TOP_SETTING, line_levels
+from bigslope.benches.clkrx import (CAPTURE_CLKB_F, CAPTURE_CLK_F, CAPTURES_PER_BRANCH, CLOCK_SAMPLERS, TOP_SETTING,
+                                    line_levels)
 from bigslope.lane import FAST_STEP
 
 UI = 500e-12
@@ -41,7 +42,7 @@ SER_CLK_PIN = 12e-15           # one ser8to1 clock pin at typical, bench ser8to1
 SER_OWN_REST = 7.5e-15         # latches and divider of the data mux's own serialiser: 12 fF less the mux's 4.5 fF
 OTHER_SERIALISERS = 7
 SLICER_CLK_PIN = 14.5e-15      # charge into one slicer clock pin over 1.2 V, bench pins at typical
-SLICERS_PER_BRANCH = 8
+SLICERS_PER_BRANCH = 9         # eight data pins and the clock samplers
 BRANCH_WIRE = 10e-15           # as in bench clkrx
 QUIET_FREQUENCY = 1e9
 FLOP_STEP_AT = 0.5e-9
@@ -249,10 +250,15 @@ def body(corner, case, code, segments, nets, drivers, stop, dummy, loads):
         f"cslvref vref_rx vss_rx {2 * lane.SLICER_VREF_PIN:.4g}",
         f"csleclk rclk vss_rx {lane.SLICER_CLK_PIN:.4g}",
         f"csloclk rclkb vss_rx {lane.SLICER_CLK_PIN:.4g}",
+        "* the clock samplers' pad and vref pins, as in the lane",
+        f"csmppad cfar vss_rx {CLOCK_SAMPLERS * lane.SLICER_PAD_PIN:.4g}",
+        f"csmpvref vref_rx vss_rx {CLOCK_SAMPLERS * lane.SLICER_VREF_PIN:.4g}",
     ]
-    for clock in ("rclk", "rclkb"):
-        lines += [f"* the other slicers on {clock}, by their measured pin charge, and its branch wire",
+    for clock, capture_pin in (("rclk", CAPTURE_CLK_F), ("rclkb", CAPTURE_CLKB_F)):
+        lines += [f"* the other slicers and every capture stage on {clock}, by their measured pin charge, and its "
+                  "branch wire",
                   f"cpins_{clock} {clock} vss_rx {(SLICERS_PER_BRANCH - 1) * SLICER_CLK_PIN + BRANCH_WIRE:.4g}",
+                  f"ccaptures_{clock} {clock} vss_rx {CAPTURES_PER_BRANCH * capture_pin:.4g}",
                   f"* its flop by the clock pin's charge up to mid-rail at this corner and rail",
                   f"cflop_{clock} {clock} vss_rx {loads['flop_farad']:.5g}"]
     return "\n".join(lines)

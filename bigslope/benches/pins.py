@@ -40,8 +40,11 @@ def capacitance(found, name, swing):
     return (abs(up) + abs(down)) / 2 / swing
 
 
-def slicer_pins(corner, folder):
-    """The slicer's clk pin (full swing), pad pin (0 to vddq, clock low) and vref pin (50 mV about vddq / 2)."""
+def slicer_pins(corner, folder, cell="slicer"):
+    """A slicer's or clock sampler's clk pin (full swing), pad pin (0 to vddq, clock low) and vref pin (50 mV about
+    vddq / 2), under the cell's name."""
+    if cell not in ("slicer", "clksampler"):
+        raise spice.SimulationError(f"no pin run for cell {cell!r}")
     half = corner.vddq / 2
     trims = " ".join(["0"] * 6)
     lines = [
@@ -52,30 +55,30 @@ def slicer_pins(corner, folder):
         step_source("clk", "clka", 0, corner.vdd, 1e-9),
         f"vpada pada 0 {half:.4g}",
         f"vrefa refa 0 {half:.4g}",
-        f"xa pada refa zero clka {trims.replace('0', 'zero')} qa vdd 0 slicer",
+        f"xa pada refa zero clka {trims.replace('0', 'zero')} qa vdd 0 {cell}",
         "* pad pin, clock low",
         step_source("pad", "padb", 0, corner.vddq, 1e-9),
         f"vrefb refb 0 {half:.4g}",
-        f"xb padb refb zero zero {trims.replace('0', 'zero')} qb vdd 0 slicer",
+        f"xb padb refb zero zero {trims.replace('0', 'zero')} qb vdd 0 {cell}",
         "* vref pin, clock low",
         f"vpadc padc 0 {half:.4g}",
         step_source("ref", "refc", half - 0.025, half + 0.025, 1e-9),
-        f"xc padc refc zero zero {trims.replace('0', 'zero')} qc vdd 0 slicer",
+        f"xc padc refc zero zero {trims.replace('0', 'zero')} qc vdd 0 {cell}",
         ".control", "set num_threads=1", "tran 2p 5n",
     ]
     for name in ("clk", "pad", "ref"):
         lines += charge_measures(name, 1e-9)
     lines.append(".endc")
-    text = spice.deck("slicer pin capacitance", corner, (), "\n".join(lines))
-    found = spice.measures(spice.run("slicer_pins", text, folder))
+    text = spice.deck(f"{cell} pin capacitance", corner, (), "\n".join(lines))
+    found = spice.measures(spice.run(f"{cell}_pins", text, folder))
     missing = [key for key in ("q_clk_up", "q_clk_down", "q_clk_rise", "q_pad_up", "q_pad_down", "q_ref_up",
                                "q_ref_down") if key not in found]
     if missing:
         raise spice.SimulationError(f"no {', '.join(missing)} in the log")
-    return {"slicer_clk_pin_ff": capacitance(found, "clk", corner.vdd) * 1e15,
-            "slicer_clk_rise_ff": rising_capacitance(found, "clk", corner.vdd) * 1e15,
-            "slicer_pad_pin_ff": capacitance(found, "pad", corner.vddq) * 1e15,
-            "slicer_vref_pin_ff": capacitance(found, "ref", 0.05) * 1e15}
+    return {f"{cell}_clk_pin_ff": capacitance(found, "clk", corner.vdd) * 1e15,
+            f"{cell}_clk_rise_ff": rising_capacitance(found, "clk", corner.vdd) * 1e15,
+            f"{cell}_pad_pin_ff": capacitance(found, "pad", corner.vddq) * 1e15,
+            f"{cell}_vref_pin_ff": capacitance(found, "ref", 0.05) * 1e15}
 
 
 def capture_pin(corner, folder):
@@ -110,6 +113,7 @@ def main():
         corner = spice.Corner()
         folder = Path(corner.folder) / "pins"
         figures = slicer_pins(corner, folder)
+        figures.update(slicer_pins(corner, folder, "clksampler"))
         figures.update(capture_pin(corner, folder))
         return figures
 

@@ -1,5 +1,6 @@
 """Slicer offset, trim, timing, input capacitance and energy at one corner or mismatch sample."""
 
+import argparse
 import math
 import os
 import sys
@@ -18,6 +19,9 @@ TRIM_BITS = 5
 FULL_SCALE = (1 << TRIM_BITS) - 1
 SIGN = 1 << TRIM_BITS  # trim5 high lowers the threshold
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CELLS = ("slicer", "clksampler")  # same ports, the clock sampler with wider trim banks
+# Bisection windows of the trim steps: first code, full scale, and steps, for a resolution under 1.3 mV
+TRIM_WINDOWS = {"slicer": (0.008, 0.160, 7), "clksampler": (0.032, 0.320, 8)}
 
 
 # MEASUREMENTS
@@ -69,6 +73,11 @@ def majority(decisions):
     return sum(bool(value) for value in decisions) * 2 > len(decisions)
 
 
+def check_cell(cell):
+    if cell not in CELLS:
+        raise ValueError(f"cell {cell!r} is not one of {', '.join(CELLS)}")
+
+
 def trim_bits(code):
     if not 0 <= code < 2 * SIGN:
         raise ValueError(f"trim code {code} outside 0..{2 * SIGN - 1}")
@@ -95,8 +104,9 @@ def stimulus(levels):
     return " ".join(f"{time:.4g} {{vddq/2+{level:.6g}}}" for time, level in points)
 
 
-def bench_deck(corner, levels, code, cal, cycles):
+def bench_deck(corner, levels, code, cal, cycles, cell="slicer"):
     """Every decision run of a sample uses this deck, so that its mismatch draw is the same."""
+    check_cell(cell)
     bits = trim_bits(code)
     stop = FIRST_EDGE + cycles * PERIOD
     controls = "\n".join(f"vtrim{bit} trim{bit}_in vss {(1 - value) * corner.vdd}\n"
@@ -135,7 +145,7 @@ xcal cal cal_in vdd vss sg13g2_inv_1
 {controls}
 
 * SLICER AND LOAD
-xdut pad vref cal clk trim0 trim1 trim2 trim3 trim4 trim5 q vdds vss slicer
+xdut pad vref cal clk trim0 trim1 trim2 trim3 trim4 trim5 q vdds vss {cell}
 xload load q vdd vss sg13g2_inv_1 $ about one flop D input
 
 .tran 10p {stop:.4g} 0 50p
@@ -153,9 +163,11 @@ wrdata waves v(clk) v(q) v(xdut.opad) v(xdut.oref) i(vclk) i(vvdds) v(pad) v(vre
 class Bench:
     """One corner or mismatch sample; runs are numbered in their own folders."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, cell="slicer"):
+        check_cell(cell)
         self.corner = corner
         self.folder = folder
+        self.cell = cell
         self.count = 0
         self.shift = 0.0  # vddq/2 less vref
 
@@ -163,7 +175,7 @@ class Bench:
         self.count += 1
         name = f"run{self.count:03d}"
         folder = self.folder / name
-        log = spice.run("slicer", bench_deck(self.corner, levels, code, cal, cycles), folder)
+        log = spice.run("slicer", bench_deck(self.corner, levels, code, cal, cycles, self.cell), folder)
         values = spice.measures(log)
         decisions = [values[f"q{index}"] > self.corner.vdd / 2 for index in range(1, cycles + 1)]
         return decisions, values["vref_mean"], folder
@@ -214,33 +226,34 @@ def inside_threshold(bench, code, low, high, steps):
     return found
 
 
-def calibrate(corner, folder, samples=15):
-    bench = Bench(corner, folder)
+def calibrate(corner, folder, samples=15, cell="slicer"):
+    bench = Bench(corner, folder, cell)
     offset = inside_threshold(bench, 0, -0.128, 0.128, 8)
     code, in_range = search_trim(bench, samples)
     residual = inside_threshold(bench, code, -0.016, 0.016, 7)
     return {"trim": code, "offset_mv": offset * 1e3, "residual_mv": residual * 1e3, "in_range": in_range}
 
 
-def trim_steps(corner, folder, offset_mv):
+def trim_steps(corner, folder, offset_mv, cell="slicer"):
     """Threshold moves of the first and the full-scale code each way from the untrimmed offset."""
-    bench = Bench(corner, folder)
+    bench = Bench(corner, folder, cell)
     offset = offset_mv / 1e3
+    first, full, steps = TRIM_WINDOWS[cell]
     moves = {}
-    for name, code, low, high in (("lsb_lower", SIGN | 1, offset - 0.008, offset + 0.001),
-                                  ("lsb_raise", 1, offset - 0.001, offset + 0.008),
-                                  ("range_lower", SIGN | FULL_SCALE, offset - 0.160, offset),
-                                  ("range_raise", FULL_SCALE, offset, offset + 0.160)):
-        move = (inside_threshold(bench, code, low, high, 7) - offset) * 1e3
+    for name, code, low, high in (("lsb_lower", SIGN | 1, offset - first, offset + 0.001),
+                                  ("lsb_raise", 1, offset - 0.001, offset + first),
+                                  ("range_lower", SIGN | FULL_SCALE, offset - full, offset),
+                                  ("range_raise", FULL_SCALE, offset, offset + full)):
+        move = (inside_threshold(bench, code, low, high, steps) - offset) * 1e3
         if (move < 0) != name.endswith("lower"):
             raise spice.SimulationError(f"slicer trim {name} moves the threshold {move:+.2f} mV, the wrong way")
         moves[name] = abs(move)
     return moves
 
 
-def timing(corner, folder, code):
+def timing(corner, folder, code, cell="slicer"):
     """Alternating pad levels of +-OVERDRIVE: clk to q, decision time, clock charge and energy."""
-    bench = Bench(corner, folder)
+    bench = Bench(corner, folder, cell)
     cycles = 7
     levels = [OVERDRIVE if index % 2 == 0 else -OVERDRIVE for index in range(CYCLES)]
     decisions, _, run_folder = bench.run(levels, code, 0, cycles)
@@ -263,8 +276,9 @@ def timing(corner, folder, code):
             "energy_pj_per_decision": supply_charge * corner.vdd * 1e12}
 
 
-def capacitances(corner, folder):
+def capacitances(corner, folder, cell="slicer"):
     """Small-signal input capacitance at 100 MHz of pad, clk, trim0 and cal, clock low and high."""
+    check_cell(cell)
     figures = {}
     for clock_level in (0, 1):
         for pin in ("pad", "clk", "trim0", "cal"):
@@ -279,7 +293,7 @@ vvddq vddq vss {{vddq}}
 xref vddq vref vss vrefgen
 {sources}
 vtrim trim_low vss 0
-xdut pad vref cal clk trim0 trim_low trim_low trim_low trim_low trim_low q vdd vss slicer
+xdut pad vref cal clk trim0 trim_low trim_low trim_low trim_low trim_low q vdd vss {cell}
 xload load q vdd vss sg13g2_inv_1
 .control
 set num_threads=1
@@ -294,11 +308,11 @@ print cap
     return {f"{pin}_cap_ff": max(figures[(pin, 0)], figures[(pin, 1)]) for pin in ("pad", "clk", "trim0", "cal")}
 
 
-def figures_at_corner():
+def figures_at_corner(cell="slicer"):
     corner = spice.Corner()
-    folder = corner.folder / "slicer"
-    result = calibrate(corner, folder / "calibrate")
-    timed = timing(corner, folder / "timing", result["trim"])
+    folder = corner.folder / cell
+    result = calibrate(corner, folder / "calibrate", cell=cell)
+    timed = timing(corner, folder / "timing", result["trim"], cell)
     # The search below stands in for slicer_cal, which is not built, so its residual is printed under a
     # name of its own and the row on the calibration logic stays open.
     figures = {
@@ -313,8 +327,8 @@ def figures_at_corner():
     }
     # Trim steps and input capacitance are taken at the corners only, to keep the mismatch run short.
     if not corner.seed:
-        steps = trim_steps(corner, folder / "trim", result["offset_mv"])
-        caps = capacitances(corner, folder / "caps")
+        steps = trim_steps(corner, folder / "trim", result["offset_mv"], cell)
+        caps = capacitances(corner, folder / "caps", cell)
         figures |= {
             "lsb_mv": max(steps["lsb_lower"], steps["lsb_raise"]),
             "range_mv": min(steps["range_lower"], steps["range_raise"]),
@@ -328,8 +342,11 @@ def figures_at_corner():
     return figures
 
 
-def main():
-    return spice.report("slicer bench failed", figures_at_corner)
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bigslope.benches.slicer", description=__doc__)
+    parser.add_argument("--cell", choices=CELLS, default="slicer")
+    cell = parser.parse_args(argv).cell
+    return spice.report(f"{cell} bench failed", lambda: figures_at_corner(cell))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,4 +1,4 @@
-"""vrefgen level, current, settling from power-up and ripple under 16 slicers at 1 GHz."""
+"""vrefgen level, current, settling from power-up and ripple under 18 slicers at 1 GHz."""
 
 import sys
 
@@ -10,7 +10,7 @@ from bigslope.benches.slicer import kit_cells
 RAMP = 10e-9  # vddq rise at power-up
 SETTLE_STOP = 3e-6
 TOLERANCE = 0.5e-3
-PAIRS = 8  # one pad and two slicers a pin
+PAIRS = 9  # one pad and two slicers a pin, the clock pad and its samplers the ninth
 RIPPLE_STOP = 8e-9
 RIPPLE_FROM = 3e-9
 
@@ -50,7 +50,7 @@ def power_up(corner, folder):
 vvss vss 0 0
 vvddq vddq vss pwl(0 0 {RAMP:.4g} {{vddq}})
 xref vddq vref vss vrefgen
-cload vref vss 160f $ gate and switch load of 16 slicers and clkrx, estimate
+cload vref vss 180f $ gate and switch load of 18 slicers and clkrx, estimate
 .tran 1n {SETTLE_STOP:.4g}
 .meas tran current_ua avg i(vvddq) from={SETTLE_STOP - 0.2e-6:.4g} to={SETTLE_STOP:.4g}
 .meas tran vref_final avg v(vref) from={SETTLE_STOP - 0.2e-6:.4g} to={SETTLE_STOP:.4g}
@@ -98,8 +98,8 @@ xref vddq vref vss vrefgen
 vclock clock_in vss pulse(0 {{vdd}} 0.46n 30p 30p 470p 1n)
 xclock clk clock_in vdd vss sg13g2_buf_8
 xclockb clkb clock_in vdd vss sg13g2_inv_8
-cwclk clk vss 40f $ clock route along eight pins, estimate
-cwclkb clkb vss 40f $ clock route along eight pins, estimate
+cwclk clk vss 45f $ clock route along nine pins, estimate
+cwclkb clkb vss 45f $ clock route along nine pins, estimate
 {pins}
 .tran 10p {RIPPLE_STOP:.4g} 0 50p
 .control
@@ -108,7 +108,7 @@ run
 wrdata kickback v(vref)
 .endc
 """
-    spice.run("kickback", spice.deck("vrefgen under 16 slicers", corner, [], body), folder)
+    spice.run("kickback", spice.deck("vrefgen under 18 slicers", corner, [], body), folder)
     time, (vref,) = spice.read_wrdata(folder / "kickback", 1)
     swing, mean = ripple(time, vref, RIPPLE_FROM, RIPPLE_STOP)
     still = float(vref[0])

@@ -22,8 +22,10 @@ module bsl_die
   // RX SIDE OF THE MODEL
   input  logic                rx_clk,
   input  logic [7:0][1:0]     rx_q,
+  input  logic [1:0]          rx_edge_q,
   output logic [15:0]         cal,
   output logic [15:0][5:0]    trim,
+  output logic [1:0][5:0]     edge_trim,
   output logic [6:0]          rx_skew
 );
 
@@ -53,9 +55,9 @@ module bsl_die
 
   bsl_ctrl ctrl (
     .rst_n, .tx_clk, .tx_wclk, .tx_enable, .tx_data, .tx_ready, .tx_go(core_go), .ser_d, .det_start,
-    .det_therm, .seg_code, .tx_en, .mux_en, .rx_clk, .rx_q, .rx_wclk, .rx_data, .rx_valid, .cal, .trim,
-    .rx_skew, .rx_skew_lines, .rx_ready, .link_fail, .pclk, .preset_n, .paddr, .psel, .penable, .pwrite,
-    .pwdata, .prdata, .pready, .pslverr
+    .det_therm, .seg_code, .tx_en, .mux_en, .rx_clk, .rx_q, .rx_edge_q, .rx_wclk, .rx_data, .rx_valid, .cal,
+    .trim, .edge_trim, .rx_skew, .rx_skew_lines, .rx_ready, .link_fail, .pclk, .preset_n, .paddr, .psel,
+    .penable, .pwrite, .pwdata, .prdata, .pready, .pslverr
   );
 
   bsl_core #(.DIE(DIE), .FAR(FAR)) core (
@@ -187,6 +189,11 @@ module bsl_die
       if (marked && ready_left_after == 0) ready_left_after = $realtime;
     end
   always @(posedge ctrl.far_ready) if (far_ready_time == 0) far_ready_time = $realtime;
+  // rx_skew as the RX enters PAUSE, the kept setting that centres the rescan's window
+  int skew_at_pause = -1;
+
+  always @(ctrl.rx_state) if (ctrl.rx_state == RX_PAUSE) skew_at_pause = int'(rx_skew);
+
   always @(ctrl.tx_state) begin
     if (ctrl.tx_state == TX_MISSION) begin
       if (mission_time == 0) mission_time = $realtime;
@@ -263,6 +270,30 @@ module bsl_die
     retrains     = int'(loss[23:16]);
     far_stops    = int'(loss[31:24]);
   endtask
+
+  // TRACK register: calibrated, faulty, limit, rising_odd, active, origin, signed net moves and steps.
+  localparam logic [7:0] TRACK_ADDRESS = 8'h3C;
+
+  logic [31:0] track_word = '0;
+  int          track_steps = -1;
+  int          track_moves = 0;
+
+  task automatic read_track();
+    apb.read(TRACK_ADDRESS, track_word);
+    track_steps = int'(track_word[31:24]);
+    track_moves = int'($signed(track_word[23:16]));
+  endtask
+
+  function automatic string track_fields();
+    return $sformatf("calibrated=%0d faulty=%0d limit=%0d rising_odd=%0d active=%0d origin=%0d moves=%0d steps=%0d",
+                     track_word[0], track_word[1], track_word[2], track_word[3], track_word[4],
+                     track_word[14:8], track_moves, track_steps);
+  endfunction
+
+  // Clock sampler trims as the testbench traces a trim: positive on the pad-side bank.
+  function automatic int signed_trim(input logic [5:0] code);
+    return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
+  endfunction
 
   // The register fields and the die's own counts, as name=value pairs for a case's reason line.
   function automatic string recovery_fields();
@@ -413,9 +444,9 @@ module bsl_die
 
   // RESCAN AFTER A PAUSE
   // The window is the span that the rescan counted; the protocol sizes it from the full scan's passing
-  // range (half-width its width, at least 4, clipped to the trim) around the
-  // kept setting. The chosen setting must move by the predicted shift, and both ends of the rescan's range
-  // must lie inside its window unless that end is the trim's own.
+  // range (half-width its width, at least 4, clipped to the trim) around the kept setting, which the tracking
+  // has moved with it until the pause. The chosen setting must move from the full scan's by the predicted
+  // shift, and both ends of the rescan's range must lie inside its window unless that end is the trim's own.
   function automatic string rescan_fields(input int full, input int first, input real predicted, input real slack);
     int  rescan;
     int  width;
@@ -435,9 +466,9 @@ module bsl_die
     width = scan_range_high[full] - scan_range_low[full] + 1;
     half = width;
     if (half < 4) half = 4;
-    expect_low = scan_chosen[full] - half;
+    expect_low = skew_at_pause - half;
     if (expect_low < 0) expect_low = 0;
-    expect_high = scan_chosen[full] + half;
+    expect_high = skew_at_pause + half;
     if (expect_high > SKEW_TOP) expect_high = SKEW_TOP;
     shift = scan_chosen[rescan] - scan_chosen[full];
     if (scan_failed[rescan]) failed("the rescan after the pause failed");
@@ -450,8 +481,8 @@ module bsl_die
                        scan_range_high[rescan], scan_low[rescan], scan_high[rescan]));
     if (shift - predicted > slack || predicted - shift > slack)
       failed($sformatf("rescan moved rx_skew by %0d against %0.2f predicted", shift, predicted));
-    return $sformatf("before=%0d range_before=%0d..%0d predicted=%0.2f after=%0d shift=%0d window=%0d..%0d expected_window=%0d..%0d rescan_range=%0d..%0d",
-                     scan_chosen[full], scan_range_low[full], scan_range_high[full], predicted,
+    return $sformatf("before=%0d range_before=%0d..%0d kept=%0d predicted=%0.2f after=%0d shift=%0d window=%0d..%0d expected_window=%0d..%0d rescan_range=%0d..%0d",
+                     scan_chosen[full], scan_range_low[full], scan_range_high[full], skew_at_pause, predicted,
                      scan_chosen[rescan], shift, scan_low[rescan], scan_high[rescan], expect_low, expect_high,
                      scan_range_low[rescan], scan_range_high[rescan]);
   endfunction

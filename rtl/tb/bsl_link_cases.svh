@@ -772,3 +772,132 @@ task automatic case_narrow_eye();
                               die_a.event_fields(), die_a.recovery_fields(), die_a.core.skipped,
                               die_b.event_fields(), die_b.recovery_fields(), gaps, die_b.core.skipped));
 endtask
+
+// CLOCK-EDGE TRACKING UNDER DRIFT
+// Die B's RX rail and temperature ramp in MISSION while PRBS words flow, each leg a straight ramp over
+// DRIFT_LEG_US. No word may be lost or delivered wrong, no RX may leave READY and no TX MISSION, die B's
+// tracking must have stepped, and both slicer phases of both receivers must sample within DRIFT_LIMIT_UI of
+// the eye centre throughout, jitter left out (the model's sampling watch).
+localparam real DRIFT_LEG_US     = 20.0;
+localparam real DRIFT_UPDATE_NS  = 50.0;
+localparam real DRIFT_LIMIT_UI   = 0.15;
+localparam real DRIFT_RAIL_MV    = 60.0;
+localparam real DRIFT_COLD_C     = -40.0;
+localparam real DRIFT_HOT_C      = 105.0;
+
+task automatic drift_leg(input real rail_to, input real temp_to);
+  real rail_from;
+  real temp_from;
+  int  updates;
+  rail_from = ab.rx_rail_mv;
+  temp_from = ab.rx_temp_c;
+  updates = int'(DRIFT_LEG_US * 1.0e3 / DRIFT_UPDATE_NS);
+  for (int k = 1; k <= updates; k++) begin
+    #(DRIFT_UPDATE_NS * 1.0e3);
+    ab.rx_rail_mv = rail_from + (rail_to - rail_from) * k / updates;
+    ab.rx_temp_c  = temp_from + (temp_to - temp_from) * k / updates;
+  end
+endtask
+
+// Trained with die B's RX at the given rail and temperature, then watched from the first MISSION on.
+task automatic drift_start(input real rail, input real temp, input real limit);
+  limit_us = limit;
+  ab.rx_rail_mv = rail;
+  ab.rx_temp_c  = temp;
+  // SCAN scan_words 8, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
+  wait_up();
+  ab.watching = 1'b1;
+  ba.watching = 1'b1;
+  die_a.mark();
+  die_b.mark();
+  wait_words(WORDS / 2);
+endtask
+
+function automatic string sampling_fields(input real worst_even, input real worst_odd, input int samples);
+  return $sformatf("worst_even_ui=%0.4f worst_odd_ui=%0.4f samples=%0d", worst_even, worst_odd, samples);
+endfunction
+
+task automatic drift_finish(input string what);
+  string a_fields;
+  string b_fields;
+  wait_words(WORDS);
+  ab.watching = 1'b0;
+  ba.watching = 1'b0;
+  read_recovery_both();
+  fork
+    die_a.read_track();
+    die_b.read_track();
+  join
+  $display("sampling die=A %s", sampling_fields(ba.sampling.worst_even_ui, ba.sampling.worst_odd_ui,
+                                                  ba.sampling.samples));
+  $display("sampling die=B %s", sampling_fields(ab.sampling.worst_even_ui, ab.sampling.worst_odd_ui,
+                                                  ab.sampling.samples));
+  if (!link_up()) failed("the link left MISSION or READY in the drift");
+  if (die_a.ready_left_after != 0 || die_b.ready_left_after != 0) failed("an RX left READY in the drift");
+  if (die_a.mission_left_after != 0 || die_b.mission_left_after != 0) failed("a TX left MISSION in the drift");
+  if (die_a.core.skipped != 0 || die_b.core.skipped != 0)
+    failed($sformatf("%0d (A) and %0d (B) words missing in the drift", die_a.core.skipped, die_b.core.skipped));
+  if (die_a.retrains != 0 || die_b.retrains != 0 || die_a.unsure_words != 0 || die_b.unsure_words != 0)
+    failed($sformatf("retrains %0d and %0d, unsure_words %0d and %0d in the drift", die_a.retrains,
+                     die_b.retrains, die_a.unsure_words, die_b.unsure_words));
+  if (die_b.track_word[0] !== 1'b1 || die_b.track_word[1] !== 1'b0 || die_b.track_word[2] !== 1'b0)
+    failed($sformatf("die B TRACK reads %h: not calibrated, faulty or at a limit", die_b.track_word));
+  if (die_b.track_steps <= 0) failed("die B's tracking took no step");
+  if (ab.sampling.samples == 0 || ba.sampling.samples == 0) failed("no sampling instant watched");
+  if (ab.sampling.worst_even_ui > DRIFT_LIMIT_UI || ab.sampling.worst_even_ui < -DRIFT_LIMIT_UI ||
+      ab.sampling.worst_odd_ui > DRIFT_LIMIT_UI || ab.sampling.worst_odd_ui < -DRIFT_LIMIT_UI)
+    failed($sformatf("die B sampled %0.3f UI (even) and %0.3f UI (odd) from the eye centre", ab.sampling.worst_even_ui,
+                     ab.sampling.worst_odd_ui));
+  if (ba.sampling.worst_even_ui > DRIFT_LIMIT_UI || ba.sampling.worst_even_ui < -DRIFT_LIMIT_UI ||
+      ba.sampling.worst_odd_ui > DRIFT_LIMIT_UI || ba.sampling.worst_odd_ui < -DRIFT_LIMIT_UI)
+    failed($sformatf("die A sampled %0.3f UI (even) and %0.3f UI (odd) from the eye centre", ba.sampling.worst_even_ui,
+                     ba.sampling.worst_odd_ui));
+  a_fields = $sformatf("%s %s %s skipped=%0d checked=%0d", die_a.track_fields(),
+                       sampling_fields(ba.sampling.worst_even_ui, ba.sampling.worst_odd_ui, ba.sampling.samples),
+                       die_a.recovery_fields(), die_a.core.skipped, die_a.core.checked);
+  b_fields = $sformatf("%s %s %s skipped=%0d checked=%0d", die_b.track_fields(),
+                       sampling_fields(ab.sampling.worst_even_ui, ab.sampling.worst_odd_ui, ab.sampling.samples),
+                       die_b.recovery_fields(), die_b.core.skipped, die_b.core.checked);
+  finish_case(1'b1, $sformatf("%s limit_ui=%0.2f; A: %s; B: %s", what, DRIFT_LIMIT_UI, a_fields, b_fields));
+endtask
+
+// RX rail from 0 to -60 mV, to +60 mV and back to 0
+task automatic case_rail_drift();
+  drift_start(0.0, rnm_params::temp_c(AB_RX_CORNER), 150.0);
+  drift_leg(-DRIFT_RAIL_MV, ab.rx_temp_c);
+  drift_leg(DRIFT_RAIL_MV, ab.rx_temp_c);
+  drift_leg(0.0, ab.rx_temp_c);
+  drift_finish($sformatf("die B RX rail 0 to %0.0f to %0.0f to 0 mV legs=%0.0f us", -DRIFT_RAIL_MV,
+                         DRIFT_RAIL_MV, DRIFT_LEG_US));
+endtask
+
+// RX temperature from -40 to 105 C and back
+task automatic case_temp_drift();
+  drift_start(0.0, DRIFT_COLD_C, 130.0);
+  drift_leg(0.0, DRIFT_HOT_C);
+  drift_leg(0.0, DRIFT_COLD_C);
+  drift_finish($sformatf("die B RX temperature %0.0f to %0.0f to %0.0f C legs=%0.0f us", DRIFT_COLD_C,
+                         DRIFT_HOT_C, DRIFT_COLD_C, DRIFT_LEG_US));
+endtask
+
+// Trained with the RX fast (rail high, cold), then moved to its slowest (rail low, hot)
+task automatic case_drift_worst();
+  drift_start(DRIFT_RAIL_MV, DRIFT_COLD_C, 110.0);
+  drift_leg(-DRIFT_RAIL_MV, DRIFT_HOT_C);
+  drift_finish($sformatf("die B RX trained at %0.0f mV and %0.0f C, ramped to %0.0f mV and %0.0f C legs=%0.0f us",
+                         DRIFT_RAIL_MV, DRIFT_COLD_C, -DRIFT_RAIL_MV, DRIFT_HOT_C, DRIFT_LEG_US));
+endtask
+
+// Bench model's drift at the corner: from the corner's own rail and temperature, the RX rail to -60 mV
+// with the RX cold, to +60 mV with it hot, and back to where it was trained
+task automatic case_drift();
+  real trained_c;
+  trained_c = rnm_params::temp_c(AB_RX_CORNER);
+  drift_start(0.0, trained_c, 150.0);
+  drift_leg(-DRIFT_RAIL_MV, DRIFT_COLD_C);
+  drift_leg(DRIFT_RAIL_MV, DRIFT_HOT_C);
+  drift_leg(0.0, trained_c);
+  drift_finish($sformatf("die B RX from 0 mV and %0.0f C to %0.0f mV and %0.0f C, to %0.0f mV and %0.0f C, and back legs=%0.0f us",
+                         trained_c, -DRIFT_RAIL_MV, DRIFT_COLD_C, DRIFT_RAIL_MV, DRIFT_HOT_C, DRIFT_LEG_US));
+endtask

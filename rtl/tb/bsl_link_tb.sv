@@ -77,6 +77,8 @@ module bsl_link_tb
   logic [15:0]         b_cal;
   logic [15:0][5:0]    b_trim;
   logic [6:0]          b_rx_skew;
+  logic [1:0]          b_rx_edge_q;
+  logic [1:0][5:0]     b_edge_trim;
 
   // DIE B TO DIE A
   logic                b_tx_clk;
@@ -91,39 +93,47 @@ module bsl_link_tb
   logic [15:0]         a_cal;
   logic [15:0][5:0]    a_trim;
   logic [6:0]          a_rx_skew;
+  logic [1:0]          a_rx_edge_q;
+  logic [1:0][5:0]     a_edge_trim;
 
   bsl_die #(.DIE(0), .FAR(1)) die_a (
     .pclk(pclk_a), .rst_n(rst_a), .preset_n(preset_a),
     .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code), .tx_en(a_tx_en), .mux_en(a_mux_en),
     .det_start(a_det_start), .det_therm(a_det_therm),
-    .rx_clk(a_rx_clk), .rx_q(a_rx_q), .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew)
+    .rx_clk(a_rx_clk), .rx_q(a_rx_q), .rx_edge_q(a_rx_edge_q), .cal(a_cal), .trim(a_trim),
+    .edge_trim(a_edge_trim), .rx_skew(a_rx_skew)
   );
 
   bsl_die #(.DIE(1), .FAR(0)) die_b (
     .pclk(pclk_b), .rst_n(rst_b), .preset_n(preset_b),
     .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code), .tx_en(b_tx_en), .mux_en(b_mux_en),
     .det_start(b_det_start), .det_therm(b_det_therm),
-    .rx_clk(b_rx_clk), .rx_q(b_rx_q), .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew)
+    .rx_clk(b_rx_clk), .rx_q(b_rx_q), .rx_edge_q(b_rx_edge_q), .cal(b_cal), .trim(b_trim),
+    .edge_trim(b_edge_trim), .rx_skew(b_rx_skew)
   );
 
   // LINK MODELS
   logic [15:0]     ab_det_therm;
   logic            ab_rx_clk;
   logic [7:0][1:0] ab_rx_q;
+  logic [1:0]      ab_edge_q;
   logic [15:0]     ba_det_therm;
   logic            ba_rx_clk;
   logic [7:0][1:0] ba_rx_q;
+  logic [1:0]      ba_edge_q;
 
   link_model #(.TX_CORNER(AB_TX_CORNER), .RX_CORNER(AB_RX_CORNER), .SEED(11)) ab (
     .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code),
     .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(ab_det_therm),
-    .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_rx_clk), .rx_q(ab_rx_q)
+    .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_rx_clk), .rx_q(ab_rx_q),
+    .edge_trim(b_edge_trim), .edge_q(ab_edge_q)
   );
 
   link_model #(.TX_CORNER(BA_TX_CORNER), .RX_CORNER(BA_RX_CORNER), .SEED(23)) ba (
     .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code),
     .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(ba_det_therm),
-    .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_rx_clk), .rx_q(ba_rx_q)
+    .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_rx_clk), .rx_q(ba_rx_q),
+    .edge_trim(a_edge_trim), .edge_q(ba_edge_q)
   );
 
   // SWAPPED MODELS
@@ -136,9 +146,11 @@ module bsl_link_tb
   logic [15:0]     ab_swap_det_therm;
   logic            ab_swap_rx_clk;
   logic [7:0][1:0] ab_swap_rx_q;
+  logic [1:0]      ab_swap_edge_q;
   logic [15:0]     ba_swap_det_therm;
   logic            ba_swap_rx_clk;
   logic [7:0][1:0] ba_swap_rx_q;
+  logic [1:0]      ba_swap_edge_q;
 
   if (SWAP_CORNER >= 0) begin : swap
     logic tx_clk_ab;
@@ -147,13 +159,15 @@ module bsl_link_tb
     link_model #(.TX_CORNER(SWAP_CORNER), .RX_CORNER(SWAP_CORNER), .SEED(11)) ab (
       .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(tx_clk_ab), .ser_d(a_ser_d), .seg_code(a_seg_code),
       .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(ab_swap_det_therm),
-      .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_swap_rx_clk), .rx_q(ab_swap_rx_q)
+      .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_swap_rx_clk), .rx_q(ab_swap_rx_q),
+      .edge_trim(b_edge_trim), .edge_q(ab_swap_edge_q)
     );
 
     link_model #(.TX_CORNER(SWAP_CORNER), .RX_CORNER(SWAP_CORNER), .SEED(23)) ba (
       .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(tx_clk_ba), .ser_d(b_ser_d), .seg_code(b_seg_code),
       .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(ba_swap_det_therm),
-      .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_swap_rx_clk), .rx_q(ba_swap_rx_q)
+      .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_swap_rx_clk), .rx_q(ba_swap_rx_q),
+      .edge_trim(a_edge_trim), .edge_q(ba_swap_edge_q)
     );
 
     initial
@@ -165,17 +179,21 @@ module bsl_link_tb
     assign ab_swap_det_therm = '0;
     assign ab_swap_rx_clk    = 1'b0;
     assign ab_swap_rx_q      = '0;
+    assign ab_swap_edge_q    = '0;
     assign ba_swap_det_therm = '0;
     assign ba_swap_rx_clk    = 1'b0;
     assign ba_swap_rx_q      = '0;
+    assign ba_swap_edge_q    = '0;
   end
 
   assign a_det_therm = ab_det_swapped ? ab_swap_det_therm : ab_det_therm;
   assign b_rx_clk    = ab_rx_swapped ? ab_swap_rx_clk : ab_rx_clk;
   assign b_rx_q      = ab_rx_swapped ? ab_swap_rx_q : ab_rx_q;
+  assign b_rx_edge_q = ab_rx_swapped ? ab_swap_edge_q : ab_edge_q;
   assign b_det_therm = ba_det_swapped ? ba_swap_det_therm : ba_det_therm;
   assign a_rx_clk    = ba_rx_swapped ? ba_swap_rx_clk : ba_rx_clk;
   assign a_rx_q      = ba_rx_swapped ? ba_swap_rx_q : ba_rx_q;
+  assign a_rx_edge_q = ba_rx_swapped ? ba_swap_edge_q : ba_edge_q;
 
   // Each receiver is handed over 1 ps after the later rising edge of its two clocks, with both high and both
   // captures holding the same decisions, so that the deserialiser sees no runt and no extra edge. A detector
@@ -410,8 +428,10 @@ module bsl_link_tb
     die_a.apb.read(CODE, code);
     die_a.apb.read(SKEW, skew);
     for (int r = 0; r < 4; r++) die_a.apb.read(TRIM0 + 8'(4 * r), trims[r]);
-    $display("registers die=A status=%h code=%h skew=%h trim=%h,%h,%h,%h", status, code, skew, trims[0],
-             trims[1], trims[2], trims[3]);
+    die_a.read_track();
+    $display("registers die=A status=%h code=%h skew=%h trim=%h,%h,%h,%h track=%h edge_trim=%0d,%0d", status, code,
+             skew, trims[0], trims[1], trims[2], trims[3], die_a.track_word,
+             die_a.signed_trim(a_edge_trim[0]), die_a.signed_trim(a_edge_trim[1]));
   endtask
 
   task automatic show_registers_b();
@@ -423,8 +443,10 @@ module bsl_link_tb
     die_b.apb.read(CODE, code);
     die_b.apb.read(SKEW, skew);
     for (int r = 0; r < 4; r++) die_b.apb.read(TRIM0 + 8'(4 * r), trims[r]);
-    $display("registers die=B status=%h code=%h skew=%h trim=%h,%h,%h,%h", status, code, skew, trims[0],
-             trims[1], trims[2], trims[3]);
+    die_b.read_track();
+    $display("registers die=B status=%h code=%h skew=%h trim=%h,%h,%h,%h track=%h edge_trim=%0d,%0d", status, code,
+             skew, trims[0], trims[1], trims[2], trims[3], die_b.track_word,
+             die_b.signed_trim(b_edge_trim[0]), die_b.signed_trim(b_edge_trim[1]));
   endtask
 
   // REGISTERS AGAINST THE CONTROLLER
@@ -523,6 +545,10 @@ module bsl_link_tb
     else if (case_name == "stall_asleep")   case_stall_asleep();
     else if (case_name == "die_reset")      case_die_reset();
     else if (case_name == "narrow_eye")     case_narrow_eye();
+    else if (case_name == "rail_drift")     case_rail_drift();
+    else if (case_name == "temp_drift")     case_temp_drift();
+    else if (case_name == "drift_worst")    case_drift_worst();
+    else if (case_name == "drift")          case_drift();
     else begin
       $display("case %s FAIL failures=1 bits=0 : no such case", case_name);
       $finish;

@@ -2,8 +2,8 @@
 `timescale 1ps/1fs
 module bsl_reset_tb;
 
-  localparam int OUTPUT_BITS = 383;
-  localparam int LAST_ADDRESS = 8'h38;     // LOSS
+  localparam int OUTPUT_BITS = 395;
+  localparam int LAST_ADDRESS = 8'h3C;     // TRACK
 
   // CLOCKS
   logic pclk   = 1'b0;
@@ -31,11 +31,13 @@ module bsl_reset_tb;
   logic                tx_en;
   logic                mux_en;
   logic [7:0][1:0]     rx_q = '0;
+  logic [1:0]          rx_edge_q = '0;
   logic                rx_wclk;
   logic [7:0][15:0]    rx_data;
   logic                rx_valid;
   logic [15:0]         cal;
   logic [15:0][5:0]    trim;
+  logic [1:0][5:0]     edge_trim;
   logic [6:0]          rx_skew;
   logic [24:0]         rx_skew_lines;
   logic                rx_ready;
@@ -69,18 +71,18 @@ module bsl_reset_tb;
   // OUTPUTS
   logic [OUTPUT_BITS-1:0] outputs;
   assign outputs = {tx_wclk, tx_ready, ser_d, det_start, seg_code, tx_en, mux_en, rx_wclk, rx_data, rx_valid,
-                    cal, trim, rx_skew, rx_skew_lines, rx_ready, link_fail, prdata, pready, pslverr};
+                    cal, trim, edge_trim, rx_skew, rx_skew_lines, rx_ready, link_fail, prdata, pready, pslverr};
 
   logic [OUTPUT_BITS-1:0] unknown = '0;   // bits seen X or Z at any check
 
   // Port of each output bit, for the log
   function automatic string port_of(input int index);
-    int    widths [19] = '{1, 1, 64, 1, 4, 1, 1, 1, 128, 1, 16, 96, 7, 25, 1, 1, 32, 1, 1};
-    string names  [19] = '{"tx_wclk", "tx_ready", "ser_d", "det_start", "seg_code", "tx_en", "mux_en", "rx_wclk",
-                           "rx_data", "rx_valid", "cal", "trim", "rx_skew", "rx_skew_lines", "rx_ready",
+    int    widths [20] = '{1, 1, 64, 1, 4, 1, 1, 1, 128, 1, 16, 96, 12, 7, 25, 1, 1, 32, 1, 1};
+    string names  [20] = '{"tx_wclk", "tx_ready", "ser_d", "det_start", "seg_code", "tx_en", "mux_en", "rx_wclk",
+                           "rx_data", "rx_valid", "cal", "trim", "edge_trim", "rx_skew", "rx_skew_lines", "rx_ready",
                            "link_fail", "prdata", "pready", "pslverr"};
     int    top = OUTPUT_BITS;
-    for (int k = 0; k < 19; k++) begin
+    for (int k = 0; k < 20; k++) begin
       top -= widths[k];
       if (index >= top) return names[k];
     end

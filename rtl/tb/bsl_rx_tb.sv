@@ -9,11 +9,13 @@ module bsl_rx_tb;
   logic              pclk = 1'b0;
   logic              rx_clk = 1'b0;
   logic [7:0][1:0]   rx_q = '0;
+  logic [1:0]        rx_edge_q = '0;
   logic              rx_wclk;
   logic [7:0][15:0]  rx_data;
   logic              rx_valid;
   logic [15:0]       cal;
   logic [15:0][5:0]  trim;
+  logic [1:0][5:0]   edge_trim;
   logic [6:0]        rx_skew;
   logic [24:0]       rx_skew_lines;
   logic              rx_ready;
@@ -33,6 +35,14 @@ module bsl_rx_tb;
   logic              rx_blind;
   logic [7:0]        retries;
   logic [7:0]        far_stops;
+  logic              track_calibrated;
+  logic              track_faulty;
+  logic              track_limit;
+  logic              track_rising_odd;
+  logic              track_active;
+  logic [6:0]        track_origin;
+  logic [7:0]        track_moves;
+  logic [7:0]        track_steps;
 
   bsl_rx dut (.*);
 
@@ -185,11 +195,39 @@ module bsl_rx_tb;
     return correction(trims[6 * slicer +: 6]) > offset[slicer];
   endfunction
 
+  // CLOCK PAD
+  // Off, the clock samplers read 0. On, the pad ramps at 0.25 LSB a ps through the samplers' level,
+  // rising at the even sampler's instant at setting edge_centre, and the RX clock path is edge_drift_ps
+  // late. One setting is 17 ps. Each sampler decides 1 when level, trim and 1 LSB of noise sum above 0.
+  logic edge_pad_on = 1'b0;
+  int   edge_centre = 35;
+  real  edge_drift_ps = 0.0;
+  int   edge_seed = 23;
+
+  function automatic logic edge_decision(input int sampler);
+    real instant;
+    real u;
+    real level;
+    real jitter;
+    logic [11:0] trims;
+    trims   = edge_trim;
+    instant = real'(rx_skew) * 17.0 + edge_drift_ps - real'(edge_centre) * 17.0 + (sampler == 1 ? 500.0 : 0.0);
+    u       = instant - 1000.0 * $floor(instant / 1000.0);
+    if (u < 500.0) level = 0.25 * ((u < 250.0) ? u : 500.0 - u);
+    else           level = -0.25 * ((u < 750.0) ? u - 500.0 : 1000.0 - u);
+    jitter = (real'($urandom(edge_seed) % 2001) - 1000.0) / 1000.0;
+    edge_seed++;
+    return level + jitter + real'(correction(trims[6 * sampler +: 6])) > 0.0;
+  endfunction
+
   // rxcap hands over the pair of each cycle on the next rising edge, the odd decision first in time.
   always @(posedge rx_clk) begin
     logic [15:0] pairs;
     logic [15:0] open_mask;
     logic [31:0] noise;
+    logic [1:0]  edge_pair;
+    edge_pair = edge_pad_on ? {edge_decision(1), edge_decision(0)} : 2'b00;
+    rx_edge_q <= #100 edge_pair;
     if (tx_bit == 16) begin
       next_words;
       tx_bit = 0;
@@ -453,6 +491,10 @@ module bsl_rx_tb;
     check_centre(20, 50);
     show_alignment;
     if (dut.word_delay == '0) fail_check("no pin was held a word, so the word order case was not run");
+    $display("clock samplers at 0: track_calibrated %b, track_faulty %b, edge_trim %h", track_calibrated,
+             track_faulty, edge_trim);
+    if (track_faulty !== 1'b1 || track_calibrated !== 1'b0 || $isunknown(edge_trim))
+      fail_check("clock samplers stuck at 0 did not leave the tracking faulty");
     if (valid_words != 0) fail_check("a training word was delivered as valid");
 
     // READY words from the far die, then the start word and data.
@@ -725,6 +767,35 @@ module bsl_rx_tb;
     wait_state(RX_FAIL, 30);
     if (fail_cause != CAUSE_LOCK) fail_check("sparse errors after the scan did not end in FAIL(LOCK)");
     error_every = 0;
+
+    // TRACKING
+    // A clock pad on the samplers: the scan chooses 35, the tracking calibrates there, and a clock path
+    // 3 steps (51 ps) later moves the eye and rx_skew down by 3 while data flows.
+    even_low = 20; even_high = 52; odd_low = 18; odd_high = 50; eye_period = 48;
+    lock_timeout = 24'd8000;
+    edge_pad_on  = 1'b1;
+    reset_dut;
+    clock_on = 1'b1;
+    wait_state(RX_READY, 120);
+    $display("tracking: calibrated %b, faulty %b, rising_odd %b, origin %0d, rx_skew %0d", track_calibrated,
+             track_faulty, track_rising_odd, track_origin, rx_skew);
+    if (track_calibrated !== 1'b1 || track_faulty !== 1'b0 || track_rising_odd !== 1'b0 || track_origin != 7'd35)
+      fail_check("the tracking did not calibrate on the clock pad at 35");
+    if (rx_skew < 7'd34 || rx_skew > 7'd36) fail_check($sformatf("rx_skew %0d in READY, not within 1 of 35", rx_skew));
+    send_start(1'b0);
+    wait (rx_valid === 1'b1);
+    repeat (50) @(posedge rx_wclk);
+    edge_drift_ps = 51.0;
+    even_low -= 3; even_high -= 3; odd_low -= 3; odd_high -= 3;
+    repeat (1000) @(posedge rx_wclk);
+    repeat (2) @(posedge pclk);
+    $display("tracking: drift of 3 steps, rx_skew %0d, moves %0d, steps %0d, active %b, %0d words in order",
+             rx_skew, $signed(track_moves), track_steps, track_active, expected_count);
+    if (rx_skew < 7'd31 || rx_skew > 7'd33) fail_check($sformatf("rx_skew %0d after the drift, not within 1 of 32", rx_skew));
+    if (int'($signed(track_moves)) != int'(rx_skew) - 35) fail_check("track_moves differs from the move of rx_skew");
+    if (track_active !== 1'b1) fail_check("tracking not active in READY");
+    if (rx_state != RX_READY || expected_count < 900) fail_check("data stopped during the tracking");
+    edge_pad_on = 1'b0;
 
     $display("scan counts judged at %0d settings", settings_judged);
     if (errors == 0) $display("PASS bsl_rx_tb");

@@ -26,6 +26,10 @@ module skew_scan_tb;
   logic        setting_done;
   logic [6:0]  range_start;
   logic [6:0]  range_width;
+  logic        handover;
+  logic        track_done = 1'b0;
+  logic        step_up;
+  logic        step_down;
 
   skew_scan #(.SETTLE_WORDS(SETTLE_WORDS)) dut (.*);
 
@@ -79,6 +83,41 @@ module skew_scan_tb;
       errors_even = 7'd3;
       errors_odd  = 7'((word % 3 == 0) ? 1 : 0);
     end
+  end
+
+  // TRACKING STAND-IN
+  // On each handover it probes PROBE_STEPS up and back, SETTLE_WORDS + 1 words apart, then reports done
+  // one word after the last step, as skew_track does. Requests from the cases below go out on the same
+  // two lines.
+  localparam int PROBE_STEPS = 2;
+
+  logic       manual_up = 1'b0;
+  logic       manual_down = 1'b0;
+  logic       probe_up = 1'b0;
+  logic       probe_down = 1'b0;
+  logic [6:0] handed_at;
+
+  assign step_up   = probe_up | manual_up;
+  assign step_down = probe_down | manual_down;
+
+  always @(posedge handover) begin
+    track_done = 1'b0;
+    handed_at  = setting;
+    for (int k = 0; k < 2 * PROBE_STEPS; k++) begin
+      repeat (SETTLE_WORDS + 1) @(posedge clk);
+      #1;
+      if (k < PROBE_STEPS) probe_up = 1'b1;
+      else                 probe_down = 1'b1;
+      @(posedge clk);
+      #1;
+      probe_up   = 1'b0;
+      probe_down = 1'b0;
+    end
+    @(posedge clk);
+    #1;
+    if (setting !== handed_at) fail_check($sformatf("the probe left the setting at %0d, not %0d", setting, handed_at));
+    if (done !== 1'b0) fail_check("done high before the calibration ended");
+    track_done = 1'b1;
   end
 
   // STEPS
@@ -183,6 +222,19 @@ module skew_scan_tb;
 
   localparam int SCAN_LIMIT = 20000;
 
+  // Single-word requests, spaced words apart
+  task automatic track_steps(input bit up, input int count, input int spacing);
+    for (int k = 0; k < count; k++) begin
+      repeat (spacing - 1) @(negedge clk);
+      if (up) manual_up = 1'b1;
+      else    manual_down = 1'b1;
+      @(negedge clk);
+      manual_up   = 1'b0;
+      manual_down = 1'b0;
+    end
+    repeat (2) @(negedge clk);
+  endtask
+
   // CASES
   initial begin
     repeat (3) @(negedge clk);
@@ -191,10 +243,11 @@ module skew_scan_tb;
     repeat (3) @(negedge clk);
 
     // Period 30, eye 20 from 5 (0.667 UI, 42.7/64): 42 passes and 43 fails, so only a period of 30 passes both.
+    // Of the three ranges clear of both ends, the one from 35 lies nearest setting 48.
     eye(30, 5, 20);
     min_width = 7'd42;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("period 30, min_width 42", 5, 20, 30);
+    expect_pass("period 30, min_width 42", 35, 20, 30);
     expect_window("period 30, full scan", 0, 95);
     stop;
     min_width = 7'd43;
@@ -232,15 +285,16 @@ module skew_scan_tb;
     stop;
 
     // The second range starts a setting late: the first rising pair alone reads 31, which fails min_width
-    // 42, and the mean over all five like-edge pairs reads 30.
+    // 42, and the mean over all five like-edge pairs reads 30. That range, 19 wide, fails the width check
+    // itself, so the next nearest is taken.
     eye(30, 5, 20);
     glitch    = 35;
     min_width = 7'd42;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("late edge", 5, 20, 30);
+    expect_pass("late edge", 65, 20, 30);
     stop;
 
-    // The widest range wins whichever comes first.
+    // Nearness to the middle wins over width among ranges that pass the width check.
     eye(30, 5, 20);
     glitch    = 24;
     min_width = 7'd39;
@@ -250,7 +304,44 @@ module skew_scan_tb;
     eye(30, 5, 20);
     glitch = 54;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("wider range first", 5, 20, 0);
+    expect_pass("nearest range narrower", 35, 19, 0);
+    stop;
+
+    // Two ranges of 18 and 20 at unequal distances from 48, in both orders. The nearer is 18 wide and
+    // passes 28/64 of the period.
+    eye(40, 10, 20);
+    glitch    = 51;
+    min_width = 7'd28;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("farther range first", 52, 18, 40);
+    stop;
+    eye(40, 30, 20);
+    glitch = 31;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("nearer range first", 32, 18, 0);
+    stop;
+
+    // The widest range touches an end and lies nearer 48 than the other, 23 wide in a period of 53, which
+    // passes 27/64 and fails 28/64. The widest is taken only when the other fails.
+    eye(70, 0, 40);
+    glitch    = 93;
+    min_width = 7'd27;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("range at the low end passed over", 70, 23, 53);
+    stop;
+    min_width = 7'd28;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("widest range at the low end", 0, 40, 53);
+    stop;
+    eye(70, 56, 40);
+    glitch    = 2;
+    min_width = 7'd27;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("range at the top end passed over", 3, 23, 53);
+    stop;
+    min_width = 7'd28;
+    scan(1'b0, SCAN_LIMIT);
+    expect_pass("widest range at the top end", 56, 40, 53);
     stop;
 
     // A lone passing setting in a crossing gives no edges.
@@ -258,18 +349,18 @@ module skew_scan_tb;
     spark     = 28;
     min_width = 7'd42;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("lone passing setting", 5, 20, 30);
+    expect_pass("lone passing setting", 35, 20, 30);
     stop;
 
-    // Rescan windows. Kept width 21 at 16: half 21, window 0 to 37.
+    // Rescan windows. Kept width 21 at 46: half 21, window 25 to 67.
     eye(30, 6, 21);
     min_width = 7'd39;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("period 30, eye 21", 6, 21, 30);
+    expect_pass("period 30, eye 21", 36, 21, 30);
     stop;
     scan(1'b1, SCAN_LIMIT);
-    expect_pass("rescan, kept width 21", 6, 21, 0);
-    expect_window("rescan, kept width 21", 0, 37);
+    expect_pass("rescan, kept width 21", 36, 21, 0);
+    expect_window("rescan, kept width 21", 25, 67);
     stop;
 
     // The rescan above could not measure a period, so it passed on the kept one: 45/64 of 30 needs 21.1.
@@ -311,12 +402,67 @@ module skew_scan_tb;
     eye(16, 40, 4);
     min_width = 7'd16;
     scan(1'b0, SCAN_LIMIT);
-    expect_pass("period 16, eye 4", 8, 4, 16);
+    expect_pass("period 16, eye 4", 40, 4, 16);
     stop;
     scan(1'b1, SCAN_LIMIT);
-    expect_window("rescan, kept width 4", 6, 14);
+    expect_window("rescan, kept width 4", 38, 46);
     stop;
     min_width = 7'd39;
+
+    // TRACKING STEPS
+    // A request held through the scan, up to the handover, moves nothing that the scan does not.
+    eye(47, 16, 42);
+    manual_down = 1'b1;
+    fork
+      scan(1'b0, SCAN_LIMIT);
+      begin
+        wait (handover === 1'b1);
+        manual_down = 1'b0;
+      end
+    join
+    expect_pass("steps requested during the scan", 16, 42, 47);
+
+    // After done every request moves the setting and the kept setting, and one within SETTLE_WORDS
+    // words of the last step is dropped.
+    track_steps(1'b0, 3, SETTLE_WORDS + 1);
+    track_steps(1'b0, 1, 2);
+    $display("three steps down: setting %0d, kept %0d", setting, dut.kept_setting);
+    if (setting != 7'd34 || dut.kept_setting != 7'd34)
+      fail_check($sformatf("setting %0d and kept setting %0d after three steps down from 37", setting,
+                           dut.kept_setting));
+
+    // Run low, as in ALIGN and READY: still taken. The rescan is then centred on the tracked setting.
+    stop;
+    track_steps(1'b1, 1, SETTLE_WORDS + 1);
+    $display("one step up with run low: setting %0d, kept %0d", setting, dut.kept_setting);
+    if (setting != 7'd35 || dut.kept_setting != 7'd35) fail_check("a step with run low was not taken");
+    scan(1'b1, SCAN_LIMIT);
+    expect_window("rescan after tracking steps", 0, 77);
+    stop;
+
+    // The ends hold: down to 0 and one more, then up to 95 and one more.
+    track_steps(1'b0, int'(setting) + 1, SETTLE_WORDS + 1);
+    $display("steps down past 0: setting %0d", setting);
+    if (setting != 7'd0) fail_check($sformatf("setting %0d after stepping down past 0", setting));
+    track_steps(1'b1, 96, SETTLE_WORDS + 1);
+    $display("steps up past 95: setting %0d, kept %0d", setting, dut.kept_setting);
+    if (setting != 7'd95 || dut.kept_setting != 7'd95) fail_check("stepping up past 95 did not hold at 95");
+
+    // No step while rst_n is low, nor after it until a scan hands over again.
+    begin
+      int moved;
+      moved = moves;
+      rst_n = 1'b0;
+      fork
+        track_steps(1'b0, 4, SETTLE_WORDS + 1);
+        begin
+          repeat (20) @(negedge clk);
+          rst_n = 1'b1;
+        end
+      join
+      $display("steps requested through a lane reset: %0d moves", moves - moved);
+      if (moves != moved) fail_check("a tracking step was taken through a lane reset");
+    end
 
     // A lane reset during a scan holds the setting, with the clock running.
     eye(47, 16, 42);

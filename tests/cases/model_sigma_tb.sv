@@ -18,6 +18,8 @@ module model_sigma_tb;
   logic [6:0]       rx_skew = '0;
   logic             rx_clk;
   logic [7:0][1:0]  rx_q;
+  logic [1:0][5:0]  edge_trim = '0;
+  logic [1:0]       edge_q;
 
   always #500 pll_clk = ~pll_clk;
 

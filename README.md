@@ -13,7 +13,11 @@ delay line (`pvtdet`) is launched by one edge of the 1 GHz clock and sampled onc
 The forwarded clock leaves the TX die on the Q phase, a quarter period after the data launch, through a twin
 of the data path. Nothing of the clock path is matched across the two dies. The RX clock path carries a
 digital delay trim (`rx_skew`, 96 settings) that the logic sets from a scan of the PRBS eye during training,
-so the slicer clock is centred on the eye whatever the two dies' processes, rails and temperatures.
+so the slicer clock is centred on the eye at training, whatever the two dies' processes, rails and temperatures.
+Two clock samplers (`clksampler`, the slicer with wider trim banks) sample the clock pad on clk and clkb. At the
+trained setting the logic trims each onto a crossing of the forwarded clock, and from then on it steps `rx_skew`
+to keep them there, so the slicer clock stays at its trained place in the eye while the RX die's 1.2 V rail and
+temperature move after training.
 
 ```
  TX chiplet                                                              RX chiplet
@@ -22,6 +26,7 @@ so the slicer clock is centred on the eye whatever the two dies' processes, rail
  pvtdet -> therm[15:0] -> pvt_map -> seg[3:0] -> every txout                   vrefgen -> vref (0.2 V)
  clock pin: Q phase -> clksplit + clkdummy -> ser_mux twin -> txout twin -> pad ~ shielded line ~ pad
             -> clkrx (rx_skew) -> clk, clkb
+            -> clksampler (clk), clksampler (clkb) -> rxcap -> rx_edge_q -> skew_track (steps rx_skew)
 ```
 
 The controller `bsl_ctrl` (SystemVerilog, `rtl/`) brings the link up without software. Its TX half maps the
@@ -31,7 +36,9 @@ frames of PRBS7 and alignment words until the far RX reports READY in those fram
 slip and word order, and delivers words from the start word to the stop word. A TX leaves MISSION only through
 a run of stop words that flushes the far RX, so a sleep loses no word, and an RX that loses its link sends its own
 TX back to training, which brings the far die back too after a clock stall or a one-die reset. A failed scan or
-alignment is retried. `doc/logic.rst` describes it. It is closed
+alignment is retried. After each scan the clock samplers are trimmed at the chosen setting, and in ALIGN, LOCK
+and READY the logic steps `rx_skew` by one setting whenever three quarters of their decisions over 32 words fall
+on one side of the crossings. `doc/logic.rst` describes it. It is closed
 around real-number models of the detector, serialiser, driver, channel, slicers, capture stage and clock path
 (`model/`), whose parameters come from block benches at each corner.
 
@@ -45,6 +52,7 @@ around real-number models of the detector, serialiser, driver, channel, slicers,
 | pvtdet | `circuits/pvtdet.sp` | transistors and kit cells |
 | clkrx | `circuits/clkrx.sp` with `clkamp` | transistors and cap_cmim, parent |
 | slicer | `circuits/slicer.sp` | transistors and kit cells |
+| clksampler | `circuits/clksampler.sp` | transistors and kit cells, the slicer with cross-gated trim banks |
 | rxcap | `circuits/rxcap.sp` | kit latch and flops |
 | vrefgen | `circuits/vrefgen.sp` | rhigh and cap_cmim |
 | bsl_ctrl | `rtl/bsl_ctrl.sv` with `bsl_tx`, `bsl_rx`, `bsl_regs` and their blocks (`pvt_map` among them) | SystemVerilog |
@@ -71,6 +79,7 @@ pending list, `signoff/pending`.
 | `make lane-reference` | the reference deck at typical: every part as transistors, fine time step |
 | `make lane-neighbours` | the lane at slow with the aggressors quiet and with them switching as the victim's complement |
 | `make lane-extremes` | the lane at ff and ss, each at its weakest and strongest drive |
+| `make clock-drift-extremes` | bench clockdrift's combined worst moves of rail and temperature at each corner |
 | `make budget` | energy by block and the eye margins from the lane's runs at each corner |
 | `make bench BENCH=txout CORNER=slow` | one bench at one corner |
 | `make crossings` | the block benches at the crossed corners of `benches/crossings.toml` |
