@@ -345,8 +345,8 @@ Clock drift after training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 * The scan set ``rx_skew`` once and the RX held it, while the RX clock path is about 2 ns of CMOS delay on the
-  RX 1.2 V rail. With the trained setting held, bench clockdrift (commit 47be415 at typical, d9c8fcf at slow
-  and fast, schematic) moved the slicer clock in the eye by +0.565 UI at tt from 1.2 to 1.14 V, -0.46 UI to
+  RX 1.2 V rail. With the trained setting held, bench clockdrift (schematic, the held figures of the CI run in
+  the run history) moves the slicer clock in the eye by +0.565 UI at tt from 1.2 to 1.14 V, -0.46 UI to
   1.26 V, +0.25 UI from -40 to 105 C, -1.28 UI at ss from 1.14 to 1.26 V and +0.65 UI at ff from 1.26 to
   1.14 V. Every lane run and model row trained and measured at one condition, and the model's clock path
   took an assumed 0.0138 percent a degree, less than half of the transistors' figure.
@@ -355,13 +355,19 @@ Clock drift after training
   (``doc/logic.rst``). The model's clock path coefficient is now measured by characterise at both ends of
   temperature (``doc/model.rst``).
 * With the data slicer as the sampler, the odd sampler's flip lay beyond trim +31 at both slow training points
-  (bench clockdrift, d9c8fcf), because there the samplers sit up to about 45 ps from the crossings and the pad
-  rises at about 1.4 mV/ps. Two, three and six times the same-side trim banks gave only 65, 62 and 68 mV up at
+  (bench clockdrift on a build with the data slicer as sampler, not kept), because there the samplers sit up
+  to about 45 ps from the crossings and the pad rises at about 1.4 mV/ps. Two, three and six times the same-side trim banks gave only 65, 62 and 68 mV up at
   ss, 1.14 V, -40 C, since a bank gated by its own input only widens that side. ``clksampler`` gates each bank
   by the opposite side's held input.
 * A temperature move of both dies also moves the data eye against the clock crossing, because the PRBS data
   and the clock pattern see the channel's loss differently. The loop does not take this up: at ss from -40 to
-  105 C the tracked offset is +0.133 UI (bench clockdrift at slow on c60ec70, schematic).
+  105 C the tracked offset is +0.133 UI (bench clockdrift at slow, schematic).
+* The combined worst moves (``make clock-drift-extremes``, schematic, one run a corner on a309f78 at typical
+  and d8c726b at slow and fast) leave the tracked slicer clock at +0.050 / -0.112 UI (tt, 1.14 V and 105 C to
+  1.26 V and -40 C) and +0.044 / +0.061 UI (the reverse), -0.145 UI on the odd slicer clock at ss from 1.14 V and
+  105 C to 1.26 V and -40 C, and +0.086 UI at ff from 1.26 V and -40 C to 1.14 V and 105 C, where the held
+  setting lands -1.76, +1.12 and +0.79 UI off. The ss figure leaves 0.005 UI to the limit, with the even
+  slicer clock at +0.048 UI at the same point. No row reads these runs.
 
 Decision capture (rxcap) and clock split load (clkdummy)
 --------------------------------------------------------

@@ -566,13 +566,18 @@ width from each end.
 Results
 ~~~~~~~
 
-The run below is ``python3 -m bigslope.logic --jobs 3 --out /work/runs/blind22/l3`` on the controller with its
-recovery (real-number model at the committed parameters, Verilator 5.046, three cases at a time). It printed
-failures = 0, bits_checked = 6516224 and overrange_flagged = 1, and took 352.8 s of CPU time, 232.0 s of it in
-the three compiles (typical, crossed and fast). The bits are checked against the words sent, so a short run like
-this proves no low error rate. The Icarus run (``--simulator icarus``) is not repeated here. On the merged
-recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset``, ``sleep_wake`` and
-``rail_step`` at about ten times the CPU time (doc/design_notes.rst, Recovery cases).
+The figures below are model figures from ``signoff sim signoff/bigslope.toml logic --corner typical --out
+/work/runs/logic`` on commit d8c726b, which runs ``python3 -m bigslope.logic`` on the RTL of both controllers
+with their clock-edge tracking, the real-number model at the parameters committed in ``model/params.svh`` and
+Verilator 5.046. The case logs are in ``/work/runs/logic/spec/logic/typical``. The run printed cases_run = 29,
+failures = 0, bits_checked = 11031040, overrange_flagged = 1 and drift_sampling_worst_ui = 0.0507, and took
+945.9 s of CPU time. The three compiles took 619.0 s of it (202.2 s typical, 219.7 s crossed and 197.1 s
+fast). The bits are checked against the words sent, so a short run like this proves no low error rate.
+
+This run used Verilator alone. In an earlier run on the merged recovery (``/work/runs/bench22/t7ic`` against
+``/work/runs/bench22/t5``, model), Icarus printed the same lines as Verilator for ``clock_stall``,
+``die_reset``, ``sleep_wake`` and ``rail_step`` at about eight times the CPU time (doc/design_notes.rst,
+Recovery cases).
 
 .. list-table::
    :header-rows: 1
@@ -584,149 +589,159 @@ recovery it printed the same lines as Verilator for ``clock_stall``, ``die_reset
      - Reason printed
    * - ``from_reset``
      - pass
-     - 7.9
+     - 18.7
      - READY at 74.2 us (A) and 74.1 us (B), 96 and 96 settings scanned.
    * - ``word_order``
      - pass
-     - 3.1
-     - 1276 and 200 words in order on all eight pins.
+     - 7.7
+     - 1275 and 200 words in order on all eight pins.
    * - ``start_word``
      - pass
-     - 3.0
+     - 5.3
      - No word taken before MISSION, word 0 delivered first on both dies.
    * - ``ready_in_frame``
      - pass
-     - 2.9
+     - 7.2
      - Far_ready at 26.5 us (A) and 26.4 us (B) after the far READY, MISSION at 35.1 and 26.5 us.
    * - ``clock_late``
      - pass
-     - 4.0
+     - 9.6
      - FAIL(NO_CLOCK) at 200.2 and 200.3 us, then READY at 242.4 us (A) and 240.4 us (B) without a register
        write.
    * - ``reset_rx_late``
      - pass
-     - 4.3
+     - 11.5
      - Die B released 20 us after die A, READY at 50.6 us (A) and 48.0 us (B).
    * - ``reset_rx_early``
      - pass
-     - 3.9
+     - 10.5
      - Die B released 149.8 us before the clocks start, READY at 180.4 us (A) and 180.4 us (B).
    * - ``late_ready``
      - pass
-     - 4.7
+     - 10.6
      - READY at 22.0 us (A) and 39.3 us (B), MISSION at 52.5 us (A) and 43.9 us (B).
    * - ``no_clock``
      - pass
-     - 0.3
+     - 0.5
      - FAIL(NO_CLOCK) at 200.2 us (A) and 200.3 us (B), read in STATUS.
    * - ``sleep_wake``
      - pass
-     - 4.9
-     - Both asleep 3 us with tx_clk running, awake again. Each RX left READY at 36.2 us on one stop run, READY
-       again at 52.2 us, both TXs in MISSION at 56.7 us. No word missing, no retrain.
+     - 12.7
+     - Both asleep 3 us with tx_clk running, awake again. Both TXs left MISSION at 36.0 us and each RX left
+       READY at 36.2 us on one stop run, READY again at 52.2 us, both TXs in MISSION at 56.7 us. No word
+       missing, no retrain.
    * - ``one_asleep``
      - pass
-     - 7.8
-     - Die B READY again at 60.9 us, die A in MISSION at 74.1 us, link BA kept delivering and die A's RX stayed
-       READY. One stop run at die B, no word missing.
+     - 14.6
+     - Die A's TX left MISSION at 44.7 us and die B's RX left READY at 44.9 us on one stop run. Die B READY
+       again at 69.7 us, die A in MISSION at 74.1 us, link BA kept delivering and die A's RX stayed READY. No
+       word missing.
    * - ``clock_stall``
      - pass
-     - 5.2
+     - 11.2
      - Die B's PLL stopped at 35.91 us for 2 us. Die A's RX left READY at 36.05 us and its TX retrained, die B's
-       TX retrained at 37.93 us as its clock came back, READY again at 50.91 (A) and 49.03 us (B), both in
-       MISSION by 62.23 us. unsure_words 64 on each die. Die A missed 7 of die B's words, die B none. No FAIL.
+       TX retrained at 37.93 us as its clock came back, READY again at 50.91 (A) and 49.03 us (B), MISSION
+       again at 62.23 (A) and 55.41 us (B). unsure_words 64 on each die. Die A missed 7 of die B's words, die B
+       none. No FAIL.
    * - ``die_reset``
      - pass
-     - 6.6
-     - Die B's rst_n low at 35.91 us for 1 us. Die A's TX retrained (unsure_words 64), READY again at 49.87 (A)
+     - 15.4
+     - Die B's rst_n low at 35.91 us for 1 us. Die A's TX retrained (unsure_words 64), READY again at 49.88 (A)
        and 66.43 us (B), MISSION at 79.64 (A) and 71.78 us (B). Die A missed 4 of die B's words (bound 10), die
-       B 23 of die A's (bound 64). rx_skew walked one step at a time.
+       B 23 of die A's (bound 64).
    * - ``stall_asleep``
      - pass
-     - 7.7
-     - Die A asleep, die B's PLL stopped at 37.22 us for 2 us, die A woke 3 us later. Die A's RX in FAIL(SKEW)
-       at 44.79 us, retried at 64.79 us. Die B's RX READY again at 55.22 us, and its TX retrained at 59.80 us on
-       die A's frames without READY. Both in MISSION by 94.69 us. Die B counted 2698 unsure words while blind,
-       die A missed 2577 of them.
+     - 21.4
+     - Die A asleep, die B's PLL stopped at 37.22 us for 2 us, die A woke 3 us later. Die A's RX left READY at
+       37.36 us, was in FAIL(SKEW) at 44.72 us, retried at 64.72 us and was READY again at 90.19 us. Die B's RX
+       READY again at 55.23 us, and its TX retrained at 59.80 us on die A's frames without READY. Both in
+       MISSION by 94.69 us. Die B counted 2698 unsure words while blind, die A missed 2577 of them.
    * - ``detector_sweep``
      - pass
-     - 4.6
+     - 11.8
      - Code 7, 3 moves up and 3 down with no turn back, back to 7.
    * - ``random_reads``
      - pass
-     - 7.3
+     - 16.3
      - 10^4 reads: count 9 4958 times, count 10 5042 times, code 7 held.
    * - ``clock_offset_0_4``
      - pass
-     - 3.8
-     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 22.0 us (A) and 30.6 us (B), rx_skew 54 (B) and 68 (A).
+     - 6.8
+     - Offset 0.0 ps on AB and 250.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 56 (B) and 42 (A).
    * - ``clock_offset_1_5``
      - pass
-     - 3.6
-     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 21 (B) and 35 (A).
+     - 9.1
+     - Offset 62.5 ps on AB and 312.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 53 (B) and 38 (A).
    * - ``clock_offset_2_6``
      - pass
-     - 3.2
-     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 21.9 us (B), rx_skew 76 (B) and 32
+     - 9.3
+     - Offset 125.0 ps on AB and 375.0 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 49 (B) and 35
        (A).
    * - ``clock_offset_3_7``
      - pass
-     - 4.0
-     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 13 (B) and 28
+     - 12.1
+     - Offset 187.5 ps on AB and 437.5 ps on BA, READY at 30.7 us (A) and 30.6 us (B), rx_skew 45 (B) and 60
        (A).
    * - ``corners``
      - pass
-     - 3.8
-     - AB corners 1 to 2: die B rx_skew 32 range 13 to 51; BA corners 2 to 1: die A rx_skew 48 range 41 to 54.
+     - 9.3
+     - AB corners 1 to 2 with die B's rx_skew 35 in 16 to 54, BA corners 2 to 1 with die A's rx_skew 50 in 43
+       to 56.
    * - ``temp_swing``
      - pass
-     - 3.6
-     - Trained at -40 C, 100 words a way at 105 C; codes 7/7 cold, 7/7 hot.
+     - 7.5
+     - Trained at -40 C, 100 words a way at 105 C, codes 7/7 cold and 7/7 hot.
    * - ``rail_step``
      - pass
-     - 7.0
-     - Fast set. Die A chose 33 in 12 to 53, rescanned 0 to 75 and chose 37 (+4 against +4.14 predicted, range
-       15 to 58). Die B chose 32 in 12 to 52 and moved to 29 (-3 against -3.84). No word missing.
+     - 13.6
+     - Fast set. Die A chose 35 in 15 to 55, held 38 at the pause, rescanned 0 to 79 and chose 40 (+5 against
+       +4.22 predicted, range 18 to 61). Die B chose 36 in 15 to 56, held 34, rescanned 0 to 76 and chose 31
+       (-5 against -3.98, range 11 to 51). READY again at 76.75 (A) and 76.74 us (B), MISSION at 81.24 (A)
+       and 81.25 us (B). No word missing.
    * - ``overrange``
      - pass
-     - 1.9
-     - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS; die A READY on link BA.
+     - 4.8
+     - Die B FAIL(CAL_RANGE) at 2.9 us, read in STATUS, die A READY on link BA.
    * - ``narrow_eye``
      - pass
-     - 11.9
-     - Die B in FAIL(SKEW) at 22.22 and 67.86 us, each retried 19.99 us later, retries 2. With the jitter
-       restored at 67.87 us, die B READY at 126.31 us and both in MISSION by 139.51 us.
+     - 26.3
+     - Link AB jitter 60.0 ps rms, min_width 32. Die B in FAIL(SKEW) at 22.08 and 67.77 us, each retried 19.99
+       us later, retries 2. With the jitter back at 11.8 ps rms from 67.78 us, die B READY at 126.31 us, MISSION
+       at 130.91 (B) and 139.51 us (A).
    * - ``scan_words``
      - pass
      -
-     - Settings chosen with fewer words lie inside the default scan's eye: die A 25 in 13 to 35, die B 25 in 13
-       to 36.
+     - Settings chosen with fewer words lie inside the default scan's eye, die A 56 in 44 to 68 and die B 56 in
+       45 to 68.
    * - ``rail_drift``
      - pass
-     - 19.2
-     - Run ``signoff sim signoff/bigslope.toml logic --corner typical --out /work/runs/track-model/logic`` on
-       commit c9657a7 with the tracking in place, as are the two rows below. Die B calibrated at setting 56,
-       took 58 steps, net 0, and sampled at worst -0.046 UI from the eye centre (die A +0.013 UI). No word
-       missing, no retrain.
+     - 17.0
+     - Die B calibrated at setting 56, took 58 steps, net 0, and sampled at worst -0.0507 UI from the eye
+       centre (die A +0.0130 UI). No word missing, no retrain.
    * - ``temp_drift``
      - pass
-     - 16.2
-     - Die B calibrated at 59, took 14 steps, net 0, worst +0.045 UI. No word missing, no retrain.
+     - 13.2
+     - Die B calibrated at 59, took 14 steps, net 0, worst +0.0361 UI. No word missing, no retrain.
    * - ``drift_worst``
      - pass
-     - 14.2
-     - Die B calibrated at 42 and stepped down 28 settings, worst +0.053 UI. No word missing, no retrain.
+     - 12.8
+     - Die B calibrated at 42 and stepped down 28 settings in 28 steps, worst +0.0487 UI. No word missing, no
+       retrain.
 
-In ``from_reset`` both dies scanned 0 to 95 with 64 words a setting. The errors were zero at 0 to 6, 13 to
-35, 42 to 65 and 71 to 94 on die A (13 to 36 and 72 to 94 on die B), so the eye repeats every 29 settings at
-typical. The dies chose 24 and 25 and reached READY at 74 us, and their TXs entered MISSION at 78.7 us (B) and
-87.3 us (A). One TX always leaves a frame after the other when both RXs become READY in the same frame, because
-each decodes the far READY only after the end of the far status block. In ``corners`` the fast RX of link AB
-chose 32 in 13 to 51 and the slow RX of link BA 48 in 41 to 54, and neither range reached an end of the trim.
+In ``from_reset`` both dies scanned 0 to 95 at the default ``scan_words``. The errors were zero at 0 to 8, 15
+to 38, 44 to 68 and 74 to 95 on die A and at 0 to 8, 16 to 38, 45 to 68 and 74 to 95 on die B, so the eye
+repeats every 29 to 30 settings at typical. The ranges at 0 and at 95 touch an end of the scan, and of the two
+between them the upper one lies nearer setting 48. Die A chose 56 in 44 to 68 and die B 57 in 45 to 68, and
+SKEW read back the same settings. The RXs entered ALIGN at 65.8 us (A) and 65.7 us (B) and were READY at 74.2
+and 74.1 us, and the TXs entered MISSION at 78.7 us (B) and 87.3 us (A). One TX always leaves a frame after the
+other when both RXs become READY in the same frame, because each decodes the far READY only after the end of
+the far status block. In ``corners`` the fast RX of link AB chose 35 in 16 to 54 and the slow RX of link BA 50
+in 43 to 56, and neither range reached an end of the trim.
 
-With 4 scan words the scans end at 15.5 us, before the second frame's alignment block, and the link is up about
-a frame sooner. On Verilator a case costs about 0.13 CPU seconds a simulated microsecond with both links
-running, against about 1.3 on Icarus, and the three compiles are most of the bench's CPU time.
+With 4 scan words (``word_order``) the RXs entered ALIGN at 16.4 us and were READY at 22.0 us (A) and 21.9 us
+(B). Verilator reported 3.7 to 7.5 simulated microseconds a second in the cases with both links running,
+which is 0.13 to 0.27 CPU seconds a simulated microsecond. The three compiles took about two thirds of the
+bench's CPU time.
 
 .. figure:: training_trace.png
 
@@ -746,8 +761,8 @@ and it reads every register. It prints ``unknown_outputs`` (bits unknown at any 
 It also drives the slicers through calibration so that the scan walks ``rx_skew``, pulses ``rst_n`` for 1 us
 with every clock running once the setting reaches 8, and counts every move of ``rx_skew`` or its lines from
 then until 1 us after release (``rx_skew_moves``, project row ``reset_skew_hold``). On the controller with
-its clock-edge tracking (commit c3b2ca8, ``signoff sim signoff/bigslope.toml reset --corner typical``, run
-``/work/runs/track-rtl/reset``, RTL on Icarus) it printed ``unknown_outputs`` = 0 of 395 and
+its clock-edge tracking (commit d8c726b, ``signoff sim signoff/bigslope.toml reset --corner typical``, run
+``/work/runs/reset``, RTL on Icarus) it printed ``unknown_outputs`` = 0 of 395 and
 ``rx_skew_moves`` = 0 at setting 8. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same
 point counted 2 moves.
 

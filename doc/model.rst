@@ -47,8 +47,37 @@ other code takes the sum of its bits' moves, mapped through the measured codes t
 sampler's banks are gated by the opposite input, so its moves grow faster than the bits' sum toward full scale,
 where the data slicer's fall short of it. ``model_params`` writes the table as ``edge_trim_mv(corner, bank,
 code)`` beside the data slicer's ``trim_mv``, and refuses a set without it. A set made from the block benches
-alone (``--corners``) takes a straight line from bench clksampler_search's first step, held at each range. ``tests/cases/model_clock_sampler_tb.sv`` checks the ramp, the flip and the direction of both crossings,
+alone (``--corners``) takes a straight line from bench clksampler_search's first step, held at each range.
+``tests/cases/model_clock_sampler_tb.sv`` checks the ramp, the flip and the direction of both crossings,
 and the move of pad-side code 5, to 0.05 ps.
+
+The committed table comes from the characterise runs named under Temperature coefficient below (schematic,
+threshold moves in mV, positive lowering it for the pad-side bank):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Untrimmed offset
+     - Pad side, code 1 / 31
+     - Reference side, code 1 / 31
+     - Data slicer, code 31 either side
+   * - typical
+     - -0.38
+     - 5.0 / 179.5
+     - 7.0 / 188.1
+     - 84.9 / 84.1
+   * - slow
+     - +1.38
+     - 5.6 / 137.9
+     - 4.4 / 132.6
+     - 73.5 / 63.5
+   * - fast
+     - +2.13
+     - 9.7 / 238.8
+     - 6.9 / 268.2
+     - 129.4 / 117.5
 
 Clock path
 ----------
@@ -75,7 +104,7 @@ Bench characterise runs its clock deck once more at setting 48 at the far end of
 with the other delay taken modulo the 1 ns clock period nearest the own one.
 
 The committed sets come from ``signoff sim signoff/bigslope.toml characterise --corner C --out
-/work/runs/track-model/char_C`` on commit b1f7ebd (schematic, clock deck at setting 48):
+/work/runs/char_C`` on commit a309f78 (schematic, clock deck at setting 48):
 
 .. list-table::
    :header-rows: 1
