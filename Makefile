@@ -8,14 +8,16 @@ CORNER ?= typical
 # python3 of signoff's bench commands alike.
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
-IMPORT_REQUIREMENTS := python3 -c "import importlib; [importlib.import_module(name) for name in open('requirements.txt').read().split()]"
+IMPORT_REQUIREMENTS := -c "import importlib; [importlib.import_module(name) for name in open('requirements.txt').read().split()]"
 
 .PHONY: setup
 
+# The shell hashes python3 at the first check, before the venv exists, so the check after the install names
+# the venv's own interpreter.
 setup:
-	@$(IMPORT_REQUIREMENTS) 2>/dev/null || { \
+	@python3 $(IMPORT_REQUIREMENTS) 2>/dev/null || { \
 	  { [ -x $(VENV)/bin/python3 ] || python3 -m venv --system-site-packages $(VENV); } && \
-	  $(VENV)/bin/python3 -m pip install -q -r requirements.txt && $(IMPORT_REQUIREMENTS); }
+	  $(VENV)/bin/python3 -m pip install -q -r requirements.txt && $(VENV)/bin/python3 $(IMPORT_REQUIREMENTS); }
 
 .PHONY: lane lane-reference lane-neighbours budget check signoff plots bench crossings clean
 
