@@ -2307,6 +2307,16 @@ factor and solve time that it saves. It was not kept.
 CI CPU
 ------
 
+The clean-clone CI run of bad9b24 took 40,550 CPU s and 5499 s, more than three times the run of de6688b.
+Every lane and bench model still characterises its corner again. The lane's characterisation and training
+grew from 707 to 894 CPU s to 2317 to 2808 CPU s. In bench characterise at typical on a309f78
+(``/work/runs/char_typical``) the clock sampler's own trim bisection took about 240 s of wall time on two
+workers beside the slicer's 280 s, and the clock decks, which now carry nine slicer and capture loads on each
+phase and the samplers' pad pins, about 460 s. The lane's PRBS7 deck
+grew from 2.1 to 3.0 to 5.2 to 7.7 CPU s a simulated bit with the clock samplers and their loads, and bench
+clockdrift adds 1109 to 1682 CPU s a corner. One characterisation shared by the lane and bench model at each
+corner would save about a third of the run. It is not built.
+
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
 machine in 120 minutes (``/work/ci2``, command logs under ``build/signoff/bigslope/spec``). Seven
 characterisations make up half of it: one in each corner's lane (its training), one in each corner's model
@@ -3041,8 +3051,8 @@ Every figure below names the run that made it. Transistor figures are from the s
 with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
 from the logic bench, which runs the RTL on the real-number models.
 
-Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9, 6854dd4 and de6688b
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9, 6854dd4, de6688b and bad9b24
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes from the logic on the model.
 
@@ -3062,7 +3072,16 @@ Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes
   6,300,416 bits in 25 cases in 357 CPU s, and bench model's ``rail_step`` passed at every corner.
 * de6688b, with the blind count and case ``stall_asleep``: 1684 s and 12,374 CPU s on a quieter machine, SIGNOFF
   OPEN with 39 of 48 items, 640 tests, both planted faults caught. The logic bench checked 6,516,224 bits in 26
-  cases in 347 CPU s, and every other figure equals that of 6854dd4. Its figures are the README's.
+  cases in 347 CPU s, and every other figure equals that of 6854dd4.
+* bad9b24, with the clock samplers and the clock-edge tracking: 5499 s and 40,550 CPU s, SIGNOFF OPEN with 40
+  of 49 items (row ``sample_offset_drift`` is new), 759 tests, both planted faults caught. Rise / fall 131.3 /
+  129.5, 157.6 / 145.9 and 104.8 / 114.8 ps and the eyes equal those of de6688b within 0.4 mV and 0.002 UI.
+  ``rx_skew`` is 56, 50 and 35, because the full scan now picks the passing range nearest setting 48, and the
+  sampling offsets are -0.043 / -0.060, -0.003 / -0.056 and -0.053 / -0.058 UI. The even/odd spread at slow
+  grew from -25.2 to -29.6 ps with the clock samplers on clk and clkb, and the energy at typical from 0.768
+  to 0.830 pJ a bit (clkrx 0.168 to 0.205, clock samplers 0.025). Bench clockdrift's tracked offsets are
+  within 0.072, 0.133 and 0.064 UI, against 0.564, 1.277 and 0.648 UI with the setting held. The logic
+  bench checked 11,031,040 bits in 29 cases in 980 CPU s. Its figures are the README's.
 
 Lane and controller, CI run of commit 1377f03
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

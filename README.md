@@ -104,7 +104,7 @@ kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on I
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit de6688b (`.ci/run` on a fresh clone, 8 cores),
+Every figure below comes from the clean-clone CI run of commit bad9b24 (`.ci/run` on a fresh clone, 8 cores),
 unless its row names another run, and the last column says whether it comes from the schematic or the model.
 Schematic figures are from transistor blocks with junction areas and estimated wire loads, the channel model,
 and no layout. Model figures are from the real-number models with parameters characterised at the same corner
@@ -113,50 +113,64 @@ model is an estimate with the noise and jitter that the model assumes.
 
 At each corner the lane characterises its blocks, trains the logic on the model made from them (slicers at
 their nominal offset), and runs the transistor deck on the codes that the logic found: the segment code, both
-victim slicers' trims and `rx_skew`. The column ss, 1.14 V, -40 C is the lane of commit 0fc535b, before the
-slicer's input-copy trim and the wider txout pull-up (`signoff sim ... lane --corner slow --at temp=-40`).
+victim slicers' trims, both clock samplers' trims and `rx_skew`. The column ss, 1.14 V, -40 C is the lane of
+commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and the clock samplers
+(`signoff sim ... lane --corner slow --at temp=-40`).
 
 | Figure | Typical | Slow | Fast | ss, 1.14 V, -40 C | Limit | From |
 |---|---|---|---|---|---|---|
 | Detector stages, segment code | 10, 7 | 7, 9 | 13, 6 | 7, 9 | | schematic |
-| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 28 (16 to 39) | 0, 0, 69 (62 to 75) | 0, 0, 36 (16 to 56) | 0, 0, 16 (11 to 21) | | model |
+| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 56 (45 to 67) | 0, 0, 50 (44 to 55) | 0, 0, 35 (15 to 55) | 0, 0, 16 (11 to 21) | | model |
+| Clock sampler trims (even, odd) | +2, +3 | +8, +3 | +1, +1 | | | model |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
-| Far-end edge, rise / fall (ps) | 131.2 / 129.5 | 157.9 / 145.8 | 104.5 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
-| Eye at the slicer input, height (mV), width (UI) | 337.7, 0.905 | 304.5, 0.872 | 369.7, 0.901 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
-| Sampling offset at the logic's setting, even / odd (UI) | -0.034 / -0.044 | +0.006 / -0.039 | -0.055 / -0.055 | -0.036 / -0.128 | within 0.15 | schematic |
-| Odd slicer clock less half a period after the even one, slicer pins (ps) | -8.0 | -25.2 (open) | +2.9 | -49.7 (open) | within 20 | schematic |
-| Energy (pJ a bit) | 0.768 | 0.731 | 0.873 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
-| Model against transistors: eye height, edge time (percent) | 3.8, 1.9 | 4.6, 2.7 | 3.0, 3.7 | 5.9, 1.8 | at most 20 | model and schematic |
-| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.038 / 0.036, 1.8 | 0.033 / 0.039, 6.4 | 0.026 / 0.025, -3.3 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
+| Far-end edge, rise / fall (ps) | 131.3 / 129.5 | 157.6 / 145.9 | 104.8 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
+| Eye at the slicer input, height (mV), width (UI) | 337.8, 0.905 | 304.1, 0.874 | 369.3, 0.903 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
+| Sampling offset at the logic's setting, even / odd (UI) | -0.043 / -0.060 | -0.003 / -0.056 | -0.053 / -0.058 | -0.036 / -0.128 | within 0.15 | schematic |
+| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | +0.072 (+0.564) | +0.133 (-1.277) | +0.064 (+0.648) | | within 0.15 | schematic, clockdrift |
+| Odd slicer clock less half a period after the even one, slicer pins (ps) | -12.0 | -29.6 (open) | -5.6 | -49.7 (open) | within 20 | schematic |
+| Energy (pJ a bit) | 0.830 | 0.732 | 0.902 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
+| Model against transistors: eye height, edge time (percent) | 3.7, 1.8 | 4.7, 2.6 | 3.1, 3.4 | 5.9, 1.8 | at most 20 | model and schematic |
+| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.030 / 0.024, 0.4 | 0.047 / 0.047, 3.2 | 0.028 / 0.027, 2.2 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
 | Slicer decision delay after its clock edge (ps) | 8.0 | 3.2 | 7.4 | 18.6 (bench slicer_timing) | at most 40 | schematic |
 | Logic on the model: lanes failing to train, overrange flagged, failed cases | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | | 0, 1, 0 | model |
-| Long run on the model: bits, errors, rate estimate | 1198336, 0, 2.5e-6 | 1198336, 0, 2.5e-6 | 1198336, 0, 2.5e-6 | | at least 10^6, 0 | model |
-| Noise and jitter assumed (mV rms, ps rms) | 3, 11.7 | 3, 19.4 | 3, 7.1 | | | model |
-| Edge at the extremes, rise / fall (ps) | | 114.3 / 103.4 (1.26 V, -40 C) | 128.9 / 155.8 (1.26 V, 105 C) | | 100 to 170 | schematic, txout_own |
-| CPU seconds a simulated bit, each PRBS7 process | 2.4 | 2.1 | 3.0 | 4.2 | | schematic |
+| Long run on the model: bits, errors, rate estimate | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | | at least 10^6, 0 | model |
+| Noise and jitter assumed (mV rms, ps rms) | 3, 11.8 | 3, 19.4 | 3, 7.2 | | | model |
+| Edge at the extremes, rise / fall (ps) | | 114.2 / 103.6 (1.26 V, -40 C) | 128.9 / 156.0 (1.26 V, 105 C) | | 100 to 170 | schematic, txout_own |
+| CPU seconds a simulated bit, each PRBS7 process | 6.1 | 5.2 | 7.7 | 4.2 | | schematic |
 
-The error-rate estimate is the 95 percent upper bound for 0 errors in 1198336 decisions on the model, with the
+The rows on the edge at the extremes move VDDQ with VDD. With the two rails at opposite ends of their ranges
+the detector, which runs on VDD alone, gives codes whose edges leave the window (`signoff/pending`).
+
+The tracked row is bench clockdrift: the setting is trained on transistors at one condition, then the RX die's
+1.2 V rail (with VDDQ) moves to 1.14 and 1.26 V at tt, 25 C, the temperature of both dies from -40 to 105 C at
+tt, ss and ff, the rail from 1.14 to 1.26 V at ss, 105 C and from 1.26 to 1.14 V at ff, -40 C. The figure is
+the worst slicer clock from the eye centre once the tracking loop's rule has settled, and the held setting's
+in brackets. At ss the +0.133 UI comes from the temperature move, which also moves the data eye against the
+clock crossing through the channel's loss, and the loop does not take that up. `make clock-drift-extremes`
+runs the combined worst moves of rail and temperature (`doc/design_notes.rst`, Clock drift after training).
+
+The error-rate estimate is the 95 percent upper bound for 0 errors in 1200128 decisions on the model, with the
 noise and jitter of the table. Bench model's cases are training from reset, overrange, the long run, a 20 mV RX
-rail step after training followed by a sleep and wake whose rescan must follow the step, a scan on the cold
-set run on the hot set (slow), and at fast a die on the fast set
-facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose `rx_skew` 32 in
-26 to 38, and the ss TX into the ff RX 36 in 17 to 55, neither at an end of the range. The logic bench
-(committed parameters, 26 cases with the recovery cases of `doc/logic.rst`) printed `failures = 0`,
-`bits_checked = 6516224` and `overrange_flagged = 1`, and the reset test found 0 unknown outputs of 383 and no
-move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the rescan moved the chosen
-setting by +4 and -4 settings at typical, +3 and -4 at slow and +4 and -5 at fast, against +4.0 and -3.7, +3.5
-and -3.3 and +4.2 and -4.0 that the model's clock path predicts.
+rail step after training followed by a sleep and wake whose rescan must follow the step, the RX rail and
+temperature moved in MISSION (`drift`), a scan on the cold set run on the hot set (slow), and at fast a die on
+the fast set facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose
+`rx_skew` 51 in 45 to 56, and the ss TX into the ff RX 35 in 16 to 53, neither at an end of the range. In
+`drift` the sampling point stayed within 0.046, 0.089 and 0.042 UI of the eye centre (typical, slow, fast).
+The logic bench (committed parameters, 29 cases with the recovery and drift cases of `doc/logic.rst`) printed
+`failures = 0`, `bits_checked = 11031040` and `overrange_flagged = 1`, and the reset test found 0 unknown
+outputs of 395 and no move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the
+rescan moved the chosen setting by +4 and -5 settings at typical, +5 and -5 at slow and +5 and -5 at fast,
+against +5.1 and -4.8, +5.1 and -4.7 and +4.2 and -4.0 that the model's clock path predicts.
 
 Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.117, capture 0.062,
-local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.168, 0.768 in all.
+local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.205, clock samplers 0.025, 0.830 in all.
 
-The run took 1684 s and 12374 CPU seconds (206 CPU minutes, against the 200 that a 2-core machine has in 120
-minutes), ended SIGNOFF OPEN with 39 of 48 spec items passed, both planted faults caught and 640 tests passed.
-The lane took 1695 (typical), 1453 (slow) and 2061 (fast) CPU seconds, of which 801, 707 and 894 went to its
-characterisation and training, bench model 832, 1657 (with the cold set) and 1589 (with the slow set), and the
-logic bench 347. Every lane and model figure equals that of the run of c4b4cb9, whose controller had no
-recovery. The
-earlier runs are in the run history of `doc/design_notes.rst`.
+The run took 5499 s and 40,550 CPU seconds (676 CPU minutes, against the 200 that a 2-core machine has in 120
+minutes), ended SIGNOFF OPEN with 40 of 49 spec items passed, both planted faults caught and 759 tests passed.
+The lane took 5104 (typical), 4367 (slow) and 5900 (fast) CPU seconds, of which 2641, 2317 and 2808 went to its
+characterisation and training, bench model 2698, 5348 (with the cold set) and 5248 (with the slow set), bench
+clockdrift 1682, 1396 and 1109, and the logic bench 980. The earlier runs are in the run history of
+`doc/design_notes.rst`.
 
 ![Errors against rx_skew, bench model at typical (model)](doc/margin_scan.png)
 
