@@ -346,7 +346,7 @@ Clock drift after training
 
 * The scan set ``rx_skew`` once and the RX held it, while the RX clock path is about 2 ns of CMOS delay on the
   RX 1.2 V rail. With the trained setting held, bench clockdrift (schematic, the held figures of the CI run in
-  the run history) moves the slicer clock in the eye by +0.565 UI at tt from 1.2 to 1.14 V, -0.46 UI to
+  the run history) moves the slicer clock in the eye by +0.564 UI at tt from 1.2 to 1.14 V, -0.46 UI to
   1.26 V, +0.25 UI from -40 to 105 C, -1.28 UI at ss from 1.14 to 1.26 V and +0.65 UI at ff from 1.26 to
   1.14 V. Every lane run and model row trained and measured at one condition, and the model's clock path
   took an assumed 0.0138 percent a degree, less than half of the transistors' figure.
