@@ -188,6 +188,15 @@ The lane-held bench at the codes that decide the map (``codes/POINT_cCODE``, sch
   corner gave 165.1/142.3 ps at code 9 (run of commit f6a2c21 in Lane run time below), 4.9 ps inside the
   ceiling, and the old bench's 142/105 ps at ss, 1.14 V, -40 C would read about 15 to 20 ps slower in the
   lane.
+* With the rails at opposite ends the edge leaves the window. The detector runs on VDD and does not see
+  VDDQ, and the map was set with VDDQ moving with VDD. With VDD at 1.26 V, VDDQ at 0.38 V and -40 C,
+  ``txout_own`` reads 92.08/97.97 ps at ss (9 stages, code 8), 89.59/102.9 ps at tt (11 stages, code 7)
+  and 90.68/112.0 ps at ff (13 stages, code 6). With VDD at 1.14 V, VDDQ at 0.42 V and 105 C it reads
+  178.8/153.6 ps at ss (7 stages, code 9). These are rise/fall from one run each on commit 48cf9f7
+  (schematic, ``/work/runs/edge-rows/ss_cold_low``, ``tt_cold_low``, ``ff_cold_low`` and
+  ``ss_hot_high``). Rows ``edge_time_ss_cold_vddq_low``, ``edge_time_tt_cold_vddq_low``,
+  ``edge_time_ff_cold_vddq_low`` and ``edge_time_ss_hot_vddq_high`` hold these points and stand on
+  ``signoff/pending``. A code that follows VDDQ as well is not built yet.
 
 Lane runs at the extremes (``signoff sim signoff/bigslope.toml lane --corner CORNER --at temp=T --at vdd=V
 --at vddq=Q``, schematic, two PRBS7 runs of 127 compared bits each):
