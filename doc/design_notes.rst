@@ -197,6 +197,21 @@ The lane-held bench at the codes that decide the map (``codes/POINT_cCODE``, sch
   ``ss_hot_high``). Rows ``edge_time_ss_cold_vddq_low``, ``edge_time_tt_cold_vddq_low``,
   ``edge_time_ff_cold_vddq_low`` and ``edge_time_ss_hot_vddq_high`` hold these points and stand on
   ``signoff/pending``. A code that follows VDDQ as well is not built yet.
+* The counts do not move with temperature (bench detector at tt, ss and ff, 1.14 and 1.26 V, -40 and 105 C,
+  ``/work/runs/edge-explore/det_all``): 7 comes only from ss at 1.14 V, 9 from ss at 1.26 V and tt at 1.14 V,
+  11 from tt at 1.26 V and ff at 1.14 V, and 13 only from ff at 1.26 V. The lane-held deck at fixed codes
+  (``txout --codes`` through a scratch bench on bad9b24, schematic, ``/work/runs/edge-explore/POINT``) shows
+  that no count-to-code map holds every crossing. Count 9 rises in 92.1 ps at code 8 (ss, 1.26 V, -40 C,
+  VDDQ 0.38 V) and in 183.3 ps at code 7 (tt, 1.14 V, 105 C, VDDQ 0.42 V). Count 11 rises in 89.6 ps at
+  code 7 (tt, 1.26 V, -40 C, 0.38 V) and falls in 183.4 ps at code 6 (ff, 1.14 V, 105 C, 0.42 V). Count 13
+  rises in 90.7 ps at code 6 at -40 C and falls in 187.5 ps at code 5 at 105 C, both at ff, 1.26 V and
+  0.38 V. Count 7 holds at code 10 (131.6/106.1 ps cold at 0.38 V, 158.0/136.7 ps hot at 0.42 V).
+* A bit that compares VDDQ with k VDD would split the two dies behind counts 9 and 11, which differ in VDD,
+  with codes 7 and 8 at count 9 and 6 and 7 at count 11, for k between about 0.319 and 0.333 (interpolated
+  in VDDQ between the runs). That is about ±8.7 mV referred to VDDQ, less than one untrimmed slicer sigma. A
+  bit on VDDQ alone cannot, because at count 11 and VDDQ 0.38 V tt at 1.26 V, -40 C needs code 6 or lower
+  while ff at 1.14 V, 105 C needs 7 or higher. Neither bit helps count 13, whose two failing points differ
+  only in temperature.
 
 Lane runs at the extremes (``signoff sim signoff/bigslope.toml lane --corner CORNER --at temp=T --at vdd=V
 --at vddq=Q``, schematic, two PRBS7 runs of 127 compared bits each):
