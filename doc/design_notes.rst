@@ -193,14 +193,14 @@ The lane-held bench at the codes that decide the map (``codes/POINT_cCODE``, sch
   ``txout_own`` reads 92.08/97.97 ps at ss (9 stages, code 8), 89.59/102.9 ps at tt (11 stages, code 7)
   and 90.68/112.0 ps at ff (13 stages, code 6). With VDD at 1.14 V, VDDQ at 0.42 V and 105 C it reads
   178.8/153.6 ps at ss (7 stages, code 9). These are rise/fall from one run each on commit 48cf9f7
-  (schematic, ``/work/runs/edge-rows/ss_cold_low``, ``tt_cold_low``, ``ff_cold_low`` and
-  ``ss_hot_high``). Rows ``edge_time_ss_cold_vddq_low``, ``edge_time_tt_cold_vddq_low``,
+  (schematic, ``signoff sim signoff/bigslope.toml txout_own`` with each row's corner and ``--at``
+  points). Rows ``edge_time_ss_cold_vddq_low``, ``edge_time_tt_cold_vddq_low``,
   ``edge_time_ff_cold_vddq_low`` and ``edge_time_ss_hot_vddq_high`` hold these points and stand on
   ``signoff/pending``. A code that follows VDDQ as well is not built yet.
-* The counts do not move with temperature (bench detector at tt, ss and ff, 1.14 and 1.26 V, -40 and 105 C,
-  ``/work/runs/edge-explore/det_all``): 7 comes only from ss at 1.14 V, 9 from ss at 1.26 V and tt at 1.14 V,
+* The counts do not move with temperature (``signoff sim signoff/bigslope.toml detector`` on bad9b24 at tt, ss and ff,
+  ``--at vdd=1.14,1.26 --at temp=-40,105``): 7 comes only from ss at 1.14 V, 9 from ss at 1.26 V and tt at 1.14 V,
   11 from tt at 1.26 V and ff at 1.14 V, and 13 only from ff at 1.26 V. The lane-held deck at fixed codes
-  (``txout --codes`` through a scratch bench on bad9b24, schematic, ``/work/runs/edge-explore/POINT``) shows
+  (``python3 -m bigslope.benches.txout --codes`` through a scratch bench on bad9b24, schematic) shows
   that no count-to-code map holds every crossing. Count 9 rises in 92.1 ps at code 8 (ss, 1.26 V, -40 C,
   VDDQ 0.38 V) and in 183.3 ps at code 7 (tt, 1.14 V, 105 C, VDDQ 0.42 V). Count 11 rises in 89.6 ps at
   code 7 (tt, 1.26 V, -40 C, 0.38 V) and falls in 183.4 ps at code 6 (ff, 1.14 V, 105 C, 0.42 V). Count 13
@@ -2333,8 +2333,7 @@ CI CPU
 
 The clean-clone CI run of bad9b24 took 40,550 CPU s and 5499 s, more than three times the run of de6688b.
 Every lane and bench model still characterises its corner again. The lane's characterisation and training
-grew from 707 to 894 CPU s to 2317 to 2808 CPU s. In bench characterise at typical on a309f78
-(``/work/runs/char_typical``) the clock sampler's own trim bisection took about 240 s of wall time on two
+grew from 707 to 894 CPU s to 2317 to 2808 CPU s. In ``signoff sim signoff/bigslope.toml characterise --corner typical`` on a309f78 the clock sampler's own trim bisection took about 240 s of wall time on two
 workers beside the slicer's 280 s, and the clock decks, which now carry nine slicer and capture loads on each
 phase and the samplers' pad pins, about 460 s. The lane's PRBS7 deck
 grew from 2.1 to 3.0 to 5.2 to 7.7 CPU s a simulated bit with the clock samplers and their loads, and bench

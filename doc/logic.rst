@@ -566,10 +566,9 @@ width from each end.
 Results
 ~~~~~~~
 
-The figures below are model figures from ``signoff sim signoff/bigslope.toml logic --corner typical --out
-/work/runs/logic`` on commit d8c726b, which runs ``python3 -m bigslope.logic`` on the RTL of both controllers
+The figures below are model figures from ``signoff sim signoff/bigslope.toml logic --corner typical`` on commit d8c726b, which runs ``python3 -m bigslope.logic`` on the RTL of both controllers
 with their clock-edge tracking, the real-number model at the parameters committed in ``model/params.svh`` and
-Verilator 5.046. The case logs are in ``/work/runs/logic/spec/logic/typical``. The run printed cases_run = 29,
+Verilator 5.046. The run printed cases_run = 29,
 failures = 0, bits_checked = 11031040, overrange_flagged = 1 and drift_sampling_worst_ui = 0.0507, and took
 945.9 s of CPU time. The three compiles took 619.0 s of it (202.2 s typical, 219.7 s crossed and 197.1 s
 fast). The bits are checked against the words sent, so a short run like this proves no low error rate.
@@ -761,8 +760,8 @@ and it reads every register. It prints ``unknown_outputs`` (bits unknown at any 
 It also drives the slicers through calibration so that the scan walks ``rx_skew``, pulses ``rst_n`` for 1 us
 with every clock running once the setting reaches 8, and counts every move of ``rx_skew`` or its lines from
 then until 1 us after release (``rx_skew_moves``, project row ``reset_skew_hold``). On the controller with
-its clock-edge tracking (commit d8c726b, ``signoff sim signoff/bigslope.toml reset --corner typical``, run
-``/work/runs/reset``, RTL on Icarus) it printed ``unknown_outputs`` = 0 of 395 and
+its clock-edge tracking (commit d8c726b, ``signoff sim signoff/bigslope.toml reset --corner typical``, RTL on
+Icarus) it printed ``unknown_outputs`` = 0 of 395 and
 ``rx_skew_moves`` = 0 at setting 8. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same
 point counted 2 moves.
 

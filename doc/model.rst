@@ -103,8 +103,7 @@ Bench characterise runs its clock deck once more at setting 48 at the far end of
 
 with the other delay taken modulo the 1 ns clock period nearest the own one.
 
-The committed sets come from ``signoff sim signoff/bigslope.toml characterise --corner C --out
-/work/runs/char_C`` on commit a309f78 (schematic, clock deck at setting 48):
+The committed sets come from ``signoff sim signoff/bigslope.toml characterise --corner C`` on commit a309f78 (schematic, clock deck at setting 48):
 
 .. list-table::
    :header-rows: 1
