@@ -123,7 +123,7 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 56 (45 to 67) | 0, 0, 50 (44 to 55) | 0, 0, 35 (15 to 55) | 0, 0, 16 (11 to 21) | | model |
 | Clock sampler trims (even, odd) | +2, +3 | +8, +3 | +1, +1 | | | model |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
-| Far-end edge, rise / fall (ps) | 131.3 / 129.5 | 157.6 / 145.9 | 104.8 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
+| Far-end edge, median of settled edges from 20 to 80 percent of VDDQ, neighbours switching at random, rise / fall (ps) | 131.3 / 129.5 | 157.6 / 145.9 | 104.8 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
 | Eye at the slicer input, height (mV), width (UI) | 337.8, 0.905 | 304.1, 0.874 | 369.3, 0.903 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
 | Sampling offset at the logic's setting, even / odd (UI) | -0.043 / -0.060 | -0.003 / -0.056 | -0.053 / -0.058 | -0.036 / -0.128 | within 0.15 | schematic |
 | Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | +0.072 (+0.564) | +0.133 (-1.277) | +0.064 (+0.648) | | within 0.15 | schematic, clockdrift |
@@ -137,6 +137,8 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Noise and jitter assumed (mV rms, ps rms) | 3, 11.8 | 3, 19.4 | 3, 7.2 | | | model |
 | Edge at the extremes, rise / fall (ps) | | 114.2 / 103.6 (1.26 V, -40 C) | 128.9 / 156.0 (1.26 V, 105 C) | | 100 to 170 | schematic, txout_own |
 | CPU seconds a simulated bit, each PRBS7 process | 6.1 | 5.2 | 7.7 | 4.2 | | schematic |
+
+Single edges spread wider with the neighbours' patterns.
 
 The rows on the edge at the extremes move VDDQ with VDD. With the two rails at opposite ends of their ranges
 the detector, which runs on VDD alone, gives codes whose edges leave the window (`signoff/pending`).
