@@ -69,6 +69,25 @@ lane-extremes: setup
 	signoff sim $(CONFIG) lane --corner slow --at temp=-40 --at vdd=1.26 --at vddq=0.42 --out $(EXTREMES)/ss_1v26_m40c
 	signoff sim $(CONFIG) lane --corner slow --at temp=105 --at vdd=1.14 --at vddq=0.38 --out $(EXTREMES)/ss_1v14_105c
 
+# EDGE AT EVERY RAIL CROSSING
+
+# txout_own with the detector's code at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of
+# their ranges (24 runs of 6 to 15 CPU minutes). Run with make -j to take them side by side.
+EDGE_CROSSINGS := build/signoff/edge-crossings
+EDGE_POINTS := $(foreach corner,typical slow fast,$(foreach vdd,1.14 1.26,$(foreach vddq,0.38 0.42,$(foreach temp,-40 105,$(corner)_$(vdd)_$(vddq)_$(temp)))))
+
+.PHONY: edge-crossings
+
+edge-crossings: $(addprefix $(EDGE_CROSSINGS)/,$(addsuffix /done,$(EDGE_POINTS)))
+	@grep -h '^txout_own ' $(addprefix $(EDGE_CROSSINGS)/,$(addsuffix .log,$(EDGE_POINTS)))
+
+$(EDGE_CROSSINGS)/%/done: | setup
+	mkdir -p $(EDGE_CROSSINGS)
+	signoff sim $(CONFIG) txout_own --corner $(word 1,$(subst _, ,$*)) --at vdd=$(word 2,$(subst _, ,$*)) \
+	  --at vddq=$(word 3,$(subst _, ,$*)) --at temp=$(word 4,$(subst _, ,$*)) --out $(EDGE_CROSSINGS)/$* \
+	  > $(EDGE_CROSSINGS)/$*.log 2>&1 || { cat $(EDGE_CROSSINGS)/$*.log; exit 1; }
+	touch $@
+
 # LOGIC
 
 .PHONY: logic reset-test
