@@ -8,13 +8,12 @@ import numpy as np
 
 from bigslope import lane, measure, prbs, pvtmap, spice
 from bigslope.benches import detector
+from bigslope.benches.drive import CODES, SEGMENTS, DriveCode, DriveCodeError, pins
 
 PARENTS = ["channel/channel.sp"]
 LANE_PARENTS = ["channel/channel.sp", "channel/supply.sp"]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-SEGMENTS = 4
-CODES = range(1, 1 << SEGMENTS)
 WORKERS = 2
 
 UI = 500e-12
@@ -50,17 +49,22 @@ def kit_cells():
 
 
 def code_levels(corner, code):
-    if not 0 <= code < 1 << SEGMENTS:
-        raise BenchError(f"segment code {code} does not fit in {SEGMENTS} bits")
-    return [corner.vdd if code >> k & 1 else 0.0 for k in range(SEGMENTS)]
+    """Levels of up0..up3 then dn0..dn3 for a DriveCode."""
+    if not isinstance(code, DriveCode):
+        raise BenchError(f"a driver code pair is needed, got {code!r}")
+    return [corner.vdd if bit else 0.0 for bit in code.bits()]
 
 
 def segment_nets():
-    return " ".join(f"seg{k}" for k in range(SEGMENTS))
+    return " ".join(pins())
 
 
 def segment_sources(corner, code):
-    return [f"vseg{k} seg{k} 0 dc {level}" for k, level in enumerate(code_levels(corner, code))]
+    return [f"v{pin} {pin} 0 dc {level}" for pin, level in zip(pins(), code_levels(corner, code))]
+
+
+def alter_code(corner, code):
+    return [f"alter v{pin} dc={level}" for pin, level in zip(pins(), code_levels(corner, code))]
 
 
 def run_deck(corner, folder, name, body, expect=()):
@@ -76,12 +80,23 @@ def run_deck(corner, folder, name, body, expect=()):
 # DETECTOR CODE
 
 def detector_code(corner, folder):
-    """Stage count and the segment code that pvt_map picks from it, at this corner."""
+    """Stage count, the rail comparator's decision and the driver code pair that pvt_map picks from both, at
+    this corner."""
+    from bigslope.benches import railcmp
+
     found = detector.count(corner, folder)
-    code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
-    if code not in CODES:
-        raise BenchError(f"pvt_map gave segment code {code} for {found['stages']} stages")
-    return found["stages"], code
+    try:
+        rail_high = railcmp.rail_high(corner, Path(folder) / "railcmp")
+    except RuntimeError as error:
+        raise BenchError(f"rail comparator: {error}") from None
+    if not isinstance(rail_high, bool):
+        raise BenchError(f"the rail comparator gave {rail_high!r}, not a decision")
+    pair = pvtmap.codes_from_read(found["therm_bits"], rail_high, Path(folder) / "pvtmap")
+    try:
+        code = DriveCode(*pair)
+    except (DriveCodeError, TypeError):
+        raise BenchError(f"pvt_map gave codes {pair!r} for {found['stages']} stages") from None
+    return found["stages"], code, rail_high
 
 
 # STIMULI
@@ -175,14 +190,15 @@ def slicer_input_cap(corner, folder):
 # EDGE SWEEP
 
 def sweep(corner, folder, codes, switching, slicer_cap, real_slicers=False, name="txout_sweep"):
-    """Far-end waveforms of the victim at each code; returns {code: (time, far, din, i_vdd, i_vddq)}."""
+    """Far-end waveforms of the victim at each code, pull-up and pull-down alike; returns {code: (time, far, din,
+    i_vdd, i_vddq)}."""
     codes = list(codes)
     if not codes:
         raise BenchError(f"{name}: no codes to run")
-    lines = lane_load(corner, switching, slicer_cap, real_slicers) + segment_sources(corner, codes[0])
+    lines = lane_load(corner, switching, slicer_cap, real_slicers) + segment_sources(corner, DriveCode(codes[0], codes[0]))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        lines += [f"alter vseg{k} dc={level}" for k, level in enumerate(code_levels(corner, code))]
+        lines += alter_code(corner, DriveCode(code, code))
         lines += [f"tran 1p {STOP:.4g} 0 5p",
                   f"wrdata {name}_{code}.txt v(far1) v(din1) i(vvddv) i(vvddqv)", "destroy all"]
     lines.append(".endc")
@@ -275,7 +291,7 @@ def lane_held_body(code, switching=True):
     victim, aggressors = lane_patterns()
     if not switching:
         aggressors = [[0] * LANE_BITS for _ in aggressors]
-    seg_nets = " ".join("txhi" if bit else "txlo" for bit in lane.bits_of(code, SEGMENTS))
+    seg_nets = code.nets()
     lines = lane.rails_and_clocks() + lane.tx_clocks(False)
     lines += ["", "* VICTIM"]
     lines += mux_inputs("v", victim, "vdd_ser", "vss_tx")
@@ -337,7 +353,7 @@ def lane_figures(time, waves, corner):
 
 
 def lane_held(corner, folder, code, switching=True):
-    """Figures of the lane-held run at one code."""
+    """Figures of the lane-held run at one DriveCode."""
     folder = Path(folder)
     body = lane_held_body(code, switching) + lane.control(lane_stop(), "lane_held.txt", LANE_PROBES, lane.FAST_STEP)
     text = spice.deck(f"txout in the lane's TX side at code {code}", corner, LANE_PARENTS, kit_cells() + "\n" + body)
@@ -349,7 +365,7 @@ def lane_held(corner, folder, code, switching=True):
 # DRIVE STRENGTH
 
 def drive_resistance(corner, folder, code):
-    """Chord resistance at half of vddq, pull-down and pull-up, in ohm."""
+    """Chord resistance at half of vddq, pull-down at the down code and pull-up at the up code, in ohm."""
     half = corner.vddq / 2
     lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}", *segment_sources(corner, code),
              f"ven en 0 dc {corner.vdd}", f"vhigh one 0 dc {corner.vdd}",
@@ -367,19 +383,21 @@ def drive_resistance(corner, folder, code):
 # PIN AND PAD CAPACITANCE
 
 def capacitances(corner, folder):
-    """Charge over swing at din, en and seg pins, and the pad's small-signal capacitance with en low, in fF."""
-    full = (1 << SEGMENTS) - 1
+    """Charge over swing at din, en and the up and dn pins, and the pad's small-signal capacitance with en low, in
+    fF."""
+    full = DriveCode(CODES[-1], CODES[-1])
     edge = 40e-12
-    pins = {"en": 1e-9, "din": 2e-9, **{f"seg{k}": (3 + k) * 1e-9 for k in range(SEGMENTS)}}
+    steps = {"en": 1e-9, "din": 2e-9, **{pin: (3 + index) * 1e-9 for index, pin in enumerate(pins())}}
+    stop = (3 + len(pins())) * 1e-9
     lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}"]
-    lines += [f"vp{pin} {pin} 0 pwl(0 0 {at:.4g} 0 {at + edge:.4g} {corner.vdd})" for pin, at in pins.items()]
+    lines += [f"vp{pin} {pin} 0 pwl(0 0 {at:.4g} 0 {at + edge:.4g} {corner.vdd})" for pin, at in steps.items()]
     lines += [f"xdut din en {segment_nets()} pad vdd vddq 0 txout", "cpad pad 0 1p",
-              ".control", "set num_threads=1", f"tran 2p {(3 + SEGMENTS) * 1e-9:.4g}"]
+              ".control", "set num_threads=1", f"tran 2p {stop:.4g}"]
     lines += [f"meas tran q_{pin} integ i(vp{pin}) from={at - 50e-12:.4g} to={at + 0.5e-9:.4g}"
-              for pin, at in pins.items()]
+              for pin, at in steps.items()]
     lines.append(".endc")
-    found = run_deck(corner, folder, "txout_pins", "\n".join(lines), [f"q_{pin}" for pin in pins])
-    result = {f"{pin}_cap_ff": abs(found[f"q_{pin}"]) / corner.vdd * 1e15 for pin in pins}
+    found = run_deck(corner, folder, "txout_pins", "\n".join(lines), [f"q_{pin}" for pin in steps])
+    result = {f"{pin}_cap_ff": abs(found[f"q_{pin}"]) / corner.vdd * 1e15 for pin in steps}
 
     frequency = 100e6
     lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}", *segment_sources(corner, full),
@@ -394,11 +412,12 @@ def capacitances(corner, folder):
 # HIGH IMPEDANCE
 
 def high_impedance(corner, folder):
-    """Pad leakage at half of vddq, and how far a weakly held pad moves while din toggles, with en low or code 0."""
-    full = (1 << SEGMENTS) - 1
+    """Pad leakage at half of vddq, and how far a weakly held pad moves while din toggles, with en low or code
+    0/0."""
+    full = DriveCode(CODES[-1], CODES[-1])
     half = corner.vddq / 2
     victim, _ = patterns()
-    zeros = " ".join(["zero"] * SEGMENTS)
+    zeros = " ".join(["zero"] * len(pins()))
     lines = [f"vvdd vdd 0 {corner.vdd}", f"vvddq vddq 0 {corner.vddq}", *segment_sources(corner, full),
              "vzero zero 0 dc 0", f"vone one 0 dc {corner.vdd}",
              f"xlow zero zero {segment_nets()} padl vdd vddq 0 txout",
@@ -431,8 +450,8 @@ def high_impedance(corner, folder):
 def characterise(corner, folder, whole=True):
     """Every txout figure, or with whole False only the edge at the detector's own code."""
     folder = Path(folder)
-    stages, code = detector_code(corner, folder)
-    result = {"stages": stages, "code": code}
+    stages, code, rail_high = detector_code(corner, folder)
+    result = {"stages": stages, "code": code, "rail_high": rail_high}
     if not whole:
         result["own"] = lane_held(corner, folder / "own", code)
         return result
@@ -442,7 +461,8 @@ def characterise(corner, folder, whole=True):
         result["own"], result["quiet"] = own.result(), quiet.result()
     slicer_cap = slicer_input_cap(corner, folder)
     result["slicer_cap_ff"] = slicer_cap * 1e15
-    result["codes"] = {each: figures(*wave, corner) for each, wave in split_sweep(corner, folder, CODES, slicer_cap).items()}
+    result["codes"] = {each: figures(*wave, corner)
+                       for each, wave in split_sweep(corner, folder, CODES, slicer_cap).items()}
     result.update(drive_resistance(corner, folder, code))
     result.update(capacitances(corner, folder))
     result.update(high_impedance(corner, folder))
@@ -450,17 +470,18 @@ def characterise(corner, folder, whole=True):
 
 
 def lane_codes(corner, folder, codes):
-    """The lane-held edge at each of the given codes, two runs side by side."""
+    """The lane-held edge at each of the given DriveCodes, two runs side by side."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = {code: pool.submit(lane_held, corner, Path(folder) / f"code{code}", code) for code in codes}
+        runs = {code: pool.submit(lane_held, corner, Path(folder) / f"code{code.up}_{code.down}", code)
+                for code in codes}
         return {code: run.result() for code, run in runs.items()}
 
 
 def main():
     parser = argparse.ArgumentParser(description="txout into the channel")
     parser.add_argument("--own", action="store_true", help="only the edge at the detector's own code")
-    parser.add_argument("--codes", type=int, nargs="+", choices=CODES, metavar="1..15",
-                        help="only the lane-held edge at these codes, without the detector")
+    parser.add_argument("--codes", type=DriveCode.parse, nargs="+", metavar="UP/DOWN",
+                        help="only the lane-held edge at these driver codes (1 to 15 each), without the detector")
     arguments = parser.parse_args()
     errors = (spice.SimulationError, BenchError, measure.MeasurementError, pvtmap.PvtMapError, detector.BenchError)
     if arguments.codes:
@@ -471,8 +492,8 @@ def main():
             print(f"txout: {error}", file=sys.stderr)
             return 1
         for code, edges in found.items():
-            print(f"rise_ps_code{code} = {edges['rise_ps']:.4g}")
-            print(f"fall_ps_code{code} = {edges['fall_ps']:.4g}")
+            print(f"rise_ps_code{code.up}_{code.down} = {edges['rise_ps']:.4g}")
+            print(f"fall_ps_code{code.up}_{code.down} = {edges['fall_ps']:.4g}")
         return 0
 
     whole = not arguments.own
@@ -486,7 +507,9 @@ def main():
     code = result["code"]
     own = result["own"]
     print(f"stages = {result['stages']}")
-    print(f"code = {code}")
+    print(f"up_code = {code.up}")
+    print(f"down_code = {code.down}")
+    print(f"rail_high = {int(result['rail_high'])}")
     print(f"edge_time_ps = {own['rise_ps']:.4g}")
     print(f"edge_time_ps = {own['fall_ps']:.4g}")
     print(f"rise_ps = {own['rise_ps']:.4g}")
@@ -502,7 +525,7 @@ def main():
     print(f"predriver_energy_pj_per_bit = {own['predriver_energy']:.4g}")
     print(f"driver_energy_pj_per_bit = {own['driver_energy']:.4g}")
     print(f"slicer_cap_ff = {result['slicer_cap_ff']:.3g}")
-    for name in ("pad_cap_ff", "din_cap_ff", "en_cap_ff", *(f"seg{k}_cap_ff" for k in range(SEGMENTS))):
+    for name in ("pad_cap_ff", "din_cap_ff", "en_cap_ff", *(f"{pin}_cap_ff" for pin in pins())):
         print(f"{name} = {result[name]:.3g}")
     print(f"hiz_leak_ua = {result['hiz_leak_ua']:.3g}")
     print(f"hiz_move_mv = {result['hiz_move_mv']:.3g}")
