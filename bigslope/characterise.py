@@ -127,11 +127,9 @@ def detector_figures(corner, folder):
     found = detector.count(corner, folder)
     time, waves = spice.read_wrdata(Path(folder) / "detector_count" / "detector.txt", len(detector.COUNT_WAVES))
     hold = detector_hold(time, waves[0], waves[1], waves[2:], corner.vdd)
-    code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
-    if not 1 <= code <= 15:
-        raise CharacteriseError(f"segment code {code} out of range")
+    code, rail_high = txout.mapped_code(corner, folder, found)
     return {"stages": found["stages"], "therm_bits": found["therm_bits"], "start_to_held_ns": hold * 1e9,
-            "segment_code": code}
+            "code": code, "rail_high": rail_high}
 
 
 # SLICER TRIM
@@ -230,11 +228,12 @@ def slicer_decisions(corner, folder):
 # STEP TABLES
 
 def step_codes(code, mapped):
-    """The corner's own code, the only one that a case on this set applies for longer than a code change. The
-    model gives a code without a table the nearest code's."""
-    if code not in mapped:
-        raise CharacteriseError(f"segment code {code} is not among the map's codes {mapped}")
-    return [code]
+    """The up and down codes of the corner's own DriveCode, the only ones that a case on this set applies for
+    longer than a code change. The model gives a code without a table the nearest code's."""
+    for half, value in zip(("up", "down"), code):
+        if value not in mapped:
+            raise CharacteriseError(f"{half} code {value} is not among the map's codes {mapped}")
+    return sorted(set(code))
 
 
 def step_figures(found, grid_ps, samples):
@@ -432,7 +431,7 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
         "slicer_cap": lambda: txout.slicer_input_cap(corner, folder / "steps"),
     })
     found = first["detector"]
-    code = found["segment_code"]
+    code = found["code"]
     edges, falls = first["edges"]
     offset_mv, shift = first["offset"]
     edge_offset_mv, edge_shift = first["edge_offset"]
@@ -451,7 +450,8 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
     for index, share in enumerate(shares):
         tasks[f"steps{index}"] = (lambda index=index, share=share:
                                   steps.run_share(corner, folder / "steps" / f"share{index}", share, slicer_cap))
-    tasks["ron"] = lambda: {each: txout.drive_resistance(corner, folder / "steps" / f"ron{each}", each)
+    tasks["ron"] = lambda: {each: txout.drive_resistance(corner, folder / "steps" / f"ron{each}",
+                                                         txout.DriveCode(each, each))
                             for each in codes}
     tasks["loads"] = lambda: clockprobe.quiet_loads(corner, code, folder / "clock" / "standins")
     second = jobs.run(tasks)
@@ -529,10 +529,12 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
                                                  "start_to_held_ns": found["start_to_held_ns"]}, {}, source)))
     result.update(model_params.serialiser(Figures({"latency_ps": latency * 1e12}, {}, source)))
     result.update(model_params.slicer(Figures(search, {}, source), Figures(figures, {}, source)))
-    result.update(clock_path(clock, slopes, step_result["per_code"][code], nominal[0] * 1e12))
+    result.update(clock_path(clock, slopes, model_params.pair_delays(step_result, code.up, code.down),
+                             nominal[0] * 1e12))
     middle = result["rail_ps_per_mv"] - result["step_ps_per_mv"] * model_params.SKEW_MIDDLE
     result.update({
-        "stages": found["stages"], "therm_bits": list(found["therm_bits"]), "segment_code": code,
+        "stages": found["stages"], "therm_bits": list(found["therm_bits"]), "up_code": code.up,
+        "down_code": code.down, "rail_high": found["rail_high"],
         "trim_code": trim, "trim_table": table, "trim_measured": {bank: sorted(moves[bank]) for bank in moves},
         "edge_offset_mv": edge_offset_mv, "edge_trim_table": edge_table,
         "edge_trim_measured": {bank: sorted(edge_moves[bank]) for bank in edge_moves},
@@ -542,9 +544,9 @@ def characterise(corner, folder, workers=2, temp=None, trim_codes=TRIM_CODES):
         "clk_path0_ps": nominal[0] * 1e12, "clock_temp_pct_per_c": temp_pct,
         "clock_temp_run": {"setting": TEMP_SETTING, "own_c": corner.temp, "own_ps": nominal[1] * 1e12,
                            "other_c": hot_or_cold, "other_ps": temp_ps},
-        "clock_code": code, "rails_v": list(rails),
+        "clock_up_code": code.up, "clock_down_code": code.down, "rails_v": list(rails),
         "trim_added_ps": clock["trim_added_ps"],
-        "probe": {"segment_code": code, "ld_clk_edges": [float(edge) for edge in edges], "start_word": start_word,
+        "probe": {"up_code": code.up, "down_code": code.down, "ld_clk_edges": [float(edge) for edge in edges], "start_word": start_word,
                   "latency_s": clock["latency_s"], "buffer_delay_s": clock["buffer_delay_s"]},
     })
     return result
@@ -580,7 +582,7 @@ def write_params(sets, path, sources=(), command="python3 -m bigslope.characteri
     return path
 
 
-PRINTED = ("stages", "segment_code", "det_stage_ps", "det_hold_ps", "ser_latency_ps", "slicer_offset_mv",
+PRINTED = ("stages", "up_code", "down_code", "rail_high", "det_stage_ps", "det_hold_ps", "ser_latency_ps", "slicer_offset_mv",
            "trim_code", "trim_lsb_mv", "trim_lower_mv", "trim_raise_mv", "decision_delay_ps", "clk_to_q_ps",
            "vref_mv", "edge_offset_mv", "clk_delay0_ps", "clk_step_ps", "clk_spread_ps", "rail_ps_per_mv", "step_ps_per_mv",
            "clk_path0_ps", "clock_temp_pct_per_c", "jitter_ps")

@@ -5,6 +5,7 @@ import numpy as np
 
 from . import measure, prbs, skew, spice
 from .benches.clkrx import TOP_SETTING, line_levels
+from .benches.drive import tie_nets
 
 UI = 500e-12
 PERIOD = 127
@@ -235,7 +236,7 @@ def probe_body(plan, code, trim, setting, edge_trims=(0, 0)):
     # The receiver stays with the lane's deck, which imports this module.
     from .lane import receiver
 
-    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
+    seg_nets = tie_nets(code)
     d = " ".join(f"vd{index}" for index in range(WORD_BITS))
     step = plan.load_edges[plan.start_word] + 2e-9
     lines = rails_and_clocks() + tx_clocks(False)
@@ -261,7 +262,7 @@ def clock_body(code, setting, loads):
     slicer, capture stage and deserialiser flop by its pin charge, the clock samplers' among them. It gives the
     delay that the trim adds from cfar to rclk and rclkb.
     """
-    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
+    seg_nets = tie_nets(code)
     lines = rails_and_clocks() + [
         "",
         "* TX CLOCK SPLIT",
@@ -385,7 +386,7 @@ def quiet_loads(corner, code, folder):
     """The quiet data drivers' and the deserialiser flops' stand-ins, measured as bench clockpath measures them."""
     from .benches import clockpath
 
-    text = clockpath.stdcell_include(corner) + "\n" + clockpath.standin_deck(corner, corner.vdd, corner.vdd, code, 4)
+    text = clockpath.stdcell_include(corner) + "\n" + clockpath.standin_deck(corner, corner.vdd, corner.vdd, code)
     log = spice.run("standins", spice.deck("lane clock deck stand-ins", corner, (), text), folder)
     try:
         return clockpath.standin_loads(spice.measures(log), corner.vdd)

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import measure, model_eye, prbs, spice
 from .benches.clkrx import TOP_SETTING
+from .benches.drive import DriveCode, tie_nets
 from .clockprobe import (
     AGGRESSOR_SHIFTS, CAPTURE_CLKB_PIN, CAPTURE_CLK_PIN, CLKRX_START, CLOCK_PROBE_STOP, CLOCK_RUN_PROBES,
     FAST_STEP, PAD_EDGE_TOLERANCE, PARENTS, PERIOD, PINS, PREAMBLE, PROBE_BITS, PROBE_RUN_PROBES,
@@ -32,13 +33,13 @@ def fail(message):
 
 # CODES FROM THE LOGIC
 
-CODE_KEYS = ("segment_code", "stages", "trim_even", "trim_odd", "edge_trim_even", "edge_trim_odd", "rx_skew",
+CODE_KEYS = ("up_code", "down_code", "stages", "trim_even", "trim_odd", "edge_trim_even", "edge_trim_odd", "rx_skew",
              "range_low", "range_high", "params")
 EDGE_TRIM_KEYS = ("edge_trim_even", "edge_trim_odd")
 
 
 def logic_codes(corner, folder, edge_trims=None):
-    """The segment code, both victim slicers' and both clock samplers' trims and rx_skew that the logic found in
+    """The driver codes, both victim slicers' and both clock samplers' trims and rx_skew that the logic found in
     its training run on the model at this corner, with the parameter set of that run. edge_trims stands in for
     the clock samplers' trims of a logic that gives none."""
     from . import model
@@ -62,8 +63,8 @@ def given_edge_trims(codes, edge_trims):
 
 def check_model(codes, setting):
     """The model figures that the comparison needs, taken before any transistor deck runs."""
-    model_eye.Tables(codes["params"], codes["segment_code"])
-    model_eye.clock_edges(codes["params"], codes["segment_code"], setting)
+    model_eye.Tables(codes["params"], drive_code(codes))
+    model_eye.clock_edges(codes["params"], drive_code(codes), setting)
     for key in ("vref_mv", "stages", "clk_spread_ps"):
         if key not in codes["params"]:
             raise model_eye.ModelEyeError(f"parameter set has no {key}")
@@ -75,7 +76,7 @@ def check_codes(codes):
     missing = [key for key in CODE_KEYS if key not in codes]
     if missing:
         raise spice.SimulationError(f"training returned no {', '.join(missing)}")
-    for key, low, top in (("segment_code", 1, 15), ("stages", 0, 16), ("trim_even", -31, 31), ("trim_odd", -31, 31),
+    for key, low, top in (("up_code", 1, 15), ("down_code", 1, 15), ("stages", 0, 16), ("trim_even", -31, 31), ("trim_odd", -31, 31),
                           ("edge_trim_even", -31, 31), ("edge_trim_odd", -31, 31), ("rx_skew", 0, TOP_SETTING)):
         value = codes[key]
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= top:
@@ -83,6 +84,10 @@ def check_codes(codes):
     if not isinstance(codes["params"], dict):
         raise spice.SimulationError("training returned no parameter set")
     return codes
+
+
+def drive_code(codes):
+    return DriveCode(codes["up_code"], codes["down_code"])
 
 
 # DECK
@@ -154,7 +159,7 @@ def receiver(trims, setting, real_slicers, edge_trims=(0, 0)):
 
 
 def lane_body(plan, code, trims, setting, timing, real_serialisers=False, real_slicers=False, edge_trims=(0, 0)):
-    seg_nets = " ".join("txhi" if bit else "txlo" for bit in bits_of(code, 4))
+    seg_nets = tie_nets(code)
     d = lambda prefix: " ".join(f"{prefix}d{index}" for index in range(WORD_BITS))
     lines = rails_and_clocks() + tx_clocks(real_serialisers)
     lines += data_sources("v", plan.victim, plan)
@@ -228,9 +233,9 @@ def stand_in_timing(corner, edges, start_word, code, trims, folder, parents, set
 
 def training_probe(params, code):
     """ld_clk edges, the start word and the stand-ins' Timing from the probe that the training's characterisation
-    ran in this run, or None when it ran at another segment code or the set holds no probe."""
+    ran in this run, or None when it ran at another driver code or the set holds no probe."""
     probe = params.get("probe")
-    if not isinstance(probe, dict) or probe.get("segment_code") != code:
+    if not isinstance(probe, dict) or (probe.get("up_code"), probe.get("down_code")) != tuple(code):
         return None
     try:
         edges = [float(edge) for edge in probe["ld_clk_edges"]]
@@ -388,7 +393,7 @@ def model_comparison(codes, setting, plans, results, vddq):
     """The model's far end, sampling offsets, even/odd spread and detector count against the transistor lane's,
     on each run's own pattern, at the logic's codes and the lane's rx_skew setting."""
     params = codes["params"]
-    code = codes["segment_code"]
+    code = drive_code(codes)
     eyes = [model_eye.eye(params, code, plan.victim, plan.aggressors, PREAMBLE, PERIOD, vddq) for plan, _ in plans]
     height = min(each["height_mv"] for each in eyes)
     rise = float(np.median([each["rise_ps"] for each in eyes]))
@@ -444,7 +449,7 @@ def main():
         folder = corner.folder
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         codes = logic_codes(corner, folder / "training", arguments.edge_trims)
-        code = codes["segment_code"]
+        code = drive_code(codes)
         trims = (trim_code(codes["trim_even"]), trim_code(codes["trim_odd"]))
         edge_trims = (trim_code(codes["edge_trim_even"]), trim_code(codes["edge_trim_odd"]))
         setting = codes["rx_skew"] if arguments.setting is None else arguments.setting
@@ -452,7 +457,7 @@ def main():
         training_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
         # The training's characterisation has just run the same probe deck at the same corner, with its own trim
-        # on both slicers, so its edges and Timing are taken whenever it ran at the lane's segment code. Its ld_clk
+        # on both slicers, so its edges and Timing are taken whenever it ran at the lane's driver code. Its ld_clk
         # edges come from a deck with one serialiser, which the lane's own ld_clk follows more closely than the
         # edges of the two-serialiser run.
         bringup_edges, ld_clk_skew, own_edges = load_edges(corner, folder / "timing", parents, FAST_STEP)
@@ -464,7 +469,7 @@ def main():
                                      edge_trims)
         else:
             edges, start_word, timing = shared
-        print(f"stand-in timing: {'own probe' if shared is None else 'the training probe'} at segment code {code}")
+        print(f"stand-in timing: {'own probe' if shared is None else 'the training probe'} at driver code {code}")
 
         plans, jobs = [], []
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -490,7 +495,7 @@ def main():
 
     simulated = sum(plan.stop for plan, _ in plans) / UI
     figures = {
-        "segment_code": code, "trim_even": codes["trim_even"], "trim_odd": codes["trim_odd"],
+        "up_code": code.up, "down_code": code.down, "trim_even": codes["trim_even"], "trim_odd": codes["trim_odd"],
         "edge_trim_even": codes["edge_trim_even"], "edge_trim_odd": codes["edge_trim_odd"], "skew_setting": setting,
         "skew_logic_setting": codes["rx_skew"],
         "bit_errors": sum(result["errors"] for result in results),

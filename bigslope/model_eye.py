@@ -41,7 +41,7 @@ def table_code(steps, code):
     """The code whose step tables a driver code uses: the nearest measured one, the stronger on a tie. Code 0
     drives nothing and is taken as 15, as rnm_steps does."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 15:
-        raise ModelEyeError(f"segment code must be 0 to 15, got {code!r}")
+        raise ModelEyeError(f"driver code must be 0 to 15, got {code!r}")
     measured = sorted(int(each) for each in _get(steps, "tables"))
     if not measured:
         raise ModelEyeError("parameter set holds no step tables")
@@ -49,8 +49,19 @@ def table_code(steps, code):
     return min(measured, key=lambda each: (abs(each - code), -each))
 
 
+def code_pair(code):
+    """A driver code as (up, down), from a DriveCode or any pair of codes."""
+    try:
+        up, down = code
+    except (TypeError, ValueError):
+        raise ModelEyeError(f"a driver code pair (up, down) is needed, got {code!r}") from None
+    return up, down
+
+
 class Tables:
-    """One code's four step tables as the model loads them, on the set's grid."""
+    """A driver code pair's four step tables as the model loads them, on the set's grid. The tables were made with
+    pull-up and pull-down at one code, so rises and the pull-up's swing take the up code's, and falls the down
+    code's."""
 
     def __init__(self, params, code):
         steps = _get(params, "steps")
@@ -58,18 +69,19 @@ class Tables:
         self.samples = _get(steps, "samples")
         if self.grid <= 0 or isinstance(self.samples, bool) or not isinstance(self.samples, int) or self.samples < 3:
             raise ModelEyeError(f"step grid {self.grid} ps with {self.samples} samples")
-        self.code = table_code(steps, code)
-        tables = _get(steps, "tables", self.code)
+        up, down = code_pair(code)
+        self.code = (table_code(steps, up), table_code(steps, down))
         self.rows = {}
         spans = {}
         for kind in KINDS:
-            stored = _get(tables, kind)
+            source = self.code[0] if kind.endswith("rise") else self.code[1]
+            stored = _get(steps, "tables", source, kind)
             try:
                 values = np.asarray(stored, dtype=float)
             except (TypeError, ValueError):
-                raise ModelEyeError(f"{kind} table of code {self.code} is not numeric") from None
+                raise ModelEyeError(f"{kind} table of code {source} is not numeric") from None
             if values.ndim != 1 or values.size != self.samples or not np.all(np.isfinite(values)):
-                raise ModelEyeError(f"{kind} table of code {self.code} must hold {self.samples} finite samples")
+                raise ModelEyeError(f"{kind} table of code {source} must hold {self.samples} finite samples")
             # stored up to its trimmed length, then the final value held
             kept = trimmed(list(values))
             row = np.full(self.samples, values[-1])
@@ -78,7 +90,7 @@ class Tables:
             spans[kind] = len(kept) * self.grid
         self.own_span = max(spans["own_rise"], spans["own_fall"])
         self.coupled_span = max(spans["coupled_rise"], spans["coupled_fall"])
-        self.swing = _number("swing_mv", _get(steps, "per_code", self.code, "swing_mv"))
+        self.swing = _number("swing_mv", _get(steps, "per_code", self.code[0], "swing_mv"))
 
     def step(self, kind, age):
         """One step at each age (ps): zero up to the step, linear on the grid, the final value past it."""
@@ -218,11 +230,13 @@ def eye(params, code, victim, aggressors, first, count, vddq, ui=UI_PS):
 def clock_edges(params, code, setting, ui=UI_PS):
     """Times (ps from the din edge of an even bit) of the even and odd slicers' rising clock edges, as
     rnm_clockpath gives them at the corner's own rail and temperature. The clock driver's din rises half a UI
-    into each even bit and falls half a UI into each odd one, and the odd edge carries the spread."""
+    into each even bit and falls half a UI into each odd one, and the odd edge carries the spread. The clock
+    pad's delay is the mean of the up and down codes' figures."""
     if isinstance(setting, bool) or not isinstance(setting, (int, np.integer)) or not 0 <= setting <= 127:
         raise ModelEyeError(f"rx_skew setting must be 0 to 127, got {setting!r}")
     steps = _get(params, "steps")
-    pad = _number("clock_pad_ps", _get(steps, "per_code", table_code(steps, code), "clock_pad_ps"))
+    pad = np.mean([_number("clock_pad_ps", _get(steps, "per_code", table_code(steps, each), "clock_pad_ps"))
+                   for each in code_pair(code)])
     receiver = _number("clk_delay0_ps", _get(params, "clk_delay0_ps")) + \
         _number("clk_step_ps", _get(params, "clk_step_ps")) * int(setting)
     spread = _number("clk_spread_ps", _get(params, "clk_spread_ps"))

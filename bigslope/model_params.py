@@ -232,6 +232,27 @@ def eye_delay(tables, grid_ps, vref_mv, bits):
     return (centre - UI_PS / 2) % UI_PS
 
 
+def data_delays(rise, fall, grid_ps, vref_mv):
+    """Isolated step delay and PRBS7 eye delay of a line whose rises follow one own table and falls another. The
+    eye's delay is known modulo a UI, so it is taken nearest the isolated step's."""
+    isolated = (crossing_time(rise, grid_ps, vref_mv) + crossing_time(fall, grid_ps, fall[-1] - vref_mv)) / 2
+    eye = eye_delay({"own_rise": rise, "own_fall": fall}, grid_ps, vref_mv, prbs.prbs7(EYE_SEED, EYE_BITS))
+    return isolated, eye + UI_PS * round((isolated - eye) / UI_PS)
+
+
+def pair_delays(step_result, up, down):
+    """Data and clock pad delays of a driver code pair on the per-code tables: rises from the up code's, falls
+    from the down code's, and the clock pad the mean of both codes' figures."""
+    tables, per_code = step_result["tables"], step_result["per_code"]
+    for code in (up, down):
+        if code not in tables or code not in per_code:
+            raise ParamsError(f"code {code} has no step table")
+    vref = (per_code[up]["vref_mv"] + per_code[down]["vref_mv"]) / 2
+    isolated, eye = data_delays(tables[up]["own_rise"], tables[down]["own_fall"], step_result["grid_ps"], vref)
+    return {"step_pad_ps": isolated, "data_pad_ps": eye,
+            "clock_pad_ps": (per_code[up]["clock_pad_ps"] + per_code[down]["clock_pad_ps"]) / 2}
+
+
 def steps(found):
     grid = found["grid_ps"]
     samples = found.integer("samples")
@@ -245,12 +266,7 @@ def steps(found):
             tables[kind] = [found[f"{kind}_mv_code{code}_{index}"] for index in range(samples)]
         result["tables"][code] = tables
         vref = found[f"vref_mv_code{code}"]
-        rise = crossing_time(tables["own_rise"], grid, vref)
-        fall = crossing_time(tables["own_fall"], grid, tables["own_fall"][-1] - vref)
-        isolated = (rise + fall) / 2
-        # the eye's delay is known modulo a UI, so it is taken nearest the isolated step's
-        eye = eye_delay(tables, grid, vref, prbs.prbs7(EYE_SEED, EYE_BITS))
-        eye += UI_PS * round((isolated - eye) / UI_PS)
+        isolated, eye = data_delays(tables["own_rise"], tables["own_fall"], grid, vref)
         result["per_code"][code] = {
             "ron_ohm": (found[f"ron_pd_ohm_code{code}"] + found[f"ron_pu_ohm_code{code}"]) / 2,
             "edge_ps": (found[f"pad_rise_ps_code{code}"] + found[f"pad_fall_ps_code{code}"]) / 2,
@@ -276,10 +292,11 @@ def clock_path(found, step_result, corner_vdd):
     clocks sit where the transistors' do. The offsets are known modulo a UI."""
     from bigslope.benches.clockpath import CASES
 
-    code = found.integer("segment_code")
-    if code not in step_result["per_code"]:
-        raise ParamsError(f"{found.source}: code {code} has no step table")
-    own = step_result["per_code"][code]
+    up, down = found.integer("up_code"), found.integer("down_code")
+    try:
+        own = pair_delays(step_result, up, down)
+    except ParamsError as error:
+        raise ParamsError(f"{found.source}: {error}") from None
     points = []
     for case, (_, vdd_rx) in CASES.items():
         setting = found.integer(f"setting_{case}")
@@ -305,7 +322,8 @@ def clock_path(found, step_result, corner_vdd):
     if step <= 0:
         raise ParamsError(f"{found.source}: trim step {step:.3g} ps")
     return {"clk_delay0_ps": delay0, "clk_step_ps": step, "clk_spread_ps": at_nominal(spread_a, spread_b),
-            "rail_ps_per_mv": -slope, "step_ps_per_mv": (step_b - step_a) / (rail_b - rail_a), "clock_code": code}
+            "rail_ps_per_mv": -slope, "step_ps_per_mv": (step_b - step_a) / (rail_b - rail_a), "clock_up_code": up,
+            "clock_down_code": down}
 
 
 BENCHES = ("detector", "ser8to1", "slicer_search", "clksampler_search", "slicer_timing", "channel_steps", "clockpath")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from bigslope import characterise, clockprobe, measure, model_params
+from bigslope.benches.drive import DriveCode
 from bigslope.characterise import CharacteriseError
 from test_model_params import case_figures
 
@@ -84,13 +85,15 @@ def test_bisection_steps_reach_the_resolution():
 
 # STEP CODES
 
-def test_step_codes_are_the_own_code_alone():
+def test_step_codes_are_the_own_pair_alone():
     mapped = [5, 6, 7, 9, 11, 13, 15]
-    assert characterise.step_codes(9, mapped) == [9]
-    assert characterise.step_codes(5, mapped) == [5]
-    assert characterise.step_codes(15, mapped) == [15]
-    with pytest.raises(CharacteriseError):
-        characterise.step_codes(8, mapped)
+    assert characterise.step_codes(DriveCode(9, 9), mapped) == [9]
+    assert characterise.step_codes(DriveCode(5, 6), mapped) == [5, 6]
+    assert characterise.step_codes(DriveCode(6, 5), mapped) == [5, 6]
+    assert characterise.step_codes(DriveCode(15, 15), mapped) == [15]
+    for code in (DriveCode(8, 9), DriveCode(9, 8)):
+        with pytest.raises(CharacteriseError, match="code 8"):
+            characterise.step_codes(code, mapped)
 
 
 def test_step_figures_carry_the_bench_names_in_mv():
@@ -201,7 +204,7 @@ def test_pad_delays_fail_without_clock_edges():
 
 def test_rail_deck_moves_only_the_rx_rail_and_sweeps_the_trim():
     loads = {"ohm": 100.0, "farad": 1e-12, "flop_farad": 2e-15}
-    text = characterise.rx_rail_deck(clockprobe.clock_body(9, 0, loads), 1.26)
+    text = characterise.rx_rail_deck(clockprobe.clock_body(DriveCode(9, 9), 0, loads), 1.26)
     assert "vrxdd rxvdd_pkg 0 1.26" in text and "vtxdd txvdd_pkg 0 {vdd}" in text
     assert ".nodeset v(rxhi)=1.26" in text
     assert "TRIM SWEEP" in text and "pwl(" in text

@@ -6,6 +6,7 @@ import pytest
 
 from bigslope import spice
 from bigslope.benches import clkrx, clkrx_noise, clkrx_walk
+from bigslope.benches.drive import DriveCode
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -456,8 +457,8 @@ def test_saved_receiver_deck_only_adds_the_save_list():
         vdd, vddq = 1.2, 0.4
 
     probes = [clkrx.node_name(node) for node in (1, 2, 32)]
-    plain = clkrx.receiver_body(Corner(), 7, clkrx.static_lines(48), name="run", probes=probes).split("\n")
-    saved = clkrx.receiver_body(Corner(), 7, clkrx.static_lines(48), name="run", probes=probes,
+    plain = clkrx.receiver_body(Corner(), DriveCode(7, 7), clkrx.static_lines(48), name="run", probes=probes).split("\n")
+    saved = clkrx.receiver_body(Corner(), DriveCode(7, 7), clkrx.static_lines(48), name="run", probes=probes,
                                 only_written=True).split("\n")
     added = [line for line in saved if line not in plain]
     assert [line for line in saved if line not in added] == plain
@@ -478,7 +479,7 @@ def test_static_runs_save_only_what_they_write_at_their_maxstep(monkeypatch, tmp
         bodies.append(body.split("\n"))
         raise spice.SimulationError("stopped after the deck")
 
-    monkeypatch.setattr(clkrx, "segment_code", lambda corner, folder: 7)
+    monkeypatch.setattr(clkrx, "drive_code", lambda corner, folder: DriveCode(7, 7))
     monkeypatch.setattr(clkrx, "run_receiver", run_receiver)
     with pytest.raises(spice.SimulationError, match="stopped"):
         clkrx.static(Corner(), tmp_path)
@@ -497,6 +498,8 @@ def test_branch_loads_hold_nine_pins_and_the_pad_the_clock_samplers():
     class Corner:
         vdd, vddq = 1.2, 0.4
 
-    body = clkrx.receiver_body(Corner(), 7, clkrx.static_lines(48), name="run").splitlines()
+    body = clkrx.receiver_body(Corner(), DriveCode(7, 7), clkrx.static_lines(48), name="run").splitlines()
     # behind the pad's current sense, so the pad capacitance counts the samplers
     assert "csamplers_pad pad 0 5.98e-14" in body and "vpadsense far pad 0" in body
+    assert "xdrv din seghi seghi seghi seghi seglo seglo seghi seghi seghi near vddtx vddq 0 txout" in \
+        clkrx.receiver_body(Corner(), DriveCode(7, 14), clkrx.static_lines(48), name="run")

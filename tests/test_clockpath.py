@@ -3,6 +3,7 @@ import pytest
 
 from bigslope import skew
 from bigslope.benches import clockpath
+from bigslope.benches.drive import DriveCode
 from waves import square
 
 UI = clockpath.UI
@@ -131,7 +132,7 @@ def test_split_rails_sit_at_the_ends_of_the_range():
 
 def test_unknown_rail_case_fails():
     with pytest.raises(KeyError):
-        clockpath.body(None, "tx_sideways", 9, 4, [], [], 1e-9, False, {"ohm": 60.0, "farad": 50e-15, "flop_farad": 2.5e-15})
+        clockpath.body(None, "tx_sideways", DriveCode(9, 9), [], [], 1e-9, False, {"ohm": 60.0, "farad": 50e-15, "flop_farad": 2.5e-15})
 
 
 # STAND-IN LOADS
@@ -168,8 +169,8 @@ def test_standin_loads_fail_on_a_missing_or_garbled_run(found):
 def test_standin_deck_holds_the_driver_low_at_the_code():
     class Corner:
         vddq = 0.4
-    text = clockpath.standin_deck(Corner, 1.26, 1.14, 0b0101, 4)
-    assert "xdrv lo hi hi lo hi lo pad vdd_tx vddq_tx 0 txout" in text
+    text = clockpath.standin_deck(Corner, 1.26, 1.14, DriveCode(0b0101, 0b0110))
+    assert "xdrv lo hi hi lo hi lo lo hi hi lo pad vdd_tx vddq_tx 0 txout" in text
     assert "vtxdd vdd_tx 0 1.26" in text and "vtxq vddq_tx 0 0.4" in text and "vrxdd vdd_rx 0 1.14" in text
     assert "ac lin 1 1e+09 1e+09" in text
     assert "xflop fq fqn flopclk fqn vdd_rx vdd_rx 0 sg13g2_dfrbp_1" in text
@@ -179,7 +180,10 @@ def test_body_puts_the_standins_on_the_quiet_lines_and_clocks():
     class Corner:
         vddq = 0.4
     loads = {"ohm": 60.0, "farad": 50e-15, "flop_farad": 2.5e-15}
-    text = clockpath.body(Corner, "tx_low", 7, 4, ["rxlo"] * 25, [], 10e-9, True, loads)
+    text = clockpath.body(Corner, "tx_low", DriveCode(5, 6), ["rxlo"] * 25, [], 10e-9, True, loads)
+    ties = "txhi txlo txhi txlo txlo txhi txhi txlo"
+    assert f"xdrv dout txhi {ties} near1 vdd_tx vddq_tx vss_tx txout" in text
+    assert f"xcdrv cdout txhi {ties} cnear vdd_tx vddq_tx vss_tx txout" in text
     assert "rquiet0 near0 vss_tx 60" in text and "cquiet2 near2 vss_tx 5e-14" in text
     assert "cflop_rclk rclk vss_rx 2.5e-15" in text and "cflop_rclkb rclkb vss_rx 2.5e-15" in text
     instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]

@@ -6,6 +6,7 @@ import pytest
 
 import waves
 from bigslope import lane, measure, model_eye, prbs, spice
+from bigslope.benches.drive import DriveCode
 
 square = partial(waves.square, edge=40e-12)
 
@@ -84,14 +85,14 @@ def deck_count(body, block):
 
 def test_fast_deck_holds_the_victim_and_stand_ins():
     plan = lane.Plan(0, edges(), 0)
-    body = lane.lane_body(plan, 9, 0, 20, lane.Timing(3e-9, 40e-12))
+    body = lane.lane_body(plan, DriveCode(9, 6), 0, 20, lane.Timing(3e-9, 40e-12))
     for block, count in (("ser8to1", 1), ("txout", 4), ("slicer", 2), ("clksampler", 2), ("rxcap", 2), ("clkrx", 1),
                          ("clksplit", 2),
                          ("clkdummy", 1), ("vrefgen", 1), ("channel", 1), ("supply", 2), ("ser_mux", 1),
                          ("sg13g2_dfrbpq_1", 4), ("clkrep", 0)):
         assert deck_count(body, block) == count, block
-    # code 9 ties segments 0 and 3 high on every driver
-    assert body.count("txhi txlo txlo txhi") == 4
+    # up code 9 ties pull-up segments 0 and 3 high and down code 6 pull-down segments 1 and 2, on every driver
+    assert body.count("txhi txhi txlo txlo txhi txlo txhi txhi txlo ") == 4
     # seven serialisers' clock pins stand in on each split output
     assert re.search(r"(?m)^cpinclk clkd vss_tx 8\.4e-14$", body)
     assert "vref_rx rxhi rxlo rxlo " + "rxhi " * 5 + "rxlo" in body
@@ -99,7 +100,7 @@ def test_fast_deck_holds_the_victim_and_stand_ins():
 
 def test_reference_deck_holds_every_real_part():
     plan = lane.Plan(0, edges(), 0)
-    body = lane.lane_body(plan, 9, 0, 20, None, real_serialisers=True, real_slicers=True)
+    body = lane.lane_body(plan, DriveCode(9, 9), 0, 20, None, real_serialisers=True, real_slicers=True)
     for block, count in (("ser8to1", 3), ("slicer", 16), ("clksampler", 2), ("rxcap", 9), ("txout", 4)):
         assert deck_count(body, block) == count, block
     assert "cslclk" not in body and re.search(r"(?m)^cpinclk clkd vss_tx 6e-14$", body)
@@ -240,7 +241,7 @@ def test_carried_delays_need_the_same_pad_edge_and_numbers():
 
 def test_clock_deck_holds_the_clock_path_and_stand_ins():
     loads = {"ohm": 61.0, "farad": 52e-15, "flop_farad": 2.6e-15}
-    body = lane.clock_body(9, 48, loads)
+    body = lane.clock_body(DriveCode(9, 9), 48, loads)
     for block, count in (("clkrx", 1), ("txout", 1), ("ser_mux", 1), ("clksplit", 1), ("clkdummy", 1),
                          ("channel", 1), ("vrefgen", 1), ("supply", 2), ("slicer", 0), ("rxcap", 0), ("ser8to1", 0),
                          ("sg13g2_dfrbpq_1", 0)):
@@ -346,7 +347,7 @@ def test_clock_search_refuses_a_clock_deck_on_another_pulse_or_missing(tmp_path)
 def training(**changes):
     from test_model_eye import parameter_set
 
-    codes = {"segment_code": 9, "stages": 10, "trim_even": -3, "trim_odd": 5, "edge_trim_even": 7,
+    codes = {"up_code": 9, "down_code": 9, "stages": 10, "trim_even": -3, "trim_odd": 5, "edge_trim_even": 7,
              "edge_trim_odd": -2, "rx_skew": 29, "range_low": 12, "range_high": 41, "params": parameter_set()}
     codes.update(changes)
     return codes
@@ -355,12 +356,14 @@ def training(**changes):
 def test_codes_from_training_are_checked():
     assert lane.check_codes(training())["trim_odd"] == 5
     assert lane.check_codes(training())["edge_trim_odd"] == -2
-    for key in ("segment_code", "trim_odd", "edge_trim_even", "edge_trim_odd", "params"):
+    assert lane.drive_code(lane.check_codes(training(up_code=5))) == DriveCode(5, 9)
+    for key in ("up_code", "down_code", "trim_odd", "edge_trim_even", "edge_trim_odd", "params"):
         codes = training()
         del codes[key]
         with pytest.raises(spice.SimulationError, match=key):
             lane.check_codes(codes)
-    for key, bad in (("segment_code", 16), ("segment_code", 0), ("trim_even", 32), ("trim_odd", -32),
+    for key, bad in (("up_code", 16), ("up_code", 0), ("down_code", 16), ("down_code", 0), ("down_code", 9.0),
+                     ("trim_even", 32), ("trim_odd", -32),
                      ("rx_skew", 96), ("rx_skew", 12.0), ("stages", "10"), ("trim_even", True), ("params", None),
                      ("edge_trim_even", 32), ("edge_trim_odd", -32), ("edge_trim_odd", 1.0), ("edge_trim_even", None)):
         with pytest.raises(spice.SimulationError):
@@ -546,18 +549,19 @@ def test_probe_timing_known_answer():
 
 
 def training_set(**changes):
-    probe = {"segment_code": 7, "ld_clk_edges": [6e-9 + 4e-9 * index for index in range(12)], "start_word": 1,
+    probe = {"up_code": 7, "down_code": 8, "ld_clk_edges": [6e-9 + 4e-9 * index for index in range(12)], "start_word": 1,
              "latency_s": 1.53e-9, "buffer_delay_s": 45e-12}
     probe.update(changes)
     return {"probe": probe}
 
 
 def test_training_probe_is_taken_at_the_same_code():
-    edges, start_word, timing = lane.training_probe(training_set(), 7)
+    edges, start_word, timing = lane.training_probe(training_set(), DriveCode(7, 8))
     assert edges[1] == pytest.approx(10e-9) and len(edges) == 12 and start_word == 1
     assert timing.latency == pytest.approx(1.53e-9) and timing.buffer_delay == pytest.approx(45e-12)
-    assert lane.training_probe(training_set(), 8) is None
-    assert lane.training_probe({}, 7) is None
+    for other in (DriveCode(8, 7), DriveCode(7, 7), DriveCode(8, 8)):
+        assert lane.training_probe(training_set(), other) is None
+    assert lane.training_probe({}, DriveCode(7, 8)) is None
 
 
 @pytest.mark.parametrize("changes", [
@@ -565,11 +569,11 @@ def test_training_probe_is_taken_at_the_same_code():
     {"start_word": True}, {"ld_clk_edges": [10e-9, 6e-9]}, {"ld_clk_edges": "edges"}])
 def test_training_probe_refuses_a_garbled_record(changes):
     with pytest.raises(spice.SimulationError):
-        lane.training_probe(training_set(**changes), 7)
+        lane.training_probe(training_set(**changes), DriveCode(7, 8))
     garbled = training_set()
     del garbled["probe"]["latency_s"]
     with pytest.raises(spice.SimulationError):
-        lane.training_probe(garbled, 7)
+        lane.training_probe(garbled, DriveCode(7, 8))
 
 
 # MODEL AGAINST THE TRANSISTORS
@@ -588,7 +592,7 @@ def comparison(results, **changes):
 
 def test_model_comparison_known_answers():
     # the ramp tables give 400 mV, 60 ps edges, offsets 0.1 and 0.06 UI at setting 5 and a -20 ps spread
-    found = comparison([lane_result(), lane_result()], segment_code=5)
+    found = comparison([lane_result(), lane_result()], up_code=5, down_code=5)
     assert found["model_eye_height_mv"] == pytest.approx(400.0)
     assert found["rnm_eye_error_pct"] == pytest.approx(100 * 20 / 380)
     assert found["rnm_rise_error_pct"] == pytest.approx(100 * 10 / 70)
@@ -605,7 +609,7 @@ def test_model_comparison_takes_the_worst_run_in_either_order():
     runs = [lane_result(height=380.0, even=0.13, odd=0.02, spread=-25.0),
             lane_result(height=350.0, even=0.09, odd=0.05, spread=-18.0)]
     for ordered in (runs, runs[::-1]):
-        found = comparison(ordered, segment_code=5)
+        found = comparison(ordered, up_code=5, down_code=5)
         assert found["rnm_eye_error_pct"] == pytest.approx(100 * 50 / 350)
         assert found["rnm_offset_even_error_ui"] == pytest.approx(-0.03)
         assert found["rnm_offset_odd_error_ui"] == pytest.approx(0.04)
@@ -614,14 +618,14 @@ def test_model_comparison_takes_the_worst_run_in_either_order():
 
 
 def test_model_comparison_counts_stages_and_fails_on_a_garbled_set():
-    found = comparison([lane_result()], segment_code=5, stages=11)
+    found = comparison([lane_result()], up_code=5, down_code=5, stages=11)
     assert found["rnm_stages_error"] == 1 and found["model_stages"] == 11
     with pytest.raises(model_eye.ModelEyeError):
-        comparison([lane_result()], segment_code=5, params={"vref_mv": 200.0})
+        comparison([lane_result()], up_code=5, down_code=5, params={"vref_mv": 200.0})
 
 
 def test_the_model_set_is_checked_before_any_deck():
-    lane.check_model(training(segment_code=5), 29)
+    lane.check_model(training(up_code=5, down_code=5), 29)
     codes = training()
     del codes["params"]["steps"]
     with pytest.raises(model_eye.ModelEyeError, match="steps"):

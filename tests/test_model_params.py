@@ -63,7 +63,8 @@ def test_nearest_code_prefers_the_stronger_on_a_tie():
 
 @pytest.mark.parametrize("bench, line", [("ser8to1", "latency_ps"), ("detector", "stages"),
                                          ("clksampler_search", "range_raise_mv"),
-                                         ("clockpath", "setting_tx_high"), ("channel_steps", "own_rise_mv_code7_12")])
+                                         ("clockpath", "setting_tx_high"), ("clockpath", "up_code"),
+                                         ("clockpath", "down_code"), ("channel_steps", "own_rise_mv_code7_12")])
 def test_missing_figure_fails(bench, line):
     def drop(text):
         return "\n".join(each for each in text.splitlines() if not each.startswith(line + " "))
@@ -149,6 +150,59 @@ def test_pattern_without_crossings_fails():
     tables = {"own_rise": ramp_table(290, 20), "own_fall": ramp_table(290, 20)}
     with pytest.raises(ParamsError, match="model eye"):
         model_params.eye_delay(tables, 10.0, 200.0, [0] * 254)
+
+
+def pair_set(rise, fall, clock_pad):
+    """Step tables of codes 5 and 9 (grid 10 ps, vref 200 mV): code 5 rises at rise[0] and falls at fall[0], code 9
+    at rise[1] and fall[1]. The tables are ramps of 20 ps, so each crossing lies 10 ps after the ramp's start."""
+    tables, per_code = {}, {}
+    for index, code in enumerate((5, 9)):
+        tables[code] = {"own_rise": ramp_table(rise[index] - 10, 20), "own_fall": ramp_table(fall[index] - 10, 20)}
+        per_code[code] = {"vref_mv": 200.0, "clock_pad_ps": clock_pad[index]}
+    return {"grid_ps": 10.0, "tables": tables, "per_code": per_code}
+
+
+def test_pair_delays_take_the_rise_from_up_and_the_fall_from_down():
+    steps = pair_set(rise=(300, 340), fall=(420, 380), clock_pad=(150.0, 250.0))
+    assert model_params.pair_delays(steps, 5, 9)["data_pad_ps"] == pytest.approx((300 + 380) / 2, abs=0.01)
+    assert model_params.pair_delays(steps, 9, 5)["data_pad_ps"] == pytest.approx((340 + 420) / 2, abs=0.01)
+    assert model_params.pair_delays(steps, 5, 9)["step_pad_ps"] == pytest.approx((300 + 380) / 2, abs=0.01)
+    assert model_params.pair_delays(steps, 5, 5)["data_pad_ps"] == pytest.approx((300 + 420) / 2, abs=0.01)
+    assert model_params.pair_delays(steps, 5, 9)["clock_pad_ps"] == pytest.approx(200.0)
+    assert model_params.pair_delays(steps, 9, 9)["clock_pad_ps"] == pytest.approx(250.0)
+
+
+def test_pair_delays_at_one_code_match_the_code_figures():
+    params = model_params.derive(case_figures(), ["typical"])["typical"]
+    own = params["steps"]["per_code"][7]
+    found = model_params.pair_delays(params["steps"], 7, 7)
+    assert found["data_pad_ps"] == pytest.approx(own["data_pad_ps"])
+    assert found["step_pad_ps"] == pytest.approx(own["step_pad_ps"])
+    assert found["clock_pad_ps"] == pytest.approx(own["clock_pad_ps"])
+
+
+def test_pair_delays_need_both_tables():
+    steps = pair_set(rise=(300, 340), fall=(420, 380), clock_pad=(150.0, 250.0))
+    for up, down in ((5, 7), (7, 9)):
+        with pytest.raises(ParamsError, match="code 7 has no step table"):
+            model_params.pair_delays(steps, up, down)
+
+
+def test_clock_path_places_a_split_pair_by_its_own_delays():
+    def split(text):
+        return text.replace("down_code = 7", "down_code = 15")
+
+    same = model_params.derive(case_figures(), ["typical"])["typical"]
+    params = model_params.derive(case_figures({"clockpath": split}), ["typical"])["typical"]
+    own = model_params.pair_delays(params["steps"], 7, 15)
+    shift = (own["data_pad_ps"] - own["clock_pad_ps"]) - (same["steps"]["per_code"][7]["data_pad_ps"]
+                                                         - same["steps"]["per_code"][7]["clock_pad_ps"])
+    assert abs(shift) > 1
+    assert params["clk_delay0_ps"] == pytest.approx((same["clk_delay0_ps"] + shift - 1000) % 500 + 1000)
+    assert (params["clock_up_code"], params["clock_down_code"]) == (7, 15)
+    with pytest.raises(ParamsError, match="code 8 has no step table"):
+        model_params.derive(case_figures({"clockpath": lambda text: text.replace("up_code = 7", "up_code = 8")}),
+                            ["typical"])
 
 
 # RUNNING BENCHES

@@ -14,18 +14,45 @@ STEP = 1e-12
 
 # CODES
 
-def test_codes_of_the_map_with_make_before_break_unions():
-    assert steps.map_codes((ROOT / "rtl" / "pvt_map.sv").read_text()) == [6, 7, 8, 9, 11, 14, 15]
+MAP_CODES = [5, 6, 7, 8, 9, 10, 11, 13, 14, 15]
 
 
-def test_map_without_units_function_fails():
-    with pytest.raises(steps.BenchError, match="units"):
+def test_codes_of_the_map_with_make_before_break_unions_of_each_half():
+    # ups 15 11 10 9 8 7 6 5 and downs 15 11 9 8 7 6; 13 is 9 | 5 (ups) and 14 is 6 | 8 (either half), while
+    # 12 would need 4 | 8 and 4 is no code of either half
+    assert steps.map_codes((ROOT / "tests" / "cases" / "pvt_map_codes.sv").read_text()) == MAP_CODES
+
+
+def test_unions_stay_within_each_half():
+    # 3 | 12 = 15 would appear only if an up and a down were joined
+    text = "function automatic logic [7:0] codes(input logic [4:0] s, input logic r); " \
+           "case (s) 5'd0: codes = {4'd3, 4'd12}; default: codes = {4'd1, 4'd12}; endcase endfunction"
+    assert steps.map_codes(text) == [1, 3, 12]
+
+
+def test_codes_of_the_committed_map():
+    assert steps.map_codes((ROOT / "rtl" / "pvt_map.sv").read_text()) == MAP_CODES
+
+
+def test_map_without_codes_function_fails():
+    with pytest.raises(steps.BenchError, match="codes function"):
         steps.map_codes("module pvt_map; endmodule")
+    old = "function automatic logic [3:0] units(input logic [4:0] s); units = 4'd6; endfunction"
+    with pytest.raises(steps.BenchError, match="codes function"):
+        steps.map_codes(old)
 
 
-def test_map_with_code_zero_fails():
-    text = "function automatic logic [3:0] units(input logic [4:0] s); units = 4'd0; endfunction"
-    with pytest.raises(steps.BenchError, match="codes"):
+@pytest.mark.parametrize("case", ["codes = {4'd0, 4'd6};", "codes = {4'd5, 4'd16};"])
+def test_map_with_a_code_out_of_range_fails(case):
+    text = f"function automatic logic [7:0] codes(input logic [4:0] s, input logic r); {case} endfunction"
+    with pytest.raises(steps.BenchError, match="gives codes"):
+        steps.map_codes(text)
+
+
+@pytest.mark.parametrize("case", ["codes = {4'd5, 6};", "codes = 4'd5;", "codes = {4'd5, 4'd6, 4'd7};", ""])
+def test_map_with_a_code_outside_a_pair_fails(case):
+    text = f"function automatic logic [7:0] codes(input logic [4:0] s, input logic r); {case} endfunction"
+    with pytest.raises(steps.BenchError, match="pairs"):
         steps.map_codes(text)
 
 

@@ -1,12 +1,16 @@
 import re
+import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from bigslope import measure
-from bigslope.benches import txout
+from bigslope.benches import clockpath, txout
+from bigslope.benches.drive import DriveCode, DriveCodeError
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 VDDQ = 0.4
 STEP = 1e-12
@@ -110,25 +114,109 @@ def test_figures_with_a_reversed_supply_fail():
 
 # CORNERS AND CODES
 
-@pytest.mark.parametrize("code", [0, 1 << txout.SEGMENTS])
-def test_detector_code_out_of_range_fails(code, monkeypatch, tmp_path):
-    monkeypatch.setattr(txout.detector, "count", lambda *args: {"stages": 10, "therm_bits": [1] * 10 + [0] * 6})
-    monkeypatch.setattr(txout.pvtmap, "code_from_therm", lambda *args: code)
-    with pytest.raises(txout.BenchError, match="segment code"):
+def fake_read(monkeypatch, stages, rail_high, codes):
+    """The detector, the rail comparator and pvt_map stood in by known answers; codes maps (stages, rail_high)
+    to the pair that the map gives."""
+    monkeypatch.setattr(txout.detector, "count",
+                        lambda *args: {"stages": stages, "therm_bits": [1] * stages + [0] * (16 - stages)})
+    monkeypatch.setitem(sys.modules, "bigslope.benches.railcmp",
+                        SimpleNamespace(rail_high=lambda corner, folder: rail_high))
+    monkeypatch.setattr(txout.pvtmap, "codes_from_read",
+                        lambda bits, high, folder: codes(sum(bits), high), raising=False)
+
+
+@pytest.mark.parametrize("pair", [(0, 6), (5, 16), (5,), None])
+def test_detector_code_out_of_range_fails(pair, monkeypatch, tmp_path):
+    fake_read(monkeypatch, 10, False, lambda count, high: pair)
+    with pytest.raises(txout.BenchError, match="pvt_map gave codes"):
         txout.detector_code(corner(), tmp_path)
 
 
-def test_detector_code_passes_the_map_through(monkeypatch, tmp_path):
-    monkeypatch.setattr(txout.detector, "count", lambda *args: {"stages": 7, "therm_bits": [1] * 7 + [0] * 9})
-    monkeypatch.setattr(txout.pvtmap, "code_from_therm", lambda bits, folder: sum(bits) + 4)
-    assert txout.detector_code(corner("slow"), tmp_path) == (7, 11)
+@pytest.mark.parametrize("high, expected", [(True, DriveCode(9, 8)), (False, DriveCode(8, 8))])
+def test_detector_code_passes_the_rail_decision_and_the_map_through(high, expected, monkeypatch, tmp_path):
+    fake_read(monkeypatch, 8, high, lambda count, rail: (9, 8) if count == 8 and rail else (8, 8))
+    assert txout.detector_code(corner("slow"), tmp_path) == (8, expected, high)
 
 
-def test_code_levels_lsb_first():
-    levels = txout.code_levels(corner(), 0b0101)
-    assert levels[:4] == [VDD, 0.0, VDD, 0.0]
+def test_detector_code_refuses_a_rail_decision_that_is_not_one(monkeypatch, tmp_path):
+    fake_read(monkeypatch, 8, 1, lambda count, rail: (8, 8))
+    with pytest.raises(txout.BenchError, match="rail comparator"):
+        txout.detector_code(corner(), tmp_path)
+
+
+def test_code_levels_lsb_first_up_then_down():
+    levels = txout.code_levels(corner(), DriveCode(0b0101, 0b0110))
+    assert levels == [VDD, 0.0, VDD, 0.0, 0.0, VDD, VDD, 0.0]
     with pytest.raises(txout.BenchError):
-        txout.code_levels(corner(), 1 << txout.SEGMENTS)
+        txout.code_levels(corner(), 5)
+
+
+def test_sources_and_alters_name_every_up_and_dn_pin():
+    sources = txout.segment_sources(corner(), DriveCode(1, 8))
+    assert sources[0] == f"vup0 up0 0 dc {VDD}" and sources[3] == "vup3 up3 0 dc 0.0"
+    assert sources[4] == "vdn0 dn0 0 dc 0.0" and sources[7] == f"vdn3 dn3 0 dc {VDD}"
+    assert txout.alter_code(corner(), DriveCode(1, 8))[7] == f"alter vdn3 dc={VDD}"
+    assert txout.segment_nets() == "up0 up1 up2 up3 dn0 dn1 dn2 dn3"
+
+
+# NETLIST
+
+def netlist_devices():
+    text = (ROOT / "circuits" / "txout.sp").read_text()
+    body = re.search(r"(?ms)^\.subckt txout (.*?)$(.*?)^\.ends", text)
+    devices = {}
+    for line in body[2].splitlines():
+        if line.startswith("x"):
+            words = line.split()
+            devices[words[0]] = words[1:]
+    return body[1].split(), devices
+
+
+def test_netlist_ports_are_the_pair_of_codes():
+    ports, _ = netlist_devices()
+    assert ports == ["din", "en", "up0", "up1", "up2", "up3", "dn0", "dn1", "dn2", "dn3", "pad", "vdd", "vddq", "vss"]
+    assert clockpath.segment_lines() == 4
+
+
+@pytest.mark.parametrize("segment", range(4))
+def test_each_half_takes_its_own_enable(segment):
+    _, devices = netlist_devices()
+    for half, pin, nand in (("u", f"up{segment}", "pu"), ("d", f"dn{segment}", "pd")):
+        enable = f"ens{half}{segment}"
+        # a static NAND of the pin and en, then an inverter, at the old minimum sizes
+        assert devices[f"xnen{half}{segment}a"][:2] == [f"enb{half}{segment}", pin]
+        assert devices[f"xnen{half}{segment}b"][1] == "en"
+        assert devices[f"xnens{half}{segment}"][:2] == [enable, f"enb{half}{segment}"]
+        assert "w=0.3u" in devices[f"xnen{half}{segment}a"] and "w=0.45u" in devices[f"xpens{half}{segment}"]
+        users = sorted(name for name, words in devices.items() if enable in words[:4] and words[0] != enable)
+        assert users == [f"xn{nand}{segment}b", f"xp{nand}{segment}b"]
+    assert not any(f"seg{segment}" in words for words in devices.values())
+
+
+# DRIVER CODE PAIRS
+
+def test_drive_code_parses_and_prints_up_then_down():
+    code = DriveCode.parse("5/6")
+    assert code == DriveCode(5, 6) and (code.up, code.down) == (5, 6)
+    assert str(code) == "5/6" and DriveCode.parse(str(DriveCode(10, 9))) == DriveCode(10, 9)
+    assert DriveCode.parse("6/5") != code
+
+
+@pytest.mark.parametrize("text", ["5/x", "16/3", "3/16", "5", "0/5", "5/6/7", "", "-1/5", "5 /6"])
+def test_drive_code_refuses_garbled_or_out_of_range_text(text):
+    with pytest.raises(DriveCodeError):
+        DriveCode.parse(text)
+
+
+@pytest.mark.parametrize("up, down", [(0, 5), (5, 16), (True, 5), (5.0, 5), ("5", 6)])
+def test_drive_code_refuses_values_that_are_not_codes(up, down):
+    with pytest.raises(DriveCodeError):
+        DriveCode(up, down)
+
+
+def test_tie_nets_of_five_six():
+    nets = DriveCode(5, 6).nets().split()
+    assert nets == ["txhi", "txlo", "txhi", "txlo", "txlo", "txhi", "txhi", "txlo"]
 
 
 def test_pwl_steps_only_on_change():
@@ -222,12 +310,16 @@ def test_lane_figures_with_a_garbled_waveform_fail():
 
 
 def test_lane_held_deck_uses_the_lane_rails_and_both_neighbours():
-    text = txout.lane_held_body(6)
-    assert "xdrv vdout txhi txlo txhi txhi txlo near1 vdd_pre vddq_drv vss_tx txout" in text
+    text = txout.lane_held_body(DriveCode(5, 6))
+    ties = "txhi txlo txhi txlo txlo txhi txhi txlo"
+    assert f"xdrv vdout txhi {ties} near1 vdd_pre vddq_drv vss_tx txout" in text
     assert "xsuptx txvdd_pkg txvddq_pkg 0 vdd_tx vddq_tx vss_tx supply" in text
     for index, near in enumerate(("near0", "near2")):
-        assert f"xdrva{index} a{index}dout txhi txlo txhi txhi txlo {near} vdd_tx vddq_tx vss_tx txout" in text
-    quiet = txout.lane_held_body(6, switching=False)
+        assert f"xdrva{index} a{index}dout txhi {ties} {near} vdd_tx vddq_tx vss_tx txout" in text
+    # the clock pin's twin takes the data pins' pair
+    assert f"xcdrv cdout txhi {ties} cnear vdd_cpin vddq_cpin vss_tx txout" in text
+    assert len(re.findall(r"^x\w+ .* txout$", text, re.M)) == 4
+    quiet = txout.lane_held_body(DriveCode(5, 6), switching=False)
     assert "va0a a0asrc 0 pwl(0.00000e+00 0)" in quiet
     assert "va0a a0asrc 0 pwl(0.00000e+00 0)" not in text
 
@@ -239,7 +331,7 @@ def test_characterise_runs_the_lane_held_deck_switching_and_quiet(monkeypatch, t
         calls.append((folder.name, code, switching))
         return {"rise_ps": 120.0 if switching else 110.0}
 
-    monkeypatch.setattr(txout, "detector_code", lambda corner, folder: (13, 6))
+    monkeypatch.setattr(txout, "detector_code", lambda corner, folder: (13, DriveCode(5, 6), True))
     monkeypatch.setattr(txout, "lane_held", held)
     monkeypatch.setattr(txout, "slicer_input_cap", lambda corner, folder: 8e-15)
     monkeypatch.setattr(txout, "split_sweep", lambda corner, folder, codes, cap: {})
@@ -247,24 +339,25 @@ def test_characterise_runs_the_lane_held_deck_switching_and_quiet(monkeypatch, t
     monkeypatch.setattr(txout, "capacitances", lambda corner, folder: {})
     monkeypatch.setattr(txout, "high_impedance", lambda corner, folder: {})
     result = txout.characterise(corner(), tmp_path)
-    assert sorted(calls) == [("own", 6, True), ("quiet", 6, False)]
+    assert sorted(calls) == [("own", DriveCode(5, 6), True), ("quiet", DriveCode(5, 6), False)]
     assert result["own"]["rise_ps"] == 120.0 and result["quiet"]["rise_ps"] == 110.0
 
     calls.clear()
     result = txout.characterise(corner(), tmp_path, whole=False)
-    assert calls == [("own", 6, True)] and "quiet" not in result
+    assert calls == [("own", DriveCode(5, 6), True)] and "quiet" not in result
 
 
 def test_main_prints_the_own_edge_and_fails_on_a_bench_error(monkeypatch, capsys, tmp_path):
     here = SimpleNamespace(name="fast", vdd=1.26, vddq=0.42, folder=tmp_path)
     monkeypatch.setattr(txout.spice, "Corner", lambda: here)
     monkeypatch.setattr(txout, "characterise", lambda corner, folder, whole: {
-        "stages": 13, "code": 6, "own": {"rise_ps": 134.5, "fall_ps": 151.3}})
+        "stages": 13, "code": DriveCode(5, 6), "rail_high": False, "own": {"rise_ps": 134.5, "fall_ps": 151.3}})
     monkeypatch.setattr(txout.sys, "argv", ["txout", "--own"])
     assert txout.main() == 0
     printed = capsys.readouterr().out.split("\n")
     assert "edge_time_ps = 134.5" in printed and "edge_time_ps = 151.3" in printed
-    assert "fall_ps = 151.3" in printed and "code = 6" in printed
+    assert "fall_ps = 151.3" in printed and "stages = 13" in printed
+    assert "up_code = 5" in printed and "down_code = 6" in printed and "rail_high = 0" in printed
 
     def broken(*args):
         raise txout.BenchError("no far-end rise follows a din rise")
@@ -277,9 +370,17 @@ def test_main_prints_the_own_edge_and_fails_on_a_bench_error(monkeypatch, capsys
 def test_main_with_codes_prints_each_code(monkeypatch, capsys, tmp_path):
     here = SimpleNamespace(name="slow", vdd=1.26, vddq=0.42, folder=tmp_path)
     monkeypatch.setattr(txout.spice, "Corner", lambda: here)
-    monkeypatch.setattr(txout, "lane_held", lambda corner, folder, code: {"rise_ps": 100.0 + code,
-                                                                          "fall_ps": 90.0 + code})
-    monkeypatch.setattr(txout.sys, "argv", ["txout", "--codes", "7", "8"])
+    monkeypatch.setattr(txout, "lane_held", lambda corner, folder, code: {"rise_ps": 100.0 + code.up,
+                                                                          "fall_ps": 90.0 + code.down})
+    monkeypatch.setattr(txout.sys, "argv", ["txout", "--codes", "7/9", "9/7"])
     assert txout.main() == 0
     printed = capsys.readouterr().out.split("\n")
-    assert {"rise_ps_code7 = 107", "fall_ps_code7 = 97", "rise_ps_code8 = 108", "fall_ps_code8 = 98"} <= set(printed)
+    assert {"rise_ps_code7_9 = 107", "fall_ps_code7_9 = 99", "rise_ps_code9_7 = 109",
+            "fall_ps_code9_7 = 97"} <= set(printed)
+
+
+def test_main_with_a_garbled_code_fails(monkeypatch):
+    monkeypatch.setattr(txout.sys, "argv", ["txout", "--codes", "5/x"])
+    with pytest.raises(SystemExit) as stopped:
+        txout.main()
+    assert stopped.value.code != 0

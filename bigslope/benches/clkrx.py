@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bigslope import measure, spice
+from bigslope.benches.drive import tie_nets
 
 PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
 PDK_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -60,23 +61,21 @@ def stdcell_include(corner, cells=KIT_CELLS):
     return f'.include "{os.path.expandvars(PDK_CELLS)}"'
 
 
-def segment_code(corner, folder):
-    """The clock pin's segment code from the detector and pvt_map at this corner."""
-    from bigslope import pvtmap
-    from bigslope.benches import detector
+def drive_code(corner, folder):
+    """The clock pin's DriveCode from the detector, the rail comparator and pvt_map at this corner."""
+    from bigslope.benches import txout
 
-    found = detector.count(corner, folder)
-    code = pvtmap.code_from_therm(found["therm_bits"], Path(folder) / "pvtmap")
-    if not 1 <= code <= 15:
-        raise spice.SimulationError(f"segment code {code} out of range")
-    return code
+    try:
+        return txout.detector_code(corner, folder)[1]
+    except RuntimeError as error:
+        raise spice.SimulationError(f"driver code: {error}") from None
 
 
 # DECK PARTS
 
 def clock_pin(corner, code):
-    """The clock pin: a kit buffer into txout at the code, then the channel's clock line."""
-    ties = " ".join("seghi" if (code >> bit) & 1 else "seglo" for bit in range(4))
+    """The clock pin: a kit buffer into txout at the DriveCode, then the channel's clock line."""
+    ties = tie_nets(code, "seghi", "seglo")
     return "\n".join([
         f"vstim stim 0 pulse(0 {corner.vdd} 0.2n 30p 30p {PERIOD_S / 2 - 30e-12:.4g} {PERIOD_S:.4g})",
         "xbufdin din stim vdds 0 sg13g2_buf_8",
@@ -565,7 +564,7 @@ def chain_delays(time, pad, vref, nodes, clk, vdd, start):
 def characterise(corner, folder):
     """clkrx driven through the clock pin and channel at the corner's code; figures in ps, pJ and fF."""
     folder = Path(folder)
-    code = segment_code(corner, folder / "code")
+    code = drive_code(corner, folder / "code")
     probes = [node_name(node) for node in range(1, CHAIN_NODES + 1)]
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -640,7 +639,8 @@ def characterise(corner, folder):
     skews = [row["skew"] for row in table] + [zero["skew"], mid["skew"], top["skew"]]
 
     return {
-        "code": code,
+        "up_code": code.up,
+        "down_code": code.down,
         "delay_ps": zero["delay"] * 1e12,
         "delay_fall_ps": zero["delay_fall"] * 1e12,
         "range_ps": (delay[-1] - delay[0]) * 1e12,
@@ -681,7 +681,7 @@ def static(corner, folder):
     """The shortest clkrx run for crossed corners: static runs at settings 0, 48 and 95, each edge followed
     through the chain from the pad. Figures in ps."""
     folder = Path(folder)
-    code = segment_code(corner, folder / "code")
+    code = drive_code(corner, folder / "code")
     probes = [node_name(node) for node in range(1, CHAIN_NODES + 1)]
     settings = (0, MID_SETTING, TOP_SETTING)
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -696,7 +696,7 @@ def static(corner, folder):
     node_delay, rise_delay, fall_delay = chain_delays(time, pad, vref, dict(zip(range(1, CHAIN_NODES + 1), chain)),
                                                       clk, corner.vdd, start)
     hops = expected_hops(node_delay, rise_delay, fall_delay)
-    figures = {"code": code}
+    figures = {"up_code": code.up, "down_code": code.down}
     shapes, narrowest, spreads = [], [], []
     for setting, (_, time, (pad, vref, clk, clkb, _, *chain)) in zip(settings, results):
         nodes = dict(zip(range(1, CHAIN_NODES + 1), chain))

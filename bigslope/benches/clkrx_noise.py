@@ -28,7 +28,7 @@ def edge_jitter(quiet, noisy):
 
 def characterise(corner, folder):
     folder = Path(folder)
-    code = clkrx.segment_code(corner, folder / "code")
+    code = clkrx.drive_code(corner, folder / "code")
     lines = clkrx.static_lines(clkrx.MID_SETTING)
     rails = {
         "quiet": f"vddrx vddrx 0 {corner.vdd}",
@@ -47,7 +47,8 @@ def characterise(corner, folder):
         edges[name] = rise[rise >= start]
     peak, rms = edge_jitter(edges["quiet"], edges["tone"])
     return {
-        "code": code,
+        "up_code": code.up,
+        "down_code": code.down,
         "setting": clkrx.MID_SETTING,
         "tone_mv": TONE_V * 1e3,
         "tone_mhz": TONE_HZ / 1e6,

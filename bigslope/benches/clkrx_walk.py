@@ -88,7 +88,7 @@ def delay_jump(time, pad, vref, clk, vdd, start, clkb=None):
 
 def characterise(corner, folder):
     folder = Path(folder)
-    code = clkrx.segment_code(corner, folder / "code")
+    code = clkrx.drive_code(corner, folder / "code")
     single = [SINGLE_FROM + (index % 2) for index in range(2 * len(PHASES_S) + 1)]
     up = list(range(0, clkrx.TOP_SETTING + 1))
     down = up[::-1]
@@ -104,7 +104,7 @@ def characterise(corner, folder):
         results = {name: job.result() for name, job in jobs.items()}
 
     start = FIRST_CYCLES * clkrx.PERIOD_S
-    figures = {"code": code}
+    figures = {"up_code": code.up, "down_code": code.down}
     for name in ("single", "up", "down"):
         _, _, time, (pad, vref, clk, clkb, _), _ = results[name]
         widths = narrowest(time, clk, clkb, corner.vdd, start)

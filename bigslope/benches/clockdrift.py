@@ -12,6 +12,7 @@ import numpy as np
 from bigslope import corners, measure, pvtmap, skew, spice
 from bigslope.benches import clockpath
 from bigslope.benches.clkrx import MID_SETTING, TOP_SETTING, line_levels
+from bigslope.benches.drive import tie_nets
 from bigslope.clockprobe import (
     CAPTURE_CLKB_PIN, CAPTURE_CLK_PIN, FAST_STEP, PINS, SLICERS, SLICER_CLK_PIN, SLICER_PAD_PIN, SLICER_VREF_PIN,
 )
@@ -206,10 +207,10 @@ def line_drive(windows, high):
 
 # DECK
 
-def body(point, tx_vdd, code, segments, windows, stop, dummy, loads):
+def body(point, tx_vdd, code, windows, stop, dummy, loads):
     vdd_rx = point.vdd
     skew_nets, even_nets, odd_nets, drivers = line_drive(windows, f"{vdd_rx:.5g}")
-    seg_nets = " ".join("txhi" if (code >> index) & 1 else "txlo" for index in range(segments))
+    seg_nets = tie_nets(code)
     zeros = " ".join(["rxlo"] * (TRIM_BITS + 1))
     lines = [
         "* RAILS",
@@ -520,20 +521,16 @@ class Bench:
         self.slots = threading.Semaphore(WORKERS)
         if clockpath.trim_lines() != len(line_levels(0)):
             raise BenchError("clkrx's skew ports do not match the setting map")
-        self.segments = clockpath.segment_lines()
+        clockpath.segment_lines()
         self.dummy = clockpath.dummy_load()
 
     def code(self, point):
-        from bigslope.benches import detector
+        from bigslope.benches import txout
 
-        found = detector.count(point, point.folder)
-        code = pvtmap.code_from_therm(found["therm_bits"], point.folder / "pvtmap")
-        if not 1 <= code < 1 << self.segments:
-            raise BenchError(f"segment code {code} does not fit txout's {self.segments} segments")
-        return code
+        return txout.detector_code(point, point.folder)[1]
 
     def standins(self, point, tx_vdd, code):
-        text = kit_include(point) + "\n" + clockpath.standin_deck(point, tx_vdd, point.vdd, code, self.segments)
+        text = kit_include(point) + "\n" + clockpath.standin_deck(point, tx_vdd, point.vdd, code)
         with self.slots:
             log = spice.run("standins", spice.deck(f"stand-in loads, {point.name}", point, (), text),
                             point.folder / "standins", niceness=NICENESS)
@@ -543,7 +540,7 @@ class Bench:
             raise BenchError(str(error)) from None
 
     def simulate(self, point, name, tx_vdd, code, loads, windows, stop):
-        text = kit_include(point) + "\n" + body(point, tx_vdd, code, self.segments, windows, stop, self.dummy, loads)
+        text = kit_include(point) + "\n" + body(point, tx_vdd, code, windows, stop, self.dummy, loads)
         text += CONTROL.format(stop=stop, vectors=" ".join(PROBES), **{key: FAST_STEP[key] for key in
                                                                         ("step", "maxstep", "options")})
         folder = point.folder / name

@@ -10,6 +10,7 @@ import numpy as np
 from bigslope import lane, measure, prbs, pvtmap, skew, spice
 from bigslope.benches.clkrx import (CAPTURE_CLKB_F, CAPTURE_CLK_F, CAPTURES_PER_BRANCH, CLOCK_SAMPLERS, TOP_SETTING,
                                     line_levels)
+from bigslope.benches import drive
 from bigslope.lane import FAST_STEP
 
 UI = 500e-12
@@ -88,11 +89,10 @@ def trim_lines():
 
 def segment_lines():
     ports = subckt_ports("circuits/txout.sp", "txout")
-    count = len([port for port in ports if re.fullmatch(r"seg\d+", port)])
-    expected = ["din", "en"] + [f"seg{index}" for index in range(count)] + ["pad", "vdd", "vddq", "vss"]
-    if count == 0 or ports != expected:
-        raise BenchError(f"txout ports are {' '.join(ports)}, expected din en seg0.. pad vdd vddq vss")
-    return count
+    expected = ["din", "en"] + drive.pins() + ["pad", "vdd", "vddq", "vss"]
+    if ports != expected:
+        raise BenchError(f"txout ports are {' '.join(ports)}, expected {' '.join(expected)}")
+    return drive.SEGMENTS
 
 
 def dummy_load():
@@ -178,9 +178,9 @@ def trim_drive(settings, high):
 
 # DECK
 
-def body(corner, case, code, segments, nets, drivers, stop, dummy, loads):
+def body(corner, case, code, nets, drivers, stop, dummy, loads):
     vdd_tx, vdd_rx = rails(corner, case)
-    seg_nets = " ".join("txhi" if (code >> index) & 1 else "txlo" for index in range(segments))
+    seg_nets = drive.tie_nets(code)
     lines = [
         "* RAILS",
         f"vtxdd txvdd_pkg 0 {vdd_tx:.5g}",
@@ -340,10 +340,10 @@ def step_bias(choice, offsets):
     return bias
 
 
-def standin_deck(corner, vdd_tx, vdd_rx, code, segments):
-    """One txout held low at the code, its pad at 0 V under a small-signal source at QUIET_FREQUENCY, and one kit
-    flop toggling on a stepped clock pin."""
-    seg_nets = " ".join("hi" if (code >> index) & 1 else "lo" for index in range(segments))
+def standin_deck(corner, vdd_tx, vdd_rx, code):
+    """One txout held low at the DriveCode, its pad at 0 V under a small-signal source at QUIET_FREQUENCY, and one
+    kit flop toggling on a stepped clock pin."""
+    seg_nets = drive.tie_nets(code, "hi", "lo")
     rise, fall = FLOP_STEP_AT, FLOP_STEP_AT + PERIOD
     return "\n".join([
         "* QUIET DRIVER",
@@ -400,24 +400,20 @@ class Runner:
         self.slots = threading.Semaphore(WORKERS)
         if trim_lines() != len(line_levels(0)):
             raise BenchError(f"clkrx has {trim_lines()} skew ports, the setting map drives {len(line_levels(0))}")
-        self.segments = segment_lines()
+        segment_lines()
         self.dummy = dummy_load()
         self.cells = stdcell_include(corner)
         self.loads = {}
 
     def code(self):
-        from bigslope.benches import detector
+        from bigslope.benches import txout
 
-        found = detector.count(self.corner, self.folder)
-        code = pvtmap.code_from_therm(found["therm_bits"], self.folder / "pvtmap")
-        if not 1 <= code < 1 << self.segments:
-            raise BenchError(f"segment code {code} does not fit txout's {self.segments} segments")
-        return found["stages"], code
+        return txout.detector_code(self.corner, self.folder)
 
     def standins(self, case, code):
         """The quiet neighbours' and branch flops' stand-ins at this corner and the case's rails."""
         vdd_tx, vdd_rx = rails(self.corner, case)
-        text = self.cells + "\n" + standin_deck(self.corner, vdd_tx, vdd_rx, code, self.segments)
+        text = self.cells + "\n" + standin_deck(self.corner, vdd_tx, vdd_rx, code)
         folder = self.folder / case / "standins"
         with self.slots:
             log = spice.run("standins", spice.deck(f"stand-in loads, {case} rails", self.corner, (), text), folder,
@@ -428,8 +424,7 @@ class Runner:
         nets, drivers = trim_drive(settings, f"{rails(self.corner, case)[1]:.5g}")
         if case not in self.loads:
             self.loads[case] = self.standins(case, code)
-        text = (self.cells + "\n" + body(self.corner, case, code, self.segments, nets, drivers, stop, self.dummy,
-                                         self.loads[case])
+        text = (self.cells + "\n" + body(self.corner, case, code, nets, drivers, stop, self.dummy, self.loads[case])
                 + CONTROL.format(stop=stop, vectors=" ".join(PROBES), **step))
         folder = self.folder / case / name
         with self.slots:
@@ -498,11 +493,12 @@ class Runner:
 
 def measure_cases(corner, folder):
     runner = Runner(corner, folder)
-    stages, code = runner.code()
+    stages, code, rail_high = runner.code()
     with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
         futures = {case: pool.submit(runner.case, case, code) for case in CASES}
         results = {case: future.result() for case, future in futures.items()}
-    return results, {"stages": stages, "segment_code": code, "q_split_dummy": int(runner.dummy)}
+    return results, {"stages": stages, "up_code": code.up, "down_code": code.down, "rail_high": int(rail_high),
+                     "q_split_dummy": int(runner.dummy)}
 
 
 def main():

@@ -188,7 +188,7 @@ def measure(corner, folder):
 
 def count(corner, folder):
     """The first measurement's stage count and levels alone, from the same deck stopped just after the first
-    capture, for the benches that need only the segment code."""
+    capture, for the benches that need only the driver code."""
     folder = Path(folder) / "detector_count"
     body = deck_body(corner, COUNT_STOP, COUNT_WAVES)
     spice.run("detector", spice.deck("pvtdet first count", corner, PARENTS, body), folder)

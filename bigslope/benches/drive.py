@@ -43,3 +43,10 @@ class DriveCode(namedtuple("DriveCode", "up down")):
 
 def pins():
     return [f"up{k}" for k in range(SEGMENTS)] + [f"dn{k}" for k in range(SEGMENTS)]
+
+
+def tie_nets(code, high="txhi", low="txlo"):
+    """Tie nets of txout's up0..up3 dn0..dn3 pins for a DriveCode."""
+    if not isinstance(code, DriveCode):
+        raise DriveCodeError(f"a driver code pair (up, down) is needed, got {code!r}")
+    return code.nets(high, low)

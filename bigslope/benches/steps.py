@@ -7,6 +7,7 @@ import numpy as np
 
 from bigslope import measure, spice
 from bigslope.benches import clkrx, txout
+from bigslope.benches.drive import DriveCode
 
 PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
 PVT_MAP = spice.ROOT / "rtl" / "pvt_map.sv"
@@ -18,6 +19,7 @@ GRID = 10e-12                  # table spacing
 SPAN = 4e-9                    # table length; the 3 mm line settles within about 2 ns
 SAMPLES = int(round(SPAN / GRID)) + 1
 SETTLED_MV = 5.0
+PAIR = re.compile(r"\{\s*4'd(\d+)\s*,\s*4'd(\d+)\s*\}")
 
 # Line 1 steps up and down, then line 0 does, so one run gives the middle line's own response and the
 # response that an outer aggressor couples into it. The clock line is uncoupled and steps with line 1.
@@ -34,15 +36,20 @@ class BenchError(RuntimeError):
 # CODES
 
 def map_codes(text):
-    """Codes that pvt_map can apply, with the union of every pair, which a make-before-break change holds for one
-    tx_clk cycle."""
-    body = re.search(r"function\s+automatic\s+logic\s*\[3:0\]\s*units\b(.*?)endfunction", text, re.S)
+    """Codes that pvt_map can apply to either half, with the union of every two codes of one half, which a
+    make-before-break change holds for one tx_clk cycle. Each is tabled with pull-up and pull-down alike."""
+    body = re.search(r"function\s+automatic\s+logic\s*\[7:0\]\s*codes\b(.*?)endfunction", text, re.S)
     if body is None:
-        raise BenchError("pvt_map holds no units function")
-    found = {int(value) for value in re.findall(r"units\s*=\s*4'd(\d+)\s*;", body[1])}
-    if not found or not all(1 <= code < 1 << SEGMENTS for code in found):
-        raise BenchError(f"pvt_map's units function gives codes {sorted(found)}")
-    return sorted({first | second for first in found for second in found})
+        raise BenchError("pvt_map holds no codes function")
+    pairs = [(int(up), int(down)) for up, down in PAIR.findall(body[1])]
+    values = re.findall(r"\b4'd(\d+)", body[1])
+    if not pairs or len(values) != 2 * len(pairs):
+        raise BenchError(f"pvt_map's codes function holds {len(values)} codes in {len(pairs)} {{up, down}} pairs")
+    found = {code for pair in pairs for code in pair}
+    if not all(1 <= code < 1 << SEGMENTS for code in found):
+        raise BenchError(f"pvt_map's codes function gives codes {sorted(found)}")
+    halves = [{up for up, _ in pairs}, {down for _, down in pairs}]
+    return sorted({first | second for half in halves for first in half for second in half})
 
 
 # DECK
@@ -61,7 +68,7 @@ def body(corner, codes, slicer_cap):
         f"vvdd vdd 0 {corner.vdd}",
         f"vvddq vddq 0 {corner.vddq}",
         f"ven en 0 dc {corner.vdd}",
-        *txout.segment_sources(corner, codes[0]),
+        *txout.segment_sources(corner, DriveCode(codes[0], codes[0])),
         "",
         "* DATA AND CLOCK PINS",
         step_pwl("src0", "src0", OUTER_RISE, corner.vdd),
@@ -95,7 +102,7 @@ def body(corner, codes, slicer_cap):
         "set wr_singlescale",
     ]
     for code in codes:
-        lines += [f"alter vseg{k} dc={level}" for k, level in enumerate(txout.code_levels(corner, code))]
+        lines += txout.alter_code(corner, DriveCode(code, code))
         lines += [f"tran 1p {STOP:.4g} 0 5p",
                   f"wrdata steps_{code}.txt v(din0) v(din1) v(dinc) v(far1) v(cfar) v(vref) v(near1)", "destroy all"]
     lines.append(".endc")
@@ -177,7 +184,7 @@ def measure_steps(corner, folder):
     for index, code in enumerate(codes):
         time, waves = spice.read_wrdata(folder / f"share{index % WORKERS}" / f"steps_{code}.txt", 7)
         found[code] = tables(time, waves, corner.vdd, corner.vddq)
-        ron = txout.drive_resistance(corner, folder / f"ron{code}", code)
+        ron = txout.drive_resistance(corner, folder / f"ron{code}", DriveCode(code, code))
         found[code].update(ron_pd_ohm=ron["ron_pd"], ron_pu_ohm=ron["ron_pu"])
     return codes, slicer_cap, found
 

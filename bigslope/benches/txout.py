@@ -8,7 +8,7 @@ import numpy as np
 
 from bigslope import lane, measure, prbs, pvtmap, spice
 from bigslope.benches import detector
-from bigslope.benches.drive import CODES, SEGMENTS, DriveCode, DriveCodeError, pins
+from bigslope.benches.drive import CODES, SEGMENTS, DriveCode, DriveCodeError, pins, tie_nets
 
 PARENTS = ["channel/channel.sp"]
 LANE_PARENTS = ["channel/channel.sp", "channel/supply.sp"]
@@ -80,23 +80,30 @@ def run_deck(corner, folder, name, body, expect=()):
 # DETECTOR CODE
 
 def detector_code(corner, folder):
-    """Stage count, the rail comparator's decision and the driver code pair that pvt_map picks from both, at
-    this corner."""
+    """Stage count, the rail comparator's decision and the DriveCode that pvt_map picks from both, at this
+    corner."""
+    found = detector.count(corner, folder)
+    code, rail_high = mapped_code(corner, folder, found)
+    return found["stages"], code, rail_high
+
+
+def mapped_code(corner, folder, found):
+    """The rail comparator's decision at this corner and the DriveCode that pvt_map applies for it with the
+    detector's read in found, as (code, rail_high)."""
     from bigslope.benches import railcmp
 
-    found = detector.count(corner, folder)
     try:
-        rail_high = railcmp.rail_high(corner, Path(folder) / "railcmp")
+        rail_high = railcmp.rail_high(corner, folder)
     except RuntimeError as error:
         raise BenchError(f"rail comparator: {error}") from None
-    if not isinstance(rail_high, bool):
+    if not isinstance(rail_high, (bool, np.bool_)):
         raise BenchError(f"the rail comparator gave {rail_high!r}, not a decision")
-    pair = pvtmap.codes_from_read(found["therm_bits"], rail_high, Path(folder) / "pvtmap")
+    pair = pvtmap.codes_from_read(found["therm_bits"], bool(rail_high), Path(folder) / "pvtmap")
     try:
         code = DriveCode(*pair)
     except (DriveCodeError, TypeError):
         raise BenchError(f"pvt_map gave codes {pair!r} for {found['stages']} stages") from None
-    return found["stages"], code, rail_high
+    return code, bool(rail_high)
 
 
 # STIMULI
@@ -291,7 +298,7 @@ def lane_held_body(code, switching=True):
     victim, aggressors = lane_patterns()
     if not switching:
         aggressors = [[0] * LANE_BITS for _ in aggressors]
-    seg_nets = code.nets()
+    seg_nets = tie_nets(code)
     lines = lane.rails_and_clocks() + lane.tx_clocks(False)
     lines += ["", "* VICTIM"]
     lines += mux_inputs("v", victim, "vdd_ser", "vss_tx")
