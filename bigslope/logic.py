@@ -53,6 +53,8 @@ CASES = [
     Case("one_asleep", long=True, plusargs=("+case=one_asleep",)),
     Case("detector_sweep", long=True, plusargs=("+case=detector_sweep",)),
     Case("random_reads", long=True, plusargs=("+case=random_reads",)),
+    Case("rails_apart", plusargs=("+case=rails_apart",)),
+    Case("rail_cross", plusargs=("+case=rail_cross",)),
     *[Case(f"clock_offset_{k}_{k + 4}", plusargs=("+case=clock_offset", f"+offset={k}")) for k in range(4)],
     Case("corners", variant="crossed", plusargs=("+case=corners",)),
     Case("temp_swing", plusargs=("+case=temp_swing",)),

@@ -107,6 +107,16 @@ class Readout:
     aligns: dict = field(default_factory=dict)      # RX die: [(slips, word delays) at each ALIGN]
 
 
+def code_fields(code):
+    """Register CODE: up code in bits 3:0, down code in 7:4, detector count in 12:8 and the rail bit in 13. Either
+    code at 0, a count above 16 or a bit set above 13 is refused."""
+    fields = {"up_code": code & 0xF, "down_code": (code >> 4) & 0xF, "stages": (code >> 8) & 0x1F,
+              "rail_high": (code >> 13) & 1}
+    if code >> 14 or fields["up_code"] == 0 or fields["down_code"] == 0 or fields["stages"] > 16:
+        raise ModelError(f"CODE reads {code:08x}, which is no code pair, count and rail bit")
+    return fields
+
+
 def parse_output(name, output, returncode):
     """A case's result with its register and lane lines. A register or lane line that can't be read fails
     the whole case."""
@@ -121,6 +131,7 @@ def parse_output(name, output, returncode):
             edges = (int(match[10]), int(match[11]))
             if any(abs(value) > 31 for value in edges):
                 raise ModelError(f"case {name}: clock sampler trim out of range: {line[:200]}")
+            code_fields(words[1])
             readout.registers[match[1]] = (words[0], words[1], words[2], words[3:7])
             readout.tracks[match[1]] = (words[7], edges)
         elif line.startswith("lanes "):
@@ -336,8 +347,8 @@ def compile_variant(folder, name, parameters, jobs=1):
 
 def train(corner, folder, params=None):
     """The training case at the corner with every slicer at its nominal offset. The figures are those of pin 0
-    of link AB: the segment code and detector count of die A's TX, and the trims, rx_skew and passing range of
-    die B's RX. A trim is signed in LSB, positive on the pad-side bank, which lowers the threshold."""
+    of link AB: the driver codes, detector count and rail bit of die A's TX, and the trims, rx_skew and passing
+    range of die B's RX. A trim is signed in LSB, positive on the pad-side bank, which lowers the threshold."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     index = OWN_INDEX
@@ -361,7 +372,9 @@ def train(corner, folder, params=None):
     if not track & 1 or track & 2:
         raise ModelError(f"die B's clock samplers are not calibrated (TRACK reads {track:08x})")
     slicer_trims = trims(words)
-    return {"segment_code": code & 0xF, "stages": (code >> 8) & 0x1F, "trim_even": slicer_trims[0],
+    fields = code_fields(code)
+    return {"up_code": fields["up_code"], "down_code": fields["down_code"], "stages": fields["stages"],
+            "rail_high": bool(fields["rail_high"]), "trim_even": slicer_trims[0],
             "trim_odd": slicer_trims[1], "edge_trim_even": edge_even, "edge_trim_odd": edge_odd,
             "rx_skew": setting, "range_low": low, "range_high": high, "params": params}
 
@@ -520,8 +533,11 @@ def report(bench, params_text, lines=None):
         lower = die.lower()
         if die in training.registers:
             _, code, skew, words = training.registers[die]
-            lines.append(f"segment_code_{lower} = {code & 0xF}")
-            lines.append(f"det_count_{lower} = {(code >> 8) & 0x1F}")
+            fields = code_fields(code)
+            lines.append(f"up_code_{lower} = {fields['up_code']}")
+            lines.append(f"down_code_{lower} = {fields['down_code']}")
+            lines.append(f"det_count_{lower} = {fields['stages']}")
+            lines.append(f"rail_high_{lower} = {fields['rail_high']}")
             lines.append(f"rx_skew_{lower} = {skew & 0x7F}")
             lines.append(f"trims die {die}, slicers 0 to 15 (positive lowers the threshold): "
                          + " ".join(str(value) for value in trims(words)))

@@ -8,12 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "pvt_map.sv", ROOT / "rtl" / "tb" / "pvt_map_tb.sv"]
 STAGES = 16
 MAX_READS = 16384
-RESET_LINE = re.compile(r"reset seg=(\d+)")
-READ_LINE = re.compile(r"read (\d+) count=(\d+) seg=(\d+) then=(\d+)")
+RESET_LINE = re.compile(r"reset code=(\d+)/(\d+)")
+READ_LINE = re.compile(r"read (\d+) count=(\d+) rail=([01]) code=(\d+)/(\d+) then=(\d+)/(\d+)")
 DONE_LINE = re.compile(r"done (\d+) reads")
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 
-Read = namedtuple("Read", "count seg then")
+# code and then are (up, down) pairs
+Read = namedtuple("Read", "count rail code then")
 
 
 class PvtMapError(RuntimeError):
@@ -37,17 +38,25 @@ def therm_word(therm_bits):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
+def rail_bit(rail_high):
+    """The rail comparator's decision as 0 or 1, from a bool or from 0 or 1."""
+    if isinstance(rail_high, bool) or (isinstance(rail_high, int) and rail_high in (0, 1)):
+        return int(rail_high)
+    raise PvtMapError(f"rail_high must be True, False, 0 or 1, got {rail_high!r}")
+
+
 def parse(output, reads):
-    """Reset code and one Read per read from the testbench's output; any other line is an error."""
+    """Reset codes and one Read per read from the testbench's output; any other line is an error."""
     reset, trace, done = None, {}, None
     for line in output.splitlines():
         line = line.strip()
         if not line or FINISH_LINE.fullmatch(line):
             continue
         if (match := RESET_LINE.fullmatch(line)) and reset is None:
-            reset = int(match[1])
+            reset = (int(match[1]), int(match[2]))
         elif (match := READ_LINE.fullmatch(line)) and int(match[1]) not in trace:
-            trace[int(match[1])] = Read(int(match[2]), int(match[3]), int(match[4]))
+            trace[int(match[1])] = Read(int(match[2]), int(match[3]), (int(match[4]), int(match[5])),
+                                        (int(match[6]), int(match[7])))
         elif (match := DONE_LINE.fullmatch(line)) and done is None:
             done = int(match[1])
         else:
@@ -60,11 +69,19 @@ def parse(output, reads):
 
 
 def run_trace(reads, folder, direct=()):
-    """Reset code and, for each read, the count taken, the code after its edge and the code one edge later.
+    """Reset codes and, for each read, the count and rail bit taken, the codes after its edge and the codes one
+    edge later, each as (up, down).
 
-    Reads are one word clock apart, as in bsl_tx. Indexes in direct are taken with the drivers off.
+    Each read is a pair (thermometer, rail_high), one word clock apart as in bsl_tx. Indexes in direct are
+    taken with the drivers off.
     """
-    words = [therm_word(read) for read in reads]
+    words = []
+    for read in reads:
+        try:
+            therm_bits, rail_high = read
+        except (TypeError, ValueError):
+            raise PvtMapError(f"a read is a pair (thermometer, rail_high), got {read!r}") from None
+        words.append(therm_word(therm_bits) | rail_bit(rail_high) << STAGES)
     if not 1 <= len(words) <= MAX_READS:
         raise PvtMapError(f"between 1 and {MAX_READS} reads are needed, got {len(words)}")
     direct = set(direct)
@@ -79,7 +96,7 @@ def run_trace(reads, folder, direct=()):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "reads.hex").write_text("".join(f"{word | (index in direct) << STAGES:05x}\n"
+    (folder / "reads.hex").write_text("".join(f"{word | (index in direct) << (STAGES + 1):05x}\n"
                                               for index, word in enumerate(words)))
 
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "pvt_map.vvp", *map(str, SOURCES)],
@@ -96,11 +113,11 @@ def run_trace(reads, folder, direct=()):
 
 
 def run_reads(reads, folder):
-    """Reset code and the settled code after each read, as the RTL gives them on tx_clk."""
+    """Reset codes and the settled (up, down) after each read, as the RTL gives them on tx_clk."""
     reset, trace = run_trace(reads, folder)
     return reset, [read.then for read in trace]
 
 
-def code_from_therm(therm_bits, folder):
-    """The segment code that pvt_map applies for one thermometer read after reset."""
-    return run_reads([therm_bits], folder)[1][0]
+def codes_from_read(therm_bits, rail_high, folder):
+    """The (up, down) codes that pvt_map applies for one read of the detector and rail comparator after reset."""
+    return run_reads([(therm_bits, rail_high)], folder)[1][0]

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TRACE = ROOT / "build" / "logic" / "from_reset" / "trace.csv"
 OUTPUT = ROOT / "doc" / "training_trace.png"
 RX_STATES = ["WAIT_CLOCK", "SETTLE", "CAL", "LOCK", "ALIGN", "READY", "PAUSE", "FAIL"]
-SIGNALS = {"rx_state", "tx_state", "seg_code", "rx_skew", "scan_errors"} | {f"trim{s}" for s in range(16)}
+SIGNALS = {"rx_state", "tx_state", "up_code", "down_code", "rx_skew", "scan_errors"} | {f"trim{s}" for s in range(16)}
 
 
 class TraceError(RuntimeError):
@@ -34,7 +34,7 @@ def read_trace(path):
             except ValueError:
                 raise TraceError(f"{path} line {number} can't be read: {row!r}") from None
             series.setdefault((row[1], row[2]), []).append((time_us, value))
-    for key in [("A", "rx_state"), ("B", "rx_state"), ("A", "seg_code"), ("B", "rx_skew")]:
+    for key in [("A", "rx_state"), ("B", "rx_state"), ("A", "up_code"), ("A", "down_code"), ("B", "rx_skew")]:
         if len(series.get(key, [])) < 2:
             raise TraceError(f"{path} holds too few steps of die {key[0]} {key[1]}")
     return series
@@ -78,10 +78,12 @@ def main(argv=None):
     axes[0].legend(fontsize=7, loc="lower right")
 
     for die in "AB":
-        if (die, "seg_code") in series:
-            times, values = steps(series[(die, "seg_code")], end)
-            axes[1].step(times, values, where="post", color=colours[die], label=f"die {die}")
-    axes[1].set_ylabel("seg_code")
+        for half, style in (("up_code", "-"), ("down_code", "--")):
+            if (die, half) in series:
+                times, values = steps(series[(die, half)], end)
+                axes[1].step(times, values, where="post", color=colours[die], linestyle=style,
+                             label=f"die {die} {half.split('_')[0]}")
+    axes[1].set_ylabel("driver codes")
     axes[1].set_ylim(0, 16)
     axes[1].legend(fontsize=7, loc="upper right")
 

@@ -2,7 +2,8 @@ Lane control logic
 ==================
 
 The controller ``bsl_ctrl`` serves the TX and the RX halves of one die's lane. It holds three blocks:
-``bsl_tx`` (gear, PRBS7 generators, frames, sequencer and the detector-to-segment map ``pvt_map``),
+``bsl_tx`` (gear, PRBS7 generators, frames, sequencer and the map ``pvt_map`` from the detector and rail
+comparator to the driver codes),
 ``bsl_rx`` (deserialiser with bit-slip alignment, PRBS7 checkers, slicer calibration, skew scan,
 clock-edge tracking and sequencer) and ``bsl_regs`` (APB registers). It is synthesisable SystemVerilog and reads clean in Icarus
 (``-g2012``), ``verilator --lint-only`` and Yosys ``read_slang`` with ``synth``.
@@ -37,8 +38,8 @@ Every RX time-out counts ``pclk``, because it runs without the link. Single cont
 ``tx_clk`` through two-flop synchronisers inside ``bsl_tx``. The RX sequencer's commands cross into
 ``rx_wclk`` as levels that hold for a whole state, and its results come back with each result set two
 word clocks ahead of its done flag. Multi-bit values that are quasi-static (``wake_frames``,
-``scan_words``, ``min_width``, and in the other direction the trims, ``rx_skew``, ``seg_code``,
-``det_count`` and ``tx_state`` for the status registers) pass ``bsl_sync``: two flops a bit, and the bus
+``scan_words``, ``min_width``, and in the other direction the trims, ``rx_skew``, ``up_code``,
+``down_code``, ``det_count``, the rail bit and ``tx_state`` for the status registers) pass ``bsl_sync``: two flops a bit, and the bus
 is taken only when two samples in a row agree. The saturating ``error_count`` crosses by a toggle
 handshake.
 
@@ -71,10 +72,80 @@ TX half
        decision in the TX testbench, ``/work/runs/tx22/tb``), which parks every pad low after a low clock phase. ``tx_clk`` keeps running. The fall of
        ``tx_sleep`` leads back through DETECT.
 
-The detector runs once every word clock from OFF on. ``pvt_map`` takes a count two or more stages away
-from the applied one at once, and a count one stage away only on its 64th equal read in a row, so a
-count that dithers between two values never moves the code. A code change enables the old and new
-codes together for one ``tx_clk`` cycle (make before break). ``seg_code`` resets to 15 and is never 0.
+Driver codes
+~~~~~~~~~~~~
+
+The detector (``pvtdet``) and the rail comparator (``railcmp``) are started together by ``det_start``, once
+every word clock from OFF on, and ``pvt_map`` reads both on the same ``tx_clk`` edge. The comparator tells
+whether VDDQ is above 0.3175 of VDD, which the detector can't see. The driver takes separate pull-up and
+pull-down codes, written up/down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port of ``bsl_ctrl``
+     - Direction
+     - Use
+   * - ``det_start``
+     - out
+     - starts the detector and clocks the rail comparator
+   * - ``det_therm[15:0]``
+     - in
+     - the detector's thermometer, held while ``det_start`` is high
+   * - ``det_rail_high``
+     - in
+     - the rail comparator's decision, a VDD-domain level held for the cycle
+   * - ``up_code[3:0]``
+     - out
+     - pull-up units enabled in every ``txout``
+   * - ``down_code[3:0]``
+     - out
+     - pull-down units enabled in every ``txout``
+
+The map comes from the far-end edge of ``txout`` in the lane's TX side at tt, ss and ff, each at -40 and
+105 C with VDD and VDDQ at both ends of their ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Count of stages
+     - ``det_rail_high`` = 1
+     - ``det_rail_high`` = 0
+   * - 0 to 5
+     - 15/15
+     - 15/15
+   * - 6
+     - 11/11
+     - 11/11
+   * - 7
+     - 10/9
+     - 10/9
+   * - 8
+     - 9/8
+     - 8/8
+   * - 9
+     - 8/8
+     - 7/7
+   * - 10
+     - 7/7
+     - 7/7
+   * - 11
+     - 7/7
+     - 6/6
+   * - 12
+     - 6/6
+     - 6/6
+   * - 13 to 16
+     - 5/6
+     - 5/6
+
+The hysteresis is on the read, the count with its rail bit. A count two or more stages from the applied one
+is taken at once. A count one stage away, or a change of the rail bit alone, is taken only on its 64th equal
+read in a row, so a count or a comparator that dithers never moves the codes. The first read after reset and
+every read in OFF are taken at once. A change enables the old and new code of each half together for one
+``tx_clk`` cycle (make before break). Both codes reset to 15, and neither is ever 0.
 
 Frame format
 ~~~~~~~~~~~~
@@ -342,8 +413,8 @@ APB on ``pclk``, 32-bit, no wait states. An unmapped address answers with ``pslv
    * - 0x08
      - CODE
      - RO
-     - [3:0] ``seg_code``, [12:8] ``det_count``
-     -
+     - [3:0] ``up_code``, [7:4] ``down_code``, [12:8] ``det_count``, [13] rail bit of the last read
+     - codes 15/15, count 0, rail bit 0
    * - 0x0C
      - SKEW
      - RO
@@ -420,8 +491,8 @@ words whenever ``tx_ready`` is high and checks that every word delivered with ``
 core's next word on every pin. After a gap in ``rx_valid`` it looks up to 2048 words ahead, and counts every word
 passed over as missing. A sleep case must miss none, and a recovery case may miss at most what the sending TX
 counted in ``unsure_words`` (and, for a die that is itself reset, the words in its own pipelines, which the
-case bounds). A word that matches none is an error. The bench also checks that ``seg_code`` is never 0 and that
-each change only adds or only removes units, that ``rx_skew`` moves one setting at a time and at most once every
+case bounds). A word that matches none is an error. The bench also checks that neither ``up_code`` nor
+``down_code`` is ever 0 or unknown and that each change of either only adds or only removes units, that ``rx_skew`` moves one setting at a time and at most once every
 4 words (also across a lane reset), that ``tx_ready`` is high only in MISSION, that ``rx_valid`` is high only in
 READY, and that no RX enters FAIL unless the case expects it.
 
@@ -520,12 +591,23 @@ width from each end.
        jitter back at its corner's value the next retry must bring the link up.
    * - ``detector_sweep``
      - R5
-     - The detector's stage delay on link AB is stepped up by 60 percent and back in MISSION. The code must
-       follow each way without turning back and end where it started.
+     - The detector's stage delay on link AB is stepped up by 60 percent and back in MISSION. Both codes must
+       follow each way without turning back and end where they started.
    * - ``random_reads``
      - C7, E5
      - 10^4 reads at random between two adjacent counts across a code boundary of ``pvt_map``, through the
-       whole controller. The code must not change.
+       whole controller. The codes must not change.
+   * - ``rails_apart``
+     - rail comparator
+     - Die A's TX rails 60 mV above (VDD) and 20 mV below (VDDQ) its set's, so VDDQ/VDD is 0.302 and its rail
+       comparator reads 0. The detector's delay is scaled to give count 11. Die A must apply 6/6, the rail-low
+       codes of that count, CODE must read them with rail bit 0, and both links must carry their words with
+       none missing or wrong.
+   * - ``rail_cross``
+     - rail comparator
+     - Die A's detector scaled to count 9, and its VDDQ stepped 25 mV down across the comparator's threshold in
+       MISSION, then back. Each time the codes (8/8 and 7/7) must hold through 63 reads of the new rail bit and
+       change on the 64th through 15/15 for one cycle. No word may be missing or wrong, and nothing retrains.
    * - ``clock_offset_k_k+4``
      - E3
      - Link AB's clock path gets k eighths of a UI (62.5 ps each) and link BA k + 4, for k = 0 to 3, so
@@ -745,14 +827,14 @@ bench's CPU time.
 .. figure:: training_trace.png
 
    Case ``from_reset`` of an Icarus run of commit 20e67d8 (``/work/runs/logicvl/ic_bench1``, real-number model, typical):
-   RX states, ``seg_code``, die B's trims (positive for the pad-side bank) and ``rx_skew`` against time. The
+   RX states, the segment code, die B's trims (positive for the pad-side bank) and ``rx_skew`` against time. The
    Icarus trace is drawn because it records the reset values at 1 ps (``make training-trace``).
 
 Reset test
 ~~~~~~~~~~
 
 ``python3 -m bigslope.logic --reset`` runs ``rtl/tb/bsl_reset_tb.sv`` in Icarus on ``bsl_ctrl`` alone with its
-inputs quiet. It checks all 395 output bits for X or Z in reset before any clock edge, in reset with the die's
+inputs quiet. It checks all 399 output bits for X or Z in reset before any clock edge, in reset with the die's
 own clocks running, after release before the forwarded clock arrives, and with the forwarded clock running,
 and it reads every register. It prints ``unknown_outputs`` (bits unknown at any of these points) and
 ``outputs_checked``.

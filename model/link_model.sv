@@ -8,11 +8,13 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   input  logic             ser_rst_n,
   output logic             tx_clk,
   input  logic [7:0][7:0]  ser_d,
-  input  logic [3:0]       seg_code,
+  input  logic [3:0]       up_code,
+  input  logic [3:0]       down_code,
   input  logic             tx_en,
   input  logic             mux_en,
   input  logic             det_start,
   output logic [15:0]      det_therm,
+  output logic             det_rail_high,
   input  logic [15:0]      cal,
   input  logic [15:0][5:0] trim,
   input  logic [6:0]       rx_skew,
@@ -27,6 +29,8 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   real tx_temp_c     = rnm_params::temp_c(TX_CORNER);  // no TX figure moves with it; the detector does not see it
   real rx_temp_c     = rnm_params::temp_c(RX_CORNER);
   real rx_rail_mv    = 0.0;
+  real tx_vdd_offset_mv  = 0.0;    // TX die's rails from its set's; the detector does not see them
+  real tx_vddq_offset_mv = 0.0;
   real clk_offset_ps = 0.0;
   real offset_inject_mv [16] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real noise_mv      = rnm_params::NOISE_MV;
@@ -46,6 +50,21 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
     .clk(pll_clk), .start(det_start), .scale(det_scale), .therm(det_therm)
   );
 
+  // The sets hold VDDQ at a third of VDD, and the own step tables settle at VDDQ, so the set's rails come
+  // from the swing of its tables.
+  real tx_vddq_set_mv;
+  real tx_vdd_set_mv;
+
+  initial begin
+    tx_vddq_set_mv = rnm_params::swing_mv(TX_CORNER, rnm_params::table_code(TX_CORNER, 15));
+    tx_vdd_set_mv  = 3.0 * tx_vddq_set_mv;
+  end
+
+  rnm_railcmp railcmp (
+    .clk(det_start), .vdd_mv(tx_vdd_set_mv + tx_vdd_offset_mv), .vddq_mv(tx_vddq_set_mv + tx_vddq_offset_mv),
+    .high(det_rail_high)
+  );
+
   // Index 8 is the forwarded clock's driver, the data drivers' twin.
   for (genvar pin = 0; pin < 9; pin++) begin : drivers
     logic       din;
@@ -53,10 +72,13 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
     real        edge_time;
     logic       edge_rising;
     logic [3:0] edge_code;
+    logic [3:0] edge_up;
+    logic [3:0] edge_down;
     int         edges;
     real        source_mv;
     real        r_ohm;
-    real        edge_ps;
+    real        rise_ps;
+    real        fall_ps;
 
     if (pin < 8) begin : data
       assign din = dout[pin];
@@ -65,9 +87,10 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
     end
 
     rnm_driver #(.CORNER(TX_CORNER)) driver (
-      .din(din), .code(seg_code), .en(tx_en), .driven(driven),
-      .edge_time(edge_time), .edge_rising(edge_rising), .edge_code(edge_code), .edges(edges),
-      .source_mv(source_mv), .r_ohm(r_ohm), .edge_ps(edge_ps)
+      .din(din), .up(up_code), .down(down_code), .en(tx_en), .driven(driven),
+      .edge_time(edge_time), .edge_rising(edge_rising), .edge_code(edge_code), .edge_up(edge_up),
+      .edge_down(edge_down), .edges(edges), .source_mv(source_mv), .r_ohm(r_ohm), .rise_ps(rise_ps),
+      .fall_ps(fall_ps)
     );
   end
 
@@ -79,7 +102,8 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   real quiet_ps;
 
   rnm_clockpath #(.TX_CORNER(TX_CORNER), .RX_CORNER(RX_CORNER), .SEED(SEED * 1000 + 99)) clockpath (
-    .clock_din(clock_din), .driven(drivers[8].driven), .code(seg_code), .setting(rx_skew), .temp_c(rx_temp_c),
+    .clock_din(clock_din), .driven(drivers[8].driven), .up(up_code), .down(down_code), .setting(rx_skew),
+    .temp_c(rx_temp_c),
     .rail_mv(rx_rail_mv), .offset_ps(clk_offset_ps), .jitter_ps(jitter_ps), .rx_clk(rx_clk), .quiet_ps(quiet_ps)
   );
 
@@ -164,7 +188,7 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   end
 
   rnm_clock_pad #(.TX_CORNER(TX_CORNER)) clock_pad (
-    .clock_din(clock_din), .driven(drivers[8].driven), .code(seg_code)
+    .clock_din(clock_din), .driven(drivers[8].driven), .up(up_code), .down(down_code)
   );
 
   always @(edge_strobe[0]) edge_v_mv[0] = clock_pad.level_mv($realtime + PAD_AHEAD_PS);
@@ -192,8 +216,8 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
   logic watching = 1'b0;
 
   rnm_sample_watch #(.TX_CORNER(TX_CORNER), .RX_CORNER(RX_CORNER)) sampling (
-    .rx_clk(rx_clk), .quiet_ps(quiet_ps), .data_edge_ps(drivers[0].edge_time), .data_code(drivers[0].edge_code),
-    .data_edges(drivers[0].edges), .vref_mv(vref_mv), .enable(watching)
+    .rx_clk(rx_clk), .quiet_ps(quiet_ps), .data_edge_ps(drivers[0].edge_time), .data_up(drivers[0].edge_up),
+    .data_down(drivers[0].edge_down), .data_edges(drivers[0].edges), .vref_mv(vref_mv), .enable(watching)
   );
 
 endmodule

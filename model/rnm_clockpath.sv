@@ -6,7 +6,8 @@
 module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, parameter int SEED = 1) (
   input  logic       clock_din,    // the clock driver's input
   input  logic       driven,
-  input  logic [3:0] code,
+  input  logic [3:0] up,
+  input  logic [3:0] down,
   input  logic [6:0] setting,      // rx_skew
   input  real        temp_c,
   input  real        rail_mv,      // RX 1.2 V rail deviation
@@ -22,9 +23,9 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   int seed;
 
   // DELAY
-  // Pad delay of the clock line at the code in force, then clkrx at the setting, moved by the rail. The
-  // temperature scales the whole clkrx delay (path0_ps at setting 0), while delay0_ps is placed modulo a UI.
-  // The falling edge carries the even/odd spread.
+  // Pad delay of the clock line at the code in force, the up code's for a rise and the down code's for a fall,
+  // then clkrx at the setting, moved by the rail. The temperature scales the whole clkrx delay (path0_ps at
+  // setting 0), while delay0_ps is placed modulo a UI. The falling edge carries the even/odd spread.
   real        delay0_ps;
   real        path0_ps;
   real        temp_per_c;
@@ -33,8 +34,10 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   real        step_rail_ps;
   real        corner_temp_c;
   real        spread_ps;
-  real        pad_ps;
-  logic [3:0] pad_code = 4'd0;
+  real        rise_pad_ps;
+  real        fall_pad_ps;
+  logic [3:0] pad_up   = 4'd0;
+  logic [3:0] pad_down = 4'd0;
 
   initial begin
     delay0_ps     = rnm_params::clk_delay0_ps(RX_CORNER);
@@ -72,11 +75,15 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
     real jitter;
     @(clock_din);
     if (driven) begin
-      if (code != pad_code) begin
-        pad_code = code;
-        pad_ps   = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(code)));
+      if (up != pad_up) begin
+        pad_up      = up;
+        rise_pad_ps = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(up)));
       end
-      delay  = pad_ps + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
+      if (down != pad_down) begin
+        pad_down    = down;
+        fall_pad_ps = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(down)));
+      end
+      delay  = (clock_din ? rise_pad_ps : fall_pad_ps) + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
       jitter = 0.0;
       if (jitter_ps != 0.0) begin
         seed   = draws;

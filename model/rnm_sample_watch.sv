@@ -6,7 +6,8 @@ module rnm_sample_watch #(parameter int TX_CORNER = 0, parameter int RX_CORNER =
   input  logic       rx_clk,
   input  real        quiet_ps,       // latest rx_clk edge less its jitter draw
   input  real        data_edge_ps,   // din crossing of the latest transition of a data pin
-  input  logic [3:0] data_code,      // code in force at that transition
+  input  logic [3:0] data_up,        // codes in force at that transition
+  input  logic [3:0] data_down,
   input  int         data_edges,
   input  real        vref_mv,
   input  logic       enable
@@ -27,8 +28,8 @@ module rnm_sample_watch #(parameter int TX_CORNER = 0, parameter int RX_CORNER =
   endfunction
 
   // EYE CENTRE
-  // Midway between the far-end rise and fall crossings of vref, half a UI after them. Each is read from the
-  // own step tables of the code in force; a fall leaves the swing.
+  // Midway between the far-end rise and fall crossings of vref, half a UI after them. The rise is read from the
+  // own step tables of the up code in force and the fall from the down code's; a fall leaves the swing.
   function real table_crossing(input int code, input bit fall);
     real level;
     real previous;
@@ -45,19 +46,19 @@ module rnm_sample_watch #(parameter int TX_CORNER = 0, parameter int RX_CORNER =
     return -1.0;
   endfunction
 
-  logic [3:0] centre_code = 4'd0;
+  logic [3:0] centre_up = 4'd0;
+  logic [3:0] centre_down = 4'd0;
   real        centre_after_ps = 0.0;   // eye centre after a din crossing
 
   // A table that never reaches vref gives no centre, and the edge is not counted.
-  function real centre_ps(input logic [3:0] code);
-    int  table_code;
+  function real centre_ps(input logic [3:0] up, input logic [3:0] down);
     real rise;
     real fall;
-    if (code != centre_code) begin
-      centre_code     = code;
-      table_code      = rnm_params::table_code(TX_CORNER, int'(code));
-      rise            = table_crossing(table_code, 1'b0);
-      fall            = table_crossing(table_code, 1'b1);
+    if (up != centre_up || down != centre_down) begin
+      centre_up       = up;
+      centre_down     = down;
+      rise            = table_crossing(rnm_params::table_code(TX_CORNER, int'(up)), 1'b0);
+      fall            = table_crossing(rnm_params::table_code(TX_CORNER, int'(down)), 1'b1);
       centre_after_ps = (rise < 0.0 || fall < 0.0) ? -1.0 : (rise + fall) / 2 + UI_PS / 2;
     end
     return centre_after_ps;
@@ -83,8 +84,8 @@ module rnm_sample_watch #(parameter int TX_CORNER = 0, parameter int RX_CORNER =
   end
 
   always @(rx_clk)
-    if (enable === 1'b1 && data_edges > 0 && $realtime > 0 && centre_ps(data_code) >= 0.0) begin
-      offset_ui = wrap_ui(quiet_ps + decision_ps - data_edge_ps - centre_ps(data_code));
+    if (enable === 1'b1 && data_edges > 0 && $realtime > 0 && centre_ps(data_up, data_down) >= 0.0) begin
+      offset_ui = wrap_ui(quiet_ps + decision_ps - data_edge_ps - centre_ps(data_up, data_down));
       if (rx_clk) begin
         last_even_ui = offset_ui;
         if (offset_ui * offset_ui > worst_even_ui * worst_even_ui) worst_even_ui = offset_ui;

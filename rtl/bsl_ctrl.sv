@@ -14,7 +14,9 @@ module bsl_ctrl
   output logic [7:0][7:0]        ser_d,
   output logic                   det_start,
   input  logic [15:0]            det_therm,
-  output logic [3:0]             seg_code,
+  input  logic                   det_rail_high,
+  output logic [3:0]             up_code,
+  output logic [3:0]             down_code,
   output logic                   tx_en,
   output logic                   mux_en,
 
@@ -62,6 +64,7 @@ module bsl_ctrl
   // STATUS
   logic [2:0]  tx_state;
   logic [4:0]  det_count;
+  logic        det_rail;
   logic [2:0]  rx_state;
   logic [2:0]  fail_cause;
   logic        far_ready;
@@ -109,7 +112,9 @@ module bsl_ctrl
     .ser_d,
     .det_start,
     .det_therm,
-    .seg_code,
+    .det_rail_high,
+    .up_code,
+    .down_code,
     .tx_en,
     .mux_en,
     .tx_go       (tx_go || go_registered),
@@ -122,6 +127,7 @@ module bsl_ctrl
     .wake_frames,
     .tx_state,
     .det_count,
+    .det_rail,
     .unsure_words,
     .retrains
   );
@@ -203,8 +209,10 @@ module bsl_ctrl
     .retries,
     .far_stops,
     .tx_state,
-    .seg_code,
+    .up_code,
+    .down_code,
     .det_count,
+    .det_rail,
     .unsure_words,
     .retrains,
     .trim,

@@ -44,8 +44,10 @@ module bsl_regs
 
   // STATUS, TX_CLK
   input  logic [2:0]             tx_state,
-  input  logic [3:0]             seg_code,
+  input  logic [3:0]             up_code,
+  input  logic [3:0]             down_code,
   input  logic [4:0]             det_count,
+  input  logic                   det_rail,
   input  logic [15:0]            unsure_words,
   input  logic [7:0]             retrains,
 
@@ -158,16 +160,18 @@ module bsl_regs
 
   // FROM TX_CLK AND RX_WCLK
   logic [2:0]        tx_state_pclk;
-  logic [3:0]        seg_code_pclk;
+  logic [3:0]        up_code_pclk;
+  logic [3:0]        down_code_pclk;
   logic [4:0]        det_count_pclk;
+  logic              det_rail_pclk;
   logic [15:0][5:0]  trim_pclk;
   logic [6:0]        rx_skew_pclk;
   logic [15:0]       unsure_words_pclk;
   logic [7:0]        retrains_pclk;
 
-  bsl_sync #(.WIDTH(12), .RESET({3'd0, 4'd15, 5'd0})) tx_status_sync (
-    .clk(pclk), .rst_n(preset_n), .d({tx_state, seg_code, det_count}),
-    .q({tx_state_pclk, seg_code_pclk, det_count_pclk})
+  bsl_sync #(.WIDTH(17), .RESET({3'd0, 4'd15, 4'd15, 5'd0, 1'b0})) tx_status_sync (
+    .clk(pclk), .rst_n(preset_n), .d({tx_state, up_code, down_code, det_count, det_rail}),
+    .q({tx_state_pclk, up_code_pclk, down_code_pclk, det_count_pclk, det_rail_pclk})
   );
 
   bsl_sync #(.WIDTH(24)) tx_loss_sync (
@@ -221,7 +225,7 @@ module bsl_regs
         ADDR_CONTROL:       prdata = {16'd0, wake_frames_pclk, 4'd0, prbs_mission, tx_sleep, tx_go, auto_go};
         ADDR_STATUS:        prdata = {8'd0, retries, 1'b0, far_ready, link_fail, rx_ready, 1'b0, tx_state_pclk,
                                       1'b0, fail_cause, 1'b0, rx_state};
-        ADDR_CODE:          prdata = {19'd0, det_count_pclk, 4'd0, seg_code_pclk};
+        ADDR_CODE:          prdata = {18'd0, det_rail_pclk, det_count_pclk, down_code_pclk, up_code_pclk};
         ADDR_SKEW:          prdata = {25'd0, rx_skew_pclk};
         ADDR_TRIM0:         prdata = trim_word(trim_pclk, 0);
         8'h14:              prdata = trim_word(trim_pclk, 4);

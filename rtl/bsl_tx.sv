@@ -11,7 +11,9 @@ module bsl_tx
   output logic [7:0][7:0]  ser_d,
   output logic             det_start,
   input  logic [15:0]      det_therm,
-  output logic [3:0]       seg_code,
+  input  logic             det_rail_high,
+  output logic [3:0]       up_code,
+  output logic [3:0]       down_code,
   output logic             tx_en,
   output logic             mux_en,
   input  logic             tx_go,
@@ -24,6 +26,7 @@ module bsl_tx
   input  logic [7:0]       wake_frames,
   output logic [2:0]       tx_state,
   output logic [4:0]       det_count,
+  output logic             det_rail,     // rail bit of the last read
   output logic [15:0]      unsure_words, // accepted words whose delivery is not assured, saturating
   output logic [7:0]       retrains      // MISSION left for TRAIN through the stop words, saturating
 );
@@ -113,8 +116,11 @@ module bsl_tx
     .capture    (det_start),
     .direct     (direct),
     .therm      (det_therm),
-    .seg        (seg_code),
-    .last_count (det_count)
+    .rail_high  (det_rail_high),
+    .up         (up_code),
+    .down       (down_code),
+    .last_count (det_count),
+    .last_rail  (det_rail)
   );
 
   assign tx_state = state;

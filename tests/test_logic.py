@@ -303,7 +303,8 @@ def test_failed_recovery_case_keeps_its_own_reason():
 FAKE_CTRL = """module bsl_ctrl (
   input logic rst_n, input logic tx_clk, output logic tx_wclk, input logic tx_enable,
   input logic [7:0][15:0] tx_data, output logic tx_ready, input logic tx_go, output logic [7:0][7:0] ser_d,
-  output logic det_start, input logic [15:0] det_therm, output logic [3:0] seg_code, output logic tx_en,
+  output logic det_start, input logic [15:0] det_therm, input logic det_rail_high, output logic [3:0] up_code,
+  output logic [3:0] down_code, output logic tx_en,
   output logic mux_en, input logic rx_clk, input logic [7:0][1:0] rx_q, input logic [1:0] rx_edge_q,
   output logic rx_wclk, output logic [7:0][15:0] rx_data, output logic rx_valid, output logic [15:0] cal,
   output logic [15:0][5:0] trim, output logic [1:0][5:0] edge_trim, output logic [6:0] rx_skew,
@@ -315,7 +316,8 @@ FAKE_CTRL = """module bsl_ctrl (
           rx_skew_lines, rx_ready, link_fail, pready, pslverr} = '0;
   assign rx_skew = 7'd9;
   assign tx_ready = 1'bz;
-  assign seg_code = {2'bxx, 2'b00};
+  assign up_code = {2'bxx, 2'b00};
+  assign down_code = {1'b0, 1'bz, 2'b00};
   assign prdata = psel ? 32'h0000_00x0 : 32'd0;
 endmodule
 """
@@ -327,7 +329,7 @@ def test_reset_test_counts_unknown_bits(tmp_path, monkeypatch):
     (rtl / "bsl_ctrl.sv").write_text(FAKE_CTRL)
     monkeypatch.setattr(logic, "RTL", rtl)
     unknown, checked, moves = logic.run_reset(tmp_path / "run")
-    assert (unknown, checked, moves) == (7, 395, 0)   # tx_ready, two seg_code bits, four prdata bits on reads
+    assert (unknown, checked, moves) == (8, 399, 0)   # tx_ready, two up_code bits, one down_code bit, four prdata bits
 
 
 def fake_skew(tmp_path, monkeypatch, skew):
@@ -339,7 +341,7 @@ def fake_skew(tmp_path, monkeypatch, skew):
 
 def test_reset_test_counts_skew_moves_in_a_lane_reset(tmp_path, monkeypatch):
     fake_skew(tmp_path, monkeypatch, "rst_n ? 7'd9 : 7'd0")
-    assert logic.run_reset(tmp_path / "run") == (7, 395, 2)   # down as rst_n falls, up as it rises
+    assert logic.run_reset(tmp_path / "run") == (8, 399, 2)   # down as rst_n falls, up as it rises
 
 
 def test_lane_reset_at_setting_zero_fails(tmp_path, monkeypatch):
@@ -371,11 +373,13 @@ def test_reset_result_must_be_read(tmp_path, monkeypatch):
 TRACE = """time_ns,die,signal,value,extra
 0.000,A,rx_state,0
 0.000,B,rx_state,0
-0.000,A,seg_code,15
+0.000,A,up_code,15
+0.000,A,down_code,15
 0.000,B,rx_skew,0
 500.000,A,rx_state,1
 600.000,B,rx_state,1
-500.000,A,seg_code,7
+500.000,A,up_code,5
+500.000,A,down_code,6
 900.000,B,rx_skew,1
 1000.000,B,scan_errors,0,12
 """
@@ -387,11 +391,14 @@ def test_trace_is_read(tmp_path):
     series = read_trace(path)
     assert series[("A", "rx_state")] == [(0.0, 0), (0.5, 1)]
     assert series[("B", "rx_skew")][-1] == (0.9, 1)
+    assert series[("A", "up_code")][-1] == (0.5, 5) and series[("A", "down_code")][-1] == (0.5, 6)
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "no trace header"),
-    (TRACE.replace("500.000,A,seg_code,7", "500.000,A,seg_code,seven"), "can't be read"),
+    (TRACE.replace("500.000,A,up_code,5", "500.000,A,up_code,five"), "can't be read"),
+    (TRACE.replace("500.000,A,down_code,6\n", ""), "too few steps"),
+    (TRACE.replace("up_code", "seg_code"), "can't be read"),
     (TRACE.replace("900.000,B,rx_skew,1\n", ""), "too few steps"),
     (TRACE.replace("A,rx_state,1", "C,rx_state,1"), "can't be read"),
 ])

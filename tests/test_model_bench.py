@@ -11,8 +11,8 @@ LANES_CLEAN = """lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
 lanes die=B ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
 """
 
-REGISTERS = """registers die=A status=00005205 code=00000a07 skew=00000019 trim=21000101,03010000,00000103,01010022 track=00001919 edge_trim=2,-1
-registers die=B status=00005305 code=00000c09 skew=00000035 trim=01000021,01010201,01002200,01020101 track=00003511 edge_trim=-4,7
+REGISTERS = """registers die=A status=00005205 code=00000d65 skew=00000019 trim=21000101,03010000,00000103,01010022 track=00001919 edge_trim=2,-1
+registers die=B status=00005305 code=00002889 skew=00000035 trim=01000021,01010201,01002200,01020101 track=00003511 edge_trim=-4,7
 """
 
 TRAINING = ("scan die=B setting=52 errors=0\nscan die=B setting=53 errors=0\n"
@@ -30,8 +30,18 @@ def test_training_figures_are_read():
     assert readout.result.passed
     assert model.train_failures(readout) == 0
     status, code, skew, words = readout.registers["B"]
-    assert (code & 0xF, (code >> 8) & 0x1F, skew) == (9, 12, 0x35)
+    assert model.code_fields(code) == {"up_code": 9, "down_code": 8, "stages": 8, "rail_high": 1}
+    assert skew == 0x35
+    assert model.code_fields(0x0000_0d56) == {"up_code": 6, "down_code": 5, "stages": 13, "rail_high": 0}
     assert readout.result.chosen["B"] == (53, 41, 65, False)
+
+
+@pytest.mark.parametrize("code", [0x0000_0a07, 0x0000_0a70, 0x0000_4a77, 0x0000_1177])
+def test_code_register_without_a_code_pair_fails(code):
+    with pytest.raises(ModelError, match="CODE reads"):
+        model.code_fields(code)
+    with pytest.raises(ModelError, match="CODE reads"):
+        parse_output("from_reset", TRAINING.replace("code=00002889", f"code={code:08x}"), 0)
 
 
 def test_trim_fields_keep_their_slicer_and_sign():
@@ -80,6 +90,9 @@ def test_training_gives_the_clock_sampler_trims(tmp_path, monkeypatch):
     # die B's clock samplers: even -4 (reference-side 4), odd +7 (pad-side 7)
     assert (codes["edge_trim_even"], codes["edge_trim_odd"]) == (-4, 7)
     assert (codes["trim_even"], codes["trim_odd"], codes["rx_skew"]) == (1, 0, 53)
+    # die A's CODE 00000d65: count 13, rail bit 0, 5/6
+    assert (codes["up_code"], codes["down_code"], codes["stages"], codes["rail_high"]) == (5, 6, 13, False)
+    assert "segment_code" not in codes
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -197,7 +210,9 @@ def test_report_prints_each_figure():
     assert figures["long_bits"] == "1048576" and figures["long_errors"] == "0"
     assert figures["noise_mv"] == "3" and figures["jitter_ps"] == "1.5"
     assert float(figures["error_rate_estimate"]) == pytest.approx(2.857e-6, rel=1e-3)
-    assert figures["segment_code_b"] == "9" and figures["rx_skew_b"] == "53"
+    assert figures["up_code_b"] == "9" and figures["down_code_b"] == "8" and figures["rx_skew_b"] == "53"
+    assert figures["det_count_b"] == "8" and figures["rail_high_b"] == "1"
+    assert figures["up_code_a"] == "5" and figures["down_code_a"] == "6" and figures["rail_high_a"] == "0"
     assert figures["range_low_b"] == "41" and figures["range_high_b"] == "65"
     assert figures["case_failures"] == "1"
     assert figures["decision_delay_ps"] == "3"

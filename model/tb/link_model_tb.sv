@@ -23,11 +23,13 @@ module link_model_tb;
   logic             ser_rst_n = 1'b0;
   logic             tx_clk;
   logic [7:0][7:0]  ser_d = '0;
-  logic [3:0]       seg_code = 4'd15;
+  logic [3:0]       up_code = 4'd15;
+  logic [3:0]       down_code = 4'd15;
   logic             tx_en = 1'b0;
   logic             mux_en = 1'b0;
   logic             det_start = 1'b0;
   logic [15:0]      det_therm;
+  logic             det_rail_high;
   logic [15:0]      cal = '0;
   logic [15:0][5:0] trim = '0;
   logic [6:0]       rx_skew = '0;
@@ -96,6 +98,17 @@ module link_model_tb;
     repeat (2) @(posedge tx_clk);
   endtask
 
+  // RAIL COMPARATOR
+  task automatic rail_read(input real vdd_offset, input real vddq_offset, output logic high);
+    dut.tx_vdd_offset_mv  = vdd_offset;
+    dut.tx_vddq_offset_mv = vddq_offset;
+    @(posedge tx_clk) det_start <= 1'b1;
+    repeat (2) @(posedge tx_clk);
+    high = det_rail_high;
+    @(posedge tx_clk) det_start <= 1'b0;
+    repeat (2) @(posedge tx_clk);
+  endtask
+
   // RX CLOCK
   task automatic rising_edge_at(input logic [6:0] setting, output real when);
     rx_skew = setting;
@@ -124,6 +137,8 @@ module link_model_tb;
     real  first_edge, later_edge;
     real  worst, error;
     int   seed;
+    logic high;
+    real  vddq_mv;
 
     dut.noise_mv  = 0.0;
     dut.jitter_ps = 0.0;
@@ -146,15 +161,34 @@ module link_model_tb;
     check("detector count at det_scale 1.2", count,
           $floor(500.0 / (1.2 * 500.0 / (rnm_params::det_stages(CORNER) + 0.5))), 0.0);
 
+    // RAIL COMPARATOR
+    // The set's VDDQ is a third of its VDD, so VDDQ trips 0.0475 of itself below its own level.
+    vddq_mv = rnm_params::swing_mv(CORNER, rnm_params::table_code(CORNER, 15));
+    check("set VDDQ (mV)", vddq_mv, 400.0, 1.0);
+    rail_read(0.0, 0.0, high);
+    check("rail_high at the set's rails", high, 1.0, 0.0);
+    rail_read(60.0, -20.0, high);
+    check("rail_high with VDD +60 mV and VDDQ -20 mV", high, 0.0, 0.0);
+    rail_read(0.0, -0.0475 * vddq_mv + 0.5, high);
+    check("rail_high 0.5 mV above the threshold", high, 1.0, 0.0);
+    rail_read(0.0, -0.0475 * vddq_mv - 0.5, high);
+    check("rail_high 0.5 mV below the threshold", high, 0.0, 0.0);
+    rail_read(-60.0, -0.0475 * vddq_mv - 0.5, high);
+    check("rail_high with VDD 60 mV low and VDDQ below its own threshold", high, 1.0, 0.0);
+    rail_read(0.0, 0.0, high);
+
     // SINGLE STEP
-    // One pin rises once, all others stay low, so its far end is the own rising table.
-    code = rnm_params::table_code(CORNER, 15);
+    // One pin rises once, all others stay low, so its far end is the own rising table of the up code.
+    up_code   = 4'd11;
+    down_code = 4'd6;
+    code = rnm_params::table_code(CORNER, 11);
     tx_en  = 1'b1;
     mux_en = 1'b1;
     repeat (4) @(posedge tx_clk);
     @(posedge tx_clk) ser_d[PIN] <= 8'hFF;
     wait (dut.drivers[PIN].edges == 1);
     launch = dut.drivers[PIN].edge_time;
+    check("code of a rising transition", dut.drivers[PIN].edge_code, 11.0, 0.0);
     #4500;
     for (int index = 0; index < 120; index += 20) begin
       level = dut.channel.far_mv(PIN, launch + index * rnm_params::TABLE_GRID_PS);
@@ -166,6 +200,15 @@ module link_model_tb;
     for (real age = 0.0; age < 4000.0; age += 0.05)
       if (half_time < 0.0 && dut.channel.far_mv(PIN, launch + age) >= swing / 2) half_time = age;
     check("far-end 50 percent time (ps)", half_time, table_crossing(code, swing / 2), 0.1);
+    @(posedge tx_clk) ser_d[PIN] <= 8'h00;
+    wait (dut.drivers[PIN].edges == 2);
+    check("code of a falling transition", dut.drivers[PIN].edge_code, 6.0, 0.0);
+    check("resistance low, the down code's (ohm)", dut.drivers[PIN].r_ohm,
+          rnm_params::ron_ohm(CORNER, rnm_params::table_code(CORNER, 6)), 1e-6);
+    check("fall time, the down code's (ps)", dut.drivers[PIN].fall_ps,
+          rnm_params::edge_ps(CORNER, rnm_params::table_code(CORNER, 6)), 1e-6);
+    check("rise time, the up code's (ps)", dut.drivers[PIN].rise_ps,
+          rnm_params::edge_ps(CORNER, rnm_params::table_code(CORNER, 11)), 1e-6);
 
     // RING STORE AGAINST STEP BY STEP
     // Random words on every pin with a code change half way, so that rings break and mend.
@@ -174,7 +217,10 @@ module link_model_tb;
     for (int word = 0; word < 40; word++) begin
       @(posedge tx_clk);
       ser_d <= {$urandom(seed), $urandom(seed)};
-      if (word == 20) seg_code <= 4'd9;
+      if (word == 20) begin
+        up_code   <= 4'd9;
+        down_code <= 4'd8;
+      end
       repeat (8) begin
         #247.3;
         for (int pin = 0; pin < 8; pin++) begin
@@ -185,7 +231,8 @@ module link_model_tb;
       end
     end
     check("ring store against step by step, random words and a code change (mV)", worst, 0.0, 1.0e-6);
-    seg_code = 4'd15;
+    up_code   = 4'd15;
+    down_code = 4'd15;
 
     // RX CLOCK DELAY PER SETTING
     rising_edge_at(7'd0, first_edge);

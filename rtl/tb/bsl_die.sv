@@ -13,11 +13,13 @@ module bsl_die
   // TX SIDE OF THE MODEL
   input  logic                tx_clk,
   output logic [7:0][7:0]     ser_d,
-  output logic [3:0]          seg_code,
+  output logic [3:0]          up_code,
+  output logic [3:0]          down_code,
   output logic                tx_en,
   output logic                mux_en,
   output logic                det_start,
   input  logic [15:0]         det_therm,
+  input  logic                det_rail_high,
 
   // RX SIDE OF THE MODEL
   input  logic                rx_clk,
@@ -55,7 +57,7 @@ module bsl_die
 
   bsl_ctrl ctrl (
     .rst_n, .tx_clk, .tx_wclk, .tx_enable, .tx_data, .tx_ready, .tx_go(core_go), .ser_d, .det_start,
-    .det_therm, .seg_code, .tx_en, .mux_en, .rx_clk, .rx_q, .rx_edge_q, .rx_wclk, .rx_data, .rx_valid, .cal,
+    .det_therm, .det_rail_high, .up_code, .down_code, .tx_en, .mux_en, .rx_clk, .rx_q, .rx_edge_q, .rx_wclk, .rx_data, .rx_valid, .cal,
     .trim, .edge_trim, .rx_skew, .rx_skew_lines, .rx_ready, .link_fail, .pclk, .preset_n, .paddr, .psel,
     .penable, .pwrite, .pwdata, .prdata, .pready, .pslverr
   );
@@ -81,25 +83,32 @@ module bsl_die
                                       message);
   endfunction
 
-  // SEGMENT CODE
-  // Every change only adds units or only removes them, which is make-before-break, and the code is never 0.
-  logic [3:0] code_last = 4'd15;
+  // DRIVER CODES
+  // Every change of either half only adds units or only removes them, which is make-before-break, and neither
+  // half is ever 0.
+  logic [3:0] up_last = 4'd15;
+  logic [3:0] down_last = 4'd15;
   int         code_changes = 0;
 
-  always @(negedge tx_clk) begin
-    if (rst_n === 1'b1) begin
-      if ((^seg_code) === 1'bx) failed("seg_code unknown");
-      else begin
-        if (seg_code == 4'd0) failed("seg_code is 0");
-        if (seg_code != code_last) begin
-          code_changes++;
-          if ((seg_code & ~code_last) != 4'd0 && (code_last & ~seg_code) != 4'd0)
-            failed($sformatf("seg_code %0d to %0d in one tx_clk cycle", code_last, seg_code));
-        end
-        code_last = seg_code;
-      end
+  function automatic void check_half(input string half, input logic [3:0] code, inout logic [3:0] last);
+    if ((^code) === 1'bx) begin
+      failed($sformatf("%s unknown", half));
+      return;
     end
-  end
+    if (code == 4'd0) failed($sformatf("%s is 0", half));
+    if (code != last) begin
+      code_changes++;
+      if ((code & ~last) != 4'd0 && (last & ~code) != 4'd0)
+        failed($sformatf("%s %0d to %0d in one tx_clk cycle", half, last, code));
+    end
+    last = code;
+  endfunction
+
+  always @(negedge tx_clk)
+    if (rst_n === 1'b1) begin
+      check_half("up_code", up_code, up_last);
+      check_half("down_code", down_code, down_last);
+    end
 
   // SKEW STEPS
   // rx_skew moves one setting at a time and at most once every SKEW_MOVE_WORDS words, also across a lane
@@ -405,8 +414,10 @@ module bsl_die
     $display("state die=%s tx_state=%0d at %0.2f us", name, ctrl.tx_state, $realtime / 1.0e6);
     if (trace != 0) $fdisplay(trace, "%0.3f,%s,tx_state,%0d", $realtime / 1.0e3, name, ctrl.tx_state);
   end
-  always @(seg_code) if (trace != 0)
-    $fdisplay(trace, "%0.3f,%s,seg_code,%0d", $realtime / 1.0e3, name, seg_code);
+  always @(up_code) if (trace != 0)
+    $fdisplay(trace, "%0.3f,%s,up_code,%0d", $realtime / 1.0e3, name, up_code);
+  always @(down_code) if (trace != 0)
+    $fdisplay(trace, "%0.3f,%s,down_code,%0d", $realtime / 1.0e3, name, down_code);
   always @(rx_skew) if (trace != 0)
     $fdisplay(trace, "%0.3f,%s,rx_skew,%0d", $realtime / 1.0e3, name, rx_skew);
   always @(trim) if (trace != 0)

@@ -252,14 +252,14 @@ task automatic case_one_asleep();
 endtask
 
 // DETECTOR SWEPT IN MISSION
-// The detector's stage delay is stepped up and back down. The code must follow each way without turning
-// back, and end where it started. Only a code held for two tx_clk cycles counts, because a change passes
+// The detector's stage delay is stepped up and back down. Each half of the code must follow each way without
+// turning back, and end where it started. Only codes held for two tx_clk cycles count, because a change passes
 // through the OR of the old and new codes for one cycle.
 task automatic case_detector_sweep();
-  logic [3:0] start_code;
-  logic [3:0] last;
-  logic [3:0] sample;
-  logic [3:0] sample_before;
+  logic [7:0] start_code;
+  logic [7:0] last;
+  logic [7:0] sample;
+  logic [7:0] sample_before;
   int         moves_up;
   int         moves_down;
   int         reversals;
@@ -268,9 +268,9 @@ task automatic case_detector_sweep();
   bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS / 2);
-  start_code = a_seg_code;
-  last = a_seg_code;
-  sample = a_seg_code;
+  start_code = {a_up_code, a_down_code};
+  last = start_code;
+  sample = start_code;
   moves_up = 0;
   moves_down = 0;
   reversals = 0;
@@ -279,28 +279,30 @@ task automatic case_detector_sweep();
     repeat (150) begin
       @(negedge a_tx_clk);
       sample_before = sample;
-      sample = a_seg_code;
+      sample = {a_up_code, a_down_code};
       if (sample == sample_before && sample != last) begin
         if (step <= 12) begin
-          if (a_seg_code < last) reversals++;
+          if (sample[7:4] < last[7:4] || sample[3:0] < last[3:0]) reversals++;
           moves_up++;
         end else begin
-          if (a_seg_code > last) reversals++;
+          if (sample[7:4] > last[7:4] || sample[3:0] > last[3:0]) reversals++;
           moves_down++;
         end
-        $display("sweep det_scale=%0.2f det_count=%0d seg_code=%0d", ab.det_scale, die_a.ctrl.det_count,
-                 sample);
+        $display("sweep det_scale=%0.2f det_count=%0d codes=%0d/%0d", ab.det_scale, die_a.ctrl.det_count,
+                 sample[7:4], sample[3:0]);
         last = sample;
       end
     end
   end
   repeat (200) @(negedge a_tx_clk);
-  if (reversals != 0) failed($sformatf("the code turned back %0d times", reversals));
-  if (moves_up == 0 || moves_down == 0) failed("the code did not follow the detector");
-  if (a_seg_code != start_code) failed($sformatf("code %0d at the end, %0d at the start", a_seg_code, start_code));
+  if (reversals != 0) failed($sformatf("the codes turned back %0d times", reversals));
+  if (moves_up == 0 || moves_down == 0) failed("the codes did not follow the detector");
+  if ({a_up_code, a_down_code} != start_code)
+    failed($sformatf("codes %0d/%0d at the end, %0d/%0d at the start", a_up_code, a_down_code, start_code[7:4],
+                     start_code[3:0]));
   wait_words(WORDS / 2);
-  finish_case(1'b1, $sformatf("code %0d, %0d moves up and %0d down with no turn back, back to %0d",
-                              start_code, moves_up, moves_down, a_seg_code));
+  finish_case(1'b1, $sformatf("codes %0d/%0d, %0d moves up and %0d down with no turn back, back to %0d/%0d",
+                              start_code[7:4], start_code[3:0], moves_up, moves_down, a_up_code, a_down_code));
 endtask
 
 // RANDOM READS BETWEEN TWO COUNTS
@@ -319,7 +321,8 @@ task automatic case_random_reads();
   int         seed;
   int         coin;
   int         b_target;
-  logic [3:0] held;
+  logic [7:0] held;
+  logic       rail;
   limit_us = 220.0;
   // SCAN scan_words 4, CONTROL wake_frames 2
   bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
@@ -334,15 +337,17 @@ task automatic case_random_reads();
     counts[k] = int'(die_a.ctrl.det_count);
   end
 
-  // The first boundary of the code at or above the nominal delay (k = 10), else the nearest below it
+  // The first boundary of the codes at or above the nominal delay (k = 10), else the nearest below it, at the
+  // rail bit that the comparator reads
+  rail = die_a.ctrl.det_rail;
   low = -1;
   for (int k = 10; k <= 40 && low < 0; k++)
     if (counts[k] + 1 == counts[k - 1] &&
-        die_a.ctrl.tx.map.units(5'(counts[k])) != die_a.ctrl.tx.map.units(5'(counts[k - 1])))
+        die_a.ctrl.tx.map.codes(5'(counts[k]), rail) != die_a.ctrl.tx.map.codes(5'(counts[k - 1]), rail))
       low = k;
   for (int k = 9; k >= 1 && low < 0; k--)
     if (counts[k] + 1 == counts[k - 1] &&
-        die_a.ctrl.tx.map.units(5'(counts[k])) != die_a.ctrl.tx.map.units(5'(counts[k - 1])))
+        die_a.ctrl.tx.map.codes(5'(counts[k]), rail) != die_a.ctrl.tx.map.codes(5'(counts[k - 1]), rail))
       low = k;
   if (low < 0) begin
     failed("no code boundary found between adjacent counts");
@@ -361,7 +366,7 @@ task automatic case_random_reads();
   pll_b_on = 1'b0;
   ab.det_scale = scale_high;
   repeat (600) @(negedge a_tx_clk);
-  held = a_seg_code;
+  held = {a_up_code, a_down_code};
   seen_low = 0;
   seen_high = 0;
   changes = 0;
@@ -374,20 +379,150 @@ task automatic case_random_reads();
     @(negedge die_a.tx_wclk);
     if (die_a.ctrl.det_count == 5'(counts[low])) seen_low++;
     else if (die_a.ctrl.det_count == 5'(counts[high])) seen_high++;
-    if (a_seg_code != held) begin
+    if ({a_up_code, a_down_code} != held) begin
       changes++;
-      held = a_seg_code;
+      held = {a_up_code, a_down_code};
     end
   end
-  if (changes != 0) failed($sformatf("the code changed %0d times in 10^4 reads", changes));
+  if (changes != 0) failed($sformatf("the codes changed %0d times in 10^4 reads", changes));
   if (seen_low < 3000 || seen_high < 3000)
     failed($sformatf("reads gave count %0d %0d times and count %0d %0d times", counts[low], seen_low,
                      counts[high], seen_high));
   ab.det_scale = 1.0;
   b_target = die_b.core.checked + WORDS / 2;
   while (die_b.core.checked < b_target) @(posedge pclk_b);
-  finish_case(1'b1, $sformatf("10^4 reads: count %0d %0d times, count %0d %0d times, code %0d held",
-                              counts[low], seen_low, counts[high], seen_high, held));
+  finish_case(1'b1, $sformatf("10^4 reads: count %0d %0d times, count %0d %0d times, codes %0d/%0d held",
+                              counts[low], seen_low, counts[high], seen_high, held[7:4], held[3:0]));
+endtask
+
+// MISSION WITHOUT A LOSS
+// No word missing on either die, no RX out of READY and no TX out of MISSION since the mark, and no retrain.
+function automatic void check_undisturbed(input string what);
+  if (die_a.core.skipped != 0 || die_b.core.skipped != 0)
+    failed($sformatf("%0d (A) and %0d (B) words missing %s", die_a.core.skipped, die_b.core.skipped, what));
+  if (die_a.ready_left_after != 0 || die_b.ready_left_after != 0) failed($sformatf("an RX left READY %s", what));
+  if (die_a.mission_left_after != 0 || die_b.mission_left_after != 0) failed($sformatf("a TX left MISSION %s", what));
+  if (die_a.retrains != 0 || die_b.retrains != 0 || die_a.unsure_words != 0 || die_b.unsure_words != 0)
+    failed($sformatf("retrains %0d and %0d, unsure_words %0d and %0d %s", die_a.retrains, die_b.retrains,
+                     die_a.unsure_words, die_b.unsure_words, what));
+  if (!link_up()) failed($sformatf("the link is down %s", what));
+endfunction
+
+// TX RAILS APART
+// Die A's TX has VDD 60 mV above its set and VDDQ 20 mV below, so its rail comparator reads low. The detector's
+// delay is scaled to give count 11, where the rail bit decides the codes (7/7 high, 6/6 low). Die A must apply
+// the rail-low codes from its first read on, CODE must read them with rail bit 0, and both links must carry
+// their words.
+localparam real APART_VDD_MV  = 60.0;
+localparam real APART_VDDQ_MV = -20.0;
+localparam real APART_SCALE   = 0.91;
+
+task automatic case_rails_apart();
+  logic [31:0] value;
+  real         ratio;
+  limit_us = 80.0;
+  ab.tx_vdd_offset_mv  = APART_VDD_MV;
+  ab.tx_vddq_offset_mv = APART_VDDQ_MV;
+  ab.det_scale         = APART_SCALE;
+  ratio = (ab.tx_vddq_set_mv + APART_VDDQ_MV) / (ab.tx_vdd_set_mv + APART_VDD_MV);
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  wait_up();
+  die_a.mark();
+  die_b.mark();
+  wait_words(WORDS);
+  if (die_a.ctrl.det_count != 5'd11) failed($sformatf("die A counts %0d stages, not 11", die_a.ctrl.det_count));
+  if (a_det_rail_high !== 1'b0 || die_a.ctrl.det_rail !== 1'b0) failed("die A's rail comparator reads high");
+  if (a_up_code != 4'd6 || a_down_code != 4'd6)
+    failed($sformatf("die A applies %0d/%0d, not the rail-low 6/6 of count 11", a_up_code, a_down_code));
+  die_a.apb.read(CODE, value);
+  if (value[13] != 1'b0 || value[12:8] != 5'd11 || value[7:0] != 8'h66)
+    failed($sformatf("die A CODE reads %h, not rail 0, count 11, codes 6/6", value));
+  check_registers_a();
+  read_recovery_both();
+  check_undisturbed("with die A's rails apart");
+  finish_case(1'b1, $sformatf("die A TX VDD %0.0f mV, VDDQ %0.0f mV from its set (VDDQ/VDD %0.3f): count %0d, rail bit %0d, codes %0d/%0d; %0d (A) and %0d (B) words checked, none missing",
+                              APART_VDD_MV, APART_VDDQ_MV, ratio, die_a.ctrl.det_count, die_a.ctrl.det_rail,
+                              a_up_code, a_down_code, die_a.core.checked, die_b.core.checked));
+endtask
+
+// VDDQ ACROSS THE THRESHOLD IN MISSION
+// Die A's detector is scaled to give count 9, where the rail bit moves both halves (8/8 high, 7/7 low). Its
+// VDDQ steps 25 mV down, below 0.3175 of VDD, and later back. Each time the codes must hold through 63 reads
+// of the new rail bit and change on the 64th, through the OR of the old and new codes for one tx_clk cycle.
+// No word may be lost or wrong and no TX may retrain.
+localparam real CROSS_SCALE   = 1.1;
+localparam real CROSS_VDDQ_MV = -25.0;
+localparam int  HOLD_READS    = 64;
+
+// The step lands while det_start is low, so every read after it sees the new level. Reads are counted on
+// the negedge after det_start rises, and the codes of a read show on the negedge after its capture.
+task automatic rail_cross_step(input real vddq_offset, input logic [7:0] from, input logic [7:0] to,
+                               output string note);
+  int         reads;
+  int         changes;
+  int         first_at;
+  logic       start_before;
+  logic [7:0] now;
+  logic [7:0] last;
+  logic [7:0] passed;
+  while (a_det_start !== 1'b0) @(negedge a_tx_clk);
+  ab.tx_vddq_offset_mv = vddq_offset;
+  reads = 0;
+  changes = 0;
+  first_at = -1;
+  start_before = 1'b0;
+  last = {a_up_code, a_down_code};
+  passed = last;
+  if (last != from) failed($sformatf("die A at %0d/%0d before the step, not %0d/%0d", last[7:4], last[3:0],
+                                     from[7:4], from[3:0]));
+  while (reads < HOLD_READS + 8) begin
+    @(negedge a_tx_clk);
+    if (a_det_start === 1'b1 && start_before !== 1'b1) reads++;
+    start_before = a_det_start;
+    now = {a_up_code, a_down_code};
+    if (now != last) begin
+      changes++;
+      if (changes == 1) begin
+        first_at = reads;
+        passed = now;
+      end
+      last = now;
+    end
+  end
+  if (first_at != HOLD_READS)
+    failed($sformatf("die A's codes first moved after %0d reads of the new rail bit, not %0d", first_at, HOLD_READS));
+  if (changes != 2 || passed != (from | to) || last != to)
+    failed($sformatf("die A's codes moved %0d times, through %0d/%0d to %0d/%0d, not once through %0d/%0d to %0d/%0d",
+                     changes, passed[7:4], passed[3:0], last[7:4], last[3:0], (from[7:4] | to[7:4]),
+                     (from[3:0] | to[3:0]), to[7:4], to[3:0]));
+  note = $sformatf("%0d/%0d to %0d/%0d through %0d/%0d on read %0d", from[7:4], from[3:0], last[7:4], last[3:0],
+                   passed[7:4], passed[3:0], first_at);
+endtask
+
+task automatic case_rail_cross();
+  string down_note;
+  string up_note;
+  limit_us = 80.0;
+  ab.det_scale = CROSS_SCALE;
+  // SCAN scan_words 4, CONTROL wake_frames 2
+  bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
+  wait_up();
+  wait_words(WORDS / 2);
+  if (die_a.ctrl.det_count != 5'd9) failed($sformatf("die A counts %0d stages, not 9", die_a.ctrl.det_count));
+  die_a.mark();
+  die_b.mark();
+  rail_cross_step(CROSS_VDDQ_MV, {4'd8, 4'd8}, {4'd7, 4'd7}, down_note);
+  if (die_a.ctrl.det_rail !== 1'b0) failed("die A's rail bit reads high with VDDQ stepped down");
+  wait_words(WORDS / 2);
+  rail_cross_step(0.0, {4'd7, 4'd7}, {4'd8, 4'd8}, up_note);
+  if (die_a.ctrl.det_rail !== 1'b1) failed("die A's rail bit reads low with VDDQ back");
+  wait_words(WORDS / 2);
+  read_recovery_both();
+  check_undisturbed("across the rail steps");
+  finish_case(1'b1, $sformatf("die A VDDQ stepped by %0.0f mV at count %0d: %s; back: %s; %0d (A) and %0d (B) words checked, none missing, no retrain",
+                              CROSS_VDDQ_MV, die_a.ctrl.det_count, down_note, up_note, die_a.core.checked,
+                              die_b.core.checked));
 endtask
 
 // CLOCK PATH OFFSET
@@ -417,10 +552,15 @@ task automatic case_corners();
                               die_b.chosen(), BA_TX_CORNER, BA_RX_CORNER, die_a.chosen()));
 endtask
 
+// Both dies' codes as up/down, die A's first
+function automatic string pair_text(input logic [7:0] a, input logic [7:0] b);
+  return $sformatf("%0d/%0d and %0d/%0d", a[7:4], a[3:0], b[7:4], b[3:0]);
+endfunction
+
 // SCAN COLD, MISSION HOT
 task automatic case_temp_swing();
-  logic [3:0] a_cold;
-  logic [3:0] b_cold;
+  logic [7:0] a_cold;
+  logic [7:0] b_cold;
   limit_us = 100.0;
   ab.tx_temp_c = -40.0;
   ab.rx_temp_c = -40.0;
@@ -430,8 +570,8 @@ task automatic case_temp_swing();
   bring_up(0.2, 0.3, 0.0, 0.0, SHORT_SCAN);
   wait_up();
   wait_words(WORDS / 2);
-  a_cold = a_seg_code;
-  b_cold = b_seg_code;
+  a_cold = {a_up_code, a_down_code};
+  b_cold = {b_up_code, b_down_code};
   for (int step = 1; step <= 29; step++) begin
     #200_000;
     ab.tx_temp_c = -40.0 + 5.0 * step;
@@ -441,8 +581,8 @@ task automatic case_temp_swing();
   end
   wait_words(WORDS);
   if (!link_up()) failed("the link left MISSION or READY when hot");
-  finish_case(1'b1, $sformatf("trained at -40 C, %0d words a way at 105 C; codes %0d/%0d cold, %0d/%0d hot",
-                              WORDS, a_cold, b_cold, a_seg_code, b_seg_code));
+  finish_case(1'b1, $sformatf("trained at -40 C, %0d words a way at 105 C; codes %s cold, %s hot", WORDS,
+                              pair_text(a_cold, b_cold), pair_text({a_up_code, a_down_code}, {b_up_code, b_down_code})));
 endtask
 
 // RAIL STEP AFTER TRAINING
@@ -556,8 +696,8 @@ endtask
 // Compiled with the cold set first and the hot set as the swapped pair. Both links train on the cold set, and
 // then each receiver and detector is handed over to the hot set, with the trims and rx_skew of the cold scan.
 task automatic case_scan_cold();
-  logic [3:0] a_cold;
-  logic [3:0] b_cold;
+  logic [7:0] a_cold;
+  logic [7:0] b_cold;
   limit_us = 100.0;
   if (SWAP_CORNER < 0) begin
     failed("compiled without a swapped set");
@@ -567,8 +707,8 @@ task automatic case_scan_cold();
   bring_up(0.2, 0.3, 0.0, 0.0, FAST_SCAN);
   wait_up();
   wait_words(WORDS / 2);
-  a_cold = a_seg_code;
-  b_cold = b_seg_code;
+  a_cold = {a_up_code, a_down_code};
+  b_cold = {b_up_code, b_down_code};
   fork
     swap_ab();
     swap_ba();
@@ -576,9 +716,9 @@ task automatic case_scan_cold();
   #5_000_000;
   wait_words(2 * WORDS);
   if (!link_up()) failed("the link left MISSION or READY when hot");
-  finish_case(1'b1, $sformatf("trained on set %0d, %0d words a way on set %0d; codes %0d/%0d cold, %0d/%0d hot; %s",
-                              AB_TX_CORNER, 2 * WORDS, SWAP_CORNER, a_cold, b_cold, a_seg_code, b_seg_code,
-                              up_times()));
+  finish_case(1'b1, $sformatf("trained on set %0d, %0d words a way on set %0d; codes %s cold, %s hot; %s",
+                              AB_TX_CORNER, 2 * WORDS, SWAP_CORNER, pair_text(a_cold, b_cold),
+                              pair_text({a_up_code, a_down_code}, {b_up_code, b_down_code}), up_times()));
 endtask
 
 // RECOVERY

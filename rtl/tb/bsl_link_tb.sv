@@ -67,11 +67,13 @@ module bsl_link_tb
   // DIE A TO DIE B
   logic                a_tx_clk;
   logic [7:0][7:0]     a_ser_d;
-  logic [3:0]          a_seg_code;
+  logic [3:0]          a_up_code;
+  logic [3:0]          a_down_code;
   logic                a_tx_en;
   logic                a_mux_en;
   logic                a_det_start;
   logic [15:0]         a_det_therm;
+  logic                a_det_rail_high;
   logic                b_rx_clk;
   logic [7:0][1:0]     b_rx_q;
   logic [15:0]         b_cal;
@@ -83,11 +85,13 @@ module bsl_link_tb
   // DIE B TO DIE A
   logic                b_tx_clk;
   logic [7:0][7:0]     b_ser_d;
-  logic [3:0]          b_seg_code;
+  logic [3:0]          b_up_code;
+  logic [3:0]          b_down_code;
   logic                b_tx_en;
   logic                b_mux_en;
   logic                b_det_start;
   logic [15:0]         b_det_therm;
+  logic                b_det_rail_high;
   logic                a_rx_clk;
   logic [7:0][1:0]     a_rx_q;
   logic [15:0]         a_cal;
@@ -98,40 +102,44 @@ module bsl_link_tb
 
   bsl_die #(.DIE(0), .FAR(1)) die_a (
     .pclk(pclk_a), .rst_n(rst_a), .preset_n(preset_a),
-    .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code), .tx_en(a_tx_en), .mux_en(a_mux_en),
-    .det_start(a_det_start), .det_therm(a_det_therm),
+    .tx_clk(a_tx_clk), .ser_d(a_ser_d), .up_code(a_up_code), .down_code(a_down_code), .tx_en(a_tx_en), .mux_en(a_mux_en),
+    .det_start(a_det_start), .det_therm(a_det_therm), .det_rail_high(a_det_rail_high),
     .rx_clk(a_rx_clk), .rx_q(a_rx_q), .rx_edge_q(a_rx_edge_q), .cal(a_cal), .trim(a_trim),
     .edge_trim(a_edge_trim), .rx_skew(a_rx_skew)
   );
 
   bsl_die #(.DIE(1), .FAR(0)) die_b (
     .pclk(pclk_b), .rst_n(rst_b), .preset_n(preset_b),
-    .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code), .tx_en(b_tx_en), .mux_en(b_mux_en),
-    .det_start(b_det_start), .det_therm(b_det_therm),
+    .tx_clk(b_tx_clk), .ser_d(b_ser_d), .up_code(b_up_code), .down_code(b_down_code), .tx_en(b_tx_en), .mux_en(b_mux_en),
+    .det_start(b_det_start), .det_therm(b_det_therm), .det_rail_high(b_det_rail_high),
     .rx_clk(b_rx_clk), .rx_q(b_rx_q), .rx_edge_q(b_rx_edge_q), .cal(b_cal), .trim(b_trim),
     .edge_trim(b_edge_trim), .rx_skew(b_rx_skew)
   );
 
   // LINK MODELS
   logic [15:0]     ab_det_therm;
+  logic            ab_det_rail_high;
   logic            ab_rx_clk;
   logic [7:0][1:0] ab_rx_q;
   logic [1:0]      ab_edge_q;
   logic [15:0]     ba_det_therm;
+  logic            ba_det_rail_high;
   logic            ba_rx_clk;
   logic [7:0][1:0] ba_rx_q;
   logic [1:0]      ba_edge_q;
 
   link_model #(.TX_CORNER(AB_TX_CORNER), .RX_CORNER(AB_RX_CORNER), .SEED(11)) ab (
-    .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(a_tx_clk), .ser_d(a_ser_d), .seg_code(a_seg_code),
+    .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(a_tx_clk), .ser_d(a_ser_d), .up_code(a_up_code), .down_code(a_down_code),
     .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(ab_det_therm),
+    .det_rail_high(ab_det_rail_high),
     .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_rx_clk), .rx_q(ab_rx_q),
     .edge_trim(b_edge_trim), .edge_q(ab_edge_q)
   );
 
   link_model #(.TX_CORNER(BA_TX_CORNER), .RX_CORNER(BA_RX_CORNER), .SEED(23)) ba (
-    .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(b_tx_clk), .ser_d(b_ser_d), .seg_code(b_seg_code),
+    .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(b_tx_clk), .ser_d(b_ser_d), .up_code(b_up_code), .down_code(b_down_code),
     .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(ba_det_therm),
+    .det_rail_high(ba_det_rail_high),
     .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_rx_clk), .rx_q(ba_rx_q),
     .edge_trim(a_edge_trim), .edge_q(ba_edge_q)
   );
@@ -144,10 +152,12 @@ module bsl_link_tb
   bit              ab_det_swapped = 1'b0;
   bit              ba_det_swapped = 1'b0;
   logic [15:0]     ab_swap_det_therm;
+  logic            ab_swap_det_rail_high;
   logic            ab_swap_rx_clk;
   logic [7:0][1:0] ab_swap_rx_q;
   logic [1:0]      ab_swap_edge_q;
   logic [15:0]     ba_swap_det_therm;
+  logic            ba_swap_det_rail_high;
   logic            ba_swap_rx_clk;
   logic [7:0][1:0] ba_swap_rx_q;
   logic [1:0]      ba_swap_edge_q;
@@ -157,15 +167,17 @@ module bsl_link_tb
     logic tx_clk_ba;
 
     link_model #(.TX_CORNER(SWAP_CORNER), .RX_CORNER(SWAP_CORNER), .SEED(11)) ab (
-      .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(tx_clk_ab), .ser_d(a_ser_d), .seg_code(a_seg_code),
+      .pll_clk(pll_a), .ser_rst_n(rst_a), .tx_clk(tx_clk_ab), .ser_d(a_ser_d), .up_code(a_up_code), .down_code(a_down_code),
       .tx_en(a_tx_en), .mux_en(a_mux_en), .det_start(a_det_start), .det_therm(ab_swap_det_therm),
+      .det_rail_high(ab_swap_det_rail_high),
       .cal(b_cal), .trim(b_trim), .rx_skew(b_rx_skew), .rx_clk(ab_swap_rx_clk), .rx_q(ab_swap_rx_q),
       .edge_trim(b_edge_trim), .edge_q(ab_swap_edge_q)
     );
 
     link_model #(.TX_CORNER(SWAP_CORNER), .RX_CORNER(SWAP_CORNER), .SEED(23)) ba (
-      .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(tx_clk_ba), .ser_d(b_ser_d), .seg_code(b_seg_code),
+      .pll_clk(pll_b), .ser_rst_n(rst_b), .tx_clk(tx_clk_ba), .ser_d(b_ser_d), .up_code(b_up_code), .down_code(b_down_code),
       .tx_en(b_tx_en), .mux_en(b_mux_en), .det_start(b_det_start), .det_therm(ba_swap_det_therm),
+      .det_rail_high(ba_swap_det_rail_high),
       .cal(a_cal), .trim(a_trim), .rx_skew(a_rx_skew), .rx_clk(ba_swap_rx_clk), .rx_q(ba_swap_rx_q),
       .edge_trim(a_edge_trim), .edge_q(ba_swap_edge_q)
     );
@@ -177,33 +189,39 @@ module bsl_link_tb
       end
   end else begin : no_swap
     assign ab_swap_det_therm = '0;
+    assign ab_swap_det_rail_high = 1'b0;
     assign ab_swap_rx_clk    = 1'b0;
     assign ab_swap_rx_q      = '0;
     assign ab_swap_edge_q    = '0;
     assign ba_swap_det_therm = '0;
+    assign ba_swap_det_rail_high = 1'b0;
     assign ba_swap_rx_clk    = 1'b0;
     assign ba_swap_rx_q      = '0;
     assign ba_swap_edge_q    = '0;
   end
 
   assign a_det_therm = ab_det_swapped ? ab_swap_det_therm : ab_det_therm;
+  assign a_det_rail_high = ab_det_swapped ? ab_swap_det_rail_high : ab_det_rail_high;
   assign b_rx_clk    = ab_rx_swapped ? ab_swap_rx_clk : ab_rx_clk;
   assign b_rx_q      = ab_rx_swapped ? ab_swap_rx_q : ab_rx_q;
   assign b_rx_edge_q = ab_rx_swapped ? ab_swap_edge_q : ab_edge_q;
   assign b_det_therm = ba_det_swapped ? ba_swap_det_therm : ba_det_therm;
+  assign b_det_rail_high = ba_det_swapped ? ba_swap_det_rail_high : ba_det_rail_high;
   assign a_rx_clk    = ba_rx_swapped ? ba_swap_rx_clk : ba_rx_clk;
   assign a_rx_q      = ba_rx_swapped ? ba_swap_rx_q : ba_rx_q;
   assign a_rx_edge_q = ba_rx_swapped ? ba_swap_edge_q : ba_edge_q;
 
   // Each receiver is handed over 1 ps after the later rising edge of its two clocks, with both high and both
   // captures holding the same decisions, so that the deserialiser sees no runt and no extra edge. A detector
-  // is handed over while det_start is low and both thermometers read the same.
+  // and its rail comparator are handed over while det_start is low and both pairs read the same.
   task automatic swap_ab();
     while (ab_rx_clk !== 1'b1 || ab_swap_rx_clk !== 1'b1) @(ab_rx_clk or ab_swap_rx_clk);
     #1;
     ab_rx_swapped = 1'b1;
-    while (a_det_start !== 1'b0 || ab_det_therm !== ab_swap_det_therm)
-      @(a_det_start or ab_det_therm or ab_swap_det_therm);
+    while (a_det_start !== 1'b0 || ab_det_therm !== ab_swap_det_therm ||
+           ab_det_rail_high !== ab_swap_det_rail_high)
+      @(a_det_start or ab_det_therm or ab_swap_det_therm or ab_det_rail_high or
+        ab_swap_det_rail_high);
     ab_det_swapped = 1'b1;
   endtask
 
@@ -211,8 +229,10 @@ module bsl_link_tb
     while (ba_rx_clk !== 1'b1 || ba_swap_rx_clk !== 1'b1) @(ba_rx_clk or ba_swap_rx_clk);
     #1;
     ba_rx_swapped = 1'b1;
-    while (b_det_start !== 1'b0 || ba_det_therm !== ba_swap_det_therm)
-      @(b_det_start or ba_det_therm or ba_swap_det_therm);
+    while (b_det_start !== 1'b0 || ba_det_therm !== ba_swap_det_therm ||
+           ba_det_rail_high !== ba_swap_det_rail_high)
+      @(b_det_start or ba_det_therm or ba_swap_det_therm or ba_det_rail_high or
+        ba_swap_det_rail_high);
     ba_det_swapped = 1'b1;
   endtask
 
@@ -456,8 +476,9 @@ module bsl_link_tb
     if (value[2:0] != die_a.ctrl.rx_state || value[12] != die_a.rx_ready || value[10:8] != die_a.ctrl.tx_state)
       failed($sformatf("die A STATUS reads %h", value));
     die_a.apb.read(CODE, value);
-    if (value[3:0] != a_seg_code || value[12:8] != die_a.ctrl.det_count)
-      failed($sformatf("die A CODE reads %h against seg_code %0d", value, a_seg_code));
+    if (value[3:0] != a_up_code || value[7:4] != a_down_code || value[12:8] != die_a.ctrl.det_count ||
+        value[13] != die_a.ctrl.det_rail || value[31:14] != 18'd0)
+      failed($sformatf("die A CODE reads %h against codes %0d/%0d", value, a_up_code, a_down_code));
     die_a.apb.read(SKEW, value);
     if (value[6:0] != a_rx_skew) failed($sformatf("die A SKEW reads %h against rx_skew %0d", value, a_rx_skew));
     for (int r = 0; r < 4; r++) begin
@@ -475,8 +496,9 @@ module bsl_link_tb
     if (value[2:0] != die_b.ctrl.rx_state || value[12] != die_b.rx_ready || value[10:8] != die_b.ctrl.tx_state)
       failed($sformatf("die B STATUS reads %h", value));
     die_b.apb.read(CODE, value);
-    if (value[3:0] != b_seg_code || value[12:8] != die_b.ctrl.det_count)
-      failed($sformatf("die B CODE reads %h against seg_code %0d", value, b_seg_code));
+    if (value[3:0] != b_up_code || value[7:4] != b_down_code || value[12:8] != die_b.ctrl.det_count ||
+        value[13] != die_b.ctrl.det_rail || value[31:14] != 18'd0)
+      failed($sformatf("die B CODE reads %h against codes %0d/%0d", value, b_up_code, b_down_code));
     die_b.apb.read(SKEW, value);
     if (value[6:0] != b_rx_skew) failed($sformatf("die B SKEW reads %h against rx_skew %0d", value, b_rx_skew));
     for (int r = 0; r < 4; r++) begin
@@ -534,6 +556,8 @@ module bsl_link_tb
     else if (case_name == "one_asleep")     case_one_asleep();
     else if (case_name == "detector_sweep") case_detector_sweep();
     else if (case_name == "random_reads")   case_random_reads();
+    else if (case_name == "rails_apart")    case_rails_apart();
+    else if (case_name == "rail_cross")     case_rail_cross();
     else if (case_name == "clock_offset")   case_clock_offset(offset);
     else if (case_name == "corners")        case_corners();
     else if (case_name == "temp_swing")     case_temp_swing();

@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 module bsl_reset_tb;
 
-  localparam int OUTPUT_BITS = 395;
+  localparam int OUTPUT_BITS = 399;
   localparam int LAST_ADDRESS = 8'h3C;     // TRACK
 
   // CLOCKS
@@ -27,7 +27,9 @@ module bsl_reset_tb;
   logic [7:0][7:0]     ser_d;
   logic                det_start;
   logic [15:0]         det_therm = '0;
-  logic [3:0]          seg_code;
+  logic                det_rail_high = 1'b1;
+  logic [3:0]          up_code;
+  logic [3:0]          down_code;
   logic                tx_en;
   logic                mux_en;
   logic [7:0][1:0]     rx_q = '0;
@@ -70,19 +72,19 @@ module bsl_reset_tb;
 
   // OUTPUTS
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {tx_wclk, tx_ready, ser_d, det_start, seg_code, tx_en, mux_en, rx_wclk, rx_data, rx_valid,
+  assign outputs = {tx_wclk, tx_ready, ser_d, det_start, up_code, down_code, tx_en, mux_en, rx_wclk, rx_data, rx_valid,
                     cal, trim, edge_trim, rx_skew, rx_skew_lines, rx_ready, link_fail, prdata, pready, pslverr};
 
   logic [OUTPUT_BITS-1:0] unknown = '0;   // bits seen X or Z at any check
 
   // Port of each output bit, for the log
   function automatic string port_of(input int index);
-    int    widths [20] = '{1, 1, 64, 1, 4, 1, 1, 1, 128, 1, 16, 96, 12, 7, 25, 1, 1, 32, 1, 1};
-    string names  [20] = '{"tx_wclk", "tx_ready", "ser_d", "det_start", "seg_code", "tx_en", "mux_en", "rx_wclk",
-                           "rx_data", "rx_valid", "cal", "trim", "edge_trim", "rx_skew", "rx_skew_lines", "rx_ready",
-                           "link_fail", "prdata", "pready", "pslverr"};
+    int    widths [21] = '{1, 1, 64, 1, 4, 4, 1, 1, 1, 128, 1, 16, 96, 12, 7, 25, 1, 1, 32, 1, 1};
+    string names  [21] = '{"tx_wclk", "tx_ready", "ser_d", "det_start", "up_code", "down_code", "tx_en", "mux_en",
+                           "rx_wclk", "rx_data", "rx_valid", "cal", "trim", "edge_trim", "rx_skew", "rx_skew_lines",
+                           "rx_ready", "link_fail", "prdata", "pready", "pslverr"};
     int    top = OUTPUT_BITS;
-    for (int k = 0; k < 20; k++) begin
+    for (int k = 0; k < 21; k++) begin
       top -= widths[k];
       if (index >= top) return names[k];
     end

@@ -17,7 +17,9 @@ module bsl_tx_tb;
   logic [7:0][7:0]  ser_d;
   logic             det_start;
   logic [15:0]      det_therm = '0;
-  logic [3:0]       seg_code;
+  logic             det_rail_high = 1'b1;
+  logic [3:0]       up_code;
+  logic [3:0]       down_code;
   logic             tx_en;
   logic             mux_en;
   logic             tx_go = 1'b0;
@@ -28,6 +30,7 @@ module bsl_tx_tb;
   logic [7:0]       wake_frames = 8'd3;
   logic [2:0]       tx_state;
   logic [4:0]       det_count;
+  logic             det_rail;
   logic             local_lost = 1'b0;
   logic             local_blind = 1'b0;
   logic [15:0]      unsure_words;
@@ -53,14 +56,18 @@ module bsl_tx_tb;
     if (condition !== 1'b1) fail(message);
   endtask
 
-  function automatic logic [3:0] units(input int stages);
+  // {up, down} by count and rail bit
+  function automatic logic [7:0] codes(input int stages, input logic rail_high);
     case (stages)
-      0, 1, 2, 3, 4, 5: units = 4'd15;
-      6:       units = 4'd11;
-      7:       units = 4'd9;
-      8, 9:    units = 4'd8;
-      10, 11:  units = 4'd7;
-      default: units = 4'd6;
+      0, 1, 2, 3, 4, 5: codes = {4'd15, 4'd15};
+      6:       codes = {4'd11, 4'd11};
+      7:       codes = {4'd10, 4'd9};
+      8:       codes = rail_high ? {4'd9, 4'd8} : {4'd8, 4'd8};
+      9:       codes = rail_high ? {4'd8, 4'd8} : {4'd7, 4'd7};
+      10:      codes = {4'd7, 4'd7};
+      11:      codes = rail_high ? {4'd7, 4'd7} : {4'd6, 4'd6};
+      12:      codes = {4'd6, 4'd6};
+      default: codes = {4'd5, 4'd6};
     endcase
   endfunction
 
@@ -137,8 +144,8 @@ module bsl_tx_tb;
   endfunction
 
   // ENABLE TO CODE
-  // det_start must follow tx_enable in the same time step, and the code be at seg_code by the
-  // tx_clk edge 4 ns later.
+  // det_start must follow tx_enable in the same time step, and the codes be at up_code and down_code by
+  // the tx_clk edge 4 ns later.
   logic     from_off;
   int       enables = 0;
   time      enable_time = 0;
@@ -151,7 +158,8 @@ module bsl_tx_tb;
       enable_time = $time - 1;
       expect_true(det_start, "det_start did not rise with tx_enable");
       #(TX_PERIOD);
-      expect_true(seg_code == units(stages), $sformatf("code %0d, not %0d, 4 ns after enable", seg_code, units(stages)));
+      expect_true({up_code, down_code} == codes(stages, det_rail_high),
+                  $sformatf("codes %0d/%0d 4 ns after enable, not the map's", up_code, down_code));
       expect_true(det_count == 5'(stages), $sformatf("det_count %0d, not %0d", det_count, stages));
       expect_true(tx_state == 3'(TX_DETECT) && tx_en && mux_en, "DETECT, tx_en and mux_en not set with the code");
     end
@@ -160,15 +168,15 @@ module bsl_tx_tb;
   // CODE CHANGES
   time code_time = 0;
   int  code_changes = 0;
-  logic [3:0] code_before = 4'd15;
-  logic [3:0] code_or = '0;
+  logic [7:0] code_before = 8'hFF;
+  logic [7:0] code_or = '0;
   int  or_cycles_seen = 0;
 
-  always @(seg_code) begin
-    expect_true(seg_code != 0, "segment code 0");
+  always @(up_code or down_code) begin
+    expect_true(up_code != 0 && down_code != 0, "a driver code 0");
     code_changes++;
     if (code_or != 0 && code_before == code_or && $time - code_time == TX_PERIOD) or_cycles_seen++;
-    code_before = seg_code;
+    code_before = {up_code, down_code};
     code_time = $time;
   end
 
@@ -442,8 +450,8 @@ module bsl_tx_tb;
     // OFF after reset
     rst_n = 1'b1;
     word_clocks(6);
-    expect_true(tx_state == 3'(TX_OFF) && !tx_en && !mux_en && !det_start && seg_code == 4'd15 && !tx_ready,
-                "OFF after reset with code 15 and outputs low");
+    expect_true(tx_state == 3'(TX_OFF) && !tx_en && !mux_en && !det_start && up_code == 4'd15 && down_code == 4'd15 &&
+                !tx_ready, "OFF after reset with codes 15/15 and outputs low");
 
     // BRING-UP
     enable_request = 1'b1;
@@ -469,14 +477,30 @@ module bsl_tx_tb;
       stages = dither[16] ? 9 : 10;
     end
     word_clocks(4);
-    expect_true(code_changes == changes && seg_code == 4'd7, "code moved while the count dithered between 9 and 10");
+    expect_true(code_changes == changes && up_code == 4'd7 && down_code == 4'd7,
+                "codes moved while the count dithered between 9 and 10");
     stages = 10;
     word_clocks(4);
-    code_or = 4'd15;
+    code_or = 8'hFF;
     stages = 8;
     word_clocks(4);
-    expect_true(or_cycles_seen == 1 && seg_code == 4'd8, "code 7 to 8 did not pass through 15 for exactly one cycle");
+    expect_true(or_cycles_seen == 1 && up_code == 4'd9 && down_code == 4'd8,
+                "codes 7/7 to 9/8 did not pass through 15/15 for exactly one cycle");
     code_or = '0;
+
+    // RAIL BIT HELD 64 READS
+    // At count 8 a low rail bit takes 8/8, but only on its 64th read in a row, and CODE's rail bit follows each read.
+    changes = code_changes;
+    det_rail_high = 1'b0;
+    word_clocks(40);
+    expect_true(code_changes == changes && up_code == 4'd9 && det_rail == 1'b0,
+                "codes moved before 64 reads of the low rail bit");
+    word_clocks(40);
+    expect_true(code_changes == changes + 1 && up_code == 4'd8 && down_code == 4'd8,
+                "codes 9/8 did not move once to 8/8 after 64 reads of the low rail bit");
+    det_rail_high = 1'b1;
+    word_clocks(80);
+    expect_true(up_code == 4'd9 && down_code == 4'd8 && det_rail == 1'b1, "codes did not return to 9/8");
 
     // SLEEP
     #999 tx_sleep = 1'b1;

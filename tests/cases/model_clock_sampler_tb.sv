@@ -25,7 +25,7 @@ module model_clock_sampler_tb;
   logic       q;
   real        level_mv = 0.0;
 
-  rnm_clock_pad #(.TX_CORNER(CORNER)) pad (.clock_din(clock_din), .driven(1'b1), .code(4'(CODE)));
+  rnm_clock_pad #(.TX_CORNER(CORNER)) pad (.clock_din(clock_din), .driven(1'b1), .up(4'(CODE)), .down(4'(CODE)));
 
   rnm_edge_sampler #(.RX_CORNER(CORNER), .SEED(7)) sampler (
     .clk(sample_clk), .v_mv(level_mv), .vref_mv(VREF), .trim(trim), .noise_mv(0.0), .sigma_mv(0.0),

@@ -33,7 +33,7 @@ module model_edges_tb;
   );
 
   rnm_clockpath #(.TX_CORNER(0), .RX_CORNER(0), .SEED(11099)) clockpath (
-    .clock_din(clock_din), .driven(1'b1), .code(4'd7), .setting(7'd48), .temp_c(25.0), .rail_mv(0.0),
+    .clock_din(clock_din), .driven(1'b1), .up(4'd7), .down(4'd7), .setting(7'd48), .temp_c(25.0), .rail_mv(0.0),
     .offset_ps(0.0), .jitter_ps(10.0), .rx_clk(rx_clk), .quiet_ps(quiet_ps)
   );
 

@@ -25,7 +25,7 @@ module model_sample_watch_tb;
   logic enable = 1'b0;
 
   rnm_sample_watch #(.TX_CORNER(CORNER), .RX_CORNER(CORNER)) watch (
-    .rx_clk(rx_clk), .quiet_ps(quiet_ps), .data_edge_ps(data_edge_ps), .data_code(4'(CODE)),
+    .rx_clk(rx_clk), .quiet_ps(quiet_ps), .data_edge_ps(data_edge_ps), .data_up(4'(CODE)), .data_down(4'(CODE)),
     .data_edges(data_edges), .vref_mv(VREF), .enable(enable)
   );
 
