@@ -648,12 +648,20 @@ width from each end.
 Results
 ~~~~~~~
 
-The figures below are model figures from ``signoff sim signoff/bigslope.toml logic --corner typical`` on commit d8c726b, which runs ``python3 -m bigslope.logic`` on the RTL of both controllers
-with their clock-edge tracking, the real-number model at the parameters committed in ``model/params.svh`` and
-Verilator 5.046. The run printed cases_run = 29,
-failures = 0, bits_checked = 11031040, overrange_flagged = 1 and drift_sampling_worst_ui = 0.0507, and took
-945.9 s of CPU time. The three compiles took 619.0 s of it (202.2 s typical, 219.7 s crossed and 197.1 s
-fast). The bits are checked against the words sent, so a short run like this proves no low error rate.
+With the split driver codes and the rail bit, ``python3 -m bigslope.logic --jobs 2`` on commit dc4a745 (RTL of
+both controllers, the real-number model at the parameters committed in ``model/params.svh``, Verilator 5.046)
+printed cases_run = 31, failures = 0, bits_checked = 11418240, overrange_flagged = 1 and
+drift_sampling_worst_ui = 0.0507 in 990.5 s of CPU time, of which the three compiles took 663.2 s. Every case
+that it shares with the run below checked the same bits, and ``rails_apart`` and ``rail_cross`` took 5.0 and
+5.1 s. The rows of those two cases and of ``detector_sweep``, ``random_reads`` and ``temp_swing`` in the table
+come from this run.
+
+The other figures below are model figures from ``signoff sim signoff/bigslope.toml logic --corner typical`` on
+commit d8c726b, which ran the same bench on the RTL with its clock-edge tracking and one code for both halves.
+That run printed cases_run = 29, failures = 0, bits_checked = 11031040, overrange_flagged = 1 and
+drift_sampling_worst_ui = 0.0507, and took 945.9 s of CPU time. The three compiles took 619.0 s of it (202.2 s
+typical, 219.7 s crossed and 197.1 s fast). The bits are checked against the words sent, so a short run like
+this proves no low error rate.
 
 This run used Verilator alone. In an earlier run on the merged recovery (``/work/runs/bench22/t7ic`` against
 ``/work/runs/bench22/t5``, model), Icarus printed the same lines as Verilator for ``clock_stall``,
@@ -739,12 +747,22 @@ Recovery cases).
        MISSION by 94.69 us. Die B counted 2698 unsure words while blind, die A missed 2577 of them.
    * - ``detector_sweep``
      - pass
-     - 11.8
-     - Code 7, 3 moves up and 3 down with no turn back, back to 7.
+     - 8.8
+     - Codes 7/7, 4 moves up and 4 down with no turn back, back to 7/7.
    * - ``random_reads``
      - pass
-     - 16.3
-     - 10^4 reads: count 9 4958 times, count 10 5042 times, code 7 held.
+     - 12.9
+     - 10^4 reads: count 9 4958 times, count 10 5042 times, codes 7/7 held.
+   * - ``rails_apart``
+     - pass
+     - 5.0
+     - Die A's TX VDD 60 mV above and VDDQ 20 mV below its set (VDDQ/VDD 0.302): count 11, rail bit 0,
+       codes 6/6. 1213 (A) and 137 (B) words checked, none missing.
+   * - ``rail_cross``
+     - pass
+     - 5.1
+     - Die A's VDDQ stepped by -25 mV at count 9: 8/8 to 7/7 through 15/15 on read 64, and back from 7/7 to
+       8/8 through 15/15 on read 64. 1375 (A) and 300 (B) words checked, none missing, no retrain.
    * - ``clock_offset_0_4``
      - pass
      - 6.8
@@ -770,8 +788,8 @@ Recovery cases).
        to 56.
    * - ``temp_swing``
      - pass
-     - 7.5
-     - Trained at -40 C, 100 words a way at 105 C, codes 7/7 cold and 7/7 hot.
+     - 7.4
+     - Trained at -40 C, 100 words a way at 105 C, codes 7/7 (A) and 7/7 (B) cold and hot.
    * - ``rail_step``
      - pass
      - 13.6
@@ -845,7 +863,8 @@ then until 1 us after release (``rx_skew_moves``, project row ``reset_skew_hold`
 its clock-edge tracking (commit d8c726b, ``signoff sim signoff/bigslope.toml reset --corner typical``, RTL on
 Icarus) it printed ``unknown_outputs`` = 0 of 395 and
 ``rx_skew_moves`` = 0 at setting 8. With ``rx_skew`` cleared by ``rst_n``, as before the recovery, the same
-point counted 2 moves.
+point counted 2 moves. With the split driver codes (commit dc4a745, ``make reset-test``) it printed
+``unknown_outputs`` = 0 of 399 and ``rx_skew_moves`` = 0.
 
 Planted fault
 ~~~~~~~~~~~~~
