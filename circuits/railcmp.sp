@@ -2,7 +2,8 @@
 
 * DIVIDER
 * 7 of 22 equal rhigh segments (0.31818, 0.2 percent above 0.3175) set the reference. Each segment is about
-* 57 kohm at typical, so the string draws about 0.96 uA from 1.2 V (0.75 uA at wcs, 1.3 uA at bcs).
+* 60 kohm at typical, so the string draws about 0.92 uA from 1.2 V, and from the kit's rhigh sheet resistance
+* and temperature coefficients about 0.83 uA at slow and 1.1 uA at fast.
 xrt1 vdd top1 vss rhigh w=1u l=40u
 xrt2 top1 top2 vss rhigh w=1u l=40u
 xrt3 top2 top3 vss rhigh w=1u l=40u
@@ -29,25 +30,28 @@ xcref inref vss cap_cmim w=36.6u l=36.6u $ about 2 pF, holds inref against the p
 cw1 inref vss 2f $ about 12 um of Metal1 to the pair
 
 * VDDQ INPUT
-* VDDQ reaches its gate through a copy of the divider's source impedance (15 by 7 segments in parallel, about
-* 271 kohm) and hold capacitor. The tail's kickback then moves both gates alike, and both relax with the same
-* time constant of about 0.55 us. A stiff VDDQ gate beside a 271 kohm inref would take the kick on one side
-* only, as an offset that follows the clock's duty and the corner.
-xrq vddq inq vss rhigh w=1u l=191u $ 4.77 segments, the divider's Thevenin resistance
+* VDDQ reaches its gate through a copy of the divider's source impedance (15 and 7 segments in parallel, about
+* 284 kohm) and hold capacitor. The pair's kickback, about 9 mV on each gate at typical, then moves both gates
+* alike, and both relax with the same time constant of about 0.57 us. A stiff VDDQ gate beside inref would
+* take the kick on one side only, as an offset that follows the clock's duty and the corner.
+xrq vddq inq vss rhigh w=1u l=191u $ 4.77 segments, the divider's source resistance
 xcq inq vss cap_cmim w=36.6u l=36.6u $ same as xcref
 cw2 inq vss 2f $ about 12 um of Metal1 to the pair
 
 * CLOCK
-xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clkb falls within about 60 ps at slow
-xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ resets on within the low half of clk, with room
+xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clkb falls in about 60 ps at typical
+xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ raises clkb well inside the low half of clk
 cw3 clkb vss 2f $ about 12 um of Metal1 to tail and resets
 
 * STRONGARM
-* The input pair is 4 um2 each. With the kit's PMOS mismatch of 2.2 mV um for one device's threshold
+* The input pair is 4 um2 each. With the kit's PMOS threshold mismatch of 2.2 mV um for one device
 * (sg13g2_lv_pmos_delvto_mm in the kit's sg13g2_moslv_mismatch.lib), the pair's offset is
-* 2.2 * sqrt(2) / sqrt(4) = 1.6 mV sigma. The latch PMOS (1 um2) and NMOS (1 um2, 3.9 mV um) add about
-* 1 mV referred to the input, because they act after the pair has integrated, so the total is near 2 mV sigma.
-xmtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ switch, drops under 50 mV at the pair's current
+* 2.2 * sqrt(2) / sqrt(4) = 1.6 mV sigma. The latch PMOS (1 um2) and NMOS (1 um2, 3.9 mV um) were expected to
+* add about 1 mV referred to the input, and the divider's rhigh mismatch (5 percent for 1 um2 in the kit's
+* resistors_mod_mismatch.lib) about 0.7 mV. The mismatch run at typical gives 3.4 mV sigma over 10 samples
+* (signoff sim signoff/bigslope.toml railcmp --corner typical --samples 10, commit 4e0c4c0), more than this
+* estimate, and every sample's threshold lies between 0.313 and 0.323 of VDD.
+xmtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ switch, about 30 mV drop at typical
 xmiq dq inq tail vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 um2 for the offset, long for matching, not speed
 xmir dr inref tail vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as xmiq
 xmlpq oq or dq vdd sg13_lv_pmos w=4u l=0.25u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u $ 1 um2 keeps its mismatch under the pair's, short for regeneration

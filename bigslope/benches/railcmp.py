@@ -14,7 +14,7 @@ HIGH_TIME = 4e-9  # det_start is high for one tx_clk period
 FIRST_EDGE = 1e-9
 CYCLES = 3
 STOP = FIRST_EDGE + (CYCLES - 1) * PERIOD + PERIOD - 1e-9  # through the last reset half, to see the hold
-SETTLE = 3.5e-9  # a decision 0.2 mV from the threshold takes about 2.5 ns at typical
+SETTLE = 3.5e-9  # a decision 0.2 mV from the threshold took up to 2.4 ns at slow
 CLEAN = 0.1  # a clean level lies within this share of vdd of a rail
 SEARCH = (0.30, 0.50, 10)  # VDDQ window and bisection steps, 0.2 mV resolution
 
