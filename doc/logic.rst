@@ -120,8 +120,8 @@ The map comes from the far-end edge of ``txout`` in the lane's TX side at tt, ss
      - 11/11
      - 11/11
    * - 7
-     - 10/9
-     - 10/9
+     - 11/9
+     - 11/9
    * - 8
      - 9/8
      - 8/8

@@ -14,12 +14,12 @@ STEP = 1e-12
 
 # CODES
 
-MAP_CODES = [5, 6, 7, 8, 9, 10, 11, 13, 14, 15]
+MAP_CODES = [5, 6, 7, 8, 9, 11, 13, 14, 15]
 
 
 def test_codes_of_the_map_with_make_before_break_unions_of_each_half():
-    # ups 15 11 10 9 8 7 6 5 and downs 15 11 9 8 7 6; 13 is 9 | 5 (ups) and 14 is 6 | 8 (either half), while
-    # 12 would need 4 | 8 and 4 is no code of either half
+    # ups 15 11 9 8 7 6 5 and downs 15 11 9 8 7 6; 13 is 9 | 5 (ups) and 14 is 6 | 8 (either half), while
+    # 12 would need 4 | 8 and 4 is no code of either half, and 10 would need 10 or 2 | 8
     assert steps.map_codes((ROOT / "tests" / "cases" / "pvt_map_codes.sv").read_text()) == MAP_CODES
 
 

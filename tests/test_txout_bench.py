@@ -1,5 +1,4 @@
 import re
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -7,7 +6,7 @@ import numpy as np
 import pytest
 
 from bigslope import measure
-from bigslope.benches import clockpath, txout
+from bigslope.benches import clockpath, railcmp, txout
 from bigslope.benches.drive import DriveCode, DriveCodeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,8 +118,7 @@ def fake_read(monkeypatch, stages, rail_high, codes):
     to the pair that the map gives."""
     monkeypatch.setattr(txout.detector, "count",
                         lambda *args: {"stages": stages, "therm_bits": [1] * stages + [0] * (16 - stages)})
-    monkeypatch.setitem(sys.modules, "bigslope.benches.railcmp",
-                        SimpleNamespace(rail_high=lambda corner, folder: rail_high))
+    monkeypatch.setattr(railcmp, "rail_high", lambda corner, folder: rail_high)
     monkeypatch.setattr(txout.pvtmap, "codes_from_read",
                         lambda bits, high, folder: codes(sum(bits), high), raising=False)
 

@@ -61,7 +61,7 @@ module bsl_tx_tb;
     case (stages)
       0, 1, 2, 3, 4, 5: codes = {4'd15, 4'd15};
       6:       codes = {4'd11, 4'd11};
-      7:       codes = {4'd10, 4'd9};
+      7:       codes = {4'd11, 4'd9};
       8:       codes = rail_high ? {4'd9, 4'd8} : {4'd8, 4'd8};
       9:       codes = rail_high ? {4'd8, 4'd8} : {4'd7, 4'd7};
       10:      codes = {4'd7, 4'd7};
