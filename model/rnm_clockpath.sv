@@ -23,8 +23,9 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   int seed;
 
   // DELAY
-  // Pad delay of the clock line at the code in force, the up code's for a rise and the down code's for a fall,
-  // then clkrx at the setting, moved by the rail. The temperature scales the whole clkrx delay (path0_ps at
+  // Pad delay of the clock line at the codes in force, the mean of the up and down codes' figures for both
+  // edges, because the spread is measured at the corner's own pair and already holds the pad's rise against
+  // its fall. Then clkrx at the setting, moved by the rail. The temperature scales the whole clkrx delay (path0_ps at
   // setting 0), while delay0_ps is placed modulo a UI. The falling edge carries the even/odd spread.
   real        delay0_ps;
   real        path0_ps;
@@ -34,8 +35,8 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
   real        step_rail_ps;
   real        corner_temp_c;
   real        spread_ps;
-  real        rise_pad_ps;
-  real        fall_pad_ps;
+  real        up_pad_ps;
+  real        down_pad_ps;
   logic [3:0] pad_up   = 4'd0;
   logic [3:0] pad_down = 4'd0;
 
@@ -77,13 +78,13 @@ module rnm_clockpath #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0,
     if (driven) begin
       if (up != pad_up) begin
         pad_up      = up;
-        rise_pad_ps = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(up)));
+        up_pad_ps   = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(up)));
       end
       if (down != pad_down) begin
         pad_down    = down;
-        fall_pad_ps = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(down)));
+        down_pad_ps = rnm_params::clock_pad_ps(TX_CORNER, rnm_params::table_code(TX_CORNER, int'(down)));
       end
-      delay  = (clock_din ? rise_pad_ps : fall_pad_ps) + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
+      delay  = (up_pad_ps + down_pad_ps) / 2.0 + receiver_ps(setting, temp_c, rail_mv) + offset_ps;
       jitter = 0.0;
       if (jitter_ps != 0.0) begin
         seed   = draws;

@@ -6,9 +6,12 @@ single-ended data pins at 2 Gb/s, swinging from ground to a shared 0.4 V rail (V
 receiver, and a forwarded half-rate 1 GHz clock, across a 3 mm interposer line.
 
 The driver holds its edge rate over process, voltage and temperature by one-cycle open-loop tuning. A 16-stage
-delay line (`pvtdet`) is launched by one edge of the 1 GHz clock and sampled once, 500 ps later. The logic
-(`pvt_map`) maps the count of stages passed to the number of binary-weighted driver units (1, 2, 4 and 8) that
-`txout` enables, so a fast die burns no drive that it doesn't need.
+delay line (`pvtdet`) is launched by one edge of the 1 GHz clock and sampled once, 500 ps later. A clocked
+comparator (`railcmp`) reads at the same time whether VDDQ is above 0.3175 VDD, because the driver's edges
+follow VDDQ as well and the two rails may sit at opposite ends of their ranges. The logic (`pvt_map`) maps the
+count of stages passed and that rail bit to the number of binary-weighted driver units (1, 2, 4 and 8) that
+`txout` enables, with a pull-up code and a pull-down code of its own (written up/down), so a fast die burns no
+drive that it doesn't need.
 
 The forwarded clock leaves the TX die on the Q phase, a quarter period after the data launch, through a twin
 of the data path. Nothing of the clock path is matched across the two dies. The RX clock path carries a
@@ -23,14 +26,15 @@ temperature move after training.
  TX chiplet                                                              RX chiplet
  d[7:0] -> ser8to1 -> txout -> pad ~ 3 mm line ~ pad -+-> slicer (clk)  -+-> rxcap -> q_even, q_odd (rx_clk)
               ^ clk_dat (I phase, clksplit)           +-> slicer (clkb) -+
- pvtdet -> therm[15:0] -> pvt_map -> seg[3:0] -> every txout                   vrefgen -> vref (0.2 V)
+ pvtdet -> therm[15:0] --+-> pvt_map -> up[3:0], dn[3:0] -> every txout       vrefgen -> vref (0.2 V)
+ railcmp -> rail_high ---+
  clock pin: Q phase -> clksplit + clkdummy -> ser_mux twin -> txout twin -> pad ~ shielded line ~ pad
             -> clkrx (rx_skew) -> clk, clkb
             -> clksampler (clk), clksampler (clkb) -> rxcap -> rx_edge_q -> skew_track (steps rx_skew)
 ```
 
 The controller `bsl_ctrl` (SystemVerilog, `rtl/`) brings the link up without software. Its TX half maps the
-detector's count to the segment code with a dead band and make-before-break code changes, and sends training
+detector's count and the rail bit to the pull-up and pull-down codes with a dead band and make-before-break code changes, and sends training
 frames of PRBS7 and alignment words until the far RX reports READY in those frames. Its RX half calibrates the
 16 slicers, scans `rx_skew` one step at a time with a self-synchronising PRBS7 check, aligns every pin's bit
 slip and word order, and delivers words from the start word to the stop word. A TX leaves MISSION only through
@@ -50,6 +54,7 @@ around real-number models of the detector, serialiser, driver, channel, slicers,
 | clksplit, clkdummy, rstsync | `circuits/clksplit.sp`, `circuits/clkdummy.sp`, `circuits/rstsync.sp` | transistors, kit flops |
 | txout | `circuits/txout.sp` | transistors, flat leaf |
 | pvtdet | `circuits/pvtdet.sp` | transistors and kit cells |
+| railcmp | `circuits/railcmp.sp` | transistors, rhigh and cap_cmim |
 | clkrx | `circuits/clkrx.sp` with `clkamp` | transistors and cap_cmim, parent |
 | slicer | `circuits/slicer.sp` | transistors and kit cells |
 | clksampler | `circuits/clksampler.sp` | transistors and kit cells, the slicer with cross-gated trim banks |
@@ -79,6 +84,7 @@ pending list, `signoff/pending`.
 | `make lane-reference` | the reference deck at typical: every part as transistors, fine time step |
 | `make lane-neighbours` | the lane at slow with the aggressors quiet and with them switching as the victim's complement |
 | `make lane-extremes` | the lane at ff and ss, each at its weakest and strongest drive |
+| `make -j4 edge-crossings` | bench `txout_own` with the detector's code at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (24 runs) |
 | `make clock-drift-extremes` | bench clockdrift's combined worst moves of rail and temperature at each corner |
 | `make budget` | energy by block and the eye margins from the lane's runs at each corner |
 | `make bench BENCH=txout CORNER=slow` | one bench at one corner |
@@ -112,7 +118,7 @@ in the same bench run. The lane compares 254 bits a corner, which proves no low 
 model is an estimate with the noise and jitter that the model assumes.
 
 At each corner the lane characterises its blocks, trains the logic on the model made from them (slicers at
-their nominal offset), and runs the transistor deck on the codes that the logic found: the segment code, both
+their nominal offset), and runs the transistor deck on the codes that the logic found: the driver's up/down code, both
 victim slicers' trims, both clock samplers' trims and `rx_skew`. The column ss, 1.14 V, -40 C is the lane of
 commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and the clock samplers
 (`signoff sim ... lane --corner slow --at temp=-40`).
