@@ -138,7 +138,7 @@ The map comes from the far-end edge of ``txout`` in the lane's TX side at tt, ss
      - 6/6
      - 6/6
    * - 13 to 16
-     - 5/6
+     - 6/6
      - 5/6
 
 The hysteresis is on the read, the count with its rail bit. A count two or more stages from the applied one

@@ -26,8 +26,10 @@ module pvt_map (
   // MAP
   // Codes from the far-end edge of txout in the lane's TX side at tt, ss and ff, each at -40 and 105 C with
   // VDD and VDDQ each at both ends of their ranges. The detector sees neither VDDQ nor temperature, so the
-  // rail bit separates a low VDDQ against a high VDD at counts 8, 9 and 11, and the fast die's 13 stages take
-  // a weaker pull-up 5 against pull-down 6. Code 0 would leave a half floating, so it is never used.
+  // rail bit separates a low VDDQ against a high VDD at counts 8, 9, 11 and 13. With VDDQ low the fast die's
+  // 13 stages take a weaker pull-up 5 against pull-down 6, and the slow die's 7 stages take pull-up 11 against
+  // 9 at either rail bit. Halves stay equal elsewhere, because the clock pin takes the same pair and a pull-up
+  // weaker than its pull-down moves the odd slicer clock early. Code 0 would leave a half floating.
   function automatic logic [7:0] codes(input logic [4:0] stages, input logic rail_high);
     case (stages)
       5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5: codes = {4'd15, 4'd15};
@@ -38,7 +40,7 @@ module pvt_map (
       5'd10: codes = {4'd7, 4'd7};
       5'd11: codes = rail_high ? {4'd7, 4'd7} : {4'd6, 4'd6};
       5'd12: codes = {4'd6, 4'd6};
-      default: codes = {4'd5, 4'd6};   // 13 to 16
+      default: codes = rail_high ? {4'd6, 4'd6} : {4'd5, 4'd6};   // 13 to 16
     endcase
   endfunction
 

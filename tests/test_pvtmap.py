@@ -21,7 +21,7 @@ def reads(counts, rail=1):
 @pytest.mark.parametrize("stages, high, low", [
     (0, (15, 15), (15, 15)), (5, (15, 15), (15, 15)), (6, (11, 11), (11, 11)), (7, (11, 9), (11, 9)),
     (8, (9, 8), (8, 8)), (9, (8, 8), (7, 7)), (10, (7, 7), (7, 7)), (11, (7, 7), (6, 6)), (12, (6, 6), (6, 6)),
-    (13, (5, 6), (5, 6)), (16, (5, 6), (5, 6)),
+    (13, (6, 6), (5, 6)), (16, (6, 6), (5, 6)),
 ])
 def test_map(stages, high, low, tmp_path):
     assert codes_from_read(word(stages), True, tmp_path / "high") == high
@@ -147,8 +147,8 @@ def test_count_held_at_a_shared_code_moves_the_band(tmp_path):
     (reads([10, 8]), (7, 7), (9, 8)),                             # 0111 to 1001 up, 0111 to 1000 down
     (reads([9] + [10] * HOLD), (8, 8), (7, 7)),                    # 1000 to 0111 on both halves
     (reads([7, 5]), (11, 9), (15, 15)),
-    (reads([13, 11]), (5, 6), (7, 7)),                            # 0101 to 0111 up, 0110 to 0111 down
-    (reads([13, 7]), (5, 6), (11, 9)),                            # 0101 to 1011 up, 0110 to 1001 down
+    (reads([13, 11]), (6, 6), (7, 7)),                            # 0110 to 0111 on both halves
+    (reads([13, 7], 0), (5, 6), (11, 9)),                         # 0101 to 1011 up, 0110 to 1001 down
     ([(word(8), 1)] + [(word(8), 0)] * HOLD, (9, 8), (8, 8)),     # rail change, up half only
 ])
 def test_code_change_is_old_or_new_for_one_cycle_on_each_half(trace, old, new, tmp_path):

@@ -67,7 +67,7 @@ module bsl_tx_tb;
       10:      codes = {4'd7, 4'd7};
       11:      codes = rail_high ? {4'd7, 4'd7} : {4'd6, 4'd6};
       12:      codes = {4'd6, 4'd6};
-      default: codes = {4'd5, 4'd6};
+      default: codes = rail_high ? {4'd6, 4'd6} : {4'd5, 4'd6};
     endcase
   endfunction
 

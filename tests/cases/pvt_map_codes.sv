@@ -8,6 +8,6 @@
       5'd10: codes = {4'd7, 4'd7};
       5'd11: codes = rail_high ? {4'd7, 4'd7} : {4'd6, 4'd6};
       5'd12: codes = {4'd6, 4'd6};
-      default: codes = {4'd5, 4'd6};   // 13 to 16
+      default: codes = rail_high ? {4'd6, 4'd6} : {4'd5, 4'd6};   // 13 to 16
     endcase
   endfunction
