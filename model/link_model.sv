@@ -127,7 +127,8 @@ module link_model #(parameter int TX_CORNER = 0, parameter int RX_CORNER = 0, pa
 
     always @(drivers[pin].edges)
       if (drivers[pin].edges != 0)
-        channel.push(pin, drivers[pin].edge_time, drivers[pin].edge_rising, drivers[pin].edge_code);
+        channel.push(pin, drivers[pin].edge_time, drivers[pin].edge_rising, drivers[pin].edge_up,
+                     drivers[pin].edge_down);
 
     always @(negedge drivers[pin].driven) channel.forget(pin);
   end

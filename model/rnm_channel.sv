@@ -28,18 +28,21 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
   real base_mv [8];
 
   // The same rings on the bit grid: the newest transition, and bit j set for a transition j UI before it. A
-  // transition off the grid, out of turn or at another code breaks the pattern until it is older than the
-  // span.
+  // transition off the grid, out of turn or at another pair of tables breaks the pattern until it is older
+  // than the span.
   real  newest_time [8];
   logic newest_up   [8];
-  int   newest_code [8];
+  int   newest_pair [8];            // slot of the rise and fall tables in the store of ring levels
   bit   started     [8];
   int   pattern     [8];
   real  broken_at   [8];
   bit   on_grid     [8];            // the line may be read as a whole through both spans
   int   key_base    [8];            // first key of the line's ring in the store of ring levels
-  logic [3:0] last_code   [8];
-  int         last_source [8];
+  logic [3:0] last_up   [8];
+  logic [3:0] last_down [8];
+  int         last_rise [8];        // table codes of last_up and last_down
+  int         last_fall [8];
+  int         last_pair [8];
 
   initial
     for (int line = 0; line < 8; line++) begin
@@ -50,7 +53,7 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
       pattern[line]     = 0;
       broken_at[line]   = -1.0e30;
       on_grid[line]     = 1'b0;
-      last_source[line] = -1;
+      last_pair[line]   = -1;
     end
 
   // Drops what has settled, as seen from the newest transition.
@@ -65,21 +68,27 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
     end
   endfunction
 
-  function void push(input int line, input real when, input logic up, input logic [3:0] code);
+  // A transition takes the table of the half that made it, the up code's for a rise and the down code's for a
+  // fall.
+  function void push(input int line, input real when, input logic up, input logic [3:0] up_code,
+                     input logic [3:0] down_code);
     int  source;
     int  slot;
     int  gap;
     real since;
-    if (code !== last_code[line] || last_source[line] < 0) begin
-      last_code[line]   = code;
-      last_source[line] = rnm_steps::table_of(TX_CORNER, code);
+    if (up_code !== last_up[line] || down_code !== last_down[line] || last_pair[line] < 0) begin
+      last_up[line]   = up_code;
+      last_down[line] = down_code;
+      last_rise[line] = rnm_steps::table_of(TX_CORNER, up_code);
+      last_fall[line] = rnm_steps::table_of(TX_CORNER, down_code);
+      last_pair[line] = rnm_steps::pair_of(TX_CORNER, last_rise[line], last_fall[line]);
     end
-    source = last_source[line];
+    source = up ? last_rise[line] : last_fall[line];
 
     // pattern on the grid
     since = when - newest_time[line];
     gap   = int'(since / UI_PS);
-    if (started[line] && up != newest_up[line] && source == newest_code[line] && gap > 0 &&
+    if (started[line] && up != newest_up[line] && last_pair[line] == newest_pair[line] && gap > 0 &&
         since - gap * UI_PS < rnm_steps::ON_GRID_PS && gap * UI_PS - since < rnm_steps::ON_GRID_PS) begin
       pattern[line] = (gap > 8) ? 0 : ((pattern[line] | 1) << gap) & OWN_MASK;
     end else begin
@@ -105,11 +114,11 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
 
     newest_time[line] = when;
     newest_up[line]   = up;
-    newest_code[line] = source;
+    newest_pair[line] = last_pair[line];
     started[line]     = 1'b1;
     on_grid[line]     = rnm_steps::GRID_FITS && when - broken_at[line] >= OWN_SPAN_PS;
-    key_base[line]    = (((TX_CORNER * 16 + source) * 2 + up) * rnm_steps::PATTERNS + (pattern[line] >> 1))
-                        * rnm_steps::PLACES;
+    key_base[line]    = (((TX_CORNER * rnm_steps::PAIRS + last_pair[line]) * 2 + up) * rnm_steps::PATTERNS
+                         + (pattern[line] >> 1)) * rnm_steps::PLACES;
   endfunction
 
   // A floating pad forgets its history and starts again from low.
@@ -176,7 +185,7 @@ module rnm_channel #(parameter int TX_CORNER = 0) (
         end
         key = key_base[line] + place;
         if (!rnm_steps::known[key])
-          done = rnm_steps::fill(key, TX_CORNER, newest_code[line], newest_up[line], pattern[line], place);
+          done = rnm_steps::fill(key, TX_CORNER, newest_pair[line], newest_up[line], pattern[line], place);
         own_part[line]         = rnm_steps::own_a[key] + share * rnm_steps::own_b[key];
         coupled_part[line + 1] = rnm_steps::coupled_a[key] + share * rnm_steps::coupled_b[key];
       end

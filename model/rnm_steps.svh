@@ -81,16 +81,18 @@ package rnm_steps;
 
   // RINGS ON THE BIT GRID
   // A ring holds the transitions of one line that are younger than its span. When all of them lie on the bit
-  // grid, alternate in direction and share a code, every step sits a whole number of table samples behind the
-  // newest one, so the ring's level is A + share * B, with share the newest step's place between two
-  // samples. A and B depend only on that sample index, the newest step's direction and code, and the pattern
-  // of the older ones: bit j is set for a transition j UI before the newest.
+  // grid, alternate in direction and were made at one pair of tables (rises from the up code's, falls from the
+  // down code's), every step sits a whole number of table samples behind the newest one, so the ring's level
+  // is A + share * B, with share the newest step's place between two samples. A and B depend only on that
+  // sample index, the newest step's direction, the pair, and the pattern of the older ones: bit j is set for a
+  // transition j UI before the newest.
   localparam int OWN_SLOTS     = int'((rnm_params::OWN_SPAN_PS - ON_GRID_PS) / UI_PS - 0.5);
   localparam int COUPLED_SLOTS = int'((rnm_params::COUPLED_SPAN_PS - ON_GRID_PS) / UI_PS - 0.5);
   localparam int PER_UI        = int'(UI_PS / GRID_PS);
   localparam int PLACES        = LAST + 2;   // sample indices 0 to LAST, and one for a settled ring
   localparam int PATTERNS      = 1 << OWN_SLOTS;
-  localparam int KEYS          = 16 * 2 * PATTERNS * PLACES;
+  localparam int PAIRS         = 4;
+  localparam int KEYS          = PAIRS * 2 * PATTERNS * PLACES;
 
   // The grid form holds only where a UI is a whole number of samples and no span ends within ON_GRID_PS of a
   // whole number of UI. Elsewhere every ring is summed step by step.
@@ -106,14 +108,38 @@ package rnm_steps;
   real coupled_b [CORNERS * KEYS];
   bit  known     [CORNERS * KEYS];
 
+  // PAIRS OF TABLES
+  // A corner's pairs take slots in the order they are first met. Two tables a corner, as characterise writes
+  // them, make at most four pairs, where a store keyed on every pair of table codes would need 256 slots. A
+  // fifth pair stops the run rather than fall back to the slow sum unseen.
+  int rise_table [CORNERS * PAIRS];
+  int fall_table [CORNERS * PAIRS];
+  int pairs_used [CORNERS];
+
+  function int pair_of(input int corner, input int rise, input int fall);
+    int slot;
+    for (slot = 0; slot < pairs_used[corner]; slot++)
+      if (rise_table[corner * PAIRS + slot] == rise && fall_table[corner * PAIRS + slot] == fall) return slot;
+    if (slot == PAIRS)
+      $fatal(1, "rnm_steps: corner %0d needs a pair slot for rise table %0d and fall table %0d beyond its %0d",
+             corner, rise, fall, PAIRS);
+    rise_table[corner * PAIRS + slot] = rise;
+    fall_table[corner * PAIRS + slot] = fall;
+    pairs_used[corner]                = slot + 1;
+    return slot;
+  endfunction
+
   real sum_a;
   real sum_b;
 
   // Steps from the newest back. Directions alternate, and the own line starts from the level that the step
-  // before its oldest one settled to.
-  function void sum_ring(input int corner, input bit own, input int code, input logic up, input int pattern,
+  // before its oldest one settled to. A line is held high by its pull-up, so that level is the rise table's
+  // swing.
+  function void sum_ring(input int corner, input bit own, input int pair, input logic up, input int pattern,
                          input int place);
     int   slots;
+    int   rise;
+    int   fall;
     logic step_up;
     int   row;
     int   index;
@@ -123,10 +149,12 @@ package rnm_steps;
     sum_b   = 0.0;
     base    = 0.0;
     slots   = own ? OWN_SLOTS : COUPLED_SLOTS;
+    rise    = rise_table[corner * PAIRS + pair];
+    fall    = fall_table[corner * PAIRS + pair];
     step_up = up;
     for (int slot = 0; slot <= slots; slot++) begin
       if (slot == 0 || pattern[slot]) begin
-        row   = corner * 64 + ((own ? 0 : 2) + (step_up ? 0 : 1)) * 16 + code;
+        row   = corner * 64 + ((own ? 0 : 2) + (step_up ? 0 : 1)) * 16 + (step_up ? rise : fall);
         sign  = step_up ? 1.0 : -1.0;
         index = place + slot * PER_UI;
         if (index > LAST) begin
@@ -136,7 +164,7 @@ package rnm_steps;
           sum_a += sign * steps[index];
           sum_b += sign * (steps[index + 1] - steps[index]);
         end
-        base    = step_up ? 0.0 : swing[corner * 16 + code];
+        base    = step_up ? 0.0 : swing[corner * 16 + rise];
         step_up = !step_up;
       end
     end
@@ -145,12 +173,12 @@ package rnm_steps;
 
   // Sums the ring behind one key through both spans. It returns 1, because Icarus can't call a void function
   // of a package as a statement.
-  function bit fill(input int key, input int corner, input int code, input logic up, input int pattern,
+  function bit fill(input int key, input int corner, input int pair, input logic up, input int pattern,
                     input int place);
-    sum_ring(corner, 1'b1, code, up, pattern, place);
+    sum_ring(corner, 1'b1, pair, up, pattern, place);
     own_a[key] = sum_a;
     own_b[key] = sum_b;
-    sum_ring(corner, 1'b0, code, up, pattern, place);
+    sum_ring(corner, 1'b0, pair, up, pattern, place);
     coupled_a[key] = sum_a;
     coupled_b[key] = sum_b;
     known[key]     = 1'b1;
