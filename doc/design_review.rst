@@ -529,3 +529,8 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        pull-up. The lanes at ff, 1.26 V, 105 C (135.2 / 151.1 ps) and ss, 1.26 V, -40 C (121.2 / 100.4 ps)
        ran with the new map before the slicer's sampling switches and were not run again (``make
        lane-extremes``).
+   * - F11
+     - With VDD and VDDQ at opposite ends the edge left the window (89.6 to 178.8 ps).
+     - serious
+     - ``railcmp`` reads VDDQ against 0.3175 VDD, and the pull-up and pull-down take separate codes.
+     - ``make edge-crossings`` and eight edge rows.
