@@ -196,7 +196,7 @@ The lane-held bench at the codes that decide the map (``codes/POINT_cCODE``, sch
   (schematic, ``signoff sim signoff/bigslope.toml txout_own`` with each row's corner and ``--at``
   points). Rows ``edge_time_ss_cold_vddq_low``, ``edge_time_tt_cold_vddq_low``,
   ``edge_time_ff_cold_vddq_low`` and ``edge_time_ss_hot_vddq_high`` hold these points and stand on
-  ``signoff/pending``. A code that follows VDDQ as well is not built yet.
+  ``signoff/pending`` until the map read the rails (Edge with the rails apart, below).
 * The counts do not move with temperature (``signoff sim signoff/bigslope.toml detector`` on bad9b24 at tt, ss and ff,
   ``--at vdd=1.14,1.26 --at temp=-40,105``): 7 comes only from ss at 1.14 V, 9 from ss at 1.26 V and tt at 1.14 V,
   11 from tt at 1.26 V and ff at 1.14 V, and 13 only from ff at 1.26 V. The lane-held deck at fixed codes
@@ -260,6 +260,153 @@ Lane runs at the extremes (``signoff sim signoff/bigslope.toml lane --corner COR
      - 4.50
      - 5.33
 
+Edge with the rails apart
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The map now reads a rail bit beside the count, and gives a pull-up code apart from the pull-down code.
+``railcmp`` compares VDDQ with 0.3175 VDD on each ``det_start``, and ``pvt_map`` takes its decision with the
+thermometer through the same 64-read hold. Each txout segment has its own enables for the pull-up and the
+pull-down half, so the map gives a pair written up/down. The segments, their binary weights and the
+pre-drivers are unchanged.
+
+* The ratio separates the two dies behind a count that differ in VDD. Of the crossings, only VDD 1.26 V with
+  VDDQ 0.38 V sits below 0.3175 (0.302). Rails together (0.333) and VDD 1.14 V with VDDQ 0.42 V (0.368) sit
+  above it. An absolute VDDQ bit would not serve, because count 11 comes from tt at 1.26 V, which needs code 6
+  or lower with VDDQ low, and from ff at 1.14 V, which needs 7 or higher with VDDQ high.
+* Count 13 comes only from ff at 1.26 V. With VDDQ low its two failing points differ only in temperature, so
+  no bit helps there, and the fast die takes a weaker pull-up (5) against pull-down 6. On the lane-held deck
+  at ff, 1.26 V, VDDQ 0.38 V, -40 C the pair 5/6 rises in 116.2 ps and falls in 111.6 ps, against 116.6 ps for
+  the rise of code 5 and 112.0 ps for the fall of code 6, and 6/5 gives 90.7/138.6 ps, so each edge follows
+  its own half (one run each, schematic, ``python3 -m bigslope.benches.txout --codes 5/6 6/5`` on f92f4c9).
+* The clock pin is the data driver's twin and takes the same pair. A pull-up weaker than its pull-down
+  delays the clock pad's rise against its fall, so the odd slicer clock moves early: characterise at the
+  fast corner gave an even/odd spread of -22.6 ps at 5/6 against -3.4 ps at 6/6 (schematic, bd5d0e5 and the
+  parameters committed before). With VDDQ high, count 13 therefore keeps 6/6, which holds the edge, and 5/6
+  is used with VDDQ low alone. At ff, 1.26 V and VDDQ 0.38 V the odd clock is expected about 19 ps earlier
+  than at 6/6. That point has no lane run.
+* Count 7 (ss, 1.14 V) takes pull-up 11 against pull-down 9. At ss and 1.14 V the follower is slowest cold
+  with VDDQ high, where code 10 rose in 166.3 ps and code 11 in 150.7 ps, while code 11 still rises in
+  120.2 ps cold with VDDQ low. Pull-down 9 falls in 120.0 to 153.6 ps over the same four points (lane-held
+  deck at fixed codes, schematic, commit eb4634d). The stronger pull-up also moves the slow corner's odd
+  clock later: characterise at slow gave a spread of -7.1 ps at 11/9 against -26.4 ps at 9/9.
+* Counts 8, 10 and 12 come from VDD 1.2 V, which is no crossing, and were set between their neighbours. At
+  1.2 V and VDDQ 0.38 V the ratio is 0.317, on the comparator's threshold, so both columns of those counts
+  must hold there. That point was not run.
+
+Every crossing of VDD, VDDQ and temperature at tt, ss and ff with the detector's count, the transistor
+comparator's decision and the map's pair (``make -j3 edge-crossings`` on bd5d0e5, the two ff points at
+1.26 V and VDDQ 0.42 V on 83277ab, the other six ff points by ``signoff sim signoff/bigslope.toml txout_own`` on bd5d0e5, bench ``txout_own``, schematic, one PRBS7 period each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, VDD, VDDQ, temperature
+     - Stages, rail bit
+     - Code
+     - Rise / fall (ps)
+   * - tt, 1.14 V, 0.38 V, -40 C
+     - 9, 1
+     - 8/8
+     - 133.3 / 115.1
+   * - tt, 1.14 V, 0.38 V, 105 C
+     - 9, 1
+     - 8/8
+     - 138.4 / 140.3
+   * - tt, 1.14 V, 0.42 V, -40 C
+     - 9, 1
+     - 8/8
+     - 159.2 / 119.2
+   * - tt, 1.14 V, 0.42 V, 105 C
+     - 9, 1
+     - 8/8
+     - 157.3 / 144.6
+   * - tt, 1.26 V, 0.38 V, -40 C
+     - 11, 0
+     - 6/6
+     - 113.5 / 123.1
+   * - tt, 1.26 V, 0.38 V, 105 C
+     - 11, 0
+     - 6/6
+     - 133.8 / 161.3
+   * - tt, 1.26 V, 0.42 V, -40 C
+     - 11, 1
+     - 7/7
+     - 108.8 / 107.1
+   * - tt, 1.26 V, 0.42 V, 105 C
+     - 11, 1
+     - 7/7
+     - 125.7 / 140.2
+   * - ss, 1.14 V, 0.38 V, -40 C
+     - 7, 1
+     - 11/9
+     - 119.9 / 120.2
+   * - ss, 1.14 V, 0.38 V, 105 C
+     - 7, 1
+     - 11/9
+     - 122.1 / 149.9
+   * - ss, 1.14 V, 0.42 V, -40 C
+     - 7, 1
+     - 11/9
+     - 150.3 / 125.7
+   * - ss, 1.14 V, 0.42 V, 105 C
+     - 7, 1
+     - 11/9
+     - 143.2 / 154.4
+   * - ss, 1.26 V, 0.38 V, -40 C
+     - 9, 0
+     - 7/7
+     - 116.0 / 118.3
+   * - ss, 1.26 V, 0.38 V, 105 C
+     - 9, 0
+     - 7/7
+     - 134.3 / 151.4
+   * - ss, 1.26 V, 0.42 V, -40 C
+     - 9, 1
+     - 8/8
+     - 114.3 / 103.5
+   * - ss, 1.26 V, 0.42 V, 105 C
+     - 9, 1
+     - 8/8
+     - 129.9 / 132.9
+   * - ff, 1.14 V, 0.38 V, -40 C
+     - 11, 1
+     - 7/7
+     - 119.1 / 117.8
+   * - ff, 1.14 V, 0.38 V, 105 C
+     - 11, 1
+     - 7/7
+     - 133.3 / 151.0
+   * - ff, 1.14 V, 0.42 V, -40 C
+     - 11, 1
+     - 7/7
+     - 137.3 / 121.2
+   * - ff, 1.14 V, 0.42 V, 105 C
+     - 11, 1
+     - 7/7
+     - 148.4 / 154.8
+   * - ff, 1.26 V, 0.38 V, -40 C
+     - 13, 0
+     - 5/6
+     - 116.2 / 111.6
+   * - ff, 1.26 V, 0.38 V, 105 C
+     - 13, 0
+     - 5/6
+     - 144.2 / 152.3
+   * - ff, 1.26 V, 0.42 V, -40 C
+     - 13, 1
+     - 6/6
+     - 105.7 / 115.1
+   * - ff, 1.26 V, 0.42 V, 105 C
+     - 13, 1
+     - 6/6
+     - 128.8 / 156.2
+
+The rise spans 105.7 to 159.2 ps and the fall 103.5 to 161.3 ps. The narrowest margins are the ss fall at
+1.26 V, VDDQ 0.42 V, -40 C (3.5 ps above the floor, row ``edge_time_ss_cold``), the ff rise at the fast
+corner (5.7 ps), the tt fall at 1.26 V, VDDQ 0.42 V, -40 C (7.1 ps), the tt fall at 1.26 V, VDDQ 0.38 V,
+105 C (8.7 ps under the ceiling) and the tt rise at 1.14 V, VDDQ 0.42 V, -40 C (10.8 ps). Rows ``edge_time_tt_hot_vddq_low`` and ``edge_time_tt_cold_vddq_high`` hold the last
+two beside the six edge rows already there.
+
 Rise at slow with the input-copy trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -291,6 +438,29 @@ Detector (pvtdet)
 * The kit latch needs more setup for a rising input than for a falling one, by more than a stage delay. At
   typical the read has a bubble (therm9 low, therm10 high). The logic counts ones, which keeps the count
   monotonic in the stage delay.
+
+Rail comparator (railcmp)
+-------------------------
+
+``railcmp`` tells the logic whether VDDQ is above 0.3175 VDD. A string of 22 equal rhigh segments on VDD
+takes 7/22 of it (0.3182) and draws about 0.92 uA at typical. VDDQ reaches the other gate through an rhigh
+copy of the divider's 284 kohm source resistance, and each gate has its own 2 pF cap_cmim, so the pair's
+kickback (about 9 mV on each gate at typical) is common mode and relaxes alike on both sides. The comparator
+is a PMOS-input StrongARM clocked by ``det_start`` with a 4 um by 1 um input pair, and a NOR set-reset latch
+holds ``high`` at full swing through the reset half.
+
+* The threshold sits at 0.3178 to 0.3185 of VDD over tt, ss and ff from -40 to 105 C, within 1.3 mV of
+  0.3175 VDD referred to VDDQ (``signoff sim signoff/bigslope.toml railcmp`` at the three corners and at the
+  four rail-apart points, schematic, commit 4e0c4c0). The crossings lie about 21 mV (VDD 1.26 V, VDDQ 0.38 V)
+  and 17.6 mV (VDD 1.14 V, VDDQ 0.38 V) from it, referred to VDDQ.
+* The kit's PMOS threshold mismatch predicts 1.6 mV sigma for the pair and about 2 mV in all. Ten fixed-seed
+  mismatch samples give 3.42, 3.34 and 3.72 mV at typical, slow and fast, with every threshold between 0.313
+  and 0.323 of VDD. The excess over the estimate is not explained. Larger pair and latch devices and longer
+  resets did not move it beyond the sampling noise of ten samples. At 3.72 mV the nearer crossing is 4.7
+  sigma away.
+* A decision takes 106 to 139 fC from VDD, 13 to 17 uA at one read every 8 ns, almost all of it dynamic. That
+  is about 1.3 fJ a bit over the eight pins, and the lane's energy does not include it because the lane
+  carries no comparator. The slowest decision near the threshold settles 2.4 ns after the clock edge, at slow.
 
 Slicer and vrefgen
 ------------------

@@ -125,7 +125,7 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 
 | Figure | Typical | Slow | Fast | ss, 1.14 V, -40 C | Limit | From |
 |---|---|---|---|---|---|---|
-| Detector stages, segment code | 10, 7 | 7, 9 | 13, 6 | 7, 9 | | schematic |
+| Detector stages, rail bit, driver code (up/down) | 10, 1, 7/7 | 7, 1, 11/9 | 13, 1, 6/6 | 7, none, 9/9 | | schematic |
 | Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 56 (45 to 67) | 0, 0, 50 (44 to 55) | 0, 0, 35 (15 to 55) | 0, 0, 16 (11 to 21) | | model |
 | Clock sampler trims (even, odd) | +2, +3 | +8, +3 | +1, +1 | | | model |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
@@ -141,13 +141,16 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Logic on the model: lanes failing to train, overrange flagged, failed cases | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | | 0, 1, 0 | model |
 | Long run on the model: bits, errors, rate estimate | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | | at least 10^6, 0 | model |
 | Noise and jitter assumed (mV rms, ps rms) | 3, 11.8 | 3, 19.4 | 3, 7.2 | | | model |
-| Edge at the extremes, rise / fall (ps) | | 114.2 / 103.6 (1.26 V, -40 C) | 128.9 / 156.0 (1.26 V, 105 C) | | 100 to 170 | schematic, txout_own |
+| Edge at the eight rail crossings of each process, rise / fall (ps) | 108.8 to 159.2 / 107.1 to 161.3 | 114.3 to 150.3 / 103.5 to 154.4 | 105.7 to 148.4 / 111.6 to 156.2 | | 100 to 170 | schematic, `make edge-crossings` |
 | CPU seconds a simulated bit, each PRBS7 process | 6.1 | 5.2 | 7.7 | 4.2 | | schematic |
 
 Single edges spread wider with the neighbours' patterns.
 
-The rows on the edge at the extremes move VDDQ with VDD. With the two rails at opposite ends of their ranges
-the detector, which runs on VDD alone, gives codes whose edges leave the window (`signoff/pending`).
+The crossing row takes bench `txout_own` with the detector's count, the rail comparator's decision and the
+map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (`make
+edge-crossings` on bd5d0e5, the ff points at 1.26 V and VDDQ 0.42 V on 83277ab), and gives the span of the
+eight crossings of each process. The map now gives 11/9 at the slow corner, and the slow column's lane
+figures come from the CI run of bad9b24 at code 9 on both halves. The slow lane on 11/9 has not run yet.
 
 The tracked row is bench clockdrift: the setting is trained on transistors at one condition, then the RX die's
 1.2 V rail (with VDDQ) moves to 1.14 and 1.26 V at tt, 25 C, the temperature of both dies from -40 to 105 C at
