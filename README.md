@@ -167,9 +167,10 @@ temperature moved in MISSION (`drift`), a scan on the cold set run on the hot se
 the fast set facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose
 `rx_skew` 51 in 45 to 56, and the ss TX into the ff RX 35 in 16 to 53, neither at an end of the range. In
 `drift` the sampling point stayed within 0.046, 0.089 and 0.042 UI of the eye centre (typical, slow, fast).
-The logic bench (committed parameters, 29 cases with the recovery and drift cases of `doc/logic.rst`) printed
-`failures = 0`, `bits_checked = 11031040` and `overrange_flagged = 1`, and the reset test found 0 unknown
-outputs of 395 and no move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the
+The logic bench (committed parameters, 31 cases with the recovery, drift and rail cases of `doc/logic.rst`,
+`python3 -m bigslope.logic` on 14da197) printed `failures = 0`, `bits_checked = 11418240` and
+`overrange_flagged = 1`, and the reset test (`make reset-test` on dc4a745) found 0 unknown outputs of 399 and
+no move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the
 rescan moved the chosen setting by +4 and -5 settings at typical, +5 and -5 at slow and +5 and -5 at fast,
 against +5.1 and -4.8, +5.1 and -4.7 and +4.2 and -4.0 that the model's clock path predicts.
 
