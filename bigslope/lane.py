@@ -233,7 +233,8 @@ def stand_in_timing(corner, edges, start_word, code, trims, folder, parents, set
 
 def training_probe(params, code):
     """ld_clk edges, the start word and the stand-ins' Timing from the probe that the training's characterisation
-    ran in this run, or None when it ran at another driver code or the set holds no probe."""
+    ran (in this run or in the store entry that it was read from, at the same corner), or None when it ran at
+    another driver code or the set holds no probe."""
     probe = params.get("probe")
     if not isinstance(probe, dict) or (probe.get("up_code"), probe.get("down_code")) != tuple(code):
         return None

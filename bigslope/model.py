@@ -8,10 +8,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bigslope import logic
-from bigslope.characterise import CharacteriseError, characterise, write_params
+from bigslope.characterise import CharacteriseError, write_params
 from bigslope.corners import CornerError, TableCorner
 from bigslope.logic import Case, LogicError
 from bigslope.spice import Corner, SimulationError, cpu_seconds
+from bigslope.store import characterised
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow", "fast")
@@ -353,7 +354,7 @@ def train(corner, folder, params=None):
     folder.mkdir(parents=True, exist_ok=True)
     index = OWN_INDEX
     if params is None:
-        params = characterise(corner, folder / "characterise")
+        params = characterised(corner, folder / "characterise").params
     write_params({index: params}, folder / "params.svh", sources=[f"{corner_name(corner)} train"])
     program = compile_variant(folder, "train", uniform(index))
     readout = run_case(CASES["from_reset"], program, folder / "from_reset", ("+nominal_slicers",))
@@ -387,13 +388,16 @@ class Bench:
     readouts: dict = field(default_factory=dict)
     programs: dict = field(default_factory=dict)
     cpu_characterise: float = 0.0
-    cpu_sets: dict = field(default_factory=dict)    # index: CPU s of its characterisation
+    cpu_sets: dict = field(default_factory=dict)    # index: CPU s of its characterisation in this process
+    origins: dict = field(default_factory=dict)     # index: made in this run or read from the store
     dies: dict = field(default_factory=dict)        # die: set index, where the dies sit on different sets
 
 
-def measured(bench, index, make):
+def measured(bench, index, corner, folder, temp=None):
     start = cpu_seconds()
-    bench.sets[index] = make()
+    found = characterised(corner, folder, temp=temp)
+    bench.sets[index] = found.params
+    bench.origins[index] = found.origin
     bench.cpu_sets[index] = cpu_seconds() - start
 
 
@@ -401,11 +405,11 @@ def make_sets(corner, folder, bench):
     """The corner's own set, with the cold and hot sets of the same process at the scan-cold corners and the
     other die's corner at the skew-dies corners. A corner that sits at -40 or 105 C reuses its own set for that
     end."""
-    measured(bench, bench.index, lambda: characterise(corner, folder / "characterise"))
+    measured(bench, bench.index, corner, folder / "characterise")
     own = bench.sets[bench.index]
     if bench.corner in SKEW_DIES_CORNERS:
         other = TableCorner(corner, OTHER_DIE_CORNER, folder / f"characterise_{OTHER_DIE_CORNER}")
-        measured(bench, OTHER_INDEX, lambda: characterise(other, other.folder))
+        measured(bench, OTHER_INDEX, other, other.folder)
         bench.dies = {"A": bench.index, "B": OTHER_INDEX}
     if bench.corner not in SCAN_COLD_CORNERS:
         sources = [f"set {index}: {values['corner']} at {values['temp_c']:g} C"
@@ -416,8 +420,9 @@ def make_sets(corner, folder, bench):
     for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
         if abs(own["temp_c"] - temp) < 0.5:
             bench.sets[index] = own
+            bench.origins[index] = bench.origins[bench.index]
         else:
-            measured(bench, index, lambda: characterise(corner, folder / f"characterise_{temp:+.0f}C", temp=temp))
+            measured(bench, index, corner, folder / f"characterise_{temp:+.0f}C", temp)
     sources = [f"set {index}: {bench.corner} at {values['temp_c']:g} C" for index, values in sorted(bench.sets.items())]
     write_params(bench.sets, folder / "params.svh", sources=sources,
                  command=f"python3 -m bigslope.model at {bench.corner}")
@@ -506,9 +511,10 @@ def report(bench, params_text, lines=None):
     lines = [] if lines is None else lines
     problems = []
     readouts = bench.readouts
-    temps = ", ".join(f"{index} {values.get('corner', bench.corner)} at {values['temp_c']:g} C"
+    temps = "; ".join(f"{index} {values.get('corner', bench.corner)} at {values['temp_c']:g} C "
+                      f"({bench.origins.get(index, 'characterised in this run')})"
                       for index, values in sorted(bench.sets.items()))
-    lines.append(f"parameters: characterised for {bench.corner} in this run, sets {temps}")
+    lines.append(f"parameters for {bench.corner}: sets {temps}")
     if "skew_dies" in readouts:
         judge_skew_dies(bench, readouts["skew_dies"], lines)
 
@@ -612,7 +618,8 @@ def main(argv=None):
     print(f"cpu_characterise = {bench.cpu_characterise:.1f}")
     for index, seconds in sorted(bench.cpu_sets.items()):
         values = bench.sets[index]
-        print(f"time set {index} ({values['corner']} at {values['temp_c']:g} C): {seconds:.1f} CPU s")
+        origin = bench.origins.get(index, "characterised in this run")
+        print(f"time set {index} ({values['corner']} at {values['temp_c']:g} C, {origin}): {seconds:.1f} CPU s")
     print(f"cpu_seconds = {cpu_seconds():.1f}")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)

@@ -6,6 +6,7 @@ import pytest
 
 from bigslope import logic, margin_scan, model
 from bigslope.model import ModelError, parse_output
+from bigslope.store import Found
 
 LANES_CLEAN = """lanes die=A ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
 lanes die=B ready=1 bit_errors=0 pin_errors=0,0,0,0,0,0,0,0
@@ -409,12 +410,12 @@ def test_fast_makes_the_slow_set_beside_its_own(tmp_path, monkeypatch):
                              folder=tmp_path, process="ff", vdd=1.26, vddq=0.42, temp=-40.0)
     made = []
 
-    def fake_characterise(each, folder, workers=2, temp=None):
+    def fake_characterised(each, folder, temp=None):
         made.append((each.name, each.process, each.vdd, each.temp, temp, Path(folder)))
-        return {"corner": each.name, "temp_c": each.temp}
+        return Found({"corner": each.name, "temp_c": each.temp}, Path(folder), True)
 
     written = {}
-    monkeypatch.setattr(model, "characterise", fake_characterise)
+    monkeypatch.setattr(model, "characterised", fake_characterised)
     monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: written.update(sets=dict(sets)))
     bench = model.Bench("fast", model.OWN_INDEX)
     model.make_sets(corner, tmp_path, bench)
@@ -429,8 +430,8 @@ def test_fast_makes_the_slow_set_beside_its_own(tmp_path, monkeypatch):
 def test_typical_makes_one_set(tmp_path, monkeypatch):
     corner = SimpleNamespace(name="typical", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", seed="1",
                              folder=tmp_path, process="tt", vdd=1.2, vddq=0.4, temp=25.0)
-    monkeypatch.setattr(model, "characterise", lambda each, folder, workers=2, temp=None:
-                        {"corner": each.name, "temp_c": each.temp})
+    monkeypatch.setattr(model, "characterised", lambda each, folder, temp=None:
+                        Found({"corner": each.name, "temp_c": each.temp}, Path(folder), True))
     monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: None)
     bench = model.Bench("typical", model.OWN_INDEX)
     model.make_sets(corner, tmp_path, bench)
