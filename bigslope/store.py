@@ -21,7 +21,7 @@ CORNER_FIELDS = ("name", "process", "vdd", "vddq", "temp", "seed")
 RESULT = "result.pickle"
 MARKER = "done.json"
 RECORD = "store.txt"
-INCLUDED = re.compile(r"^\s*\.(?:lib|include)\s+\"?([^\s\"]+)", re.I | re.M)
+INCLUDED = re.compile(r"^\s*(?:\.lib|\.include|osdi)\s+[\"']?([^\s\"']+)", re.I | re.M)
 
 
 class StoreError(characterisation.CharacteriseError):
@@ -63,9 +63,13 @@ def deck_text(text):
     return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
 
 
-def inputs(corner):
+def inputs(corner, home=None):
+    """The texts that the decks take in: header, netlist and the .spiceinit that ngspice reads from $HOME, where
+    signoff puts its simulator options and compiled models."""
+    spiceinit = Path(os.path.expanduser("~") if home is None else home) / ".spiceinit"
     try:
-        return {"header": Path(corner.header).read_text(), "netlist": Path(corner.netlist).read_text()}
+        return {"header": Path(corner.header).read_text(), "netlist": Path(corner.netlist).read_text(),
+                "spiceinit": spiceinit.read_text() if spiceinit.is_file() else ""}
     except OSError as error:
         raise StoreError(f"can't read the corner's decks: {error}") from None
 
@@ -80,8 +84,8 @@ def source_files(root):
 
 
 def kit_files(texts, pdk_root):
-    """Every file beside a file that the header or netlist includes, because the kit's corner files include
-    their neighbours, and the kit's cell netlist that the testbenches include."""
+    """Every file beside a file that the header, netlist or .spiceinit names, because the kit's corner files
+    include their neighbours, and the kit's cell netlist that the testbenches include."""
     named = [Path(os.path.expandvars(match)) for text in texts.values() for match in INCLUDED.findall(text)]
     missing = [str(path) for path in named if not path.is_file()]
     if missing:
@@ -107,6 +111,7 @@ def key(corner, texts, temp=None, trim_codes=characterisation.TRIM_CODES, worker
 
     add("header", deck_text(texts["header"]))
     add("netlist", deck_text(texts["netlist"]))
+    add("spiceinit", texts["spiceinit"])
     add("corner", json.dumps({name: getattr(corner, name) for name in CORNER_FIELDS}, sort_keys=True))
     add("arguments", json.dumps({"temp": temp, "trim_codes": sorted(trim_codes), "workers": workers}))
     add("pdk_root", str(pdk_root))
