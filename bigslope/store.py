@@ -161,7 +161,7 @@ def written(path, data):
 def make_entry(corner, texts, entry, name, make, temp, trim_codes, workers):
     # A killed maker's ngspice runs may still write into the old folder, so it is moved aside before it goes.
     if entry.exists():
-        aside = entry.with_name(f"{entry.name}.stale{os.getpid()}")
+        aside = entry.with_name(f"{entry.name}.stale{os.getpid()}_{time.time_ns()}")
         os.replace(entry, aside)
         shutil.rmtree(aside, ignore_errors=True)
     entry.mkdir(parents=True)

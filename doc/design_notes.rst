@@ -2508,7 +2508,24 @@ workers beside the slicer's 280 s, and the clock decks, which now carry nine sli
 phase and the samplers' pad pins, about 460 s. The lane's PRBS7 deck
 grew from 2.1 to 3.0 to 5.2 to 7.7 CPU s a simulated bit with the clock samplers and their loads, and bench
 clockdrift adds 1109 to 1682 CPU s a corner. One characterisation shared by the lane and bench model at each
-corner would save about a third of the run. It is not built.
+corner would save about a third of the run.
+
+The lane's training and bench model now share it. Both call ``bigslope.store.characterised``, which keeps each
+set under ``build/characterised/KEY``, outside the folders that signoff empties. KEY is a sha256 over the header
+and netlist, ``$HOME/.spiceinit``, the kit files that these name, the package source, the circuits and the
+arguments (temperature, trim codes and workers, which group the step tables' codes into decks). The first bench
+makes the set while it holds an ``flock`` on the key, and a second bench at the same key waits on the lock and
+reads the result. A marker, written last by rename and holding the result's sha256, makes an entry usable, so
+a run that fails or is killed leaves none and the next caller characterises again, as it does for an entry
+whose result does not match its marker. The entry holds its own copies of the header and netlist, so its decks
+stay readable, and each bench's ``characterise`` folder gets ``store.txt`` naming the entry. The bench log
+says whether the set was made or read, and ``cpu_characterise``, ``time set`` and ``training_cpu_s`` count only
+the bench's own CPU time, so they are near zero for a set that was read. ``make clean`` empties the store.
+
+Signoff titles each bench's netlist with the bench's name (``* The cells of bench lane``), so the lane's and bench
+model's ``cells.spice`` differ in their first line in every CI tree (the rest and the headers are the same). A
+key over the whole text would never have matched. Whole-line comments are left out of the key, since ngspice
+ignores them.
 
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
 machine in 120 minutes (``/work/ci2``, command logs under ``build/signoff/bigslope/spec``). Seven

@@ -193,7 +193,8 @@ def test_unknown_corner_is_refused():
 
 
 def report_bench(readouts):
-    bench = model.Bench("slow", 0, sets={0: {"temp_c": 105.0, "decision_delay_ps": 3.0}, 1: {"temp_c": -40.0}})
+    bench = model.Bench("slow", 0, sets={0: {"temp_c": 105.0, "decision_delay_ps": 3.0}, 1: {"temp_c": -40.0}},
+                        origins={0: "characterised in this run", 1: "read from the store, build/characterised/k"})
     bench.readouts = readouts
     return model.report(bench, PARAMS)
 
@@ -207,6 +208,8 @@ def test_report_prints_each_figure():
     })
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert problems == []
+    assert lines[0] == ("parameters for slow: sets 0 slow at 105 C (characterised in this run); 1 slow at -40 C "
+                        "(read from the store, build/characterised/k)")
     assert figures["train_failures"] == "0" and figures["overrange_flagged"] == "1"
     assert figures["long_bits"] == "1048576" and figures["long_errors"] == "0"
     assert figures["noise_mv"] == "3" and figures["jitter_ps"] == "1.5"
@@ -425,17 +428,40 @@ def test_fast_makes_the_slow_set_beside_its_own(tmp_path, monkeypatch):
     assert "mos_ss" in (made[1][5] / "header.spice").read_text()
     assert bench.dies == {"A": 0, "B": 1} and sorted(written["sets"]) == [0, 1]
     assert written["sets"][1]["corner"] == "slow" and set(bench.cpu_sets) == {0, 1}
+    assert bench.origins == {0: "characterised in this run", 1: "characterised in this run"}
 
 
 def test_typical_makes_one_set(tmp_path, monkeypatch):
     corner = SimpleNamespace(name="typical", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", seed="1",
                              folder=tmp_path, process="tt", vdd=1.2, vddq=0.4, temp=25.0)
     monkeypatch.setattr(model, "characterised", lambda each, folder, temp=None:
-                        Found({"corner": each.name, "temp_c": each.temp}, Path(folder), True))
+                        Found({"corner": each.name, "temp_c": each.temp}, Path(folder), False))
     monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: None)
     bench = model.Bench("typical", model.OWN_INDEX)
     model.make_sets(corner, tmp_path, bench)
     assert sorted(bench.sets) == [0] and bench.dies == {}
+    assert bench.origins[0] == f"read from the store, {tmp_path / 'characterise'}"
+
+
+def test_slow_makes_its_cold_set_and_reuses_its_own_for_the_hot_end(tmp_path, monkeypatch):
+    corner = SimpleNamespace(name="slow", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", seed="1",
+                             folder=tmp_path, process="ss", vdd=1.14, vddq=0.38, temp=105.0)
+    asked = []
+
+    def fake_characterised(each, folder, temp=None):
+        asked.append(temp)
+        return Found({"corner": each.name, "temp_c": each.temp if temp is None else temp}, Path(folder), temp is None)
+
+    monkeypatch.setattr(model, "characterised", fake_characterised)
+    monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: None)
+    bench = model.Bench("slow", model.OWN_INDEX)
+    model.make_sets(corner, tmp_path, bench)
+    assert asked == [None, model.COLD_C]
+    assert bench.sets[model.HOT_INDEX] is bench.sets[model.OWN_INDEX]
+    assert bench.sets[model.COLD_INDEX]["temp_c"] == -40.0
+    assert bench.origins[model.HOT_INDEX] == "characterised in this run"
+    assert bench.origins[model.COLD_INDEX].startswith("read from the store")
+    assert set(bench.cpu_sets) == {model.OWN_INDEX, model.COLD_INDEX}
 
 
 RAIL_GROUP = ("left_ready=54.03 ready_again=76.75 left_mission=53.79 mission_again=81.24 fails=0 fail_at=none "

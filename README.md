@@ -114,7 +114,8 @@ Every figure below comes from the clean-clone CI run of commit bad9b24 (`.ci/run
 unless its row names another run, and the last column says whether it comes from the schematic or the model.
 Schematic figures are from transistor blocks with junction areas and estimated wire loads, the channel model,
 and no layout. Model figures are from the real-number models with parameters characterised at the same corner
-in the same bench run. The lane compares 254 bits a corner, which proves no low error rate, and a rate from the
+in the same bench run, or read from the tree's store of characterisations (`build/characterised`), which holds
+one set for each header, netlist and source. The lane compares 254 bits a corner, which proves no low error rate, and a rate from the
 model is an estimate with the noise and jitter that the model assumes.
 
 At each corner the lane characterises its blocks, trains the logic on the model made from them (slicers at
