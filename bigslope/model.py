@@ -353,9 +353,12 @@ def train(corner, folder, params=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     index = OWN_INDEX
+    sources = [f"{corner_name(corner)} train"]
     if params is None:
-        params = characterised(corner, folder / "characterise").params
-    write_params({index: params}, folder / "params.svh", sources=[f"{corner_name(corner)} train"])
+        found = characterised(corner, folder / "characterise")
+        params = found.params
+        sources.append(f"set {index}: {found.origin}")
+    write_params({index: params}, folder / "params.svh", sources=sources)
     program = compile_variant(folder, "train", uniform(index))
     readout = run_case(CASES["from_reset"], program, folder / "from_reset", ("+nominal_slicers",))
     result = readout.result
@@ -412,7 +415,7 @@ def make_sets(corner, folder, bench):
         measured(bench, OTHER_INDEX, other, other.folder)
         bench.dies = {"A": bench.index, "B": OTHER_INDEX}
     if bench.corner not in SCAN_COLD_CORNERS:
-        sources = [f"set {index}: {values['corner']} at {values['temp_c']:g} C"
+        sources = [f"set {index}: {values['corner']} at {values['temp_c']:g} C, {bench.origins[index]}"
                    for index, values in sorted(bench.sets.items())]
         write_params(bench.sets, folder / "params.svh", sources=sources,
                      command=f"python3 -m bigslope.model at {bench.corner}")
@@ -423,7 +426,8 @@ def make_sets(corner, folder, bench):
             bench.origins[index] = bench.origins[bench.index]
         else:
             measured(bench, index, corner, folder / f"characterise_{temp:+.0f}C", temp)
-    sources = [f"set {index}: {bench.corner} at {values['temp_c']:g} C" for index, values in sorted(bench.sets.items())]
+    sources = [f"set {index}: {bench.corner} at {values['temp_c']:g} C, {bench.origins[index]}"
+               for index, values in sorted(bench.sets.items())]
     write_params(bench.sets, folder / "params.svh", sources=sources,
                  command=f"python3 -m bigslope.model at {bench.corner}")
 

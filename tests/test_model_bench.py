@@ -96,6 +96,17 @@ def test_training_gives_the_clock_sampler_trims(tmp_path, monkeypatch):
     assert "segment_code" not in codes
 
 
+def test_training_takes_its_set_from_the_store_and_names_it(tmp_path, monkeypatch):
+    fake_training(monkeypatch)
+    written = {}
+    entry = tmp_path / "store" / "k"
+    monkeypatch.setattr(model, "write_params", lambda sets, path, sources=(): written.update(sets=sets, sources=sources))
+    monkeypatch.setattr(model, "characterised", lambda corner, folder: Found({"temp_c": 25.0}, entry, False))
+    codes = model.train("typical", tmp_path)
+    assert codes["params"] == {"temp_c": 25.0} and written["sets"] == {0: {"temp_c": 25.0}}
+    assert written["sources"] == ["typical train", f"set 0: read from the store, {entry}"]
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("track=00003511", "track=00003513", "not calibrated"),      # faulty
     ("track=00003511", "track=00003510", "not calibrated"),
