@@ -2502,7 +2502,7 @@ CI CPU
 ------
 
 The clean-clone CI run of bad9b24 took 40,550 CPU s and 5499 s, more than three times the run of de6688b.
-Every lane and bench model still characterises its corner again. The lane's characterisation and training
+In that run every lane and bench model characterised its corner again. The lane's characterisation and training
 grew from 707 to 894 CPU s to 2317 to 2808 CPU s. In ``signoff sim signoff/bigslope.toml characterise --corner typical`` on a309f78 the clock sampler's own trim bisection took about 240 s of wall time on two
 workers beside the slicer's 280 s, and the clock decks, which now carry nine slicer and capture loads on each
 phase and the samplers' pad pins, about 460 s. The lane's PRBS7 deck
@@ -2519,11 +2519,18 @@ reads the result. A marker, written last by rename and holding the result's sha2
 a run that fails or is killed leaves none and the next caller characterises again, as it does for an entry
 whose result does not match its marker. The entry holds its own copies of the header and netlist, so its decks
 stay readable, and each bench's ``characterise`` folder gets ``store.txt`` naming the entry. The bench log
-says whether the set was made or read, and ``cpu_characterise``, ``time set`` and ``training_cpu_s`` count only
+and the ``Run`` lines of the bench's ``params.svh`` say whether the set was made or read, and ``cpu_characterise``, ``time set`` and ``training_cpu_s`` count only
 the bench's own CPU time, so they are near zero for a set that was read. ``make clean`` empties the store.
 
+We started two processes 3 s apart through ``tests/shared_characterise.py`` at typical on commit d719ac3
+(schematic, 2 workers, the lane's and bench model's header and netlist from the CI tree of 072eb09 with the
+txout cell of d719ac3). The first characterised in 1464 s of wall time and 2563 CPU s. The second waited
+1461 s on the lock, read the set and used 1.0 CPU s, with the same ``clk_delay0_ps`` of 1544.6 ps. The saving
+in a whole CI run has not been measured.
+
 Signoff titles each bench's netlist with the bench's name (``* The cells of bench lane``), so the lane's and bench
-model's ``cells.spice`` differ in their first line in every CI tree (the rest and the headers are the same). A
+model's ``cells.spice`` differ in their first line (CI trees of 072eb09 and 8be2d5d, where the rest and the
+headers are the same). A
 key over the whole text would never have matched. Whole-line comments are left out of the key, since ngspice
 ignores them.
 
