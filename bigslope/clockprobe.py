@@ -175,6 +175,14 @@ def rails_and_clocks():
     ]
 
 
+def pin_clocks():
+    """The clock pin's own split from clk_q, loaded by the dummy of the data split's load."""
+    return [
+        "xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
+        "xqload clkq clkqb vdd_cpin vss_tx clkdummy",
+    ]
+
+
 def tx_clocks(real_serialisers):
     """Both clock splits, the reset and the pin loads of the serialisers that the deck leaves out."""
     left_out = PINS - (3 if real_serialisers else 1)
@@ -183,8 +191,7 @@ def tx_clocks(real_serialisers):
         "* TX CLOCKS",
         "xsplit clk_i clkd clkdb vdd_lclk vss_tx clksplit",
         "xrsync clkd rst_in rst_n vdd_lclk vss_tx rstsync",
-        "xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
-        "xqload clkq clkqb vdd_cpin vss_tx clkdummy",
+        *pin_clocks(),
         f"* the {left_out} serialisers that the deck leaves out, by their pin capacitance in bench ser8to1",
         f"cpinclk clkd vss_tx {left_out * SER_CLK_PIN:.4g}",
         f"cpinclkb clkdb vss_tx {left_out * SER_CLK_PIN:.4g}",
@@ -266,8 +273,7 @@ def clock_body(code, setting, loads):
     lines = rails_and_clocks() + [
         "",
         "* TX CLOCK SPLIT",
-        "xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
-        "xqload clkq clkqb vdd_cpin vss_tx clkdummy",
+        *pin_clocks(),
         "",
         "* QUIET DATA LINES",
         "* each driver by its pull-down and pad capacitance held low at this corner, as bench clockpath measures them",

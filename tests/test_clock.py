@@ -500,6 +500,53 @@ def test_branch_loads_hold_nine_pins_and_the_pad_the_clock_samplers():
 
     body = clkrx.receiver_body(Corner(), DriveCode(7, 7), clkrx.static_lines(48), name="run").splitlines()
     # behind the pad's current sense, so the pad capacitance counts the samplers
-    assert "csamplers_pad pad 0 5.98e-14" in body and "vpadsense far pad 0" in body
-    assert "xdrv din seghi seghi seghi seghi seglo seglo seghi seghi seghi near vddtx vddq 0 txout" in \
-        clkrx.receiver_body(Corner(), DriveCode(7, 14), clkrx.static_lines(48), name="run")
+    assert "csamplers_pad pad 0 5.98e-14" in body and "vpadsense cfar pad 0" in body
+
+
+def deck_count(body, block):
+    return len(re.findall(rf"(?m)^x\S+ .* {block}$", body))
+
+
+def test_clock_pin_is_the_lanes_clock_path_at_the_code():
+    from bigslope import clockprobe
+
+    body = clkrx.clock_pin(DriveCode(7, 14))
+    for block, count in (("clksplit", 1), ("clkdummy", 1), ("ser_mux", 1), ("txout", 1), ("supply", 2),
+                         ("channel", 1), ("sg13g2_buf_8", 0)):
+        assert deck_count(body, block) == count, block
+    for line in clockprobe.rails_and_clocks() + clockprobe.pin_clocks() + clockprobe.clock_pin_and_channel(
+            "txhi txhi txhi txlo txlo txhi txhi txhi"):
+        assert line in body.splitlines(), line
+    assert "xcdrv cdout txhi txhi txhi txhi txlo txlo txhi txhi txhi cnear vdd_cpin vddq_cpin vss_tx txout" in body
+    assert "txhi txhi txhi txhi txlo txlo txhi txhi txhi cnear" not in clkrx.clock_pin(DriveCode(14, 7))
+    assert "xcdrv cdout txhi txlo txhi txhi txhi txhi txhi txhi txlo cnear" in clkrx.clock_pin(DriveCode(14, 7))
+    # the lane's bench clocks are the only pulses, and the pad sits behind its current sense on the clock line
+    assert [line.split()[0] for line in body.splitlines() if "pulse(" in line] == ["vclki", "vclkq"]
+    assert "vpadsense cfar pad 0" in body.splitlines()
+    for near in ("near0", "near1", "near2"):
+        assert re.search(rf"(?m)^rquiet\d {near} vss_tx 80$", body)
+    with pytest.raises(ValueError):
+        clkrx.clock_pin((7, 14))
+
+
+def test_lane_decks_take_the_same_pin_split():
+    from bigslope import clockprobe, lane
+
+    split = clockprobe.pin_clocks()
+    assert split == ["xsplitq clk_q clkq clkqb vdd_cpin vss_tx clksplit",
+                     "xqload clkq clkqb vdd_cpin vss_tx clkdummy"]
+    loads = {"ohm": 61.0, "farad": 52e-15, "flop_farad": 2.6e-15}
+    for lines in (clockprobe.tx_clocks(False), clockprobe.tx_clocks(True),
+                  lane.clock_body(DriveCode(9, 9), 48, loads).splitlines()):
+        assert all(lines.count(line) == 1 for line in split)
+
+
+def test_receiver_deck_brings_the_package_and_every_kit_cell_of_the_pin():
+    assert "channel/supply.sp" in clkrx.PARENTS
+
+    class Corner:
+        vdd, vddq = 1.2, 0.4
+
+    body = clkrx.receiver_body(Corner(), DriveCode(9, 9), clkrx.static_lines(0), name="run")
+    used = set(re.findall(r"\b(sg13g2_\w+)$", body, re.M))
+    assert used <= set(clkrx.KIT_CELLS)

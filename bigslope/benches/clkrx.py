@@ -9,9 +9,9 @@ import numpy as np
 from bigslope import measure, spice
 from bigslope.benches.drive import tie_nets
 
-PARENTS = ["channel/channel.sp", "circuits/clkrx.sp"]
+PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/clkrx.sp"]
 PDK_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo")
 WORKERS = 2
 
 PERIOD_S = 1e-9
@@ -73,21 +73,19 @@ def drive_code(corner, folder):
 
 # DECK PARTS
 
-def clock_pin(corner, code):
-    """The clock pin: a kit buffer into txout at the DriveCode, then the channel's clock line."""
-    ties = tie_nets(code, "seghi", "seglo")
-    return "\n".join([
-        f"vstim stim 0 pulse(0 {corner.vdd} 0.2n 30p 30p {PERIOD_S / 2 - 30e-12:.4g} {PERIOD_S:.4g})",
-        "xbufdin din stim vdds 0 sg13g2_buf_8",
-        "xtiehi seghi vddtx 0 sg13g2_tiehi",
-        "xtielo seglo vddtx 0 sg13g2_tielo",
-        f"xdrv din seghi {ties} near vddtx vddq 0 txout",
+def clock_pin(code):
+    """The lane's clock pin: its TX rails and package, clk_q through the pin's split and dummy load, ser_mux and
+    txout at the DriveCode, then the channel's clock line to the pad."""
+    from bigslope import clockprobe
+
+    lines = clockprobe.rails_and_clocks() + clockprobe.pin_clocks() + clockprobe.clock_pin_and_channel(tie_nets(code))
+    return "\n".join(lines + [
+        "* The lane's RX package and tie cells drive nothing here, since clkrx keeps the bench's quiet rails.",
         "* data lines held low by their idle drivers",
-        "rquiet0 quiet0 0 80",
-        "rquiet1 quiet1 0 80",
-        "rquiet2 quiet2 0 80",
-        "xch quiet0 quiet1 quiet2 far0 far1 far2 near far 0 channel",
-        "vpadsense far pad 0",
+        "rquiet0 near0 vss_tx 80",
+        "rquiet1 near1 vss_tx 80",
+        "rquiet2 near2 vss_tx 80",
+        "vpadsense cfar pad 0",
     ])
 
 
@@ -192,7 +190,6 @@ def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES,
     saved = [".save " + " ".join(written + ["i(vddrx)"])] if only_written else []
     return "\n".join([
         f"vdds vdds 0 {corner.vdd}",
-        f"vddtx vddtx 0 {corner.vdd}",
         rail or f"vddrx vddrx 0 {corner.vdd}",
         f"vddq vddq 0 {corner.vddq}",
         "xvref vddq vref 0 vrefgen",
@@ -204,7 +201,7 @@ def receiver_body(corner, code, skew_nets, extra="", enable=True, cycles=CYCLES,
         "xskewhi skewhi vdds 0 sg13g2_tiehi",
         "xskewlo skewlo vdds 0 sg13g2_tielo",
         extra,
-        clock_pin(corner, code),
+        clock_pin(code),
         f"xdut pad vref en {skew_nets} clk clkb vddrx 0 clkrx",
         sampler_pads("pad"),
         branch_load("clk", "clk", CAPTURE_CLK_F),
