@@ -514,14 +514,18 @@ def test_clock_pin_is_the_lanes_clock_path_at_the_code():
     for block, count in (("clksplit", 1), ("clkdummy", 1), ("ser_mux", 1), ("txout", 1), ("supply", 2),
                          ("channel", 1), ("sg13g2_buf_8", 0)):
         assert deck_count(body, block) == count, block
-    for line in clockprobe.rails_and_clocks() + clockprobe.pin_clocks() + clockprobe.clock_pin_and_channel(
+    idle = ("vclki ", "xbufi ", "vrst ", "xbufr ")
+    kept = [line for line in clockprobe.rails_and_clocks() if not line.startswith(idle)]
+    assert len(kept) == len(clockprobe.rails_and_clocks()) - 4
+    for line in kept + clockprobe.pin_clocks() + clockprobe.clock_pin_and_channel(
             "txhi txhi txhi txlo txlo txhi txhi txhi"):
         assert line in body.splitlines(), line
+    assert not re.search(r"(?m)^\S+ .*\b(clk_i|rst_in)\b", body)
     assert "xcdrv cdout txhi txhi txhi txhi txlo txlo txhi txhi txhi cnear vdd_cpin vddq_cpin vss_tx txout" in body
     assert "txhi txhi txhi txhi txlo txlo txhi txhi txhi cnear" not in clkrx.clock_pin(DriveCode(14, 7))
     assert "xcdrv cdout txhi txlo txhi txhi txhi txhi txhi txhi txlo cnear" in clkrx.clock_pin(DriveCode(14, 7))
-    # the lane's bench clocks are the only pulses, and the pad sits behind its current sense on the clock line
-    assert [line.split()[0] for line in body.splitlines() if "pulse(" in line] == ["vclki", "vclkq"]
+    # the lane's Q-phase bench clock is the only pulse, and the pad sits behind its current sense on the clock line
+    assert [line.split()[0] for line in body.splitlines() if "pulse(" in line] == ["vclkq"]
     assert "vpadsense cfar pad 0" in body.splitlines()
     for near in ("near0", "near1", "near2"):
         assert re.search(rf"(?m)^rquiet\d {near} vss_tx 80$", body)

@@ -73,13 +73,19 @@ def drive_code(corner, folder):
 
 # DECK PARTS
 
+# The lane's data clock and reset run from the ideal bench rail and drive nothing in these decks. They are left
+# out, because the data clock's breakpoints alone add 5 percent to a static deck's time points.
+IDLE_BENCH_SOURCES = ("vclki", "xbufi", "vrst", "xbufr")
+
+
 def clock_pin(code):
     """The lane's clock pin: its TX rails and package, clk_q through the pin's split and dummy load, ser_mux and
     txout at the DriveCode, then the channel's clock line to the pad."""
     from bigslope import clockprobe
 
-    lines = clockprobe.rails_and_clocks() + clockprobe.pin_clocks() + clockprobe.clock_pin_and_channel(tie_nets(code))
-    return "\n".join(lines + [
+    rails = [line for line in clockprobe.rails_and_clocks() if line.split(" ", 1)[0] not in IDLE_BENCH_SOURCES]
+    pin = clockprobe.clock_pin_and_channel(tie_nets(code))
+    return "\n".join(rails + ["", "* TX CLOCK SPLIT"] + clockprobe.pin_clocks() + pin + [
         "* The lane's RX package and tie cells drive nothing here, since clkrx keeps the bench's quiet rails.",
         "* data lines held low by their idle drivers",
         "rquiet0 near0 vss_tx 80",
