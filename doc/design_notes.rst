@@ -2198,6 +2198,103 @@ figures. The clock decks' spread is the mean of each deck's pairs after 10 ns at
 
 At ss, 1.14 V, -40 C the odd offset of -0.128 UI leaves 0.022 UI to the 0.15 UI limit.
 
+Bench clock pin at the slow corner's 11/9 pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row ``clock_even_odd`` failed at slow in the clean-clone CI run of commit 072eb09, at +37.43 ps, while row
+``lane_even_odd`` passed at all three corners in the same run. The map had moved the slow corner from 9/9 to
+11/9, and the clock pin takes the data pins' pair. Bench ``clkrx_static`` drove its txout from an ideal
+50 percent pulse through a kit ``sg13g2_buf_8``, on ideal rails. With the stronger pull-up that pin held the
+far-end pad high for longer (duty error +19.7 ps), and the odd slicer clock came late. In the lane the same
+driver sits behind the Q-phase split, clkdummy and the pin's ser_mux on the packaged TX rails, and its pad duty
+error has the other sign. At 9/9 the bench had read +2.3 ps (Figures, above) against -29.6 ps in the lane (CI
+run of bad9b24), so the idealised pin had put the bench about 30 ps away from the lane before the map changed.
+
+``clkrx.clock_pin`` is now the lane's clock pin, built from the lane's own deck functions:
+``rails_and_clocks`` (the bench clock ``clk_q`` through its kit buffer, and the TX rails through the package
+model), ``pin_clocks`` (the pin's clksplit and clkdummy, which ``tx_clocks`` and the lane's clock deck now take
+from the same function) and ``clock_pin_and_channel`` at the detector's pair. The RX side is as it was: quiet
+bench rails, vrefgen, the slicer and capture loads on ``clk`` and ``clkb`` and the clock samplers on the pad.
+
+* The data split, its reset synchroniser and the serialisers' pin loads are left out, as in the lane's clock
+  deck. Added to the slow deck at setting 0 (commit 7ccf474) they moved the far-end pad's duty error by less
+  than 0.01 ps and ``clk``'s by 0.24 ps, and that deck took 94.8 CPU s against 86.5 s (one run each, run alone
+  in ngspice).
+* The lane's data clock and reset sources run from the ideal bench rail and drive nothing here, so they are
+  left out too. The data clock's breakpoints had added 5 percent to the time points of a static deck (2673
+  against 2541 at typical, setting 48).
+* The pad now first crosses vref at 2.2 ns at slow rather than 0.65 ns, since ``clk_q`` starts at 1.25 ns. The
+  static runs keep their 12 ns, their 4 ns settle and their 5 ps maxstep. From 4 ns on, the pad's duty error
+  moves by about 1 ps from cycle to cycle with the package's ringing (-31.8 to -33.9 ps at slow).
+* The pin serves benches ``clkrx``, ``clkrx_walk`` and ``clkrx_noise`` as well, and these three were not run
+  again. Their walks count edges from 2 ns and make their first change at 5 and 8 ns, which now leaves the
+  slow corner about 1.5 ns less of clock before the first change.
+
+Bench ``clkrx_static`` before (commit 9c9ebc0) and after (commit 7fa0bf1), schematic, ``signoff sim
+signoff/bigslope.toml clkrx_static --corner CORNER --schematic``. Spread is the odd edge less half a period
+after the even one at settings 0, 48 and 95, and the row takes the worst. Duty errors are high time less low
+time, ``clk``'s the worst of the three settings, the pad's at the vref crossing. The before runs gave the CI
+figures of 072eb09 at slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Spread at 0, 48, 95 (ps), before / after
+     - Far-end pad duty error (ps), before / after
+     - ``clk`` duty error, worst (ps), before / after
+   * - slow, 11/9
+     - +30.8, +31.6, +37.4 / +1.1, +1.2, +2.4
+     - +19.7 / -32.9
+     - +18.5 / -75.4
+   * - typical, 7/7
+     - +16.6, +16.8, +16.9 / -1.7, -1.4, -1.3
+     - +15.4 / -21.6
+     - +21.7 / -18.4
+   * - fast, 6/6
+     - +15.4, +15.6, +15.7 / +3.4, +3.7, +3.8
+     - +6.9 / -18.0
+     - +39.5 / +15.5
+
+Row ``clock_even_odd`` now reads +2.44, -1.70 and +3.78 ps at slow, typical and fast, against its 20 ps
+window. The delays at the three settings moved by less than 10 ps at every corner.
+
+At slow we followed the duty error along the path, in the bench's deck at setting 0 with the path's nodes
+written (the deck of the slow run above, run alone in ngspice, edges from 4 ns). Logic nodes cross at half of
+VDD, the pads at vref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Duty error (ps)
+   * - ``clk_q``, the lane's bench clock after its kit ``sg13g2_buf_4``
+     - -25.3
+   * - ``clkq`` after the pin's clksplit
+     - -31.0
+   * - ``cdout`` after the pin's ser_mux
+     - -13.9
+   * - near-end pad ``cnear``
+     - -32.9
+   * - far-end pad
+     - -33.2
+   * - ``clk`` / ``clkb`` at the slicer clock pins
+     - -49.6 / -24.1
+
+The ideal pin's deck (the before run at slow, setting 0, written and read the same way) gave +17.2 ps after
+its ``sg13g2_buf_8`` on the quiet rail, +19.5 ps at the near-end pad and +19.7 ps at the far end. txout therefore adds about +2 ps from that buffer on quiet rails and about -19 ps
+from the ser_mux on the packaged rails, and most of the pad's -33 ps arrives with ``clk_q`` itself. The lane
+carries the same kit buffer on its bench clock, so the bench and the lane now see the same input. The pad's
+duty error at slow therefore also depends on the duty cycle of the clock that reaches ``clk_q``, which both
+benches take from that buffer.
+
+The static decks take about a quarter more CPU, since clkdummy alone adds 134 devices. Run side by side on one
+load, the deck at setting 48 took 63.4 CPU s before and 80.9 s after at slow, and 57.8 and 73.4 s at typical
+(ngspice's ``rusage``: 2553 and 2541 time points, matrix load 54.5 and 68.8 s at slow). The whole bench took
+267, 204 and 211 CPU s before and 268, 276 and 298 s after at slow, typical and fast. These are single runs on
+a machine shared with other runs, which moves a bench's CPU by a third or more, so we expect about 50 CPU s
+more a corner from the deck counts.
+
 Clock path bench CPU (clockpath)
 --------------------------------
 
