@@ -2642,7 +2642,7 @@ Bench (CI, c632dd1)  Slow       Typical    Fast       Of which
 ==================== ========== ========== ========== ====================================================
 lane                 3441       3977       4716       training 1679 / 1768 / 1875
 model                3955       1811       1918       characterisation 3709 / 1681 / 1790
-clockpath            about 1942 over the corners      not printed by the bench then
+clockpath            1942       \          \          the three corners together, not printed a corner
 ==================== ========== ========== ========== ====================================================
 
 CPU of each deck in one characterisation, read from ``/proc`` once a second while it ran (schematic, seconds,

@@ -348,7 +348,8 @@ logic, by hand arithmetic and one short slicer run. E6 waits for the datasheet's
        and -40 C, 101.1 to 59.1 ps at typical, still above 40 ps, so row ``slicer_decision_delay`` stands
        open with the attempts in the design notes. Bench ``clkrx_static`` (schematic): odd edge within
        -14.9 to +13.5 ps of half a period at every corner and crossing run, held by row ``clock_even_odd``.
-       The lane at ss and -40 C still puts the odd edge 0.106 UI early, from the TX clock pin's duty error.
+       Since the bench drives clkrx through the lane's own clock pin (commit 7fa0bf1), the row reads +2.44,
+       -1.70 and +3.78 ps at slow, typical and fast. The lane at ss and -40 C still puts the odd edge 0.106 UI early, from the TX clock pin's duty error.
    * - E2
      - The RX clock path moves about 3 ps for each mV of its rail.
      - serious
