@@ -2622,8 +2622,10 @@ the bench's own CPU time, so they are near zero for a set that was read. ``make 
 We started two processes 3 s apart through ``tests/shared_characterise.py`` at typical on commit d719ac3
 (schematic, 2 workers, the lane's and bench model's header and netlist from the CI tree of 072eb09 with the
 txout cell of d719ac3). The first characterised in 1464 s of wall time and 2563 CPU s. The second waited
-1461 s on the lock, read the set and used 1.0 CPU s, with the same ``clk_delay0_ps`` of 1544.6 ps. The saving
-in a whole CI run has not been measured.
+1461 s on the lock, read the set and used 1.0 CPU s, with the same ``clk_delay0_ps`` of 1544.6 ps. The
+clean-clone CI run of 7a9f09e, the first with the store, took 4976 s and 36,139 CPU s against 6683 s and
+50,354 CPU s for 072eb09. The lane read its set at every corner (training 201 to 226 CPU s against 2317 to
+2808 before), and bench model made it (2427 to 2535 CPU s, 5191 at slow with the cold set).
 
 Signoff titles each bench's netlist with the bench's name (``* The cells of bench lane``), so the lane's and bench
 model's ``cells.spice`` differ in their first line (CI trees of 072eb09 and 8be2d5d, where the rest and the

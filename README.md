@@ -110,7 +110,7 @@ kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on I
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit bad9b24 (`.ci/run` on a fresh clone, 8 cores),
+Every figure below comes from the clean-clone CI run of commit 7a9f09e (`.ci/run` on a fresh clone, 8 cores),
 unless its row names another run, and the last column says whether it comes from the schematic or the model.
 Schematic figures are from transistor blocks with junction areas and estimated wire loads, the channel model,
 and no layout. Model figures are from the real-number models with parameters characterised at the same corner
@@ -127,37 +127,36 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Figure | Typical | Slow | Fast | ss, 1.14 V, -40 C | Limit | From |
 |---|---|---|---|---|---|---|
 | Detector stages, rail bit, driver code (up/down) | 10, 1, 7/7 | 7, 1, 11/9 | 13, 1, 6/6 | 7, none, 9/9 | | schematic |
-| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 56 (45 to 67) | 0, 0, 50 (44 to 55) | 0, 0, 35 (15 to 55) | 0, 0, 16 (11 to 21) | | model |
-| Clock sampler trims (even, odd) | +2, +3 | +8, +3 | +1, +1 | | | model |
+| Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 56 (45 to 67) | 0, 0, 50 (44 to 56) | 0, 0, 35 (15 to 55) | 0, 0, 16 (11 to 21) | | model |
+| Clock sampler trims (even, odd) | +2, +3 | +3, 0 | +1, +1 | | | model |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
-| Far-end edge, median of settled edges from 20 to 80 percent of VDDQ, neighbours switching at random, rise / fall (ps) | 131.3 / 129.5 | 157.6 / 145.9 | 104.8 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
-| Eye at the slicer input, height (mV), width (UI) | 337.8, 0.905 | 304.1, 0.874 | 369.3, 0.903 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
-| Sampling offset at the logic's setting, even / odd (UI) | -0.043 / -0.060 | -0.003 / -0.056 | -0.053 / -0.058 | -0.036 / -0.128 | within 0.15 | schematic |
-| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | +0.072 (+0.564) | +0.133 (-1.277) | +0.064 (+0.648) | | within 0.15 | schematic, clockdrift |
-| Odd slicer clock less half a period after the even one, slicer pins (ps) | -12.0 | -29.6 (open) | -5.6 | -49.7 (open) | within 20 | schematic |
-| Energy (pJ a bit) | 0.830 | 0.732 | 0.902 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
-| Model against transistors: eye height, edge time (percent) | 3.7, 1.8 | 4.7, 2.6 | 3.1, 3.4 | 5.9, 1.8 | at most 20 | model and schematic |
-| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.030 / 0.024, 0.4 | 0.047 / 0.047, 3.2 | 0.028 / 0.027, 2.2 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
+| Far-end edge, median of settled edges from 20 to 80 percent of VDDQ, neighbours switching at random, rise / fall (ps) | 131.4 / 129.4 | 128.4 / 146.7 | 104.9 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
+| Eye at the slicer input, height (mV), width (UI) | 338.0, 0.906 | 316.3, 0.871 | 369.3, 0.903 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
+| Sampling offset at the logic's setting, even / odd (UI) | -0.043 / -0.061 | -0.039 / -0.052 | -0.052 / -0.059 | -0.036 / -0.128 | within 0.15 | schematic |
+| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | +0.073 (+0.565) | +0.101 (-1.264) | +0.065 (+0.647) | | within 0.15 | schematic, clockdrift |
+| Odd slicer clock less half a period after the even one, slicer pins (ps) | -12.2 | -9.3 | -5.9 | -49.7 (open) | within 20 | schematic |
+| Energy (pJ a bit) | 0.830 | 0.740 | 0.902 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
+| Model against transistors: eye height, edge time (percent) | 3.7, 1.9 | 5.0, 2.3 | 3.1, 3.3 | 5.9, 1.8 | at most 20 | model and schematic |
+| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.031 / 0.025, 0.5 | 0.047 / 0.045, 2.2 | 0.029 / 0.028, 2.5 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
 | Slicer decision delay after its clock edge (ps) | 8.0 | 3.2 | 7.4 | 18.6 (bench slicer_timing) | at most 40 | schematic |
 | Logic on the model: lanes failing to train, overrange flagged, failed cases | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | | 0, 1, 0 | model |
 | Long run on the model: bits, errors, rate estimate | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | | at least 10^6, 0 | model |
 | Noise and jitter assumed (mV rms, ps rms) | 3, 11.8 | 3, 19.4 | 3, 7.2 | | | model |
 | Edge at the eight rail crossings of each process, rise / fall (ps) | 108.8 to 159.2 / 107.1 to 161.3 | 114.3 to 150.3 / 103.5 to 154.4 | 105.7 to 148.4 / 111.6 to 156.2 | | 100 to 170 | schematic, `make edge-crossings` |
-| CPU seconds a simulated bit, each PRBS7 process | 6.1 | 5.2 | 7.7 | 4.2 | | schematic |
+| CPU seconds a simulated bit, each PRBS7 process | 6.2 | 5.6 | 8.1 | 4.2 | | schematic |
 
 Single edges spread wider with the neighbours' patterns.
 
 The crossing row takes bench `txout_own` with the detector's count, the rail comparator's decision and the
 map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (`make
 edge-crossings` on bd5d0e5, the ff points at 1.26 V and VDDQ 0.42 V on 83277ab), and gives the span of the
-eight crossings of each process. The map now gives 11/9 at the slow corner, and the slow column's lane
-figures come from the CI run of bad9b24 at code 9 on both halves. The slow lane on 11/9 has not run yet.
+eight crossings of each process.
 
 The tracked row is bench clockdrift: the setting is trained on transistors at one condition, then the RX die's
 1.2 V rail (with VDDQ) moves to 1.14 and 1.26 V at tt, 25 C, the temperature of both dies from -40 to 105 C at
 tt, ss and ff, the rail from 1.14 to 1.26 V at ss, 105 C and from 1.26 to 1.14 V at ff, -40 C. The figure is
 the worst slicer clock from the eye centre once the tracking loop's rule has settled, and the held setting's
-in brackets. At ss the +0.133 UI comes from the temperature move, which also moves the data eye against the
+in brackets. At ss the +0.101 UI comes from the temperature move, which also moves the data eye against the
 clock crossing through the channel's loss, and the loop does not take that up. `make clock-drift-extremes`
 runs the combined worst moves of rail and temperature (`doc/design_notes.rst`, Clock drift after training).
 
@@ -166,23 +165,25 @@ noise and jitter of the table. Bench model's cases are training from reset, over
 rail step after training followed by a sleep and wake whose rescan must follow the step, the RX rail and
 temperature moved in MISSION (`drift`), a scan on the cold set run on the hot set (slow), and at fast a die on
 the fast set facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose
-`rx_skew` 51 in 45 to 56, and the ss TX into the ff RX 35 in 16 to 53, neither at an end of the range. In
-`drift` the sampling point stayed within 0.046, 0.089 and 0.042 UI of the eye centre (typical, slow, fast).
+`rx_skew` 51 in 45 to 56, and the ss TX into the ff RX 35 in 16 to 54, neither at an end of the range. In
+`drift` the sampling point stayed within 0.048, 0.062 and 0.049 UI of the eye centre (typical, slow, fast).
 The logic bench (committed parameters, 31 cases with the recovery, drift and rail cases of `doc/logic.rst`,
-`python3 -m bigslope.logic` on 14da197) printed `failures = 0`, `bits_checked = 11418240` and
-`overrange_flagged = 1`, and the reset test (`make reset-test` on dc4a745) found 0 unknown outputs of 399 and
+the same CI run) printed `failures = 0`, `bits_checked = 11418240` and
+`overrange_flagged = 1`, and the reset test (bench `reset` in the same run) found 0 unknown outputs of 399 and
 no move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the
-rescan moved the chosen setting by +4 and -5 settings at typical, +5 and -5 at slow and +5 and -5 at fast,
-against +5.1 and -4.8, +5.1 and -4.7 and +4.2 and -4.0 that the model's clock path predicts.
+rescan moved the chosen setting by +4 and -5 settings at typical, +5 and -4 at slow and +5 and -3 at fast,
+against +5.1 and -4.8, +5.1 and -4.7 and +4.2 and -3.9 that the model's clock path predicts.
 
 Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.117, capture 0.062,
 local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.205, clock samplers 0.025, 0.830 in all.
 
-The run took 5499 s and 40,550 CPU seconds (676 CPU minutes, against the 200 that a 2-core machine has in 120
-minutes), ended SIGNOFF OPEN with 40 of 49 spec items passed, both planted faults caught and 759 tests passed.
-The lane took 5104 (typical), 4367 (slow) and 5900 (fast) CPU seconds, of which 2641, 2317 and 2808 went to its
-characterisation and training, bench model 2698, 5348 (with the cold set) and 5248 (with the slow set), bench
-clockdrift 1682, 1396 and 1109, and the logic bench 980. The earlier runs are in the run history of
+The run took 4976 s and 36,139 CPU seconds (602 CPU minutes, against the 200 that a 2-core machine has in 120
+minutes), ended SIGNOFF OPEN with 52 of 60 spec items passed (the other 8 on `signoff/pending`), both planted
+faults caught and 879 tests passed. The lane's training and bench model share one characterisation a corner
+(`bigslope/store.py`), made by whichever starts first. The lane took 2720 (typical), 2357 (slow) and 3420
+(fast) CPU seconds, of which 224, 201 and 226 went to its training with the set read from the store, bench
+model 3036, 5818 (with the cold set) and 2707, of which 2535, 5191 and 2427 went to characterisation, bench
+clockdrift 1134, 1406 and 1621, and the logic bench 1061. The earlier runs are in the run history of
 `doc/design_notes.rst`.
 
 ![Errors against rx_skew, bench model at typical (model)](doc/margin_scan.png)
