@@ -59,9 +59,9 @@ Edge at the extremes
 ~~~~~~~~~~~~~~~~~~~~
 
 The detector counts 13 stages at ff with 1.26 V at both -40 and 105 C, and the lane there fell in 186.4 ps at
-code 5 (rise 165.2, 254 bits, 0 errors; ``/work/runs/edgemap/lane_ff_1v26_105c_old``, schematic). Bench
-``txout_own`` read the same point at 144.9/166.9 ps, so the crossing rows were judged on a bench 15 to 20 ps
-faster than the lane.
+code 5 (rise 165.2, 254 bits, 0 errors; ``signoff sim signoff/bigslope.toml lane --corner fast --at temp=105
+--at vdd=1.26 --at vddq=0.42`` with the map before ef03369, schematic). Bench ``txout_own`` read the same point
+at 144.9/166.9 ps, so the crossing rows were judged on a bench 15 to 20 ps faster than the lane.
 
 * The old bench drove txout from a kit buffer on ideal rails and read 26 bits. In the lane the TX rails ring
   through the package (``vddq_tx`` moves between 0.386 and 0.453 V in the run above), and the far-end edges of
@@ -75,7 +75,9 @@ faster than the lane.
   code with the neighbours switching and quiet), and the short deck stays for the code sweep and the other
   figures.
 
-Agreement of the lane-held bench with the lane (schematic, median rise/fall in ps):
+Agreement of the lane-held bench with the lane (schematic, median rise/fall in ps). The lane is ``signoff sim
+signoff/bigslope.toml lane`` at the point, with the map before ef03369 at code 5 and on 6a1f5c1 otherwise. The
+bench is ``python3 -m bigslope.benches.txout`` with ``--own`` before ef03369 or with ``--codes`` on 6a1f5c1:
 
 .. list-table::
    :header-rows: 1
@@ -86,20 +88,19 @@ Agreement of the lane-held bench with the lane (schematic, median rise/fall in p
      - Bench
    * - ff, 1.26/0.42 V, 105 C
      - 5
-     - 165.2 / 186.4 (``lane_ff_1v26_105c_old``)
-     - 164.3 / 186.9 (``own_ff_1v26_105c_code5``)
+     - 165.2 / 186.4 (old map)
+     - 164.3 / 186.9 (``--own``)
    * - ss, 1.26/0.42 V, -40 C
      - 8
-     - 121.2 / 100.4 (``lane_ss_1v26_m40c_new``)
-     - 120.4 / 100.8 (``codes/ss_1v26_m40c_c8``)
+     - 121.2 / 100.4
+     - 120.4 / 100.8 (``--codes 8``)
    * - ff, 1.26/0.42 V, 105 C
      - 6
-     - 135.2 / 151.1 (``lane_ff_1v26_105c_new``)
-     - 134.5 / 151.3 (``codes/ff_1v26_105c_c6``)
+     - 135.2 / 151.1
+     - 134.5 / 151.3 (``--codes 6``)
 
-Run folders are under ``/work/runs/edgemap``. The detector's short run at each end of temperature and rails
-(``detector_sweep``, schematic) gives these counts. The detector runs on VDD alone, so VDDQ does not move
-them, and no count moves between -40 and 105 C.
+The detector's short run at each end of temperature and rails (schematic, run folder not kept) gives these
+counts. The detector runs on VDD alone, so VDDQ does not move them, and no count moves between -40 and 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +126,8 @@ them, and no count moves between -40 and 105 C.
      - 9
      - 9
 
-The lane-held bench at the codes that decide the map (``codes/POINT_cCODE``, schematic, VDDQ 0.38 V with
-1.14 V and 0.42 V with 1.26 V):
+The lane-held bench at the codes that decide the map (``python3 -m bigslope.benches.txout --codes CODE`` at
+each point on 6a1f5c1, schematic, VDDQ 0.38 V with 1.14 V and 0.42 V with 1.26 V):
 
 .. list-table::
    :header-rows: 1
@@ -223,10 +224,10 @@ Lane runs at the extremes (``signoff sim signoff/bigslope.toml lane --corner COR
      - ff, 1.26/0.42 V, 105 C, old map
      - ff, 1.26/0.42 V, 105 C
      - ss, 1.26/0.42 V, -40 C
-   * - Run folder
-     - ``lane_ff_1v26_105c_old``
-     - ``lane_ff_1v26_105c_new``
-     - ``lane_ss_1v26_m40c_new``
+   * - Commit
+     - before ef03369
+     - 6a1f5c1
+     - 6a1f5c1
    * - Stages, code
      - 13, 5
      - 13, 6
@@ -417,7 +418,8 @@ gave a rise of 170.5 ps at slow, 0.5 ps past the row (168.4 ps in the CI run of 
 * Attempt 1 narrowed each hold capacitor from 2.58 to 2.28 um a side, so that the node with the trim gates
   held about 10 fF as before. Bench pins gave 27.65 fF again and slicer_timing at ss, 1.14 V, -40 C 18.39 ps,
   but at ss, 1.14 V, -40 C the characterisation's trim code 1 on the pad side moved the threshold 1.5 mV the
-  wrong way (``/work/runs/lead/hold/char_sscold``, ``search_sscold2``), so bench model's cold set would fail.
+  wrong way (bench characterise and bench slicer_search at slow with ``--at temp=-40``, on fc4ca4d with the
+  narrower capacitors), so bench model's cold set would fail.
   Not kept.
 * Attempt 2 widened txout's pull-up unit from 1.6 to 1.7 times the pull-down width. The rise had already
   drifted 11 ps above the fall at typical (140.5 / 129.2 ps) as the far-end load grew with the sampling
@@ -739,9 +741,8 @@ Results
 ~~~~~~~
 
 The lane ran at typical and at slow on the logic's codes (``signoff sim signoff/bigslope.toml lane --corner
-typical`` and ``--corner slow``, run folders ``/work/runs/lanecodes/typical`` and ``/work/runs/lanecodes/slow``,
-254 bits each). Its training took the committed set from bench model's stand-in. The transistor figures are
-from the schematic and the model figures from that committed set:
+typical`` and ``--corner slow`` on d2cc67e, 254 bits each). Its training took the committed set from bench model's
+stand-in. The transistor figures are from the schematic and the model figures from that committed set:
 
 .. list-table::
    :header-rows: 1
@@ -799,17 +800,16 @@ The training run is the Verilator compile and case ``from_reset``, with no chara
 * At slow the model's even/odd spread is -6.0 ps against the lane's -31.0 ps, as review F2 found for the
   committed set (its slow case has the TX clock pin at the opposite rail).
 * A check of the new path with the codes of the CI run of commit 1377f03 (code 7, trims 0, setting 28, phase
-  0 only, ``/work/runs/lanecodes/standin_typical``) gave that run's figures within 0.3 mV, 0.3 ps and 0.002 UI:
+  0 only, the lane at typical on d2cc67e) gave that run's figures within 0.3 mV, 0.3 ps and 0.002 UI:
   eye 337.0 mV and 0.907 UI, edges 136.7 and 126.4 ps, offsets -0.021 and -0.043 UI. At that setting the
   model's offsets were +0.037 and +0.008 UI, again 0.051 to 0.058 UI later than the transistors.
 
 Neighbour patterns
 ~~~~~~~~~~~~~~~~~~
 
-``--neighbours quiet`` holds both aggressors low and ``--neighbours complement`` drives both with the
-victim's complement. ``make lane-neighbours`` runs the two at slow for the datasheet's edge table, outside CI
-(benches ``lane_quiet`` and ``lane_complement``, run folders ``/work/runs/lanecodes/neighbours_quiet`` and
-``/work/runs/lanecodes/neighbours_complement``, schematic, 254 bits each, logic's setting 11 as in the random
+``--neighbours quiet`` holds both aggressors low and ``--neighbours complement`` drives both with the victim's
+complement. ``make lane-neighbours`` runs the two at slow for the datasheet's edge table, outside CI (benches
+``lane_quiet`` and ``lane_complement`` on d2cc67e, schematic, 254 bits each, logic's setting 11 as in the random
 run):
 
 .. list-table::
@@ -974,7 +974,7 @@ Each figure comes from the bench modules' own functions at the corner, all on th
 
 ``temp=`` gives a set for the same process and rails at another temperature, made fresh in the same run, for a
 model case that scans cold and runs hot. The corner's header is copied with a second ``.temp`` line at its end.
-A short deck (a resistor with ``tc1``, ``/work/runs/charmodel/tempcheck``) showed that ngspice takes the last
+A short ngspice deck (a resistor with ``tc1``, run folder not kept) showed that ngspice takes the last
 ``.temp`` line of a deck, and that ``.options temp`` is ignored when the header holds a ``.temp``, whether it
 comes before or after it. Bench ``characterise --temp T`` writes that set at index 3, and every parameter
 function of ``params.svh`` takes it as a corner index.
@@ -998,8 +998,9 @@ Icarus and in Verilator (``tests/cases/model_sigma_tb.sv``).
 Results
 ~~~~~~~
 
-Bench ``characterise`` on the schematic, one run a corner (``/work/runs/charmodel/typ3``, ``slow1`` and
-``fast1``, each under ``spec/characterise/CORNER``). ``model/params.svh`` holds these three sets, written by
+Bench ``characterise`` on the schematic, one run a corner (``signoff sim signoff/bigslope.toml characterise
+--corner CORNER`` with the characterisation of 2a02525: the third typical run and the slow and fast runs of the
+CPU table below). ``model/params.svh`` holds these three sets, written by
 ``model_params --sets`` from their ``sets.json``.
 
 ================================= ========= ========= =========
@@ -1030,19 +1031,19 @@ code and its neighbours among ``pvt_map``'s codes). Against the split-rail clock
 ``params.svh``, the even/odd spread now follows the lane (-26.8 ps at slow and -2.8 ps at fast, where the lane
 gave -28.5 and -3.5 ps in review F2, and the split-rail cases -6.0 and -32.2 ps).
 
-The same function with ``temp=105`` at typical (``/work/runs/charmodel/hot1``, run outside signoff on the typical
-header and netlist of this branch, 1570 CPU s) gives a fresh set at 105 C: detector count 9 and segment code 8,
+The same function with ``temp=105`` at typical (on f9d995e, run outside signoff on the typical header and
+netlist of this branch, 1570 CPU s) gives a fresh set at 105 C: detector count 9 and segment code 8,
 serialiser latency 1519.2 ps, decision delay 55.8 ps, trim step 17.32 ps, spread -7.2 ps and rail slope
 2.22 ps/mV. The trim step moves 1.9 percent from 25 to 105 C, about 0.024 percent a degree.
 
-The logic bench passed every case on the new ``params.svh`` (``python3 -m bigslope.logic --jobs 2``, Verilator,
-``/work/runs/charmodel/logic``, 22 cases, 308 CPU s, failures 0, overrange_flagged 1).
+The logic bench passed every case on the new ``params.svh`` (``python3 -m bigslope.logic --jobs 2`` on f9d995e,
+Verilator, 22 cases, 308 CPU s, failures 0, overrange_flagged 1).
 
 Trim table
 ~~~~~~~~~~
 
-The first run measured only the bits and full scale of each bank and summed the bits for every other code. A
-run with codes 3, 15 and 24 also measured (``/work/runs/charmodel/typ2``, typical) showed that the bits do not
+The first run measured only the bits and full scale of each bank and summed the bits for every other code. A run
+with codes 3, 15 and 24 also measured (the second typical run, a trial after aac41c0) showed that the bits do not
 add at the top of a bank:
 
 ==== ============ ========== ============ ==========
@@ -1053,13 +1054,13 @@ Code Lower, sum   Lower      Raise, sum   Raise
 24   93.4         86.6       84.0         71.7
 ==== ============ ========== ============ ==========
 
-(mV, threshold move from the untrimmed offset.) The raise bank falls 14 mV short of its bits' sum at code 15,
-so the table now maps the bit sum through the measured combined codes. From the same run, mapping through codes
-3, 24 and 31 alone puts code 15 at 63.2 mV (lower, 2.4 mV short) and 74.0 mV (raise, 0.8 mV short), so code 12
-was added as a fourth knot. With the knots of the final typical run (``/work/runs/charmodel/typ3``) the map puts
-code 15 at 65.2 mV (lower) and 74.6 mV (raise), within 0.4 mV of the values that ``typ2`` measured. Note that
-code 16 moves less than code 15 on both banks (58.2 against 65.6 mV and 44.1 against 74.8 mV), so the table is
-not monotonic at the top bit.
+(mV, threshold move from the untrimmed offset.) The raise bank falls 14 mV short of its bits' sum at code 15, so
+the table now maps the bit sum through the measured combined codes. From the same run, mapping through codes 3, 24
+and 31 alone puts code 15 at 63.2 mV (lower, 2.4 mV short) and 74.0 mV (raise, 0.8 mV short), so code 12 was added
+as a fourth knot. With the knots of the final typical run (the third, on 2a02525) the map puts code 15 at 65.2 mV
+(lower) and 74.6 mV (raise), within 0.4 mV of the values that the second typical run measured. Note that code 16
+moves less than code 15 on both banks (58.2 against 65.6 mV and 44.1 against 74.8 mV), so the table is not
+monotonic at the top bit.
 
 At slow the map is not checked. There the raise bank's code 16 moves less than its code 8 (17.6 against
 21.4 mV), and codes 12 and 24 have almost the same bit sum (38.7 and 39.0 mV) but move 31.4 and 23.1 mV, so
@@ -1074,20 +1075,20 @@ Each run below is bench ``characterise`` or the same function, 2 ngspice process
 ========================== ============ ======= ===================================================
 Run                        Corner       CPU (s) Deck set
 ========================== ============ ======= ===================================================
-``typ1``                   typical      1359    first version: six trim codes a bank, the lane's
+first typical, aac41c0     typical      1359    first version: six trim codes a bank, the lane's
                                                 40 ns timing deck
-``typ2``                   typical      1219    cuts on trial, codes 3, 15 and 24 added
-``typ3``                   typical      1504    final: nine trim codes a bank, 24 ns timing deck
-``slow1``                  slow         1487    final
-``fast1``                  fast         1436    final
+second typical, trial      typical      1219    cuts on trial, codes 3, 15 and 24 added
+third typical, 2a02525     typical      1504    final: nine trim codes a bank, 24 ns timing deck
+slow, 2a02525              slow         1487    final
+fast, 2a02525              fast         1436    final
 ========================== ============ ======= ===================================================
 
-At typical the decks took, in wall time on a shared machine (``typ2``): the probe 323 s, the three step codes
-285 s, the slicer trim 245 s, the five clock decks 352 s, the sliding clock 153 s (cut, 311 s in full), the
-timing deck 65 s and the detector 38 s.
+At typical the decks took, in wall time on a shared machine (the second typical run): the probe 323 s, the three
+step codes 285 s, the slicer trim 245 s, the five clock decks 352 s, the sliding clock 153 s (cut, 311 s in full),
+the timing deck 65 s and the detector 38 s.
 
 The aim of 900 CPU s a corner is not met. Cuts tried against the full first run
-(``/work/runs/charmodel/typ1``, typical):
+(typical, on aac41c0):
 
 * ``ld_clk`` edges from a 24 ns deck with one serialiser instead of the lane's 40 ns deck with two: 197 s of the
   deck's wall time down to 65 s. The serialiser latency moved from 1524.9 to 1529.7 ps, because the lane's timing
@@ -1154,15 +1155,15 @@ schematics.
   never asserted ``hold_rst_n``. Both counts were unknown and the checks passed on X. The testbench now
   holds ``hold_rst_n`` low until its first lane reset and compares the counts with ``!==``.
 * We ran the testbench on a copy of the tree with a skew scan that keeps ``rx_skew`` and its lines through a
-  lane reset, measures the eye period and sizes the rescan from the last full scan (run folder
-  ``/work/runs/rx22/combo``). Three things in the testbench broke there. Its step and line checks restarted
+  lane reset, measures the eye period and sizes the rescan from the last full scan (the skew scan of
+  1c673cf). Three things in the testbench broke there. Its step and line checks restarted
   from setting 0 at each lane reset, so they now start from the setting the reset left. Its ``hold_rst_n``
   began low at time 0, which is no edge, so a preset released on ``rx_wclk`` never reset and ``rx_skew``
   stayed unknown. It is now pulsed 1 ns into the first reset. The case that must end in FAIL(LOCK) had a
   ``lock_timeout`` of 25 us, and with the walk down from the kept setting the scan ended 19.4 us after LOCK
   and the RX failed in ALIGN. It now has 40 us. With these changes the testbench passes on both scans, and the
   rescans cover 49 settings instead of 41.
-* We ran thirteen single changes to the RX logic against the testbench (run folder ``/work/runs/rx22/mut``):
+* We ran thirteen single changes to the RX logic against the testbench:
   no drop of ``rx_valid`` on the stop word, a stop word needed on all eight pins, a four-pin majority, one
   cycle more in FAIL, ``rx_lost`` cleared on entering READY, ``far_ready`` kept on a loss, every PAUSE taken
   as planned, no far retrain, FAIL(CAL_RANGE) retried, a retrain after two words, ``rx_lost`` before the first
@@ -1171,14 +1172,14 @@ schematics.
   three words of zeros and a second stop run before the clock parks, which must not count as a retrain, and on
   commit 4e21a09 all thirteen changes fail the testbench. The rescan flag's crossing is not among them,
   because both flags cross on the same edge in simulation.
-* In the testbench run on commit 4e21a09 (run folder ``/work/runs/rx22/tb2``, 23.6 s of CPU time) the stop run
+* In the testbench run on commit 4e21a09 (23.6 s of CPU time) the stop run
   before the planned PAUSE came after 326 data words and 326 were delivered, with ``rx_valid`` low as the
   clock parked. The far retrain came after 107 words and 107 were delivered, and its rescan covered 41
   settings. FAIL(SKEW) on data without PRBS lasted exactly 300 and 700 pclk cycles for ``retry_time`` 300 and
   700, both retries ran a full scan of 96 settings, and ``retries`` counted 2. Two retries from 254 left
   ``retries`` at 255.
 * On commit 17f30d3, with the TX half still as stubs, the logic bench (``python3 -m bigslope.logic --jobs 2``,
-  run folder ``/work/runs/rx22/link1``, real-number model, Verilator 5.046) printed failures = 0 in all 22
+  real-number model, Verilator 5.046) printed failures = 0 in all 22
   cases, bits_checked = 5502848, in 204.2 s of CPU time. The stub TX sends no stop run, so in ``sleep_wake``
   and ``one_asleep`` the RX takes each pause as unplanned and raises ``rx_lost``, and 2 and 3 words are still
   lost in flight.
@@ -1242,8 +1243,8 @@ c4b4cb9, schematic) while the model's passing range there is 13 to 14 settings o
 about 0.75 UI, so the range runs about 0.12 UI short of the eye. An eye at the specification's 0.6 UI would
 then leave about 0.48 UI of clean sampling positions, and that is the floor. A first choice of 39 (0.61 UI),
 the eye limit itself, left one setting of margin at slow and would have rejected eyes that meet the
-specification. The figures below are from the logic bench on the real-number model (not the schematic),
-with a monitor bound into ``skew_scan`` from the run folder ``/work/runs/scan22/probe`` (``probe3.log``).
+specification. The figures below are from the logic bench (``python3 -m bigslope.logic``) on the real-number
+model (not the schematic) on commit 2d80aec, with a monitor bound into ``skew_scan`` that was not committed.
 Typical and the crossed case use the committed ``model/params.svh``. Slow, slow at -40 C and fast use the
 sets that bench ``model`` made in the clean-clone CI run of 0dc676a. Case ``from_reset`` scans 64 words a
 setting, ``corners`` and ``scan_cold`` 8, and ``rail_step`` 4.
@@ -1268,16 +1269,16 @@ Period and range are in settings, the needed width in whole settings and the mar
 UI. The smallest margin is at slow and -40 C, three settings or 13.4/64 UI (105 ps). The ranges were
 measured with 39 as the reset value, and no range depends on the threshold as long as it passes, so the
 table holds for 31. Every case in the table passed, and so did every other case of bench ``model``
-(``overrange``, ``long_run``, ``rail_step``) on the same sets (``probe5.log``). These runs compile the logic
+(``overrange``, ``long_run``, ``rail_step``) on the same sets with the same probe. These runs compile the logic
 bench on the CI sets and are not runs of bench ``model``.
 
 The conversion holds on the model's own scans. Case ``from_reset`` at slow with ``min_width`` forced from
-a copy of the case file (``/work/runs/scan22/probe/width_cases``, ``width2.log``) passed die A at 44 and
+a copy of the case file (same probe, 2d80aec) passed die A at 44 and
 failed it at 45 (13 settings of a 18.50-setting period is 44.97/64), and passed die B at 48 and failed it
 at 49 (48.1/64).
 
 Case ``sleep_wake`` (both dies sleep and wake, 4 words a setting, so a quarter rounds up to one word a
-rescanned setting) shows the rescan windows on the same sets (``/work/runs/scan22/probe/probe4.log``):
+rescanned setting) shows the rescan windows on the same sets (same probe, 2d80aec):
 
 ========= === ============= ============== ==========
 Set       Die Kept range    Rescan window  Rescanned
@@ -1292,8 +1293,8 @@ fast      B   16 to 57 (42) 5 to 69        15 to 58
 
 Every rescanned range lies at least 5 settings inside its window. The case's RX rails do not move, so
 this shows the window's size and not yet a move of the eye. For the move we ran the same case with the RX
-rails stepped in MISSION before the sleep (-20 mV on die B, +20 mV on die A), from a copy of the case file in
-``/work/runs/scan22/probe/step_cases`` (``step.log``):
+rails stepped in MISSION before the sleep (-20 mV on die B, +20 mV on die A), from a copy of the case file (same
+probe, 2d80aec):
 
 ========= === ============= ============== ============= ==============
 Set       Die Kept range    Rescan window  Rescanned     Centre moved
@@ -1316,11 +1317,11 @@ Failures met while building it:
 
 * The rescan was first centred on the setting at its start. In the RX testbench's case where the clock is
   lost again during a rescan, the second rescan started wherever the first had stopped, its window cut the
-  eye, and the range failed the new width check (FAIL(SKEW) at 96 us, ``/work/runs/scan22/rx_tb``). The
-  window is now centred on the setting chosen by the last scan that passed.
+  eye, and the range failed the new width check (FAIL(SKEW) at 96 us, RX testbench on a cut before
+  1c673cf that was not committed). The window is now centred on the setting chosen by the last scan that passed.
 * The first cut took the period from the first pair of like edges. At slow and -40 C the crossings are 6
   settings wide, and die A read 21 from its first falling pair against 19.0 from every pair of the scan
-  (``/work/runs/scan22/probe/probe_cold.log``), so the needed width rose by a setting. The mean over every
+  (the same probe on 1c673cf), so the needed width rose by a setting. The mean over every
   pair replaced it.
 * With the mean over every pair, a lone passing setting inside a crossing (die B at slow and -40 C, setting
   67 between 30 and 3 errors) gave like edges 2 settings apart, and case ``scan_cold`` ended in FAIL(SKEW).
@@ -1334,8 +1335,8 @@ The reset test (``python3 -m bigslope.logic --reset``, Icarus) now drives the sl
 CAL passes and the scan walks ``rx_skew``. Once it reaches 8 it pulses ``rst_n`` for 1 us with every clock
 running, and it counts every move of ``rx_skew`` or its lines from then until 1 us after release, which
 ends before the RX leaves SETTLE. With the setting reset by ``rst_n`` as before, the count was 2 (setting
-8 to 0, lines following, ``/work/runs/scan22/oldreset``). Now it is 0, and the unknown bits stay at 0 of 383
-in all six checks, with every register through LOSS read at three of them (``/work/runs/scan22/reset5``).
+8 to 0, lines following, with the skew scan before 1c673cf). Now it is 0, and the unknown bits stay at 0 of 383
+in all six checks, with every register through LOSS read at three of them (on 36e6e5e).
 Row ``reset_skew_hold`` holds the count at 0, and a lane reset that comes at setting 0 fails the test,
 because it could not show a held setting.
 
@@ -1401,8 +1402,8 @@ The error rate is given as an estimate: the 95 percent upper bound on a Poisson 
 The hand-over to the hot set is made so that the deserialiser sees no runt. Each receiver switches 1 ps after
 the later rising edge of its two ``rx_clk`` copies, when both are high and both captures hold the same
 decisions. Each detector switches while ``det_start`` is low and both thermometers read the same. With the
-same set on both sides (``SWAP_CORNER`` equal to the first pair's index) the case passed with no bit error in
-``/work/runs/modelbench/t1/c`` (model), which shows that the hand-over itself loses nothing.
+same set on both sides (``SWAP_CORNER`` equal to the first pair's index) the case passed with no bit error
+(bench model on 8804ba9, model), which shows that the hand-over itself loses nothing.
 
 ``train(corner, folder, params=None)`` serves the lane bench. It runs ``from_reset`` with the slicers' random
 offset draw at zero (``offset_sigma_mv`` set to 0 by the testbench plusarg ``+nominal_slicers``) and returns pin
@@ -1410,20 +1411,19 @@ offset draw at zero (``offset_sigma_mv`` set to 0 by the testbench plusarg ``+no
 1 (odd), ``rx_skew`` and the passing range of die B's RX, read from TRIM0, SKEW and the scan. A trim is
 positive when the pad-side bank is selected (threshold lowered). With no draw every pin's slicers carry the same
 offset, so pin 0 stands for all. At typical on the committed set it returned code 7, 10 stages, both trims 0 and
-``rx_skew`` 24 in 12 to 35, for 98 CPU s, most of it the compile
-(``/work/runs/modelbench/train_typ``, model).
+``rx_skew`` 24 in 12 to 35, for 98 CPU s, most of it the compile (``train`` at typical on 8804ba9, model).
 
 The bench first ran on the committed ``model/params.svh`` standing in for the characterisation, before
-``bigslope.characterise`` was merged. On the committed typical set (``/work/runs/modelbench/m1``, model) it gave
-``train_failures`` = 0, ``overrange_flagged`` = 1, ``long_bits`` = 1198336 and ``long_errors`` = 0, both dies chose
-``rx_skew`` 24 in 12 to 35 with segment code 7, and the estimate was 2.5e-6 with 3 mV rms of noise and 10.9 ps
-rms of jitter. The slow set (``/work/runs/modelbench/m_slow``) gave the same four figures, with die A at 66 in 59
-to 73 and die B at 11 in 4 to 18, code 9, and the fast set (``/work/runs/modelbench/m_fast``) gave them too, both
-dies at 33 in 15 to 50, code 5. Signoff refuses such a run, because its command never reads
+``bigslope.characterise`` was merged. On the committed typical set (``python3 -m bigslope.model --corner
+typical`` on 8804ba9, model) it gave ``train_failures`` = 0, ``overrange_flagged`` = 1, ``long_bits`` = 1198336
+and ``long_errors`` = 0, both dies chose ``rx_skew`` 24 in 12 to 35 with segment code 7, and the estimate was
+2.5e-6 with 3 mV rms of noise and 10.9 ps rms of jitter. The slow set (``--corner slow``) gave the same four
+figures, with die A at 66 in 59 to 73 and die B at 11 in 4 to 18, code 9, and the fast set (``--corner fast``)
+gave them too, both dies at 33 in 15 to 50, code 5. Signoff refuses such a run, because its command never reads
 ``$SIGNOFF_NETLIST``.
 
 Results on the schematic's characterisation at typical (``signoff sim signoff/bigslope.toml model --corner
-typical``, run folder ``/work/runs/modelbench/so2_typical``, commit 1a583c7, model):
+typical``, commit 1a583c7, model):
 
 .. list-table::
    :header-rows: 1
@@ -1453,19 +1453,19 @@ The run took 4800.8 CPU s and 56 min of wall time on a machine loaded to about 9
 characterisations took 4553.8 CPU s (about 1500 each), the two compiles 99.6 and 110.9 CPU s, and the five
 cases 36 CPU s together.
 
-At slow (``/work/runs/modelbench/so2_slow``, commit b5ddc51, model) every row was met and every case passed:
-``train_failures`` = 0, ``overrange_flagged`` = 1, ``long_bits`` = 1198336, ``long_errors`` = 0 and
-``case_failures`` = 0. Both dies chose ``rx_skew`` 10 in 4 to 16 with segment code 9 and detector count 7, and
+At slow (``signoff sim signoff/bigslope.toml model --corner slow``, commit b5ddc51, model) every row was met and
+every case passed: ``train_failures`` = 0, ``overrange_flagged`` = 1, ``long_bits`` = 1198336, ``long_errors`` = 0
+and ``case_failures`` = 0. Both dies chose ``rx_skew`` 10 in 4 to 16 with segment code 9 and detector count 7, and
 the estimate was 2.5e-6 with 19.4 ps rms of jitter. ``scan_cold`` trained on the -40 C set and ran on the slow
 corner's own 105 C set with codes 9 and 9 at both ends. The run took 3442.6 CPU s and 38 min of wall time: two
-characterisations 3192.5 CPU s, the compiles 93.9 and 109.7 CPU s, the cases 46 CPU s. Note that the passing
-range at slow is 13 settings wide against 24 at typical.
+characterisations 3192.5 CPU s, the compiles 93.9 and 109.7 CPU s, the cases 46 CPU s. Note that the passing range
+at slow is 13 settings wide against 24 at typical.
 
 ``scan_cold`` failed in the typical run (FAIL(SKEW) on die B after the scan). The sets then sat at indices 3 and 4,
 beyond the three sets that ``rnm_steps`` stores, so the channel gave no levels and every setting of the scan
-failed (8192 errors at every setting of ``from_reset`` on the cold variant, ``/work/runs/modelbench/cold_fr``).
+failed (8192 errors at every setting of ``from_reset`` on the cold variant of 1a583c7).
 The sets now sit at 0 to 2. The case run again on the same three sets, written at 0 to 2
-(``/work/runs/modelbench/d6_typical``), passed: trained on the -40 C set with codes 7 and 7, then 200 words
+(case ``scan_cold`` on b5ddc51), passed: trained on the -40 C set with codes 7 and 7, then 200 words
 a way without an error on the 105 C set, where the codes moved to 8 and 8.
 
 The slicer offset of the three sets is the same (-1.625 mV at 25, -40 and 105 C), which is worth a look in
@@ -1481,7 +1481,7 @@ setting 0 is found against the RX corner's own TX (the probe's sampling offset p
 clock pad delay). The TX die's skew between data and clock before the pads, and the TX clock pin's share of
 the even/odd spread, therefore come with the RX set, not with the TX die.
 
-The case passed at fast (``/work/runs/skewdies/model_fast``, commit e8ab072, model):
+The case passed at fast (bench ``model`` at fast, commit e8ab072, model):
 
 .. list-table::
    :header-rows: 1
@@ -1521,7 +1521,7 @@ was not run, because the runs above took the whole time and their ngspice slots.
 ``make margin-scan LANE_SETTING=N`` draws ``doc/margin_scan.png`` from the bench's scan lines at typical, with
 the lane's setting N and each die's chosen setting marked, and ``make training-trace`` draws
 ``doc/training_trace.png`` from the trace of the same run's ``from_reset``. Both plots in ``doc/`` come from
-``/work/runs/modelbench/so2_typical`` (model), without a lane setting.
+the typical run of commit 1a583c7 above (model), without a lane setting.
 
 Slicer decision delay
 ---------------------
@@ -1539,9 +1539,8 @@ slicers, and clock-to-q is the median delay from the clock edge to ``q`` crossin
 one slide step, and the first missed transition is printed beside the delay, so a grey zone shows as a missed
 transition earlier than the delay.
 
-The slicer as it stood (commit 2f46029) gives the figures below (bench slicer_timing, schematic, run folders
-``/work/runs/slicer/timing_{typical,slow,fast,sscold}_before``; ss at -40 C is the slow corner with
-``--at temp=-40``).
+The slicer as it stood (commit 2f46029) gives the figures below (bench slicer_timing at typical, slow, fast
+and ss at -40 C, schematic; ss at -40 C is the slow corner with ``--at temp=-40``).
 
 
 Corner     Decision delay (ps)  First missed (ps)  Clock-to-q (ps)  Clock-to-q max (ps)
@@ -1561,9 +1560,8 @@ latch PMOS drops from 3 to 2 um and the latch NMOS grows from 0.6 to 1.2 um. The
 0.26 um in the pad bank and 0.38 um in the reference bank, with one long always-off gate on ``dpad`` to
 balance the area of the two banks.
 
-The new slicer gives the figures below (bench slicer_timing, schematic, run folders
-``/work/runs/slicer/timing_{typical,fast,sscold}_after`` and ``/work/runs/slicer/timing_slow_v4``). The
-decision delay drops by 39 to 44 percent at every corner but still misses 40 ps everywhere.
+The new slicer gives the figures below (bench slicer_timing on b9ddecd at the same four points, schematic).
+The decision delay drops by 39 to 44 percent at every corner but still misses 40 ps everywhere.
 
 =========  ===================  =================  ===============  ===================
 Corner     Decision delay (ps)  First missed (ps)  Clock-to-q (ps)  Clock-to-q max (ps)
@@ -1574,20 +1572,20 @@ fast       43.1                 48.3               211              254
 ss, -40 C  88.2                 97.8               450              667
 =========  ===================  =================  ===============  ===================
 
-Bench slicer_search at slow (``/work/runs/slicer/search_slow_v4``) gives an untrimmed offset of -2.5 mV, a
+Bench slicer_search at slow on b9ddecd gives an untrimmed offset of -2.5 mV, a
 first trim step of 5.9 mV, a full scale of 44 mV down and 32 mV up, a clock charge of 15.2 fF and
-0.126 pJ a decision. At typical (``/work/runs/slicer/search_typical_after``) it gives -1.5 mV, 8.0 mV,
+0.126 pJ a decision. At typical it gives -1.5 mV, 8.0 mV,
 111 and 94 mV, 16.2 fF and 0.144 pJ, where the old slicer gave -0.5 mV, 2.55 mV, 66 and 54 mV, 9.2 fF and
-0.103 pJ (``/work/runs/slicer/search_typical_before``), so it already missed the 80 mV range. The slicer
-therefore costs about 0.04 pJ more a decision at typical. Bench pins at typical
-(``/work/runs/slicer/pins_typical``) gives 8.7 fF of clock pin up to mid-rail (14.5 fF over the full swing),
+0.103 pJ (on 2f46029), so it already missed the 80 mV range. The slicer
+therefore costs about 0.04 pJ more a decision at typical. Bench pins at typical on
+b9ddecd gives 8.7 fF of clock pin up to mid-rail (14.5 fF over the full swing),
 7.6 fF of pad pin and 9.5 fF of vref pin, which the lane now uses for the other pins' slicers. Bench capture
 at slow compares 127 bits with no error at both 105 and -40 C, and puts the slicer's clock-to-q at 500 and
-519 ps, against 604 and 621 ps before (``/work/runs/slicer/capture_slow_after``).
+519 ps on b9ddecd, against 604 and 621 ps before.
 
-Most of the sizing was explored in a short deck of ten slicers, each seeing a 300 mV step that crosses vref
-at its own time after the clock edge, and a second deck of nine slicers at fixed input levels for the trim
-(schematic, ``/work/runs/slicer/explore``). These decks start every slicer from its operating point and
+Most of the sizing was explored in a short deck of ten slicers, each seeing a 300 mV step that crosses vref at its
+own time after the clock edge, and a second deck of nine slicers at fixed input levels for the trim (schematic,
+decks that were not committed, run folder not kept). These decks start every slicer from its operating point and
 decide once, so they cannot show a reset that fails to complete. The following attempts failed.
 
 * With the kit's ``inv_2`` driving the tail, the internal clock fell about 28 ps after ``clk`` at typical and
@@ -1629,8 +1627,7 @@ about 3 kohm between ``clkb`` and the switch gates delays the opening by about 1
 stays in front, so that calibration sees the same path. The ports are unchanged. This is attempt 9 below,
 commit 822d6d0.
 
-It gives the figures below (bench slicer_timing, schematic, run folders
-``/work/runs/slicer/timing_{typical,slow,fast,sscold}_a5r6``). Ss at -40 C is the slow corner with
+It gives the figures below (bench slicer_timing on 822d6d0, schematic). Ss at -40 C is the slow corner with
 ``--at temp=-40``. Each run took 255 to 280 CPU seconds.
 
 =========  ===================  =================  ===============  ===================
@@ -1647,8 +1644,8 @@ between the latest transition that it followed and the earliest that it missed. 
 +6 ps for the even slicer, and at ss and -40 C +6 and +10 ps for the even slicer and +16 and +21 ps for the
 odd one. The first missed column is the earliest over both slicers.
 
-The sample costs pin load, energy and trim range (schematic, commit 822d6d0, bench slicer_search in
-``/work/runs/slicer/search_{slow,typical}_a5r6`` and bench pins in ``/work/runs/slicer/pins_typical_a5r6``).
+The sample costs pin load, energy and trim range (schematic, commit 822d6d0, bench slicer_search at
+slow and typical and bench pins at typical).
 The figures before are those of commit b9ddecd above.
 
 =================================  ============  ============  ===============  ===============
@@ -1667,11 +1664,11 @@ Clock pin, full swing (fF)                                     14.5             
 =================================  ============  ============  ===============  ===============
 
 At ss and -40 C the same bench gives an untrimmed offset of -0.5 mV, a first step of 6.1 mV and a full scale
-of 50.6 mV down and 46.9 mV up (``/work/runs/slicer/search_sscold_a5r6``), so the raise side is narrowest at
+of 50.6 mV down and 46.9 mV up (commit 822d6d0), so the raise side is narrowest at
 slow.
 
 Bench capture at slow compares 127 bits with no error at 105 C and at -40 C, and puts the slicer's clock-to-q
-at 542 and 579 ps, against 500 and 519 ps before (``/work/runs/slicer/capture_{slow,sscold}_a5r6``). The even
+at 542 and 579 ps, against 500 and 519 ps before (commit 822d6d0). The even
 setup margin is 470 and 432 ps.
 
 We checked the hazards of the sample as follows.
@@ -1695,50 +1692,48 @@ pin from 9.5 to 31.6 fF at typical, which the lane's stand-in loads must follow.
 
 Bench vrefgen averages vref from 3 to 8 ns after the clock starts under 16 slicers. Its shift grows from 2.26
 mV with the unsampled slicer to 10.75 mV at slow and 15.98 mV at typical, while the ripple stays at 4.4 mV at
-slow (``/work/runs/slicer/vrefgen_{slow,typical}_a5r6`` and ``vrefgen_slow_before``). The same deck run for
-100 ns at slow (``/work/runs/slicer/vref_long``, about 400 CPU seconds each) shows that this is charge shared
+slow (bench vrefgen at slow and typical on 822d6d0, and at slow on b9ddecd). The same deck run for
+100 ns at slow (on 822d6d0 and on b9ddecd, about 400 CPU seconds each) shows that this is charge shared
 once when the clock starts, with the reference gates coming back from the first decisions about 0.15 V above
 vref. The shift falls to 6.2 mV by 100 ns (1.2 mV before) with a time constant of about 170 ns in both,
 towards zero, and the ripple stays at 4.5 to 4.6 mV. We tried to close the switches later, with a
 diode-connected 1 um NMOS across a 10 kohm resistor in place of the gate resistor. In the short deck at ss and
 -40 C the switches then closed about 110 ps after ``clk`` fell, with the reference gate still 0.14 V above
-vref, and the sample moved to +27 ps (rising) and +37 ps (falling), so it was not kept
-(``explore/e2_d1_cold``).
+vref, and the sample moved to +27 ps (rising) and +37 ps (falling), so it was not kept.
 
-The raise range at slow falls from 32 to 16.9 mV. Hold capacitors of 20 fF gave 18.1 mV
-(``/work/runs/slicer/search_slow_h20``), so the coupling into the held gates is not its main cause. The
+The raise range at slow falls from 32 to 16.9 mV. Hold capacitors of 20 fF gave 18.1 mV (bench
+slicer_search at slow on 822d6d0 with 20 fF), so the coupling into the held gates is not its main cause. The
 reference bank's longer gates were sized to match the pad bank on the unsampled core, and they may need to
 grow again for the raise side, which would also coarsen the first step on that side. This was not tried.
 
-The attempts were these (bench slicer_timing, schematic, run folders under ``/work/runs/slicer``).
+The attempts were these (bench slicer_timing, schematic). Only attempts 5 and 9 were committed.
 
 * Attempt 4, a 1 um switch on each input, driven by ``clkb``, with bare gates: -15.2 ps at slow with the
   first miss at -41.8 ps and a clock-to-q of 615 ps (771 ps worst), and at ss and -40 C a decision that
-  matched neither side of the input (``timing_{slow,sscold}_a4``). The held gates followed the tail and the
+  matched neither side of the input. The held gates followed the tail and the
   integrating nodes up by about 0.45 V, so the pair nearly stopped and the latch had not resolved when the
-  clock fell (short deck ``explore/a4_cold.sp``).
-* Attempt 5, the same with 10 fF hold capacitors and 2 um switches (commit 6aa8a10): -14.3 ps at slow and
-  -9.9 ps at ss and -40 C, clock-to-q 432 and 457 ps (``timing_{slow,sscold}_a4b``). It met 40 ps but
-  sampled at or just before the clock crossing, and a negative delay is of no use to the model's slicer,
-  which decides after its edge. Less hold capacitance with wider series switches (6 fF, 3 um) gave -14.0 ps
-  at slow (``timing_slow_v7a``), and a 4 um PMOS in the ``clkb`` inverter gave -15.5 ps
-  (``timing_slow_v7b``). Neither moved the sample past the next PRBS7 transition at +1 ps.
+  clock fell (short deck).
+* Attempt 5, the same with 10 fF hold capacitors and 2 um switches (commit 6aa8a10): -14.3 ps at slow and -9.9 ps
+  at ss and -40 C, clock-to-q 432 and 457 ps. It met 40 ps but sampled at or just before the clock crossing, and a
+  negative delay is of no use to the model's slicer, which decides after its edge. Less hold capacitance with
+  wider series switches (6 fF, 3 um) gave -14.0 ps at slow, and a 4 um PMOS in the ``clkb`` inverter gave
+  -15.5 ps. Neither moved the sample past the next PRBS7 transition at +1 ps.
 * Attempt 6, an inverter of its own from ``clk`` for the switches (0.7 um NMOS, 0.3 by 0.3 um PMOS, so that
   the switches close late): -21.3 ps at slow and 6.8 ps at ss and -40 C, with the odd slicer at -15.9 ps
-  there (``timing_{slow,sscold}_a5``). The small inverter trips low on the 80 to 95 ps clock edge of the
+  there. The small inverter trips low on the 80 to 95 ps clock edge of the
   bench, and earlier when hot, so the sample moved by 28 ps between the two points.
 * Attempt 7, two balanced inverters ahead of the ``clkb`` driver: 125.3 ps at slow, because each stage took
-  about 50 ps at ss and 105 C, and at ss and -40 C the operating point failed (``timing_{slow,sscold}_a6``).
+  about 50 ps at ss and 105 C, and at ss and -40 C the operating point failed.
 * Attempt 8, two inverters after ``clkb`` for the switch gates (0.5 and 2 um, then 3 and 0.5 um), put the
-  sample more than 36 ps after the edge in the short deck at ss at both ends of temperature
-  (``explore/s2b_*``), so it was not run in the bench.
+  sample more than 36 ps after the edge in the short deck at ss at both ends of temperature, so it was not
+  run in the bench.
 * Attempt 9, the rppd resistor between ``clkb`` and the switch gates, is the design described above.
 
-The short deck (``explore/explore2.py``) drives ten slicers from one clock with a 130 ps ramp, close to the
-bench's 80 to 95 ps from 20 to 80 percent, and gives each slicer a 120 ps pad edge that crosses vref at its
+The short deck, a script that was not committed, drives ten slicers from one clock with a 130 ps ramp, close to
+the bench's 80 to 95 ps from 20 to 80 percent, and gives each slicer a 120 ps pad edge that crosses vref at its
 own time from the edge. There attempt 5 sampled at about -3 ps at ss and 105 C and at +3 (rising) to +7 ps
-(falling) at ss and -40 C, and a 4 um gate resistor moved the sample 10 to 15 ps later, so the bench design
-took 6 um.
+(falling) at ss and -40 C, and a 4 um gate resistor moved the sample 10 to 15 ps later, so the bench design took
+6 um.
 
 Trim range of the sampled slicer at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1752,41 +1747,38 @@ nominal slicers and is not affected.
 
 * Attempt 1, the reference bank's gates from 0.38 to 0.56 um long and the balancing dummy on ``dpad`` from 3.7 to
   9.3 um: bench slicer_search at slow stopped at its first check, the slicer reading +20 and -20 mV wrongly in
-  three of seven cycles (``/work/runs/lead/search_slow_l56``, schematic). Not kept. The cause was not traced;
+  three of seven cycles (schematic, on 5420e1a with those gates). Not kept. The cause was not traced;
   the dummy's gate, now 2.5 times longer, is the largest change on ``dpad``.
 
-We then left gate capacitance for a trim that acts on current. The attempts below ran in a short script that
-calls bench slicer_search's own threshold search at one corner on a variant of the slicer
-(``/work/runs/trim/explore``, schematic). Each move is the threshold's change from code 0, positive in the
-bank's own direction.
+We then left gate capacitance for a trim that acts on current. The attempts below ran in a short script that calls
+bench slicer_search's own threshold search at one corner on a variant of the slicer (schematic, before 4e6bf09;
+neither the script nor the variants were committed). Each move is the threshold's change from code 0, positive in
+the bank's own direction.
 
 * Attempt 2, PMOS devices from ``tail`` into ``dref`` (lower bank) and ``dpad`` (raise bank), their gates on
   active-low enables, binary weights of a 0.15 by 0.5 um unit: at slow the first step was 3.2 mV down and
-  3.9 mV up, and full scale 47.2 mV down and 84.9 mV up (``v1_0.5u_slow``). With a 1 um unit no code moved the
-  threshold (``v1_1u_slow``). An enabled device at 0 V on its gate drained the tail's charge into ``dref``
-  through the whole reset, so ``dref`` still stood at 0.6 V when the next evaluation began (``dbg1``). Not
-  kept.
+  3.9 mV up, and full scale 47.2 mV down and 84.9 mV up. With a 1 um unit no code moved the threshold. An
+  enabled device at 0 V on its gate drained the tail's charge into ``dref`` through the whole reset, so
+  ``dref`` still stood at 0.6 V when the next evaluation began. Not kept.
 * Attempt 3, the same devices fed from a node of their own (``ttail``), switched from ``tail`` or from vdd by
   a PMOS on ``clkb``, with and without an NMOS that grounds it in reset: codes 1 and 4 moved the threshold
-  alike by 5.4 to 5.8 mV and code 31 by 77 mV (``v2w_1u_slow``), or every code moved it the wrong way
-  (``v4_*_slow``). With ``ttail`` from vdd and grounded in reset, full scale moved it 82 mV down and 95 mV up
-  from the lower and raise codes, each the wrong way (``v6s_1u_slow``). The 31 gates of a bank, 0.15 by 1 um
-  at 0 V, hold about 37 fF of channel on the integrating node, and that charge outweighed their current
-  (``dbg6``). Not kept.
+  alike by 5.4 to 5.8 mV and code 31 by 77 mV, or every code moved it the wrong way. With ``ttail`` from vdd
+  and grounded in reset, full scale moved it 82 mV down and 95 mV up from the lower and raise codes, each the
+  wrong way. The 31 gates of a bank, 0.15 by 1 um at 0 V, hold about 37 fF of channel on the integrating node,
+  and that charge outweighed their current. Not kept.
 * Attempt 4, NMOS sinks from ``dpad`` and ``dref`` to ground, gated by the enables: one 0.15 by 0.13 um device
-  moved the threshold by 93 mV at slow, and more than 160 mV from ``opad`` and ``oref`` (``vA_slow``,
-  ``vB_slow``). The integrating nodes are far too sensitive to a conductance that small parts can reach.
-  Not kept.
+  moved the threshold by 93 mV at slow, and more than 160 mV from ``opad`` and ``oref``. The integrating nodes are
+  far too sensitive to a conductance that small parts can reach. Not kept.
 * Attempt 5, binary-weighted copies of the input device beside each input transistor, switched from
   ``tail``, with both banks' gates on ``inref``: moves were monotonic, but the untrimmed offset was 42.6 mV at
-  slow, because the held reference carried both banks' gates (``v7_slow``). Not kept.
+  slow, because the held reference carried both banks' gates. Not kept.
 * Attempt 6, the same with each bank's gates on its own side's held input (``inref`` for the lower bank on
   ``dref``, ``inpad`` for the raise bank on ``dpad``), is the design now in ``circuits/slicer.sp``. Each bit
   is a 0.15 by 0.13 um PMOS switch from ``tail`` in series with as many unit devices. Bit 0 is two units in
   series.
 
-The figures of attempt 6 below come from bench slicer_search (``/work/runs/trim/search_*``), bench slicer_timing at ss, 1.14 V and -40 C (``/work/runs/trim/timing_sscold``) and the model
-bench's characterisation at slow (``/work/runs/trim/model_slow``), all on the schematic.
+The figures of attempt 6 below (commit 4e6bf09) come from bench slicer_search, bench slicer_timing at ss,
+1.14 V and -40 C and the model bench's characterisation at slow, all on the schematic.
 
 ======================================  =======  =====  =====  =================
 Figure                                  Typical  Slow   Fast   ss, 1.14 V, -40 C
@@ -1801,14 +1793,14 @@ Clock charge (fF)                       16.0     15.1   20.1   15.7
 Energy (pJ a decision)                  0.130    0.114  0.151  0.109
 ======================================  =======  =====  =====  =================
 
-The narrowest side, 53.1 mV up at ss and -40 C, is 5.5 times the assumed 9.6 mV sigma, and full scale varies
-by 2.4 times over the four points, against 6.5 times for the gate capacitors (16.9 to 109.4 mV). The model
-bench at slow then trained every lane: ``train_failures`` 0, ``overrange_flagged`` 1, 1198336 bits with no
-error in the long run, and no failed case (``/work/runs/trim/model_slow``, model on parameters characterised
-from the schematic, 2209 CPU seconds), and so did the model bench at typical and at fast, with decision delays
-of 8.0 and 7.4 ps (``/work/runs/trim/model_{typical,fast}``, 891 and 931 CPU seconds). The table characterised at slow is monotonic over the
-nine codes of each bank, and so is the same characterisation at typical and at fast
-(``/work/runs/trim/trimcheck``), where code 1 moves the threshold 1.7 and 3.6 mV down and 4.8 and 8.1 mV up.
+The narrowest side, 53.1 mV up at ss and -40 C, is 5.5 times the assumed 9.6 mV sigma, and full scale varies by
+2.4 times over the four points, against 6.5 times for the gate capacitors (16.9 to 109.4 mV). The model bench at
+slow then trained every lane: ``train_failures`` 0, ``overrange_flagged`` 1, 1198336 bits with no error in the
+long run, and no failed case (bench model at slow on 4e6bf09, model on parameters characterised from the
+schematic, 2209 CPU seconds), and so did the model bench at typical and at fast, with decision delays of 8.0 and
+7.4 ps (same commit, 891 and 931 CPU seconds). The table characterised at slow is monotonic over the nine codes of
+each bank, and so is the same characterisation at typical and at fast (on 4e6bf09), where code 1 moves the
+threshold 1.7 and 3.6 mV down and 4.8 and 8.1 mV up.
 
 The first step misses 3 mV at typical and at fast. Near its threshold the slicer alternates its decisions
 on a steady input over a band of a few mV, and this was so with the gate capacitors too. We kept bit 0 at
@@ -1816,33 +1808,32 @@ about half a unit, because characterisation fails on a code that moves the thres
 smaller step would sit inside that band at fast. A smaller bit 0 was not tried.
 
 Bench pins at typical gives 29.9 fF on the pad pin and 33.8 fF on the vref pin (27.7 and 31.6 fF before), and
-the clock pin is unchanged at 8.8 fF to mid-rail and 14.5 fF over the full swing (``/work/runs/trim/pins_typical``).
+the clock pin is unchanged at 8.8 fF to mid-rail and 14.5 fF over the full swing (on 4e6bf09).
 The stand-ins ``SLICER_PAD_PIN`` and ``SLICER_VREF_PIN`` in ``bigslope/clockprobe.py`` now carry these
 figures.
 
 Bench vrefgen at slow gives a start-up shift of 11.03 mV and a ripple of 4.90 mV, against 10.75 and 4.4 mV
-with the gate capacitors (``/work/runs/trim/vrefgen_slow``). The trim's gates add to the charge that the held
+with the gate capacitors (on 4e6bf09). The trim's gates add to the charge that the held
 references share with vref once the clock starts.
 
 Bench slicer_timing at ss, 1.14 V and -40 C gives a decision delay of 18.5 ps and a worst clock-to-q of 753 ps
-(18.2 and 697 ps before), and at tt, 1.2 V and -40 C 9.3 ps (``/work/runs/trim/timing_{sscold,typical}``). The
-model bench's characterisation gives 3.1 ps at slow, 8.0 ps at typical and 7.4 ps at fast
-(``/work/runs/trim/model_{slow,typical,fast}``).
+(18.2 and 697 ps before), and at tt, 1.2 V and -40 C 9.3 ps (on 4e6bf09). The
+model bench's characterisation gives 3.1 ps at slow, 8.0 ps at typical and 7.4 ps at fast (the bench model
+runs on 4e6bf09 above).
 
 Planted circuit fault
 ~~~~~~~~~~~~~~~~~~~~~
 
 Fault ``slicer_clock_inverter`` narrows the NMOS of the slicer's ``clkb`` inverter from 6 to 0.6 um, so the tail
-turns on and the sampling switches open late. On a patched copy the model's characterisation
-(``characterise.slicer_decisions`` alone, outside signoff) gives a decision delay of 70.2 ps at slow
-(``/work/runs/trim/fault_char2/ckn``), and bench slicer_timing at ss, 1.14 V and -40 C gives 56.9 ps
-(``/work/runs/trim/fault_timing_ckn``), both against 40 ps.
+turns on and the sampling switches open late. On a copy of 4e6bf09 with its patch the model's
+characterisation (``characterise.slicer_decisions`` alone, outside signoff) gives a decision delay of 70.2 ps
+at slow, and bench slicer_timing at ss, 1.14 V and -40 C gives 56.9 ps, both against 40 ps.
 
 We first planted a sampling gate resistor ten times too long (``xrsmp`` 60 um). It gave 61.0 ps in bench
-slicer_timing at ss and -40 C on the gate-capacitor trim (``/work/runs/trim/fault_timing``), but on the new
-trim the characterisation gave only 29.7, 21.3 and 6.8 ps at slow, typical and fast
-(``/work/runs/trim/fault_char2``). Why the new trim shortens the effect was not traced. With a resistor 100
-times too long the measurement found a decision that matched no input, which is no catch.
+slicer_timing at ss and -40 C on the gate-capacitor trim of 0fc535b, but on the new trim of 4e6bf09 the
+characterisation gave only 29.7, 21.3 and 6.8 ps at slow, typical and fast. Why the new trim shortens the effect
+was not traced. With a resistor 100 times too long the measurement found a decision that matched no input, which
+is no catch.
 
 RX clock: even and odd edges, and the cold start (clkrx)
 --------------------------------------------------------
@@ -1875,8 +1866,8 @@ We measured both designs with bench ``clkrx_static`` (schematic, static runs at 
 through the clock pin and channel at the detector's code), at the locked corners and the crossings of
 ``benches/crossings.toml``. The single chain is the design and bench of commit 2f46029 with the new measure.
 Spread is the worst of the three settings, negative when the odd edge is early, and duty error is ``clk``'s. The
-narrowest pulse counts ``clk`` and, for the two chains, ``clkb``. Runs are in ``/work/runs/clkrx/before_static``
-and ``/work/runs/clkrx/after_static*``. The figure of row ``clock_even_odd`` is the same worst spread, taken from
+narrowest pulse counts ``clk`` and, for the two chains, ``clkb``. The two chains are the design and bench of
+commit 747728e. The figure of row ``clock_even_odd`` is the same worst spread, taken from
 bench ``clkrx``'s own static runs, and bench ``clkrx`` itself was not rerun after the change, so its walk (largest
 step, 29.5 ps at slow before) and bench ``clkrx_walk`` (narrowest pulse over one-step moves, 347 ps before) have
 no new figures. Every trim line loads the same units as before on the even chain, which sets ``clk``.
@@ -1998,10 +1989,9 @@ finds the operating point.
 Lane at the cold slow crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the shunt the lane starts at ss, 1.14 V and -40 C. We ran it once by hand outside CI
-(``signoff sim signoff/bigslope.toml lane --corner slow --at temp=-40``, schematic, run folder
-``/work/runs/clkrx/lane_ss_cold``). Beside it are the slow corner's figures from the CI run of commit 8e6a464,
-with the single chain.
+With the shunt the lane starts at ss, 1.14 V and -40 C. We ran it once by hand outside CI (``signoff sim
+signoff/bigslope.toml lane --corner slow --at temp=-40`` on 747728e, schematic). Beside it are the slow corner's
+figures from the CI run of commit 8e6a464, with the single chain.
 
 .. list-table::
    :header-rows: 1
@@ -2042,7 +2032,7 @@ Duty loop, built and kept out of the lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The lane's clock deck at ss, 1.14 V, -40 C with probes along the path (setting 0, schematic, 14 ns,
-``/work/runs/clockduty/budget_sscold``) puts the odd slicer clock 46.8 ps early at the slicer pins. The far-end
+on ce0f4b9) puts the odd slicer clock 46.8 ps early at the slicer pins. The far-end
 pad carries a duty error of -51.2 ps, which gives -25.6 ps of spread, and most of it arises in the clock pin's
 txout, whose rise is slower than its fall at that corner (-15.6 ps after the pin's ser_mux, -70.2 ps at the
 near-end pad). clkamp adds about 32 ps of its own, since the far-end pad rises in about 160 ps and falls in about
@@ -2052,8 +2042,8 @@ A duty loop was then designed in clkrx with its ports kept: a latch set by ``t3`
 stages into each chain), two rhigh dividers with cap_cmim filters, a PMOS-input integrator with a 40 kohm and
 200 fF zero, and a series NMOS under the odd input stage driven by the integrator (an equal device held on by
 ``en`` under the even one). Sensing at ``clk`` and ``clkb`` rang at ss, -40 C, so the loop senses at ``t3`` and
-``u3``. With the TX clock pin and the lane's clock loads in bench ``clkrx_static`` (runs
-``/work/runs/clockduty/static_CORNER``, schematic, read after 70 ns) the odd edge sat +6.5 / +6.9 / +6.2 ps
+``u3``. With the TX clock pin and the lane's clock loads in bench ``clkrx_static`` (the loop of
+6755e30, schematic, read after 70 ns) the odd edge sat +6.5 / +6.9 / +6.2 ps
 (typical), +4.3 / +3.2 / +5.6 (slow), +9.4 / +9.4 / +9.3 (fast) and +6.4 / +6.7 / +11.6 ps (ss, 1.14 V, -40 C)
 after half a period at settings 0, 48 and 95, and the lane's clock deck gave +5.5 ps at ss cold, setting 0.
 
@@ -2069,8 +2059,8 @@ Settled start, second attempt
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 We ran the loop of the first attempt (``circuits/clkrx.sp`` of commit 6755e30, which is the present clkrx with the
-loop added) in the lane's own clock deck (``clock_body`` at the lane's fast step, code 9, setting 0, schematic,
-run folders ``/work/runs/duty/attempt/loop_*``). Every deck ties ``en`` high from the operating point on, and the
+loop added) in the lane's own clock deck (``clock_body`` at the lane's fast step, code 9, setting 0, schematic).
+Every deck ties ``en`` high from the operating point on, and the
 pad stays quiet until the TX clock starts at about 2 ns, so the latch sits in one state and the integrator runs
 towards one end of its range before the first edge arrives. Run times are the wall time of the single-threaded
 ngspice process on a loaded machine, a little above its CPU time.
@@ -2112,8 +2102,8 @@ final approach than the present 15 to 20 ns, and it is not built. The loop stays
 
 Because both dies of the lane sit at the same corner, we also measured how far the present static skew of the
 odd input stage (``xnjn``, 0.5 um against 0.6 um on the even side) would have to move to centre the lane's
-spread. The table gives the mean spread of the pairs after 10 ns in the same clock deck (20 ns, runs
-``/work/runs/duty/attempt/odd*``), at setting 0 and, where given, at setting 95 after the slash.
+spread. The table gives the mean spread of the pairs after 10 ns in the same clock deck (20 ns, on
+0fc535b with each row's NMOS), at setting 0 and, where given, at setting 95 after the slash.
 
 .. list-table::
    :header-rows: 1
@@ -2150,11 +2140,12 @@ against the first row). A 0.33 um input brings all four points inside 20 ps, the
 about half of the spread, with a fixed skew on the RX die, which holds only while both dies share process, rail
 and temperature. It also moves bench ``clkrx_static``, whose pin has no Q-phase split and no ser_mux, out of row
 ``clock_even_odd``: +36.4 ps at slow and +31.9 ps at typical against +2.1 and +10.3 ps with 0.5 um (worst of
-settings 0, 48 and 95, runs ``/work/runs/duty/attempt/static_*``). A fix of the clock pin's rise-fall mismatch
+settings 0, 48 and 95, on 0fc535b). A fix of the clock pin's rise-fall mismatch
 on the TX die would remove the larger part of the spread without that dependence.
 
-With the loop out, the lane on the present circuit (commit 0fc535b, schematic, two runs of 127 bits) gave these
-figures. The clock decks' spread is the mean of each deck's pairs after 10 ns at settings 0, 48 and 95.
+With the loop out, the lane on the present circuit (``signoff sim signoff/bigslope.toml lane``, commit 0fc535b,
+schematic, two runs of 127 bits) gave these figures. The clock decks' spread is the mean of each deck's pairs
+after 10 ns at settings 0, 48 and 95.
 
 .. list-table::
    :header-rows: 1
@@ -2162,9 +2153,9 @@ figures. The clock decks' spread is the mean of each deck's pairs after 10 ns at
    * - Figure
      - slow
      - ss, 1.14 V, -40 C
-   * - Run folder
-     - ``/work/runs/duty/lane_slow``
-     - ``/work/runs/lead/lane_sscold2``
+   * - Options
+     - ``--corner slow``
+     - ``--corner slow --at temp=-40``
    * - PRBS7 errors, bits compared
      - 0 of 254
      - 0 of 254
@@ -2300,8 +2291,8 @@ Clock path bench CPU (clockpath)
 
 Bench clockpath runs, for each split-rail case, one 62 ns trim sweep at the lane's fast settings and one or two
 10 ns runs at the fine step. At typical it took 1637 CPU seconds (``signoff sim signoff/bigslope.toml clockpath
---corner typical``, schematic, run folder ``/work/runs/clockfast/base_typical``, commit 9e7c49b, load average 5
-to 9 on the 8 cores). CPU a ngspice run, read from ``/proc`` while it ran:
+--corner typical``, schematic, commit 9e7c49b, load average 5 to 9 on the 8 cores). CPU a ngspice run, read from
+``/proc`` while it ran:
 
 .. list-table::
    :header-rows: 1
@@ -2327,7 +2318,7 @@ clkrx has 371. Far1's two slicers had 196, the quiet neighbours' two drivers 172
 trim-line buffers 100, and none of these is part of the clock path.
 
 Each cut was checked on the fine deck at typical with the TX rails high (1.26 / 1.14 V) at setting 17, against
-the fine run of the run above (schematic, run folders ``/work/runs/clockfast/exp/e1_*`` and ``e2_*``). Edges are
+the fine run of the run above (schematic, copies of the fine deck of 9e7c49b with the cut). Edges are
 the rising crossings of ``rclk`` and ``rclkb`` at mid-rail, and the crossings of far1 and ``cfar`` at vref.
 
 * The KLU solver gives the same edges within 0.03 ps. It cut the factor time from 11.2 to 4.5 s and the solve
@@ -2352,13 +2343,13 @@ With these cuts the sweep deck holds 943 PSP instances (1459 before) and the fin
 
 We also tried clock sources without breakpoints (tanh edges of the same 10 to 90 percent time), since ngspice
 cuts its step at each of a pulse source's four corners a period. The fine deck took 9 percent fewer points
-with its edges within 0.6 ps, but in the whole bench (run folder ``/work/runs/clockfast/cut1_typical``) the
+with its edges within 0.6 ps, but in the whole bench at typical (a trial, not committed) the
 sweep took longer steps without the breakpoints. Its clock came 3 to 4 ps later against the fine run, its odd
 offset moved by 5.9 ps and its choice with the TX rails high went from 17 to 16, which needed a second fine
 run. The pulse sources stay.
 
 The whole bench before and after, each ``signoff sim signoff/bigslope.toml clockpath --corner CORNER`` on the
-schematic (user and system CPU of the command, run folders under ``/work/runs/clockfast``):
+schematic (user and system CPU of the command, before on 9e7c49b and after on bf384e6):
 
 .. list-table::
    :header-rows: 1
@@ -2368,30 +2359,29 @@ schematic (user and system CPU of the command, run folders under ``/work/runs/cl
      - After (CPU s)
      - After, a run (CPU s)
    * - typical
-     - 1637 (``base_typical``)
-     - 1113 (``cut2_typical``)
+     - 1637
+     - 1113
      - sweeps 326 and 392, fine runs 85, 84 and 82, detector 124
    * - slow
      - not measured
-     - 992 (``cut2_slow``)
+     - 992
      - sweeps 306 and 321, fine runs 75, 73 and 77, detector 121
    * - fast
-     - 2293 (``base_fast``)
-     - 1075 (``cut2_fast``)
+     - 2293
+     - 1075
      - sweeps 375 and 402, fine runs 83 and 83, detector 117 (before: sweeps 722 and 703, fine runs 196, 196,
        168 and 180, detector 115)
 
-The machine was shared with other runs, at a load average of 9 to 10 during ``cut2_typical`` and up to 23
-during ``cut2_fast``, against 5 to 9 during ``base_typical``. The detector run, which did not change, took
-124 CPU seconds in ``cut2_typical`` against about 98 in ``base_typical``, so the figures after the cuts carry
-about a quarter more contention than the one before. The bench still costs about 1000 CPU seconds a corner.
-The detector run alone is 100 to 125 seconds of it, and it belongs to the detector bench as
-well.
+The machine was shared with other runs, at a load average of 9 to 10 during the typical run after the cuts and up
+to 23 during the fast one, against 5 to 9 during the typical run before. The detector run, which did not change,
+took 124 CPU seconds in the typical run after the cuts against about 98 in the one before, so the figures after
+the cuts carry about a quarter more contention than the one before. The bench still costs about 1000 CPU seconds a
+corner. The detector run alone is 100 to 125 seconds of it, and it belongs to the detector bench as well.
 
 Every figure that the bench prints at typical is within 0.0035 UI (1.7 ps) of the run before the cuts, with the
 same settings, passing ranges and number of fine runs. At slow every figure is within 0.0036 UI of the clean-clone
-CI run of commit 328d164 (``/work/ci/main/build/signoff/bigslope/spec/clockpath/slow``), with settings 32 and 14
-again. At fast, against the bench before the cuts run the same way (``base_fast``, load average up to 22), the
+CI run of commit 328d164 (bench clockpath at slow), with settings 32 and 14
+again. At fast, against the bench before the cuts run the same way (commit 9e7c49b, load average up to 22), the
 worst offset of the row moved from -0.054 to -0.050 UI and both rail cases still meet it, but not every figure
 stayed within 0.01 UI:
 
@@ -2408,10 +2398,10 @@ picosecond that a stand-in or a step setting moves it, so the sweep's choice can
 to run of a changed deck. The row is met at every corner either way.
 
 A few things were left. The data split's clkdummy (134 PSP instances) is a load copy that sets the data launch,
-and a stand-in for it would need its own comparison. The sweep holds every setting for 8 cycles, which only
-the highest settings at slow need, but shorter windows also shorten the data that the eye is taken from. Cutting
-the eye of ``base_typical`` at 46 ns rather than 62 ns moved its centre by up to 1.8 ps and one end of a passing
-range by one setting, so the windows stay as they are.
+and a stand-in for it would need its own comparison. The sweep holds every setting for 8 cycles, which only the
+highest settings at slow need, but shorter windows also shorten the data that the eye is taken from. Cutting the
+eye of the typical run before the cuts at 46 ns rather than 62 ns moved its centre by up to 1.8 ps and one end of
+a passing range by one setting, so the windows stay as they are.
 
 Two targets are missed and stay open. The decision delay is 83 ps at slow against 40 ps, so a further
 halving is needed, most of it in the 45 ps from ``clk`` to a conducting tail and in the integration from
@@ -2425,8 +2415,8 @@ Block bench CPU (detector code, clkrx_static, slicer_timing, capture, txout_own)
 
 Every bench that needs the segment code ran the whole detector deck (22 ns, two measurements), and
 ``clkrx_static``, ``slicer_timing`` and ``capture`` each run a few long decks at every corner. We tried the cuts
-below one at a time against the bench as it was, on the schematic. Run folders are under
-``/work/runs/blockcut``. A bench's CPU is the user and system time of its ``signoff sim`` command, and the machine
+below one at a time against the bench as it was (commit 3bc40e9), on the schematic, and kept them in commit
+370a56b. A bench's CPU is the user and system time of its ``signoff sim`` command, and the machine
 was shared with other runs at a load average of 4 to 7, which moved the CPU of one deck by a third or more
 between runs. Where a change is small, we compare ngspice's own counts instead (``rusage all``: iterations,
 accepted time points, and the load, factor and solve times of one run).
@@ -2441,8 +2431,8 @@ The segment code needs only the first count, which is read 20 ps before the thir
 ``clkrx_noise``), ``clockpath``, ``txout`` (and ``txout_own``) and ``lane`` now call ``detector.count``, and
 bench ``detector`` and the short run read the count through the same function.
 
-We ran the full and then the short run in one scratch bench at each corner (schematic, run folders
-``det2_compare_CORNER``, script ``scratch/det_compare.py``):
+We ran the full and then the short run in one scratch bench at each corner (schematic, a script that was not
+committed):
 
 .. list-table::
    :header-rows: 1
@@ -2469,27 +2459,27 @@ We ran the full and then the short run in one scratch bench at each corner (sche
      - 82.6 / 33.9
 
 The levels agree to the last digit, because up to its stop the short run takes the same time points as the
-full one. The CPU of one run moved with the load (41.5 and 45.0 s for the full run in ``det_compare_typical``
-and ``det_compare_fast``), and the short run saves 18 to 49 CPU seconds wherever the code is needed.
+full one. The CPU of one run moved with the load (41.5 and 45.0 s for the full run in an earlier
+comparison at typical and fast), and the short run saves 18 to 49 CPU seconds wherever the code is needed.
 
 KLU in the short run took the same 5616 transient iterations, halved the factor and solve time (0.83 against
-1.65 s of a 25 s run) and left every level within 1 nV (``exp/det_acct``, ``exp/det_noklu``). It was not kept:
+1.65 s of a 25 s run) and left every level within 1 nV. It was not kept:
 the gain is about 3 percent, and KLU failed the capture deck's operating point at -40 C (below), while the
 short run serves every corner and crossing.
 
-On commit 370a56b, bench ``detector`` at typical printed the same figures as before (``commit_detector_typical``,
-stages 10 and 10, 2.829 ns start to held, 1.932 pJ), and clockpath's code step alone gave stages 10, 13 and 7
-and codes 7, 5 and 9 at typical, fast and slow (``commit_clockpath_code``). Bench ``clockpath`` itself was not
-run again.
+On commit 370a56b, bench ``detector`` at typical printed the same figures as before (``signoff sim
+signoff/bigslope.toml detector --corner typical``, stages 10 and 10, 2.829 ns start to held, 1.932 pJ), and
+clockpath's code step alone gave stages 10, 13 and 7 and codes 7, 5 and 9 at typical, fast and slow. Bench
+``clockpath`` itself was not run again.
 
 clkrx_static
 ~~~~~~~~~~~~
 
 The bench runs three static decks of 12 ns, at settings 0, 48 and 95, with 32 chain probes written. At 2 ps a
 deck took 6152 time points and about 62 s, of which 54 s was the load of the PSP devices, 3.4 s the
-factorisation and 1.0 s the solve (``exp/cr_acct``, setting 48 at typical). Changes tried:
+factorisation and 1.0 s the solve (setting 48 at typical). Changes tried:
 
-* KLU left every figure within 0.0002 ps at typical and fast (``cr_klu_save_*``) and took the same 18353
+* KLU left every figure within 0.0002 ps at typical and fast and took the same 18353
   transient iterations. It cut the factor and solve time from 4.4 to 2.7 s, but its operating point took 1877
   iterations against 597 (gmin stepping), which costs more than it saves. Not kept.
 * A save list of the written vectors and the supply current (``.save``) cut the deck's memory from 186 to
@@ -2499,13 +2489,13 @@ factorisation and 1.0 s the solve (``exp/cr_acct``, setting 48 at typical). Chan
   against 18353, and the deck took 28 s against 62 s. The clock edges come later by 0.4 to 1.8 ps, most at
   setting 0, and the row's figure (``even_odd_spread_ps``) moves by 0.03 ps. Kept.
 * A 10 ps maxstep took 94 CPU s for the bench against 110 s at 5 ps, and moved the spread by -0.29 ps and the
-  delay at setting 0 by +5.2 ps at typical (``cr_klu_save_10p_*``). Not kept.
-* The fast tolerances of the lane (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) on top of the 5 ps maxstep kept
-  the 2553 time points and took 7737 transient iterations against 7898 at setting 48, typical. Every figure
-  stayed within 0.04 ps at typical and fast (``cr_tol_*`` against ``cr_final_*``). The 2 percent was not worth
-  a second set of tolerances, so they were not kept.
+  delay at setting 0 by +5.2 ps at typical. Not kept.
+* The fast tolerances of the lane (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) on top of the 5 ps maxstep kept the
+  2553 time points and took 7737 transient iterations against 7898 at setting 48, typical. Every figure stayed
+  within 0.04 ps at typical and fast, against the runs with the save list and the 5 ps maxstep. The 2 percent was
+  not worth a second set of tolerances, so they were not kept.
 
-The bench before (``cr_base_CORNER``) and with the save list and the 5 ps maxstep (``cr_final_CORNER``):
+The bench before and with the save list and the 5 ps maxstep:
 
 .. list-table::
    :header-rows: 1
@@ -2551,12 +2541,12 @@ Both columns ran with the short detector run, and with ``WORKERS`` at 1 in the r
 time. The bench CPU carries the load noise (the run with only KLU and the save list took 200 s at typical),
 so the deck's own count, 62 against 28 s, is the better measure of the cut.
 
-At ss and -40 C, with both benches run side by side on the same load (``cr_base_ss_cold`` and
-``cr_commit_w1_ss_cold``, commit 370a56b with ``WORKERS`` at 1), the spread moved from -15.209 to -15.243 ps,
+At ss and -40 C, with both benches run side by side on the same load (the bench before the cuts
+and commit 370a56b, both with ``WORKERS`` at 1), the spread moved from -15.209 to -15.243 ps,
 the delays by +0.3 to +0.6 ps, the worst duty error from -102.06 to -102.18 ps and the narrowest pulse from
 448.96 to 448.90 ps, and the bench took 150 CPU s against 271. On commit 370a56b as it stands (two workers), the
-bench at typical took 128 CPU s and 96 s of wall time with the figures of ``cr_final_typical``
-(``commit_clkrx_static_typical``).
+bench at typical (``signoff sim signoff/bigslope.toml clkrx_static --corner typical``) took 128 CPU s and
+96 s of wall time with the figures of the typical run with the save list and the 5 ps maxstep above.
 
 Fewer chain probes were not tried. The edges are followed node by node through the chain, so probing fewer
 nodes would change the measurement, and with the save list the probes cost little.
@@ -2564,24 +2554,22 @@ nodes would change the measurement, and with the save list the probes cost littl
 slicer_timing
 ~~~~~~~~~~~~~
 
-The bench's one deck (125 ns at a 5 ps maxstep) takes 27602 time points at typical, and 88 percent of its run
-goes into loading the devices (211 of 241 s, ``exp/st_acct/base``). With KLU (``st_klu_slow``,
-``st_klu_typical``) every figure stayed within 0.0001 ps at slow and typical, with the same time points:
-decision delay 82.95 and 59.06 ps, first missed 93.08 and 64.52 ps, clock-to-q 423.2 and 252.8 ps. The factor
-and solve time fell from 17.8 to 11.6 s, but the operating point took 1255 iterations against 254, so the net
-gain is about 4 s of 240 (``exp/st_acct/klu``). The bench CPU varied more than that from run to run (177 and
-198 s at typical, 226 and 158 s at slow). KLU was not kept, because it saves under 2 percent and its
-operating point is untried at fast. The lane's fast tolerances (``st_tol_slow``, ``st_tol_typical``) took 82136
-transient iterations against 84601 and 27433 time points against 27602 at typical, about 3 percent less. They
-moved the decision delay by -0.08 ps at typical and +0.007 ps at slow, and clock-to-q by up to 0.3 ps at slow,
-and were not kept either. The slide step, the cycles and the 5 ps maxstep set what the row measures, so they
-stay, and this bench has no cut.
+The bench's one deck (125 ns at a 5 ps maxstep) takes 27602 time points at typical, and 88 percent of its run goes
+into loading the devices (211 of 241 s). With KLU every figure stayed within 0.0001 ps at slow and typical, with
+the same time points: decision delay 82.95 and 59.06 ps, first missed 93.08 and 64.52 ps, clock-to-q 423.2 and
+252.8 ps. The factor and solve time fell from 17.8 to 11.6 s, but the operating point took 1255 iterations against
+254, so the net gain is about 4 s of 240. The bench CPU varied more than that from run to run (177 and 198 s at
+typical, 226 and 158 s at slow). KLU was not kept, because it saves under 2 percent and its operating point is
+untried at fast. The lane's fast tolerances took 82136 transient iterations against 84601 and 27433 time points
+against 27602 at typical, about 3 percent less. They moved the decision delay by -0.08 ps at typical and +0.007 ps
+at slow, and clock-to-q by up to 0.3 ps at slow, and were not kept either. The slide step, the cycles and the 5 ps
+maxstep set what the row measures, so they stay, and this bench has no cut.
 
 capture
 ~~~~~~~
 
-The bench at slow, -40 and 105 C (``cap_base``) took 235 CPU s, its two capture decks 111 and 107 s of
-analysis with 9407 and 8981 time points. With KLU (``cap_klu``) the clock run at -40 C failed its operating
+The bench at slow, -40 and 105 C, as it was, took 235 CPU s, its two capture decks 111 and 107 s of
+analysis with 9407 and 8981 time points. With KLU the clock run at -40 C failed its operating
 point ("Transient op failed, timestep too small"), and the capture deck at 105 C ran for more than 7.5 CPU
 minutes before we stopped it. KLU was not kept, and nothing else was tried on this bench.
 
@@ -2591,8 +2579,8 @@ txout_own
 Besides the shorter detector run, we tried KLU in the edge sweep at both crossings of its rows. The figures
 stayed the same to 0.00001 ps (rise 143.618 and fall 105.841 ps at ss and -40 C, 123.108 and 131.763 ps at
 ff, 105 C and rails low), with the same 11496 and 11327 transient iterations. At ss and -40 C it cut the factor
-and solve time from 5.3 to 1.8 s of a 53 s run (``tx_base_ss_cold``, ``tx_klu_ss_cold``). At ff and 105 C
-its operating point took 1253 iterations against 175 (``tx_base_ff_hot``, ``tx_klu_ff_hot``), more than the
+and solve time from 5.3 to 1.8 s of a 53 s run. At ff and 105 C
+its operating point took 1253 iterations against 175, more than the
 factor and solve time that it saves. It was not kept.
 
 CI CPU
@@ -2634,7 +2622,7 @@ key over the whole text would never have matched. Whole-line comments are left o
 ignores them.
 
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
-machine in 120 minutes (``/work/ci2``, command logs under ``build/signoff/bigslope/spec``). Seven
+machine in 120 minutes (from that run's command logs under ``build/signoff/bigslope/spec``). Seven
 characterisations make up half of it: one in each corner's lane (its training), one in each corner's model
 bench, and the cold set of the model bench at slow. The lane's two PRBS7 decks take most of the rest of the
 lane.
@@ -2649,10 +2637,10 @@ clockpath            1942       \          \          the three corners together
 
 CPU of each deck in one characterisation, read from ``/proc`` once a second while it ran (schematic, seconds,
 2 ngspice processes at a time on a machine shared with other runs), so each of the short slicer runs may read up
-to a second low. ``base`` is bench ``characterise`` at typical on
-commit 0fc535b (``/work/runs/cpu/char_base_typ``), ``lane`` the characterisation in the lane's training at
-typical after the cuts below (``/work/runs/cpu/lane_typ``), and ``slow`` the same function at slow with one
-worker, run outside signoff on the header and netlist of the CI run (``/work/runs/cpu/char_slow_w1``).
+to a second low. ``base`` is ``signoff sim signoff/bigslope.toml
+characterise --corner typical`` on commit 0fc535b, ``lane`` the characterisation in the lane's training at
+typical after the cuts below (bench lane at typical on 6eff229), and ``slow`` the same function at slow with
+one worker on 6eff229, run outside signoff on the header and netlist of the CI run.
 
 ============================================ ======== ======== ========
 Deck                                         base     lane     slow
@@ -2686,7 +2674,7 @@ Cuts kept
   shorten from 1430 to 1210 ps (own) and 910 to 820 ps (coupled) at typical and from 1640 to 1460 ps and 1020 to
   950 ps at slow. The own code's tables are within 0.5 mV of their final value after the shorter span. Every
   other value of ``params.svh`` is the same to the last printed digit at typical, and every printed figure of
-  the set at slow is the same. At fast (same function, one worker, ``/work/runs/cpu/char_fast_w1``) the own
+  the set at slow is the same. At fast (same function, one worker, on 6eff229) the own
   code 6 already had the slowest table, so the spans stay at 980 and 700 ps and every value that the set keeps
   is the same as in CI.
 * The lane takes its ld_clk edges, start word, serialiser latency and buffer delay from the probe that its
@@ -2699,7 +2687,7 @@ Cuts kept
   taken from the same edges, so the aggressors keep their place against the victim.
 * Bench clockpath prints ``cpu_seconds``, as the lane and the model do.
 
-The lane at typical after both cuts (``/work/runs/cpu/lane_typ``) against the CI run: the codes, settings,
+The lane at typical after both cuts (bench lane on 6eff229) against the CI run: the codes, settings,
 passing range, errors and bits compared, bring-up edges and ld_clk skew, and every model figure are the same.
 The eye height moved by -0.21 mV (332.82 to 332.60 mV), the eye width by -0.0006 UI, the sampling offsets by
 +0.0005 UI (0.25 ps), the even/odd spread by -0.13 ps, the split skew by +0.006 ps, the rise time by +0.1 ps and
@@ -2708,21 +2696,21 @@ exactly equal codes, counts and settings. The bench took 2775 CPU s with 1317 s 
 1768 s in CI, but the same two PRBS7 decks took 658 and 659 CPU s here against about 886 each in CI, so most of
 that difference is the load of the CI machine. At equal load the two cuts remove about 400 CPU s from the lane
 and about 170 s from each characterisation, about 2000 CPU s of a CI run. Run again alone at a load of 2 to 5
-(``/work/runs/cpu/quiet_removed``), the removed decks took 76 CPU s (the step deck of codes 6 and 8) and 126 s
+(the two decks as 0fc535b builds them), the removed decks took 76 CPU s (the step deck of codes 6 and 8) and 126 s
 (the probe), against 160 and 233 s in the loaded run, so on a quiet machine the cuts are worth about 200 CPU s
 a lane and 76 s a characterisation.
 
-The lane at slow (``/work/runs/cpu/lane_slow``) against the CI run: the codes, settings, passing range, errors
+The lane at slow (bench lane on 6eff229) against the CI run: the codes, settings, passing range, errors
 and bits compared, bring-up edges and ld_clk skew, and every model figure are the same. The eye height moved by
 -0.15 mV, the eye width by +0.0005 UI, the even and odd sampling offsets by -0.0011 and -0.0005 UI (0.54 and
 0.24 ps), the even/odd spread by +0.26 ps, the split skew by -0.06 ps, the rise and fall times by -0.1 and
 +0.2 ps and the energy by less than 1e-5 pJ, all within the tolerances above. The training's ``params.svh``
 differs from CI's only in the neighbours' tables and the spans, as above.
 
-Bench model at typical (``/work/runs/cpu/model_typ``) printed every line of the CI run again, each scan count,
+Bench model at typical on 6eff229 printed every line of the CI run again, each scan count,
 case, register and figure, so the shorter table spans change none of the model's decisions there. It took
 1100.8 CPU s with 1024.3 s in its characterisation, against 1810.6 and 1681.2 s in CI. At slow
-(``/work/runs/cpu/model_slow``) it printed every line of the CI run again too, the four failed cases and the
+(same commit) it printed every line of the CI run again too, the four failed cases and the
 ``scan_cold`` case trained at -40 C and run at 105 C on code 9 at both ends included. It took 1657.7 CPU s with
 1528.2 s in its two characterisations, against 3954.5 and 3708.6 s in CI, at a load average of 2 to 6.
 
@@ -2730,12 +2718,12 @@ Load
 ~~~~
 
 The CPU that a deck takes depends on how busy the machine is, by up to a factor of two on these 8 cores. The lane
-at slow took 1511 CPU s with 729 s of training at a load average of 2 to 3 (``lane_slow``), against 3441 and 1679
-s in CI, where the benches ran side by side on the 8 cores, and its PRBS7 decks took 1.99 CPU seconds a simulated
-bit against 3.93. The same sliding-clock deck at slow took 220 CPU s at a load average near 10 (``char_slow_w1``)
-and 119 s at 2 to 3 (``lane_slow``). A 2-core machine running two processes would see figures nearer the quiet
-ones, so the CI total of a loaded 8-core run overstates what it would take there, but by how much is not measured
-here.
+at slow took 1511 CPU s with 729 s of training at a load average of 2 to 3 (the lane run at slow above), against
+3441 and 1679 s in CI, where the benches ran side by side on the 8 cores, and its PRBS7 decks took 1.99 CPU
+seconds a simulated bit against 3.93. The same sliding-clock deck at slow took 220 CPU s at a load average near 10
+(the characterisation at slow with one worker above) and 119 s at 2 to 3 (the lane run at slow above). A 2-core
+machine running two processes would see figures nearer the quiet ones, so the CI total of a loaded 8-core run
+overstates what it would take there, but by how much is not measured here.
 
 Cuts tried and not kept
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -2748,7 +2736,7 @@ Cuts tried and not kept
   table is straight enough at any corner.
 * The data split's clkdummy in bench clockpath by the capacitance of the seven serialisers that it copies (the
   bench's own stand-in when there is no dummy). In the fine run at typical, TX rails high, setting 17
-  (``/work/runs/cpu/x2``), ``rclk`` and ``rclkb`` moved by less than 0.2 ps but far1's crossings moved by up to
+  (a trial on 6eff229), ``rclk`` and ``rclkb`` moved by less than 0.2 ps but far1's crossings moved by up to
   4.2 ps, because the dummy sets the data launch, and the run took 55 CPU s against 59.
 * A shorter tail on the lane's PRBS7 decks. Cut from the CI waveforms, a 10 ns tail after the last needed
   launch edge rather than 12 ns gives every figure unchanged at the three corners, but a 9 ns tail already
@@ -2764,7 +2752,7 @@ Where the rest goes
 Measured here, the aims of about 2200 CPU s for the lane, 1300 for bench model at a corner and 1000 for clockpath
 over the corners are met by the runs made on a lightly loaded machine and missed by those made on a loaded one.
 The lane at slow took 1511 CPU s, bench model 1101 s at typical and 1658 s at slow with its cold set, and bench
-clockpath at typical took 315 CPU s at a load average of about 2 (``/work/runs/cpu/clockpath_typ``, every figure
+clockpath at typical took 315 CPU s at a load average of about 2 (bench clockpath on 6eff229, every figure
 as in CI, ``cpu_seconds`` printed), against 1113 s at a load of 9 to 10 in its own notes. The lane at typical, run
 at a load of about 10, took 2775 s. In a CI run the benches run side by side on the 8 cores (an earlier CI run
 reached a load average of 15.6), and the same decks cost about twice as much.
@@ -2777,7 +2765,7 @@ typical differ only in their header), so three of the seven characterisations wo
 both benches' figures, but the rows name their bench.
 
 The slicer bench runs one ngspice process for each decision, and loading the deck and finding its operating
-point took 0.95 CPU s of a 2.5 s run at typical (``/work/runs/cpu/t_slicer2``, the same deck with its transient
+point took 0.95 CPU s of a 2.5 s run at typical (the same deck on 6eff229 with its transient
 left out). Several decisions in one process would cut the trim's 158 runs a characterisation by up to a third.
 The slicer bench is not changed here.
 
@@ -2848,14 +2836,13 @@ re-enable and a neighbour's first transition, by the settled coupled values (wit
 Result
 ~~~~~~
 
-The whole bench (``python3 -m bigslope.logic --jobs 3``, commit d0eec0b, run folder
-``/work/runs/logicfast/bench2``, model) took 2476.8 CPU seconds and 18.1 min of wall time, with every case
-passing, bits_checked = 5462912 and overrange_flagged = 1. That is 2.9 times less than the CI run of 328d164.
-A case of about 45 us now costs 100 to 120 CPU seconds, about 2.3 CPU
-seconds a simulated microsecond on a machine loaded to about 9. The RTL, serialiser, drivers and clock path
-alone cost about 0.3 of those seconds (model stubbed out in the scratch copy), and the channel levels, the
-transition pushes and the slicer process share the rest in roughly equal parts. Each is now a few tens of
-statements a bit, so a further large step needs fewer events a bit rather than cheaper ones.
+The whole bench (``python3 -m bigslope.logic --jobs 3``, commit d0eec0b, model) took 2476.8 CPU seconds and
+18.1 min of wall time, with every case passing, bits_checked = 5462912 and overrange_flagged = 1. That is 2.9 times
+less than the CI run of 328d164. A case of about 45 us now costs 100 to 120 CPU seconds, about 2.3 CPU seconds a
+simulated microsecond on a machine loaded to about 9. The RTL, serialiser, drivers and clock path alone cost about
+0.3 of those seconds (model stubbed out in the scratch copy), and the channel levels, the transition pushes and
+the slicer process share the rest in roughly equal parts. Each is now a few tens of statements a bit, so a further
+large step needs fewer events a bit rather than cheaper ones.
 
 Every case reaches READY and MISSION at the same times as in the CI run, the four ``clock_offset`` cases
 choose the same ``rx_skew`` settings, and ``from_reset`` chooses 47 in 36 to 58 on both dies as before.
@@ -2906,8 +2893,8 @@ took 42 s but ``from_reset`` ran 56 s rather than 9 s, so the default (``-Os``) 
 high under Verilator (``ifdef VERILATOR``), so that every flop on ``rst_n`` or ``preset_n`` sees the falling edge
 at 1 ps as in Icarus.
 
-The two simulators then agree exactly. The Icarus bench on commit 20e67d8 (run folder
-``/work/runs/logicvl/ic_bench1``) and the Verilator bench on commit 5b7978f (``/work/runs/logicvl/vl_bench2``),
+The two simulators then agree exactly. The Icarus bench on commit 20e67d8 (``python3 -m bigslope.logic
+--jobs 3 --simulator icarus``) and the Verilator bench on commit 5b7978f (the same without ``--simulator``),
 whose sources differ only in the reset block that Icarus does not compile, printed the same lines in every
 case: verdicts, reasons, READY, MISSION and FAIL times, chosen settings and ranges, every scan count, words
 checked and lost. Only the order of the state lines at time 0 differs. The trace of ``from_reset`` differs
@@ -2917,7 +2904,7 @@ records the reset values at 1 ps. The bench's checks for unknown values (``seg_c
 unknown) can't fire in a 2-state simulator. The reset test covers unknown outputs, and ``--simulator icarus``
 runs the bench 4-state.
 
-Against the Icarus bench of commit 3bc40e9 before these changes (``/work/runs/logicvl/icarus_base``), every
+Against the Icarus bench of commit 3bc40e9 before these changes, every
 case gives the same verdict, READY and MISSION times and chosen settings on the new models. Two figures
 moved: the eye-edge error counts of ``from_reset`` (the time-0 draw), which moved die A's passing run from
 13 to 35 to 12 to 35 with 24 still chosen, and the ``random_reads`` split, 4958 and 5042 rather than 5023
@@ -2925,13 +2912,13 @@ and 4977.
 
 CPU time of the whole bench, ``python3 -m bigslope.logic --jobs 3`` on this machine at a load of 2 to 7 (model):
 
-=========  =======  ==================================  ============  =============  ========
-Simulator  Commit   Run folder                          CPU s, total  of it compile  Wall
-=========  =======  ==================================  ============  =============  ========
-Icarus     3bc40e9  ``/work/runs/logicvl/icarus_base``  1064.2        0.9            9.1 min
-Icarus     20e67d8  ``/work/runs/logicvl/ic_bench1``    1144.3        0.8            6.5 min
-Verilator  5b7978f  ``/work/runs/logicvl/vl_bench2``    284.1         175.7          2.1 min
-=========  =======  ==================================  ============  =============  ========
+=========  =======  ============  =============  ========
+Simulator  Commit   CPU s, total  of it compile  Wall
+=========  =======  ============  =============  ========
+Icarus     3bc40e9  1064.2        0.9            9.1 min
+Icarus     20e67d8  1144.3        0.8            6.5 min
+Verilator  5b7978f  284.1         175.7          2.1 min
+=========  =======  ============  =============  ========
 
 The Icarus run of 3bc40e9 ran two cases at a time, the others three. Every run printed failures = 0,
 bits_checked = 5626112 and overrange_flagged = 1. The Verilator cases took 108.2 CPU seconds together (Icarus
@@ -2945,7 +2932,7 @@ Lane run time
 
 The fast corner's lane bench is the longest path of CI. Per corner it runs the detector, the slicer trim and the
 TX timing run side by side, then the three clock probes, then the two PRBS7 runs. At fast, the bench of commit
-9e7c49b (``/work/runs/lanefast/base_fast``, schematic) printed the figures of the CI run of commit 328d164
+9e7c49b (schematic) printed the figures of the CI run of commit 328d164
 exactly and took 4452 CPU seconds. Its serial path took 2108: 223 in the timing run, 436 in the probe at setting
 0 (352 and 345 at settings 48 and 95), and 1449 and 1412 in the two PRBS7 runs of 92.7 ns. The load on the
 machine (5 to 23 on 8 cores) added 5 to 30 percent to the CPU seconds of a deck, so each deck's accepted time
@@ -2954,10 +2941,10 @@ points were counted as well and converted at the first run's CPU seconds a point
 None of the following was kept.
 
 * Starting the probes and the PRBS7 runs on the first ld_clk edge after the reset release (4 ns sooner at
-  typical and fast), with the two periods in three runs side by side (``/work/runs/lanefast/new_fast``), moved
+  typical and fast), with the two periods in three runs side by side (a trial on 9e7c49b), moved
   the passing range down by one setting and the search to setting 35 rather than 36, and both sampling offsets
   by 0.027 UI. The probe at setting 0 then reads its clock delay at a pad edge that has not settled.
-* Four PRBS7 runs of 62 to 64 bits behind an 8-bit preamble (``/work/runs/lanefast/new3_fast``) cut the path to
+* Four PRBS7 runs of 62 to 64 bits behind an 8-bit preamble (a trial on 9e7c49b) cut the path to
   1363 CPU seconds by points, 35 percent less, for about 5 percent more CPU. Setting, codes, errors, edges,
   offsets and energy held, but the eye height read 4.9 mV taller, because each run's eye covers only its own
   64 bits. Folded over all four runs at one centre the same waveforms give 345.9 mV but a width 0.011 UI
@@ -2973,9 +2960,8 @@ KLU and clock decks
 ~~~~~~~~~~~~~~~~~~~
 
 Two changes were kept (commit f6a2c21). Both were first compared deck by deck, in a scratch copy of the bench
-that ran the old and the new decks side by side at one corner on the same ld_clk edges and codes (run folders
-``/work/runs/lanecut/exp_fast`` and ``/work/runs/lanecut/exp_typical``, schematic, CPU by ``/usr/bin/time`` on
-each ngspice run, load average 4 to 7).
+that ran the old decks of 3bc40e9 and the new decks side by side at one corner on the same ld_clk edges and
+codes (at fast and at typical, schematic, CPU by ``/usr/bin/time`` on each ngspice run, load average 4 to 7).
 
 Every fast deck of the lane now solves with KLU: the timing run, the clock search and the PRBS7 runs. The
 deck start of ``CLKRX_START`` is kept, and the operating point held at every corner. The reference deck keeps
@@ -2987,8 +2973,8 @@ Sparse 1.3, so that it also checks the solver. Against Sparse on the same decks:
   rclkb by at most 3.4 ps at fast and 2.4 ps at typical at single edges, with their mean after 12 ns within
   0.35 ps. Its eye width moved by 0.001 and 0.002 UI and the latency by less than 0.1 ps. It took 242 CPU
   seconds against 263 at fast and 207 against 225 at typical, 8 percent less.
-* The first 30 ns of the fast corner's PRBS7 deck (phase 0 of the whole bench below, run by hand on both
-  solvers side by side, ``/work/runs/lanecut/prbs_solver``) took 318 CPU seconds against 342 and 3596 time
+* The first 30 ns of the fast corner's PRBS7 deck (phase 0 of the whole bench below on f6a2c21, run by hand
+  on both solvers side by side) took 318 CPU seconds against 342 and 3596 time
   points against 3608. Every crossing of far1, near1, rclk, rclkb, clkd and clkq stayed within 1.2 ps, cfar and
   ld_clk within 2.2 ps with means within 0.3 ps, and each supply group's charge after 10 ns within 0.02 percent.
   The capture flops settle from power-up to other states before 6 ns, before the first launch edge, so no
@@ -3048,8 +3034,8 @@ the same setting with the same number of passing settings at both corners. With 
 offsets were -0.012 / -0.015 UI at fast and +0.007 / -0.015 UI at typical, again at settings 36 and 28. The
 printed sampling offsets come from the PRBS7 runs at the chosen setting, so the search offsets print nowhere.
 
-The whole bench with both changes (``signoff sim signoff/bigslope.toml lane --corner CORNER --out
-/work/runs/lanecut/lane_CORNER``, commit f6a2c21, schematic) printed the figures of the CI run of commit
+The whole bench with both changes (``signoff sim signoff/bigslope.toml lane --corner CORNER``, commit
+f6a2c21, schematic) printed the figures of the CI run of commit
 ce65488 at each corner within their printed digits, with the same settings:
 
 .. list-table::
@@ -3170,7 +3156,7 @@ never decoded ``far_ready`` and the far TX stayed in TRAIN for good (see Shorter
 
 We added case ``late_ready`` to the logic bench. Die A scans 4 words a setting and die B 24, with 2 wake
 frames on both. On a scratch copy of the RTL of commit bf74c2e outside the repository, with the new
-bench (run folder ``/work/runs/trainfix/prefix_late_ready``, model at typical), die A's RX was READY at
+bench (``python3 -m bigslope.logic``, model at typical), die A's RX was READY at
 22.0 us and die B's TX left TRAIN at 35.2 us on that READY. Die B's RX was READY at 39.3 us, after its
 frames had stopped, and die A's TX never left TRAIN. The case printed
 ``case late_ready FAIL failures=1 bits=1036672 : at 100.0 us: simulated time limit of 100 us reached``.
@@ -3183,7 +3169,7 @@ after the wake frames whatever the local RX does. The register map and its reset
 ``bsl_tx_tb`` now checks that auto-go holds the TX in TRAIN with the local RX not READY, and that a READY
 that rises inside a status block lets the TX go one frame later.
 
-With the fix the same case on commit 00c59d0 (run folder ``/work/runs/trainfix/bench``, model, typical)
+With the fix the same case on commit 00c59d0 (``python3 -m bigslope.logic --jobs 3``, model, typical)
 passed: READY at 22.0 us (A) and 39.3 us (B), and MISSION at 43.9 us (B) and 52.5 us (A), each TX after its
 own READY. The cases that kept their registers (``from_reset``, ``clock_offset``, ``clock_late``,
 ``reset_rx_late``, ``reset_rx_early``, ``one_asleep``) reached READY at the same times as in the run of
@@ -3239,15 +3225,15 @@ one setting a move and at most one move every 4 words (32 ns, measured in time, 
        the shift that the model's clock path predicts at the kept setting, within 1.5 settings.
 
 At jitter 40 ps rms die B's full scan (4 words) passed 17 settings (16 to 32, 0.59 UI at 29 settings a UI), and
-at 60 ps 9 settings (21 to 29, 0.31 UI), run folder ``/work/runs/bench22/probe`` (model, typical). With 4 scan
+at 60 ps 9 settings (21 to 29, 0.31 UI), with the case at 4 scan words before 6f22835 (model, typical). With 4 scan
 words the jittered edges still hold single passing settings. On the RX and scan branches merged for a trial
-(run ``/work/runs/bench22/t1``) such a setting at 18, between failing settings 2 and 19, gave an eye period of
+(run folder not kept) such a setting at 18, between failing settings 2 and 19, gave an eye period of
 17 settings in place of 29, and the 10-setting range 50 to 59 (0.34 UI) passed the 0.5 UI minimum. The case now
-scans 16 words a setting, and with them die B failed as it should (run ``/work/runs/bench22/t2``). The period
+scans 16 words a setting, and with them die B failed as it should (6f22835 on the same trial). The period
 taken from the first pair of like edges is fragile on a jittery eye at any word count.
 
-On the controller of ``main`` (commit 7290f70, logic bench of commit 19ea652, run ``/work/runs/bench22/r4``,
-model, Verilator) every one of the six cases fails for the reason that the review gives:
+On the controller of ``main`` (commit 7290f70, logic bench of commit 19ea652, ``python3 -m bigslope.logic`` with
+the six cases, model, Verilator) every one of the six cases fails for the reason that the review gives:
 
 .. list-table::
    :header-rows: 1
@@ -3282,7 +3268,7 @@ model, Verilator) every one of the six cases fails for the reason that the revie
 The two compiles took 76.6 and 76.7 CPU seconds, and the six cases 45.5.
 
 With the TX, RX and scan halves of the recovery merged (commits 4eb3cf5, 7faa887 and 1ac58fc on top of commit
-1cdaef8 of the bench, run ``/work/runs/bench22/final``, model, Verilator, two cases at a time) every case of the
+1cdaef8 of the bench, ``python3 -m bigslope.logic``, model, Verilator, two cases at a time) every case of the
 bench passed: ``failures = 0``, ``bits_checked = 6300416`` and ``overrange_flagged = 1`` in 322.9 CPU seconds,
 of which 215.2 went to the three compiles. The recovery cases printed these figures (times in us):
 
@@ -3325,36 +3311,36 @@ The bench of ``main`` no longer compiled under Icarus 13 (a function port with a
 pin counts), and the recovery records first added two more faults there (variables used before their
 declaration, and an exit from FAIL counted when ``link_fail`` fell from unknown at reset). With those fixed,
 Icarus printed the same case lines as Verilator for ``clock_stall``, ``die_reset``, ``sleep_wake`` and
-``rail_step`` on the merged trial (run ``/work/runs/bench22/t7ic`` against ``/work/runs/bench22/t5``), in 37.7 to
-56.3 CPU seconds a case against 4.6 to 6.7.
+``rail_step`` on the merged trial with the bench of a291236 (``--simulator icarus`` against the Verilator run),
+in 37.7 to 56.3 CPU seconds a case against 4.6 to 6.7.
 
 At slow the first window was too narrow for a 20 mV step. Case ``rail_step`` compiled on the committed slow set
-(run ``/work/runs/bench22/t4``, the TX, RX and scan branches merged, model) chose 29 in 22 to 35 on die A and 66
+(the TX, RX and scan branches merged for a trial, run folder not kept, model) chose 29 in 22 to 35 on die A and 66
 in 59 to 72 on die B. A half-width of three quarters of the range left a quarter of the width, 3.5 settings, on
 each side, while the clock path moves the eye by 4.2 settings (A, +20 mV) and 5.3 (B, -20 mV) of 27.1 ps. Both
 rescan ranges were cut by their windows (27 to 40 in 18 to 40, 55 to 66 in 55 to 77). The half-width is now the
 whole width of the kept range, which leaves half the width on each side (7 settings at slow, 21 at fast).
 With it, case ``rail_step`` compiled on the sets that bench model made in the clean-clone CI run of 0dc676a
 passed at typical (+4 and -4 against +4.01 and -3.74 predicted), slow (+3 and -4 against +3.54 and -3.27) and
-fast (+4 and -5 against +4.23 and -3.96), and so did ``sleep_wake`` and ``clock_stall`` there (run
-``/work/runs/int22/rc1``, model). On the committed slow set the same case still fails, and not in the rescan:
+fast (+4 and -5 against +4.23 and -3.96), and so did ``sleep_wake`` and ``clock_stall`` there (on
+9dbc5a2, model). On the committed slow set the same case still fails, and not in the rescan:
 die B receives one wrong word (pin 6) at 44.89 us in MISSION, 0.6 us after the -20 mV step and before the pause
-(run ``/work/runs/int22/rs1``). The committed set's die B sits 6 settings from each end of its range, and the
+(on 9dbc5a2). The committed set's die B sits 6 settings from each end of its range, and the
 step moves the eye by 5.3. The sets that bench model makes at each corner hold the step, and only the fast set
 runs ``rail_step`` in the logic bench.
 
-Two hazards of the protocol were found while the halves were merged, and neither had a case. A TX whose RX
-loses its link while the TX sleeps clears its retrain request in the wake's TRAIN, and a die reset while the
-die's own TX sleeps leaves the far RX in a planned pause. In both the far TX stays in MISSION and the RX that
-needs its PRBS fails for good, because the far RX reports no loss. An RX that is READY again before the start
-word and decodes a status block without READY now raises ``rx_lost`` too, so its TX retrains. The words
-that the far TX sends meanwhile go into an RX that can't take them, thousands of words in the case below
-against a loss window of 64, so the TX also counts every word taken while its RX is blind (from a planned
-PAUSE until the far start word) and a retrain adds that count where it is more. Case ``stall_asleep`` (die A
-asleep, die B's clock stopped for 2 us, die A awake 3 us later) passed with both dies in MISSION by 94.7 us,
-die A missing 2577 words against die B's 2698 (run ``/work/runs/blind22/l3``, model, typical). With the
-status-block rule taken out of a copy (``/tmp/mut1``), the case failed at 183.6 us with die A's RX in
-FAIL(SKEW) once more than the case allows. The die reset while its own TX sleeps has no case.
+Two hazards of the protocol were found while the halves were merged, and neither had a case. A TX whose RX loses
+its link while the TX sleeps clears its retrain request in the wake's TRAIN, and a die reset while the die's own
+TX sleeps leaves the far RX in a planned pause. In both the far TX stays in MISSION and the RX that needs its PRBS
+fails for good, because the far RX reports no loss. An RX that is READY again before the start word and decodes a
+status block without READY now raises ``rx_lost`` too, so its TX retrains. The words that the far TX sends
+meanwhile go into an RX that can't take them, thousands of words in the case below against a loss window of 64, so
+the TX also counts every word taken while its RX is blind (from a planned PAUSE until the far start word) and a
+retrain adds that count where it is more. Case ``stall_asleep`` (die A asleep, die B's clock stopped for 2 us, die
+A awake 3 us later) passed with both dies in MISSION by 94.7 us, die A missing 2577 words against die B's 2698
+(``python3 -m bigslope.logic`` on f9b1017, model, typical). With the status-block rule taken
+out of a copy of f9b1017, the case failed at 183.6 us with die A's RX in FAIL(SKEW) once more than the case
+allows. The die reset while its own TX sleeps has no case.
 
 The period was first taken from the first pair of like edges, and the jittered eye above showed it fragile.
 ``skew_scan`` now takes the mean over every pair of the full scan from ranges at least 4 settings wide (Skew
@@ -3421,8 +3407,8 @@ Energy (pJ a bit)                                                     0.78      
 CPU seconds a simulated bit, each process                             4.2                         3.6              5.1                                                    CI run of 1377f03, bench lane                             schematic
 Logic bench failures, bits checked                                    0, 5626112                                                    0, at least 80000                     CI run of 1377f03, bench logic                            model
 Overrange case ends in FAIL(CAL_RANGE)                                1                                                             1                                     CI run of 1377f03, bench logic                            model
-from_reset: READY on die A / B (us), rx_skew setting (passing range)  74.2 / 74.1, 24 (12 to 35)                                                                          bench logic on 5b7978f, ``/work/runs/logicvl/vl_bench2``  model
-Output bits unknown after reset, of 383                               0                                                             0                                     reset test, ``/work/runs/trainfix/reset``                 RTL on Icarus
+from_reset: READY on die A / B (us), rx_skew setting (passing range)  74.2 / 74.1, 24 (12 to 35)                                                                          bench logic on 5b7978f                                    model
+Output bits unknown after reset, of 383                               0                                                             0                                     reset test on 00c59d0                                     RTL on Icarus
 ====================================================================  ==========================  ===============  ===============  ====================================  ========================================================  =============
 
 Lane, CI run of commit 8e6a464
@@ -3584,14 +3570,13 @@ Controller on the model, logic bench on commit 5b7978f
 The logic bench (``make logic``, ``signoff sim signoff/bigslope.toml logic``) runs two dies, each with its own
 ``bsl_ctrl``, 1 GHz TX clock, ``pclk`` and reset, joined by one ``link_model`` each way at full eight-pin width. A
 core on each die sends words while ``tx_ready`` is high and checks every word delivered with ``rx_valid`` high
-against the word sent, in order, on every pin. The bench is compiled with Verilator once for each model
-variant, and each case is a separate run of it (``--simulator icarus`` runs it on Icarus). The figures below
-come from ``python3 -m bigslope.logic --jobs 3`` on commit 5b7978f at typical, with the model parameters of
-commit bf74c2e (run folder ``/work/runs/logicvl/vl_bench2``, model, Verilator). The same bench on Icarus (commit
-20e67d8, ``/work/runs/logicvl/ic_bench1``) printed the same lines in every case. Every case shortens its
-training through the SCAN and CONTROL registers: the cases about the scan, bring-up times and wake training
-scan 8 words a setting, the others 4, all train at least 2 frames (3 in ``one_asleep``), and ``from_reset`` keeps
-every default.
+against the word sent, in order, on every pin. The bench is compiled with Verilator once for each model variant,
+and each case is a separate run of it (``--simulator icarus`` runs it on Icarus). The figures below come from
+``python3 -m bigslope.logic --jobs 3`` on commit 5b7978f at typical, with the model parameters of commit bf74c2e
+(model, Verilator). The same bench on Icarus (commit 20e67d8, ``--simulator icarus``) printed the same lines in
+every case. Every case shortens its training through the SCAN and CONTROL registers: the cases about the scan,
+bring-up times and wake training scan 8 words a setting, the others 4, all train at least 2 frames (3 in
+``one_asleep``), and ``from_reset`` keeps every default.
 
 .. list-table::
    :header-rows: 1
@@ -3659,7 +3644,7 @@ seconds and 2.1 minutes of wall time, three cases at a time on a machine loaded 
 175.7 went to the two compiles and 108.2 to the cases. The Icarus run took 1144.3 CPU seconds and 6.5 minutes
 at the same load (``doc/design_notes.rst``, Logic bench CPU time, Verilator). Verilator is 2-state, so the
 bench's checks for unknown values act only on Icarus, and the reset test runs on Icarus. The
-reset test (``python3 -m bigslope.logic --reset``, run folder ``/work/runs/trainfix/reset``) checks all 383 output
+reset test (``python3 -m bigslope.logic --reset`` on commit 00c59d0) checks all 383 output
 bits of ``bsl_ctrl`` after reset and finds none unknown. Sleeping loses the two or three words that are still in
 the far RX's pipeline when its clock stops, which the core must resend.
 

@@ -138,7 +138,7 @@ Second review: bring-up
      - serious
      - Carry the local RX's READY in the training frame and decode it at the far RX.
      - Logic bench case ``ready_in_frame`` (model, typical): with only ``auto_go`` and the frames joining the dies, each ``far_ready`` rose after the far RX was READY, and both TXs left TRAIN. Case ``late_ready`` (model,
-       typical, run folder ``/work/runs/trainfix/bench``): with die B's RX READY 17 us after die A's, both
+       typical, logic bench on commit 00c59d0): with die B's RX READY 17 us after die A's, both
        TXs reached MISSION, each after its own READY had been sent. Before the TRAIN exit rule of
        ``doc/logic.rst`` it hung with die A's TX in TRAIN.
    * - B6
@@ -261,7 +261,7 @@ Fourth review: the fixes
        Bench ``clkrx`` at slow walks all 95 steps: the largest is 29.5 ps against UI/16 = 31.25 ps. Case
        ``skew_dies`` of bench ``model`` at fast puts die A on the fast set and die B on a slow set made in the
        same run, so link AB runs an ff TX into an ss RX and link BA the reverse. In
-       ``/work/runs/skewdies/model_fast`` (commit e8ab072, model) both dies reached MISSION with no word in
+       bench ``model`` at fast (commit e8ab072, model) both dies reached MISSION with no word in
        error. Die B chose 14 in 8 to 19 of a trim that spans 5.15 UI, and die A chose 36 in 18 to 54 of a trim
        that spans 2.02 UI, more than one UI plus its 0.79 UI eye. Neither range reached an end of ``rx_skew``,
        and ALIGN took even slips (4 and 10) with no even/odd swap. In the clean-clone CI run of c4b4cb9
@@ -454,24 +454,24 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        every word taken since its RX went blind in a planned pause, where that is more.
        ``rx_skew`` is cleared only by ``preset_n`` and moves one step every eight words (doc/logic.rst,
        Recovery).
-     - Logic bench (model, typical, run ``/work/runs/blind22/l3``). ``clock_stall``: both dies in MISSION again
+     - Logic bench (model, typical, ``python3 -m bigslope.logic`` on commit f9b1017). ``clock_stall``: both dies in MISSION again
        by 62.2 us, 26 us after the stall, die A missed 7 of die B's words against die B's ``unsure_words`` of
        64. ``die_reset``: both in MISSION by 79.6 us, die A missed 4 words (the reset's own pipelines, bound
        10) and die B 23 (bound 64). ``stall_asleep`` (die A asleep while die B's clock stalls): both in MISSION
        by 94.7 us, die A missed 2577 words against die B's 2698 counted while blind. Every delivered word
        matched. The reset test counted no move of
        ``rx_skew`` through a lane reset on a running clock (row ``reset_skew_hold``). On the controller before
-       the recovery both cases failed as the finding says (``/work/runs/bench22/r4``).
+       the recovery both cases failed as the finding says (logic bench of commit 19ea652 on the controller of 7290f70).
    * - F4
      - SLEEP parked the clock about three quarters of a word after the last data, while the far RX pipeline
        still held two or three accepted words, and the bench passed only because its core could skip words
        across a pause.
      - serious
      - The stop run of 8 words flushes the far RX pipeline before the clock parks (``mux_en`` falls 84 ns
-       after the decision in the TX testbench, ``/work/runs/tx22/tb``). The RX drops ``rx_valid`` on the first stop word (five of eight pins) and delivers
+       after the decision in the TX testbench on commit a559dda). The RX drops ``rx_valid`` on the first stop word (five of eight pins) and delivers
        every word before it. A clock lost after a stop run is a planned pause, which keeps the reverse link in
        MISSION.
-     - Cases ``sleep_wake`` and ``one_asleep`` (run ``/work/runs/blind22/l3``, model, typical): no word missing,
+     - Cases ``sleep_wake`` and ``one_asleep`` (logic bench on commit f9b1017, model, typical): no word missing,
        one stop run counted at each RX whose far TX slept, no retrain. The TX testbench checks the stop run and
        the park on ``ser_d``, and the RX testbench counts every word delivered before the stop word.
    * - F6
@@ -481,10 +481,10 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - The rescan window is centred on the last chosen setting with a half-width of the last full scan's
        passing width (at least 4), so the eye can move by half its width with both ends in view. A first
        half-width of three quarters of the width cut both rescan ranges at slow, where the step moves the eye
-       by up to 5.3 settings (committed slow set, ``/work/runs/bench22/t4``, model).
-     - Case ``rail_step`` on the fast set (run ``/work/runs/blind22/l3``): die A moved from 33 to 37 against
+       by up to 5.3 settings (committed slow set, logic bench on a trial merge of the TX, RX and scan branches that was not kept as a commit, model).
+     - Case ``rail_step`` on the fast set (logic bench on commit f9b1017): die A moved from 33 to 37 against
        +4.14 predicted and die B from 32 to 29 against -3.84, both ranges inside their windows. On the sets of
-       the CI run of 0dc676a it passed at typical, slow and fast (``/work/runs/int22/rc1``), and bench
+       the CI run of 0dc676a it passed at typical, slow and fast (logic bench on commit 39f8de3), and bench
        ``model`` runs it at every corner (row ``model_cases``).
    * - F7
      - The model's slicer trim moved 7.97 mV a code, while the transistor slicer at typical moves 6.1, 9.4,
@@ -507,8 +507,8 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
        between like edges of its passing ranges). A scan with no measurable period or a split eye fails. The
        default of 31/64 UI is the specification's 0.6 UI eye less the 0.12 UI that the slicer's aperture
        takes from it at slow (lane eye 0.872 UI in the CI run of c4b4cb9, schematic, against a model passing
-       range of about 0.75 UI in ``/work/runs/scan22/probe``).
-     - Case ``narrow_eye`` (run ``/work/runs/blind22/l3``): 60 ps rms of clock jitter leaves die B about a third
+       range of about 0.75 UI from the logic bench with a monitor in ``skew_scan`` on commit 2d80aec).
+     - Case ``narrow_eye`` (logic bench on commit f9b1017): 60 ps rms of clock jitter leaves die B about a third
        of a UI, its RX ends in FAIL(SKEW) twice, each retried 20 us later, and with the jitter restored the
        link is in MISSION by 139.5 us. The ``skew_scan`` testbench checks the period at 30 and 47 settings and
        ranges just either side of the converted width.

@@ -69,7 +69,7 @@ TX half
        TRAIN from word 0 for a retrain. A retrain wins over a sleep on the same edge.
    * - SLEEP
      - ``mux_en`` falls five ``tx_clk`` edges after the last stop word is loaded (84 ns after the
-       decision in the TX testbench, ``/work/runs/tx22/tb``), which parks every pad low after a low clock phase. ``tx_clk`` keeps running. The fall of
+       decision in the TX testbench on commit a559dda), which parks every pad low after a low clock phase. ``tx_clk`` keeps running. The fall of
        ``tx_sleep`` leads back through DETECT.
 
 Driver codes
@@ -230,7 +230,7 @@ period can't be measured (fewer than two like edges), or whose like edges lie cl
 (a split eye) ends in FAIL(SKEW). The default of 31/64 UI is the specification's 0.6 UI eye less the
 0.12 UI that the slicer's aperture and the scan's jitter take from it at slow: the lane's eye there is
 0.872 UI wide (clean-clone CI run of c4b4cb9, schematic) and the model's passing range about 0.75 UI
-(``/work/runs/scan22/probe``, model). The design notes give the margin at every corner (Skew scan limits and
+(logic bench with a monitor in ``skew_scan``, commit 2d80aec, model). The design notes give the margin at every corner (Skew scan limits and
 lane reset).
 
 The full scan records the passing ranges at least 4 settings wide that touch neither end of the scan (the
@@ -242,9 +242,9 @@ rescan takes the widest range in its window.
 A rescan keeps the period of the last full scan. Its window is centred on the setting that the last scan
 chose, with a half-width of the last full scan's passing width, at least 4 settings, within 0 to 95. The eye
 can then move by half its width and both its ends stay in view, so the new centre follows the move. With
-the model's passing ranges of 24, 14 and 42 settings (``/work/runs/scan22/probe``, model) that is 24 settings
+the model's passing ranges of 24, 14 and 42 settings (logic bench with a monitor in ``skew_scan``, commit 2d80aec, model) that is 24 settings
 either side at typical, 14 at slow and 42 at fast, and a 20 mV RX rail step moves the eye by up to 5.3
-settings at slow (committed slow set, ``/work/runs/bench22/t4``, model).
+settings at slow (committed slow set, logic bench on a trial merge of the TX, RX and scan branches that was not kept as a commit, model).
 
 ``rx_skew`` and ``rx_skew_lines`` are cleared only by ``preset_n``. A lane reset (``rst_n``) with the
 clock running leaves them where they are, and the next scan walks from there, one step every eight words,
@@ -663,8 +663,8 @@ drift_sampling_worst_ui = 0.0507, and took 945.9 s of CPU time. The three compil
 typical, 219.7 s crossed and 197.1 s fast). The bits are checked against the words sent, so a short run like
 this proves no low error rate.
 
-This run used Verilator alone. In an earlier run on the merged recovery (``/work/runs/bench22/t7ic`` against
-``/work/runs/bench22/t5``, model), Icarus printed the same lines as Verilator for ``clock_stall``,
+This run used Verilator alone. In an earlier run on a trial merge of the recovery, not kept as a commit (Icarus
+against Verilator, model), Icarus printed the same lines as Verilator for ``clock_stall``,
 ``die_reset``, ``sleep_wake`` and ``rail_step`` at about eight times the CPU time (doc/design_notes.rst,
 Recovery cases).
 
@@ -844,7 +844,7 @@ bench's CPU time.
 
 .. figure:: training_trace.png
 
-   Case ``from_reset`` of an Icarus run of commit 20e67d8 (``/work/runs/logicvl/ic_bench1``, real-number model, typical):
+   Case ``from_reset`` of an Icarus run of commit 20e67d8 (``python3 -m bigslope.logic``, real-number model, typical):
    RX states, the segment code, die B's trims (positive for the pad-side bank) and ``rx_skew`` against time. The
    Icarus trace is drawn because it records the reset values at 1 ps (``make training-trace``).
 
@@ -875,10 +875,10 @@ The fault is held to the row ``logic_failures``. In ``signoff run signoff/bigslo
 commit d0eec0b the patched bench printed failures = 20: every case ended in FAIL(CAL_RANGE) at the end of
 calibration, except ``no_clock``, where no clock ever runs, and the pseudo-case ``scan_words`` failed for want
 of a chosen setting (166.6 s of CPU time). On commit 00c59d0 the patch applied to a copy of the tree outside the repository and
-``python3 -m bigslope.logic --case from_reset --case overrange`` (run folder ``/work/runs/trainfix/fault``)
+``python3 -m bigslope.logic --case from_reset --case overrange``
 printed failures = 2: both cases stopped at 2.9 us on an RX in FAIL(CAL_RANGE), and ``overrange`` did so on
 die A, whose slicers carry no injected offset. On Verilator, the patch applied to a copy of commit 5b7978f
-and the whole bench (``python3 -m bigslope.logic --jobs 3``, run folder ``/work/runs/logicvl/fault_vl2``)
+and the whole bench (``python3 -m bigslope.logic --jobs 3``)
 printed failures = 21 in 163.8 s of CPU time: every case but ``no_clock`` stopped on an RX in
 FAIL(CAL_RANGE), and ``scan_words`` failed for want of a chosen setting.
 
