@@ -137,8 +137,124 @@ def test_polarity_reads_the_pad_slope_at_the_sampling_instants():
     pad = 0.2 + 0.2 * np.sin(2 * np.pi * time / PERIOD)
     assert clockdrift.polarity(time, pad, np.array([1e-9, 2e-9])) == +1
     assert clockdrift.polarity(time, pad, np.array([1.5e-9, 2.5e-9])) == -1
+    assert clockdrift.polarity(time, pad, np.array([1e-9, 2.5e-9])) == 0
     with pytest.raises(clockdrift.BenchError):
-        clockdrift.polarity(time, pad, np.array([1e-9, 2.5e-9]))
+        clockdrift.polarity(time, pad, np.array([]))
+
+
+# CALIBRATION
+
+BOTH = {"even": True, "odd": True}
+OPPOSITE = {"even": +1, "odd": -1}
+
+
+def test_spare_codes_of_a_trim_in_range_and_without_a_flip():
+    assert clockdrift.spare_codes(20, True) == 11
+    assert clockdrift.spare_codes(-20, True) == 11
+    assert clockdrift.spare_codes(0, True) == 31
+    assert clockdrift.spare_codes(31, False) == 0
+    assert clockdrift.spare_codes(-31, False) == 0
+
+
+def test_spare_codes_refuse_garbled_trims():
+    for trim, in_range in ((32, True), (-32, True), (20.0, True), (True, True), ("20", True), (20, 1), (20, None)):
+        with pytest.raises(clockdrift.BenchError):
+            clockdrift.spare_codes(trim, in_range)
+
+
+def test_calibration_with_flips_room_and_opposite_crossings():
+    assert clockdrift.calibration_fault(47, BOTH, OPPOSITE) is None
+    assert clockdrift.calibration_fault(47, BOTH, {"even": -1, "odd": +1}) is None
+    assert clockdrift.calibration_fault(93, BOTH, OPPOSITE) is None
+
+
+def test_calibration_faults():
+    assert clockdrift.calibration_fault(47, {"even": False, "odd": True}, OPPOSITE) == \
+        "no flip in range on the even sampler"
+    assert clockdrift.calibration_fault(47, {"even": True, "odd": False}, OPPOSITE) == \
+        "no flip in range on the odd sampler"
+    assert clockdrift.calibration_fault(47, {"even": False, "odd": False}, {"even": 0, "odd": 0}) == \
+        "no flip in range on the even and odd samplers"
+    assert clockdrift.calibration_fault(94, BOTH, OPPOSITE) == "no room for the probe above setting 94"
+    assert clockdrift.calibration_fault(47, BOTH, {"even": +1, "odd": +1}) == "both samplers on rising crossings"
+    assert clockdrift.calibration_fault(47, BOTH, {"even": -1, "odd": -1}) == "both samplers on falling crossings"
+
+
+def test_calibration_cannot_judge_a_flat_pad_at_a_sampler_in_range():
+    with pytest.raises(clockdrift.BenchError):
+        clockdrift.calibration_fault(47, BOTH, {"even": 0, "odd": -1})
+
+
+def test_calibration_refuses_garbled_input():
+    garbled = [
+        (47.0, BOTH, OPPOSITE), (96, BOTH, OPPOSITE), (-1, BOTH, OPPOSITE), (None, BOTH, OPPOSITE),
+        (47, {"even": True}, OPPOSITE), (47, BOTH, {"odd": -1}), (47, {"even": 1, "odd": 1}, OPPOSITE),
+        (47, BOTH, {"even": 1.0, "odd": -1.0}), (47, BOTH, {"even": 2, "odd": -1}), (47, [True, True], OPPOSITE),
+    ]
+    for s0, in_range, polarities in garbled:
+        with pytest.raises(clockdrift.BenchError):
+            clockdrift.calibration_fault(s0, in_range, polarities)
+
+
+def training(even, odd, fault=None):
+    return {"spare": {"even": even, "odd": odd}, "fault": fault}
+
+
+def test_training_figures_take_the_smallest_spare_in_both_orders():
+    first = training(11, 25)
+    second = training(18, 4, "both samplers on rising crossings")
+    assert clockdrift.training_figures([first, second]) == (4, 1)
+    assert clockdrift.training_figures([second, first]) == (4, 1)
+    assert clockdrift.training_figures([training(9, 3), training(7, 30)]) == (3, 0)
+    assert clockdrift.training_figures([training(7, 30), training(9, 3)]) == (3, 0)
+
+
+def test_training_figures_refuse_garbled_input():
+    garbled = ([], [{"fault": None}], [{"spare": {"even": 3}, "fault": None}], [{"spare": {"even": 3, "odd": 4}}],
+               [training(3.0, 4)], [training(-1, 4)], [training(32, 4)], [training(3, 4, fault=True)])
+    for trainings in garbled:
+        with pytest.raises(clockdrift.BenchError):
+            clockdrift.training_figures(trainings)
+
+
+# SCAN SETTING
+
+STEP_UI = 27e-12 / clockdrift.UI
+SETTINGS = [45, 46, 47, 48, 49]
+
+
+def edge_offsets(centred):
+    """Clock edge offsets a setting apart, the mean of both slicers a fifth of a step before the eye centre at
+    setting centred."""
+    return [{"even": (setting - centred - 0.2) * STEP_UI + 0.01, "odd": (setting - centred - 0.2) * STEP_UI - 0.01}
+            for setting in SETTINGS]
+
+
+def scan_setting(entries, delay):
+    return clockdrift.nearest_centre(SETTINGS, [list(clockdrift.sampling_offsets(entry, delay).values())
+                                                for entry in entries])
+
+
+def test_a_sampling_delay_of_one_step_moves_the_setting_down_by_one():
+    entries = edge_offsets(47)
+    assert scan_setting(entries, 0.0) == (47, 0)
+    assert scan_setting(entries, 27e-12) == (46, 0)
+    assert scan_setting(entries, -27e-12) == (48, 0)
+    assert scan_setting(entries, 54e-12) == (45, 0)
+
+
+def test_sampling_offsets_shift_and_wrap():
+    shifted = clockdrift.sampling_offsets({"even": -0.074, "odd": 0.45}, 37e-12)
+    assert shifted["even"] == pytest.approx(0.0)
+    assert shifted["odd"] == pytest.approx(-0.476)
+
+
+def test_sampling_offsets_refuse_garbled_input():
+    for offsets, delay in (({"even": 0.1, "odd": 0.1}, None), ({"even": 0.1, "odd": 0.1}, float("nan")),
+                           ({"even": 0.1, "odd": 0.1}, "37e-12"), ({"even": 0.1, "odd": 0.1}, True),
+                           ({"even": 0.1}, 37e-12), ([0.1, 0.1], 37e-12)):
+        with pytest.raises(clockdrift.BenchError):
+            clockdrift.sampling_offsets(offsets, delay)
 
 
 # OFFSETS

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bigslope import corners, measure, pvtmap, skew, spice
-from bigslope.benches import clockpath
+from bigslope.benches import clockpath, sampler_match
 from bigslope.benches.clkrx import MID_SETTING, TOP_SETTING, line_levels
 from bigslope.benches.drive import tie_nets
 from bigslope.clockprobe import (
@@ -450,12 +450,91 @@ def trim_flip(codes, decisions):
 
 
 def polarity(time, pad, edges):
-    """+1 when the pad rises through the sampling instants, -1 when it falls; every edge must agree."""
+    """+1 when the pad rises through the sampling instants, -1 when it falls, and 0 when the instants disagree
+    or sit on a flat pad, as they do at the pad's top or bottom."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise BenchError("no sampling instants to read the clock pad's slope at")
     slope = np.gradient(pad, time)
     signs = np.sign(np.interp(edges, time, slope))
-    if signs.size == 0 or np.any(signs != signs[0]) or signs[0] == 0:
-        raise BenchError("the clock pad's slope at the sampling instants has no single sign")
+    if np.any(signs != signs[0]) or signs[0] == 0:
+        return 0
     return int(signs[0])
+
+
+def is_integer(value):
+    return isinstance(value, (int, np.integer)) and not isinstance(value, (bool, np.bool_))
+
+
+def spare_codes(trim, in_range):
+    """Trim codes left between a sampler's trim and the end of its range, none when it has no flip in range."""
+    if not is_integer(trim) or not -TRIM_FULL <= trim <= TRIM_FULL:
+        raise BenchError(f"trim {trim!r} outside -{TRIM_FULL} to {TRIM_FULL}")
+    if not isinstance(in_range, (bool, np.bool_)):
+        raise BenchError(f"in_range {in_range!r} is not a bool")
+    return TRIM_FULL - abs(int(trim)) if in_range else 0
+
+
+def calibration_fault(s0, in_range, polarities):
+    """Why skew_track marks its calibration at s0 faulty, or None when it calibrates.
+
+    Both samplers need a flip in range, the probe needs two settings above s0, and the probe must find the
+    samplers on crossings of opposite sense. The sense comes from the pad's slope, so a sampler with a flip in
+    range but no single slope can't be judged and raises."""
+    if not is_integer(s0) or not 0 <= s0 <= TOP_SETTING:
+        raise BenchError(f"setting {s0!r} outside 0 to {TOP_SETTING}")
+    names = ("even", "odd")
+    for table in (in_range, polarities):
+        if not isinstance(table, dict) or set(table) != set(names):
+            raise BenchError(f"{table!r} must name the even and odd samplers")
+    if not all(isinstance(in_range[name], (bool, np.bool_)) for name in names):
+        raise BenchError(f"flips in range {in_range!r} are not bools")
+    if not all(is_integer(polarities[name]) and polarities[name] in (-1, 0, 1) for name in names):
+        raise BenchError(f"polarities {polarities!r} are not -1, 0 or +1")
+    missing = [name for name in names if not in_range[name]]
+    if missing:
+        return f"no flip in range on the {' and '.join(missing)} sampler{'s' if len(missing) > 1 else ''}"
+    if s0 > TOP_SETTING - 2:
+        return f"no room for the probe above setting {s0}"
+    flat = [name for name in names if polarities[name] == 0]
+    if flat:
+        raise BenchError(f"the clock pad's slope at the {' and '.join(flat)} sampler's instants has no single sign")
+    if polarities["even"] == polarities["odd"]:
+        return f"both samplers on {'rising' if polarities['even'] > 0 else 'falling'} crossings"
+    return None
+
+
+def sampling_offsets(edge_offsets, delay):
+    """Both slicers' sampling instants (UI, wrapped) from their clock edges' offsets and the slicer's sampling
+    delay (s) after its clock edge."""
+    if not isinstance(edge_offsets, dict) or set(edge_offsets) != {"even", "odd"}:
+        raise BenchError(f"{edge_offsets!r} must hold the even and odd offsets")
+    if isinstance(delay, bool) or not isinstance(delay, (int, float, np.floating)) or not math.isfinite(delay):
+        raise BenchError(f"sampling delay {delay!r} is not a number")
+    shifted = {}
+    for name in ("even", "odd"):
+        value = float(edge_offsets[name]) + delay / UI
+        shifted[name] = (value + 0.5) % 1.0 - 0.5
+    return shifted
+
+
+def training_figures(trainings):
+    """The smallest spare trim over every training point and sampler, and the count of faulty calibrations."""
+    if not trainings:
+        raise BenchError("no training points")
+    spares, faulty = [], 0
+    for training in trainings:
+        if set(training.get("spare", {})) != {"even", "odd"} or "fault" not in training:
+            raise BenchError("a training point lacks its spare codes or calibration outcome")
+        for name in ("even", "odd"):
+            spare = training["spare"][name]
+            if not is_integer(spare) or not 0 <= spare <= TRIM_FULL:
+                raise BenchError(f"spare codes {spare!r} outside 0 to {TRIM_FULL}")
+            spares.append(int(spare))
+        if training["fault"] is not None and not isinstance(training["fault"], str):
+            raise BenchError(f"calibration outcome {training['fault']!r} is neither None nor a reason")
+        faulty += training["fault"] is not None
+    return min(spares), faulty
 
 
 def late_fraction(even_bits, odd_bits, even_polarity):
@@ -514,6 +593,18 @@ def nearest_centre(settings, offsets):
 
 # RUNS
 
+class DelaySearch(sampler_match.Bench):
+    """Bench sampler_match's runs at a training point, each in one of the bench's ngspice slots."""
+
+    def __init__(self, point, folder, slots):
+        super().__init__(point, folder)
+        self.slots = slots
+
+    def run(self, delay, rising):
+        with self.slots:
+            return super().run(delay, rising)
+
+
 class Bench:
     def __init__(self, corner, folder):
         self.corner = corner
@@ -538,6 +629,12 @@ class Bench:
             return clockpath.standin_loads(spice.measures(log), point.vdd)
         except clockpath.BenchError as error:
             raise BenchError(str(error)) from None
+
+    def sampling_delay(self, point):
+        """The data slicer's sampling instant after its clock edge, the mean of a rising and a falling pad, by
+        bench sampler_match's search."""
+        search = DelaySearch(point, point.folder / "sampling_delay", self.slots)
+        return float(np.mean([sampler_match.search(search, "slicer", rising) for rising in (True, False)]))
 
     def simulate(self, point, name, tx_vdd, code, loads, windows, stop):
         text = kit_include(point) + "\n" + body(point, tx_vdd, code, windows, stop, self.dummy, loads)
@@ -570,14 +667,16 @@ class Bench:
     # TRAINING
 
     def train(self, point):
-        """s0, the samplers' trims and polarity at a training point, with the delays and offsets at s0."""
+        """s0 as the scan picks it, where the mean of both slicers' sampling instants lies nearest the eye centre,
+        and the samplers' calibration there, with the delays and clock edge offsets at s0."""
+        sampling = self.sampling_delay(point)
         code = self.code(point)
         loads = self.standins(point, point.vdd, code)
         step = STEP_GUESS[point.process]
         middle = self.run(point, "middle", point.vdd, code, loads,
                           stepped([MID_SETTING], DELAY_GUESS[point.process]), votes=False)
         found = middle["figures"][0]
-        offset = circular_mean(list(offsets(found, middle["eye"]).values()))
+        offset = circular_mean(list(sampling_offsets(offsets(found, middle["eye"]), sampling).values()))
         centre = int(np.clip(MID_SETTING - round(offset * UI / step), 1, TOP_SETTING - 1))
         delay = found["even"]["delay"]
         phase = found["even"]["edges"][-1] % PERIOD
@@ -599,7 +698,8 @@ class Bench:
             windows = stepped(settings, expected, boundary)
             result = counted(self.run(point, f"centre{centre}", point.vdd, code, loads, windows,
                                       code_windows(windows[-1].end, centre, SWEEP_PAIRS)))
-            each = [list(offsets(entry, result["eye"]).values()) for entry in result["figures"]]
+            each = [list(sampling_offsets(offsets(entry, result["eye"]), sampling).values())
+                    for entry in result["figures"]]
             s0, beyond = nearest_centre(settings, each)
             if not beyond:
                 break
@@ -612,12 +712,12 @@ class Bench:
                                   for name in ("even", "odd")])) / 2
         if not 0.3 * step < measured < 3 * step:
             raise BenchError(f"{point.label()}: one setting moves clk by {measured * 1e12:.1f} ps")
-        return {"point": point, "code": code, "loads": loads, "s0": s0, "step": measured,
+        return {"point": point, "code": code, "loads": loads, "s0": s0, "step": measured, "sampling_delay": sampling,
                 **self.trims(point, code, loads, s0, result if s0 == centre else None, at, counted)}
 
     def trims(self, point, code, loads, s0, result, at, counted):
         """Each sampler's trim at s0 from a trim sweep stepped inside one run, its polarity from the pad's slope at
-        its sampling instants, and both slicers' delays and offsets at s0."""
+        its sampling instants, skew_track's outcome, and both slicers' delays and offsets at s0."""
         if result is None:
             expected, boundary = at(s0)
             windows = stepped([s0], expected, boundary)
@@ -635,18 +735,22 @@ class Bench:
             taken = result["decisions"][name][0]
             edges = taken[(taken >= result["sweep"][0].start) & (taken < result["sweep"][-1].end)]
             polarities[name] = polarity(result["time"], result["wave"]["v(cfar)"], edges)
-        if polarities["even"] == polarities["odd"]:
-            raise BenchError(f"{point.label()}: both samplers sit on "
-                             f"{'rising' if polarities['even'] > 0 else 'falling'} crossings, so tracking is faulty")
+        in_range = {name: found[name][1] for name in found}
+        try:
+            fault = calibration_fault(s0, in_range, polarities)
+        except BenchError as error:
+            raise BenchError(f"{point.label()}: {error}") from None
         return {"trims": {name: found[name][0] for name in found},
-                "trims_in_range": all(found[name][1] for name in found),
+                "trims_in_range": all(in_range.values()),
+                "spare": {name: spare_codes(*found[name]) for name in found},
+                "fault": fault,
                 "even_polarity": polarities["even"],
                 "delays": {name: entry[name]["delay"] for name in ("even", "odd")},
                 "offsets": offsets(entry, result["eye"])}
 
     # MOVES
 
-    def held(self, training, point):
+    def held(self, training, point, eye=False):
         """Both slicers' pad-to-clk delays at the moved point with s0 and the trims held, and the step of one
         setting there from a second window STEP_SPAN settings away.
 
@@ -659,24 +763,32 @@ class Bench:
         other = s0 + STEP_SPAN if s0 + STEP_SPAN <= TOP_SETTING else s0 - STEP_SPAN
         expected = 1.3 * max(training["delays"].values())
         result = self.run(point, f"held{s0}", training["point"].vdd, training["code"], loads,
-                          stepped([s0, other], expected, trims=trims), eye=False, votes=False)
+                          stepped([s0, other], expected, trims=trims), eye=eye, votes=False)
         first, second = result["figures"]
         step = float(np.mean([(second[name]["delay"] - first[name]["delay"]) / (other - s0)
                               for name in ("even", "odd")]))
         if not 0.3 * training["step"] < step < 3 * training["step"]:
             raise BenchError(f"{point.label()}: one setting moves clk by {step * 1e12:.1f} ps")
         scaled = {name: training["delays"][name] * step / training["step"] for name in ("even", "odd")}
-        return {"loads": loads, "figures": recount(first, scaled), "step": step}
+        return {"loads": loads, "figures": recount(first, scaled), "step": step, "eye": result.get("eye")}
 
     def move(self, training, point):
         """The held offsets at s0, and the settings between which the loop alternates at the moved point with the
         offsets there. Every offset is carried over from the training point by the change of its pad-to-clk
         delay, so that a move of more than half a UI reads as such."""
-        held = self.held(training, point)
+        held = self.held(training, point, eye=training["fault"] is not None)
         s0, trims = training["s0"], (training["trims"]["even"], training["trims"]["odd"])
 
         def guess(name, delay):
             return training["offsets"][name] + (delay - training["delays"][name]) / UI
+
+        # a faulty calibration leaves the RX untracked at s0
+        if training["fault"] is not None:
+            wrapped = offsets(held["figures"], held["eye"])
+            kept = {name: unwrap_offset(wrapped[name], guess(name, held["figures"][name]["delay"]))
+                    for name in ("even", "odd")}
+            return {"held": kept, "pair": [s0], "late": {}, "tracked": dict(kept), "at_limit": False,
+                    "untracked": True}
 
         step = held["step"]
         drift = float(np.mean([guess(name, held["figures"][name]["delay"]) for name in ("even", "odd")]))
@@ -716,7 +828,7 @@ class Bench:
         tracked = [carried(tracked[setting]) for setting in pair]
         return {"held": carried(held["figures"]), "pair": pair, "late": late,
                 "tracked": {name: measure.worst([each[name] for each in tracked]) for name in ("even", "odd")},
-                "at_limit": pair in ([0], [TOP_SETTING])}
+                "at_limit": pair in ([0], [TOP_SETTING]), "untracked": False}
 
 
 def circular_mean(offsets):
@@ -728,14 +840,26 @@ def circular_mean(offsets):
 
 # FIGURES
 
+def training_line(training):
+    trims, spare = training["trims"], training["spare"]
+    outcome = "calibrated" if training["fault"] is None else f"faulty ({training['fault']})"
+    return (f"training {training['point'].label()}: code {training['code']}, "
+            f"slicer sampling delay {training['sampling_delay'] * 1e12:.1f} ps, s0 {training['s0']}, "
+            f"clock edges {training['offsets']['even']:+.3f} / {training['offsets']['odd']:+.3f} UI from the eye "
+            f"centre, trims {trims['even']:+d} / {trims['odd']:+d}, spare codes {spare['even']} / {spare['odd']}, "
+            f"{outcome}")
+
+
 def move_line(training, point, found):
-    trims = training["trims"]
-    pair = "/".join(str(setting) for setting in found["pair"]) + (" (at the end of the range)"
-                                                                   if found["at_limit"] else "")
-    return (f"move {training['point'].label()} -> {point.label()}: code {training['code']}, s0 {training['s0']}, "
-            f"trims {trims['even']:+d} / {trims['odd']:+d}{'' if training['trims_in_range'] else ' (full scale)'}, "
-            f"even sampler on the {'rising' if training['even_polarity'] > 0 else 'falling'} crossing, "
-            f"tracked settings {pair}, held offsets {found['held']['even']:+.3f} / {found['held']['odd']:+.3f} UI, "
+    head = f"move {training['point'].label()} -> {point.label()}: s0 {training['s0']}, "
+    if found["untracked"]:
+        settings = f"setting held at {training['s0']} (calibration faulty)"
+    else:
+        pair = "/".join(str(setting) for setting in found["pair"]) + (" (at the end of the range)"
+                                                                       if found["at_limit"] else "")
+        sense = "rising" if training["even_polarity"] > 0 else "falling"
+        settings = f"even sampler on the {sense} crossing, tracked settings {pair}"
+    return (head + settings + f", held offsets {found['held']['even']:+.3f} / {found['held']['odd']:+.3f} UI, "
             f"tracked offsets {found['tracked']['even']:+.3f} / {found['tracked']['odd']:+.3f} UI")
 
 
@@ -768,10 +892,14 @@ def main():
         moves = measure_moves(corner, corner.folder / "clockdrift", table[corner.name])
         held = measure.worst([entry[2]["held"][name] for entry in moves for name in ("even", "odd")])
         tracked = measure.worst([entry[2]["tracked"][name] for entry in moves for name in ("even", "odd")])
+        trainings = list({training["point"].name: training for training, _, _ in moves}.values())
+        spare, faulty = training_figures(trainings)
     except (spice.SimulationError, BenchError, skew.SkewError, measure.MeasurementError, pvtmap.PvtMapError,
             corners.CornerError, RuntimeError, ValueError) as error:
         print(f"clockdrift: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    for training in trainings:
+        print(training_line(training))
     for training, point, found in moves:
         print(move_line(training, point, found))
     print(f"moves = {len(moves)}")
@@ -779,6 +907,8 @@ def main():
     print(f"moves_trim_full_scale = {sum(not training['trims_in_range'] for training, _, _ in moves)}")
     print(f"sample_offset_held_ui = {held:.4g}")
     print(f"sample_offset_ui = {tracked:.4g}")
+    print(f"trim_spare_codes = {spare}")
+    print(f"uncalibrated_points = {faulty}")
     print(f"cpu_seconds = {spice.cpu_seconds():.0f}")
     return 0
 
