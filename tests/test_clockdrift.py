@@ -355,3 +355,33 @@ def test_recount_puts_a_lost_first_pulse_back():
     moved = clockdrift.recount(entry, {"even": 3.45e-9, "odd": 3.40e-9})
     assert moved["even"]["delay"] == pytest.approx(3.43e-9)
     assert moved["odd"]["delay"] == pytest.approx(3.43e-9)
+
+
+# MOVES
+
+class HeldOnly(clockdrift.Bench):
+    """The held run's figures at a moved point, and no other run."""
+
+    def __init__(self, figures, eye):
+        self.figures, self.eye = figures, eye
+
+    def held(self, training, point, eye=False):
+        assert eye
+        return {"loads": None, "figures": self.figures, "step": training["step"], "eye": self.eye}
+
+    def run(self, *arguments, **keywords):
+        raise AssertionError("a move from a faulty calibration runs no tracking search")
+
+
+def test_a_faulty_calibration_holds_the_setting_untracked():
+    training = {"s0": 48, "trims": {"even": 31, "odd": 25}, "step": 27e-12,
+                "fault": "no flip in range on the even sampler",
+                "offsets": {"even": -0.008, "odd": -0.013}, "delays": {"even": 4.0e-9, "odd": 4.0e-9}}
+    # clk 0.6 ns later than at training, with its edges 0.1 and 0.095 ns after the eye centre
+    figures = {"even": {"delay": 4.6e-9, "edges": np.array([20.1e-9, 21.1e-9])},
+               "odd": {"delay": 4.6e-9, "edges": np.array([20.095e-9, 21.095e-9])}}
+    found = HeldOnly(figures, {"centre": 0.0}).move(training, None)
+    assert found["untracked"] and found["pair"] == [48] and not found["at_limit"]
+    assert found["held"]["even"] == pytest.approx(1.2)
+    assert found["held"]["odd"] == pytest.approx(1.19)
+    assert found["tracked"] == found["held"]

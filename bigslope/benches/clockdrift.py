@@ -752,7 +752,7 @@ class Bench:
 
     def held(self, training, point, eye=False):
         """Both slicers' pad-to-clk delays at the moved point with s0 and the trims held, and the step of one
-        setting there from a second window STEP_SPAN settings away.
+        setting there from a second window STEP_SPAN settings away, with the data eye when asked for.
 
         The delay is counted from rest, and a pulse lost at start-up can't be told from a drift of a period, so
         it is moved by whole periods to lie nearest the training delay scaled by the change of the step, since
