@@ -215,3 +215,20 @@ def test_step_bias_moves_the_choice_towards_the_fine_clock():
 def test_step_bias_fails_on_a_missing_or_garbled_offset(offsets):
     with pytest.raises(clockpath.BenchError):
         clockpath.step_bias({"offsets_ui": [0.0, 0.0]}, offsets)
+
+
+def input_changes(lines, name):
+    source = next(line for line in lines if line.startswith(f"v{name}src "))
+    points = [float(word) for word in source[source.index("pwl(") + 4:source.rindex(")")].split()]
+    times = points[0::2]
+    return times[1::2]
+
+
+@pytest.mark.parametrize("delay", [120e-12, 260e-12, 400e-12])
+def test_mux_inputs_move_well_inside_the_other_phase(delay):
+    # a is sent while the mux's clock is high, from the bench clock's rise plus delay to its fall plus delay
+    lines = clockpath.mux_inputs(6e-9, "1.2")
+    for name, sent_from in (("a", 0.0), ("b", clockpath.PERIOD / 2)):
+        for change in input_changes(lines, name):
+            phase = (change - clockpath.PERIOD - sent_from - delay) % clockpath.PERIOD
+            assert clockpath.PERIOD / 2 + 100e-12 <= phase <= clockpath.PERIOD - 100e-12

@@ -49,7 +49,7 @@ QUIET_FREQUENCY = 1e9
 FLOP_STEP_AT = 0.5e-9
 DATA_SEED = 0x5B
 DATA_EDGE = 40e-12
-LAUNCH_AFTER_EDGE = 100e-12
+MUX_CLOCK_DELAY = (120e-12, 400e-12)  # bench clock to the data mux's clock, fast to slow, with room
 
 
 class BenchError(RuntimeError):
@@ -128,14 +128,16 @@ def pwl(name, node, times, levels, high):
 def mux_inputs(stop, high):
     """PRBS bits on the mux's a and b inputs, a taken while clk is high and b while it is low.
 
-    a changes just after each falling edge of the I clock and b just after each rising edge, so
-    each holds through the half cycle in which the mux passes it.
+    The mux's clock comes 120 to 400 ps after the bench clock, through the kit buffer and the clock split, so
+    each input moves halfway through the phase that sends the other one, where the two ends of that delay
+    leave it at least 100 ps from either edge.
     """
     cycles = int(np.ceil(stop / PERIOD)) + 1
     bits = prbs.prbs7(DATA_SEED, 2 * cycles)
     first_rise = PERIOD
-    a_times = [first_rise - PERIOD / 2 + k * PERIOD + LAUNCH_AFTER_EDGE for k in range(cycles)]
-    b_times = [first_rise + k * PERIOD + LAUNCH_AFTER_EDGE for k in range(cycles)]
+    shift = sum(MUX_CLOCK_DELAY) / 2 + PERIOD / 4
+    a_times = [first_rise - PERIOD / 2 + k * PERIOD + shift for k in range(cycles)]
+    b_times = [first_rise + k * PERIOD + shift for k in range(cycles)]
     return [
         pwl("asrc", "asrc", a_times, [0] + bits[0::2], high),
         pwl("bsrc", "bsrc", b_times, [0] + bits[1::2], high),
