@@ -551,19 +551,71 @@ Clock drift after training
   (``doc/logic.rst``). The model's clock path coefficient is now measured by characterise at both ends of
   temperature (``doc/model.rst``).
 * With the data slicer as the sampler, the odd sampler's flip lay beyond trim +31 at both slow training points
-  (bench clockdrift on a build with the data slicer as sampler, not kept), because there the samplers sit up
-  to about 45 ps from the crossings and the pad rises at about 1.4 mV/ps. Two, three and six times the same-side trim banks gave only 65, 62 and 68 mV up at
+  (bench clockdrift on a build with the data slicer as sampler, not kept), where that bench put the samplers
+  up to about 45 ps from the crossings, and the pad rises at about 1.4 mV/ps. That bench's data eye was wrong
+  at slow (below), so the distance is not the lane's. Two, three and six times the same-side trim banks gave only 65, 62 and 68 mV up at
   ss, 1.14 V, -40 C, since a bank gated by its own input only widens that side. ``clksampler`` gates each bank
   by the opposite side's held input.
-* A temperature move of both dies also moves the data eye against the clock crossing, because the PRBS data
-  and the clock pattern see the channel's loss differently. The loop does not take this up: at ss from -40 to
-  105 C the tracked offset is +0.133 UI (bench clockdrift at slow, schematic).
+* A temperature move of both dies moves the slicer clock against the data eye in a way that the loop does not
+  take up: at ss from -40 to 105 C the tracked offset is -0.079 / -0.086 UI (bench clockdrift at slow,
+  schematic, on adb9a46). The +0.133 UI read before came from the data inputs' race below.
 * The combined worst moves (``make clock-drift-extremes``, schematic, one run a corner on a309f78 at typical
   and d8c726b at slow and fast) leave the tracked slicer clock at +0.050 / -0.112 UI (tt, 1.14 V and 105 C to
   1.26 V and -40 C) and +0.044 / +0.061 UI (the reverse), -0.145 UI on the odd slicer clock at ss from 1.14 V and
   105 C to 1.26 V and -40 C, and +0.086 UI at ff from 1.26 V and -40 C to 1.14 V and 105 C, where the held
   setting lands -1.76, +1.12 and +0.79 UI off. The ss figure leaves 0.005 UI to the limit, with the even
-  slicer clock at +0.048 UI at the same point. No row reads these runs.
+  slicer clock at +0.048 UI at the same point. No row reads these runs, and they were made with the racing
+  data inputs below.
+
+Clock samplers at the scan's setting
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+* Bench clockdrift trained at the setting whose slicer clock edges sat nearest the eye centre, while the scan
+  centres the slicers' sampling instants, so the samplers were calibrated at a setting that the logic does not
+  pick. The bench now measures the data slicer's sampling delay at each training point with bench
+  sampler_match's search (9.1 and 12.2 ps at the slow points, 12.7 and 13.3 ps at the typical ones, 11.3 ps at
+  fast) and trains where the mean of both sampling instants is nearest the eye centre. It prints each
+  sampler's trim, the codes left to the end of the range and whether ``skew_track`` would calibrate, and two
+  rows read them (``clock_sampler_trim_spare``, at least a quarter of the range, and
+  ``clock_sampler_calibration``). A training point whose calibration is faulty holds its setting in the moves.
+* At slow that bench then read trims -21 / +25 at setting 48, 6 codes short of the end (bench clockdrift at
+  slow on e26396b, schematic). The cause was the bench's data pin, not the samplers: ``clockpath.mux_inputs``
+  moved the mux's inputs 100 ps after the bench clock's edges, but the mux's clock arrives 120 to 400 ps after
+  the bench clock (385 ps at ss, 1.14 V, 105 C), so each input changed while the mux still sent it. Half the
+  data transitions left at the input's change, and at slow the far-end eye was 325 ps wide with its centre
+  about 67 ps early against the forwarded clock, which put the samplers two to three settings from their
+  crossings. Bench clockpath shares the function.
+* Fix: each input moves halfway through the phase that sends the other one. Bench clockdrift's deck at setting
+  48 (a scratch script on adb9a46, not committed) then gives an eye of 482 ps at slow and 488 ps at typical and
+  fast, with the forwarded clock's falling and rising crossings -5.9 / +12.1 ps (slow), -7.5 / +5.1 ps
+  (typical) and -6.8 / +6.5 ps (fast) from its centre. Its clock edges sit -0.137 / -0.146 UI (slow) and
+  -0.313 / -0.324 UI (typical) from the centre there, within 0.02 UI of the lane's offsets in the CI run of
+  7a9f09e carried to setting 48 at one step a setting. Every training point now calibrates (bench clockdrift
+  at each corner on adb9a46, schematic):
+
+  ==========================  ================  ==  ============  ===========  ======================
+  Training point              Sampling delay    s0  Trims         Spare codes  Tracked offsets (UI)
+  ==========================  ================  ==  ============  ===========  ======================
+  tt, 1.2 V, 25 C             12.7 ps           56  +0 / +4       31 / 27      -0.055 / -0.066
+  tt, 1.2 V, -40 C            13.3 ps           59  +4 / +4       27 / 27      -0.050 / -0.054
+  ss, 1.14 V, 105 C           9.1 ps            50  +4 / +4       27 / 27      -0.064 / -0.097
+  ss, 1.14 V, -40 C           12.2 ps           54  +12 / +8      19 / 23      -0.079 / -0.086
+  ff, 1.26 V, -40 C           11.3 ps           36  +4 / +0       27 / 31      -0.034 / +0.044
+  ==========================  ================  ==  ============  ===========  ======================
+
+  The tracked offsets are the worst of each point's moves. Bench clockpath at slow on the same commit gives
+  -0.040 UI after its search with the TX rail high, inside row ``sample_offset_split_rails``.
+* The samplers' trims depend on the forwarded clock's duty cycle. Where the even sampler sits on a falling
+  crossing, as at every point above, the two samplers sit apart by clkrx's own clk-to-clkb mismatch plus
+  twice the far pad's duty error, which at slow is about -33 ps with the lane's bench clock (a kit buffer
+  from an ideal pulse). A further duty error moves each sampler by about as much, one earlier and one later,
+  and at slow one setting (27 ps) moves a sampler by 10 to 14 codes (the same scratch script, sweeps at eight
+  settings), so the 19 codes left at ss, 1.14 V, -40 C hold roughly 40 ps more. That is an estimate and was
+  not run. The specification sets no duty cycle for the clock that the IP is given, and no row holds one.
+* A resistor ahead of the samplers' clock inverter (2.5 and 4 kohm, 40 to 65 ps) was tried against the racing
+  eye and dropped: with the eye right it would put the samplers about 60 ps past their crossings. With
+  4 kohm one clockdrift deck at ss, 1.14 V, 105 C failed its operating point under KLU (NaN in clkamp) and
+  converged without it.
 
 Decision capture (rxcap) and clock split load (clkdummy)
 --------------------------------------------------------

@@ -535,3 +535,8 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - serious
      - ``railcmp`` reads VDDQ against 0.3175 VDD, and the pull-up and pull-down take separate codes.
      - ``make edge-crossings`` and eight edge rows.
+   * - F12
+     - Clock samplers trimmed at a setting the scan never picks, on a racing data eye.
+     - serious
+     - Train at the scan's setting, inputs mid-phase.
+     - Rows ``clock_sampler_trim_spare``, ``clock_sampler_calibration``.

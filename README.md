@@ -133,7 +133,8 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Far-end edge, median of settled edges from 20 to 80 percent of VDDQ, neighbours switching at random, rise / fall (ps) | 131.4 / 129.4 | 128.4 / 146.7 | 104.9 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
 | Eye at the slicer input, height (mV), width (UI) | 338.0, 0.906 | 316.3, 0.871 | 369.3, 0.903 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
 | Sampling offset at the logic's setting, even / odd (UI) | -0.043 / -0.061 | -0.039 / -0.052 | -0.052 / -0.059 | -0.036 / -0.128 | within 0.15 | schematic |
-| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | +0.073 (+0.565) | +0.101 (-1.264) | +0.065 (+0.647) | | within 0.15 | schematic, clockdrift |
+| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | -0.066 (+0.526) | -0.097 (-1.308) | +0.044 (+0.640) | | within 0.15 | schematic, clockdrift on adb9a46 |
+| Clock sampler trims at the scan's setting, transistors, worst codes left of 31 | 27 | 19 | 27 | | at least 8, every point calibrated | schematic, clockdrift on adb9a46 |
 | Odd slicer clock less half a period after the even one, slicer pins (ps) | -12.2 | -9.3 | -5.9 | -49.7 (open) | within 20 | schematic |
 | Energy (pJ a bit) | 0.830 | 0.740 | 0.902 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
 | Model against transistors: eye height, edge time (percent) | 3.7, 1.9 | 5.0, 2.3 | 3.1, 3.3 | 5.9, 1.8 | at most 20 | model and schematic |
@@ -152,13 +153,18 @@ map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of
 edge-crossings` on bd5d0e5, the ff points at 1.26 V and VDDQ 0.42 V on 83277ab), and gives the span of the
 eight crossings of each process.
 
-The tracked row is bench clockdrift: the setting is trained on transistors at one condition, then the RX die's
-1.2 V rail (with VDDQ) moves to 1.14 and 1.26 V at tt, 25 C, the temperature of both dies from -40 to 105 C at
-tt, ss and ff, the rail from 1.14 to 1.26 V at ss, 105 C and from 1.26 to 1.14 V at ff, -40 C. The figure is
-the worst slicer clock from the eye centre once the tracking loop's rule has settled, and the held setting's
-in brackets. At ss the +0.101 UI comes from the temperature move, which also moves the data eye against the
-clock crossing through the channel's loss, and the loop does not take that up. `make clock-drift-extremes`
-runs the combined worst moves of rail and temperature (`doc/design_notes.rst`, Clock drift after training).
+The tracked row and the trim row are bench clockdrift: the setting is trained on transistors at one condition,
+where the scan puts it (both slicers' sampling instants centred on the eye), and both clock samplers are trimmed
+there as `skew_track` trims them. Then the RX die's 1.2 V rail (with VDDQ) moves to 1.14 and 1.26 V at tt,
+25 C, the temperature of both dies from -40 to 105 C at tt, ss and ff, the rail from 1.14 to 1.26 V at ss,
+105 C and from 1.26 to 1.14 V at ff, -40 C. The tracked figure is the worst slicer clock from the eye centre
+once the tracking loop's rule has settled, and the held setting's in brackets. The trim row is the fewest codes
+left between a sampler's trim and the end of its range over the corner's training points (19 at ss, 1.14 V,
+-40 C, trim +12), and a point that did not calibrate would hold its setting. These figures come from runs of
+the bench on adb9a46, after the CI run of the table. The samplers' trims move with the forwarded clock's duty
+cycle at the far pad, which the specification does not bound (`doc/design_notes.rst`, Clock samplers at the
+scan's setting). `make clock-drift-extremes` runs the combined worst moves of rail and temperature
+(`doc/design_notes.rst`, Clock drift after training).
 
 The error-rate estimate is the 95 percent upper bound for 0 errors in 1200128 decisions on the model, with the
 noise and jitter of the table. Bench model's cases are training from reset, overrange, the long run, a 20 mV RX
