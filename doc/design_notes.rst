@@ -559,13 +559,12 @@ Clock drift after training
 * A temperature move of both dies moves the slicer clock against the data eye in a way that the loop does not
   take up: at ss from -40 to 105 C the tracked offset is -0.079 / -0.086 UI (bench clockdrift at slow,
   schematic, on adb9a46). The +0.133 UI read before came from the data inputs' race below.
-* The combined worst moves (``make clock-drift-extremes``, schematic, one run a corner on a309f78 at typical
-  and d8c726b at slow and fast) leave the tracked slicer clock at +0.050 / -0.112 UI (tt, 1.14 V and 105 C to
-  1.26 V and -40 C) and +0.044 / +0.061 UI (the reverse), -0.145 UI on the odd slicer clock at ss from 1.14 V and
-  105 C to 1.26 V and -40 C, and +0.086 UI at ff from 1.26 V and -40 C to 1.14 V and 105 C, where the held
-  setting lands -1.76, +1.12 and +0.79 UI off. The ss figure leaves 0.005 UI to the limit, with the even
-  slicer clock at +0.048 UI at the same point. No row reads these runs, and they were made with the racing
-  data inputs below.
+* The combined worst moves (``make clock-drift-extremes``, schematic, one run a corner on 9357986) leave the
+  tracked slicer clock at -0.058 / -0.130 UI (tt, 1.14 V and 105 C to 1.26 V and -40 C) and -0.032 / +0.025 UI
+  (the reverse), -0.074 / -0.140 UI at ss from 1.14 V and 105 C to 1.26 V and -40 C, and -0.074 / +0.067 UI at
+  ff from 1.26 V and -40 C to 1.14 V and 105 C, where the held setting lands -1.13, +1.08, -1.76 and +0.77 UI
+  off. The ss figure leaves 0.010 UI to the limit. Every training point calibrates, with 27 codes or more
+  left. No row reads these runs.
 
 Clock samplers at the scan's setting
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
