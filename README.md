@@ -161,7 +161,7 @@ there as `skew_track` trims them. Then the RX die's 1.2 V rail (with VDDQ) moves
 once the tracking loop's rule has settled, and the held setting's in brackets. The trim row is the fewest codes
 left between a sampler's trim and the end of its range over the corner's training points (19 at ss, 1.14 V,
 -40 C, trim +12), and a point that did not calibrate would hold its setting. These figures come from runs of
-the bench on adb9a46, after the CI run of the table. The samplers' trims move with the forwarded clock's duty
+the bench on adb9a46, and the clean-clone CI run of 699c82e gave the same. The samplers' trims move with the forwarded clock's duty
 cycle at the far pad, which the specification does not bound (`doc/design_notes.rst`, Clock samplers at the
 scan's setting). `make clock-drift-extremes` runs the combined worst moves of rail and temperature
 (`doc/design_notes.rst`, Clock drift after training).
