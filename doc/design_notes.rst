@@ -615,6 +615,15 @@ Clock samplers at the scan's setting
   eye and dropped: with the eye right it would put the samplers about 60 ps past their crossings. With
   4 kohm one clockdrift deck at ss, 1.14 V, 105 C failed its operating point under KLU (NaN in clkamp) and
   converged without it.
+* Bench clockdrift ran its ngspice at niceness 10 on two workers, with the sampling-delay search ahead of
+  every other run of a training point. In the clean-clone CI run of 699c82e its typical corner took 3420 s of
+  wall time for 2806 CPU s, against a time-out of 60 minutes, because the niced decks waited behind the lanes
+  and bench model (its middle deck took 775 s there and 81 s alone). It now runs at normal priority on three
+  workers, and each training point's search runs, rising and falling pad side by side, beside the detector,
+  stand-in and setting-48 runs that do not need it. The decks are unchanged. At typical on the new code the
+  bench printed the same figures (-0.0663 UI tracked, 27 codes left, no faulty point) in 1194 s of wall time
+  and 2750 CPU s, with other runs on the machine (``signoff sim signoff/bigslope.toml clockdrift --corner
+  typical --schematic``, schematic).
 
 Decision capture (rxcap) and clock split load (clkdummy)
 --------------------------------------------------------

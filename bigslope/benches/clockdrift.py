@@ -23,8 +23,7 @@ PARENTS = ["channel/channel.sp", "channel/supply.sp", "circuits/clkrx.sp"]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELLS_USED = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1", "sg13g2_nor2_1",
               "sg13g2_nand2_1", "sg13g2_nand2b_1", "sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1")
-WORKERS = 2
-NICENESS = 10
+WORKERS = 3
 
 # MOVES
 # Each training point lists the points that its RX die moves to. The RX rail carries VDDQ with it, the TX 1.2 V
@@ -624,7 +623,7 @@ class Bench:
         text = kit_include(point) + "\n" + clockpath.standin_deck(point, tx_vdd, point.vdd, code)
         with self.slots:
             log = spice.run("standins", spice.deck(f"stand-in loads, {point.name}", point, (), text),
-                            point.folder / "standins", niceness=NICENESS)
+                            point.folder / "standins")
         try:
             return clockpath.standin_loads(spice.measures(log), point.vdd)
         except clockpath.BenchError as error:
@@ -633,8 +632,11 @@ class Bench:
     def sampling_delay(self, point):
         """The data slicer's sampling instant after its clock edge, the mean of a rising and a falling pad, by
         bench sampler_match's search."""
-        search = DelaySearch(point, point.folder / "sampling_delay", self.slots)
-        return float(np.mean([sampler_match.search(search, "slicer", rising) for rising in (True, False)]))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            futures = [pool.submit(sampler_match.search, DelaySearch(point, point.folder / "sampling_delay" / sense,
+                                                                     self.slots), "slicer", rising)
+                       for rising, sense in ((True, "rise"), (False, "fall"))]
+            return float(np.mean([future.result() for future in futures]))
 
     def simulate(self, point, name, tx_vdd, code, loads, windows, stop):
         text = kit_include(point) + "\n" + body(point, tx_vdd, code, windows, stop, self.dummy, loads)
@@ -642,8 +644,7 @@ class Bench:
                                                                         ("step", "maxstep", "options")})
         folder = point.folder / name
         with self.slots:
-            spice.run("clockdrift", spice.deck(f"clock drift, {point.name}, {name}", point, PARENTS, text), folder,
-                      niceness=NICENESS)
+            spice.run("clockdrift", spice.deck(f"clock drift, {point.name}, {name}", point, PARENTS, text), folder)
         return read_probes(folder / "probes.txt")
 
     def run(self, point, name, tx_vdd, code, loads, settings, sweep=(), eye=True, votes=True):
@@ -669,12 +670,15 @@ class Bench:
     def train(self, point):
         """s0 as the scan picks it, where the mean of both slicers' sampling instants lies nearest the eye centre,
         and the samplers' calibration there, with the delays and clock edge offsets at s0."""
-        sampling = self.sampling_delay(point)
-        code = self.code(point)
-        loads = self.standins(point, point.vdd, code)
+        # the sampling-delay search needs none of the runs below, so it runs beside them
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            search = pool.submit(self.sampling_delay, point)
+            code = self.code(point)
+            loads = self.standins(point, point.vdd, code)
+            middle = self.run(point, "middle", point.vdd, code, loads,
+                              stepped([MID_SETTING], DELAY_GUESS[point.process]), votes=False)
+            sampling = search.result()
         step = STEP_GUESS[point.process]
-        middle = self.run(point, "middle", point.vdd, code, loads,
-                          stepped([MID_SETTING], DELAY_GUESS[point.process]), votes=False)
         found = middle["figures"][0]
         offset = circular_mean(list(sampling_offsets(offsets(found, middle["eye"]), sampling).values()))
         centre = int(np.clip(MID_SETTING - round(offset * UI / step), 1, TOP_SETTING - 1))
