@@ -408,8 +408,16 @@ def make_sets(corner, folder, bench):
     """The corner's own set, with the cold and hot sets of the same process at the scan-cold corners and the
     other die's corner at the skew-dies corners. A corner that sits at -40 or 105 C reuses its own set for that
     end."""
+    # The lane makes the corner's own set at the same time, so a second temperature goes first and the own set is
+    # then read from the store rather than waited for.
+    ends = ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)) if bench.corner in SCAN_COLD_CORNERS else ()
+    for index, temp in ends:
+        if abs(corner.temp - temp) >= 0.5:
+            measured(bench, index, corner, folder / f"characterise_{temp:+.0f}C", temp)
     measured(bench, bench.index, corner, folder / "characterise")
     own = bench.sets[bench.index]
+    if abs(own["temp_c"] - corner.temp) >= 0.5:
+        raise ModelError(f"the {bench.corner} set is at {own['temp_c']:g} C, not the corner's {corner.temp:g} C")
     if bench.corner in SKEW_DIES_CORNERS:
         other = TableCorner(corner, OTHER_DIE_CORNER, folder / f"characterise_{OTHER_DIE_CORNER}")
         measured(bench, OTHER_INDEX, other, other.folder)
@@ -420,12 +428,10 @@ def make_sets(corner, folder, bench):
         write_params(bench.sets, folder / "params.svh", sources=sources,
                      command=f"python3 -m bigslope.model at {bench.corner}")
         return
-    for index, temp in ((COLD_INDEX, COLD_C), (HOT_INDEX, HOT_C)):
-        if abs(own["temp_c"] - temp) < 0.5:
+    for index, temp in ends:
+        if abs(corner.temp - temp) < 0.5:
             bench.sets[index] = own
             bench.origins[index] = bench.origins[bench.index]
-        else:
-            measured(bench, index, corner, folder / f"characterise_{temp:+.0f}C", temp)
     sources = [f"set {index}: {bench.corner} at {values['temp_c']:g} C, {bench.origins[index]}"
                for index, values in sorted(bench.sets.items())]
     write_params(bench.sets, folder / "params.svh", sources=sources,

@@ -2681,6 +2681,11 @@ headers are the same). A
 key over the whole text would never have matched. Whole-line comments are left out of the key, since ngspice
 ignores them.
 
+At slow, bench model waited for the lane's set and only then made its cold set, so in the clean-clone CI run
+of 699c82e it took 3850 s of wall time (1703 s of it waiting) against its 90-minute time-out. It now makes the
+cold set first and reads its own set from the store afterwards, when the lane has made it. The sets and their
+CPU counts are the same; no model run was made on the new order, which ``tests/test_model_bench.py`` holds.
+
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
 machine in 120 minutes (from that run's command logs under ``build/signoff/bigslope/spec``). Seven
 characterisations make up half of it: one in each corner's lane (its training), one in each corner's model

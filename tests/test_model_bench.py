@@ -442,6 +442,16 @@ def test_fast_makes_the_slow_set_beside_its_own(tmp_path, monkeypatch):
     assert bench.origins == {0: "characterised in this run", 1: "characterised in this run"}
 
 
+def test_a_set_at_another_temperature_than_the_corner_fails(tmp_path, monkeypatch):
+    corner = SimpleNamespace(name="typical", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", seed="1",
+                             folder=tmp_path, process="tt", vdd=1.2, vddq=0.4, temp=25.0)
+    monkeypatch.setattr(model, "characterised", lambda each, folder, temp=None:
+                        Found({"corner": each.name, "temp_c": 105.0}, Path(folder), False))
+    monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: None)
+    with pytest.raises(model.ModelError, match="105 C"):
+        model.make_sets(corner, tmp_path, model.Bench("typical", model.OWN_INDEX))
+
+
 def test_typical_makes_one_set(tmp_path, monkeypatch):
     corner = SimpleNamespace(name="typical", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", seed="1",
                              folder=tmp_path, process="tt", vdd=1.2, vddq=0.4, temp=25.0)
@@ -467,7 +477,7 @@ def test_slow_makes_its_cold_set_and_reuses_its_own_for_the_hot_end(tmp_path, mo
     monkeypatch.setattr(model, "write_params", lambda sets, path, **keys: None)
     bench = model.Bench("slow", model.OWN_INDEX)
     model.make_sets(corner, tmp_path, bench)
-    assert asked == [None, model.COLD_C]
+    assert asked == [model.COLD_C, None]
     assert bench.sets[model.HOT_INDEX] is bench.sets[model.OWN_INDEX]
     assert bench.sets[model.COLD_INDEX]["temp_c"] == -40.0
     assert bench.origins[model.HOT_INDEX] == "characterised in this run"
