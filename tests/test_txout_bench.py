@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from bigslope import measure
+from bigslope import measure, spice
 from bigslope.benches import clockpath, railcmp, txout
 from bigslope.benches.drive import DriveCode, DriveCodeError
 
@@ -379,6 +379,158 @@ def test_main_with_codes_prints_each_code(monkeypatch, capsys, tmp_path):
 
 def test_main_with_a_garbled_code_fails(monkeypatch):
     monkeypatch.setattr(txout.sys, "argv", ["txout", "--codes", "5/x"])
+    with pytest.raises(SystemExit) as stopped:
+        txout.main()
+    assert stopped.value.code != 0
+
+
+# VDDQ ABOVE THE RAIL THRESHOLD
+
+HEADER = """* fast_temp_-40_vdd_1.26
+.lib /kit/cornerMOSlv.lib mos_ff
+.temp -40
+.param vdd=1.26
+.param vddq=0.42
+"""
+
+
+def comparator(threshold, calls=None):
+    """railcmp.decide's shape: high above threshold, with its supply figures."""
+    def decide(vddq):
+        if calls is not None:
+            calls.append(vddq)
+        return vddq > threshold, {"charge_fc_per_decision": 100.0}
+    return decide
+
+
+@pytest.mark.parametrize("threshold", [0.38321, 0.40155, 0.41707])
+def test_rail_threshold_finds_a_known_threshold(threshold):
+    calls = []
+    low, high, steps = txout.THRESHOLD_SEARCH
+    found = txout.rail_threshold(comparator(threshold, calls), low, high, steps)
+    assert found == pytest.approx(threshold, abs=(high - low) / 2 ** steps)
+    assert calls[:2] == [low, high] and len(calls) == steps + 2
+
+
+@pytest.mark.parametrize("threshold", [0.37, 0.43])
+def test_rail_threshold_outside_the_bracket_fails(threshold):
+    with pytest.raises(txout.BenchError, match="does not turn"):
+        txout.rail_threshold(comparator(threshold), *txout.THRESHOLD_SEARCH)
+
+
+def test_rail_threshold_of_an_inverted_comparator_fails():
+    with pytest.raises(txout.BenchError, match="does not turn"):
+        txout.rail_threshold(lambda vddq: (vddq < 0.40, {}), *txout.THRESHOLD_SEARCH)
+
+
+@pytest.mark.parametrize("answer", [None, (1, {}), ("high", {}), (None, {}), (True, {}, 0)])
+def test_rail_threshold_with_a_garbled_decision_fails(answer):
+    with pytest.raises(txout.BenchError, match="rail comparator"):
+        txout.rail_threshold(lambda vddq: answer, *txout.THRESHOLD_SEARCH)
+
+
+def test_rail_threshold_with_a_missing_run_fails():
+    def decide(vddq):
+        if 0.38 < vddq < 0.42:
+            raise spice.SimulationError("missing waveform file waves")
+        return vddq > 0.40, {}
+
+    with pytest.raises(txout.BenchError, match="missing waveform"):
+        txout.rail_threshold(decide, *txout.THRESHOLD_SEARCH)
+
+
+def test_header_at_vddq_moves_only_vddq():
+    text = txout.header_at_vddq(HEADER, 0.40255)
+    assert text == HEADER.replace(".param vddq=0.42", ".param vddq=0.40255")
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param vddq=0.42\n", ""), HEADER + ".param vddq=0.40\n"])
+def test_header_without_one_vddq_fails(text):
+    with pytest.raises(txout.BenchError, match="vddq"):
+        txout.header_at_vddq(text, 0.40255)
+
+
+def threshold_corner(folder):
+    header = folder / "header.spice"
+    header.write_text(HEADER)
+    return SimpleNamespace(name="fast", vdd=1.26, vddq=0.42, header=header, folder=folder)
+
+
+def fake_point(monkeypatch, threshold, high_at_point):
+    """railcmp.decide with a known threshold, and the detector, map and lane-held run recording the corner that
+    each is given."""
+    seen = {}
+
+    def count(corner, folder):
+        seen["detector"] = corner
+        return {"stages": 14, "therm_bits": [1] * 14 + [0] * 2}
+
+    def rail_high(corner, folder):
+        seen["rail_high"] = corner
+        return high_at_point
+
+    def held(corner, folder, code):
+        seen["lane_held"] = (corner, code)
+        return {"rise_ps": 99.2, "fall_ps": 113.5}
+
+    monkeypatch.setattr(railcmp, "decide", lambda corner, vddq, folder: comparator(threshold)(vddq))
+    monkeypatch.setattr(txout.detector, "count", count)
+    monkeypatch.setattr(railcmp, "rail_high", rail_high)
+    monkeypatch.setattr(txout.pvtmap, "codes_from_read",
+                        lambda bits, high, folder: (6, 6) if high else (5, 6), raising=False)
+    monkeypatch.setattr(txout, "lane_held", held)
+    return seen
+
+
+def test_threshold_edge_runs_the_detector_map_and_edge_above_the_threshold(monkeypatch, tmp_path):
+    seen = fake_point(monkeypatch, 0.40155, True)
+    result = txout.threshold_edge(threshold_corner(tmp_path), tmp_path, 1e-3)
+    assert result["threshold"] == pytest.approx(0.40155, abs=0.04 / 2 ** 7)
+    assert result["vddq"] == pytest.approx(result["threshold"] + 1e-3, abs=1e-6)
+    assert result["stages"] == 14 and result["code"] == DriveCode(6, 6) and result["rail_high"] is True
+    assert result["own"] == {"rise_ps": 99.2, "fall_ps": 113.5}
+
+    point, code = seen["lane_held"]
+    assert code == DriveCode(6, 6)
+    assert seen["detector"] is point and seen["rail_high"] is point
+    assert point.vddq == result["vddq"] and point.vdd == 1.26
+    assert f".param vddq={result['vddq']:.6g}\n" in point.header.read_text()
+    assert ".param vddq=0.42" in (tmp_path / "header.spice").read_text()
+
+
+def test_threshold_edge_with_the_comparator_low_at_its_vddq_fails(monkeypatch, tmp_path):
+    seen = fake_point(monkeypatch, 0.40155, False)
+    with pytest.raises(txout.BenchError, match="reads low"):
+        txout.threshold_edge(threshold_corner(tmp_path), tmp_path, 1e-3)
+    assert "lane_held" not in seen
+
+
+def test_main_above_the_threshold_prints_the_point(monkeypatch, capsys, tmp_path):
+    here = SimpleNamespace(name="fast", vdd=1.26, vddq=0.42, folder=tmp_path)
+    given = []
+
+    def edge(corner, folder, above):
+        given.append(above)
+        return {"threshold": 0.40155, "vddq": 0.40255, "stages": 14, "code": DriveCode(6, 6), "rail_high": True,
+                "own": {"rise_ps": 99.2, "fall_ps": 113.5}}
+
+    monkeypatch.setattr(txout.spice, "Corner", lambda: here)
+    monkeypatch.setattr(txout, "threshold_edge", edge)
+    monkeypatch.setattr(txout.sys, "argv", ["txout", "--own", "--above-threshold-mv", "1"])
+    assert txout.main() == 0
+    assert given == [pytest.approx(1e-3)]
+    printed = capsys.readouterr().out.split("\n")
+    assert {"threshold_ratio = 0.31869", "threshold_vddq_mv = 401.55", "vddq_mv = 402.55", "stages = 14",
+            "up_code = 6", "down_code = 6", "rail_high = 1", "edge_time_ps = 99.2", "edge_time_ps = 113.5",
+            "rise_ps = 99.2", "fall_ps = 113.5"} <= set(printed)
+
+
+@pytest.mark.parametrize("arguments", [["--above-threshold-mv", "1"], ["--own", "--above-threshold-mv", "0"],
+                                       ["--own", "--above-threshold-mv", "-1"], ["--own", "--above-threshold-mv", "x"],
+                                       ["--own", "--above-threshold-mv", "nan"],
+                                       ["--own", "--codes", "6/6", "--above-threshold-mv", "1"]])
+def test_main_refuses_an_above_threshold_run_it_cannot_make(arguments, monkeypatch):
+    monkeypatch.setattr(txout.sys, "argv", ["txout", *arguments])
     with pytest.raises(SystemExit) as stopped:
         txout.main()
     assert stopped.value.code != 0

@@ -1,5 +1,8 @@
 import argparse
+import copy
+import itertools
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bigslope import lane, measure, prbs, pvtmap, spice
-from bigslope.benches import detector
+from bigslope.benches import detector, railcmp
 from bigslope.benches.drive import CODES, SEGMENTS, DriveCode, DriveCodeError, pins, tie_nets
 
 PARENTS = ["channel/channel.sp"]
@@ -37,6 +40,10 @@ LANE_FIRST_PERIOD = 2
 LANE_BITS = lane.PREAMBLE + lane.PERIOD + 2
 LANE_TAIL = 1.5e-9
 LANE_PROBES = ["v(far1)", "v(vdout)", "i(vm_pre)", "i(vm_drv)", "v(vdd_tx)", "v(vddq_tx)"]
+
+# The rail comparator's threshold is searched over the specification's VDDQ range, 0.31 mV at the last step
+THRESHOLD_SEARCH = (0.38, 0.42, 7)
+VDDQ_PARAM = re.compile(r"^\.param\s+vddq\s*=.*$", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -90,8 +97,6 @@ def detector_code(corner, folder):
 def mapped_code(corner, folder, found):
     """The rail comparator's decision at this corner and the DriveCode that pvt_map applies for it with the
     detector's read in found, as (code, rail_high)."""
-    from bigslope.benches import railcmp
-
     try:
         rail_high = railcmp.rail_high(corner, folder)
     except RuntimeError as error:
@@ -369,6 +374,70 @@ def lane_held(corner, folder, code, switching=True):
     return lane_figures(time, waves, corner)
 
 
+# VDDQ JUST ABOVE THE RAIL COMPARATOR'S THRESHOLD
+
+def header_at_vddq(text, vddq):
+    """The signoff header with its one vddq parameter set to vddq and every other line kept."""
+    found = VDDQ_PARAM.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the header sets vddq {len(found)} times, once expected")
+    return VDDQ_PARAM.sub(f".param vddq={vddq:.6g}", text)
+
+
+def at_vddq(corner, vddq, folder):
+    """The corner with VDDQ moved to vddq, through a header of its own in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    point = copy.copy(corner)
+    point.vddq = float(f"{vddq:.6g}")
+    point.header = folder / "header.spice"
+    point.header.write_text(header_at_vddq(Path(corner.header).read_text(), point.vddq))
+    return point
+
+
+def rail_decision(decide, vddq):
+    """The rail comparator's decision at VDDQ vddq, from decide(vddq), which returns it with its supply figures
+    as railcmp.decide does."""
+    try:
+        decision, _ = decide(vddq)
+    except (RuntimeError, ValueError, TypeError) as error:
+        raise BenchError(f"rail comparator at VDDQ {vddq * 1e3:.2f} mV: {error}") from None
+    if not isinstance(decision, (bool, np.bool_)):
+        raise BenchError(f"the rail comparator gave {decision!r} at VDDQ {vddq * 1e3:.2f} mV, not a decision")
+    return bool(decision)
+
+
+def rail_threshold(decide, low, high, steps):
+    """VDDQ at which decide turns high, by bisection between low and high, which must read low and high."""
+    if rail_decision(decide, low) or not rail_decision(decide, high):
+        raise BenchError(f"the rail comparator does not turn from low to high between VDDQ {low * 1e3:.1f} and "
+                         f"{high * 1e3:.1f} mV")
+    try:
+        return railcmp.bisect(lambda vddq: rail_decision(decide, vddq), low, high, steps)
+    except railcmp.BenchError as error:
+        raise BenchError(f"rail comparator: {error}") from None
+
+
+def threshold_edge(corner, folder, above):
+    """The edge at the detector's own code with VDDQ above the rail comparator's threshold by above (V), at the
+    corner's process, VDD and temperature."""
+    folder = Path(folder)
+    search = folder / "threshold"
+    runs = itertools.count()
+
+    def decide(vddq):
+        return railcmp.decide(corner, vddq, search / f"run{next(runs):02d}")
+
+    threshold = rail_threshold(decide, *THRESHOLD_SEARCH)
+    point = at_vddq(corner, threshold + above, folder / "point")
+    stages, code, rail_high = detector_code(point, folder)
+    if not rail_high:
+        raise BenchError(f"the rail comparator reads low at VDDQ {point.vddq * 1e3:.2f} mV, "
+                         f"{above * 1e3:.3g} mV above its threshold {threshold * 1e3:.2f} mV")
+    return {"threshold": threshold, "vddq": point.vddq, "stages": stages, "code": code, "rail_high": rail_high,
+            "own": lane_held(point, folder / "own", code)}
+
+
 # DRIVE STRENGTH
 
 def drive_resistance(corner, folder, code):
@@ -489,7 +558,12 @@ def main():
     parser.add_argument("--own", action="store_true", help="only the edge at the detector's own code")
     parser.add_argument("--codes", type=DriveCode.parse, nargs="+", metavar="UP/DOWN",
                         help="only the lane-held edge at these driver codes (1 to 15 each), without the detector")
+    parser.add_argument("--above-threshold-mv", type=float, metavar="MV",
+                        help="with --own, VDDQ this far above the rail comparator's threshold at the corner's VDD")
     arguments = parser.parse_args()
+    above = arguments.above_threshold_mv
+    if above is not None and not (arguments.own and not arguments.codes and 0 < above <= 10):
+        parser.error("--above-threshold-mv takes 0 to 10 mV and needs --own without --codes")
     errors = (spice.SimulationError, BenchError, measure.MeasurementError, pvtmap.PvtMapError, detector.BenchError)
     if arguments.codes:
         try:
@@ -506,13 +580,20 @@ def main():
     whole = not arguments.own
     try:
         corner = spice.Corner()
-        result = characterise(corner, corner.folder, whole)
+        if above is None:
+            result = characterise(corner, corner.folder, whole)
+        else:
+            result = threshold_edge(corner, corner.folder, above * 1e-3)
     except errors as error:
         print(f"txout: {error}", file=sys.stderr)
         return 1
 
     code = result["code"]
     own = result["own"]
+    if above is not None:
+        print(f"threshold_ratio = {result['threshold'] / corner.vdd:.5f}")
+        print(f"threshold_vddq_mv = {result['threshold'] * 1e3:.5g}")
+        print(f"vddq_mv = {result['vddq'] * 1e3:.5g}")
     print(f"stages = {result['stages']}")
     print(f"up_code = {code.up}")
     print(f"down_code = {code.down}")
