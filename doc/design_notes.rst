@@ -408,6 +408,46 @@ corner (5.7 ps), the tt fall at 1.26 V, VDDQ 0.42 V, -40 C (7.1 ps), the tt fall
 105 C (8.7 ps under the ceiling) and the tt rise at 1.14 V, VDDQ 0.42 V, -40 C (10.8 ps). Rows ``edge_time_tt_hot_vddq_low`` and ``edge_time_tt_cold_vddq_high`` hold the last
 two beside the six edge rows already there.
 
+Edge just above the rail comparator's threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At VDD 1.26 V the comparator's threshold lies near 401 mV, inside the VDDQ range, so every VDDQ from there to
+0.42 V takes the rail-high pair. The map chose those pairs from the edge at VDDQ 0.42 V, and the rise is
+faster at the bottom of that band, so the crossings (VDDQ 0.38 and 0.42 V only) do not see the fastest rise.
+
+Bench ``txout_threshold`` finds the threshold at the point's process, VDD and temperature by bisection on the
+transistor comparator over VDDQ 0.38 to 0.42 V (seven steps, 0.31 mV), then runs the detector, the comparator,
+the map and the lane-held edge with VDDQ 1 mV above it. The figures below come from ``signoff sim
+signoff/bigslope.toml txout_threshold --corner fast`` and ``--corner typical`` on 5b1a4f8 (schematic, one
+PRBS7 period each, about 9 minutes of wall time a point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, VDD, temperature
+     - Threshold (VDDQ/VDD, mV)
+     - VDDQ (mV)
+     - Stages, rail bit
+     - Code
+     - Rise / fall (ps)
+   * - ff, 1.26 V, -40 C
+     - 0.31858, 401.41
+     - 402.41
+     - 13, 1
+     - 6/6
+     - 99.59 / 113.6
+   * - tt, 1.26 V, -40 C
+     - 0.31783, 400.47
+     - 401.47
+     - 11, 1
+     - 7/7
+     - 99.74 / 105.2
+
+* Both rises miss the 100 ps floor, where the same pairs rose in 105.7 ps (ff) and 108.8 ps (tt) at VDDQ
+  0.42 V in the crossing runs above. Rows ``edge_time_ff_threshold`` and ``edge_time_tt_threshold`` hold
+  these points and stand on the pending list.
+* The comparator reads high at the VDDQ used in both runs, which the bench checks before the edge run.
+
 Rise at slow with the input-copy trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -144,6 +144,7 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Long run on the model: bits, errors, rate estimate | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | | at least 10^6, 0 | model |
 | Noise and jitter assumed (mV rms, ps rms) | 3, 11.8 | 3, 19.4 | 3, 7.2 | | | model |
 | Edge at the eight rail crossings of each process, rise / fall (ps) | 108.8 to 159.2 / 107.1 to 161.3 | 114.3 to 150.3 / 103.5 to 154.4 | 105.7 to 148.4 / 111.6 to 156.2 | | 100 to 170 | schematic, `make edge-crossings` |
+| Edge with VDDQ 1 mV above the rail comparator's threshold, VDD 1.26 V, -40 C, rise / fall (ps) | 99.7 / 105.2 (open) | | 99.6 / 113.6 (open) | | 100 to 170 | schematic, bench `txout_threshold` on 5b1a4f8 |
 | CPU seconds a simulated bit, each PRBS7 process | 6.2 | 5.6 | 8.1 | 4.2 | | schematic |
 
 Single edges spread wider with the neighbours' patterns.
@@ -151,7 +152,8 @@ Single edges spread wider with the neighbours' patterns.
 The crossing row takes bench `txout_own` with the detector's count, the rail comparator's decision and the
 map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (`make
 edge-crossings` on bd5d0e5, the ff points at 1.26 V and VDDQ 0.42 V on 83277ab), and gives the span of the
-eight crossings of each process.
+eight crossings of each process. The threshold row misses its floor at ff and tt (`doc/design_notes.rst`,
+Edge just above the rail comparator's threshold).
 
 The tracked row and the trim row are bench clockdrift: the setting is trained on transistors at one condition,
 where the scan puts it (both slicers' sampling instants centred on the eye), and both clock samplers are trimmed
