@@ -198,9 +198,10 @@ each point on 6a1f5c1, schematic, VDDQ 0.38 V with 1.14 V and 0.42 V with 1.26 V
   points). Rows ``edge_time_ss_cold_vddq_low``, ``edge_time_tt_cold_vddq_low``,
   ``edge_time_ff_cold_vddq_low`` and ``edge_time_ss_hot_vddq_high`` hold these points and stand on
   ``signoff/pending`` until the map read the rails (Edge with the rails apart, below).
-* The counts do not move with temperature (``signoff sim signoff/bigslope.toml detector`` on bad9b24 at tt, ss and ff,
-  ``--at vdd=1.14,1.26 --at temp=-40,105``): 7 comes only from ss at 1.14 V, 9 from ss at 1.26 V and tt at 1.14 V,
-  11 from tt at 1.26 V and ff at 1.14 V, and 13 only from ff at 1.26 V. The lane-held deck at fixed codes
+* At VDD 1.14 and 1.26 V the counts do not move with temperature (``signoff sim signoff/bigslope.toml detector``
+  on bad9b24 at tt, ss and ff, ``--at vdd=1.14,1.26 --at temp=-40,105``): 7 comes only from ss at 1.14 V, 9 from
+  ss at 1.26 V and tt at 1.14 V, 11 from tt at 1.26 V and ff at 1.14 V, and 13 only from ff at 1.26 V. Between
+  the ends they do (Edge just above the rail comparator's threshold, below). The lane-held deck at fixed codes
   (``python3 -m bigslope.benches.txout --codes`` through a scratch bench on bad9b24, schematic) shows
   that no count-to-code map holds every crossing. Count 9 rises in 92.1 ps at code 8 (ss, 1.26 V, -40 C,
   VDDQ 0.38 V) and in 183.3 ps at code 7 (tt, 1.14 V, 105 C, VDDQ 0.42 V). Count 11 rises in 89.6 ps at
@@ -447,6 +448,49 @@ PRBS7 period each, about 9 minutes of wall time a point):
   0.42 V in the crossing runs above. Rows ``edge_time_ff_threshold`` and ``edge_time_tt_threshold`` hold
   these points and stand on the pending list.
 * The comparator reads high at the VDDQ used in both runs, which the bench checks before the edge run.
+
+Other pairs were tried against the whole band of each rail-dependent count, from the comparator's threshold
+less or plus 10 mV (about three sigma of its mismatch) to the end of the VDDQ range, with the rail bit forced.
+The edges come from the lane-held deck at fixed codes (``python3 -m bigslope.benches.txout --codes`` through a
+scratch bench on f38a925, schematic, one PRBS7 period a point), the counts from bench ``detector`` and the
+count deck alone at VDD steps of 0.01 to 0.03 V. At VDDs between the ends the counts move with temperature: ff
+counts 13 from 1.18 V cold but from 1.21 V hot (11 below), and ss counts 9 from 1.19 V cold but from 1.23 V hot.
+At ss, 1.2 V, 105 C the count deck reads 8 and bench detector 8 and then 9.
+
+=====================================  =====  ==========  =====  =============  ================
+Process, VDD, temperature              VDDQ   Count, bit  Pair   Rise / fall    Key
+=====================================  =====  ==========  =====  =============  ================
+ff, 1.26 V, -40 C                      401.6  13, high    5/6    123.0 / 113.3  13 high, fast end
+ff, 1.26 V, -40 C                      390.5  13, high    5/6    119.6 / 112.4  13 high, fast end
+ff, 1.21 V, 105 C                      420    13, high    5/6    177.2 / 165.2  13 high, slow end
+ff, 1.21 V, 105 C                      420    13, high    6/6    144.5 / 166.4  13 high, slow end
+ff, 1.21 V, 105 C                      394.7  13, low     5/6    166.6 / 163.7  13 low, slow end
+tt, 1.26 V, -40 C                      390.5  11, high    6/7    117.4 / 104.1  11 high, fast end
+ff, 1.14 V, 105 C                      420    11, high    6/7    176.5 / 153.8  11 high, slow end
+tt, 1.26 V, 105 C                      410    11, low     6/6    143.8 / 164.6  11 low, slow end
+ss, 1.26 V, -40 C                      391.3  9, high     8/8    98.8 / 99.7    9 high, fast end
+tt, 1.14 V, 105 C                      420    9, high     7/7    183.1 / 169.8  9 high, slow end
+tt, 1.14 V, 105 C                      420    9, high     7/8    183.0 / 143.8  9 high, slow end
+ss, 1.2 V, 105 C                       392.2  8-9, low    7/7    166.3 / 177.2  9 low, slow end
+ss, 1.2 V, 105 C                       392.2  8, low      8/8    142.0 / 146.7  8 low, slow end
+ss, 1.18 V, -40 C                      380    8, high     9/8    121.9 / 118.8  8 high, fast end
+ss, 1.17 V, -40 C                      420    8, high     9/8    156.1 / 126.7  8 high, slow end
+=====================================  =====  ==========  =====  =============  ================
+
+* No pair holds counts 9, 11 and 13 with the rail bit high. The pull-up one code weaker, which mends the fast
+  end, rises in 176 to 183 ps at the slow end of the same key (VDDQ 0.42 V, 105 C, the lowest VDD that gives
+  the count), and the codes are whole steps of the binary-weighted segments. By interpolation between these
+  runs, 6/6 reaches 100 ps at about 403.7 mV (ff, 1.26 V, -40 C) and 7/7 at about 402.4 mV (tt), so both fail
+  inside the comparator's spread.
+* Count 9 with the rail bit high holds at 8/8 down to about 393.7 mV, 7.6 mV below the threshold, short of the
+  10 mV. With the rail bit low, 7/7 falls in 177.2 ps at ss, 1.2 V, 105 C, VDDQ 392.2 mV, a point that reads
+  low only with the comparator's spread and where the detector's read is between 8 and 9.
+* Count 8 holds at both pairs (9/8 at least 13.9 ps inside, 8/8 at 142.0 / 146.7 ps), as do 13 and 11 with the
+  rail bit low (3.4 ps and 4 to 5 ps inside).
+* The map alone can't close the band. A higher comparator threshold with less spread would suit count 13
+  (about 0.3265 VDD with at most 7.7 mV spread, by the same interpolation, not run) but leaves the rail-low
+  points of the other counts, already within about 5 ps of 170 ps, to be checked. The pairs and the map are
+  unchanged.
 
 Rise at slow with the input-copy trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

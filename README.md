@@ -152,8 +152,10 @@ Single edges spread wider with the neighbours' patterns.
 The crossing row takes bench `txout_own` with the detector's count, the rail comparator's decision and the
 map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (`make
 edge-crossings` on bd5d0e5, the ff points at 1.26 V and VDDQ 0.42 V on 83277ab), and gives the span of the
-eight crossings of each process. The threshold row misses its floor at ff and tt (`doc/design_notes.rst`,
-Edge just above the rail comparator's threshold).
+eight crossings of each process. The threshold row misses its floor at ff and tt: the edge is missed just
+above the rail comparator's threshold at VDD 1.26 V, -40 C (99.6 ps rise at ff). No other code pair of the map
+holds the rail-high counts over the comparator's spread (`doc/design_notes.rst`, Edge just above the rail
+comparator's threshold).
 
 The tracked row and the trim row are bench clockdrift: the setting is trained on transistors at one condition,
 where the scan puts it (both slicers' sampling instants centred on the eye), and both clock samplers are trimmed
