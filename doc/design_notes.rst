@@ -707,7 +707,9 @@ Clock samplers at the scan's setting
   stand-in and setting-48 runs that do not need it. The decks are unchanged. At typical on the new code the
   bench printed the same figures (-0.0663 UI tracked, 27 codes left, no faulty point) in 1194 s of wall time
   and 2750 CPU s, with other runs on the machine (``signoff sim signoff/bigslope.toml clockdrift --corner
-  typical --schematic``, schematic).
+  typical --schematic``, schematic). In the clean-clone CI run of 3cea297 the bench took 1842, 1609 and 1574 s
+  of wall time at typical, slow and fast (3088, 2812 and 2099 CPU s) and printed the same tracked offsets, codes
+  left and calibrations as the run of 699c82e.
 
 Decision capture (rxcap) and clock split load (clkdummy)
 --------------------------------------------------------
@@ -2768,7 +2770,14 @@ ignores them.
 At slow, bench model waited for the lane's set and only then made its cold set, so in the clean-clone CI run
 of 699c82e it took 3850 s of wall time (1703 s of it waiting) against its 90-minute time-out. It now makes the
 cold set first and reads its own set from the store afterwards, when the lane has made it. The sets and their
-CPU counts are the same; no model run was made on the new order, which ``tests/test_model_bench.py`` holds.
+CPU counts are the same, and ``tests/test_model_bench.py`` holds the order. In the clean-clone CI run of 3cea297
+the bench at slow read its own set after 0 s of waiting and took 3719 s of wall time and 4187 CPU s, on a machine
+that also carried four other ngspice runs for the first 55 minutes.
+
+That CI run took 7399 s and 46,510 CPU s and ended SIGNOFF OPEN with every failure on the pending list. The
+lanes took 17,369 CPU s, bench clockdrift 7999, bench model 5233, clockpath 3316, the logic bench 1281 and
+``make check`` 1351 s on one thread. The fast lane took 5790 s of wall time against 3954 s in the run of
+699c82e.
 
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
 machine in 120 minutes (from that run's command logs under ``build/signoff/bigslope/spec``). Seven
