@@ -468,6 +468,7 @@ ff, 1.21 V, 105 C                      394.7  13, low     5/6    166.6 / 163.7  
 tt, 1.26 V, -40 C                      390.5  11, high    6/7    117.4 / 104.1  11 high, fast end
 ff, 1.14 V, 105 C                      420    11, high    6/7    176.5 / 153.8  11 high, slow end
 tt, 1.26 V, 105 C                      410    11, low     6/6    143.8 / 164.6  11 low, slow end
+ff, 1.2 V, 105 C                       391.5  11, low     6/6    138.4 / 165.9  11 low, slow end
 ss, 1.26 V, -40 C                      391.3  9, high     8/8    98.8 / 99.7    9 high, fast end
 tt, 1.14 V, 105 C                      420    9, high     7/7    183.1 / 169.8  9 high, slow end
 tt, 1.14 V, 105 C                      420    9, high     7/8    183.0 / 143.8  9 high, slow end
@@ -482,7 +483,7 @@ ss, 1.17 V, -40 C                      420    8, high     9/8    156.1 / 126.7  
   the count), and the codes are whole steps of the binary-weighted segments. By interpolation between these
   runs, 6/6 reaches 100 ps at about 403.7 mV (ff, 1.26 V, -40 C) and 7/7 at about 402.4 mV (tt), so both fail
   inside the comparator's spread.
-* Count 9 with the rail bit high holds at 8/8 down to about 393.7 mV, 7.6 mV below the threshold, short of the
+* Count 9 with the rail bit high holds at 8/8 down to about 393.7 mV by the same interpolation, 7.6 mV below the threshold, short of the
   10 mV. With the rail bit low, 7/7 falls in 177.2 ps at ss, 1.2 V, 105 C, VDDQ 392.2 mV, a point that reads
   low only with the comparator's spread and where the detector's read is between 8 and 9.
 * Count 8 holds at both pairs (9/8 at least 13.9 ps inside, 8/8 at 142.0 / 146.7 ps), as do 13 and 11 with the
@@ -2769,14 +2770,14 @@ ignores them.
 
 At slow, bench model waited for the lane's set and only then made its cold set, so in the clean-clone CI run
 of 699c82e it took 3850 s of wall time (1703 s of it waiting) against its 90-minute time-out. It now makes the
-cold set first and reads its own set from the store afterwards, when the lane has made it. The sets and their
-CPU counts are the same, and ``tests/test_model_bench.py`` holds the order. In the clean-clone CI run of 3cea297
+cold set first and reads its own set from the store afterwards, when the lane has made it. The sets are the
+same, and ``tests/test_model_bench.py`` holds the order. In the clean-clone CI run of 3cea297
 the bench at slow read its own set after 0 s of waiting and took 3719 s of wall time and 4187 CPU s, on a machine
 that also carried four other ngspice runs for the first 55 minutes.
 
 That CI run took 7399 s and 46,510 CPU s and ended SIGNOFF OPEN with every failure on the pending list. The
 lanes took 17,369 CPU s, bench clockdrift 7999, bench model 5233, clockpath 3316, the logic bench 1281 and
-``make check`` 1351 s on one thread. The fast lane took 5790 s of wall time against 3954 s in the run of
+``make check`` 1351 s of wall time on one thread (pytest's own count). The fast lane took 5790 s of wall time against 3954 s in the run of
 699c82e.
 
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
