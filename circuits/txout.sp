@@ -82,11 +82,13 @@ xppd0b pdn0 ensd0 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p 
 xnpdg0 pdg0 pdn0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xppdg0 pdg0 pdn0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * The pull-up is a source follower with about half the pull-down's overdrive near the top
-* of a rising edge, so its unit is 1.7 times as wide. That matches rise and fall into the
-* channel and the sampled slicers' pad load at typical, where 1.6 gave 140.5/129.2 ps at code 7
-* (lane, clean-clone CI run of fc4ca4d) and 1.7 gives 131.2/129.5 ps (CI run of c4b4cb9).
+* of a rising edge, so its unit is 1.675 times as wide. 1.6 gave 140.5/129.2 ps at code 7 at
+* typical (lane, clean-clone CI run of fc4ca4d) and 1.7 gave 131.2/129.5 ps (CI run of c4b4cb9),
+* but 1.7 rose in 99.6 ps at ff, 1.26 V, -40 C with VDDQ 1 mV above the rail comparator's
+* threshold; 1.675 rises there in 102.0 ps and in 165.4 ps at the slow end of count 13's
+* rail-low pair (bench txout_threshold and the fixed-code deck, 57996ff with this width).
 * The pad takes the inner strips.
-xmu0 vddq pug0 pad vss sg13_lv_nmos w=2.72u l=0.13u ng=2 as=0.5168p ad=0.9248p ps=3.527u pd=6.885u
+xmu0 vddq pug0 pad vss sg13_lv_nmos w=2.68u l=0.13u ng=2 as=0.5092p ad=0.9112p ps=3.475u pd=6.784u
 xmd0 pad pdg0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
 cwpug0 pug0 vss 1.2f $ gate strap, about 6 um of Metal1
 cwpdg0 pdg0 vss 1.2f $ gate strap, about 6 um of Metal1
@@ -104,7 +106,7 @@ xppd1a pdn1 dinb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xppd1b pdn1 ensd1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnpdg1 pdg1 pdn1 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xppdg1 pdg1 pdn1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
-xmu1 vddq pug1 pad vss sg13_lv_nmos w=5.44u l=0.13u ng=4 as=1.034p ad=1.442p ps=7.055u pd=10.41u
+xmu1 vddq pug1 pad vss sg13_lv_nmos w=5.36u l=0.13u ng=4 as=1.019p ad=1.421p ps=6.951u pd=10.26u
 xmd1 pad pdg1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
 cwpug1 pug1 vss 1.5f $ gate strap, about 7 um of Metal1
 cwpdg1 pdg1 vss 1.5f $ gate strap, about 7 um of Metal1
@@ -122,7 +124,7 @@ xppd2a pdn2 dinb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xppd2b pdn2 ensd2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnpdg2 pdg2 pdn2 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u
 xppdg2 pdg2 pdn2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
-xmu2 vddq pug2 pad vss sg13_lv_nmos w=10.88u l=0.13u ng=8 as=2.068p ad=2.476p ps=14.11u pd=17.47u
+xmu2 vddq pug2 pad vss sg13_lv_nmos w=10.72u l=0.13u ng=8 as=2.038p ad=2.44p ps=13.9u pd=17.21u
 xmd2 pad pdg2 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
 cwpug2 pug2 vss 2f $ gate strap, about 10 um of Metal1
 cwpdg2 pdg2 vss 2f $ gate strap, about 10 um of Metal1
@@ -140,7 +142,7 @@ xppd3a pdn3 dinb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 xppd3b pdn3 ensd3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnpdg3 pdg3 pdn3 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 as=0.954p ad=0.684p ps=7.52u pd=5.12u
 xppdg3 pdg3 pdn3 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
-xmu3 vddq pug3 pad vss sg13_lv_nmos w=21.76u l=0.13u ng=16 as=4.134p ad=4.542p ps=28.22u pd=31.58u
+xmu3 vddq pug3 pad vss sg13_lv_nmos w=21.44u l=0.13u ng=16 as=4.073p ad=4.475p ps=27.8u pd=31.12u
 xmd3 pad pdg3 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=16 as=2.672p ad=2.432p ps=21.08u pd=18.88u
 cwpug3 pug3 vss 3f $ gate strap, about 15 um of Metal1
 cwpdg3 pdg3 vss 3f $ gate strap, about 15 um of Metal1
