@@ -296,8 +296,12 @@ pre-drivers are unchanged.
   must hold there. That point was not run.
 
 Every crossing of VDD, VDDQ and temperature at tt, ss and ff with the detector's count, the transistor
-comparator's decision and the map's pair (``make -j3 edge-crossings`` on bd5d0e5, the two ff points at
-1.26 V and VDDQ 0.42 V on 83277ab, the other six ff points by ``signoff sim signoff/bigslope.toml txout_own`` on bd5d0e5, bench ``txout_own``, schematic, one PRBS7 period each):
+comparator's decision and the map's pair, with txout's pull-up unit at 2.68 um (bench ``txout_own``,
+schematic, one PRBS7 period each: ``signoff sim signoff/bigslope.toml txout_own --corner C --at vdd=V --at
+vddq=Q --at temp=T`` on cfcddb3, and for ss at 1.26 V and -40 C and ff at 1.26 V with VDDQ 0.38 V, -40 C and
+0.42 V, 105 C the edge rows of the clean-clone CI run of 1533fd5, the same circuit). Every count, rail bit
+and pair is as with the 2.72 um unit (``make -j3 edge-crossings`` on bd5d0e5 and 83277ab), and each rise is
+2.0 to 3.3 ps slower than there; the falls moved by -0.6 to +0.3 ps:
 
 .. list-table::
    :header-rows: 1
@@ -309,105 +313,106 @@ comparator's decision and the map's pair (``make -j3 edge-crossings`` on bd5d0e5
    * - tt, 1.14 V, 0.38 V, -40 C
      - 9, 1
      - 8/8
-     - 133.3 / 115.1
+     - 135.5 / 114.8
    * - tt, 1.14 V, 0.38 V, 105 C
      - 9, 1
      - 8/8
-     - 138.4 / 140.3
+     - 140.6 / 140.4
    * - tt, 1.14 V, 0.42 V, -40 C
      - 9, 1
      - 8/8
-     - 159.2 / 119.2
+     - 162.5 / 119.1
    * - tt, 1.14 V, 0.42 V, 105 C
      - 9, 1
      - 8/8
-     - 157.3 / 144.6
+     - 160.3 / 144.0
    * - tt, 1.26 V, 0.38 V, -40 C
      - 11, 0
      - 6/6
-     - 113.5 / 123.1
+     - 115.7 / 123.0
    * - tt, 1.26 V, 0.38 V, 105 C
      - 11, 0
      - 6/6
-     - 133.8 / 161.3
+     - 136.3 / 161.4
    * - tt, 1.26 V, 0.42 V, -40 C
      - 11, 1
      - 7/7
-     - 108.8 / 107.1
+     - 111.1 / 107.1
    * - tt, 1.26 V, 0.42 V, 105 C
      - 11, 1
      - 7/7
-     - 125.7 / 140.2
+     - 127.8 / 140.2
    * - ss, 1.14 V, 0.38 V, -40 C
      - 7, 1
      - 11/9
-     - 119.9 / 120.2
+     - 122.4 / 120.2
    * - ss, 1.14 V, 0.38 V, 105 C
      - 7, 1
      - 11/9
-     - 122.1 / 149.9
+     - 124.1 / 150.2
    * - ss, 1.14 V, 0.42 V, -40 C
      - 7, 1
      - 11/9
-     - 150.3 / 125.7
+     - 153.4 / 125.6
    * - ss, 1.14 V, 0.42 V, 105 C
      - 7, 1
      - 11/9
-     - 143.2 / 154.4
+     - 145.8 / 154.3
    * - ss, 1.26 V, 0.38 V, -40 C
      - 9, 0
      - 7/7
-     - 116.0 / 118.3
+     - 118.0 / 118.2
    * - ss, 1.26 V, 0.38 V, 105 C
      - 9, 0
      - 7/7
-     - 134.3 / 151.4
+     - 136.7 / 151.3
    * - ss, 1.26 V, 0.42 V, -40 C
      - 9, 1
      - 8/8
-     - 114.3 / 103.5
+     - 116.3 / 103.5
    * - ss, 1.26 V, 0.42 V, 105 C
      - 9, 1
      - 8/8
-     - 129.9 / 132.9
+     - 132.0 / 132.6
    * - ff, 1.14 V, 0.38 V, -40 C
      - 11, 1
      - 7/7
-     - 119.1 / 117.8
+     - 121.4 / 117.8
    * - ff, 1.14 V, 0.38 V, 105 C
      - 11, 1
      - 7/7
-     - 133.3 / 151.0
+     - 135.5 / 151.0
    * - ff, 1.14 V, 0.42 V, -40 C
      - 11, 1
      - 7/7
-     - 137.3 / 121.2
+     - 140.1 / 121.3
    * - ff, 1.14 V, 0.42 V, 105 C
      - 11, 1
      - 7/7
-     - 148.4 / 154.8
+     - 151.3 / 154.8
    * - ff, 1.26 V, 0.38 V, -40 C
      - 13, 0
      - 5/6
-     - 116.2 / 111.6
+     - 118.4 / 111.5
    * - ff, 1.26 V, 0.38 V, 105 C
      - 13, 0
      - 5/6
-     - 144.2 / 152.3
+     - 146.6 / 152.1
    * - ff, 1.26 V, 0.42 V, -40 C
      - 13, 1
      - 6/6
-     - 105.7 / 115.1
+     - 107.7 / 115.0
    * - ff, 1.26 V, 0.42 V, 105 C
      - 13, 1
      - 6/6
-     - 128.8 / 156.2
+     - 131.0 / 156.0
 
-The rise spans 105.7 to 159.2 ps and the fall 103.5 to 161.3 ps. The narrowest margins are the ss fall at
-1.26 V, VDDQ 0.42 V, -40 C (3.5 ps above the floor, row ``edge_time_ss_cold``), the ff rise at the fast
-corner (5.7 ps), the tt fall at 1.26 V, VDDQ 0.42 V, -40 C (7.1 ps), the tt fall at 1.26 V, VDDQ 0.38 V,
-105 C (8.7 ps under the ceiling) and the tt rise at 1.14 V, VDDQ 0.42 V, -40 C (10.8 ps). Rows ``edge_time_tt_hot_vddq_low`` and ``edge_time_tt_cold_vddq_high`` hold the last
-two beside the six edge rows already there.
+The rise spans 107.7 to 162.5 ps and the fall 103.5 to 161.4 ps. The narrowest margins are the ss fall at
+1.26 V, VDDQ 0.42 V, -40 C (3.5 ps above the floor, row ``edge_time_ss_cold``), the tt fall at 1.26 V, VDDQ
+0.42 V, -40 C (7.1 ps), the tt rise at 1.14 V, VDDQ 0.42 V, -40 C (7.5 ps under the ceiling) and the ff rise
+at 1.26 V, VDDQ 0.42 V, -40 C (7.7 ps). Rows ``edge_time_tt_hot_vddq_low`` and ``edge_time_tt_cold_vddq_high`` hold the
+tt fall at 1.26 V, VDDQ 0.38 V, 105 C (8.6 ps under the ceiling) and the tt rise at 1.14 V, VDDQ 0.42 V, -40 C
+beside the six edge rows already there.
 
 Edge just above the rail comparator's threshold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -419,8 +424,9 @@ faster at the bottom of that band, so the crossings (VDDQ 0.38 and 0.42 V only) 
 Bench ``txout_threshold`` finds the threshold at the point's process, VDD and temperature by bisection on the
 transistor comparator over VDDQ 0.38 to 0.42 V (seven steps, 0.31 mV), then runs the detector, the comparator,
 the map and the lane-held edge with VDDQ 1 mV above it. The figures below come from ``signoff sim
-signoff/bigslope.toml txout_threshold --corner fast`` and ``--corner typical`` on 5b1a4f8 (schematic, one
-PRBS7 period each, about 9 minutes of wall time a point):
+signoff/bigslope.toml txout_threshold --corner fast`` and ``--corner typical`` at 1.26 V, -40 C (schematic, one
+PRBS7 period each, about 9 minutes of wall time a point), with txout's pull-up unit at 2.72 um on 5b1a4f8, at
+2.68 um on cfcddb3, and at 2.64 um on a trial of the same tree that was not kept:
 
 .. list-table::
    :header-rows: 1
@@ -428,28 +434,32 @@ PRBS7 period each, about 9 minutes of wall time a point):
    * - Process, VDD, temperature
      - Threshold (VDDQ/VDD, mV)
      - VDDQ (mV)
-     - Stages, rail bit
-     - Code
-     - Rise / fall (ps)
+     - Stages, rail bit, code
+     - Rise / fall, 2.72 um (ps)
+     - 2.68 um (ps)
+     - 2.64 um (ps)
    * - ff, 1.26 V, -40 C
      - 0.31858, 401.41
      - 402.41
-     - 13, 1
-     - 6/6
+     - 13, 1, 6/6
      - 99.59 / 113.6
+     - 102.0 / 113.5
+     - 104.4 / 113.5
    * - tt, 1.26 V, -40 C
      - 0.31783, 400.47
      - 401.47
-     - 11, 1
-     - 7/7
+     - 11, 1, 7/7
      - 99.74 / 105.2
+     - 102.8 / 105.0
+     - 105.4 / 105.2
 
-* Both rises miss the 100 ps floor, where the same pairs rose in 105.7 ps (ff) and 108.8 ps (tt) at VDDQ
-  0.42 V in the crossing runs above. Rows ``edge_time_ff_threshold`` and ``edge_time_tt_threshold`` hold
-  these points and stand on the pending list.
-* The comparator reads high at the VDDQ used in both runs, which the bench checks before the edge run.
+* At 2.72 um both rises missed the 100 ps floor, where the same pairs rose in 105.7 ps (ff) and 108.8 ps (tt)
+  at VDDQ 0.42 V in the crossing runs of bd5d0e5 and 83277ab. The comparator's threshold and the detector's
+  count do not move with the pull-up's width.
+* The comparator reads high at the VDDQ used in every run, which the bench checks before the edge run.
+* Rows ``edge_time_ff_threshold`` and ``edge_time_tt_threshold`` hold these points.
 
-Other pairs were tried against the whole band of each rail-dependent count, from the comparator's threshold
+Attempt 1, with the pull-up unit at 2.72 um: other pairs were tried against the whole band of each rail-dependent count, from the comparator's threshold
 less or plus 10 mV (about three sigma of its mismatch) to the end of the VDDQ range, with the rail bit forced.
 The edges come from the lane-held deck at fixed codes (``python3 -m bigslope.benches.txout --codes`` through a
 scratch bench on f38a925, schematic, one PRBS7 period a point), the counts from bench ``detector`` and the
@@ -492,6 +502,42 @@ ss, 1.17 V, -40 C                      420    8, high     9/8    156.1 / 126.7  
   (about 0.3265 VDD with at most 7.7 mV spread, by the same interpolation, not run) but leaves the rail-low
   points of the other counts, already within about 5 ps of 170 ps, to be checked. The pairs and the map are
   unchanged.
+
+Attempt 2 narrowed every pull-up segment of txout by the same 1.5 percent, from a unit of 2.72 um to 2.68 um
+(1.675 times the pull-down's 1.6 um), and kept the map, the pull-down, the detector and the comparator. The
+rise follows the width more steeply than in proportion: 1.5 percent less width slows the threshold rises by
+2.4 percent (ff) and 3.1 percent (tt), and 2.9 percent less (2.64 um) by 4.8 and 5.7 percent. The other side
+is the slow end of the rail-low pairs just under the threshold, at the lowest VDD that gives the count hot.
+Lane-held deck at fixed codes (``python3 -m bigslope.benches.txout --codes`` through the scratch bench,
+schematic, one PRBS7 period a point, trees cfcddb3 and the 2.64 um trial):
+
+===================================  =====  ==========  =====  =============  =============
+Process, VDD, temperature            VDDQ   Count, bit  Pair   2.68 um        2.64 um
+===================================  =====  ==========  =====  =============  =============
+ff, 1.21 V, 105 C                    384    13, low     5/6    165.4 / 162.6  168.5 / 162.4
+ss, 1.23 V, 105 C                    390    9, low      7/7    153.4 / 163.2  156.1 / 163.0
+===================================  =====  ==========  =====  =============  =============
+
+2.68 um is kept: it leaves 2.0 ps above the floor at the threshold and 4.6 ps under the ceiling at the slow
+end of count 13, where 2.64 um leaves 4.4 and 1.5 ps. ``model/params.svh`` was written again from bench
+characterise at the three corners on cfcddb3.
+
+With the comparator's mismatch, 10 mV (about three sigma) either side of the threshold with the rail bit
+forced, the band is still missed at three points at 2.68 um (same deck, cfcddb3):
+
+===================================  =====  ==========  =====  =============  =============
+Process, VDD, temperature            VDDQ   Count, bit  Pair   2.68 um        2.72 um
+===================================  =====  ==========  =====  =============  =============
+ff, 1.26 V, -40 C                    391.4  13, high    6/6    98.1 / 112.8   not run
+tt, 1.26 V, -40 C                    390.5  11, high    7/7    96.89 / 103.9  not run
+ss, 1.26 V, -40 C                    391.3  9, high     8/8    101.6 / 99.65  98.8 / 99.7
+ff, 1.21 V, 105 C                    394.7  13, low     5/6    169.6 / 163.6  166.6 / 163.7
+ss, 1.2 V, 105 C                     392.2  8-9, low    7/7    169.4 / 177.0  166.3 / 177.2
+===================================  =====  ==========  =====  =============  =============
+
+The rail-high rises at ff and tt fall short of 100 ps and the rail-low fall at ss passes 170 ps; the fall
+follows the pull-down, which this attempt does not touch, and the count-13 rise at the slow end is 0.4 ps
+under the ceiling. Item ``edge_rail_spread`` stays on the pending list.
 
 Rise at slow with the input-copy trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1147,8 +1193,9 @@ Results
 
 Bench ``characterise`` on the schematic, one run a corner (``signoff sim signoff/bigslope.toml characterise
 --corner CORNER`` with the characterisation of 2a02525: the third typical run and the slow and fast runs of the
-CPU table below). ``model/params.svh`` holds these three sets, written by
-``model_params --sets`` from their ``sets.json``.
+CPU table below). ``model/params.svh`` held these three sets, written by
+``model_params --sets`` from their ``sets.json``; it now holds the sets of characterise on cfcddb3
+(``doc/model.rst``).
 
 ================================= ========= ========= =========
 Figure                            Typical   Slow      Fast
@@ -2780,6 +2827,12 @@ lanes took 17,369 CPU s, bench clockdrift 7999, bench model 5233, clockpath 3316
 ``make check`` 1351 s of wall time on one thread (pytest's own count). The fast lane took 5790 s of wall time against 3954 s in the run of
 699c82e.
 
+The clean-clone CI run of 750512f, with the machine to itself, took 6067 s and 45,215 CPU s. The run of 1533fd5
+(txout's pull-up unit at 2.68 um) took 6870 s and 45,662 CPU s with about a dozen other ngspice runs on the
+machine for its first hour: the lanes 14,433 CPU s (training 2892, 2878 and 243 at typical, slow and fast, the
+fast lane reading the set that bench model made), bench model 7784 (characterising 3302 at slow and 3065 at
+fast), bench clockdrift 8541, clockpath 3084, the logic bench 1476 and ``make check`` 1087 s of wall time.
+
 The clean-clone CI run of commit c632dd1 took 25,452 CPU s and 3620 s, against about 12,000 CPU s for a 2-core
 machine in 120 minutes (from that run's command logs under ``build/signoff/bigslope/spec``). Seven
 characterisations make up half of it: one in each corner's lane (its training), one in each corner's model
@@ -3512,8 +3565,8 @@ Every figure below names the run that made it. Transistor figures are from the s
 with junction areas and estimated wire loads, the channel model, and no layout). The controller's figures are
 from the logic bench, which runs the RTL on the real-number models.
 
-Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9, 6854dd4, de6688b and bad9b24
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lane on the logic's codes, CI runs of d6ea828, fc4ca4d, c4b4cb9, 6854dd4, de6688b, bad9b24 and 1533fd5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes from the logic on the model.
 
@@ -3542,7 +3595,16 @@ Each run is ``.ci/run`` on a clean clone, 8 cores, schematic lane with its codes
   grew from -25.2 to -29.6 ps with the clock samplers on clk and clkb, and the energy at typical from 0.768
   to 0.830 pJ a bit (clkrx 0.168 to 0.205, clock samplers 0.025). Bench clockdrift's tracked offsets are
   within 0.072, 0.133 and 0.064 UI, against 0.564, 1.277 and 0.648 UI with the setting held. The logic
-  bench checked 11,031,040 bits in 29 cases in 980 CPU s. Its figures are the README's.
+  bench checked 11,031,040 bits in 29 cases in 980 CPU s.
+* 1533fd5, txout's pull-up unit at 2.68 um (1.675 times the pull-down) with ``model/params.svh`` from
+  characterise on that circuit: 6870 s and 45,662 CPU s with about a dozen other ngspice runs on the machine
+  for its first hour, SIGNOFF OPEN with 56 of 64 items (the other 8 on ``signoff/pending``), 919 tests, both
+  planted faults caught. Rise / fall 133.7 / 129.4, 130.6 / 146.5 and 107.2 / 114.8 ps, eyes 336.4 mV and
+  0.906 UI, 315.2 mV and 0.873 UI, 368.0 mV and 0.905 UI, sampling offsets -0.040 / -0.060, -0.037 / -0.052
+  and -0.049 / -0.058 UI, even/odd spread -14.1, -10.8 and -7.4 ps, energy 0.830, 0.739 and 0.902 pJ a bit,
+  0 errors of 254 bits at each corner (typical, slow, fast). Codes, trims and ``rx_skew`` equal those of
+  3cea297. Bench clockdrift's tracked offsets -0.096, -0.099 and +0.044 UI, with 27, 15 and 27 trim codes
+  left. Its figures are the README's.
 
 Lane and controller, CI run of commit 1377f03
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -540,3 +540,8 @@ review added the lane at ff, 1.26 V, 105 C and bench txout at ff at both ends of
      - serious
      - Train at the scan's setting, inputs mid-phase.
      - Rows ``clock_sampler_trim_spare``, ``clock_sampler_calibration``.
+   * - F13
+     - Just above the rail comparator's threshold, 1.26 V, -40 C, the rail-high pair rose in 99.6 ps (ff).
+     - moderate
+     - Pull-up unit 2.68 um, 1.675 times the pull-down.
+     - Threshold rows: 102.0 ps (ff), 102.8 ps (tt); mismatch band pending.

@@ -103,7 +103,8 @@ Bench characterise runs its clock deck once more at setting 48 at the far end of
 
 with the other delay taken modulo the 1 ns clock period nearest the own one.
 
-The committed sets come from ``signoff sim signoff/bigslope.toml characterise --corner C`` on commit a309f78 (schematic, clock deck at setting 48):
+The committed sets come from ``signoff sim signoff/bigslope.toml characterise --corner C --schematic`` on commit
+cfcddb3 (schematic, clock deck at setting 48):
 
 .. list-table::
    :header-rows: 1
@@ -115,23 +116,23 @@ The committed sets come from ``signoff sim signoff/bigslope.toml characterise --
      - k (percent a degree)
      - P_0 (ps)
    * - typical
-     - 2342.5 at 25 C
-     - 2398.7 at 105 C
-     - 0.0300
-     - 1541.6
+     - 2343.1 at 25 C
+     - 2400.0 at 105 C
+     - 0.0303
+     - 1541.5
    * - slow
-     - 4437.7 at 105 C
-     - 4336.6 at -40 C
-     - 0.0157
-     - 3156.0
+     - 4425.9 at 105 C
+     - 4323.9 at -40 C
+     - 0.0159
+     - 3145.7
    * - fast
-     - 1616.9 at -40 C
-     - 1724.3 at 105 C
-     - 0.0458
-     - 1116.2
+     - 1616.7 at -40 C
+     - 1725.1 at 105 C
+     - 0.0463
+     - 1118.0
 
-Over -40 to 105 C that is 4.3 percent at typical, 2.3 percent at slow and 6.6 percent at fast. The slow deck
-at -40 C lost one start-up period (3336.6 ps as counted), which the nearest-period rule puts back.
+Over -40 to 105 C that is 4.4 percent at typical, 2.3 percent at slow and 6.7 percent at fast. The slow deck
+at -40 C lost one start-up period (3323.9 ps as counted), which the nearest-period rule puts back.
 
 Sampling watch
 --------------

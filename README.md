@@ -110,7 +110,7 @@ kit under `$PDK_ROOT`. The logic bench runs on Verilator and the reset test on I
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 7a9f09e (`.ci/run` on a fresh clone, 8 cores),
+Every figure below comes from the clean-clone CI run of commit 1533fd5 (`.ci/run` on a fresh clone, 8 cores),
 unless its row names another run, and the last column says whether it comes from the schematic or the model.
 Schematic figures are from transistor blocks with junction areas and estimated wire loads, the channel model,
 and no layout. Model figures are from the real-number models with parameters characterised at the same corner
@@ -121,8 +121,8 @@ model is an estimate with the noise and jitter that the model assumes.
 At each corner the lane characterises its blocks, trains the logic on the model made from them (slicers at
 their nominal offset), and runs the transistor deck on the codes that the logic found: the driver's up/down code, both
 victim slicers' trims, both clock samplers' trims and `rx_skew`. The column ss, 1.14 V, -40 C is the lane of
-commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and the clock samplers
-(`signoff sim ... lane --corner slow --at temp=-40`).
+commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up (1.675 times the pull-down, where
+that lane had 1.6) and the clock samplers (`signoff sim ... lane --corner slow --at temp=-40`).
 
 | Figure | Typical | Slow | Fast | ss, 1.14 V, -40 C | Limit | From |
 |---|---|---|---|---|---|---|
@@ -130,32 +130,33 @@ commit 0fc535b, before the slicer's input-copy trim, the wider txout pull-up and
 | Trims (even, odd), `rx_skew` setting (logic's passing range) | 0, 0, 56 (45 to 67) | 0, 0, 50 (44 to 56) | 0, 0, 35 (15 to 55) | 0, 0, 16 (11 to 21) | | model |
 | Clock sampler trims (even, odd) | +2, +3 | +3, 0 | +1, +1 | | | model |
 | PRBS7 errors, bits compared | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0, at least 254 | schematic |
-| Far-end edge, median of settled edges from 20 to 80 percent of VDDQ, neighbours switching at random, rise / fall (ps) | 131.4 / 129.4 | 128.4 / 146.7 | 104.9 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
-| Eye at the slicer input, height (mV), width (UI) | 338.0, 0.906 | 316.3, 0.871 | 369.3, 0.903 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
-| Sampling offset at the logic's setting, even / odd (UI) | -0.043 / -0.061 | -0.039 / -0.052 | -0.052 / -0.059 | -0.036 / -0.128 | within 0.15 | schematic |
-| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | -0.066 (+0.526) | -0.097 (-1.308) | +0.044 (+0.640) | | within 0.15 | schematic, clockdrift on adb9a46 |
-| Clock sampler trims at the scan's setting, transistors, worst codes left of 31 | 27 | 19 | 27 | | at least 8, every point calibrated | schematic, clockdrift on adb9a46 |
-| Odd slicer clock less half a period after the even one, slicer pins (ps) | -12.2 | -9.3 | -5.9 | -49.7 (open) | within 20 | schematic |
-| Energy (pJ a bit) | 0.830 | 0.740 | 0.902 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
-| Model against transistors: eye height, edge time (percent) | 3.7, 1.9 | 5.0, 2.3 | 3.1, 3.3 | 5.9, 1.8 | at most 20 | model and schematic |
-| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.031 / 0.025, 0.5 | 0.047 / 0.045, 2.2 | 0.029 / 0.028, 2.5 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
+| Far-end edge, median of settled edges from 20 to 80 percent of VDDQ, neighbours switching at random, rise / fall (ps) | 133.7 / 129.4 | 130.6 / 146.5 | 107.2 / 114.8 | 167.6 / 119.6 | 100 to 170 | schematic |
+| Eye at the slicer input, height (mV), width (UI) | 336.4, 0.906 | 315.2, 0.873 | 368.0, 0.905 | 308.1, 0.878 | at least 150 and 0.6 at slow | schematic |
+| Sampling offset at the logic's setting, even / odd (UI) | -0.040 / -0.060 | -0.037 / -0.052 | -0.049 / -0.058 | -0.036 / -0.128 | within 0.15 | schematic |
+| Sampling offset after the RX rail or temperature moves, tracked (held setting) (UI) | -0.096 (+0.528) | -0.099 (-1.309) | +0.044 (+0.640) | | within 0.15 | schematic |
+| Clock sampler trims at the scan's setting, transistors, worst codes left of 31 | 27 | 15 | 27 | | at least 8, every point calibrated | schematic |
+| Odd slicer clock less half a period after the even one, slicer pins (ps) | -14.1 | -10.8 | -7.4 | -49.7 (open) | within 20 | schematic |
+| Energy (pJ a bit) | 0.830 | 0.739 | 0.902 | 0.689 | at most 1.5 at typical (stretch 1.0) | schematic |
+| Model against transistors: eye height, edge time (percent) | 3.9, 1.9 | 5.1, 2.3 | 3.2, 3.1 | 5.9, 1.8 | at most 20 | model and schematic |
+| Model against transistors: sampling offset even / odd (UI), spread (ps) | 0.031 / 0.025, 1.0 | 0.047 / 0.045, 2.3 | 0.030 / 0.028, 2.0 | 0.028 / 0.025, 2.6 | 0.05, 10 | model and schematic |
 | Slicer decision delay after its clock edge (ps) | 8.0 | 3.2 | 7.4 | 18.6 (bench slicer_timing) | at most 40 | schematic |
 | Logic on the model: lanes failing to train, overrange flagged, failed cases | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | | 0, 1, 0 | model |
 | Long run on the model: bits, errors, rate estimate | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | 1200128, 0, 2.5e-6 | | at least 10^6, 0 | model |
 | Noise and jitter assumed (mV rms, ps rms) | 3, 11.8 | 3, 19.4 | 3, 7.2 | | | model |
-| Edge at the eight rail crossings of each process, rise / fall (ps) | 108.8 to 159.2 / 107.1 to 161.3 | 114.3 to 150.3 / 103.5 to 154.4 | 105.7 to 148.4 / 111.6 to 156.2 | | 100 to 170 | schematic, `make edge-crossings` |
-| Edge with VDDQ 1 mV above the rail comparator's threshold, VDD 1.26 V, -40 C, rise / fall (ps) | 99.7 / 105.2 (open) | | 99.6 / 113.6 (open) | | 100 to 170 | schematic, bench `txout_threshold` on 5b1a4f8 |
-| CPU seconds a simulated bit, each PRBS7 process | 6.2 | 5.6 | 8.1 | 4.2 | | schematic |
+| Edge at the eight rail crossings of each process, rise / fall (ps) | 111.1 to 162.5 / 107.1 to 161.4 | 116.3 to 153.4 / 103.5 to 154.3 | 107.7 to 151.3 / 111.5 to 156.0 | | 100 to 170 | schematic, bench `txout_own` on cfcddb3 |
+| Edge with VDDQ 1 mV above the rail comparator's threshold, VDD 1.26 V, -40 C, rise / fall (ps) | 102.8 / 105.0 | | 102.0 / 113.5 | | 100 to 170 | schematic, bench `txout_threshold` on cfcddb3 |
+| CPU seconds a simulated bit, each PRBS7 process | 6.5 | 5.3 | 9.5 | 4.2 | | schematic |
 
 Single edges spread wider with the neighbours' patterns.
 
 The crossing row takes bench `txout_own` with the detector's count, the rail comparator's decision and the
-map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (`make
-edge-crossings` on bd5d0e5, the ff points at 1.26 V and VDDQ 0.42 V on 83277ab), and gives the span of the
-eight crossings of each process. The threshold row misses its floor at ff and tt: the edge is missed just
-above the rail comparator's threshold at VDD 1.26 V, -40 C (99.6 ps rise at ff). No other code pair of the map
-holds the rail-high counts over the comparator's spread (`doc/design_notes.rst`, Edge just above the rail
-comparator's threshold).
+map's pair at tt, ss and ff, each with VDD, VDDQ and temperature at both ends of their ranges (the points of
+`make edge-crossings`, run one by one on cfcddb3, four of them the edge rows of the CI run of 1533fd5), and
+gives the span of the eight crossings of each process. The threshold row holds with txout's pull-up unit at 1.675 times the
+pull-down. Over the rail comparator's mismatch it does not: with the rail bit forced high 10 mV below the
+threshold the rise is 98.1 ps at ff and 96.9 ps at tt, and forced low 10 mV above it the fall at ss, 1.2 V,
+105 C is 177.0 ps (`doc/design_notes.rst`, Edge just above the rail comparator's threshold; pending item
+`edge_rail_spread`).
 
 The tracked row and the trim row are bench clockdrift: the setting is trained on transistors at one condition,
 where the scan puts it (both slicers' sampling instants centred on the eye), and both clock samplers are trimmed
@@ -163,9 +164,9 @@ there as `skew_track` trims them. Then the RX die's 1.2 V rail (with VDDQ) moves
 25 C, the temperature of both dies from -40 to 105 C at tt, ss and ff, the rail from 1.14 to 1.26 V at ss,
 105 C and from 1.26 to 1.14 V at ff, -40 C. The tracked figure is the worst slicer clock from the eye centre
 once the tracking loop's rule has settled, and the held setting's in brackets. The trim row is the fewest codes
-left between a sampler's trim and the end of its range over the corner's training points (19 at ss, 1.14 V,
--40 C, trim +12), and a point that did not calibrate would hold its setting. These figures come from runs of
-the bench on adb9a46, and the clean-clone CI run of 699c82e gave the same. The samplers' trims move with the forwarded clock's duty
+left between a sampler's trim and the end of its range over the corner's training points (15 at ss, 1.14 V,
+-40 C, trim +16), and a point that did not calibrate would hold its setting. These figures come from
+the bench in the clean-clone CI run of 1533fd5. The samplers' trims move with the forwarded clock's duty
 cycle at the far pad, which the specification does not bound (`doc/design_notes.rst`, Clock samplers at the
 scan's setting). `make clock-drift-extremes` runs the combined worst moves of rail and temperature
 (`doc/design_notes.rst`, Clock drift after training).
@@ -175,26 +176,26 @@ noise and jitter of the table. Bench model's cases are training from reset, over
 rail step after training followed by a sleep and wake whose rescan must follow the step, the RX rail and
 temperature moved in MISSION (`drift`), a scan on the cold set run on the hot set (slow), and at fast a die on
 the fast set facing a die on a slow set made in the same run (D2). In that case the ff TX into the ss RX chose
-`rx_skew` 51 in 45 to 56, and the ss TX into the ff RX 35 in 16 to 54, neither at an end of the range. In
-`drift` the sampling point stayed within 0.048, 0.062 and 0.049 UI of the eye centre (typical, slow, fast).
+`rx_skew` 50 in 44 to 56, and the ss TX into the ff RX 35 in 16 to 53, neither at an end of the range. In
+`drift` the sampling point stayed within 0.043, 0.066 and 0.028 UI of the eye centre (typical, slow, fast).
 The logic bench (committed parameters, 31 cases with the recovery, drift and rail cases of `doc/logic.rst`,
 the same CI run) printed `failures = 0`, `bits_checked = 11418240` and
 `overrange_flagged = 1`, and the reset test (bench `reset` in the same run) found 0 unknown outputs of 399 and
 no move of `rx_skew` through a lane reset (RTL on Icarus). In bench model's `rail_step` the
-rescan moved the chosen setting by +4 and -5 settings at typical, +5 and -4 at slow and +5 and -3 at fast,
+rescan moved the chosen setting by +4 and -5 settings at typical, +5 and -4 at slow and +5 and -4 at fast,
 against +5.1 and -4.8, +5.1 and -4.7 and +4.2 and -3.9 that the model's clock path predicts.
 
 Energy at typical, in pJ a bit: serialiser 0.178, predriver 0.057, driver 0.049, slicers 0.117, capture 0.062,
 local clocks 0.045, clock pin 0.080, clock pin q 0.012, clkrx 0.205, clock samplers 0.025, 0.830 in all.
 
-The run took 4976 s and 36,139 CPU seconds (602 CPU minutes, against the 200 that a 2-core machine has in 120
-minutes), ended SIGNOFF OPEN with 52 of 60 spec items passed (the other 8 on `signoff/pending`), both planted
-faults caught and 879 tests passed. The lane's training and bench model share one characterisation a corner
-(`bigslope/store.py`), made by whichever starts first. The lane took 2720 (typical), 2357 (slow) and 3420
-(fast) CPU seconds, of which 224, 201 and 226 went to its training with the set read from the store, bench
-model 3036, 5818 (with the cold set) and 2707, of which 2535, 5191 and 2427 went to characterisation, bench
-clockdrift 1134, 1406 and 1621, and the logic bench 1061. The earlier runs are in the run history of
-`doc/design_notes.rst`.
+The run took 6870 s and 45,662 CPU seconds (761 CPU minutes, against the 200 that a 2-core machine has in 120
+minutes, with about a dozen other ngspice runs on the machine for its first hour), ended SIGNOFF OPEN with 56 of 64 spec items passed (the other 8 on `signoff/pending`), both planted
+faults caught and 919 tests passed. The lane's training and bench model share one characterisation a corner
+(`bigslope/store.py`), made by whichever starts first. The lane took 5502 (typical), 4960 (slow) and 3972
+(fast) CPU seconds, of which 2892, 2878 and 243 went to its training (with the characterisation at typical and
+slow, with the set read from the store at fast), bench model 288, 3907 and 3589, of which 0, 3302 (the cold set)
+and 3065 went to characterisation, bench clockdrift 3192, 3219 and 2130, and the logic bench 1476. The earlier
+runs are in the run history of `doc/design_notes.rst`.
 
 ![Errors against rx_skew, bench model at typical (model)](doc/margin_scan.png)
 
