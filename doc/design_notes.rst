@@ -426,7 +426,7 @@ transistor comparator over VDDQ 0.38 to 0.42 V (seven steps, 0.31 mV), then runs
 the map and the lane-held edge with VDDQ 1 mV above it. The figures below come from ``signoff sim
 signoff/bigslope.toml txout_threshold --corner fast`` and ``--corner typical`` at 1.26 V, -40 C (schematic, one
 PRBS7 period each, about 9 minutes of wall time a point), with txout's pull-up unit at 2.72 um on 5b1a4f8, at
-2.68 um on cfcddb3, and at 2.64 um on a trial of the same tree that was not kept:
+2.68 um on cfcddb3, and at 2.64 um on a trial of the same tree that was not kept or committed:
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +523,8 @@ end of count 13, where 2.64 um leaves 4.4 and 1.5 ps. ``model/params.svh`` was w
 characterise at the three corners on cfcddb3.
 
 With the comparator's mismatch, 10 mV (about three sigma) either side of the threshold with the rail bit
-forced, the band is still missed at three points at 2.68 um (same deck, cfcddb3):
+forced, the band is still missed at three points at 2.68 um (same deck, cfcddb3; the 2.72 um column is attempt 1's
+runs on f38a925, above):
 
 ===================================  =====  ==========  =====  =============  =============
 Process, VDD, temperature            VDDQ   Count, bit  Pair   2.68 um        2.72 um
